@@ -1,0 +1,223 @@
+"""Lane waveforms to figures: PRBS7 errors, summer eye, calibration decisions"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+PRBS7_PERIOD = 127
+
+
+def prbs7(count, seed):
+    """PRBS7 (x^7 + x^6 + 1), the same generator as the bench's stimulus."""
+    state = seed
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits, dtype=int)
+
+
+def load(run):
+    """Time and named columns of a run's wave.txt (names from waves.txt)."""
+    wave = os.path.join(run, "wave.txt")
+    names_path = os.path.join(run, "waves.txt")
+    if not os.path.exists(wave) or not os.path.exists(names_path):
+        raise SystemExit(f"lane_check: {run} has no waveforms")
+    with open(names_path) as f:
+        names = [line.strip() for line in f if line.strip()]
+    try:
+        data = np.loadtxt(wave, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SystemExit(f"lane_check: {wave} is unreadable: {error}")
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 10:
+        raise SystemExit(f"lane_check: {wave} has {data.shape} values for {len(names)} nets")
+    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def rising(t, v, level):
+    """Times where v rises through level, linearly interpolated."""
+    above = v >= level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def sample(t, v, times):
+    return np.interp(times, t, v)
+
+
+def best_offset(received, stride, sent):
+    """Offset d (mod 127) and polarity that best match received[k] to sent[stride*k + d]."""
+    k = np.arange(len(received))
+    best = None
+    for d in range(PRBS7_PERIOD):
+        expected = sent[(stride * k + d) % PRBS7_PERIOD]
+        for polarity in (0, 1):
+            wrong = int(np.sum((received ^ polarity) != expected))
+            if best is None or wrong < best[0]:
+                best = (wrong, d, polarity)
+    return best
+
+
+def assign_word(outputs, sent):
+    """Eight outputs carrying the eight bits of one word, and their errors.
+
+    For every base offset r (mod 127), output m at word position p is compared
+    with sent[8k + r + p]; the assignment of distinct outputs to the eight
+    positions with the fewest mismatches is found, and the best base kept.
+    Returns (errors, r, outputs in bit order).
+    """
+    from scipy.optimize import linear_sum_assignment
+
+    words = outputs.shape[1]
+    k = np.arange(words)
+    best = None
+    for r in range(PRBS7_PERIOD):
+        cost = np.empty((outputs.shape[0], 8), dtype=int)
+        for p in range(8):
+            expected = sent[(8 * k + r + p) % PRBS7_PERIOD]
+            cost[:, p] = np.sum(outputs != expected, axis=1)
+        rows, cols = linear_sum_assignment(cost)
+        total = int(cost[rows, cols].sum())
+        if best is None or total < best[0]:
+            order = [int(m) for m, _ in sorted(zip(rows, cols), key=lambda x: x[1])]
+            best = (total, r, order)
+    return best
+
+
+def check(args):
+    t, nets = load(args.run)
+    vdd = args.vdd
+    sent = prbs7(PRBS7_PERIOD, 0x7F)
+    word = 8 * args.ui
+
+    # sixteen outputs sampled mid-word, after each ck2 rising edge
+    edges = rising(t, nets["ck2"], vdd / 2)
+    edges = edges[(edges >= args.start) & (edges + word <= t[-1])]
+    if len(edges) < 4:
+        raise SystemExit("lane_check: fewer than four words in the window")
+    outputs = []
+    for m in range(16):
+        values = sample(t, nets[f"o{m}"], edges + word / 2)
+        outputs.append((values > vdd / 2).astype(int))
+    errors, base, chosen = assign_word(np.array(outputs), sent)
+    bits_checked = 8 * len(edges)
+    print(f"errors = {errors}")
+    print(f"bits_checked = {bits_checked}")
+    print("data_outputs = " + ",".join(f"o{m}" for m in chosen))
+    print(f"latency_bits = {base}")
+
+    # summer eye at the regeneration instant, and the pad level there
+    eyes = []
+    pad_one, pad_zero = [], []
+    probes = [n for n in nets if n.startswith("xslice.xs")]
+    samplers = sorted({p.split(".")[1] for p in probes})
+    for name in samplers:
+        j = int(name[2:])
+        clock = rising(t, nets[f"p{j}"], vdd / 2)
+        clock = clock[(clock >= args.start) & (clock + args.regen < t[-1])]
+        at = clock + args.regen
+        pair = [p for p in probes if p.split(".")[1] == name]
+        if len(pair) == 2:
+            ends = sorted(pair)  # ...on before ...op
+            value = sample(t, nets[ends[1]], at) - sample(t, nets[ends[0]], at)
+        else:
+            value = sample(t, nets[pair[0]], at)
+        wrong, d, polarity = best_offset((value > 0).astype(int), 4, sent)
+        # the line's bit, and the summer output signed so that a one is positive
+        bits = sent[(4 * np.arange(len(value)) + d) % PRBS7_PERIOD]
+        signed = value if polarity == 0 else -value
+        if bits.min() == bits.max():
+            raise SystemExit(f"lane_check: sampler {j} saw one level only")
+        eyes.append(signed[bits == 1].min() - signed[bits == 0].max())
+        pad = sample(t, nets["pad"], clock)
+        pad_one.append(pad[bits == 1].mean())
+        pad_zero.append(pad[bits == 0].mean())
+    if eyes:
+        print(f"eye_mv = {1000 * min(eyes):.2f}")
+        print("eye_each_mv = " + ",".join(f"{1000 * e:.1f}" for e in eyes))
+        mid = (np.mean(pad_one) + np.mean(pad_zero)) / 2
+        print(f"pad_mid_mv = {1000 * mid:.2f}")
+        print(f"pad_mid_vs_vref_mv = {1000 * (mid - 0.75 * vdd):.2f}")
+    if args.png:
+        plot_eye(t, nets, args, samplers)
+
+
+def plot_eye(t, nets, args, samplers):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    ui = args.ui
+    keep = t >= args.start
+    clock = rising(t, nets["p0"], args.vdd / 2)
+    clock = clock[clock >= args.start]
+    phase = (t[keep] - clock[0]) % (2 * ui)
+    order = np.argsort(phase)
+    axes[0].plot(1e12 * phase[order], 1e3 * nets["pad"][keep][order], ",", color="tab:blue")
+    axes[0].axhline(750 * args.vdd, color="gray", lw=0.5)
+    axes[0].set_xlabel("time in 2 UI from phase 0 (ps)")
+    axes[0].set_ylabel("pad (mV)")
+    axes[0].set_title("receiver pad")
+    for name in samplers:
+        j = int(name[2:])
+        probes = sorted(p for p in nets if p.startswith(f"xslice.{name}."))
+        if len(probes) != 2:
+            continue
+        diff = nets[probes[1]] - nets[probes[0]]
+        clk = rising(t, nets[f"p{j}"], args.vdd / 2)
+        clk = clk[clk >= args.start]
+        for edge in clk[:-1]:
+            window = (t >= edge - 10e-12) & (t <= edge + 120e-12)
+            axes[1].plot(1e12 * (t[window] - edge), 1e3 * diff[window], lw=0.4, color="tab:red")
+    axes[1].axvline(1e12 * args.regen, color="gray", lw=0.5)
+    axes[1].set_xlabel("time from the sampling clock (ps)")
+    axes[1].set_ylabel("summer op - on (mV)")
+    axes[1].set_title("summer output, data samplers")
+    fig.tight_layout()
+    fig.savefig(args.png)
+
+
+def decisions(args):
+    """Share of ones of each sampler's latch over the window."""
+    t, nets = load(args.run)
+    shares = []
+    for j in range(8):
+        clock = rising(t, nets[f"p{j}"], args.vdd / 2)
+        clock = clock[(clock >= args.start) & (clock + 150e-12 < t[-1])]
+        if len(clock) < 3:
+            raise SystemExit(f"lane_check: sampler {j} has fewer than three decisions")
+        q = sample(t, nets[f"xslice.q{j}"], clock + 150e-12)
+        shares.append(float(np.mean(q > args.vdd / 2)))
+    print(" ".join(f"{s:.3f}" for s in shares))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    sub = parser.add_subparsers(dest="command", required=True)
+    one = sub.add_parser("check")
+    one.add_argument("run")
+    one.add_argument("--ui", type=float, required=True)
+    one.add_argument("--from", dest="start", type=float, required=True)
+    one.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
+    one.add_argument("--regen", type=float, default=0.0)
+    one.add_argument("--png")
+    two = sub.add_parser("decisions")
+    two.add_argument("run")
+    two.add_argument("start", type=float)
+    two.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
+    args = parser.parse_args(argv)
+    if args.vdd <= 0:
+        raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
+    if args.command == "check":
+        check(args)
+    else:
+        decisions(args)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,195 @@
+#!/usr/bin/env tclsh
+# sieslice benches
+#
+# Usage: tclsh benches/sieslice.tcl BENCH [--corner NAME] [key=value ...]
+# Under signoff the corner arrives as SIGNOFF_* variables, with the header and
+# the leaf netlists.  Outside it (make lane) the corner is read from the limits
+# file and the leaves from build/netlist.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set python [expr {[file exists $root/.venv/bin/python] ? "$root/.venv/bin/python" : "python3"}]
+
+proc fail {msg} {
+    puts stderr "sieslice: $msg"
+    exit 1
+}
+
+proc progress {msg} {
+    puts stderr "\[[clock format [clock seconds] -format %H:%M:%S]\] $msg"
+}
+
+# ---------------------------------------------------------------- set-up
+
+proc setup {argv} {
+    global root python env
+    set bench [lindex $argv 0]
+    set corner tt
+    set overrides {}
+    set rest [lrange $argv 1 end]
+    for {set k 0} {$k < [llength $rest]} {incr k} {
+        set word [lindex $rest $k]
+        if {$word eq "--corner"} {
+            set corner [lindex $rest [incr k]]
+        } elseif {[string match *=* $word]} {
+            lappend overrides $word
+        } else {
+            fail "unknown argument $word"
+        }
+    }
+
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        if {[info exists env(SIESLICE_BEHAV)] && $env(SIESLICE_BEHAV) ne ""} {
+            fail "SIESLICE_BEHAV is for bring-up; signoff runs the transistor lane"
+        }
+        set dir $env(SIGNOFF_DIR)
+        set header $env(SIGNOFF_HEADER)
+        set netlist $env(SIGNOFF_NETLIST)
+    } else {
+        set dir [file join $root build bench $bench $corner]
+        file delete -force $dir
+        file mkdir $dir
+        set header [file join $dir header.spice]
+        if {[catch {exec $python [file join $root benches corner.py] $corner $header {*}$overrides} out]} {
+            fail "corner set-up: $out"
+        }
+        foreach line [split $out "\n"] {
+            if {[regexp {^(SIGNOFF_\w+)=(.*)$} $line -> key value]} { set env($key) $value }
+        }
+        set netlist [file join $dir cells.spice]
+        set f [open $netlist w]
+        foreach cell [lsort [glob -nocomplain [file join $root build netlist *.spice]]] {
+            set g [open $cell]
+            puts $f [read $g]
+            close $g
+        }
+        close $f
+    }
+    foreach key {VDD TEMP RFAC CFAC CWIRE GBPS CORNER} {
+        if {![info exists env(SIGNOFF_$key)] || $env(SIGNOFF_$key) eq ""} {
+            fail "SIGNOFF_$key is not set"
+        }
+    }
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} { fail "cannot read $path" }
+    }
+    set ::bench $bench
+    set ::dir $dir
+    set ::header $header
+    set ::netlist $netlist
+    set ::vdd $env(SIGNOFF_VDD)
+    set ::gbps $env(SIGNOFF_GBPS)
+    set ::ui [expr {1e-9 / $::gbps}]
+    set ::behav {}
+    if {[info exists env(SIESLICE_BEHAV)]} { set ::behav $env(SIESLICE_BEHAV) }
+
+    # one run folder a worker; workers from SIESLICE_WORKERS, default 4
+    set ::workers 4
+    if {[info exists env(SIESLICE_WORKERS)]} { set ::workers $env(SIESLICE_WORKERS) }
+}
+
+# ---------------------------------------------------------------- ngspice runs
+
+# Write a run folder with its .spiceinit and deck; returns the deck path.
+proc new_run {name deck} {
+    set run [file join $::dir $name]
+    file mkdir $run
+    set f [open [file join $run .spiceinit] w]
+    puts $f "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+    puts $f "set num_threads=1"
+    close $f
+    set f [open [file join $run deck.sp] w]
+    puts -nonewline $f $deck
+    close $f
+    return $run
+}
+
+proc run_done {run chan} {
+    if {[gets $chan line] >= 0} return
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        set ::status($run) [expr {[catch {close $chan}] ? "exit" : "ok"}]
+        incr ::running -1
+    }
+}
+
+# Run the folders' decks, at most $::workers at a time, and check each log.
+proc run_all {runs} {
+    set queue $runs
+    set ::running 0
+    foreach run $runs { unset -nocomplain ::status($run) }
+    while {[llength $queue] || $::running > 0} {
+        while {[llength $queue] && $::running < $::workers} {
+            set run [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set chan [open "|sh -c {cd '$run' && exec ngspice -b deck.sp -o run.log} 2>@1" r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list run_done $run $chan]
+            incr ::running
+        }
+        vwait ::running
+    }
+    foreach run $runs { check_log $run }
+}
+
+# A run counts only when ngspice reached the deck's last line.
+proc check_log {run} {
+    set path [file join $run run.log]
+    if {![file exists $path]} { fail "$run: no ngspice log" }
+    set f [open $path]
+    set log [read $f]
+    close $f
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix} {simulation interrupted}} {
+        if {[regexp -line "^.*$pattern.*$" $log hit]} {
+            fail "$run: ngspice: [string trim $hit]"
+        }
+    }
+    if {![regexp {sieslice run complete} $log]} {
+        fail "$run: the run did not reach its end (see run.log)"
+    }
+    if {$::status($run) ne "ok"} { fail "$run: ngspice exited with an error" }
+}
+
+# Read 'name = value' lines from a run's log.
+proc measures {run} {
+    set f [open [file join $run run.log]]
+    set result {}
+    foreach line [split [read $f] "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> key value]} {
+            dict set result $key $value
+        }
+    }
+    close $f
+    return $result
+}
+
+proc python {args} {
+    if {[catch {exec $::python {*}$args 2>@stderr} out]} {
+        fail "[lindex $args 0]: $out"
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- deck pieces
+
+proc includes {} {
+    set text ".include $::header\n.include $::netlist\n"
+    foreach level {pkg rx_sampler rx_retime clock_path tx_path rx_slice} {
+        if {$level in $::behav} {
+            append text ".include $::root/lane/behav/$level.sp\n"
+        } else {
+            append text ".include $::root/lane/$level.sp\n"
+        }
+    }
+    return $text
+}
+
+source [file join $root benches lane.tcl]
+source [file join $root benches pad.tcl]
+
+setup $argv
+progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
+switch -- $bench {
+    lane { bench_lane }
+    pad { bench_pad }
+    default { fail "no bench $bench" }
+}

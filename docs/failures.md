@@ -1,0 +1,3 @@
+# Design failures
+
+Each note gives what failed, its cause and its fix.
