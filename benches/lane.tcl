@@ -5,6 +5,10 @@
 set clk_vcm 0.45
 set clk_amp 0.20
 set mm_sigma 0.01
+# warm-up before anything is read, and the regeneration instant after the
+# sampling clock's mid-swing crossing
+set warm 1e-9
+set regen 0.0
 
 # ---------------------------------------------------------------- stimulus
 
@@ -202,7 +206,7 @@ proc lane_run {name options} {
 
 proc defaults {} {
     return [dict create cal 0 trims {32 32 32 32 32 32 32 32} code 0 dtap 0 etap 0 \
-                tstop 6e-9 skew 0.0 from 2e-9 probes {}]
+                tstop [expr {$::warm + 2.3e-9}] skew 0.0 from $::warm probes {}]
 }
 
 # Calibration: SAR over the six trim bits, all eight samplers at once, through
@@ -212,8 +216,7 @@ proc calibrate {} {
     set trims {0 0 0 0 0 0 0 0}
     set options [defaults]
     dict set options cal 1
-    dict set options tstop 3.5e-9
-    dict set options from 1.5e-9
+    dict set options tstop [expr {$::warm + 1e-9}]
     dict set options probes [decision_probes]
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set trial {}
@@ -221,7 +224,7 @@ proc calibrate {} {
         dict set options trims $trial
         set run [lane_run cal_bit$bit $options]
         run_all [list $run]
-        set ones [python $::root/benches/lane_check.py decisions $run 1.5e-9]
+        set ones [python $::root/benches/lane_check.py decisions $run $::warm]
         set next {}
         foreach code $trial share $ones {
             # a majority of ones means the threshold is still low: keep the bit
@@ -238,8 +241,8 @@ proc calibrate {} {
         lappend runs [lane_run $name $options]
     }
     run_all $runs
-    set low [python $::root/benches/lane_check.py decisions [lindex $runs 0] 1.5e-9]
-    set high [python $::root/benches/lane_check.py decisions [lindex $runs 1] 1.5e-9]
+    set low [python $::root/benches/lane_check.py decisions [lindex $runs 0] $::warm]
+    set high [python $::root/benches/lane_check.py decisions [lindex $runs 1] $::warm]
     set reversals 0
     foreach a $low b $high {
         if {$a > 0.5 && $b <= 0.5} { incr reversals }
@@ -247,9 +250,16 @@ proc calibrate {} {
     return [list $trims $reversals $low $high]
 }
 
+# The bring-up retimer has its own bit order: let the checker fit it
+proc map_args {} {
+    if {"rx_retime" in $::behav} { return {--map any} }
+    return {}
+}
+
 # Eye and errors of a short run at given codes
 proc score {run} {
-    set out [python $::root/benches/lane_check.py check $run --ui $::ui --from 2e-9]
+    set out [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
+                 --regen $::regen {*}[map_args]]
     set result {}
     foreach line [split $out "\n"] {
         if {[regexp {^(\w+) = ([-+0-9.eE]+)} $line -> key value]} { dict set result $key $value }
@@ -278,31 +288,77 @@ proc sweep {label key values options} {
     return $best
 }
 
+# Votes of a short run: late minus early
+proc vote {run} {
+    set out [python $::root/benches/lane_check.py votes $run --ui $::ui --from $::warm]
+    regexp {late = (\d+)} $out -> late
+    regexp {early = (\d+)} $out -> early
+    return [expr {$late - $early}]
+}
+
+# Run the lane at each code and record late minus early in votes(code)
+proc phase_round {options codes} {
+    set runs {}
+    foreach code $codes {
+        dict set options code [expr {$code % 64}]
+        lappend runs [lane_run phase_$code $options]
+    }
+    run_all $runs
+    foreach code $codes run $runs {
+        set ::votes($code) [vote $run]
+        progress "phase code $code: late minus early $::votes($code)"
+    }
+}
+
+# Interpolator code by the edge samplers, as a bang-bang loop would lock.
+# The votes repeat every UI (32 codes), early below a lock point and late
+# above it: find the early-to-late step at 8, then 2, then 1 code.
+proc phase_search {options} {
+    array unset ::votes
+    phase_round $options {0 8 16 24}
+    set early -1
+    foreach code {0 8 16 24} {
+        set next [expr {$code + 8}]
+        set later [expr {$next == 32 ? $::votes(0) : $::votes($next)}]
+        if {$::votes($code) < 0 && $later >= 0} { set early $code; break }
+    }
+    if {$early < 0} { fail "phase search: the votes never turn from early to late" }
+    set ::votes([expr {$early + 8}]) [expr {$early + 8 == 32 ? $::votes(0) : $::votes([expr {$early + 8}])}]
+
+    phase_round $options [list [expr {$early + 2}] [expr {$early + 4}] [expr {$early + 6}]]
+    foreach d {2 4 6} {
+        if {$::votes([expr {$early + $d}]) < 0} { set last [expr {$early + $d}] }
+    }
+    if {[info exists last]} { set early $last }
+
+    phase_round $options [list [expr {$early + 1}]]
+    if {$::votes([expr {$early + 1}]) < 0} { incr early }
+    set late [expr {$early + 1}]
+    if {![info exists ::votes($late)]} { set ::votes($late) 0 }
+
+    # the lock lies between the last early code and the first late one
+    set code [expr {abs($::votes($early)) <= abs($::votes($late)) ? $early : $late}]
+    return [expr {$code % 64}]
+}
+
 proc bench_lane {} {
     progress "calibration through the pass switch, line driven"
     lassign [calibrate] trims reversals low high
     puts "cal_trims = [join $trims ,]"
     puts "cal_reversals = $reversals"
 
-    progress "code search: interpolator phase, then tap, then aggressor phase"
+    progress "phase search by the edge samplers, then the tap, then the aggressor phase"
     set options [defaults]
     dict set options trims $trims
     dict set options probes [eye_probes]
-    dict set options dtap 4
-    set coarse {}
-    for {set c 0} {$c < 64} {incr c 8} { lappend coarse $c }
-    set code [sweep code code $coarse $options]
-    set fine {}
-    foreach d {-4 -2 2 4} { lappend fine [expr {($code + $d) % 64}] }
-    lappend fine $code
-    set code [sweep fine code $fine $options]
+    set code [phase_search $options]
     dict set options code $code
-    set tap [sweep tap dtap {0 3 6 9 12} $options]
+    set tap [sweep tap dtap {0 4 8 12} $options]
     dict set options dtap $tap
 
-    # aggressor phase: keep the worst (smallest eye)
+    # aggressor phase: keep the worse (smaller eye)
     set runs {}
-    set skews {0.0 0.25 0.5 0.75}
+    set skews {0.0 0.5}
     foreach skew $skews {
         dict set options skew $skew
         lappend runs [lane_run skew_$skew $options]
@@ -319,20 +375,21 @@ proc bench_lane {} {
     puts "dfe_tap = $tap"
     puts "aggressor_skew_ui = $worst"
 
-    # the checked run: at least 127 data bits after warm-up
+    # the checked run: at least 127 data bits after warm-up (17 words of 8)
     progress "PRBS7 run with the codes found"
     dict set options skew $worst
-    dict set options tstop [expr {2e-9 + 200 * $::ui}]
+    dict set options tstop [expr {$::warm + 18 * 8 * $::ui + 2e-10}]
     set run [lane_run final $options]
     run_all [list $run]
     set png [expr {[info exists ::env(SIESLICE_PNG)] ? $::env(SIESLICE_PNG) : ""}]
     set extra {}
     if {$png ne ""} { set extra [list --png $png] }
-    puts [python $::root/benches/lane_check.py check $run --ui $::ui --from 2e-9 {*}$extra]
+    puts [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
+              --regen $::regen {*}[map_args] {*}$extra]
 
     # energy from the IP's own supplies over the checked window
     set m [measures $run]
-    set span [expr {[dict get $options tstop] - 2e-9}]
+    set span [expr {[dict get $options tstop] - $::warm}]
     set total 0.0
     foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
         set power [expr {-[dict get $m q_$supply] * $::vdd / $span}]

@@ -7,6 +7,8 @@ import sys
 import numpy as np
 
 PRBS7_PERIOD = 127
+# rx_retime's bit map: the even outputs carry the data bits, oldest first
+SERIAL_MAP = "0,2,4,6,8,10,12,14"
 
 
 def prbs7(count, seed):
@@ -62,6 +64,20 @@ def best_offset(received, stride, sent):
     return best
 
 
+def fixed_word(outputs, order, sent):
+    """Errors of the outputs in a fixed bit order, at the best base offset."""
+    words = outputs.shape[1]
+    k = np.arange(words)
+    best = None
+    for r in range(PRBS7_PERIOD):
+        total = 0
+        for p, m in enumerate(order):
+            total += int(np.sum(outputs[m] != sent[(8 * k + r + p) % PRBS7_PERIOD]))
+        if best is None or total < best[0]:
+            best = (total, r, list(order))
+    return best
+
+
 def assign_word(outputs, sent):
     """Eight outputs carrying the eight bits of one word, and their errors.
 
@@ -103,7 +119,11 @@ def check(args):
     for m in range(16):
         values = sample(t, nets[f"o{m}"], edges + word / 2)
         outputs.append((values > vdd / 2).astype(int))
-    errors, base, chosen = assign_word(np.array(outputs), sent)
+    if args.map == "any":
+        errors, base, chosen = assign_word(np.array(outputs), sent)
+    else:
+        order = [int(m) for m in args.map.split(",")]
+        errors, base, chosen = fixed_word(np.array(outputs), order, sent)
     bits_checked = 8 * len(edges)
     print(f"errors = {errors}")
     print(f"bits_checked = {bits_checked}")
@@ -182,6 +202,34 @@ def plot_eye(t, nets, args, samplers):
     fig.savefig(args.png)
 
 
+def votes(args):
+    """Bang-bang phase detector on the serial stream: late and early votes.
+
+    The outputs o0..o15 are the serial stream, oldest first, data on the even
+    outputs and the edge between two data bits on the odd one between them.
+    Where two data bits differ, an edge sample equal to the later bit was taken
+    after the crossing: the clock is late.
+    """
+    t, nets = load(args.run)
+    word = 8 * args.ui
+    edges = rising(t, nets["ck2"], args.vdd / 2)
+    edges = edges[(edges >= args.start) & (edges + word <= t[-1])]
+    if len(edges) < 2:
+        raise SystemExit("lane_check: fewer than two words in the window")
+    stream = np.array([(sample(t, nets[f"o{m}"], edges + word / 2) > args.vdd / 2)
+                       for m in range(16)]).T.reshape(-1).astype(int)
+    data, edge = stream[0::2], stream[1::2]
+    late = early = 0
+    for k in range(len(data) - 1):
+        if data[k] != data[k + 1]:
+            if edge[k] == data[k + 1]:
+                late += 1
+            else:
+                early += 1
+    print(f"late = {late}")
+    print(f"early = {early}")
+
+
 def decisions(args):
     """Share of ones of each sampler's latch over the window."""
     t, nets = load(args.run)
@@ -206,17 +254,21 @@ def main(argv):
     one.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
     one.add_argument("--regen", type=float, default=0.0)
     one.add_argument("--png")
+    one.add_argument("--map", default=SERIAL_MAP,
+                     help="data outputs in bit order, or 'any' to fit the assignment")
     two = sub.add_parser("decisions")
     two.add_argument("run")
     two.add_argument("start", type=float)
     two.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
+    three = sub.add_parser("votes")
+    three.add_argument("run")
+    three.add_argument("--ui", type=float, required=True)
+    three.add_argument("--from", dest="start", type=float, required=True)
+    three.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
     args = parser.parse_args(argv)
     if args.vdd <= 0:
         raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
-    if args.command == "check":
-        check(args)
-    else:
-        decisions(args)
+    {"check": check, "decisions": decisions, "votes": votes}[args.command](args)
 
 
 if __name__ == "__main__":

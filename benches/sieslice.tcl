@@ -173,6 +173,8 @@ proc python {args} {
 
 proc includes {} {
     set text ".include $::header\n.include $::netlist\n"
+    # a 1 T shunt on every node: the fast corner's operating point is singular without it
+    append text ".option rshunt=1e12\n"
     foreach level {pkg rx_sampler rx_retime clock_path tx_path rx_slice} {
         if {$level in $::behav} {
             append text ".include $::root/lane/behav/$level.sp\n"

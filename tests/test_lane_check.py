@@ -60,10 +60,10 @@ def write_run(folder, order, latency=20, flip=None, amplitudes=(0.05, 0.06, 0.07
     return folder
 
 
-def check(folder):
+def check(folder, mapping="any"):
     out = subprocess.run(
         [sys.executable, os.path.join(ROOT, "benches", "lane_check.py"), "check", folder,
-         "--ui", str(UI), "--from", "1e-9", "--vdd", str(VDD)],
+         "--ui", str(UI), "--from", "1e-9", "--vdd", str(VDD), "--map", mapping],
         check=True, capture_output=True, text=True).stdout
     return {k: v for k, v in (line.split(" = ") for line in out.splitlines() if " = " in line)}
 
@@ -126,3 +126,27 @@ def test_garbled_waveforms_fail(tmp_path):
         f.write("time a b\n1 2 3\nx y z\n")
     with pytest.raises(SystemExit):
         lane_check.load(folder)
+
+
+SERIAL = [0, 2, 4, 6, 8, 10, 12, 14]
+
+
+def test_serial_map_clean(tmp_path):
+    result = check(write_run(str(tmp_path), SERIAL), mapping=lane_check.SERIAL_MAP)
+    assert int(result["errors"]) == 0
+    # two words lie before the window: 20 + 2 x 8
+    assert int(result["latency_bits"]) == 36
+
+
+def test_serial_map_catches_swapped_bits(tmp_path):
+    swapped = list(SERIAL)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    result = check(write_run(str(tmp_path), swapped), mapping=lane_check.SERIAL_MAP)
+    assert int(result["errors"]) > 10
+
+
+def test_serial_map_catches_edge_outputs(tmp_path):
+    # data on the odd outputs, as if the map were off by one sampler
+    odd = [m + 1 for m in SERIAL]
+    result = check(write_run(str(tmp_path), odd), mapping=lane_check.SERIAL_MAP)
+    assert int(result["errors"]) > 40
