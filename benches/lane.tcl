@@ -1,14 +1,21 @@
 # Lane bench: the whole transistor lane, its own calibration, its code search
 # and a checked PRBS7 run
 
-# bench clock source (8 GHz at 16 Gb/s), per side
-set clk_vcm 0.45
-set clk_amp 0.20
+# forwarded clock per leg (8 GHz at 16 Gb/s): what an SST clock lane gives
+# into a vdd termination after the package, 0.2 V peak to peak about 0.75 vdd
+set clk_vcm {0.75*vdd}
+set clk_amp 0.10
 set mm_sigma 0.01
 # warm-up before anything is read, and the regeneration instant after the
 # sampling clock's mid-swing crossing
-set warm 1e-9
+set warm 0.8e-9
 set regen 0.0
+# tap worth a code at the summer input (sampler bench, tt and ss: 2.43 and 2.47 mV)
+set tap_mv 2.45
+# The summer samples about 7 ps after its clock's mid-swing crossing: the
+# edge samplers' votes locked 3.5 codes before the pad's own eye centre on
+# the tt lane.  The short runs round the estimate by two codes either way.
+set aperture 7e-12
 
 # ---------------------------------------------------------------- stimulus
 
@@ -69,6 +76,8 @@ proc code_levels {code} {
 
 proc bit_of {value bit} { expr {($value >> $bit) & 1} }
 
+proc ramp {level} { return "pwl(0 0 100p {$level})" }
+
 # ---------------------------------------------------------------- the deck
 
 # The receiver die as both benches see it: termination, slice, clock path,
@@ -80,17 +89,20 @@ proc receiver {options} {
     set dtap [dict get $options dtap]
     set etap [dict get $options etap]
 
-    append deck "vterm vdd_term 0 {vdd}\nvsmp vdd_smp 0 {vdd}\n"
-    append deck "vclk vdd_clk 0 {vdd}\nvrt vdd_rt 0 {vdd}\n"
+    # supplies and reference ramp up in 100 ps: the lane's operating point
+    # does not converge, so every run starts from power-up (uic)
+    foreach {source net} {vterm vdd_term vsmp vdd_smp vclk vdd_clk vrt vdd_rt} {
+        append deck "$source $net 0 [ramp vdd]\n"
+    }
     append deck "xterm pad vdd_term 0 rx_term\n"
 
     # reference from the bench through 50 ohm
-    append deck "vrefs refs 0 {0.75*vdd}\nrrefs refs ref 50\n"
+    append deck "vrefs refs 0 [ramp 0.75*vdd]\nrrefs refs ref 50\n"
 
     # forwarded clock: quadrature sines through 50 ohm onto 150 fF pads
     set f [expr {$::gbps * 0.5e9}]
     foreach {name phase} {ci 0 cq -90 cib 180 cqb 90} {
-        append deck "v$name ${name}s 0 sin($::clk_vcm $::clk_amp $f 0 0 $phase)\n"
+        append deck "v$name ${name}s 0 sin({$::clk_vcm} $::clk_amp $f 0 0 $phase)\n"
         append deck "r$name ${name}s $name 50\nx${name}pad $name 0 die_pad\n"
     }
     set levels [code_levels $code]
@@ -143,7 +155,7 @@ proc lane_deck {options} {
     append deck [receiver $options]
 
     # driver and aggressor, the aggressor on its own supply and termination
-    append deck "vtx vdd_tx 0 {vdd}\nvagg vdd_agg 0 {vdd}\nven en 0 {vdd}\n"
+    append deck "vtx vdd_tx 0 [ramp vdd]\nvagg vdd_agg 0 [ramp vdd]\nven en 0 {vdd}\n"
     append deck "vdin dins 0 [pwl_bits [prbs7 $bits 0x7f] 0]\nrdin dins din 50\n"
     set agg [pwl_bits [prbs7 $bits 0x35] [expr {$skew * $::ui}]]
     append deck "vain ains 0 $agg\nrain ains ain 50\n"
@@ -157,12 +169,18 @@ proc lane_deck {options} {
     set outs {}
     for {set m 0} {$m < 16} {incr m} { lappend outs o$m }
 
+    if {[dict exists $options control]} {
+        append deck ".control\nset num_threads=1\n[dict get $options control]"
+        append deck "echo sieslice run complete\n.endc\n.end\n"
+        return [list $deck {}]
+    }
+
     # run, energy, waveforms
     set waves [concat $outs {ck2 pad p0 p1 p2 p3 p4 p5 p6 p7} $probes]
     set vectors {}
     foreach net $waves { lappend vectors "v($net)" }
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append deck "tran 0.5p [format %.4e $tstop] 0 0.5p\n"
+    append deck "tran 0.5p [format %.4e $tstop] 0 0.5p uic\n"
     foreach supply {vtx vterm vsmp vclk vrt} {
         append deck "meas tran q_$supply integ i($supply) from=[format %.4e $from] to=[format %.4e $tstop]\n"
     }
@@ -181,19 +199,11 @@ proc eye_probes {} {
         if {"rx_sampler" in $::behav} {
             lappend probes xslice.xs$j.x
         } else {
-            lappend probes xslice.xs$j.xsum.op xslice.xs$j.xsum.on
+            lappend probes xslice.xs$j.op xslice.xs$j.on xslice.xs$j.xregen.ckd
         }
     }
     return $probes
 }
-
-proc decision_probes {} {
-    set probes {}
-    for {set j 0} {$j < 8} {incr j} { lappend probes xslice.q$j }
-    return $probes
-}
-
-# ---------------------------------------------------------------- runs
 
 proc lane_run {name options} {
     lassign [lane_deck $options] deck waves
@@ -206,48 +216,85 @@ proc lane_run {name options} {
 
 proc defaults {} {
     return [dict create cal 0 trims {32 32 32 32 32 32 32 32} code 0 dtap 0 etap 0 \
-                tstop [expr {$::warm + 2.3e-9}] skew 0.0 from $::warm probes {}]
+                tstop [expr {$::warm + 1.8e-9}] skew 0.0 from $::warm probes {}]
 }
 
-# Calibration: SAR over the six trim bits, all eight samplers at once, through
-# the real pass switch with the line driven.  Then the final code and one LSB
-# up must give opposite majorities: a reversal.
+# Calibration: successive approximation over the six trim bits, all eight
+# samplers at once, through the real pass switch with the line driven.  One
+# ngspice run: it pauses after each bit's trial (two 4 GHz cycles), reads each
+# latch and clears the bit where the sampler said 0, then goes on; mismatch and
+# state are kept throughout.
+set cal_step 0.5e-9
+
+# Control lines that read every latch at the pause into q0..q7
+proc read_latches {} {
+    set text "let n = length(time) - 1\n"
+    for {set j 0} {$j < 8} {incr j} { append text "let q$j = v(xslice.q$j)\[n\]\n" }
+    return $text
+}
+
+# Control lines that set the trim sources of every sampler to code$j + 1
+proc set_up_codes {} {
+    set text ""
+    for {set j 0} {$j < 8} {incr j} {
+        append text "let up = code$j + 1\nif up > 63\n let up = 63\nend\n"
+        for {set b 0} {$b < 6} {incr b} {
+            append text "let bit = floor(up/[expr {1 << $b}]) - 2*floor(up/[expr {2 << $b}])\n"
+            append text "if bit > 0.5\n alter vtr${j}_$b dc = $::vdd\nelse\n alter vtr${j}_$b dc = 0\nend\n"
+        }
+    }
+    return $text
+}
+
 proc calibrate {} {
-    set trims {0 0 0 0 0 0 0 0}
+    set half [expr {$::vdd / 2}]
+    set stop [expr {$::warm + 8 * $::cal_step}]
+    set control ""
+    for {set j 0} {$j < 8} {incr j} { append control "let code$j = 0\n" }
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set until [format %.4e [expr {$::warm + (6 - $bit) * $::cal_step}]]
+        if {$bit < 5} {
+            for {set j 0} {$j < 8} {incr j} { append control "alter vtr${j}_$bit dc = $::vdd\n" }
+        }
+        append control "stop when time = $until\n"
+        append control [expr {$bit == 5 ? "tran 0.5p [format %.4e $stop] 0 0.5p uic\n" : "resume\n"}]
+        append control [read_latches]
+        for {set j 0} {$j < 8} {incr j} {
+            # a one means the threshold is still low: keep the bit
+            append control "if q$j > $half\n let code$j = code$j + [expr {1 << $bit}]\n"
+            append control "else\n alter vtr${j}_$bit dc = 0\nend\n"
+        }
+    }
+
+    # reversal: one step at the final code, one at a code higher
+    append control "stop when time = [format %.4e [expr {$::warm + 7 * $::cal_step}]]\nresume\n"
+    append control [read_latches]
+    for {set j 0} {$j < 8} {incr j} { append control "let low$j = q$j\n" }
+    append control [set_up_codes]
+    append control "resume\n[read_latches]"
+    for {set j 0} {$j < 8} {incr j} {
+        append control "echo cal_code$j = \$&code$j\necho rev_low$j = \$&low$j\necho rev_high$j = \$&q$j\n"
+    }
+    append control "wrdata wave.txt v(pad) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)\n"
+
     set options [defaults]
     dict set options cal 1
-    dict set options tstop [expr {$::warm + 1e-9}]
-    dict set options probes [decision_probes]
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set trial {}
-        foreach code $trims { lappend trial [expr {$code | (1 << $bit)}] }
-        dict set options trims $trial
-        set run [lane_run cal_bit$bit $options]
-        run_all [list $run]
-        set ones [python $::root/benches/lane_check.py decisions $run $::warm]
-        set next {}
-        foreach code $trial share $ones {
-            # a majority of ones means the threshold is still low: keep the bit
-            lappend next [expr {$share > 0.5 ? $code : ($code & ~(1 << $bit))}]
-        }
-        set trims $next
-        progress "calibration bit $bit: trims $trims (share of ones $ones)"
-    }
-    set up {}
-    foreach code $trims { lappend up [expr {min($code + 1, 63)}] }
-    set runs {}
-    foreach {name codes} [list cal_final $trims cal_up $up] {
-        dict set options trims $codes
-        lappend runs [lane_run $name $options]
-    }
-    run_all $runs
-    set low [python $::root/benches/lane_check.py decisions [lindex $runs 0] $::warm]
-    set high [python $::root/benches/lane_check.py decisions [lindex $runs 1] $::warm]
+    dict set options trims {32 32 32 32 32 32 32 32}
+    dict set options tstop $stop
+    dict set options control $control
+    set run [lane_run cal $options]
+    set f [open [file join $run waves.txt] w]
+    puts $f [join {pad p0 p1 p2 p3 p4 p5 p6 p7} "\n"]
+    close $f
+    run_all [list $run]
+    set m [measures $run]
+    set trims {}
     set reversals 0
-    foreach a $low b $high {
-        if {$a > 0.5 && $b <= 0.5} { incr reversals }
+    for {set j 0} {$j < 8} {incr j} {
+        lappend trims [expr {int([dict get $m cal_code$j])}]
+        if {[dict get $m rev_low$j] > $half && [dict get $m rev_high$j] <= $half} { incr reversals }
     }
-    return [list $trims $reversals $low $high]
+    return [list $trims $reversals $run]
 }
 
 # The bring-up retimer has its own bit order: let the checker fit it
@@ -258,125 +305,71 @@ proc map_args {} {
 
 # Eye and errors of a short run at given codes
 proc score {run} {
-    set out [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
-                 --regen $::regen {*}[map_args]]
+    return [figures [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
+                         --regen $::regen {*}[map_args]]]
+}
+
+# Figures of a python step, as a dict
+proc figures {text} {
     set result {}
-    foreach line [split $out "\n"] {
+    foreach line [split $text "\n"] {
         if {[regexp {^(\w+) = ([-+0-9.eE]+)} $line -> key value]} { dict set result $key $value }
     }
     return $result
 }
 
-proc sweep {label key values options} {
-    set runs {}
-    foreach value $values {
-        dict set options $key $value
-        lappend runs [lane_run ${label}_$value $options]
-    }
-    run_all $runs
-    set best {}
-    set best_eye -1e9
-    foreach value $values run $runs {
-        set result [score $run]
-        set eye [dict get $result eye_mv]
-        set errors [dict get $result errors]
-        progress "$label $key=$value: eye $eye mV, errors $errors"
-        # rank by eye, errors first
-        set rank [expr {$eye - 1000.0 * $errors}]
-        if {$rank > $best_eye} { set best_eye $rank; set best $value }
-    }
-    return $best
-}
-
-# Votes of a short run: late minus early
-proc vote {run} {
-    set out [python $::root/benches/lane_check.py votes $run --ui $::ui --from $::warm]
-    regexp {late = (\d+)} $out -> late
-    regexp {early = (\d+)} $out -> early
-    return [expr {$late - $early}]
-}
-
-# Run the lane at each code and record late minus early in votes(code)
-proc phase_round {options codes} {
-    set runs {}
-    foreach code $codes {
-        dict set options code [expr {$code % 64}]
-        lappend runs [lane_run phase_$code $options]
-    }
-    run_all $runs
-    foreach code $codes run $runs {
-        set ::votes($code) [vote $run]
-        progress "phase code $code: late minus early $::votes($code)"
-    }
-}
-
-# Interpolator code by the edge samplers, as a bang-bang loop would lock.
-# The votes repeat every UI (32 codes), early below a lock point and late
-# above it: find the early-to-late step at 8, then 2, then 1 code.
-proc phase_search {options} {
-    array unset ::votes
-    phase_round $options {0 8 16 24}
-    set early -1
-    foreach code {0 8 16 24} {
-        set next [expr {$code + 8}]
-        set later [expr {$next == 32 ? $::votes(0) : $::votes($next)}]
-        if {$::votes($code) < 0 && $later >= 0} { set early $code; break }
-    }
-    if {$early < 0} { fail "phase search: the votes never turn from early to late" }
-    set ::votes([expr {$early + 8}]) [expr {$early + 8 == 32 ? $::votes(0) : $::votes([expr {$early + 8}])}]
-
-    phase_round $options [list [expr {$early + 2}] [expr {$early + 4}] [expr {$early + 6}]]
-    foreach d {2 4 6} {
-        if {$::votes([expr {$early + $d}]) < 0} { set last [expr {$early + $d}] }
-    }
-    if {[info exists last]} { set early $last }
-
-    phase_round $options [list [expr {$early + 1}]]
-    if {$::votes([expr {$early + 1}]) < 0} { incr early }
-    set late [expr {$early + 1}]
-    if {![info exists ::votes($late)]} { set ::votes($late) 0 }
-
-    # the lock lies between the last early code and the first late one
-    set code [expr {abs($::votes($early)) <= abs($::votes($late)) ? $early : $late}]
-    return [expr {$code % 64}]
-}
-
 proc bench_lane {} {
     progress "calibration through the pass switch, line driven"
-    lassign [calibrate] trims reversals low high
+    lassign [calibrate] trims reversals cal
     puts "cal_trims = [join $trims ,]"
     puts "cal_reversals = $reversals"
 
-    progress "phase search by the edge samplers, then the tap, then the aggressor phase"
+    # first codes from the calibration run: the pad's crossings against the
+    # data sampling clocks give the phase step; a fit of the pad at the
+    # shifted instants gives the first post-cursor, hence the tap
+    set period [expr {2 * $::ui}]
+    set est [figures [python $::root/benches/lane_check.py estimate $cal --ui $::ui --from $::warm \
+                          --ps-per-code [expr {$period / 64 * 1e12}] --tap-mv-per-code $::tap_mv \
+                          --aperture $::aperture]]
+    set code [expr {int([dict get $est phase_shift_codes]) % 64}]
+    set tap [expr {int([dict get $est tap_code])}]
+    progress "estimate: code $code, tap $tap ([dict get $est h1_mv] mV of first post-cursor)"
+
+    # short runs round it: two codes either side, and the aggressor aligned
+    progress "short runs: codes around the estimate, aggressor at half a UI and aligned"
     set options [defaults]
     dict set options trims $trims
     dict set options probes [eye_probes]
-    set code [phase_search $options]
-    dict set options code $code
-    set tap [sweep tap dtap {0 4 8 12} $options]
     dict set options dtap $tap
-
-    # aggressor phase: keep the worse (smaller eye)
-    set runs {}
-    set skews {0.0 0.5}
-    foreach skew $skews {
+    set trials {}
+    foreach {d skew} {-2 0.5 0 0.5 2 0.5 0 0.0} {
+        set c [expr {($code + $d) % 64}]
+        dict set options code $c
         dict set options skew $skew
-        lappend runs [lane_run skew_$skew $options]
+        lappend trials [list $c $skew [lane_run trial_${c}_$skew $options]]
     }
-    run_all $runs
-    set worst 0.0
-    set worst_eye 1e9
-    foreach skew $skews run $runs {
-        set eye [dict get [score $run] eye_mv]
-        progress "aggressor skew $skew UI: eye $eye mV"
-        if {$eye < $worst_eye} { set worst_eye $eye; set worst $skew }
+    run_all [lmap trial $trials { lindex $trial 2 }]
+    set best_rank -1e9
+    set eyes {}
+    foreach trial $trials {
+        lassign $trial c skew run
+        set result [score $run]
+        set eye [dict get $result eye_mv]
+        set errors [dict get $result errors]
+        progress "code $c, aggressor $skew UI: eye $eye mV, errors $errors"
+        dict set eyes $c,$skew $eye
+        set rank [expr {$eye - 1000.0 * $errors}]
+        if {$skew == 0.5 && $rank > $best_rank} { set best_rank $rank; set best $c }
     }
+    set worst [expr {[dict get $eyes $code,0.0] < [dict get $eyes $code,0.5] ? 0.0 : 0.5}]
+    set code $best
     puts "pi_code = $code"
     puts "dfe_tap = $tap"
     puts "aggressor_skew_ui = $worst"
 
     # the checked run: at least 127 data bits after warm-up (17 words of 8)
     progress "PRBS7 run with the codes found"
+    dict set options code $code
     dict set options skew $worst
     dict set options tstop [expr {$::warm + 18 * 8 * $::ui + 2e-10}]
     set run [lane_run final $options]

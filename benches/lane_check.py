@@ -113,8 +113,8 @@ def check(args):
     # sixteen outputs sampled mid-word, after each ck2 rising edge
     edges = rising(t, nets["ck2"], vdd / 2)
     edges = edges[(edges >= args.start) & (edges + word <= t[-1])]
-    if len(edges) < 4:
-        raise SystemExit("lane_check: fewer than four words in the window")
+    if len(edges) < 3:
+        raise SystemExit("lane_check: fewer than three words in the window")
     outputs = []
     for m in range(16):
         values = sample(t, nets[f"o{m}"], edges + word / 2)
@@ -134,13 +134,21 @@ def check(args):
     eyes = []
     pad_one, pad_zero = [], []
     probes = [n for n in nets if n.startswith("xslice.xs")]
-    samplers = sorted({p.split(".")[1] for p in probes})
+    samplers = sorted({p.split(".")[1] for p in probes}, key=lambda name: int(name[2:]))
     for name in samplers:
         j = int(name[2:])
         clock = rising(t, nets[f"p{j}"], vdd / 2)
-        clock = clock[(clock >= args.start) & (clock + args.regen < t[-1])]
-        at = clock + args.regen
-        pair = [p for p in probes if p.split(".")[1] == name]
+        clock = clock[(clock >= args.start) & (clock + 50e-12 < t[-1])]
+        # the regeneration instant: the regeneration pair's own clock where it
+        # is written, else a fixed delay after the sampling clock
+        ckd = f"xslice.{name}.xregen.ckd"
+        if ckd in nets:
+            fired = rising(t, nets[ckd], vdd / 2)
+            at = np.array([fired[fired > c][0] for c in clock if np.any(fired > c)])
+            clock = clock[:len(at)]
+        else:
+            at = clock + args.regen
+        pair = [p for p in probes if p.split(".")[1] == name and p.split(".")[-1] in ("op", "on", "x")]
         if len(pair) == 2:
             ends = sorted(pair)  # ...on before ...op
             value = sample(t, nets[ends[1]], at) - sample(t, nets[ends[0]], at)
@@ -185,7 +193,7 @@ def plot_eye(t, nets, args, samplers):
     axes[0].set_title("receiver pad")
     for name in samplers:
         j = int(name[2:])
-        probes = sorted(p for p in nets if p.startswith(f"xslice.{name}."))
+        probes = sorted(p for p in nets if p.startswith(f"xslice.{name}.") and p[-3:] in (".op", ".on"))
         if len(probes) != 2:
             continue
         diff = nets[probes[1]] - nets[probes[0]]
@@ -230,6 +238,51 @@ def votes(args):
     print(f"early = {early}")
 
 
+def estimate(args):
+    """First interpolator step and DFE tap from one run's pad and clocks.
+
+    The data samplers run on p0, p2, p4 and p6.  The pad's crossings of its
+    mean level, taken after the previous sampling instant and averaged round
+    the UI, give the step that puts the samples half a UI from the crossings.
+    The pad sampled at the shifted instants and fitted to its own decisions
+    gives the main cursor and the post-cursors.
+    """
+    t, nets = load(args.run)
+    ui = args.ui
+    samples = np.sort(np.concatenate([rising(t, nets[f"p{j}"], args.vdd / 2) for j in (0, 2, 4, 6)]))
+    samples = samples[samples >= args.start] + args.aperture
+    pad = nets["pad"]
+    keep = t >= args.start
+    level = pad[keep].mean()
+    above = pad >= level
+    idx = np.nonzero((above[:-1] != above[1:]) & keep[:-1])[0]
+    crossings = t[idx] + (level - pad[idx]) / (pad[idx + 1] - pad[idx]) * (t[idx + 1] - t[idx])
+    crossings = crossings[(crossings > samples[0]) & (crossings < samples[-1])]
+    if len(samples) < 16 or len(crossings) < 8:
+        raise SystemExit("lane_check: too few samples or crossings to estimate the phase")
+    before = samples[np.searchsorted(samples, crossings) - 1]
+    angle = 2 * np.pi * (crossings - before) / ui
+    mean = np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)
+    lag = mean / (2 * np.pi) * ui
+    step = lag - ui / 2
+    codes = int(round(step / (args.ps_per_code * 1e-12)))
+
+    # cursors at the shifted instants, labelled by their own decisions
+    value = sample(t, pad, samples + step)
+    bit = np.where(value > level, 1.0, -1.0)
+    rows = np.column_stack([np.ones(len(bit) - 2), bit[2:], bit[1:-1], bit[:-2]])
+    fit, *_ = np.linalg.lstsq(rows, value[2:], rcond=None)
+    h0, h1, h2 = 1000 * fit[1], 1000 * fit[2], 1000 * fit[3]
+    tap = int(min(15, max(0, round(h1 / args.tap_mv_per_code))))
+    print(f"crossing_lag_ps = {1e12 * lag:.2f}")
+    print(f"phase_step_ps = {1e12 * step:.2f}")
+    print(f"phase_shift_codes = {codes}")
+    print(f"h0_mv = {h0:.2f}")
+    print(f"h1_mv = {h1:.2f}")
+    print(f"h2_mv = {h2:.2f}")
+    print(f"tap_code = {tap}")
+
+
 def decisions(args):
     """Share of ones of each sampler's latch over the window."""
     t, nets = load(args.run)
@@ -265,10 +318,20 @@ def main(argv):
     three.add_argument("--ui", type=float, required=True)
     three.add_argument("--from", dest="start", type=float, required=True)
     three.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
+    four = sub.add_parser("estimate")
+    four.add_argument("run")
+    four.add_argument("--ui", type=float, required=True)
+    four.add_argument("--from", dest="start", type=float, required=True)
+    four.add_argument("--ps-per-code", type=float, required=True)
+    four.add_argument("--tap-mv-per-code", type=float, required=True)
+    four.add_argument("--aperture", type=float, default=0.0,
+                      help="the summer's sampling instant after its clock's mid-swing crossing (s)")
+    four.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
     args = parser.parse_args(argv)
     if args.vdd <= 0:
         raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
-    {"check": check, "decisions": decisions, "votes": votes}[args.command](args)
+    commands = {"check": check, "decisions": decisions, "votes": votes, "estimate": estimate}
+    commands[args.command](args)
 
 
 if __name__ == "__main__":

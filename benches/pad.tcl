@@ -26,7 +26,7 @@ proc pad_deck {stimulus} {
     append deck "xpadc pad 0 die_pad\n"
 
     # port
-    set points [list 0 {vdd/2}]
+    set points [list 0 0 100e-12 {vdd/2}]
     if {$stimulus} {
         foreach t [pad_instants] {
             lappend points [format %.4e [expr {$t - $::pad_width}]] {vdd/2} \
@@ -39,7 +39,7 @@ proc pad_deck {stimulus} {
     append deck "vport port 0 pwl($text)\nrport port pad 50\n"
 
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
-    append deck "tran 0.25p 2.6e-9 0 0.25p\n"
+    append deck "tran 0.25p 2.6e-9 0 0.25p uic\n"
     append deck "wrdata wave.txt v(pad) v(port)\n"
     append deck "echo sieslice run complete\n.endc\n.end\n"
     return $deck

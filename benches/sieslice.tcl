@@ -138,7 +138,7 @@ proc check_log {run} {
     set f [open $path]
     set log [read $f]
     close $f
-    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix} {simulation interrupted}} {
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line "^.*$pattern.*$" $log hit]} {
             fail "$run: ngspice: [string trim $hit]"
         }

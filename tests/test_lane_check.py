@@ -150,3 +150,54 @@ def test_serial_map_catches_edge_outputs(tmp_path):
     odd = [m + 1 for m in SERIAL]
     result = check(write_run(str(tmp_path), odd), mapping=lane_check.SERIAL_MAP)
     assert int(result["errors"]) > 40
+
+
+def write_pad_run(folder, offset, h0=0.12, h1=0.02):
+    """Pad levels h0 b[k] + h1 b[k-1] about 0.525 V, bits starting offset after p0."""
+    t = np.arange(0, 6e-9, 0.5e-12)
+    sent = 2.0 * lane_check.prbs7(127, 0x7F) - 1
+    k = np.floor((t - offset) / UI).astype(int)
+    pad = 0.525 + h0 * sent[k % 127] + h1 * sent[(k - 1) % 127]
+    # a 10 ps linear edge between levels
+    kernel = np.ones(20) / 20
+    pad = np.convolve(pad, kernel, mode="same")
+    nets = {"pad": pad}
+    for j in range(8):
+        nets[f"p{j}"] = square(t, 4 * UI, j * UI / 2)
+    os.makedirs(folder, exist_ok=True)
+    names = list(nets)
+    with open(os.path.join(folder, "waves.txt"), "w") as f:
+        f.write("\n".join(names) + "\n")
+    table = np.column_stack([t] + [nets[n] for n in names])
+    np.savetxt(os.path.join(folder, "wave.txt"), table, header="time " + " ".join(names), comments="")
+    return folder
+
+
+def estimate(folder):
+    out = subprocess.run(
+        [sys.executable, os.path.join(ROOT, "benches", "lane_check.py"), "estimate", folder,
+         "--ui", str(UI), "--from", "1e-9", "--vdd", str(VDD),
+         "--ps-per-code", "1.953", "--tap-mv-per-code", "2.45"],
+        check=True, capture_output=True, text=True).stdout
+    return {k: float(v) for k, v in (line.split(" = ") for line in out.splitlines())}
+
+
+@pytest.mark.parametrize("offset, step", [(10e-12, -21.25e-12), (50e-12, 18.75e-12)])
+def test_estimate_phase_step(tmp_path, offset, step):
+    # bits change offset after each data sample, so the samples must move by
+    # offset - UI/2 to sit half a UI from the crossings
+    result = estimate(write_pad_run(str(tmp_path), offset))
+    assert result["phase_step_ps"] == pytest.approx(1e12 * step, abs=1.0)
+    assert result["phase_shift_codes"] == round(1e12 * step / 1.953)
+
+
+def test_estimate_cursors(tmp_path):
+    result = estimate(write_pad_run(str(tmp_path), 20e-12, h0=0.12, h1=0.03))
+    assert result["h0_mv"] == pytest.approx(120, abs=3)
+    assert result["h1_mv"] == pytest.approx(30, abs=3)
+    assert result["tap_code"] == 12
+
+
+def test_estimate_missing_run_fails(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        estimate(str(tmp_path / "none"))

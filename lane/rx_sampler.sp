@@ -1,0 +1,14 @@
+* rx_sampler: summer, regeneration pair and SR latch
+.subckt rx_sampler in ref cal ck ckb dp dn tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3
++ trim4 trim5 q qb vdd vss
+Xsummer in ref cal ck ckb dp dn tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5
++ op on vdd vss rx_summer
+Xregen op on ck ckb sp sn vdd vss rx_regen
+Xlatch sp sn q qb vdd vss rx_srlatch
+
+* wire load on the nets of this level
+Cop op vss {cwire}
+Con on vss {cwire}
+Csp sp vss {cwire}
+Csn sn vss {cwire}
+.ends rx_sampler

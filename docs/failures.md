@@ -66,3 +66,72 @@ In ngspice 45, `.param` lines inside `.if` are not conditional: both branches ap
 the last one wins (`.include` inside `.if` does work). Corner values are ternary `.param`
 expressions. Also, `set x = "$&v"` keeps the quotes, so `meas from=$x` then fails;
 `set x = $&v` does not.
+
+## Converter duty spreads under mismatch
+With 10 mV sigma on every device, the CML-to-CMOS converter's duty spread to 48.4–51.4 %
+over four seeds, against 50 ± 1 %; with mismatch off it holds 49.7–50.1 % at every code
+and corner. The self-biased first stage clips, so its feedback resistor sets the output's
+mean rather than its trip point, and a trip offset moves the duty directly. Swapping the
+stage to RVT or LVT changed nothing, and a cross-coupled duty loop made the spread worse
+(up to 5.5 % with a 1 MΩ self-bias), so it was taken out. Still open: the converter needs
+an offset-tolerant duty corrector; the clock path's phase spacing stayed within 1.77 ps
+over the same four seeds.
+
+## Rise and fall times read negative
+The first clock bench found the 20 % and 80 % crossings by fixed counts after a start
+time; when that time fell inside an edge the two crossings came from different edges.
+Each crossing is now searched after the previous one.
+
+## PMOS devices refused by the netlister
+The netlister stopped on PMOS devices named `P…`: on this kit every OSDI device must start
+with N, so the netlister accepts only N, R, C and L elements. The devices are named `NP…`.
+
+## Summer outputs collapsed to 0.1 V
+The first summer pulled op and on down to 0.1 V: on this kit its output load was only
+about 0.5 fF, so a 3 fF tail capacitor sank all the charge and pushed the pair into
+triode. The summer was scaled up (a 48-fin pair) and Ct set against the simulated output
+load.
+
+## Summer gain stuck at 2 to 3 at ss
+The evaluation kick on the input gate recovered slowly through a 2-fin pass switch. The
+pass switch is a 16 + 16-fin transmission gate.
+
+## Switched-tail trim could not be made binary
+Each per-bit node carried 0.15 fF of wire, more than the small bits' capacitors. The trim
+is a charge-injection capacitor DAC instead, with equal and opposite kicks on op and on.
+
+## Trim code 32 gave a 27 mV output offset
+The top bit's kick went through a 1-fin multiplexer and lagged at the regeneration
+instant. The multiplexers are now 1, 1, 1, 1, 2 and 4 fins, with 4-fin kick drivers.
+
+## Tap code 0 was worth −1.7 mV (tt) to −8 mV
+The conducting tap device hung the floating tail on one output only. A cross-connected
+dummy pair balances it; code 0 is now worth 0.06 to 0.15 mV.
+
+## Tap code 1 was a pedestal of 2.5 steps
+The tail node was emptied with the selected capacitors every cycle. Clock-gated per-bit
+switches now reset only the capacitors.
+
+## Tap code 15 reached only 28 mV
+A 2-fin tap pair could not move the charge by the regeneration instant; it is 6 fins.
+
+## ss gain fell to 3.95 with the dummy pair
+The dummy pair added output capacitance. Ct went from 13 to 15 fF, and the trim
+capacitors from 19 to 22 aF to win back the range.
+
+## Regeneration-pair bench never flipped
+In the bench for the regeneration pair alone, op and on settled after the pair's clock.
+The bench now settles them first (bench only).
+
+## Calibration read every sampler 70 mV low
+The first lane calibration ended at trim code 0 on all eight samplers: in calibration the
+summer's input gate was held at the reference by a 2-fin shunt switch, so the evaluation
+kick on the gate recovered far more slowly than through the 16-fin pass switch in
+operation, and every decision said 0 even at the lowest threshold. The block benches had
+never run the sampler with cal high. The shunt and its always-off copy on the reference
+side are now 16 + 16-fin transmission gates, as stiff as the pass switch.
+
+## Lane operating point did not converge
+With the transistor sampler in, the lane's DC operating point failed (gmin and source
+stepping) at the reference node. Every lane run now starts from power-up: the IP's
+supplies and the reference ramp up in 100 ps and the transient starts with `uic`.
