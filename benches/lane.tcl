@@ -16,6 +16,9 @@ set tap_mv 2.45
 # edge samplers' votes locked 3.5 codes before the pad's own eye centre on
 # the tt lane.  The short runs round the estimate by two codes either way.
 set aperture 7e-12
+# The retimer's words lag the samplers by about two 4 GHz cycles: words are
+# checked from this long after the warm-up, so none holds a power-up decision
+set pipeline 0.6e-9
 
 # ---------------------------------------------------------------- stimulus
 
@@ -170,7 +173,8 @@ proc lane_deck {options} {
     for {set m 0} {$m < 16} {incr m} { lappend outs o$m }
 
     if {[dict exists $options control]} {
-        append deck ".control\nset num_threads=1\n[dict get $options control]"
+        append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+        append deck [dict get $options control]
         append deck "echo sieslice run complete\n.endc\n.end\n"
         return [list $deck {}]
     }
@@ -306,6 +310,7 @@ proc map_args {} {
 # Eye and errors of a short run at given codes
 proc score {run} {
     return [figures [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
+                         --outputs-from [expr {$::warm + $::pipeline}] --min-words 1 \
                          --regen $::regen {*}[map_args]]]
 }
 
@@ -378,7 +383,7 @@ proc bench_lane {} {
     set extra {}
     if {$png ne ""} { set extra [list --png $png] }
     puts [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
-              --regen $::regen {*}[map_args] {*}$extra]
+              --outputs-from [expr {$::warm + $::pipeline}] --regen $::regen {*}[map_args] {*}$extra]
 
     # energy from the IP's own supplies over the checked window
     set m [measures $run]

@@ -112,9 +112,10 @@ def check(args):
 
     # sixteen outputs sampled mid-word, after each ck2 rising edge
     edges = rising(t, nets["ck2"], vdd / 2)
-    edges = edges[(edges >= args.start) & (edges + word <= t[-1])]
-    if len(edges) < 3:
-        raise SystemExit("lane_check: fewer than three words in the window")
+    first = args.start if args.outputs_from is None else args.outputs_from
+    edges = edges[(edges >= first) & (edges + word <= t[-1])]
+    if len(edges) < args.min_words:
+        raise SystemExit(f"lane_check: fewer than {args.min_words} words in the window")
     outputs = []
     for m in range(16):
         values = sample(t, nets[f"o{m}"], edges + word / 2)
@@ -306,6 +307,9 @@ def main(argv):
     one.add_argument("--from", dest="start", type=float, required=True)
     one.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
     one.add_argument("--regen", type=float, default=0.0)
+    one.add_argument("--min-words", type=int, default=3)
+    one.add_argument("--outputs-from", type=float,
+                     help="first ck2 edge whose word is checked (default: --from)")
     one.add_argument("--png")
     one.add_argument("--map", default=SERIAL_MAP,
                      help="data outputs in bit order, or 'any' to fit the assignment")

@@ -56,10 +56,18 @@ def main(argv):
         g = gamma(freq, t_pulse, pad_pulse, t_quiet, pad_quiet, centre, args.width, args.height)
         loss = -20 * np.log10(np.abs(g))
         worst.append((loss.min(), freq[loss.argmin()]))
+    # die capacitance with the clocks running, from the admittance at 2 GHz
+    at2 = np.array([2e9])
+    caps = []
+    for centre in (float(x) for x in args.instants.split(",")):
+        g = gamma(at2, t_pulse, pad_pulse, t_quiet, pad_quiet, centre, args.width, args.height)[0]
+        admittance = (1 - g) / (1 + g) / 50.0
+        caps.append(admittance.imag / (2 * np.pi * at2[0]))
     rl, at = min(worst)
     print(f"rl_db = {rl:.3f}")
     print(f"rl_worst_freq_ghz = {at / 1e9:.2f}")
     print("rl_each_db = " + ",".join(f"{w[0]:.2f}" for w in worst))
+    print(f"cap_die_ff = {1e15 * max(caps):.2f}")
 
 
 if __name__ == "__main__":

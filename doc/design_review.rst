@@ -20,12 +20,13 @@ the specification; the ones marked as run were then simulated on the lane.
        it at the victim's crossings, not at mid-bit. A neighbour skewed by
        half a UI puts about 12 mV of FEXT on the sampling instant.
      - major
-     - The lane bench sweeps the aggressor over 0, 0.25, 0.5 and 0.75 UI at
-       the trained codes and runs its checked PRBS7 at the skew with the
-       smallest summer eye. The model's sweep comes with the model.
-     - ``lane`` prints the eye at each skew and ``aggressor_skew_ui``. On
-       the bring-up lane at tt the aligned neighbour gave the largest eye and
-       0.75 UI the smallest, so the case held.
+     - The lane bench runs the neighbour aligned and half a UI late at the
+       trained codes, and its checked PRBS7 at the one with the smaller summer
+       eye. The model's sweep over the whole UI comes with the model.
+     - ``lane`` prints the eye at each and ``aggressor_skew_ui``. On the
+       bring-up lane at tt, a sweep over 0, 0.25, 0.5 and 0.75 UI gave the
+       largest pad-side eye with the neighbour aligned and the smallest at
+       0.75 UI, so the case held.
    * - R2
      - Nothing checks that edge samples reach the phase detector in the right
        order. An edge word one 4 GHz period late gives random votes and no

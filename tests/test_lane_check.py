@@ -21,6 +21,17 @@ def square(t, period, delay):
     return np.where(((t - delay) % period) < period / 2, VDD, 0.0)
 
 
+def save_run(folder, t, nets):
+    """A run folder as the bench leaves it: waves.txt names, wave.txt columns."""
+    os.makedirs(folder, exist_ok=True)
+    names = list(nets)
+    with open(os.path.join(folder, "waves.txt"), "w") as f:
+        f.write("\n".join(names) + "\n")
+    table = np.column_stack([t] + [nets[n] for n in names])
+    np.savetxt(os.path.join(folder, "wave.txt"), table, header="time " + " ".join(names), comments="")
+    return folder
+
+
 def write_run(folder, order, latency=20, flip=None, amplitudes=(0.05, 0.06, 0.07, 0.08)):
     """Outputs o[order[p]] carry bit p of each word; the rest carry noise."""
     t = np.arange(0, STOP, STEP)
@@ -51,13 +62,7 @@ def write_run(folder, order, latency=20, flip=None, amplitudes=(0.05, 0.06, 0.07
         value = amplitudes[k] * (2 * bit - 1)
         nets[f"xslice.xs{j}.xsum.op"] = 0.5 + value / 2
         nets[f"xslice.xs{j}.xsum.on"] = 0.5 - value / 2
-    os.makedirs(folder, exist_ok=True)
-    names = list(nets)
-    with open(os.path.join(folder, "waves.txt"), "w") as f:
-        f.write("\n".join(names) + "\n")
-    table = np.column_stack([t] + [nets[n] for n in names])
-    np.savetxt(os.path.join(folder, "wave.txt"), table, header="time " + " ".join(names), comments="")
-    return folder
+    return save_run(folder, t, nets)
 
 
 def check(folder, mapping="any"):
@@ -106,10 +111,8 @@ def test_two_outputs_swapped_are_errors(tmp_path):
 def test_inverted_output_is_errors(tmp_path):
     folder = write_run(str(tmp_path), ORDER)
     t, nets = lane_check.load(folder)
-    names = open(os.path.join(folder, "waves.txt")).read().split()
     nets[f"o{ORDER[0]}"] = VDD - nets[f"o{ORDER[0]}"]
-    table = np.column_stack([t] + [nets[n] for n in names])
-    np.savetxt(os.path.join(folder, "wave.txt"), table, header="time " + " ".join(names), comments="")
+    save_run(folder, t, nets)
     # the best fit for that position is then some other output, never a clean one
     result = check(folder)
     assert int(result["errors"]) >= 3
@@ -164,13 +167,7 @@ def write_pad_run(folder, offset, h0=0.12, h1=0.02):
     nets = {"pad": pad}
     for j in range(8):
         nets[f"p{j}"] = square(t, 4 * UI, j * UI / 2)
-    os.makedirs(folder, exist_ok=True)
-    names = list(nets)
-    with open(os.path.join(folder, "waves.txt"), "w") as f:
-        f.write("\n".join(names) + "\n")
-    table = np.column_stack([t] + [nets[n] for n in names])
-    np.savetxt(os.path.join(folder, "wave.txt"), table, header="time " + " ".join(names), comments="")
-    return folder
+    return save_run(folder, t, nets)
 
 
 def estimate(folder):

@@ -51,7 +51,7 @@ def measure(tmp_path, load, height=HEIGHT):
          "--instants", ",".join(str(t) for t in INSTANTS), "--fmax", "8e9"],
         check=True, capture_output=True, text=True).stdout
     values = dict(line.split(" = ") for line in out.splitlines())
-    return float(values["rl_db"]), float(values["rl_worst_freq_ghz"])
+    return float(values["rl_db"]), float(values["rl_worst_freq_ghz"]), float(values["cap_die_ff"])
 
 
 def analytic_rl(resistance, capacitance, freq):
@@ -61,22 +61,24 @@ def analytic_rl(resistance, capacitance, freq):
 
 
 def test_resistor_25_ohm(tmp_path):
-    rl, _ = measure(tmp_path, "rload pad 0 25")
+    rl, _, cap = measure(tmp_path, "rload pad 0 25")
     print(f"25 ohm: rl_db = {rl:.3f}, expected {analytic_rl(25, 0, 1e9):.3f}")
     assert rl == pytest.approx(9.542, abs=0.05)
+    assert abs(cap) < 1.0
 
 
 def test_pad_and_termination(tmp_path):
-    rl, at = measure(tmp_path, "rload pad 0 50\ncload pad 0 150f")
+    rl, at, cap = measure(tmp_path, "rload pad 0 50\ncload pad 0 150f")
     expected = analytic_rl(50, 150e-15, 8e9)
     print(f"50 ohm || 150 fF: rl_db = {rl:.3f} at {at} GHz, expected {expected:.3f}")
     assert rl == pytest.approx(expected, abs=0.1)
     assert at == pytest.approx(8.0, abs=0.01)
+    assert cap == pytest.approx(150.0, abs=3.0)
 
 
 def test_wrong_pulse_height_is_seen(tmp_path):
     # a factor of 2 in the stimulus must not pass for a good match
-    rl, _ = measure(tmp_path, "rload pad 0 50\ncload pad 0 150f", height=2 * HEIGHT)
+    rl, _, _ = measure(tmp_path, "rload pad 0 50\ncload pad 0 150f", height=2 * HEIGHT)
     assert rl < 8
 
 

@@ -135,3 +135,23 @@ side are now 16 + 16-fin transmission gates, as stiff as the pass switch.
 With the transistor sampler in, the lane's DC operating point failed (gmin and source
 stepping) at the reference node. Every lane run now starts from power-up: the IP's
 supplies and the reference ramp up in 100 ps and the transient starts with `uic`.
+
+## Calibration waveforms written in pairs
+In the first whole CI run every lane bench stopped after calibration: the calibration's
+own control section (pause, trim, resume) did not set `wr_singlescale`, so `wrdata`
+wrote a time column beside every vector and the phase estimate refused the file. Every
+control section of the lane deck now sets it.
+
+## Pad capacitance deck failed at ss and ff
+The pad bench's separate AC deck, with the clocks frozen, found no operating point at ss
+and ff, so the bench stopped there. The receiver capacitance now comes from the clocked
+S11 run itself, as the admittance at 2 GHz less the pad's 150 fF × cfac.
+
+## Calibration decisions do not repeat (open)
+The calibration's reversal check found no reversal on any sampler at any corner: each
+sampler gave the same decision at its final code and one code above, and some gave the
+opposite of what they had given at the same code during the search. Sampler 1 ends at
+code 0 and sampler 4 at 48 to 56 at every corner, which would be offsets beyond the trim
+range. Suspected causes, not yet separated: the driven line couples through the open pass
+gate's off capacitance into the shunted input (an estimated 10 mV on each edge), and the
+latch's threshold depends on its stored state by a few millivolts. Still open.

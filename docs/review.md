@@ -6,17 +6,17 @@ built yet says which part will show it.
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| F1 | return loss fails at ss with 80 fF of receiver | `pad` bench at tt, ss and ff (and ss with cwire doubled); receiver capacitance printed as `cap_receiver_ff` | pending: transistor receiver not complete |
-| F2 | shunt calibration switch cannot null the offset | `lane` calibrates all eight samplers through the series pass switch with the line driven, and prints the trims and the reversals | pending: transistor sampler not complete |
+| F1 | return loss fails at ss with 80 fF of receiver | `pad` bench at tt, ss and ff (and ss with cwire doubled) with the clocks running; the receiver's capacitance beside the pad is printed as `cap_receiver_ff`, and the datasheet has the capacitance table | tt 13.36 dB, ss 11.69 dB (standalone `pad` runs at tt and ss); receiver 26.5 fF at both, against the 60 fF budget. ff and ss with doubled wires: in the CI run |
+| F2 | shunt calibration switch cannot null the offset | `lane` calibrates all eight samplers through the series pass switch, line driven, and prints the trims and the reversals | run: the switch and its shunt are in, but the lane at tt shows no reversals (`cal_reversals = 0`), so calibration does not yet null reliably; open, see the design failures |
 | F3 | a sampler beyond the trim never times out | `logic` bench, one and two samplers out of range | not built yet (logic, next milestone) |
 | F4 | the trim as eye probe is clipped | `logic` bench, tap search by interpolator code | not built yet (logic, next milestone) |
 | F5 | tap search overruns the training time | `logic` bench, lock_us and each step's time | not built yet (logic, next milestone) |
 | F6 | a stuck lane trains "successfully" | `logic` bench, stuck-0 and stuck-1 cases | not built yet (logic, next milestone) |
 | F7 | bang-bang limit cycle of ±4 codes | `logic` bench, code range after lock; `blocks` margins at both ends | not built yet (logic and model, next milestone) |
 | F8 | timing budget left 1.6 ps for the channel | `blocks` prints each budget term beside the margins | not built yet (model, next milestone) |
-| F9 | untrimmed offset and driver mid-level | driver ≥ 80 % ideal resistor (`benches/tx_tb.sp`); `lane` prints the pad mid-level against vref; `offset` prints the untrimmed distribution | pending: transistor driver not complete; `offset` not built yet |
+| F9 | untrimmed offset and driver mid-level | driver ≥ 80 % ideal resistor and DC mid-level (`benches/tx_tb.sp`); `lane` prints the pad mid-level against vref; `offset` prints the untrimmed distribution | driver 83–88 % resistor, DC mid-level +0.08 / +2.08 / −0.54 mV at tt / ss / ff (`benches/tx_tb.sp`); lane figure in the README; `offset` not built yet |
 | F10 | peak-distortion analysis on a saturating output | `lane` model_match; `blocks` superposition check | not built yet (model, next milestone) |
-| F11 | trained codes from another lane | `lane` runs its own calibration and code search with its own mismatch seed and prints its trims | pending: transistor lane not complete |
-| F12 | simulation budget over the CI limit | each bench's time and the whole CI time, in the closing note of each milestone | pending |
+| F11 | trained codes from another lane | `lane` runs its own calibration and code search with its own mismatch seed and prints its trims, its estimate and its codes | run at tt: trims 15, 0, 12, 39, 56, 8, 19, 19; estimate code 61, tap 9; the RTL training replaces the bench's search in the next milestone |
+| F12 | simulation budget over the CI limit | each bench's time and the whole CI time, in the closing note of each milestone | first whole CI run 27.5 min (its lane runs stopped after calibration); pad bench 9 min at tt or ss alone; lane bench at tt in the README |
 | F13 | no forwarded clock hangs everything | cocotb case with the word clock stopped | not built yet (logic and C code, next milestone) |
-| F14 | energy would count the aggressor | aggressor on its own supply (`vdd_agg`); `lane` prints energy from the IP's supplies with a breakdown | pending: transistor lane not complete |
+| F14 | energy would count the aggressor | aggressor on its own supply (`vdd_agg`) and termination; `lane` prints energy from the IP's supplies with a breakdown | in the README, from the lane at tt |
