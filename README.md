@@ -28,14 +28,31 @@ and signoff never runs them.
 
 ## Results
 
-Figures come from the schematic netlists (nothing is extracted on this kit). Each names
-the run that made it.
+Figures come from the schematic netlists (nothing is extracted on this kit), with
+10 mV sigma threshold mismatch on every device from the header's fixed seed in the lane.
+Each names the run that made it; the block figures are in the datasheet
+(`docs/datasheet.md`). ngspice's devices are silent in transient, so a PRBS run proves
+no error rate: it gives the bits it checked.
 
-| figure | value | run |
-|---|---|---|
-| trace loss at 8 GHz (25 mm) | 4.99 dB | `python benches/channel.py report`, tt |
-| FEXT at 8 GHz, trace | −24.98 dB | same |
-| whole channel loss at 8 GHz (bumps, pads) | 5.51 dB | same |
+| figure | value | requirement | run |
+|---|---|---|---|
+| PRBS7 at 16 Gb/s, tt, whole transistor lane | not yet finished: its checked run was still simulating when this was written | 0 errors in ≥ 127 bits | `lane` bench, tt, standalone |
+| summer eye at the regeneration instant, tt, short runs | 322 to 325 mV | ≥ 40 mV at ss | `lane` bench, tt, its four short runs |
+| return loss at the pad to 8 GHz | 13.36 dB tt, 11.69 dB ss, 14.19 dB ff | ≥ 10 dB | `pad` bench, standalone at each corner |
+| receiver capacitance beside the pad | 26.5 fF tt, 26.5 fF ss, 30.5 fF ff | ≤ 60 fF at ss | same |
+| trace loss at 8 GHz (25 mm) | 4.99 dB | 5 dB | `python benches/channel.py report`, tt |
+| FEXT at 8 GHz, trace | −24.98 dB | −25 dB | same |
+| whole channel loss at 8 GHz (bumps, pads) | 5.51 dB | | same |
+
+Not met or not built yet, each listed in `signoff/pending`: the lane at ss and ff, the
+interpolator, offset, model and logic rows, and the calibration's reversal check, which
+does not yet see a reversal on any sampler (design failures, `docs/failures.md`).
+
+The codes of the lane run come from the bench's own search, not from the logic: it
+calibrates the eight samplers through the real pass switch with a successive
+approximation, estimates the interpolator step and the DFE tap from the calibration
+run's pad waveform, and tries the two codes either side of the estimate with the
+neighbour at half a UI and aligned. The RTL training will replace this search.
 
 ## Set-up
 

@@ -6,7 +6,7 @@ built yet says which part will show it.
 
 | # | finding | test or run | result |
 |---|---|---|---|
-| F1 | return loss fails at ss with 80 fF of receiver | `pad` bench at tt, ss and ff (and ss with cwire doubled) with the clocks running; the receiver's capacitance beside the pad is printed as `cap_receiver_ff`, and the datasheet has the capacitance table | tt 13.36 dB, ss 11.69 dB (standalone `pad` runs at tt and ss); receiver 26.5 fF at both, against the 60 fF budget. ff and ss with doubled wires: in the CI run |
+| F1 | return loss fails at ss with 80 fF of receiver | `pad` bench at tt, ss and ff (and ss with cwire doubled) with the clocks running; the receiver's capacitance beside the pad is printed as `cap_receiver_ff`, and the datasheet has the capacitance table | met: tt 13.36 dB, ss 11.69 dB, ff 14.19 dB (standalone `pad` runs); receiver 26.5, 26.5 and 30.5 fF against the 60 fF budget; ss with doubled wires not yet run |
 | F2 | shunt calibration switch cannot null the offset | `lane` calibrates all eight samplers through the series pass switch, line driven, and prints the trims and the reversals | run: the switch and its shunt are in, but the lane at tt shows no reversals (`cal_reversals = 0`), so calibration does not yet null reliably; open, see the design failures |
 | F3 | a sampler beyond the trim never times out | `logic` bench, one and two samplers out of range | not built yet (logic, next milestone) |
 | F4 | the trim as eye probe is clipped | `logic` bench, tap search by interpolator code | not built yet (logic, next milestone) |
