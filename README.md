@@ -36,15 +36,17 @@ no error rate: it gives the bits it checked.
 
 | figure | value | requirement | run |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s, tt, whole transistor lane | not yet finished: its checked run was still simulating when this was written | 0 errors in ≥ 127 bits | `lane` bench, tt, standalone |
-| summer eye at the regeneration instant, tt, short runs | 322 to 325 mV | ≥ 40 mV at ss | `lane` bench, tt, its four short runs |
+| PRBS7 at 16 Gb/s, tt, whole transistor lane | 0 errors in 128 checked bits | 0 errors in ≥ 127 bits | `lane` bench, tt, standalone (codes: interpolator 59, tap 9, neighbour 0.5 UI) |
+| summer eye at the regeneration instant, tt | 305 mV | ≥ 40 mV at ss | same |
+| energy per bit, tt | 0.246 pJ/bit: driver 0.026, termination 0.154, samplers 0.019, clock path 0.042, retimer 0.006 | ≤ 0.6 | same |
+| pad mid-level against vref, tt | +1.8 mV | | same |
 | return loss at the pad to 8 GHz | 13.36 dB tt, 11.69 dB ss, 14.19 dB ff | ≥ 10 dB | `pad` bench, standalone at each corner |
 | receiver capacitance beside the pad | 26.5 fF tt, 26.5 fF ss, 30.5 fF ff | ≤ 60 fF at ss | same |
 | trace loss at 8 GHz (25 mm) | 4.99 dB | 5 dB | `python benches/channel.py report`, tt |
 | FEXT at 8 GHz, trace | −24.98 dB | −25 dB | same |
 | whole channel loss at 8 GHz (bumps, pads) | 5.51 dB | | same |
 
-Not met or not built yet, each listed in `signoff/pending`: the lane at ss and ff, the
+Not met or not built yet, each listed in `signoff/pending`: the lane at ss and ff (not yet run through), the
 interpolator, offset, model and logic rows, and the calibration's reversal check, which
 does not yet see a reversal on any sampler (design failures, `docs/failures.md`).
 
@@ -53,6 +55,8 @@ calibrates the eight samplers through the real pass switch with a successive
 approximation, estimates the interpolator step and the DFE tap from the calibration
 run's pad waveform, and tries the two codes either side of the estimate with the
 neighbour at half a UI and aligned. The RTL training will replace this search.
+
+![eye at tt](docs/eye_tt.png)
 
 ## Set-up
 

@@ -14,9 +14,9 @@ built yet says which part will show it.
 | F6 | a stuck lane trains "successfully" | `logic` bench, stuck-0 and stuck-1 cases | not built yet (logic, next milestone) |
 | F7 | bang-bang limit cycle of ±4 codes | `logic` bench, code range after lock; `blocks` margins at both ends | not built yet (logic and model, next milestone) |
 | F8 | timing budget left 1.6 ps for the channel | `blocks` prints each budget term beside the margins | not built yet (model, next milestone) |
-| F9 | untrimmed offset and driver mid-level | driver ≥ 80 % ideal resistor and DC mid-level (`benches/tx_tb.sp`); `lane` prints the pad mid-level against vref; `offset` prints the untrimmed distribution | driver 83–88 % resistor, DC mid-level +0.08 / +2.08 / −0.54 mV at tt / ss / ff (`benches/tx_tb.sp`); lane figure in the README; `offset` not built yet |
+| F9 | untrimmed offset and driver mid-level | driver ≥ 80 % ideal resistor and DC mid-level (`benches/tx_tb.sp`); `lane` prints the pad mid-level against vref; `offset` prints the untrimmed distribution | driver 83–88 % resistor, DC mid-level +0.08 / +2.08 / −0.54 mV at tt / ss / ff (`benches/tx_tb.sp`); lane at tt: pad mid-level +1.8 mV against vref; `offset` not built yet |
 | F10 | peak-distortion analysis on a saturating output | `lane` model_match; `blocks` superposition check | not built yet (model, next milestone) |
 | F11 | trained codes from another lane | `lane` runs its own calibration and code search with its own mismatch seed and prints its trims, its estimate and its codes | run at tt: trims 15, 0, 12, 39, 56, 8, 19, 19; estimate code 61, tap 9; the RTL training replaces the bench's search in the next milestone |
-| F12 | simulation budget over the CI limit | each bench's time and the whole CI time, in the closing note of each milestone | first whole CI run 27.5 min (its lane runs stopped after calibration); pad bench 9 min at tt or ss alone; lane bench at tt in the README |
+| F12 | simulation budget over the CI limit | each bench's time and the whole CI time, in the closing note of each milestone | first whole CI run 27.5 min (its lane runs stopped after calibration); pad bench 9 min at tt or ss alone; lane bench alone at tt 38 min (calibration 9.6, short runs 6, checked run 23) |
 | F13 | no forwarded clock hangs everything | cocotb case with the word clock stopped | not built yet (logic and C code, next milestone) |
-| F14 | energy would count the aggressor | aggressor on its own supply (`vdd_agg`) and termination; `lane` prints energy from the IP's supplies with a breakdown | in the README, from the lane at tt |
+| F14 | energy would count the aggressor | aggressor on its own supply (`vdd_agg`) and termination; `lane` prints energy from the IP's supplies with a breakdown | lane at tt: 0.246 pJ/bit, of which driver 0.026, termination 0.154, samplers 0.019, clock path 0.042, retimer 0.006 (aggressor excluded) |
