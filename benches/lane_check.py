@@ -1,4 +1,4 @@
-"""Lane waveforms to figures: PRBS7 errors, summer eye, calibration decisions"""
+"""Lane waveforms to figures: PRBS7 errors, summer eye, phase and tap estimate"""
 
 import argparse
 import os
@@ -211,34 +211,6 @@ def plot_eye(t, nets, args, samplers):
     fig.savefig(args.png)
 
 
-def votes(args):
-    """Bang-bang phase detector on the serial stream: late and early votes.
-
-    The outputs o0..o15 are the serial stream, oldest first, data on the even
-    outputs and the edge between two data bits on the odd one between them.
-    Where two data bits differ, an edge sample equal to the later bit was taken
-    after the crossing: the clock is late.
-    """
-    t, nets = load(args.run)
-    word = 8 * args.ui
-    edges = rising(t, nets["ck2"], args.vdd / 2)
-    edges = edges[(edges >= args.start) & (edges + word <= t[-1])]
-    if len(edges) < 2:
-        raise SystemExit("lane_check: fewer than two words in the window")
-    stream = np.array([(sample(t, nets[f"o{m}"], edges + word / 2) > args.vdd / 2)
-                       for m in range(16)]).T.reshape(-1).astype(int)
-    data, edge = stream[0::2], stream[1::2]
-    late = early = 0
-    for k in range(len(data) - 1):
-        if data[k] != data[k + 1]:
-            if edge[k] == data[k + 1]:
-                late += 1
-            else:
-                early += 1
-    print(f"late = {late}")
-    print(f"early = {early}")
-
-
 def estimate(args):
     """First interpolator step and DFE tap from one run's pad and clocks.
 
@@ -284,20 +256,6 @@ def estimate(args):
     print(f"tap_code = {tap}")
 
 
-def decisions(args):
-    """Share of ones of each sampler's latch over the window."""
-    t, nets = load(args.run)
-    shares = []
-    for j in range(8):
-        clock = rising(t, nets[f"p{j}"], args.vdd / 2)
-        clock = clock[(clock >= args.start) & (clock + 150e-12 < t[-1])]
-        if len(clock) < 3:
-            raise SystemExit(f"lane_check: sampler {j} has fewer than three decisions")
-        q = sample(t, nets[f"xslice.q{j}"], clock + 150e-12)
-        shares.append(float(np.mean(q > args.vdd / 2)))
-    print(" ".join(f"{s:.3f}" for s in shares))
-
-
 def main(argv):
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="command", required=True)
@@ -313,15 +271,6 @@ def main(argv):
     one.add_argument("--png")
     one.add_argument("--map", default=SERIAL_MAP,
                      help="data outputs in bit order, or 'any' to fit the assignment")
-    two = sub.add_parser("decisions")
-    two.add_argument("run")
-    two.add_argument("start", type=float)
-    two.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
-    three = sub.add_parser("votes")
-    three.add_argument("run")
-    three.add_argument("--ui", type=float, required=True)
-    three.add_argument("--from", dest="start", type=float, required=True)
-    three.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
     four = sub.add_parser("estimate")
     four.add_argument("run")
     four.add_argument("--ui", type=float, required=True)
@@ -334,7 +283,7 @@ def main(argv):
     args = parser.parse_args(argv)
     if args.vdd <= 0:
         raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
-    commands = {"check": check, "decisions": decisions, "votes": votes, "estimate": estimate}
+    commands = {"check": check, "estimate": estimate}
     commands[args.command](args)
 
 
