@@ -172,6 +172,7 @@ proc lane_deck {options} {
     set outs {}
     for {set m 0} {$m < 16} {incr m} { lappend outs o$m }
 
+    if {[dict exists $options extra]} { append deck [dict get $options extra] }
     if {[dict exists $options control]} {
         append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
         append deck [dict get $options control]
@@ -224,26 +225,45 @@ proc defaults {} {
 }
 
 # Calibration: successive approximation over the six trim bits, all eight
-# samplers at once, through the real pass switch with the line driven.  One
-# ngspice run: it pauses after each bit's trial (two 4 GHz cycles), reads each
-# latch and clears the bit where the sampler said 0, then goes on; mismatch and
-# state are kept throughout.
+# samplers at once, through the real pass switch with the line driven, then
+# dithering by one code as the logic's calibration does: a sampler whose
+# decision reverses at least cal_reversals_needed times while it dithers has
+# nulled its offset; one at an end of the trim range never reverses.  One
+# ngspice run: it pauses after each step (two 4 GHz cycles), reads each
+# sampler's decision and sets the next codes; mismatch and state are kept.
 set cal_step 0.5e-9
+set cal_dither 4
+set cal_reversals_needed 2
 
-# Control lines that read every latch at the pause into q0..q7
-proc read_latches {} {
-    set text "let n = length(time) - 1\n"
-    for {set j 0} {$j < 8} {incr j} { append text "let q$j = v(xslice.q$j)\[n\]\n" }
+# Bench probes for the calibration run: each sampler's latch output is copied
+# (E source, no load) onto a hold capacitor while that sampler is in reset,
+# when its latch is settled; at a pause the hold node is the sampler's last
+# complete decision, wherever its phase stands.  The eight latches settle at
+# eight times a cycle, so no single instant reads them all settled.
+proc hold_probes {} {
+    set text ".model sieslice_hold sw vt={vdd/2} vh=0 ron=100 roff=1e12\n"
+    for {set j 0} {$j < 8} {incr j} {
+        set reset p[expr {($j + 4) % 8}]
+        append text "eqcopy$j qcopy$j 0 xslice.q$j 0 1\n"
+        append text "sqhold$j qcopy$j qhold$j $reset 0 sieslice_hold\n"
+        append text "cqhold$j qhold$j 0 10f\n"
+    }
     return $text
 }
 
-# Control lines that set the trim sources of every sampler to code$j + 1
-proc set_up_codes {} {
+# Control lines that read every sampler's held decision into q0..q7
+proc read_latches {} {
+    set text "let n = length(time) - 1\n"
+    for {set j 0} {$j < 8} {incr j} { append text "let q$j = v(qhold$j)\[n\]\n" }
+    return $text
+}
+
+# Control lines that set the trim sources of every sampler to code$j
+proc apply_codes {} {
     set text ""
     for {set j 0} {$j < 8} {incr j} {
-        append text "let up = code$j + 1\nif up > 63\n let up = 63\nend\n"
         for {set b 0} {$b < 6} {incr b} {
-            append text "let bit = floor(up/[expr {1 << $b}]) - 2*floor(up/[expr {2 << $b}])\n"
+            append text "let bit = floor(code$j/[expr {1 << $b}]) - 2*floor(code$j/[expr {2 << $b}])\n"
             append text "if bit > 0.5\n alter vtr${j}_$b dc = $::vdd\nelse\n alter vtr${j}_$b dc = 0\nend\n"
         }
     }
@@ -252,7 +272,8 @@ proc set_up_codes {} {
 
 proc calibrate {} {
     set half [expr {$::vdd / 2}]
-    set stop [expr {$::warm + 8 * $::cal_step}]
+    set steps [expr {6 + $::cal_dither}]
+    set stop [expr {$::warm + $steps * $::cal_step}]
     set control ""
     for {set j 0} {$j < 8} {incr j} { append control "let code$j = 0\n" }
     for {set bit 5} {$bit >= 0} {incr bit -1} {
@@ -270,14 +291,25 @@ proc calibrate {} {
         }
     }
 
-    # reversal: one step at the final code, one at a code higher
-    append control "stop when time = [format %.4e [expr {$::warm + 7 * $::cal_step}]]\nresume\n"
-    append control [read_latches]
-    for {set j 0} {$j < 8} {incr j} { append control "let low$j = q$j\n" }
-    append control [set_up_codes]
-    append control "resume\n[read_latches]"
+    # dithering: up a code after a one, down after a zero, within 0..63;
+    # a reversal is a step against the one before
     for {set j 0} {$j < 8} {incr j} {
-        append control "echo cal_code$j = \$&code$j\necho rev_low$j = \$&low$j\necho rev_high$j = \$&q$j\n"
+        append control "let way$j = 0\nlet rev$j = 0\n"
+    }
+    for {set k 0} {$k < $::cal_dither} {incr k} {
+        if {$k > 0} { append control [apply_codes] }
+        set until [format %.4e [expr {$::warm + (7 + $k) * $::cal_step}]]
+        append control "stop when time = $until\nresume\n"
+        append control [read_latches]
+        for {set j 0} {$j < 8} {incr j} {
+            append control "if q$j > $half\n let dstep = 1\nelse\n let dstep = -1\nend\n"
+            append control "if way$j * dstep < 0\n let rev$j = rev$j + 1\nend\n"
+            append control "let way$j = dstep\n"
+            append control "let ncode = code$j + dstep\nif ncode >= 0\n if ncode <= 63\n  let code$j = ncode\n end\nend\n"
+        }
+    }
+    for {set j 0} {$j < 8} {incr j} {
+        append control "echo cal_code$j = \$&code$j\necho cal_rev$j = \$&rev$j\n"
     }
     append control "wrdata wave.txt v(pad) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)\n"
 
@@ -286,6 +318,7 @@ proc calibrate {} {
     dict set options trims {32 32 32 32 32 32 32 32}
     dict set options tstop $stop
     dict set options control $control
+    dict set options extra [hold_probes]
     set run [lane_run cal $options]
     set f [open [file join $run waves.txt] w]
     puts $f [join {pad p0 p1 p2 p3 p4 p5 p6 p7} "\n"]
@@ -293,12 +326,15 @@ proc calibrate {} {
     run_all [list $run]
     set m [measures $run]
     set trims {}
-    set reversals 0
+    set counts {}
+    set nulled 0
     for {set j 0} {$j < 8} {incr j} {
         lappend trims [expr {int([dict get $m cal_code$j])}]
-        if {[dict get $m rev_low$j] > $half && [dict get $m rev_high$j] <= $half} { incr reversals }
+        set count [expr {int([dict get $m cal_rev$j])}]
+        lappend counts $count
+        if {$count >= $::cal_reversals_needed} { incr nulled }
     }
-    return [list $trims $reversals $run]
+    return [list $trims $counts $nulled $run]
 }
 
 # The bring-up retimer has its own bit order: let the checker fit it
@@ -314,20 +350,13 @@ proc score {run} {
                          --regen $::regen {*}[map_args]]]
 }
 
-# Figures of a python step, as a dict
-proc figures {text} {
-    set result {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)} $line -> key value]} { dict set result $key $value }
-    }
-    return $result
-}
-
 proc bench_lane {} {
     progress "calibration through the pass switch, line driven"
-    lassign [calibrate] trims reversals cal
+    lassign [calibrate] trims counts nulled cal
     puts "cal_trims = [join $trims ,]"
-    puts "cal_reversals = $reversals"
+    puts "cal_reversal_counts = [join $counts ,]"
+    # samplers that reversed at least cal_reversals_needed times while dithering
+    puts "cal_reversals = $nulled"
 
     # first codes from the calibration run: the pad's crossings against the
     # data sampling clocks give the phase step; a fit of the pad at the

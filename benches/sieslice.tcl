@@ -149,17 +149,23 @@ proc check_log {run} {
     if {$::status($run) ne "ok"} { fail "$run: ngspice exited with an error" }
 }
 
-# Read 'name = value' lines from a run's log.
-proc measures {run} {
-    set f [open [file join $run run.log]]
+# 'name = value' lines of a text, as a dict
+proc figures {text} {
     set result {}
-    foreach line [split [read $f] "\n"] {
+    foreach line [split $text "\n"] {
         if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> key value]} {
             dict set result $key $value
         }
     }
-    close $f
     return $result
+}
+
+# 'name = value' lines of a run's log
+proc measures {run} {
+    set f [open [file join $run run.log]]
+    set text [read $f]
+    close $f
+    return [figures $text]
 }
 
 proc python {args} {

@@ -60,8 +60,8 @@ def write_run(folder, order, latency=20, flip=None, amplitudes=(0.05, 0.06, 0.07
         cycle = np.floor((t - j * UI / 2 + 100e-12) / (4 * UI)).astype(int)
         bit = sent[(4 * cycle + 5 + k) % 127]
         value = amplitudes[k] * (2 * bit - 1)
-        nets[f"xslice.xs{j}.xsum.op"] = 0.5 + value / 2
-        nets[f"xslice.xs{j}.xsum.on"] = 0.5 - value / 2
+        nets[f"xslice.xs{j}.op"] = 0.5 + value / 2
+        nets[f"xslice.xs{j}.on"] = 0.5 - value / 2
     return save_run(folder, t, nets)
 
 

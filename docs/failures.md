@@ -148,10 +148,30 @@ and ff, so the bench stopped there. The receiver capacitance now comes from the 
 S11 run itself, as the admittance at 2 GHz less the pad's 150 fF × cfac.
 
 ## Calibration decisions do not repeat (open)
-The calibration's reversal check found no reversal on any sampler at any corner: each
-sampler gave the same decision at its final code and one code above, and some gave the
-opposite of what they had given at the same code during the search. Sampler 1 ends at
-code 0 and sampler 4 at 48 to 56 at every corner, which would be offsets beyond the trim
-range. Suspected causes, not yet separated: the driven line couples through the open pass
-gate's off capacitance into the shunted input (an estimated 10 mV on each edge), and the
-latch's threshold depends on its stored state by a few millivolts. Still open.
+The calibration's reversal check found no reversal on any sampler at any corner. Runs of
+the tt lane in calibration (outside the bench, seed as in the lane) separated the causes:
+
+- Not the driven line. One sampler in calibration with the pad quiet and with PRBS7 of
+  ±165 mV through 25 ohm gives the same summer output within 0.3 mV (sd over 18 cycles).
+- Not drift at a fixed code. With the trims held, every sampler's summer output at the
+  regeneration instant stays within 1.2 mV (sd) over 3 ns.
+- The read. The bench read each latch at the pause instant, but the eight latches settle
+  at eight instants of each cycle, so one or two were always mid-transition (readings of
+  0.08 V and 0.11 V). The bench now copies each latch onto a hold capacitor while that
+  sampler is in reset and reads the hold.
+- The regeneration pair sees an attenuated, history-dependent input. Its PMOS isolation
+  switches pass the summer outputs at a common mode near 0.4 V, where they conduct
+  poorly: at the isolation instant sp − sn is 0.25 to 0.6 of op − on, and the part of
+  op − on that the trim kicks build late in the evaluation hardly reaches it. At the same
+  trim code a sampler's op − on differs by up to 8 mV from one visit to the next,
+  following its own previous decision, and the pair's own offset (up to +10 mV at sp − sn
+  on samplers 1 and 2) is large against that input. A sampler whose code dithers by one
+  step therefore keeps its decision for several steps: in the lane at tt the dithering
+  after the search reversed 0 or 1 times in 6 steps on each sampler (a run of the
+  calibration alone with 6 dithering steps; the bench runs 4).
+- Sampler 1's offset is beyond the trim: at code 0 its decision is still 0.
+
+Fix, open for the offset milestone: isolation switches that pass the summer's low common
+mode (NMOS or transmission gates), and an SR latch whose output does not couple back into
+the regeneration nodes (the NMOS-only latch with auxiliary pull-downs that the
+specification names); then the offset bench over 32 instances shows the residual.

@@ -7,7 +7,7 @@ built yet says which part will show it.
 | # | finding | test or run | result |
 |---|---|---|---|
 | F1 | return loss fails at ss with 80 fF of receiver | `pad` bench at tt, ss and ff (and ss with cwire doubled) with the clocks running; the receiver's capacitance beside the pad is printed as `cap_receiver_ff`, and the datasheet has the capacitance table | met: tt 13.36 dB, ss 11.69 dB, ff 14.19 dB (standalone `pad` runs); receiver 26.5, 26.5 and 30.5 fF against the 60 fF budget; ss with doubled wires not yet run |
-| F2 | shunt calibration switch cannot null the offset | `lane` calibrates all eight samplers through the series pass switch, line driven, and prints the trims and the reversals | run: the switch and its shunt are in, but the lane at tt shows no reversals (`cal_reversals = 0`), so calibration does not yet null reliably; open, see the design failures |
+| F2 | shunt calibration switch cannot null the offset | `lane` calibrates all eight samplers through the series pass switch, line driven: successive approximation, then 4 steps of one-code dithering; prints the trims, each sampler's reversal count and `cal_reversals` (samplers with 2 or more) | run: the switch and its shunt are in and the line does not disturb calibration (0.3 mV), but the samplers reverse 0 or 1 times while dithering, so calibration does not yet null; the cause is in the regeneration pair and SR latch (design failures); open for the offset milestone |
 | F3 | a sampler beyond the trim never times out | `logic` bench, one and two samplers out of range | not built yet (logic, next milestone) |
 | F4 | the trim as eye probe is clipped | `logic` bench, tap search by interpolator code | not built yet (logic, next milestone) |
 | F5 | tap search overruns the training time | `logic` bench, lock_us and each step's time | not built yet (logic, next milestone) |
