@@ -36,25 +36,37 @@ no error rate: it gives the bits it checked.
 
 | figure | value | requirement | run |
 |---|---|---|---|
-| PRBS7 at 16 Gb/s, tt, whole transistor lane | 0 errors in 128 checked bits | 0 errors in ≥ 127 bits | `lane` bench, tt, standalone (codes: interpolator 59, tap 9, neighbour 0.5 UI) |
-| summer eye at the regeneration instant, tt | 305 mV | ≥ 40 mV at ss | same |
+| PRBS7 at 16 Gb/s, whole transistor lane | 0 errors in 128 checked bits at tt, ss and ff | 0 errors in ≥ 127 bits at every corner | `lane` bench in the CI `signoff run` of commit 8ca8363 (codes from its own search: interpolator 59 / 0 / 55 and tap 9 / 10 / 8 at tt / ss / ff) |
+| summer eye at the regeneration instant | 291 mV tt, 196 mV ss, 348 mV ff | ≥ 40 mV at ss | same |
 | energy per bit, tt | 0.246 pJ/bit: driver 0.026, termination 0.154, samplers 0.019, clock path 0.042, retimer 0.006 | ≤ 0.6 | same |
-| pad mid-level against vref, tt | +1.8 mV | | same |
-| return loss at the pad to 8 GHz | 13.36 dB tt, 11.69 dB ss, 14.19 dB ff | ≥ 10 dB | `pad` bench, standalone at each corner |
-| receiver capacitance beside the pad | 26.5 fF tt, 26.5 fF ss, 30.5 fF ff | ≤ 60 fF at ss | same |
+| pad mid-level against vref | +1.8 mV tt, +4.9 mV ss, +1.2 mV ff | | same |
+| offset calibration, tt: trims / reversals in 4 dithering steps | 19, 0, 8, 41, 52, 12, 23, 21 / 0, 0, 0, 1, 0, 0, 0, 1 | every sampler reverses (design review, F2) | same; **not met** |
+| return loss at the pad to 8 GHz | 13.36 dB tt, 11.69 dB ss, 14.19 dB ff | ≥ 10 dB | `pad` bench in the same run |
+| receiver capacitance beside the pad | 29.5 fF tt, 26.5 fF ss, 30.5 fF ff | ≤ 60 fF at ss | same |
+| stretch: PRBS7 at 20 Gb/s, tt | 0 errors in 128 bits, eye 225 mV | 0 errors | `lane` bench in the same run |
+| stretch: wires doubled (cwire 0.3 fF) | ss: 0 errors, eye 237 mV, return loss 11.67 dB; tt: 0.2525 pJ/bit | 0 errors, ≥ 40 mV, ≥ 10 dB, ≤ 0.6 | same |
+| stretch: return loss ≥ 12 dB | 11.69 dB at ss | ≥ 12 dB | same; **missed** |
 | trace loss at 8 GHz (25 mm) | 4.99 dB | 5 dB | `python benches/channel.py report`, tt |
 | FEXT at 8 GHz, trace | −24.98 dB | −25 dB | same |
 | whole channel loss at 8 GHz (bumps, pads) | 5.51 dB | | same |
 
-Not met or not built yet, each listed in `signoff/pending`: the lane at ss and ff (not yet run through), the
-interpolator, offset, model and logic rows, and the calibration's reversal check, which
-does not yet see a reversal on any sampler (design failures, `docs/failures.md`).
+Not met or not built yet, each listed in `signoff/pending`: the interpolator, offset,
+model and logic rows. The lane's own offset calibration does not yet null: after the
+successive approximation, its four steps of one-code dithering give two reversals on one
+sampler of the eight at ss and at ff and on none at tt, and sampler 1 ends at code 0
+with its decision unchanged, beyond the trim range. The cause lies in the regeneration pair and SR latch (design failures,
+`docs/failures.md`); the lane is error-free with these trims because its eye is wide.
 
 The codes of the lane run come from the bench's own search, not from the logic: it
 calibrates the eight samplers through the real pass switch with a successive
-approximation, estimates the interpolator step and the DFE tap from the calibration
-run's pad waveform, and tries the two codes either side of the estimate with the
-neighbour at half a UI and aligned. The RTL training will replace this search.
+approximation and one-code dithering, estimates the interpolator step and the DFE tap
+from the calibration run's pad waveform, and tries the two codes either side of the
+estimate with the neighbour at half a UI and aligned. The RTL training will replace this
+search.
+
+The eye plot below is from a standalone `make lane` run at tt of commit d537a2e, before
+the calibration's read-out and dithering changed (trims 15, 0, 12, 39, 56, 8, 19, 19;
+eye 305 mV, 0 errors in 128 bits); it has not been redrawn since.
 
 ![eye at tt](docs/eye_tt.png)
 

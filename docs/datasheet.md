@@ -17,7 +17,7 @@ opens during offset calibration.
 | one summer, clock low | 2.54–2.84 fF | 2.27–2.47 fF | 2.90–3.32 fF | `benches/sampler_cap.sp` |
 | one summer, clock high | 2.93–4.25 fF | 2.34–2.50 fF | 3.94–5.23 fF | `benches/sampler_cap.sp` |
 | one summer, calibration (switch open) | 0.36 fF | 0.34 fF | 0.38 fF | `benches/sampler_cap.sp` |
-| whole receiver beside the pad, four samplers evaluating | 26.5 fF | | | `pad` bench, tt |
+| whole receiver beside the pad, four samplers evaluating | 29.5 fF | 26.5 fF | 30.5 fF | `pad` bench in the CI `signoff run` of commit 8ca8363 |
 
 The summer figures were taken before the calibration shunt was widened from 2 to 16 fins
 (see the design failures); the whole-receiver figure includes it. The review's budget is
