@@ -159,10 +159,13 @@ the tt lane in calibration (outside the bench, seed as in the lane) separated th
   at eight instants of each cycle, so one or two were always mid-transition (readings of
   0.08 V and 0.11 V). The bench now copies each latch onto a hold capacitor while that
   sampler is in reset and reads the hold.
-- The regeneration pair sees an attenuated, history-dependent input. Its PMOS isolation
+- The regeneration pair sees a delayed, history-dependent input. Its PMOS isolation
   switches pass the summer outputs at a common mode near 0.4 V, where they conduct
-  poorly: at the isolation instant sp − sn is 0.25 to 0.6 of op − on, and the part of
-  op − on that the trim kicks build late in the evaluation hardly reaches it. At the same
+  poorly: sp and sn trail op and on by 50 to 70 mV as they fall, and the part of op − on
+  that the trim kicks build late in the evaluation hardly reaches them. At the regeneration
+  clock's mid-swing, sp − sn over op − on ranged from −0.27 to 1.27 across the eight
+  samplers (two runs of the tt lane with trim codes held in turn), so the pair does not
+  decide on op − on. At the same
   trim code a sampler's op − on differs by up to 8 mV from one visit to the next,
   following its own previous decision, and the pair's own offset (up to +10 mV at sp − sn
   on samplers 1 and 2) is large against that input. A sampler whose code dithers by one
