@@ -12,7 +12,7 @@ import numpy as np
 
 REPO = Path(__file__).resolve().parents[1]
 PKG = REPO / "lane" / "pkg.sp"
-PLOT = REPO / "docs" / "channel_loss.png"
+PLOT = REPO / "doc" / "channel_loss.png"
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 Z0 = 50.0
 
@@ -390,7 +390,7 @@ def _plot(f, St, Sc, path, corner):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
-    r = sub.add_parser("report", help="losses, FEXT, pulse check; writes docs/channel_loss.png")
+    r = sub.add_parser("report", help="losses, FEXT, pulse check; writes doc/channel_loss.png")
     r.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     r.add_argument("--no-plot", action="store_true")
     s = sub.add_parser("touchstone", help="write the .s4p of pkg_channel")

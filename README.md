@@ -31,7 +31,7 @@ and signoff never runs them.
 Figures come from the schematic netlists (nothing is extracted on this kit), with
 10 mV sigma threshold mismatch on every device from the header's fixed seed in the lane.
 Each names the run that made it; the block figures are in the datasheet
-(`docs/datasheet.md`). ngspice's devices are silent in transient, so a PRBS run proves
+(`doc/datasheet.md`). ngspice's devices are silent in transient, so a PRBS run proves
 no error rate: it gives the bits it checked.
 
 | figure | value | requirement | run |
@@ -55,7 +55,7 @@ model and logic rows. The lane's own offset calibration does not yet null: after
 successive approximation, its four steps of one-code dithering give two reversals on one
 sampler of the eight at ss and at ff and on none at tt, and sampler 1 ends at code 0
 with its decision unchanged, beyond the trim range. The cause lies in the regeneration pair and SR latch (design failures,
-`docs/failures.md`); the lane is error-free with these trims because its eye is wide.
+`doc/failures.md`); the lane is error-free with these trims because its eye is wide.
 
 The codes of the lane run come from the bench's own search, not from the logic: it
 calibrates the eight samplers through the real pass switch with a successive
@@ -68,12 +68,12 @@ The eye plot below is from a standalone `make lane` run at tt of commit d537a2e,
 the calibration's read-out and dithering changed (trims 15, 0, 12, 39, 56, 8, 19, 19;
 eye 305 mV, 0 errors in 128 bits); it has not been redrawn since.
 
-![eye at tt](docs/eye_tt.png)
+![eye at tt](doc/eye_tt.png)
 
 ## Set-up
 
 ```
-make lane     # the lane at tt: errors, eye, energy, and docs/eye_tt.png
+make lane     # the lane at tt: errors, eye, energy, and doc/eye_tt.png
 make test     # the tests
 ```
 
