@@ -1,0 +1,77 @@
+"""Model command line"""
+
+import argparse
+import sys
+
+from .char import CharError, load
+from .lane import AGGRESSOR_SEED, PRBS7_PERIOD, Lane, ModelError, prbs7
+from .report import EDGE_TAP, SKEW_STEPS, pda_eyes, report_lines
+
+
+def progress(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def report(args):
+    lane = Lane(load(args.char))
+    lines, worst, _ = report_lines(lane, args.skew_steps, progress)
+    print("\n".join(lines))
+    if args.png:
+        from .plot import bathtub_png
+        bathtub_png(lane, worst, args.png)
+
+
+def eye(args):
+    lane = Lane(load(args.char))
+    a = prbs7(PRBS7_PERIOD, AGGRESSOR_SEED)
+    model_eye, each = lane.eye(args.code, args.tap, args.edge_tap, args.skew, a=a)
+    output, inner = pda_eyes(lane, args.tap, args.skew, args.code)
+    print(f"model_eye_mv = {model_eye:.1f}")
+    for k, value in enumerate(each):
+        print(f"model_eye_d{k}_mv = {value:.1f}")
+    print(f"pda_eye_mv = {output:.1f}")
+    print(f"pda_eye_input_mv = {inner:.1f}")
+
+
+def bathtub(args):
+    lane = Lane(load(args.char))
+    lines, worst, _ = report_lines(lane, args.skew_steps, progress)
+    print("\n".join(line for line in lines if line.startswith(("#", "margin_", "pi_code", "dfe_tap",
+                                                              "aggressor_skew", "timing_eye"))))
+    from .plot import bathtub_png
+    bathtub_png(lane, worst, args.png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m model")
+    sub = parser.add_subparsers(dest="command", required=True)
+    one = sub.add_parser("report", help="codes, margins, eyes and budget terms")
+    one.add_argument("char")
+    one.add_argument("--skew-steps", type=int, default=SKEW_STEPS)
+    one.add_argument("--png")
+    two = sub.add_parser("eye", help="model eye at given codes")
+    two.add_argument("char")
+    two.add_argument("--code", type=int, required=True)
+    two.add_argument("--tap", type=int, required=True)
+    two.add_argument("--skew", type=float, required=True)
+    two.add_argument("--edge-tap", type=int, default=EDGE_TAP)
+    three = sub.add_parser("bathtub", help="bathtub plot at the trained codes")
+    three.add_argument("char")
+    three.add_argument("--png", required=True)
+    three.add_argument("--skew-steps", type=int, default=SKEW_STEPS)
+    args = parser.parse_args(argv)
+    if getattr(args, "skew_steps", 1) < 1:
+        parser.error("--skew-steps must be at least 1")
+    if args.command == "eye":
+        if not 0 <= args.code < 64 or not 0 <= args.tap < 16 or not 0 <= args.edge_tap < 16:
+            parser.error("--code is 0..63, --tap and --edge-tap 0..15")
+    try:
+        {"report": report, "eye": eye, "bathtub": bathtub}[args.command](args)
+    except (CharError, ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

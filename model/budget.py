@@ -1,0 +1,92 @@
+"""Timing budget and margins"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .pda import BER_TARGET, OFFSET_MV, RJ_PS_RMS, Q_inverse
+
+Q_TARGET = Q_inverse(BER_TARGET)   # 7.03 at 1e-12
+QUIET_MV = 1e-6                    # noise that leaves the worst-case levels as they are
+DUTY_NOMINAL_PCT = 50.0
+
+
+@dataclass
+class Budget:
+    """Each term in ps per side."""
+    rj_ps: float         # in the bathtub: jitter alone on the noise-free eye
+    noise_ps: float      # in the bathtub: voltage noise alone, through the eye's slope
+    offset_ps: float     # in volts before the timing eye is read: residual offset alone
+    dither_ps: float     # margins read at the lock code -1 and +1 through code_ps
+    phase_ps: float      # deducted: worst data-phase error over the mismatch seeds
+    duty_ps: float       # deducted: worst converter duty error over the seeds
+
+
+@dataclass
+class Margins:
+    left_ui: float
+    right_ui: float
+    width_ps: float      # 1e-12 timing eye at the lock code, before deductions
+    budget: Budget
+
+
+def phase_error_ps(char):
+    """Worst data-phase error over the seeds, read against the mean edge phase.
+
+    For each seed, d_j is the shift of p(j) - p(0) from the mismatch-free
+    clock; the bang-bang loop removes the common shift of the edge phases,
+    so the data phases are measured from their mean: max |d_2k - mean(d_odd)|.
+    """
+    nominal = char.phase_offsets()
+    worst = 0.0
+    for spacing in char.spacing_seeds:
+        d = char.phase_offsets(spacing) - nominal
+        worst = max(worst, float(np.max(np.abs(d[0::2] - d[1::2].mean()))))
+    return worst
+
+
+def duty_error_ps(char):
+    """Worst |duty - 50 %| of the 8 GHz period (2 UI) over the seeds, I and Q."""
+    return float(np.max(np.abs(char.duty_seeds - DUTY_NOMINAL_PCT)) / 100 * 2 * char.UI)
+
+
+def dither_ps(char, code):
+    """The larger code step either side of the lock code, from the code-to-time table."""
+    t = char.code_time([code - 1, code, code + 1])
+    return float(max(t[1] - t[0], t[2] - t[1]))
+
+
+def _edges(peak, s_point, sigma_v, offset_mv, sigma_t):
+    found = peak.bathtub(sigma_v, offset_mv, sigma_t).edges(s_point)
+    return (np.nan, np.nan) if found is None else found
+
+
+def term_alone(peak, s_point, sigma_v=QUIET_MV, offset_mv=0.0, sigma_t=0.0):
+    """How far one term alone moves the worst side's 1e-12 edge of the noise-free eye."""
+    left0, right0 = _edges(peak, s_point, QUIET_MV, 0.0, 0.0)
+    left, right = _edges(peak, s_point, sigma_v, offset_mv, sigma_t)
+    return float(max(left - left0, right0 - right))
+
+
+def margins(lane, peak, code, sigma_v):
+    """Margins each side at the lock code +-1 (worst of the two), clock spreads deducted."""
+    char = lane.char
+    tub = peak.bathtub(sigma_v)
+    left, right = [], []
+    for c in (code - 1, code + 1):
+        for s in lane.sampler_offsets(char.code_time(c)):
+            m_left, m_right = tub.margins(s)
+            left.append(m_left)
+            right.append(m_right)
+    width = min(sum(tub.margins(s)) for s in lane.sampler_offsets(char.code_time(code)))
+    s_lock = float(np.mean(lane.sampler_offsets(char.code_time(code))))
+    budget = Budget(
+        rj_ps=term_alone(peak, s_lock, sigma_t=RJ_PS_RMS),
+        noise_ps=term_alone(peak, s_lock, sigma_v=sigma_v),
+        offset_ps=term_alone(peak, s_lock, offset_mv=OFFSET_MV),
+        dither_ps=dither_ps(char, code),
+        phase_ps=phase_error_ps(char),
+        duty_ps=duty_error_ps(char))
+    deducted = budget.phase_ps + budget.duty_ps
+    return Margins(left_ui=(min(left) - deducted) / lane.UI, right_ui=(min(right) - deducted) / lane.UI,
+                   width_ps=width, budget=budget)

@@ -1,0 +1,106 @@
+"""Codes, margins and eyes over the aggressor sweep"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import budget
+from .cdr import Trainer, tap_search
+from .lane import AGGRESSOR_SEED, PRBS7_PERIOD, prbs7
+from .pda import BER_TARGET, OFFSET_MV, RJ_PS_RMS, PeakDistortion
+
+SKEW_STEPS = 8     # plan (R1): the aggressor's phase over one UI
+EDGE_TAP = 0       # edge samplers keep their reset tap code
+
+
+@dataclass
+class PhaseResult:
+    skew_ui: float
+    tap: int
+    code: int
+    lock_ps: float
+    margins: budget.Margins
+    pda_eye_mv: float
+    pda_eye_input_mv: float
+    trainer: Trainer
+
+
+def pda_eyes(lane, tap, skew_ui, code):
+    """Worst-case eye of the four data samplers at a code: summer output and input."""
+    s = lane.sampler_offsets(lane.char.code_time(code))
+    peak = PeakDistortion(lane, tap, skew_ui, s=s)
+    return float(peak.eye_output().min()), float(peak.eye_input().min())
+
+
+def evaluate_phase(lane, skew_ui):
+    trainer = Trainer(lane, skew_ui)
+    choice = tap_search(trainer, lane.char.sigma_v, EDGE_TAP)
+    code = choice.lock.code
+    peak = PeakDistortion(lane, choice.tap, skew_ui)
+    margins = budget.margins(lane, peak, code, lane.char.sigma_v)
+    output, inner = pda_eyes(lane, choice.tap, skew_ui, code)
+    return PhaseResult(skew_ui=skew_ui, tap=choice.tap, code=code, lock_ps=choice.lock.lock_ps,
+                       margins=margins, pda_eye_mv=output, pda_eye_input_mv=inner, trainer=trainer)
+
+
+def worst_phase(results):
+    """The phase with the smallest margin on either side; ties go to the smaller PDA eye."""
+    return min(results, key=lambda r: (min(r.margins.left_ui, r.margins.right_ui), r.pda_eye_mv))
+
+
+def evaluate(lane, skew_steps=SKEW_STEPS, progress=None):
+    results = []
+    for step in range(skew_steps):
+        skew = step / skew_steps
+        results.append(evaluate_phase(lane, skew))
+        if progress:
+            progress(f"aggressor at {skew:.3f} UI: tap {results[-1].tap}, code {results[-1].code}")
+    return worst_phase(results), results
+
+
+def report_lines(lane, skew_steps=SKEW_STEPS, progress=None):
+    worst, results = evaluate(lane, skew_steps, progress)
+    char = lane.char
+    a = prbs7(PRBS7_PERIOD, AGGRESSOR_SEED)
+    model_eye, _ = lane.eye(worst.code, worst.tap, EDGE_TAP, worst.skew_ui, a=a)
+    lock = worst.trainer.lock(worst.tap, EDGE_TAP)
+    slope = worst.trainer.vote_slope(lock, worst.tap, EDGE_TAP)
+    terms = worst.margins.budget
+    lines = [
+        "# sieslice model: peak distortion on the characterisation's pulses"
+        + (f" (corner {char.corner})" if char.corner else ""),
+        f"# error rates are estimates: worst-case victim and aggressor patterns, Gaussian voltage noise "
+        f"{char.sigma_v:g} mV rms at the summer input, {RJ_PS_RMS:g} ps rms random jitter, "
+        f"residual offset {OFFSET_MV:g} mV at its worse sign",
+        "# margins at the lock code -1 and +1 (worst), data-phase and duty errors deducted; "
+        "budget terms in ps per side, rj and noise inside the bathtub, offset in volts",
+        f"pi_code = {worst.code}",
+        f"dfe_tap = {worst.tap}",
+        f"edge_tap = {EDGE_TAP}",
+        f"aggressor_skew_ui = {worst.skew_ui:.3f}",
+        f"margin_left_ui = {worst.margins.left_ui:.3f}",
+        f"margin_right_ui = {worst.margins.right_ui:.3f}",
+        f"model_eye_mv = {model_eye:.1f}",
+        f"pda_eye_mv = {worst.pda_eye_mv:.1f}",
+        f"pda_eye_input_mv = {worst.pda_eye_input_mv:.1f}",
+        f"timing_eye_ui = {worst.margins.width_ps / lane.UI:.3f}",
+        f"budget_rj_ps = {terms.rj_ps:.2f}",
+        f"budget_noise_ps = {terms.noise_ps:.2f}",
+        f"budget_offset_ps = {terms.offset_ps:.2f}",
+        f"budget_dither_ps = {terms.dither_ps:.2f}",
+        f"budget_phase_ps = {terms.phase_ps:.2f}",
+        f"budget_duty_ps = {terms.duty_ps:.2f}",
+        f"vote_slope_per_ps = {slope:.4f}",
+        f"lock_ps = {lock.lock_ps:.2f}",
+        f"ber_target = {BER_TARGET:g}",
+        f"noise_mv_rms = {char.sigma_v:g}",
+        f"rj_ps_rms = {RJ_PS_RMS:g}",
+        f"offset_mv = {OFFSET_MV:g}",
+    ]
+    if np.isfinite(char.superposition_error):
+        lines.append(f"superposition_error_mv = {char.superposition_error:g}")
+    for r in results:
+        tag = f"{round(1000 * r.skew_ui):03d}"
+        lines.append(f"skew_{tag}_margin_ui = {min(r.margins.left_ui, r.margins.right_ui):.3f}")
+        lines.append(f"skew_{tag}_pda_eye_mv = {r.pda_eye_mv:.1f}")
+    return lines, worst, results
