@@ -8,7 +8,7 @@ from scipy.special import ndtr, ndtri
 BER_TARGET = 1e-12      # specification: timing margin at an estimated 1e-12
 RJ_PS_RMS = 0.3         # specification: random jitter
 OFFSET_MV = 12.0        # specification: residual offset after trim
-STEP_PS = 0.05          # bathtub time step
+STEP_PS = 0.02          # bathtub time step
 RJ_SIGMAS = 9           # jitter kernel half-width: Q(9) = 1e-19 keeps its truncation below the target
 CLOSED = None
 

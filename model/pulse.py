@@ -6,6 +6,7 @@ import numpy as np
 
 FWHM_PER_SIGMA = 2 * math.sqrt(2 * math.log(2))
 KERNEL_SIGMAS = 4
+PEAK_SHARE = 0.02
 
 
 def aperture_weights(window_ps, dt_ps):
@@ -35,8 +36,25 @@ class Pulse:
 
     @property
     def peak(self):
-        """Time of the largest sample (the main cursor's reference)."""
-        return self.times[int(np.argmax(self.values))]
+        """Time of the main cursor: the vertex of a parabola through the samples
+        within 2 % of the largest, so that a flat top gives its middle."""
+        i = int(np.argmax(self.values))
+        top = self.values[i]
+        first, last = i, i
+        while first > 0 and self.values[first - 1] >= (1 - PEAK_SHARE) * top:
+            first -= 1
+        while last < len(self.values) - 1 and self.values[last + 1] >= (1 - PEAK_SHARE) * top:
+            last += 1
+        if last - first < 2:
+            return float(self.times[i])
+        t = self.times[first:last + 1]
+        v = self.values[first:last + 1]
+        if np.ptp(v) <= 1e-9 * abs(top):
+            return float(t.mean())
+        a, b, _ = np.polyfit(t - t.mean(), v, 2)
+        if a >= 0:
+            return float(t.mean())
+        return float(np.clip(t.mean() - b / (2 * a), t[0], t[-1]))
 
     def area(self):
         return self.values.sum() * self.dt

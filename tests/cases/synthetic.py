@@ -11,7 +11,7 @@ LENGTH_UI = 48
 SUMMER_IN = [-150, -100, -50, -20, -10, -5, -2, 2, 5, 10, 20, 50, 100, 150]
 
 
-def two_pole_step(x, tau1=22.0, tau2=9.0, tail=0.08, tau_tail=400.0):
+def two_pole_step(x, tau1=35.0, tau2=12.0, tail=0.12, tau_tail=400.0):
     """Unit step through two poles with a slow skin-effect tail; zero before x = 0."""
     x = np.maximum(x, 0.0)
     fast = 1 - (tau1 * np.exp(-x / tau1) - tau2 * np.exp(-x / tau2)) / (tau1 - tau2)
@@ -29,18 +29,30 @@ def channel_pulses(delay=150.0, swing=330.0, reflection=0.04, fext=0.06):
     return t, h, g
 
 
-def triangles(cursors, centre=400.0, half_width=20.0):
-    """A pulse of narrow triangles: value cursors[j] at centre + j UI, zero at other UIs."""
+def triangles(cursors, centre=400.0, half_width=20.0, flat=1.0):
+    """Narrow flat-topped triangles: value cursors[j] at centre + j UI, zero at other UIs.
+
+    The top is flat for +-flat ps, so a cursor between two samples keeps its value."""
     t = DT * np.arange(int(LENGTH_UI * UI / DT))
     h = np.zeros_like(t)
     for j, value in cursors.items():
-        h += value * np.maximum(0.0, 1 - np.abs(t - centre - j * UI) / half_width)
+        distance = np.abs(t - centre - j * UI)
+        h += value * np.clip((half_width - distance) / (half_width - flat), 0.0, 1.0)
     return h
 
 
-def clock(step=1.953125, inl=0.8, start=10.0, spacing=None):
+def raised_cosine(centre=400.0, height=200.0):
+    """h cos^2(pi (t - centre) / 2 UI) within one UI of the centre: no ISI at the centre,
+    cursor sum equal to the height at every phase, crossings at +-UI/2."""
+    t = DT * np.arange(int(LENGTH_UI * UI / DT))
+    x = (t - centre) / UI
+    return np.where(np.abs(x) < 1, height * np.cos(np.pi * x / 2) ** 2, 0.0)
+
+
+def clock(step=1.953125, inl=0.8, start=10.0, spacing=None, code_ps=None):
     codes = np.arange(64)
-    code_ps = start + step * codes + inl * np.sin(2 * np.pi * codes / 16)
+    if code_ps is None:
+        code_ps = start + step * codes + inl * np.sin(2 * np.pi * codes / 16)
     spacing = np.full(8, UI / 2) if spacing is None else np.asarray(spacing, dtype=float)
     seeds = [1, 2, 3, 4]
     rng = np.random.default_rng(11)
@@ -60,16 +72,17 @@ def clock(step=1.953125, inl=0.8, start=10.0, spacing=None):
     }
 
 
-def summer(gain=4.4, limit=300.0, tap_per_code=2.45, aperture=7.0, window=10.0, noise=0.9):
-    x = np.array(SUMMER_IN, dtype=float)
+def summer(gain=4.4, limit=300.0, tap_per_code=2.45, compression=0.005, aperture=7.0, window=10.0,
+           noise=0.9, linear=False):
+    x = np.array(([-400] if linear else []) + SUMMER_IN + ([400] if linear else []), dtype=float)
     codes = np.arange(16)
     return {
         "source": "synthetic",
         "in_mv": list(x),
-        "out_mv": list(limit * np.tanh(gain * x / limit)),
+        "out_mv": list(gain * x if linear else limit * np.tanh(gain * x / limit)),
         "gain_small": gain,
         "tap_mv_per_code": tap_per_code,
-        "tap_mv": list(tap_per_code * codes * (1 - 0.005 * codes)),
+        "tap_mv": list(tap_per_code * codes * (1 - compression * codes)),
         "aperture_ps": aperture,
         "window_ps": window,
         "noise_mv_rms": noise,
