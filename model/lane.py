@@ -109,8 +109,9 @@ class Lane:
             n = np.arange(math.ceil((p.t0 + delay) / delta), math.floor((p.end + delay) / delta) + 1)
             base = np.zeros(period_points)
             np.add.at(base, n % period_points, p(n * delta - delay))
-            for j in np.nonzero(np.asarray(bits))[0]:
-                table += np.roll(base, j * points_per_ui)
+            for j, bit in enumerate(np.asarray(bits, dtype=float)):
+                if bit:
+                    table += bit * np.roll(base, j * points_per_ui)
         return delta * np.arange(period_points), table
 
     # sampling instants
@@ -194,10 +195,17 @@ class Lane:
         out = self._batch(self.char.code_time(code), b, a, skew_ui, tap, edge_tap, False, len(b))
         return LaneRun(*(getattr(out, name)[0] for name in LaneRun.__dataclass_fields__))
 
-    def votes(self, code, data_bits, tap=0, edge_tap=0, agg_bits=None, skew_ui=0.0, first=0):
-        """Mean qualified vote (+1 early, -1 late) over edges first.. of a run."""
+    def votes(self, code, data_bits, tap=0, edge_tap=0, agg_bits=None, skew_ui=0.0, first=0, last=None):
+        """Mean qualified vote (+1 early, -1 late) over edges first..last-1 of a run."""
         out = self.run(code, data_bits, tap, edge_tap, agg_bits, skew_ui)
-        return float(mean_vote(out.votes[first:]))
+        return float(mean_vote(out.votes[first:last]))
+
+    def vote_slope(self, tap, edge_tap=0, skew_ui=0.0):
+        """d(mean vote)/d(time) per ps at the bang-bang lock point on PRBS7, and the lock."""
+        from .cdr import Trainer
+        trainer = Trainer(self, skew_ui)
+        lock = trainer.lock(tap, edge_tap)
+        return trainer.vote_slope(lock, tap, edge_tap), lock
 
     # periodic patterns (PRBS7 in steady state)
     def periodic(self, p0, tap, edge_tap=0, skew_ui=0.0, b=None, a=None):

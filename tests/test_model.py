@@ -120,6 +120,21 @@ def test_lane_samples_the_cursor_at_the_aperture():
     assert np.array_equal(out.data, bits)
 
 
+def test_aggressor_arrives_skew_ui_after_its_bit():
+    print("aggressor pulse -40 mV a quarter UI before the victim's cursor: seen at skew 0.25, not at 0")
+    h = synthetic.triangles({0: 200.0}, centre=CENTRE)
+    g = synthetic.triangles({0: -40.0}, centre=CENTRE - UI / 4, half_width=10.0)
+    lane = lane_of(synthetic.char(h=h, g=g, summer_options=dict(QUIET, linear=True),
+                                  clock_options=dict(start=START, step=STEP, inl=0.0)))
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    agg = np.array([1, 1, 0, 0, 1, 0, 1, 1])
+    zero = lane.char.zero_level
+    quarter = lane.run(0, bits, agg_bits=agg, skew_ui=0.25)
+    assert np.allclose(quarter.input_mv, zero + 200 * bits - 40 * agg)
+    aligned = lane.run(0, bits, agg_bits=agg, skew_ui=0.0)
+    assert np.allclose(aligned.input_mv, zero + 200 * bits)
+
+
 def test_tap_moves_the_threshold_up_after_a_one():
     lane = cursors_lane({0: 200.0, 1: 30.0, -1: -20.0}, linear=True)
     bits = np.array([0, 1, 1, 0, 0, 1, 0, 0])

@@ -1,0 +1,88 @@
+# Peak-distortion model
+
+The model in `model/` predicts the receiver's timing margins, its eye at the summer output
+and the codes that the CDR and the tap search will settle on. It works on what the
+`blocks` bench measures at one corner and writes into `char.json`: the victim and aggressor
+pulses at the summer input, the summer's static transfer and tap table, and the clock
+path's code-to-time table with its spacings over mismatch seeds. Error rates from the model
+are estimates, and every figure it prints comes from the model.
+
+## Running it
+
+Run the commands from the repository root with the project's virtual environment.
+
+```
+python -m model report CHAR.json                               # codes, margins, eyes, budget
+python -m model report CHAR.json --skew-steps 8 --png bathtub.png
+python -m model eye CHAR.json --code 27 --tap 9 --skew 0.75    # eye at codes you choose
+python -m model bathtub CHAR.json --png bathtub.png
+```
+
+Each command prints `name = value` lines and, for the report, comment lines starting with
+`#` that state the assumptions. Progress goes to standard error. A missing, garbled or
+inconsistent file stops the command with a message naming the key and a non-zero exit.
+
+| figure | meaning |
+|---|---|
+| `pi_code` | interpolator code where the qualified edge votes balance |
+| `dfe_tap` | tap code with the widest 1e-12 timing eye at its own lock code |
+| `edge_tap` | edge samplers' tap code, left at its reset value 0 |
+| `aggressor_skew_ui` | the aggressor phase of the sweep with the smallest margin |
+| `margin_left_ui`, `margin_right_ui` | margin each side at an estimated 1e-12, worst of the lock code −1 and +1, clock spreads deducted |
+| `model_eye_mv` | eye at the summer output on PRBS7 (data seed 0x7f, aggressor seed 0x35), the worst of the four data samplers |
+| `pda_eye_mv`, `pda_eye_input_mv` | worst-case eye at the summer output and at its input at the same codes |
+| `timing_eye_ui` | width of the 1e-12 timing eye at the lock code, before deductions |
+| `budget_*_ps` | each budget term in ps per side (see below) |
+| `vote_slope_per_ps` | slope of the mean qualified vote against time at the lock point (negative) |
+| `lock_ps` | p0 time, in the code table's time base, where the votes balance |
+| `skew_NNN_margin_ui`, `skew_NNN_pda_eye_mv` | the smaller margin and the PDA eye at each swept phase (NNN in thousandths of a UI) |
+
+## What it computes
+
+The summer input for victim bits b and aggressor bits a is the sum of their pulses,
+`v(t) = zero_level + Σ b_k h(t − k·UI) + Σ a_k g(t − k·UI − skew·UI)`, where the pulses are
+first weighted by the sampling aperture (a Gaussian with the file's `window_ps` as its full
+width at half maximum). Data sampler Dk samples at p(2k) + `aperture_ps` and edge sampler Ek
+at p(2k+1) + `aperture_ps`, with p0 taken from `code_ps` and the other phases from
+`spacing_ps`. A sample is decided by the sign of the summer output, read from the summer
+transfer at the input less the threshold. The DFE moves the threshold by `+tap_mv` after a
+one and `−tap_mv` after a zero. An edge sampler takes its tap from the data decision 1.5 UI
+before it.
+
+The bang-bang detector votes +1 (early) when an edge sample equals the data bit before it
+and −1 (late) when it equals the bit after, only where the two data decisions differ. An
+early vote asks for a higher code. The lock point is where the mean vote over the steady
+PRBS7 falls through zero. Of the two such points in one rotation, the one nearest mid-range
+is used. The tap search re-locks at every tap code and keeps the code with the widest timing
+eye, the lower code on a tie.
+
+The peak-distortion levels take the worst victim and aggressor pattern at each sampling
+offset, with the first post-cursor reduced by the tap. The bathtub puts ones and zeros at
+these levels, adds Gaussian voltage noise (`noise_mv_rms`) and moves the threshold by the
+specification's 12 mV residual offset at its worse sign. It then spreads the result over
+0.3 ps rms of random jitter. It is therefore an upper estimate of the error rate.
+
+## Budget terms
+
+| term | how it enters |
+|---|---|
+| `budget_rj_ps` | 0.3 ps rms jitter, inside the bathtub |
+| `budget_noise_ps` | voltage noise, inside the bathtub, in volts |
+| `budget_offset_ps` | 12 mV residual offset, applied in volts before the timing eye is read |
+| `budget_dither_ps` | ±1 code of CDR dither: the margins are read at the lock code −1 and +1 through `code_ps`, so interpolator INL enters through the table |
+| `budget_phase_ps` | worst data-phase error over the mismatch seeds, against the mean edge phase, deducted |
+| `budget_duty_ps` | worst converter duty error over the seeds, as a share of the 8 GHz period, deducted |
+
+The first three are printed as the shift that each term alone causes in the edge of the
+noise-free eye, on the worse side. The bathtub combines noise and jitter, so together they
+cost less than the sum of their lines. The lock point's distance from the eye centre needs
+no term, because the margins are measured from the lock point.
+
+## Limits
+
+The model assumes that the receiver is linear up to the summer input and that one summer
+transfer serves all eight samplers. The superposition check in the file (`superposition`)
+is printed beside the figures. Split supply rails and a measured residual offset are not
+part of the file, so the model carries the specification's 12 mV and no rail split. The
+spacings over seeds are measured through the converter, so deducting the duty error as
+well is conservative.
