@@ -62,9 +62,15 @@ def _edges(peak, s_point, sigma_v, offset_mv, sigma_t):
 
 
 def term_alone(peak, s_point, sigma_v=QUIET_MV, offset_mv=0.0, sigma_t=0.0):
-    """How far one term alone moves the worst side's 1e-12 edge of the noise-free eye."""
+    """How far one term alone moves the worst side's 1e-12 edge of the noise-free eye.
+
+    A term that closes the eye by itself takes the wider side whole; with the
+    noise-free eye already closed the term is undefined (NaN).
+    """
     left0, right0 = _edges(peak, s_point, QUIET_MV, 0.0, 0.0)
     left, right = _edges(peak, s_point, sigma_v, offset_mv, sigma_t)
+    if np.isnan(left) and not np.isnan(left0):
+        return float(max(s_point - left0, right0 - s_point))
     return float(max(left - left0, right0 - right))
 
 

@@ -97,6 +97,8 @@ def report_lines(lane, skew_steps=SKEW_STEPS, progress=None):
         f"rj_ps_rms = {RJ_PS_RMS:g}",
         f"offset_mv = {OFFSET_MV:g}",
     ]
+    if worst.margins.width_ps < 0:
+        lines.insert(3, "# the estimated 1e-12 timing eye is closed at the lock code")
     if np.isfinite(char.superposition_error):
         lines.append(f"superposition_error_mv = {char.superposition_error:g}")
     for r in results:

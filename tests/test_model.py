@@ -215,6 +215,14 @@ def test_budget_terms_of_the_raised_cosine():
     assert budget.term_alone(peak, 0.0, sigma_t=0.3) == pytest.approx(q * 0.3, abs=0.03)
 
 
+def test_noise_that_closes_the_eye_gives_negative_margins():
+    lane = lane_of(cosine_data(noise=100.0))
+    peak = pda.PeakDistortion(lane, 0, 0.0)
+    margins = budget.margins(lane, peak, 32, lane.char.sigma_v)
+    assert margins.left_ui < 0 and margins.right_ui < 0
+    assert margins.width_ps < 0
+
+
 def test_dither_takes_the_worse_side_in_both_orders():
     codes = np.arange(64)
     uniform = START + UI + 1.9 * (codes - 32)
