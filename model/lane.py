@@ -101,6 +101,8 @@ class Lane:
         Each bit's pulse is the same samples shifted by a whole number of grid
         steps, so the table is a sum of shifted copies.
         """
+        if a is not None and len(a) != len(b):
+            raise ModelError("periodic victim and aggressor patterns must have one length")
         delta = self.UI / points_per_ui
         period_points = len(b) * points_per_ui
         table = np.full(period_points, self.char.zero_level)
