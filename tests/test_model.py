@@ -175,6 +175,17 @@ def test_periodic_table_matches_the_direct_sum():
     assert np.max(np.abs(np.interp(t, grid, table) - direct)) < 0.01
 
 
+def test_lane_run_and_training_agree_on_votes():
+    print("the lane bench's bit-level run and the report's periodic training, same code and bits")
+    lane = lane_of(synthetic.char())
+    b, a = prbs7(127, 0x7F), prbs7(127, 0x35)
+    trainer = Trainer(lane, 0.5)
+    for code in (30, 37, 44):
+        periodic = trainer.votes_at_times([lane.char.code_time(code)], 12)[0]
+        run = lane.votes(code, np.tile(b, 5), tap=12, agg_bits=np.tile(a, 5), skew_ui=0.5, first=127)
+        assert run == pytest.approx(periodic, abs=1e-12)
+
+
 def test_model_eye_of_an_isi_free_pulse():
     lane = lane_of(cosine_data())
     eye, _ = lane.eye(32, 0)
