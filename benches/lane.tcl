@@ -414,12 +414,52 @@ proc bench_lane {} {
     puts [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
               --outputs-from [expr {$::warm + $::pipeline}] --regen $::regen {*}[map_args] {*}$extra]
 
+    # phase spacings and edge offsets in the lane's own load and mismatch
+    puts [phase_figures $run $::warm]
+
     # energy from the IP's own supplies over the checked window
     set m [measures $run]
     set span [expr {[dict get $options tstop] - $::warm}]
     set total 0.0
     foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
         set power [expr {-[dict get $m q_$supply] * $::vdd / $span}]
+        set energy [expr {$power / ($::gbps * 1e9) * 1e12}]
+        set total [expr {$total + $energy}]
+        puts "energy_${part}_pj_bit = [format %.4f $energy]"
+    }
+    puts "energy_pj_bit = [format %.4f $total]"
+}
+
+# ---------------------------------------------------------------- phases
+
+# Spacings of p0..p7 and each edge sampler's offset from its data midpoint,
+# from a run's wave.txt (benches/phases.py)
+proc phase_figures {run from} {
+    return [python $::root/benches/phases.py [file join $run wave.txt] --from $from --vdd $::vdd]
+}
+
+# The phases alone: a short whole-lane run at the defaults (trims at
+# mid-scale; code, dtap and etap as given, else 0) with the lane's own
+# mismatch seed, energy beside them
+set phase_span 1.5e-9
+set lane_options {}
+proc bench_phases {} {
+    set options [dict merge [defaults] $::lane_options]
+    dict set options tstop [expr {$::warm + $::phase_span}]
+    # the converters' and the divider's outputs too, to place a phase error
+    dict set options probes {xclk.ci xclk.cib xclk.cq xclk.cqb xclk.d0 xclk.d1 xclk.d2 xclk.d3
+        xclk.d4 xclk.d5 xclk.d6 xclk.d7}
+    progress "lane for [expr {$::phase_span * 1e9}] ns after the warm-up, mismatch sigma $::mm_sigma V"
+    set run [lane_run phases $options]
+    run_all [list $run]
+    puts "mm_sigma_v = $::mm_sigma"
+    puts "pi_code = [dict get $options code]"
+    puts "dfe_tap = [dict get $options dtap]"
+    puts [phase_figures $run $::warm]
+    set m [measures $run]
+    set total 0.0
+    foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
+        set power [expr {-[dict get $m q_$supply] * $::vdd / $::phase_span}]
         set energy [expr {$power / ($::gbps * 1e9) * 1e12}]
         set total [expr {$total + $energy}]
         puts "energy_${part}_pj_bit = [format %.4f $energy]"

@@ -13,6 +13,7 @@
 .param cwire=1.5e-16 mm_sigma=0 gbps=16
 .param ui={1/(gbps*1e9)}
 .param sdel={corner == 1 ? 50p : 40p}
+.param pdel={corner == 1 ? 26p : corner == 2 ? 14p : 19p}
 .options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
 
 * The FF models find no operating point for these decks without a shunt
@@ -21,6 +22,7 @@
 
 .include ../build/netlist/tspc_dff.spice
 .include ../build/netlist/div2_tspc.spice
+.include ../build/netlist/clkbuf.spice
 .include ../lane/rx_retime.sp
 
 * supplies: retime apart from the bench drivers
@@ -42,31 +44,43 @@ Np2 y m vdd vdd pmos_slvt l=20n nfin=1
 Nn2 y m vss vss nmos_slvt l=20n nfin=1
 .ends bench_bufs
 
-* eight 4 GHz phases: ideal pulses through 100 ohm and two inverters
-vp0 pp0 0 pulse(0 {vdd} {200p+0*ui} 2p 2p {2*ui-2p} {4*ui})
+* eight 4 GHz phases: ideal pulses through 100 ohm and the phase buffer
+* 6 fF stands for the two samplers' clock pins on each phase: 18.8 ps 20-80
+* edges at tt, as the clock bench measures them in the lane load.  The
+* pulses lead by the buffer's delay (pdel), so each phase pin crosses
+* mid-swing at its ideal time and the sampler decisions follow it by sdel.
+vp0 pp0 0 pulse(0 {vdd} {200p+0*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp0 pp0 pr0 100
-xbp0 pr0 p0 vbn vss bench_bufp
-vp1 pp1 0 pulse(0 {vdd} {200p+0.5*ui} 2p 2p {2*ui-2p} {4*ui})
+xbp0 pr0 p0 vbn vss clkbuf
+csp0 p0 vss 6f
+vp1 pp1 0 pulse(0 {vdd} {200p+0.5*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp1 pp1 pr1 100
-xbp1 pr1 p1 vbn vss bench_bufp
-vp2 pp2 0 pulse(0 {vdd} {200p+1*ui} 2p 2p {2*ui-2p} {4*ui})
+xbp1 pr1 p1 vbn vss clkbuf
+csp1 p1 vss 6f
+vp2 pp2 0 pulse(0 {vdd} {200p+1*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp2 pp2 pr2 100
-xbp2 pr2 p2 vbn vss bench_bufp
-vp3 pp3 0 pulse(0 {vdd} {200p+1.5*ui} 2p 2p {2*ui-2p} {4*ui})
+xbp2 pr2 p2 vbn vss clkbuf
+csp2 p2 vss 6f
+vp3 pp3 0 pulse(0 {vdd} {200p+1.5*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp3 pp3 pr3 100
-xbp3 pr3 p3 vbn vss bench_bufp
-vp4 pp4 0 pulse(0 {vdd} {200p+2*ui} 2p 2p {2*ui-2p} {4*ui})
+xbp3 pr3 p3 vbn vss clkbuf
+csp3 p3 vss 6f
+vp4 pp4 0 pulse(0 {vdd} {200p+2*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp4 pp4 pr4 100
-xbp4 pr4 p4 vbn vss bench_bufp
-vp5 pp5 0 pulse(0 {vdd} {200p+2.5*ui} 2p 2p {2*ui-2p} {4*ui})
+xbp4 pr4 p4 vbn vss clkbuf
+csp4 p4 vss 6f
+vp5 pp5 0 pulse(0 {vdd} {200p+2.5*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp5 pp5 pr5 100
-xbp5 pr5 p5 vbn vss bench_bufp
-vp6 pp6 0 pulse(0 {vdd} {200p+3*ui} 2p 2p {2*ui-2p} {4*ui})
+xbp5 pr5 p5 vbn vss clkbuf
+csp5 p5 vss 6f
+vp6 pp6 0 pulse(0 {vdd} {200p+3*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp6 pp6 pr6 100
-xbp6 pr6 p6 vbn vss bench_bufp
-vp7 pp7 0 pulse(0 {vdd} {200p+3.5*ui} 2p 2p {2*ui-2p} {4*ui})
+xbp6 pr6 p6 vbn vss clkbuf
+csp6 p6 vss 6f
+vp7 pp7 0 pulse(0 {vdd} {200p+3.5*ui-pdel} 2p 2p {2*ui-2p} {4*ui})
 rp7 pp7 pr7 100
-xbp7 pr7 p7 vbn vss bench_bufp
+xbp7 pr7 p7 vbn vss clkbuf
+csp7 p7 vss 6f
 
 * sampler decisions: PRBS7 over the serial order, changing sdel after their phase
 vs0 ss0 0 pwl(
@@ -379,6 +393,8 @@ foreach corner 0 1 2
   meas tran tp3 when v(p3)=$vh rise=10
   meas tran tp5 when v(p5)=$vh rise=10
   meas tran tp7 when v(p7)=$vh rise=10
+  meas tran tc3 when v(xrt.c3)=$vh rise=10
+  meas tran tc7 when v(xrt.c7)=$vh rise=10
   meas tran tck2 when v(ck2)=$vh rise=5
   meas tran tck2b when v(xrt.ck2b)=$vh rise=5
   let tdiv = tck2 - tp5 - per*floor((tck2 - tp5)/per)
@@ -386,6 +402,12 @@ foreach corner 0 1 2
   let tdiv_ps = 1e12*tdiv
   let tdivb_ps = 1e12*tdivb
   echo "retime corner=$corner div_p5_to_ck2_ps=$&tdiv_ps div_p5_to_ck2b_ps=$&tdivb_ps"
+  let tpin = tp3 - 200p - 1.5*per/4
+  let tpin_ps = 1e12*(tpin - per*floor(tpin/per + 0.5))
+  echo "retime corner=$corner phase_pin_late_ps=$&tpin_ps"
+  let tbuf3_ps = 1e12*(tc3 - tp3 - per*floor((tc3 - tp3)/per))
+  let tbuf7_ps = 1e12*(tc7 - tp7 - per*floor((tc7 - tp7)/per))
+  echo "retime corner=$corner buffer_p3_to_c3_ps=$&tbuf3_ps buffer_p7_to_c7_ps=$&tbuf7_ps"
 
   * divider held in reset: ck2 stays low through three p5 edges
   let trst = 200p + 12*per/4
@@ -403,9 +425,9 @@ foreach corner 0 1 2
   let cqmax = 0
   let nwin = 0
   foreach j 0 1 2 3 4 5 6 7
-    let tlaunch = tp7
+    let tlaunch = tc7
     if $j >= 4
-      let tlaunch = tp3
+      let tlaunch = tc3
     end
     let tpj = -1
     let tsj = -1

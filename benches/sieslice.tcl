@@ -25,11 +25,20 @@ proc setup {argv} {
     set bench [lindex $argv 0]
     set corner tt
     set overrides {}
+    set tag {}
     set rest [lrange $argv 1 end]
     for {set k 0} {$k < [llength $rest]} {incr k} {
         set word [lindex $rest $k]
         if {$word eq "--corner"} {
             set corner [lindex $rest [incr k]]
+        } elseif {[string match mm_sigma=* $word]} {
+            # the lane decks set mismatch after the header: set it here
+            set ::mm_sigma [string range $word 9 end]
+            append tag _mm$::mm_sigma
+        } elseif {[regexp {^(code|dtap|etap)=(\d+)$} $word -> key value]} {
+            # a lane control level for the phases bench
+            dict set ::lane_options $key $value
+            append tag _$key$value
         } elseif {[string match *=* $word]} {
             lappend overrides $word
         } else {
@@ -45,7 +54,7 @@ proc setup {argv} {
         set header $env(SIGNOFF_HEADER)
         set netlist $env(SIGNOFF_NETLIST)
     } else {
-        set dir [file join $root build bench $bench $corner]
+        set dir [file join $root build bench $bench $corner$tag]
         file delete -force $dir
         file mkdir $dir
         set header [file join $dir header.spice]
@@ -199,5 +208,6 @@ progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
 switch -- $bench {
     lane { bench_lane }
     pad { bench_pad }
+    phases { bench_phases }
     default { fail "no bench $bench" }
 }

@@ -17,7 +17,7 @@ at 2 GHz.
                                                                 ▼              ▼
                     rx_sampler ×8: pass switch ─► rx_summer (DFE tap, trim) ─► rx_regen ─► rx_srlatch
  8 GHz I Q Ib Qb ─► pi_core ×2 ─► pi_c2c ×2 ─► div8ph ─► clkbuf ×8 ─► p0..p7 (4 GHz)
-                    rx_retime: tspc_dff stages and div2_tspc ─► o0..o15 at 2 GHz (serial order)
+                    rx_retime: clkbuf ×8, tspc_dff stages and div2_tspc ─► o0..o15 at 2 GHz (serial order)
 ```
 
 Leaf cells are xschem schematics in `cells/` (netlisted by `cells/netlist.tcl`); the
