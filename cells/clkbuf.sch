@@ -39,7 +39,7 @@ N 620 -90 580 -90 {lab=m}
 C {lab_pin.sym} 580 -90 0 0 {name=l11 lab=m}
 N 660 -90 720 -90 {lab=vss}
 C {lab_pin.sym} 720 -90 0 1 {name=l12 lab=vss}
-T {4 fF load: 13 ps edges at tt, 20 ps at ss} 580 -15 0 0 0.2 0.2 {}
+T {two samplers and a retimer buffer (about 6 fF): 19 ps edges at tt, 25 ps at ss} 580 -15 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 960 -90 0 0 {name=NP2 model=pmos_lvt l=20n nfin=5}
 N 980 -120 980 -150 {lab=y}
 C {lab_pin.sym} 980 -150 0 1 {name=l13 lab=y}

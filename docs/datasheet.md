@@ -42,17 +42,39 @@ tt; ±50 mV holds at ss.
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| interpolator step, mean | 5.66°/code | 5.64°/code | 5.66°/code | `benches/clock_tb.sp`, 64 codes |
-| interpolator INL, best-fit line | 5.83° | 3.32° | 6.92° | `benches/clock_tb.sp`, 64 codes |
-| interpolator DNL | −2.07 to +2.49° | −1.33 to +1.18° | −2.34 to +3.27° | `benches/clock_tb.sp` |
-| phase spacing p0..p7, no mismatch | 31.25 ps ± 0.002 ps | same | same | `benches/clock_tb.sp` |
-| worst spacing error, seeds 1–4 (10 mV sigma) | 1.77 ps | | | `benches/clock_tb.sp`, tt, code 0 |
-| converter duty, no mismatch / seeds 1–4 | 49.9–50.1 % / 48.4–51.4 % | 49.7–49.9 % / | | `benches/clock_tb.sp` |
-| phase rise / fall, 20–80 % | 13.3 / 13.0 ps | 19.5 / 17.9 ps | 9.7–10.0 ps | `benches/clock_tb.sp` |
+| interpolator step, mean | 5.66°/code | 5.64°/code | 5.66°/code | `benches/clock_tb.sp` with 4 fF phase loads, 64 codes |
+| interpolator INL, best-fit line | 5.83° | 3.32° | 6.92° | same |
+| interpolator DNL | −2.07 to +2.49° | −1.33 to +1.18° | −2.34 to +3.27° | same |
+| phase spacing p0..p7 in the lane load, no mismatch | 31.23–31.28 ps | 31.23–31.27 ps | 31.23–31.26 ps | `make clock`, code 0 |
+| edge sampler offset from its data midpoint, worst, no mismatch | 0.018 ps | 0.017 ps | 0.009 ps | `make clock`, code 0 |
+| phase spacing in the whole lane, mismatch seed 1 / none | 27.70–33.25 / 31.22–31.29 ps | 28.99–33.15 / 31.15–31.34 ps | 30.29–32.11 / 31.22–31.28 ps | `phases` bench, codes 59 / 0 / 55, taps 9 / 10 / 8 |
+| edge offsets E0..E3 in the whole lane, mismatch seed 1 | +1.98, −0.03, +1.85, +0.67 ps | +0.92, −0.03, +0.75, +0.93 ps | +0.25, −0.21, +0.17, +0.34 ps | same |
+| worst edge offset in the whole lane, no mismatch | 0.022 ps | 0.072 ps | 0.016 ps | same |
+| worst spacing error, seeds 1–4 (10 mV sigma) | 1.77 ps | | | `benches/clock_tb.sp` with 4 fF phase loads, tt, code 0 (before the lane load) |
+| converter duty, no mismatch / seeds 1–4 | 49.9–50.1 % / 48.4–51.4 % | 49.7–49.9 % / | | same |
+| converter duty in the lane load, no mismatch | 49.88–49.91 % | 49.69 % | 49.86–49.89 % | `make clock`, code 0 |
+| phase rise / fall, 20–80 %, in the lane load | 18.7 / 16.6 ps | 25.2 / 20.8 ps | 15.6 / 14.6 ps | `make clock`, code 0 |
 | power: interpolators, converters, divider, buffers | 0.435, 0.054, 0.022, 0.082 mW | | | `benches/clock_power.sp`, code 0 |
 
 The converter duty under mismatch misses the plan's 50 ± 1 %; it is open (design
 failures).
+
+Every phase carries the same load: the two samplers' clock pins (one sampler's ck, the
+opposite one's ckb) and one clkbuf input in the retimer, which clocks the retimer's
+flops and its 2 GHz divider from its own copy of the phase. `make clock CORNER=tt` runs
+`benches/clock_tb.sp` with the slice itself on the phases and prints the spacings and
+edge offsets (`benches/phases.py`); `tclsh benches/sieslice.tcl phases --corner tt
+code=59 dtap=9` prints them from a 1.5 ns whole-lane run with the lane's own mismatch
+seed, and the `lane` bench prints them from its checked run (figures of commit 7b369e7).
+Without mismatch the edge offsets stay under 0.1 ps at every corner. With the lane's
+mismatch they reach 1.98 ps at tt: the converters' outputs already carry 2.07 ps of it
+(cq against the midpoint of ci and cib; cib rises 2.8 ps before half a period after ci),
+the divider's outputs 1.90 ps, and the buffers add up to 0.6 ps (0.8 ps at ss). At code
+0 the same lane at tt gives 0.87 ps, 0.91 ps of it at the converters: the error moves
+with the interpolator code. It is the interpolators' and converters' mismatch (the
+converters' duty error is open), not the load. The retimer's eight buffers draw 0.027 mW
+at tt (`make clock`, steady data) and take 0.004 mW off the clock path's own supply,
+whose phases no longer drive the flops: 0.0015 pJ/bit more at 16 Gb/s.
 
 The interpolator code c maps to units on the I pair nI and the pair polarities s0, s1:
 quadrant 0 (codes 0–15) nI = 16 − n, s0 = 0, s1 = 0; quadrant 1 nI = n, s0 = 1, s1 = 0;
@@ -69,8 +91,10 @@ A pair's polarity changes only where its weight is zero.
 | pad edge 20–80 % | 7.1 / 8.6 ps | 9.8 / 12.3 ps | 5.1 / 6.2 ps | `benches/tx_tb.sp` |
 | driver and termination power at 16 Gb/s | 2.82 mW | 2.16 mW | 3.71 mW | `benches/tx_tb.sp` |
 | flip-flop setup + clock to output | 20.5 ps | 25.9 ps | 17.5 ps | `benches/retime_tb.sp` |
-| tightest retimer slack (demux hold) | 37.1 ps | 33.7 ps | 39.1 ps | `benches/retime_tb.sp` |
-| retimer power | 0.10 mW | 0.10 mW | 0.14 mW | `benches/retime_tb.sp` |
+| retimer's clock buffer delay, p3 to c3 | 16.1 ps | 21.8 ps | 12.8 ps | `benches/retime_tb.sp` |
+| stage 1 setup / hold slack | 84.1 / 56.8 ps | 77.7 / 63.2 ps | 82.6 / 58.2 ps | `benches/retime_tb.sp` |
+| tightest retimer slack (demux hold) | 36.3 ps | 32.7 ps | 38.4 ps | `benches/retime_tb.sp` |
+| retimer power, its eight clock buffers included | 0.13 mW | 0.12 mW | 0.18 mW | `benches/retime_tb.sp` |
 
 The driver's impedance tracks the termination's 50 Ω × rfac (within +3.5 % and −1.8 %)
 because at least 80 % of it is the resistor.
