@@ -6,7 +6,7 @@ S {}
 E {}
 T {rx_summer: charge-steering summer with one DFE tap and offset trim} -400 -300 0 0 0.4 0.4 {}
 T {op and on precharge to vdd while ck is low and Ct discharges; on the rising ck the pair steers charge into Ct.} -400 -260 0 0 0.25 0.25 {}
-T {The regeneration pair isolates op and on 14 ps (tt) to 17 ps (ss) after ck, where the gain is 4.4.} -400 -230 0 0 0.25 0.25 {}
+T {The regeneration pair's transmission gates open 15 ps (tt) to 19 ps (ss) after ck, where the gain is 4.3 (ss).} -400 -230 0 0 0.25 0.25 {}
 T {Trim: each bit kicks op down and on up (bit = 1) or the reverse through equal capacitors, so the common mode is untouched.} -400 -200 0 0 0.25 0.25 {}
 T {Tap: dp high draws the selected tail charge from op, which raises the threshold of in.} -400 -170 0 0 0.25 0.25 {}
 T {The tail xt is never reset: only the selected capacitors are emptied, so code 0 draws nothing and code 1 is one step.} -400 -140 0 0 0.25 0.25 {}
@@ -130,10 +130,10 @@ C {lab_pin.sym} 880 1000 0 0 {name=l62 lab=ckb}
 C {lab_pin.sym} 920 1030 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l64 lab=vss}
 T {nfin=8: leaves 5 mV on Ct at the end of reset (ss), the same every cycle} 860 1045 0 0 0.2 0.2 {}
-C {capa.sym} 920 1200 0 0 {name=Ctail value="\{15e-15*cfac\}" m=1}
+C {capa.sym} 920 1200 0 0 {name=Ctail value="\{18e-15*cfac\}" m=1}
 C {lab_pin.sym} 920 1170 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 920 1230 0 1 {name=l66 lab=vss}
-T {15 fF: gain above 4 at ss at the regeneration instant} 880 1245 0 0 0.2 0.2 {}
+T {18 fF: gain 4.3 at ss at the regeneration instant behind the transmission gates; 15 fF gave 3.9} 880 1245 0 0 0.2 0.2 {}
 T {DFE tap} 1760 -90 0 0 0.3 0.3 {}
 C {sym/nfet.sym} 1800 0 0 0 {name=Ntapp model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1820 -30 0 1 {name=l67 lab=op}
