@@ -273,12 +273,12 @@ C {lab_pin.sym} 2720 1030 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 2720 1000 0 1 {name=l154 lab=vss}
 T {nfin=8: copies the junction of Nsel3} 2660 1045 0 0 0.2 0.2 {}
 T {trim kick drivers} 3560 -90 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 3600 0 0 0 {name=Nrisep model=pmos_lvt l=20n nfin=4}
+C {sym/pfet.sym} 3600 0 0 0 {name=Nrisep model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 3620 -30 0 1 {name=l155 lab=kr}
 C {lab_pin.sym} 3580 0 0 0 {name=l156 lab=ckb}
 C {lab_pin.sym} 3620 30 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 3620 0 0 1 {name=l158 lab=vdd}
-T {nfin=4: kick edge rising after ck} 3560 45 0 0 0.2 0.2 {}
+T {nfin=12: kick edge rising after ck, done before ckd; with 4 fins it rose over 40 ps (tt) and the late part of the kick missed the pair} 3560 45 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 3600 200 0 0 {name=Nrisen model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3620 170 0 1 {name=l159 lab=kr}
 C {lab_pin.sym} 3580 200 0 0 {name=l160 lab=ckb}
@@ -291,12 +291,12 @@ C {lab_pin.sym} 3580 400 0 0 {name=l164 lab=ck}
 C {lab_pin.sym} 3620 430 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 3620 400 0 1 {name=l166 lab=vdd}
 T {nfin=4: kick edge falling after ck} 3560 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 3600 600 0 0 {name=Nfalln model=nmos_lvt l=20n nfin=4}
+C {sym/nfet.sym} 3600 600 0 0 {name=Nfalln model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 3620 570 0 1 {name=l167 lab=kf}
 C {lab_pin.sym} 3580 600 0 0 {name=l168 lab=ck}
 C {lab_pin.sym} 3620 630 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 3620 600 0 1 {name=l170 lab=vss}
-T {nfin=4} 3560 645 0 0 0.2 0.2 {}
+T {nfin=8: falls as fast as the rising edge} 3560 645 0 0 0.2 0.2 {}
 T {trim bit 0} 4460 -90 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 4500 0 0 0 {name=Nbit0p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4520 -30 0 1 {name=l171 lab=tb0}
