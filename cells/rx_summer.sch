@@ -165,10 +165,10 @@ C {lab_pin.sym} 1780 800 0 0 {name=l84 lab=ckb}
 C {lab_pin.sym} 1820 830 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1820 800 0 1 {name=l86 lab=vss}
 T {nfin=1} 1760 845 0 0 0.2 0.2 {}
-C {capa.sym} 1820 1000 0 0 {name=Ctap0 value="\{0.09e-15*cfac\}" m=1}
+C {capa.sym} 1820 1000 0 0 {name=Ctap0 value="\{0.16e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 970 0 1 {name=l87 lab=ct0}
 C {lab_pin.sym} 1820 1030 0 1 {name=l88 lab=vss}
-T {0.09 fF + 0.17 fF of switch and wire = 1x0.26 fF} 1780 1045 0 0 0.2 0.2 {}
+T {0.16 fF + 0.17 fF of switch and wire = 1x0.33 fF: 0.26 fF units gave 1.9 mV a code against the 18 fF tail} 1780 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 1200 0 0 {name=Nsel1 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1820 1170 0 1 {name=l89 lab=xt}
 C {lab_pin.sym} 1780 1200 0 0 {name=l90 lab=tap1}
@@ -187,10 +187,10 @@ C {lab_pin.sym} 1780 1600 0 0 {name=l98 lab=ckb}
 C {lab_pin.sym} 1820 1630 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 1600 0 1 {name=l100 lab=vss}
 T {nfin=2} 1760 1645 0 0 0.2 0.2 {}
-C {capa.sym} 1820 1800 0 0 {name=Ctap1 value="\{0.35e-15*cfac\}" m=1}
+C {capa.sym} 1820 1800 0 0 {name=Ctap1 value="\{0.49e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 1770 0 1 {name=l101 lab=ct1}
 C {lab_pin.sym} 1820 1830 0 1 {name=l102 lab=vss}
-T {0.35 fF + 0.17 fF of switch and wire = 2x0.26 fF} 1780 1845 0 0 0.2 0.2 {}
+T {0.49 fF + 0.17 fF of switch and wire = 2x0.33 fF} 1780 1845 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 2000 0 0 {name=Nsel2 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1820 1970 0 1 {name=l103 lab=xt}
 C {lab_pin.sym} 1780 2000 0 0 {name=l104 lab=tap2}
@@ -209,10 +209,10 @@ C {lab_pin.sym} 1780 2400 0 0 {name=l112 lab=ckb}
 C {lab_pin.sym} 1820 2430 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1820 2400 0 1 {name=l114 lab=vss}
 T {nfin=4} 1760 2445 0 0 0.2 0.2 {}
-C {capa.sym} 1820 2600 0 0 {name=Ctap2 value="\{0.87e-15*cfac\}" m=1}
+C {capa.sym} 1820 2600 0 0 {name=Ctap2 value="\{1.15e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 2570 0 1 {name=l115 lab=ct2}
 C {lab_pin.sym} 1820 2630 0 1 {name=l116 lab=vss}
-T {0.87 fF + 0.17 fF of switch and wire = 4x0.26 fF} 1780 2645 0 0 0.2 0.2 {}
+T {1.15 fF + 0.17 fF of switch and wire = 4x0.33 fF} 1780 2645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 2800 0 0 {name=Nsel3 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1820 2770 0 1 {name=l117 lab=xt}
 C {lab_pin.sym} 1780 2800 0 0 {name=l118 lab=tap3}
@@ -231,10 +231,10 @@ C {lab_pin.sym} 1780 3200 0 0 {name=l126 lab=ckb}
 C {lab_pin.sym} 1820 3230 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1820 3200 0 1 {name=l128 lab=vss}
 T {nfin=8} 1760 3245 0 0 0.2 0.2 {}
-C {capa.sym} 1820 3400 0 0 {name=Ctap3 value="\{1.91e-15*cfac\}" m=1}
+C {capa.sym} 1820 3400 0 0 {name=Ctap3 value="\{2.47e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 3370 0 1 {name=l129 lab=ct3}
 C {lab_pin.sym} 1820 3430 0 1 {name=l130 lab=vss}
-T {1.91 fF + 0.17 fF of switch and wire = 8x0.26 fF} 1780 3445 0 0 0.2 0.2 {}
+T {2.47 fF + 0.17 fF of switch and wire = 8x0.33 fF} 1780 3445 0 0 0.2 0.2 {}
 T {tap dummy: code 0 is no tap for either previous bit} 2660 -90 0 0 0.3 0.3 {}
 C {sym/nfet.sym} 2700 0 0 0 {name=Ndtapp model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 2720 -30 0 1 {name=l131 lab=on}
