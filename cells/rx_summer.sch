@@ -6,7 +6,7 @@ S {}
 E {}
 T {rx_summer: charge-steering summer with one DFE tap and offset trim} -400 -300 0 0 0.4 0.4 {}
 T {op and on precharge to vdd while ck is low and Ct discharges; on the rising ck the pair steers charge into Ct.} -400 -260 0 0 0.25 0.25 {}
-T {The regeneration pair isolates op and on 14 ps (tt) to 17 ps (ss) after ck, where the gain is 4.4.} -400 -230 0 0 0.25 0.25 {}
+T {The regeneration pair's transmission gates open 15 ps (tt) to 19 ps (ss) after ck, where the gain is 4.3 (ss).} -400 -230 0 0 0.25 0.25 {}
 T {Trim: each bit kicks op down and on up (bit = 1) or the reverse through equal capacitors, so the common mode is untouched.} -400 -200 0 0 0.25 0.25 {}
 T {Tap: dp high draws the selected tail charge from op, which raises the threshold of in.} -400 -170 0 0 0.25 0.25 {}
 T {The tail xt is never reset: only the selected capacitors are emptied, so code 0 draws nothing and code 1 is one step.} -400 -140 0 0 0.25 0.25 {}
@@ -130,10 +130,10 @@ C {lab_pin.sym} 880 1000 0 0 {name=l62 lab=ckb}
 C {lab_pin.sym} 920 1030 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 920 1000 0 1 {name=l64 lab=vss}
 T {nfin=8: leaves 5 mV on Ct at the end of reset (ss), the same every cycle} 860 1045 0 0 0.2 0.2 {}
-C {capa.sym} 920 1200 0 0 {name=Ctail value="\{15e-15*cfac\}" m=1}
+C {capa.sym} 920 1200 0 0 {name=Ctail value="\{18e-15*cfac\}" m=1}
 C {lab_pin.sym} 920 1170 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 920 1230 0 1 {name=l66 lab=vss}
-T {15 fF: gain above 4 at ss at the regeneration instant} 880 1245 0 0 0.2 0.2 {}
+T {18 fF: gain 4.3 at ss at the regeneration instant behind the transmission gates; 15 fF gave 3.9} 880 1245 0 0 0.2 0.2 {}
 T {DFE tap} 1760 -90 0 0 0.3 0.3 {}
 C {sym/nfet.sym} 1800 0 0 0 {name=Ntapp model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1820 -30 0 1 {name=l67 lab=op}
@@ -165,10 +165,10 @@ C {lab_pin.sym} 1780 800 0 0 {name=l84 lab=ckb}
 C {lab_pin.sym} 1820 830 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1820 800 0 1 {name=l86 lab=vss}
 T {nfin=1} 1760 845 0 0 0.2 0.2 {}
-C {capa.sym} 1820 1000 0 0 {name=Ctap0 value="\{0.09e-15*cfac\}" m=1}
+C {capa.sym} 1820 1000 0 0 {name=Ctap0 value="\{0.16e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 970 0 1 {name=l87 lab=ct0}
 C {lab_pin.sym} 1820 1030 0 1 {name=l88 lab=vss}
-T {0.09 fF + 0.17 fF of switch and wire = 1x0.26 fF} 1780 1045 0 0 0.2 0.2 {}
+T {0.16 fF + 0.17 fF of switch and wire = 1x0.33 fF: 0.26 fF units gave 1.9 mV a code against the 18 fF tail} 1780 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 1200 0 0 {name=Nsel1 model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 1820 1170 0 1 {name=l89 lab=xt}
 C {lab_pin.sym} 1780 1200 0 0 {name=l90 lab=tap1}
@@ -187,10 +187,10 @@ C {lab_pin.sym} 1780 1600 0 0 {name=l98 lab=ckb}
 C {lab_pin.sym} 1820 1630 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 1600 0 1 {name=l100 lab=vss}
 T {nfin=2} 1760 1645 0 0 0.2 0.2 {}
-C {capa.sym} 1820 1800 0 0 {name=Ctap1 value="\{0.35e-15*cfac\}" m=1}
+C {capa.sym} 1820 1800 0 0 {name=Ctap1 value="\{0.49e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 1770 0 1 {name=l101 lab=ct1}
 C {lab_pin.sym} 1820 1830 0 1 {name=l102 lab=vss}
-T {0.35 fF + 0.17 fF of switch and wire = 2x0.26 fF} 1780 1845 0 0 0.2 0.2 {}
+T {0.49 fF + 0.17 fF of switch and wire = 2x0.33 fF} 1780 1845 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 2000 0 0 {name=Nsel2 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1820 1970 0 1 {name=l103 lab=xt}
 C {lab_pin.sym} 1780 2000 0 0 {name=l104 lab=tap2}
@@ -209,10 +209,10 @@ C {lab_pin.sym} 1780 2400 0 0 {name=l112 lab=ckb}
 C {lab_pin.sym} 1820 2430 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1820 2400 0 1 {name=l114 lab=vss}
 T {nfin=4} 1760 2445 0 0 0.2 0.2 {}
-C {capa.sym} 1820 2600 0 0 {name=Ctap2 value="\{0.87e-15*cfac\}" m=1}
+C {capa.sym} 1820 2600 0 0 {name=Ctap2 value="\{1.15e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 2570 0 1 {name=l115 lab=ct2}
 C {lab_pin.sym} 1820 2630 0 1 {name=l116 lab=vss}
-T {0.87 fF + 0.17 fF of switch and wire = 4x0.26 fF} 1780 2645 0 0 0.2 0.2 {}
+T {1.15 fF + 0.17 fF of switch and wire = 4x0.33 fF} 1780 2645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 2800 0 0 {name=Nsel3 model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1820 2770 0 1 {name=l117 lab=xt}
 C {lab_pin.sym} 1780 2800 0 0 {name=l118 lab=tap3}
@@ -231,10 +231,10 @@ C {lab_pin.sym} 1780 3200 0 0 {name=l126 lab=ckb}
 C {lab_pin.sym} 1820 3230 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1820 3200 0 1 {name=l128 lab=vss}
 T {nfin=8} 1760 3245 0 0 0.2 0.2 {}
-C {capa.sym} 1820 3400 0 0 {name=Ctap3 value="\{1.91e-15*cfac\}" m=1}
+C {capa.sym} 1820 3400 0 0 {name=Ctap3 value="\{2.47e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 3370 0 1 {name=l129 lab=ct3}
 C {lab_pin.sym} 1820 3430 0 1 {name=l130 lab=vss}
-T {1.91 fF + 0.17 fF of switch and wire = 8x0.26 fF} 1780 3445 0 0 0.2 0.2 {}
+T {2.47 fF + 0.17 fF of switch and wire = 8x0.33 fF} 1780 3445 0 0 0.2 0.2 {}
 T {tap dummy: code 0 is no tap for either previous bit} 2660 -90 0 0 0.3 0.3 {}
 C {sym/nfet.sym} 2700 0 0 0 {name=Ndtapp model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 2720 -30 0 1 {name=l131 lab=on}
@@ -273,12 +273,12 @@ C {lab_pin.sym} 2720 1030 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 2720 1000 0 1 {name=l154 lab=vss}
 T {nfin=8: copies the junction of Nsel3} 2660 1045 0 0 0.2 0.2 {}
 T {trim kick drivers} 3560 -90 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 3600 0 0 0 {name=Nrisep model=pmos_lvt l=20n nfin=4}
+C {sym/pfet.sym} 3600 0 0 0 {name=Nrisep model=pmos_lvt l=20n nfin=12}
 C {lab_pin.sym} 3620 -30 0 1 {name=l155 lab=kr}
 C {lab_pin.sym} 3580 0 0 0 {name=l156 lab=ckb}
 C {lab_pin.sym} 3620 30 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 3620 0 0 1 {name=l158 lab=vdd}
-T {nfin=4: kick edge rising after ck} 3560 45 0 0 0.2 0.2 {}
+T {nfin=12: kick edge rising after ck, done before ckd; with 4 fins it rose over 40 ps (tt) and the late part of the kick missed the pair} 3560 45 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 3600 200 0 0 {name=Nrisen model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3620 170 0 1 {name=l159 lab=kr}
 C {lab_pin.sym} 3580 200 0 0 {name=l160 lab=ckb}
@@ -291,12 +291,12 @@ C {lab_pin.sym} 3580 400 0 0 {name=l164 lab=ck}
 C {lab_pin.sym} 3620 430 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 3620 400 0 1 {name=l166 lab=vdd}
 T {nfin=4: kick edge falling after ck} 3560 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 3600 600 0 0 {name=Nfalln model=nmos_lvt l=20n nfin=4}
+C {sym/nfet.sym} 3600 600 0 0 {name=Nfalln model=nmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 3620 570 0 1 {name=l167 lab=kf}
 C {lab_pin.sym} 3580 600 0 0 {name=l168 lab=ck}
 C {lab_pin.sym} 3620 630 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 3620 600 0 1 {name=l170 lab=vss}
-T {nfin=4} 3560 645 0 0 0.2 0.2 {}
+T {nfin=8: falls as fast as the rising edge} 3560 645 0 0 0.2 0.2 {}
 T {trim bit 0} 4460 -90 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 4500 0 0 0 {name=Nbit0p model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4520 -30 0 1 {name=l171 lab=tb0}
