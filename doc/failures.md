@@ -147,7 +147,7 @@ The pad bench's separate AC deck, with the clocks frozen, found no operating poi
 and ff, so the bench stopped there. The receiver capacitance now comes from the clocked
 S11 run itself, as the admittance at 2 GHz less the pad's 150 fF × cfac.
 
-## Calibration decisions do not repeat (open)
+## Calibration decisions did not repeat
 The calibration's reversal check found no reversal on any sampler at any corner. Runs of
 the tt lane in calibration (outside the bench, seed as in the lane) separated the causes:
 
@@ -174,7 +174,79 @@ the tt lane in calibration (outside the bench, seed as in the lane) separated th
   calibration alone with 6 dithering steps; the bench runs 4).
 - Sampler 1's offset is beyond the trim: at code 0 its decision is still 0.
 
-Fix, open for the offset milestone: isolation switches that pass the summer's low common
-mode (NMOS or transmission gates), and an SR latch whose output does not couple back into
-the regeneration nodes (the NMOS-only latch with auxiliary pull-downs that the
-specification names); then the offset bench over 32 instances shows the residual.
+Fix: the regeneration pair now reaches the summer through transmission gates, the SR
+latch's pull-ups are driven from inverted copies of sp and sn, and the trim kick drivers
+are stronger (the notes below). In the lane's calibration alone (seed 1, commit 50c27ca)
+every sampler reversed at least twice in four dithering steps at tt, ss and ff. The
+offset bench over 32 instances is not built yet.
+
+## Regeneration pair on the summer outputs was too slow
+The first fix for the calibration put the clocked cross-coupled pair straight on op and on,
+as in *Energy-Efficient CMOS Fiber-Wireless Communication System-on-a-Chip* (§4.3.2 C).
+Clock to settled latch for a 5–10 mV input was then 55 ps at ss, against the 50 ps of the
+DFE loop, and larger pairs, tails or latch drivers made it slower (55.4 to 58.6 ps). The
+summer keeps steering charge after the regeneration clock and pulls op and on down to about
+0.3 V at ss, where the NMOS pair has little gate drive on the summer's heavy output nodes.
+A smaller tail capacitor lowers the gain below 4. The pair now sits on its own light nodes
+behind transmission gates (3-fin PMOS and 2-fin NMOS), which pass the summer's 0.3–0.45 V
+common mode, both halves opened together by matched clock chains.
+
+## SR latch loaded the regeneration nodes with the held decision
+The latch's pull-up gates sat on sp and sn with their drains on q and qb, so the load on sp
+and sn depended on the previous decision. The pull-ups are now driven from inverted copies
+of sp and sn. With the new pair and latch the previous decision moves a decision by at most
+0.026 mV at the input (`benches/sampler_history.sp`, ss).
+
+## Trim kick arrived late
+The 4-fin trim kick driver rose over about 40 ps at tt, so op − on was still moving by up to
+90 mV in the last 10 ps before the regeneration pair's gates opened, and the pair saw a
+timing-dependent part of the kick. Samplers gave different decisions at one code. The kick
+drivers are now 12 fins (rise) and 8 fins (fall).
+
+## Tap worth fell to 1.9 mV a code
+With the summer's tail raised from 15 to 18 fF for the gain at ss, tap code 15 reached only
+29.1 mV at tt. The tap capacitors are now built on 0.33 fF units instead of 0.26 fF:
+2.32 mV a code at tt and 2.47 mV at ss (`benches/sampler_dfe.sp`).
+
+## Clock to settled latch over its budget at ss (open)
+With the transmission-gate pair, clock to settled latch for a 5–10 mV input is 51.9 ps at
+ss against the 50 ps of the DFE loop (`benches/sampler_tb.sp`, commit 50c27ca; it was
+46.5 ps). The stronger trim kick drivers load the sampler's clocks, and the bench's clock
+edge slowed from 9.5 to 10.8 ps. Still open: the lane's own errors and eye show whether
+the loop closes.
+
+## The retimer and 2 GHz divider loaded three phases
+The edge samplers E1 and E3 sat 3.4 ps (tt), 4.3 ps (ss) and 2.8 ps (ff) after the midpoint
+of their data samplers in the clock bench with the slice as load and no mismatch. Four
+flip-flops on p3 and on p7 and the divider on p5 hung directly on the sampler phases, and
+the old clock bench loaded every phase with only 4 fF, so it showed 31.25 ± 0.002 ps. The
+retimer now takes every phase through its own clkbuf and the clock bench loads the phases
+with the slice: the spacings are 31.23–31.28 ps at every corner without mismatch.
+
+## Edge offset under mismatch at tt (open)
+With the lane's own mismatch (seed 1) the worst edge offset is 1.98 ps at tt at code 59,
+against 1 ps, while ss and ff hold 0.93 and 0.34 ps (`phases` bench). Without mismatch it is
+0.02 ps, so the load is not the cause: cq already sits 2.07 ps off the midpoint of ci and
+cib at the converters' outputs. The error depends on the interpolator code (0.87 ps at code
+0), so it comes from interpolator and converter mismatch, with the converters' duty spread
+that is already open.
+
+## Clock bench printed seconds under ps names
+The clock bench's rise, fall and phase figures had no factor of 1e12. Fixed.
+
+## Retimer bench phases arrived early
+After the retimer took its clocks through buffers, the retimer bench's ideal 2 ps phase
+edges no longer matched the lane's 19–25 ps edges through a clkbuf, which understated the
+stage-1 hold slack. The bench now drives each phase pin through a clkbuf with 6 fF and leads
+the pulses by the buffer's delay.
+
+## Model's main cursor fell between samples
+The model's closed-form test read 151.25 mV for a 150 mV eye: at 16 Gb/s the odd cursors of
+a sharp test pulse land half-way between its 1 ps samples. The main cursor is now the
+vertex of a parabola through the samples within 2 % of the peak, or the middle of a flat
+top, and the test pulses have 2 ps flat tops.
+
+## First model report took 105 s
+Every refined lock point summed every pulse again. The repeating PRBS7 waveform is now a
+table of shifted pulse copies, exact to 1 µV at the swept phases, and a report takes 9 to
+13 s.
