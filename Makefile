@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad test signoff pending clean
+.PHONY: all netlists venv lane pad blocks cases test signoff pending clean
 
 all: netlists
 
@@ -27,6 +27,18 @@ lane: netlists venv
 
 pad: netlists venv
 	tclsh benches/sieslice.tcl pad --corner $(CORNER)
+
+# pulses, summer and clock path at one corner, then the model's margins
+blocks: netlists venv
+	tclsh benches/sieslice.tcl blocks --corner $(CORNER)
+
+# the blocks' characterisation at tt, ss and ff, kept as the model's test cases
+cases: netlists venv
+	mkdir -p tests/cases
+	for corner in tt ss ff; do \
+	  SIESLICE_CASES=1 tclsh benches/sieslice.tcl characterise --corner $$corner || exit 1; \
+	  cp build/bench/characterise/$$corner/char.json tests/cases/char_$$corner.json || exit 1; \
+	done
 
 channel: venv
 	$(PYTHON) benches/channel.py report

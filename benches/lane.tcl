@@ -144,7 +144,9 @@ proc receiver {options} {
 }
 
 # Options: those of receiver, and tstop, skew (aggressor, in UI), probes
-# (extra nets to write), from (start of the energy window).
+# (extra nets to write), from (start of the energy window); optional data and
+# agg_data (bit lists, bit k launched at k ui), mm_sigma, extra (deck lines)
+# and control.
 proc lane_deck {options} {
     set tstop [dict get $options tstop]
     set skew [dict get $options skew]
@@ -154,13 +156,20 @@ proc lane_deck {options} {
 
     set deck "* sieslice lane\n"
     append deck [includes]
-    append deck ".param mm_sigma=$::mm_sigma\n"
+    set sigma $::mm_sigma
+    if {[dict exists $options mm_sigma]} { set sigma [dict get $options mm_sigma] }
+    append deck ".param mm_sigma=$sigma\n"
     append deck [receiver $options]
 
     # driver and aggressor, the aggressor on its own supply and termination
     append deck "vtx vdd_tx 0 [ramp vdd]\nvagg vdd_agg 0 [ramp vdd]\nven en 0 {vdd}\n"
-    append deck "vdin dins 0 [pwl_bits [prbs7 $bits 0x7f] 0]\nrdin dins din 50\n"
-    set agg [pwl_bits [prbs7 $bits 0x35] [expr {$skew * $::ui}]]
+    # PRBS7 on both lines unless the options give the bits (data, agg_data)
+    set data [prbs7 $bits 0x7f]
+    if {[dict exists $options data]} { set data [dict get $options data] }
+    set agg_data [prbs7 $bits 0x35]
+    if {[dict exists $options agg_data]} { set agg_data [dict get $options agg_data] }
+    append deck "vdin dins 0 [pwl_bits $data 0]\nrdin dins din 50\n"
+    set agg [pwl_bits $agg_data [expr {$skew * $::ui}]]
     append deck "vain ains 0 $agg\nrain ains ain 50\n"
     append deck "xtx din en txpad vdd_tx 0 tx_path\n"
     append deck "xagg ain en atxpad vdd_agg 0 tx_path\n"

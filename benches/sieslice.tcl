@@ -121,7 +121,8 @@ proc run_all {runs} {
         while {[llength $queue] && $::running < $::workers} {
             set run [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            set chan [open "|sh -c {cd '$run' && exec ngspice -b deck.sp -o run.log} 2>@1" r]
+            # the shell's times (children's user and system) go to times.txt
+            set chan [open "|sh -c {cd '$run' && { ngspice -b deck.sp -o run.log; status=\$?; times > times.txt; exit \$status; }} 2>@1" r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list run_done $run $chan]
             incr ::running
@@ -147,6 +148,21 @@ proc check_log {run} {
         fail "$run: the run did not reach its end (see run.log)"
     }
     if {$::status($run) ne "ok"} { fail "$run: ngspice exited with an error" }
+}
+
+# CPU seconds (user and system) of a finished run's ngspice
+proc run_cpu {run} {
+    set path [file join $run times.txt]
+    if {![file readable $path]} { fail "$run: no times.txt" }
+    set f [open $path]
+    set lines [split [string trim [read $f]] "\n"]
+    close $f
+    set total 0.0
+    foreach word [lindex $lines end] {
+        if {![regexp {^(\d+)m([0-9.]+)s$} $word -> minutes seconds]} { fail "$run: times.txt: $word" }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
 }
 
 # 'name = value' lines of a text, as a dict
@@ -193,11 +209,14 @@ proc includes {} {
 
 source [file join $root benches lane.tcl]
 source [file join $root benches pad.tcl]
+source [file join $root benches blocks.tcl]
 
 setup $argv
 progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
 switch -- $bench {
     lane { bench_lane }
     pad { bench_pad }
+    blocks { bench_blocks }
+    characterise { puts [characterise] }
     default { fail "no bench $bench" }
 }

@@ -74,8 +74,37 @@ eye 305 mV, 0 errors in 128 bits); it has not been redrawn since.
 
 ```
 make lane     # the lane at tt: errors, eye, energy, and docs/eye_tt.png
+make blocks   # the blocks' characterisation at CORNER (default tt), then the model
+make cases    # the characterisation at tt, ss and ff into tests/cases/char_<corner>.json
 make test     # the tests
 ```
+
+### The blocks bench
+
+`make blocks CORNER=ss` runs the small decks that characterise the blocks for the
+peak-distortion model, side by side (`SIESLICE_WORKERS` of them at a time, default 4),
+writes `char.json` in `build/bench/blocks/ss/` and then runs `python -m model report` on
+it. Every deck starts from power-up, as the lane does, and is mismatch-free except the
+clock path's mismatch seeds:
+
+- pulses: the transistor driver, the package and the whole receiver with its clocks
+  running. You get the victim's and the aggressor's single-bit pulses as the difference
+  of a step run and a baseline run, taken at the pad against the reference (the summer
+  input at DC; the sampler's own kickback on its gin node belongs to the summer's
+  transfer). The step's tail past the full runs (0.8 ns) comes from the driver and
+  package alone, offset to meet the full run. A run of the bits 1101 checks the sum of
+  the pulses (superposition).
+- summer: a pair of rx_samplers on one phase pair, each the other's tap input, each q on
+  a retimer flop, input through 25 ohm onto a die pad. You get op - on at the
+  regeneration instant for the interface's input levels, the threshold shift at each tap
+  code, and the sampling window from input steps placed across it. The noise is stated
+  from the summer's capacitances, not simulated; `noise_source` in `char.json` says how.
+- clock path: p0's edge at code 0 and the eight spacings from the pulse baseline, the
+  code-dependent part from the clock path alone (one 8 GHz period a code), and the
+  spacings and converter duty of the receiver alone on mismatch seeds 1 to 4.
+
+Each figure printed names its part: `pulse_*`, `gain_small`, `tap_*`, `aperture_*`,
+`code_*`, `spacing_*`, `seed_*`; `blocks_wall_s` and `blocks_cpu_min` give the cost.
 
 `signoff` is a tool this project needs; it is on the project's machines. Only a last
 line of SIGNOFF PASS from `signoff run signoff/sieslice.toml` is signed off; SIGNOFF
