@@ -211,6 +211,11 @@ def pulse_figures(runs, ui, pulse_bit, pattern):
     predicted = superpose(pulse, bits, ui, len(measured))
     error = np.max(np.abs(measured - predicted))
     peak = np.max(np.abs(measured))
+    # at the pulse's peak and each UI from it, where a sampler reads it
+    cursor = int(np.argmax(pulse))
+    n_ui = int(round(ui / FINE))
+    instants = np.arange(cursor % n_ui, len(measured), n_ui)
+    error_samples = np.max(np.abs(measured - predicted)[instants])
     # the same at D0's gin, its own kickback included
     _, measured_gin = difference(loaded["pattern"], loaded["base"], gin, launch, pattern_stop)
     predicted_gin = superpose(pulse_of(victim_gin, ui), bits, ui, len(measured_gin))
@@ -223,7 +228,6 @@ def pulse_figures(runs, ui, pulse_bit, pattern):
         i = k * per_ns
         tail.append(round(float((step[i] - step[i - per_ns // 4]) / 0.25e-9 * 1e-9 * 1e3), 4))
 
-    cursor = int(np.argmax(pulse))
     figures = {
         "pulse_cursor_mv": pulse[cursor] * 1e3,
         "pulse_cursor_ps": cursor * FINE * 1e12,
@@ -245,6 +249,7 @@ def pulse_figures(runs, ui, pulse_bit, pattern):
         "superposition_gin_error_mv": error_gin * 1e3,
         "superposition_error_mv": error * 1e3,
         "superposition_peak_mv": peak * 1e3,
+        "superposition_error_at_samples_mv": error_samples * 1e3,
     }
     block = {
         "source": ("schematic: tx_driver, lane/pkg.sp, pad, rx_term, the whole receiver (eight "
