@@ -11,6 +11,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -715,9 +716,11 @@ def main(argv):
         "cwire_f": args.cwire, "ui_ps": round(ui * 1e12, 6),
         "pulse": pulse, "summer": summer, "clock": clock,
     }
+    # one line a list of numbers
+    text = json.dumps(char, indent=1)
+    text = re.sub(r"\[\s+([-+0-9.eE,\s]+?)\s+\]", lambda m: "[" + " ".join(m.group(1).split()) + "]", text)
     with open(args.out, "w") as f:
-        json.dump(char, f, indent=1)
-        f.write("\n")
+        f.write(text + "\n")
     for figures in (f_pulse, f_summer, f_clock):
         for key, value in figures.items():
             print(f"{key} = {value:.4f}")

@@ -463,7 +463,7 @@ proc blocks_generator {} {
 }
 
 proc bench_blocks {} {
-    puts [characterise]
+    set ours [characterise]
     # the model's margins and eyes from the blocks' figures
     set char [file join $::dir char.json]
     set here [pwd]
@@ -471,4 +471,10 @@ proc bench_blocks {} {
     set out [python -m model report $char]
     cd $here
     puts $out
+    # ours after the model's; a figure the model passes on is printed once
+    set theirs [figures $out]
+    foreach line [split $ours "\n"] {
+        if {[regexp {^\s*(\w+)\s*=} $line -> key] && [dict exists $theirs $key]} continue
+        puts $line
+    }
 }
