@@ -406,3 +406,94 @@ def test_summer_with_a_missing_run_fails(tmp_path):
     os.remove(os.path.join(runs["summer_tap_high"], "wave.txt"))
     with pytest.raises(blocks.BlocksError):
         blocks.summer_figures(runs, VDD, 1.0, 25.0)
+
+
+# Pulse runs of a known linear channel: a fast step with a slow tail at the
+# pad, a periodic kickback common to every run, and the package alone
+# (light runs) without the kickback.
+
+LAUNCH = 8 * UI
+ZERO = -0.16
+FAST, SLOW = 0.30, 0.04          # fast and slow parts of the step, V
+TAU_FAST, TAU_SLOW = 15e-12, 0.5e-9
+DELAY = 180e-12
+
+
+def channel_step(x):
+    x = np.maximum(x - DELAY, 0)
+    return FAST * (1 - np.exp(-x / TAU_FAST)) + SLOW * (1 - np.exp(-x / TAU_SLOW))
+
+
+def crosstalk_step(x):
+    x = x - DELAY
+    return -0.02 * np.exp(-0.5 * (x / 10e-12) ** 2)
+
+
+def pulse_runs(tmp_path, pattern="1101", kickback=0.005):
+    t = np.arange(0, LAUNCH + 0.8125e-9 + 1e-12, 0.5e-12)
+    tl = np.arange(0, 12e-9 + 1e-12, 1e-12)
+    ref = 0.525
+    kick = lambda x: kickback * np.sin(2 * np.pi * 4e9 * x) ** 8
+    powerup = lambda x: -0.05 * np.exp(-x / 0.4e-9)
+    def level(x, steps, kicked=True):
+        v = ref + ZERO + powerup(x) + (kick(x) if kicked else 0)
+        for when, sign, shape in steps:
+            v = v + sign * shape(x - when)
+        return v
+    bits = [int(b) for b in pattern]
+    edges = []
+    previous = 0
+    for k, bit in enumerate(bits + [0]):
+        if bit != previous:
+            edges.append((LAUNCH + k * UI, 1 if bit else -1, channel_step))
+        previous = bit
+    runs = {}
+    for name, steps, x, kicked in (
+            ("base", [], t, True),
+            ("victim", [(LAUNCH, 1, channel_step)], t, True),
+            ("aggressor", [(LAUNCH, 1, crosstalk_step)], t, True),
+            ("pattern", edges, t[t <= LAUNCH + 0.625e-9], True),
+            ("light_base", [], tl, False),
+            ("light_step", [(LAUNCH, 1, channel_step)], tl, False),
+            ("light_aggressor", [(LAUNCH, 1, crosstalk_step)], tl, False)):
+        pad = level(x, steps, kicked)
+        runs[name] = write_run(tmp_path / name, x, {"pad": pad, "ref": np.full_like(x, ref),
+                                                   "xslice.xs0.xsummer.gin": pad,
+                                                   "xslice.xs0.xsummer.gref": np.full_like(x, ref),
+                                                   "xslice.xs2.xsummer.gin": pad,
+                                                   "xslice.xs2.xsummer.gref": np.full_like(x, ref)})
+    return runs
+
+
+def test_pulses_of_a_known_channel(tmp_path):
+    runs = pulse_runs(tmp_path)
+    block, figures = blocks.pulse_figures(runs, UI, 8, "1101")
+    dt = block["dt_ps"] * 1e-12
+    times = np.arange(len(block["victim_mv"])) * dt
+    expected = (channel_step(times) - channel_step(times - UI)) * 1e3
+    assert len(block["victim_mv"]) * dt >= 40 * UI
+    assert np.max(np.abs(np.array(block["victim_mv"]) - expected)) < 0.3
+    peak = int(np.argmax(block["victim_mv"]))
+    assert peak * dt == pytest.approx(DELAY + UI, abs=6e-12)
+    agg = (crosstalk_step(times) - crosstalk_step(times - UI)) * 1e3
+    assert np.max(np.abs(np.array(block["aggressor_mv"]) - agg)) < 0.3
+    # the levels carry the kickback's mean (sin^8 averages 35/128)
+    kick_mean = 0.005 * 35 / 128
+    assert block["zero_level_mv"] == pytest.approx((ZERO + kick_mean) * 1e3, abs=0.1)
+    assert block["one_level_mv"] == pytest.approx((ZERO + kick_mean + FAST + SLOW) * 1e3, abs=0.1)
+    assert block["warmup_ns"] == pytest.approx((DELAY + TAU_SLOW * math.log(SLOW / 1e-3)) * 1e9, abs=0.02)
+    assert block["superposition"]["max_error_mv"] < 0.3
+    assert block["superposition"]["peak_mv"] == pytest.approx(1e3 * FAST, rel=0.15)
+
+
+def test_pulse_against_a_wrong_pattern_shows_the_error(tmp_path):
+    runs = pulse_runs(tmp_path, pattern="1011")
+    block, _ = blocks.pulse_figures(runs, UI, 8, "1101")
+    assert block["superposition"]["max_error_mv"] > 100
+
+
+def test_pulse_without_its_light_run_fails(tmp_path):
+    runs = pulse_runs(tmp_path)
+    os.remove(os.path.join(runs["light_step"], "wave.txt"))
+    with pytest.raises(blocks.BlocksError):
+        blocks.pulse_figures(runs, UI, 8, "1101")
