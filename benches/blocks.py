@@ -316,6 +316,11 @@ def edge_offsets(rows):
 
 
 def duty(t, v, level, start):
+    return float(np.mean(duties(t, v, level, start)))
+
+
+def duties(t, v, level, start):
+    """High fraction of each complete period after start."""
     rises = crossings(t, v, level, True)
     falls = crossings(t, v, level, False)
     rises = rises[rises >= start]
@@ -327,7 +332,7 @@ def duty(t, v, level, start):
         values.append((f[0] - r0) / (r1 - r0))
     if not values:
         raise BlocksError("converter output has no complete period")
-    return float(np.mean(values))
+    return np.array(values)
 
 
 def code_sweep(code_runs, vdd, period8):
@@ -408,12 +413,16 @@ def clock_figures(runs, vdd, ui, seeds):
 
     seed_spacing = []
     seed_duty = []
+    duty_settling = 0.0
     for seed in seeds:
         ts, cs = load(runs[f"seed{seed}"])
         srows = phase_times(ts, cs, vdd, ts[-1] - 1.99 * period)
         seed_spacing.append(spacings(srows, period))
         start = ts[-1] - 2.2 * period8
-        seed_duty.append([duty(ts, cs["xclk.ci"], vdd / 2, start), duty(ts, cs["xclk.cq"], vdd / 2, start)])
+        both = [duties(ts, cs[net], vdd / 2, start) for net in ("xclk.ci", "xclk.cq")]
+        seed_duty.append([float(np.mean(values)) for values in both])
+        # still settling: the change over the last period
+        duty_settling = max([duty_settling] + [abs(values[-1] - values[0]) for values in both])
     seed_spacing = np.array(seed_spacing)
     seed_duty = np.array(seed_duty)
     if len(seeds) > 1 and np.max(np.ptp(seed_spacing, axis=0)) < 1e-15:
@@ -437,6 +446,7 @@ def clock_figures(runs, vdd, ui, seeds):
         "seed_spacing_max_ps": np.max(seed_spacing) * 1e12,
         "seed_duty_min_pct": np.min(seed_duty) * 100,
         "seed_duty_max_pct": np.max(seed_duty) * 100,
+        "seed_duty_settling_pct": duty_settling * 100,
     }
     block = {
         "source": ("schematic: clock_path; p0 at code 0 and the spacings from the pulse baseline "

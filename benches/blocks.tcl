@@ -36,8 +36,9 @@ set regen_probe xregen.ckd
 # Clock path: one interpolator code a 8 GHz period, each dwell longer (up)
 # or shorter (down) by one code step so that the switch keeps its distance
 # from the crossing.  From power-up the converters' self-bias takes about
-# 1 ns to settle (duty 44 % at 0.55 ns, 49.8 % at 1.15 ns, tt): the sweeps
-# and the seed runs are read after it.  After a code step the converter's
+# 1 ns to settle (duty 44 % at 0.55 ns, 49.8 % at 1.15 ns, tt; at ss 49.0 %
+# at 1.16 ns, still 0.5 % a period): the sweeps and the seed runs are read
+# after it, and seed_duty_settling_pct says what is left.  After a code step the converter's
 # edge still moves 0.5 to 1 ps over the next periods (its self-bias follows
 # the interpolator's amplitude), so a sweep lags: the table is the mean of
 # a sweep up and a sweep down, which cancels the lag to first order.
@@ -45,7 +46,7 @@ set code_warm 1.5e-9
 set code_periods 1
 # Mismatch seeds of the clock spreads, and their run length
 set clock_seeds {1 2 3 4}
-set seed_stop 1.3e-9
+set seed_stop 1.5e-9
 
 # ---------------------------------------------------------------- helpers
 
