@@ -418,11 +418,13 @@ def clock_figures(runs, vdd, ui, seeds):
         ts, cs = load(runs[f"seed{seed}"])
         srows = phase_times(ts, cs, vdd, ts[-1] - 1.99 * period)
         seed_spacing.append(spacings(srows, period))
-        start = ts[-1] - 2.2 * period8
+        # the last two complete periods: the last one's duty, and what it still moves
+        start = ts[-1] - 3.2 * period8
         both = [duties(ts, cs[net], vdd / 2, start) for net in ("xclk.ci", "xclk.cq")]
-        seed_duty.append([float(np.mean(values)) for values in both])
-        # still settling: the change over the last period
-        duty_settling = max([duty_settling] + [abs(values[-1] - values[0]) for values in both])
+        if min(len(values) for values in both) < 2:
+            raise BlocksError("a seed run holds fewer than two converter periods")
+        seed_duty.append([float(values[-1]) for values in both])
+        duty_settling = max([duty_settling] + [abs(values[-1] - values[-2]) for values in both])
     seed_spacing = np.array(seed_spacing)
     seed_duty = np.array(seed_duty)
     if len(seeds) > 1 and np.max(np.ptp(seed_spacing, axis=0)) < 1e-15:
