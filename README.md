@@ -106,6 +106,32 @@ clock path's mismatch seeds:
 Each figure printed names its part: `pulse_*`, `gain_small`, `tap_*`, `aperture_*`,
 `code_*`, `spacing_*`, `seed_*`; `blocks_wall_s` and `blocks_cpu_min` give the cost.
 
+The cases in `tests/cases/` are from one `make cases` run with three workers on a machine
+shared with other work (load about 8 on 8 cores):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pulse cursor, mV (ps after launch) | 252.9 (251) | 223.5 (271) | 274.7 (238) |
+| first post-cursor h1, mV | 41.3 | 43.7 | 29.9 |
+| aggressor pulse peak, mV | -21.0 | 17.6 | -25.4 |
+| zero / one level, mV | -168.0 / 175.0 | -155.7 / 166.1 | -177.6 / 183.8 |
+| step within 1 mV after, ns | 2.48 | 2.12 | 2.97 |
+| superposition error 1101, mV: anywhere / at sampling instants | 6.5 / 0.8 | 10.2 / 3.6 | 16.8 / 3.5 |
+| summer gain at the origin | 6.18 | 5.16 | 6.54 |
+| tap, mV a code | 2.31 | 2.40 | 2.38 |
+| aperture after the clock, ps; window FWHM, ps | 6.5; 16.7 | 8.0; 21.6 | 5.4; 14.1 |
+| noise, mV rms (stated) | 0.82 | 1.01 | 0.75 |
+| code step, ps (INL, ps) | 1.951 (2.16) | 1.949 (1.31) | 1.950 (2.55) |
+| phase spacings, ps, mismatch-free | 26.3-36.2 | 24.8-37.6 | 27.0-35.5 |
+| worst edge sampler off its data midpoint, ps | 4.97 | 6.41 | 4.25 |
+| converter duty over seeds 1-4, % | 48.2-50.6 | 47.3-50.4 | 48.2-50.6 |
+| wall, s; CPU, min | 565; 26.9 | 465; 22.9 | 468; 21.4 |
+
+The spacings show the unequal phase loads of the retimer and the 2 GHz divider (finding
+G9). At ss the converter duty still moves 0.38 % a period at the end of the seed runs.
+The pulse is derived from a rising step, and the driver's falling edge is not its mirror:
+that is the superposition error on the edges.
+
 `signoff` is a tool this project needs; it is on the project's machines. Only a last
 line of SIGNOFF PASS from `signoff run signoff/sieslice.toml` is signed off; SIGNOFF
 OPEN means every failure is on the list in `signoff/pending`.
