@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad clock test signoff pending clean
+.PHONY: all netlists venv lane pad clock blocks cases test signoff pending clean
 
 all: netlists
 
@@ -41,6 +41,18 @@ clock: netlists venv
 	grep -q 'clock_tb run complete' $(CLOCK_RUN)/run.log
 	grep ' = ' $(CLOCK_RUN)/run.log
 	$(PYTHON) benches/phases.py $(CLOCK_RUN)/wave.txt --from 2e-9
+
+# pulses, summer and clock path at one corner, then the model's margins
+blocks: netlists venv
+	tclsh benches/sieslice.tcl blocks --corner $(CORNER)
+
+# the blocks' characterisation at tt, ss and ff, kept as the model's test cases
+cases: netlists venv
+	mkdir -p tests/cases
+	for corner in tt ss ff; do \
+	  SIESLICE_CASES=1 tclsh benches/sieslice.tcl characterise --corner $$corner || exit 1; \
+	  cp build/bench/characterise/$$corner/char.json tests/cases/char_$$corner.json || exit 1; \
+	done
 
 channel: venv
 	$(PYTHON) benches/channel.py report
