@@ -250,3 +250,35 @@ top, and the test pulses have 2 ps flat tops.
 Every refined lock point summed every pulse again. The repeating PRBS7 waveform is now a
 table of shifted pulse copies, exact to 1 µV at the swept phases, and a report takes 9 to
 13 s.
+
+## Every mismatch seed drew the same values
+The blocks bench's clock-path runs on seeds 1 to 4 gave identical spacings. ngspice keeps a
+deck's first `.option seed`, and the corner header already sets `seed=1`. The seed line now
+comes before the header.
+
+## The code sweep lagged the code
+After a code step the converter's edge kept moving by 0.5 to 1 ps over the next periods,
+because the converter's self-bias follows the interpolator's amplitude. The code-to-time
+table is the mean of a sweep up and a sweep down, and each run's first code is read
+settled. The two sweeps still differ by up to 1.4 ps at tt.
+
+## The converters' duty settles slowly from power-up
+The converter duty reads 44 % 0.55 ns after power-up and 49.8 % at 1.15 ns (tt); at ss it
+still moves by 0.38 % a period at 1.5 ns. The seed runs last 1.5 ns and print the duty's
+change over their last period.
+
+## Sweep runs switched the code on the converter's edge
+Code-sweep runs that started at a code other than 0 changed the code at the instant of the
+converter's edge. The switch instant now follows each run's first code.
+
+## The summer input's kickback followed the level
+At a data sampler's own gin node the step minus the baseline differed from the pad by up to
+33 mV at that sampler's evaluation instants (tt, median 0.5 mV): its kickback depends on the
+input level. The pulses are taken at the pad against the reference, and the summer's
+transfer and aperture are measured from the pad too, so the kickback is inside the
+summer's transfer.
+
+## Superposition missed on the edges
+A pulse made from a rising step missed a 1101 pattern by 6.5 to 16.8 mV on its transitions,
+because the driver's falling edge is not the mirror of its rising edge. At the sampling
+instants the error is 0.8 to 3.6 mV.
