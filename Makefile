@@ -23,7 +23,7 @@ build/netlist/%.spice: cells/%.sch cells/netlist.tcl cells/sym/nfet.sym cells/sy
 
 # the lane at one corner, outside signoff: errors, eye, energy, eye plot
 lane: netlists venv
-	SIESLICE_PNG=$(CURDIR)/docs/eye_$(CORNER).png tclsh benches/sieslice.tcl lane --corner $(CORNER)
+	SIESLICE_PNG=$(CURDIR)/doc/eye_$(CORNER).png tclsh benches/sieslice.tcl lane --corner $(CORNER)
 
 pad: netlists venv
 	tclsh benches/sieslice.tcl pad --corner $(CORNER)

@@ -1,24 +1,28 @@
-# Lane bench: the whole transistor lane, its own calibration, its code search
-# and a checked PRBS7 run
+# Lane bench: the whole transistor lane, its own calibration and a checked
+# PRBS7 run at the model's codes, in one continuous ngspice run
 
 # forwarded clock per leg (8 GHz at 16 Gb/s): what an SST clock lane gives
 # into a vdd termination after the package, 0.2 V peak to peak about 0.75 vdd
 set clk_vcm {0.75*vdd}
 set clk_amp 0.10
 set mm_sigma 0.01
-# warm-up before anything is read, and the regeneration instant after the
-# sampling clock's mid-swing crossing
+# warm-up before the first calibration step
 set warm 0.8e-9
+# Maximum time step.  From 0.5 to 1 ps op - on moves by at most 3 mV on
+# edges and 0.3 mV settled, for a third less run time.
+set step 1e-12
+# The regeneration instant: where the regeneration pair's own clock (this
+# net inside each sampler) rises through mid-swing, plus this offset
+set regen_clock xregen.ckd
 set regen 0.0
-# tap worth a code at the summer input (sampler bench, tt and ss: 2.43 and 2.47 mV)
-set tap_mv 2.45
-# The summer samples about 7 ps after its clock's mid-swing crossing: the
-# edge samplers' votes locked 3.5 codes before the pad's own eye centre on
-# the tt lane.  The short runs round the estimate by two codes either way.
-set aperture 7e-12
-# The retimer's words lag the samplers by about two 4 GHz cycles: words are
-# checked from this long after the warm-up, so none holds a power-up decision
-set pipeline 0.6e-9
+# UI from the switch to the trained codes to the first checked decision:
+# the pass switch closes and the tap loop sees its first true decisions
+set settle_ui 4
+# Data bits checked, and the UI after the last of them that its word needs
+# to leave the retimer and be read: the oldest bit of a word is 10.5 UI
+# before the ck2 edge, plus the divider's delay, read 2 UI after the edge
+set checked_bits 128
+set drain_ui 14
 
 # ---------------------------------------------------------------- stimulus
 
@@ -185,7 +189,7 @@ proc lane_deck {options} {
     set vectors {}
     foreach net $waves { lappend vectors "v($net)" }
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append deck "tran 0.5p [format %.4e $tstop] 0 0.5p uic\n"
+    append deck "tran $::step [format %.4e $tstop] 0 $::step uic\n"
     foreach supply {vtx vterm vsmp vclk vrt} {
         append deck "meas tran q_$supply integ i($supply) from=[format %.4e $from] to=[format %.4e $tstop]\n"
     }
@@ -197,14 +201,15 @@ proc lane_deck {options} {
 
 # ---------------------------------------------------------------- sampler probes
 
-# Summer outputs of the data samplers, the nets the eye is read on
+# Nets of the data samplers that the eye is read on: the summer output
+# (op, on), the regeneration pair's input (sp, sn) and its clock
 proc eye_probes {} {
     set probes {}
     foreach j {0 2 4 6} {
         if {"rx_sampler" in $::behav} {
             lappend probes xslice.xs$j.x
         } else {
-            lappend probes xslice.xs$j.op xslice.xs$j.on xslice.xs$j.xregen.ckd
+            foreach net [list op on sp sn $::regen_clock] { lappend probes xslice.xs$j.$net }
         }
     }
     return $probes
@@ -270,10 +275,12 @@ proc apply_codes {} {
     return $text
 }
 
-proc calibrate {} {
+proc cal_end {} { expr {$::warm + (6 + $::cal_dither) * $::cal_step} }
+
+# Control lines of the calibration; its transient runs on to tstop, and it
+# leaves each sampler's final code in code$j
+proc calibration {tstop} {
     set half [expr {$::vdd / 2}]
-    set steps [expr {6 + $::cal_dither}]
-    set stop [expr {$::warm + $steps * $::cal_step}]
     set control ""
     for {set j 0} {$j < 8} {incr j} { append control "let code$j = 0\n" }
     for {set bit 5} {$bit >= 0} {incr bit -1} {
@@ -282,7 +289,7 @@ proc calibrate {} {
             for {set j 0} {$j < 8} {incr j} { append control "alter vtr${j}_$bit dc = $::vdd\n" }
         }
         append control "stop when time = $until\n"
-        append control [expr {$bit == 5 ? "tran 0.5p [format %.4e $stop] 0 0.5p uic\n" : "resume\n"}]
+        append control [expr {$bit == 5 ? "tran $::step [format %.4e $tstop] 0 $::step uic\n" : "resume\n"}]
         append control [read_latches]
         for {set j 0} {$j < 8} {incr j} {
             # a one means the threshold is still low: keep the bit
@@ -311,6 +318,31 @@ proc calibrate {} {
     for {set j 0} {$j < 8} {incr j} {
         append control "echo cal_code$j = \$&code$j\necho cal_rev$j = \$&rev$j\n"
     }
+    return $control
+}
+
+# Trims, reversal counts and the number of samplers nulled, from the figures
+# of a run that held the calibration
+proc calibration_result {m} {
+    set trims {}
+    set counts {}
+    set nulled 0
+    for {set j 0} {$j < 8} {incr j} {
+        foreach key [list cal_code$j cal_rev$j] {
+            if {![dict exists $m $key]} { fail "calibration: no $key in the run's log" }
+        }
+        lappend trims [expr {int([dict get $m cal_code$j])}]
+        set count [expr {int([dict get $m cal_rev$j])}]
+        lappend counts $count
+        if {$count >= $::cal_reversals_needed} { incr nulled }
+    }
+    return [list $trims $counts $nulled]
+}
+
+# The calibration alone, in a run of its own
+proc calibrate {} {
+    set stop [cal_end]
+    set control [calibration $stop]
     append control "wrdata wave.txt v(pad) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)\n"
 
     set options [defaults]
@@ -324,105 +356,132 @@ proc calibrate {} {
     puts $f [join {pad p0 p1 p2 p3 p4 p5 p6 p7} "\n"]
     close $f
     run_all [list $run]
-    set m [measures $run]
-    set trims {}
-    set counts {}
-    set nulled 0
-    for {set j 0} {$j < 8} {incr j} {
-        lappend trims [expr {int([dict get $m cal_code$j])}]
-        set count [expr {int([dict get $m cal_rev$j])}]
-        lappend counts $count
-        if {$count >= $::cal_reversals_needed} { incr nulled }
+    return [concat [calibration_result [measures $run]] [list $run]]
+}
+
+# ---------------------------------------------------------------- the bench
+
+# Control lines at the pause after calibration: the calibrated trims, the
+# model's tap codes, the pass switch closed
+proc switch_to_data {dtap etap} {
+    set text [apply_codes]
+    foreach {prefix value} [list dtap $dtap etap $etap] {
+        for {set b 0} {$b < 4} {incr b} {
+            append text "alter v$prefix$b dc = [expr {[bit_of $value $b] ? $::vdd : 0}]\n"
+        }
     }
-    return [list $trims $counts $nulled $run]
+    append text "alter vcal dc = 0\n"
+    return $text
 }
 
-# The bring-up retimer has its own bit order: let the checker fit it
-proc map_args {} {
-    if {"rx_retime" in $::behav} { return {--map any} }
-    return {}
-}
-
-# Eye and errors of a short run at given codes
-proc score {run} {
-    return [figures [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
-                         --outputs-from [expr {$::warm + $::pipeline}] --min-words 1 \
-                         --regen $::regen {*}[map_args]]]
+# A figure the model must print
+proc model_figure {figures key} {
+    if {![dict exists $figures $key]} { fail "model: no $key in its report" }
+    return [dict get $figures $key]
 }
 
 proc bench_lane {} {
-    progress "calibration through the pass switch, line driven"
-    lassign [calibrate] trims counts nulled cal
+    set py $::root/benches/lane_check.py
+    if {[info commands characterise] eq ""} { fail "no characterise proc (benches/blocks.tcl)" }
+
+    # the codes: small decks, then the model
+    progress "characterisation: small decks into char.json"
+    characterise
+    set char [file join $::dir char.json]
+    if {![file readable $char]} { fail "characterise left no $char" }
+    set report [python -m model report $char]
+    set model [figures $report]
+    set code [expr {int([model_figure $model pi_code]) % 64}]
+    set tap [expr {int([model_figure $model dfe_tap])}]
+    set etap [expr {int([model_figure $model edge_tap])}]
+    set skew [model_figure $model aggressor_skew_ui]
+    set slope [model_figure $model vote_slope_per_ps]
+    foreach key {margin_left_ui margin_right_ui model_eye_mv} { model_figure $model $key }
+    puts "pi_code = $code"
+    puts "dfe_tap = $tap"
+    puts "edge_tap = $etap"
+    puts "aggressor_skew_ui = $skew"
+
+    # one run: calibration with the line driven, then at a pause the trims
+    # and taps, cal low, and the checked bits
+    set switch [cal_end]
+    set from [expr {$switch + $::settle_ui * $::ui}]
+    set stop [expr {$from + ($::checked_bits + $::drain_ui) * $::ui}]
+    set waves {}
+    for {set k 0} {$k < 16} {incr k} { lappend waves o$k }
+    lappend waves ck2 pad p0 p1 p2 p3 p4 p5 p6 p7 {*}[eye_probes]
+    set supplies {vtx vterm vsmp vclk vrt}
+    set control [calibration $stop]
+    append control [switch_to_data $tap $etap]
+    append control "resume\n"
+    foreach supply $supplies {
+        append control "meas tran q_$supply integ i($supply) from=[format %.4e $from] to=[format %.4e $stop]\n"
+    }
+    set vectors [lmap net $waves { format v(%s) $net }]
+    append control "wrdata wave.txt [join $vectors]\n"
+    set saves [concat $vectors [lmap j {0 1 2 3 4 5 6 7} { format v(qhold%d) $j }] \
+                   [lmap supply $supplies { format %s#branch $supply }]]
+    set options [defaults]
+    dict set options cal 1
+    dict set options code $code
+    dict set options skew $skew
+    dict set options tstop $stop
+    dict set options control "save [join $saves]\n$control"
+    dict set options extra [hold_probes]
+    set run [lane_run lane $options]
+    set f [open [file join $run waves.txt] w]
+    puts $f [join $waves "\n"]
+    close $f
+    progress "lane: calibration to [format %.2f [expr {$switch * 1e9}]] ns,\
+        checked bits to [format %.2f [expr {$stop * 1e9}]] ns, code $code, tap $tap, aggressor $skew UI"
+    run_all [list $run]
+    set m [measures $run]
+
+    lassign [calibration_result $m] trims counts nulled
     puts "cal_trims = [join $trims ,]"
     puts "cal_reversal_counts = [join $counts ,]"
     # samplers that reversed at least cal_reversals_needed times while dithering
     puts "cal_reversals = $nulled"
 
-    # first codes from the calibration run: the pad's crossings against the
-    # data sampling clocks give the phase step; a fit of the pad at the
-    # shifted instants gives the first post-cursor, hence the tap
-    set period [expr {2 * $::ui}]
-    set est [figures [python $::root/benches/lane_check.py estimate $cal --ui $::ui --from $::warm \
-                          --ps-per-code [expr {$period / 64 * 1e12}] --tap-mv-per-code $::tap_mv \
-                          --aperture $::aperture]]
-    set code [expr {int([dict get $est phase_shift_codes]) % 64}]
-    set tap [expr {int([dict get $est tap_code])}]
-    progress "estimate: code $code, tap $tap ([dict get $est h1_mv] mV of first post-cursor)"
-
-    # short runs round it: two codes either side, and the aggressor aligned
-    progress "short runs: codes around the estimate, aggressor at half a UI and aligned"
-    set options [defaults]
-    dict set options trims $trims
-    dict set options probes [eye_probes]
-    dict set options dtap $tap
-    set trials {}
-    foreach {d skew} {-2 0.5 0 0.5 2 0.5 0 0.0} {
-        set c [expr {($code + $d) % 64}]
-        dict set options code $c
-        dict set options skew $skew
-        lappend trials [list $c $skew [lane_run trial_${c}_$skew $options]]
-    }
-    run_all [lmap trial $trials { lindex $trial 2 }]
-    set best_rank -1e9
-    set eyes {}
-    foreach trial $trials {
-        lassign $trial c skew run
-        set result [score $run]
-        set eye [dict get $result eye_mv]
-        set errors [dict get $result errors]
-        progress "code $c, aggressor $skew UI: eye $eye mV, errors $errors"
-        dict set eyes $c,$skew $eye
-        set rank [expr {$eye - 1000.0 * $errors}]
-        if {$skew == 0.5 && $rank > $best_rank} { set best_rank $rank; set best $c }
-    }
-    set worst [expr {[dict get $eyes $code,0.0] < [dict get $eyes $code,0.5] ? 0.0 : 0.5}]
-    set code $best
-    puts "pi_code = $code"
-    puts "dfe_tap = $tap"
-    puts "aggressor_skew_ui = $worst"
-
-    # the checked run: at least 127 data bits after warm-up (17 words of 8)
-    progress "PRBS7 run with the codes found"
-    dict set options code $code
-    dict set options skew $worst
-    dict set options tstop [expr {$::warm + 18 * 8 * $::ui + 2e-10}]
-    set run [lane_run final $options]
-    run_all [list $run]
+    # errors, eyes and edge votes under one alignment
     set png [expr {[info exists ::env(SIESLICE_PNG)] ? $::env(SIESLICE_PNG) : ""}]
     set extra {}
     if {$png ne ""} { set extra [list --png $png] }
-    puts [python $::root/benches/lane_check.py check $run --ui $::ui --from $::warm \
-              --outputs-from [expr {$::warm + $::pipeline}] --regen $::regen {*}[map_args] {*}$extra]
+    set checked [python $py check $run --ui $::ui --from $from --vdd $::vdd \
+                     --min-bits $::checked_bits --regen-clock $::regen_clock --regen=$::regen \
+                     --char $char --votes [file join $run votes.txt] {*}$extra]
+    puts $checked
+    set eye [dict get [figures $checked] eye_mv]
+    puts "lane_ns = [format %.3f [expr {$stop * 1e9}]]"
 
     # energy from the IP's own supplies over the checked window
-    set m [measures $run]
-    set span [expr {[dict get $options tstop] - $::warm}]
-    set total 0.0
+    set charges {}
     foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
-        set power [expr {-[dict get $m q_$supply] * $::vdd / $span}]
-        set energy [expr {$power / ($::gbps * 1e9) * 1e12}]
-        set total [expr {$total + $energy}]
-        puts "energy_${part}_pj_bit = [format %.4f $energy]"
+        if {![dict exists $m q_$supply]} { fail "lane: no charge of $supply in the run's log" }
+        dict set charges $part [dict get $m q_$supply]
     }
-    puts "energy_pj_bit = [format %.4f $total]"
+    puts [energy_figures $charges $::vdd [expr {$stop - $from}] $::gbps]
+
+    # the model at the lane's own codes and pattern
+    set model_eye [model_figure [figures [python -m model eye $char --code $code --tap $tap --skew $skew]] model_eye_mv]
+    puts "model_eye_mv = $model_eye"
+    if {$eye <= 0} {
+        # a closed eye: no model figure matches it
+        puts "model_error_pct = 1000"
+    } else {
+        puts "model_error_pct = [format %.2f [expr {100.0 * abs($model_eye - $eye) / $eye}]]"
+    }
+
+    # lock point: the run's qualified edge votes against the model's
+    set lock [figures [python $py lock [file join $run votes.txt] --char $char --code $code --tap $tap \
+                           --edge-tap $etap --skew=$skew --slope=$slope]]
+    set offset [dict get $lock lock_offset_ps]
+    dict for {key value} $lock { puts "$key = $value" }
+    # a lane that samples later than the model has more room before its sampling point
+    set shift [expr {$offset * 1e-12 / $::ui}]
+    puts "margin_left_ui = [format %.4f [expr {[dict get $model margin_left_ui] + $shift}]]"
+    puts "margin_right_ui = [format %.4f [expr {[dict get $model margin_right_ui] - $shift}]]"
+
+    # the eight phases in the lane's own loads
+    puts [python $::root/benches/phases.py $run --ui $::ui --vdd $::vdd --from $from]
 }

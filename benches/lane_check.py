@@ -1,14 +1,20 @@
-"""Lane waveforms to figures: PRBS7 errors, summer eye, phase and tap estimate"""
+"""Lane checker: PRBS7 errors, eyes and edge votes"""
 
 import argparse
+import json
 import os
 import sys
 
 import numpy as np
 
 PRBS7_PERIOD = 127
-# rx_retime's bit map: the even outputs carry the data bits, oldest first
-SERIAL_MAP = "0,2,4,6,8,10,12,14"
+DATA_SAMPLERS = (0, 2, 4, 6)
+# rx_retime's bit map (see lane/rx_retime.sp): output 8*h + j carries sampler
+# j's decision of cycle c - 2 + h, where c is the cycle whose p5 edge made
+# the ck2 edge; even j are data, odd j edges
+HALVES = 2
+# the retimer's outputs are read this many UI after their ck2 edge
+READ_UI = 2.0
 
 
 def prbs7(count, seed):
@@ -36,7 +42,15 @@ def load(run):
         raise SystemExit(f"lane_check: {wave} is unreadable: {error}")
     if data.shape[1] != len(names) + 1 or data.shape[0] < 10:
         raise SystemExit(f"lane_check: {wave} has {data.shape} values for {len(names)} nets")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise SystemExit(f"lane_check: {wave} has non-finite values or time going back")
     return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}
+
+
+def net(nets, name):
+    if name not in nets:
+        raise SystemExit(f"lane_check: no waveform of {name}")
+    return nets[name]
 
 
 def rising(t, v, level):
@@ -51,131 +65,217 @@ def sample(t, v, times):
     return np.interp(times, t, v)
 
 
-def best_offset(received, stride, sent):
-    """Offset d (mod 127) and polarity that best match received[k] to sent[stride*k + d]."""
-    k = np.arange(len(received))
+class Lane:
+    """Decisions of a run, indexed by stream bit b = 4 n + k.
+
+    n counts the 4 GHz cycles by p0's rising edges in the file; k is the data
+    sampler Dk (on p(2k)).  Edge sampler Ek of the same cycle sits between
+    bits b and b + 1.
+    """
+
+    def __init__(self, t, nets, vdd, ui):
+        self.t, self.nets, self.vdd, self.ui = t, nets, vdd, ui
+        self.edges = {j: rising(t, net(nets, f"p{j}"), vdd / 2) for j in range(8)}
+        self.starts = self.edges[0]
+        if len(self.starts) < 3:
+            raise SystemExit("lane_check: fewer than three cycles of p0")
+
+    def cycle(self, times):
+        """Cycle of each instant: the last p0 edge at or before it (a quarter UI early allowed)."""
+        return np.searchsorted(self.starts, times + self.ui / 4, side="right") - 1
+
+    def sampling(self, j):
+        """Cycle and time of each of sampler j's rising clock crossings."""
+        times = self.edges[j]
+        cycles = self.cycle(times)
+        keep = cycles >= 0
+        return cycles[keep], times[keep]
+
+    def words(self):
+        """Decisions out of the retimer: {(cycle, j): bit}, one per sampler and cycle."""
+        t, vdd = self.t, self.vdd
+        ck2 = rising(t, net(self.nets, "ck2"), vdd / 2)
+        p5 = self.edges[5]
+        outputs = [net(self.nets, f"o{m}") for m in range(8 * HALVES)]
+        decisions = {}
+        for edge in ck2:
+            read = edge + READ_UI * self.ui
+            before = p5[p5 <= edge]
+            if read > t[-1] or not len(before):
+                continue
+            c = self.cycle(before[-1:])[0]
+            for h in range(HALVES):
+                for j in range(8):
+                    value = sample(t, outputs[8 * h + j], read)
+                    decisions[(c - HALVES + h, j)] = int(value > vdd / 2)
+        return decisions
+
+
+def align(bits, received, sent):
+    """Alignment d (mod 127) with the fewest errors of received[i] against sent[(bits[i] + d) % 127]."""
     best = None
     for d in range(PRBS7_PERIOD):
-        expected = sent[(stride * k + d) % PRBS7_PERIOD]
-        for polarity in (0, 1):
-            wrong = int(np.sum((received ^ polarity) != expected))
-            if best is None or wrong < best[0]:
-                best = (wrong, d, polarity)
+        wrong = int(np.sum(received != sent[(bits + d) % PRBS7_PERIOD]))
+        if best is None or wrong < best[0]:
+            best = (wrong, d)
     return best
 
 
-def fixed_word(outputs, order, sent):
-    """Errors of the outputs in a fixed bit order, at the best base offset."""
-    words = outputs.shape[1]
-    k = np.arange(words)
-    best = None
-    for r in range(PRBS7_PERIOD):
-        total = 0
-        for p, m in enumerate(order):
-            total += int(np.sum(outputs[m] != sent[(8 * k + r + p) % PRBS7_PERIOD]))
-        if best is None or total < best[0]:
-            best = (total, r, list(order))
-    return best
-
-
-def assign_word(outputs, sent):
-    """Eight outputs carrying the eight bits of one word, and their errors.
-
-    For every base offset r (mod 127), output m at word position p is compared
-    with sent[8k + r + p]; the assignment of distinct outputs to the eight
-    positions with the fewest mismatches is found, and the best base kept.
-    Returns (errors, r, outputs in bit order).
-    """
-    from scipy.optimize import linear_sum_assignment
-
-    words = outputs.shape[1]
-    k = np.arange(words)
-    best = None
-    for r in range(PRBS7_PERIOD):
-        cost = np.empty((outputs.shape[0], 8), dtype=int)
-        for p in range(8):
-            expected = sent[(8 * k + r + p) % PRBS7_PERIOD]
-            cost[:, p] = np.sum(outputs != expected, axis=1)
-        rows, cols = linear_sum_assignment(cost)
-        total = int(cost[rows, cols].sum())
-        if best is None or total < best[0]:
-            order = [int(m) for m, _ in sorted(zip(rows, cols), key=lambda x: x[1])]
-            best = (total, r, order)
-    return best
+def eye(values, expected):
+    """Worst one minus worst zero."""
+    if expected.min() == expected.max():
+        raise SystemExit("lane_check: the checked bits hold one level only")
+    return values[expected == 1].min() - values[expected == 0].max()
 
 
 def check(args):
     t, nets = load(args.run)
-    vdd = args.vdd
+    lane = Lane(t, nets, args.vdd, args.ui)
     sent = prbs7(PRBS7_PERIOD, 0x7F)
-    word = 8 * args.ui
+    words = lane.words()
 
-    # sixteen outputs sampled mid-word, after each ck2 rising edge
-    edges = rising(t, nets["ck2"], vdd / 2)
-    first = args.start if args.outputs_from is None else args.outputs_from
-    edges = edges[(edges >= first) & (edges + word <= t[-1])]
-    if len(edges) < args.min_words:
-        raise SystemExit(f"lane_check: fewer than {args.min_words} words in the window")
-    outputs = []
-    for m in range(16):
-        values = sample(t, nets[f"o{m}"], edges + word / 2)
-        outputs.append((values > vdd / 2).astype(int))
-    if args.map == "any":
-        errors, base, chosen = assign_word(np.array(outputs), sent)
-    else:
-        order = [int(m) for m in args.map.split(",")]
-        errors, base, chosen = fixed_word(np.array(outputs), order, sent)
-    bits_checked = 8 * len(edges)
+    # data decisions at or after the window's start, in stream order
+    rows = []
+    for k, j in enumerate(DATA_SAMPLERS):
+        for n, at in zip(*lane.sampling(j)):
+            if at >= args.start and (n, j) in words:
+                rows.append((4 * n + k, k, at, words[(n, j)]))
+    rows.sort()
+    if not rows or len(rows) < args.min_bits:
+        raise SystemExit(f"lane_check: {len(rows)} data bits in the window, fewer than {args.min_bits}")
+    bits = np.array([r[0] for r in rows])
+    samplers = np.array([r[1] for r in rows])
+    times = np.array([r[2] for r in rows])
+    received = np.array([r[3] for r in rows])
+    errors, d = align(bits, received, sent)
+    expected = sent[(bits + d) % PRBS7_PERIOD]
     print(f"errors = {errors}")
-    print(f"bits_checked = {bits_checked}")
-    print("data_outputs = " + ",".join(f"o{m}" for m in chosen))
-    print(f"latency_bits = {base}")
+    print(f"bits_checked = {len(bits)}")
+    print("errors_each = " + ",".join(
+        str(int(np.sum((received != expected)[samplers == k]))) for k in range(4)))
+    # the line's bit index: bit i left the driver at i UI, before it was sampled
+    line = bits + d + PRBS7_PERIOD * np.floor((times / args.ui - bits - d) / PRBS7_PERIOD).astype(int)
+    print(f"latency_ui = {np.mean(times / args.ui - line):.3f}")
+    print(f"first_checked_bit_ns = {1e9 * times.min():.3f}")
+    if args.char:
+        warmup = read_char(args.char)["pulse"]["warmup_ns"]
+        print(f"warmup_ns = {warmup}")
+        print(f"warmup_met = {int(1e9 * times.min() >= warmup)}")
 
-    # summer eye at the regeneration instant, and the pad level there
-    eyes = []
-    pad_one, pad_zero = [], []
-    probes = [n for n in nets if n.startswith("xslice.xs")]
-    samplers = sorted({p.split(".")[1] for p in probes}, key=lambda name: int(name[2:]))
-    for name in samplers:
-        j = int(name[2:])
-        clock = rising(t, nets[f"p{j}"], vdd / 2)
-        clock = clock[(clock >= args.start) & (clock + 50e-12 < t[-1])]
-        # the regeneration instant: the regeneration pair's own clock where it
-        # is written, else a fixed delay after the sampling clock
-        ckd = f"xslice.{name}.xregen.ckd"
-        if ckd in nets:
-            fired = rising(t, nets[ckd], vdd / 2)
-            at = np.array([fired[fired > c][0] for c in clock if np.any(fired > c)])
-            clock = clock[:len(at)]
-        else:
-            at = clock + args.regen
-        pair = [p for p in probes if p.split(".")[1] == name and p.split(".")[-1] in ("op", "on", "x")]
-        if len(pair) == 2:
-            ends = sorted(pair)  # ...on before ...op
-            value = sample(t, nets[ends[1]], at) - sample(t, nets[ends[0]], at)
-        else:
-            value = sample(t, nets[pair[0]], at)
-        wrong, d, polarity = best_offset((value > 0).astype(int), 4, sent)
-        # the line's bit, and the summer output signed so that a one is positive
-        bits = sent[(4 * np.arange(len(value)) + d) % PRBS7_PERIOD]
-        signed = value if polarity == 0 else -value
-        if bits.min() == bits.max():
-            raise SystemExit(f"lane_check: sampler {j} saw one level only")
-        eyes.append(signed[bits == 1].min() - signed[bits == 0].max())
-        pad = sample(t, nets["pad"], clock)
-        pad_one.append(pad[bits == 1].mean())
-        pad_zero.append(pad[bits == 0].mean())
-    if eyes:
-        print(f"eye_mv = {1000 * min(eyes):.2f}")
-        print("eye_each_mv = " + ",".join(f"{1000 * e:.1f}" for e in eyes))
-        mid = (np.mean(pad_one) + np.mean(pad_zero)) / 2
-        print(f"pad_mid_mv = {1000 * mid:.2f}")
-        print(f"pad_mid_vs_vref_mv = {1000 * (mid - 0.75 * vdd):.2f}")
+    # eyes at the regeneration instant of each data bit, same alignment
+    summer, pair = np.empty(len(bits)), np.empty(len(bits))
+    for k, j in enumerate(DATA_SAMPLERS):
+        mine = samplers == k
+        name = f"xslice.xs{j}"
+        fired = rising(t, net(nets, f"{name}.{args.regen_clock}"), args.vdd / 2)
+        after = np.searchsorted(fired, times[mine])
+        if np.any(after >= len(fired)) or np.any(fired[np.minimum(after, len(fired) - 1)] - times[mine] > 2 * args.ui):
+            raise SystemExit(f"lane_check: {name}'s regeneration clock does not fire after each sample")
+        at = fired[after] + args.regen
+        summer[mine] = sample(t, net(nets, f"{name}.op"), at) - sample(t, net(nets, f"{name}.on"), at)
+        pair[mine] = sample(t, net(nets, f"{name}.sp"), at) - sample(t, net(nets, f"{name}.sn"), at)
+    print(f"eye_mv = {1000 * eye(summer, expected):.2f}")
+    print(f"eye_sp_mv = {1000 * eye(pair, expected):.2f}")
+    each = []
+    for k in range(4):
+        mine = samplers == k
+        both = len(set(expected[mine])) == 2
+        each.append(f"{1000 * eye(summer[mine], expected[mine]):.1f}" if both else "nan")
+    print("eye_each_mv = " + ",".join(each))
+
+    # the pad at the sampling instants, its mid-level against the reference
+    pad = sample(t, net(nets, "pad"), times)
+    mid = (pad[expected == 1].mean() + pad[expected == 0].mean()) / 2
+    print(f"pad_mid_mv = {1000 * mid:.2f}")
+    print(f"pad_mid_vs_vref_mv = {1000 * (mid - 0.75 * args.vdd):.2f}")
+
+    if args.votes:
+        write_votes(args, lane, words, sent, d)
     if args.png:
-        plot_eye(t, nets, args, samplers)
+        plot_eye(t, nets, args)
 
 
-def plot_eye(t, nets, args, samplers):
+def write_votes(args, lane, words, sent, d):
+    """Qualified edge votes: line bit index, previous bit, next bit, edge decision."""
+    lines = []
+    for k, j in enumerate(DATA_SAMPLERS):
+        for n, at in zip(*lane.sampling(j + 1)):
+            if at < args.start or (n, j + 1) not in words:
+                continue
+            b = 4 * n + k
+            before, after = sent[(b + d) % PRBS7_PERIOD], sent[(b + 1 + d) % PRBS7_PERIOD]
+            if before == after:
+                continue
+            line = b + d + PRBS7_PERIOD * int(np.floor((at / args.ui - b - d) / PRBS7_PERIOD))
+            lines.append((line, before, after, words[(n, j + 1)]))
+    lines.sort()
+    if not lines:
+        raise SystemExit("lane_check: no qualified edge votes")
+    with open(args.votes, "w") as f:
+        f.write("".join(f"{i} {p} {q} {e}\n" for i, p, q, e in lines))
+    votes = np.array([vote(p, e) for _, p, _, e in lines])
+    print(f"edge_votes = {len(votes)}")
+    print(f"edge_vote_mean = {votes.mean():.4f}")
+
+
+def vote(before, decision):
+    """+1 early (the edge sample still holds the bit before), -1 late."""
+    return 1 if decision == before else -1
+
+
+def read_char(path):
+    try:
+        with open(path) as f:
+            return json.load(f)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane_check: {path}: {error}")
+
+
+def read_votes(path):
+    rows = []
+    try:
+        with open(path) as f:
+            for line in f:
+                fields = [int(x) for x in line.split()]
+                if len(fields) != 4 or fields[1] == fields[2] or min(fields[1:]) < 0 or max(fields[1:]) > 1:
+                    raise ValueError(f"bad vote line: {line.strip()}")
+                rows.append(fields)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane_check: {path}: {error}")
+    if not rows:
+        raise SystemExit(f"lane_check: {path} holds no votes")
+    return np.array(rows)
+
+
+def lock(args):
+    """The lane's qualified edge votes against the model's at the same code and bits.
+
+    Votes are +1 early, -1 late, so the mean vote falls as the sampling
+    instant moves later and the model's slope is negative.  The offset is
+    the lane's sampling instant after the model's.
+    """
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    import model.lane
+
+    rows = read_votes(args.votes)
+    count = int(rows[:, 0].max()) + 2
+    data = prbs7(count, 0x7F)
+    if np.any(data[rows[:, 0]] != rows[:, 1]) or np.any(data[rows[:, 0] + 1] != rows[:, 2]):
+        raise SystemExit("lane_check: the votes' bits are not the bench's PRBS7")
+    lane = model.lane.Lane(read_char(args.char))
+    out = lane.run(args.code, data, tap=args.tap, edge_tap=args.edge_tap,
+                   agg_bits=prbs7(count, 0x35), skew_ui=args.skew)
+    ours = np.array([vote(p, e) for _, p, _, e in rows])
+    theirs = np.array([vote(p, int(out.edges[i])) for i, p, _, _ in rows])
+    if not args.slope < 0:
+        raise SystemExit(f"lane_check: the model's vote slope {args.slope} is not negative (+1 early)")
+    print(f"lock_votes = {len(rows)}")
+    print(f"lane_vote_mean = {ours.mean():.4f}")
+    print(f"model_vote_mean = {theirs.mean():.4f}")
+    print(f"lock_offset_ps = {(ours.mean() - theirs.mean()) / args.slope:.3f}")
+
+
+def plot_eye(t, nets, args):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -192,68 +292,18 @@ def plot_eye(t, nets, args, samplers):
     axes[0].set_xlabel("time in 2 UI from phase 0 (ps)")
     axes[0].set_ylabel("pad (mV)")
     axes[0].set_title("receiver pad")
-    for name in samplers:
-        j = int(name[2:])
-        probes = sorted(p for p in nets if p.startswith(f"xslice.{name}.") and p[-3:] in (".op", ".on"))
-        if len(probes) != 2:
-            continue
-        diff = nets[probes[1]] - nets[probes[0]]
+    for j in DATA_SAMPLERS:
+        diff = nets[f"xslice.xs{j}.op"] - nets[f"xslice.xs{j}.on"]
         clk = rising(t, nets[f"p{j}"], args.vdd / 2)
         clk = clk[clk >= args.start]
         for edge in clk[:-1]:
             window = (t >= edge - 10e-12) & (t <= edge + 120e-12)
             axes[1].plot(1e12 * (t[window] - edge), 1e3 * diff[window], lw=0.4, color="tab:red")
-    axes[1].axvline(1e12 * args.regen, color="gray", lw=0.5)
     axes[1].set_xlabel("time from the sampling clock (ps)")
     axes[1].set_ylabel("summer op - on (mV)")
     axes[1].set_title("summer output, data samplers")
     fig.tight_layout()
     fig.savefig(args.png)
-
-
-def estimate(args):
-    """First interpolator step and DFE tap from one run's pad and clocks.
-
-    The data samplers run on p0, p2, p4 and p6.  The pad's crossings of its
-    mean level, taken after the previous sampling instant and averaged round
-    the UI, give the step that puts the samples half a UI from the crossings.
-    The pad sampled at the shifted instants and fitted to its own decisions
-    gives the main cursor and the post-cursors.
-    """
-    t, nets = load(args.run)
-    ui = args.ui
-    samples = np.sort(np.concatenate([rising(t, nets[f"p{j}"], args.vdd / 2) for j in (0, 2, 4, 6)]))
-    samples = samples[samples >= args.start] + args.aperture
-    pad = nets["pad"]
-    keep = t >= args.start
-    level = pad[keep].mean()
-    above = pad >= level
-    idx = np.nonzero((above[:-1] != above[1:]) & keep[:-1])[0]
-    crossings = t[idx] + (level - pad[idx]) / (pad[idx + 1] - pad[idx]) * (t[idx + 1] - t[idx])
-    crossings = crossings[(crossings > samples[0]) & (crossings < samples[-1])]
-    if len(samples) < 16 or len(crossings) < 8:
-        raise SystemExit("lane_check: too few samples or crossings to estimate the phase")
-    before = samples[np.searchsorted(samples, crossings) - 1]
-    angle = 2 * np.pi * (crossings - before) / ui
-    mean = np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)
-    lag = mean / (2 * np.pi) * ui
-    step = lag - ui / 2
-    codes = int(round(step / (args.ps_per_code * 1e-12)))
-
-    # cursors at the shifted instants, labelled by their own decisions
-    value = sample(t, pad, samples + step)
-    bit = np.where(value > level, 1.0, -1.0)
-    rows = np.column_stack([np.ones(len(bit) - 2), bit[2:], bit[1:-1], bit[:-2]])
-    fit, *_ = np.linalg.lstsq(rows, value[2:], rcond=None)
-    h0, h1, h2 = 1000 * fit[1], 1000 * fit[2], 1000 * fit[3]
-    tap = int(min(15, max(0, round(h1 / args.tap_mv_per_code))))
-    print(f"crossing_lag_ps = {1e12 * lag:.2f}")
-    print(f"phase_step_ps = {1e12 * step:.2f}")
-    print(f"phase_shift_codes = {codes}")
-    print(f"h0_mv = {h0:.2f}")
-    print(f"h1_mv = {h1:.2f}")
-    print(f"h2_mv = {h2:.2f}")
-    print(f"tap_code = {tap}")
 
 
 def main(argv):
@@ -262,29 +312,33 @@ def main(argv):
     one = sub.add_parser("check")
     one.add_argument("run")
     one.add_argument("--ui", type=float, required=True)
-    one.add_argument("--from", dest="start", type=float, required=True)
+    one.add_argument("--from", dest="start", type=float, required=True,
+                     help="first data decision checked (s)")
     one.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
-    one.add_argument("--regen", type=float, default=0.0)
-    one.add_argument("--min-words", type=int, default=3)
-    one.add_argument("--outputs-from", type=float,
-                     help="first ck2 edge whose word is checked (default: --from)")
+    one.add_argument("--regen-clock", default="xregen.ckd",
+                     help="the regeneration pair's clock, a net inside each sampler")
+    one.add_argument("--regen", type=float, default=0.0,
+                     help="regeneration instant after that clock's mid-swing rise (s)")
+    one.add_argument("--min-bits", type=int, default=8)
+    one.add_argument("--char", help="char.json, for the step response's warm-up")
+    one.add_argument("--votes", help="file for the qualified edge votes")
     one.add_argument("--png")
-    one.add_argument("--map", default=SERIAL_MAP,
-                     help="data outputs in bit order, or 'any' to fit the assignment")
-    four = sub.add_parser("estimate")
-    four.add_argument("run")
-    four.add_argument("--ui", type=float, required=True)
-    four.add_argument("--from", dest="start", type=float, required=True)
-    four.add_argument("--ps-per-code", type=float, required=True)
-    four.add_argument("--tap-mv-per-code", type=float, required=True)
-    four.add_argument("--aperture", type=float, default=0.0,
-                      help="the summer's sampling instant after its clock's mid-swing crossing (s)")
-    four.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
+    two = sub.add_parser("lock")
+    two.add_argument("votes")
+    two.add_argument("--char", required=True)
+    two.add_argument("--code", type=int, required=True)
+    two.add_argument("--tap", type=int, required=True)
+    two.add_argument("--edge-tap", type=int, required=True)
+    two.add_argument("--skew", type=float, required=True)
+    two.add_argument("--slope", type=float, required=True,
+                     help="the model's d(mean qualified vote)/d(time) per ps")
     args = parser.parse_args(argv)
-    if args.vdd <= 0:
-        raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
-    commands = {"check": check, "estimate": estimate}
-    commands[args.command](args)
+    if args.command == "check":
+        if args.vdd <= 0:
+            raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
+        check(args)
+    else:
+        lock(args)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set python [expr {[file exists $root/.venv/bin/python] ? "$root/.venv/bin/python" : "python3"}]
+# `python -m model` from any working folder
+if {[info exists env(PYTHONPATH)] && $env(PYTHONPATH) ne ""} {
+    set env(PYTHONPATH) $root:$env(PYTHONPATH)
+} else {
+    set env(PYTHONPATH) $root
+}
 
 proc fail {msg} {
     puts stderr "sieslice: $msg"
@@ -168,6 +174,21 @@ proc measures {run} {
     return [figures $text]
 }
 
+# Energy per bit from each part's supply charge over span seconds, as
+# 'name = value' lines in pJ.  ngspice's source current flows into the
+# positive terminal, so a supply that delivers integrates to a negative charge.
+proc energy_figures {charges vdd span gbps} {
+    set lines {}
+    set total 0.0
+    dict for {part charge} $charges {
+        set energy [expr {-$charge * $vdd / $span / ($gbps * 1e9) * 1e12}]
+        set total [expr {$total + $energy}]
+        lappend lines "energy_${part}_pj_bit = [format %.4f $energy]"
+    }
+    lappend lines "energy_pj_bit = [format %.4f $total]"
+    return [join $lines "\n"]
+}
+
 proc python {args} {
     if {[catch {exec $::python {*}$args 2>@stderr} out]} {
         fail "[lindex $args 0]: $out"
@@ -193,11 +214,23 @@ proc includes {} {
 
 source [file join $root benches lane.tcl]
 source [file join $root benches pad.tcl]
+# the characterisation that the lane bench calls first
+if {[file exists [file join $root benches blocks.tcl]]} {
+    source [file join $root benches blocks.tcl]
+}
 
-setup $argv
-progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
-switch -- $bench {
-    lane { bench_lane }
-    pad { bench_pad }
-    default { fail "no bench $bench" }
+proc main {argv} {
+    global bench env vdd gbps dir
+    setup $argv
+    progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
+    switch -- $bench {
+        lane { bench_lane }
+        pad { bench_pad }
+        default { fail "no bench $bench" }
+    }
+}
+
+# the tests source this file for its procs alone
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    main $argv
 }

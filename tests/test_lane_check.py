@@ -1,4 +1,4 @@
-"""Lane checker on synthetic waveforms with a known answer"""
+"""Lane checker on synthetic lanes with a known answer"""
 
 import os
 import subprocess
@@ -12,13 +12,118 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import lane_check  # noqa: E402
 
 UI = 62.5e-12
+CYCLE = 4 * UI
 VDD = 0.7
-STEP = 2e-12
+STEP = 1e-12
 STOP = 12e-9
+START = 2e-9
+FIRST = 20e-12        # p0's first rising crossing
+RISE = 4e-12          # clock edges, linear through mid-swing
+LINE = 3              # data bit b carries the driver's bit b - LINE
+DIVIDER = 30e-12      # p5 to ck2
+REGEN = 25e-12        # sampling clock to the regeneration clock
+WINDOW = 4e-12        # the summer holds its decision this long each side of the instant
+SENT = lane_check.prbs7(127, 0x7F)
 
 
-def square(t, period, delay):
-    return np.where(((t - delay) % period) < period / 2, VDD, 0.0)
+def clock(t, first, period):
+    """Mid-swing rising crossings at first + n period, falling half a period later."""
+    y = (t - first + period / 4) % period - period / 4
+    return VDD * np.minimum(np.clip(0.5 + y / RISE, 0, 1), np.clip(0.5 - (y - period / 2) / RISE, 0, 1))
+
+
+def driver_bits(count):
+    """The driver's PRBS7, indexed by the line's bit."""
+    return SENT[np.arange(count) % 127]
+
+
+class Synthetic:
+    """A lane whose decisions, summer and regeneration pair are known.
+
+    Data bit b = 4 n + k (cycle n, data sampler Dk on p(2k)) carries the
+    line's bit b - LINE.  Edge Ek of cycle n decides `edge(b)`.
+    """
+
+    def __init__(self, amplitude=None, instant=REGEN, regen_delay=REGEN, edge="before"):
+        self.t = np.arange(0, STOP, STEP)
+        count = int(STOP / UI) + 16
+        line = driver_bits(count + LINE)
+        self.data = {}
+        for b in range(count):
+            self.data[b] = int(line[b - LINE]) if b >= LINE else 0
+        self.amplitude = amplitude or (lambda b, k: 0.05)
+        self.instant = instant          # regeneration instant after the sampling clock
+        self.regen_delay = regen_delay  # regeneration clock after the sampling clock
+        self.edge = edge
+        self.invert = set()             # data samplers whose summer is inverted
+        self.swap = None                # two data samplers whose summers carry each other's bits
+        self.retimer = {}               # output renames
+        self.noise = None
+
+    def edge_decision(self, b):
+        return self.data[b] if self.edge == "before" else self.data[b + 1]
+
+    def nets(self):
+        t = self.t
+        nets = {}
+        for j in range(8):
+            nets[f"p{j}"] = clock(t, FIRST + j * UI / 2, CYCLE)
+        cycles = int(STOP / CYCLE) + 2
+        decision = {}
+        for n in range(cycles):
+            for k in range(4):
+                b = 4 * n + k
+                decision[(n, 2 * k)] = self.data[b]
+                decision[(n, 2 * k + 1)] = self.edge_decision(b)
+        if self.noise is not None:
+            rng = np.random.default_rng(self.noise)
+            decision = {key: int(rng.integers(0, 2)) for key in decision}
+
+        # retimer: ck2 on every second p5, outputs of cycles c - 2 and c - 1
+        p5 = FIRST + 5 * UI / 2 + CYCLE * np.arange(cycles)
+        outputs = np.zeros((16, len(t)))
+        for c in range(1, cycles, 2):
+            begin = p5[c] + DIVIDER + 10e-12
+            end = begin + 2 * CYCLE
+            span = (t >= begin) & (t < end)
+            for h in range(2):
+                for j in range(8):
+                    outputs[8 * h + j, span] = VDD * decision.get((c - 2 + h, j), 0)
+        nets["ck2"] = clock(t, p5[1] + DIVIDER, 2 * CYCLE)
+        for m in range(16):
+            nets[f"o{self.retimer.get(m, m)}"] = outputs[m]
+
+        # summer and pair: the decision's sign held around the regeneration
+        # instant, the opposite sign everywhere else in the cycle
+        rng = np.random.default_rng(11)
+        for k in range(4):
+            j = 2 * k
+            diff = np.zeros(len(t))
+            for n in range(cycles):
+                b = 4 * n + k
+                source = k
+                if self.swap and k in self.swap:
+                    source = self.swap[1 - self.swap.index(k)]
+                bit = self.data[4 * n + source]
+                if self.noise is not None:
+                    bit = int(rng.integers(0, 2))
+                level = self.amplitude(b, k) * (2 * bit - 1)
+                if k in self.invert:
+                    level = -level
+                at = FIRST + n * CYCLE + j * UI / 2
+                cycle = (t >= at) & (t < at + CYCLE)
+                diff[cycle] = -level
+                diff[cycle & (np.abs(t - at - self.instant) <= WINDOW)] = level
+            nets[f"xslice.xs{j}.op"] = 0.45 + diff / 2
+            nets[f"xslice.xs{j}.on"] = 0.45 - diff / 2
+            nets[f"xslice.xs{j}.sp"] = 0.45 + 0.8 * diff / 2
+            nets[f"xslice.xs{j}.sn"] = 0.45 - 0.8 * diff / 2
+            nets[f"xslice.xs{j}.xregen.ckd"] = clock(t, FIRST + j * UI / 2 + self.regen_delay, CYCLE)
+        # pad: the line's bit, 100 mV each side of a mid-level 5 mV above vref
+        bit = np.floor((t - FIRST) / UI + 0.5).astype(int)
+        pad = np.array([self.data.get(b, 0) for b in range(bit.max() + 1)])[np.maximum(bit, 0)]
+        nets["pad"] = 0.75 * VDD + 0.005 + 0.1 * (2 * pad - 1)
+        return nets
 
 
 def save_run(folder, t, nets):
@@ -28,94 +133,125 @@ def save_run(folder, t, nets):
     with open(os.path.join(folder, "waves.txt"), "w") as f:
         f.write("\n".join(names) + "\n")
     table = np.column_stack([t] + [nets[n] for n in names])
-    np.savetxt(os.path.join(folder, "wave.txt"), table, header="time " + " ".join(names), comments="")
+    np.savetxt(os.path.join(folder, "wave.txt"), table, header="time " + " ".join(names),
+               comments="", fmt="%.7e")
     return folder
 
 
-def write_run(folder, order, latency=20, flip=None, amplitudes=(0.05, 0.06, 0.07, 0.08)):
-    """Outputs o[order[p]] carry bit p of each word; the rest carry noise."""
-    t = np.arange(0, STOP, STEP)
-    sent = lane_check.prbs7(127, 0x7F)
-    rng = np.random.default_rng(7)
-    nets = {}
-    word = 8 * UI
-    first = 0.1e-9
-    nets["ck2"] = square(t, word, first)
-    index = np.floor((t - first) / word).astype(int)
-    for m in range(16):
-        if m in order:
-            p = order.index(m)
-            bits = sent[(8 * index + latency + p) % 127]
-        else:
-            bits = rng.integers(0, 2, size=len(t))[index % len(t)]
-        nets[f"o{m}"] = VDD * bits
-    if flip is not None:
-        m, k = flip
-        window = index == k
-        nets[f"o{m}"][window] = VDD - nets[f"o{m}"][window]
-    for j in range(8):
-        nets[f"p{j}"] = square(t, 4 * UI, j * UI / 2)
-    nets["pad"] = 0.525 + 0.1 * (2 * sent[(np.floor(t / UI).astype(int)) % 127] - 1)
-    for k, j in enumerate((0, 2, 4, 6)):
-        cycle = np.floor((t - j * UI / 2 + 100e-12) / (4 * UI)).astype(int)
-        bit = sent[(4 * cycle + 5 + k) % 127]
-        value = amplitudes[k] * (2 * bit - 1)
-        nets[f"xslice.xs{j}.op"] = 0.5 + value / 2
-        nets[f"xslice.xs{j}.on"] = 0.5 - value / 2
-    return save_run(folder, t, nets)
+def write(folder, lane):
+    return save_run(str(folder), lane.t, lane.nets())
 
 
-def check(folder, mapping="any"):
+def check(folder, *extra, regen=0.0):
     out = subprocess.run(
-        [sys.executable, os.path.join(ROOT, "benches", "lane_check.py"), "check", folder,
-         "--ui", str(UI), "--from", "1e-9", "--vdd", str(VDD), "--map", mapping],
-        check=True, capture_output=True, text=True).stdout
-    return {k: v for k, v in (line.split(" = ") for line in out.splitlines() if " = " in line)}
-
-
-ORDER = [9, 2, 14, 5, 0, 11, 7, 12]
+        [sys.executable, os.path.join(ROOT, "benches", "lane_check.py"), "check", str(folder),
+         "--ui", str(UI), f"--from={START}", "--vdd", str(VDD), f"--regen={regen}", *extra],
+        capture_output=True, text=True)
+    if out.returncode:
+        raise SystemExit(out.stderr)
+    return {k: v for k, v in (line.split(" = ") for line in out.stdout.splitlines() if " = " in line)}
 
 
 def test_clean_lane(tmp_path):
-    result = check(write_run(str(tmp_path), ORDER))
-    print(result)
+    result = check(write(tmp_path, Synthetic()), "--min-bits", "128")
     assert int(result["errors"]) == 0
-    assert int(result["bits_checked"]) == 8 * 21
-    assert result["data_outputs"] == ",".join(f"o{m}" for m in ORDER)
-    # eye is the smallest sampler's: 2 x 50 mV
+    assert int(result["bits_checked"]) >= 128
+    assert float(result["eye_mv"]) == pytest.approx(100.0, abs=0.5)
+    assert float(result["eye_sp_mv"]) == pytest.approx(80.0, abs=0.5)
+    # bit b is sampled at FIRST + b UI and is the line's bit b - LINE
+    assert float(result["latency_ui"]) == pytest.approx(LINE + FIRST / UI, abs=1e-3)
+    assert float(result["pad_mid_vs_vref_mv"]) == pytest.approx(5.0, abs=0.1)
+
+
+def test_eye_instant_follows_the_regeneration_clock(tmp_path):
+    # the regeneration clock 40 ps after the sampling clock: an instant taken
+    # from the sampling clock sees the opposite sign
+    lane = Synthetic(instant=40e-12, regen_delay=40e-12)
+    result = check(write(tmp_path, lane))
     assert float(result["eye_mv"]) == pytest.approx(100.0, abs=0.5)
 
 
-def test_smallest_eye_in_either_order(tmp_path):
-    high_first = check(write_run(str(tmp_path / "a"), ORDER, amplitudes=(0.08, 0.07, 0.06, 0.03)))
-    assert float(high_first["eye_mv"]) == pytest.approx(60.0, abs=0.5)
-    low_first = check(write_run(str(tmp_path / "b"), ORDER, amplitudes=(0.03, 0.07, 0.06, 0.08)))
-    assert float(low_first["eye_mv"]) == pytest.approx(60.0, abs=0.5)
+@pytest.mark.parametrize("offset", [8e-12, -8e-12])
+def test_regeneration_offset_and_its_sign(tmp_path, offset):
+    lane = Synthetic(instant=REGEN + offset)
+    folder = write(tmp_path, lane)
+    assert float(check(folder, regen=offset)["eye_mv"]) == pytest.approx(100.0, abs=0.5)
+    assert float(check(folder, regen=-offset)["eye_mv"]) == pytest.approx(-100.0, abs=0.5)
 
 
-def test_one_flipped_bit_counts_once(tmp_path):
-    result = check(write_run(str(tmp_path), ORDER, flip=(ORDER[3], 10)))
-    assert int(result["errors"]) == 1
-
-
-def test_two_outputs_swapped_are_errors(tmp_path):
-    swapped = list(ORDER)
-    swapped[2], swapped[3] = swapped[3], swapped[2]
-    received = write_run(str(tmp_path), swapped)
-    # the checker finds the swapped order; a wrong order must not read as the right one
-    result = check(received)
-    assert result["data_outputs"] != ",".join(f"o{m}" for m in ORDER)
+def test_eye_is_the_worst_bit_not_the_mean(tmp_path):
+    # one bit in seven at 10 mV, the rest at 50 mV
+    lane = Synthetic(amplitude=lambda b, k: 0.01 if b % 7 == 3 else 0.05)
+    result = check(write(tmp_path, lane))
+    assert float(result["eye_mv"]) == pytest.approx(20.0, abs=0.5)
     assert int(result["errors"]) == 0
 
 
-def test_inverted_output_is_errors(tmp_path):
-    folder = write_run(str(tmp_path), ORDER)
+def test_inverted_summer_closes_the_eye(tmp_path):
+    lane = Synthetic()
+    lane.invert = {2}
+    result = check(write(tmp_path, lane))
+    assert float(result["eye_mv"]) == pytest.approx(-100.0, abs=0.5)
+    assert float(result["eye_each_mv"].split(",")[2]) == pytest.approx(-100.0, abs=0.5)
+
+
+def test_swapped_summers_close_the_eye(tmp_path):
+    lane = Synthetic()
+    lane.swap = (1, 2)
+    result = check(write(tmp_path, lane))
+    assert float(result["eye_mv"]) == pytest.approx(-100.0, abs=0.5)
+
+
+def test_swapped_retimer_outputs_are_errors(tmp_path):
+    lane = Synthetic()
+    # D1 and D2 of the older cycle change places
+    lane.retimer = {2: 4, 4: 2}
+    result = check(write(tmp_path, lane))
+    assert int(result["errors"]) > 20
+    assert float(result["eye_mv"]) == pytest.approx(100.0, abs=0.5)
+
+
+def test_inverted_retimer_output_is_errors(tmp_path):
+    folder = write(tmp_path, Synthetic())
     t, nets = lane_check.load(folder)
-    nets[f"o{ORDER[0]}"] = VDD - nets[f"o{ORDER[0]}"]
+    nets["o6"] = VDD - nets["o6"]
     save_run(folder, t, nets)
-    # the best fit for that position is then some other output, never a clean one
     result = check(folder)
-    assert int(result["errors"]) >= 3
+    assert int(result["errors"]) > 10
+
+
+def test_noise_shows_a_closed_eye_and_errors(tmp_path):
+    lane = Synthetic()
+    lane.noise = 5
+    folder = write(tmp_path, lane)
+    result = check(folder)
+    assert int(result["errors"]) > 20
+    assert float(result["eye_mv"]) < 0
+    assert float(result["eye_sp_mv"]) < 0
+    # seven bits a sampler: every 7-bit pattern occurs in PRBS7 with either
+    # sign, so only the shared alignment and sign keep the noise visible
+    short = check(folder, "--from=9.3e-9")
+    assert 24 <= int(short["bits_checked"]) <= 40
+    assert int(short["errors"]) > 3
+    assert float(short["eye_mv"]) < 0
+
+
+def test_qualified_edge_votes(tmp_path):
+    votes = tmp_path / "votes.txt"
+    folder = write(tmp_path / "early", Synthetic(edge="before"))
+    result = check(folder, "--votes", str(votes))
+    rows = np.loadtxt(votes, dtype=int, ndmin=2)
+    line = driver_bits(rows[:, 0].max() + 2)
+    assert np.all(rows[:, 1] != rows[:, 2])
+    assert np.all(line[rows[:, 0]] == rows[:, 1])
+    assert np.all(line[rows[:, 0] + 1] == rows[:, 2])
+    # edge samples still holding the bit before: every vote early
+    assert np.all(rows[:, 3] == rows[:, 1])
+    assert float(result["edge_vote_mean"]) == 1.0
+    # about half of the edges of a PRBS are transitions
+    assert 0.35 < int(result["edge_votes"]) / float(result["bits_checked"]) < 0.65
+    late = check(write(tmp_path / "late", Synthetic(edge="after")), "--votes", str(votes))
+    assert float(late["edge_vote_mean"]) == -1.0
 
 
 def test_missing_waveforms_fail(tmp_path):
@@ -123,78 +259,147 @@ def test_missing_waveforms_fail(tmp_path):
         lane_check.load(str(tmp_path))
 
 
-def test_garbled_waveforms_fail(tmp_path):
-    folder = write_run(str(tmp_path), ORDER)
-    with open(os.path.join(folder, "wave.txt"), "w") as f:
-        f.write("time a b\n1 2 3\nx y z\n")
+@pytest.mark.parametrize("garble", ["value", "short line", "table"])
+def test_garbled_waveforms_fail(tmp_path, garble):
+    folder = write(tmp_path, Synthetic())
+    path = os.path.join(folder, "wave.txt")
+    with open(path) as f:
+        lines = f.readlines()
+    if garble == "value":
+        fields = lines[500].split()
+        fields[7] = "nan"
+        lines[500] = " ".join(fields) + "\n"
+    elif garble == "short line":
+        lines[500] = " ".join(lines[500].split()[:-3]) + "\n"
+    else:
+        lines = ["time a b\n", "1 2 3\n", "x y z\n"]
+    with open(path, "w") as f:
+        f.writelines(lines)
     with pytest.raises(SystemExit):
         lane_check.load(folder)
 
 
-SERIAL = [0, 2, 4, 6, 8, 10, 12, 14]
+def test_missing_regeneration_clock_fails(tmp_path):
+    folder = write(tmp_path, Synthetic())
+    t, nets = lane_check.load(folder)
+    del nets["xslice.xs4.xregen.ckd"]
+    save_run(folder, t, nets)
+    with pytest.raises(SystemExit, match="xregen.ckd"):
+        check(folder)
 
 
-def test_serial_map_clean(tmp_path):
-    result = check(write_run(str(tmp_path), SERIAL), mapping=lane_check.SERIAL_MAP)
-    assert int(result["errors"]) == 0
-    # two words lie before the window: 20 + 2 x 8
-    assert int(result["latency_bits"]) == 36
+def test_too_few_bits_fail(tmp_path):
+    with pytest.raises(SystemExit, match="fewer than"):
+        check(write(tmp_path, Synthetic()), "--min-bits", "1000")
 
 
-def test_serial_map_catches_swapped_bits(tmp_path):
-    swapped = list(SERIAL)
-    swapped[2], swapped[3] = swapped[3], swapped[2]
-    result = check(write_run(str(tmp_path), swapped), mapping=lane_check.SERIAL_MAP)
-    assert int(result["errors"]) > 10
+# ---------------------------------------------------------------- sieslice.tcl
+
+def tcl(script):
+    """Run Tcl lines after sourcing benches/sieslice.tcl for its procs."""
+    source = f"source {ROOT}/benches/sieslice.tcl\n{script}\n"
+    return subprocess.run(["tclsh"], input=source, capture_output=True, text=True)
 
 
-def test_serial_map_catches_edge_outputs(tmp_path):
-    # data on the odd outputs, as if the map were off by one sampler
-    odd = [m + 1 for m in SERIAL]
-    result = check(write_run(str(tmp_path), odd), mapping=lane_check.SERIAL_MAP)
-    assert int(result["errors"]) > 40
+def log_check(tmp_path, log, status="ok"):
+    run = tmp_path / "run"
+    run.mkdir()
+    if log is not None:
+        (run / "run.log").write_text(log)
+    return tcl(f"set ::status({run}) {status}\ncheck_log {run}\nputs passed")
 
 
-def write_pad_run(folder, offset, h0=0.12, h1=0.02):
-    """Pad levels h0 b[k] + h1 b[k-1] about 0.525 V, bits starting offset after p0."""
-    t = np.arange(0, 6e-9, 0.5e-12)
-    sent = 2.0 * lane_check.prbs7(127, 0x7F) - 1
-    k = np.floor((t - offset) / UI).astype(int)
-    pad = 0.525 + h0 * sent[k % 127] + h1 * sent[(k - 1) % 127]
-    # a 10 ps linear edge between levels
-    kernel = np.ones(20) / 20
-    pad = np.convolve(pad, kernel, mode="same")
-    nets = {"pad": pad}
-    for j in range(8):
-        nets[f"p{j}"] = square(t, 4 * UI, j * UI / 2)
-    return save_run(folder, t, nets)
+GOOD_LOG = "Doing analysis at TEMP = 25\nq_vtx = -1e-12\nsieslice run complete\n"
 
 
-def estimate(folder):
-    out = subprocess.run(
-        [sys.executable, os.path.join(ROOT, "benches", "lane_check.py"), "estimate", folder,
-         "--ui", str(UI), "--from", "1e-9", "--vdd", str(VDD),
-         "--ps-per-code", "1.953", "--tap-mv-per-code", "2.45"],
-        check=True, capture_output=True, text=True).stdout
+def test_log_check_passes_a_complete_run(tmp_path):
+    out = log_check(tmp_path, GOOD_LOG)
+    assert out.returncode == 0 and "passed" in out.stdout
+
+
+@pytest.mark.parametrize("log, status", [
+    (GOOD_LOG.replace("q_vtx", "Error: q_vtx"), "ok"),
+    (GOOD_LOG.replace("sieslice run complete", ""), "ok"),
+    (GOOD_LOG, "exit"),
+    (None, "ok"),
+])
+def test_log_check_fails_a_bad_run(tmp_path, log, status):
+    out = log_check(tmp_path, log, status)
+    assert out.returncode != 0 and "passed" not in out.stdout
+
+
+def test_energy_per_bit_from_charge():
+    # 1 pC from 0.7 V over 1 ns is 0.7 mW; at 16 Gb/s 0.04375 pJ a bit
+    out = tcl("puts [energy_figures {driver -1e-12 samplers -2e-12} 0.7 1e-9 16]")
+    assert out.returncode == 0, out.stderr
+    figures = {k: float(v) for k, v in (line.split(" = ") for line in out.stdout.splitlines())}
+    assert figures["energy_driver_pj_bit"] == pytest.approx(0.04375, abs=1e-4)
+    assert figures["energy_samplers_pj_bit"] == pytest.approx(0.0875, abs=1e-4)
+    assert figures["energy_pj_bit"] == pytest.approx(0.13125, abs=1e-4)
+
+
+# ---------------------------------------------------------------- lock point
+
+class Model:
+    """A model lane whose edge samples hold the bit before on even edges only."""
+
+    class Lane:
+        def __init__(self, char):
+            self.char = char
+
+        def run(self, code, data_bits, tap=0, edge_tap=0, agg_bits=None, skew_ui=0.0):
+            class Out:
+                pass
+            out = Out()
+            bits = np.asarray(data_bits)
+            out.edges = np.where(np.arange(len(bits)) % 2 == 0, bits, np.roll(bits, -1))
+            return out
+
+
+def lock(tmp_path, monkeypatch, capsys, votes, slope=-0.1):
+    import types
+    package = types.ModuleType("model")
+    package.lane = Model
+    monkeypatch.setitem(sys.modules, "model", package)
+    monkeypatch.setitem(sys.modules, "model.lane", Model)
+    (tmp_path / "char.json").write_text('{"pulse": {"warmup_ns": 1.0}}')
+    (tmp_path / "votes.txt").write_text(votes)
+    lane_check.main(["lock", str(tmp_path / "votes.txt"), "--char", str(tmp_path / "char.json"),
+                     "--code", "27", "--tap", "9", "--edge-tap", "0", "--skew=0.75", f"--slope={slope}"])
+    out = capsys.readouterr().out
     return {k: float(v) for k, v in (line.split(" = ") for line in out.splitlines())}
 
 
-@pytest.mark.parametrize("offset, step", [(10e-12, -21.25e-12), (50e-12, 18.75e-12)])
-def test_estimate_phase_step(tmp_path, offset, step):
-    # bits change offset after each data sample, so the samples must move by
-    # offset - UI/2 to sit half a UI from the crossings
-    result = estimate(write_pad_run(str(tmp_path), offset))
-    assert result["phase_step_ps"] == pytest.approx(1e12 * step, abs=1.0)
-    assert result["phase_shift_codes"] == round(1e12 * step / 1.953)
+def qualified(count=300):
+    line = driver_bits(count + 1)
+    return [i for i in range(count) if line[i] != line[i + 1]], line
 
 
-def test_estimate_cursors(tmp_path):
-    result = estimate(write_pad_run(str(tmp_path), 20e-12, h0=0.12, h1=0.03))
-    assert result["h0_mv"] == pytest.approx(120, abs=3)
-    assert result["h1_mv"] == pytest.approx(30, abs=3)
-    assert result["tap_code"] == 12
+def test_lock_offset_from_the_mean_vote_difference(tmp_path, monkeypatch, capsys):
+    # every lane vote early, the model's half early: 1 - 0 over -0.1 a ps
+    indices, line = qualified()
+    votes = "".join(f"{i} {line[i]} {line[i + 1]} {line[i]}\n" for i in indices)
+    result = lock(tmp_path, monkeypatch, capsys, votes)
+    assert result["lane_vote_mean"] == 1.0
+    even = np.mean([1 if i % 2 == 0 else -1 for i in indices])
+    assert result["model_vote_mean"] == pytest.approx(even, abs=1e-4)
+    assert result["lock_offset_ps"] == pytest.approx((1.0 - even) / -0.1, abs=1e-2)
 
 
-def test_estimate_missing_run_fails(tmp_path):
-    with pytest.raises(subprocess.CalledProcessError):
-        estimate(str(tmp_path / "none"))
+@pytest.mark.parametrize("votes", [
+    "",                              # no votes
+    "5 0 1\n",                       # a field missing
+    "5 1 1 0\n",                     # not a transition
+    "x 0 1 1\n",                     # not a number
+])
+def test_lock_fails_on_bad_votes(tmp_path, monkeypatch, capsys, votes):
+    with pytest.raises(SystemExit):
+        lock(tmp_path, monkeypatch, capsys, votes)
+
+
+def test_lock_fails_on_votes_of_another_pattern(tmp_path, monkeypatch, capsys):
+    indices, line = qualified()
+    # the bits of the next index: not the bench's PRBS7 at that index
+    votes = "".join(f"{i} {line[i + 1]} {line[i]} 0\n" for i in indices)
+    with pytest.raises(SystemExit, match="PRBS7"):
+        lock(tmp_path, monkeypatch, capsys, votes)

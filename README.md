@@ -57,12 +57,17 @@ sampler of the eight at ss and at ff and on none at tt, and sampler 1 ends at co
 with its decision unchanged, beyond the trim range. The cause lies in the regeneration pair and SR latch (design failures,
 `docs/failures.md`); the lane is error-free with these trims because its eye is wide.
 
-The codes of the lane run come from the bench's own search, not from the logic: it
-calibrates the eight samplers through the real pass switch with a successive
-approximation and one-code dithering, estimates the interpolator step and the DFE tap
-from the calibration run's pad waveform, and tries the two codes either side of the
-estimate with the neighbour at half a UI and aligned. The RTL training will replace this
-search.
+The lane bench takes its codes from the model: it runs the blocks' small decks
+(`characterise`), then `python -m model report`, and uses the interpolator code, the data
+and edge tap codes and the neighbour's worst phase that it prints. One continuous run of
+at most 15 ns of whole lane follows: the calibration through the real pass switch with the
+line driven (successive approximation, then one-code dithering), and at a pause the
+calibrated trims, the model's taps and the pass switch closed, then 128 checked bits of
+PRBS7. The checker compares every data bit with the bits sent under one alignment shared
+by the four data samplers and a fixed sign; the eye is the worst one minus the worst zero
+at each bit's regeneration instant, at the summer output and at the regeneration pair's
+input. The figures in the table above come from the earlier bench, whose codes came from
+its own search.
 
 The eye plot below is from a standalone `make lane` run at tt of commit d537a2e, before
 the calibration's read-out and dithering changed (trims 15, 0, 12, 39, 56, 8, 19, 19;
@@ -73,7 +78,7 @@ eye 305 mV, 0 errors in 128 bits); it has not been redrawn since.
 ## Set-up
 
 ```
-make lane     # the lane at tt: errors, eye, energy, and docs/eye_tt.png
+make lane     # the lane at tt: errors, eye, energy, and doc/eye_tt.png
 make test     # the tests
 ```
 
