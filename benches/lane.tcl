@@ -374,6 +374,15 @@ proc switch_to_data {dtap etap} {
     return $text
 }
 
+# The run's times: the switch to the trained codes, the first checked
+# decision, the end
+proc lane_window {} {
+    set switch [cal_end]
+    set from [expr {$switch + $::settle_ui * $::ui}]
+    set stop [expr {$from + ($::checked_bits + $::drain_ui) * $::ui}]
+    return [list $switch $from $stop]
+}
+
 # A figure the model must print
 proc model_figure {figures key} {
     if {![dict exists $figures $key]} { fail "model: no $key in its report" }
@@ -404,9 +413,7 @@ proc bench_lane {} {
 
     # one run: calibration with the line driven, then at a pause the trims
     # and taps, cal low, and the checked bits
-    set switch [cal_end]
-    set from [expr {$switch + $::settle_ui * $::ui}]
-    set stop [expr {$from + ($::checked_bits + $::drain_ui) * $::ui}]
+    lassign [lane_window] switch from stop
     set waves {}
     for {set k 0} {$k < 16} {incr k} { lappend waves o$k }
     lappend waves ck2 pad p0 p1 p2 p3 p4 p5 p6 p7 {*}[eye_probes]

@@ -403,3 +403,14 @@ def test_lock_fails_on_votes_of_another_pattern(tmp_path, monkeypatch, capsys):
     votes = "".join(f"{i} {line[i + 1]} {line[i]} 0\n" for i in indices)
     with pytest.raises(SystemExit, match="PRBS7"):
         lock(tmp_path, monkeypatch, capsys, votes)
+
+
+@pytest.mark.parametrize("gbps", [16, 20])
+def test_lane_run_fits_15_ns(gbps):
+    out = tcl(f"set ::ui [expr {{1e-9 / {gbps}}}]\nputs [lane_window]")
+    assert out.returncode == 0, out.stderr
+    switch, start, stop = (float(x) for x in out.stdout.split())
+    assert stop <= 15e-9
+    # 128 data bits after the first checked decision, each word out of the retimer
+    ui = 1e-9 / gbps
+    assert stop - start >= (128 + 12.5) * ui + 40e-12
