@@ -236,6 +236,8 @@ proc defaults {} {
 # nulled its offset; one at an end of the trim range never reverses.  One
 # ngspice run: it pauses after each step (two 4 GHz cycles), reads each
 # sampler's decision and sets the next codes; mismatch and state are kept.
+# A pause is "stop when time > t", deleted once met: at a 1 ps maximum step
+# "time = t" was met only the first time and the run went on to its end.
 set cal_step 0.5e-9
 set cal_dither 4
 set cal_reversals_needed 2
@@ -288,8 +290,9 @@ proc calibration {tstop} {
         if {$bit < 5} {
             for {set j 0} {$j < 8} {incr j} { append control "alter vtr${j}_$bit dc = $::vdd\n" }
         }
-        append control "stop when time = $until\n"
+        append control "stop when time > $until\n"
         append control [expr {$bit == 5 ? "tran $::step [format %.4e $tstop] 0 $::step uic\n" : "resume\n"}]
+        append control "delete all\n"
         append control [read_latches]
         for {set j 0} {$j < 8} {incr j} {
             # a one means the threshold is still low: keep the bit
@@ -306,7 +309,7 @@ proc calibration {tstop} {
     for {set k 0} {$k < $::cal_dither} {incr k} {
         if {$k > 0} { append control [apply_codes] }
         set until [format %.4e [expr {$::warm + (7 + $k) * $::cal_step}]]
-        append control "stop when time = $until\nresume\n"
+        append control "stop when time > $until\nresume\ndelete all\n"
         append control [read_latches]
         for {set j 0} {$j < 8} {incr j} {
             append control "if q$j > $half\n let dstep = 1\nelse\n let dstep = -1\nend\n"

@@ -111,6 +111,14 @@ class Lane:
         return decisions
 
 
+def line_index(bits, d, times, ui):
+    """The driver's bit (launched at i UI) for stream bits b under alignment d:
+    the latest i = b + d (mod 127) launched by the sampling time, and never
+    before the first bit."""
+    line = bits + d + PRBS7_PERIOD * np.floor((times / ui - bits - d) / PRBS7_PERIOD).astype(int)
+    return np.where(line < 0, line + PRBS7_PERIOD, line)
+
+
 def align(bits, received, sent):
     """Alignment d (mod 127) with the fewest errors of received[i] against sent[(bits[i] + d) % 127]."""
     best = None
@@ -154,7 +162,7 @@ def check(args):
     print("errors_each = " + ",".join(
         str(int(np.sum((received != expected)[samplers == k]))) for k in range(4)))
     # the line's bit index: bit i left the driver at i UI, before it was sampled
-    line = bits + d + PRBS7_PERIOD * np.floor((times / args.ui - bits - d) / PRBS7_PERIOD).astype(int)
+    line = line_index(bits, d, times, args.ui)
     print(f"latency_ui = {np.mean(times / args.ui - line):.3f}")
     print(f"first_checked_bit_ns = {1e9 * times.min():.3f}")
     if args.char:
@@ -206,7 +214,7 @@ def write_votes(args, lane, words, sent, d):
             before, after = sent[(b + d) % PRBS7_PERIOD], sent[(b + 1 + d) % PRBS7_PERIOD]
             if before == after:
                 continue
-            line = b + d + PRBS7_PERIOD * int(np.floor((at / args.ui - b - d) / PRBS7_PERIOD))
+            line = int(line_index(b, d, at, args.ui))
             lines.append((line, before, after, words[(n, j + 1)]))
     lines.sort()
     if not lines:
