@@ -413,6 +413,10 @@ proc bench_lane {} {
     puts "dfe_tap = $tap"
     puts "edge_tap = $etap"
     puts "aggressor_skew_ui = $skew"
+    # the model's figures at each aggressor phase of its sweep
+    dict for {key value} $model {
+        if {[string match skew_* $key]} { puts "model_$key = $value" }
+    }
 
     # one run: calibration with the line driven, then at a pause the trims
     # and taps, cal low, and the checked bits
@@ -464,6 +468,9 @@ proc bench_lane {} {
     set eye [dict get [figures $checked] eye_mv]
     puts "lane_ns = [format %.3f [expr {$stop * 1e9}]]"
 
+    # phase spacings and edge offsets in the lane's own load and mismatch
+    puts [phase_figures $run $from]
+
     # energy from the IP's own supplies over the checked window
     set charges {}
     foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
@@ -473,7 +480,7 @@ proc bench_lane {} {
     puts [energy_figures $charges $::vdd [expr {$stop - $from}] $::gbps]
 
     # the model at the lane's own codes and pattern
-    set model_eye [model_figure [figures [python -m model eye $char --code $code --tap $tap --skew $skew]] model_eye_mv]
+    set model_eye [model_figure [figures [python -m model eye $char --code $code --tap $tap --edge-tap $etap --skew=$skew]] model_eye_mv]
     puts "model_eye_mv = $model_eye"
     if {$eye <= 0} {
         # a closed eye: no model figure matches it
@@ -491,7 +498,41 @@ proc bench_lane {} {
     set shift [expr {$offset * 1e-12 / $::ui}]
     puts "margin_left_ui = [format %.4f [expr {[dict get $model margin_left_ui] + $shift}]]"
     puts "margin_right_ui = [format %.4f [expr {[dict get $model margin_right_ui] - $shift}]]"
+}
 
-    # the eight phases in the lane's own loads
-    puts [python $::root/benches/phases.py $run --ui $::ui --vdd $::vdd --from $from]
+# ---------------------------------------------------------------- phases
+
+# Spacings of p0..p7 and each edge sampler's offset from its data midpoint,
+# from a run's wave.txt (benches/phases.py)
+proc phase_figures {run from} {
+    return [python $::root/benches/phases.py [file join $run wave.txt] --from $from --vdd $::vdd]
+}
+
+# The phases alone: a short whole-lane run at the defaults (trims at
+# mid-scale; code, dtap and etap as given, else 0) with the lane's own
+# mismatch seed, energy beside them
+set phase_span 1.5e-9
+set lane_options {}
+proc bench_phases {} {
+    set options [dict merge [defaults] $::lane_options]
+    dict set options tstop [expr {$::warm + $::phase_span}]
+    # the converters' and the divider's outputs too, to place a phase error
+    dict set options probes {xclk.ci xclk.cib xclk.cq xclk.cqb xclk.d0 xclk.d1 xclk.d2 xclk.d3
+        xclk.d4 xclk.d5 xclk.d6 xclk.d7}
+    progress "lane for [expr {$::phase_span * 1e9}] ns after the warm-up, mismatch sigma $::mm_sigma V"
+    set run [lane_run phases $options]
+    run_all [list $run]
+    puts "mm_sigma_v = $::mm_sigma"
+    puts "pi_code = [dict get $options code]"
+    puts "dfe_tap = [dict get $options dtap]"
+    puts [phase_figures $run $::warm]
+    set m [measures $run]
+    set total 0.0
+    foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
+        set power [expr {-[dict get $m q_$supply] * $::vdd / $::phase_span}]
+        set energy [expr {$power / ($::gbps * 1e9) * 1e12}]
+        set total [expr {$total + $energy}]
+        puts "energy_${part}_pj_bit = [format %.4f $energy]"
+    }
+    puts "energy_pj_bit = [format %.4f $total]"
 }

@@ -17,7 +17,7 @@ at 2 GHz.
                                                                 ▼              ▼
                     rx_sampler ×8: pass switch ─► rx_summer (DFE tap, trim) ─► rx_regen ─► rx_srlatch
  8 GHz I Q Ib Qb ─► pi_core ×2 ─► pi_c2c ×2 ─► div8ph ─► clkbuf ×8 ─► p0..p7 (4 GHz)
-                    rx_retime: tspc_dff stages and div2_tspc ─► o0..o15 at 2 GHz (serial order)
+                    rx_retime: clkbuf ×8, tspc_dff stages and div2_tspc ─► o0..o15 at 2 GHz (serial order)
 ```
 
 Leaf cells are xschem schematics in `cells/` (netlisted by `cells/netlist.tcl`); the
@@ -31,7 +31,7 @@ and signoff never runs them.
 Figures come from the schematic netlists (nothing is extracted on this kit), with
 10 mV sigma threshold mismatch on every device from the header's fixed seed in the lane.
 Each names the run that made it; the block figures are in the datasheet
-(`docs/datasheet.md`). ngspice's devices are silent in transient, so a PRBS run proves
+(`doc/datasheet.md`). ngspice's devices are silent in transient, so a PRBS run proves
 no error rate: it gives the bits it checked.
 
 | figure | value | requirement | run |
@@ -55,7 +55,7 @@ model and logic rows. The lane's own offset calibration does not yet null: after
 successive approximation, its four steps of one-code dithering give two reversals on one
 sampler of the eight at ss and at ff and on none at tt, and sampler 1 ends at code 0
 with its decision unchanged, beyond the trim range. The cause lies in the regeneration pair and SR latch (design failures,
-`docs/failures.md`); the lane is error-free with these trims because its eye is wide.
+`doc/failures.md`); the lane is error-free with these trims because its eye is wide.
 
 The lane bench takes its codes from the model: it runs the blocks' small decks
 (`characterise`), then `python -m model report`, and uses the interpolator code, the data
@@ -73,7 +73,7 @@ The eye plot below is from a standalone `make lane` run at tt of commit d537a2e,
 the calibration's read-out and dithering changed (trims 15, 0, 12, 39, 56, 8, 19, 19;
 eye 305 mV, 0 errors in 128 bits); it has not been redrawn since.
 
-![eye at tt](docs/eye_tt.png)
+![eye at tt](doc/eye_tt.png)
 
 ## Set-up
 
