@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad clock test signoff pending clean
+.PHONY: all netlists venv lane pad clock channel test signoff pending clean
 
 all: netlists
 
@@ -28,19 +28,17 @@ lane: netlists venv
 pad: netlists venv
 	tclsh benches/sieslice.tcl pad --corner $(CORNER)
 
+# one hand deck at one corner: make deck-tx_tb CORNER=ss [DECK_ARGS="key=value ..."]
+# The retimer's stimulus follows the corner: sampler decision and phase buffer delay.
+DECK_ARGS_retime_tb_ss := sdel=50p pdel=26p
+DECK_ARGS_retime_tb_ff := pdel=14p
+deck-%: netlists venv
+	tclsh benches/sieslice.tcl deck benches/$*.sp --corner $(CORNER) $(DECK_ARGS_$*_$(CORNER)) $(DECK_ARGS)
+
 # the clock path in its lane load at one corner: spacings and edge offsets
-CLOCK_RUN ?= build/bench/clock/$(CORNER)
 clock: netlists venv
-	rm -rf $(CLOCK_RUN)
-	mkdir -p $(CLOCK_RUN)
-	$(PYTHON) benches/corner.py $(CORNER) $(CLOCK_RUN)/header.spice $(CLOCK_ARGS) >/dev/null
-	cat build/netlist/*.spice > $(CLOCK_RUN)/cells.spice
-	ln -s $(CURDIR)/lane $(CLOCK_RUN)/lane
-	printf 'osdi %s/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n' "$${PDK_ROOT:-/opt/pdk}" > $(CLOCK_RUN)/.spiceinit
-	cd $(CLOCK_RUN) && ngspice -b $(CURDIR)/benches/clock_tb.sp -o run.log
-	grep -q 'clock_tb run complete' $(CLOCK_RUN)/run.log
-	grep ' = ' $(CLOCK_RUN)/run.log
-	$(PYTHON) benches/phases.py $(CLOCK_RUN)/wave.txt --from 2e-9
+	tclsh benches/sieslice.tcl deck benches/clock_tb.sp --corner $(CORNER) $(CLOCK_ARGS)
+	$(PYTHON) benches/phases.py build/bench/clock_tb/$(CORNER)/wave.txt --from 2e-9
 
 channel: venv
 	$(PYTHON) benches/channel.py report

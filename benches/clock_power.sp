@@ -1,15 +1,10 @@
 * clock_power: clock path supply power by block
 
-* Set the corner and code
-.param vdd=0.70 rfac=1.0 cfac=1.0 cwire=1.5e-16 mm_sigma=0 gbps=16
+* Run by `make deck-clock_power CORNER=C`: the runner puts the corner header
+* and the leaf netlists ahead of this deck.
+* Defaults: key=value on the command line overrides them.
+.param mm_sigma=0
 .param code=0 start=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.option seed=1
-.include ../build/netlist/pi_core.spice
-.include ../build/netlist/pi_c2c.spice
-.include ../build/netlist/div8ph.spice
-.include ../build/netlist/clkbuf.spice
 
 * Decode the code
 .param n={code-16*floor(code/16)} quad={floor(code/16)}
@@ -122,11 +117,12 @@ foreach s Vpi Vcv Vdv Vbf
     let bad = bad + 1
   end
   let pwr = -iavg*vd
-  echo "$s power_w = $&pwr"
+  echo "{$s}_power_w = $&pwr"
 end
 echo "failed_measurements = $&bad"
 if bad > 0
   quit 1
 end
+echo sieslice run complete
 .endc
 .end

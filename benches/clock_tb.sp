@@ -1,11 +1,9 @@
 * clock_tb: clock path in its lane load
 
-* Run from a run folder holding header.spice (benches/corner.py), cells.spice
-* (the leaf netlists) and lane/ (the levels above them): `make clock`.
-* Defaults first: key=value on the corner header overrides them.
+* Run by `make clock` or `make deck-clock_tb CORNER=C`: the runner puts the
+* corner header and the leaf netlists ahead of this deck.
+* Defaults: key=value on the command line overrides them.
 .param code=0 start=0 dtap=0 mm_sigma=0
-.include header.spice
-.include cells.spice
 .include lane/rx_sampler.sp
 .include lane/rx_retime.sp
 .include lane/rx_slice.sp
@@ -204,7 +202,9 @@ foreach k 0 1 2 3 4 5 6 7
   let duty = 100*(f1 - r1)/(r2 - r1)
   let trise = 1e12*(b - a)
   let tfall = 1e12*(e - c)
-  echo "p$k duty_pct = $&duty rise_ps = $&trise fall_ps = $&tfall"
+  echo "p{$k}_duty_pct = $&duty"
+  echo "p{$k}_rise_ps = $&trise"
+  echo "p{$k}_fall_ps = $&tfall"
 end
 
 * Measure the retimer's buffers in place: phase to its buffered copy
@@ -217,7 +217,7 @@ foreach k 3 5 7
     let bad = bad + 1
   end
   let dbuf = 1e12*(tc - tp)
-  echo "retime_buffer_p$k delay_ps = $&dbuf"
+  echo "retime_buffer_p{$k}_delay_ps = $&dbuf"
 end
 
 * Measure the converter duty
@@ -232,7 +232,7 @@ foreach n ci cib cq cqb
     let bad = bad + 1
   end
   let duty = 100*(f1 - r1)/(r2 - r1)
-  echo "$n duty_pct = $&duty"
+  echo "{$n}_duty_pct = $&duty"
 end
 
 * Average the supply power over four 4 GHz periods
@@ -255,6 +255,6 @@ wrdata wave.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(ck2)
 if bad > 0
   quit 1
 end
-echo "clock_tb run complete"
+echo sieslice run complete
 .endc
 .end

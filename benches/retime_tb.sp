@@ -1,29 +1,19 @@
 * retime_tb: retiming and demux with known sampler decisions
-.param corner=0
-.if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
-.else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.endif
-.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.70}
-.param rfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cwire=1.5e-16 mm_sigma=0 gbps=16
+
+* Run by `make deck-retime_tb CORNER=C`: the runner puts the corner header and
+* the leaf netlists ahead of this deck.
+* sdel (sampler decision after its phase) and pdel (phase buffer delay) are
+* the stimulus of one corner: tt 40p 19p, ss 50p 26p, ff 40p 14p.  The
+* Makefile passes the ss and ff values.
+.param mm_sigma=0
 .param ui={1/(gbps*1e9)}
-.param sdel={corner == 1 ? 50p : 40p}
-.param pdel={corner == 1 ? 26p : corner == 2 ? 14p : 19p}
-.options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
+.param sdel=40p pdel=19p
 
 * The FF models find no operating point for these decks without a shunt
 * conductance; 1 Tohm on each node changes no figure below.
 .options rshunt=1e12
 
-.include ../build/netlist/tspc_dff.spice
-.include ../build/netlist/div2_tspc.spice
-.include ../build/netlist/clkbuf.spice
-.include ../lane/rx_retime.sp
+.include lane/rx_retime.sp
 
 * supplies: retime apart from the bench drivers
 vrt vdd 0 {vdd}
@@ -293,248 +283,260 @@ cwq3 qho2 vss {cwire}
 .control
 set num_threads=1
 compose pat values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
-foreach corner 0 1 2
-  alterparam corner=$corner
-  mc_source
-  tran 0.5p 8n
-  let vh = v(vdd)[0]/2
-  let v20 = 0.4*vh
-  let v80 = 1.6*vh
-  set vh = $&vh
-  set v20 = $&v20
-  set v80 = $&v80
+tran 0.5p 8n
+let vh = v(vdd)[0]/2
+let v20 = 0.4*vh
+let v80 = 1.6*vh
+set vh = $&vh
+set v20 = $&v20
+set v80 = $&v80
 
-  * bench edges at the phase and sampler pins
-  meas tran pr20 when v(p3)=$v20 rise=8
-  meas tran pr80 when v(p3)=$v80 rise=8
-  meas tran sr20 when v(s3)=$v20 rise=4
-  meas tran sr80 when v(s3)=$v80 rise=4
-  let pedge = 1e12*(pr80 - pr20)
-  let sedge = 1e12*(sr80 - sr20)
-  echo "retime corner=$corner phase_edge_20_80_ps=$&pedge sampler_edge_20_80_ps=$&sedge"
+* bench edges at the phase and sampler pins
+meas tran pr20 when v(p3)=$v20 rise=8
+meas tran pr80 when v(p3)=$v80 rise=8
+meas tran sr20 when v(s3)=$v20 rise=4
+meas tran sr80 when v(s3)=$v80 rise=4
+let pedge = 1e12*(pr80 - pr20)
+let sedge = 1e12*(sr80 - sr20)
+echo "phase_edge_20_80_ps = $&pedge"
+echo "sampler_edge_20_80_ps = $&sedge"
 
-  * tspc_dff alone: clk-to-q at a long setup, then the setup that costs 10 %
-  let k = 1
-  let ok = 1
-  let tsu = 0
-  let cqr = 0
-  let cqf = 0
-  while k <= 28
-    let tc = -1
-    let td = -1
-    let tq = -1
-    let kc = k + 2
-    meas tran tc when v(ckc)=$vh rise=$&kc
-    meas tran td when v(dsu)=$vh cross=$&k
-    meas tran tq when v(qsu)=$vh cross=1 from=$&tc
-    let cq = tq - tc
-    if k = 1
-      let cqr = cq
-    end
-    if k = 2
-      let cqf = cq
-    end
-    let nom = cqr
-    if k - 2*floor(k/2) = 0
-      let nom = cqf
-    end
-    if ok = 1
-      if tq > tc
-        if cq <= 1.1*nom
-          let tsu = tc - td
-        else
-          let ok = 0
-        end
+* tspc_dff alone: clk-to-q at a long setup, then the setup that costs 10 %
+let k = 1
+let ok = 1
+let tsu = 0
+let cqr = 0
+let cqf = 0
+while k <= 28
+  let tc = -1
+  let td = -1
+  let tq = -1
+  let kc = k + 2
+  meas tran tc when v(ckc)=$vh rise=$&kc
+  meas tran td when v(dsu)=$vh cross=$&k
+  meas tran tq when v(qsu)=$vh cross=1 from=$&tc
+  let cq = tq - tc
+  if k = 1
+    let cqr = cq
+  end
+  if k = 2
+    let cqf = cq
+  end
+  let nom = cqr
+  if k - 2*floor(k/2) = 0
+    let nom = cqf
+  end
+  if ok = 1
+    if tq > tc
+      if cq <= 1.1*nom
+        let tsu = tc - td
       else
         let ok = 0
       end
-    end
-    let k = k + 1
-  end
-  let cqr_ps = 1e12*cqr
-  let cqf_ps = 1e12*cqf
-  let tsu_ps = 1e12*tsu
-  let sum_ps = tsu_ps + cqf_ps
-  if cqr > cqf
-    let sum_ps = tsu_ps + cqr_ps
-  end
-  echo "retime corner=$corner dff_clk_to_q_rise_ps=$&cqr_ps dff_clk_to_q_fall_ps=$&cqf_ps"
-  echo "retime corner=$corner dff_setup_ps=$&tsu_ps dff_setup_plus_clk_to_q_ps=$&sum_ps"
-
-  * tspc_dff alone: the shortest hold that still captures the old value
-  let k = 1
-  let ok = 1
-  let tho = 1
-  while k <= 28
-    let tc = -1
-    let td = -1
-    let kc = k + 2
-    meas tran tc when v(ckc)=$vh rise=$&kc
-    meas tran td when v(dho)=$vh cross=$&k
-    let tb = tc - 15p
-    let ta = tc + 60p
-    meas tran vdb find v(dho) at=$&tb
-    meas tran vqa find v(qho) at=$&ta
-    if ok = 1
-      if (vdb > vh) eq (vqa > vh)
-        let tho = td - tc
-      else
-        let ok = 0
-      end
-    end
-    let k = k + 1
-  end
-  let tho_ps = 1e12*tho
-  echo "retime corner=$corner dff_hold_ps=$&tho_ps"
-
-  * clock-to-output delays in place, from edges in the steady state
-  let per = 4*v(uinode)[0]
-  meas tran tp0 when v(p0)=$vh rise=10
-  meas tran tp3 when v(p3)=$vh rise=10
-  meas tran tp5 when v(p5)=$vh rise=10
-  meas tran tp7 when v(p7)=$vh rise=10
-  meas tran tc3 when v(xrt.c3)=$vh rise=10
-  meas tran tc7 when v(xrt.c7)=$vh rise=10
-  meas tran tck2 when v(ck2)=$vh rise=5
-  meas tran tck2b when v(xrt.ck2b)=$vh rise=5
-  let tdiv = tck2 - tp5 - per*floor((tck2 - tp5)/per)
-  let tdivb = tck2b - tp5 - per*floor((tck2b - tp5)/per)
-  let tdiv_ps = 1e12*tdiv
-  let tdivb_ps = 1e12*tdivb
-  echo "retime corner=$corner div_p5_to_ck2_ps=$&tdiv_ps div_p5_to_ck2b_ps=$&tdivb_ps"
-  let tpin = tp3 - 200p - 1.5*per/4
-  let tpin_ps = 1e12*(tpin - per*floor(tpin/per + 0.5))
-  echo "retime corner=$corner phase_pin_late_ps=$&tpin_ps"
-  let tbuf3_ps = 1e12*(tc3 - tp3 - per*floor((tc3 - tp3)/per))
-  let tbuf7_ps = 1e12*(tc7 - tp7 - per*floor((tc7 - tp7)/per))
-  echo "retime corner=$corner buffer_p3_to_c3_ps=$&tbuf3_ps buffer_p7_to_c7_ps=$&tbuf7_ps"
-
-  * divider held in reset: ck2 stays low through three p5 edges
-  let trst = 200p + 12*per/4
-  meas tran ck2rst max v(ck2) from=200p to=$&trst
-  let ck2rst_mv = 1000*ck2rst
-  echo "retime corner=$corner ck2_max_in_reset_mv=$&ck2rst_mv"
-
-  * windows around every capturing edge: setup (data settled to edge), hold (edge to next change)
-  let wsu1 = 1
-  let who1 = 1
-  let wsu2 = 1
-  let who2 = 1
-  let wsu3 = 1
-  let who3 = 1
-  let cqmax = 0
-  let nwin = 0
-  foreach j 0 1 2 3 4 5 6 7
-    let tlaunch = tc7
-    if $j >= 4
-      let tlaunch = tc3
-    end
-    let tpj = -1
-    let tsj = -1
-    let trj = -1
-    let tbj = -1
-    meas tran tpj when v(p$j)=$vh rise=10
-    let tfrom = tpj
-    meas tran tsj when v(s$j)=$vh cross=1 from=$&tfrom
-    let dsj = tsj - tpj - per*floor((tsj - tpj)/per)
-    let w = tlaunch - tpj - dsj
-    let w = w - per*floor(w/per)
-    if w < wsu1
-      let wsu1 = w
-    end
-    if per - w < who1
-      let who1 = per - w
-    end
-    let tfrom = tlaunch
-    meas tran trj when v(xrt.r$j)=$vh cross=1 from=$&tfrom
-    let cq = trj - tlaunch - per*floor((trj - tlaunch)/per)
-    if cq > cqmax
-      let cqmax = cq
-    end
-    let w = tck2 - trj
-    let w = w - per*floor(w/per)
-    if w < wsu2
-      let wsu2 = w
-    end
-    if per - w < who2
-      let who2 = per - w
-    end
-    let w = tck2b - trj
-    let w = w - per*floor(w/per)
-    if w < wsu2
-      let wsu2 = w
-    end
-    if per - w < who2
-      let who2 = per - w
-    end
-    let tfrom = tck2b
-    meas tran tbj when v(xrt.b$j)=$vh cross=1 from=$&tfrom
-    let w = tck2 - tbj
-    let w = w - 2*per*floor(w/(2*per))
-    if w < wsu3
-      let wsu3 = w
-    end
-    if 2*per - w < who3
-      let who3 = 2*per - w
-    end
-    if tpj < 0 or tsj < 0 or trj < 0 or tbj < 0
-      let nwin = nwin + 1
+    else
+      let ok = 0
     end
   end
-  let s1 = 1e12*(wsu1 - tsu)
-  let h1 = 1e12*(who1 - tho)
-  let s2 = 1e12*(wsu2 - tsu)
-  let h2 = 1e12*(who2 - tho)
-  let s3 = 1e12*(wsu3 - tsu)
-  let h3 = 1e12*(who3 - tho)
-  let cqmax_ps = 1e12*cqmax
-  echo "retime corner=$corner stage1_clk_to_q_max_ps=$&cqmax_ps failed_measurements=$&nwin"
-  echo "retime corner=$corner stage1_setup_slack_ps=$&s1 stage1_hold_slack_ps=$&h1"
-  echo "retime corner=$corner demux_setup_slack_ps=$&s2 demux_hold_slack_ps=$&h2"
-  echo "retime corner=$corner realign_setup_slack_ps=$&s3 realign_hold_slack_ps=$&h3"
-
-  * every output against the pattern, three times in each 500 ps word
-  let nerr = 0
-  let nchk = 0
-  let nbad = 0
-  let e = 2
-  while e <= 9
-    let tk = -1
-    meas tran tk when v(ck2)=$vh rise=$&e
-    if tk < 0
-      let nbad = nbad + 1
-    end
-    let c = floor((tk - 200p - 2.5*per/4)/per)
-    let m = 0
-    while m < 16
-      let n = (c - 2)*8 + m
-      let idx = n - 127*floor(n/127)
-      let expect = pat[idx]
-      set mm = $&m
-      foreach dt 100p 250p 450p
-        let ts = tk + $dt
-        let vo = -1
-        meas tran vo find v(o$mm) at=$&ts
-        let nchk = nchk + 1
-        if (vo > vh) ne expect
-          let nerr = nerr + 1
-        end
-        if vo < 0
-          let nbad = nbad + 1
-        end
-      end
-      let m = m + 1
-    end
-    let e = e + 1
-  end
-  echo "retime corner=$corner outputs_checked=$&nchk errors=$&nerr failed_measurements=$&nbad"
-
-  * supply power over 16 cycles
-  let tw0 = 200p + 20*per/4
-  let tw1 = tw0 + 16*per
-  meas tran irt avg i(vrt) from=$&tw0 to=$&tw1
-  let prt = -1000*v(vdd)[0]*irt
-  echo "retime corner=$corner p_retime_mw=$&prt"
+  let k = k + 1
 end
+let cqr_ps = 1e12*cqr
+let cqf_ps = 1e12*cqf
+let tsu_ps = 1e12*tsu
+let sum_ps = tsu_ps + cqf_ps
+if cqr > cqf
+  let sum_ps = tsu_ps + cqr_ps
+end
+echo "dff_clk_to_q_rise_ps = $&cqr_ps"
+echo "dff_clk_to_q_fall_ps = $&cqf_ps"
+echo "dff_setup_ps = $&tsu_ps"
+echo "dff_setup_plus_clk_to_q_ps = $&sum_ps"
+
+* tspc_dff alone: the shortest hold that still captures the old value
+let k = 1
+let ok = 1
+let tho = 1
+while k <= 28
+  let tc = -1
+  let td = -1
+  let kc = k + 2
+  meas tran tc when v(ckc)=$vh rise=$&kc
+  meas tran td when v(dho)=$vh cross=$&k
+  let tb = tc - 15p
+  let ta = tc + 60p
+  meas tran vdb find v(dho) at=$&tb
+  meas tran vqa find v(qho) at=$&ta
+  if ok = 1
+    if (vdb > vh) eq (vqa > vh)
+      let tho = td - tc
+    else
+      let ok = 0
+    end
+  end
+  let k = k + 1
+end
+let tho_ps = 1e12*tho
+echo "dff_hold_ps = $&tho_ps"
+
+* clock-to-output delays in place, from edges in the steady state
+let per = 4*v(uinode)[0]
+meas tran tp0 when v(p0)=$vh rise=10
+meas tran tp3 when v(p3)=$vh rise=10
+meas tran tp5 when v(p5)=$vh rise=10
+meas tran tp7 when v(p7)=$vh rise=10
+meas tran tc3 when v(xrt.c3)=$vh rise=10
+meas tran tc7 when v(xrt.c7)=$vh rise=10
+meas tran tck2 when v(ck2)=$vh rise=5
+meas tran tck2b when v(xrt.ck2b)=$vh rise=5
+let tdiv = tck2 - tp5 - per*floor((tck2 - tp5)/per)
+let tdivb = tck2b - tp5 - per*floor((tck2b - tp5)/per)
+let tdiv_ps = 1e12*tdiv
+let tdivb_ps = 1e12*tdivb
+echo "div_p5_to_ck2_ps = $&tdiv_ps"
+echo "div_p5_to_ck2b_ps = $&tdivb_ps"
+let tpin = tp3 - 200p - 1.5*per/4
+let tpin_ps = 1e12*(tpin - per*floor(tpin/per + 0.5))
+echo "phase_pin_late_ps = $&tpin_ps"
+let tbuf3_ps = 1e12*(tc3 - tp3 - per*floor((tc3 - tp3)/per))
+let tbuf7_ps = 1e12*(tc7 - tp7 - per*floor((tc7 - tp7)/per))
+echo "buffer_p3_to_c3_ps = $&tbuf3_ps"
+echo "buffer_p7_to_c7_ps = $&tbuf7_ps"
+
+* divider held in reset: ck2 stays low through three p5 edges
+let trst = 200p + 12*per/4
+meas tran ck2rst max v(ck2) from=200p to=$&trst
+let ck2rst_mv = 1000*ck2rst
+echo "ck2_max_in_reset_mv = $&ck2rst_mv"
+
+* windows around every capturing edge: setup (data settled to edge), hold (edge to next change)
+let wsu1 = 1
+let who1 = 1
+let wsu2 = 1
+let who2 = 1
+let wsu3 = 1
+let who3 = 1
+let cqmax = 0
+let nwin = 0
+foreach j 0 1 2 3 4 5 6 7
+  let tlaunch = tc7
+  if $j >= 4
+    let tlaunch = tc3
+  end
+  let tpj = -1
+  let tsj = -1
+  let trj = -1
+  let tbj = -1
+  meas tran tpj when v(p$j)=$vh rise=10
+  let tfrom = tpj
+  meas tran tsj when v(s$j)=$vh cross=1 from=$&tfrom
+  let dsj = tsj - tpj - per*floor((tsj - tpj)/per)
+  let w = tlaunch - tpj - dsj
+  let w = w - per*floor(w/per)
+  if w < wsu1
+    let wsu1 = w
+  end
+  if per - w < who1
+    let who1 = per - w
+  end
+  let tfrom = tlaunch
+  meas tran trj when v(xrt.r$j)=$vh cross=1 from=$&tfrom
+  let cq = trj - tlaunch - per*floor((trj - tlaunch)/per)
+  if cq > cqmax
+    let cqmax = cq
+  end
+  let w = tck2 - trj
+  let w = w - per*floor(w/per)
+  if w < wsu2
+    let wsu2 = w
+  end
+  if per - w < who2
+    let who2 = per - w
+  end
+  let w = tck2b - trj
+  let w = w - per*floor(w/per)
+  if w < wsu2
+    let wsu2 = w
+  end
+  if per - w < who2
+    let who2 = per - w
+  end
+  let tfrom = tck2b
+  meas tran tbj when v(xrt.b$j)=$vh cross=1 from=$&tfrom
+  let w = tck2 - tbj
+  let w = w - 2*per*floor(w/(2*per))
+  if w < wsu3
+    let wsu3 = w
+  end
+  if 2*per - w < who3
+    let who3 = 2*per - w
+  end
+  if tpj < 0 or tsj < 0 or trj < 0 or tbj < 0
+    let nwin = nwin + 1
+  end
+end
+let s1 = 1e12*(wsu1 - tsu)
+let h1 = 1e12*(who1 - tho)
+let s2 = 1e12*(wsu2 - tsu)
+let h2 = 1e12*(who2 - tho)
+let s3 = 1e12*(wsu3 - tsu)
+let h3 = 1e12*(who3 - tho)
+let cqmax_ps = 1e12*cqmax
+echo "stage1_clk_to_q_max_ps = $&cqmax_ps"
+echo "window_failed_measurements = $&nwin"
+echo "stage1_setup_slack_ps = $&s1"
+echo "stage1_hold_slack_ps = $&h1"
+echo "demux_setup_slack_ps = $&s2"
+echo "demux_hold_slack_ps = $&h2"
+echo "realign_setup_slack_ps = $&s3"
+echo "realign_hold_slack_ps = $&h3"
+
+* every output against the pattern, three times in each 500 ps word
+let nerr = 0
+let nchk = 0
+let nbad = 0
+let e = 2
+while e <= 9
+  let tk = -1
+  meas tran tk when v(ck2)=$vh rise=$&e
+  if tk < 0
+    let nbad = nbad + 1
+  end
+  let c = floor((tk - 200p - 2.5*per/4)/per)
+  let m = 0
+  while m < 16
+    let n = (c - 2)*8 + m
+    let idx = n - 127*floor(n/127)
+    let expect = pat[idx]
+    set mm = $&m
+    foreach dt 100p 250p 450p
+      let ts = tk + $dt
+      let vo = -1
+      meas tran vo find v(o$mm) at=$&ts
+      let nchk = nchk + 1
+      if (vo > vh) ne expect
+        let nerr = nerr + 1
+      end
+      if vo < 0
+        let nbad = nbad + 1
+      end
+    end
+    let m = m + 1
+  end
+  let e = e + 1
+end
+echo "outputs_checked = $&nchk"
+echo "wrong_outputs = $&nerr"
+echo "failed_measurements = $&nbad"
+
+* supply power over 16 cycles
+let tw0 = 200p + 20*per/4
+let tw1 = tw0 + 16*per
+meas tran irt avg i(vrt) from=$&tw0 to=$&tw1
+let prt = -1000*v(vdd)[0]*irt
+echo "p_retime_mw = $&prt"
+if nwin + nbad > 0
+  echo "ERROR failed measurements"
+  quit 1
+end
+echo sieslice run complete
 .endc
 .end

@@ -2,6 +2,7 @@
 # sieslice benches
 #
 # Usage: tclsh benches/sieslice.tcl BENCH [--corner NAME] [key=value ...]
+#        tclsh benches/sieslice.tcl deck benches/NAME.sp [--corner NAME] [key=value ...]
 # Under signoff the corner arrives as SIGNOFF_* variables, with the header and
 # the leaf netlists.  Outside it (make lane) the corner is read from the limits
 # file and the leaves from build/netlist.
@@ -20,6 +21,8 @@ proc progress {msg} {
 
 # ---------------------------------------------------------------- set-up
 
+set plain_overrides 0
+
 proc setup {argv} {
     global root python env
     set bench [lindex $argv 0]
@@ -31,6 +34,9 @@ proc setup {argv} {
         set word [lindex $rest $k]
         if {$word eq "--corner"} {
             set corner [lindex $rest [incr k]]
+        } elseif {$::plain_overrides && [string match *=* $word]} {
+            # a hand deck takes every key=value as a .param
+            lappend overrides $word
         } elseif {[string match mm_sigma=* $word]} {
             # the lane decks set mismatch after the header: set it here
             set ::mm_sigma [string range $word 9 end]
@@ -82,6 +88,7 @@ proc setup {argv} {
         if {![file readable $path]} { fail "cannot read $path" }
     }
     set ::bench $bench
+    set ::overrides $overrides
     set ::dir $dir
     set ::header $header
     set ::netlist $netlist
@@ -202,6 +209,21 @@ proc includes {} {
 
 source [file join $root benches lane.tcl]
 source [file join $root benches pad.tcl]
+source [file join $root benches deck.tcl]
+
+# the tests source this file for its procedures
+if {[file normalize $argv0] ne [file normalize [info script]]} return
+
+if {[lindex $argv 0] eq "deck"} {
+    if {[llength $argv] < 2} { fail "usage: sieslice.tcl deck benches/NAME.sp \[--corner C\] \[key=value ...\]" }
+    set deck [file normalize [lindex $argv 1]]
+    if {![file readable $deck]} { fail "cannot read deck $deck" }
+    set plain_overrides 1
+    setup [list [file rootname [file tail $deck]] {*}[lrange $argv 2 end]]
+    progress "deck [file tail $deck] at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
+    bench_deck $deck
+    exit 0
+}
 
 setup $argv
 progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"

@@ -1,26 +1,15 @@
 * tx_tb: SST driver into the receiver termination
-.param corner=0
-.if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
-.else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.endif
-.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.70}
-.param rfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cwire=1.5e-16 mm_sigma=0 gbps=16
+
+* Run by `make deck-tx_tb CORNER=C`: the runner puts the corner header and the
+* leaf netlists ahead of this deck.
+.param mm_sigma=0
 .param ui={1/(gbps*1e9)}
-.options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
 
 * The FF models find no operating point for these decks without a shunt
 * conductance; 1 Tohm on each node changes no figure below.
 .options rshunt=1e12
 
-.include ../build/netlist/tx_driver.spice
-.include ../build/netlist/rx_term.spice
-.include ../lane/tx_path.sp
+.include lane/tx_path.sp
 
 * supplies: driver, termination and bench kept apart for the power split
 vdrv vdd 0 {vdd}
@@ -75,89 +64,97 @@ vui uinode 0 {ui}
 
 .control
 set num_threads=1
-foreach corner 0 1 2
-  alterparam corner=$corner
-  mc_source
-  op
-  let vsup = v(vdd)
-  set vsup = $&vsup
+op
+let vsup = v(vdd)
+set vsup = $&vsup
 
-  * output impedance: pad voltage against the current pushed into the driver
-  alter vdin dc=$vsup
-  dc itest -200u 200u 200u
-  let iin = -i(vterm) + vector(3)*200u - 200u
-  let vhigh = v(pad)[1]
-  let zhigh = (v(pad)[2] - v(pad)[0])/(iin[2] - iin[0])
-  let shigh = 100*(v(pad)[2] - v(xtx.xdrv.x)[2] - v(pad)[0] + v(xtx.xdrv.x)[0])/(v(pad)[2] - v(pad)[0])
-  set shigh = $&shigh
-  set vhigh = $&vhigh
-  set zhigh = $&zhigh
-  alter vdin dc=0
-  dc itest -200u 200u 200u
-  let iin = -i(vterm) + vector(3)*200u - 200u
-  let vlow = v(pad)[1]
-  let zlow = (v(pad)[2] - v(pad)[0])/(iin[2] - iin[0])
-  let slow = 100*(v(pad)[2] - v(xtx.xdrv.x)[2] - v(pad)[0] + v(xtx.xdrv.x)[0])/(v(pad)[2] - v(pad)[0])
-  set slow = $&slow
-  set vlow = $&vlow
-  set zlow = $&zlow
-  alter ven dc=0
-  dc itest -20u 20u 20u
-  let iin = -i(vterm) + vector(3)*20u - 20u
-  let voff = v(pad)[1]
-  let zoff = (v(pad)[2] - v(pad)[0])/(iin[2] - iin[0])
-  set voff = $&voff
-  set zoff = $&zoff
-  alter ven dc=$vsup
+* output impedance: pad voltage against the current pushed into the driver
+alter vdin dc=$vsup
+dc itest -200u 200u 200u
+let iin = -i(vterm) + vector(3)*200u - 200u
+let vhigh = v(pad)[1]
+let zhigh = (v(pad)[2] - v(pad)[0])/(iin[2] - iin[0])
+let shigh = 100*(v(pad)[2] - v(xtx.xdrv.x)[2] - v(pad)[0] + v(xtx.xdrv.x)[0])/(v(pad)[2] - v(pad)[0])
+set shigh = $&shigh
+set vhigh = $&vhigh
+set zhigh = $&zhigh
+alter vdin dc=0
+dc itest -200u 200u 200u
+let iin = -i(vterm) + vector(3)*200u - 200u
+let vlow = v(pad)[1]
+let zlow = (v(pad)[2] - v(pad)[0])/(iin[2] - iin[0])
+let slow = 100*(v(pad)[2] - v(xtx.xdrv.x)[2] - v(pad)[0] + v(xtx.xdrv.x)[0])/(v(pad)[2] - v(pad)[0])
+set slow = $&slow
+set vlow = $&vlow
+set zlow = $&zlow
+alter ven dc=0
+dc itest -20u 20u 20u
+let iin = -i(vterm) + vector(3)*20u - 20u
+let voff = v(pad)[1]
+let zoff = (v(pad)[2] - v(pad)[0])/(iin[2] - iin[0])
+set voff = $&voff
+set zoff = $&zoff
+alter ven dc=$vsup
 
-  * share of the ideal resistor, line mid-level against 0.75 vdd
-  let mid = 1000*(($vhigh + $vlow)/2 - 0.75*$vsup)
-  echo "tx corner=$corner zhigh_ohm=$zhigh zlow_ohm=$zlow share_high_pct=$shigh share_low_pct=$slow"
-  echo "tx corner=$corner vhigh=$vhigh vlow=$vlow mid_minus_vref_mv=$&mid"
-  echo "tx corner=$corner zoff_ohm=$zoff voff=$voff"
+* share of the ideal resistor, line mid-level against 0.75 vdd
+let mid = 1000*(($vhigh + $vlow)/2 - 0.75*$vsup)
+echo "zhigh_ohm = $zhigh"
+echo "zlow_ohm = $zlow"
+echo "share_high_pct = $shigh"
+echo "share_low_pct = $slow"
+echo "vhigh = $vhigh"
+echo "vlow = $vlow"
+echo "mid_minus_vref_mv = $&mid"
+echo "zoff_ohm = $zoff"
+echo "voff = $voff"
 
-  * 16 Gb/s PRBS7: power over one whole period, edges after the longest runs
-  let ui = v(uinode)
-  let tstop = 139*ui
-  let t0 = 8*ui
-  let t1 = 135*ui
-  let trise = 14*ui
-  let tfall = 135*ui
-  let v20 = $vlow + 0.2*($vhigh - $vlow)
-  let v80 = $vlow + 0.8*($vhigh - $vlow)
-  set tstop = $&tstop
-  set t0 = $&t0
-  set t1 = $&t1
-  set trise = $&trise
-  set tfall = $&tfall
-  let vmid = $vsup/2
-  let vcross = ($vhigh + $vlow)/2
-  set vmid = $&vmid
-  set vcross = $&vcross
-  set v20 = $&v20
-  set v80 = $&v80
-  tran 0.5p $tstop
-  meas tran idrv avg i(vdrv) from=$t0 to=$t1
-  meas tran iterm avg i(vterm) from=$t0 to=$t1
-  meas tran tr20 when v(pad)=$v20 rise=1 from=$trise
-  meas tran tr80 when v(pad)=$v80 rise=1 from=$trise
-  meas tran tf80 when v(pad)=$v80 fall=1 from=$tfall
-  meas tran tf20 when v(pad)=$v20 fall=1 from=$tfall
-  meas tran tdr when v(din)=$vmid rise=1 from=$trise
-  meas tran tpr when v(pad)=$vcross rise=1 from=$trise
-  meas tran tdf when v(din)=$vmid fall=1 from=$tfall
-  meas tran tpf when v(pad)=$vcross fall=1 from=$tfall
-  let pdrv = -1000*$vsup*idrv
-  let pterm = -1000*$vsup*iterm
-  let ptot = pdrv + pterm
-  let rise = 1e12*(tr80 - tr20)
-  let fall = 1e12*(tf20 - tf80)
-  let dlyr = 1e12*(tpr - tdr)
-  let dlyf = 1e12*(tpf - tdf)
-  let dcd = dlyf - dlyr
-  echo "tx corner=$corner rise_20_80_ps=$&rise fall_80_20_ps=$&fall"
-  echo "tx corner=$corner delay_rise_ps=$&dlyr delay_fall_ps=$&dlyf pulse_shrink_of_0_ps=$&dcd"
-  echo "tx corner=$corner p_driver_mw=$&pdrv p_term_mw=$&pterm p_total_mw=$&ptot"
-end
+* 16 Gb/s PRBS7: power over one whole period, edges after the longest runs
+let ui = v(uinode)
+let tstop = 139*ui
+let t0 = 8*ui
+let t1 = 135*ui
+let trise = 14*ui
+let tfall = 135*ui
+let v20 = $vlow + 0.2*($vhigh - $vlow)
+let v80 = $vlow + 0.8*($vhigh - $vlow)
+set tstop = $&tstop
+set t0 = $&t0
+set t1 = $&t1
+set trise = $&trise
+set tfall = $&tfall
+let vmid = $vsup/2
+let vcross = ($vhigh + $vlow)/2
+set vmid = $&vmid
+set vcross = $&vcross
+set v20 = $&v20
+set v80 = $&v80
+tran 0.5p $tstop
+meas tran idrv avg i(vdrv) from=$t0 to=$t1
+meas tran iterm avg i(vterm) from=$t0 to=$t1
+meas tran tr20 when v(pad)=$v20 rise=1 from=$trise
+meas tran tr80 when v(pad)=$v80 rise=1 from=$trise
+meas tran tf80 when v(pad)=$v80 fall=1 from=$tfall
+meas tran tf20 when v(pad)=$v20 fall=1 from=$tfall
+meas tran tdr when v(din)=$vmid rise=1 from=$trise
+meas tran tpr when v(pad)=$vcross rise=1 from=$trise
+meas tran tdf when v(din)=$vmid fall=1 from=$tfall
+meas tran tpf when v(pad)=$vcross fall=1 from=$tfall
+let pdrv = -1000*$vsup*idrv
+let pterm = -1000*$vsup*iterm
+let ptot = pdrv + pterm
+let rise = 1e12*(tr80 - tr20)
+let fall = 1e12*(tf20 - tf80)
+let dlyr = 1e12*(tpr - tdr)
+let dlyf = 1e12*(tpf - tdf)
+let dcd = dlyf - dlyr
+echo "rise_20_80_ps = $&rise"
+echo "fall_80_20_ps = $&fall"
+echo "delay_rise_ps = $&dlyr"
+echo "delay_fall_ps = $&dlyf"
+echo "pulse_shrink_of_0_ps = $&dcd"
+echo "p_driver_mw = $&pdrv"
+echo "p_term_mw = $&pterm"
+echo "p_total_mw = $&ptot"
+echo sieslice run complete
 .endc
 .end

@@ -73,9 +73,27 @@ eye 305 mV, 0 errors in 128 bits); it has not been redrawn since.
 ## Set-up
 
 ```
-make lane     # the lane at tt: errors, eye, energy, and doc/eye_tt.png
-make test     # the tests
+make lane                    # the lane at tt: errors, eye, energy, and doc/eye_tt.png
+make deck-tx_tb CORNER=ss    # one block bench (benches/tx_tb.sp) at one corner
+make clock                   # the clock path in its lane load, with its phase spacings
+make test                    # the tests
 ```
+
+The block benches are plain ngspice decks in `benches/`. You run one with
+`make deck-NAME CORNER=C`, or with `tclsh benches/sieslice.tcl deck benches/NAME.sp
+--corner C [key=value ...]`. The runner takes the corner from
+`signoff/sieslice.limits.toml`, as signoff would hand it to a bench, and builds the
+run in `build/bench/NAME/C/`: the corner header, the leaf netlists, and the deck with
+its `lane/` levels given by absolute path. It prints the deck's figures, the lines
+`name = value` that the deck echoes. A key=value on the command line (or in
+`DECK_ARGS`) becomes a `.param` after the circuit, so it wins over the deck's own
+defaults. Each run reuses its folder, so you run one deck at one corner at a time.
+
+When you write a deck, give it a title line and its circuit, and take vdd, rfac, cfac,
+cwire, gbps and the temperature from the header: the runner refuses a deck that sets
+them, includes anything but a `lane/` level, or loops over corners. End its control
+section with `echo sieslice run complete`; a run whose log lacks that line, or
+holds an error, fails.
 
 `signoff` is a tool this project needs; it is on the project's machines. Only a last
 line of SIGNOFF PASS from `signoff run signoff/sieslice.toml` is signed off; SIGNOFF
