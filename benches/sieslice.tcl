@@ -154,6 +154,9 @@ proc check_log {run} {
     set f [open $path]
     set log [read $f]
     close $f
+    # An operating point that ngspice reaches by gmin or source stepping warns of a
+    # singular matrix on the way; only a stepping sequence that completes is excused.
+    regsub -all {(?n)(^(Warning: singular matrix:.*|Note: Starting .*stepping|Warning: .*stepping failed|\s*)\n)*^Note: .*stepping completed$} $log {} log
     foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line "^.*$pattern.*$" $log hit]} {
             fail "$run: ngspice: [string trim $hit]"

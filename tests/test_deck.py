@@ -145,3 +145,38 @@ def test_figure_named_error_refused(tmp_path):
     out = assemble(TOY.replace('echo "half_v', 'echo "errors = 0"\necho "half_v'), tmp_path)
     assert out.returncode != 0
     assert "must not hold 'error'" in out.stderr
+
+
+STEPPED = """Warning: singular matrix:  check node xrt.xbuf2.m
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: singular matrix:  check node pr1
+
+Warning: True gmin stepping failed
+Note: Starting source stepping
+{end}
+
+Initial Transient Solution
+half_v = 0.35
+{tail}sieslice run complete
+"""
+
+
+def test_log_operating_point_by_stepping_passes(tmp_path):
+    out = check(STEPPED.format(end="Note: Source stepping completed", tail=""), tmp_path)
+    assert out.returncode == 0, out.stderr
+
+
+def test_log_operating_point_stepping_failed_fails(tmp_path):
+    out = check(STEPPED.format(end="Warning: source stepping failed", tail=""), tmp_path)
+    assert out.returncode != 0
+    assert "singular matrix" in out.stderr
+
+
+def test_log_singular_in_transient_fails(tmp_path):
+    tail = "Warning: singular matrix:  check node p3\n"
+    out = check(STEPPED.format(end="Note: Source stepping completed", tail=tail), tmp_path)
+    assert out.returncode != 0
+    assert "check node p3" in out.stderr

@@ -1,8 +1,10 @@
 # sieslice datasheet
 
 Pre-layout figures on ASAP7 from the schematic netlists, with every local net loaded by
-0.15 fF. Each figure names the bench and corner that made it. Figures for the whole lane
-are in the README's table of results. Corners: tt 0.70 V 25 °C; ss 0.665 V 100 °C, R and
+0.15 fF. Each figure names the bench and corner that made it. A bench named
+`make deck-NAME` is the deck `benches/NAME.sp`: you rerun its figure at a corner with
+`make deck-NAME CORNER=tt` (or ss, ff), which prints the deck's figures. Figures for the
+whole lane are in the README's table of results. Corners: tt 0.70 V 25 °C; ss 0.665 V 100 °C, R and
 C +15 %; ff 0.735 V 0 °C, R and C −15 %.
 
 ## Receiver input
@@ -14,14 +16,14 @@ opens during offset calibration.
 | capacitance at the pad | tt | ss | ff | bench |
 |---|---|---|---|---|
 | pad and ESD (× cfac) | 150 fF | 172.5 fF | 127.5 fF | design value |
-| one summer, clock low | 2.54–2.84 fF | 2.27–2.47 fF | 2.90–3.32 fF | `benches/sampler_cap.sp` |
-| one summer, clock high | 2.93–4.25 fF | 2.34–2.50 fF | 3.94–5.23 fF | `benches/sampler_cap.sp` |
-| one summer, calibration (switch open) | 0.36 fF | 0.34 fF | 0.38 fF | `benches/sampler_cap.sp` |
+| one summer, clock low | 2.83–3.09 fF | 2.49–2.67 fF | 3.21–3.59 fF | `make deck-sampler_cap`, commit 1cf761e |
+| one summer, clock high | 3.17–4.53 fF | 2.56–2.71 fF | 4.21–5.54 fF | same |
+| one summer, calibration (switch open) | 0.36 fF | 0.34 fF | 0.38 fF | same |
 | whole receiver beside the pad, four samplers evaluating | 29.5 fF | 26.5 fF | 30.5 fF | `pad` bench in the CI `signoff run` of commit 8ca8363 |
 
-The summer figures were taken before the calibration shunt was widened from 2 to 16 fins
-(see the design failures); the whole-receiver figure includes it. The review's budget is
-60 fF at ss for the receiver beside the pad.
+The summer figures include the calibration shunt widened from 2 to 16 fins (see the
+design failures); the earlier figures, taken before it, were 0.2 to 0.3 fF lower. The range runs over the pad at
+0.5, 0.75 and 1.0 VDD. The review's budget is 60 fF at ss for the receiver beside the pad.
 
 ## Sampler
 
@@ -42,19 +44,19 @@ tt; ±50 mV holds at ss.
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| interpolator step, mean | 5.66°/code | 5.64°/code | 5.66°/code | `benches/clock_tb.sp` with 4 fF phase loads, 64 codes |
+| interpolator step, mean | 5.66°/code | 5.64°/code | 5.66°/code | `benches/clock_tb.sp` in its earlier form with 4 fF phase loads, 64 codes; not rerun in the lane load |
 | interpolator INL, best-fit line | 5.83° | 3.32° | 6.92° | same |
 | interpolator DNL | −2.07 to +2.49° | −1.33 to +1.18° | −2.34 to +3.27° | same |
-| phase spacing p0..p7 in the lane load, no mismatch | 31.23–31.28 ps | 31.23–31.27 ps | 31.23–31.26 ps | `make clock`, code 0 |
-| edge sampler offset from its data midpoint, worst, no mismatch | 0.018 ps | 0.017 ps | 0.009 ps | `make clock`, code 0 |
+| phase spacing p0..p7 in the lane load, no mismatch | 31.23–31.28 ps | 31.23–31.27 ps | 31.23–31.26 ps | `make clock CORNER=C` (`benches/clock_tb.sp`), code 0 |
+| edge sampler offset from its data midpoint, worst, no mismatch | 0.018 ps | 0.017 ps | 0.009 ps | same |
 | phase spacing in the whole lane, mismatch seed 1 / none | 27.70–33.25 / 31.22–31.29 ps | 28.99–33.15 / 31.15–31.34 ps | 30.29–32.11 / 31.22–31.28 ps | `phases` bench, codes 59 / 0 / 55, taps 9 / 10 / 8 |
 | edge offsets E0..E3 in the whole lane, mismatch seed 1 | +1.98, −0.03, +1.85, +0.67 ps | +0.92, −0.03, +0.75, +0.93 ps | +0.25, −0.21, +0.17, +0.34 ps | same |
 | worst edge offset in the whole lane, no mismatch | 0.022 ps | 0.072 ps | 0.016 ps | same |
-| worst spacing error, seeds 1–4 (10 mV sigma) | 1.77 ps | | | `benches/clock_tb.sp` with 4 fF phase loads, tt, code 0 (before the lane load) |
+| worst spacing error, seeds 1–4 (10 mV sigma) | 1.77 ps | | | `benches/clock_tb.sp` in its earlier form with 4 fF phase loads, tt, code 0 (before the lane load) |
 | converter duty, no mismatch / seeds 1–4 | 49.9–50.1 % / 48.4–51.4 % | 49.7–49.9 % / | | same |
 | converter duty in the lane load, no mismatch | 49.88–49.91 % | 49.69 % | 49.86–49.89 % | `make clock`, code 0 |
 | phase rise / fall, 20–80 %, in the lane load | 18.7 / 16.6 ps | 25.2 / 20.8 ps | 15.6 / 14.6 ps | `make clock`, code 0 |
-| power: interpolators, converters, divider, buffers | 0.435, 0.054, 0.022, 0.082 mW | | | `benches/clock_power.sp`, code 0 |
+| power: interpolators, converters, divider, buffers | 0.435, 0.054, 0.022, 0.082 mW | | | `make deck-clock_power`, code 0 |
 
 The converter duty under mismatch misses the plan's 50 ± 1 %; it is open (design
 failures).
@@ -85,16 +87,16 @@ A pair's polarity changes only where its weight is zero.
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| driver output impedance, high / low | 49.8 / 50.4 Ω | 59.4 / 59.5 Ω | 41.8 / 42.5 Ω | `benches/tx_tb.sp` |
-| share that is the ideal resistor | 85–86 % | 83 % | 86–88 % | `benches/tx_tb.sp` |
-| line mid-level against 0.75·VDD, DC | +0.08 mV | +2.08 mV | −0.54 mV | `benches/tx_tb.sp` |
-| pad edge 20–80 % | 7.1 / 8.6 ps | 9.8 / 12.3 ps | 5.1 / 6.2 ps | `benches/tx_tb.sp` |
-| driver and termination power at 16 Gb/s | 2.82 mW | 2.16 mW | 3.71 mW | `benches/tx_tb.sp` |
-| flip-flop setup + clock to output | 20.5 ps | 25.9 ps | 17.5 ps | `benches/retime_tb.sp` |
-| retimer's clock buffer delay, p3 to c3 | 16.1 ps | 21.8 ps | 12.8 ps | `benches/retime_tb.sp` |
-| stage 1 setup / hold slack | 84.1 / 56.8 ps | 77.7 / 63.2 ps | 82.6 / 58.2 ps | `benches/retime_tb.sp` |
-| tightest retimer slack (demux hold) | 36.3 ps | 32.7 ps | 38.4 ps | `benches/retime_tb.sp` |
-| retimer power, its eight clock buffers included | 0.13 mW | 0.12 mW | 0.18 mW | `benches/retime_tb.sp` |
+| driver output impedance, high / low | 49.8 / 50.4 Ω | 59.4 / 59.5 Ω | 41.8 / 42.5 Ω | `make deck-tx_tb` |
+| share that is the ideal resistor | 85–86 % | 83 % | 86–88 % | `make deck-tx_tb` |
+| line mid-level against 0.75·VDD, DC | +0.08 mV | +2.08 mV | −0.54 mV | `make deck-tx_tb` |
+| pad edge 20–80 % | 7.1 / 8.6 ps | 9.8 / 12.3 ps | 5.1 / 6.2 ps | `make deck-tx_tb` |
+| driver and termination power at 16 Gb/s | 2.82 mW | 2.16 mW | 3.71 mW | `make deck-tx_tb` |
+| flip-flop setup + clock to output | 20.5 ps | 25.9 ps | 17.5 ps | `make deck-retime_tb` |
+| retimer's clock buffer delay, p3 to c3 | 16.1 ps | 21.8 ps | 12.8 ps | `make deck-retime_tb` |
+| stage 1 setup / hold slack | 84.1 / 56.8 ps | 77.7 / 63.2 ps | 82.6 / 58.2 ps | `make deck-retime_tb` |
+| tightest retimer slack (demux hold) | 36.3 ps | 32.7 ps | 38.4 ps | `make deck-retime_tb` |
+| retimer power, its eight clock buffers included | 0.13 mW | 0.12 mW | 0.18 mW | `make deck-retime_tb` |
 
 The driver's impedance tracks the termination's 50 Ω × rfac (within +3.5 % and −1.8 %)
 because at least 80 % of it is the resistor.
