@@ -2,6 +2,7 @@
 # sieslice benches
 #
 # Usage: tclsh benches/sieslice.tcl BENCH [--corner NAME] [key=value ...]
+#        tclsh benches/sieslice.tcl deck benches/NAME.sp [--corner NAME] [key=value ...]
 # Under signoff the corner arrives as SIGNOFF_* variables, with the header and
 # the leaf netlists.  Outside it (make lane) the corner is read from the limits
 # file and the leaves from build/netlist.
@@ -26,6 +27,8 @@ proc progress {msg} {
 
 # ---------------------------------------------------------------- set-up
 
+set plain_overrides 0
+
 proc setup {argv} {
     global root python env
     set bench [lindex $argv 0]
@@ -37,6 +40,9 @@ proc setup {argv} {
         set word [lindex $rest $k]
         if {$word eq "--corner"} {
             set corner [lindex $rest [incr k]]
+        } elseif {$::plain_overrides && [string match *=* $word]} {
+            # a hand deck takes every key=value as a .param
+            lappend overrides $word
         } elseif {[string match mm_sigma=* $word]} {
             # the lane decks set mismatch after the header: set it here
             set ::mm_sigma [string range $word 9 end]
@@ -88,6 +94,7 @@ proc setup {argv} {
         if {![file readable $path]} { fail "cannot read $path" }
     }
     set ::bench $bench
+    set ::overrides $overrides
     set ::dir $dir
     set ::header $header
     set ::netlist $netlist
@@ -240,6 +247,19 @@ proc includes {} {
 source [file join $root benches lane.tcl]
 source [file join $root benches pad.tcl]
 source [file join $root benches blocks.tcl]
+source [file join $root benches deck.tcl]
+
+# One block bench deck at a corner
+proc main_deck {argv} {
+    global env vdd gbps dir
+    if {[llength $argv] < 2} { fail "usage: sieslice.tcl deck benches/NAME.sp \[--corner C\] \[key=value ...\]" }
+    set deck [file normalize [lindex $argv 1]]
+    if {![file readable $deck]} { fail "cannot read deck $deck" }
+    set ::plain_overrides 1
+    setup [list [file rootname [file tail $deck]] {*}[lrange $argv 2 end]]
+    progress "deck [file tail $deck] at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
+    bench_deck $deck
+}
 
 proc main {argv} {
     global bench env vdd gbps dir
@@ -257,5 +277,9 @@ proc main {argv} {
 
 # the tests source this file for its procs alone
 if {[file normalize $argv0] eq [file normalize [info script]]} {
-    main $argv
+    if {[lindex $argv 0] eq "deck"} {
+        main_deck $argv
+    } else {
+        main $argv
+    }
 }
