@@ -280,7 +280,9 @@ def lock(args):
     print(f"lock_votes = {len(rows)}")
     print(f"lane_vote_mean = {ours.mean():.4f}")
     print(f"model_vote_mean = {theirs.mean():.4f}")
-    print(f"lock_offset_ps = {(ours.mean() - theirs.mean()) / args.slope:.3f}")
+    offset = (ours.mean() - theirs.mean()) / args.slope
+    print(f"lock_offset_ps = {offset:.3f}")
+    print(f"lock_offset_abs_ps = {abs(offset):.3f}")
 
 
 def plot_eye(t, nets, args):

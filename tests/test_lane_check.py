@@ -384,6 +384,7 @@ def test_lock_offset_from_the_mean_vote_difference(tmp_path, monkeypatch, capsys
     even = np.mean([1 if i % 2 == 0 else -1 for i in indices])
     assert result["model_vote_mean"] == pytest.approx(even, abs=1e-4)
     assert result["lock_offset_ps"] == pytest.approx((1.0 - even) / -0.1, abs=1e-2)
+    assert result["lock_offset_abs_ps"] == pytest.approx(abs((1.0 - even) / -0.1), abs=1e-2)
 
 
 @pytest.mark.parametrize("votes", [
