@@ -294,8 +294,8 @@ set v80 = $&v80
 * bench edges at the phase and sampler pins
 meas tran pr20 when v(p3)=$v20 rise=8
 meas tran pr80 when v(p3)=$v80 rise=8
-meas tran sr20 when v(s3)=$v20 rise=4
-meas tran sr80 when v(s3)=$v80 rise=4
+meas tran sr20 when v(s3)=$v20 rise=1 from=2n
+meas tran sr80 when v(s3)=$v80 rise=1 from=2n
 let pedge = 1e12*(pr80 - pr20)
 let sedge = 1e12*(sr80 - sr20)
 echo "phase_edge_20_80_ps = $&pedge"

@@ -19,7 +19,7 @@ class Budget:
     offset_ps: float     # in volts before the timing eye is read: residual offset alone
     dither_ps: float     # margins read at the lock code -1 and +1 through code_ps
     phase_ps: float      # deducted: worst data-phase error over the mismatch seeds
-    duty_ps: float       # deducted: worst converter duty error over the seeds
+    duty_ps: float       # printed: worst converter duty error, already inside phase_ps
 
 
 @dataclass
@@ -93,6 +93,8 @@ def margins(lane, peak, code, sigma_v):
         dither_ps=dither_ps(char, code),
         phase_ps=phase_error_ps(char),
         duty_ps=duty_error_ps(char))
-    deducted = budget.phase_ps + budget.duty_ps
+    # The seed spacings are measured through the converters, so a converter's duty
+    # error is already one of the data-phase errors: deduct it once, through phase_ps.
+    deducted = budget.phase_ps
     return Margins(left_ui=(min(left) - deducted) / lane.UI, right_ui=(min(right) - deducted) / lane.UI,
                    width_ps=width, budget=budget)

@@ -72,7 +72,7 @@ def report_lines(lane, skew_steps=SKEW_STEPS, progress=None):
         f"# error rates are estimates: worst-case victim and aggressor patterns, Gaussian voltage noise "
         f"{char.sigma_v:g} mV rms at the summer input, {RJ_PS_RMS:g} ps rms random jitter, "
         f"residual offset {OFFSET_MV:g} mV at its worse sign",
-        "# margins at the lock code -1 and +1 (worst), data-phase and duty errors deducted; "
+        "# margins at the lock code -1 and +1 (worst), data-phase error deducted (the converter duty is inside it); "
         "budget terms in ps per side, rj and noise inside the bathtub, offset in volts",
         f"pi_code = {worst.code}",
         f"dfe_tap = {worst.tap}",

@@ -273,6 +273,34 @@ def test_clock_spreads_worst_seed_in_both_orders():
     assert budget.duty_error_ps(char.parse(data)) == pytest.approx(1.25)
 
 
+def test_duty_error_is_deducted_once_through_the_spacings():
+    print("a converter duty error moves the phases that the seed spacings hold: deducted once")
+
+    def margins_of(duty):
+        data = cosine_data()
+        shifted = np.full(8, UI / 2)
+        shifted[1] += 2.5
+        shifted[2] -= 2.5
+        data["clock"]["spacing_seeds_ps"] = [list(shifted)] * 4
+        data["clock"]["duty_seeds_pct"] = [duty] * 4
+        lane = lane_of(data)
+        return budget.margins(lane, pda.PeakDistortion(lane, 0, 0.0), 32, lane.char.sigma_v)
+
+    plain = margins_of([50.0, 50.0])
+    skewed = margins_of([48.0, 50.0])
+    assert skewed.budget.duty_ps == pytest.approx(2.5)
+    assert skewed.budget.phase_ps == pytest.approx(plain.budget.phase_ps)
+    assert skewed.left_ui == pytest.approx(plain.left_ui, abs=1e-9)
+    assert skewed.right_ui == pytest.approx(plain.right_ui, abs=1e-9)
+    quiet = margins_of([50.0, 50.0])
+    data = cosine_data()
+    lane = lane_of(data)
+    clean = budget.margins(lane, pda.PeakDistortion(lane, 0, 0.0), 32, lane.char.sigma_v)
+    lost = (quiet.budget.phase_ps - clean.budget.phase_ps) / UI
+    assert lost > 0
+    assert clean.left_ui - quiet.left_ui == pytest.approx(lost, abs=1e-3)
+
+
 def test_tap_search_follows_h1_in_both_orders():
     print("the tap code whose 2 tap_mv is nearest h1: 3 for 15 mV, 13 for 60 mV")
     for h1, expected in ((15.0, 3), (60.0, 13)):

@@ -282,3 +282,12 @@ summer's transfer.
 A pulse made from a rising step missed a 1101 pattern by 6.5 to 16.8 mV on its transitions,
 because the driver's falling edge is not the mirror of its rising edge. At the sampling
 instants the error is 0.8 to 3.6 mV.
+
+## Converter duty deducted twice from the margins
+The model's first margins deducted the worst data-phase error over the mismatch seeds and,
+beside it, the worst converter duty error over the same seeds. The seed spacings are
+measured through the converters, so a duty error is already one of the phase errors it
+moves: at ss the right margin read 0.148 UI with both and 0.202 UI with the phase term
+alone (model on the tt, ss and ff characterisations of the lane bench runs at commit
+66f9207). The duty error is printed and deducted once, through the phase term; a test
+shows that a duty error with the same seed spacings leaves the margins where they were.

@@ -71,7 +71,7 @@ specification's 12 mV residual offset at its worse sign. It then spreads the res
 | `budget_offset_ps` | 12 mV residual offset, applied in volts before the timing eye is read |
 | `budget_dither_ps` | ±1 code of CDR dither: the margins are read at the lock code −1 and +1 through `code_ps`, so interpolator INL enters through the table |
 | `budget_phase_ps` | worst data-phase error over the mismatch seeds, against the mean edge phase, deducted |
-| `budget_duty_ps` | worst converter duty error over the seeds, as a share of the 8 GHz period, deducted |
+| `budget_duty_ps` | worst converter duty error over the seeds, as a share of the 8 GHz period; printed only, because the seed spacings are measured through the converters and already hold it |
 
 The first three are printed as the shift that each term alone causes in the edge of the
 noise-free eye, on the worse side. The bathtub combines noise and jitter, so together they
@@ -84,5 +84,5 @@ The model assumes that the receiver is linear up to the summer input and that on
 transfer serves all eight samplers. The superposition check in the file (`superposition`)
 is printed beside the figures. Split supply rails and a measured residual offset are not
 part of the file, so the model carries the specification's 12 mV and no rail split. The
-spacings over seeds are measured through the converter, so deducting the duty error as
-well is conservative.
+spacings over seeds are measured through the converters, so a converter's duty error
+moves the phases that the spacings hold, and it is deducted once, inside the phase term.
