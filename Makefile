@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad clock blocks cases channel test signoff pending clean
+.PHONY: all netlists venv lane pad clock blocks cases bathtub channel test signoff pending clean
 
 all: netlists
 
@@ -51,6 +51,10 @@ cases: netlists venv
 	  SIESLICE_CASES=1 tclsh benches/sieslice.tcl characterise --corner $$corner || exit 1; \
 	  cp build/bench/characterise/$$corner/char.json tests/cases/char_$$corner.json || exit 1; \
 	done
+
+# the model's bathtub at tt from the committed characterisation
+bathtub: venv
+	$(PYTHON) -m model bathtub tests/cases/char_tt.json --png doc/bathtub_tt.png
 
 channel: venv
 	$(PYTHON) benches/channel.py report

@@ -32,7 +32,8 @@ time only.
      - Series pass switch from the pad, open in calibration, shunt to the reference behind
        it, matched dummy on the reference side.
      - ``lane`` calibrates through the switch with the line driven and prints each
-       sampler's reversal count. Result with G1.
+       sampler's reversal count. Met with G1: every sampler reverses at least twice at
+       tt, ss and ff (lane runs of commit 66f9207).
    * - F3
      - A sampler beyond the trim never times out; no failure is reported.
      - critical
@@ -59,14 +60,19 @@ time only.
      - major
      - One update per 8 word clocks on votes that saw the last step; margins at the lock
        code ±1.
-     - ``blocks`` margins at the lock code −1 and +1 (worst of the two). The code range
-       after lock in the ``logic`` bench is not built yet.
+     - ``blocks`` margins at the lock code −1 and +1 (worst of the two): 1.78 / 1.53 /
+       3.23 ps of dither at tt / ss / ff inside margins of 0.227 / 0.202 / 0.289 UI on
+       the worse side (model of commit 5c454ce on the characterisation of the lane runs of commit 66f9207).
+       The code range after lock in the ``logic`` bench is not built yet.
    * - F8
      - The timing budget left 1.6 ps for the channel; duty, skew, dither and lock-point
        terms were missing.
      - major
      - Budget per side with each term; INL through the code-to-time table.
-     - ``blocks`` prints each budget term beside the margins. Result below the table.
+     - ``blocks`` prints each budget term beside the margins. At ss: random jitter
+       2.09, noise 1.26, offset 2.26, dither 1.53 and data-phase error 2.16 ps; margins
+       0.312 / 0.202 UI (model of commit 5c454ce). The converter duty (3.36 ps at ss) is
+       inside the phase term and deducted once (design failures).
    * - F9
      - Untrimmed offset σ ≈ 18 mV; a driver mostly of transistors moves the line
        mid-level 20 mV from the reference.
@@ -80,19 +86,24 @@ time only.
      - Peak-distortion analysis on a saturating summer output reads h1 at half its size.
      - critical
      - Pulses at the summer input; the summer's transfer measured at each corner.
-     - ``blocks`` superposition check (a bit pattern at the summer input against the sum
-       of its pulses) and ``lane`` ``model_error_pct``. Result below the table.
+     - ``blocks`` superposition check: the pattern 1101 misses the sum of its pulses by
+       6.5 / 10.0 / 16.7 mV on its edges and 0.8–3.6 mV at the sampling instants.
+       ``lane`` ``model_error_pct`` 454 / 365 / 533 % at tt / ss / ff (lane runs of commit 66f9207):
+       **not met**. The summer's static transfer at tap code 0 does not hold its output
+       at the trained tap code; pending, attempt 1 of 3.
    * - F11
      - Trims and code-to-time tables from another lane become ±45 mV thresholds.
      - critical
      - The lane calibrates itself with its own seed; the model is built from the lane's
        own blocks at its corner.
      - ``lane`` prints its trims, reversal counts, codes and the model's eye at them.
+       tt: trims 18, 31, 15, 31, 21, 26, 41, 33; codes 28 / 15 (lane runs of commit 66f9207).
    * - F12
      - Simulation budget: the benches would fill the whole CI limit.
      - major
      - One pulse set a corner, short summer decks, benches split so they run side by side.
-     - Each bench's time and the CI time in the closing note of each milestone (G6).
+     - Each bench's time and the CI time in the closing note of each milestone (see
+       G6).
    * - F13
      - With no forwarded clock the registers and the C code hang.
      - major
@@ -102,13 +113,17 @@ time only.
      - The energy figure would count the aggressor's driver and termination.
      - major
      - The aggressor on its own supply; energy from the IP's supplies with a breakdown.
-     - ``lane`` energy breakdown. CI ``signoff run`` of commit 8ca8363, tt: 0.246 pJ/bit.
+     - ``lane`` energy breakdown over the checked window, tt: 0.241 pJ/bit, of which
+       driver 0.026, termination 0.144, samplers 0.022, clock path 0.042 and retimer
+       0.006 (lane runs of commit 66f9207).
    * - R1
      - Aligned aggressor edges put FEXT at the crossings; a neighbour half a UI late puts
        about 12 mV on the sampling instant.
      - major
      - The model sweeps the aggressor over one UI; the lane runs the worst phase.
-     - ``blocks`` (the model's sweep) and ``lane`` (``aggressor_skew_ui``). Result below.
+     - The model sweeps the neighbour over 8 phases of one UI and prints each phase's
+       margin and eye; the lane ran at the worst: 0 / 0 / 0.125 UI at tt / ss / ff, with
+       0 errors (lane runs of commit 66f9207).
    * - R2
      - An edge word one 4 GHz period late gives random votes and no lock.
      - major
@@ -120,8 +135,9 @@ time only.
        has 1.25 ps.
      - major
      - The clock path's spacings and duty over mismatch seeds enter the model.
-     - ``blocks`` measures them over seeds 1–4 and the model deducts the worst. The
-       converter's own duty corrector comes with the ``pi`` bench.
+     - ``blocks`` measures them over seeds 1–4 and the model deducts the worst data-phase
+       error (2.16 ps at ss). The converter duty is 47.3–50.4 % at ss, outside 50 ± 1 %:
+       open, for the duty corrector of the next milestone.
    * - R4
      - Calibration repeated after training with the taps on wanders by about 20 mV.
      - major
@@ -132,33 +148,36 @@ time only.
        values.
      - major
      - Noise stated from the summer's capacitances and evaluation window.
-     - ``blocks`` states it (``noise_mv_rms``). The check against a seeded transient-noise
-       run of the summer is not built yet.
+     - ``blocks`` states it: 0.77 / 0.96 / 0.69 mV rms at tt / ss / ff. The check
+       against a seeded transient-noise run of the summer is not built yet.
    * - G1
      - PMOS isolation passes the summer's 0.4 V common mode poorly; sp − sn over op − on
        ran −0.27 to 1.27, and dithering reversed 0–2 times in 4 steps.
      - critical
      - The regeneration pair decides on op − on itself.
-     - ``lane`` reversal counts (at least 2 on every sampler at every corner) and the
-       sp − sn eye. Result below.
+     - ``lane`` reversal counts: 2–3 on every sampler at tt, 3 at ss and ff; own row
+       ``cal_reversals``. The sp − sn eye is 468.6 / 402.3 / 486.1 mV beside the
+       pooled op − on eye of 133.9 / 125.2 / 129.5 mV (lane runs of commit 66f9207).
    * - G2
      - Short search runs scored codes with figures that cannot fail; each sampler chose
        its own sign and alignment.
      - critical
      - One alignment for the four data samplers and a fixed sign; no search runs.
      - ``tests/test_lane_check.py``: a noise lane shows a closed eye and errors; an
-       inverted or swapped sampler shows errors.
+       inverted or swapped sampler shows errors. Each test was seen failing on its
+       mutant. Passing.
    * - G3
      - The aggressor phase measured worst at bring-up was never run.
      - major
      - The lane runs at the model's worst aggressor phase.
-     - ``lane`` prints the phase it ran. Result below.
+     - ``lane`` prints the phase it ran: 0 / 0 / 0.125 UI (lane runs of commit 66f9207).
    * - G4
      - Codes came from the pad's analog waveform, which no receiver has.
      - critical
      - Codes from the model built from the lane's own block measurements (later from the
        RTL trained on it).
-     - ``lane`` prints the model's codes, the model's eye at them and the transistor eye.
+     - ``lane`` prints the model's codes, the model's eye at them and the transistor
+       eye: 0 errors at tt, ss and ff on the model's codes (lane runs of commit 66f9207).
    * - G5
      - With the dies' rails 5 % apart the line's mid-level moves ±17.5 mV, unseen by
        calibration.
@@ -169,31 +188,42 @@ time only.
      - CI took 82–90 min with two benches; 26 ns of whole lane at a 0.5 ps step.
      - major
      - At most 15 ns of whole-lane transient a lane bench at a 1 ps step, no search runs.
-     - Each bench's time and the CI time, in the closing note. Result below.
+     - Alone on a shared machine (load 8–10): ``lane`` 28–31 min with 3 workers,
+       ``blocks`` 8–10 min with 3–4 workers (lane runs of commit 66f9207). The CI time is in the
+       closing note of the milestone.
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.
      - major
      - Tests with known answers, each failing on its mutant.
-     - ``tests/test_lane_check.py``. Result below.
+     - ``tests/test_lane_check.py``: the regeneration-clock instant, the regeneration
+       offset's sign, a varying-amplitude eye, an inverted summer, swapped summers and
+       outputs, a noise run, the log check and the energy arithmetic; each seen failing
+       on its mutant. Passing.
    * - G8
      - Block figures came from decks that name the kit's install path and pick corners
        with ``.if``.
      - minor
      - Block benches take their corner from the limits file; a make target each.
-     - Result below.
+     - ``make deck-NAME CORNER=C`` for the driver, retimer, clock path and summer
+       capacitance decks, with the datasheet naming them. The sampler decks
+       (``sampler_tb``, ``sampler_dfe``, ``sampler_regen``, ``sampler_mm``,
+       ``sampler_history``) still pick their corner inside the deck: open.
    * - G9
      - Unequal phase loads put E1 and E3 5.2 and 6.4 ps off their data midpoints at ss.
      - critical
      - Every phase carries the same load.
-     - ``lane`` prints the eight spacings and the edge offsets at every corner (≤ 1 ps).
-       Result below.
+     - Without mismatch the clock bench (``make clock``) gives 31.23–31.28 ps spacings
+       and at most 0.07 ps of edge offset at every corner. In the lane's own mismatch the
+       worst edge offset is 1.08 / 1.04 / 1.99 ps at tt / ss / ff (lane runs of commit 66f9207):
+       **not met**, from interpolator and converter mismatch; own row ``edge_offset``,
+       pending.
    * - H1
      - The lane bench cannot fit 15 ns if it measures its own code-to-time table.
      - major
      - Whole-lane transient only for calibration and checked bits; the rest from small
        decks.
-     - ``lane`` prints ``lane_ns``. Result below.
+     - ``lane`` prints ``lane_ns``: 14.925 ns at 16 Gb/s (lane runs of commit 66f9207).
    * - H2
      - Split rails plus a 12 mV residual close the ss input half-eye of 23 mV.
      - major
@@ -210,10 +240,12 @@ time only.
      - major
      - The lane compares its edge votes with the model's and turns the difference into
        time.
-     - ``lane`` prints ``lock_offset_ps``. Result below.
+     - ``lane`` prints ``lock_offset_ps``: −1.10 / −1.42 / +0.45 ps at tt / ss / ff
+       (lane runs of commit 66f9207); own row ``lock_offset`` at 2.5 ps.
    * - H5
      - A run that starts from power-up carries the line's slow tail into its first bits.
      - minor
      - Warm-up from the lane's own step response, checked once against a continuous run.
-     - ``blocks`` prints the step response's settling time; the lane's checked bits come
-       after its calibration in one continuous run. Result below.
+     - The step response is within 1 mV after 2.48 / 2.12 / 2.97 ns at tt / ss / ff
+       (``blocks``); the lane's first checked bit is at 6.1 ns of one continuous run, so
+       no separate comparison run was needed (lane runs of commit 66f9207).

@@ -27,18 +27,27 @@ design failures); the earlier figures, taken before it, were 0.2 to 0.3 fF lower
 
 ## Sampler
 
+Each sampler is a charge-steering summer with one DFE tap and a 6-bit trim capacitor DAC,
+a clocked CMOS regeneration pair behind transmission gates that pass the summer's
+0.3–0.45 V common mode, and an NMOS-only SR latch with auxiliary pull-downs whose pull-ups
+are driven from copies of the pair's nodes. The figures below are from the sampler decks
+at commit 50c27ca, run with one corner each and mismatch off; those decks still pick their
+corner inside the deck.
+
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| summer gain at the regeneration instant (±5 mV) | 4.46 | 4.13 | 4.76 | `benches/sampler_tb.sp` |
-| regeneration instant after the sampling clock | 14 ps | 17.5 ps | 12 ps | `benches/sampler_tb.sp` |
-| clock to settled latch, 5–10 mV input (DFE loop, ≤ 50 ps at ss) | 34.6 ps | 46.5 ps | 27.7 ps | `benches/sampler_tb.sp` |
-| tap worth, codes 1 / 8 / 15 | 2.7 / 24.9 / 36.5 mV | 3.0 / 25.8 / 37.0 mV | | `benches/sampler_dfe.sp` |
-| trim threshold, codes 0 / 31 / 63 | −68.2 / −0.4 / +51.6 mV | −70.6 / −0.6 / +55.4 mV | −65.6 / 0.0 / +50.4 mV | `benches/sampler_dfe.sp` |
-| regeneration-pair offset over the summer gain, sigma (16 seeds) | 4.3 mV | 3.7 mV | | `benches/sampler_regen.sp` |
-| power per sampler at 4 GHz | 39.6 µW | 36.5 µW | 44.4 µW | `benches/sampler_tb.sp` |
+| summer gain at the regeneration instant (±5 mV) | 5.56 | 4.77 | 6.14 | `benches/sampler_tb.sp` |
+| regeneration instant after the sampling clock | 14.9 ps | 18.5 ps | 12.7 ps | `benches/sampler_tb.sp` |
+| clock to settled latch, 5–10 mV input (DFE loop, ≤ 50 ps at ss) | 38.3 ps | **51.9 ps** | 30.2 ps | `benches/sampler_tb.sp` |
+| tap threshold shift, codes 1 / 15 | 3.25 / 34.8 mV | 3.37 / 37.0 mV | | `benches/sampler_dfe.sp` |
+| trim threshold, codes 0 / 63 | below −90 / +73.5 mV | below −90 / +87.1 mV | −84.4 / +62.1 mV | `benches/sampler_dfe.sp` |
+| previous decision's effect on a decision, input-referred | | 0.026 mV worst | | `benches/sampler_history.sp` |
+| power per sampler at 4 GHz | 44.5 µW | 40.7 µW | 50.5 µW | `benches/sampler_tb.sp` |
 
-The trim's positive range at tt (+51.6 mV) is short of the ±60 mV the plan asked for at
-tt; ±50 mV holds at ss.
+Clock to settled latch at ss is 1.9 ps over the DFE loop's 50 ps; the lane is error-free
+at ss on tap code 13 (lane bench, commit 66f9207), and the figure stays open in the design
+failures. The trim step is now 2.6 to 2.9 mV. The regeneration pair's offset over seeds
+(`benches/sampler_regen.sp`) was not rerun on the new pair.
 
 ## Clock path
 
