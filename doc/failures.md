@@ -291,3 +291,19 @@ moves: at ss the right margin read 0.148 UI with both and 0.202 UI with the phas
 alone (model on the tt, ss and ff characterisations of the lane bench runs at commit
 66f9207). The duty error is printed and deducted once, through the phase term; a test
 shows that a duty error with the same seed spacings leaves the margins where they were.
+
+## Model's summer-output eye far above the lane's (open)
+On the model's codes the lane's eye at the summer output, pooled over the four data
+samplers, is 133.9 / 125.2 / 129.5 mV at tt / ss / ff (per sampler 168 to 295 mV), while the
+model gives 741 / 582 / 820 mV (lane runs of commit 66f9207): the model-match row fails by
+365 to 533 %. Reading op − on in the tt lane around each bit's regeneration instant shows
+the cause. op − on moves by 10 to 20 mV a picosecond there: the ones read 255–324 mV 10 ps
+before the regeneration clock's mid-swing crossing, 69–220 mV at it and 13–101 mV 10 ps
+after, while the zeros stay near −380 mV. The summer's output peaks before the regeneration
+instant and then collapses toward the bottom rail, faster for ones, whose input side
+discharges first, and the trained tap code (15 at tt) adds its late charge. The model maps
+the input through the summer's transfer measured with a static input at tap code 0, which
+holds neither the collapse at the lane's clock edges nor the tap's charge. Attempt 1 of 3;
+still open: the transfer measured at the trained tap code with the previous decision and
+the lane's clock edges, or a regeneration instant at the summer's peak, which is a circuit
+change.
