@@ -351,26 +351,6 @@ proc calibration_result {m} {
     return [list $trims $counts $nulled]
 }
 
-# The calibration alone, in a run of its own
-proc calibrate {} {
-    set stop [cal_end]
-    set control [calibration $stop]
-    append control "wrdata wave.txt v(pad) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7)\n"
-
-    set options [defaults]
-    dict set options cal 1
-    dict set options trims {32 32 32 32 32 32 32 32}
-    dict set options tstop $stop
-    dict set options control $control
-    dict set options extra [hold_probes]
-    set run [lane_run cal $options]
-    set f [open [file join $run waves.txt] w]
-    puts $f [join {pad p0 p1 p2 p3 p4 p5 p6 p7} "\n"]
-    close $f
-    run_all [list $run]
-    return [concat [calibration_result [measures $run]] [list $run]]
-}
-
 # ---------------------------------------------------------------- the bench
 
 # Control lines at the pause after calibration: the calibrated trims, the
