@@ -309,7 +309,9 @@ proc summer_run {name kind} {
             dict for {key times} $steps { dict set plan steps_$key [join $times ,] }
         }
     }
-    set tstop [expr {[summer_cycle $cycles] - 60e-12}]
+    # end 0.24 of a 4 GHz period (60 ps at 16 Gb/s) before the next cycle, after the
+    # last regeneration of the half-period sampler at every rate
+    set tstop [expr {[summer_cycle $cycles] - 0.24 * 4 * $::ui}]
     dict set plan cycles $cycles
     set nets [list in ref pa pb xa.xsummer.gin xa.xsummer.gref xa.op xa.on xa.$::regen_probe \
                   xb.xsummer.gin xb.xsummer.gref xb.op xb.on xb.$::regen_probe \

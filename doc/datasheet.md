@@ -110,6 +110,41 @@ A pair's polarity changes only where its weight is zero.
 The driver's impedance tracks the termination's 50 Ω × rfac (within +3.5 % and −1.8 %)
 because at least 80 % of it is the resistor.
 
+## Model's characterisation
+
+The blocks bench (`make blocks CORNER=C`) measures what the peak-distortion model needs at
+a corner in small decks that run side by side, mismatch-free except the clock path's
+mismatch seeds 1 to 4, and writes `char.json`; the model is described in `model.md`. The
+pulses are the difference of a step run and a baseline run through the transistor driver,
+the package and the whole receiver with its clocks running, taken at the pad against the
+reference. The summer's transfer, tap worth and aperture come from a pair of samplers on
+one phase pair, input through 25 Ω. The noise is stated from the summer's capacitances
+and evaluation window, not simulated. The figures below are from the three files that one
+`make cases` run wrote into `tests/cases/` at commit 9d8b579's circuits.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pulse main cursor (after launch) | 252.8 mV (250 ps) | 223.3 mV (272 ps) | 274.6 mV (238 ps) |
+| first post-cursor h1 | 41.8 mV | 42.7 mV | 30.8 mV |
+| neighbour's pulse peak at the victim's summer input | −20.8 mV | +17.5 mV | −25.4 mV |
+| zero / one level against the reference | −168.0 / +175.0 mV | −155.7 / +166.1 mV | −177.6 / +183.8 mV |
+| step response within 1 mV after | 2.48 ns | 2.12 ns | 2.97 ns |
+| bits 1101 against the sum of their pulses, worst | 6.5 mV | 10.0 mV | 16.7 mV |
+| summer gain at the origin, at the regeneration instant | 7.84 | 6.31 | 8.88 |
+| tap worth | 2.28 mV a code | 2.36 mV a code | 2.34 mV a code |
+| aperture after the clock / window (FWHM) | 6.9 / 11.2 ps | 8.0 / 14.5 ps | 5.6 / 10.8 ps |
+| stated input noise | 0.77 mV rms | 0.96 mV rms | 0.69 mV rms |
+| interpolator step / INL through the table | 1.951 / 2.16 ps | 1.949 / 1.31 ps | 1.950 / 2.55 ps |
+| phase spacings, no mismatch | 31.23–31.25 ps | 31.07–31.24 ps | 31.24–31.25 ps |
+| converter duty over seeds 1–4 | 48.2–50.6 % | 47.3–50.4 % | 48.2–50.6 % |
+
+The superposition error is largest on the transitions, because the driver's falling edge
+is not the mirror of its rising edge; at the sampling instants it is 0.8 to 3.6 mV. The
+converter duty spread is open (design failures). `make bathtub` draws the model's bathtub
+at tt from `tests/cases/char_tt.json`:
+
+![bathtub at tt](bathtub_tt.png)
+
 ## Output bit map
 
 The sixteen 2 GHz outputs o0..o15 change together after the rising edge of ck2. Read in

@@ -307,3 +307,12 @@ holds neither the collapse at the lane's clock edges nor the tap's charge. Attem
 still open: the transfer measured at the trained tap code with the previous decision and
 the lane's clock edges, or a regeneration instant at the summer's peak, which is a circuit
 change.
+
+## Blocks bench stops at 20 Gb/s (open)
+The 20 Gb/s stretch row runs the lane bench at gbps = 20, and its characterisation stopped
+twice in the summer decks (standalone runs at tt, commit 9d8b579 and after). The summer
+runs ended 60 ps before the next cycle, which left the half-period sampler's last
+regeneration instant outside the run at a 200 ps period; the end is now 0.24 of a 4 GHz
+period, which is the same 60 ps at 16 Gb/s. The aperture decks then found no quiet step
+back within their window at 20 Gb/s. Still open: the summer decks' step timing assumes the
+16 Gb/s period in more than one place, so the 20 Gb/s stretch row is not measured.
