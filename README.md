@@ -80,6 +80,10 @@ The tt energy splits into driver 0.026, termination 0.144, samplers 0.022, clock
 (≥ 10 dB), with 29.5 / 26.5 / 30.5 fF of receiver beside the pad; the 12 dB stretch bar is
 missed at ss.
 
+The 20 Gb/s stretch row is not measured: the blocks bench's summer decks stop at a 200 ps
+clock period (design failures). The rows with every wire load doubled are run by signoff
+and not repeated here.
+
 Two figures are not met and stand in `signoff/pending`. The model's eye at the summer
 output is far above the lane's: op − on changes by 10 to 20 mV a picosecond at the
 regeneration instant, and at the trained tap code the tap's late charge pulls the ones

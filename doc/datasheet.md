@@ -120,7 +120,7 @@ the package and the whole receiver with its clocks running, taken at the pad aga
 reference. The summer's transfer, tap worth and aperture come from a pair of samplers on
 one phase pair, input through 25 Ω. The noise is stated from the summer's capacitances
 and evaluation window, not simulated. The figures below are from the three files that one
-`make cases` run wrote into `tests/cases/` at commit 9d8b579's circuits.
+`make cases` run wrote into `tests/cases/` on the circuits of commit 66f9207 (unchanged since).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
