@@ -50,16 +50,6 @@ set seed_stop 1.5e-9
 
 # ---------------------------------------------------------------- helpers
 
-proc pwl_text {points} {
-    set text "pwl("
-    set count 0
-    foreach {t v} $points {
-        append text " [format %.5e $t] $v"
-        if {[incr count] % 6 == 0} { append text "\n+" }
-    }
-    return "$text )"
-}
-
 # wrdata lines for the nets, and the names file Python reads
 proc write_waves {run nets} {
     set f [open [file join $run waves.txt] w]

@@ -53,10 +53,15 @@ proc pwl_bits {bits t0} {
         }
         incr k
     }
+    return [pwl_text $points]
+}
+
+# Piecewise-linear source text for time and level pairs
+proc pwl_text {points} {
     set text "pwl("
     set count 0
     foreach {t v} $points {
-        append text " $t $v"
+        append text " [format %.5e $t] $v"
         if {[incr count] % 6 == 0} { append text "\n+" }
     }
     return "$text )"

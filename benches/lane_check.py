@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.lane import prbs7  # noqa: E402
+
 PRBS7_PERIOD = 127
 DATA_SAMPLERS = (0, 2, 4, 6)
 # rx_retime's bit map (see lane/rx_retime.sp): output 8*h + j carries sampler
@@ -15,17 +18,6 @@ DATA_SAMPLERS = (0, 2, 4, 6)
 HALVES = 2
 # the retimer's outputs are read this many UI after their ck2 edge
 READ_UI = 2.0
-
-
-def prbs7(count, seed):
-    """PRBS7 (x^7 + x^6 + 1), the same generator as the bench's stimulus."""
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits, dtype=int)
 
 
 def load(run):
@@ -262,7 +254,6 @@ def lock(args):
     instant moves later and the model's slope is negative.  The offset is
     the lane's sampling instant after the model's.
     """
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     import model.lane
 
     rows = read_votes(args.votes)
