@@ -33,7 +33,24 @@ proc deck_text {source header netlist root overrides} {
 
     set text "$title\n"
     append text "* corner header and leaf cells, from the runner\n"
-    append text ".include $header\n.include $netlist\n"
+    set seeded [expr {[lsearch -regexp [lrange $lines $control $endc] {^\s*setseed\M}] >= 0}]
+    if {$seeded} {
+        # mc_source takes the deck's first .option seed over any setseed, so a
+        # deck that sets its own seeds gets the header without the header's seed
+        if {![file readable $header]} { fail "$name: cannot read the header $header" }
+        set f [open $header]
+        foreach line [split [string trimright [read $f] "\n"] "\n"] {
+            if {[regexp -nocase {^\s*\.opt\w*\s.*\mseed\s*=} $line]} {
+                append text "* header seed left out: the deck sets its seeds\n"
+                continue
+            }
+            append text "$line\n"
+        }
+        close $f
+        append text ".include $netlist\n"
+    } else {
+        append text ".include $header\n.include $netlist\n"
+    }
     set k 0
     foreach line [lrange $lines 1 end] {
         incr k
@@ -57,6 +74,9 @@ proc deck_text {source header netlist root overrides} {
             }
             if {$word in {.lib .temp .if .elseif}} {
                 fail "$name: '$line': the corner comes from the header"
+            }
+            if {$seeded && [string match .opt* $word] && [regexp -nocase {\mseed\s*=} $line]} {
+                fail "$name: '$line': mc_source would keep this seed over the deck's setseed"
             }
             if {[string match .opt* $word] && [regexp -nocase {\mtemp\s*=} $line]} {
                 fail "$name: '$line': the corner comes from the header"

@@ -1,23 +1,12 @@
 * sampler_dfe: input-referred threshold against tap and trim codes
-.param corner=0 tapcode=0 trimcode=32
-.if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
-.else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.endif
-.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.70}
-.param rfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cwire=1.5e-16 mm_sigma=0 gbps=16
-.param vref={0.75*vdd}
-.options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
 
-.include ../build/netlist/rx_summer.spice
-.include ../build/netlist/rx_regen.spice
-.include ../build/netlist/rx_srlatch.spice
-.include ../lane/rx_sampler.sp
+* Run by `make deck-sampler_dfe CORNER=C`: the runner puts the corner header
+* and the leaf netlists ahead of this deck.
+.param mm_sigma=0
+.param tapcode=0 trimcode=32
+.param vref={0.75*vdd}
+
+.include lane/rx_sampler.sp
 
 vsam vsam 0 {vdd}
 vbench vbn 0 {vdd}
@@ -85,95 +74,93 @@ compose taps values 0 1 8 15 0 0 0 0
 compose trims values 32 32 32 32 0 31 32 63
 let nrun = length(taps)
 let ng = length(grid)
-foreach corner 0 1 2
-  let run = 0
-  while run < nrun
-    let tc = taps[run]
-    let rc = trims[run]
-    let run = run + 1
-    * the fast corner only checks the trim range
-    let skip = 0
-    if $corner = 2
-      if tc > 0
-        let skip = 1
-      end
-    end
-    if skip = 0
-      alterparam corner=$corner
-      alterparam tapcode=$&tc
-      alterparam trimcode=$&rc
-      mc_source
-      tran 0.25p 5.9n
-      let vd = v(vsam)[0]
-      let vh = vd/2
-      set vh = $&vh
-      let nbad = 0
+let nbadall = 0
+let run = 0
+while run < nrun
+  let tc = taps[run]
+  let rc = trims[run]
+  let run = run + 1
+  set codes = tap{$&tc}_trim{$&rc}
+  alterparam tapcode=$&tc
+  alterparam trimcode=$&rc
+  mc_source
+  tran 0.25p 5.9n
+  let vd = v(vsam)[0]
+  let vh = vd/2
+  set vh = $&vh
+  let nbad = 0
 
-      * summer difference at the regeneration instant and the decision, per evaluation
-      let dif = vector(2*ng)
-      let dec = vector(2*ng)
-      let k = 0
-      while k < 2*ng
-        let ev = k + 2
-        let tkd = -1
-        let opk = -1
-        let onk = -1
-        let qd = -1
-        let qbd = -1
-        meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&ev
-        let tend = tkd + 100p
-        meas tran opk find v(x1.op) at=$&tkd
-        meas tran onk find v(x1.on) at=$&tkd
-        meas tran qd find v(q) at=$&tend
-        meas tran qbd find v(qb) at=$&tend
-        if tkd < 0
-          let nbad = nbad + 1
-        end
-        let dif[k] = opk - onk
-        let dec[k] = qd - qbd
-        let k = k + 1
-      end
-
-      * threshold: where the difference crosses zero between grid steps, for each previous bit
-      let thr = vector(2)
-      let gth = vector(2)
-      let flips = vector(2)
-      let bb = 0
-      while bb < 2
-        let thr[bb] = 999
-        let flips[bb] = 0
-        let ii = 0
-        while ii < ng - 1
-          let d0 = dif[bb*ng + ii]
-          let d1 = dif[bb*ng + ii + 1]
-          if d0 < 0
-            if d1 >= 0
-              let ga = grid[ii]
-              let gb = grid[ii + 1]
-              let thr[bb] = ga - d0*(gb - ga)/(d1 - d0)
-              let gth[bb] = (d1 - d0)/(gb - ga)*1000
-            end
-          end
-          let c0 = dec[bb*ng + ii]
-          let c1 = dec[bb*ng + ii + 1]
-          if c0*c1 < 0
-            let flips[bb] = flips[bb] + 1
-          end
-          let ii = ii + 1
-        end
-        let bb = bb + 1
-      end
-      let th0 = thr[0]
-      let th1 = thr[1]
-      let g0 = gth[0]
-      let g1 = gth[1]
-      let tapmv = (th1 - th0)/2
-      let offmv = (th1 + th0)/2
-      let nflip = flips[0] + flips[1]
-      echo "sampler_dfe corner=$corner tap=$&tc trim=$&rc threshold_prev0_mV=$&th0 threshold_prev1_mV=$&th1 tap_mV=$&tapmv offset_mV=$&offmv"
-      echo "sampler_dfe corner=$corner tap=$&tc trim=$&rc slope_at_threshold=$&g0 $&g1 decision_flips=$&nflip failed_measurements=$&nbad"
+  * summer difference at the regeneration instant and the decision, per evaluation
+  let dif = vector(2*ng)
+  let dec = vector(2*ng)
+  let k = 0
+  while k < 2*ng
+    let ev = k + 2
+    let tkd = -1
+    let opk = -1
+    let onk = -1
+    let qd = -1
+    let qbd = -1
+    meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&ev
+    let tend = tkd + 100p
+    meas tran opk find v(x1.op) at=$&tkd
+    meas tran onk find v(x1.on) at=$&tkd
+    meas tran qd find v(q) at=$&tend
+    meas tran qbd find v(qb) at=$&tend
+    if tkd < 0
+      let nbad = nbad + 1
     end
+    let dif[k] = opk - onk
+    let dec[k] = qd - qbd
+    let k = k + 1
   end
+
+  * threshold: where the difference crosses zero between grid steps, for each previous bit
+  let thr = vector(2)
+  let gth = vector(2)
+  let flips = vector(2)
+  let bb = 0
+  while bb < 2
+    let thr[bb] = 999
+    let flips[bb] = 0
+    let ii = 0
+    while ii < ng - 1
+      let d0 = dif[bb*ng + ii]
+      let d1 = dif[bb*ng + ii + 1]
+      if d0 < 0
+        if d1 >= 0
+          let ga = grid[ii]
+          let gb = grid[ii + 1]
+          let thr[bb] = ga - d0*(gb - ga)/(d1 - d0)
+          let gth[bb] = (d1 - d0)/(gb - ga)*1000
+        end
+      end
+      let c0 = dec[bb*ng + ii]
+      let c1 = dec[bb*ng + ii + 1]
+      if c0*c1 < 0
+        let flips[bb] = flips[bb] + 1
+      end
+      let ii = ii + 1
+    end
+    let bb = bb + 1
+  end
+  let th0 = thr[0]
+  let th1 = thr[1]
+  let g0 = gth[0]
+  let g1 = gth[1]
+  let tapmv = (th1 - th0)/2
+  let offmv = (th1 + th0)/2
+  let nflip = flips[0] + flips[1]
+  let nbadall = nbadall + nbad
+  echo "{$codes}_threshold_prev0_mV = $&th0"
+  echo "{$codes}_threshold_prev1_mV = $&th1"
+  echo "{$codes}_tap_mV = $&tapmv"
+  echo "{$codes}_offset_mV = $&offmv"
+  echo "{$codes}_slope_prev0 = $&g0"
+  echo "{$codes}_slope_prev1 = $&g1"
+  echo "{$codes}_decision_flips = $&nflip"
 end
+echo "failed_measurements = $&nbadall"
+echo sieslice run complete
 .endc
 .end

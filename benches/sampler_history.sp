@@ -1,23 +1,12 @@
 * sampler_history: does a decision follow the sampler's previous decision
-.param corner=0 trimcode=31
-.if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
-.else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.endif
-.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.70}
-.param rfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cwire=1.5e-16 mm_sigma=0 gbps=16
-.param vref={0.75*vdd}
-.options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
 
-.include ../build/netlist/rx_summer.spice
-.include ../build/netlist/rx_regen.spice
-.include ../build/netlist/rx_srlatch.spice
-.include ../lane/rx_sampler.sp
+* Run by `make deck-sampler_history CORNER=C`: the runner puts the corner header
+* and the leaf netlists ahead of this deck.
+.param mm_sigma=0
+.param trimcode=31
+.param vref={0.75*vdd}
+
+.include lane/rx_sampler.sp
 
 vsam vsam 0 {vdd}
 vbench vbn 0 {vdd}
@@ -81,62 +70,69 @@ cqb qb 0 {1.5f*cfac}
 set num_threads=1
 compose xs values (-2.0) (-1.5) (-1.0) (-0.5) 0.0 0.5 1.0 1.5 2.0
 let nx = length(xs)
-foreach corner 0 1 2
-  alterparam corner=$corner
-  mc_source
-  tran 0.25p 9.450n
-  let vd = v(vsam)[0]
-  let vh = vd/2
-  set vh = $&vh
-  let nbad = 0
-  let nev = 37
-  let dif = vector(nev)
-  let dec = vector(nev)
-  let k = 0
-  while k < nev
-    let ev = k + 1
-    let tkd = -1
-    let opk = -1
-    let onk = -1
-    let qd = -1
-    let qbd = -1
-    meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&ev
-    let tend = tkd + 100p
-    meas tran opk find v(x1.op) at=$&tkd
-    meas tran onk find v(x1.on) at=$&tkd
-    meas tran qd find v(q) at=$&tend
-    meas tran qbd find v(qb) at=$&tend
-    if tkd < 0
-      let nbad = nbad + 1
-    end
-    let dif[k] = opk - onk
-    let dec[k] = qd - qbd
-    let k = k + 1
+mc_source
+tran 0.25p 9.450n
+let vd = v(vsam)[0]
+let vh = vd/2
+set vh = $&vh
+let nbad = 0
+let nev = 37
+let dif = vector(nev)
+let dec = vector(nev)
+let k = 0
+while k < nev
+  let ev = k + 1
+  let tkd = -1
+  let opk = -1
+  let onk = -1
+  let qd = -1
+  let qbd = -1
+  meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&ev
+  let tend = tkd + 100p
+  meas tran opk find v(x1.op) at=$&tkd
+  meas tran onk find v(x1.on) at=$&tkd
+  meas tran qd find v(q) at=$&tend
+  meas tran qbd find v(qb) at=$&tend
+  if tkd < 0
+    let nbad = nbad + 1
   end
-  * per small level: summer difference and decision after a one and after a zero
-  let shift = vector(nx)
-  let g = 1000*(dif[4*nx - 2] - dif[2])/(xs[nx - 1] - xs[0])
-  let nfollow = 0
-  let i = 0
-  while i < nx
-    let a = 4*i + 2
-    let b = 4*i + 4
-    let x = xs[i]
-    let d1 = 1000*dif[a]
-    let d0 = 1000*dif[b]
-    let q1 = dec[a]
-    let q0 = dec[b]
-    let shift[i] = (d1 - d0)/g
-    if q1*q0 < 0
-      let nfollow = nfollow + 1
-    end
-    echo "sampler_history corner=$corner input_mV=$&x after_one: op_on_mV=$&d1 q_qb=$&q1 after_zero: op_on_mV=$&d0 q_qb=$&q0"
-    let i = i + 1
-  end
-  let shmean = mean(shift)
-  let shworst = vecmax(abs(shift))
-  echo "sampler_history corner=$corner gain_at_regeneration=$&g"
-  echo "sampler_history corner=$corner history_shift_mV_input_mean=$&shmean worst=$&shworst split_decisions=$&nfollow of $&nx failed_measurements=$&nbad"
+  let dif[k] = opk - onk
+  let dec[k] = qd - qbd
+  let k = k + 1
 end
+* per small level: summer difference and decision after a one and after a zero
+let shift = vector(nx)
+let g = 1000*(dif[4*nx - 2] - dif[2])/(xs[nx - 1] - xs[0])
+let nfollow = 0
+let i = 0
+while i < nx
+  let a = 4*i + 2
+  let b = 4*i + 4
+  let x = xs[i]
+  let d1 = 1000*dif[a]
+  let d0 = 1000*dif[b]
+  let q1 = dec[a]
+  let q0 = dec[b]
+  let shift[i] = (d1 - d0)/g
+  if q1*q0 < 0
+    let nfollow = nfollow + 1
+  end
+  set level = level{$&i}
+  echo "{$level}_input_mV = $&x"
+  echo "{$level}_after_one_op_on_mV = $&d1"
+  echo "{$level}_after_one_q_qb = $&q1"
+  echo "{$level}_after_zero_op_on_mV = $&d0"
+  echo "{$level}_after_zero_q_qb = $&q0"
+  let i = i + 1
+end
+let shmean = mean(shift)
+let shworst = vecmax(abs(shift))
+echo "gain_at_regeneration = $&g"
+echo "history_shift_mean_mV = $&shmean"
+echo "history_shift_worst_mV = $&shworst"
+echo "split_decisions = $&nfollow"
+echo "levels = $&nx"
+echo "failed_measurements = $&nbad"
+echo sieslice run complete
 .endc
 .end

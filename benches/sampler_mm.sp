@@ -1,23 +1,13 @@
 * sampler_mm: untrimmed offset of one sampler over mismatch seeds
-.param corner=0 mc=0 ms=1
-.if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
-.else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.endif
-.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.70}
-.param rfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cwire=1.5e-16 mm_sigma=0.01 gbps=16
-.param vref={0.75*vdd}
-.options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
 
-.include ../build/netlist/rx_summer.spice
-.include ../build/netlist/rx_regen.spice
-.include ../build/netlist/rx_srlatch.spice
-.include ../lane/rx_sampler.sp
+* Run by `make deck-sampler_mm CORNER=C`: the runner puts the corner header
+* and the leaf netlists ahead of this deck, without the header's seed, since
+* the deck sets its own.
+.param mm_sigma=0.01
+.param mc=0 ms=1
+.param vref={0.75*vdd}
+
+.include lane/rx_sampler.sp
 
 vsam vsam 0 {vdd}
 vbench vbn 0 {vdd}
@@ -67,86 +57,91 @@ cqb qb 0 {1.5f*cfac}
 set num_threads=1
 compose grid values (-60) (-40) (-25) (-15) (-7) 0 7 15 25 40 60
 let ng = length(grid)
-foreach corner 0 1
-  let offs = vector(4)
-  foreach seed 1 2 3 4
-    * first a coarse scan, then a fine one across the step it found
-    let center = 0
-    let scale = 1
-    let pass = 0
-    while pass < 2
-      * setseed N followed by mc_source draws the same values as .option seed=N
-      setseed $seed
-      alterparam corner=$corner
-      alterparam mc=$&center
-      alterparam ms=$&scale
-      mc_source
-      tran 0.25p 3.2n
-      let vd = v(vsam)[0]
-      let vh = vd/2
-      set vh = $&vh
-      let nbad = 0
-      let dif = vector(ng)
-      let dec = vector(ng)
-      let k = 0
-      while k < ng
-        let ev = k + 2
-        let tkd = -1
-        let opk = -1
-        let onk = -1
-        let qd = -1
-        let qbd = -1
-        meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&ev
-        let tend = tkd + 100p
-        meas tran opk find v(x1.op) at=$&tkd
-        meas tran onk find v(x1.on) at=$&tkd
-        meas tran qd find v(q) at=$&tend
-        meas tran qbd find v(qb) at=$&tend
-        if tkd < 0
-          let nbad = nbad + 1
-        end
-        let dif[k] = opk - onk
-        let dec[k] = qd - qbd
-        let k = k + 1
+let offs = vector(4)
+let nbadall = 0
+foreach seed 1 2 3 4
+  * first a coarse scan, then a fine one across the step it found
+  let center = 0
+  let scale = 1
+  let pass = 0
+  while pass < 2
+    * setseed N followed by mc_source draws the same values as .option seed=N
+    setseed $seed
+    alterparam mc=$&center
+    alterparam ms=$&scale
+    mc_source
+    tran 0.25p 3.2n
+    let vd = v(vsam)[0]
+    let vh = vd/2
+    set vh = $&vh
+    let nbad = 0
+    let dif = vector(ng)
+    let dec = vector(ng)
+    let k = 0
+    while k < ng
+      let ev = k + 2
+      let tkd = -1
+      let opk = -1
+      let onk = -1
+      let qd = -1
+      let qbd = -1
+      meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&ev
+      let tend = tkd + 100p
+      meas tran opk find v(x1.op) at=$&tkd
+      meas tran onk find v(x1.on) at=$&tkd
+      meas tran qd find v(q) at=$&tend
+      meas tran qbd find v(qb) at=$&tend
+      if tkd < 0
+        let nbad = nbad + 1
       end
-
-      * decision step and the zero of the summer difference, in mV at the pad
-      let tdec = 999
-      let tlo = 0
-      let thi = 0
-      let tsum = 999
-      let ii = 0
-      while ii < ng - 1
-        let ga = 1000*center + scale*grid[ii]
-        let gb = 1000*center + scale*grid[ii + 1]
-        let d0 = dif[ii]
-        let d1 = dif[ii + 1]
-        if d0 < 0
-          if d1 >= 0
-            let tsum = ga - d0*(gb - ga)/(d1 - d0)
-          end
-        end
-        let c0 = dec[ii]
-        let c1 = dec[ii + 1]
-        if c0 < 0
-          if c1 > 0
-            let tdec = (ga + gb)/2
-            let tlo = ga
-            let thi = gb
-          end
-        end
-        let ii = ii + 1
-      end
-      let center = tdec/1000
-      let scale = (thi - tlo)/100
-      let pass = pass + 1
+      let dif[k] = opk - onk
+      let dec[k] = qd - qbd
+      let k = k + 1
     end
-    let res = (thi - tlo)/2
-    let offs[$seed - 1] = tdec
-    echo "sampler_mm corner=$corner seed=$seed sigma_mV=10 untrimmed_offset_mV=$&tdec resolution_mV=$&res summer_zero_mV=$&tsum failed_measurements=$&nbad"
+
+    * decision step and the zero of the summer difference, in mV at the pad
+    let tdec = 999
+    let tlo = 0
+    let thi = 0
+    let tsum = 999
+    let ii = 0
+    while ii < ng - 1
+      let ga = 1000*center + scale*grid[ii]
+      let gb = 1000*center + scale*grid[ii + 1]
+      let d0 = dif[ii]
+      let d1 = dif[ii + 1]
+      if d0 < 0
+        if d1 >= 0
+          let tsum = ga - d0*(gb - ga)/(d1 - d0)
+        end
+      end
+      let c0 = dec[ii]
+      let c1 = dec[ii + 1]
+      if c0 < 0
+        if c1 > 0
+          let tdec = (ga + gb)/2
+          let tlo = ga
+          let thi = gb
+        end
+      end
+      let ii = ii + 1
+    end
+    let center = tdec/1000
+    let scale = (thi - tlo)/100
+    let pass = pass + 1
   end
-  let worst = vecmax(abs(offs))
-  echo "sampler_mm corner=$corner seeds=4 worst_untrimmed_offset_mV=$&worst"
+  let res = (thi - tlo)/2
+  let offs[$seed - 1] = tdec
+  let nbadall = nbadall + nbad
+  echo "seed{$seed}_untrimmed_offset_mV = $&tdec"
+  echo "seed{$seed}_resolution_mV = $&res"
+  echo "seed{$seed}_summer_zero_mV = $&tsum"
 end
+let worst = vecmax(abs(offs))
+echo "mismatch_sigma_mV = 10"
+echo "seeds = 4"
+echo "worst_untrimmed_offset_mV = $&worst"
+echo "failed_measurements = $&nbadall"
+echo sieslice run complete
 .endc
 .end

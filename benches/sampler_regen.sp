@@ -1,20 +1,9 @@
 * sampler_regen: offset of the regeneration pair and SR latch over mismatch seeds
-.param corner=0
-.if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
-.else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.endif
-.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.70}
-.param rfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cwire=1.5e-16 mm_sigma=0.01 gbps=16
-.options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
 
-.include ../build/netlist/rx_regen.spice
-.include ../build/netlist/rx_srlatch.spice
+* Run by `make deck-sampler_regen CORNER=C`: the runner puts the corner header
+* and the leaf netlists ahead of this deck, without the header's seed, since
+* the deck sets its own.
+.param mm_sigma=0.01
 
 vsam vsam 0 {vdd}
 vbench vbn 0 {vdd}
@@ -104,52 +93,55 @@ cqb qb 0 {1.5f*cfac}
 .control
 set num_threads=1
 let ng = 25
-foreach corner 0 1
-  let offs = vector(16)
-  let s = 0
-  while s < 16
-    let sd = s + 1
-    setseed $&sd
-    alterparam corner=$corner
-    mc_source
-    tran 0.5p 6.6n
-    let vd = v(vsam)[0]
-    let vh = vd/2
-    set vh = $&vh
-    * threshold at the first flip of the rising sweep; a further flip is hysteresis
-    let thr = 999
-    let flips = 0
-    let prev = 0
-    let k = 0
-    while k < ng
-      let ev = k + 2
-      let tck = -1
-      let qd = -1
-      let qbd = -1
-      meas tran tck when v(ck)=$vh rise=$&ev
-      let tend = tck + 110p
-      meas tran qd find v(q) at=$&tend
-      meas tran qbd find v(qb) at=$&tend
-      let dk = qd - qbd
-      if k > 0
-        if dk*prev < 0
-          let flips = flips + 1
-          if flips = 1
-            let thr = -48 + 4*k - 2
-          end
+let offs = vector(16)
+let s = 0
+while s < 16
+  let sd = s + 1
+  setseed $&sd
+  mc_source
+  tran 0.5p 6.6n
+  let vd = v(vsam)[0]
+  let vh = vd/2
+  set vh = $&vh
+  * threshold at the first flip of the rising sweep; a further flip is hysteresis
+  let thr = 999
+  let flips = 0
+  let prev = 0
+  let k = 0
+  while k < ng
+    let ev = k + 2
+    let tck = -1
+    let qd = -1
+    let qbd = -1
+    meas tran tck when v(ck)=$vh rise=$&ev
+    let tend = tck + 110p
+    meas tran qd find v(q) at=$&tend
+    meas tran qbd find v(qb) at=$&tend
+    let dk = qd - qbd
+    if k > 0
+      if dk*prev < 0
+        let flips = flips + 1
+        if flips = 1
+          let thr = -48 + 4*k - 2
         end
       end
-      let prev = dk
-      let k = k + 1
     end
-    let offs[s] = thr
-    echo "sampler_regen corner=$corner seed=$&sd sigma_mV=10 offset_at_op_on_mV=$&thr decision_flips=$&flips"
-    let s = s + 1
+    let prev = dk
+    let k = k + 1
   end
-  let mu = mean(offs)
-  let sig = sqrt(mean((offs - mu)*(offs - mu))*16/15)
-  let worst = vecmax(abs(offs))
-  echo "sampler_regen corner=$corner seeds=16 mean_mV=$&mu sigma_mV=$&sig worst_mV=$&worst"
+  let offs[s] = thr
+  echo "seed{$&sd}_offset_at_op_on_mV = $&thr"
+  echo "seed{$&sd}_decision_flips = $&flips"
+  let s = s + 1
 end
+let mu = mean(offs)
+let sig = sqrt(mean((offs - mu)*(offs - mu))*16/15)
+let worst = vecmax(abs(offs))
+echo "mismatch_sigma_mV = 10"
+echo "seeds = 16"
+echo "mean_mV = $&mu"
+echo "sigma_mV = $&sig"
+echo "worst_mV = $&worst"
+echo sieslice run complete
 .endc
 .end

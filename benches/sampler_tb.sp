@@ -1,26 +1,14 @@
 * sampler_tb: decisions, gain, clock to q and supply current of one sampler
-.param corner=0
-.if (corner == 1)
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
-.elseif (corner == 2)
-.include /opt/pdk/asap7/models/ngspice/7nm_FF.pm
-.else
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.endif
-.param vdd={corner == 1 ? 0.665 : corner == 2 ? 0.735 : 0.70}
-.param rfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cfac={corner == 1 ? 1.15 : corner == 2 ? 0.85 : 1.0}
-.param cwire=1.5e-16 mm_sigma=0 gbps=16
+
+* Run by `make deck-sampler_tb CORNER=C`: the runner puts the corner header
+* and the leaf netlists ahead of this deck.
+.param mm_sigma=0
 .param vref={0.75*vdd}
-.options temp={corner == 1 ? 100 : corner == 2 ? 0 : 25}
 
 * Trim code 31 nulls the systematic offset at every corner (sampler_dfe.sp).
 .param trimcode=31
 
-.include ../build/netlist/rx_summer.spice
-.include ../build/netlist/rx_regen.spice
-.include ../build/netlist/rx_srlatch.spice
-.include ../lane/rx_sampler.sp
+.include lane/rx_sampler.sp
 
 * supplies: sampler, its clock drivers, the loading sampler and the bench apart
 vsam vsam 0 {vdd}
@@ -98,116 +86,122 @@ cqb2 qb2 0 {1f*cfac}
 set num_threads=1
 compose lev values 0 5 (-5) 5 (-5) 10 (-10) 100 (-100) 100 (-100) 5 (-100) 100 (-5) 5 5 (-5) (-5)
 let ncyc = length(lev)
-foreach corner 0 1 2
-  alterparam corner=$corner
-  mc_source
-  tran 0.25p 4.95n
-  let vd = v(vsam)[0]
-  let vh = vd/2
-  let v90 = 0.9*vd
-  let v10 = 0.1*vd
-  let v20 = 0.2*vd
-  let v80 = 0.8*vd
-  set vh = $&vh
-  set v90 = $&v90
-  set v10 = $&v10
-  set v20 = $&v20
-  set v80 = $&v80
-  let nbad = 0
+mc_source
+tran 0.25p 4.95n
+let vd = v(vsam)[0]
+let vh = vd/2
+let v90 = 0.9*vd
+let v10 = 0.1*vd
+let v20 = 0.2*vd
+let v80 = 0.8*vd
+set vh = $&vh
+set v90 = $&v90
+set v10 = $&v10
+set v20 = $&v20
+set v80 = $&v80
+let nbad = 0
 
-  * clock edge at the sampler pin
-  let ck20 = -1
-  let ck80 = -1
-  meas tran ck20 when v(ck)=$v20 rise=3
-  meas tran ck80 when v(ck)=$v80 rise=3
-  let ckedge = 1e12*(ck80 - ck20)
+* clock edge at the sampler pin
+let ck20 = -1
+let ck80 = -1
+meas tran ck20 when v(ck)=$v20 rise=3
+meas tran ck80 when v(ck)=$v80 rise=3
+let ckedge = 1e12*(ck80 - ck20)
 
-  * per evaluation: summer difference at the regeneration instant, decision, clock to q
-  let dif = vector(ncyc)
-  let dec = vector(ncyc)
-  let tckq = vector(ncyc)
-  let tdly = vector(ncyc)
-  let k = 1
-  while k <= ncyc
-    let idx = k - 1
-    let tck = -1
-    let tkd = -1
-    meas tran tck when v(ck)=$vh rise=$&k
-    meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&k
-    if tkd < tck
-      let nbad = nbad + 1
-    end
-    let tdly[idx] = 1e12*(tkd - tck)
-    let tend = tck + 120p
-    let opk = -1
-    let onk = -1
-    let qd = -1
-    let qbd = -1
-    meas tran opk find v(x1.op) at=$&tkd
-    meas tran onk find v(x1.on) at=$&tkd
-    meas tran qd find v(q) at=$&tend
-    meas tran qbd find v(qb) at=$&tend
-    let dif[idx] = opk - onk
-    let dec[idx] = qd - qbd
-    let tckq[idx] = 0
-    if k > 1
-      if dec[idx]*dec[idx-1] < 0
-        let trise = -1
-        let tfall = -1
-        if dec[idx] > 0
-          meas tran trise when v(q)=$v90 rise=1 from=$&tck
-          meas tran tfall when v(qb)=$v10 fall=1 from=$&tck
-        else
-          meas tran trise when v(qb)=$v90 rise=1 from=$&tck
-          meas tran tfall when v(q)=$v10 fall=1 from=$&tck
-        end
-        if trise < tck
-          let nbad = nbad + 1
-        end
-        if tfall < tck
-          let nbad = nbad + 1
-        end
-        let tckq[idx] = 1e12*(max(trise, tfall) - tck)
+* per evaluation: summer difference at the regeneration instant, decision, clock to q
+let dif = vector(ncyc)
+let dec = vector(ncyc)
+let tckq = vector(ncyc)
+let tdly = vector(ncyc)
+let k = 1
+while k <= ncyc
+  let idx = k - 1
+  let tck = -1
+  let tkd = -1
+  meas tran tck when v(ck)=$vh rise=$&k
+  meas tran tkd when v(x1.xregen.ckd)=$vh rise=$&k
+  if tkd < tck
+    let nbad = nbad + 1
+  end
+  let tdly[idx] = 1e12*(tkd - tck)
+  let tend = tck + 120p
+  let opk = -1
+  let onk = -1
+  let qd = -1
+  let qbd = -1
+  meas tran opk find v(x1.op) at=$&tkd
+  meas tran onk find v(x1.on) at=$&tkd
+  meas tran qd find v(q) at=$&tend
+  meas tran qbd find v(qb) at=$&tend
+  let dif[idx] = opk - onk
+  let dec[idx] = qd - qbd
+  let tckq[idx] = 0
+  if k > 1
+    if dec[idx]*dec[idx-1] < 0
+      let trise = -1
+      let tfall = -1
+      if dec[idx] > 0
+        meas tran trise when v(q)=$v90 rise=1 from=$&tck
+        meas tran tfall when v(qb)=$v10 fall=1 from=$&tck
+      else
+        meas tran trise when v(qb)=$v90 rise=1 from=$&tck
+        meas tran tfall when v(q)=$v10 fall=1 from=$&tck
       end
+      if trise < tck
+        let nbad = nbad + 1
+      end
+      if tfall < tck
+        let nbad = nbad + 1
+      end
+      let tckq[idx] = 1e12*(max(trise, tfall) - tck)
     end
-    let k = k + 1
   end
-
-  * decisions against the sign of the input
-  let wrong = 0
-  let k = 1
-  while k < ncyc
-    let lk = lev[k]
-    if lk*dec[k] <= 0
-      let wrong = wrong + 1
-      echo "sampler_tb corner=$corner wrong decision at evaluation $&k, input $&lk mV"
-    end
-    let k = k + 1
-  end
-
-  * gain from the +/-5 mV pairs (evaluations 1 to 4) and the +/-10 mV pair (5, 6)
-  let gain5 = (dif[1] - dif[2] + dif[3] - dif[4])/0.020
-  let gain10 = (dif[5] - dif[6])/0.020
-  let offout = 1000*(dif[1] + dif[2] + dif[3] + dif[4])/4
-
-  * clock to settled q: 100 mV inputs, and 5 to 10 mV inputs including one after -100 mV
-  let ckq100 = max(tckq[7], max(tckq[8], max(tckq[9], max(tckq[10], max(tckq[12], tckq[13])))))
-  let ckq5 = max(tckq[2], max(tckq[3], max(tckq[4], max(tckq[5], max(tckq[6], max(tckq[11], max(tckq[14], max(tckq[15], tckq[17]))))))))
-
-  * supply current over 16 evaluations (4 ns)
-  let isam = 0
-  let iclk = 0
-  meas tran isam avg i(vsam) from=0.9n to=4.9n
-  meas tran iclk avg i(vclk) from=0.9n to=4.9n
-  let psam = -1e6*isam*vd
-  let pclk = -1e6*iclk*vd
-
-  let tinst = tdly[1]
-  echo "sampler_tb corner=$corner clock_edge_20_80_ps=$&ckedge regen_instant_ps=$&tinst"
-  echo "sampler_tb corner=$corner gain_5mV=$&gain5 gain_10mV=$&gain10 output_offset_mV=$&offout"
-  echo "sampler_tb corner=$corner wrong_decisions=$&wrong of 18"
-  echo "sampler_tb corner=$corner ck_to_q90_100mV_ps=$&ckq100 ck_to_q90_5_10mV_ps=$&ckq5"
-  echo "sampler_tb corner=$corner sampler_uW=$&psam clock_drivers_uW=$&pclk failed_measurements=$&nbad"
+  let k = k + 1
 end
+
+* decisions against the sign of the input
+let wrong = 0
+let k = 1
+while k < ncyc
+  let lk = lev[k]
+  if lk*dec[k] <= 0
+    let wrong = wrong + 1
+    echo "wrong decision at evaluation $&k, input $&lk mV"
+  end
+  let k = k + 1
+end
+
+* gain from the +/-5 mV pairs (evaluations 1 to 4) and the +/-10 mV pair (5, 6)
+let gain5 = (dif[1] - dif[2] + dif[3] - dif[4])/0.020
+let gain10 = (dif[5] - dif[6])/0.020
+let offout = 1000*(dif[1] + dif[2] + dif[3] + dif[4])/4
+
+* clock to settled q: 100 mV inputs, and 5 to 10 mV inputs including one after -100 mV
+let ckq100 = max(tckq[7], max(tckq[8], max(tckq[9], max(tckq[10], max(tckq[12], tckq[13])))))
+let ckq5 = max(tckq[2], max(tckq[3], max(tckq[4], max(tckq[5], max(tckq[6], max(tckq[11], max(tckq[14], max(tckq[15], tckq[17]))))))))
+
+* supply current over 16 evaluations (4 ns)
+let isam = 0
+let iclk = 0
+meas tran isam avg i(vsam) from=0.9n to=4.9n
+meas tran iclk avg i(vclk) from=0.9n to=4.9n
+let psam = -1e6*isam*vd
+let pclk = -1e6*iclk*vd
+
+let tinst = tdly[1]
+let nchecked = ncyc - 1
+echo "clock_edge_20_80_ps = $&ckedge"
+echo "regen_instant_ps = $&tinst"
+echo "gain_5mV = $&gain5"
+echo "gain_10mV = $&gain10"
+echo "output_offset_mV = $&offout"
+echo "wrong_decisions = $&wrong"
+echo "decisions_checked = $&nchecked"
+echo "ck_to_q90_100mV_ps = $&ckq100"
+echo "ck_to_q90_5_10mV_ps = $&ckq5"
+echo "sampler_uW = $&psam"
+echo "clock_drivers_uW = $&pclk"
+echo "failed_measurements = $&nbad"
+echo sieslice run complete
 .endc
 .end

@@ -175,3 +175,77 @@ def test_log_singular_in_transient_fails(tmp_path):
     out = check(STEPPED.format(end="Note: Source stepping completed", tail=tail), tmp_path)
     assert out.returncode != 0
     assert "singular matrix" in out.stderr
+
+
+SEEDED = """* seeds: two resistors with mismatch
+.param s=0.1
+v1 a 0 1
+r1 a b {1k*(1+agauss(0,s,1))}
+r2 b 0 {1k*(1+agauss(0,s,1))}
+.control
+foreach seed 1 2 3
+  setseed $seed
+  mc_source
+  op
+  let x = v(b)
+  echo "seed{$seed}_v = $&x"
+end
+echo sieslice run complete
+.endc
+.end
+"""
+
+HEADER = "* tt\n.include /nokit/models/ngspice/7nm_TT.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n"
+
+
+def assemble_seeded(text, tmp_path):
+    deck = tmp_path / "seeds.sp"
+    deck.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    script = f"puts -nonewline [deck_text {{{deck}}} {{{header}}} /run/cells.spice {{{ROOT}}} {{}}]"
+    return tcl(script, tmp_path)
+
+
+def test_seeded_deck_gets_header_without_its_seed(tmp_path):
+    out = assemble_seeded(SEEDED, tmp_path)
+    assert out.returncode == 0, out.stderr
+    lines = out.stdout.splitlines()
+    assert not any("seed=" in line for line in lines if line.startswith("."))
+    assert ".temp 25" in lines and ".param vdd=0.7" in lines
+    assert ".include /run/cells.spice" in lines
+    assert not any("header.spice" in line for line in lines)
+
+
+def test_seeded_deck_own_seed_refused(tmp_path):
+    out = assemble_seeded(SEEDED.replace(".param s=0.1", ".param s=0.1\n.option seed=5"), tmp_path)
+    assert out.returncode != 0
+    assert "setseed" in out.stderr
+
+
+def seed_values(deck, tmp_path):
+    path = tmp_path / "run.sp"
+    path.write_text(deck)
+    out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60)
+    assert out.returncode == 0, out.stderr
+    values = dict(line.split(" = ") for line in out.stdout.splitlines() if line.startswith("seed"))
+    assert len(values) == 3, out.stdout
+    return values
+
+
+def test_header_seed_would_pin_every_draw(tmp_path):
+    # the trap the runner avoids: with .option seed in the deck, setseed does nothing
+    deck = SEEDED.replace(".param s=0.1", ".option seed=1\n.param s=0.1")
+    values = seed_values(deck, tmp_path)
+    assert len(set(values.values())) == 1
+
+
+def test_seeded_run_draws_differ_by_seed(tmp_path):
+    out = assemble_seeded(SEEDED, tmp_path)
+    assert out.returncode == 0, out.stderr
+    kitless = [line for line in out.stdout.splitlines() if not line.startswith(".include")]
+    values = seed_values("\n".join(kitless) + "\n", tmp_path)
+    assert len(set(values.values())) == 3
+    # seed 1 draws what the header's .option seed=1 would have drawn
+    single = SEEDED.replace(".param s=0.1", ".option seed=1\n.param s=0.1")
+    assert values["seed1_v"] == seed_values(single, tmp_path)["seed1_v"]

@@ -136,7 +136,10 @@ When you write a deck, give it a title line and its circuit, and take vdd, rfac,
 cwire, gbps and the temperature from the header: the runner refuses a deck that sets
 them, includes anything but a `lane/` level, or loops over corners. End its control
 section with `echo sieslice run complete`; a run whose log lacks that line, or
-holds an error, fails.
+holds an error, fails. When your deck draws mismatch over seeds, set each seed with
+`setseed N` before its `mc_source` and give the deck no `.option seed`: the runner then
+leaves the header's `.option seed` out, because ngspice keeps a deck's first
+`.option seed` over every `setseed`.
 
 `signoff` is a tool this project needs; it is on the project's machines. Only a last
 line of SIGNOFF PASS from `signoff run signoff/sieslice.toml` is signed off; SIGNOFF
