@@ -6,6 +6,11 @@
 .param tapcode=0 trimcode=32
 .param vref={0.75*vdd}
 
+* At ss, trim code 63, the operating point's gmin stepping met a singular matrix
+* at the bench buffer without a shunt conductance; 1 Tohm on each node, as in
+* sampler_cap.sp.
+.options rshunt=1e12
+
 .include lane/rx_sampler.sp
 
 vsam vsam 0 {vdd}
