@@ -30,24 +30,29 @@ design failures); the earlier figures, taken before it, were 0.2 to 0.3 fF lower
 Each sampler is a charge-steering summer with one DFE tap and a 6-bit trim capacitor DAC,
 a clocked CMOS regeneration pair behind transmission gates that pass the summer's
 0.3–0.45 V common mode, and an NMOS-only SR latch with auxiliary pull-downs whose pull-ups
-are driven from copies of the pair's nodes. The figures below are from the sampler decks
-at commit 50c27ca, run with one corner each and mismatch off; those decks still pick their
-corner inside the deck.
+are driven from copies of the pair's nodes. The tt and ss figures below are from
+`make deck-NAME` at commit 74697cf (`make deck-sampler_dfe` at commit 260e1ae). The ff
+column is from the same decks at commit 50c27ca, when they still picked their corner inside
+the deck, on the same circuit, and was not rerun. Mismatch is off except in the two rows
+over seeds.
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| summer gain at the regeneration instant (±5 mV) | 5.56 | 4.77 | 6.14 | `benches/sampler_tb.sp` |
-| regeneration instant after the sampling clock | 14.9 ps | 18.5 ps | 12.7 ps | `benches/sampler_tb.sp` |
-| clock to settled latch, 5–10 mV input (DFE loop, ≤ 50 ps at ss) | 38.3 ps | **51.9 ps** | 30.2 ps | `benches/sampler_tb.sp` |
-| tap threshold shift, codes 1 / 15 | 3.25 / 34.8 mV | 3.37 / 37.0 mV | | `benches/sampler_dfe.sp` |
-| trim threshold, codes 0 / 63 | below −90 / +73.5 mV | below −90 / +87.1 mV | −84.4 / +62.1 mV | `benches/sampler_dfe.sp` |
-| previous decision's effect on a decision, input-referred | | 0.026 mV worst | | `benches/sampler_history.sp` |
-| power per sampler at 4 GHz | 44.5 µW | 40.7 µW | 50.5 µW | `benches/sampler_tb.sp` |
+| summer gain at the regeneration instant (±5 mV) | 5.56 | 4.77 | 6.14 | `make deck-sampler_tb` |
+| regeneration instant after the sampling clock | 14.9 ps | 18.5 ps | 12.7 ps | `make deck-sampler_tb` |
+| clock to settled latch, 5–10 mV input (DFE loop, ≤ 50 ps at ss) | 38.3 ps | **51.9 ps** | 30.2 ps | `make deck-sampler_tb` |
+| tap threshold shift, codes 1 / 15 | 3.25 / 34.8 mV | 3.37 / 37.0 mV | | `make deck-sampler_dfe` |
+| trim threshold, codes 0 / 63 | below −90 / +73.5 mV | below −90 / +87.1 mV | −84.4 / +62.1 mV | `make deck-sampler_dfe` |
+| previous decision's effect on a decision, input-referred | 0.016 mV worst | 0.024 mV worst | | `make deck-sampler_history` |
+| regeneration pair and latch offset, 16 seeds: mean / σ / worst | −3.75 / 10.3 / 18 mV | | | `make deck-sampler_regen` |
+| untrimmed offset of one sampler, worst of 4 seeds | 29.5 mV | | | `make deck-sampler_mm` |
+| power per sampler at 4 GHz | 44.5 µW | 40.7 µW | 50.5 µW | `make deck-sampler_tb` |
 
 Clock to settled latch at ss is 1.9 ps over the DFE loop's 50 ps; the lane is error-free
 at ss on tap code 13 (lane bench, commit 66f9207), and the figure stays open in the design
-failures. The trim step is now 2.6 to 2.9 mV. The regeneration pair's offset over seeds
-(`benches/sampler_regen.sp`) was not rerun on the new pair.
+failures. The trim step is now 2.6 to 2.9 mV. The two mismatch rows draw every device's threshold
+with σ 10 mV on fixed seeds and were run at tt only; the regeneration pair's offset is read
+on a 4 mV grid.
 
 ## Clock path
 
