@@ -205,10 +205,10 @@ time only.
        with ``.if``.
      - minor
      - Block benches take their corner from the limits file; a make target each.
-     - ``make deck-NAME CORNER=C`` for the driver, retimer, clock path and summer
-       capacitance decks, with the datasheet naming them. The sampler decks
-       (``sampler_tb``, ``sampler_dfe``, ``sampler_regen``, ``sampler_mm``,
-       ``sampler_history``) still pick their corner inside the deck: open.
+     - ``make deck-NAME CORNER=C`` runs every block deck (driver, retimer, clock path,
+       summer capacitance and the five sampler decks) with the corner header from the
+       limits file, and the datasheet names the target beside each figure. Each deck was
+       run at tt (several at ss) and gave the datasheet's figures again. Met.
    * - G9
      - Unequal phase loads put E1 and E3 5.2 and 6.4 ps off their data midpoints at ss.
      - critical

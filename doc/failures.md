@@ -195,7 +195,7 @@ common mode, both halves opened together by matched clock chains.
 The latch's pull-up gates sat on sp and sn with their drains on q and qb, so the load on sp
 and sn depended on the previous decision. The pull-ups are now driven from inverted copies
 of sp and sn. With the new pair and latch the previous decision moves a decision by at most
-0.026 mV at the input (`benches/sampler_history.sp`, ss).
+0.024 mV at the input (`make deck-sampler_history CORNER=ss`, commit 74697cf).
 
 ## Trim kick arrived late
 The 4-fin trim kick driver rose over about 40 ps at tt, so op − on was still moving by up to
@@ -316,3 +316,16 @@ regeneration instant outside the run at a 200 ps period; the end is now 0.24 of 
 period, which is the same 60 ps at 16 Gb/s. The aperture decks then found no quiet step
 back within their window at 20 Gb/s. Still open: the summer decks' step timing assumes the
 16 Gb/s period in more than one place, so the 20 Gb/s stretch row is not measured.
+
+## Every seed of a hand deck drew the same mismatch
+The sampler decks that loop over mismatch seeds with `setseed` drew the seed-1 values on
+every pass once they took their corner from the header: with an `.option seed` anywhere in
+a deck, ngspice 45 re-applies it at each `mc_source`. The deck runner now leaves the
+header's seed line out of a deck that calls `setseed`, and refuses such a deck if it sets a
+seed of its own.
+
+## Summer trim deck found no operating point at ss
+`make deck-sampler_dfe CORNER=ss` met a singular-matrix warning at the operating point of
+its last code set, inside the bench's clock buffer; the old deck never checked its log.
+The deck now carries the 1 TΩ shunt on every node that the other decks carry, and its
+figures move by less than 0.0001 mV.
