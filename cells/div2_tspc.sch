@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l9 lab=a}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=c}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vss}
-T {nfin=2} -40 445 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 445 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 400 0 0 0 {name=N4 model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=ck}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 420 370 0 1 {name=l21 lab=y}
 C {lab_pin.sym} 380 400 0 0 {name=l22 lab=ck}
 C {lab_pin.sym} 420 430 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l24 lab=vss}
-T {nfin=3} 360 445 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} 360 445 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 800 0 0 0 {name=N7 model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=c}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=b}
@@ -59,13 +59,13 @@ C {lab_pin.sym} 820 170 0 1 {name=l29 lab=c}
 C {lab_pin.sym} 780 200 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 820 230 0 1 {name=l31 lab=z}
 C {lab_pin.sym} 820 200 0 1 {name=l32 lab=vss}
-T {nfin=3} 760 245 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} 760 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 800 400 0 0 {name=N9 model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 820 370 0 1 {name=l33 lab=z}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=ck}
 C {lab_pin.sym} 820 430 0 1 {name=l35 lab=w}
 C {lab_pin.sym} 820 400 0 1 {name=l36 lab=vss}
-T {nfin=3} 760 445 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} 760 445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 800 600 0 0 {name=N10 model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 820 570 0 1 {name=l37 lab=w}
 C {lab_pin.sym} 780 600 0 0 {name=l38 lab=rstb}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 1220 170 0 1 {name=l49 lab=q}
 C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=c}
 C {lab_pin.sym} 1220 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l52 lab=vss}
-T {nfin=4} 1160 245 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 1160 245 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 400 0 0 {name=N14 model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1220 370 0 1 {name=l53 lab=cb}
 C {lab_pin.sym} 1180 400 0 0 {name=l54 lab=c}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l57 lab=cb}
 C {lab_pin.sym} 1180 600 0 0 {name=l58 lab=c}
 C {lab_pin.sym} 1220 630 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l60 lab=vss}
-T {nfin=1} 1160 645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 1160 645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1600 0 0 0 {name=N16 model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1620 -30 0 1 {name=l61 lab=qb}
 C {lab_pin.sym} 1580 0 0 0 {name=l62 lab=cb}
@@ -113,4 +113,4 @@ C {lab_pin.sym} 1620 170 0 1 {name=l65 lab=qb}
 C {lab_pin.sym} 1580 200 0 0 {name=l66 lab=cb}
 C {lab_pin.sym} 1620 230 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l68 lab=vss}
-T {nfin=3} 1560 245 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} 1560 245 0 0 0.2 0.2 {}

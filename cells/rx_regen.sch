@@ -28,19 +28,19 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=d1}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ckb}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {nfin=2} -40 245 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 245 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 400 0 0 {name=Ndly2p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=d2}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=d1}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vdd}
-T {nfin=2} -40 445 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 600 0 0 {name=Ndly2n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=d2}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
-T {nfin=2} -40 645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 800 0 0 {name=Ndly3p model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=ckd}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=d2}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l21 lab=ckd}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=d2}
 C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=vss}
-T {nfin=6} -40 1045 0 0 0.2 0.2 {}
+T {nfin=6: as its partner} -40 1045 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 1200 0 0 {name=Ndly4p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1170 0 1 {name=l501 lab=e1}
 C {lab_pin.sym} -20 1200 0 0 {name=l502 lab=ck}
@@ -64,19 +64,19 @@ C {lab_pin.sym} 20 1370 0 1 {name=l505 lab=e1}
 C {lab_pin.sym} -20 1400 0 0 {name=l506 lab=ck}
 C {lab_pin.sym} 20 1430 0 1 {name=l507 lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l508 lab=vss}
-T {nfin=2} -40 1445 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 1445 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 1600 0 0 {name=Ndly5p model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1570 0 1 {name=l509 lab=e2}
 C {lab_pin.sym} -20 1600 0 0 {name=l510 lab=e1}
 C {lab_pin.sym} 20 1630 0 1 {name=l511 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l512 lab=vdd}
-T {nfin=2} -40 1645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 1645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 1800 0 0 {name=Ndly5n model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1770 0 1 {name=l513 lab=e2}
 C {lab_pin.sym} -20 1800 0 0 {name=l514 lab=e1}
 C {lab_pin.sym} 20 1830 0 1 {name=l515 lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l516 lab=vss}
-T {nfin=2} -40 1845 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 1845 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 2000 0 0 {name=Ndly6p model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 20 1970 0 1 {name=l517 lab=ckdb}
 C {lab_pin.sym} -20 2000 0 0 {name=l518 lab=e2}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 20 2170 0 1 {name=l521 lab=ckdb}
 C {lab_pin.sym} -20 2200 0 0 {name=l522 lab=e2}
 C {lab_pin.sym} 20 2230 0 1 {name=l523 lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l524 lab=vss}
-T {nfin=3} -40 2245 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} -40 2245 0 0 0.2 0.2 {}
 T {isolation and reset} 860 -90 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 900 0 0 0 {name=Nisop model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=sp}
@@ -107,13 +107,13 @@ C {lab_pin.sym} 920 370 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 880 400 0 0 {name=l42 lab=ckd}
 C {lab_pin.sym} 920 430 0 1 {name=l43 lab=on}
 C {lab_pin.sym} 920 400 0 1 {name=l44 lab=vdd}
-T {nfin=3} 860 445 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} 860 445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 900 600 0 0 {name=Nisnn model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 920 570 0 1 {name=l45 lab=sn}
 C {lab_pin.sym} 880 600 0 0 {name=l46 lab=ckdb}
 C {lab_pin.sym} 920 630 0 1 {name=l47 lab=on}
 C {lab_pin.sym} 920 600 0 1 {name=l48 lab=vss}
-T {nfin=2} 860 645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 860 645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 900 800 0 0 {name=Nrstp model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 920 770 0 1 {name=l49 lab=sp}
 C {lab_pin.sym} 880 800 0 0 {name=l50 lab=ck}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 920 970 0 1 {name=l53 lab=sn}
 C {lab_pin.sym} 880 1000 0 0 {name=l54 lab=ck}
 C {lab_pin.sym} 920 1030 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 920 1000 0 1 {name=l56 lab=vdd}
-T {nfin=1} 860 1045 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 860 1045 0 0 0.2 0.2 {}
 T {cross-coupled pair} 1760 -90 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 1800 0 0 0 {name=Nxpp model=pmos_lvt l=20n nfin=3}
 C {lab_pin.sym} 1820 -30 0 1 {name=l57 lab=sp}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1820 170 0 1 {name=l61 lab=sn}
 C {lab_pin.sym} 1780 200 0 0 {name=l62 lab=sp}
 C {lab_pin.sym} 1820 230 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1820 200 0 1 {name=l64 lab=vdd}
-T {nfin=3} 1760 245 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} 1760 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 400 0 0 {name=Nxnp model=nmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1820 370 0 1 {name=l65 lab=sp}
 C {lab_pin.sym} 1780 400 0 0 {name=l66 lab=sn}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1820 570 0 1 {name=l69 lab=sn}
 C {lab_pin.sym} 1780 600 0 0 {name=l70 lab=sp}
 C {lab_pin.sym} 1820 630 0 1 {name=l71 lab=lt}
 C {lab_pin.sym} 1820 600 0 1 {name=l72 lab=vss}
-T {nfin=6} 1760 645 0 0 0.2 0.2 {}
+T {nfin=6: as its partner} 1760 645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 800 0 0 {name=Ntail model=nmos_lvt l=20n nfin=10}
 C {lab_pin.sym} 1820 770 0 1 {name=l73 lab=lt}
 C {lab_pin.sym} 1780 800 0 0 {name=l74 lab=ckd}

@@ -26,19 +26,19 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=spb}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=sp}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {nfin=2} -40 245 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 245 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 0 400 0 0 {name=Nsnp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=snb}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=sn}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vdd}
-T {nfin=2} -40 445 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 600 0 0 {name=Nsnn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=snb}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=sn}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
-T {nfin=2} -40 645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} -40 645 0 0 0.2 0.2 {}
 T {set and reset} 860 -90 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 900 0 0 0 {name=Nupq model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 920 -30 0 1 {name=l17 lab=q}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 920 170 0 1 {name=l21 lab=qb}
 C {lab_pin.sym} 880 200 0 0 {name=l22 lab=spd}
 C {lab_pin.sym} 920 230 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 920 200 0 1 {name=l24 lab=vdd}
-T {nfin=6} 860 245 0 0 0.2 0.2 {}
+T {nfin=6: as its partner} 860 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 900 400 0 0 {name=Ndnq model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 920 370 0 1 {name=l25 lab=q}
 C {lab_pin.sym} 880 400 0 0 {name=l26 lab=spb}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 920 570 0 1 {name=l29 lab=qb}
 C {lab_pin.sym} 880 600 0 0 {name=l30 lab=snb}
 C {lab_pin.sym} 920 630 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l32 lab=vss}
-T {nfin=4} 860 645 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 860 645 0 0 0.2 0.2 {}
 T {hold} 1760 -90 0 0 0.3 0.3 {}
 C {sym/nfet.sym} 1800 0 0 0 {name=Nholdq model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 -30 0 1 {name=l33 lab=q}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1820 170 0 1 {name=l37 lab=qb}
 C {lab_pin.sym} 1780 200 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 1820 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1820 200 0 1 {name=l40 lab=vss}
-T {nfin=1} 1760 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 1760 245 0 0 0.2 0.2 {}
 T {pull-up drivers} 2620 -90 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 2660 0 0 0 {name=Nspdp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2680 -30 0 1 {name=l101 lab=spd}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 2680 170 0 1 {name=l105 lab=spd}
 C {lab_pin.sym} 2640 200 0 0 {name=l106 lab=spb}
 C {lab_pin.sym} 2680 230 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 2680 200 0 1 {name=l108 lab=vss}
-T {nfin=2} 2620 245 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 2620 245 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 2660 400 0 0 {name=Nsndp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 2680 370 0 1 {name=l109 lab=snd}
 C {lab_pin.sym} 2640 400 0 0 {name=l110 lab=snb}
@@ -101,4 +101,4 @@ C {lab_pin.sym} 2680 570 0 1 {name=l113 lab=snd}
 C {lab_pin.sym} 2640 600 0 0 {name=l114 lab=snb}
 C {lab_pin.sym} 2680 630 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2680 600 0 1 {name=l116 lab=vss}
-T {nfin=2} 2620 645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 2620 645 0 0 0.2 0.2 {}

@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=calb}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=cal}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {nfin=1} -40 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} -40 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 400 0 0 {name=Npassn model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 20 370 0 1 {name=l9 lab=gin}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=calb}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l21 lab=gin}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=calb}
 C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=ref}
 C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=vdd}
-T {nfin=16} -40 1045 0 0 0.2 0.2 {}
+T {nfin=16: as its partner} -40 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 1200 0 0 {name=Ndummyn model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 20 1170 0 1 {name=l25 lab=gref}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=vdd}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l29 lab=gref}
 C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=ref}
 C {lab_pin.sym} 20 1400 0 1 {name=l32 lab=vdd}
-T {nfin=16} -40 1445 0 0 0.2 0.2 {}
+T {nfin=16: as its partner} -40 1445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 0 1600 0 0 {name=Ndshuntn model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 20 1570 0 1 {name=l33 lab=gref}
 C {lab_pin.sym} -20 1600 0 0 {name=l34 lab=vss}
@@ -92,7 +92,7 @@ C {lab_pin.sym} 20 1770 0 1 {name=l37 lab=gref}
 C {lab_pin.sym} -20 1800 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 20 1830 0 1 {name=l39 lab=ref}
 C {lab_pin.sym} 20 1800 0 1 {name=l40 lab=vdd}
-T {nfin=16} -40 1845 0 0 0.2 0.2 {}
+T {nfin=16: as its partner} -40 1845 0 0 0.2 0.2 {}
 T {precharge, pair and tail} 860 -90 0 0 0.3 0.3 {}
 C {sym/pfet.sym} 900 0 0 0 {name=Nprep model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 920 -30 0 1 {name=l41 lab=op}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 920 170 0 1 {name=l45 lab=on}
 C {lab_pin.sym} 880 200 0 0 {name=l46 lab=ck}
 C {lab_pin.sym} 920 230 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 920 200 0 1 {name=l48 lab=vdd}
-T {nfin=8} 860 245 0 0 0.2 0.2 {}
+T {nfin=8: as its partner} 860 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 900 400 0 0 {name=Nin model=nmos_rvt l=20n nfin=48}
 C {lab_pin.sym} 920 370 0 1 {name=l49 lab=on}
 C {lab_pin.sym} 880 400 0 0 {name=l50 lab=gin}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1820 170 0 1 {name=l71 lab=on}
 C {lab_pin.sym} 1780 200 0 0 {name=l72 lab=dn}
 C {lab_pin.sym} 1820 230 0 1 {name=l73 lab=xt}
 C {lab_pin.sym} 1820 200 0 1 {name=l74 lab=vss}
-T {nfin=6} 1760 245 0 0 0.2 0.2 {}
+T {nfin=6: as its partner} 1760 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 1800 400 0 0 {name=Nsel0 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1820 370 0 1 {name=l75 lab=xt}
 C {lab_pin.sym} 1780 400 0 0 {name=l76 lab=tap0}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1820 770 0 1 {name=l83 lab=ct0}
 C {lab_pin.sym} 1780 800 0 0 {name=l84 lab=ckb}
 C {lab_pin.sym} 1820 830 0 1 {name=l85 lab=vss}
 C {lab_pin.sym} 1820 800 0 1 {name=l86 lab=vss}
-T {nfin=1} 1760 845 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 1760 845 0 0 0.2 0.2 {}
 C {capa.sym} 1820 1000 0 0 {name=Ctap0 value="\{0.16e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 970 0 1 {name=l87 lab=ct0}
 C {lab_pin.sym} 1820 1030 0 1 {name=l88 lab=vss}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1820 1570 0 1 {name=l97 lab=ct1}
 C {lab_pin.sym} 1780 1600 0 0 {name=l98 lab=ckb}
 C {lab_pin.sym} 1820 1630 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 1820 1600 0 1 {name=l100 lab=vss}
-T {nfin=2} 1760 1645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 1760 1645 0 0 0.2 0.2 {}
 C {capa.sym} 1820 1800 0 0 {name=Ctap1 value="\{0.49e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 1770 0 1 {name=l101 lab=ct1}
 C {lab_pin.sym} 1820 1830 0 1 {name=l102 lab=vss}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 1820 2370 0 1 {name=l111 lab=ct2}
 C {lab_pin.sym} 1780 2400 0 0 {name=l112 lab=ckb}
 C {lab_pin.sym} 1820 2430 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 1820 2400 0 1 {name=l114 lab=vss}
-T {nfin=4} 1760 2445 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 1760 2445 0 0 0.2 0.2 {}
 C {capa.sym} 1820 2600 0 0 {name=Ctap2 value="\{1.15e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 2570 0 1 {name=l115 lab=ct2}
 C {lab_pin.sym} 1820 2630 0 1 {name=l116 lab=vss}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1820 3170 0 1 {name=l125 lab=ct3}
 C {lab_pin.sym} 1780 3200 0 0 {name=l126 lab=ckb}
 C {lab_pin.sym} 1820 3230 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1820 3200 0 1 {name=l128 lab=vss}
-T {nfin=8} 1760 3245 0 0 0.2 0.2 {}
+T {nfin=8: as its partner} 1760 3245 0 0 0.2 0.2 {}
 C {capa.sym} 1820 3400 0 0 {name=Ctap3 value="\{2.47e-15*cfac\}" m=1}
 C {lab_pin.sym} 1820 3370 0 1 {name=l129 lab=ct3}
 C {lab_pin.sym} 1820 3430 0 1 {name=l130 lab=vss}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 2720 170 0 1 {name=l135 lab=op}
 C {lab_pin.sym} 2680 200 0 0 {name=l136 lab=dn}
 C {lab_pin.sym} 2720 230 0 1 {name=l137 lab=xd}
 C {lab_pin.sym} 2720 200 0 1 {name=l138 lab=vss}
-T {nfin=6} 2660 245 0 0 0.2 0.2 {}
+T {nfin=6: as its partner} 2660 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 2700 400 0 0 {name=Ndsel0 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 2720 370 0 1 {name=l139 lab=xd}
 C {lab_pin.sym} 2680 400 0 0 {name=l140 lab=vss}
@@ -284,7 +284,7 @@ C {lab_pin.sym} 3620 170 0 1 {name=l159 lab=kr}
 C {lab_pin.sym} 3580 200 0 0 {name=l160 lab=ckb}
 C {lab_pin.sym} 3620 230 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 3620 200 0 1 {name=l162 lab=vss}
-T {nfin=4} 3560 245 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 3560 245 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 3600 400 0 0 {name=Nfallp model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 3620 370 0 1 {name=l163 lab=kf}
 C {lab_pin.sym} 3580 400 0 0 {name=l164 lab=ck}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 4520 170 0 1 {name=l175 lab=tb0}
 C {lab_pin.sym} 4480 200 0 0 {name=l176 lab=trim0}
 C {lab_pin.sym} 4520 230 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 4520 200 0 1 {name=l178 lab=vss}
-T {nfin=1} 4460 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 4460 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 4500 400 0 0 {name=Nm0fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4520 370 0 1 {name=l179 lab=m0}
 C {lab_pin.sym} 4480 400 0 0 {name=l180 lab=trim0}
@@ -321,7 +321,7 @@ C {lab_pin.sym} 4520 570 0 1 {name=l183 lab=m0}
 C {lab_pin.sym} 4480 600 0 0 {name=l184 lab=tb0}
 C {lab_pin.sym} 4520 630 0 1 {name=l185 lab=kf}
 C {lab_pin.sym} 4520 600 0 1 {name=l186 lab=vdd}
-T {nfin=1} 4460 645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 4460 645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 4500 800 0 0 {name=Nm0rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4520 770 0 1 {name=l187 lab=m0}
 C {lab_pin.sym} 4480 800 0 0 {name=l188 lab=tb0}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 4520 970 0 1 {name=l191 lab=m0}
 C {lab_pin.sym} 4480 1000 0 0 {name=l192 lab=trim0}
 C {lab_pin.sym} 4520 1030 0 1 {name=l193 lab=kr}
 C {lab_pin.sym} 4520 1000 0 1 {name=l194 lab=vdd}
-T {nfin=1} 4460 1045 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 4460 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 4500 1200 0 0 {name=Nk0rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4520 1170 0 1 {name=l195 lab=k0}
 C {lab_pin.sym} 4480 1200 0 0 {name=l196 lab=trim0}
@@ -345,19 +345,19 @@ C {lab_pin.sym} 4520 1370 0 1 {name=l199 lab=k0}
 C {lab_pin.sym} 4480 1400 0 0 {name=l200 lab=tb0}
 C {lab_pin.sym} 4520 1430 0 1 {name=l201 lab=kr}
 C {lab_pin.sym} 4520 1400 0 1 {name=l202 lab=vdd}
-T {nfin=1} 4460 1445 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 4460 1445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 4500 1600 0 0 {name=Nk0fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4520 1570 0 1 {name=l203 lab=k0}
 C {lab_pin.sym} 4480 1600 0 0 {name=l204 lab=tb0}
 C {lab_pin.sym} 4520 1630 0 1 {name=l205 lab=kf}
 C {lab_pin.sym} 4520 1600 0 1 {name=l206 lab=vss}
-T {nfin=1} 4460 1645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 4460 1645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 4500 1800 0 0 {name=Nk0fp model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 4520 1770 0 1 {name=l207 lab=k0}
 C {lab_pin.sym} 4480 1800 0 0 {name=l208 lab=trim0}
 C {lab_pin.sym} 4520 1830 0 1 {name=l209 lab=kf}
 C {lab_pin.sym} 4520 1800 0 1 {name=l210 lab=vdd}
-T {nfin=1} 4460 1845 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 4460 1845 0 0 0.2 0.2 {}
 C {capa.sym} 4520 2000 0 0 {name=Ctrimp0 value="\{22e-18*cfac\}" m=1}
 C {lab_pin.sym} 4520 1970 0 1 {name=l211 lab=op}
 C {lab_pin.sym} 4520 2030 0 1 {name=l212 lab=m0}
@@ -378,7 +378,7 @@ C {lab_pin.sym} 5420 170 0 1 {name=l219 lab=tb1}
 C {lab_pin.sym} 5380 200 0 0 {name=l220 lab=trim1}
 C {lab_pin.sym} 5420 230 0 1 {name=l221 lab=vss}
 C {lab_pin.sym} 5420 200 0 1 {name=l222 lab=vss}
-T {nfin=1} 5360 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 5360 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5400 400 0 0 {name=Nm1fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 5420 370 0 1 {name=l223 lab=m1}
 C {lab_pin.sym} 5380 400 0 0 {name=l224 lab=trim1}
@@ -390,7 +390,7 @@ C {lab_pin.sym} 5420 570 0 1 {name=l227 lab=m1}
 C {lab_pin.sym} 5380 600 0 0 {name=l228 lab=tb1}
 C {lab_pin.sym} 5420 630 0 1 {name=l229 lab=kf}
 C {lab_pin.sym} 5420 600 0 1 {name=l230 lab=vdd}
-T {nfin=1} 5360 645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 5360 645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5400 800 0 0 {name=Nm1rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 5420 770 0 1 {name=l231 lab=m1}
 C {lab_pin.sym} 5380 800 0 0 {name=l232 lab=tb1}
@@ -402,7 +402,7 @@ C {lab_pin.sym} 5420 970 0 1 {name=l235 lab=m1}
 C {lab_pin.sym} 5380 1000 0 0 {name=l236 lab=trim1}
 C {lab_pin.sym} 5420 1030 0 1 {name=l237 lab=kr}
 C {lab_pin.sym} 5420 1000 0 1 {name=l238 lab=vdd}
-T {nfin=1} 5360 1045 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 5360 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5400 1200 0 0 {name=Nk1rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 5420 1170 0 1 {name=l239 lab=k1}
 C {lab_pin.sym} 5380 1200 0 0 {name=l240 lab=trim1}
@@ -414,19 +414,19 @@ C {lab_pin.sym} 5420 1370 0 1 {name=l243 lab=k1}
 C {lab_pin.sym} 5380 1400 0 0 {name=l244 lab=tb1}
 C {lab_pin.sym} 5420 1430 0 1 {name=l245 lab=kr}
 C {lab_pin.sym} 5420 1400 0 1 {name=l246 lab=vdd}
-T {nfin=1} 5360 1445 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 5360 1445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 5400 1600 0 0 {name=Nk1fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 5420 1570 0 1 {name=l247 lab=k1}
 C {lab_pin.sym} 5380 1600 0 0 {name=l248 lab=tb1}
 C {lab_pin.sym} 5420 1630 0 1 {name=l249 lab=kf}
 C {lab_pin.sym} 5420 1600 0 1 {name=l250 lab=vss}
-T {nfin=1} 5360 1645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 5360 1645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 5400 1800 0 0 {name=Nk1fp model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 5420 1770 0 1 {name=l251 lab=k1}
 C {lab_pin.sym} 5380 1800 0 0 {name=l252 lab=trim1}
 C {lab_pin.sym} 5420 1830 0 1 {name=l253 lab=kf}
 C {lab_pin.sym} 5420 1800 0 1 {name=l254 lab=vdd}
-T {nfin=1} 5360 1845 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 5360 1845 0 0 0.2 0.2 {}
 C {capa.sym} 5420 2000 0 0 {name=Ctrimp1 value="\{44e-18*cfac\}" m=1}
 C {lab_pin.sym} 5420 1970 0 1 {name=l255 lab=op}
 C {lab_pin.sym} 5420 2030 0 1 {name=l256 lab=m1}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 6320 170 0 1 {name=l263 lab=tb2}
 C {lab_pin.sym} 6280 200 0 0 {name=l264 lab=trim2}
 C {lab_pin.sym} 6320 230 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 6320 200 0 1 {name=l266 lab=vss}
-T {nfin=1} 6260 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 6260 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 6300 400 0 0 {name=Nm2fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 6320 370 0 1 {name=l267 lab=m2}
 C {lab_pin.sym} 6280 400 0 0 {name=l268 lab=trim2}
@@ -459,7 +459,7 @@ C {lab_pin.sym} 6320 570 0 1 {name=l271 lab=m2}
 C {lab_pin.sym} 6280 600 0 0 {name=l272 lab=tb2}
 C {lab_pin.sym} 6320 630 0 1 {name=l273 lab=kf}
 C {lab_pin.sym} 6320 600 0 1 {name=l274 lab=vdd}
-T {nfin=1} 6260 645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 6260 645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 6300 800 0 0 {name=Nm2rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 6320 770 0 1 {name=l275 lab=m2}
 C {lab_pin.sym} 6280 800 0 0 {name=l276 lab=tb2}
@@ -471,7 +471,7 @@ C {lab_pin.sym} 6320 970 0 1 {name=l279 lab=m2}
 C {lab_pin.sym} 6280 1000 0 0 {name=l280 lab=trim2}
 C {lab_pin.sym} 6320 1030 0 1 {name=l281 lab=kr}
 C {lab_pin.sym} 6320 1000 0 1 {name=l282 lab=vdd}
-T {nfin=1} 6260 1045 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 6260 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 6300 1200 0 0 {name=Nk2rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 6320 1170 0 1 {name=l283 lab=k2}
 C {lab_pin.sym} 6280 1200 0 0 {name=l284 lab=trim2}
@@ -483,19 +483,19 @@ C {lab_pin.sym} 6320 1370 0 1 {name=l287 lab=k2}
 C {lab_pin.sym} 6280 1400 0 0 {name=l288 lab=tb2}
 C {lab_pin.sym} 6320 1430 0 1 {name=l289 lab=kr}
 C {lab_pin.sym} 6320 1400 0 1 {name=l290 lab=vdd}
-T {nfin=1} 6260 1445 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 6260 1445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 6300 1600 0 0 {name=Nk2fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 6320 1570 0 1 {name=l291 lab=k2}
 C {lab_pin.sym} 6280 1600 0 0 {name=l292 lab=tb2}
 C {lab_pin.sym} 6320 1630 0 1 {name=l293 lab=kf}
 C {lab_pin.sym} 6320 1600 0 1 {name=l294 lab=vss}
-T {nfin=1} 6260 1645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 6260 1645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 6300 1800 0 0 {name=Nk2fp model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 6320 1770 0 1 {name=l295 lab=k2}
 C {lab_pin.sym} 6280 1800 0 0 {name=l296 lab=trim2}
 C {lab_pin.sym} 6320 1830 0 1 {name=l297 lab=kf}
 C {lab_pin.sym} 6320 1800 0 1 {name=l298 lab=vdd}
-T {nfin=1} 6260 1845 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 6260 1845 0 0 0.2 0.2 {}
 C {capa.sym} 6320 2000 0 0 {name=Ctrimp2 value="\{88e-18*cfac\}" m=1}
 C {lab_pin.sym} 6320 1970 0 1 {name=l299 lab=op}
 C {lab_pin.sym} 6320 2030 0 1 {name=l300 lab=m2}
@@ -516,7 +516,7 @@ C {lab_pin.sym} 7220 170 0 1 {name=l307 lab=tb3}
 C {lab_pin.sym} 7180 200 0 0 {name=l308 lab=trim3}
 C {lab_pin.sym} 7220 230 0 1 {name=l309 lab=vss}
 C {lab_pin.sym} 7220 200 0 1 {name=l310 lab=vss}
-T {nfin=1} 7160 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 7160 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 7200 400 0 0 {name=Nm3fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 7220 370 0 1 {name=l311 lab=m3}
 C {lab_pin.sym} 7180 400 0 0 {name=l312 lab=trim3}
@@ -528,7 +528,7 @@ C {lab_pin.sym} 7220 570 0 1 {name=l315 lab=m3}
 C {lab_pin.sym} 7180 600 0 0 {name=l316 lab=tb3}
 C {lab_pin.sym} 7220 630 0 1 {name=l317 lab=kf}
 C {lab_pin.sym} 7220 600 0 1 {name=l318 lab=vdd}
-T {nfin=1} 7160 645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 7160 645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 7200 800 0 0 {name=Nm3rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 7220 770 0 1 {name=l319 lab=m3}
 C {lab_pin.sym} 7180 800 0 0 {name=l320 lab=tb3}
@@ -540,7 +540,7 @@ C {lab_pin.sym} 7220 970 0 1 {name=l323 lab=m3}
 C {lab_pin.sym} 7180 1000 0 0 {name=l324 lab=trim3}
 C {lab_pin.sym} 7220 1030 0 1 {name=l325 lab=kr}
 C {lab_pin.sym} 7220 1000 0 1 {name=l326 lab=vdd}
-T {nfin=1} 7160 1045 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 7160 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 7200 1200 0 0 {name=Nk3rn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 7220 1170 0 1 {name=l327 lab=k3}
 C {lab_pin.sym} 7180 1200 0 0 {name=l328 lab=trim3}
@@ -552,19 +552,19 @@ C {lab_pin.sym} 7220 1370 0 1 {name=l331 lab=k3}
 C {lab_pin.sym} 7180 1400 0 0 {name=l332 lab=tb3}
 C {lab_pin.sym} 7220 1430 0 1 {name=l333 lab=kr}
 C {lab_pin.sym} 7220 1400 0 1 {name=l334 lab=vdd}
-T {nfin=1} 7160 1445 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 7160 1445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 7200 1600 0 0 {name=Nk3fn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 7220 1570 0 1 {name=l335 lab=k3}
 C {lab_pin.sym} 7180 1600 0 0 {name=l336 lab=tb3}
 C {lab_pin.sym} 7220 1630 0 1 {name=l337 lab=kf}
 C {lab_pin.sym} 7220 1600 0 1 {name=l338 lab=vss}
-T {nfin=1} 7160 1645 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 7160 1645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 7200 1800 0 0 {name=Nk3fp model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 7220 1770 0 1 {name=l339 lab=k3}
 C {lab_pin.sym} 7180 1800 0 0 {name=l340 lab=trim3}
 C {lab_pin.sym} 7220 1830 0 1 {name=l341 lab=kf}
 C {lab_pin.sym} 7220 1800 0 1 {name=l342 lab=vdd}
-T {nfin=1} 7160 1845 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 7160 1845 0 0 0.2 0.2 {}
 C {capa.sym} 7220 2000 0 0 {name=Ctrimp3 value="\{176e-18*cfac\}" m=1}
 C {lab_pin.sym} 7220 1970 0 1 {name=l343 lab=op}
 C {lab_pin.sym} 7220 2030 0 1 {name=l344 lab=m3}
@@ -585,7 +585,7 @@ C {lab_pin.sym} 8120 170 0 1 {name=l351 lab=tb4}
 C {lab_pin.sym} 8080 200 0 0 {name=l352 lab=trim4}
 C {lab_pin.sym} 8120 230 0 1 {name=l353 lab=vss}
 C {lab_pin.sym} 8120 200 0 1 {name=l354 lab=vss}
-T {nfin=1} 8060 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 8060 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 8100 400 0 0 {name=Nm4fn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 8120 370 0 1 {name=l355 lab=m4}
 C {lab_pin.sym} 8080 400 0 0 {name=l356 lab=trim4}
@@ -597,7 +597,7 @@ C {lab_pin.sym} 8120 570 0 1 {name=l359 lab=m4}
 C {lab_pin.sym} 8080 600 0 0 {name=l360 lab=tb4}
 C {lab_pin.sym} 8120 630 0 1 {name=l361 lab=kf}
 C {lab_pin.sym} 8120 600 0 1 {name=l362 lab=vdd}
-T {nfin=2} 8060 645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 8060 645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 8100 800 0 0 {name=Nm4rn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 8120 770 0 1 {name=l363 lab=m4}
 C {lab_pin.sym} 8080 800 0 0 {name=l364 lab=tb4}
@@ -609,7 +609,7 @@ C {lab_pin.sym} 8120 970 0 1 {name=l367 lab=m4}
 C {lab_pin.sym} 8080 1000 0 0 {name=l368 lab=trim4}
 C {lab_pin.sym} 8120 1030 0 1 {name=l369 lab=kr}
 C {lab_pin.sym} 8120 1000 0 1 {name=l370 lab=vdd}
-T {nfin=2} 8060 1045 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 8060 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 8100 1200 0 0 {name=Nk4rn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 8120 1170 0 1 {name=l371 lab=k4}
 C {lab_pin.sym} 8080 1200 0 0 {name=l372 lab=trim4}
@@ -621,19 +621,19 @@ C {lab_pin.sym} 8120 1370 0 1 {name=l375 lab=k4}
 C {lab_pin.sym} 8080 1400 0 0 {name=l376 lab=tb4}
 C {lab_pin.sym} 8120 1430 0 1 {name=l377 lab=kr}
 C {lab_pin.sym} 8120 1400 0 1 {name=l378 lab=vdd}
-T {nfin=2} 8060 1445 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 8060 1445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 8100 1600 0 0 {name=Nk4fn model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 8120 1570 0 1 {name=l379 lab=k4}
 C {lab_pin.sym} 8080 1600 0 0 {name=l380 lab=tb4}
 C {lab_pin.sym} 8120 1630 0 1 {name=l381 lab=kf}
 C {lab_pin.sym} 8120 1600 0 1 {name=l382 lab=vss}
-T {nfin=2} 8060 1645 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 8060 1645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 8100 1800 0 0 {name=Nk4fp model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 8120 1770 0 1 {name=l383 lab=k4}
 C {lab_pin.sym} 8080 1800 0 0 {name=l384 lab=trim4}
 C {lab_pin.sym} 8120 1830 0 1 {name=l385 lab=kf}
 C {lab_pin.sym} 8120 1800 0 1 {name=l386 lab=vdd}
-T {nfin=2} 8060 1845 0 0 0.2 0.2 {}
+T {nfin=2: as its partner} 8060 1845 0 0 0.2 0.2 {}
 C {capa.sym} 8120 2000 0 0 {name=Ctrimp4 value="\{352e-18*cfac\}" m=1}
 C {lab_pin.sym} 8120 1970 0 1 {name=l387 lab=op}
 C {lab_pin.sym} 8120 2030 0 1 {name=l388 lab=m4}
@@ -654,7 +654,7 @@ C {lab_pin.sym} 9020 170 0 1 {name=l395 lab=tb5}
 C {lab_pin.sym} 8980 200 0 0 {name=l396 lab=trim5}
 C {lab_pin.sym} 9020 230 0 1 {name=l397 lab=vss}
 C {lab_pin.sym} 9020 200 0 1 {name=l398 lab=vss}
-T {nfin=1} 8960 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} 8960 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 9000 400 0 0 {name=Nm5fn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 9020 370 0 1 {name=l399 lab=m5}
 C {lab_pin.sym} 8980 400 0 0 {name=l400 lab=trim5}
@@ -666,7 +666,7 @@ C {lab_pin.sym} 9020 570 0 1 {name=l403 lab=m5}
 C {lab_pin.sym} 8980 600 0 0 {name=l404 lab=tb5}
 C {lab_pin.sym} 9020 630 0 1 {name=l405 lab=kf}
 C {lab_pin.sym} 9020 600 0 1 {name=l406 lab=vdd}
-T {nfin=4} 8960 645 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 8960 645 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 9000 800 0 0 {name=Nm5rn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 9020 770 0 1 {name=l407 lab=m5}
 C {lab_pin.sym} 8980 800 0 0 {name=l408 lab=tb5}
@@ -678,7 +678,7 @@ C {lab_pin.sym} 9020 970 0 1 {name=l411 lab=m5}
 C {lab_pin.sym} 8980 1000 0 0 {name=l412 lab=trim5}
 C {lab_pin.sym} 9020 1030 0 1 {name=l413 lab=kr}
 C {lab_pin.sym} 9020 1000 0 1 {name=l414 lab=vdd}
-T {nfin=4} 8960 1045 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 8960 1045 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 9000 1200 0 0 {name=Nk5rn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 9020 1170 0 1 {name=l415 lab=k5}
 C {lab_pin.sym} 8980 1200 0 0 {name=l416 lab=trim5}
@@ -690,19 +690,19 @@ C {lab_pin.sym} 9020 1370 0 1 {name=l419 lab=k5}
 C {lab_pin.sym} 8980 1400 0 0 {name=l420 lab=tb5}
 C {lab_pin.sym} 9020 1430 0 1 {name=l421 lab=kr}
 C {lab_pin.sym} 9020 1400 0 1 {name=l422 lab=vdd}
-T {nfin=4} 8960 1445 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 8960 1445 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 9000 1600 0 0 {name=Nk5fn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 9020 1570 0 1 {name=l423 lab=k5}
 C {lab_pin.sym} 8980 1600 0 0 {name=l424 lab=tb5}
 C {lab_pin.sym} 9020 1630 0 1 {name=l425 lab=kf}
 C {lab_pin.sym} 9020 1600 0 1 {name=l426 lab=vss}
-T {nfin=4} 8960 1645 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 8960 1645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 9000 1800 0 0 {name=Nk5fp model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 9020 1770 0 1 {name=l427 lab=k5}
 C {lab_pin.sym} 8980 1800 0 0 {name=l428 lab=trim5}
 C {lab_pin.sym} 9020 1830 0 1 {name=l429 lab=kf}
 C {lab_pin.sym} 9020 1800 0 1 {name=l430 lab=vdd}
-T {nfin=4} 8960 1845 0 0 0.2 0.2 {}
+T {nfin=4: as its partner} 8960 1845 0 0 0.2 0.2 {}
 C {capa.sym} 9020 2000 0 0 {name=Ctrimp5 value="\{704e-18*cfac\}" m=1}
 C {lab_pin.sym} 9020 1970 0 1 {name=l431 lab=op}
 C {lab_pin.sym} 9020 2030 0 1 {name=l432 lab=m5}

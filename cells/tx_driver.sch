@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=enb}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {nfin=1} -40 245 0 0 0.2 0.2 {}
+T {nfin=1: as its partner} -40 245 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 400 0 0 0 {name=N3 model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=u}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=din}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 420 570 0 1 {name=l21 lab=m1}
 C {lab_pin.sym} 380 600 0 0 {name=l22 lab=en}
 C {lab_pin.sym} 420 630 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l24 lab=vss}
-T {nfin=3} 360 645 0 0 0.2 0.2 {}
+T {nfin=3: as its partner} 360 645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 800 0 0 0 {name=N7 model=pmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=m2}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=din}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 820 170 0 1 {name=l29 lab=v}
 C {lab_pin.sym} 780 200 0 0 {name=l30 lab=enb}
 C {lab_pin.sym} 820 230 0 1 {name=l31 lab=m2}
 C {lab_pin.sym} 820 200 0 1 {name=l32 lab=vdd}
-T {nfin=6} 760 245 0 0 0.2 0.2 {}
+T {nfin=6: as its partner} 760 245 0 0 0.2 0.2 {}
 C {sym/nfet.sym} 800 400 0 0 {name=N9 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 820 370 0 1 {name=l33 lab=v}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=din}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 1220 170 0 1 {name=l45 lab=u1}
 C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=u}
 C {lab_pin.sym} 1220 230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l48 lab=vss}
-T {nfin=14} 1160 245 0 0 0.2 0.2 {}
+T {nfin=14: as its partner} 1160 245 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1200 400 0 0 {name=N13 model=pmos_slvt l=20n nfin=14}
 C {lab_pin.sym} 1220 370 0 1 {name=l49 lab=v1}
 C {lab_pin.sym} 1180 400 0 0 {name=l50 lab=v}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l53 lab=v1}
 C {lab_pin.sym} 1180 600 0 0 {name=l54 lab=v}
 C {lab_pin.sym} 1220 630 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l56 lab=vss}
-T {nfin=14} 1160 645 0 0 0.2 0.2 {}
+T {nfin=14: as its partner} 1160 645 0 0 0.2 0.2 {}
 C {sym/pfet.sym} 1600 0 0 0 {name=N15 model=pmos_slvt l=20n nfin=70}
 C {lab_pin.sym} 1620 -30 0 1 {name=l57 lab=gp}
 C {lab_pin.sym} 1580 0 0 0 {name=l58 lab=u1}
