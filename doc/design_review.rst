@@ -61,7 +61,7 @@ time only.
      - One update per 8 word clocks on votes that saw the last step; margins at the lock
        code ±1.
      - ``blocks`` margins at the lock code −1 and +1 (worst of the two): 1.78 / 1.53 /
-       3.23 ps of dither at tt / ss / ff inside margins of 0.227 / 0.202 / 0.289 UI on
+       3.23 ps of dither at tt / ss / ff inside margins of 0.262 / 0.202 / 0.289 UI on
        the worse side (model of commit 5c454ce on the characterisation of the lane runs of commit 66f9207).
        The code range after lock in the ``logic`` bench is not built yet.
    * - F8

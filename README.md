@@ -65,7 +65,7 @@ runs made.
 | summer eye at the regeneration instant, four samplers pooled | 133.9 mV | 125.2 mV | 129.5 mV | ≥ 40 mV at ss |
 | the same, each data sampler | 186–295 mV | 168–263 mV | 186–292 mV | |
 | eye at the regeneration pair's input (sp − sn) | 468.6 mV | 402.3 mV | 486.1 mV | |
-| timing margin, left / right, at 1e-12 (model) | 0.326 / 0.227 UI | 0.312 / 0.202 UI | 0.340 / 0.289 UI | ≥ 0.15 UI each |
+| timing margin, left / right, at 1e-12 (model) | 0.361 / 0.262 UI | 0.312 / 0.202 UI | 0.340 / 0.289 UI | ≥ 0.15 UI each |
 | model's eye at the summer output against the lane's | 741 mV, 454 % off | 582 mV, 365 % off | 820 mV, 533 % off | within 20 %; **not met** |
 | lock point against the model's (edge votes) | −1.10 ps | −1.42 ps | +0.45 ps | ≤ 2.5 ps (own row) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
