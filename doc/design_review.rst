@@ -24,8 +24,8 @@ time only.
      - Return loss at ss with 80 fF of receiver beside the pad: RL 9.7 dB.
      - critical
      - Receiver budget 60 fF at ss (6 fF a summer, 12 fF for termination and wires).
-     - ``pad`` bench at every corner. Met in the CI ``signoff run`` of commit 8ca8363:
-       13.36 / 11.69 / 14.19 dB at tt / ss / ff, receiver 29.5 / 26.5 / 30.5 fF.
+     - ``pad`` bench at every corner. Met in a ``.ci/run`` on a clean clone of commit
+       3c42670: 13.15 / 11.66 / 14.14 dB at tt / ss / ff, receiver 27.2 / 26.1 / 29.9 fF.
    * - F2
      - A shunt calibration switch fights 25 Ω of line: every decision has one sign.
      - critical

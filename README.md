@@ -75,10 +75,10 @@ runs made.
 | whole-lane transient of the bench | 14.925 ns | 14.925 ns | 14.925 ns | ≤ 15 ns |
 
 The tt energy splits into driver 0.026, termination 0.144, samplers 0.022, clock path
-0.042 and retimer 0.006 pJ/bit. The return loss is from the CI `signoff run` of commit
-8ca8363, before this milestone's circuit changes: 13.36 / 11.69 / 14.19 dB at tt / ss / ff
-(≥ 10 dB), with 29.5 / 26.5 / 30.5 fF of receiver beside the pad; the 12 dB stretch bar is
-missed at ss.
+0.042 and retimer 0.006 pJ/bit. The return loss is from the `pad` bench in a whole `.ci/run` on a clean clone of commit
+3c42670: 13.15 / 11.66 / 14.14 dB at tt / ss / ff (≥ 10 dB), with 27.2 / 26.1 / 29.9 fF of
+receiver beside the pad, and 11.64 dB at ss with every wire load doubled; the 12 dB stretch
+bar is missed at ss.
 
 The 20 Gb/s stretch row is not measured: the blocks bench's summer decks stop at a 200 ps
 clock period (design failures). The rows with every wire load doubled are run by signoff

@@ -19,7 +19,7 @@ opens during offset calibration.
 | one summer, clock low | 2.83–3.09 fF | 2.49–2.67 fF | 3.21–3.59 fF | `make deck-sampler_cap`, commit 1cf761e |
 | one summer, clock high | 3.17–4.53 fF | 2.56–2.71 fF | 4.21–5.54 fF | same |
 | one summer, calibration (switch open) | 0.36 fF | 0.34 fF | 0.38 fF | same |
-| whole receiver beside the pad, four samplers evaluating | 29.5 fF | 26.5 fF | 30.5 fF | `pad` bench in the CI `signoff run` of commit 8ca8363 |
+| whole receiver beside the pad, four samplers evaluating | 27.2 fF | 26.1 fF | 29.9 fF | `pad` bench in a `.ci/run` on a clean clone of commit 3c42670 |
 
 The summer figures include the calibration shunt widened from 2 to 16 fins (see the
 design failures); the earlier figures, taken before it, were 0.2 to 0.3 fF lower. The range runs over the pad at

@@ -329,3 +329,10 @@ seed of its own.
 its last code set, inside the bench's clock buffer; the old deck never checked its log.
 The deck now carries the 1 TΩ shunt on every node that the other decks carry, and its
 figures move by less than 0.0001 mV.
+
+## Aperture steps too narrow at ss with doubled wires (open)
+With every wire load doubled at ss, the blocks bench stopped: its input steps, placed from
+−14 to 20 ps around the expected aperture, reached only 0.82 of the output swing, so they
+did not span the summer's window (`.ci/run` on a clean clone of commit 3c42670). The
+doubled-wire rows are stretch rows, so signoff notes them as not measured. Still open: the
+step range must follow the measured window.
