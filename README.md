@@ -108,9 +108,11 @@ with the bits sent under one alignment shared by the four data samplers and a fi
 (op − on > 0 is a one). The model is described in `doc/model.md`; the RTL training replaces
 the model's codes in a later milestone.
 
-The eye plot below is from a standalone `make lane` run at tt of commit d537a2e, with the
-first-cut sampler and the bench's own code search (eye 305 mV, 0 errors in 128 bits); it
-has not been redrawn since.
+The eye plot below is drawn by the checker (`--png`, as `make lane` does) from the tt lane
+bench's waveforms in a `.ci/run` on a clean clone of commit 3c42670: the pad over two UI,
+and op − on of the four data samplers from their sampling clock. The ones peak about 7 ps
+after the clock and then fall toward zero before the regeneration instant, which is the
+model-match failure described above.
 
 ![eye at tt](doc/eye_tt.png)
 
