@@ -111,8 +111,8 @@ the model's codes in a later milestone.
 The eye plot below is drawn by the checker (`--png`, as `make lane` does) from the tt lane
 bench's waveforms in a `.ci/run` on a clean clone of commit 3c42670: the pad over two UI,
 and op − on of the four data samplers from their sampling clock. The ones peak about 7 ps
-after the clock and then fall toward zero before the regeneration instant, which is the
-model-match failure described above.
+after the clock and are falling fast at the regeneration instant, about 19 ps after it,
+which is the model-match failure described above.
 
 ![eye at tt](doc/eye_tt.png)
 
