@@ -189,8 +189,10 @@ time only.
      - major
      - At most 15 ns of whole-lane transient a lane bench at a 1 ps step, no search runs.
      - Alone on a shared machine (load 8–10): ``lane`` 28–31 min with 3 workers,
-       ``blocks`` 8–10 min with 3–4 workers (lane runs of commit 66f9207). The CI time is in the
-       closing note of the milestone.
+       ``blocks`` 8–10 min with 3–4 workers (lane runs of commit 66f9207). A whole ``.ci/run``
+       on a clean clone of commit 3c42670 took 4540 s (76 min), over the 60 min aim and
+       under the 120 min limit: each 16 Gb/s ``lane`` bench 56–58 min under that load,
+       ``blocks`` 15–21 min, ``pad`` 19–31 min, the planted slip 8 min. **Not met.**
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.

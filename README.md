@@ -90,7 +90,10 @@ regeneration instant, and at the trained tap code the tap's late charge pulls th
 toward zero, which the model's static transfer, measured at tap code 0, does not hold.
 The edge samplers sit up to 2 ps off their data midpoints in the lane's own mismatch,
 from interpolator and converter mismatch at the trained code (0.02 to 0.07 ps without
-mismatch). The interpolator, offset and logic rows are not built yet.
+mismatch). The interpolator, offset and logic rows are not built yet. The planted circuit slip
+(`tests/faults/driver_resistor_decade.patch`, the driver's series resistor a decade small)
+fails the right margin at ss, but at tt the blocks bench stops on it, which is no catch,
+so it stands in `signoff/pending` as a listed miss.
 
 ## How the lane finds its codes
 
