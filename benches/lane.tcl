@@ -386,6 +386,16 @@ proc model_figure {figures key} {
     return [dict get $figures $key]
 }
 
+# Each IP supply's charge over the measured window, by the part it feeds
+proc run_charges {m} {
+    set charges {}
+    foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
+        if {![dict exists $m q_$supply]} { fail "lane: no charge of $supply in the run's log" }
+        dict set charges $part [dict get $m q_$supply]
+    }
+    return $charges
+}
+
 proc bench_lane {} {
     set py $::root/benches/lane_check.py
 
@@ -465,12 +475,7 @@ proc bench_lane {} {
     puts [phase_figures $run $from]
 
     # energy from the IP's own supplies over the checked window
-    set charges {}
-    foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
-        if {![dict exists $m q_$supply]} { fail "lane: no charge of $supply in the run's log" }
-        dict set charges $part [dict get $m q_$supply]
-    }
-    puts [energy_figures $charges $::vdd [expr {$stop - $from}] $::gbps]
+    puts [energy_figures [run_charges $m] $::vdd [expr {$stop - $from}] $::gbps]
 
     # the model at the lane's own codes and pattern
     set model_eye [model_figure [figures [python -m model eye $char --code $code --tap $tap --edge-tap $etap --skew=$skew]] model_eye_mv]
@@ -519,13 +524,5 @@ proc bench_phases {} {
     puts "pi_code = [dict get $options code]"
     puts "dfe_tap = [dict get $options dtap]"
     puts [phase_figures $run $::warm]
-    set m [measures $run]
-    set total 0.0
-    foreach {supply part} {vtx driver vterm termination vsmp samplers vclk clock_path vrt retime} {
-        set power [expr {-[dict get $m q_$supply] * $::vdd / $::phase_span}]
-        set energy [expr {$power / ($::gbps * 1e9) * 1e12}]
-        set total [expr {$total + $energy}]
-        puts "energy_${part}_pj_bit = [format %.4f $energy]"
-    }
-    puts "energy_pj_bit = [format %.4f $total]"
+    puts [energy_figures [run_charges [measures $run]] $::vdd $::phase_span $::gbps]
 }
