@@ -154,6 +154,32 @@ proc run_all {runs} {
     foreach run $runs { check_log $run }
 }
 
+# ngspice 45 can land one rounding step (about 1e-24 s) short of tstop and
+# then abort on a step below its minimum, with every point up to tstop already
+# computed ("Timestep too small; time = tstop").  Such a log loses that abort
+# and the batch-mode complaint that follows it (ngspice then exits 1), and says
+# so on stderr; an abort anywhere else stays in the log.
+proc last_point_abort {run log} {
+    set pattern {doAnalyses: TRAN:\s+Timestep too small; time = ([-0-9.eE+]+), timestep = ([-0-9.eE+]+)[^\n]*\n}
+    if {![regexp $pattern $log hit at step]} { return $log }
+    set deck [file join $run deck.sp]
+    if {![file readable $deck]} { return $log }
+    set f [open $deck]
+    set text [read $f]
+    close $f
+    if {![regexp -line {^tran\s+\S+\s+(\S+)} $text -> tstop]} { return $log }
+    if {![string is double -strict $tstop] || $tstop <= 0} { return $log }
+    if {abs($at - $tstop) > 1e-6 * $tstop || $step > 1e-21} { return $log }
+    set tail {tran simulation\(s\) aborted\n}
+    set empty {Error: incomplete or empty netlist\n\s*or no "\.plot", "\.print", or "\.fourier" lines in batch mode;\nno simulations run!\n?}
+    if {![regsub -- "$pattern\\s*$tail" $log "" log]} { return $log }
+    regsub -- $empty $log "" log
+    # ngspice exits 1 after it ("no simulations run")
+    set ::last_point($run) 1
+    puts stderr "sieslice: [file tail $run]: ngspice stopped one rounding step ($step s) short of tstop $tstop s; every point before it was computed"
+    return $log
+}
+
 # A run counts only when ngspice reached the deck's last line.
 proc check_log {run} {
     set path [file join $run run.log]
@@ -161,6 +187,8 @@ proc check_log {run} {
     set f [open $path]
     set log [read $f]
     close $f
+    unset -nocomplain ::last_point($run)
+    set log [last_point_abort $run $log]
     foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
         if {[regexp -line "^.*$pattern.*$" $log hit]} {
             fail "$run: ngspice: [string trim $hit]"
@@ -169,7 +197,9 @@ proc check_log {run} {
     if {![regexp {sieslice run complete} $log]} {
         fail "$run: the run did not reach its end (see run.log)"
     }
-    if {$::status($run) ne "ok"} { fail "$run: ngspice exited with an error" }
+    if {$::status($run) ne "ok" && ![info exists ::last_point($run)]} {
+        fail "$run: ngspice exited with an error"
+    }
 }
 
 # CPU seconds (user and system) of a finished run's ngspice

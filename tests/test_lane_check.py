@@ -328,6 +328,44 @@ def test_log_check_fails_a_bad_run(tmp_path, log, status):
     assert out.returncode != 0 and "passed" not in out.stdout
 
 
+ABORT = ('doAnalyses: TRAN:  Timestep too small; time = {at}, timestep = {step}: trouble with node "ven#branch"\n'
+         "\n\ntran simulation(s) aborted\n")
+EMPTY = ('Error: incomplete or empty netlist\n       or no ".plot", ".print", or ".fourier" lines in batch mode;\n'
+         "no simulations run!\n")
+
+
+def abort_check(tmp_path, at, step, tstop="1.20000e-08", empty=True):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "deck.sp").write_text(f"* deck\n.control\ntran 1.0000e-12 {tstop} 0 1.0000e-12 uic\n.endc\n.end\n")
+    log = "Doing analysis at TEMP = 25\n" + ABORT.format(at=at, step=step) + "sieslice run complete\n"
+    if empty:
+        log += EMPTY
+    (run / "run.log").write_text(log)
+    return tcl(f"set ::status({run}) exit\ncheck_log {run}\nputs passed")
+
+
+def test_log_check_passes_an_abort_one_rounding_step_short_of_tstop(tmp_path):
+    out = abort_check(tmp_path, "1.2e-08", "1.25e-24")
+    assert out.returncode == 0 and "passed" in out.stdout, out.stderr
+    assert "short of tstop" in out.stderr
+
+
+@pytest.mark.parametrize("at, step, tstop", [
+    ("1.1e-08", "1.25e-24", "1.20000e-08"),    # before the end
+    ("1.2e-08", "1.25e-18", "1.20000e-08"),    # a real collapse at the end
+    ("1.2e-08", "1.25e-24", "12n"),            # tstop the check cannot read
+])
+def test_log_check_fails_any_other_abort(tmp_path, at, step, tstop):
+    out = abort_check(tmp_path, at, step, tstop)
+    assert out.returncode != 0 and "passed" not in out.stdout
+
+
+def test_log_check_fails_an_exit_without_the_last_point_abort(tmp_path):
+    out = log_check(tmp_path, GOOD_LOG + EMPTY, "exit")
+    assert out.returncode != 0 and "passed" not in out.stdout
+
+
 def test_energy_per_bit_from_charge():
     # 1 pC from 0.7 V over 1 ns is 0.7 mW; at 16 Gb/s 0.04375 pJ a bit
     out = tcl("puts [energy_figures {driver -1e-12 samplers -2e-12} 0.7 1e-9 16]")
