@@ -158,9 +158,37 @@ def write_samples(values, ui):
     return [round(float(v) * 1e3, 4) for v in np.interp(times, grid, values)]
 
 
+def superposition(loaded, pulse, victim_gin, pattern, summer, gin, launch, ui):
+    """F10: the pattern run against the sum of its pulses, in mV."""
+    pattern_stop = loaded["pattern"][0][-1]
+    pattern_stop = launch + math.floor((pattern_stop - launch) / FINE) * FINE
+    bits = [int(b) for b in pattern]
+    _, measured = difference(loaded["pattern"], loaded["base"], summer, launch, pattern_stop)
+    predicted = superpose(pulse, bits, ui, len(measured))
+    error = np.max(np.abs(measured - predicted))
+    peak = np.max(np.abs(measured))
+    # at the pulse's peak and each UI from it, where a sampler reads it
+    cursor = int(np.argmax(pulse))
+    n_ui = int(round(ui / FINE))
+    instants = np.arange(cursor % n_ui, len(measured), n_ui)
+    error_samples = np.max(np.abs(measured - predicted)[instants])
+    # the same at D0's gin, its own kickback included
+    _, measured_gin = difference(loaded["pattern"], loaded["base"], gin, launch, pattern_stop)
+    predicted_gin = superpose(pulse_of(victim_gin, ui), bits, ui, len(measured_gin))
+    error_gin = np.max(np.abs(measured_gin - predicted_gin[:len(measured_gin)]))
+    return {
+        "superposition_gin_error_mv": error_gin * 1e3,
+        "superposition_error_mv": error * 1e3,
+        "superposition_peak_mv": peak * 1e3,
+        "superposition_error_at_samples_mv": error_samples * 1e3,
+    }
+
+
 def pulse_figures(runs, ui, pulse_bit, pattern):
-    loaded = {key: load(runs[key]) for key in
-              ("base", "victim", "aggressor", "pattern", "light_base", "light_step", "light_aggressor")}
+    keys = ["base", "victim", "aggressor", "light_base", "light_step", "light_aggressor"]
+    if pattern:
+        keys.append("pattern")
+    loaded = {key: load(runs[key]) for key in keys}
     launch = pulse_bit * ui
     # The pulses are taken at the pad against the reference, which is gin -
     # gref at DC: gin also carries its own sampler's kickback, which depends
@@ -204,23 +232,7 @@ def pulse_figures(runs, ui, pulse_bit, pattern):
     zero = zero_now + (light_level[-1] - light_now)
     one = zero + final
 
-    # superposition (F10): the pattern run against its pulses
-    pattern_stop = loaded["pattern"][0][-1]
-    pattern_stop = launch + math.floor((pattern_stop - launch) / FINE) * FINE
-    bits = [int(b) for b in pattern]
-    _, measured = difference(loaded["pattern"], loaded["base"], summer, launch, pattern_stop)
-    predicted = superpose(pulse, bits, ui, len(measured))
-    error = np.max(np.abs(measured - predicted))
-    peak = np.max(np.abs(measured))
-    # at the pulse's peak and each UI from it, where a sampler reads it
-    cursor = int(np.argmax(pulse))
-    n_ui = int(round(ui / FINE))
-    instants = np.arange(cursor % n_ui, len(measured), n_ui)
-    error_samples = np.max(np.abs(measured - predicted)[instants])
-    # the same at D0's gin, its own kickback included
-    _, measured_gin = difference(loaded["pattern"], loaded["base"], gin, launch, pattern_stop)
-    predicted_gin = superpose(pulse_of(victim_gin, ui), bits, ui, len(measured_gin))
-    error_gin = np.max(np.abs(measured_gin - predicted_gin[:len(measured_gin)]))
+    checked = superposition(loaded, pulse, victim_gin, pattern, summer, gin, launch, ui) if pattern else {}
 
     # the step's slope each ns after its launch (H5)
     per_ns = int(round(1e-9 / FINE))
@@ -229,6 +241,7 @@ def pulse_figures(runs, ui, pulse_bit, pattern):
         i = k * per_ns
         tail.append(round(float((step[i] - step[i - per_ns // 4]) / 0.25e-9 * 1e-9 * 1e3), 4))
 
+    cursor = int(np.argmax(pulse))
     figures = {
         "pulse_cursor_mv": pulse[cursor] * 1e3,
         "pulse_cursor_ps": cursor * FINE * 1e12,
@@ -247,11 +260,8 @@ def pulse_figures(runs, ui, pulse_bit, pattern):
         "gin_step_apart_mv": np.max(np.abs(victim_gin - victim)) * 1e3,
         "gin_step_apart_median_mv": np.median(np.abs(victim_gin - victim)) * 1e3,
         "gin_data_samplers_apart_mv": np.max(np.abs(victim_gin - victim_gin2)) * 1e3,
-        "superposition_gin_error_mv": error_gin * 1e3,
-        "superposition_error_mv": error * 1e3,
-        "superposition_peak_mv": peak * 1e3,
-        "superposition_error_at_samples_mv": error_samples * 1e3,
     }
+    figures.update(checked)
     block = {
         "source": ("schematic: tx_driver, lane/pkg.sp, pad, rx_term, the whole receiver (eight "
                    "rx_sampler inputs, clocks running at code 0), mismatch-free; pad - ref (the summer "
@@ -268,9 +278,11 @@ def pulse_figures(runs, ui, pulse_bit, pattern):
         "one_level_mv": round(one * 1e3, 3),
         "tail_mv_per_ns": tail,
         "warmup_ns": round(warmup * 1e9, 3),
-        "superposition": {"bits": "".join(str(b) for b in pattern),
-                          "max_error_mv": round(error * 1e3, 3), "peak_mv": round(peak * 1e3, 3)},
     }
+    if pattern:
+        block["superposition"] = {"bits": pattern,
+                                  "max_error_mv": round(checked["superposition_error_mv"], 3),
+                                  "peak_mv": round(checked["superposition_peak_mv"], 3)}
     return block, figures
 
 
@@ -444,18 +456,22 @@ def clock_figures(runs, vdd, ui, seeds):
         "spacing_settling_ps": settling * 1e12,
         "spacing_max_ps": np.max(spacing) * 1e12,
         "edge_offset_max_ps": np.max(np.abs(offsets)) * 1e12,
-        "seed_spacing_min_ps": np.min(seed_spacing) * 1e12,
-        "seed_spacing_max_ps": np.max(seed_spacing) * 1e12,
-        "seed_duty_min_pct": np.min(seed_duty) * 100,
-        "seed_duty_max_pct": np.max(seed_duty) * 100,
-        "seed_duty_settling_pct": duty_settling * 100,
     }
+    if seeds:
+        figures.update({
+            "seed_spacing_min_ps": np.min(seed_spacing) * 1e12,
+            "seed_spacing_max_ps": np.max(seed_spacing) * 1e12,
+            "seed_duty_min_pct": np.min(seed_duty) * 100,
+            "seed_duty_max_pct": np.max(seed_duty) * 100,
+            "seed_duty_settling_pct": duty_settling * 100,
+        })
     block = {
         "source": ("schematic: clock_path; p0 at code 0 and the spacings from the pulse baseline "
                    "(the whole receiver, mismatch-free); the code-dependent part from the clock path "
                    "alone (converter edge per code, one 8 GHz period a code, the mean of a sweep up "
-                   "and a sweep down); seeds: the receiver "
-                   "alone with mm_sigma = 0.01"),
+                   "and a sweep down); "
+                   + ("seeds: the receiver alone with mm_sigma = 0.01" if seeds else
+                      "no mismatch seeds (codes only: the lane bench measures its own phases)")),
         "code_ps": [round(float(v) * 1e12, 4) for v in table],
         "spacing_ps": [round(float(v) * 1e12, 4) for v in spacing],
         "seeds": list(seeds),
@@ -715,7 +731,7 @@ def main(argv):
     args = parser.parse_args(argv)
     runs = dict(item.split("=", 1) for item in args.run)
     ui = 1e-9 / args.gbps
-    seeds = [int(s) for s in args.seeds.split(",")]
+    seeds = [int(s) for s in args.seeds.split(",") if s.strip()]
     try:
         pulse, f_pulse = pulse_figures(runs, ui, args.pulse_bit, args.pattern)
         summer, f_summer = summer_figures(runs, args.vdd, args.cfac, args.temp)

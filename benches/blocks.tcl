@@ -408,19 +408,26 @@ proc seed_run {seed} {
 
 # Runs every deck, writes char.json in $::dir and returns the measurement
 # script's figures (name = value text)
-proc characterise {} {
+# scope full: everything the model's margins need (the blocks bench);
+# scope codes: what its codes need (the lane bench), without the clock's
+# mismatch seeds and the superposition pattern
+proc characterise {{scope full}} {
+    if {$scope ni {full codes}} { fail "characterise: no scope $scope" }
     set start [clock milliseconds]
     set full [expr {$::pulse_bit * $::ui + $::pulse_span}]
+    set seeds [expr {$scope eq "full" ? $::clock_seeds : {}}]
     set runs {}
     # longest first, so the workers finish together
     dict set runs base [pulse_run pulse_base zeros zeros $full]
     dict set runs victim [pulse_run pulse_victim step zeros $full]
     dict set runs aggressor [pulse_run pulse_aggressor zeros step $full]
-    foreach seed $::clock_seeds { dict set runs seed$seed [seed_run $seed] }
+    foreach seed $seeds { dict set runs seed$seed [seed_run $seed] }
     dict set runs code_up [code_run code_up 0 64]
     dict set runs code_down [code_run code_down 64 0]
-    dict set runs pattern [pulse_run pulse_pattern pattern zeros \
-                               [expr {$::pulse_bit * $::ui + $::pattern_span}]]
+    if {$scope eq "full"} {
+        dict set runs pattern [pulse_run pulse_pattern pattern zeros \
+                                   [expr {$::pulse_bit * $::ui + $::pattern_span}]]
+    }
     foreach kind {gain tap_low tap_high aperture_early aperture_late} {
         dict set runs summer_$kind [summer_run $kind $kind]
     }
@@ -436,8 +443,9 @@ proc characterise {} {
     set args [list --out [file join $::dir char.json] --corner $::env(SIGNOFF_CORNER) \
                   --vdd $::vdd --temp $::env(SIGNOFF_TEMP) --gbps $::gbps \
                   --cwire $::env(SIGNOFF_CWIRE) --cfac $::env(SIGNOFF_CFAC) \
-                  --pulse-bit $::pulse_bit --pattern [join $::pattern_bits ""] \
-                  --seeds [join $::clock_seeds ,] --generator [blocks_generator]]
+                  --pulse-bit $::pulse_bit \
+                  --pattern [expr {$scope eq "full" ? [join $::pattern_bits ""] : ""}] \
+                  --seeds [join $seeds ,] --generator [blocks_generator]]
     dict for {key run} $runs { lappend args --run $key=$run }
     set out [python $::root/benches/blocks.py {*}$args]
     append out "\nblocks_runs = [dict size $runs]"

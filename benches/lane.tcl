@@ -399,19 +399,20 @@ proc run_charges {m} {
 proc bench_lane {} {
     set py $::root/benches/lane_check.py
 
-    # the codes: small decks, then the model
-    progress "characterisation: small decks into char.json"
-    characterise
+    # the codes: small decks without the clock's mismatch seeds (the lane
+    # measures its own phases), then the model
+    progress "characterisation: small decks into char.json, codes only"
+    characterise codes
     set char [file join $::dir char.json]
     if {![file readable $char]} { fail "characterise left no $char" }
-    set report [python -m model report $char]
+    set report [python -m model report $char --codes-only]
     set model [figures $report]
     set code [expr {int([model_figure $model pi_code]) % 64}]
     set tap [expr {int([model_figure $model dfe_tap])}]
     set etap [expr {int([model_figure $model edge_tap])}]
     set skew [model_figure $model aggressor_skew_ui]
     set slope [model_figure $model vote_slope_per_ps]
-    foreach key {margin_left_ui margin_right_ui model_eye_mv} { model_figure $model $key }
+    model_figure $model model_eye_mv
     puts "pi_code = $code"
     puts "dfe_tap = $tap"
     puts "edge_tap = $etap"
@@ -472,7 +473,10 @@ proc bench_lane {} {
     puts "lane_ns = [format %.3f [expr {$stop * 1e9}]]"
 
     # phase spacings and edge offsets in the lane's own load and mismatch
-    puts [phase_figures $run $from]
+    set phases [phase_figures $run $from]
+    puts $phases
+    set spacings {}
+    for {set j 0} {$j < 8} {incr j} { lappend spacings [model_figure [figures $phases] phase_spacing_ps_$j] }
 
     # energy from the IP's own supplies over the checked window
     puts [energy_figures [run_charges $m] $::vdd [expr {$stop - $from}] $::gbps]
@@ -492,10 +496,16 @@ proc bench_lane {} {
                            --edge-tap $etap --skew=$skew --slope=$slope]]
     set offset [dict get $lock lock_offset_ps]
     dict for {key value} $lock { puts "$key = $value" }
-    # a lane that samples later than the model has more room before its sampling point
-    set shift [expr {$offset * 1e-12 / $::ui}]
-    puts "margin_left_ui = [format %.4f [expr {[dict get $model margin_left_ui] + $shift}]]"
-    puts "margin_right_ui = [format %.4f [expr {[dict get $model margin_right_ui] - $shift}]]"
+    # the model's margins at the lane's codes, with the lane's own phase error
+    # deducted and its lock offset moving room (later: more on the left)
+    set shifted [figures [python -m model report $char --skew=$skew --spacing-ps [join $spacings ,] \
+                              --lock-offset-ps=$offset]]
+    if {int([model_figure $shifted pi_code]) % 64 != $code || [model_figure $shifted dfe_tap] != $tap} {
+        fail "the model's codes moved between its two reports"
+    }
+    foreach key {margin_left_ui margin_right_ui budget_phase_ps} {
+        puts "$key = [model_figure $shifted $key]"
+    }
 }
 
 # ---------------------------------------------------------------- phases

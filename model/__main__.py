@@ -12,9 +12,21 @@ def progress(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
 
 
+def numbers(text, count, name):
+    try:
+        values = [float(x) for x in text.split(",")]
+    except ValueError:
+        raise ModelError(f"{name} is not a list of numbers: {text!r}") from None
+    if len(values) != count:
+        raise ModelError(f"{name} holds {len(values)} values, expected {count}")
+    return values
+
+
 def report(args):
-    lane = Lane(load(args.char))
-    lines, worst, _ = report_lines(lane, args.skew_steps, progress)
+    lane = Lane(load(args.char, spreads=not (args.codes_only or args.spacing_ps is not None)))
+    skews = None if args.skew is None else [args.skew]
+    spacings = None if args.spacing_ps is None else numbers(args.spacing_ps, 8, "--spacing-ps")
+    lines, worst, _ = report_lines(lane, args.skew_steps, progress, skews, spacings, args.lock_offset_ps)
     print("\n".join(lines))
     if args.png:
         from .plot import bathtub_png
@@ -22,7 +34,7 @@ def report(args):
 
 
 def eye(args):
-    lane = Lane(load(args.char))
+    lane = Lane(load(args.char, spreads=False))
     a = prbs7(PRBS7_PERIOD, AGGRESSOR_SEED)
     model_eye, each = lane.eye(args.code, args.tap, args.edge_tap, args.skew, a=a)
     output, inner = pda_eyes(lane, args.tap, args.skew, args.code)
@@ -49,6 +61,11 @@ def main(argv=None):
     one.add_argument("char")
     one.add_argument("--skew-steps", type=int, default=SKEW_STEPS)
     one.add_argument("--png")
+    one.add_argument("--codes-only", action="store_true",
+                     help="take a file without clock mismatch seeds: codes, no margins")
+    one.add_argument("--skew", type=float, help="this aggressor phase alone (UI)")
+    one.add_argument("--spacing-ps", help="a lane's own eight phase spacings, for its phase error")
+    one.add_argument("--lock-offset-ps", type=float, help="a lane's measured lock offset, for its margins")
     two = sub.add_parser("eye", help="model eye at given codes")
     two.add_argument("char")
     two.add_argument("--code", type=int, required=True)
@@ -62,6 +79,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if getattr(args, "skew_steps", 1) < 1:
         parser.error("--skew-steps must be at least 1")
+    if args.command == "report" and args.lock_offset_ps is not None and args.spacing_ps is None:
+        parser.error("--lock-offset-ps goes with --spacing-ps (a lane's own figures)")
     if args.command == "eye":
         if not 0 <= args.code < 64 or not 0 <= args.tap < 16 or not 0 <= args.edge_tap < 16:
             parser.error("--code is 0..63, --tap and --edge-tap 0..15")

@@ -48,6 +48,11 @@ class Characterisation:
     edge_offset: np.ndarray    # ps, Ek against the midpoint of Dk and D(k+1)
     superposition_error: float  # mV, NaN when the file has none
 
+    @property
+    def spreads(self):
+        """The clock's mismatch spreads are there, so margins can be read."""
+        return len(self.seeds) >= MIN_SEEDS
+
     def tap_mv(self, code):
         """Threshold shift of one DFE tap code, from the measured table."""
         return self.tap_table[np.asarray(code, dtype=int)]
@@ -75,8 +80,12 @@ class Characterisation:
         return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
-def load(path):
-    """Read and validate a characterisation file; CharError says what is wrong."""
+def load(path, spreads=True):
+    """Read and validate a characterisation file; CharError says what is wrong.
+
+    spreads=False also takes a file without the clock's mismatch seeds (the
+    lane bench's codes-only characterisation), which gives codes but no margins.
+    """
     if not os.path.isfile(path):
         raise CharError(f"{path}: no such file")
     with open(path, "rb") as f:
@@ -91,7 +100,7 @@ def load(path):
     except CharError as error:
         raise CharError(f"{path}: {error}") from None
     try:
-        return parse(data)
+        return parse(data, spreads)
     except CharError as error:
         raise CharError(f"{path}: {error}") from None
 
@@ -100,7 +109,7 @@ def _reject_constant(name):
     raise CharError(f"{name} is not a number")
 
 
-def parse(data):
+def parse(data, spreads=True):
     """Characterisation from the dict of a char.json, every field checked."""
     if isinstance(data, Characterisation):
         return data
@@ -186,15 +195,20 @@ def parse(data):
     seeds = clock.get("seeds")
     if not isinstance(seeds, list) or not all(isinstance(s, int) for s in seeds):
         raise CharError("clock.seeds is missing or not a list of integers")
-    if len(set(seeds)) < MIN_SEEDS:
-        raise CharError(f"clock.seeds holds {len(set(seeds))} distinct seeds; "
-                        f"the clock spreads need at least {MIN_SEEDS}")
-    spacing_seeds = _table(clock, "spacing_seeds_ps", len(seeds), PHASES)
-    for row, seed in zip(spacing_seeds, seeds):
-        _check_spacing(row, period, f"clock.spacing_seeds_ps (seed {seed})")
-    duty_seeds = _table(clock, "duty_seeds_pct", len(seeds), 2)
-    if np.any(duty_seeds <= 0) or np.any(duty_seeds >= 100):
-        raise CharError("clock.duty_seeds_pct holds a duty outside 0..100 %")
+    if seeds or spreads:
+        if len(set(seeds)) < MIN_SEEDS:
+            raise CharError(f"clock.seeds holds {len(set(seeds))} distinct seeds; "
+                            f"the clock spreads need at least {MIN_SEEDS}")
+        spacing_seeds = _table(clock, "spacing_seeds_ps", len(seeds), PHASES)
+        for row, seed in zip(spacing_seeds, seeds):
+            _check_spacing(row, period, f"clock.spacing_seeds_ps (seed {seed})")
+        duty_seeds = _table(clock, "duty_seeds_pct", len(seeds), 2)
+        if np.any(duty_seeds <= 0) or np.any(duty_seeds >= 100):
+            raise CharError("clock.duty_seeds_pct holds a duty outside 0..100 %")
+    else:
+        # codes only: no clock spreads, so no margins
+        spacing_seeds = np.zeros((0, PHASES))
+        duty_seeds = np.zeros((0, 2))
     edge_offset = _array(clock, "edge_offset_ps", "clock", length=DATA_SAMPLERS)
     expected = (spacing[0::2] - spacing[1::2]) / 2
     if np.max(np.abs(edge_offset - expected)) > EDGE_OFFSET_TOLERANCE_PS:

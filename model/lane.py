@@ -64,7 +64,8 @@ class Lane:
     """The lane at one corner: pulses, summer and clock path from the characterisation."""
 
     def __init__(self, char):
-        self.char = parse(char)
+        # a lane runs on codes alone: the clock spreads matter only to the margins
+        self.char = parse(char, spreads=False)
         c = self.char
         self.UI = c.UI
         self.h = Pulse(c.t0, c.dt, c.h, c.window)

@@ -32,12 +32,15 @@ def pda_eyes(lane, tap, skew_ui, code):
     return float(peak.eye_output().min()), float(peak.eye_input().min())
 
 
-def evaluate_phase(lane, skew_ui):
+def evaluate_phase(lane, skew_ui, spacings=None, lock_offset_ps=None):
     trainer = Trainer(lane, skew_ui)
     choice = tap_search(trainer, lane.char.sigma_v, EDGE_TAP)
     code = choice.lock.code
     peak = PeakDistortion(lane, choice.tap, skew_ui)
-    margins = budget.margins(lane, peak, code, lane.char.sigma_v)
+    if spacings is None and not lane.char.spreads:
+        # codes only: the mismatch-free spacings deduct nothing, the same at every phase
+        spacings = lane.char.spacing
+    margins = budget.margins(lane, peak, code, lane.char.sigma_v, spacings, lock_offset_ps)
     output, inner = pda_eyes(lane, choice.tap, skew_ui, code)
     return PhaseResult(skew_ui=skew_ui, tap=choice.tap, code=code, lock_ps=choice.lock.lock_ps,
                        margins=margins, pda_eye_mv=output, pda_eye_input_mv=inner, trainer=trainer)
@@ -48,19 +51,20 @@ def worst_phase(results):
     return min(results, key=lambda r: (min(r.margins.left_ui, r.margins.right_ui), r.pda_eye_mv))
 
 
-def evaluate(lane, skew_steps=SKEW_STEPS, progress=None):
+def evaluate(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacings=None, lock_offset_ps=None):
     results = []
-    for step in range(skew_steps):
-        skew = step / skew_steps
-        results.append(evaluate_phase(lane, skew))
+    for skew in ([step / skew_steps for step in range(skew_steps)] if skews is None else skews):
+        results.append(evaluate_phase(lane, skew, spacings, lock_offset_ps))
         if progress:
             progress(f"aggressor at {skew:.3f} UI: tap {results[-1].tap}, code {results[-1].code}")
     return worst_phase(results), results
 
 
-def report_lines(lane, skew_steps=SKEW_STEPS, progress=None):
-    worst, results = evaluate(lane, skew_steps, progress)
+def report_lines(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacings=None, lock_offset_ps=None):
+    """The report; skews, spacings and a lock offset measured by a lane narrow it to that lane."""
+    worst, results = evaluate(lane, skew_steps, progress, skews, spacings, lock_offset_ps)
     char = lane.char
+    with_margins = char.spreads or spacings is not None
     a = prbs7(PRBS7_PERIOD, AGGRESSOR_SEED)
     model_eye, _ = lane.eye(worst.code, worst.tap, EDGE_TAP, worst.skew_ui, a=a)
     lock = worst.trainer.lock(worst.tap, EDGE_TAP)
@@ -72,8 +76,10 @@ def report_lines(lane, skew_steps=SKEW_STEPS, progress=None):
         f"# error rates are estimates: worst-case victim and aggressor patterns, Gaussian voltage noise "
         f"{char.sigma_v:g} mV rms at the summer input, {RJ_PS_RMS:g} ps rms random jitter, "
         f"residual offset {OFFSET_MV:g} mV at its worse sign",
-        "# margins at the lock code -1 and +1 (worst), data-phase error deducted (the converter duty is inside it); "
-        "budget terms in ps per side, rj and noise inside the bathtub, offset in volts",
+        "# margins at the lock code -1 and +1 (worst), data-phase error deducted (the converter duty is inside it), "
+        + ("the lock allowance deducted each side; " if lock_offset_ps is None else
+           "shifted by the lane's measured lock offset; ")
+        + "budget terms in ps per side, rj and noise inside the bathtub, offset in volts",
         f"pi_code = {worst.code}",
         f"dfe_tap = {worst.tap}",
         f"edge_tap = {EDGE_TAP}",
@@ -90,6 +96,7 @@ def report_lines(lane, skew_steps=SKEW_STEPS, progress=None):
         f"budget_dither_ps = {terms.dither_ps:.2f}",
         f"budget_phase_ps = {terms.phase_ps:.2f}",
         f"budget_duty_ps = {terms.duty_ps:.2f}",
+        f"budget_lock_ps = {terms.lock_ps:.2f}",
         f"vote_slope_per_ps = {slope:.4f}",
         f"lock_ps = {lock.lock_ps:.2f}",
         f"ber_target = {BER_TARGET:g}",
@@ -105,4 +112,11 @@ def report_lines(lane, skew_steps=SKEW_STEPS, progress=None):
         tag = f"{round(1000 * r.skew_ui):03d}"
         lines.append(f"skew_{tag}_margin_ui = {min(r.margins.left_ui, r.margins.right_ui):.3f}")
         lines.append(f"skew_{tag}_pda_eye_mv = {r.pda_eye_mv:.1f}")
+    if not with_margins:
+        # codes only: no clock spreads, so nothing of the margins is printed
+        lines = [line for line in lines if not line.startswith(
+            ("margin_", "budget_phase", "budget_duty", "budget_lock", "# margins"))]
+        lines = [line if not (line.startswith("skew_") and "_margin_ui" in line) else
+                 line.replace("_margin_ui", "_margin_before_spreads_ui") for line in lines]
+        lines.insert(2, "# codes only: the file holds no clock mismatch seeds, so no margins are read")
     return lines, worst, results

@@ -497,3 +497,12 @@ def test_pulse_without_its_light_run_fails(tmp_path):
     os.remove(os.path.join(runs["light_step"], "wave.txt"))
     with pytest.raises(blocks.BlocksError):
         blocks.pulse_figures(runs, UI, 8, "1101")
+
+
+def test_codes_only_pulses_skip_the_pattern(tmp_path):
+    runs = pulse_runs(tmp_path)
+    full, _ = blocks.pulse_figures(runs, UI, 8, "1101")
+    del runs["pattern"]
+    codes, figures = blocks.pulse_figures(runs, UI, 8, "")
+    assert "superposition" not in codes and "superposition_error_mv" not in figures
+    assert codes["victim_mv"] == full["victim_mv"]

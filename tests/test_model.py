@@ -439,3 +439,74 @@ def test_report_prints_every_figure(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert eye.returncode == 0, eye.stderr
     assert figures(eye.stdout)["model_eye_mv"] == pytest.approx(values["model_eye_mv"], abs=0.051)
+
+
+# codes only, and a lane's own phases and lock offset
+def codes_only(data):
+    data["clock"]["seeds"] = []
+    data["clock"]["spacing_seeds_ps"] = []
+    data["clock"]["duty_seeds_pct"] = []
+    return data
+
+
+def test_lock_allowance_comes_off_each_side():
+    lane = lane_of(cosine_data())
+    peak = pda.PeakDistortion(lane, 0, 0.0)
+    default = budget.margins(lane, peak, 32, lane.char.sigma_v)
+    measured = budget.margins(lane, peak, 32, lane.char.sigma_v, lane.char.spacing_seeds, 0.0)
+    allowance = budget.LOCK_ALLOWANCE_PS / UI
+    assert default.budget.lock_ps == budget.LOCK_ALLOWANCE_PS
+    assert measured.left_ui - default.left_ui == pytest.approx(allowance, abs=1e-9)
+    assert measured.right_ui - default.right_ui == pytest.approx(allowance, abs=1e-9)
+
+
+def test_measured_lock_offset_moves_room_to_the_left():
+    print("a lane that samples 1 ps later than the model has 1 ps more before its point, 1 ps less after")
+    lane = lane_of(cosine_data())
+    peak = pda.PeakDistortion(lane, 0, 0.0)
+    still = budget.margins(lane, peak, 32, lane.char.sigma_v, lane.char.spacing, 0.0)
+    late = budget.margins(lane, peak, 32, lane.char.sigma_v, lane.char.spacing, 1.0)
+    assert still.budget.phase_ps == 0.0
+    assert late.left_ui - still.left_ui == pytest.approx(1.0 / UI, abs=1e-9)
+    assert still.right_ui - late.right_ui == pytest.approx(1.0 / UI, abs=1e-9)
+
+
+def test_codes_only_file_gives_codes_and_no_margins(tmp_path):
+    full = write(tmp_path, synthetic.char())
+    path = write(tmp_path, codes_only(synthetic.char()), name="codes.json")
+    refused = subprocess.run([sys.executable, "-m", "model", "report", path, "--skew-steps", "2"],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert refused.returncode != 0 and "seeds" in refused.stderr
+    with pytest.raises(ValueError, match="spreads"):
+        lane = Lane(char.load(path, spreads=False))
+        budget.margins(lane, pda.PeakDistortion(lane, 0, 0.0), 32, lane.char.sigma_v)
+    runs = [subprocess.run([sys.executable, "-m", "model", "report", p, "--skew-steps", "2", *extra],
+                           cwd=ROOT, capture_output=True, text=True)
+            for p, extra in ((path, ["--codes-only"]), (full, []))]
+    for run in runs:
+        assert run.returncode == 0, run.stderr
+    codes, both = figures(runs[0].stdout), figures(runs[1].stdout)
+    for name in ("pi_code", "dfe_tap", "aggressor_skew_ui", "vote_slope_per_ps", "model_eye_mv"):
+        assert codes[name] == both[name], name
+    assert not [name for name in codes if name.startswith(("margin_", "budget_phase", "budget_lock"))]
+
+
+def test_lane_margins_from_its_own_phases_and_lock(tmp_path):
+    path = write(tmp_path, codes_only(synthetic.char()), name="codes.json")
+    first = subprocess.run([sys.executable, "-m", "model", "report", path, "--codes-only", "--skew-steps", "2"],
+                           cwd=ROOT, capture_output=True, text=True)
+    skew = figures(first.stdout)["aggressor_skew_ui"]
+    spacing = ",".join(str(x) for x in synthetic.char()["clock"]["spacing_ps"])
+    runs = [subprocess.run([sys.executable, "-m", "model", "report", path, f"--skew={skew}",
+                            "--spacing-ps", spacing, f"--lock-offset-ps={lock}"],
+                           cwd=ROOT, capture_output=True, text=True) for lock in (0.0, 2.0)]
+    for run in runs:
+        assert run.returncode == 0, run.stderr
+    still, late = figures(runs[0].stdout), figures(runs[1].stdout)
+    assert still["pi_code"] == figures(first.stdout)["pi_code"]
+    assert still["budget_phase_ps"] == 0.0
+    assert late["margin_left_ui"] > still["margin_left_ui"] > still["margin_right_ui"] - 1
+    assert late["margin_right_ui"] < still["margin_right_ui"]
+    bad = subprocess.run([sys.executable, "-m", "model", "report", path, "--spacing-ps", "31,31"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode != 0 and "8" in bad.stderr
