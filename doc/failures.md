@@ -336,3 +336,13 @@ With every wire load doubled at ss, the blocks bench stopped: its input steps, p
 did not span the summer's window (`.ci/run` on a clean clone of commit 3c42670). The
 doubled-wire rows are stretch rows, so signoff notes them as not measured. Still open: the
 step range must follow the measured window.
+
+## Planted driver slip stopped the blocks bench at tt
+With the driver's series resistor a decade small, the blocks bench's driver-and-package run
+at tt stopped with "Timestep too small; time = 1.2e-08, timestep = 1.25e-24" and the slip
+counted as not caught (`.ci/run` on a clean clone of commit 3c42670). The time is the run's
+own end: ngspice 45 landed one rounding step short of tstop and then refused a step below
+its minimum, with every point before it computed. The same deck finished here at 12 ns and
+stopped the same way at 12.003 ns, so the end point, not the slip, decides it. The run-log
+check now drops that one abort when its time is the deck's tstop and its step below
+1e-21 s, says so on the bench's error output, and still fails every other abort.
