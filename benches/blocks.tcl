@@ -28,7 +28,8 @@ set tap_guess_mv 2.45
 set tap_setup_mv 80
 # aperture run: steps of +-aperture_mv at these times after the clock
 set aperture_mv 10
-set aperture_taus {-8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 22 24 26}
+# (to 34 ps: at ss with every wire doubled the window runs past 26 ps)
+set aperture_taus {-8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34}
 # The regeneration instant: the regeneration pair's tail clock.  The one
 # place that names the regeneration pair's inside.
 set regen_probe xregen.ckd
