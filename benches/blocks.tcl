@@ -285,7 +285,9 @@ proc summer_run {name kind} {
                     } else {
                         set ts [expr {$edge + $tau * 1e-12}]
                     }
-                    set back [expr {$edge + 60e-12}]
+                    # back 60 ps after the edge, but 50 ps before the other
+                    # sampler's early step (20 Gb/s: 50 ps after the edge)
+                    set back [expr {$edge + min(60e-12, $period / 2 - 50e-12)}]
                     lappend input [expr {$ts - 1e-12}] -$a [expr {$ts + 1e-12}] $a \
                         [expr {$back - 1e-12}] $a [expr {$back + 1e-12}] -$a
                     dict lappend steps $s [format %.6e $ts]
