@@ -308,14 +308,19 @@ still open: the transfer measured at the trained tap code with the previous deci
 the lane's clock edges, or a regeneration instant at the summer's peak, which is a circuit
 change.
 
-## Blocks bench stops at 20 Gb/s (open)
+## Blocks bench stops at 20 Gb/s
 The 20 Gb/s stretch row runs the lane bench at gbps = 20, and its characterisation stopped
 twice in the summer decks (standalone runs at tt, commit 9d8b579 and after). The summer
 runs ended 60 ps before the next cycle, which left the half-period sampler's last
 regeneration instant outside the run at a 200 ps period; the end is now 0.24 of a 4 GHz
 period, which is the same 60 ps at 16 Gb/s. The aperture decks then found no quiet step
-back within their window at 20 Gb/s. Still open: the summer decks' step timing assumes the
-16 Gb/s period in more than one place, so the 20 Gb/s stretch row is not measured.
+back within their window at 20 Gb/s. The cause was the step back, 60 ps after a sampler's
+clock edge: at a 200 ps period that is the instant of the other sampler's early reference
+step, so the two steps cancelled at the input. The step back now comes 50 ps before the
+other sampler's early step (60 ps after the edge at 16 Gb/s as before, 50 ps at 20 Gb/s).
+The summer decks alone at tt and 20 Gb/s then gave their figures: gain 7.89, tap 2.11 mV a
+code, aperture 6.85 ps, window 12.7 ps (standalone run of the five summer decks, commit
+5e45930).
 
 ## Every seed of a hand deck drew the same mismatch
 The sampler decks that loop over mismatch seeds with `setseed` drew the seed-1 values on
@@ -330,12 +335,14 @@ its last code set, inside the bench's clock buffer; the old deck never checked i
 The deck now carries the 1 TΩ shunt on every node that the other decks carry, and its
 figures move by less than 0.0001 mV.
 
-## Aperture steps too narrow at ss with doubled wires (open)
+## Aperture steps too narrow at ss with doubled wires
 With every wire load doubled at ss, the blocks bench stopped: its input steps, placed from
 −14 to 20 ps around the expected aperture, reached only 0.82 of the output swing, so they
 did not span the summer's window (`.ci/run` on a clean clone of commit 3c42670). The
-doubled-wire rows are stretch rows, so signoff notes them as not measured. Still open: the
-step range must follow the measured window.
+doubled-wire rows are stretch rows, so signoff notes them as not measured. The steps now
+run to 34 ps after the clock, and the blocks bench at ss with every wire doubled gives its
+margins: 0.269 / 0.153 UI left / right (standalone run, `tclsh benches/sieslice.tcl blocks
+--corner ss cwire=3e-16`, commit 2c58a80).
 
 ## Planted driver slip stopped the blocks bench at tt
 With the driver's series resistor a decade small, the blocks bench's driver-and-package run
