@@ -548,6 +548,49 @@ def noise(gain, c_out, temp_c):
     return math.sqrt(output + pair), math.sqrt(output), math.sqrt(pair)
 
 
+def null_offset(levels, raw, offset):
+    """The transfer with the input shifted by the systematic offset, as
+    calibration leaves it; the two ends extended along their end segments."""
+    nulled = [float(np.interp(x + offset, levels, raw, left=np.nan, right=np.nan))
+              for x in levels]
+    for i in (0, -1):
+        j = (0, 1) if i == 0 else (-2, -1)
+        slope = (raw[j[1]] - raw[j[0]]) / (levels[j[1]] - levels[j[0]])
+        nulled[i] = float(raw[i] + slope * offset)
+    return np.array(nulled)
+
+
+def previous_transfers(runs, vdd, offset):
+    """Sampler a's transfer at a fixed tap code after a one and after a
+    zero, offset removed as in the code-0 transfer: {code: (one, zero)}."""
+    transfers = {}
+    for name in ("summer_prev_mid", "summer_prev_high"):
+        t, col = load(runs[name])
+        plan = read_plan(runs[name])
+        warm = int(plan["warm_cycles"])
+        code = int(plan["code"])
+        levels = plan_list(plan, "levels_mv")
+        signs = plan_list(plan, "signs", int)
+        evs = evaluations(t, col, "xa", "pa", vdd, plan, 0)
+        outs = {1: {}, -1: {}}
+        for k in range(warm, len(levels)):
+            ev = evs[k]
+            if ev["prev"] != (signs[k] > 0):
+                raise BlocksError(f"{name}: cycle {k}: b's decision before a is not the one set up")
+            outs[signs[k]][levels[k]] = ev["out"]
+        pair = []
+        for sign in (1, -1):
+            if sorted(outs[sign]) != sorted(IN_MV):
+                raise BlocksError(f"{name}: levels after a {'one' if sign > 0 else 'zero'}: "
+                                  f"{sorted(outs[sign])}")
+            raw = np.array([outs[sign][x] for x in sorted(IN_MV)])
+            if np.any(np.diff(raw) <= 0):
+                raise BlocksError(f"{name}: the transfer at code {code} is not monotonic")
+            pair.append(null_offset(np.array(sorted(IN_MV)) * 1e-3, raw, offset))
+        transfers[code] = tuple(pair)
+    return transfers
+
+
 def summer_figures(runs, vdd, cfac, temp_c):
     # transfer: both samplers, one level a cycle
     t, col = load(runs["summer_gain"])
@@ -564,14 +607,7 @@ def summer_figures(runs, vdd, cfac, temp_c):
     outs = {s: outs[s][order] for s in outs}
     raw = (outs["xa"] + outs["xb"]) / 2
     offset = invert(levels, raw, 0.0)
-    nulled = [float(np.interp(x + offset, levels, raw, left=np.nan, right=np.nan))
-              for x in levels]
-    # the two ends, beyond the measured range by the offset: extended along the end segments
-    for i, x in ((0, levels[0]), (-1, levels[-1])):
-        j = (0, 1) if i == 0 else (-2, -1)
-        slope = (raw[j[1]] - raw[j[0]]) / (levels[j[1]] - levels[j[0]])
-        nulled[i] = float(raw[i] + slope * offset)
-    nulled = np.array(nulled)
+    nulled = null_offset(levels, raw, offset)
     small = np.abs(levels) <= 2.5e-3
     gain = float(np.polyfit(levels[small], nulled[small], 1)[0])
     if gain <= 0:
@@ -583,6 +619,9 @@ def summer_figures(runs, vdd, cfac, temp_c):
     c_tail = 15e-15 * cfac
     c_out = float(np.mean([c_tail * r["tail"] / (2 * (vdd - r["cm"])) for r in quiet]))
     sigma, sigma_out, sigma_pair = noise(gain, c_out, temp_c)
+
+    # transfers at the mid and top tap codes, the decision before known
+    previous = previous_transfers(runs, vdd, offset)
 
     # taps: sampler a at its expected threshold, b's decision before it known
     transfer_a = outs["xa"]
@@ -663,6 +702,8 @@ def summer_figures(runs, vdd, cfac, temp_c):
         "tap_mv_per_code": per_code * 1e3,
         "tap_15_mv": tap[15] * 1e3,
         "tap_15_dn_mv": dn15 * 1e3,
+        "summer_out_150_one_15_mv": previous[15][0][-1] * 1e3,
+        "summer_out_150_zero_15_mv": previous[15][1][-1] * 1e3,
         "aperture_ps": aperture,
         "aperture_median_ps": np.mean([apertures[s][1] for s in apertures]),
         "aperture_samplers_apart_ps": abs(apertures["xa"][0] - apertures["xb"][0]),
@@ -681,6 +722,11 @@ def summer_figures(runs, vdd, cfac, temp_c):
         "gain_small": round(gain, 4),
         "tap_mv_per_code": round(per_code * 1e3, 4),
         "tap_mv": [round(float(x) * 1e3, 4) for x in tap],
+        "previous": {
+            "codes": sorted(previous),
+            "out_one_mv": [[round(float(x) * 1e3, 3) for x in previous[c][0]] for c in sorted(previous)],
+            "out_zero_mv": [[round(float(x) * 1e3, 3) for x in previous[c][1]] for c in sorted(previous)],
+        },
         "aperture_ps": round(float(aperture), 3),
         "window_ps": round(float(window), 3),
         "noise_mv_rms": round(sigma * 1e3, 4),

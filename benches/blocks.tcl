@@ -257,6 +257,32 @@ proc summer_run {name kind} {
             dict set plan signs [join $signs ,]
             dict set plan tap_guess_mv $::tap_guess_mv
         }
+        prev_mid - prev_high {
+            # the transfer at one tap code with the decision before known: a
+            # samples each level after b decided a one, then after a zero
+            set code [expr {$kind eq "prev_high" ? 15 : 8}]
+            set levels {0 0}
+            set signs {1 -1}
+            foreach level $::in_mv {
+                lappend levels $level $level
+                lappend signs 1 -1
+            }
+            set prev 0
+            for {set k 0} {$k < [llength $levels]} {incr k} {
+                set next [expr {$k + 1 < [llength $signs] ? [lindex $signs [expr {$k + 1}]] : 1}]
+                set ta [expr {[summer_cycle $k] - 65e-12}]
+                set tb [expr {$ta + $period / 2}]
+                set level [lindex $levels $k]
+                set setup [expr {$next * $::tap_setup_mv}]
+                lappend input $ta $prev [expr {$ta + 10e-12}] $level $tb $level [expr {$tb + 10e-12}] $setup
+                set prev $setup
+            }
+            lappend taps [expr {[summer_cycle 0] - 65e-12}] $code
+            set cycles $k
+            dict set plan code $code
+            dict set plan levels_mv [join $levels ,]
+            dict set plan signs [join $signs ,]
+        }
         aperture_early - aperture_late {
             # each sampler in turn: -a, a step to +a tau after its clock's
             # mid-swing crossing, back to -a; early and late are references
@@ -421,7 +447,7 @@ proc characterise {} {
     dict set runs code_down [code_run code_down 64 0]
     dict set runs pattern [pulse_run pulse_pattern pattern zeros \
                                [expr {$::pulse_bit * $::ui + $::pattern_span}]]
-    foreach kind {gain tap_low tap_high aperture_early aperture_late} {
+    foreach kind {gain tap_low tap_high prev_mid prev_high aperture_early aperture_late} {
         dict set runs summer_$kind [summer_run $kind $kind]
     }
     dict set runs light_base [light_run light_base zeros]

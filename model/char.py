@@ -47,6 +47,7 @@ class Characterisation:
     duty_seeds: np.ndarray     # (seeds, 2), percent
     edge_offset: np.ndarray    # ps, Ek against the midpoint of Dk and D(k+1)
     superposition_error: float  # mV, NaN when the file has none
+    previous: tuple = ()      # (code, out after a one, out after a zero), mV on summer_in
 
     def tap_mv(self, code):
         """Threshold shift of one DFE tap code, from the measured table."""
@@ -168,6 +169,7 @@ def parse(data):
         window = _number(summer, "window_ps", "summer")
         if window < 0:
             raise CharError("summer.window_ps is negative")
+    previous = _previous(summer, len(summer_in)) if "previous" in summer else ()
     sigma_v = _number(summer, "noise_mv_rms", "summer", positive=True)
     noise_source = summer.get("noise_source", "")
     if not isinstance(noise_source, str):
@@ -208,7 +210,7 @@ def parse(data):
         gain_small=gain_small, tap_table=tap_table, aperture=aperture, window=window,
         sigma_v=sigma_v, noise_source=noise_source, code_ps=code_ps, spacing=spacing,
         seeds=seeds, spacing_seeds=spacing_seeds, duty_seeds=duty_seeds,
-        edge_offset=edge_offset, superposition_error=superposition_error)
+        edge_offset=edge_offset, superposition_error=superposition_error, previous=previous)
 
 
 def _section(data, key):
@@ -271,3 +273,21 @@ def _check_spacing(spacing, period, name):
         raise CharError(f"{name} holds a spacing that is not positive")
     if abs(spacing.sum() - period) > PERIOD_TOLERANCE_PS:
         raise CharError(f"{name} sums to {spacing.sum():.2f} ps, not the 4 GHz period ({period} ps)")
+
+
+def _previous(summer, points):
+    """Transfers at fixed tap codes after a one and after a zero, one row a code."""
+    block = _section(summer, "previous")
+    codes = block.get("codes")
+    if (not isinstance(codes, list) or not codes or not all(isinstance(c, int) for c in codes)
+            or sorted(set(codes)) != codes or codes[0] < 1 or codes[-1] >= TAP_CODES):
+        raise CharError(f"summer.previous.codes must rise within 1..{TAP_CODES - 1}: {codes!r}")
+    rows = []
+    for key in ("out_one_mv", "out_zero_mv"):
+        table = block.get(key)
+        if not isinstance(table, list) or len(table) != len(codes):
+            raise CharError(f"summer.previous.{key} must hold one row for each code")
+        rows.append([_array({key: row}, key, "summer.previous", length=points) for row in table])
+        if any(np.any(np.diff(row) <= 0) for row in rows[-1]):
+            raise CharError(f"summer.previous.{key} does not rise with summer.in_mv")
+    return tuple((c, one, zero) for c, one, zero in zip(codes, *rows))

@@ -176,9 +176,38 @@ class Lane:
             d[:, m] = last
         before = np.concatenate([np.full((P, 1), previous, dtype=int), d[:, :-1]], axis=1)
         theta_edge = (2 * before - 1) * tau_edge
-        y = self.char.summer(v_D - theta)
+        y = self.summer_output(v_D, theta, tap, before)
         y_edge = self.char.summer(v_E - theta_edge)
         return d, y, (v_E - theta_edge > x_zero).astype(int), y_edge
+
+    def summer_output(self, v, theta, tap, before):
+        """op - on of a data sampler at the regeneration instant.
+
+        With transfers measured at tap codes after a one and after a zero, the
+        tap's share of the output is read from them at the input v, and
+        interpolated in the tap table between the measured codes (code 0
+        carries none).  Without them the tap is a threshold shift theta on
+        the code-0 transfer, which holds near the threshold only: the tap
+        pair's charge also moves saturated outputs.
+        """
+        c = self.char
+        if not c.previous or int(tap) == 0:
+            return c.summer(v - theta)
+        base = c.summer(v)
+        codes = [0] + [code for code, _, _ in c.previous]
+        weight = float(c.tap_mv(tap))
+        table = c.tap_mv(codes)
+        upper = int(np.clip(np.searchsorted(table, weight), 1, len(codes) - 1))
+        share = (weight - table[upper - 1]) / (table[upper] - table[upper - 1])
+
+        def tap_part(k, which):
+            if k == 0:
+                return np.zeros_like(base)
+            return np.interp(v, c.summer_in, c.previous[k - 1][which]) - base
+
+        one = (1 - share) * tap_part(upper - 1, 1) + share * tap_part(upper, 1)
+        zero = (1 - share) * tap_part(upper - 1, 2) + share * tap_part(upper, 2)
+        return base + np.where(before == 1, one, zero)
 
     def _batch(self, p0, b, a, skew_ui, tap, edge_tap, periodic, count):
         v_D, v_E, k, t_D = self.inputs(p0, b, a, skew_ui, periodic, count)

@@ -357,6 +357,18 @@ def fake_summer_runs(tmp_path):
             times += [ta, ta + PERIOD / 2]
             values += [sign * code * 2.45e-3, nxt * 0.08]
         runs[name] = fake_summer(tmp_path / name, plan, level_input(times, values), codes)
+    for name, code in (("summer_prev_mid", 8), ("summer_prev_high", 15)):
+        levels = [0, 0] + [x for x in blocks.IN_MV for _ in (1, -1)]
+        signs = [1, -1] * (len(levels) // 2)
+        plan = dict(base, kind=name, cycles=len(levels), code=code,
+                    levels_mv=",".join(map(str, levels)), signs=",".join(map(str, signs)))
+        times, values = [], []
+        for k, level in enumerate(levels):
+            ta = FIRST + k * PERIOD - 65e-12
+            nxt = signs[k + 1] if k + 1 < len(signs) else 1
+            times += [ta, ta + PERIOD / 2]
+            values += [level * 1e-3, nxt * 0.08]
+        runs[name] = fake_summer(tmp_path / name, plan, level_input(times, values), [code] * len(levels))
     taus = ["late", "late", "early", "late"] + [str(x) for x in range(-8, 28, 2)]
     for name, part in (("summer_aperture_early", taus[:4] + taus[4:13]),
                        ("summer_aperture_late", taus[:4] + taus[13:])):
@@ -394,6 +406,16 @@ def test_summer_figures_of_a_known_sampler(tmp_path):
     assert block["tap_mv_per_code"] == pytest.approx(TAP * 1e3, rel=0.02)
     assert block["tap_mv"][15] == pytest.approx(15 * TAP * 1e3, rel=0.02)
     assert figures["tap_15_dn_mv"] == pytest.approx(-15 * TAP * 1e3, rel=0.02)
+    # the transfers at codes 8 and 15 after a one and a zero: the code-0
+    # transfer moved by the tap, offset removed as in out_mv (within the
+    # straight segments that the removal interpolates on)
+    previous = block["previous"]
+    assert previous["codes"] == [8, 15]
+    for row, code in enumerate(previous["codes"]):
+        for key, sign in (("out_one_mv", 1), ("out_zero_mv", -1)):
+            for x, y in zip(block["in_mv"], previous[key][row]):
+                expected = 1e3 * 0.3 * math.tanh(GAIN * (x * 1e-3 - sign * code * TAP) / 0.3)
+                assert y == pytest.approx(expected, abs=4.0), (code, key, x)
     # the window's centre after the clock crossing, referred to the pad: gin
     # follows the pad 3 ps late, so the pad is sampled 3 ps before gin is
     assert block["aperture_ps"] == pytest.approx((CENTRE - 3e-12) * 1e12, abs=0.3)
