@@ -23,6 +23,7 @@ PULSE_STEPS = 20     # samples a UI in char.json
 FINE = 0.25e-12      # grid the runs are compared on
 SPLICE_UI = 1        # the light tail is matched over the full run's last UI
 IN_MV = [-150, -100, -50, -20, -10, -5, -2, 2, 5, 10, 20, 50, 100, 150]
+SUMMER_TRIMS = (16, 48)    # blocks.tcl: summer_trims, the trims besides 32
 
 
 class BlocksError(Exception):
@@ -548,6 +549,10 @@ def noise(gain, c_out, temp_c):
     return math.sqrt(output + pair), math.sqrt(output), math.sqrt(pair)
 
 
+def millivolts(values):
+    return [round(float(x) * 1e3, 3) for x in values]
+
+
 def null_offset(levels, raw, offset):
     """The transfer with the input shifted by the systematic offset, as
     calibration leaves it; the two ends extended along their end segments."""
@@ -560,11 +565,27 @@ def null_offset(levels, raw, offset):
     return np.array(nulled)
 
 
-def previous_transfers(runs, vdd, offset):
+def gain_transfer(run, vdd):
+    """Both samplers' op - on at each level of a gain run: levels (V, rising),
+    the rows of each sampler and its outputs in the levels' order."""
+    t, col = load(run)
+    plan = read_plan(run)
+    warm = int(plan["warm_cycles"])
+    levels = np.array(plan_list(plan, "levels_mv")[warm:]) * 1e-3
+    if sorted(levels * 1e3) != sorted(IN_MV):
+        raise BlocksError(f"{run}: the gain run's levels are not the interface's in_mv")
+    rows = {s: evaluations(t, col, s, ck, vdd, plan, half)[warm:]
+            for s, ck, half in (("xa", "pa", 0), ("xb", "pb", 1))}
+    order = np.argsort(levels)
+    outs = {s: np.array([r["out"] for r in rows[s]])[order] for s in rows}
+    return levels[order], rows, outs, plan
+
+
+def previous_transfers(runs, vdd, offset, suffix=""):
     """Sampler a's transfer at a fixed tap code after a one and after a
     zero, offset removed as in the code-0 transfer: {code: (one, zero)}."""
     transfers = {}
-    for name in ("summer_prev_mid", "summer_prev_high"):
+    for name in ("summer_prev_mid" + suffix, "summer_prev_high" + suffix):
         t, col = load(runs[name])
         plan = read_plan(runs[name])
         warm = int(plan["warm_cycles"])
@@ -591,20 +612,30 @@ def previous_transfers(runs, vdd, offset):
     return transfers
 
 
+def trim_transfers(runs, vdd, trims):
+    """At each other trim code: the code-0 transfer and those after a one and
+    a zero, each trim's own offset removed, as the lane's calibration (input
+    at ref, taps at 0) leaves a sampler whose mismatch that trim cancels.
+    {trim: (offset, code-0 transfer, {code: (one, zero)})}"""
+    tables = {}
+    for trim in trims:
+        suffix = f"_t{trim}"
+        levels, _, outs, plan = gain_transfer(runs["summer_gain" + suffix], vdd)
+        if int(plan["trim"]) != trim:
+            raise BlocksError(f"summer_gain{suffix} ran at trim {plan['trim']}")
+        raw = (outs["xa"] + outs["xb"]) / 2
+        if np.any(np.diff(raw) <= 0):
+            raise BlocksError(f"summer_gain{suffix}: the transfer is not monotonic")
+        offset = invert(levels, raw, 0.0)
+        tables[trim] = (offset, null_offset(levels, raw, offset),
+                        previous_transfers(runs, vdd, offset, suffix))
+    return tables
+
+
 def summer_figures(runs, vdd, cfac, temp_c):
     # transfer: both samplers, one level a cycle
-    t, col = load(runs["summer_gain"])
-    plan = read_plan(runs["summer_gain"])
+    levels, rows, outs, plan = gain_transfer(runs["summer_gain"], vdd)
     warm = int(plan["warm_cycles"])
-    levels = np.array(plan_list(plan, "levels_mv")[warm:]) * 1e-3
-    if sorted(levels * 1e3) != sorted(IN_MV):
-        raise BlocksError("the gain run's levels are not the interface's in_mv")
-    rows = {s: evaluations(t, col, s, ck, vdd, plan, half)[warm:]
-            for s, ck, half in (("xa", "pa", 0), ("xb", "pb", 1))}
-    outs = {s: np.array([r["out"] for r in rows[s]]) for s in rows}
-    order = np.argsort(levels)
-    levels = levels[order]
-    outs = {s: outs[s][order] for s in outs}
     raw = (outs["xa"] + outs["xb"]) / 2
     offset = invert(levels, raw, 0.0)
     nulled = null_offset(levels, raw, offset)
@@ -620,8 +651,11 @@ def summer_figures(runs, vdd, cfac, temp_c):
     c_out = float(np.mean([c_tail * r["tail"] / (2 * (vdd - r["cm"])) for r in quiet]))
     sigma, sigma_out, sigma_pair = noise(gain, c_out, temp_c)
 
-    # transfers at the mid and top tap codes, the decision before known
+    # transfers at the mid and top tap codes, the decision before known, at
+    # trim 32 and the other trims
     previous = previous_transfers(runs, vdd, offset)
+    trims = {**trim_transfers(runs, vdd, SUMMER_TRIMS), 32: (offset, nulled, previous)}
+    trim_codes = sorted(trims)
 
     # taps: sampler a at its expected threshold, b's decision before it known
     transfer_a = outs["xa"]
@@ -704,6 +738,7 @@ def summer_figures(runs, vdd, cfac, temp_c):
         "tap_15_dn_mv": dn15 * 1e3,
         "summer_out_150_one_15_mv": previous[15][0][-1] * 1e3,
         "summer_out_150_zero_15_mv": previous[15][1][-1] * 1e3,
+        **{f"summer_offset_trim_{m}_mv": trims[m][0] * 1e3 for m in trim_codes},
         "aperture_ps": aperture,
         "aperture_median_ps": np.mean([apertures[s][1] for s in apertures]),
         "aperture_samplers_apart_ps": abs(apertures["xa"][0] - apertures["xb"][0]),
@@ -724,8 +759,11 @@ def summer_figures(runs, vdd, cfac, temp_c):
         "tap_mv": [round(float(x) * 1e3, 4) for x in tap],
         "previous": {
             "codes": sorted(previous),
-            "out_one_mv": [[round(float(x) * 1e3, 3) for x in previous[c][0]] for c in sorted(previous)],
-            "out_zero_mv": [[round(float(x) * 1e3, 3) for x in previous[c][1]] for c in sorted(previous)],
+            "trims": trim_codes,
+            "offset_mv": [round(float(trims[m][0]) * 1e3, 3) for m in trim_codes],
+            "out_mv": [millivolts(trims[m][1]) for m in trim_codes],
+            "out_one_mv": [[millivolts(trims[m][2][c][0]) for c in sorted(previous)] for m in trim_codes],
+            "out_zero_mv": [[millivolts(trims[m][2][c][1]) for c in sorted(previous)] for m in trim_codes],
         },
         "aperture_ps": round(float(aperture), 3),
         "window_ps": round(float(window), 3),

@@ -26,6 +26,9 @@ set in_mv {-150 -100 -50 -20 -10 -5 -2 2 5 10 20 50 100 150}
 # tap run: the expected threshold of code c is c tap_guess_mv
 set tap_guess_mv 2.45
 set tap_setup_mv 80
+# the transfers again at these trim codes besides 32: the model reads each
+# data sampler's at the trim that the lane's calibration leaves it
+set summer_trims {16 48}
 # aperture run: steps of +-aperture_mv at these times after the clock
 set aperture_mv 10
 set aperture_taus {-8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 22 24 26}
@@ -141,7 +144,7 @@ proc light_run {name victim {aggressor zeros}} {
 # the other's tap input, each q on a retimer flop.  Input through 25 ohm
 # onto a die pad, clocks through clkbuf from bench edges.  taps is a list
 # of (time code) pairs; input a list of (time level_mv) pairs.
-proc summer_deck {input taps tstop} {
+proc summer_deck {input taps tstop {trim 32}} {
     set period [expr {4 * $::ui}]
     set deck "* sieslice summer\n"
     append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
@@ -186,7 +189,7 @@ proc summer_deck {input taps tstop} {
     }
     set trims {}
     for {set b 0} {$b < 6} {incr b} {
-        append deck "vtr$b tr$b 0 [expr {[bit_of 32 $b] ? "{vdd}" : 0}]\n"
+        append deck "vtr$b tr$b 0 [expr {[bit_of $trim $b] ? "{vdd}" : 0}]\n"
         lappend trims tr$b
     }
     append deck "vcal cal 0 0\n"
@@ -206,13 +209,13 @@ proc summer_cycle {k} {
     return [expr {$::summer_first + $k * 4 * $::ui}]
 }
 
-proc summer_run {name kind} {
+proc summer_run {name kind {trim 32}} {
     set period [expr {4 * $::ui}]
     set input {}
     set taps {}
     set cycles 0
     set plan [dict create kind $kind period_s $period first_s $::summer_first warm_cycles $::summer_warm \
-                  regen_probe $::regen_probe]
+                  regen_probe $::regen_probe trim $trim]
     switch -- $kind {
         gain {
             # one level a cycle for both samplers, changed after b's decision
@@ -332,7 +335,7 @@ proc summer_run {name kind} {
     set nets [list in ref pa pb xa.xsummer.gin xa.xsummer.gref xa.op xa.on xa.$::regen_probe \
                   xb.xsummer.gin xb.xsummer.gref xb.op xb.on xb.$::regen_probe \
                   xa.xsummer.tail xb.xsummer.tail qa qb]
-    set deck [summer_deck $input $taps $tstop]
+    set deck [summer_deck $input $taps $tstop $trim]
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append deck [control_text $tstop $nets]
     append deck "echo sieslice run complete\n.endc\n.end\n"
@@ -449,6 +452,11 @@ proc characterise {} {
                                [expr {$::pulse_bit * $::ui + $::pattern_span}]]
     foreach kind {gain tap_low tap_high prev_mid prev_high aperture_early aperture_late} {
         dict set runs summer_$kind [summer_run $kind $kind]
+    }
+    foreach trim $::summer_trims {
+        foreach kind {gain prev_mid prev_high} {
+            dict set runs summer_${kind}_t$trim [summer_run ${kind}_t$trim $kind $trim]
+        }
     }
     dict set runs light_base [light_run light_base zeros]
     dict set runs light_step [light_run light_step step]

@@ -477,9 +477,13 @@ proc bench_lane {} {
     # energy from the IP's own supplies over the checked window
     puts [energy_figures [run_charges $m] $::vdd [expr {$stop - $from}] $::gbps]
 
-    # the model at the lane's own codes and pattern
-    set model_eye [model_figure [figures [python -m model eye $char --code $code --tap $tap --edge-tap $etap --skew=$skew]] model_eye_mv]
+    # the model at the lane's own codes, data samplers' trims and pattern
+    set data_trims [join [lmap j {0 2 4 6} { lindex $trims $j }] ,]
+    set model_eyes [figures [python -m model eye $char --code $code --tap $tap --edge-tap $etap \
+                                 --skew=$skew --trims $data_trims]]
+    set model_eye [model_figure $model_eyes model_eye_mv]
     puts "model_eye_mv = $model_eye"
+    puts "model_eye_each_mv = [join [lmap k {0 1 2 3} { model_figure $model_eyes model_eye_d${k}_mv }] ,]"
     if {$eye <= 0} {
         # a closed eye: no model figure matches it
         puts "model_error_pct = 1000"

@@ -24,7 +24,7 @@ def report(args):
 def eye(args):
     lane = Lane(load(args.char))
     a = prbs7(PRBS7_PERIOD, AGGRESSOR_SEED)
-    model_eye, each = lane.eye(args.code, args.tap, args.edge_tap, args.skew, a=a)
+    model_eye, each = lane.eye(args.code, args.tap, args.edge_tap, args.skew, a=a, trims=args.trims)
     output, inner = pda_eyes(lane, args.tap, args.skew, args.code)
     print(f"model_eye_mv = {model_eye:.1f}")
     for k, value in enumerate(each):
@@ -42,6 +42,16 @@ def bathtub(args):
     bathtub_png(lane, worst, args.png)
 
 
+def trim_list(text):
+    try:
+        trims = [int(x) for x in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of integers: {text}") from None
+    if len(trims) != 4 or not all(0 <= x < 64 for x in trims):
+        raise argparse.ArgumentTypeError(f"four trim codes 0..63 expected: {text}")
+    return trims
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m model")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -55,6 +65,7 @@ def main(argv=None):
     two.add_argument("--tap", type=int, required=True)
     two.add_argument("--skew", type=float, required=True)
     two.add_argument("--edge-tap", type=int, default=EDGE_TAP)
+    two.add_argument("--trims", type=trim_list, help="trim codes of D0..D3, comma-separated (default 32)")
     three = sub.add_parser("bathtub", help="bathtub plot at the trained codes")
     three.add_argument("char")
     three.add_argument("--png", required=True)

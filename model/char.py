@@ -9,6 +9,7 @@ import numpy as np
 
 PI_CODES = 64            # specification: 64 interpolator codes per 8 GHz period
 TAP_CODES = 16           # schematic: 4-bit DFE tap
+TRIM_CODES = 64          # schematic: 6-bit offset trim
 PHASES = 8               # schematic: p0..p7 from div8ph
 DATA_SAMPLERS = 4        # schematic: D0..D3 on p0, p2, p4, p6
 MIN_PULSE_UI = 40        # characterisation file: pulses at least 40 UI long
@@ -47,7 +48,7 @@ class Characterisation:
     duty_seeds: np.ndarray     # (seeds, 2), percent
     edge_offset: np.ndarray    # ps, Ek against the midpoint of Dk and D(k+1)
     superposition_error: float  # mV, NaN when the file has none
-    previous: tuple = ()      # (code, out after a one, out after a zero), mV on summer_in
+    previous: dict = None     # transfers at trims and tap codes, mV on summer_in (_previous)
 
     def tap_mv(self, code):
         """Threshold shift of one DFE tap code, from the measured table."""
@@ -169,7 +170,7 @@ def parse(data):
         window = _number(summer, "window_ps", "summer")
         if window < 0:
             raise CharError("summer.window_ps is negative")
-    previous = _previous(summer, len(summer_in)) if "previous" in summer else ()
+    previous = _previous(summer, len(summer_in)) if "previous" in summer else None
     sigma_v = _number(summer, "noise_mv_rms", "summer", positive=True)
     noise_source = summer.get("noise_source", "")
     if not isinstance(noise_source, str):
@@ -276,18 +277,30 @@ def _check_spacing(spacing, period, name):
 
 
 def _previous(summer, points):
-    """Transfers at fixed tap codes after a one and after a zero, one row a code."""
+    """Transfers at trim codes (code 0) and at tap codes after a one and
+    after a zero, each trim's offset removed: arrays trim x (code x) x in_mv."""
     block = _section(summer, "previous")
-    codes = block.get("codes")
-    if (not isinstance(codes, list) or not codes or not all(isinstance(c, int) for c in codes)
-            or sorted(set(codes)) != codes or codes[0] < 1 or codes[-1] >= TAP_CODES):
-        raise CharError(f"summer.previous.codes must rise within 1..{TAP_CODES - 1}: {codes!r}")
-    rows = []
-    for key in ("out_one_mv", "out_zero_mv"):
-        table = block.get(key)
-        if not isinstance(table, list) or len(table) != len(codes):
-            raise CharError(f"summer.previous.{key} must hold one row for each code")
-        rows.append([_array({key: row}, key, "summer.previous", length=points) for row in table])
-        if any(np.any(np.diff(row) <= 0) for row in rows[-1]):
-            raise CharError(f"summer.previous.{key} does not rise with summer.in_mv")
-    return tuple((c, one, zero) for c, one, zero in zip(codes, *rows))
+    codes, trims = block.get("codes"), block.get("trims")
+    for key, value, top in (("codes", codes, TAP_CODES), ("trims", trims, TRIM_CODES)):
+        if (not isinstance(value, list) or not value or not all(isinstance(c, int) for c in value)
+                or sorted(set(value)) != value or value[0] < 0 or value[-1] >= top):
+            raise CharError(f"summer.previous.{key} must rise within 0..{top - 1}: {value!r}")
+    if codes[0] < 1:
+        raise CharError("summer.previous.codes holds code 0, which out_mv is")
+    table = {"codes": np.array(codes), "trims": np.array(trims)}
+    out = block.get("out_mv")
+    if not isinstance(out, list) or len(out) != len(trims):
+        raise CharError("summer.previous.out_mv must hold one row for each trim")
+    table["out"] = np.array([_array({"out_mv": row}, "out_mv", "summer.previous", length=points)
+                             for row in out])
+    for key, name in (("out_one_mv", "one"), ("out_zero_mv", "zero")):
+        rows = block.get(key)
+        if (not isinstance(rows, list) or len(rows) != len(trims)
+                or not all(isinstance(row, list) and len(row) == len(codes) for row in rows)):
+            raise CharError(f"summer.previous.{key} must hold a row for each trim and code")
+        table[name] = np.array([[_array({key: r}, key, "summer.previous", length=points) for r in row]
+                                for row in rows])
+    for name in ("out", "one", "zero"):
+        if np.any(np.diff(table[name], axis=-1) <= 0):
+            raise CharError(f"summer.previous: a transfer ({name}) does not rise with summer.in_mv")
+    return table

@@ -157,7 +157,7 @@ class Lane:
         v_E = self.summer_input(t_E, b, a, skew_ui, periodic)
         return v_D, v_E, k, t_D
 
-    def decide(self, v_D, v_E, tap, edge_tap, previous=0):
+    def decide(self, v_D, v_E, tap, edge_tap, previous=0, samplers=None, trims=None):
         """DFE decisions: the threshold moves by +tap_mv after a one, -tap_mv after a zero.
 
         Edge m (between data m and m + 1) takes its tap from data m - 1, the
@@ -176,43 +176,65 @@ class Lane:
             d[:, m] = last
         before = np.concatenate([np.full((P, 1), previous, dtype=int), d[:, :-1]], axis=1)
         theta_edge = (2 * before - 1) * tau_edge
-        y = self.summer_output(v_D, theta, tap, before)
+        y = self.summer_output(v_D, theta, tap, before, samplers, trims)
         y_edge = self.char.summer(v_E - theta_edge)
         return d, y, (v_E - theta_edge > x_zero).astype(int), y_edge
 
-    def summer_output(self, v, theta, tap, before):
+    def summer_output(self, v, theta, tap, before, samplers=None, trims=None):
         """op - on of a data sampler at the regeneration instant.
 
         With transfers measured at tap codes after a one and after a zero, the
-        tap's share of the output is read from them at the input v, and
+        tap's share of the output is read from them at the input v and
         interpolated in the tap table between the measured codes (code 0
-        carries none).  Without them the tap is a threshold shift theta on
-        the code-0 transfer, which holds near the threshold only: the tap
-        pair's charge also moves saturated outputs.
+        carries none).  Data sampler Dk's transfers are those at trims[k]
+        (32 when none are given), interpolated between the measured trims,
+        each with its own offset removed as calibration leaves it.  Without
+        the tables the tap is a threshold shift theta on the code-0
+        transfer, which holds near the threshold only: the tap pair's
+        charge and the trim's also move saturated outputs.
         """
         c = self.char
-        if not c.previous or int(tap) == 0:
+        if c.previous is None:
             return c.summer(v - theta)
-        base = c.summer(v)
-        codes = [0] + [code for code, _, _ in c.previous]
+        table = c.previous
+        trims = np.full(DATA_SAMPLERS, 32) if trims is None else np.asarray(trims, dtype=float)
+        if len(trims) != DATA_SAMPLERS:
+            raise ModelError(f"{len(trims)} trims given, one for each of the {DATA_SAMPLERS} data samplers")
+        samplers = np.zeros(np.shape(v), dtype=int) if samplers is None else np.broadcast_to(samplers, np.shape(v))
+        codes = np.concatenate([[0], table["codes"]])
+        weights = c.tap_mv(codes)
         weight = float(c.tap_mv(tap))
-        table = c.tap_mv(codes)
-        upper = int(np.clip(np.searchsorted(table, weight), 1, len(codes) - 1))
-        share = (weight - table[upper - 1]) / (table[upper] - table[upper - 1])
+        upper = int(np.clip(np.searchsorted(weights, weight), 1, len(codes) - 1))
+        share = float(np.clip((weight - weights[upper - 1]) / (weights[upper] - weights[upper - 1]), 0, 1))
+        y = np.empty(np.shape(v))
+        for k in range(DATA_SAMPLERS):
+            mine = samplers == k
+            if not np.any(mine):
+                continue
+            x = v[mine]
+            out, one, zero = (self._at_trim(table[name], trims[k]) for name in ("out", "one", "zero"))
+            base = np.interp(x, c.summer_in, out)
+            parts = []
+            for rows in (one, zero):
+                # the tap's share of the output at each measured code, none at code 0
+                shares = [np.zeros_like(x)] + [np.interp(x, c.summer_in, row) - base for row in rows]
+                parts.append((1 - share) * shares[upper - 1] + share * shares[upper])
+            y[mine] = base + np.where(before[mine] == 1, parts[0], parts[1])
+        return y
 
-        def tap_part(k, which):
-            if k == 0:
-                return np.zeros_like(base)
-            return np.interp(v, c.summer_in, c.previous[k - 1][which]) - base
+    def _at_trim(self, rows, trim):
+        """A table's transfers at a trim code, linear between the measured trims."""
+        trims = self.char.previous["trims"]
+        if len(trims) == 1:
+            return rows[0]
+        upper = int(np.clip(np.searchsorted(trims, trim), 1, len(trims) - 1))
+        share = (trim - trims[upper - 1]) / (trims[upper] - trims[upper - 1])
+        return (1 - share) * rows[upper - 1] + share * rows[upper]
 
-        one = (1 - share) * tap_part(upper - 1, 1) + share * tap_part(upper, 1)
-        zero = (1 - share) * tap_part(upper - 1, 2) + share * tap_part(upper, 2)
-        return base + np.where(before == 1, one, zero)
-
-    def _batch(self, p0, b, a, skew_ui, tap, edge_tap, periodic, count):
+    def _batch(self, p0, b, a, skew_ui, tap, edge_tap, periodic, count, trims=None):
         v_D, v_E, k, t_D = self.inputs(p0, b, a, skew_ui, periodic, count)
         previous = int(b[-1]) if periodic else 0
-        d, y, e, y_edge = self.decide(v_D, v_E, tap, edge_tap, previous)
+        d, y, e, y_edge = self.decide(v_D, v_E, tap, edge_tap, previous, k, trims)
         return LaneRun(data=d, edges=e[:, :-1], summer_mv=y, edge_summer_mv=y_edge[:, :-1],
                        input_mv=v_D, sampler=k, instant_ps=t_D, votes=qualified_votes(d, e))
 
@@ -239,22 +261,23 @@ class Lane:
         return trainer.vote_slope(lock, tap, edge_tap), lock
 
     # periodic patterns (PRBS7 in steady state)
-    def periodic(self, p0, tap, edge_tap=0, skew_ui=0.0, b=None, a=None):
+    def periodic(self, p0, tap, edge_tap=0, skew_ui=0.0, b=None, a=None, trims=None):
         """A repeated pattern; the run after its settling period."""
         b = prbs7(PRBS7_PERIOD, DATA_SEED) if b is None else np.asarray(b, dtype=int)
         N = len(b)
-        out = self._batch(p0, b, a, skew_ui, tap, edge_tap, True, PERIODS * N)
+        out = self._batch(p0, b, a, skew_ui, tap, edge_tap, True, PERIODS * N, trims)
         keep = slice(SETTLE_PERIODS * N, None)
         return LaneRun(data=out.data[:, keep], edges=out.edges[:, keep], summer_mv=out.summer_mv[:, keep],
                        edge_summer_mv=out.edge_summer_mv[:, keep], input_mv=out.input_mv[:, keep],
                        sampler=out.sampler[:, keep], instant_ps=out.instant_ps[:, keep],
                        votes=out.votes[:, keep])
 
-    def eye(self, code, tap, edge_tap=0, skew_ui=0.0, b=None, a=None):
-        """Eye at the summer output: for each data sampler the lowest one less the
-        highest zero (sent bits), the worst of the four."""
+    def eye(self, code, tap, edge_tap=0, skew_ui=0.0, b=None, a=None, trims=None):
+        """Eye at the summer output, the lowest one less the highest zero (sent
+        bits) over the four data samplers as the lane checker takes it, and
+        each data sampler's own."""
         b = prbs7(PRBS7_PERIOD, DATA_SEED) if b is None else np.asarray(b, dtype=int)
-        out = self.periodic(self.char.code_time([code]), tap, edge_tap, skew_ui, b, a)
+        out = self.periodic(self.char.code_time([code]), tap, edge_tap, skew_ui, b, a, trims)
         N = len(b)
         sent = b[(SETTLE_PERIODS * N + np.arange(out.data.shape[1])) % N]
         eyes = []
@@ -265,7 +288,9 @@ class Lane:
             if len(ones) == 0 or len(zeros) == 0:
                 raise ModelError(f"data sampler D{k} saw one level only")
             eyes.append(ones.min() - zeros.max())
-        return min(eyes), eyes
+        ones = out.summer_mv[0][sent == 1]
+        zeros = out.summer_mv[0][sent == 0]
+        return ones.min() - zeros.max(), eyes
 
 
 def aggressor_prbs7(count):

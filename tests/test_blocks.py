@@ -1,6 +1,7 @@
 """Blocks bench measurements on signals with known answers"""
 
 import json
+import itertools
 import math
 import os
 import sys
@@ -357,7 +358,15 @@ def fake_summer_runs(tmp_path):
             times += [ta, ta + PERIOD / 2]
             values += [sign * code * 2.45e-3, nxt * 0.08]
         runs[name] = fake_summer(tmp_path / name, plan, level_input(times, values), codes)
-    for name, code in (("summer_prev_mid", 8), ("summer_prev_high", 15)):
+    for trim in blocks.SUMMER_TRIMS:
+        levels = [0, 0] + blocks.IN_MV
+        plan = dict(base, kind="gain", cycles=len(levels), levels_mv=",".join(str(x) for x in levels), trim=trim)
+        times = [FIRST + k * PERIOD - 65e-12 for k in range(len(levels))]
+        runs[f"summer_gain_t{trim}"] = fake_summer(tmp_path / f"gain_t{trim}", plan,
+                                                   level_input(times, [x * 1e-3 for x in levels]))
+    for (name, code), suffix in itertools.product((("summer_prev_mid", 8), ("summer_prev_high", 15)),
+                                                  [""] + [f"_t{m}" for m in blocks.SUMMER_TRIMS]):
+        name += suffix
         levels = [0, 0] + [x for x in blocks.IN_MV for _ in (1, -1)]
         signs = [1, -1] * (len(levels) // 2)
         plan = dict(base, kind=name, cycles=len(levels), code=code,
@@ -411,9 +420,13 @@ def test_summer_figures_of_a_known_sampler(tmp_path):
     # straight segments that the removal interpolates on)
     previous = block["previous"]
     assert previous["codes"] == [8, 15]
-    for row, code in enumerate(previous["codes"]):
+    assert previous["trims"] == [16, 32, 48]
+    assert previous["offset_mv"] == pytest.approx([OFFSET * 1e3] * 3, abs=0.05)
+    for table in previous["out_mv"]:
+        assert table == pytest.approx(block["out_mv"], abs=0.01)
+    for (trim, (row, code)) in itertools.product(range(3), enumerate(previous["codes"])):
         for key, sign in (("out_one_mv", 1), ("out_zero_mv", -1)):
-            for x, y in zip(block["in_mv"], previous[key][row]):
+            for x, y in zip(block["in_mv"], previous[key][trim][row]):
                 expected = 1e3 * 0.3 * math.tanh(GAIN * (x * 1e-3 - sign * code * TAP) / 0.3)
                 assert y == pytest.approx(expected, abs=4.0), (code, key, x)
     # the window's centre after the clock crossing, referred to the pad: gin
