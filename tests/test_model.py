@@ -16,7 +16,7 @@ import synthetic  # noqa: E402
 from model import budget, char, pda  # noqa: E402
 from model.__main__ import main  # noqa: E402
 from model.cdr import Trainer, tap_search  # noqa: E402
-from model.lane import Lane, prbs7  # noqa: E402
+from model.lane import Lane, ModelError, prbs7  # noqa: E402
 from model.pulse import Pulse  # noqa: E402
 from model.report import evaluate, pda_eyes, worst_phase  # noqa: E402
 
@@ -192,6 +192,83 @@ def test_model_eye_of_an_isi_free_pulse():
     expected = lane.char.summer(100.0) - lane.char.summer(-100.0)
     assert eye == pytest.approx(expected, abs=0.1)
     assert pda_eyes(lane, 0, 0.0, 32)[0] == pytest.approx(expected, abs=0.1)
+
+
+# summer output after a one and a zero, at the data samplers' trims
+def previous_data(shifts=(0.0,), trims=(32,)):
+    """A linear summer (4.4 x) whose tap adds -40 / +20 mV at code 8 and
+    -100 / +60 mV at code 15 after a one / a zero; each trim adds its shift."""
+    data = cosine_data()
+    data["summer"] = synthetic.summer(**dict(QUIET, linear=True))
+    out = np.array(data["summer"]["out_mv"])
+    data["summer"]["previous"] = {
+        "codes": [8, 15], "trims": list(trims), "offset_mv": [0.0] * len(trims),
+        "out_mv": [list(out + m) for m in shifts],
+        "out_one_mv": [[list(out - 40 + m), list(out - 100 + m)] for m in shifts],
+        "out_zero_mv": [[list(out + 20 + m), list(out + 60 + m)] for m in shifts],
+    }
+    return data
+
+
+def test_tap_share_from_the_transfers_after_a_one_and_a_zero():
+    lane = lane_of(previous_data())
+    v = np.array([[100.0, 100.0, -100.0, -100.0]])
+    before = np.array([[1, 0, 1, 0]])
+    theta = (2 * before - 1) * 1000.0   # not used with the tables
+    base = 4.4 * v[0]
+    assert lane.summer_output(v, theta, 0, before)[0] == pytest.approx(base)
+    assert lane.summer_output(v, theta, 8, before)[0] == pytest.approx(base + [-40, 20, -40, 20])
+    assert lane.summer_output(v, theta, 15, before)[0] == pytest.approx(base + [-100, 60, -100, 60])
+    tap = lane.char.tap_mv
+    share = (tap(12) - tap(8)) / (tap(15) - tap(8))
+    expected = base + np.array([-40 - 60 * share, 20 + 40 * share] * 2)
+    assert lane.summer_output(v, theta, 12, before)[0] == pytest.approx(expected)
+    share = (tap(4) - tap(0)) / (tap(8) - tap(0))
+    assert lane.summer_output(v, theta, 4, before)[0] == pytest.approx(base + np.array([-40, 20] * 2) * share)
+
+
+def test_without_tables_the_tap_is_a_threshold_shift():
+    lane = lane_of(cosine_data())
+    v = np.array([[10.0, 10.0]])
+    before = np.array([[1, 0]])
+    theta = (2 * before - 1) * float(lane.char.tap_mv(15))
+    assert lane.summer_output(v, theta, 15, before)[0] == pytest.approx(lane.char.summer(v[0] - theta[0]))
+
+
+def test_each_data_sampler_reads_the_transfer_at_its_trim():
+    lane = lane_of(previous_data(shifts=(30.0, 0.0, -30.0), trims=(16, 32, 48)))
+    v = np.full((1, 4), 100.0)
+    before = np.ones((1, 4), dtype=int)
+    samplers = np.array([[0, 1, 2, 3]])
+    y = lane.summer_output(v, None, 15, before, samplers, trims=[16, 24, 32, 48])
+    assert y[0] == pytest.approx(440 - 100 + np.array([30, 15, 0, -30]))
+    y = lane.summer_output(v, None, 15, before, samplers)
+    assert y[0] == pytest.approx(np.full(4, 340.0))
+    with pytest.raises(ModelError):
+        lane.summer_output(v, None, 15, before, samplers, trims=[16, 32])
+
+
+def test_eye_is_the_lowest_one_less_the_highest_zero_over_the_samplers():
+    print("no ISI, tap 0: each sampler's eye is 4.4 x 200 mV; trims 16 and 48 move two of them 30 mV apart")
+    lane = lane_of(previous_data(shifts=(30.0, 0.0, -30.0), trims=(16, 32, 48)))
+    eye, each = lane.eye(32, 0, trims=[16, 32, 32, 48])
+    assert each == pytest.approx([880.0] * 4, abs=0.5)
+    assert eye == pytest.approx(min(each) - 60.0, abs=0.1)
+
+
+def test_broken_tables_fail_the_file_check():
+    data = previous_data()
+    data["summer"]["previous"]["out_one_mv"][0][1] = data["summer"]["previous"]["out_one_mv"][0][1][::-1]
+    with pytest.raises(char.CharError, match="does not rise"):
+        char.parse(data)
+    data = previous_data()
+    data["summer"]["previous"]["codes"] = [0, 15]
+    with pytest.raises(char.CharError, match="code 0"):
+        char.parse(data)
+    data = previous_data()
+    del data["summer"]["previous"]["out_zero_mv"]
+    with pytest.raises(char.CharError, match="out_zero_mv"):
+        char.parse(data)
 
 
 # lock and margins

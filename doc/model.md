@@ -15,6 +15,7 @@ Run the commands from the repository root with the project's virtual environment
 python -m model report CHAR.json                               # codes, margins, eyes, budget
 python -m model report CHAR.json --skew-steps 8 --png bathtub.png
 python -m model eye CHAR.json --code 27 --tap 9 --skew 0.75    # eye at codes you choose
+python -m model eye CHAR.json --code 27 --tap 9 --skew 0.75 --trims 18,15,21,41   # and trims
 python -m model bathtub CHAR.json --png bathtub.png
 ```
 
@@ -29,7 +30,7 @@ inconsistent file stops the command with a message naming the key and a non-zero
 | `edge_tap` | edge samplers' tap code, left at its reset value 0 |
 | `aggressor_skew_ui` | the aggressor phase of the sweep with the smallest margin |
 | `margin_left_ui`, `margin_right_ui` | margin each side at an estimated 1e-12, worst of the lock code −1 and +1, clock spreads deducted |
-| `model_eye_mv` | eye at the summer output on PRBS7 (data seed 0x7f, aggressor seed 0x35), the worst of the four data samplers |
+| `model_eye_mv` | eye at the summer output on PRBS7 (data seed 0x7f, aggressor seed 0x35): the lowest one less the highest zero over the four data samplers, as the lane bench's `eye_mv`; `model_eye_dK_mv` is data sampler K's own |
 | `pda_eye_mv`, `pda_eye_input_mv` | worst-case eye at the summer output and at its input at the same codes |
 | `timing_eye_ui` | width of the 1e-12 timing eye at the lock code, before deductions |
 | `budget_*_ps` | each budget term in ps per side (see below) |
@@ -48,6 +49,19 @@ at p(2k+1) + `aperture_ps`, with p0 taken from `code_ps` and the other phases fr
 transfer at the input less the threshold. The DFE moves the threshold by `+tap_mv` after a
 one and `−tap_mv` after a zero. An edge sampler takes its tap from the data decision 1.5 UI
 before it.
+
+The decisions use that threshold, but a data sampler's output level (op − on at the
+regeneration instant) does not: the tap pair's charge and the trim's also move outputs that
+the input pair has saturated, which a threshold shift on the code-0 transfer misses (it put
+the model's eye at 4 to 6 times the lane's). The file therefore holds the transfer again at
+tap codes 8 and 15 after a one and after a zero (`summer.previous`), and all of them at
+trims 16, 32 and 48, each trim's offset removed as the lane's calibration (input at ref, taps
+at 0) removes it. The model reads the tap's share of the output at the input from the
+transfers after the previous decision, interpolated in the tap table between the measured
+codes, and each data sampler's transfers at its trim, interpolated between the measured
+trims. `python -m model eye CHAR.json ... --trims 18,15,21,41` takes the data samplers'
+trims (D0..D3); without them every sampler is at 32. A file without `summer.previous` keeps
+the threshold shift for the levels too.
 
 The bang-bang detector votes +1 (early) when an edge sample equals the data bit before it
 and −1 (late) when it equals the bit after, only where the two data decisions differ. An
@@ -81,7 +95,9 @@ no term, because the margins are measured from the lock point.
 ## Limits
 
 The model assumes that the receiver is linear up to the summer input and that one summer
-transfer serves all eight samplers. The superposition check in the file (`superposition`)
+transfer, at the sampler's trim, serves all eight samplers. A sampler's mismatch enters only
+as the offset that its trim cancels; the rest of it (the tap pair's own offset, a shifted
+regeneration instant) is not in the file. The superposition check in the file (`superposition`)
 is printed beside the figures. Split supply rails and a measured residual offset are not
 part of the file, so the model carries the specification's 12 mV and no rail split. The
 spacings over seeds are measured through the converters, so a converter's duty error
