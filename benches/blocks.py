@@ -668,9 +668,12 @@ def summer_figures(runs, vdd, cfac, temp_c):
     sigma, sigma_out, sigma_pair = noise(gain, c_out, temp_c)
 
     # transfers at the mid and top tap codes, the decision before known, at
-    # trim 32 and the other trims
-    previous = previous_transfers(runs, vdd, offset)
-    trims = {**trim_transfers(runs, vdd, SUMMER_TRIMS), 32: (offset, nulled, previous)}
+    # trim 32 and the other trims (the lane's model eye reads them; the
+    # margins do not, so the blocks bench runs without them)
+    previous, trims = None, {}
+    if "summer_prev_mid" in runs:
+        previous = previous_transfers(runs, vdd, offset)
+        trims = {**trim_transfers(runs, vdd, SUMMER_TRIMS), 32: (offset, nulled, previous)}
     trim_codes = sorted(trims)
 
     # taps: sampler a at its expected threshold, b's decision before it known
@@ -752,8 +755,8 @@ def summer_figures(runs, vdd, cfac, temp_c):
         "tap_mv_per_code": per_code * 1e3,
         "tap_15_mv": tap[15] * 1e3,
         "tap_15_dn_mv": dn15 * 1e3,
-        "summer_out_150_one_15_mv": previous[15][0][-1] * 1e3,
-        "summer_out_150_zero_15_mv": previous[15][1][-1] * 1e3,
+        **({"summer_out_150_one_15_mv": previous[15][0][-1] * 1e3,
+            "summer_out_150_zero_15_mv": previous[15][1][-1] * 1e3} if previous else {}),
         **{f"summer_offset_trim_{m}_mv": trims[m][0] * 1e3 for m in trim_codes},
         "aperture_ps": aperture,
         "aperture_median_ps": np.mean([apertures[s][1] for s in apertures]),
@@ -773,14 +776,6 @@ def summer_figures(runs, vdd, cfac, temp_c):
         "gain_small": round(gain, 4),
         "tap_mv_per_code": round(per_code * 1e3, 4),
         "tap_mv": [round(float(x) * 1e3, 4) for x in tap],
-        "previous": {
-            "codes": sorted(previous),
-            "trims": trim_codes,
-            "offset_mv": [round(float(trims[m][0]) * 1e3, 3) for m in trim_codes],
-            "out_mv": [millivolts(trims[m][1]) for m in trim_codes],
-            "out_one_mv": [[millivolts(trims[m][2][c][0]) for c in sorted(previous)] for m in trim_codes],
-            "out_zero_mv": [[millivolts(trims[m][2][c][1]) for c in sorted(previous)] for m in trim_codes],
-        },
         "aperture_ps": round(float(aperture), 3),
         "window_ps": round(float(window), 3),
         "noise_mv_rms": round(sigma * 1e3, 4),
@@ -793,6 +788,15 @@ def summer_figures(runs, vdd, cfac, temp_c):
             f"kT/C is common mode in the matched pair and adds nothing differential; "
             f"G = {gain:.3f}, T = {temp_c + 273.15:.2f} K"),
     }
+    if previous:
+        block["previous"] = {
+            "codes": sorted(previous),
+            "trims": trim_codes,
+            "offset_mv": [round(float(trims[m][0]) * 1e3, 3) for m in trim_codes],
+            "out_mv": [millivolts(trims[m][1]) for m in trim_codes],
+            "out_one_mv": [[millivolts(trims[m][2][c][0]) for c in sorted(previous)] for m in trim_codes],
+            "out_zero_mv": [[millivolts(trims[m][2][c][1]) for c in sorted(previous)] for m in trim_codes],
+        }
     return block, figures
 
 

@@ -440,14 +440,18 @@ proc seed_run {seed} {
 
 # Runs every deck, writes char.json in $::dir and returns the measurement
 # script's figures (name = value text)
-# scope full: everything the model's margins need (the blocks bench);
-# scope codes: what its codes need (the lane bench), without the clock's
-# mismatch seeds and the superposition pattern
+# scope full: what the model's margins need (the blocks bench), with the
+#   clock's mismatch seeds and the superposition pattern;
+# scope codes: what the lane bench's codes and model eye need, with the
+#   summer's transfers after a one and a zero at the other trims;
+# scope all: both (the committed test cases)
 proc characterise {{scope full}} {
-    if {$scope ni {full codes}} { fail "characterise: no scope $scope" }
+    if {$scope ni {full codes all}} { fail "characterise: no scope $scope" }
+    set margins [expr {$scope in {full all}}]
+    set transfers [expr {$scope in {codes all}}]
     set start [clock milliseconds]
     set full [expr {$::pulse_bit * $::ui + $::pulse_span}]
-    set seeds [expr {$scope eq "full" ? $::clock_seeds : {}}]
+    set seeds [expr {$margins ? $::clock_seeds : {}}]
     set runs {}
     # longest first, so the workers finish together
     dict set runs base [pulse_run pulse_base zeros zeros $full]
@@ -456,16 +460,19 @@ proc characterise {{scope full}} {
     foreach seed $seeds { dict set runs seed$seed [seed_run $seed] }
     dict set runs code_up [code_run code_up 0 64]
     dict set runs code_down [code_run code_down 64 0]
-    if {$scope eq "full"} {
+    if {$margins} {
         dict set runs pattern [pulse_run pulse_pattern pattern zeros \
                                    [expr {$::pulse_bit * $::ui + $::pattern_span}]]
     }
-    foreach kind {gain tap_low tap_high prev_mid prev_high aperture_early aperture_late} {
+    foreach kind {gain tap_low tap_high aperture_early aperture_late} {
         dict set runs summer_$kind [summer_run $kind $kind]
     }
-    foreach trim $::summer_trims {
-        foreach kind {gain prev_mid prev_high} {
-            dict set runs summer_${kind}_t$trim [summer_run ${kind}_t$trim $kind $trim]
+    if {$transfers} {
+        foreach kind {prev_mid prev_high} { dict set runs summer_$kind [summer_run $kind $kind] }
+        foreach trim $::summer_trims {
+            foreach kind {gain prev_mid prev_high} {
+                dict set runs summer_${kind}_t$trim [summer_run ${kind}_t$trim $kind $trim]
+            }
         }
     }
     dict set runs light_base [light_run light_base zeros]
@@ -481,7 +488,7 @@ proc characterise {{scope full}} {
                   --vdd $::vdd --temp $::env(SIGNOFF_TEMP) --gbps $::gbps \
                   --cwire $::env(SIGNOFF_CWIRE) --cfac $::env(SIGNOFF_CFAC) \
                   --pulse-bit $::pulse_bit \
-                  --pattern [expr {$scope eq "full" ? [join $::pattern_bits ""] : ""}] \
+                  --pattern [expr {$margins ? [join $::pattern_bits ""] : ""}] \
                   --seeds [join $seeds ,] --generator [blocks_generator]]
     dict for {key run} $runs { lappend args --run $key=$run }
     set out [python $::root/benches/blocks.py {*}$args]

@@ -300,7 +300,7 @@ proc main {argv} {
         pad { bench_pad }
         phases { bench_phases }
         blocks { bench_blocks }
-        characterise { puts [characterise] }
+        characterise { puts [characterise all] }
         default { fail "no bench $bench" }
     }
 }

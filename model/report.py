@@ -104,6 +104,9 @@ def report_lines(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacing
         f"rj_ps_rms = {RJ_PS_RMS:g}",
         f"offset_mv = {OFFSET_MV:g}",
     ]
+    if char.previous is None:
+        lines.insert(3, "# model_eye_mv reads the summer's transfer at tap code 0 and trim 32: the file holds no "
+                        "transfers after a one and a zero (the lane bench's model eye reads them)")
     if worst.margins.width_ps < 0:
         lines.insert(3, "# the estimated 1e-12 timing eye is closed at the lock code")
     if np.isfinite(char.superposition_error):

@@ -1,15 +1,17 @@
 """Blocks bench measurements on signals with known answers"""
 
-import json
 import itertools
+import json
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import blocks  # noqa: E402
 
@@ -541,3 +543,37 @@ def test_codes_only_pulses_skip_the_pattern(tmp_path):
     codes, figures = blocks.pulse_figures(runs, UI, 8, "")
     assert "superposition" not in codes and "superposition_error_mv" not in figures
     assert codes["victim_mv"] == full["victim_mv"]
+
+
+SCOPE_SCRIPT = """
+source {root}/benches/sieslice.tcl
+set ::dir {dir}
+set ::behav {{}}; set ::mm_sigma 0.01; set ::ui 62.5e-12; set ::gbps 16; set ::vdd 0.7; set ::workers 1
+set ::header /dev/null; set ::netlist /dev/null
+foreach {{k v}} {{CORNER tt TEMP 25 CWIRE 1.5e-16 CFAC 1}} {{ set env(SIGNOFF_$k) $v }}
+proc run_all {{runs}} {{ foreach r $runs {{ puts "RUN [file tail $r]" }} }}
+proc run_cpu {{run}} {{ return 0 }}
+proc python {{args}} {{ return "" }}
+characterise {scope}
+"""
+
+
+def scope_runs(tmp_path, scope):
+    script = SCOPE_SCRIPT.format(root=ROOT, dir=tmp_path, scope=scope)
+    out = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    return out, {line.split()[1] for line in out.stdout.splitlines() if line.startswith("RUN ")}
+
+
+def test_characterisation_scopes(tmp_path):
+    print("blocks: seeds and pattern for the margins; lane: the transfers for its model eye; cases: both")
+    seeds = {f"seed_{k}" for k in (1, 2, 3, 4)} | {"pulse_pattern"}
+    transfers = {"summer_prev_mid", "summer_prev_high"} | {
+        f"summer_{kind}_t{trim}" for kind in ("gain", "prev_mid", "prev_high") for trim in (16, 48)}
+    _, full = scope_runs(tmp_path, "full")
+    _, codes = scope_runs(tmp_path, "codes")
+    _, both = scope_runs(tmp_path, "all")
+    assert seeds <= full and not transfers & full
+    assert transfers <= codes and not seeds & codes
+    assert both == full | codes
+    bad, runs = scope_runs(tmp_path, "nokit")
+    assert bad.returncode != 0 and not runs
