@@ -292,7 +292,7 @@ alone (model on the tt, ss and ff characterisations of the lane bench runs at co
 66f9207). The duty error is printed and deducted once, through the phase term; a test
 shows that a duty error with the same seed spacings leaves the margins where they were.
 
-## Model's summer-output eye far above the lane's (open)
+## Model's summer-output eye far above the lane's
 On the model's codes the lane's eye at the summer output, pooled over the four data
 samplers, is 133.9 / 125.2 / 129.5 mV at tt / ss / ff (per sampler 168 to 295 mV), while the
 model gives 741 / 582 / 820 mV (lane runs of commit 66f9207): the model-match row fails by
@@ -303,10 +303,29 @@ after, while the zeros stay near −380 mV. The summer's output peaks before the
 instant and then collapses toward the bottom rail, faster for ones, whose input side
 discharges first, and the trained tap code (15 at tt) adds its late charge. The model maps
 the input through the summer's transfer measured with a static input at tap code 0, which
-holds neither the collapse at the lane's clock edges nor the tap's charge. Attempt 1 of 3;
-still open: the transfer measured at the trained tap code with the previous decision and
-the lane's clock edges, or a regeneration instant at the summer's peak, which is a circuit
-change.
+holds neither the collapse at the lane's clock edges nor the tap's charge. That was
+attempt 1 of 3.
+
+Attempt 2 measured the summer's transfer at tap codes 8 and 15 after a one and after a
+zero (trim 32), and the model read the tap's share of the output from it. The levels by
+bit class then agreed on average at tt (model −213 / −462 / +251 / +85 mV for a zero after
+a zero, a zero after a one, a one after a zero and a one after a one, against the lane's
+−156 / −414 / +226 / +74 mV in the CI lane of commit 3c42670), but the eye still missed by
+110 / 120 / 114 % at tt / ss / ff (model 282 / 276 / 277 mV). Cause: each sampler's
+calibrated trim (13 to 42) moves its saturated levels by up to 150 mV (a zero after a zero
+reads −96 mV at D1 and −263 mV at D3), and the model took every sampler at trim 32; it
+also took the worst single sampler's eye where the checker pools the four.
+
+Attempt 3 measures those transfers at trims 16 and 48 as well, each with its own offset
+removed as calibration leaves it; the lane hands the model its data samplers' calibrated
+trims, and the model's eye is the lowest one less the highest zero over the four samplers,
+the checker's own definition. In a lane run at tt (commit 1085292) the model gives
+129.9 mV against the lane's 133.84 mV: model_error_pct 2.94 %, with the lane still
+error-free on the same codes. At ss and ff, from new summer runs and the CI lane data of
+commit 3c42670, it gives 17.1 % and 0.9 %. What is left at ss: the model's ones after a
+one sit 15 to 60 mV high, because the lane regenerates later after its clock crossing
+than the summer deck (tt 18.7–20.3 against 18.1 ps, ss 23.3–25.6 against 22.2 ps) while
+op − on for those bits falls about 13 mV a picosecond.
 
 ## Blocks bench stops at 20 Gb/s
 The 20 Gb/s stretch row runs the lane bench at gbps = 20, and its characterisation stopped
