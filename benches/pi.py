@@ -53,12 +53,12 @@ def read_plan(run):
                 raise PiError(f"{path}: unparsed line {line.strip()!r}")
             key, value = line.split("=", 1)
             plan[key.strip()] = value.strip()
-    for key in ("codes", "switch0_s", "dwell_s", "period_s", "warm_s"):
+    for key in ("codes", "switch0_s", "dwell_s", "period_s", "periods", "warm_s"):
         if key not in plan:
             raise PiError(f"{path}: no {key}")
     try:
         codes = [int(item) for item in plan["codes"].split(",")]
-        numbers = {key: float(plan[key]) for key in ("switch0_s", "dwell_s", "period_s", "warm_s")}
+        numbers = {key: float(plan[key]) for key in ("switch0_s", "dwell_s", "period_s", "periods", "warm_s")}
     except ValueError as error:
         raise PiError(f"{path}: {error}")
     return codes, numbers
@@ -104,8 +104,10 @@ def sweep_phases(t, col, codes, plan, vdd):
 
     phases = {}
     margins = []
+    # the edge read is the dwell's last
+    settle = (int(plan["periods"]) - 1) * period
     for i, code in enumerate(codes):
-        start = switch0 + i * dwell
+        start = switch0 + i * dwell + settle
         edge = first_after(ci, start + 0.2 * period, start + 1.2 * period)
         margins.append(edge - start)
         # the phase edge this converter edge makes: p0 or p4

@@ -106,7 +106,8 @@ proc pi_run {name first last} {
     set run [new_run $name $deck]
     write_waves $run $nets
     write_plan [file join $run plan.txt] [dict create codes [join $codes ,] switch0_s $switch0 \
-                                              dwell_s $dwell period_s $period warm_s $::code_warm]
+                                              dwell_s $dwell period_s $period periods $::code_periods \
+                                              warm_s $::code_warm]
     return $run
 }
 

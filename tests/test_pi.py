@@ -121,7 +121,7 @@ def write_run(folder, codes, phase_of, warm=1.5e-9):
                header="time v(xclk.ci) v(p0) v(p4)", comments="")
     with open(os.path.join(folder, "plan.txt"), "w") as f:
         f.write(f"codes = {','.join(str(c) for c in codes)}\n")
-        f.write(f"switch0_s = {switch0}\ndwell_s = {dwell}\nperiod_s = {PERIOD}\nwarm_s = {warm}\n")
+        f.write(f"switch0_s = {switch0}\ndwell_s = {dwell}\nperiod_s = {PERIOD}\nperiods = 1\nwarm_s = {warm}\n")
     return folder
 
 
