@@ -41,6 +41,22 @@ def test_known_bow():
     assert out["monotonic"] == 1
 
 
+@pytest.mark.parametrize("first,second", [(3.0, -5.0), (-5.0, 3.0), (5.0, -3.0), (-3.0, 5.0)])
+def test_worst_code_in_both_orders(first, second):
+    # two single-code bumps (degrees), at codes 10 and 40: the INL and the
+    # DNL are those of the larger one, whichever comes first or has which sign
+    table = line()
+    table[10] += first / 360 * PERIOD
+    table[40] += second / 360 * PERIOD
+    out = pi.figures(table, PERIOD)
+    codes = np.arange(64)
+    rest = table[:64] - np.polyval(np.polyfit(codes, table[:64], 1), codes)
+    assert out["inl_deg"] == pytest.approx(np.max(np.abs(rest)) / PERIOD * 360, rel=1e-9)
+    assert out["inl_worst_code"] == (10 if abs(first) > abs(second) else 40)
+    # a bump of b moves the steps into and out of its code by +-b
+    assert out["dnl_deg"] == pytest.approx(max(abs(first), abs(second)), abs=0.01)
+
+
 def test_non_monotonic_table_is_flagged():
     table = line()
     table[20] = table[19] - 0.2e-12
