@@ -14,8 +14,9 @@
 # stage: sampler D0 (clock p0, reset p4), sampler D2 (clock p4, reset p0)
 # and the retimer's buffers on p0 and p4.  The other phases sit behind
 # their own buffers in the clock path, and a buffer's output load does not
-# reach its input (rx_retime.sp), so their samplers are left out: that
-# halves the deck.
+# reach its input (rx_retime.sp), so their samplers are left out.  At code 0,
+# tt, without mismatch, p0 and p4 fall within 0.003 ps of the whole
+# receiver's, for a third of its CPU time.
 #
 # The sweep is code_run's: one code an 8 GHz period after a warm-up, the
 # mean of a sweep up and a sweep down (the converter's self-bias lags a
