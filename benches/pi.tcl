@@ -20,7 +20,8 @@
 #
 # The sweep is code_run's: one code an 8 GHz period after a warm-up, the
 # mean of a sweep up and a sweep down (the converter's self-bias lags a
-# code step).  The two sweeps run side by side on one mismatch seed.
+# code step), but the settled warm-up phase at codes 0 and 64.  The two
+# sweeps run side by side on one mismatch seed, with equal draws.
 
 set pi_seed 1
 set pi_sweeps {{up 0 64} {down 64 0}}
