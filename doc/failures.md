@@ -372,3 +372,11 @@ its minimum, with every point before it computed. The same deck finished here at
 stopped the same way at 12.003 ns, so the end point, not the slip, decides it. The run-log
 check now drops that one abort when its time is the deck's tstop and its step below
 1e-21 s, says so on the bench's error output, and still fails every other abort.
+
+## Interpolator table did not close over the period
+The first `pi` bench averaged the sweep up and the sweep down at codes 0 and 64 as well,
+and its table closed to −1.05° at tt: at those codes one sweep is settled and the other
+still lags the converter's self-bias. The ends now take the settled phase after the
+warm-up, as the blocks bench's code table does, and the table closes to −0.11°. One period
+a code reads the INL about 0.6° high against two periods a code (6.46° against 5.82° at
+tt, every code within 0.75°), which the bench keeps for its CPU time.
