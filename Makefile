@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad clock blocks cases bathtub channel test signoff pending clean
+.PHONY: all netlists venv lane pad clock seeds blocks cases bathtub channel test signoff pending clean
 
 all: netlists
 
@@ -39,6 +39,10 @@ deck-%: netlists venv
 clock: netlists venv
 	tclsh benches/sieslice.tcl deck benches/clock_tb.sp --corner $(CORNER) $(CLOCK_ARGS)
 	$(PYTHON) benches/phases.py build/bench/clock_tb/$(CORNER)/wave.txt --from 2e-9
+
+# the clock path's mismatch seeds alone at one corner: converter duty, spacings, edge offsets
+seeds: netlists venv
+	tclsh benches/sieslice.tcl seeds --corner $(CORNER)
 
 # pulses, summer and clock path at one corner, then the model's margins
 blocks: netlists venv

@@ -278,6 +278,7 @@ source [file join $root benches lane.tcl]
 source [file join $root benches pad.tcl]
 source [file join $root benches blocks.tcl]
 source [file join $root benches deck.tcl]
+source [file join $root benches seeds.tcl]
 source [file join $root benches pi.tcl]
 
 # One block bench deck at a corner
@@ -302,6 +303,7 @@ proc main {argv} {
         phases { bench_phases }
         blocks { bench_blocks }
         pi { bench_pi }
+        seeds { bench_seeds }
         characterise { puts [characterise all] }
         default { fail "no bench $bench" }
     }
