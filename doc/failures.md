@@ -380,3 +380,28 @@ still lags the converter's self-bias. The ends now take the settled phase after 
 warm-up, as the blocks bench's code table does, and the table closes to −0.11°. One period
 a code reads the INL about 0.6° high against two periods a code (6.46° against 5.82° at
 tt, every code within 0.75°), which the bench keeps for its CPU time.
+
+## Converter duty outside 50 ± 1 % over mismatch seeds (open, three attempts)
+Over seeds 1 to 4 in the receiver's real loads, the converter's duty is 48.2–50.6 % at tt,
+47.3–50.4 % at ss and 48.2–50.6 % at ff (`make seeds`, circuits of commit 99f5a64), against
+the plan's 50 ± 1 % (R3). Its first stage is an inverter whose trip point each seed's
+threshold draws move, and the output follows that trip point.
+- Attempt 1 biased each first-stage input from the opposite output's RC average. With the
+  1-fin cross pair the tt seeds stopped toggling; with 2 fins one seed of four latched and
+  the rest still moved 0.3–2 points a period at 1.5 ns. Through the other side the loop is
+  non-inverting, so its common mode is positive feedback. Dropped.
+- Attempt 2 biased the first stage from an inverted copy of its own output, the output
+  stage inside the loop: 47.6–49.5 % at tt, still rising 0.2–0.3 points a period at
+  1.5 ns. A passive loop compares one inverter's trip point against a rail-swing average
+  and divides a trip offset by little more than the input amplitude over the swing. Dropped.
+- Attempt 3 made the first stage a linear shunt-feedback stage (20 kΩ) and biased the
+  output stage from its own output through 50 kΩ: 49.0–50.8 % at tt, 49.2–51.3 % at ss,
+  48.7–50.6 % at ff, worst error 1.28 points against 2.69, and at ss the margins moved to
+  0.321 / 0.206 UI (blocks at ss). But its output stage now sees a 0.3–0.47 V sine
+  instead of a rail-swing edge, and the worst edge offset over the seeds grew from 1.22 /
+  1.74 / 1.06 ps to 1.38 / 2.12 / 1.15 ps at tt / ss / ff, while the clock path drew 6.5 %
+  more. It was not run in the lane and is not in the IP.
+The IP keeps the first converter. The model deducts the measured worst data-phase error
+over the seeds, with the duty inside it, and the margin rows hold at every corner. Closing
+± 1 % needs a loop gain that neither a passive network nor an amplifier with a 10 mV sigma
+offset gives at 0.7 V.
