@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad clock blocks cases bathtub channel test signoff pending clean
+.PHONY: all netlists venv lane pad offset clock blocks cases bathtub channel test signoff pending clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ lane: netlists venv
 
 pad: netlists venv
 	tclsh benches/sieslice.tcl pad --corner $(CORNER)
+
+# sampler offsets over seeds 1-4 x 8 at one corner
+offset: netlists venv
+	tclsh benches/sieslice.tcl offset --corner $(CORNER)
 
 # one hand deck at one corner: make deck-tx_tb CORNER=ss [DECK_ARGS="key=value ..."]
 # The retimer's stimulus follows the corner: sampler decision and phase buffer delay.

@@ -248,6 +248,7 @@ source [file join $root benches lane.tcl]
 source [file join $root benches pad.tcl]
 source [file join $root benches blocks.tcl]
 source [file join $root benches deck.tcl]
+source [file join $root benches offset.tcl]
 
 # One block bench deck at a corner
 proc main_deck {argv} {
@@ -270,6 +271,7 @@ proc main {argv} {
         pad { bench_pad }
         phases { bench_phases }
         blocks { bench_blocks }
+        offset { bench_offset }
         characterise { puts [characterise] }
         default { fail "no bench $bench" }
     }

@@ -1,0 +1,358 @@
+# Offset bench: sampler offsets over the mismatch set
+
+# One deck a mismatch seed, eight samplers a deck, each with its own input
+# through 25 ohm onto a die pad, its own reference through 50 ohm onto
+# 1 pF, and its own clock buffers from ideal bench edges.  All eight share
+# one clock phase, so one pause a 4 GHz period reads every decision and sets
+# every sampler's next level, trim and tap.  One continuous transient a deck
+# holds the calibration and every threshold search: the pauses are
+# `stop when time > t` (at a 1 ps step `time = t` is met only once).
+#
+# Calibration is the RTL's: with the line driven and the pass switch open,
+# a successive approximation on the trim from a majority of decisions a
+# step, then dithering by one code that must reverse.  Thresholds are binary
+# searches on the bench input, one decision a step: a noise-free transient
+# is deterministic, so a repeated decision says nothing new.  The previous
+# decision (the tap pair's gates dp, dn) comes from bench sources.
+
+set offset_seeds {1 2 3 4}
+set offset_samplers 8
+# 4 GHz periods from power-up before the first decision that counts
+set offset_warm 2
+# decisions a calibration step, the RTL's majority
+set offset_majority 3
+set offset_dither 4
+set offset_reversals_needed 2
+# The pause sits this far into a period, after the latch has settled and
+# 76 ps before the next clock edge reaches the summer through clkbuf.
+set offset_read 0.8
+set offset_first 250e-12
+set offset_edge 15e-12
+
+# Threshold searches: bracket half-width (mV) and final bracket width (mV).
+# The untrimmed search is centred on the calibrated code times a guessed
+# trim step, the tap searches on the trimmed threshold plus or minus the
+# code times a guessed tap step (both from a first run at tt): a search whose
+# threshold lies outside its bracket ends at an end of it and is reported.
+set offset_resolution_mv 0.5
+set offset_brackets {residual 16 untrimmed 32 tap 32}
+set offset_trim_guess_mv 2.2
+set offset_tap_guess_mv 2.0
+# Tap code 15 and the model's tap code at each corner (lane runs of the CI
+# on commit 3c42670); at tt and ff they are one search.
+set offset_full_tap 15
+set offset_model_tap {tt 15 ss 13 ff 15}
+
+# Steps of a binary search that halves 2*bracket down to the resolution
+proc search_steps {bracket resolution} {
+    set steps 0
+    set width [expr {2.0 * $bracket}]
+    while {$width > $resolution + 1e-12} {
+        set width [expr {$width / 2.0}]
+        incr steps
+    }
+    return $steps
+}
+
+# ---------------------------------------------------------------- the deck
+
+# Line data for calibration: PRBS7 between the line's levels (vdd/2 and
+# vdd at the pad), then the reference level from stop on
+proc offset_line {stop} {
+    set edge [expr {0.2 * $::ui}]
+    set bits [prbs7 [expr {int($stop / $::ui)}] 0x7f]
+    set low {0.5*vdd}
+    set high {vdd}
+    set level [expr {[lindex $bits 0] ? $high : $low}]
+    set points [list 0 0 100e-12 "{$level}"]
+    set k 0
+    foreach bit $bits {
+        set next [expr {$bit ? $high : $low}]
+        set t [expr {$k * $::ui}]
+        if {$next ne $level && $t > 100e-12} {
+            lappend points [format %.5e $t] "{$level}" [format %.5e [expr {$t + $edge}]] "{$next}"
+            set level $next
+        }
+        incr k
+    }
+    set t [expr {$k * $::ui}]
+    lappend points [format %.5e $t] "{$level}" [format %.5e [expr {$t + $edge}]] "{0.75*vdd}"
+    return [pwl_text $points]
+}
+
+proc offset_deck {seed control switch} {
+    set period [expr {4 * $::ui}]
+    set deck "* sieslice offset seed $seed\n"
+    # ngspice keeps a deck's first seed: this one comes before the header's
+    append deck ".option seed=$seed\n"
+    append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
+    append deck ".include $::root/lane/pkg.sp\n.include $::root/lane/rx_sampler.sp\n"
+    append deck ".param mm_sigma=$::mm_sigma\n"
+    foreach {source net} {vsmp vdd_smp vclk vdd_clk} {
+        append deck "$source $net 0 [ramp vdd]\n"
+    }
+    append deck "vrefs refs 0 [ramp 0.75*vdd]\n"
+    append deck "vline line 0 [offset_line $switch]\n"
+
+    # ideal edges: the summer's clock and its reset, through clkbuf
+    set high [expr {$period / 2 - $::offset_edge}]
+    foreach {name delay} [list a 0 b [expr {$period / 2}]] {
+        set start [expr {$::offset_first + $delay}]
+        append deck "vck$name ck${name}s 0 pulse(0 {vdd} [format %.5e $start] $::offset_edge\
+            $::offset_edge [format %.5e $high] [format %.5e $period])\n"
+    }
+
+    # shared controls: calibration, tap code, previous decision (zero)
+    append deck "vcal cal 0 {vdd}\n"
+    for {set b 0} {$b < 4} {incr b} { append deck "vtap$b tap$b 0 0\n" }
+    append deck "vdp dp 0 0\nvdn dn 0 {vdd}\n"
+    set nets {cal dp dn tap0 tap1 tap2 tap3}
+
+    for {set j 0} {$j < $::offset_samplers} {incr j} {
+        # bench input: the line plus this sampler's level, 25 ohm, die pad
+        append deck "vd$j ins$j line 0\nrin$j ins$j in$j 25\nxpad$j in$j 0 die_pad\n"
+        # reference: 50 ohm from the bench onto the slice's 1 pF
+        append deck "rref$j refs ref$j 50\ncref$j ref$j 0 {1p*cfac}\n"
+        append deck "xcka$j ckas cka$j vdd_clk 0 clkbuf\nxckb$j ckbs ckb$j vdd_clk 0 clkbuf\n"
+        # trim at mid-scale (32) until the search sets it
+        set trims {}
+        for {set b 0} {$b < 6} {incr b} {
+            append deck "vtr${j}_$b tr${j}_$b 0 [expr {$b == 5 ? "{vdd}" : 0}]\n"
+            lappend trims tr${j}_$b
+        }
+        append deck "xs$j in$j ref$j cal cka$j ckb$j dp dn tap0 tap1 tap2 tap3 [join $trims]\
+            out$j outb$j vdd_smp 0 rx_sampler\n"
+        lappend nets in$j ref$j cka$j ckb$j out$j outb$j
+    }
+    foreach net $nets { append deck "cw_$net $net 0 {cwire}\n" }
+
+    append deck ".control\nset num_threads=1\noption numdgt=7\n"
+    append deck "save [join [lmap j [offset_range] { format v(out%d) $j }]]\n"
+    append deck $control
+    append deck "echo sieslice run complete\n.endc\n.end\n"
+    return $deck
+}
+
+proc offset_range {} {
+    set list {}
+    for {set j 0} {$j < $::offset_samplers} {incr j} { lappend list $j }
+    return $list
+}
+
+# ---------------------------------------------------------------- control text
+
+# The control text is built pause by pause: offset_pause ends one period
+# and reads every decision into d$j (and counts unsettled reads);
+# the text after it acts before the next period.
+proc offset_pause {} {
+    set period [expr {4 * $::ui}]
+    set p $::offset_period
+    incr ::offset_period
+    set until [format %.5e [expr {$::offset_first + ($p + $::offset_read) * $period}]]
+    set text "stop when time > $until\n"
+    if {$p == $::offset_warm} {
+        append text "tran $::step @TSTOP@ 0 $::step uic\n"
+    } else {
+        append text "resume\n"
+    }
+    append text "delete all\nlet n = length(time) - 1\n"
+    foreach j [offset_range] {
+        append text "let d$j = v(out$j)\[n\]\n"
+        append text "if d$j > vlow\n if d$j < vhigh\n  let unsettled = unsettled + 1\n end\nend\n"
+    }
+    return $text
+}
+
+# Skip a period: its decisions are not read
+proc offset_skip {} { incr ::offset_period }
+
+# Set every sampler's trim sources to the code in variable name$j
+proc offset_trims {name} {
+    set text ""
+    foreach j [offset_range] {
+        for {set b 0} {$b < 6} {incr b} {
+            append text "let bit = floor($name$j/[expr {1 << $b}]) - 2*floor($name$j/[expr {2 << $b}])\n"
+            append text "if bit > 0.5\n alter vtr${j}_$b dc = $::vdd\nelse\n alter vtr${j}_$b dc = 0\nend\n"
+        }
+    }
+    return $text
+}
+
+# Tap code and previous decision, shared by the eight samplers
+proc offset_taps {code previous} {
+    set text ""
+    for {set b 0} {$b < 4} {incr b} {
+        append text "alter vtap$b dc = [expr {[bit_of $code $b] ? $::vdd : 0}]\n"
+    }
+    append text "alter vdp dc = [expr {$previous ? $::vdd : 0}]\n"
+    append text "alter vdn dc = [expr {$previous ? 0 : $::vdd}]\n"
+    return $text
+}
+
+# Each sampler's bench input to level$j mV above the reference
+proc offset_levels {} {
+    set text ""
+    foreach j [offset_range] {
+        append text "let volts = level$j/1000\nalter vd$j dc = \$&volts\n"
+    }
+    return $text
+}
+
+# Calibration: successive approximation over the six trim bits from a
+# majority of decisions, then dithering by one code; leaves code$j and
+# rev$j.  A one means the threshold is still below the input: keep the bit.
+proc offset_calibration {} {
+    set need [expr {$::offset_majority / 2 + 1}]
+    set text ""
+    foreach j [offset_range] { append text "let code$j = 0\nlet trial$j = 32\n" }
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        foreach j [offset_range] { append text "let ones$j = 0\n" }
+        for {set k 0} {$k < $::offset_majority} {incr k} {
+            append text [offset_pause]
+            foreach j [offset_range] { append text "if d$j > vhalf\n let ones$j = ones$j + 1\nend\n" }
+        }
+        foreach j [offset_range] {
+            append text "if ones$j >= $need\n let code$j = trial$j\nend\n"
+            if {$bit > 0} { append text "let trial$j = code$j + [expr {1 << ($bit - 1)}]\n" }
+        }
+        append text [offset_trims [expr {$bit > 0 ? "trial" : "code"}]]
+    }
+
+    # dithering: up a code after a majority of ones, down after zeros,
+    # within 0..63; a reversal is a step against the one before
+    foreach j [offset_range] { append text "let way$j = 0\nlet rev$j = 0\n" }
+    for {set step 0} {$step < $::offset_dither} {incr step} {
+        foreach j [offset_range] { append text "let ones$j = 0\n" }
+        for {set k 0} {$k < $::offset_majority} {incr k} {
+            append text [offset_pause]
+            foreach j [offset_range] { append text "if d$j > vhalf\n let ones$j = ones$j + 1\nend\n" }
+        }
+        foreach j [offset_range] {
+            append text "if ones$j >= $need\n let dstep = 1\nelse\n let dstep = -1\nend\n"
+            append text "if way$j * dstep < 0\n let rev$j = rev$j + 1\nend\n"
+            append text "let way$j = dstep\n"
+            append text "let ncode = code$j + dstep\nif ncode >= 0\n if ncode <= 63\n  let code$j = ncode\n end\nend\n"
+        }
+        append text [offset_trims code]
+    }
+    foreach j [offset_range] {
+        append text "echo cal_code$j = \$&code$j\necho cal_rev$j = \$&rev$j\n"
+    }
+    return $text
+}
+
+# A binary search of every sampler's threshold, named name: the levels
+# start at centre$j (set by the caller) within +-bracket mV.  The caller has
+# set the trims and taps; the first level is applied here.  After the last
+# decision lo$j and hi$j bracket the threshold; they are echoed as
+# name_lo$j, name_hi$j with name_centre$j and name_bracket.
+proc offset_search {name bracket} {
+    set steps [search_steps $bracket $::offset_resolution_mv]
+    set text ""
+    foreach j [offset_range] {
+        append text "let lo$j = centre$j - $bracket\nlet hi$j = centre$j + $bracket\n"
+        append text "let level$j = centre$j\n"
+    }
+    append text [offset_levels]
+    for {set k 0} {$k < $steps} {incr k} {
+        append text [offset_pause]
+        foreach j [offset_range] {
+            # a one: the input is above the threshold
+            append text "if d$j > vhalf\n let hi$j = level$j\nelse\n let lo$j = level$j\nend\n"
+            append text "let level$j = (lo$j + hi$j)/2\n"
+        }
+        if {$k < $steps - 1} { append text [offset_levels] }
+    }
+    foreach j [offset_range] {
+        append text "echo ${name}_lo$j = \$&lo$j\necho ${name}_hi$j = \$&hi$j\n"
+        append text "echo ${name}_centre$j = \$&centre$j\n"
+    }
+    append text "echo ${name}_bracket = $bracket\necho ${name}_steps = $steps\n"
+    return $text
+}
+
+# Tap codes searched at this corner
+proc offset_tap_codes {} {
+    set corner $::env(SIGNOFF_CORNER)
+    if {![dict exists $::offset_model_tap $corner]} { fail "offset: no model tap code for corner $corner" }
+    return [lsort -unique -integer -decreasing [list $::offset_full_tap [dict get $::offset_model_tap $corner]]]
+}
+
+# The whole control text of a deck; returns it with the time at which the
+# pass switch closes (the line stops toggling there)
+proc offset_control {} {
+    set period [expr {4 * $::ui}]
+    set ::offset_period $::offset_warm
+    set text "let vhalf = [expr {$::vdd / 2}]\nlet vlow = [expr {$::vdd / 4}]\n"
+    append text "let vhigh = [expr {3 * $::vdd / 4}]\nlet unsettled = 0\n"
+    append text [offset_calibration]
+
+    # data mode: the pass switch closes, one period to settle
+    set switch [expr {$::offset_first + $::offset_period * $period}]
+    append text "alter vcal dc = 0\n"
+    offset_skip
+
+    # trimmed, taps at zero
+    set brackets $::offset_brackets
+    foreach j [offset_range] { append text "let centre$j = 0\n" }
+    append text [offset_search residual [dict get $brackets residual]]
+    foreach j [offset_range] { append text "let trimmed$j = (lo$j + hi$j)/2\n" }
+
+    # untrimmed: mid-scale, centred where the calibrated code says
+    foreach j [offset_range] {
+        append text "let mid$j = 32\n"
+        append text "let centre$j = (32 - code$j) * $::offset_trim_guess_mv\n"
+    }
+    append text [offset_trims mid]
+    append text [offset_search untrimmed [dict get $brackets untrimmed]]
+    append text [offset_trims code]
+
+    # calibrated trim at each tap code, previous decision one then zero
+    foreach code [offset_tap_codes] {
+        foreach previous {1 0} {
+            set sign [expr {$previous ? "+" : "-"}]
+            append text [offset_taps $code $previous]
+            foreach j [offset_range] {
+                append text "let centre$j = trimmed$j $sign [expr {$code * $::offset_tap_guess_mv}]\n"
+            }
+            append text [offset_search tap${code}_prev$previous [dict get $brackets tap]]
+        }
+    }
+    append text "echo unsettled_reads = \$&unsettled\n"
+    set stop [expr {$::offset_first + $::offset_period * $period}]
+    set text [string map [list @TSTOP@ [format %.5e $stop]] $text]
+    return [list $text $switch $stop]
+}
+
+# ---------------------------------------------------------------- the bench
+
+proc bench_offset {} {
+    set codes [offset_tap_codes]
+    set model_tap [dict get $::offset_model_tap $::env(SIGNOFF_CORNER)]
+    lassign [offset_control] control switch stop
+    set runs {}
+    foreach seed $::offset_seeds {
+        lappend runs [new_run seed_$seed [offset_deck $seed $control $switch]]
+    }
+    progress "offset: [llength $runs] decks of $::offset_samplers samplers,\
+        [format %.2f [expr {$stop * 1e9}]] ns each, $::workers at a time"
+    set start [clock milliseconds]
+    run_all $runs
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set args [list report --samplers $::offset_samplers --tap-codes [join $codes ,] \
+                  --model-tap $model_tap --resolution $::offset_resolution_mv \
+                  --reversals-needed $::offset_reversals_needed --json [file join $::dir offset.json]]
+    set cpu 0.0
+    foreach seed $::offset_seeds run $runs {
+        lappend args --run $seed=[file join $run run.log]
+        set seconds [run_cpu $run]
+        set cpu [expr {$cpu + $seconds}]
+        puts "cpu_min_seed$seed = [format %.2f [expr {$seconds / 60.0}]]"
+    }
+    puts [python $::root/benches/offset.py {*}$args]
+    puts "mm_sigma_v = $::mm_sigma"
+    puts "offset_ns = [format %.3f [expr {$stop * 1e9}]]"
+    puts "offset_wall_s = [format %.0f $wall]"
+    puts "offset_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"
+}

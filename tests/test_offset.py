@@ -1,0 +1,245 @@
+"""Offset bench: its searches' control text and its analysis, with no kit"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import offset  # noqa: E402
+
+VDD = 0.7
+LSB_MV = 2.2
+WORTH_MV = 2.0
+
+
+def tcl(script, corner="tt"):
+    """Tcl lines after sourcing benches/sieslice.tcl, at a corner with no kit."""
+    source = (f"source {ROOT}/benches/sieslice.tcl\n"
+              f"set ::env(SIGNOFF_CORNER) {corner}\nset ::vdd {VDD}\nset ::ui 62.5e-12\n"
+              f"{script}\n")
+    out = subprocess.run(["tclsh"], input=source, capture_output=True, text=True, timeout=60)
+    return out
+
+
+def tcl_ok(script, corner="tt"):
+    out = tcl(script, corner)
+    assert out.returncode == 0, out.stderr
+    return out.stdout
+
+
+# ---------------------------------------------------------------- control text
+
+@pytest.mark.parametrize("bracket, steps", [(16, 6), (32, 7), (64, 8), (0.25, 0)])
+def test_search_halves_to_the_resolution(bracket, steps):
+    assert int(tcl_ok(f"puts [search_steps {bracket} 0.5]")) == steps
+
+
+def test_search_text_one_pause_a_step():
+    text = tcl_ok("set ::offset_period 2\nputs [offset_search residual 16]")
+    assert text.count("stop when time >") == 6
+    # every step halves sampler 0's bracket about its last level
+    assert text.count("let level0 = (lo0 + hi0)/2") == 6
+    assert text.count("let hi0 = level0") == 6 and text.count("let lo0 = level0") == 6
+    assert "echo residual_bracket = 16" in text
+
+
+def test_calibration_decides_each_bit_once():
+    text = tcl_ok("set ::offset_period 2\nputs [offset_calibration]")
+    # six bits, each from a majority of three, then four dithering steps of three
+    assert text.count("stop when time >") == 6 * 3 + 4 * 3
+    for weight in (16, 8, 4, 2, 1):
+        assert text.count(f"let trial0 = code0 + {weight}\n") == 1
+    assert text.count("let code0 = trial0") == 6
+    assert text.count("if ones0 >= 2") == 6 + 4
+    assert text.count("let rev0 = rev0 + 1") == 4
+
+
+def test_pauses_follow_the_clock():
+    text = tcl_ok("lassign [offset_control] text switch stop\nputs $text\nputs \"stop = $stop\"")
+    times = [float(line.split(">")[1]) for line in text.splitlines() if line.startswith("stop when")]
+    period = 4 * 62.5e-12
+    assert all(b - a == pytest.approx(period) or b - a == pytest.approx(2 * period)
+               for a, b in zip(times, times[1:]))
+    # one period skipped: the pass switch closing
+    assert sum(b - a == pytest.approx(2 * period) for a, b in zip(times, times[1:])) == 1
+    assert text.count("tran ") == 1
+
+
+def test_tap_codes_by_corner():
+    assert tcl_ok("puts [offset_tap_codes]", "tt").split() == ["15"]
+    assert tcl_ok("puts [offset_tap_codes]", "ss").split() == ["15", "13"]
+    out = tcl("puts [offset_tap_codes]", "nokit")
+    assert out.returncode != 0 and "no model tap code" in out.stderr
+
+
+# ---------------------------------------------------------------- a toy sampler bank
+
+# Thresholds (mV) at trim mid-scale and the tap pair's own offsets (mV)
+BASE = [27.3, -18.1, 5.05, -40.2, 0.3, 12.7, -3.3, 55.6]
+PAIR = [3.0, -5.0, 0.0, 8.2, -1.1, 0.4, -9.9, 2.5]
+
+
+def toy_deck(control, base, pair):
+    """Eight ideal comparators with the bench's source names: a threshold that
+    moves LSB_MV a trim code from base at code 32, and at tap code c by
+    +-c*WORTH_MV (previous decision one or zero) plus the pair's offset."""
+    lines = ["* toy offset bank", ".param vdd=0.7", "vrefs refs 0 pwl(0 0 100p 0.525)",
+             "vline line 0 pwl(0 0 100p 0.525)", "vcal cal 0 0.7", "vdp dp 0 0", "vdn dn 0 0.7"]
+    lines += [f"vtap{b} tap{b} 0 0" for b in range(4)]
+    tap = "+".join(f"{1 << b}*v(tap{b})/0.7" for b in range(4))
+    for j, (b0, p0) in enumerate(zip(base, pair)):
+        lines += [f"vtr{j}_{b} tr{j}_{b} 0 {0.7 if b == 5 else 0}" for b in range(6)]
+        code = "+".join(f"{1 << b}*v(tr{j}_{b})/0.7" for b in range(6))
+        lines.append(f"vd{j} ins{j} line 0")
+        lines.append(f"bthr{j} thr{j} 0 v = {b0}e-3 + ({code} - 32)*{LSB_MV}e-3"
+                     f" + ({tap})*{WORTH_MV}e-3*(2*v(dp)/0.7 - 1) + (({tap}) > 0.5 ? {p0}e-3 : 0)")
+        lines.append(f"rthr{j} thr{j} 0 1k")
+        lines.append(f"bout{j} out{j} 0 v = (v(cal) > 0.35 ? 0 : v(ins{j}) - v(refs)) > v(thr{j}) ? 0.7 : 0")
+        lines.append(f"rout{j} out{j} 0 1k")
+    lines += [".control", "set num_threads=1", "option numdgt=7",
+              "save " + " ".join(f"v(out{j})" for j in range(8)), control,
+              "echo sieslice run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def toy_run(tmp_path, corner, base=BASE, pair=PAIR):
+    text = tcl_ok("set ::step 1e-12\nputs [lindex [offset_control] 0]", corner)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(toy_deck(text, base, pair))
+    out = subprocess.run(["ngspice", "-b", str(deck), "-o", str(tmp_path / "run.log")],
+                         capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert out.returncode == 0, out.stderr
+    return tmp_path / "run.log"
+
+
+def report(logs, codes, model_tap):
+    runs = [(seed, offset.read_log(path)) for seed, path in logs]
+    return offset.report(runs, 8, codes, model_tap, 0.5, 2)
+
+
+@pytest.mark.parametrize("corner, codes", [("tt", [15]), ("ss", [15, 13])])
+def test_toy_bank_known_answers(tmp_path, corner, codes):
+    figures, table = report([("1", toy_run(tmp_path, corner))], codes, codes[-1])
+    assert figures["samples"] == 8
+    assert figures["untrimmed_mv"] == pytest.approx(55.6, abs=0.25)
+    assert figures["residual_clipped"] == 0
+    for entry, b0, p0 in zip(table, BASE, PAIR):
+        # the search's middle is within half its final width of the truth
+        assert entry["untrimmed"] == pytest.approx(b0, abs=0.25)
+        truth = b0 + (entry["code"] - 32) * LSB_MV
+        assert abs(truth) <= LSB_MV
+        assert entry["residual"] == pytest.approx(truth, abs=0.25)
+        assert entry["reversals"] >= 2
+        for code in codes:
+            assert entry[f"tap{code}_pair"] == pytest.approx(p0, abs=0.5)
+            assert entry[f"tap{code}_worth"] == pytest.approx(WORTH_MV, abs=0.05)
+    assert figures["cal_reversals"] == 8
+    assert figures["residual_mv"] <= LSB_MV + 0.25
+    assert figures["resolution_mv"] <= 0.5
+    assert figures["residual_model_tap_mv"] == figures[f"residual_tap{codes[-1]}_mv"]
+
+
+def test_toy_sampler_beyond_the_trim(tmp_path):
+    # 90 mV needs code -9: the search pins at 0, never reverses, and the
+    # residual is reported at its bracket's end, above the 12 mV row
+    base = BASE[:7] + [-90.0]
+    figures, table = report([("1", toy_run(tmp_path, "tt", base=base))], [15], 15)
+    assert table[7]["code"] == 63 and table[7]["reversals"] == 0
+    assert figures["cal_reversals"] == 7
+    assert figures["residual_clipped"] == 1
+    assert figures["residual_mv"] > 12
+
+
+# ---------------------------------------------------------------- offset.py on written logs
+
+def write_log(path, samplers=2, drop=None, garble=None, complete=True, width=0.5, edge=False):
+    lines = ["Doing analysis at TEMP = 25"]
+    values = {"unsettled_reads": 0}
+    for j in range(samplers):
+        values[f"cal_code{j}"] = 30 + j
+        values[f"cal_rev{j}"] = 3
+        for name, centre, truth in [("residual", 0, 1.0 + j), ("untrimmed", 4.4, 5.0 - j),
+                                    ("tap15_prev1", 31, 31.5), ("tap15_prev0", -29, -28.5)]:
+            low = centre - 16 if edge and name == "residual" else truth - width / 2
+            values[f"{name}_lo{j}"] = low
+            values[f"{name}_hi{j}"] = low + width
+            values[f"{name}_centre{j}"] = centre
+    for name, bracket in [("residual", 16), ("untrimmed", 32), ("tap15_prev1", 32), ("tap15_prev0", 32)]:
+        values[f"{name}_bracket"] = bracket
+    for key, value in values.items():
+        if key == drop:
+            continue
+        lines.append(f"{key} = {'nan' if key == garble else value}")
+    if complete:
+        lines.append("sieslice run complete")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "offset.py"), "report",
+                           "--samplers", "2", "--tap-codes", "15", "--model-tap", "15",
+                           "--resolution", "0.5", "--reversals-needed", "2", *args],
+                          capture_output=True, text=True)
+
+
+def figures_of(text):
+    return {key: value for key, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_report_known_answer(tmp_path):
+    out = run_cli("--run", f"1={write_log(tmp_path / 'a.log')}")
+    assert out.returncode == 0, out.stderr
+    figures = figures_of(out.stdout)
+    assert float(figures["samples"]) == 2
+    assert float(figures["residual_mv"]) == pytest.approx(2.0)
+    assert float(figures["untrimmed_mv"]) == pytest.approx(5.0)
+    # thresholds 31.5 and -28.5: middle 1.5, pair 1.5 - residual, worth 30/15
+    assert float(figures["residual_tap15_mv"]) == pytest.approx(1.5)
+    assert float(figures["tap15_pair_mv"]) == pytest.approx(0.5)
+    assert float(figures["tap15_worth_mv"]) == pytest.approx(2.0)
+    assert float(figures["cal_reversals"]) == 2
+
+
+def test_report_clipped_residual_is_a_bound(tmp_path):
+    out = run_cli("--run", f"1={write_log(tmp_path / 'a.log', edge=True)}")
+    assert out.returncode == 0, out.stderr
+    assert float(figures_of(out.stdout)["residual_clipped"]) == 2
+
+
+@pytest.mark.parametrize("kwargs", [
+    {"drop": "cal_rev1"},
+    {"drop": "tap15_prev0_hi0"},
+    {"drop": "unsettled_reads"},
+    {"garble": "residual_lo0"},
+    {"complete": False},
+    {"width": 1.0},
+])
+def test_report_fails_on_bad_logs(tmp_path, kwargs):
+    out = run_cli("--run", f"1={write_log(tmp_path / 'a.log', **kwargs)}")
+    assert out.returncode != 0 and out.stdout == ""
+
+
+def test_report_fails_without_a_log(tmp_path):
+    out = run_cli("--run", f"1={tmp_path / 'missing.log'}")
+    assert out.returncode != 0
+    out = run_cli("--run", "nothing")
+    assert out.returncode != 0
+
+
+def test_report_fails_on_unsettled_reads(tmp_path):
+    path = write_log(tmp_path / "a.log")
+    path.write_text(path.read_text().replace("unsettled_reads = 0", "unsettled_reads = 3"))
+    out = run_cli("--run", f"1={path}")
+    assert out.returncode != 0 and "settled" in out.stderr
+
+
+def test_report_fails_on_an_untrimmed_search_out_of_bracket(tmp_path):
+    path = write_log(tmp_path / "a.log")
+    text = path.read_text().replace("untrimmed_lo0 = 4.75", "untrimmed_lo0 = -27.6")
+    path.write_text(text)
+    out = run_cli("--run", f"1={path}")
+    assert out.returncode != 0
