@@ -142,10 +142,6 @@ def report(runs, samplers, codes, model_tap, resolution, reversals_needed):
         figures[f"residual_tap{code}_mv"] = worst(f"tap{code}_mid")
         figures[f"tap{code}_pair_mv"] = worst(f"tap{code}_pair")
         figures[f"tap{code}_worth_mv"] = sum(entry[f"tap{code}_worth"] for entry in table) / len(table)
-    for seed, _ in runs:
-        mine = [entry for entry in table if entry["seed"] == seed]
-        figures[f"cal_codes_seed{seed}"] = ",".join(str(entry["code"]) for entry in mine)
-        figures[f"cal_reversal_counts_seed{seed}"] = ",".join(str(entry["reversals"]) for entry in mine)
     figures["model_tap_code"] = model_tap
     figures["residual_model_tap_mv"] = figures[f"residual_tap{model_tap}_mv"]
     return figures, table
@@ -154,7 +150,7 @@ def report(runs, samplers, codes, model_tap, resolution, reversals_needed):
 def format_figures(figures):
     lines = []
     for key, value in figures.items():
-        if isinstance(value, (int, str)):
+        if isinstance(value, int):
             lines.append(f"{key} = {value}")
         else:
             lines.append(f"{key} = {value:.3f}")
@@ -186,6 +182,11 @@ def main(argv=None):
     except (OffsetError, ValueError) as err:
         print(f"offset.py: {err}", file=sys.stderr)
         return 1
+    # each seed's calibrated codes and reversal counts, samplers 0..n-1
+    for seed, _ in runs:
+        mine = [entry for entry in table if entry["seed"] == seed]
+        print(f"seed {seed}: codes {' '.join(str(entry['code']) for entry in mine)},"
+              f" reversals {' '.join(str(entry['reversals']) for entry in mine)}", file=sys.stderr)
     if args.json:
         with open(args.json, "w") as f:
             json.dump(table, f, indent=1)
