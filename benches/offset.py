@@ -77,6 +77,10 @@ def sampler(values, j, codes, resolution, where):
         "reversals": int(need(values, f"cal_rev{j}", where)),
         "clipped": [],
     }
+    # the approximation's code and the dithering moves, where the log has them
+    for key in ("sar", "moves"):
+        if f"cal_{key}{j}" in values:
+            result[key] = int(values[f"cal_{key}{j}"])
     widths = []
     for name in ["untrimmed", "residual"] + [f"tap{c}_prev{p}" for c in codes for p in (1, 0)]:
         threshold, width, clipped = search(values, name, j, resolution, where)
@@ -187,6 +191,9 @@ def main(argv=None):
         mine = [entry for entry in table if entry["seed"] == seed]
         print(f"seed {seed}: codes {' '.join(str(entry['code']) for entry in mine)},"
               f" reversals {' '.join(str(entry['reversals']) for entry in mine)}", file=sys.stderr)
+        if all("moves" in entry for entry in mine):
+            print(f"seed {seed}: codes after the approximation {' '.join(str(entry['sar']) for entry in mine)},"
+                  f" moves (2 up, 1 down) {' '.join(str(entry['moves']) for entry in mine)}", file=sys.stderr)
     if args.json:
         with open(args.json, "w") as f:
             json.dump(table, f, indent=1)

@@ -220,7 +220,8 @@ proc offset_calibration {} {
 
     # dithering: up a code after a majority of ones, down after zeros,
     # within 0..63; a reversal is a step against the one before
-    foreach j [offset_range] { append text "let way$j = 0\nlet rev$j = 0\n" }
+    # the code the approximation left, and each move as a digit (2 up, 1 down)
+    foreach j [offset_range] { append text "let way$j = 0\nlet rev$j = 0\nlet sar$j = code$j\nlet moves$j = 0\n" }
     for {set step 0} {$step < $::offset_dither} {incr step} {
         foreach j [offset_range] { append text "let ones$j = 0\n" }
         for {set k 0} {$k < $::offset_majority} {incr k} {
@@ -230,13 +231,14 @@ proc offset_calibration {} {
         foreach j [offset_range] {
             append text "if ones$j >= $need\n let dstep = 1\nelse\n let dstep = -1\nend\n"
             append text "if way$j * dstep < 0\n let rev$j = rev$j + 1\nend\n"
-            append text "let way$j = dstep\n"
+            append text "let way$j = dstep\nlet moves$j = moves$j*10 + (dstep + 3)/2\n"
             append text "let ncode = code$j + dstep\nif ncode >= 0\n if ncode <= 63\n  let code$j = ncode\n end\nend\n"
         }
         append text [offset_trims code]
     }
     foreach j [offset_range] {
         append text "echo cal_code$j = \$&code$j\necho cal_rev$j = \$&rev$j\n"
+        append text "echo cal_sar$j = \$&sar$j\necho cal_moves$j = \$&moves$j\n"
     }
     return $text
 }

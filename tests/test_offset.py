@@ -133,6 +133,7 @@ def test_toy_bank_known_answers(tmp_path, corner, codes):
         assert abs(truth) <= LSB_MV
         assert entry["residual"] == pytest.approx(truth, abs=0.25)
         assert entry["reversals"] >= 2
+        assert len(str(entry["moves"])) == 4 and abs(entry["code"] - entry["sar"]) <= 4
         for code in codes:
             assert entry[f"tap{code}_pair"] == pytest.approx(p0, abs=0.5)
             assert entry[f"tap{code}_worth"] == pytest.approx(WORTH_MV, abs=0.05)
