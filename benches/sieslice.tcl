@@ -280,6 +280,7 @@ source [file join $root benches blocks.tcl]
 source [file join $root benches deck.tcl]
 source [file join $root benches seeds.tcl]
 source [file join $root benches pi.tcl]
+source [file join $root benches offset.tcl]
 
 # One block bench deck at a corner
 proc main_deck {argv} {
@@ -304,6 +305,7 @@ proc main {argv} {
         blocks { bench_blocks }
         pi { bench_pi }
         seeds { bench_seeds }
+        offset { bench_offset }
         characterise { puts [characterise all] }
         default { fail "no bench $bench" }
     }
