@@ -38,10 +38,13 @@ set offset_resolution_mv 0.5
 set offset_brackets {residual 16 untrimmed 32 tap 32}
 set offset_trim_guess_mv 2.2
 set offset_tap_guess_mv 2.0
-# Tap code 15 and the model's tap code at each corner (lane runs of the CI
-# on commit 3c42670); at tt and ff they are one search.
+# Tap code 15 and the model's tap code at each corner, as the lane bench's
+# model chose them on these circuits (standalone lane runs of commits a79027d
+# at tt, 78c49ef at ss, 52a43f0 at ff; the CI of 3c42670 had 13 at ss); at tt and
+# ff they are one search.  This bench runs no model, so a new code is
+# copied here by hand.
 set offset_full_tap 15
-set offset_model_tap {tt 15 ss 13 ff 15}
+set offset_model_tap {tt 15 ss 14 ff 15}
 
 # Steps of a binary search that halves 2*bracket down to the resolution
 proc search_steps {bracket resolution} {

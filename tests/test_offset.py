@@ -70,7 +70,7 @@ def test_pauses_follow_the_clock():
 
 def test_tap_codes_by_corner():
     assert tcl_ok("puts [offset_tap_codes]", "tt").split() == ["15"]
-    assert tcl_ok("puts [offset_tap_codes]", "ss").split() == ["15", "13"]
+    assert tcl_ok("puts [offset_tap_codes]", "ss").split() == ["15", "14"]
     out = tcl("puts [offset_tap_codes]", "nokit")
     assert out.returncode != 0 and "no model tap code" in out.stderr
 

@@ -405,3 +405,16 @@ The IP keeps the first converter. The model deducts the measured worst data-phas
 over the seeds, with the duty inside it, and the margin rows hold at every corner. Closing
 ± 1 % needs a loop gain that neither a passive network nor an amplifier with a 10 mV sigma
 offset gives at 0.7 V.
+
+## Some samplers reverse only once while dithering with the line driven (open)
+In the `offset` bench, with the line driven by PRBS7 and the pass switch open, 3 of 32
+samplers at tt, 2 at ss and 5 at ff reversed only once in four dithering steps, although
+their trimmed thresholds are 2 to 3 mV (offset bench runs of commits f97f4e9 and b3b8316).
+The RTL's calibration would report them as failed. At ss, seed 1, sampler 4 moves up, up,
+down, down with the line driven and up, down, up, down with the line held at 0.75 VDD, with
+the same mismatch draws and codes: the line's data, coupling through the open pass switch,
+moves the decision at one code by about one code's worth, and a majority of three does not
+average it out (one sampler checked, at one corner). Still open: more decisions a step (a
+majority over a whole PRBS period), more dithering steps for the same two reversals, or a
+pass switch that isolates better, then this bench again. The lane's own calibration
+reversed at least twice on all eight of its samplers at every corner.
