@@ -120,7 +120,7 @@ def report(logs, codes, model_tap):
     return offset.report(runs, 8, codes, model_tap, 0.5, 2)
 
 
-@pytest.mark.parametrize("corner, codes", [("tt", [15]), ("ss", [15, 13])])
+@pytest.mark.parametrize("corner, codes", [("tt", [15]), ("ss", [15, 14])])
 def test_toy_bank_known_answers(tmp_path, corner, codes):
     figures, table = report([("1", toy_run(tmp_path, corner))], codes, codes[-1])
     assert figures["samples"] == 8
