@@ -48,6 +48,34 @@ over seeds.
 | untrimmed offset of one sampler, worst of 4 seeds | 29.5 mV | | | `make deck-sampler_mm` |
 | power per sampler at 4 GHz | 44.5 µW | 40.7 µW | 50.5 µW | `make deck-sampler_tb` |
 
+### Offsets over the mismatch set
+
+The `offset` bench calibrates 32 samplers (mismatch seeds 1 to 4, eight samplers a deck,
+σ 10 mV on every device's threshold) as the RTL will: the line driven by PRBS7 and the pass
+switch open, a successive approximation on the trim from a majority of three decisions,
+then four dithering steps. It then finds each threshold by a binary search on its own
+input through 25 Ω onto a die pad, to a 0.5 mV bracket (±0.25 mV), one decision a step: a
+noise-free transient decides the same way twice. At a tap code the threshold is searched
+after a one and after a zero: their mid-point is the tap pair's own offset (H3), half
+their distance the tap's worth. Every sampler in a deck runs on one ideal clock phase
+through its own buffers, with its previous decision from bench sources.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst offset before trim (σ) | 28.15 mV (13.29) | 27.95 mV (13.36) | 27.65 mV (13.31) |
+| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 5.75 mV | 3.75 mV | 4.75 mV |
+| worst threshold at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV |
+| worst tap pair's own offset, code 15 | 6.25 mV | 6.0 mV | 6.25 mV |
+| tap worth at code 15 | 1.873 mV a code | 2.048 mV a code | 1.881 mV a code |
+| samplers reversing at least twice while dithering | 29 of 32 | 30 of 32 | 27 of 32 |
+| calibrated trim codes | 20–43 | 21–41 | 19–44 |
+
+Bench runs: tt and ss `signoff sim signoff/sieslice.toml offset` at commits f97f4e9 and
+b3b8316, ff `tclsh benches/sieslice.tcl offset --corner ff` at f97f4e9; the ss run also
+searched tap code 13 (residual 7.75 mV, tap offset 5.0 mV), the code the model chose then.
+A few samplers reverse once only with the line driven (design failures). A deck costs 8 to
+11.5 CPU-minutes, a corner 35 to 45.
+
 Clock to settled latch at ss is 1.9 ps over the DFE loop's 50 ps; the lane is error-free
 at ss on tap code 13 (lane bench, commit 66f9207), and the figure stays open in the design
 failures. The trim step is now 2.6 to 2.9 mV. The two mismatch rows draw every device's threshold
@@ -72,8 +100,28 @@ on a 4 mV grid.
 | phase rise / fall, 20–80 %, in the lane load | 18.7 / 16.6 ps | 25.2 / 20.8 ps | 15.6 / 14.6 ps | `make clock`, code 0 |
 | power: interpolators, converters, divider, buffers | 0.435, 0.054, 0.022, 0.082 mW | | | `make deck-clock_power`, code 0 |
 
-The converter duty under mismatch misses the plan's 50 ± 1 %; it is open (design
-failures).
+The converter duty under mismatch misses the plan's 50 ± 1 %; it is open after three
+attempts (design failures).
+
+The `pi` bench times p0's rising edge at sampler D0's clock pin against the forwarded
+clock's I leg at its source, over the 64 codes, with the clock path in its real load (D0,
+D2 and the retimer's buffers on p0 and p4) and mismatch seed 1. It sweeps up and down in
+two decks side by side, one code a 8 GHz period, and takes their mean; one period a code
+reads the INL about 0.6° high against two (tt). `make seeds CORNER=C` runs the receiver
+alone over seeds 1 to 4 and prints each seed's converter duty, spacings and edge offsets.
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| interpolator INL over 64 codes, best-fit line (row: ≤ 15° at ss) | 6.46° (2.24 ps) | 4.72° (1.64 ps) | 7.62° (2.64 ps) | `pi` bench (`signoff sim signoff/sieslice.toml pi`), commits 2bd4e6f / 0601c57 / 4effc8e |
+| the same, every wire load doubled | 6.50° | 5.23° | 7.30° | same |
+| interpolator DNL, largest | 3.28° | 3.15° | 4.09° | same |
+| mean step, monotonic | 5.62°, yes | 5.62°, yes | 5.63°, yes | same |
+| converter duty, seeds 1–4 | 48.2–50.6 % | 47.3–50.4 % | 48.2–50.6 % | `make seeds`, circuits of commit 99f5a64 |
+| phase spacing, seeds 1–4 | 29.14–32.99 ps | 28.13–33.23 ps | 29.39–33.01 ps | same |
+| worst edge offset, seeds 1–4 | 1.22 ps | 1.74 ps | 1.06 ps | same |
+
+The planted slip `tests/faults/pi_unit_decade.patch` (one interpolator unit's I-side device
+at 30 fins for 3) reads 32.98° at ss in the same bench.
 
 Every phase carries the same load: the two samplers' clock pins (one sampler's ck, the
 opposite one's ckb) and one clkbuf input in the retimer, which clocks the retimer's
