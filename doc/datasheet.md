@@ -48,6 +48,12 @@ over seeds.
 | untrimmed offset of one sampler, worst of 4 seeds | 29.5 mV | | | `make deck-sampler_mm` |
 | power per sampler at 4 GHz | 44.5 µW | 40.7 µW | 50.5 µW | `make deck-sampler_tb` |
 
+Clock to settled latch at ss is 1.9 ps over the DFE loop's 50 ps; the lane is error-free
+at ss on tap code 13 (lane bench, commit 66f9207), and the figure stays open in the design
+failures. The trim step is now 2.6 to 2.9 mV. The two mismatch rows draw every device's threshold
+with σ 10 mV on fixed seeds and were run at tt only; the regeneration pair's offset is read
+on a 4 mV grid.
+
 ### Offsets over the mismatch set
 
 The `offset` bench calibrates 32 samplers (mismatch seeds 1 to 4, eight samplers a deck,
@@ -75,12 +81,6 @@ b3b8316, ff `tclsh benches/sieslice.tcl offset --corner ff` at f97f4e9; the ss r
 searched tap code 13 (residual 7.75 mV, tap offset 5.0 mV), the code the model chose then.
 A few samplers reverse once only with the line driven (design failures). A deck costs 8 to
 11.5 CPU-minutes, a corner 35 to 45.
-
-Clock to settled latch at ss is 1.9 ps over the DFE loop's 50 ps; the lane is error-free
-at ss on tap code 13 (lane bench, commit 66f9207), and the figure stays open in the design
-failures. The trim step is now 2.6 to 2.9 mV. The two mismatch rows draw every device's threshold
-with σ 10 mV on fixed seeds and were run at tt only; the regeneration pair's offset is read
-on a 4 mV grid.
 
 ## Clock path
 
