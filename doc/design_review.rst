@@ -80,17 +80,21 @@ time only.
      - Driver ≥ 80 % ideal resistor; trim ≥ ±50 mV at ss; one instance a transistor.
      - Driver 83–88 % resistor, DC mid-level +0.08 / +2.08 / −0.54 mV
        (``benches/tx_tb.sp``); lane pad mid-level against the reference +1.8 / +4.9 /
-       +1.2 mV (CI ``signoff run`` of commit 8ca8363). The ``offset`` bench is not built
-       yet.
+       +1.2 mV (CI ``signoff run`` of commit 8ca8363). The ``offset`` bench calibrates 32
+       samplers through their pass switches with the line driven: worst threshold after
+       trim 5.75 / 3.75 / 4.75 mV at tt / ss / ff against 12 mV (offset bench runs of
+       commits f97f4e9 and b3b8316).
    * - F10
      - Peak-distortion analysis on a saturating summer output reads h1 at half its size.
      - critical
      - Pulses at the summer input; the summer's transfer measured at each corner.
      - ``blocks`` superposition check: the pattern 1101 misses the sum of its pulses by
        6.5 / 10.0 / 16.7 mV on its edges and 0.8–3.6 mV at the sampling instants.
-       ``lane`` ``model_error_pct`` 454 / 365 / 533 % at tt / ss / ff (lane runs of commit 66f9207):
-       **not met**. The summer's static transfer at tap code 0 does not hold its output
-       at the trained tap code; pending, attempt 1 of 3.
+       ``lane`` ``model_error_pct`` 454 / 365 / 533 % at tt / ss / ff on the static
+       transfer (lane runs of commit 66f9207). After three attempts (design failures) the
+       model reads the summer's transfers after a one and a zero at the trained tap code and
+       each data sampler's calibrated trim, and pools the four samplers as the checker does:
+       2.94 % at tt (lane run of commit 1085292).
    * - F11
      - Trims and code-to-time tables from another lane become ±45 mV thresholds.
      - critical
@@ -136,8 +140,10 @@ time only.
      - major
      - The clock path's spacings and duty over mismatch seeds enter the model.
      - ``blocks`` measures them over seeds 1–4 and the model deducts the worst data-phase
-       error (2.16 ps at ss). The converter duty is 47.3–50.4 % at ss, outside 50 ± 1 %:
-       open, for the duty corrector of the next milestone.
+       error (2.16 ps at ss), with the duty inside it. The converter duty is 47.3–50.4 % at
+       ss (``make seeds``), outside 50 ± 1 %: **not met** after three recorded attempts at
+       a duty corrector (design failures); the best held 49.2–51.3 % at ss but widened the
+       edge offsets and stays out of the IP. The margin rows hold with the spread deducted.
    * - R4
      - Calibration repeated after training with the taps on wanders by about 20 mV.
      - major
@@ -236,14 +242,20 @@ time only.
      - major
      - vcentre; the ``offset`` bench reports the residual at tap codes 0, 15 and the
        trained one.
-     - Not built yet: the ``offset`` bench.
+     - ``offset`` over 32 samplers: worst threshold at tap code 15 is 7.5 / 8.75 / 4.0 mV
+       at tt / ss / ff, the tap pair's own offset at most 6.25 mV, under 12 mV without
+       vcentre (offset bench runs of commits f97f4e9 and b3b8316). vcentre itself is not
+       built yet (``logic`` bench).
    * - H4
      - Nothing ties the model's sampling instant to the transistors'.
      - major
      - The lane compares its edge votes with the model's and turns the difference into
        time.
      - ``lane`` prints ``lock_offset_ps``: −1.10 / −1.42 / +0.45 ps at tt / ss / ff
-       (lane runs of commit 66f9207); own row ``lock_offset`` at 2.5 ps.
+       (lane runs of commit 66f9207); own row ``lock_offset`` at 2.5 ps. The lane prints
+       the model's margins at its own codes with its own measured phase error deducted and
+       its lock offset moving room between the sides (tt 0.341 / 0.276 UI, lane run of commit
+       a79027d); the blocks bench's margins deduct the row's 2.5 ps on each side.
    * - H5
      - A run that starts from power-up carries the line's slow tail into its first bits.
      - minor
