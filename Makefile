@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad clock blocks cases bathtub channel test signoff pending clean
+.PHONY: all netlists venv lane pad clock blocks crossed cases bathtub channel test signoff pending clean
 
 all: netlists
 
@@ -43,6 +43,14 @@ clock: netlists venv
 # pulses, summer and clock path at one corner, then the model's margins
 blocks: netlists venv
 	tclsh benches/sieslice.tcl blocks --corner $(CORNER)
+
+# crossed corners, once each, outside signoff (benches/crossed.tcl lists
+# them); a failing case is recorded in doc/crossed.md and fails the target
+# after the page is written.  CROSSED_CASES picks some of them.
+CROSSED_CASES ?=
+crossed: netlists venv
+	SIESLICE_WORKERS=$${SIESLICE_WORKERS:-2} tclsh benches/crossed.tcl $(CROSSED_CASES); \
+	status=$$?; $(PYTHON) benches/crossed.py --out doc/crossed.md || exit 1; exit $$status
 
 # the blocks' characterisation at tt, ss and ff, kept as the model's test cases
 cases: netlists venv

@@ -115,16 +115,16 @@ proc light_run {name victim {aggressor zeros}} {
     append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
     append deck ".include $::root/lane/pkg.sp\n.include $::root/lane/tx_path.sp\n"
     append deck ".param mm_sigma=0\n"
-    foreach {source net} {vtx vdd_tx vagg vdd_agg vterm vdd_term} {
-        append deck "$source $net 0 [ramp vdd]\n"
+    foreach {source net rail} [list vtx vdd_tx $::tx_rail vagg vdd_agg $::tx_rail vterm vdd_term vdd] {
+        append deck "$source $net 0 [ramp $rail]\n"
     }
     append deck "vrefs refs 0 [ramp 0.75*vdd]\nrrefs refs ref 50\ncref ref 0 {1p*cfac}\n"
-    append deck "ven en 0 {vdd}\n"
+    append deck "ven en 0 {$::tx_rail}\n"
     append deck "vdin dins 0 [pwl_bits [bits_for $victim $tstop] 0]\nrdin dins din 50\n"
     append deck "vain ains 0 [pwl_bits [bits_for $aggressor $tstop] 0]\nrain ains ain 50\n"
     append deck "xtx din en txpad vdd_tx 0 tx_path\nxagg ain en atxpad vdd_agg 0 tx_path\n"
     append deck "xchan txpad pad atxpad arxpad 0 pkg_channel\n"
-    append deck "xterm pad vdd_term 0 rx_term\nxaterm arxpad vdd_agg 0 rx_term\n"
+    append deck "xterm pad vdd_term 0 rx_term\n[aggressor_termination]"
     foreach net {txpad din ain atxpad arxpad pad ref} { append deck "cw_$net $net 0 {cwire}\n" }
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append deck [control_text $tstop {pad ref}]

@@ -38,14 +38,15 @@ proc prbs7 {count seed} {
     return $bits
 }
 
-# Piecewise-linear source text for a bit list, edges of a fifth of a UI
+# Piecewise-linear source text for a bit list, edges of a fifth of a UI,
+# at the transmit die's levels
 proc pwl_bits {bits t0} {
     set edge [expr {0.2 * $::ui}]
-    set level [expr {[lindex $bits 0] ? $::vdd : 0}]
+    set level [expr {[lindex $bits 0] ? $::vdd_tx : 0}]
     set points [list 0 $level]
     set k 0
     foreach bit $bits {
-        set next [expr {$bit ? $::vdd : 0}]
+        set next [expr {$bit ? $::vdd_tx : 0}]
         if {$next != $level} {
             set t [expr {$t0 + $k * $::ui}]
             lappend points [format %.4e $t] $level [format %.4e [expr {$t + $edge}]] $next
@@ -89,6 +90,19 @@ proc code_levels {code} {
 proc bit_of {value bit} { expr {($value >> $bit) & 1} }
 
 proc ramp {level} { return "pwl(0 0 100p {$level})" }
+
+# Driver and aggressor supplies and enable, on the transmit die's rail
+proc transmit_supplies {} {
+    set rail $::tx_rail
+    return "vtx vdd_tx 0 [ramp $rail]\nvagg vdd_agg 0 [ramp $rail]\nven en 0 {$rail}\n"
+}
+
+# The aggressor's termination sits on the receiver die: with the rails split
+# it moves off the aggressor's own supply onto one at the receiver's vdd
+proc aggressor_termination {} {
+    if {$::tx_rail eq "vdd"} { return "xaterm arxpad vdd_agg 0 rx_term\n" }
+    return "vaterm vdd_aterm 0 [ramp vdd]\nxaterm arxpad vdd_aterm 0 rx_term\n"
+}
 
 # ---------------------------------------------------------------- the deck
 
@@ -171,7 +185,7 @@ proc lane_deck {options} {
     append deck [receiver $options]
 
     # driver and aggressor, the aggressor on its own supply and termination
-    append deck "vtx vdd_tx 0 [ramp vdd]\nvagg vdd_agg 0 [ramp vdd]\nven en 0 {vdd}\n"
+    append deck [transmit_supplies]
     # PRBS7 on both lines unless the options give the bits (data, agg_data)
     set data [prbs7 $bits 0x7f]
     if {[dict exists $options data]} { set data [dict get $options data] }
@@ -183,7 +197,7 @@ proc lane_deck {options} {
     append deck "xtx din en txpad vdd_tx 0 tx_path\n"
     append deck "xagg ain en atxpad vdd_agg 0 tx_path\n"
     append deck "xchan txpad pad atxpad arxpad 0 pkg_channel\n"
-    append deck "xaterm arxpad vdd_agg 0 rx_term\n"
+    append deck [aggressor_termination]
     foreach net {txpad din ain atxpad arxpad} {
         append deck "cw_$net $net 0 {cwire}\n"
     }
@@ -475,7 +489,7 @@ proc bench_lane {} {
     puts [phase_figures $run $from]
 
     # energy from the IP's own supplies over the checked window
-    puts [energy_figures [run_charges $m] $::vdd [expr {$stop - $from}] $::gbps]
+    puts [energy_figures [run_charges $m] $::vdd [expr {$stop - $from}] $::gbps [dict create driver $::vdd_tx]]
 
     # the model at the lane's own codes and pattern
     set model_eye [model_figure [figures [python -m model eye $char --code $code --tap $tap --edge-tap $etap --skew=$skew]] model_eye_mv]
@@ -524,5 +538,5 @@ proc bench_phases {} {
     puts "pi_code = [dict get $options code]"
     puts "dfe_tap = [dict get $options dtap]"
     puts [phase_figures $run $::warm]
-    puts [energy_figures [run_charges [measures $run]] $::vdd $::phase_span $::gbps]
+    puts [energy_figures [run_charges [measures $run]] $::vdd $::phase_span $::gbps [dict create driver $::vdd_tx]]
 }

@@ -52,7 +52,9 @@ proc setup {argv} {
             dict set ::lane_options $key $value
             append tag _$key$value
         } elseif {[string match *=* $word]} {
+            # a corner override names its own run folder, so crossings run side by side
             lappend overrides $word
+            append tag _[string map {= {}} $word]
         } else {
             fail "unknown argument $word"
         }
@@ -75,6 +77,7 @@ proc setup {argv} {
         }
         foreach line [split $out "\n"] {
             if {[regexp {^(SIGNOFF_\w+)=(.*)$} $line -> key value]} { set env($key) $value }
+            if {[regexp {^SIESLICE_VDD_TX=(.*)$} $line -> value]} { set vdd_tx $value }
         }
         set netlist [file join $dir cells.spice]
         set f [open $netlist w]
@@ -99,6 +102,13 @@ proc setup {argv} {
     set ::header $header
     set ::netlist $netlist
     set ::vdd $env(SIGNOFF_VDD)
+    # the transmit die's supply: the receiver's unless a crossing splits them
+    set ::vdd_tx $::vdd
+    set ::tx_rail vdd
+    if {[info exists vdd_tx]} {
+        set ::vdd_tx $vdd_tx
+        set ::tx_rail vdd_tx
+    }
     set ::gbps $env(SIGNOFF_GBPS)
     set ::ui [expr {1e-9 / $::gbps}]
     set ::behav {}
@@ -209,11 +219,13 @@ proc measures {run} {
 # Energy per bit from each part's supply charge over span seconds, as
 # 'name = value' lines in pJ.  ngspice's source current flows into the
 # positive terminal, so a supply that delivers integrates to a negative charge.
-proc energy_figures {charges vdd span gbps} {
+# rails gives a part's own supply where it is not vdd (a split-rail crossing).
+proc energy_figures {charges vdd span gbps {rails {}}} {
     set lines {}
     set total 0.0
     dict for {part charge} $charges {
-        set energy [expr {-$charge * $vdd / $span / ($gbps * 1e9) * 1e12}]
+        set volts [expr {[dict exists $rails $part] ? [dict get $rails $part] : $vdd}]
+        set energy [expr {-$charge * $volts / $span / ($gbps * 1e9) * 1e12}]
         set total [expr {$total + $energy}]
         lappend lines "energy_${part}_pj_bit = [format %.4f $energy]"
     }
