@@ -2,6 +2,7 @@
 # Crossed corners
 #
 # Usage: tclsh benches/crossed.tcl [CASE ...]
+#        tclsh benches/crossed.tcl --list
 # Runs each case's bench once through benches/sieslice.tcl, outside signoff,
 # and keeps what it printed in build/crossed/CASE.  A case that fails is kept
 # too.  benches/crossed.py writes doc/crossed.md from these folders.
@@ -61,6 +62,14 @@ proc run_case {name bench corner overrides about} {
     close $f
     progress "$name: [dict get $meta status] after [dict get $meta wall_s] s"
     return $status
+}
+
+# the case table for benches/crossed.py, tab-separated
+if {[lindex $argv 0] eq "--list"} {
+    foreach {name bench corner overrides about} $cases {
+        puts [join [list $name $bench $corner $overrides $about] \t]
+    }
+    exit 0
 }
 
 if {![info exists env(SIESLICE_WORKERS)]} { set env(SIESLICE_WORKERS) 2 }
