@@ -110,7 +110,10 @@ proc pulse_run {name victim aggressor tstop} {
 
 # Driver, package and terminations alone: the step's slow tail
 proc light_run {name victim {aggressor zeros}} {
-    set tstop $::light_stop
+    # End half a step off the step grid.  A quiet run's 1 ps steps reach a
+    # round stop time within a rounding error, and ngspice then stalls on a
+    # last step below one ULP of time ("timestep too small" at the end).
+    set tstop [expr {$::light_stop + $::blocks_step / 2}]
     set deck "* sieslice light channel\n"
     append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
     append deck ".include $::root/lane/pkg.sp\n.include $::root/lane/tx_path.sp\n"
