@@ -3,6 +3,7 @@
 #
 # Usage: tclsh benches/crossed.tcl [CASE ...]
 #        tclsh benches/crossed.tcl --list
+# Named cases run in the order given.
 # Runs each case's bench once through benches/sieslice.tcl, outside signoff,
 # and keeps what it printed in build/crossed/CASE.  A case that fails is kept
 # too.  benches/crossed.py writes doc/crossed.md from these folders.
@@ -79,9 +80,13 @@ foreach {name bench corner overrides about} $cases { lappend known $name }
 foreach name $wanted {
     if {$name ni $known} { puts stderr "crossed: no case $name"; exit 1 }
 }
+# the named cases in the order given, else every case in the table's order
+set table {}
+foreach {name bench corner overrides about} $cases { dict set table $name [list $bench $corner $overrides $about] }
+if {![llength $wanted]} { set wanted [dict keys $table] }
 set failed 0
-foreach {name bench corner overrides about} $cases {
-    if {[llength $wanted] && $name ni $wanted} continue
+foreach name $wanted {
+    lassign [dict get $table $name] bench corner overrides about
     if {[run_case $name $bench $corner $overrides $about]} { incr failed }
 }
 # a case that fails is a result, recorded; the target still reports it
