@@ -90,13 +90,12 @@ def setting(case):
 def judge(row, value):
     if value is None:
         return "not printed"
-    if "min" in row and value < row["min"]:
-        return "**missed**"
-    if "max" in row and value > row["max"]:
-        return "**missed**"
     if "min" not in row and "max" not in row:
         return "reported"
-    return "met"
+    short = ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+    if row.get("stretch"):
+        return "below stretch" if short else "met (stretch)"
+    return "**missed**" if short else "met"
 
 
 def bar(row):
@@ -114,8 +113,20 @@ def number(value):
     return f"{value:.4g}"
 
 
-def load(case):
-    folder = os.path.join(ROOT, "build", "crossed", case["name"])
+def attempts(case):
+    """Earlier failed attempts of a case, oldest first"""
+    found = []
+    n = 1
+    while True:
+        result = load(case, f".failed{n}")
+        if result is None:
+            return found
+        found.append(result)
+        n += 1
+
+
+def load(case, suffix=""):
+    folder = os.path.join(ROOT, "build", "crossed", case["name"] + suffix)
     meta_path = os.path.join(folder, "case.txt")
     if not os.path.exists(meta_path):
         return None
@@ -151,7 +162,9 @@ def page(table, results, specs):
     add("")
     add("Rows are judged here as signoff would judge them at a locked corner, although"
         " signoff holds none of them at these crossings. The last column names the corners at"
-        " which signoff holds each row.")
+        " which signoff holds each row. Rows that signoff runs at other parameters (every wire"
+        " load doubled, 20 Gb/s) are not run at the crossings and are left out. A stretch row"
+        " gates nothing.")
     add("")
 
     add("## Crossings")
@@ -199,6 +212,16 @@ def page(table, results, specs):
                 f" {' '.join(case['overrides'])}` has no result in build/crossed.")
             add("")
             continue
+        for earlier in result.get("attempts", []):
+            old = earlier["meta"]
+            tail = [line for line in earlier["progress"] if line.strip()][-3:]
+            add(f"An earlier attempt at commit {old.get('commit', '?')} ({old.get('started', '?')})"
+                f" failed after {int(old.get('wall_s', 0)) / 60:.1f} min. Its last lines:")
+            add("")
+            add("```")
+            add("\n".join(tail))
+            add("```")
+            add("")
         meta = result["meta"]
         add(f"{case['about']}. Command `tclsh benches/sieslice.tcl {case['bench']} --corner"
             f" {case['base']} {' '.join(case['overrides'])}`, commit {meta.get('commit', '?')},"
@@ -209,7 +232,8 @@ def page(table, results, specs):
         if "blocks_cpu_min" in figs:
             add(f"The characterisation took {figs['blocks_cpu_min']:.1f} CPU-min.")
         add("")
-        mine = [r for r in specs if r["figure"].split(".")[0] == case["bench"]]
+        # a row held at other parameters (wire load doubled, 20 Gb/s) is not run here
+        mine = [r for r in specs if r["figure"].split(".")[0] == case["bench"] and "at" not in r]
         if mine:
             add("| row | origin | figure | value | bar | result | signoff holds it at |")
             add("|---|---|---|---|---|---|---|")
@@ -240,6 +264,7 @@ def main(argv=None):
     for case in table:
         result = load(case)
         if result is not None:
+            result["attempts"] = attempts(case)
             results[case["name"]] = result
         print(f"crossed.py: {case['name']}: {'found' if result else 'not run'}", file=sys.stderr)
     text = page(table, results, rows())

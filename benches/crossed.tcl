@@ -42,6 +42,17 @@ proc now {} { clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S UTC} -gmt 
 proc run_case {name bench corner overrides about} {
     global root
     set dir [file join $root build crossed $name]
+    # a failed attempt is kept beside the new one, for the page
+    if {[file exists [file join $dir case.txt]]} {
+        set f [open [file join $dir case.txt]]
+        set old [read $f]
+        close $f
+        if {[regexp -line {^status = failed$} $old]} {
+            set n 1
+            while {[file exists $dir.failed$n]} { incr n }
+            file rename $dir $dir.failed$n
+        }
+    }
     file delete -force $dir
     file mkdir $dir
     set command [list tclsh [file join $root benches sieslice.tcl] $bench --corner $corner {*}$overrides]

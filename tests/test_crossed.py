@@ -150,3 +150,8 @@ def test_every_case_has_a_setting():
     assert settings["blocks_ss_cold"]["temp"] == 0 and settings["blocks_ss_cold"]["process"] == "ss"
     assert settings["lane_ss_tx_low"]["vdd"] == 0.735 and settings["lane_ss_tx_low"]["vdd_tx"] == 0.665
     assert settings["lane_ss_tx_high"]["vdd"] == 0.665 and settings["lane_ss_tx_high"]["vdd_tx"] == 0.735
+
+
+def test_stretch_rows_gate_nothing():
+    assert crossed.judge({"min": 12, "stretch": True}, 11.0) == "below stretch"
+    assert crossed.judge({"min": 12, "stretch": True}, 12.5) == "met (stretch)"
