@@ -32,6 +32,17 @@ SUMMARY = {
 }
 
 
+# The cause of a failed attempt, where it was found, by case and commit
+CAUSES = {
+    ("blocks_ss_cold", "43b128bf472e"): (
+        "The cause is in its light_aggressor run's log: \"Timestep too small; time = 1.2e-08,"
+        " timestep = 1.25e-24\". The light runs are quiet for most of their 12 ns, so they step"
+        " at the 1 ps maximum and reach the round stop time within a rounding error. The last"
+        " step then falls below one ULP of the time and ngspice stalls. The light runs now end"
+        " half a step off the 1 ps grid (commit df6f15a)."),
+}
+
+
 def cases():
     """The case table of benches/crossed.tcl, in its order"""
     out = subprocess.run(["tclsh", os.path.join(ROOT, "benches", "crossed.tcl"), "--list"],
@@ -222,8 +233,13 @@ def page(table, results, specs):
             add("\n".join(tail))
             add("```")
             add("")
+            cause = CAUSES.get((case["name"], old.get("commit")))
+            if cause:
+                add(cause)
+                add("")
         meta = result["meta"]
-        add(f"{case['about']}. Command `tclsh benches/sieslice.tcl {case['bench']} --corner"
+        about = case["about"][0].upper() + case["about"][1:]
+        add(f"{about}. Command `tclsh benches/sieslice.tcl {case['bench']} --corner"
             f" {case['base']} {' '.join(case['overrides'])}`, commit {meta.get('commit', '?')},"
             f" run folder `{meta.get('folder', '?')}`, started {meta.get('started', '?')},"
             f" {int(meta.get('wall_s', 0)) / 60:.1f} min wall with {meta.get('workers', '?')} ngspice"
