@@ -31,10 +31,10 @@ The interpolator (pi) and offset benches join these crossings when they land.
 
 | case | status | margin left (UI) | margin right (UI) | model eye (mV) | input eye (mV) | code | tap |
 |---|---|---|---|---|---|---|---|
-| blocks_ss_cold | failed | – | – | – | – | – | – |
+| blocks_ss_cold | ok | 0.343 | 0.204 | 688.4 | 138.9 | 32 | 14 |
 | blocks_ff_hot | ok | 0.334 | 0.274 | 618.5 | 154.6 | 23 | 15 |
 | blocks_ff_rc_high | ok | 0.332 | 0.222 | 747.1 | 172.2 | 38 | 15 |
-| blocks_ss_rc_low | not run | – | – | – | – | – | – |
+| blocks_ss_rc_low | ok | 0.329 | 0.252 | 610 | 152.1 | 18 | 15 |
 
 ### pad
 
@@ -42,8 +42,8 @@ The interpolator (pi) and offset benches join these crossings when they land.
 |---|---|---|---|
 | pad_ss_cold | ok | 11.74 | 29.73 |
 | pad_ff_hot | ok | 14.16 | 29.5 |
-| pad_ff_rc_high | not run | – | – |
-| pad_ss_rc_low | not run | – | – |
+| pad_ff_rc_high | ok | 11.37 | 32.65 |
+| pad_ss_rc_low | ok | 14.41 | 24.83 |
 
 ### lane
 
@@ -56,14 +56,7 @@ The interpolator (pi) and offset benches join these crossings when they land.
 
 ### blocks_ss_cold
 
-slow transistors at 0 C. Command `tclsh benches/sieslice.tcl blocks --corner ss temp=0`, commit 43b128bf472e, run folder `build/bench/blocks/ss_temp0`, started 2026-12-20 23:29:24 UTC, 10.2 min wall with 2 ngspice processes at a time. Status: failed.
-
-| row | origin | figure | value | bar | result | signoff holds it at |
-|---|---|---|---|---|---|---|
-| margin_left | locked | blocks.margin_left_ui | – | ≥ 0.15 UI | not printed | every corner |
-| margin_right | locked | blocks.margin_right_ui | – | ≥ 0.15 UI | not printed | every corner |
-
-The bench stopped. Its last lines:
+An earlier attempt at commit 43b128bf472e (2026-12-20 23:29:24 UTC) failed after 10.2 min. Its last lines:
 
 ```
 [23:29:24] bench blocks at ss, vdd 0.665, gbps 16, in /work/wt/crossed/build/bench/blocks/ss_temp0
@@ -71,9 +64,19 @@ The bench stopped. Its last lines:
 sieslice: /work/wt/crossed/build/bench/blocks/ss_temp0/light_aggressor: ngspice: Error: incomplete or empty netlist
 ```
 
+The cause is in its light_aggressor run's log: "Timestep too small; time = 1.2e-08, timestep = 1.25e-24". The light runs are quiet for most of their 12 ns, so they step at the 1 ps maximum and reach the round stop time within a rounding error. The last step then falls below one ULP of the time and ngspice stalls. The light runs now end half a step off the 1 ps grid (commit df6f15a).
+
+Slow transistors at 0 C. Command `tclsh benches/sieslice.tcl blocks --corner ss temp=0`, commit bc7f74d55d3c, run folder `build/bench/blocks/ss_temp0`, started 2026-12-21 01:08:52 UTC, 10.4 min wall with 2 ngspice processes at a time. Status: ok.
+The characterisation took 20.3 CPU-min.
+
+| row | origin | figure | value | bar | result | signoff holds it at |
+|---|---|---|---|---|---|---|
+| margin_left | locked | blocks.margin_left_ui | 0.343 | ≥ 0.15 UI | met | every corner |
+| margin_right | locked | blocks.margin_right_ui | 0.204 | ≥ 0.15 UI | met | every corner |
+
 ### pad_ss_cold
 
-slow transistors at 0 C. Command `tclsh benches/sieslice.tcl pad --corner ss temp=0`, commit 063076c4bbf1, run folder `build/bench/pad/ss_temp0`, started 2026-12-20 23:39:35 UTC, 12.6 min wall with 2 ngspice processes at a time. Status: ok.
+Slow transistors at 0 C. Command `tclsh benches/sieslice.tcl pad --corner ss temp=0`, commit 063076c4bbf1, run folder `build/bench/pad/ss_temp0`, started 2026-12-20 23:39:35 UTC, 12.6 min wall with 2 ngspice processes at a time. Status: ok.
 
 | row | origin | figure | value | bar | result | signoff holds it at |
 |---|---|---|---|---|---|---|
@@ -82,7 +85,7 @@ slow transistors at 0 C. Command `tclsh benches/sieslice.tcl pad --corner ss tem
 
 ### blocks_ff_hot
 
-fast transistors at 100 C and 0.665 V. Command `tclsh benches/sieslice.tcl blocks --corner ff temp=100 vdd=0.665`, commit 1592b45500de, run folder `build/bench/blocks/ff_temp100_vdd0.665`, started 2026-12-20 23:52:14 UTC, 14.0 min wall with 2 ngspice processes at a time. Status: ok.
+Fast transistors at 100 C and 0.665 V. Command `tclsh benches/sieslice.tcl blocks --corner ff temp=100 vdd=0.665`, commit 1592b45500de, run folder `build/bench/blocks/ff_temp100_vdd0.665`, started 2026-12-20 23:52:14 UTC, 14.0 min wall with 2 ngspice processes at a time. Status: ok.
 The characterisation took 21.8 CPU-min.
 
 | row | origin | figure | value | bar | result | signoff holds it at |
@@ -92,7 +95,7 @@ The characterisation took 21.8 CPU-min.
 
 ### pad_ff_hot
 
-fast transistors at 100 C and 0.665 V. Command `tclsh benches/sieslice.tcl pad --corner ff temp=100 vdd=0.665`, commit 1592b45500de, run folder `build/bench/pad/ff_temp100_vdd0.665`, started 2026-12-21 00:06:16 UTC, 14.2 min wall with 2 ngspice processes at a time. Status: ok.
+Fast transistors at 100 C and 0.665 V. Command `tclsh benches/sieslice.tcl pad --corner ff temp=100 vdd=0.665`, commit 1592b45500de, run folder `build/bench/pad/ff_temp100_vdd0.665`, started 2026-12-21 00:06:16 UTC, 14.2 min wall with 2 ngspice processes at a time. Status: ok.
 
 | row | origin | figure | value | bar | result | signoff holds it at |
 |---|---|---|---|---|---|---|
@@ -101,7 +104,7 @@ fast transistors at 100 C and 0.665 V. Command `tclsh benches/sieslice.tcl pad -
 
 ### blocks_ff_rc_high
 
-fast transistors, resistors and capacitors +15 %. Command `tclsh benches/sieslice.tcl blocks --corner ff rfac=1.15 cfac=1.15`, commit 1592b45500de, run folder `build/bench/blocks/ff_rfac1.15_cfac1.15`, started 2026-12-21 00:20:29 UTC, 14.2 min wall with 2 ngspice processes at a time. Status: ok.
+Fast transistors, resistors and capacitors +15 %. Command `tclsh benches/sieslice.tcl blocks --corner ff rfac=1.15 cfac=1.15`, commit 1592b45500de, run folder `build/bench/blocks/ff_rfac1.15_cfac1.15`, started 2026-12-21 00:20:29 UTC, 14.2 min wall with 2 ngspice processes at a time. Status: ok.
 The characterisation took 21.8 CPU-min.
 
 | row | origin | figure | value | bar | result | signoff holds it at |
@@ -111,15 +114,31 @@ The characterisation took 21.8 CPU-min.
 
 ### pad_ff_rc_high
 
-Not run: `tclsh benches/sieslice.tcl pad --corner ff rfac=1.15 cfac=1.15` has no result in build/crossed.
+Fast transistors, resistors and capacitors +15 %. Command `tclsh benches/sieslice.tcl pad --corner ff rfac=1.15 cfac=1.15`, commit e7dabea4aa41, run folder `build/bench/pad/ff_rfac1.15_cfac1.15`, started 2026-12-21 00:37:28 UTC, 10.7 min wall with 2 ngspice processes at a time. Status: ok.
+
+| row | origin | figure | value | bar | result | signoff holds it at |
+|---|---|---|---|---|---|---|
+| return_loss | locked | pad.rl_db | 11.37 | ≥ 10 dB | met | every corner |
+| return_loss_12 | locked | pad.rl_db | 11.37 | ≥ 12 dB | below stretch | every corner |
 
 ### blocks_ss_rc_low
 
-Not run: `tclsh benches/sieslice.tcl blocks --corner ss rfac=0.85 cfac=0.85` has no result in build/crossed.
+Slow transistors, resistors and capacitors -15 %. Command `tclsh benches/sieslice.tcl blocks --corner ss rfac=0.85 cfac=0.85`, commit bc7f74d55d3c, run folder `build/bench/blocks/ss_rfac0.85_cfac0.85`, started 2026-12-21 00:48:09 UTC, 10.9 min wall with 2 ngspice processes at a time. Status: ok.
+The characterisation took 21.3 CPU-min.
+
+| row | origin | figure | value | bar | result | signoff holds it at |
+|---|---|---|---|---|---|---|
+| margin_left | locked | blocks.margin_left_ui | 0.329 | ≥ 0.15 UI | met | every corner |
+| margin_right | locked | blocks.margin_right_ui | 0.252 | ≥ 0.15 UI | met | every corner |
 
 ### pad_ss_rc_low
 
-Not run: `tclsh benches/sieslice.tcl pad --corner ss rfac=0.85 cfac=0.85` has no result in build/crossed.
+Slow transistors, resistors and capacitors -15 %. Command `tclsh benches/sieslice.tcl pad --corner ss rfac=0.85 cfac=0.85`, commit bc7f74d55d3c, run folder `build/bench/pad/ss_rfac0.85_cfac0.85`, started 2026-12-21 00:59:05 UTC, 9.8 min wall with 2 ngspice processes at a time. Status: ok.
+
+| row | origin | figure | value | bar | result | signoff holds it at |
+|---|---|---|---|---|---|---|
+| return_loss | locked | pad.rl_db | 14.41 | ≥ 10 dB | met | every corner |
+| return_loss_12 | locked | pad.rl_db | 14.41 | ≥ 12 dB | met (stretch) | every corner |
 
 ### lane_ss_tx_high
 
