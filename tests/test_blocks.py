@@ -549,7 +549,7 @@ SCOPE_SCRIPT = """
 source {root}/benches/sieslice.tcl
 set ::dir {dir}
 set ::behav {{}}; set ::mm_sigma 0.01; set ::ui 62.5e-12; set ::gbps 16; set ::vdd 0.7; set ::workers 1
-set ::header /dev/null; set ::netlist /dev/null
+set ::header /dev/null; set ::netlist /dev/null; set ::tx_rail vdd; set ::vdd_tx 0.7
 foreach {{k v}} {{CORNER tt TEMP 25 CWIRE 1.5e-16 CFAC 1}} {{ set env(SIGNOFF_$k) $v }}
 proc run_all {{runs}} {{ foreach r $runs {{ puts "RUN [file tail $r]" }} }}
 proc run_cpu {{run}} {{ return 0 }}
