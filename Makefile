@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad offset clock seeds blocks crossed cases bathtub channel test signoff pending clean
+.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean
 
 all: netlists
 
@@ -27,6 +27,10 @@ lane: netlists venv
 
 pad: netlists venv
 	tclsh benches/sieslice.tcl pad --corner $(CORNER)
+
+# interpolator phase over its 64 codes at one corner
+pi: netlists venv
+	tclsh benches/sieslice.tcl pi --corner $(CORNER)
 
 # sampler offsets over seeds 1-4 x 8 at one corner
 offset: netlists venv

@@ -41,7 +41,11 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 | `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 10 min |
 | `make lane CORNER=tt` | the whole transistor lane: calibration, 128 checked bits, eye, energy, the model's figures | about 30 min |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
-| `.ci/run` | everything, then `signoff run` | about an hour |
+| `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 5 min |
+| `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 20 to 35 min |
+| `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 5 min |
+| `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
+| `.ci/run` | everything, then `signoff run` | @CI@ |
 
 ## Results
 
@@ -51,71 +55,83 @@ blocks' small decks are mismatch-free except the clock path's seeds 1 to 4. ngsp
 devices are silent in transient, so a PRBS run proves no error rate: it gives the bits it
 checked. An error rate or margin from the model is an estimate with 0.3 ps rms of random
 jitter, the summer's stated voltage noise and the specification's 12 mV of residual
-offset. Block figures are in the datasheet (`doc/datasheet.md`).
+offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed corners are
+in `doc/crossed.md`.
 
 The lane figures are from standalone runs of the `lane` bench
-(`tclsh benches/sieslice.tcl lane --corner C`) at commit 66f9207, the same command that
-signoff runs; the margins are the model's (commit 5c454ce) on the characterisation those
-runs made.
+(`tclsh benches/sieslice.tcl lane --corner C`, the command that signoff runs) at commits
+@TT@ (tt), 78c49ef (ss) and 52a43f0 (ff), which hold the same circuits and benches as the
+final commit. The margins are the blocks model's on the committed characterisation
+(`tests/cases`, `make cases` at commit 66f9207, the same circuits), with the 2.5 ps lock
+allowance deducted on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
-| PRBS7 at 16 Gb/s, whole transistor lane, on the model's codes | 0 errors in 132 bits | 0 in 135 | 0 in 136 | 0 errors in ≥ 127 bits |
-| model's codes: interpolator / data tap / edge tap / neighbour's phase | 28 / 15 / 0 / 0 UI | 30 / 13 / 0 / 0 UI | 25 / 15 / 0 / 0.125 UI | |
-| summer eye at the regeneration instant, four samplers pooled | 133.9 mV | 125.2 mV | 129.5 mV | ≥ 40 mV at ss |
-| the same, each data sampler | 186–295 mV | 168–263 mV | 186–292 mV | |
-| eye at the regeneration pair's input (sp − sn) | 468.6 mV | 402.3 mV | 486.1 mV | |
-| timing margin, left / right, at 1e-12 (model) | 0.361 / 0.262 UI | 0.312 / 0.202 UI | 0.340 / 0.289 UI | ≥ 0.15 UI each |
-| model's eye at the summer output against the lane's | 741 mV, 454 % off | 582 mV, 365 % off | 820 mV, 533 % off | within 20 %; **not met** |
-| lock point against the model's (edge votes) | −1.10 ps | −1.42 ps | +0.45 ps | ≤ 2.5 ps (own row) |
-| calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
-| worst edge sampler off its data midpoint | 1.08 ps | 1.04 ps | 1.99 ps | ≤ 1 ps (own row); **not met** |
-| energy per bit | 0.241 pJ/bit | 0.192 pJ/bit | 0.308 pJ/bit | ≤ 0.6 pJ/bit at tt |
-| pad mid-level against vref | +4.1 mV | +8.3 mV | +2.7 mV | |
+| PRBS7 at 16 Gb/s, whole transistor lane, on the model's codes | @ERR@ | 0 in 135 | 0 in 136 | 0 errors in ≥ 127 bits |
+| model's codes: interpolator / data tap / edge tap / neighbour's phase | 28 / 15 / 0 / 0 UI | 29 / 14 / 0 / 0 UI | 25 / 15 / 0 / 0.125 UI | |
+| summer eye at the regeneration instant, four samplers pooled | @EYE@ | 110.9 mV | 129.5 mV | ≥ 40 mV at ss |
+| the same, each data sampler | @EACH@ | 153–250 mV | 186–292 mV | |
+| model's eye at the lane's codes and trims, against the lane's | @MODEL@ | 127.5 mV, 15.0 % off | 130.7 mV, 0.9 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | @SP@ | 392.3 mV | 486.1 mV | |
+| timing margin, left / right, at 1e-12 (model) | 0.321 / 0.222 UI | 0.272 / 0.162 UI | 0.300 / 0.249 UI | ≥ 0.15 UI each |
+| the lane's own: its phase error and lock offset taken instead | @LM@ | 0.300 / 0.243 UI | 0.329 / 0.265 UI | |
+| lock point against the model's (edge votes) | @LOCK@ | −1.09 ps | +0.45 ps | ≤ 2.5 ps (own row) |
+| calibration: samplers reversing at least twice | @CAL@ | 8 of 8 | 8 of 8 | every sampler (own row) |
+| worst edge sampler off its data midpoint | @EDGE@ | 0.97 ps | 1.99 ps | ≤ 1 ps (own row); **not met** |
+| energy per bit | @EN@ | 0.193 pJ/bit | 0.308 pJ/bit | ≤ 0.6 pJ/bit at tt |
+| pad mid-level against vref | @MID@ | +8.2 mV | +2.7 mV | |
 | whole-lane transient of the bench | 14.925 ns | 14.925 ns | 14.925 ns | ≤ 15 ns |
 
-The tt energy splits into driver 0.026, termination 0.144, samplers 0.022, clock path
-0.042 and retimer 0.006 pJ/bit. The return loss is from the `pad` bench in a whole `.ci/run` on a clean clone of commit
-3c42670: 13.15 / 11.66 / 14.14 dB at tt / ss / ff (≥ 10 dB), with 27.2 / 26.1 / 29.9 fF of
-receiver beside the pad, and 11.64 dB at ss with every wire load doubled; the 12 dB stretch
-bar is missed at ss.
+| block figure | tt | ss | ff | requirement | bench |
+|---|---|---|---|---|---|
+| interpolator INL, 64 codes | 6.46° | 4.72° | 7.62° | ≤ 15° at ss | `pi` |
+| sampler offset after trim, worst of 32 | 5.75 mV | 3.75 mV | 4.75 mV | ≤ 12 mV | `offset` |
+| the same at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV | | `offset` |
+| sampler offset before trim, worst of 32 | 28.2 mV | 28.0 mV | 27.7 mV | reported | `offset` |
+| return loss up to 8 GHz | 13.15 dB | 11.66 dB | 14.14 dB | ≥ 10 dB | `pad` |
 
-The 20 Gb/s stretch row is not measured: the blocks bench's summer decks stop at a 200 ps
-clock period (design failures). The rows with every wire load doubled are run by signoff
-and not repeated here.
+The interpolator and offset figures name their runs in the datasheet; the return loss is
+from a `.ci/run` on a clean clone of commit 3c42670 (same circuits; a 1 ps maximum step
+gives the same 13.146 dB at tt). With every wire load doubled at ss, the blocks model's
+margins are 0.269 / 0.153 UI (standalone run, commit 2c58a80) and the interpolator INL
+5.23°.
 
-Two figures are not met and stand in `signoff/pending`. The model's eye at the summer
-output is far above the lane's: op − on changes by 10 to 20 mV a picosecond at the
-regeneration instant, and at the trained tap code the tap's late charge pulls the ones
-toward zero, which the model's static transfer, measured at tap code 0, does not hold.
-The edge samplers sit up to 2 ps off their data midpoints in the lane's own mismatch,
-from interpolator and converter mismatch at the trained code (0.02 to 0.07 ps without
-mismatch). The interpolator, offset and logic rows are not built yet. The planted circuit slip
-(`tests/faults/driver_resistor_decade.patch`, the driver's series resistor a decade small)
-fails the right margin at ss, but at tt the blocks bench stops on it, which is no catch,
-so it stands in `signoff/pending` as a listed miss.
+Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off their data
+midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the
+trained code (0.02 to 0.07 ps without mismatch); the converter's duty over seeds misses the
+plan's 50 ± 1 % after three attempts, and the model deducts the measured spread. The
+logic rows (training, calibration time-out, the RTL's tests) and the logic's flow are not
+built yet. Two planted circuit slips are checked by signoff: the driver's series resistor
+a decade small (`tests/faults/driver_resistor_decade.patch`, fails the right margin) and
+one interpolator unit ten times wide (`tests/faults/pi_unit_decade.patch`, fails the INL
+row at ss).
 
 ## How the lane finds its codes
 
 The lane bench takes its codes from the model. It runs the blocks' small decks
-(`characterise`): the pulses at the summer input through the transistor driver, package
-and receiver with its clocks running, the summer's transfer, tap worth and aperture, and
-the clock path's code-to-time table and its spacings over mismatch seeds. Then
-`python -m model report` gives the interpolator code where the qualified edge votes
-balance, the tap code with the widest eye, and the neighbour's worst phase of a sweep over
-one UI. One continuous run of at most 15 ns of whole lane follows: the calibration through
+(`characterise codes`): the pulses at the summer input through the transistor driver,
+package and receiver with its clocks running, the summer's transfer, tap worth and
+aperture, its transfers after a one and after a zero at tap codes 8 and 15 and trims 16,
+32 and 48, and the clock path's code-to-time table. It skips the clock's mismatch seeds,
+because the lane measures its own phases. Then `python -m model report --codes-only` gives
+the interpolator code where the qualified edge votes balance, the tap code with the widest
+eye, and the neighbour's worst phase of a sweep over one UI. One continuous run of at most 15 ns of whole lane follows: the calibration through
 the real pass switch with the line driven (successive approximation, then one-code
 dithering), and at a pause the calibrated trims, the model's taps and the pass switch
 closed, then 128 checked bits of PRBS7. No search runs. The checker compares every data bit
 with the bits sent under one alignment shared by the four data samplers and a fixed sign
-(op − on > 0 is a one). The model is described in `doc/model.md`; the RTL training replaces
-the model's codes in a later milestone.
+(op − on > 0 is a one). After the run the model gives its eye at the lane's codes and its
+data samplers' calibrated trims, and its margins at the lane's codes with the lane's own
+measured phase error deducted and its lock offset moving room between the sides. The model
+is described in `doc/model.md`; the RTL training replaces the model's codes in a later
+milestone.
 
 The eye plot below is drawn by the checker (`--png`, as `make lane` does) from the tt lane
 bench's waveforms in a `.ci/run` on a clean clone of commit 3c42670: the pad over two UI,
 and op − on of the four data samplers from their sampling clock. The ones peak about 7 ps
 after the clock and are falling fast at the regeneration instant, about 19 ps after it,
-which is the model-match failure described above.
+which is why the model reads the summer's transfers at the lane's own tap code and trims
+(design failures).
 
 ![eye at tt](doc/eye_tt.png)
 
