@@ -17,7 +17,15 @@ python -m model report CHAR.json --skew-steps 8 --png bathtub.png
 python -m model eye CHAR.json --code 27 --tap 9 --skew 0.75    # eye at codes you choose
 python -m model eye CHAR.json --code 27 --tap 9 --skew 0.75 --trims 18,15,21,41   # and trims
 python -m model bathtub CHAR.json --png bathtub.png
+python -m model report CHAR.json --codes-only                  # a file without clock seeds: codes, no margins
+python -m model report CHAR.json --skew 0 --spacing-ps S0,...,S7 --lock-offset-ps -1.1   # a lane's own margins
 ```
+
+The lane bench's characterisation holds no clock mismatch seeds, so it asks for codes only
+before its run; after it, it gives the model its own eight phase spacings and its measured
+lock offset, and the model reads the margins at the lane's codes with the lane's phase
+error deducted and the lock offset moving room from one side to the other (a lane that
+samples later than the model has more room before its point).
 
 Each command prints `name = value` lines and, for the report, comment lines starting with
 `#` that state the assumptions. Progress goes to standard error. A missing, garbled or
@@ -86,6 +94,7 @@ specification's 12 mV residual offset at its worse sign. It then spreads the res
 | `budget_dither_ps` | ±1 code of CDR dither: the margins are read at the lock code −1 and +1 through `code_ps`, so interpolator INL enters through the table |
 | `budget_phase_ps` | worst data-phase error over the mismatch seeds, against the mean edge phase, deducted |
 | `budget_duty_ps` | worst converter duty error over the seeds, as a share of the 8 GHz period; printed only, because the seed spacings are measured through the converters and already hold it |
+| `budget_lock_ps` | the lock allowance, 2.5 ps, deducted on each side: the project's `lock_offset` row holds the lane's lock point within it of the model's; with a lane's measured offset, that offset instead, signed |
 
 The first three are printed as the shift that each term alone causes in the edge of the
 noise-free eye, on the worse side. The bathtub combines noise and jitter, so together they
