@@ -94,7 +94,8 @@ time only.
        transfer (lane runs of commit 66f9207). After three attempts (design failures) the
        model reads the summer's transfers after a one and a zero at the trained tap code and
        each data sampler's calibrated trim, and pools the four samplers as the checker does:
-       2.94 % at tt (lane run of commit 1085292).
+       3.0 / 15.0 / 0.9 % at tt / ss / ff (lane runs of commits 0f839fd, 78c49ef and
+       52a43f0), met.
    * - F11
      - Trims and code-to-time tables from another lane become ±45 mV thresholds.
      - critical

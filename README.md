@@ -45,7 +45,7 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 | `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 20 to 35 min |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 5 min |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | @CI@ |
+| `.ci/run` | everything, then `signoff run` | over an hour (76 min for commit 3c42670, before the offset and interpolator benches) |
 
 ## Results
 
@@ -60,26 +60,26 @@ in `doc/crossed.md`.
 
 The lane figures are from standalone runs of the `lane` bench
 (`tclsh benches/sieslice.tcl lane --corner C`, the command that signoff runs) at commits
-@TT@ (tt), 78c49ef (ss) and 52a43f0 (ff), which hold the same circuits and benches as the
+0f839fd (tt), 78c49ef (ss) and 52a43f0 (ff), which hold the same circuits and benches as the
 final commit. The margins are the blocks model's on the committed characterisation
 (`tests/cases`, `make cases` at commit 66f9207, the same circuits), with the 2.5 ps lock
 allowance deducted on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
-| PRBS7 at 16 Gb/s, whole transistor lane, on the model's codes | @ERR@ | 0 in 135 | 0 in 136 | 0 errors in ≥ 127 bits |
+| PRBS7 at 16 Gb/s, whole transistor lane, on the model's codes | 0 errors in 132 bits | 0 in 135 | 0 in 136 | 0 errors in ≥ 127 bits |
 | model's codes: interpolator / data tap / edge tap / neighbour's phase | 28 / 15 / 0 / 0 UI | 29 / 14 / 0 / 0 UI | 25 / 15 / 0 / 0.125 UI | |
-| summer eye at the regeneration instant, four samplers pooled | @EYE@ | 110.9 mV | 129.5 mV | ≥ 40 mV at ss |
-| the same, each data sampler | @EACH@ | 153–250 mV | 186–292 mV | |
-| model's eye at the lane's codes and trims, against the lane's | @MODEL@ | 127.5 mV, 15.0 % off | 130.7 mV, 0.9 % off | within 20 % |
-| eye at the regeneration pair's input (sp − sn) | @SP@ | 392.3 mV | 486.1 mV | |
+| summer eye at the regeneration instant, four samplers pooled | 133.8 mV | 110.9 mV | 129.5 mV | ≥ 40 mV at ss |
+| the same, each data sampler | 186–295 mV | 153–250 mV | 186–292 mV | |
+| model's eye at the lane's codes and trims, against the lane's | 129.8 mV, 3.0 % off | 127.5 mV, 15.0 % off | 130.7 mV, 0.9 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | 468.7 mV | 392.3 mV | 486.1 mV | |
 | timing margin, left / right, at 1e-12 (model) | 0.321 / 0.222 UI | 0.272 / 0.162 UI | 0.300 / 0.249 UI | ≥ 0.15 UI each |
-| the lane's own: its phase error and lock offset taken instead | @LM@ | 0.300 / 0.243 UI | 0.329 / 0.265 UI | |
-| lock point against the model's (edge votes) | @LOCK@ | −1.09 ps | +0.45 ps | ≤ 2.5 ps (own row) |
-| calibration: samplers reversing at least twice | @CAL@ | 8 of 8 | 8 of 8 | every sampler (own row) |
-| worst edge sampler off its data midpoint | @EDGE@ | 0.97 ps | 1.99 ps | ≤ 1 ps (own row); **not met** |
-| energy per bit | @EN@ | 0.193 pJ/bit | 0.308 pJ/bit | ≤ 0.6 pJ/bit at tt |
-| pad mid-level against vref | @MID@ | +8.2 mV | +2.7 mV | |
+| the lane's own: its phase error and lock offset taken instead | 0.338 / 0.275 UI | 0.300 / 0.243 UI | 0.329 / 0.265 UI | |
+| lock point against the model's (edge votes) | −1.14 ps | −1.09 ps | +0.45 ps | ≤ 2.5 ps (own row) |
+| calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
+| worst edge sampler off its data midpoint | 1.08 ps | 0.97 ps | 1.99 ps | ≤ 1 ps (own row); **not met** |
+| energy per bit | 0.241 pJ/bit | 0.193 pJ/bit | 0.308 pJ/bit | ≤ 0.6 pJ/bit at tt |
+| pad mid-level against vref | +4.1 mV | +8.2 mV | +2.7 mV | |
 | whole-lane transient of the bench | 14.925 ns | 14.925 ns | 14.925 ns | ≤ 15 ns |
 
 | block figure | tt | ss | ff | requirement | bench |
