@@ -62,8 +62,8 @@ The lane figures are from standalone runs of the `lane` bench
 (`tclsh benches/sieslice.tcl lane --corner C`, the command that signoff runs) at commits
 0f839fd (tt), 78c49ef (ss) and 52a43f0 (ff), which hold the same circuits and benches as the
 final commit. The margins are the blocks model's on the committed characterisation
-(`tests/cases`, `make cases` at commit 66f9207, the same circuits), with the 2.5 ps lock
-allowance deducted on each side.
+(`tests/cases`, one `make cases` run between commits 52a43f0 and 8c578c3, the same
+circuits), with the 2.5 ps lock allowance deducted on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ allowance deducted on each side.
 | the same, each data sampler | 186–295 mV | 153–250 mV | 186–292 mV | |
 | model's eye at the lane's codes and trims, against the lane's | 129.8 mV, 3.0 % off | 127.5 mV, 15.0 % off | 130.7 mV, 0.9 % off | within 20 % |
 | eye at the regeneration pair's input (sp − sn) | 468.7 mV | 392.3 mV | 486.1 mV | |
-| timing margin, left / right, at 1e-12 (model) | 0.321 / 0.222 UI | 0.272 / 0.162 UI | 0.300 / 0.249 UI | ≥ 0.15 UI each |
+| timing margin, left / right, at 1e-12 (model) | 0.319 / 0.220 UI | 0.274 / 0.181 UI | 0.299 / 0.249 UI | ≥ 0.15 UI each |
 | the lane's own: its phase error and lock offset taken instead | 0.338 / 0.275 UI | 0.300 / 0.243 UI | 0.329 / 0.265 UI | |
 | lock point against the model's (edge votes) | −1.14 ps | −1.09 ps | +0.45 ps | ≤ 2.5 ps (own row) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |

@@ -174,6 +174,10 @@ reference. The summer's transfer, tap worth and aperture come from a pair of sam
 one phase pair, input through 25 Ω. The noise is stated from the summer's capacitances
 and evaluation window, not simulated. The figures below are from the three files that one
 `make cases` run wrote into `tests/cases/` on the circuits of commit 66f9207 (unchanged since).
+The files in `tests/cases/` were written again by `make cases` on the same circuits
+(between commits 52a43f0 and 8c578c3), now with the summer's transfers after a decision
+and at trims 16 and 48 and with wider aperture steps; this table was not redrawn from them,
+and the model's margins from them are in the README.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
