@@ -188,7 +188,7 @@ def page(table, results, specs):
             f" | {s['process']} | {s['vdd']:g} | {s['vdd_tx']:g} | {s['temp']:g} | {s['rfac']:g}, {s['cfac']:g}"
             f" | {case['about']} |")
     add("")
-    add("The interpolator (pi) and offset benches join these crossings when they land.")
+    add("The interpolator (pi) and offset benches have not run at these crossings yet: they cost about 8 and 40 CPU-minutes a case, and the blocks bench above already holds the clock path's code table.")
     add("")
 
     add("## Results")
