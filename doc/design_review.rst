@@ -200,6 +200,12 @@ time only.
        on a clean clone of commit 3c42670 took 4540 s (76 min), over the 60 min aim and
        under the 120 min limit: each 16 Gb/s ``lane`` bench 56–58 min under that load,
        ``blocks`` 15–21 min, ``pad`` 19–31 min, the planted slip 8 min. **Not met.**
+       Since then the lane's characterisation skips the clock seeds and the pattern and adds
+       the summer's transfers for its model eye (about 21 CPU-min, then 22 CPU-min of whole
+       lane), the pad runs at a 1 ps step (5.7 against 21 CPU-min, the same return loss),
+       and the ``pi`` (7–8 CPU-min a corner) and ``offset`` (35–45 CPU-min a corner)
+       benches came in (standalone runs named in the datasheet): about 600 CPU-minutes a
+       whole run, so the 60 min aim stays **not met**.
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.
