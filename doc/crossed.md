@@ -23,7 +23,7 @@ Rows are judged here as signoff would judge them at a locked corner, although si
 | lane_ss_tx_high | lane | ss | vdd_tx=0.735 | ss | 0.665 | 0.735 | 100 | 1.15, 1.15 | slow corner, driver and aggressor at 0.735 V, receiver at 0.665 V |
 | lane_ss_tx_low | lane | ss | vdd=0.735 vdd_tx=0.665 | ss | 0.735 | 0.665 | 100 | 1.15, 1.15 | slow corner, driver and aggressor at 0.665 V, receiver at 0.735 V |
 
-The interpolator (pi) and offset benches join these crossings when they land.
+The interpolator (pi) and offset benches have not run at these crossings yet: they cost about 8 and 40 CPU-minutes a case, and the blocks bench above already holds the clock path's code table.
 
 ## Results
 
@@ -49,8 +49,8 @@ The interpolator (pi) and offset benches join these crossings when they land.
 
 | case | status | errors | bits | eye (mV) | model eye (mV) | model error (%) | pad mid - vref (mV) | samplers nulled | edge offset (ps) | lock offset (ps) | margin left (UI) | margin right (UI) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lane_ss_tx_high | not run | – | – | – | – | – | – | – | – | – | – | – |
-| lane_ss_tx_low | not run | – | – | – | – | – | – | – | – | – | – | – |
+| lane_ss_tx_high | ok | 0 | 135 | 105.4 | 113.3 | 7.46 | 22.67 | 8 | 1.06 | 1.752 | 0.26 | 0.209 |
+| lane_ss_tx_low | ok | 0 | 133 | 101.8 | 112.8 | 10.75 | -6.62 | 8 | 1.035 | 2.721 | 0.281 | 0.215 |
 
 ## Each case
 
@@ -142,8 +142,32 @@ Slow transistors, resistors and capacitors -15 %. Command `tclsh benches/sieslic
 
 ### lane_ss_tx_high
 
-Not run: `tclsh benches/sieslice.tcl lane --corner ss vdd_tx=0.735` has no result in build/crossed.
+Slow corner, driver and aggressor at 0.735 V, receiver at 0.665 V. Command `tclsh benches/sieslice.tcl lane --corner ss vdd_tx=0.735`, commit 54277995f72c+changes, run folder `build/bench/lane/ss_vdd_tx0.735`, started 2026-12-21 01:23:41 UTC, 30.7 min wall with 2 ngspice processes at a time. Status: ok.
+
+| row | origin | figure | value | bar | result | signoff holds it at |
+|---|---|---|---|---|---|---|
+| prbs7_typical | locked | lane.errors | 0 | ≤ 0 errors | met | tt |
+| prbs7_every_corner | locked | lane.errors | 0 | ≤ 0 errors | met | every corner |
+| prbs7_bits_checked | locked | lane.bits_checked | 135 | ≥ 127 bits | met | every corner |
+| eye_height_slow | locked | lane.eye_mv | 105.4 | ≥ 40 mV | met | ss |
+| energy_typical | locked | lane.energy_pj_bit | 0.205 | ≤ 0.6 pJ/bit | met | tt |
+| model_match | locked | lane.model_error_pct | 7.46 | ≤ 20 % | met | every corner |
+| cal_reversals | project | lane.cal_reversals | 8 | ≥ 8 samplers | met | every corner |
+| edge_offset | project | lane.edge_offset_max_ps | 1.06 | ≤ 1 ps | **missed** | every corner |
+| lock_offset | project | lane.lock_offset_abs_ps | 1.752 | ≤ 2.5 ps | met | every corner |
 
 ### lane_ss_tx_low
 
-Not run: `tclsh benches/sieslice.tcl lane --corner ss vdd=0.735 vdd_tx=0.665` has no result in build/crossed.
+Slow corner, driver and aggressor at 0.665 V, receiver at 0.735 V. Command `tclsh benches/sieslice.tcl lane --corner ss vdd=0.735 vdd_tx=0.665`, commit 54277995f72c+changes, run folder `build/bench/lane/ss_vdd0.735_vdd_tx0.665`, started 2026-12-21 01:23:41 UTC, 29.9 min wall with 2 ngspice processes at a time. Status: ok.
+
+| row | origin | figure | value | bar | result | signoff holds it at |
+|---|---|---|---|---|---|---|
+| prbs7_typical | locked | lane.errors | 0 | ≤ 0 errors | met | tt |
+| prbs7_every_corner | locked | lane.errors | 0 | ≤ 0 errors | met | every corner |
+| prbs7_bits_checked | locked | lane.bits_checked | 133 | ≥ 127 bits | met | every corner |
+| eye_height_slow | locked | lane.eye_mv | 101.8 | ≥ 40 mV | met | ss |
+| energy_typical | locked | lane.energy_pj_bit | 0.2357 | ≤ 0.6 pJ/bit | met | tt |
+| model_match | locked | lane.model_error_pct | 10.75 | ≤ 20 % | met | every corner |
+| cal_reversals | project | lane.cal_reversals | 8 | ≥ 8 samplers | met | every corner |
+| edge_offset | project | lane.edge_offset_max_ps | 1.035 | ≤ 1 ps | **missed** | every corner |
+| lock_offset | project | lane.lock_offset_abs_ps | 2.721 | ≤ 2.5 ps | **missed** | every corner |
