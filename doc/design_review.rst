@@ -190,7 +190,12 @@ time only.
        calibration.
      - major
      - Split rails as a crossed case; the model carries the split; vcentre removes it.
-     - Not built yet: the crossed-corner lane runs and the ``logic`` bench.
+     - ``make crossed`` ran the lane at ss with the rails split both ways
+       (``doc/crossed.md``): 0 errors in 135 and 133 bits, eye 105.4 / 101.8 mV, the
+       mid-level +22.7 / −6.6 mV from vref, the lock point 1.75 / 2.72 ps from the model's
+       (own row 2.5 ps: missed at a receiver of 0.735 V) and edge offsets 1.06 / 1.04 ps.
+       The model does not carry the split yet and vcentre is not built (``logic`` bench):
+       open, in ``signoff/pending``.
    * - G6
      - CI took 82–90 min with two benches; 26 ns of whole lane at a 0.5 ps step.
      - major
