@@ -418,3 +418,14 @@ average it out (one sampler checked, at one corner). Still open: more decisions 
 majority over a whole PRBS period), more dithering steps for the same two reversals, or a
 pass switch that isolates better, then this bench again. The lane's own calibration
 reversed at least twice on all eight of its samplers at every corner.
+The same stop hit the blocks bench at ss and 0 °C in `make crossed`; the light runs now also
+end half a step off the 1 ps grid (12.0005 ns), where the last step is not below a rounding
+step, and the rerun completed.
+
+## Lock point off the model's with the rails split (open)
+With the driver's die at 0.665 V and the receiver's at 0.735 V (ss), the lane stays
+error-free, but the line's mid-level sits 6.6 mV below vref and the lock point 2.72 ps from
+the model's, over the project's 2.5 ps row; the other split gives +22.7 mV and 1.75 ps
+(`make crossed`, `doc/crossed.md`). The model takes the mid-level at vref, so a shifted
+mid-level moves the edge samplers' crossings where the model does not. Still open: the
+model to carry the split, and the logic's centring step (vcentre).
