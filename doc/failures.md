@@ -372,6 +372,9 @@ its minimum, with every point before it computed. The same deck finished here at
 stopped the same way at 12.003 ns, so the end point, not the slip, decides it. The run-log
 check now drops that one abort when its time is the deck's tstop and its step below
 1e-21 s, says so on the bench's error output, and still fails every other abort.
+The same stop hit the blocks bench at ss and 0 °C in `make crossed`; the light runs now also
+end half a step off the 1 ps grid (12.0005 ns), where the last step is not below a rounding
+step, and the rerun completed.
 
 ## Interpolator table did not close over the period
 The first `pi` bench averaged the sweep up and the sweep down at codes 0 and 64 as well,
@@ -418,9 +421,6 @@ average it out (one sampler checked, at one corner). Still open: more decisions 
 majority over a whole PRBS period), more dithering steps for the same two reversals, or a
 pass switch that isolates better, then this bench again. The lane's own calibration
 reversed at least twice on all eight of its samplers at every corner.
-The same stop hit the blocks bench at ss and 0 °C in `make crossed`; the light runs now also
-end half a step off the 1 ps grid (12.0005 ns), where the last step is not below a rounding
-step, and the rerun completed.
 
 ## Lock point off the model's with the rails split (open)
 With the driver's die at 0.665 V and the receiver's at 0.735 V (ss), the lane stays
