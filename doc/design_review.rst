@@ -209,8 +209,10 @@ time only.
        the summer's transfers for its model eye (about 21 CPU-min, then 22 CPU-min of whole
        lane), the pad runs at a 1 ps step (5.7 against 21 CPU-min, the same return loss),
        and the ``pi`` (7–8 CPU-min a corner) and ``offset`` (35–45 CPU-min a corner)
-       benches came in (standalone runs named in the datasheet): about 600 CPU-minutes a
-       whole run, so the 60 min aim stays **not met**.
+       benches came in (standalone runs named in the datasheet). A whole ``.ci/run`` on a
+       clean clone of commit 3ad3571 took 5065 s (84 min, 560 CPU-minutes): each 16 Gb/s
+       ``lane`` 61–63 min, ``offset`` 30–33 min, ``blocks`` 14–20 min, ``pad`` 11 min,
+       ``pi`` 14 min, the planted slips 8 min. The 60 min aim stays **not met**.
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.

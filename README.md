@@ -45,7 +45,7 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 | `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 20 to 35 min |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 5 min |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | over an hour (76 min for commit 3c42670, before the offset and interpolator benches) |
+| `.ci/run` | everything, then `signoff run` | 84 min (clean clone of commit 3ad3571; the 60 min aim is not met) |
 
 ## Results
 
@@ -92,7 +92,11 @@ circuits), with the 2.5 ps lock allowance deducted on each side.
 
 The interpolator and offset figures name their runs in the datasheet; the return loss is
 from a `.ci/run` on a clean clone of commit 3c42670 (same circuits; a 1 ps maximum step
-gives the same 13.146 dB at tt). With every wire load doubled at ss, the blocks model's
+gives the same 13.146 dB at tt). A whole `.ci/run` on a clean clone of commit 3ad3571
+(SIGNOFF OPEN, 84 min) gave every lane, blocks, pad, interpolator and offset figure of
+these tables again, met the 20 Gb/s stretch row (0 errors in 134 bits, eye 129.5 mV at tt)
+and every doubled-wire row (at ss 0 errors, eye 114.2 mV, margins 0.269 / 0.153 UI,
+residual offset 6.25 mV), and caught both planted slips. With every wire load doubled at ss, the blocks model's
 margins are 0.269 / 0.153 UI (standalone run, commit 2c58a80) and the interpolator INL
 5.23°.
 
