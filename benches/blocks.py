@@ -32,8 +32,8 @@ class BlocksError(Exception):
 
 # ---------------------------------------------------------------- waveforms
 
-def load(run):
-    """Time and named columns of a run's wave.txt."""
+def load(run, finite=False):
+    """Time and named columns of a run's wave.txt; finite: every value a number."""
     wave = os.path.join(run, "wave.txt")
     names_path = os.path.join(run, "waves.txt")
     for path in (wave, names_path):
@@ -47,6 +47,8 @@ def load(run):
         raise BlocksError(f"{wave} is unreadable: {error}")
     if data.shape[0] < 10 or data.shape[1] != len(names) + 1:
         raise BlocksError(f"{wave} has {data.shape} values for {len(names)} nets")
+    if finite and not np.all(np.isfinite(data)):
+        raise BlocksError(f"{wave} holds values that are not numbers")
     t = data[:, 0]
     keep = np.concatenate(([True], np.diff(t) > 0))
     return t[keep], {name: data[keep, k + 1] for k, name in enumerate(names)}

@@ -369,40 +369,55 @@ proc forwarded_clock {} {
     return $text
 }
 
-# Interpolator code sweep: the clock path alone, code first..last (mod 64,
-# up or down), one dwell each; the switch sits half an 8 GHz period before
-# the first code's expected converter edge and follows it a code step a dwell
-proc code_run {name first last} {
+# A sweep's 8 GHz period, its dwell a code (a code step longer up, shorter
+# down) and its first switch
+proc sweep_timing {first last} {
     set period [expr {2 * $::ui}]
     set way [expr {$last >= $first ? 1 : -1}]
     set dwell [expr {$period * ($::code_periods + $way / 64.0)}]
     set switch0 [expr {$::code_warm - $period / 2 + $::code_delay_guess + $first * $period / 64}]
+    return [list $period $dwell $switch0]
+}
+
+# Code sources for a sweep from first to last (mod 64): the source lines,
+# their ports and the codes; a code's own dwell starts at its switch, the
+# first code's from power-up
+proc code_sources {first last switch0 dwell} {
+    set way [expr {$last >= $first ? 1 : -1}]
     set codes {}
     for {set c $first} {$c != $last + $way} {incr c $way} { lappend codes $c }
+    set text ""
+    set ports {}
+    dict for {key value} [code_levels [expr {$first % 64}]] {
+        set level [expr {$value ? "{vdd}" : 0}]
+        set points [list 0 $level]
+        foreach c $codes {
+            set next [expr {[dict get [code_levels [expr {$c % 64}]] $key] ? "{vdd}" : 0}]
+            if {$next ne $level} {
+                set t [expr {$switch0 + ($c - $first) * $way * $dwell}]
+                lappend points [format %.5e $t] $level [format %.5e [expr {$t + 5e-12}]] $next
+                set level $next
+            }
+        }
+        append text "v$key $key 0 [pwl_text $points]\n"
+        lappend ports $key
+    }
+    return [list $text $ports $codes]
+}
+
+# Interpolator code sweep: the clock path alone, code first..last (mod 64,
+# up or down), one dwell each; the switch sits half an 8 GHz period before
+# the first code's expected converter edge and follows it a code step a dwell
+proc code_run {name first last} {
+    lassign [sweep_timing $first $last] period dwell switch0
+    lassign [code_sources $first $last $switch0 $dwell] sources ports codes
     set deck "* sieslice code sweep\n"
     append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
     append deck ".include $::root/lane/pkg.sp\n.include $::root/lane/clock_path.sp\n"
     append deck ".param mm_sigma=0\n"
     append deck "vclk vdd_clk 0 [ramp vdd]\n"
     append deck [forwarded_clock]
-    set first_levels [code_levels [expr {$first % 64}]]
-    set ports {}
-    dict for {key value} $first_levels {
-        set level [expr {$value ? "{vdd}" : 0}]
-        set points [list 0 $level]
-        set k 0
-        foreach c $codes {
-            set next [expr {[dict get [code_levels [expr {$c % 64}]] $key] ? "{vdd}" : 0}]
-            if {$next ne $level} {
-                set t [expr {$switch0 + ($c - $first) * $way * $dwell}]
-                # a code's own dwell starts at its switch: the first code from power-up
-                lappend points [format %.5e $t] $level [format %.5e [expr {$t + 5e-12}]] $next
-                set level $next
-            }
-        }
-        append deck "v$key $key 0 [pwl_text $points]\n"
-        lappend ports $key
-    }
+    append deck $sources
     append deck "xclk ci cib cq cqb [join $ports] [join [phase_nets]] vdd_clk 0 clock_path\n"
     foreach net [concat {ci cib cq cqb} [phase_nets]] { append deck "cw_$net $net 0 {cwire}\n" }
     set tstop [expr {$switch0 + [llength $codes] * $dwell}]

@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+import blocks
+
 CODES = 64
 
 
@@ -21,25 +23,11 @@ class PiError(Exception):
 # ---------------------------------------------------------------- reading
 
 def load(run):
-    """Time and named columns of a run's wave.txt."""
-    wave = os.path.join(run, "wave.txt")
-    names_path = os.path.join(run, "waves.txt")
-    for path in (wave, names_path):
-        if not os.path.exists(path):
-            raise PiError(f"{run}: no {os.path.basename(path)}")
-    with open(names_path) as f:
-        names = [line.strip() for line in f if line.strip()]
+    """Time and named columns of a run's wave.txt (the blocks bench's reader)."""
     try:
-        data = np.loadtxt(wave, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise PiError(f"{wave} is unreadable: {error}")
-    if data.shape[0] < 10 or data.shape[1] != len(names) + 1:
-        raise PiError(f"{wave} has {data.shape} values for {len(names)} nets")
-    if not np.all(np.isfinite(data)):
-        raise PiError(f"{wave} holds values that are not numbers")
-    t = data[:, 0]
-    keep = np.concatenate(([True], np.diff(t) > 0))
-    return t[keep], {name: data[keep, k + 1] for k, name in enumerate(names)}
+        return blocks.load(run, finite=True)
+    except blocks.BlocksError as error:
+        raise PiError(str(error)) from None
 
 
 def read_plan(run):
@@ -64,14 +52,6 @@ def read_plan(run):
     return codes, numbers
 
 
-def crossings(t, v, level):
-    """Rising crossings of level, interpolated."""
-    above = v >= level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    frac = (level - v[idx]) / (v[idx + 1] - v[idx])
-    return t[idx] + frac * (t[idx + 1] - t[idx])
-
-
 def first_after(times, start, stop):
     hits = times[(times >= start) & (times < stop)]
     if len(hits) == 0:
@@ -91,9 +71,9 @@ def sweep_phases(t, col, codes, plan, vdd):
     period = plan["period_s"]
     switch0 = plan["switch0_s"]
     dwell = plan["dwell_s"]
-    ci = crossings(t, col["xclk.ci"], vdd / 2)
-    p0 = crossings(t, col["p0"], vdd / 2)
-    p4 = crossings(t, col["p4"], vdd / 2)
+    ci = blocks.crossings(t, col["xclk.ci"], vdd / 2)
+    p0 = blocks.crossings(t, col["p0"], vdd / 2)
+    p4 = blocks.crossings(t, col["p4"], vdd / 2)
 
     # p4 against p0 on the first code, the two periods before the sweep
     a = first_after(p0, switch0 - 2.5 * period, switch0)

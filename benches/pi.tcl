@@ -26,37 +26,10 @@
 set pi_seed 1
 set pi_sweeps {{up 0 64} {down 64 0}}
 
-# Code sources for a sweep from first to last, as in code_run
-proc pi_code_sources {first last switch0 dwell} {
-    set way [expr {$last >= $first ? 1 : -1}]
-    set codes {}
-    for {set c $first} {$c != $last + $way} {incr c $way} { lappend codes $c }
-    set text ""
-    set ports {}
-    dict for {key value} [code_levels [expr {$first % 64}]] {
-        set level [expr {$value ? "{vdd}" : 0}]
-        set points [list 0 $level]
-        foreach c $codes {
-            set next [expr {[dict get [code_levels [expr {$c % 64}]] $key] ? "{vdd}" : 0}]
-            if {$next ne $level} {
-                set t [expr {$switch0 + ($c - $first) * $way * $dwell}]
-                lappend points [format %.5e $t] $level [format %.5e [expr {$t + 5e-12}]] $next
-                set level $next
-            }
-        }
-        append text "v$key $key 0 [pwl_text $points]\n"
-        lappend ports $key
-    }
-    return [list $text $ports $codes]
-}
-
 # One sweep deck, its run folder and plan
 proc pi_run {name first last} {
-    set period [expr {2 * $::ui}]
-    set way [expr {$last >= $first ? 1 : -1}]
-    set dwell [expr {$period * ($::code_periods + $way / 64.0)}]
-    set switch0 [expr {$::code_warm - $period / 2 + $::code_delay_guess + $first * $period / 64}]
-    lassign [pi_code_sources $first $last $switch0 $dwell] sources ports codes
+    lassign [sweep_timing $first $last] period dwell switch0
+    lassign [code_sources $first $last $switch0 $dwell] sources ports codes
 
     set deck "* sieslice interpolator sweep $name\n"
     # ngspice keeps a deck's first seed: this one comes before the header's
