@@ -489,8 +489,8 @@ proc bench_lane {} {
     # phase spacings and edge offsets in the lane's own load and mismatch
     set phases [phase_figures $run $from]
     puts $phases
-    set spacings {}
-    for {set j 0} {$j < 8} {incr j} { lappend spacings [model_figure [figures $phases] phase_spacing_ps_$j] }
+    set phase_figs [figures $phases]
+    set spacings [lmap j {0 1 2 3 4 5 6 7} { model_figure $phase_figs phase_spacing_ps_$j }]
 
     # energy from the IP's own supplies over the checked window
     puts [energy_figures [run_charges $m] $::vdd [expr {$stop - $from}] $::gbps [dict create driver $::vdd_tx]]
