@@ -201,6 +201,18 @@ proc offset_levels {} {
     return $text
 }
 
+# One calibration step's decisions: ones$j counts each sampler's ones over
+# offset_majority periods
+proc offset_votes {} {
+    set text ""
+    foreach j [offset_range] { append text "let ones$j = 0\n" }
+    for {set k 0} {$k < $::offset_majority} {incr k} {
+        append text [offset_pause]
+        foreach j [offset_range] { append text "if d$j > vhalf\n let ones$j = ones$j + 1\nend\n" }
+    }
+    return $text
+}
+
 # Calibration: successive approximation over the six trim bits from a
 # majority of decisions, then dithering by one code; leaves code$j and
 # rev$j.  A one means the threshold is still below the input: keep the bit.
@@ -209,11 +221,7 @@ proc offset_calibration {} {
     set text ""
     foreach j [offset_range] { append text "let code$j = 0\nlet trial$j = 32\n" }
     for {set bit 5} {$bit >= 0} {incr bit -1} {
-        foreach j [offset_range] { append text "let ones$j = 0\n" }
-        for {set k 0} {$k < $::offset_majority} {incr k} {
-            append text [offset_pause]
-            foreach j [offset_range] { append text "if d$j > vhalf\n let ones$j = ones$j + 1\nend\n" }
-        }
+        append text [offset_votes]
         foreach j [offset_range] {
             append text "if ones$j >= $need\n let code$j = trial$j\nend\n"
             if {$bit > 0} { append text "let trial$j = code$j + [expr {1 << ($bit - 1)}]\n" }
@@ -226,11 +234,7 @@ proc offset_calibration {} {
     # the code the approximation left, and each move as a digit (2 up, 1 down)
     foreach j [offset_range] { append text "let way$j = 0\nlet rev$j = 0\nlet sar$j = code$j\nlet moves$j = 0\n" }
     for {set step 0} {$step < $::offset_dither} {incr step} {
-        foreach j [offset_range] { append text "let ones$j = 0\n" }
-        for {set k 0} {$k < $::offset_majority} {incr k} {
-            append text [offset_pause]
-            foreach j [offset_range] { append text "if d$j > vhalf\n let ones$j = ones$j + 1\nend\n" }
-        }
+        append text [offset_votes]
         foreach j [offset_range] {
             append text "if ones$j >= $need\n let dstep = 1\nelse\n let dstep = -1\nend\n"
             append text "if way$j * dstep < 0\n let rev$j = rev$j + 1\nend\n"
