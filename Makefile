@@ -80,7 +80,7 @@ channel: venv
 	$(PYTHON) benches/channel.py report
 
 test: netlists venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 8 tests
 
 signoff: netlists venv
 	signoff run signoff/sieslice.toml

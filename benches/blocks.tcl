@@ -5,7 +5,12 @@
 # model; bench_blocks then runs the model.  Every deck is mismatch-free
 # except the clock path's mismatch seeds.
 
-set blocks_step 1e-12
+# Maximum time step of every small deck (pulses, summer, clock path, seeds,
+# light runs; the pi and offset benches too).  Against 1 ps at tt the blocks'
+# figures moved by at most 0.011 UI of margin and 0.03 ps of code step, and
+# the CPU time fell by 37 % (blocks runs of commit bfcef01 at 1 ps in CI and
+# at 2 ps alone).  The whole lane stays at 1 ps: at 2 ps it was no faster.
+set blocks_step 2e-12
 
 # Pulses: the step is launched at bit pulse_bit, the full runs last
 # pulse_span after it; the light runs (driver and package, no receiver)

@@ -29,6 +29,11 @@ SUMMARY = {
              ("pad_mid_vs_vref_mv", "pad mid - vref (mV)"), ("cal_reversals", "samplers nulled"),
              ("edge_offset_max_ps", "edge offset (ps)"), ("lock_offset_abs_ps", "lock offset (ps)"),
              ("margin_left_ui", "margin left (UI)"), ("margin_right_ui", "margin right (UI)")],
+    "pi": [("inl_deg", "INL (°)"), ("dnl_deg", "DNL (°)"), ("monotonic", "monotonic"),
+           ("step_mean_deg", "mean step (°)")],
+    "offset": [("samples", "samples"), ("untrimmed_mv", "untrimmed (mV)"), ("residual_mv", "residual (mV)"),
+               ("residual_tap15_mv", "at tap 15 (mV)"), ("residual_model_tap_mv", "at model tap (mV)"),
+               ("cal_reversals", "reversed twice")],
 }
 
 
@@ -161,9 +166,11 @@ def page(table, results, specs):
         " The crossed corners break those pairings: transistors against temperature, supply"
         " and R/C spread, and the two dies' rails split against each other. You run them"
         " once each with `make crossed`, outside signoff and CI, because they take about"
-        " four CPU-hours. Each run is one bench of `benches/sieslice.tcl` at a named corner"
+        " five CPU-hours. Each run is one bench of `benches/sieslice.tcl` at a named corner"
         " with overrides on top (`temp=`, `vdd=`, `vdd_tx=`, `rfac=`, `cfac=`), so everything"
-        " else (cwire, mismatch seeds, line rate) is the base corner's.")
+        " else (cwire, mismatch seeds, line rate) is the base corner's. The small decks (the"
+        " blocks, pad, pi and offset benches) ran at a 1 ps maximum time step up to commit"
+        " bfcef01 and at 2 ps after it; each case below names its commit.")
     add("")
     add("With `vdd_tx=` the driver and the aggressor, with their bench data and enable, run"
         " on the transmit die's supply, while the receiver's supplies, its termination, the"
@@ -188,12 +195,10 @@ def page(table, results, specs):
             f" | {s['process']} | {s['vdd']:g} | {s['vdd_tx']:g} | {s['temp']:g} | {s['rfac']:g}, {s['cfac']:g}"
             f" | {case['about']} |")
     add("")
-    add("The interpolator (pi) and offset benches have not run at these crossings yet: they cost about 8 and 40 CPU-minutes a case, and the blocks bench above already holds the clock path's code table.")
-    add("")
 
     add("## Results")
     add("")
-    for bench in ("blocks", "pad", "lane"):
+    for bench in ("blocks", "pad", "lane", "pi", "offset"):
         chosen = [c for c in table if c["bench"] == bench]
         if not chosen:
             continue

@@ -22,8 +22,15 @@ set cases {
     pad_ss_rc_low    pad    ss {rfac=0.85 cfac=0.85}     "slow transistors, resistors and capacitors -15 %"
     lane_ss_tx_high  lane   ss {vdd_tx=0.735}            "slow corner, driver and aggressor at 0.735 V, receiver at 0.665 V"
     lane_ss_tx_low   lane   ss {vdd=0.735 vdd_tx=0.665}  "slow corner, driver and aggressor at 0.665 V, receiver at 0.735 V"
+    pi_ss_cold       pi     ss {temp=0}                  "slow transistors at 0 C"
+    pi_ff_hot        pi     ff {temp=100 vdd=0.665}      "fast transistors at 100 C and 0.665 V"
+    pi_ff_rc_high    pi     ff {rfac=1.15 cfac=1.15}     "fast transistors, resistors and capacitors +15 %"
+    pi_ss_rc_low     pi     ss {rfac=0.85 cfac=0.85}     "slow transistors, resistors and capacitors -15 %"
+    offset_ss_cold   offset ss {temp=0}                  "slow transistors at 0 C"
+    offset_ff_hot    offset ff {temp=100 vdd=0.665}      "fast transistors at 100 C and 0.665 V"
+    offset_ff_rc_high offset ff {rfac=1.15 cfac=1.15}    "fast transistors, resistors and capacitors +15 %"
+    offset_ss_rc_low offset ss {rfac=0.85 cfac=0.85}     "slow transistors, resistors and capacitors -15 %"
 }
-# The pi and offset benches join the list here, one line a bench and crossing.
 
 proc progress {msg} {
     puts stderr "\[[clock format [clock seconds] -format %H:%M:%S]\] crossed: $msg"

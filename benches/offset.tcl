@@ -28,6 +28,10 @@ set offset_reversals_needed 2
 set offset_read 0.8
 set offset_first 250e-12
 set offset_edge 15e-12
+# Maximum time step: at 2 ps every untrimmed threshold of the 32 samplers
+# came within the 0.5 mV resolution of the 1 ps run at tt, at 56 % of its
+# CPU time (offset runs of commit bfcef01)
+set offset_step 2e-12
 
 # Threshold searches: bracket half-width (mV) and final bracket width (mV).
 # The untrimmed search is centred on the calibrated code times a guessed
@@ -154,7 +158,7 @@ proc offset_pause {} {
     set until [format %.5e [expr {$::offset_first + ($p + $::offset_read) * $period}]]
     set text "stop when time > $until\n"
     if {$p == $::offset_warm} {
-        append text "tran $::step @TSTOP@ 0 $::step uic\n"
+        append text "tran $::offset_step @TSTOP@ 0 $::offset_step uic\n"
     } else {
         append text "resume\n"
     }

@@ -41,8 +41,9 @@ proc pad_deck {stimulus} {
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     # a 1 ps maximum step reads the same return loss as 0.25 ps (13.146 dB at tt
     # both, every instant within 0.01 dB; pad runs of commits 3c42670 and a79027d)
-    # at a quarter of the CPU time
-    append deck "tran 0.25p 2.6e-9 0 1p uic\n"
+    # at a quarter of the CPU time, and 2 ps 13.144 dB at 57 % of 1 ps's
+    # (commit bfcef01)
+    append deck "tran 0.25p 2.6e-9 0 2p uic\n"
     append deck "wrdata wave.txt v(pad) v(port)\n"
     append deck "echo sieslice run complete\n.endc\n.end\n"
     return $deck

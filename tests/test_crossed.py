@@ -145,8 +145,10 @@ def test_figures_skip_garbled_lines(tmp_path):
 
 def test_every_case_has_a_setting():
     table = crossed.cases()
-    assert {case["bench"] for case in table} == {"blocks", "pad", "lane"}
+    assert {case["bench"] for case in table} == {"blocks", "pad", "lane", "pi", "offset"}
     settings = {case["name"]: crossed.setting(case) for case in table}
+    assert settings["offset_ff_hot"]["vdd"] == 0.665 and settings["offset_ff_hot"]["temp"] == 100
+    assert settings["pi_ss_rc_low"]["rfac"] == 0.85 and settings["pi_ss_rc_low"]["process"] == "ss"
     assert settings["blocks_ss_cold"]["temp"] == 0 and settings["blocks_ss_cold"]["process"] == "ss"
     assert settings["lane_ss_tx_low"]["vdd"] == 0.735 and settings["lane_ss_tx_low"]["vdd_tx"] == 0.665
     assert settings["lane_ss_tx_high"]["vdd"] == 0.665 and settings["lane_ss_tx_high"]["vdd_tx"] == 0.735
