@@ -147,6 +147,7 @@ proc run_done {run chan} {
 # Run the folders' decks, at most $::workers at a time, and check each log.
 proc run_all {runs} {
     set queue $runs
+    set waiting $runs
     set ::running 0
     foreach run $runs { unset -nocomplain ::status($run) }
     while {[llength $queue] || $::running > 0} {
@@ -160,8 +161,66 @@ proc run_all {runs} {
             incr ::running
         }
         vwait ::running
+        foreach run $waiting {
+            if {![info exists ::status($run)]} continue
+            set waiting [lsearch -all -inline -exact -not $waiting $run]
+            if {[repeat_at_1ps $run]} {
+                unset ::status($run)
+                lappend queue $run
+                lappend waiting $run
+            }
+        }
     }
     foreach run $runs { check_log $run }
+}
+
+# Runs repeated at a 1 ps maximum step, for the bench's output
+set repeated {}
+
+# At a 2 ps maximum step ngspice can stop on "Timestep too small" where 1 ps
+# runs through (the offset decks at ff with R and C +15 %, at 0.53 ns).  Such
+# a run is repeated once with every tran line at 1 ps, its first log kept as
+# run_2ps.log; a run at 1 ps or below is never repeated.
+proc repeat_at_1ps {run} {
+    if {[lsearch -exact $::repeated $run] >= 0} { return 0 }
+    set path [file join $run run.log]
+    if {![file readable $path]} { return 0 }
+    set f [open $path]
+    set log [read $f]
+    close $f
+    set log [last_point_abort $run $log]
+    unset -nocomplain ::last_point($run)
+    if {![regexp {Timestep too small} $log]} { return 0 }
+    set deck [file join $run deck.sp]
+    set f [open $deck]
+    set text [read $f]
+    close $f
+    set changed 0
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^(tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head step mid most tail]
+            && [spice_seconds $most] > 1.001e-12} {
+            set step [expr {min([spice_seconds $step], 1e-12)}]
+            set line "$head$step${mid}1e-12$tail"
+            set changed 1
+        }
+        lappend lines $line
+    }
+    if {!$changed} { return 0 }
+    file rename -force $path [file join $run run_2ps.log]
+    set f [open $deck w]
+    puts -nonewline $f [join $lines "\n"]
+    close $f
+    lappend ::repeated $run
+    progress "[file tail $run]: stopped on a small time step at 2 ps; repeated at 1 ps"
+    return 1
+}
+
+# A SPICE time with an optional scale letter, in seconds
+proc spice_seconds {text} {
+    if {![regexp -nocase {^([-+0-9.eE]+)([fpnum]?)s?$} $text -> value scale]} { fail "not a time: $text" }
+    set factor [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} [string tolower $scale]]
+    return [expr {$value * $factor}]
 }
 
 # ngspice 45 can land one rounding step (about 1e-24 s) short of tstop and
@@ -321,6 +380,7 @@ proc main {argv} {
         characterise { puts [characterise all] }
         default { fail "no bench $bench" }
     }
+    puts "runs_repeated_at_1ps = [llength $::repeated]"
 }
 
 # the tests source this file for its procs alone

@@ -366,6 +366,47 @@ def test_log_check_fails_an_exit_without_the_last_point_abort(tmp_path):
     assert out.returncode != 0 and "passed" not in out.stdout
 
 
+def repeat_check(tmp_path, tran, at="5.32e-10"):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "deck.sp").write_text(f"* deck\n.control\n{tran}\nresume\n.endc\n.end\n")
+    (run / "run.log").write_text("Doing analysis at TEMP = 0\n" + ABORT.format(at=at, step="2.5e-24"))
+    out = tcl(f"set ::status({run}) exit\nputs \"repeat = [repeat_at_1ps {run}]\"\nputs [llength $::repeated]")
+    return out, run
+
+
+@pytest.mark.parametrize("tran, expected", [
+    ("tran 2e-12 1.525e-08 0 2e-12 uic", "tran 1e-12 1.525e-08 0 1e-12 uic"),
+    ("tran 2.0000e-12 9.59e-09 0 2.0000e-12 uic", "tran 1e-12 9.59e-09 0 1e-12 uic"),
+    ("tran 0.25p 2.6e-9 0 2p uic", "tran 2.5e-13 2.6e-9 0 1e-12 uic"),
+])
+def test_small_step_abort_at_2ps_is_repeated_at_1ps(tmp_path, tran, expected):
+    out, run = repeat_check(tmp_path, tran)
+    assert out.returncode == 0, out.stderr
+    assert out.stdout.split() == ["repeat", "=", "1", "1"]
+    assert expected in (run / "deck.sp").read_text()
+    assert (run / "run_2ps.log").exists() and not (run / "run.log").exists()
+    assert "repeated at 1 ps" in out.stderr
+
+
+@pytest.mark.parametrize("tran, at", [
+    ("tran 1e-12 1.525e-08 0 1e-12 uic", "5.32e-10"),     # already at 1 ps
+    ("tran 2e-12 1.2e-08 0 2e-12 uic", "1.2e-08"),        # the last-point stop, not an abort
+])
+def test_no_repeat_at_1ps_or_at_the_last_point(tmp_path, tran, at):
+    out, run = repeat_check(tmp_path, tran, at)
+    assert out.returncode == 0, out.stderr
+    assert out.stdout.split() == ["repeat", "=", "0", "0"]
+    assert (run / "deck.sp").read_text().count(tran) == 1
+
+
+def test_spice_seconds_reads_scale_letters():
+    out = tcl("puts [spice_seconds 2p]\nputs [spice_seconds 2.0000e-12]\nputs [spice_seconds 0.25ps]")
+    assert out.returncode == 0, out.stderr
+    assert [float(x) for x in out.stdout.split()] == pytest.approx([2e-12, 2e-12, 0.25e-12])
+    assert tcl("spice_seconds 2x").returncode != 0
+
+
 def test_energy_per_bit_from_charge():
     # 1 pC from 0.7 V over 1 ns is 0.7 mW; at 16 Gb/s 0.04375 pJ a bit
     out = tcl("puts [energy_figures {driver -1e-12 samplers -2e-12} 0.7 1e-9 16]")
