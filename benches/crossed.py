@@ -45,6 +45,11 @@ CAUSES = {
         " at the 1 ps maximum and reach the round stop time within a rounding error. The last"
         " step then falls below one ULP of the time and ngspice stalls. The light runs now end"
         " half a step off the 1 ps grid (commit df6f15a)."),
+    ("offset_ff_rc_high", "f301a5242a5e"): (
+        "All four seed decks stopped at 0.53 ns with \"Timestep too small\" at the summer's"
+        " calibration node, at the 2 ps maximum step of the small decks. The same deck runs"
+        " through at 1 ps and at 1.5 ps. A run that stops this way at 2 ps is now repeated"
+        " once at 1 ps (commit 569308c), and the bench prints how many were."),
 }
 
 

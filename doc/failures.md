@@ -429,3 +429,24 @@ the model's, over the project's 2.5 ps row; the other split gives +22.7 mV and 1
 (`make crossed`, `doc/crossed.md`). The model takes the mid-level at vref, so a shifted
 mid-level moves the edge samplers' crossings where the model does not. Still open: the
 model to carry the split, and the logic's centring step (vcentre).
+
+## CI took 84 minutes against its hour
+A whole `.ci/run` on a clean clone of commit 3ad3571 took 5065 s, 560 CPU-minutes on 8
+cores. signoff runs eight bench jobs at a time in the order of the rows, so the machine was
+full for most of the run and 560 CPU-minutes could not fit in 60. Every small deck ran at a
+1 ps maximum step, where the truncation error would have allowed more. The small decks (the
+blocks' and the lane's characterisation, pad, pi and offset) now run at 2 ps. Against 1 ps
+at tt the blocks' margins moved by at most 0.011 UI, every untrimmed offset threshold of the
+32 samplers stayed within the 0.5 mV resolution, the return loss moved by 0.002 dB, and the
+INL at ss by 0.02°. A lane at tt and ss on 2 ps codes kept its codes, its errors (0) and its
+eye (133.8 and 110.9 mV), with a model error of 5.1 and 12.8 % (runs of commit bfcef01 with
+the step changed, outside CI). Those benches took 37 to 46 % less CPU time. The whole lane
+stays at 1 ps, because at 2 ps it was no faster. The tests run on 8 workers.
+
+## Offset decks stopped on a small time step at 2 ps
+At ff with R and C +15 % (`make crossed`, case offset_ff_rc_high), all four offset decks
+stopped at 0.53 ns with "Timestep too small" at the summer's calibration node. The same deck
+at 1 ps and at 1.5 ps runs through, and neither gear integration, a larger iteration limit
+nor tighter tolerances helped at 2 ps. A run that stops this way at 2 ps is now repeated
+once at 1 ps, keeping its first log, and every bench prints `runs_repeated_at_1ps`. An
+abort at 1 ps still fails the bench.
