@@ -28,6 +28,7 @@ proc progress {msg} {
 # ---------------------------------------------------------------- set-up
 
 set plain_overrides 0
+set nice 0
 
 proc setup {argv} {
     global root python env
@@ -117,6 +118,11 @@ proc setup {argv} {
     # one run folder a worker; workers from SIESLICE_WORKERS, default 4
     set ::workers 4
     if {[info exists env(SIESLICE_WORKERS)]} { set ::workers $env(SIESLICE_WORKERS) }
+
+    # Every bench but the lane runs its ngspice at nice 10.  In a whole
+    # signoff run eight benches share the cores, and the whole lane, the
+    # longest chain, then gets them first.
+    set ::nice [expr {$::bench eq "lane" ? 0 : 10}]
 }
 
 # ---------------------------------------------------------------- ngspice runs
@@ -155,7 +161,7 @@ proc run_all {runs} {
             set run [lindex $queue 0]
             set queue [lrange $queue 1 end]
             # the shell's times (children's user and system) go to times.txt
-            set chan [open "|sh -c {cd '$run' && { ngspice -b deck.sp -o run.log; status=\$?; times > times.txt; exit \$status; }} 2>@1" r]
+            set chan [open "|sh -c {cd '$run' && { nice -n $::nice ngspice -b deck.sp -o run.log; status=\$?; times > times.txt; exit \$status; }} 2>@1" r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list run_done $run $chan]
             incr ::running
@@ -164,7 +170,7 @@ proc run_all {runs} {
         foreach run $waiting {
             if {![info exists ::status($run)]} continue
             set waiting [lsearch -all -inline -exact -not $waiting $run]
-            if {[repeat_at_1ps $run]} {
+            if {[repeat_finer $run]} {
                 unset ::status($run)
                 lappend queue $run
                 lappend waiting $run
@@ -174,15 +180,15 @@ proc run_all {runs} {
     foreach run $runs { check_log $run }
 }
 
-# Runs repeated at a 1 ps maximum step, for the bench's output
+# Runs repeated at a finer maximum step, for the bench's output
 set repeated {}
 
-# At a 2 ps maximum step ngspice can stop on "Timestep too small" where 1 ps
-# runs through (the offset decks at ff with R and C +15 %, at 0.53 ns).  Such
-# a run is repeated once with every tran line at 1 ps, its first log kept as
-# run_2ps.log; a run at 1 ps or below is never repeated.
-proc repeat_at_1ps {run} {
-    if {[lsearch -exact $::repeated $run] >= 0} { return 0 }
+# At a 2 ps maximum step ngspice can stop on "Timestep too small" where a
+# finer step runs through (every offset and pad deck at ff, at 0.4 to
+# 0.6 ns).  Such a run is repeated with every tran line at 1.5 ps, then at
+# 1 ps, each earlier log kept as run_<step>.log; a run at 1 ps or below is
+# never repeated.
+proc repeat_finer {run} {
     set path [file join $run run.log]
     if {![file readable $path]} { return 0 }
     set f [open $path]
@@ -195,24 +201,29 @@ proc repeat_at_1ps {run} {
     set f [open $deck]
     set text [read $f]
     close $f
-    set changed 0
+    set largest 0.0
+    foreach line [split $text "\n"] {
+        if {[regexp {^tran\s+\S+\s+\S+\s+\S+\s+(\S+)} $line -> most]} {
+            set largest [expr {max($largest, [spice_seconds $most])}]
+        }
+    }
+    if {$largest <= 1.001e-12} { return 0 }
+    set finer [expr {$largest > 1.501e-12 ? 1.5e-12 : 1e-12}]
     set lines {}
     foreach line [split $text "\n"] {
-        if {[regexp {^(tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head step mid most tail]
-            && [spice_seconds $most] > 1.001e-12} {
-            set step [expr {min([spice_seconds $step], 1e-12)}]
-            set line "$head$step${mid}1e-12$tail"
-            set changed 1
+        if {[regexp {^(tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head step mid most tail]} {
+            set step [expr {min([spice_seconds $step], $finer)}]
+            set line "$head$step$mid$finer$tail"
         }
         lappend lines $line
     }
-    if {!$changed} { return 0 }
-    file rename -force $path [file join $run run_2ps.log]
+    file rename -force $path [file join $run run_[format %g [expr {$largest * 1e12}]]ps.log]
     set f [open $deck w]
     puts -nonewline $f [join $lines "\n"]
     close $f
     lappend ::repeated $run
-    progress "[file tail $run]: stopped on a small time step at 2 ps; repeated at 1 ps"
+    progress "[file tail $run]: stopped on a small time step at [format %g [expr {$largest * 1e12}]] ps;\
+        repeated at [format %g [expr {$finer * 1e12}]] ps"
     return 1
 }
 
@@ -380,7 +391,7 @@ proc main {argv} {
         characterise { puts [characterise all] }
         default { fail "no bench $bench" }
     }
-    puts "runs_repeated_at_1ps = [llength $::repeated]"
+    puts "runs_repeated_finer = [llength $::repeated]"
 }
 
 # the tests source this file for its procs alone

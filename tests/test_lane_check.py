@@ -368,25 +368,35 @@ def test_log_check_fails_an_exit_without_the_last_point_abort(tmp_path):
 
 def repeat_check(tmp_path, tran, at="5.32e-10"):
     run = tmp_path / "run"
-    run.mkdir()
+    run.mkdir(exist_ok=True)
     (run / "deck.sp").write_text(f"* deck\n.control\n{tran}\nresume\n.endc\n.end\n")
     (run / "run.log").write_text("Doing analysis at TEMP = 0\n" + ABORT.format(at=at, step="2.5e-24"))
-    out = tcl(f"set ::status({run}) exit\nputs \"repeat = [repeat_at_1ps {run}]\"\nputs [llength $::repeated]")
+    out = tcl(f"set ::status({run}) exit\nputs \"repeat = [repeat_finer {run}]\"\nputs [llength $::repeated]")
     return out, run
 
 
-@pytest.mark.parametrize("tran, expected", [
-    ("tran 2e-12 1.525e-08 0 2e-12 uic", "tran 1e-12 1.525e-08 0 1e-12 uic"),
-    ("tran 2.0000e-12 9.59e-09 0 2.0000e-12 uic", "tran 1e-12 9.59e-09 0 1e-12 uic"),
-    ("tran 0.25p 2.6e-9 0 2p uic", "tran 2.5e-13 2.6e-9 0 1e-12 uic"),
+@pytest.mark.parametrize("tran, expected, kept", [
+    ("tran 2e-12 1.525e-08 0 2e-12 uic", "tran 1.5e-12 1.525e-08 0 1.5e-12 uic", "run_2ps.log"),
+    ("tran 2.0000e-12 9.59e-09 0 2.0000e-12 uic", "tran 1.5e-12 9.59e-09 0 1.5e-12 uic", "run_2ps.log"),
+    ("tran 0.25p 2.6e-9 0 2p uic", "tran 2.5e-13 2.6e-9 0 1.5e-12 uic", "run_2ps.log"),
+    ("tran 1.5e-12 1.525e-08 0 1.5e-12 uic", "tran 1e-12 1.525e-08 0 1e-12 uic", "run_1.5ps.log"),
 ])
-def test_small_step_abort_at_2ps_is_repeated_at_1ps(tmp_path, tran, expected):
+def test_small_step_abort_is_repeated_at_a_finer_step(tmp_path, tran, expected, kept):
     out, run = repeat_check(tmp_path, tran)
     assert out.returncode == 0, out.stderr
     assert out.stdout.split() == ["repeat", "=", "1", "1"]
     assert expected in (run / "deck.sp").read_text()
-    assert (run / "run_2ps.log").exists() and not (run / "run.log").exists()
-    assert "repeated at 1 ps" in out.stderr
+    assert (run / kept).exists() and not (run / "run.log").exists()
+    assert "repeated at" in out.stderr
+
+
+def test_abort_at_1_5ps_goes_on_to_1ps(tmp_path):
+    out, run = repeat_check(tmp_path, "tran 2e-12 1.525e-08 0 2e-12 uic")
+    assert out.returncode == 0
+    out, run = repeat_check(tmp_path, (run / "deck.sp").read_text().splitlines()[2])
+    assert "tran 1e-12 1.525e-08 0 1e-12 uic" in (run / "deck.sp").read_text()
+    out, run = repeat_check(tmp_path, "tran 1e-12 1.525e-08 0 1e-12 uic")
+    assert out.stdout.split() == ["repeat", "=", "0", "0"]
 
 
 @pytest.mark.parametrize("tran, at", [

@@ -443,10 +443,16 @@ eye (133.8 and 110.9 mV), with a model error of 5.1 and 12.8 % (runs of commit b
 the step changed, outside CI). Those benches took 37 to 46 % less CPU time. The whole lane
 stays at 1 ps, because at 2 ps it was no faster. The tests run on 8 workers.
 
-## Offset decks stopped on a small time step at 2 ps
+## Small decks stopped on a small time step at 2 ps
 At ff with R and C +15 % (`make crossed`, case offset_ff_rc_high), all four offset decks
 stopped at 0.53 ns with "Timestep too small" at the summer's calibration node. The same deck
-at 1 ps and at 1.5 ps runs through, and neither gear integration, a larger iteration limit
-nor tighter tolerances helped at 2 ps. A run that stops this way at 2 ps is now repeated
-once at 1 ps, keeping its first log, and every bench prints `runs_repeated_at_1ps`. An
+runs through at 1 ps and at 1.5 ps, and neither gear integration, a larger iteration limit
+nor tighter tolerances helped at 2 ps. The first fix repeated such a run once at 1 ps. The
+`.ci/run` on a clean clone of commit 18c84a6 then showed the same stop at the locked ff
+corner, at 0.44 to 1.3 ns: the four offset decks, both pad decks and one summer aperture
+deck of the lane's characterisation, all repeated at 1 ps, so offset at ff took 37.6
+CPU-min against 20 to 25 at the other corners. A stopped run is now repeated at 1.5 ps,
+then at 1 ps, each earlier log kept, and every bench prints `runs_repeated_finer`. At
+1.5 ps an ff offset deck read every threshold within one 0.5 mV step of 1 ps, with the same
+codes, at 70 % of its CPU time, and the pad at ff read 14.143 dB against 14.136 dB. An
 abort at 1 ps still fails the bench.
