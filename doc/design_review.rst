@@ -212,7 +212,18 @@ time only.
        benches came in (standalone runs named in the datasheet). A whole ``.ci/run`` on a
        clean clone of commit 3ad3571 took 5065 s (84 min, 560 CPU-minutes): each 16 Gb/s
        ``lane`` 61–63 min, ``offset`` 30–33 min, ``blocks`` 14–20 min, ``pad`` 11 min,
-       ``pi`` 14 min, the planted slips 8 min. The 60 min aim stays **not met**.
+       ``pi`` 14 min, the planted slips 8 min. The small decks then moved to a 2 ps
+       maximum step (37–46 % less CPU time, figures compared against 1 ps in the design
+       failures), and the tests to 8 workers. A whole ``.ci/run`` on a clean clone of
+       commit 18c84a6 took 3991 s (66.5 min): signoff's spec check 3562 s with 385
+       CPU-minutes of benches (each 16 Gb/s ``lane`` 48–50 min wall and 32–34 CPU-min,
+       the stretch lanes 31–33 CPU-min, ``offset`` 20–38, ``blocks`` 12–14, ``pad``
+       3.4–6.4, ``pi`` 4.5), the planted slips 371 s. At ff every offset and pad deck
+       stopped on a small time step at 2 ps and ran again at 1 ps; such runs now go to
+       1.5 ps first, and every bench but the lane runs at nice 10 so that the lanes, the
+       longest chains, get the cores first (not yet through a whole CI run). The 60 min
+       aim stays **not met**: half the CPU time is the six lane benches, and the last
+       stretch lane starts about half an hour in, when signoff frees its slot.
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.

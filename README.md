@@ -37,15 +37,15 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 
 | command | what you get | time on this machine (8 cores, shared) |
 |---|---|---|
-| `make test` | the netlists and every test | about 1 min |
-| `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 10 min |
-| `make lane CORNER=tt` | the whole transistor lane: calibration, 128 checked bits, eye, energy, the model's figures | about 30 min |
+| `make test` | the netlists and every test, on 8 workers | about 30 s |
+| `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 4 min |
+| `make lane CORNER=tt` | the whole transistor lane: calibration, 128 checked bits, eye, energy, the model's figures | about 27 min |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
-| `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 5 min |
-| `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 20 to 35 min |
-| `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 5 min |
+| `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
+| `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 6 to 10 min |
+| `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | 84 min (clean clone of commit 3ad3571; the 60 min aim is not met) |
+| `.ci/run` | everything, then `signoff run` | 66.5 min (clean clone of commit 18c84a6; the 60 min aim is not met) |
 
 ## Results
 
@@ -58,47 +58,43 @@ jitter, the summer's stated voltage noise and the specification's 12 mV of resid
 offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed corners are
 in `doc/crossed.md`.
 
-The lane figures are from standalone runs of the `lane` bench
-(`tclsh benches/sieslice.tcl lane --corner C`, the command that signoff runs) at commits
-0f839fd (tt), 78c49ef (ss) and 52a43f0 (ff), which hold the same circuits and benches as the
-final commit. The margins are the blocks model's on the committed characterisation
-(`tests/cases`, one `make cases` run between commits 52a43f0 and 8c578c3, the same
-circuits), with the 2.5 ps lock allowance deducted on each side.
+The figures below are from one `.ci/run` on a clean clone of commit 18c84a6 (empty HOME,
+SIGNOFF OPEN, exit 0, 66.5 min): the `lane`, `blocks`, `offset`, `pad` and `pi` benches
+that signoff runs at each corner. The small decks run at a 2 ps maximum step and the whole
+lane at 1 ps. The blocks' margins deduct the 2.5 ps lock allowance on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
 | PRBS7 at 16 Gb/s, whole transistor lane, on the model's codes | 0 errors in 132 bits | 0 in 135 | 0 in 136 | 0 errors in ≥ 127 bits |
-| model's codes: interpolator / data tap / edge tap / neighbour's phase | 28 / 15 / 0 / 0 UI | 29 / 14 / 0 / 0 UI | 25 / 15 / 0 / 0.125 UI | |
+| model's codes: interpolator / data tap / edge tap / neighbour's phase | 28 / 15 / 0 / 0.125 UI | 29 / 14 / 0 / 0 UI | 25 / 15 / 0 / 0.125 UI | |
 | summer eye at the regeneration instant, four samplers pooled | 133.8 mV | 110.9 mV | 129.5 mV | ≥ 40 mV at ss |
-| the same, each data sampler | 186–295 mV | 153–250 mV | 186–292 mV | |
-| model's eye at the lane's codes and trims, against the lane's | 129.8 mV, 3.0 % off | 127.5 mV, 15.0 % off | 130.7 mV, 0.9 % off | within 20 % |
-| eye at the regeneration pair's input (sp − sn) | 468.7 mV | 392.3 mV | 486.1 mV | |
-| timing margin, left / right, at 1e-12 (model) | 0.319 / 0.220 UI | 0.274 / 0.181 UI | 0.299 / 0.249 UI | ≥ 0.15 UI each |
-| the lane's own: its phase error and lock offset taken instead | 0.338 / 0.275 UI | 0.300 / 0.243 UI | 0.329 / 0.265 UI | |
-| lock point against the model's (edge votes) | −1.14 ps | −1.09 ps | +0.45 ps | ≤ 2.5 ps (own row) |
+| the same, each data sampler | 186–292 mV | 153–250 mV | 186–292 mV | |
+| model's eye at the lane's codes and trims, against the lane's | 127.0 mV, 5.1 % off | 125.0 mV, 12.8 % off | 129.4 mV, 0.1 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | 468.8 mV | 392.3 mV | 486.1 mV | |
+| timing margin, left / right, at 1e-12 (model) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.296 / 0.250 UI | ≥ 0.15 UI each |
+| the lane's own: its phase error and lock offset taken instead | 0.327 / 0.288 UI | 0.305 / 0.236 UI | 0.334 / 0.258 UI | |
+| lock point against the model's (edge votes) | −1.25 ps | −0.77 ps | +0.95 ps | ≤ 2.5 ps (own row) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
 | worst edge sampler off its data midpoint | 1.08 ps | 0.97 ps | 1.99 ps | ≤ 1 ps (own row); **not met** |
 | energy per bit | 0.241 pJ/bit | 0.193 pJ/bit | 0.308 pJ/bit | ≤ 0.6 pJ/bit at tt |
-| pad mid-level against vref | +4.1 mV | +8.2 mV | +2.7 mV | |
+| pad mid-level against vref | +4.3 mV | +8.2 mV | +2.7 mV | |
 | whole-lane transient of the bench | 14.925 ns | 14.925 ns | 14.925 ns | ≤ 15 ns |
 
 | block figure | tt | ss | ff | requirement | bench |
 |---|---|---|---|---|---|
-| interpolator INL, 64 codes | 6.46° | 4.72° | 7.62° | ≤ 15° at ss | `pi` |
-| sampler offset after trim, worst of 32 | 5.75 mV | 3.75 mV | 4.75 mV | ≤ 12 mV | `offset` |
-| the same at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV | | `offset` |
+| interpolator INL, 64 codes | 6.46° | 4.70° | 7.62° | ≤ 15° at ss | `pi` |
+| sampler offset after trim, worst of 32 | 4.25 mV | 4.25 mV | 4.75 mV | ≤ 12 mV | `offset` |
+| the same at tap code 15 | 7.75 mV | 8.75 mV | 4.0 mV | | `offset` |
 | sampler offset before trim, worst of 32 | 28.2 mV | 28.0 mV | 27.7 mV | reported | `offset` |
-| return loss up to 8 GHz | 13.15 dB | 11.66 dB | 14.14 dB | ≥ 10 dB | `pad` |
+| return loss up to 8 GHz | 13.14 dB | 11.66 dB | 14.14 dB | ≥ 10 dB | `pad` |
 
-The interpolator and offset figures name their runs in the datasheet; the return loss is
-from a `.ci/run` on a clean clone of commit 3c42670 (same circuits; a 1 ps maximum step
-gives the same 13.146 dB at tt). A whole `.ci/run` on a clean clone of commit 3ad3571
-(SIGNOFF OPEN, 84 min) gave every lane, blocks, pad, interpolator and offset figure of
-these tables again, met the 20 Gb/s stretch row (0 errors in 134 bits, eye 129.5 mV at tt)
-and every doubled-wire row (at ss 0 errors, eye 114.2 mV, margins 0.269 / 0.153 UI,
-residual offset 6.25 mV), and caught both planted slips. With every wire load doubled at ss, the blocks model's
-margins are 0.269 / 0.153 UI (standalone run, commit 2c58a80) and the interpolator INL
-5.23°.
+signoff runs the interpolator bench at ss alone; its tt and ff figures are standalone runs
+at a 1 ps step named in the datasheet. The same run met the 20 Gb/s stretch row (0 errors
+in 134 bits, eye 129.5 mV at tt) and every doubled-wire row at ss (0 errors in 135 bits,
+eye 114.2 mV, margins 0.267 / 0.153 UI, residual offset 6.75 mV, INL 5.21°, return loss
+11.64 dB; energy 0.248 pJ/bit at tt), missed the 12 dB return-loss stretch row at ss
+(11.66 dB), and caught both planted slips (the right margin at −0.09 / −0.09 / −0.56 UI at
+tt / ss / ff, and the INL at 32.94°).
 
 Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off their data
 midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the

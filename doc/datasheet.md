@@ -66,21 +66,24 @@ after a one and after a zero: their mid-point is the tap pair's own offset (H3),
 their distance the tap's worth. Every sampler in a deck runs on one ideal clock phase
 through its own buffers, with its previous decision from bench sources.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| worst offset before trim (σ) | 28.15 mV (13.29) | 27.95 mV (13.36) | 27.65 mV (13.31) |
-| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 5.75 mV | 3.75 mV | 4.75 mV |
-| worst threshold at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV |
-| worst tap pair's own offset, code 15 | 6.25 mV | 6.0 mV | 6.25 mV |
-| tap worth at code 15 | 1.873 mV a code | 2.048 mV a code | 1.881 mV a code |
-| samplers reversing at least twice while dithering | 29 of 32 | 30 of 32 | 27 of 32 |
-| calibrated trim codes | 20–43 | 21–41 | 19–44 |
+| figure | tt | ss | ff | ss, every wire load doubled |
+|---|---|---|---|---|
+| worst offset before trim (σ) | 28.15 mV (13.30) | 27.95 mV (13.33) | 27.65 mV (13.31) | 28.15 mV (13.26) |
+| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 4.25 mV | 4.25 mV | 4.75 mV | 6.75 mV |
+| worst threshold at tap code 15 | 7.75 mV | 8.75 mV | 4.0 mV | 8.25 mV |
+| worst threshold at the model's tap code (15 / 14 / 15 / 14) | 7.75 mV | 8.5 mV | 4.0 mV | 8.0 mV |
+| worst tap pair's own offset, code 15 | 6.0 mV | 6.0 mV | 6.25 mV | 6.0 mV |
+| tap worth at code 15 | 1.891 mV a code | 2.049 mV a code | 1.881 mV a code | 2.004 mV a code |
+| samplers reversing at least twice while dithering | 28 of 32 | 30 of 32 | 27 of 32 | 31 of 32 |
+| calibrated trim codes | 20–43 | 21–41 | 19–44 | 20–43 |
 
-Bench runs: tt and ss `signoff sim signoff/sieslice.toml offset` at commits f97f4e9 and
-b3b8316, ff `tclsh benches/sieslice.tcl offset --corner ff` at f97f4e9; the ss run also
-searched tap code 13 (residual 7.75 mV, tap offset 5.0 mV), the code the model chose then.
-A few samplers reverse once only with the line driven (design failures). A deck costs 8 to
-11.5 CPU-minutes, a corner 35 to 45.
+These are the `offset` bench's figures in a `.ci/run` on a clean clone of commit 18c84a6,
+at a 2 ps maximum step; at ff every deck stopped on a small time step at 2 ps and ran
+again at 1 ps (design failures). Against 1 ps at tt every untrimmed threshold stayed
+within the 0.5 mV resolution; the trimmed ones move with the code the dithering ends on.
+A few samplers reverse once only with the line driven (design failures). A corner costs
+20 to 28 CPU-minutes at 2 ps (37.6 at ff at 1 ps). `make crossed` ran the bench at four
+crossed corners, every residual 3.25 to 4.75 mV (`doc/crossed.md`).
 
 ## Clock path
 
@@ -112,8 +115,8 @@ alone over seeds 1 to 4 and prints each seed's converter duty, spacings and edge
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| interpolator INL over 64 codes, best-fit line (row: ≤ 15° at ss) | 6.46° (2.24 ps) | 4.72° (1.64 ps) | 7.62° (2.64 ps) | `pi` bench (`signoff sim signoff/sieslice.toml pi`), commits 2bd4e6f / 0601c57 / 4effc8e |
-| the same, every wire load doubled | 6.50° | 5.23° | 7.30° | same |
+| interpolator INL over 64 codes, best-fit line (row: ≤ 15° at ss) | 6.46° (2.24 ps) | 4.72° (1.64 ps); 4.70° (1.63 ps) at 2 ps | 7.62° (2.64 ps) | `pi` bench (`signoff sim signoff/sieslice.toml pi`), commits 2bd4e6f / 0601c57 / 4effc8e at a 1 ps step; ss at 2 ps in a `.ci/run` of commit 18c84a6 |
+| the same, every wire load doubled | 6.50° | 5.23°; 5.21° at 2 ps | 7.30° | same |
 | interpolator DNL, largest | 3.28° | 3.15° | 4.09° | same |
 | mean step, monotonic | 5.62°, yes | 5.62°, yes | 5.63°, yes | same |
 | converter duty, seeds 1–4 | 48.2–50.6 % | 47.3–50.4 % | 48.2–50.6 % | `make seeds`, circuits of commit 99f5a64 |
