@@ -23,7 +23,6 @@ PULSE_STEPS = 20     # samples a UI in char.json
 FINE = 0.25e-12      # grid the runs are compared on
 SPLICE_UI = 1        # the light tail is matched over the full run's last UI
 IN_MV = [-150, -100, -50, -20, -10, -5, -2, 2, 5, 10, 20, 50, 100, 150]
-SUMMER_TRIMS = (16, 48)    # blocks.tcl: summer_trims, the trims besides 32
 
 
 class BlocksError(Exception):
@@ -650,7 +649,7 @@ def trim_transfers(runs, vdd, trims):
     return tables
 
 
-def summer_figures(runs, vdd, cfac, temp_c):
+def summer_figures(runs, vdd, cfac, temp_c, other_trims=()):
     # transfer: both samplers, one level a cycle
     levels, rows, outs, plan = gain_transfer(runs["summer_gain"], vdd)
     warm = int(plan["warm_cycles"])
@@ -675,7 +674,7 @@ def summer_figures(runs, vdd, cfac, temp_c):
     previous, trims = None, {}
     if "summer_prev_mid" in runs:
         previous = previous_transfers(runs, vdd, offset)
-        trims = {**trim_transfers(runs, vdd, SUMMER_TRIMS), 32: (offset, nulled, previous)}
+        trims = {**trim_transfers(runs, vdd, other_trims), 32: (offset, nulled, previous)}
     trim_codes = sorted(trims)
 
     # taps: sampler a at its expected threshold, b's decision before it known
@@ -817,6 +816,7 @@ def main(argv):
     parser.add_argument("--pattern", required=True)
     parser.add_argument("--seeds", required=True)
     parser.add_argument("--generator", required=True)
+    parser.add_argument("--other-trims", default="", help="trim codes besides 32 with transfer runs, comma-separated")
     parser.add_argument("--run", action="append", default=[], help="KEY=FOLDER")
     args = parser.parse_args(argv)
     runs = dict(item.split("=", 1) for item in args.run)
@@ -824,7 +824,8 @@ def main(argv):
     seeds = [int(s) for s in args.seeds.split(",") if s.strip()]
     try:
         pulse, f_pulse = pulse_figures(runs, ui, args.pulse_bit, args.pattern)
-        summer, f_summer = summer_figures(runs, args.vdd, args.cfac, args.temp)
+        other_trims = [int(x) for x in args.other_trims.split(",") if x.strip()]
+        summer, f_summer = summer_figures(runs, args.vdd, args.cfac, args.temp, other_trims)
         clock, f_clock = clock_figures(runs, args.vdd, ui, seeds)
     except (BlocksError, KeyError) as error:
         raise SystemExit(f"blocks: {error}")

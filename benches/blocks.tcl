@@ -465,14 +465,14 @@ proc seed_run {seed} {
 # script's figures (name = value text)
 # scope full: what the model's margins need (the blocks bench), with the
 #   clock's mismatch seeds and the superposition pattern;
-# scope codes: what the lane bench's codes and model eye need, with the
-#   summer's transfers after a one and a zero at the other trims;
-# scope all: both (the committed test cases)
-proc characterise {{scope full}} {
+# scope codes: what the lane bench's codes need, with the summer's transfers
+#   after a one and a zero at trim 32 (the lane runs those at the other trims
+#   beside its whole-lane run, see trim_runs);
+# scope all: both, and the other trims (the committed test cases)
+proc characterise_runs {scope} {
     if {$scope ni {full codes all}} { fail "characterise: no scope $scope" }
     set margins [expr {$scope in {full all}}]
     set transfers [expr {$scope in {codes all}}]
-    set start [clock milliseconds]
     set full [expr {$::pulse_bit * $::ui + $::pulse_span}]
     set seeds [expr {$margins ? $::clock_seeds : {}}]
     set runs {}
@@ -492,29 +492,56 @@ proc characterise {{scope full}} {
     }
     if {$transfers} {
         foreach kind {prev_mid prev_high} { dict set runs summer_$kind [summer_run $kind $kind] }
-        foreach trim $::summer_trims {
-            foreach kind {gain prev_mid prev_high} {
-                dict set runs summer_${kind}_t$trim [summer_run ${kind}_t$trim $kind $trim]
-            }
-        }
     }
+    if {$scope eq "all"} { set runs [dict merge $runs [trim_runs]] }
     dict set runs light_base [light_run light_base zeros]
     dict set runs light_step [light_run light_step step]
     dict set runs light_aggressor [light_run light_aggressor zeros step]
-    progress "characterise: [dict size $runs] runs, $::workers at a time"
-    run_all [dict values $runs]
-    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-    set cpu 0.0
-    foreach run [dict values $runs] { set cpu [expr {$cpu + [run_cpu $run]}] }
+    return $runs
+}
 
+# The summer's transfers at the trims besides 32, for the lane's model eye
+proc trim_runs {} {
+    set runs {}
+    foreach trim $::summer_trims {
+        foreach kind {gain prev_mid prev_high} {
+            dict set runs summer_${kind}_t$trim [summer_run ${kind}_t$trim $kind $trim]
+        }
+    }
+    return $runs
+}
+
+# char.json in $::dir from finished runs; returns the measurement script's
+# figures (name = value text)
+proc characterise_char {runs scope} {
+    set margins [expr {$scope in {full all}}]
+    set seeds [expr {$margins ? $::clock_seeds : {}}]
+    set trims {}
+    foreach key [dict keys $runs] {
+        if {[regexp {^summer_gain_t(\d+)$} $key -> trim]} { lappend trims $trim }
+    }
+    set trims [lsort -integer $trims]
     set args [list --out [file join $::dir char.json] --corner $::env(SIGNOFF_CORNER) \
                   --vdd $::vdd --temp $::env(SIGNOFF_TEMP) --gbps $::gbps \
                   --cwire $::env(SIGNOFF_CWIRE) --cfac $::env(SIGNOFF_CFAC) \
                   --pulse-bit $::pulse_bit \
                   --pattern [expr {$margins ? [join $::pattern_bits ""] : ""}] \
-                  --seeds [join $seeds ,] --generator [blocks_generator]]
+                  --seeds [join $seeds ,] --other-trims [join $trims ,] --generator [blocks_generator]]
     dict for {key run} $runs { lappend args --run $key=$run }
-    set out [python $::root/benches/blocks.py {*}$args]
+    return [python $::root/benches/blocks.py {*}$args]
+}
+
+# Runs every deck of a scope, writes char.json in $::dir and returns the
+# measurement script's figures
+proc characterise {{scope full}} {
+    set start [clock milliseconds]
+    set runs [characterise_runs $scope]
+    progress "characterise: [dict size $runs] runs, $::workers at a time"
+    run_all [dict values $runs]
+    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
+    set cpu 0.0
+    foreach run [dict values $runs] { set cpu [expr {$cpu + [run_cpu $run]}] }
+    set out [characterise_char $runs $scope]
     append out "\nblocks_runs = [dict size $runs]"
     append out "\nblocks_wall_s = [format %.0f $wall]"
     append out "\nblocks_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"

@@ -416,7 +416,9 @@ proc bench_lane {} {
     # the codes: small decks without the clock's mismatch seeds (the lane
     # measures its own phases), then the model
     progress "characterisation: small decks into char.json, codes only"
-    characterise codes
+    set small [characterise_runs codes]
+    run_all [dict values $small]
+    characterise_char $small codes
     set char [file join $::dir char.json]
     if {![file readable $char]} { fail "characterise left no $char" }
     set report [python -m model report $char --codes-only]
@@ -466,7 +468,11 @@ proc bench_lane {} {
     close $f
     progress "lane: calibration to [format %.2f [expr {$switch * 1e9}]] ns,\
         checked bits to [format %.2f [expr {$stop * 1e9}]] ns, code $code, tap $tap, aggressor $skew UI"
-    run_all [list $run]
+    # the summer's transfers at the other trims, for the model eye after the
+    # run, go beside the whole lane; the codes did not need them
+    set trims [trim_runs]
+    run_all [concat [list $run] [dict values $trims]]
+    characterise_char [dict merge $small $trims] codes
     set m [measures $run]
 
     lassign [calibration_result $m] trims counts nulled

@@ -220,8 +220,10 @@ time only.
        the stretch lanes 31–33 CPU-min, ``offset`` 20–38, ``blocks`` 12–14, ``pad``
        3.4–6.4, ``pi`` 4.5), the planted slips 371 s. At ff every offset and pad deck
        stopped on a small time step at 2 ps and ran again at 1 ps; such runs now go to
-       1.5 ps first, and every bench but the lane runs at nice 10 so that the lanes, the
-       longest chains, get the cores first (not yet through a whole CI run). The 60 min
+       1.5 ps first, every bench but the lane runs at nice 10 so that the lanes, the
+       longest chains, get the cores first, and the lane runs the summer's transfers at
+       trims 16 and 48 (six small decks its codes do not need) beside its whole-lane run
+       instead of before it (not yet through a whole CI run). The 60 min
        aim stays **not met**: half the CPU time is the six lane benches, and the last
        stretch lane starts about half an hour in, when signoff frees its slot.
    * - G7

@@ -17,6 +17,7 @@ import blocks  # noqa: E402
 
 UI = 62.5e-12
 VDD = 0.7
+OTHER_TRIMS = (16, 48)    # blocks.tcl: summer_trims, the trims besides 32
 
 
 def write_run(folder, t, columns, plan=None):
@@ -360,14 +361,14 @@ def fake_summer_runs(tmp_path):
             times += [ta, ta + PERIOD / 2]
             values += [sign * code * 2.45e-3, nxt * 0.08]
         runs[name] = fake_summer(tmp_path / name, plan, level_input(times, values), codes)
-    for trim in blocks.SUMMER_TRIMS:
+    for trim in OTHER_TRIMS:
         levels = [0, 0] + blocks.IN_MV
         plan = dict(base, kind="gain", cycles=len(levels), levels_mv=",".join(str(x) for x in levels), trim=trim)
         times = [FIRST + k * PERIOD - 65e-12 for k in range(len(levels))]
         runs[f"summer_gain_t{trim}"] = fake_summer(tmp_path / f"gain_t{trim}", plan,
                                                    level_input(times, [x * 1e-3 for x in levels]))
     for (name, code), suffix in itertools.product((("summer_prev_mid", 8), ("summer_prev_high", 15)),
-                                                  [""] + [f"_t{m}" for m in blocks.SUMMER_TRIMS]):
+                                                  [""] + [f"_t{m}" for m in OTHER_TRIMS]):
         name += suffix
         levels = [0, 0] + [x for x in blocks.IN_MV for _ in (1, -1)]
         signs = [1, -1] * (len(levels) // 2)
@@ -405,7 +406,7 @@ def fake_summer_runs(tmp_path):
 
 def test_summer_figures_of_a_known_sampler(tmp_path):
     runs = fake_summer_runs(tmp_path)
-    block, figures = blocks.summer_figures(runs, VDD, 1.0, 25.0)
+    block, figures = blocks.summer_figures(runs, VDD, 1.0, 25.0, OTHER_TRIMS)
     assert block["in_mv"] == blocks.IN_MV
     assert figures["summer_offset_mv"] == pytest.approx(OFFSET * 1e3, abs=0.05)
     assert block["gain_small"] == pytest.approx(GAIN, rel=0.02)
@@ -436,6 +437,17 @@ def test_summer_figures_of_a_known_sampler(tmp_path):
     assert block["aperture_ps"] == pytest.approx((CENTRE - 3e-12) * 1e12, abs=0.3)
     assert block["window_ps"] == pytest.approx(2.3548 * SIGMA * 1e12, rel=0.12)
     assert block["noise_mv_rms"] > 0
+
+
+def test_summer_before_the_other_trims_holds_trim_32_alone(tmp_path):
+    runs = fake_summer_runs(tmp_path)
+    full, _ = blocks.summer_figures(runs, VDD, 1.0, 25.0, OTHER_TRIMS)
+    first, _ = blocks.summer_figures(runs, VDD, 1.0, 25.0)
+    assert first["previous"]["trims"] == [32]
+    assert first["previous"]["out_one_mv"][0] == full["previous"]["out_one_mv"][1]
+    del runs["summer_prev_mid_t48"]
+    with pytest.raises((blocks.BlocksError, KeyError)):
+        blocks.summer_figures(runs, VDD, 1.0, 25.0, OTHER_TRIMS)
 
 
 def test_summer_with_a_missing_run_fails(tmp_path):
@@ -565,15 +577,16 @@ def scope_runs(tmp_path, scope):
 
 
 def test_characterisation_scopes(tmp_path):
-    print("blocks: seeds and pattern for the margins; lane: the transfers for its model eye; cases: both")
+    print("blocks: seeds and pattern for the margins; lane: the transfers at trim 32 for its codes; cases: both and the other trims")
     seeds = {f"seed_{k}" for k in (1, 2, 3, 4)} | {"pulse_pattern"}
     transfers = {"summer_prev_mid", "summer_prev_high"} | {
         f"summer_{kind}_t{trim}" for kind in ("gain", "prev_mid", "prev_high") for trim in (16, 48)}
+    other = {name for name in transfers if "_t" in name}
     _, full = scope_runs(tmp_path, "full")
     _, codes = scope_runs(tmp_path, "codes")
     _, both = scope_runs(tmp_path, "all")
     assert seeds <= full and not transfers & full
-    assert transfers <= codes and not seeds & codes
-    assert both == full | codes
+    assert transfers - other <= codes and not seeds & codes and not other & codes
+    assert both == full | codes | other
     bad, runs = scope_runs(tmp_path, "nokit")
     assert bad.returncode != 0 and not runs

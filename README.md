@@ -111,9 +111,10 @@ row at ss).
 The lane bench takes its codes from the model. It runs the blocks' small decks
 (`characterise codes`): the pulses at the summer input through the transistor driver,
 package and receiver with its clocks running, the summer's transfer, tap worth and
-aperture, its transfers after a one and after a zero at tap codes 8 and 15 and trims 16,
-32 and 48, and the clock path's code-to-time table. It skips the clock's mismatch seeds,
-because the lane measures its own phases. Then `python -m model report --codes-only` gives
+aperture, its transfers after a one and after a zero at tap codes 8 and 15, and the clock
+path's code-to-time table. It skips the clock's mismatch seeds, because the lane measures
+its own phases. The same transfers at trims 16 and 48, which only the model eye after the
+run reads, run beside the whole lane. Then `python -m model report --codes-only` gives
 the interpolator code where the qualified edge votes balance, the tap code with the widest
 eye, and the neighbour's worst phase of a sweep over one UI. One continuous run of at most 15 ns of whole lane follows: the calibration through
 the real pass switch with the line driven (successive approximation, then one-code
