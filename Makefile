@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean
+.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap
 
 all: netlists
 
@@ -87,3 +87,10 @@ signoff: netlists venv
 
 clean:
 	rm -rf build
+
+# register block, C header and register table from the SystemRDL description
+REGMAP_OUT := regmap/generated
+regmap: venv
+	.venv/bin/peakrdl regblock regmap/sieslice.rdl -o $(REGMAP_OUT) --cpuif apb4-flat
+	.venv/bin/peakrdl c-header regmap/sieslice.rdl -o $(REGMAP_OUT)/sieslice_regs.h
+	.venv/bin/peakrdl markdown regmap/sieslice.rdl -o $(REGMAP_OUT)/registers.md
