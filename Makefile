@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap
+.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap fw logic
 
 all: netlists
 
@@ -94,3 +94,11 @@ regmap: venv
 	.venv/bin/peakrdl regblock regmap/sieslice.rdl -o $(REGMAP_OUT) --cpuif apb4-flat
 	.venv/bin/peakrdl c-header regmap/sieslice.rdl -o $(REGMAP_OUT)/sieslice_regs.h
 	.venv/bin/peakrdl markdown regmap/sieslice.rdl -o $(REGMAP_OUT)/registers.md
+
+# C training code as a shared library (the logic testbench loads it)
+FW_FLAGS := -std=c99 -Wall -Wextra -Werror -O2 -fPIC -shared
+fw: build/fw/libsieslice_fw.so
+
+build/fw/libsieslice_fw.so: fw/sieslice_fw.c fw/sieslice_fw.h fw/sieslice_codes.h regmap/generated/sieslice_regs.h
+	mkdir -p build/fw
+	$(CC) $(FW_FLAGS) -Iregmap/generated -Ifw fw/sieslice_fw.c -o $@

@@ -1,0 +1,316 @@
+/* sieslice training */
+
+#include <assert.h>
+#include <stddef.h>
+#include <string.h>
+
+/* The generated header asserts its packing with C11's static_assert; C99
+ * has the keyword _Static_assert only as a compiler extension, so name it. */
+#ifndef static_assert
+#define static_assert _Static_assert
+#endif
+
+#include "sieslice_regs.h"
+#include "sieslice_fw.h"
+
+#define ADDRESS(field) ((uint32_t)offsetof(sieslice_regs_t, field))
+#define STEP_ADDRESS(n, field) (ADDRESS(step) + (uint32_t)((n) * sizeof(sieslice_regs__step_t)) \
+                                + (uint32_t)offsetof(sieslice_regs__step_t, field))
+#define FIELD(value, reg, name) \
+    (((value) & SIESLICE_REGS__##reg##__##name##_bm) >> SIESLICE_REGS__##reg##__##name##_bp)
+
+/* word clock counts to let a setting cross into the word clock domain */
+#define SETTLE_COUNTS 4u
+
+/* status reads with the word clock counter beside each */
+struct poller {
+    const struct sieslice_bus *bus;
+    uint32_t poll_limit;
+    uint32_t stall_limit;
+    uint32_t alive;
+    uint32_t stalls;
+    uint32_t polls;
+};
+
+typedef int (*condition_fn)(uint32_t status, uint32_t before);
+
+static uint32_t read32(const struct sieslice_bus *bus, uint32_t address)
+{
+    return bus->read32(bus->context, address);
+}
+
+static void write32(const struct sieslice_bus *bus, uint32_t address, uint32_t value)
+{
+    bus->write32(bus->context, address, value);
+}
+
+static int bus_valid(const struct sieslice_bus *bus)
+{
+    return bus != NULL && bus->read32 != NULL && bus->write32 != NULL;
+}
+
+static void poller_start(struct poller *p, const struct sieslice_bus *bus)
+{
+    p->bus = bus;
+    p->poll_limit = bus->poll_limit ? bus->poll_limit : SIESLICE_POLL_LIMIT;
+    p->stall_limit = bus->stall_limit ? bus->stall_limit : SIESLICE_STALL_LIMIT;
+    p->alive = FIELD(read32(bus, ADDRESS(wclk_alive)), WCLK_ALIVE, COUNT);
+    p->stalls = 0;
+    p->polls = 0;
+}
+
+/* one look at the word clock counter: an error once it has stood still too long */
+static int word_clock_moves(struct poller *p, uint32_t *advanced)
+{
+    uint32_t alive = FIELD(read32(p->bus, ADDRESS(wclk_alive)), WCLK_ALIVE, COUNT);
+    uint32_t step = (alive - p->alive) & SIESLICE_REGS__WCLK_ALIVE__COUNT_bm;
+
+    if (advanced != NULL)
+        *advanced = step;
+    if (step == 0) {
+        p->stalls++;
+        if (p->stalls >= p->stall_limit)
+            return SIESLICE_WORD_CLOCK_STOPPED;
+    } else {
+        p->stalls = 0;
+        p->alive = alive;
+    }
+    return SIESLICE_OK;
+}
+
+/* poll the status until reached() holds, within the poll limit */
+static int wait_status(struct poller *p, condition_fn reached, uint32_t before, uint32_t *status)
+{
+    uint32_t n;
+
+    for (n = 0; n < p->poll_limit; n++) {
+        int error;
+
+        *status = read32(p->bus, ADDRESS(status));
+        p->polls++;
+        if (reached(*status, before))
+            return SIESLICE_OK;
+        error = word_clock_moves(p, NULL);
+        if (error != SIESLICE_OK)
+            return error;
+    }
+    return SIESLICE_POLL_LIMIT_REACHED;
+}
+
+/* wait until the word clock counter has advanced by counts */
+static int wait_counts(struct poller *p, uint32_t counts)
+{
+    uint32_t total = 0;
+    uint32_t n;
+
+    for (n = 0; n < p->poll_limit; n++) {
+        uint32_t advanced;
+        int error = word_clock_moves(p, &advanced);
+
+        p->polls++;
+        if (error != SIESLICE_OK)
+            return error;
+        total += advanced;
+        if (total >= counts)
+            return SIESLICE_OK;
+    }
+    return SIESLICE_POLL_LIMIT_REACHED;
+}
+
+static uint32_t state_of(uint32_t status)
+{
+    return FIELD(status, STATUS, STATE);
+}
+
+/* started: busy, or a state other than the one before the start */
+static int started(uint32_t status, uint32_t before)
+{
+    return FIELD(status, STATUS, BUSY) || state_of(status) != before;
+}
+
+static int finished(uint32_t status, uint32_t before)
+{
+    (void)before;
+    return FIELD(status, STATUS, DONE) || state_of(status) == SIESLICE_ST_FAILED;
+}
+
+static int stopped_or_waiting(uint32_t status, uint32_t before)
+{
+    return finished(status, before) || FIELD(status, STATUS, WAITING);
+}
+
+static int going_on(uint32_t status, uint32_t before)
+{
+    return !FIELD(status, STATUS, WAITING) || state_of(status) != before;
+}
+
+int sieslice_check(const struct sieslice_bus *bus)
+{
+    if (!bus_valid(bus))
+        return SIESLICE_BAD_ARGUMENT;
+    if (read32(bus, ADDRESS(id)) != SIESLICE_IDENT)
+        return SIESLICE_BAD_IDENT;
+    return SIESLICE_OK;
+}
+
+int sieslice_set_timeouts(const struct sieslice_bus *bus, const uint32_t words[SIESLICE_STEPS])
+{
+    uint32_t n;
+
+    if (!bus_valid(bus) || words == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+    for (n = 0; n < SIESLICE_STEPS; n++) {
+        if (words[n] > SIESLICE_REGS__STEP__TIMEOUT__WORDS_bm)
+            return SIESLICE_BAD_ARGUMENT;
+    }
+    for (n = 0; n < SIESLICE_STEPS; n++) {
+        if (words[n] != 0)
+            write32(bus, STEP_ADDRESS(n, timeout), words[n]);
+    }
+    return SIESLICE_OK;
+}
+
+int sieslice_read_result(const struct sieslice_bus *bus, struct sieslice_result *result)
+{
+    uint32_t value;
+    uint32_t n;
+
+    if (!bus_valid(bus) || result == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+
+    /* sequencer */
+    value = read32(bus, ADDRESS(status));
+    result->state = state_of(value);
+    result->code = FIELD(value, STATUS, CODE);
+    result->failed_state = FIELD(value, STATUS, FAILED_STATE);
+    result->cal_failed = FIELD(value, STATUS, CAL_FAILED);
+    result->locked = FIELD(value, STATUS, LOCKED);
+    result->fail_mask = FIELD(read32(bus, ADDRESS(cal_result)), CAL_RESULT, FAIL_MASK);
+    for (n = 0; n < SIESLICE_STEPS; n++)
+        result->took[n] = FIELD(read32(bus, STEP_ADDRESS(n, took)), STEP__TOOK, WORDS);
+
+    /* trims */
+    value = read32(bus, ADDRESS(trim_lo));
+    result->trim[0] = FIELD(value, TRIM_LO, TRIM0);
+    result->trim[1] = FIELD(value, TRIM_LO, TRIM1);
+    result->trim[2] = FIELD(value, TRIM_LO, TRIM2);
+    result->trim[3] = FIELD(value, TRIM_LO, TRIM3);
+    value = read32(bus, ADDRESS(trim_hi));
+    result->trim[4] = FIELD(value, TRIM_HI, TRIM4);
+    result->trim[5] = FIELD(value, TRIM_HI, TRIM5);
+    result->trim[6] = FIELD(value, TRIM_HI, TRIM6);
+    result->trim[7] = FIELD(value, TRIM_HI, TRIM7);
+
+    /* codes and searches */
+    value = read32(bus, ADDRESS(codes));
+    result->pi_code = FIELD(value, CODES, PI_CODE);
+    result->dtap = FIELD(value, CODES, DTAP);
+    result->etap = FIELD(value, CODES, ETAP);
+    value = read32(bus, ADDRESS(tap_result));
+    result->eye_codes = FIELD(value, TAP_RESULT, EYE_CODES);
+    result->centre_code = FIELD(value, TAP_RESULT, CENTRE_CODE);
+    value = read32(bus, ADDRESS(centre));
+    result->span[0] = FIELD(value, CENTRE, SPAN0);
+    result->span[1] = FIELD(value, CENTRE, SPAN1);
+    result->span[2] = FIELD(value, CENTRE, SPAN2);
+    result->span[3] = FIELD(value, CENTRE, SPAN3);
+
+    /* checker */
+    value = read32(bus, ADDRESS(prbs_errors));
+    result->bit_errors = FIELD(value, PRBS_ERRORS, ERRORS);
+    result->word_errors = FIELD(value, PRBS_ERRORS, WORDS);
+    return SIESLICE_OK;
+}
+
+/* start the sequencer with the given control levels and follow it to its end */
+static int run(const struct sieslice_bus *bus, uint32_t levels, struct sieslice_result *result)
+{
+    struct poller p;
+    uint32_t status;
+    uint32_t before;
+    uint32_t n;
+    int error;
+
+    memset(result, 0, sizeof(*result));
+    error = sieslice_check(bus);
+    if (error != SIESLICE_OK) {
+        result->error = error;
+        return error;
+    }
+    poller_start(&p, bus);
+
+    /* levels first, so that they are settled when the start pulse arrives */
+    write32(bus, ADDRESS(ctrl), levels);
+    error = wait_counts(&p, SETTLE_COUNTS);
+    if (error == SIESLICE_OK) {
+        before = state_of(read32(bus, ADDRESS(status)));
+        write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__START_bm);
+        error = wait_status(&p, started, before, &status);
+    }
+
+    /* whole sequence, or step by step */
+    if (error == SIESLICE_OK && !(levels & SIESLICE_REGS__CTRL__STEP_MODE_bm)) {
+        error = wait_status(&p, finished, 0, &status);
+    } else if (error == SIESLICE_OK) {
+        for (n = 0; n <= SIESLICE_STEPS; n++) {
+            error = wait_status(&p, stopped_or_waiting, 0, &status);
+            if (error != SIESLICE_OK || finished(status, 0))
+                break;
+            result->steps_seen++;
+            before = state_of(status);
+            write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__STEP_GO_bm);
+            error = wait_status(&p, going_on, before, &status);
+            if (error != SIESLICE_OK)
+                break;
+        }
+        if (error == SIESLICE_OK && !finished(status, 0))
+            error = SIESLICE_POLL_LIMIT_REACHED;
+    }
+
+    /* results, whatever the outcome */
+    sieslice_read_result(bus, result);
+    result->polls = p.polls;
+    if (error == SIESLICE_OK && result->state != SIESLICE_ST_DONE)
+        error = SIESLICE_STEP_FAILED;
+    result->error = error;
+    return error;
+}
+
+int sieslice_train(const struct sieslice_bus *bus, int step_mode, struct sieslice_result *result)
+{
+    if (!bus_valid(bus) || result == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+    return run(bus, step_mode ? SIESLICE_REGS__CTRL__STEP_MODE_bm : 0u, result);
+}
+
+int sieslice_calibrate(const struct sieslice_bus *bus, struct sieslice_result *result)
+{
+    if (!bus_valid(bus) || result == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+    return run(bus, SIESLICE_REGS__CTRL__CAL_ONLY_bm, result);
+}
+
+int sieslice_errors(const struct sieslice_bus *bus, int clear, struct sieslice_result *result)
+{
+    struct poller p;
+    uint32_t value;
+    int error = SIESLICE_OK;
+
+    if (!bus_valid(bus) || result == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+    poller_start(&p, bus);
+    if (clear) {
+        uint32_t levels = read32(bus, ADDRESS(ctrl)) & (SIESLICE_REGS__CTRL__STEP_MODE_bm
+                                                        | SIESLICE_REGS__CTRL__FORCE_bm
+                                                        | SIESLICE_REGS__CTRL__CAL_ONLY_bm);
+        write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__CLEAR_ERRORS_bm);
+        error = wait_counts(&p, SETTLE_COUNTS);
+    }
+    value = read32(bus, ADDRESS(prbs_errors));
+    result->bit_errors = FIELD(value, PRBS_ERRORS, ERRORS);
+    result->word_errors = FIELD(value, PRBS_ERRORS, WORDS);
+    result->locked = FIELD(read32(bus, ADDRESS(status)), STATUS, LOCKED);
+    result->polls = p.polls;
+    result->error = error;
+    return error;
+}

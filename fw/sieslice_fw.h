@@ -1,0 +1,88 @@
+/* sieslice training */
+
+#ifndef SIESLICE_FW_H
+#define SIESLICE_FW_H
+
+#include <stdint.h>
+
+#include "sieslice_codes.h"
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+#define SIESLICE_SAMPLERS      8u
+#define SIESLICE_DATA_SAMPLERS 4u
+#define SIESLICE_IDENT         0x51E50100u
+
+/* defaults for the bounds of struct sieslice_bus (0 selects them) */
+#define SIESLICE_POLL_LIMIT    20000u
+#define SIESLICE_STALL_LIMIT   8u
+
+/* results of the calls, apart from the sequencer's own status code */
+enum sieslice_error {
+    SIESLICE_OK = 0,
+    SIESLICE_STEP_FAILED = 1,        /* the sequencer stopped a step: see state and code */
+    SIESLICE_POLL_LIMIT_REACHED = 2, /* no answer within poll_limit status reads */
+    SIESLICE_WORD_CLOCK_STOPPED = 3, /* wclk_alive stood still for stall_limit reads */
+    SIESLICE_BAD_IDENT = 4,          /* the identity register does not read SIESLICE_IDENT */
+    SIESLICE_BAD_ARGUMENT = 5
+};
+
+typedef uint32_t (*sieslice_read32_fn)(void *context, uint32_t address);
+typedef void (*sieslice_write32_fn)(void *context, uint32_t address, uint32_t value);
+
+/* register access, supplied by the integrator; addresses are byte offsets */
+struct sieslice_bus {
+    sieslice_read32_fn read32;
+    sieslice_write32_fn write32;
+    void *context;
+    uint32_t poll_limit;   /* status reads one wait may take */
+    uint32_t stall_limit;  /* reads in a row with the word clock counter standing still */
+};
+
+struct sieslice_result {
+    int32_t error;                 /* enum sieslice_error of the call */
+    uint32_t state;                /* sequencer state at the end */
+    uint32_t code;                 /* status code of the last step */
+    uint32_t failed_state;         /* the step that failed, as its state */
+    uint32_t cal_failed;
+    uint32_t fail_mask;            /* samplers that did not calibrate, bit j in phase order */
+    uint32_t locked;               /* PRBS7 checker locked */
+    uint32_t took[SIESLICE_STEPS]; /* word clocks each step took */
+    uint32_t trim[SIESLICE_SAMPLERS];
+    uint32_t pi_code;
+    uint32_t dtap;
+    uint32_t etap;
+    uint32_t eye_codes;            /* error-free interpolator codes at the chosen tap */
+    uint32_t centre_code;
+    uint32_t span[SIESLICE_DATA_SAMPLERS]; /* error-free trim codes of each data sampler */
+    uint32_t bit_errors;
+    uint32_t word_errors;
+    uint32_t polls;                /* status reads of the whole call */
+    uint32_t steps_seen;           /* steps passed in step mode */
+};
+
+/* the identity register */
+int sieslice_check(const struct sieslice_bus *bus);
+
+/* time-outs of the five steps in word clocks; a zero keeps the register as it is */
+int sieslice_set_timeouts(const struct sieslice_bus *bus, const uint32_t words[SIESLICE_STEPS]);
+
+/* a whole training from reset state, one step at a time when step_mode is set */
+int sieslice_train(const struct sieslice_bus *bus, int step_mode, struct sieslice_result *result);
+
+/* offset calibration alone; the taps keep their codes */
+int sieslice_calibrate(const struct sieslice_bus *bus, struct sieslice_result *result);
+
+/* every result register into result, without starting anything */
+int sieslice_read_result(const struct sieslice_bus *bus, struct sieslice_result *result);
+
+/* the PRBS7 error counters, cleared first when clear is set */
+int sieslice_errors(const struct sieslice_bus *bus, int clear, struct sieslice_result *result);
+
+#ifdef __cplusplus
+}
+#endif
+
+#endif

@@ -1,0 +1,271 @@
+"""C training code against a register block in Python"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import firmware  # noqa: E402
+from firmware import Firmware, header_constants, package_constants  # noqa: E402
+
+# byte addresses of the register map, typed in from regmap/sieslice.rdl
+ID, CTRL, STATUS, CAL_RESULT, TRIM_LO, TRIM_HI, CODES = 0x00, 0x04, 0x08, 0x10, 0x14, 0x18, 0x1C
+STEP_BASE, PRBS_ERRORS, WCLK_ALIVE, CENTRE, TAP_RESULT = 0x40, 0x70, 0x78, 0x7C, 0x80
+START, STEP_MODE, STEP_GO, ABORT, FORCE, CLEAR_ERRORS, CAL_ONLY = 1, 2, 4, 8, 16, 32, 64
+IDENT = 0x51E50100
+
+C = header_constants()
+IDLE, CAL, CDR, PRBS, DONE, FAILED = (C[f"ST_{n}"] for n in ("IDLE", "CAL", "CDR", "PRBS", "DONE", "FAILED"))
+STATES = [C[f"ST_{n}"] for n in ("CAL", "CDR", "TAP", "CENTRE", "PRBS")]
+OK, STEP_FAILED, POLL_LIMIT, STOPPED, BAD_IDENT = range(5)
+
+
+class FakeSlice:
+    """The register block and sequencer as the C code sees them; the word clock
+    runs words_per_access word clocks at every register access."""
+
+    SYNC_WORDS = 2      # a level setting reaches the word clock domain
+    PULSE_WORDS = 3     # a single pulse does
+
+    def __init__(self, durations=(250, 400, 1500, 250, 300), fail=None, words_per_access=8,
+                 stop_after=None, hang=False, ident=IDENT):
+        self.durations = list(durations)
+        self.fail = fail                     # (step, code, mask)
+        self.words_per_access = words_per_access
+        self.stop_after = stop_after         # word clocks before the word clock stops
+        self.hang = hang
+        self.ident = ident
+        self.word = 0
+        self.ctrl = 0
+        self.levels = 0                      # ctrl levels in the word clock domain
+        self.pending = []                    # (word, kind, value)
+        self.state, self.code, self.failed_state = IDLE, 0, 0
+        self.waiting = False
+        self.count = 0
+        self.took = [0] * 5
+        self.mask = 0
+        self.locked = 0
+        self.levels_at_start = []
+        self.timeouts = [1000] * 5
+        self.reads, self.writes = [], []
+        self.trims = [20, 41, 33, 28, 36, 31, 25, 39]
+
+    @property
+    def running(self):
+        return self.stop_after is None or self.word < self.stop_after
+
+    def advance(self):
+        for _ in range(self.words_per_access):
+            if not self.running:
+                return
+            self.word += 1
+            for event in [e for e in self.pending if e[0] <= self.word]:
+                self.pending.remove(event)
+                self.apply(event[1], event[2])
+            self.clock()
+
+    def apply(self, kind, value):
+        if kind == "levels":
+            self.levels = value
+        elif kind == "start" and self.state in (IDLE, DONE, FAILED):
+            self.levels_at_start.append(self.levels)
+            self.state, self.code, self.count, self.took = CAL, 0, 0, [0] * 5
+            self.locked = 0
+        elif kind == "step_go" and self.waiting:
+            self.waiting = False
+            self.next_state()
+        elif kind == "clear":
+            self.errors = 0
+
+    def next_state(self):
+        index = STATES.index(self.state)
+        if self.levels & CAL_ONLY or index == 4:
+            self.state = DONE
+            self.locked = int(index == 4)
+        else:
+            self.state = STATES[index + 1]
+        self.count = 0
+
+    def clock(self):
+        if self.state not in STATES or self.waiting or self.hang:
+            return
+        index = STATES.index(self.state)
+        self.count += 1
+        if self.count < self.durations[index]:
+            return
+        self.took[index] = self.count
+        if self.fail and self.fail[0] == index:
+            self.code, self.failed_state, self.mask = self.fail[1], self.state, self.fail[2]
+            self.state = FAILED
+        elif self.levels & STEP_MODE:
+            self.waiting = True
+        else:
+            self.next_state()
+
+    def read32(self, address):
+        self.advance()
+        self.reads.append(address)
+        if address == ID:
+            return self.ident
+        if address == CTRL:
+            return self.ctrl & (STEP_MODE | FORCE | CAL_ONLY)
+        if address == STATUS:
+            busy = self.state in STATES
+            return (self.state | self.code << 4 | busy << 8 | (self.state == DONE) << 9 | self.locked << 10
+                    | (self.code == C["CODE_CAL_FAILED"]) << 11 | self.waiting << 12 | self.failed_state << 16)
+        if address == CAL_RESULT:
+            return self.mask
+        if address in (TRIM_LO, TRIM_HI):
+            four = self.trims[:4] if address == TRIM_LO else self.trims[4:]
+            return sum(t << (8 * i) for i, t in enumerate(four))
+        if address == CODES:
+            return 27 | 13 << 8 | 2 << 12
+        if STEP_BASE <= address < STEP_BASE + 40:
+            n, took = divmod(address - STEP_BASE, 8)
+            return self.took[n] if took else self.timeouts[n]
+        if address == PRBS_ERRORS:
+            return 3 | 1 << 16
+        if address == WCLK_ALIVE:
+            return self.word & 0xFFFF
+        if address == TAP_RESULT:
+            return 11 | 30 << 8
+        if address == CENTRE:
+            return 9 | 10 << 8 | 11 << 16 | 12 << 24
+        return 0
+
+    def write32(self, address, value):
+        self.advance()
+        self.writes.append((address, value))
+        if address == CTRL:
+            self.ctrl = value
+            self.pending.append((self.word + self.SYNC_WORDS, "levels", value & (STEP_MODE | FORCE | CAL_ONLY)))
+            for bit, kind in ((START, "start"), (STEP_GO, "step_go"), (CLEAR_ERRORS, "clear")):
+                if value & bit:
+                    self.pending.append((self.word + self.PULSE_WORDS, kind, 1))
+        elif STEP_BASE <= address < STEP_BASE + 40 and (address - STEP_BASE) % 8 == 0:
+            self.timeouts[(address - STEP_BASE) // 8] = value
+
+
+@pytest.fixture(scope="module", autouse=True)
+def library():
+    print("building the C code with `make fw`")
+    subprocess.run(["make", "-s", "fw"], cwd=ROOT, check=True)
+
+
+def firmware_on(fake, **limits):
+    return Firmware(fake.read32, fake.write32, **limits)
+
+
+def test_whole_training():
+    fake = FakeSlice()
+    result = firmware_on(fake).train()
+    print(f"error {result.error}, state {result.state}, took {list(result.took)}, {result.polls} polls")
+    assert result.error == OK and result.state == DONE and result.locked == 1
+    assert list(result.took) == fake.durations
+    assert list(result.trim) == fake.trims
+    assert (result.pi_code, result.dtap, result.etap) == (27, 13, 2)
+    assert (result.eye_codes, result.centre_code) == (11, 30)
+    assert list(result.span) == [9, 10, 11, 12]
+    assert (result.bit_errors, result.word_errors) == (3, 1)
+    assert fake.levels_at_start == [0]
+
+
+def test_step_mode_goes_step_by_step():
+    fake = FakeSlice()
+    result = firmware_on(fake).train(step_mode=True)
+    go = [v for a, v in fake.writes if a == CTRL and v & STEP_GO]
+    print(f"error {result.error}, {result.steps_seen} steps, {len(go)} step_go writes")
+    assert result.error == OK and result.state == DONE
+    assert result.steps_seen == 5 and len(go) == 5
+    assert all(v & STEP_MODE for v in go)
+    assert fake.levels_at_start == [STEP_MODE]
+    assert list(result.took) == fake.durations
+
+
+def test_calibration_failure_reports_its_mask():
+    fake = FakeSlice(fail=(0, C["CODE_CAL_FAILED"], 0x24))
+    result = firmware_on(fake).train()
+    assert result.error == STEP_FAILED
+    assert (result.state, result.code, result.failed_state) == (FAILED, C["CODE_CAL_FAILED"], CAL)
+    assert result.cal_failed == 1 and result.fail_mask == 0x24
+    assert result.took[0] == fake.durations[0]
+
+
+def test_no_transitions_is_a_failure():
+    fake = FakeSlice(fail=(1, C["CODE_NO_TRANSITIONS"], 0))
+    result = firmware_on(fake).train()
+    assert result.error == STEP_FAILED and result.code == C["CODE_NO_TRANSITIONS"]
+    assert result.failed_state == CDR and result.locked == 0
+
+
+@pytest.mark.parametrize("stop_after", [0, 1000])
+def test_stopped_word_clock_returns_an_error(stop_after):
+    print(f"word clock stops after {stop_after} word clocks")
+    fake = FakeSlice(stop_after=stop_after)
+    result = firmware_on(fake, stall_limit=6).train()
+    accesses = len(fake.reads) + len(fake.writes)
+    print(f"error {result.error} after {accesses} register accesses")
+    assert result.error == STOPPED
+    assert accesses < 60 + stop_after // fake.words_per_access
+
+
+def test_hung_sequencer_ends_at_the_poll_limit():
+    fake = FakeSlice(hang=True)
+    result = firmware_on(fake, poll_limit=50).train()
+    status_reads = fake.reads.count(STATUS)
+    print(f"error {result.error} after {status_reads} status reads")
+    assert result.error == POLL_LIMIT
+    assert status_reads <= 50 + 2 + 1
+
+
+def test_wrong_identity_touches_nothing():
+    fake = FakeSlice(ident=0)
+    result = firmware_on(fake).train()
+    assert result.error == BAD_IDENT and fake.writes == []
+
+
+def test_calibration_alone_then_a_whole_training():
+    fake = FakeSlice()
+    fw = firmware_on(fake)
+    result = fw.calibrate()
+    assert result.error == OK and result.state == DONE
+    assert fake.levels_at_start == [CAL_ONLY]
+    assert result.took[1] == 0
+    result = fw.train()
+    assert result.error == OK and fake.levels_at_start == [CAL_ONLY, 0]
+
+
+def test_timeouts_go_to_their_registers():
+    fake = FakeSlice()
+    assert firmware_on(fake).set_timeouts([300, 0, 1600, 260, 500]) == OK
+    assert fake.writes == [(0x40, 300), (0x50, 1600), (0x58, 260), (0x60, 500)]
+    assert firmware_on(fake).set_timeouts([1 << 20, 0, 0, 0, 0]) == firmware.ERRORS.index("bad argument")
+
+
+def test_error_counters_cleared():
+    fake = FakeSlice()
+    fake.ctrl = STEP_MODE
+    result = firmware_on(fake).errors(clear=True)
+    assert result.error == OK
+    assert (CTRL, STEP_MODE | CLEAR_ERRORS) in fake.writes
+    assert (result.bit_errors, result.word_errors) == (3, 1)
+
+
+def test_codes_equal_the_rtl_package():
+    package = os.path.join(ROOT, "rtl", "sieslice_pkg.sv")
+    print(f"comparing fw/sieslice_codes.h with {package}")
+    assert os.path.isfile(package), "rtl/sieslice_pkg.sv is missing"
+    assert header_constants() == package_constants(package)
+
+
+def test_package_parser_sees_a_changed_code(tmp_path):
+    package = os.path.join(ROOT, "rtl", "sieslice_pkg.sv")
+    if not os.path.isfile(package):
+        pytest.fail("rtl/sieslice_pkg.sv is missing")
+    text = open(package).read().replace("4'd3", "4'd9", 1)
+    changed = tmp_path / "pkg.sv"
+    changed.write_text(text)
+    assert header_constants() != package_constants(str(changed))
