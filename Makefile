@@ -97,8 +97,9 @@ regmap: venv
 
 # C training code as a shared library (the logic testbench loads it)
 FW_FLAGS := -std=c99 -Wall -Wextra -Werror -O2 -fPIC -shared
-fw: build/fw/libsieslice_fw.so
+FW_LIBRARY ?= build/fw/libsieslice_fw.so
+fw: $(FW_LIBRARY)
 
-build/fw/libsieslice_fw.so: fw/sieslice_fw.c fw/sieslice_fw.h fw/sieslice_codes.h regmap/generated/sieslice_regs.h
-	mkdir -p build/fw
+$(FW_LIBRARY): fw/sieslice_fw.c fw/sieslice_fw.h fw/sieslice_codes.h regmap/generated/sieslice_regs.h
+	mkdir -p $(dir $@)
 	$(CC) $(FW_FLAGS) -Iregmap/generated -Ifw fw/sieslice_fw.c -o $@

@@ -222,30 +222,109 @@ int sieslice_read_result(const struct sieslice_bus *bus, struct sieslice_result 
     return SIESLICE_OK;
 }
 
+/* levels, then the start pulse, then the sequencer seen running */
+static int begin(struct poller *p, uint32_t levels, struct sieslice_result *result)
+{
+    uint32_t status;
+    uint32_t before;
+    int error;
+
+    memset(result, 0, sizeof(*result));
+    error = sieslice_check(p->bus);
+    if (error != SIESLICE_OK)
+        return error;
+
+    /* levels first, so that they are settled when the start pulse arrives */
+    write32(p->bus, ADDRESS(ctrl), levels);
+    error = wait_counts(p, SETTLE_COUNTS);
+    if (error != SIESLICE_OK)
+        return error;
+    before = state_of(read32(p->bus, ADDRESS(status)));
+    write32(p->bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__START_bm);
+    return wait_status(p, started, before, &status);
+}
+
+/* results, and the call's outcome from them */
+static int finish(struct poller *p, int error, int waiting_passes, struct sieslice_result *result)
+{
+    uint32_t polls = result->polls + p->polls;
+    uint32_t steps_seen = result->steps_seen;
+
+    sieslice_read_result(p->bus, result);
+    result->polls = polls;
+    result->steps_seen = steps_seen;
+    if (error == SIESLICE_OK && result->state == SIESLICE_ST_FAILED)
+        error = SIESLICE_STEP_FAILED;
+    if (error == SIESLICE_OK && result->state != SIESLICE_ST_DONE && !waiting_passes)
+        error = SIESLICE_STEP_FAILED;
+    result->error = error;
+    return error;
+}
+
+int sieslice_begin(const struct sieslice_bus *bus, int step_mode, struct sieslice_result *result)
+{
+    struct poller p;
+    int error;
+
+    if (!bus_valid(bus) || result == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+    poller_start(&p, bus);
+    error = begin(&p, step_mode ? SIESLICE_REGS__CTRL__STEP_MODE_bm : 0u, result);
+    if (error == SIESLICE_BAD_IDENT) {
+        result->error = error;
+        return error;
+    }
+    return finish(&p, error, 1, result);
+}
+
+int sieslice_wait_step(const struct sieslice_bus *bus, struct sieslice_result *result)
+{
+    struct poller p;
+    uint32_t status;
+    int error;
+
+    if (!bus_valid(bus) || result == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+    poller_start(&p, bus);
+    error = wait_status(&p, stopped_or_waiting, 0, &status);
+    if (error == SIESLICE_OK && FIELD(status, STATUS, WAITING))
+        result->steps_seen++;
+    return finish(&p, error, 1, result);
+}
+
+int sieslice_step_go(const struct sieslice_bus *bus, struct sieslice_result *result)
+{
+    struct poller p;
+    uint32_t status;
+    uint32_t levels;
+    int error;
+
+    if (!bus_valid(bus) || result == NULL)
+        return SIESLICE_BAD_ARGUMENT;
+    poller_start(&p, bus);
+    status = read32(bus, ADDRESS(status));
+    if (!FIELD(status, STATUS, WAITING))
+        return finish(&p, SIESLICE_BAD_ARGUMENT, 1, result);
+    levels = read32(bus, ADDRESS(ctrl)) & (SIESLICE_REGS__CTRL__STEP_MODE_bm | SIESLICE_REGS__CTRL__FORCE_bm
+                                           | SIESLICE_REGS__CTRL__CAL_ONLY_bm);
+    write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__STEP_GO_bm);
+    error = wait_status(&p, going_on, state_of(status), &status);
+    return finish(&p, error, 1, result);
+}
+
 /* start the sequencer with the given control levels and follow it to its end */
 static int run(const struct sieslice_bus *bus, uint32_t levels, struct sieslice_result *result)
 {
     struct poller p;
-    uint32_t status;
-    uint32_t before;
+    uint32_t status = 0;
     uint32_t n;
     int error;
 
-    memset(result, 0, sizeof(*result));
-    error = sieslice_check(bus);
-    if (error != SIESLICE_OK) {
+    poller_start(&p, bus);
+    error = begin(&p, levels, result);
+    if (error == SIESLICE_BAD_IDENT) {
         result->error = error;
         return error;
-    }
-    poller_start(&p, bus);
-
-    /* levels first, so that they are settled when the start pulse arrives */
-    write32(bus, ADDRESS(ctrl), levels);
-    error = wait_counts(&p, SETTLE_COUNTS);
-    if (error == SIESLICE_OK) {
-        before = state_of(read32(bus, ADDRESS(status)));
-        write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__START_bm);
-        error = wait_status(&p, started, before, &status);
     }
 
     /* whole sequence, or step by step */
@@ -257,23 +336,15 @@ static int run(const struct sieslice_bus *bus, uint32_t levels, struct sieslice_
             if (error != SIESLICE_OK || finished(status, 0))
                 break;
             result->steps_seen++;
-            before = state_of(status);
             write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__STEP_GO_bm);
-            error = wait_status(&p, going_on, before, &status);
+            error = wait_status(&p, going_on, state_of(status), &status);
             if (error != SIESLICE_OK)
                 break;
         }
         if (error == SIESLICE_OK && !finished(status, 0))
             error = SIESLICE_POLL_LIMIT_REACHED;
     }
-
-    /* results, whatever the outcome */
-    sieslice_read_result(bus, result);
-    result->polls = p.polls;
-    if (error == SIESLICE_OK && result->state != SIESLICE_ST_DONE)
-        error = SIESLICE_STEP_FAILED;
-    result->error = error;
-    return error;
+    return finish(&p, error, 0, result);
 }
 
 int sieslice_train(const struct sieslice_bus *bus, int step_mode, struct sieslice_result *result)

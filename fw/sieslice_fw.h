@@ -72,6 +72,12 @@ int sieslice_set_timeouts(const struct sieslice_bus *bus, const uint32_t words[S
 /* a whole training from reset state, one step at a time when step_mode is set */
 int sieslice_train(const struct sieslice_bus *bus, int step_mode, struct sieslice_result *result);
 
+/* step by step: start in step mode or not, wait for a step to end (waiting,
+ * done or failed), let the sequencer go on to the next step */
+int sieslice_begin(const struct sieslice_bus *bus, int step_mode, struct sieslice_result *result);
+int sieslice_wait_step(const struct sieslice_bus *bus, struct sieslice_result *result);
+int sieslice_step_go(const struct sieslice_bus *bus, struct sieslice_result *result);
+
 /* offset calibration alone; the taps keep their codes */
 int sieslice_calibrate(const struct sieslice_bus *bus, struct sieslice_result *result);
 

@@ -75,7 +75,8 @@ class Firmware:
         if not os.path.isfile(library):
             raise FileNotFoundError(f"{library}: build it with `make fw`")
         self.library = ctypes.CDLL(library)
-        for name in ("sieslice_train", "sieslice_calibrate", "sieslice_read_result", "sieslice_errors"):
+        for name in ("sieslice_train", "sieslice_calibrate", "sieslice_read_result", "sieslice_errors",
+                     "sieslice_begin", "sieslice_wait_step", "sieslice_step_go"):
             getattr(self.library, name).restype = ctypes.c_int
         # keep the callbacks referenced while the library may call them
         self._read = READ32(lambda context, address: read32(int(address)) & 0xFFFFFFFF)
@@ -92,6 +93,20 @@ class Firmware:
     def train(self, step_mode=False):
         result = Result()
         self.library.sieslice_train(ctypes.byref(self.bus), int(step_mode), ctypes.byref(result))
+        return result
+
+    def begin(self, step_mode=True):
+        """Start a training; the returned result goes on to wait_step and step_go."""
+        result = Result()
+        self.library.sieslice_begin(ctypes.byref(self.bus), int(step_mode), ctypes.byref(result))
+        return result
+
+    def wait_step(self, result):
+        self.library.sieslice_wait_step(ctypes.byref(self.bus), ctypes.byref(result))
+        return result
+
+    def step_go(self, result):
+        self.library.sieslice_step_go(ctypes.byref(self.bus), ctypes.byref(result))
         return result
 
     def calibrate(self):

@@ -150,13 +150,16 @@ class FakeSlice:
 
 
 @pytest.fixture(scope="module", autouse=True)
-def library():
-    print("building the C code with `make fw`")
-    subprocess.run(["make", "-s", "fw"], cwd=ROOT, check=True)
+def library(tmp_path_factory):
+    # each test worker builds its own copy, so none loads a library another is writing
+    global LIBRARY
+    LIBRARY = str(tmp_path_factory.mktemp("fw") / "libsieslice_fw.so")
+    print(f"building the C code with `make fw` into {LIBRARY}")
+    subprocess.run(["make", "-s", "fw", f"FW_LIBRARY={LIBRARY}"], cwd=ROOT, check=True)
 
 
 def firmware_on(fake, **limits):
-    return Firmware(fake.read32, fake.write32, **limits)
+    return Firmware(fake.read32, fake.write32, library=LIBRARY, **limits)
 
 
 def test_whole_training():
@@ -183,6 +186,23 @@ def test_step_mode_goes_step_by_step():
     assert all(v & STEP_MODE for v in go)
     assert fake.levels_at_start == [STEP_MODE]
     assert list(result.took) == fake.durations
+
+
+def test_one_step_at_a_time():
+    fake = FakeSlice()
+    fw = firmware_on(fake)
+    result = fw.begin(step_mode=True)
+    assert result.error == OK and result.state == CAL
+    states = []
+    for _ in range(5):
+        fw.wait_step(result)
+        assert result.error == OK
+        states.append(result.state)
+        fw.step_go(result)
+        assert result.error == OK
+    assert states == STATES and result.state == DONE and result.steps_seen == 5
+    fw.step_go(result)
+    assert result.error == firmware.ERRORS.index("bad argument")
 
 
 def test_calibration_failure_reports_its_mask():
