@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap
+.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap rtl-lint rtl-synth rtl-test
 
 all: netlists
 
@@ -91,6 +91,24 @@ clean:
 # register block, C header and register table from the SystemRDL description
 REGMAP_OUT := regmap/generated
 regmap: venv
-	.venv/bin/peakrdl regblock regmap/sieslice.rdl -o $(REGMAP_OUT) --cpuif apb4-flat
+	.venv/bin/peakrdl regblock regmap/sieslice.rdl -o $(REGMAP_OUT) --cpuif apb4-flat --default-reset arst_n
 	.venv/bin/peakrdl c-header regmap/sieslice.rdl -o $(REGMAP_OUT)/sieslice_regs.h
 	.venv/bin/peakrdl markdown regmap/sieslice.rdl -o $(REGMAP_OUT)/registers.md
+
+# the logic: lint every block as its own top, then the whole
+RTL_SOURCES := $(shell cat rtl/sources.f)
+RTL_BLOCKS := $(basename $(notdir $(filter rtl/%,$(RTL_SOURCES))))
+rtl-lint:
+	@for top in $(filter-out sieslice_pkg,$(RTL_BLOCKS)); do \
+	  echo "lint $$top"; \
+	  verilator --lint-only -Wall rtl/lint.vlt $(RTL_SOURCES) --top-module $$top || exit 1; \
+	done
+
+# the logic through Yosys (read_slang), to the generic cell library
+rtl-synth:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL_SOURCES); synth -top sieslice_logic; stat" 
+
+# the logic's unit tests (cocotb on Verilator, two jobs) and the reset test (Icarus)
+rtl-test: venv
+	$(PYTHON) -m pytest -q tests/logic

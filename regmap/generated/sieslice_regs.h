@@ -197,6 +197,10 @@ extern "C" {
 #define SIESLICE_REGS__CDR_CFG__INTEGRAL_SHIFT_bp 8
 #define SIESLICE_REGS__CDR_CFG__INTEGRAL_SHIFT_bw 4
 #define SIESLICE_REGS__CDR_CFG__INTEGRAL_SHIFT_reset 0x6
+#define SIESLICE_REGS__CDR_CFG__LOCK_UPDATES_bm 0xf000
+#define SIESLICE_REGS__CDR_CFG__LOCK_UPDATES_bp 12
+#define SIESLICE_REGS__CDR_CFG__LOCK_UPDATES_bw 4
+#define SIESLICE_REGS__CDR_CFG__LOCK_UPDATES_reset 0x8
 #define SIESLICE_REGS__CDR_CFG__MIN_VOTES_bm 0xff0000
 #define SIESLICE_REGS__CDR_CFG__MIN_VOTES_bp 16
 #define SIESLICE_REGS__CDR_CFG__MIN_VOTES_bw 8
@@ -210,7 +214,7 @@ extern "C" {
 #define SIESLICE_REGS__PRBS_CFG__PROBE_WORDS_bm 0xff00
 #define SIESLICE_REGS__PRBS_CFG__PROBE_WORDS_bp 8
 #define SIESLICE_REGS__PRBS_CFG__PROBE_WORDS_bw 8
-#define SIESLICE_REGS__PRBS_CFG__PROBE_WORDS_reset 0x20
+#define SIESLICE_REGS__PRBS_CFG__PROBE_WORDS_reset 0xa
 
 // reg - sieslice_regs::step::timeout
 #define SIESLICE_REGS__STEP__TIMEOUT__WORDS_bm 0xfffff
@@ -272,6 +276,11 @@ typedef struct __attribute__ ((__packed__)) {
 #define SIESLICE_REGS__TAP_RESULT__CENTRE_CODE_bp 8
 #define SIESLICE_REGS__TAP_RESULT__CENTRE_CODE_bw 6
 
+// reg - sieslice_regs::centre_flags
+#define SIESLICE_REGS__CENTRE_FLAGS__BEYOND_bm 0xf
+#define SIESLICE_REGS__CENTRE_FLAGS__BEYOND_bp 0
+#define SIESLICE_REGS__CENTRE_FLAGS__BEYOND_bw 4
+
 // addrmap - sieslice_regs
 typedef struct __attribute__ ((__packed__)) {
     uint32_t id;
@@ -295,10 +304,11 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t wclk_alive;
     uint32_t centre;
     uint32_t tap_result;
+    uint32_t centre_flags;
 } sieslice_regs_t;
 
 
-static_assert(sizeof(sieslice_regs_t) == 0x84, "Packing error");
+static_assert(sizeof(sieslice_regs_t) == 0x88, "Packing error");
 
 #ifdef __cplusplus
 }

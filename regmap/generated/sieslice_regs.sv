@@ -3,7 +3,7 @@
 
 module sieslice_regs (
         input wire clk,
-        input wire rst,
+        input wire arst_n,
 
         input wire s_apb_psel,
         input wire s_apb_penable,
@@ -40,8 +40,8 @@ module sieslice_regs (
 
     // Request
     logic is_active;
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             is_active <= '0;
             cpuif_req <= '0;
             cpuif_req_is_wr <= '0;
@@ -109,6 +109,7 @@ module sieslice_regs (
         logic wclk_alive;
         logic centre;
         logic tap_result;
+        logic centre_flags;
     } decoded_reg_strb_t;
     decoded_reg_strb_t decoded_reg_strb;
     logic decoded_err;
@@ -145,6 +146,7 @@ module sieslice_regs (
         decoded_reg_strb.wclk_alive = cpuif_req_masked & (cpuif_addr == 8'h78) & !cpuif_req_is_wr;
         decoded_reg_strb.centre = cpuif_req_masked & (cpuif_addr == 8'h7c) & !cpuif_req_is_wr;
         decoded_reg_strb.tap_result = cpuif_req_masked & (cpuif_addr == 8'h80) & !cpuif_req_is_wr;
+        decoded_reg_strb.centre_flags = cpuif_req_masked & (cpuif_addr == 8'h84) & !cpuif_req_is_wr;
         decoded_err = '0;
     end
 
@@ -271,6 +273,10 @@ module sieslice_regs (
                 logic load_next;
             } integral_shift;
             struct {
+                logic [3:0] next;
+                logic load_next;
+            } lock_updates;
+            struct {
                 logic [7:0] next;
                 logic load_next;
             } min_votes;
@@ -384,6 +390,9 @@ module sieslice_regs (
                 logic [3:0] value;
             } integral_shift;
             struct {
+                logic [3:0] value;
+            } lock_updates;
+            struct {
                 logic [7:0] value;
             } min_votes;
         } cdr_cfg;
@@ -421,8 +430,8 @@ module sieslice_regs (
         field_combo.ctrl.start.next = next_c;
         field_combo.ctrl.start.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.ctrl.start.value <= 1'h0;
         end else begin
             if(field_combo.ctrl.start.load_next) begin
@@ -444,8 +453,8 @@ module sieslice_regs (
         field_combo.ctrl.step_mode.next = next_c;
         field_combo.ctrl.step_mode.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.ctrl.step_mode.value <= 1'h0;
         end else begin
             if(field_combo.ctrl.step_mode.load_next) begin
@@ -470,8 +479,8 @@ module sieslice_regs (
         field_combo.ctrl.step_go.next = next_c;
         field_combo.ctrl.step_go.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.ctrl.step_go.value <= 1'h0;
         end else begin
             if(field_combo.ctrl.step_go.load_next) begin
@@ -496,8 +505,8 @@ module sieslice_regs (
         field_combo.ctrl.abort.next = next_c;
         field_combo.ctrl.abort.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.ctrl.abort.value <= 1'h0;
         end else begin
             if(field_combo.ctrl.abort.load_next) begin
@@ -519,8 +528,8 @@ module sieslice_regs (
         field_combo.ctrl.force_.next = next_c;
         field_combo.ctrl.force_.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.ctrl.force_.value <= 1'h0;
         end else begin
             if(field_combo.ctrl.force_.load_next) begin
@@ -545,8 +554,8 @@ module sieslice_regs (
         field_combo.ctrl.clear_errors.next = next_c;
         field_combo.ctrl.clear_errors.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.ctrl.clear_errors.value <= 1'h0;
         end else begin
             if(field_combo.ctrl.clear_errors.load_next) begin
@@ -568,8 +577,8 @@ module sieslice_regs (
         field_combo.ctrl.cal_only.next = next_c;
         field_combo.ctrl.cal_only.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.ctrl.cal_only.value <= 1'h0;
         end else begin
             if(field_combo.ctrl.cal_only.load_next) begin
@@ -591,8 +600,8 @@ module sieslice_regs (
         field_combo.cal_cfg.votes.next = next_c;
         field_combo.cal_cfg.votes.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cal_cfg.votes.value <= 4'h3;
         end else begin
             if(field_combo.cal_cfg.votes.load_next) begin
@@ -614,8 +623,8 @@ module sieslice_regs (
         field_combo.cal_cfg.reversals.next = next_c;
         field_combo.cal_cfg.reversals.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cal_cfg.reversals.value <= 4'h2;
         end else begin
             if(field_combo.cal_cfg.reversals.load_next) begin
@@ -637,8 +646,8 @@ module sieslice_regs (
         field_combo.cal_cfg.dither_steps.next = next_c;
         field_combo.cal_cfg.dither_steps.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cal_cfg.dither_steps.value <= 4'h4;
         end else begin
             if(field_combo.cal_cfg.dither_steps.load_next) begin
@@ -660,8 +669,8 @@ module sieslice_regs (
         field_combo.cal_cfg.settle_words.next = next_c;
         field_combo.cal_cfg.settle_words.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cal_cfg.settle_words.value <= 8'h4;
         end else begin
             if(field_combo.cal_cfg.settle_words.load_next) begin
@@ -683,8 +692,8 @@ module sieslice_regs (
         field_combo.force_codes.pi_code.next = next_c;
         field_combo.force_codes.pi_code.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_codes.pi_code.value <= 6'h0;
         end else begin
             if(field_combo.force_codes.pi_code.load_next) begin
@@ -706,8 +715,8 @@ module sieslice_regs (
         field_combo.force_codes.dtap.next = next_c;
         field_combo.force_codes.dtap.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_codes.dtap.value <= 4'h0;
         end else begin
             if(field_combo.force_codes.dtap.load_next) begin
@@ -729,8 +738,8 @@ module sieslice_regs (
         field_combo.force_codes.etap.next = next_c;
         field_combo.force_codes.etap.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_codes.etap.value <= 4'h0;
         end else begin
             if(field_combo.force_codes.etap.load_next) begin
@@ -752,8 +761,8 @@ module sieslice_regs (
         field_combo.force_trim_lo.trim0.next = next_c;
         field_combo.force_trim_lo.trim0.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_lo.trim0.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_lo.trim0.load_next) begin
@@ -775,8 +784,8 @@ module sieslice_regs (
         field_combo.force_trim_lo.trim1.next = next_c;
         field_combo.force_trim_lo.trim1.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_lo.trim1.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_lo.trim1.load_next) begin
@@ -798,8 +807,8 @@ module sieslice_regs (
         field_combo.force_trim_lo.trim2.next = next_c;
         field_combo.force_trim_lo.trim2.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_lo.trim2.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_lo.trim2.load_next) begin
@@ -821,8 +830,8 @@ module sieslice_regs (
         field_combo.force_trim_lo.trim3.next = next_c;
         field_combo.force_trim_lo.trim3.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_lo.trim3.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_lo.trim3.load_next) begin
@@ -844,8 +853,8 @@ module sieslice_regs (
         field_combo.force_trim_hi.trim4.next = next_c;
         field_combo.force_trim_hi.trim4.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_hi.trim4.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_hi.trim4.load_next) begin
@@ -867,8 +876,8 @@ module sieslice_regs (
         field_combo.force_trim_hi.trim5.next = next_c;
         field_combo.force_trim_hi.trim5.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_hi.trim5.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_hi.trim5.load_next) begin
@@ -890,8 +899,8 @@ module sieslice_regs (
         field_combo.force_trim_hi.trim6.next = next_c;
         field_combo.force_trim_hi.trim6.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_hi.trim6.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_hi.trim6.load_next) begin
@@ -913,8 +922,8 @@ module sieslice_regs (
         field_combo.force_trim_hi.trim7.next = next_c;
         field_combo.force_trim_hi.trim7.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.force_trim_hi.trim7.value <= 6'h20;
         end else begin
             if(field_combo.force_trim_hi.trim7.load_next) begin
@@ -936,8 +945,8 @@ module sieslice_regs (
         field_combo.cdr_cfg.update_words.next = next_c;
         field_combo.cdr_cfg.update_words.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cdr_cfg.update_words.value <= 4'h8;
         end else begin
             if(field_combo.cdr_cfg.update_words.load_next) begin
@@ -959,8 +968,8 @@ module sieslice_regs (
         field_combo.cdr_cfg.latency_words.next = next_c;
         field_combo.cdr_cfg.latency_words.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cdr_cfg.latency_words.value <= 4'h4;
         end else begin
             if(field_combo.cdr_cfg.latency_words.load_next) begin
@@ -982,8 +991,8 @@ module sieslice_regs (
         field_combo.cdr_cfg.integral_shift.next = next_c;
         field_combo.cdr_cfg.integral_shift.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cdr_cfg.integral_shift.value <= 4'h6;
         end else begin
             if(field_combo.cdr_cfg.integral_shift.load_next) begin
@@ -992,6 +1001,29 @@ module sieslice_regs (
         end
     end
     assign hwif_out.cdr_cfg.integral_shift.value = field_storage.cdr_cfg.integral_shift.value;
+    // Field: sieslice_regs.cdr_cfg.lock_updates
+    always_comb begin
+        automatic logic [3:0] next_c;
+        automatic logic load_next_c;
+        next_c = field_storage.cdr_cfg.lock_updates.value;
+        load_next_c = '0;
+        if(decoded_reg_strb.cdr_cfg && decoded_req_is_wr) begin // SW write
+            next_c = (field_storage.cdr_cfg.lock_updates.value & ~decoded_wr_biten[15:12]) | (decoded_wr_data[15:12] & decoded_wr_biten[15:12]);
+            load_next_c = '1;
+        end
+        field_combo.cdr_cfg.lock_updates.next = next_c;
+        field_combo.cdr_cfg.lock_updates.load_next = load_next_c;
+    end
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.cdr_cfg.lock_updates.value <= 4'h8;
+        end else begin
+            if(field_combo.cdr_cfg.lock_updates.load_next) begin
+                field_storage.cdr_cfg.lock_updates.value <= field_combo.cdr_cfg.lock_updates.next;
+            end
+        end
+    end
+    assign hwif_out.cdr_cfg.lock_updates.value = field_storage.cdr_cfg.lock_updates.value;
     // Field: sieslice_regs.cdr_cfg.min_votes
     always_comb begin
         automatic logic [7:0] next_c;
@@ -1005,8 +1037,8 @@ module sieslice_regs (
         field_combo.cdr_cfg.min_votes.next = next_c;
         field_combo.cdr_cfg.min_votes.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.cdr_cfg.min_votes.value <= 8'h10;
         end else begin
             if(field_combo.cdr_cfg.min_votes.load_next) begin
@@ -1028,8 +1060,8 @@ module sieslice_regs (
         field_combo.prbs_cfg.lock_words.next = next_c;
         field_combo.prbs_cfg.lock_words.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
             field_storage.prbs_cfg.lock_words.value <= 8'h10;
         end else begin
             if(field_combo.prbs_cfg.lock_words.load_next) begin
@@ -1051,9 +1083,9 @@ module sieslice_regs (
         field_combo.prbs_cfg.probe_words.next = next_c;
         field_combo.prbs_cfg.probe_words.load_next = load_next_c;
     end
-    always_ff @(posedge clk) begin
-        if(rst) begin
-            field_storage.prbs_cfg.probe_words.value <= 8'h20;
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.prbs_cfg.probe_words.value <= 8'ha;
         end else begin
             if(field_combo.prbs_cfg.probe_words.load_next) begin
                 field_storage.prbs_cfg.probe_words.value <= field_combo.prbs_cfg.probe_words.next;
@@ -1075,8 +1107,8 @@ module sieslice_regs (
             field_combo.step[i0].timeout.words.next = next_c;
             field_combo.step[i0].timeout.words.load_next = load_next_c;
         end
-        always_ff @(posedge clk) begin
-            if(rst) begin
+        always_ff @(posedge clk or negedge arst_n) begin
+            if(~arst_n) begin
                 field_storage.step[i0].timeout.words.value <= 20'h3e8;
             end else begin
                 if(field_combo.step[i0].timeout.words.load_next) begin
@@ -1176,6 +1208,7 @@ module sieslice_regs (
             readback_data_var[3:0] = field_storage.cdr_cfg.update_words.value;
             readback_data_var[7:4] = field_storage.cdr_cfg.latency_words.value;
             readback_data_var[11:8] = field_storage.cdr_cfg.integral_shift.value;
+            readback_data_var[15:12] = field_storage.cdr_cfg.lock_updates.value;
             readback_data_var[23:16] = field_storage.cdr_cfg.min_votes.value;
         end
         if(rd_mux_addr == 8'h30) begin
@@ -1210,6 +1243,9 @@ module sieslice_regs (
         if(rd_mux_addr == 8'h80) begin
             readback_data_var[6:0] = hwif_in.tap_result.eye_codes.next;
             readback_data_var[13:8] = hwif_in.tap_result.centre_code.next;
+        end
+        if(rd_mux_addr == 8'h84) begin
+            readback_data_var[3:0] = hwif_in.centre_flags.beyond.next;
         end
         readback_data = readback_data_var;
         readback_done = decoded_req & ~decoded_req_is_wr;

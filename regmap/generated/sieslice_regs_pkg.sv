@@ -5,7 +5,7 @@ package sieslice_regs_pkg;
 
     localparam SIESLICE_REGS_DATA_WIDTH = 32;
     localparam SIESLICE_REGS_MIN_ADDR_WIDTH = 8;
-    localparam SIESLICE_REGS_SIZE = 'h84;
+    localparam SIESLICE_REGS_SIZE = 'h88;
 
     typedef struct {
         logic [3:0] next;
@@ -205,6 +205,14 @@ package sieslice_regs_pkg;
     } sieslice_regs__tap_result__in_t;
 
     typedef struct {
+        logic [3:0] next;
+    } sieslice_regs__centre_flags__beyond__in_t;
+
+    typedef struct {
+        sieslice_regs__centre_flags__beyond__in_t beyond;
+    } sieslice_regs__centre_flags__in_t;
+
+    typedef struct {
         sieslice_regs__status__in_t status;
         sieslice_regs__cal_result__in_t cal_result;
         sieslice_regs__trim_lo__in_t trim_lo;
@@ -216,6 +224,7 @@ package sieslice_regs_pkg;
         sieslice_regs__wclk_alive__in_t wclk_alive;
         sieslice_regs__centre__in_t centre;
         sieslice_regs__tap_result__in_t tap_result;
+        sieslice_regs__centre_flags__in_t centre_flags;
     } sieslice_regs__in_t;
 
     typedef struct {
@@ -356,6 +365,10 @@ package sieslice_regs_pkg;
     } sieslice_regs__cdr_cfg__integral_shift__out_t;
 
     typedef struct {
+        logic [3:0] value;
+    } sieslice_regs__cdr_cfg__lock_updates__out_t;
+
+    typedef struct {
         logic [7:0] value;
     } sieslice_regs__cdr_cfg__min_votes__out_t;
 
@@ -363,6 +376,7 @@ package sieslice_regs_pkg;
         sieslice_regs__cdr_cfg__update_words__out_t update_words;
         sieslice_regs__cdr_cfg__latency_words__out_t latency_words;
         sieslice_regs__cdr_cfg__integral_shift__out_t integral_shift;
+        sieslice_regs__cdr_cfg__lock_updates__out_t lock_updates;
         sieslice_regs__cdr_cfg__min_votes__out_t min_votes;
     } sieslice_regs__cdr_cfg__out_t;
 

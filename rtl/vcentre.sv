@@ -1,0 +1,172 @@
+// Data sampler centring
+
+module vcentre (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic       discard,
+    input  logic [23:0] trim_cal,
+    input  logic [3:0] sampler_error,
+    input  logic       locked,
+    input  logic [7:0] settle_words,
+    input  logic [7:0] probe_words,
+    output logic [23:0] trim,
+    output logic       done,
+    output logic [3:0][5:0] span,
+    output logic [3:0] beyond
+);
+
+    typedef enum logic [2:0] {IDLE, WAIT_LOCK, SETTLE, PROBE, FINISHED} phase_t;
+
+    // search at most 32 codes either way
+    localparam logic [6:0] REACH = 7'd32;
+
+    phase_t     phase;
+    logic       down;
+    logic [7:0] count;
+    logic [3:0] failed;
+
+    // each sampler's edge search: lo error-free, hi with errors (offsets)
+    logic [3:0][5:0] origin;
+    logic [3:0][6:0] lo;
+    logic [3:0][6:0] hi;
+    logic [3:0][6:0] up;
+    logic [3:0][6:0] mid;
+    logic [3:0]      searching;
+
+    // errors this probe
+    logic [3:0]      bad;
+    logic [3:0][6:0] lo_next;
+    logic [3:0][6:0] hi_next;
+    logic [3:0]      more;
+
+    assign bad = failed | sampler_error;
+
+    always_comb begin
+        for (int s = 0; s < 4; s++) begin
+            mid[s]       = 7'((8'(lo[s]) + 8'(hi[s])) >> 1);
+            searching[s] = (hi[s] - lo[s] > 7'd1);
+            lo_next[s]   = (searching[s] && !bad[s]) ? mid[s] : lo[s];
+            hi_next[s]   = (searching[s] &&  bad[s]) ? mid[s] : hi[s];
+            more[s]      = (hi_next[s] - lo_next[s] > 7'd1);
+        end
+    end
+
+    // first offsets to try: to the end of the range or REACH
+    logic [3:0][6:0] up_start;
+    logic [3:0][6:0] down_start;
+
+    always_comb begin
+        for (int s = 0; s < 4; s++) begin
+            up_start[s]   = (7'd64 - 7'(trim_cal[6*s +: 6]) < REACH) ? 7'd64 - 7'(trim_cal[6*s +: 6]) : REACH;
+            down_start[s] = (7'(trim_cal[6*s +: 6]) + 7'd1 < REACH) ? 7'(trim_cal[6*s +: 6]) + 7'd1 : REACH;
+        end
+    end
+
+    // trims: the probed code while searching, else the centre or calibrated code
+    logic [3:0][5:0] centre;
+    logic            centred;
+
+    always_comb begin
+        for (int s = 0; s < 4; s++) begin
+            if ((phase == SETTLE || phase == PROBE) && searching[s])
+                trim[6*s +: 6] = down ? origin[s] - 6'(mid[s]) : origin[s] + 6'(mid[s]);
+            else if (centred)
+                trim[6*s +: 6] = centre[s];
+            else
+                trim[6*s +: 6] = trim_cal[6*s +: 6];
+        end
+    end
+
+    assign done = (phase == FINISHED);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase   <= IDLE;
+            down    <= 1'b0;
+            count   <= '0;
+            failed  <= '0;
+            origin  <= '0;
+            lo      <= '0;
+            hi      <= '0;
+            up      <= '0;
+            centre  <= '0;
+            centred <= 1'b0;
+            span    <= '0;
+            beyond  <= '0;
+        end else if (!run) begin
+            // a new calibration makes the centres stale
+            phase <= IDLE;
+            if (discard) centred <= 1'b0;
+        end else begin
+            case (phase)
+                IDLE: begin
+                    centred <= 1'b0;
+                    beyond  <= '0;
+                    phase   <= WAIT_LOCK;
+                end
+
+                WAIT_LOCK: begin
+                    // searches start from the calibrated trims, upwards
+                    if (locked) begin
+                        down  <= 1'b0;
+                        count <= '0;
+                        for (int s = 0; s < 4; s++) begin
+                            origin[s] <= trim_cal[6*s +: 6];
+                            lo[s]     <= '0;
+                            hi[s]     <= up_start[s];
+                        end
+                        phase <= SETTLE;
+                    end
+                end
+
+                SETTLE: begin
+                    failed <= '0;
+                    if (count + 8'd1 >= settle_words) begin
+                        count <= '0;
+                        phase <= PROBE;
+                    end else begin
+                        count <= count + 8'd1;
+                    end
+                end
+
+                PROBE: begin
+                    failed <= bad;
+                    if (count + 8'd1 >= probe_words) begin
+                        count <= '0;
+                        lo    <= lo_next;
+                        hi    <= hi_next;
+                        if (more != '0) begin
+                            phase <= SETTLE;
+                        end else if (!down) begin
+                            // upper edges found: now the lower ones
+                            up   <= hi_next;
+                            down <= 1'b1;
+                            for (int s = 0; s < 4; s++) begin
+                                lo[s] <= '0;
+                                hi[s] <= down_start[s];
+                            end
+                            phase <= SETTLE;
+                        end else begin
+                            // midway between the codes where errors start
+                            for (int s = 0; s < 4; s++) begin
+                                centre[s] <= origin[s] + 6'(($signed({1'b0, up[s]}) - $signed({1'b0, hi_next[s]})) >>> 1);
+                                span[s]   <= 6'(up[s] + hi_next[s] - 7'd1);
+                                beyond[s] <= (up[s] == 7'd64 - 7'(origin[s])) || (hi_next[s] == 7'(origin[s]) + 7'd1);
+                            end
+                            centred <= 1'b1;
+                            phase   <= FINISHED;
+                        end
+                    end else begin
+                        count <= count + 8'd1;
+                    end
+                end
+
+                FINISHED: ;
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

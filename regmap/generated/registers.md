@@ -9,7 +9,7 @@ Don't override. Generated from: sieslice_regs
 
 - Absolute Address: 0x0
 - Base Offset: 0x0
-- Size: 0x84
+- Size: 0x88
 
 <p>Training sequencer, calibration, clock recovery and PRBS7 checker of one receive slice.</p>
 
@@ -38,6 +38,7 @@ Don't override. Generated from: sieslice_regs
 | 0x78 |  wclk_alive |       Word clock alive      |
 | 0x7C |    centre   |       Centring result       |
 | 0x80 |  tap_result |      Tap search result      |
+| 0x84 | centre_flags|        Centring flags       |
 
 ### id register
 
@@ -276,6 +277,7 @@ Don't override. Generated from: sieslice_regs
 | 3:0 | update_words |  rw  | 0x8 |  — |
 | 7:4 | latency_words|  rw  | 0x4 |  — |
 | 11:8|integral_shift|  rw  | 0x6 |  — |
+|15:12| lock_updates |  rw  | 0x8 |  — |
 |23:16|   min_votes  |  rw  | 0x10|  — |
 
 #### update_words field
@@ -288,7 +290,11 @@ Don't override. Generated from: sieslice_regs
 
 #### integral_shift field
 
-<p>Integral path: one code per 2^n summed votes.</p>
+<p>Integral path: the integrator counts one a window in the votes' direction and is worth one code a window at 2^n counts.</p>
+
+#### lock_updates field
+
+<p>Updates the code must stay within one code of its reference for clock recovery lock.</p>
 
 #### min_votes field
 
@@ -303,7 +309,7 @@ Don't override. Generated from: sieslice_regs
 |Bits| Identifier|Access|Reset|Name|
 |----|-----------|------|-----|----|
 | 7:0| lock_words|  rw  | 0x10|  — |
-|15:8|probe_words|  rw  | 0x20|  — |
+|15:8|probe_words|  rw  | 0xA |  — |
 
 #### lock_words field
 
@@ -610,3 +616,17 @@ Don't override. Generated from: sieslice_regs
 #### centre_code field
 
 <p>Interpolator code at the eye's centre.</p>
+
+### centre_flags register
+
+- Absolute Address: 0x84
+- Base Offset: 0x84
+- Size: 0x4
+
+|Bits|Identifier|Access|Reset|Name|
+|----|----------|------|-----|----|
+| 3:0|  beyond  |   r  |  —  |  — |
+
+#### beyond field
+
+<p>Data samplers (bit k: Dk) whose eye edge lies beyond the trim range.</p>
