@@ -121,3 +121,7 @@ fw: $(FW_LIBRARY)
 $(FW_LIBRARY): fw/sieslice_fw.c fw/sieslice_fw.h fw/sieslice_codes.h regmap/generated/sieslice_regs.h
 	mkdir -p $(dir $@)
 	$(CC) $(FW_FLAGS) -Iregmap/generated -Ifw fw/sieslice_fw.c -o $@
+
+# the logic bench outside signoff: RTL training against the model, the reset test
+logic: venv
+	$(PYTHON) benches/logic.py

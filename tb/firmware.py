@@ -30,7 +30,7 @@ class Result(ctypes.Structure):
                 ("pi_code", ctypes.c_uint32), ("dtap", ctypes.c_uint32), ("etap", ctypes.c_uint32),
                 ("eye_codes", ctypes.c_uint32), ("centre_code", ctypes.c_uint32),
                 ("span", ctypes.c_uint32 * DATA_SAMPLERS), ("bit_errors", ctypes.c_uint32),
-                ("word_errors", ctypes.c_uint32), ("polls", ctypes.c_uint32),
+                ("word_errors", ctypes.c_uint32), ("beyond", ctypes.c_uint32), ("polls", ctypes.c_uint32),
                 ("steps_seen", ctypes.c_uint32)]
 
     def as_dict(self):

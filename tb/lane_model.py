@@ -238,6 +238,29 @@ class LaneModel:
         data, edge = self.step(codes)
         return to_rx(data, edge), data, edge
 
+    def eye_centres(self, codes):
+        """Vertical centre and height of each data sampler's eye at the codes, noise-free, mV.
+
+        The bit a data instant decides is the one whose main cursor lies
+        nearest to it; the tap's shift from the bit before is taken out.
+        """
+        lane, c = self.lane, self.char
+        m = np.arange(PRBS7_PERIOD)[:, None]
+        t = m * lane.UI + lane.P[0::2][None, :] + c.aperture + c.code_time(codes.pi_code)
+        n = np.round((t - lane.t_cursor) / lane.UI).astype(int)
+        sent = self.bits[n % PRBS7_PERIOD]
+        before = self.bits[(n - 1) % PRBS7_PERIOD]
+        v = self.table[codes.pi_code][0::2].T + self.split_mv
+        x = v - (2 * before - 1) * self.tap_mv[codes.dtap]
+        centres, heights = np.zeros(DATA_SAMPLERS), np.zeros(DATA_SAMPLERS)
+        for k in range(DATA_SAMPLERS):
+            ones, zeros = x[sent[:, k] == 1, k], x[sent[:, k] == 0, k]
+            if len(ones) == 0 or len(zeros) == 0:
+                raise LaneModelError(f"data sampler D{k} sees one level only")
+            centres[k] = (ones.min() + zeros.max()) / 2
+            heights[k] = ones.min() - zeros.max()
+        return centres, heights
+
     def sent(self, first_bit, count):
         """Bits the driver sent, for a check against decided bits."""
         return self.bits[(first_bit + np.arange(count)) % PRBS7_PERIOD]

@@ -1,0 +1,227 @@
+"""Logic bench"""
+
+import argparse
+import csv
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TB = os.path.join(ROOT, "tb")
+KNOWN_MISSES = os.path.join(ROOT, "tests", "logic_known_misses.txt")
+TOP = "sieslice_logic"
+JOBS = 2
+# cases that train the whole sequence from reset and must lock
+TRAININGS = ("train_tt", "train_ss", "train_ff", "split_rails_up", "split_rails_down", "tap_pair_offset",
+             "recalibration_with_taps")
+CAL_CASE = "cal_one_out_of_range"
+RESET_TEST = "icarus_reset"
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def cocotb_cases(path=os.path.join(TB, "test_logic.py")):
+    """The test names of the cocotb module, in order."""
+    with open(path) as f:
+        text = f.read()
+    names = re.findall(r"@cocotb\.test\([^)]*\)\s*\nasync def (\w+)", text)
+    if not names:
+        raise SystemExit(f"logic: no cocotb tests found in {path}")
+    return names
+
+
+def known_misses(path=KNOWN_MISSES):
+    """Test name and reason of each listed miss; the file must exist."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"logic: {path} is missing")
+    misses = {}
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            parts = line.split(None, 1)
+            if len(parts) < 2:
+                raise SystemExit(f"logic: {path}:{number}: a known miss needs a test name and its reason")
+            misses[parts[0]] = parts[1]
+    return misses
+
+
+def results(path):
+    """Pass or fail and wall time of each test in a cocotb results file."""
+    outcome = {}
+    tree = ElementTree.parse(path)
+    for case in tree.iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        skipped = case.find("skipped") is not None
+        outcome[case.get("name")] = {"passed": not failed and not skipped,
+                                     "seconds": float(case.get("time", "nan")),
+                                     "sim_us": float(case.get("sim_time_ns", "nan")) * 1e-3}
+    return outcome
+
+
+def build_firmware(out):
+    library = os.path.join(out, "fw", "libsieslice_fw.so")
+    say(f"logic: C training code -> {library}")
+    subprocess.run(["make", "-s", "fw", f"FW_LIBRARY={library}"], cwd=ROOT, check=True)
+    return library
+
+
+def run_cocotb(out, library, cases):
+    """Build the RTL in Verilator and run the cocotb module; the results file's path."""
+    import cocotb_tools.runner as runner_module
+    # The runner compiles with up to four make jobs; the bench keeps to two cores.
+    runner_module.MAX_PARALLEL_BUILD_JOBS = JOBS
+    with open(os.path.join(ROOT, "rtl", "sources.f")) as f:
+        sources = [os.path.join(ROOT, line.strip()) for line in f if line.strip()]
+    runner = runner_module.get_runner("verilator")
+    build = os.path.join(out, "sim_build")
+    say(f"logic: Verilator build of {TOP} ({len(sources)} files, {JOBS} jobs)")
+    started = time.time()
+    runner.build(sources=[os.path.join(ROOT, "rtl", "lint.vlt")] + sources, hdl_toplevel=TOP,
+                 build_args=["--timing", "-j", str(JOBS), "-Wno-fatal"], build_dir=build,
+                 timescale=("1ps", "1ps"), always=True)
+    say(f"logic: built in {time.time() - started:.0f} s; running {len(cases)} cases")
+    xml = os.path.join(out, "results.xml")
+    if os.path.exists(xml):
+        os.remove(xml)
+    environment = {"SIESLICE_LOGIC_OUT": out, "SIESLICE_FW_LIBRARY": library,
+                   "PYTHONPATH": os.pathsep.join([TB, ROOT, os.environ.get("PYTHONPATH", "")])}
+    runner.test(test_module="test_logic", hdl_toplevel=TOP, build_dir=build, test_dir=out,
+                results_xml=xml, extra_env=environment, testcase=cases)
+    return xml
+
+
+def run_reset_test():
+    sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
+    from reset_check import run
+    passed, text = run()
+    return passed, text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="RTL training against the lane model, and the reset test")
+    parser.add_argument("--cases", nargs="*", help="these cocotb cases alone (default: every case)")
+    args = parser.parse_args()
+    out = os.path.abspath(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "bench", "logic"))
+    os.makedirs(out, exist_ok=True)
+    for stale in ("steps.csv", "trace_tt.csv", "cases"):
+        path = os.path.join(out, stale)
+        if os.path.isdir(path):
+            shutil.rmtree(path)
+        elif os.path.exists(path):
+            os.remove(path)
+    started = time.time()
+    cases = args.cases or cocotb_cases()
+    misses = known_misses()
+    say(f"logic: {len(cases)} cocotb cases and the Icarus reset test; known misses: {sorted(misses) or 'none'}")
+    outcome = {}
+
+    # cocotb cases
+    crashed = None
+    try:
+        library = build_firmware(out)
+        outcome = results(run_cocotb(out, library, cases))
+    except Exception as error:  # a build or simulator that fails leaves every missing case failed
+        crashed = f"{type(error).__name__}: {error}"
+        say(f"logic: the cocotb run did not complete: {crashed}")
+        xml = os.path.join(out, "results.xml")
+        if os.path.exists(xml):
+            try:
+                outcome = results(xml)
+            except ElementTree.ParseError:
+                outcome = {}
+    for name in cases:
+        if name not in outcome:
+            outcome[name] = {"passed": False, "seconds": float("nan"), "sim_us": float("nan"),
+                             "note": "did not run"}
+
+    # reset test
+    say("logic: Icarus reset test")
+    reset_started = time.time()
+    try:
+        passed, text = run_reset_test()
+    except Exception as error:
+        passed, text = False, f"{type(error).__name__}: {error}"
+    with open(os.path.join(out, "reset_test.log"), "w") as f:
+        f.write(text)
+    outcome[RESET_TEST] = {"passed": bool(passed), "seconds": time.time() - reset_started, "sim_us": float("nan")}
+    say(f"logic: reset test {'passed' if passed else 'FAILED'} (log in reset_test.log)")
+
+    # case records
+    records = {}
+    for name in outcome:
+        path = os.path.join(out, "cases", f"{name}.json")
+        if os.path.exists(path):
+            with open(path) as f:
+                records[name] = json.load(f)
+
+    # failures outside the known misses
+    failures = []
+    for name, entry in outcome.items():
+        listed = name in misses
+        status = "pass" if entry["passed"] else ("known miss" if listed else "FAIL")
+        note = entry.get("note", "")
+        say(f"# case {name}: {status}, {entry['seconds']:.1f} s wall, {entry['sim_us']:.2f} us simulated"
+            + (f" ({note})" if note else "") + (f"; listed: {misses[name]}" if listed else ""))
+        if not entry["passed"] and not listed:
+            failures.append(name)
+        if entry["passed"] and listed:
+            say(f"# {name} passes but is on the known-miss list: take it off")
+    for name in misses:
+        if name not in outcome:
+            say(f"# known miss {name} names no case of this bench")
+
+    # case table
+    with open(os.path.join(out, "cases.csv"), "w", newline="") as f:
+        table = csv.writer(f)
+        table.writerow(["case", "corner", "passed", "known_miss", "wall_s", "sim_us", "lock_us", "error",
+                        "state", "code", "pi_code", "dtap", "trims", "fail_mask"])
+        for name, entry in outcome.items():
+            record = records.get(name, {})
+            result = record.get("result", record.get("trained", {}))
+            table.writerow([name, record.get("corner", ""), int(entry["passed"]), int(name in misses),
+                            round(entry["seconds"], 2), round(entry["sim_us"], 3), record.get("lock_us"),
+                            result.get("error_name", ""), result.get("state_name", ""), result.get("code_name", ""),
+                            result.get("pi_code", ""), result.get("dtap", ""), " ".join(map(str, result.get("trim", []))),
+                            result.get("fail_mask", "")])
+
+    # figures
+    say("# logic bench: RTL (Verilator) trained by the C code against the lane model of tests/cases/char_*.json")
+    say("# lock_us: slowest whole training from reset release to the first status read showing PRBS7 lock")
+    locks = {name: records.get(name, {}).get("lock_us") for name in TRAININGS if name in cases}
+    for name, value in locks.items():
+        if value is not None:
+            say(f"lock_us_{name} = {value:.3f}")
+    if locks and all(value is not None for value in locks.values()):
+        say(f"lock_us = {max(locks.values()):.3f}")
+    else:
+        say("# lock_us is not printed: a training case did not lock "
+            f"({', '.join(n for n, v in locks.items() if v is None) or 'none ran'})")
+    cal = records.get(CAL_CASE, {})
+    reported = int(bool(outcome.get(CAL_CASE, {}).get("passed")) and cal.get("cal_timeout_reported") == 1)
+    say(f"cal_timeout_reported = {reported}")
+    span = records.get("code_range_in_lock", {}).get("code_range")
+    if span is not None:
+        say(f"code_range = {span:g}")
+    say(f"tests = {len(outcome)}")
+    say(f"known_misses = {sum(1 for n in outcome if n in misses and not outcome[n]['passed'])}")
+    say(f"failures = {len(failures)}")
+    if failures:
+        say(f"# failed: {' '.join(failures)}")
+    say(f"bench_s = {time.time() - started:.0f}")
+    if crashed:
+        say(f"# the simulation failed: {crashed}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
