@@ -205,6 +205,12 @@ def main():
     else:
         say("# lock_us is not printed: a training case did not lock "
             f"({', '.join(n for n, v in locks.items() if v is None) or 'none ran'})")
+    for name in TRAININGS:
+        record = records.get(name, {})
+        result, choice = record.get("result", record.get("trained")), record.get("model_choice")
+        if result and choice:
+            say(f"# {name}: the RTL trained code {result['pi_code']} and tap {result['dtap']}; the model's "
+                f"own search at its worst aggressor phase gives code {choice['pi_code']} and tap {choice['tap']}")
     cal = records.get(CAL_CASE, {})
     reported = int(bool(outcome.get(CAL_CASE, {}).get("passed")) and cal.get("cal_timeout_reported") == 1)
     say(f"cal_timeout_reported = {reported}")

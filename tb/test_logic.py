@@ -10,7 +10,7 @@ import numpy as np
 import cocotb
 from cocotb.clock import Clock
 from cocotb.task import bridge, resume
-from cocotb.triggers import ClockCycles, FallingEdge, Timer, with_timeout
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer, with_timeout
 from cocotb.utils import get_sim_time
 
 TB = os.path.dirname(os.path.abspath(__file__))
@@ -31,7 +31,7 @@ WCLK_PS = 2000
 PCLK_PS = 10000
 WORD_US = WCLK_PS * 1e-6
 
-# firmware bounds: about 25 status reads a microsecond with the word clock counter beside each
+# firmware bounds: a poll is a status read and a word clock counter read, about 70 ns on APB
 POLL_LIMIT = 4000
 STALL_LIMIT = 8
 CASE_LIMIT_US = 400
@@ -42,7 +42,7 @@ RANGE_WORDS = 2000           # words the loop is held in lock for its code range
 RANGE_LIMIT = 3              # codes peak to peak (F7)
 CENTRE_LIMIT_MV = 2 * TRIM_MV_PER_CODE
 SPLIT_MV = 17.5              # rails 5 % apart each way (G5)
-TAP_PAIR_MV = [12.0, 0.0, -12.0, 0.0, 8.0, 0.0, -8.0, 0.0]   # D0..D3 at tap code 15 (H3)
+TAP_PAIR_MV = [12.0, 0.0, -12.0, 0.0, 8.0, 0.0, -8.0, 0.0]   # D0 E0 D1 E1 ... at tap code 15 (H3)
 OUT_OF_RANGE_MV = 120.0      # beyond the trim's 86 mV
 
 C = header_constants()
@@ -73,7 +73,9 @@ def corner_model(corner, **parameters):
         skew, tap, code = _worst[corner]
         cocotb.log.info(f"{corner}: worst aggressor phase {skew:.3f} UI (model: tap {tap}, code {code})")
     parameters.setdefault("seed", {"tt": 1, "ss": 2, "ff": 3}[corner])
-    return LaneModel(path, _worst[corner][0], **parameters)
+    model = LaneModel(path, _worst[corner][0], **parameters)
+    model.model_choice = {"tap": _worst[corner][1], "pi_code": _worst[corner][2]}
+    return model
 
 
 class Slice:
@@ -96,7 +98,8 @@ class Slice:
         self.record = {"case": name, "corner": model.char.corner, "seed": model.seed,
                        "skew_ui": model.skew_ui, "offsets_mv": [round(x, 3) for x in model.offsets_mv],
                        "split_mv": model.split_mv, "tap_pair_mv": list(model.tap_pair_mv),
-                       "stuck": model.stuck, "noise_mv": model.noise_mv}
+                       "stuck": model.stuck, "noise_mv": model.noise_mv,
+                       "model_choice": getattr(model, "model_choice", None)}
 
     # clocks, reset and the lane
     async def start(self):
@@ -126,19 +129,24 @@ class Slice:
             clock.stop()
 
     async def drive(self):
-        """rx after each ck2 falling edge; a new word of the model every fourth."""
+        """A new word of the model a word clock, on the ck2 cycles after the wclk edge.
+
+        The codes are read half a ck2 period after the word clock edge that
+        registered them, so the model's own two word clocks are the whole delay
+        from the logic's outputs to rx.
+        """
         dut = self.dut
         queue = []
+        await RisingEdge(dut.wclk)
         while True:
             await FallingEdge(dut.ck2)
             if not queue:
                 codes = Codes.from_ports(dut.pi_code.value, dut.dtap.value, dut.etap.value,
                                          dut.trim.value, dut.cal.value)
-                queue, data, edge = self.model.word_rx(codes)
-                queue = list(queue)
+                values, data, edge = self.model.word_rx(codes)
+                queue = list(values)
                 early, late = word_votes(data, edge)
-                now = get_sim_time("ps")
-                self.rows.append((now, codes, early, late))
+                self.rows.append((get_sim_time("ps"), codes, early, late))
                 if self.checking:
                     self.data.append(data)
             dut.rx.value = queue.pop(0)

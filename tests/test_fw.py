@@ -13,7 +13,7 @@ from firmware import Firmware, header_constants, package_constants  # noqa: E402
 
 # byte addresses of the register map, typed in from regmap/sieslice.rdl
 ID, CTRL, STATUS, CAL_RESULT, TRIM_LO, TRIM_HI, CODES = 0x00, 0x04, 0x08, 0x10, 0x14, 0x18, 0x1C
-STEP_BASE, PRBS_ERRORS, WCLK_ALIVE, CENTRE, TAP_RESULT = 0x40, 0x70, 0x78, 0x7C, 0x80
+STEP_BASE, PRBS_ERRORS, WCLK_ALIVE, CENTRE, TAP_RESULT, CENTRE_FLAGS = 0x40, 0x70, 0x78, 0x7C, 0x80, 0x84
 START, STEP_MODE, STEP_GO, ABORT, FORCE, CLEAR_ERRORS, CAL_ONLY = 1, 2, 4, 8, 16, 32, 64
 IDENT = 0x51E50100
 
@@ -134,6 +134,8 @@ class FakeSlice:
             return 11 | 30 << 8
         if address == CENTRE:
             return 9 | 10 << 8 | 11 << 16 | 12 << 24
+        if address == CENTRE_FLAGS:
+            return 0b0100
         return 0
 
     def write32(self, address, value):
@@ -171,7 +173,7 @@ def test_whole_training():
     assert list(result.trim) == fake.trims
     assert (result.pi_code, result.dtap, result.etap) == (27, 13, 2)
     assert (result.eye_codes, result.centre_code) == (11, 30)
-    assert list(result.span) == [9, 10, 11, 12]
+    assert list(result.span) == [9, 10, 11, 12] and result.beyond == 0b0100
     assert (result.bit_errors, result.word_errors) == (3, 1)
     assert fake.levels_at_start == [0]
 

@@ -183,7 +183,6 @@ def test_prbs_decided_across_the_wrap():
     for code in list(range(1, 64)) + [0]:
         model.step(codes(pi_code=code))
     after, _ = run(model, codes(pi_code=0), 10)
-    b = prbs7(127, DATA_SEED)
     [s] = prbs_alignment(before)
     [t] = prbs_alignment(after)
     slip = (t - s - WORD_BITS * (10 + 64)) % 127
