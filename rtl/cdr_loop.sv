@@ -13,6 +13,7 @@ module cdr_loop (
     input  logic [3:0] lock_updates,
     input  logic [7:0] min_votes,
     output logic [5:0] code,
+    output logic [5:0] mean_code,
     output logic       locked,
     output logic       no_transitions,
     output logic [15:0] balance,
@@ -101,6 +102,7 @@ module cdr_loop (
     logic signed [11:0] mean_error;
 
     assign mean_error = $signed({code_next, 6'd0} - mean);
+    assign mean_code  = 6'((mean + 12'd32) >> 6);
 
     // loop
     logic frozen;
@@ -136,7 +138,7 @@ module cdr_loop (
         end else if (freeze) begin
             // Set the code to the mean once, then hold it: the mean sits in
             // the middle of the dither, the last code at one end of it.
-            if (!frozen) code <= 6'((mean + 12'd32) >> 6);
+            if (!frozen) code <= mean_code;
             frozen <= 1'b1;
             locked <= 1'b0;
             age    <= '0;

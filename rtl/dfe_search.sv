@@ -58,6 +58,11 @@ module dfe_search (
 
     assign done = (phase == FINISHED);
 
+    // the locked code until the search starts, then the probes and the result
+    logic [5:0] code;
+
+    assign pi_code = (run && phase == IDLE) ? start_code : code;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= IDLE;
@@ -73,7 +78,7 @@ module dfe_search (
             best_tap    <= '0;
             best_centre <= '0;
             best_width  <= '0;
-            pi_code     <= '0;
+            code        <= '0;
             tap         <= '0;
             no_eye      <= 1'b0;
             eye_codes   <= '0;
@@ -85,7 +90,7 @@ module dfe_search (
                 IDLE: begin
                     // first coarse tap at the locked code
                     origin      <= start_code;
-                    pi_code     <= start_code;
+                    code        <= start_code;
                     tap         <= '0;
                     candidate   <= '0;
                     best_tap    <= '0;
@@ -121,7 +126,7 @@ module dfe_search (
                                     side    <= RIGHT;
                                     lo      <= '0;
                                     hi      <= HALF;
-                                    pi_code <= origin + 6'(HALF >> 1);
+                                    code    <= origin + 6'(HALF >> 1);
                                 end
                             end
                             RIGHT: begin
@@ -130,11 +135,11 @@ module dfe_search (
                                     side    <= LEFT;
                                     lo      <= '0;
                                     hi      <= HALF;
-                                    pi_code <= origin - 6'(HALF >> 1);
+                                    code    <= origin - 6'(HALF >> 1);
                                 end else begin
                                     lo      <= lo_next;
                                     hi      <= hi_next;
-                                    pi_code <= origin + 6'((6'(lo_next) + 6'(hi_next)) >> 1);
+                                    code    <= origin + 6'((6'(lo_next) + 6'(hi_next)) >> 1);
                                 end
                             end
                             default: begin
@@ -143,7 +148,7 @@ module dfe_search (
                                 end else begin
                                     lo      <= lo_next;
                                     hi      <= hi_next;
-                                    pi_code <= origin - 6'((6'(lo_next) + 6'(hi_next)) >> 1);
+                                    code    <= origin - 6'((6'(lo_next) + 6'(hi_next)) >> 1);
                                 end
                             end
                         endcase
@@ -181,11 +186,11 @@ module dfe_search (
         candidate <= candidate + 3'd1;
         if (has_next_after(winner)) begin
             tap     <= next_after(winner);
-            pi_code <= origin;
+            code    <= origin;
         end else begin
             phase       <= FINISHED;
             tap         <= (winner_width == 7'd0) ? 4'd0 : winner;
-            pi_code     <= winner_centre;
+            code        <= winner_centre;
             no_eye      <= (winner_width == 7'd0);
             eye_codes   <= winner_width;
             centre_code <= winner_centre;

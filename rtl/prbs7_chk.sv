@@ -6,8 +6,10 @@ module prbs7_chk (
     input  logic [31:0] data_word,
     input  logic        hold,
     input  logic        clear,
+    input  logic        restart,
     input  logic [7:0]  lock_words,
     output logic        locked,
+    output logic        settled,
     output logic        word_error,
     output logic [3:0]  sampler_error,
     output logic [15:0] bit_errors,
@@ -87,6 +89,22 @@ module prbs7_chk (
                     clean_words <= '0;
                 end
             end
+        end
+    end
+
+    // clean words in a row since restart, in lock
+    logic [7:0] clean_run;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            clean_run <= '0;
+            settled   <= 1'b0;
+        end else if (restart || !locked || errors != '0) begin
+            clean_run <= '0;
+            settled   <= 1'b0;
+        end else begin
+            if (clean_run != 8'hFF) clean_run <= clean_run + 8'd1;
+            if (clean_run + 8'd1 >= lock_words) settled <= 1'b1;
         end
     end
 

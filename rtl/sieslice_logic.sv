@@ -81,6 +81,7 @@ module sieslice_logic
     logic [5:0]  early;
     logic [5:0]  late;
     logic [5:0]  cdr_code;
+    logic [5:0]  cdr_mean_code;
     logic        cdr_locked;
     logic        no_transitions;
     logic [15:0] balance;
@@ -110,6 +111,7 @@ module sieslice_logic
         .lock_updates   (settings.lock_updates),
         .min_votes      (settings.min_votes),
         .code           (cdr_code),
+        .mean_code      (cdr_mean_code),
         .locked         (cdr_locked),
         .no_transitions (no_transitions),
         .balance        (balance),
@@ -117,8 +119,11 @@ module sieslice_logic
     );
 
     // PRBS7 checker
+    logic        clear_errors;
     logic       prbs_locked;
+    logic       prbs_settled;
     logic       prbs_hold;
+    logic       prbs_restart;
     logic       word_error;
     logic [3:0] sampler_error;
     logic [15:0] bit_errors;
@@ -129,9 +134,11 @@ module sieslice_logic
         .rst_n         (w_rst_n),
         .data_word     (data_word),
         .hold          (prbs_hold),
-        .clear         (pulses.clear_errors),
+        .clear         (clear_errors),
+        .restart       (prbs_restart),
         .lock_words    (settings.lock_words),
         .locked        (prbs_locked),
+        .settled       (prbs_settled),
         .word_error    (word_error),
         .sampler_error (sampler_error),
         .bit_errors    (bit_errors),
@@ -174,7 +181,7 @@ module sieslice_logic
         .clk           (wclk),
         .rst_n         (w_rst_n),
         .run           (tap_run),
-        .start_code    (cdr_code),
+        .start_code    (cdr_mean_code),
         .word_error    (word_error),
         .latency_words (settings.latency_words),
         .probe_words   (settings.probe_words),
@@ -241,7 +248,8 @@ module sieslice_logic
         .tap_done           (tap_done),
         .tap_no_eye         (no_eye),
         .centre_done        (centre_done),
-        .prbs_locked        (prbs_locked),
+        .prbs_settled       (prbs_settled),
+        .latency_words      (settings.latency_words),
         .cal_run            (cal_run),
         .cdr_run            (cdr_run),
         .cdr_freeze         (cdr_freeze),
@@ -249,6 +257,7 @@ module sieslice_logic
         .tap_valid          (tap_valid),
         .centre_run         (centre_run),
         .prbs_hold          (prbs_hold),
+        .prbs_restart       (prbs_restart),
         .state              (state),
         .code               (code),
         .busy               (busy),
@@ -259,6 +268,9 @@ module sieslice_logic
         .fail_mask          (fail_mask),
         .took               (took)
     );
+
+    // the error counters restart at lock after training
+    assign clear_errors = pulses.clear_errors || (state == ST_PRBS && prbs_settled && !waiting);
 
     // trained codes: the tap search's once it runs, taps at zero in calibration
     logic [5:0]  trained_pi_code;
@@ -273,11 +285,12 @@ module sieslice_logic
         for (int k = 0; k < 4; k++) trained_trim[12*k +: 6] = centred_trim[6*k +: 6];
     end
 
-    // outputs, or the forced codes
+    // Outputs, or the forced codes. Calibration overrides the forced taps
+    // and trims: it needs the taps at zero and its own trims.
     assign pi_code = settings.force_codes ? settings.force_pi_code : trained_pi_code;
-    assign dtap    = settings.force_codes ? settings.force_dtap    : trained_tap;
-    assign etap    = settings.force_codes ? settings.force_etap    : trained_tap;
-    assign trim    = settings.force_codes ? settings.force_trim    : trained_trim;
+    assign dtap    = (settings.force_codes && !cal) ? settings.force_dtap : trained_tap;
+    assign etap    = (settings.force_codes && !cal) ? settings.force_etap : trained_tap;
+    assign trim    = (settings.force_codes && !cal) ? settings.force_trim : trained_trim;
 
     // report for the registers
     always_comb begin

@@ -18,7 +18,8 @@ module train_seq
     input  logic       tap_done,
     input  logic       tap_no_eye,
     input  logic       centre_done,
-    input  logic       prbs_locked,
+    input  logic       prbs_settled,
+    input  logic [3:0] latency_words,
     output logic       cal_run,
     output logic       cdr_run,
     output logic       cdr_freeze,
@@ -26,6 +27,7 @@ module train_seq
     output logic       tap_valid,
     output logic       centre_run,
     output logic       prbs_hold,
+    output logic       prbs_restart,
     output state_t     state,
     output code_t      code,
     output logic       busy,
@@ -84,7 +86,7 @@ module train_seq
             end
             ST_PRBS: begin
                 step       = 3'(STEP_PRBS);
-                passed     = prbs_locked;
+                passed     = prbs_settled;
                 failure    = CODE_NO_LOCK;
                 next_state = ST_DONE;
             end
@@ -103,6 +105,9 @@ module train_seq
     assign tap_run    = (state == ST_TAP);
     assign centre_run = (state == ST_CENTRE);
     assign prbs_hold  = (state == ST_TAP) || (state == ST_CENTRE);
+
+    // PRBS7 lock counts clean words only once the final codes reach the words
+    assign prbs_restart = (state != ST_PRBS) || (count < TIMEOUT_BITS'(latency_words));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

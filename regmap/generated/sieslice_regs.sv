@@ -993,7 +993,7 @@ module sieslice_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.cdr_cfg.integral_shift.value <= 4'h6;
+            field_storage.cdr_cfg.integral_shift.value <= 4'h8;
         end else begin
             if(field_combo.cdr_cfg.integral_shift.load_next) begin
                 field_storage.cdr_cfg.integral_shift.value <= field_combo.cdr_cfg.integral_shift.next;

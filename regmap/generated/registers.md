@@ -276,7 +276,7 @@ Don't override. Generated from: sieslice_regs
 |-----|--------------|------|-----|----|
 | 3:0 | update_words |  rw  | 0x8 |  — |
 | 7:4 | latency_words|  rw  | 0x4 |  — |
-| 11:8|integral_shift|  rw  | 0x6 |  — |
+| 11:8|integral_shift|  rw  | 0x8 |  — |
 |15:12| lock_updates |  rw  | 0x8 |  — |
 |23:16|   min_votes  |  rw  | 0x10|  — |
 
