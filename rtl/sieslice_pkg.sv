@@ -4,25 +4,25 @@ package sieslice_pkg;
 
     // sequencer states
     typedef enum logic [3:0] {
-        ST_IDLE   = 4'd0,
-        ST_CAL    = 4'd1,
-        ST_CDR    = 4'd2,
-        ST_TAP    = 4'd3,
-        ST_CENTRE = 4'd4,
-        ST_PRBS   = 4'd5,
-        ST_DONE   = 4'd6,
-        ST_FAILED = 4'd7
+        ST_IDLE   = 4'd0,    // after reset, waiting for start
+        ST_CAL    = 4'd1,    // offset calibration
+        ST_CDR    = 4'd2,    // clock recovery lock
+        ST_TAP    = 4'd3,    // tap search, loop frozen
+        ST_CENTRE = 4'd4,    // data sampler centring
+        ST_PRBS   = 4'd5,    // settle and PRBS7 lock
+        ST_DONE   = 4'd6,    // trained, or calibrated in cal_only
+        ST_FAILED = 4'd7     // stopped: see code and failed_state
     } state_t;
 
     // status codes
     typedef enum logic [3:0] {
-        CODE_OK             = 4'd0,
-        CODE_TIMEOUT        = 4'd1,
-        CODE_CAL_FAILED     = 4'd2,
-        CODE_NO_TRANSITIONS = 4'd3,
-        CODE_NO_EYE         = 4'd4,
-        CODE_NO_LOCK        = 4'd5,
-        CODE_ABORTED        = 4'd6
+        CODE_OK             = 4'd0,    // running or passed
+        CODE_TIMEOUT        = 4'd1,    // the step passed its time-out
+        CODE_CAL_FAILED     = 4'd2,    // calibration timed out: samplers in fail_mask
+        CODE_NO_TRANSITIONS = 4'd3,    // a loop window held fewer than min_votes votes
+        CODE_NO_EYE         = 4'd4,    // no error-free code at any tap
+        CODE_NO_LOCK        = 4'd5,    // no PRBS7 lock within the time-out
+        CODE_ABORTED        = 4'd6     // stopped by abort
     } code_t;
 
     // training steps, in order

@@ -9,6 +9,8 @@ UNITS = [
     ("bbpd", "unit_bbpd"),
     ("cdr_loop", "unit_cdr_loop"),
     ("prbs7_chk", "unit_prbs7_chk"),
+    ("dfe_search", "unit_dfe_search"),
+    ("vcentre", "unit_vcentre"),
     ("train_seq", "unit_train_seq"),
     ("regs_cdc", "unit_regs_cdc"),
     ("sieslice_logic", "unit_top"),
