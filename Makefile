@@ -79,8 +79,9 @@ bathtub: venv
 channel: venv
 	$(PYTHON) benches/channel.py report
 
+# the logic's tests run apart (make rtl-test): they build on Verilator
 test: netlists venv
-	$(PYTHON) -m pytest -q -n 8 tests
+	$(PYTHON) -m pytest -q -n 8 tests --ignore=tests/logic
 
 signoff: netlists venv
 	signoff run signoff/sieslice.toml

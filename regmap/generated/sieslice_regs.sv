@@ -671,7 +671,7 @@ module sieslice_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.cal_cfg.settle_words.value <= 8'h4;
+            field_storage.cal_cfg.settle_words.value <= 8'h5;
         end else begin
             if(field_combo.cal_cfg.settle_words.load_next) begin
                 field_storage.cal_cfg.settle_words.value <= field_combo.cal_cfg.settle_words.next;
@@ -970,7 +970,7 @@ module sieslice_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.cdr_cfg.latency_words.value <= 4'h4;
+            field_storage.cdr_cfg.latency_words.value <= 4'h5;
         end else begin
             if(field_combo.cdr_cfg.latency_words.load_next) begin
                 field_storage.cdr_cfg.latency_words.value <= field_combo.cdr_cfg.latency_words.next;
@@ -1085,7 +1085,7 @@ module sieslice_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.prbs_cfg.probe_words.value <= 8'ha;
+            field_storage.prbs_cfg.probe_words.value <= 8'h8;
         end else begin
             if(field_combo.prbs_cfg.probe_words.load_next) begin
                 field_storage.prbs_cfg.probe_words.value <= field_combo.prbs_cfg.probe_words.next;

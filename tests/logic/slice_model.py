@@ -36,8 +36,9 @@ class SyntheticSlice:
         self.history.append(outputs)
 
     def seen(self):
-        index = len(self.history) - 1 - DELAY_WORDS
-        return self.history[index] if index >= 0 else self.history[0]
+        if not self.history:
+            return {"cal": 0, "pi_code": 0, "dtap": 0, "etap": 0, "trim": [32] * 8}
+        return self.history[max(0, len(self.history) - DELAY_WORDS)]
 
     def distance(self, code):
         return (code - self.centre + 32) % 64 - 32

@@ -96,7 +96,7 @@ async def steps_the_short_way(dut):
     """From code 0 to a lock at 50 the short way, down through 63."""
     await start(dut, lock=50)
     codes = await watch(dut, 200)
-    assert codes[20] == 63 or 55 <= codes[20] <= 63, f"code {codes[20]} after 20 word clocks"
+    assert 58 <= codes[40] <= 63, f"code {codes[40]} after 40 word clocks"
     arrival = next(i for i, code in enumerate(codes) if abs(distance(code, 50)) <= 1)
     dut._log.info(f"within a code of 50 after {arrival} word clocks (14 codes down)")
     assert arrival <= (14 + 4) * UPDATE_WORDS

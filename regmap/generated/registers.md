@@ -146,7 +146,7 @@ Don't override. Generated from: sieslice_regs
 | 3:0 |    votes   |  rw  | 0x3 |  — |
 | 7:4 |  reversals |  rw  | 0x2 |  — |
 | 11:8|dither_steps|  rw  | 0x4 |  — |
-|19:12|settle_words|  rw  | 0x4 |  — |
+|19:12|settle_words|  rw  | 0x5 |  — |
 
 #### votes field
 
@@ -275,7 +275,7 @@ Don't override. Generated from: sieslice_regs
 | Bits|  Identifier  |Access|Reset|Name|
 |-----|--------------|------|-----|----|
 | 3:0 | update_words |  rw  | 0x8 |  — |
-| 7:4 | latency_words|  rw  | 0x4 |  — |
+| 7:4 | latency_words|  rw  | 0x5 |  — |
 | 11:8|integral_shift|  rw  | 0x8 |  — |
 |15:12| lock_updates |  rw  | 0x8 |  — |
 |23:16|   min_votes  |  rw  | 0x10|  — |
@@ -309,7 +309,7 @@ Don't override. Generated from: sieslice_regs
 |Bits| Identifier|Access|Reset|Name|
 |----|-----------|------|-----|----|
 | 7:0| lock_words|  rw  | 0x10|  — |
-|15:8|probe_words|  rw  | 0xA |  — |
+|15:8|probe_words|  rw  | 0x8 |  — |
 
 #### lock_words field
 
