@@ -272,7 +272,9 @@ module sieslice_logic
     // the error counters restart at lock after training
     assign clear_errors = pulses.clear_errors || (state == ST_PRBS && prbs_settled && !waiting);
 
-    // trained codes: the tap search's once it runs, taps at zero in calibration
+    // Trained codes: the tap search's once it runs, taps at zero in
+    // calibration. The edge samplers keep tap code 0, as the model assumes:
+    // the loop locks at tap 0 and is frozen during the search.
     logic [5:0]  trained_pi_code;
     logic [3:0]  trained_tap;
     logic [47:0] trained_trim;
@@ -289,7 +291,7 @@ module sieslice_logic
     // and trims: it needs the taps at zero and its own trims.
     assign pi_code = settings.force_codes ? settings.force_pi_code : trained_pi_code;
     assign dtap    = (settings.force_codes && !cal) ? settings.force_dtap : trained_tap;
-    assign etap    = (settings.force_codes && !cal) ? settings.force_etap : trained_tap;
+    assign etap    = (settings.force_codes && !cal) ? settings.force_etap : 4'd0;
     assign trim    = (settings.force_codes && !cal) ? settings.force_trim : trained_trim;
 
     // report for the registers
