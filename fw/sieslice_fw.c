@@ -214,6 +214,7 @@ int sieslice_read_result(const struct sieslice_bus *bus, struct sieslice_result 
     result->span[1] = FIELD(value, CENTRE, SPAN1);
     result->span[2] = FIELD(value, CENTRE, SPAN2);
     result->span[3] = FIELD(value, CENTRE, SPAN3);
+    result->beyond = FIELD(read32(bus, ADDRESS(centre_flags)), CENTRE_FLAGS, BEYOND);
 
     /* checker */
     value = read32(bus, ADDRESS(prbs_errors));

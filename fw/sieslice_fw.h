@@ -59,6 +59,7 @@ struct sieslice_result {
     uint32_t span[SIESLICE_DATA_SAMPLERS]; /* error-free trim codes of each data sampler */
     uint32_t bit_errors;
     uint32_t word_errors;
+    uint32_t beyond;               /* data samplers whose eye edge lies beyond the trim, bit k for Dk */
     uint32_t polls;                /* status reads of the whole call */
     uint32_t steps_seen;           /* steps passed in step mode */
 };
