@@ -61,9 +61,11 @@ def results(path):
     for case in tree.iter("testcase"):
         failed = case.find("failure") is not None or case.find("error") is not None
         skipped = case.find("skipped") is not None
+        properties = {p.get("name"): p.get("value") for p in case.iter("property")}
+        scale = {"ns": 1e-3, "ps": 1e-6, "us": 1.0}.get(properties.get("sim_time_unit"), float("nan"))
         outcome[case.get("name")] = {"passed": not failed and not skipped,
                                      "seconds": float(case.get("time", "nan")),
-                                     "sim_us": float(case.get("sim_time_ns", "nan")) * 1e-3}
+                                     "sim_us": float(properties.get("sim_time_duration", "nan")) * scale}
     return outcome
 
 
@@ -92,8 +94,9 @@ def run_cocotb(out, library, cases):
     xml = os.path.join(out, "results.xml")
     if os.path.exists(xml):
         os.remove(xml)
-    environment = {"SIESLICE_LOGIC_OUT": out, "SIESLICE_FW_LIBRARY": library,
-                   "PYTHONPATH": os.pathsep.join([TB, ROOT, os.environ.get("PYTHONPATH", "")])}
+    environment = {"SIESLICE_LOGIC_OUT": out, "SIESLICE_FW_LIBRARY": library}
+    # The runner hands the simulator this process's sys.path as PYTHONPATH.
+    sys.path[:0] = [TB, ROOT]
     runner.test(test_module="test_logic", hdl_toplevel=TOP, build_dir=build, test_dir=out,
                 results_xml=xml, extra_env=environment, testcase=cases)
     return xml

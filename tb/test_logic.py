@@ -48,6 +48,7 @@ OUT_OF_RANGE_MV = 120.0      # beyond the trim's 86 mV
 C = header_constants()
 STATUS, CTRL = 0x08, 0x04
 LOCKED_BIT = 1 << 10
+DONE_BIT = 1 << 9
 START_BIT = 1
 
 
@@ -123,10 +124,12 @@ class Slice:
     def stop_word_clock(self):
         for clock in self.clocks[:2]:
             clock.stop()
+        self.clocks = self.clocks[2:]
 
     def stop(self):
         for clock in self.clocks:
             clock.stop()
+        self.clocks = []
 
     async def drive(self):
         """A new word of the model a word clock, on the ck2 cycles after the wclk edge.
@@ -157,7 +160,8 @@ class Slice:
         if address == STATUS:
             now = get_sim_time("ps")
             self.status_reads.append((now, value))
-            if value & LOCKED_BIT and self.lock_ps is None:
+            # The checker runs in every step: training has locked when the sequencer is done.
+            if value & LOCKED_BIT and value & DONE_BIT and self.lock_ps is None:
                 self.lock_ps = now
         return value
 
@@ -272,49 +276,47 @@ async def check_locked_run(sim, fw, checks):
 
 
 def centring(sim, calibrated_trims, beyond, checks):
-    """Each data sampler's threshold against its eye's vertical centre, after centring and at the calibrated trims.
+    """Each data sampler's threshold against where the centring must set it.
 
-    Where the model puts an eye edge beyond what the trim reaches, the
-    centring can find one edge only: that sampler must be reported beyond
-    and its threshold must have moved toward the centre.  A sampler with
-    both edges in reach must end within CENTRE_LIMIT_MV of its centre.
+    That is midway between the two eye edges, or where an edge lies beyond
+    what the trim reaches, midway between the other edge and that end of
+    the trim range; such a sampler must be reported beyond.  Every figure
+    is in mV at the summer input, from the model at the trained codes.
     """
     model = sim.model
     codes = model.applied
     centre, height = model.eye_centres(codes)
-    trained = model.thresholds_mv(codes)[0::2] - centre
+    threshold = model.thresholds_mv(codes)[0::2]
     calibrated = Codes(codes.pi_code, codes.dtap, codes.etap, tuple(calibrated_trims), codes.cal)
-    before = model.thresholds_mv(calibrated)[0::2] - centre
+    before = model.thresholds_mv(calibrated)[0::2]
 
-    # the trim's reach at the trained taps, one code of guard
-    ends = []
-    for code in (0, 63):
-        ends.append(model.thresholds_mv(Codes(codes.pi_code, codes.dtap, codes.etap, (code,) * SAMPLERS, 0))[0::2])
+    # the trim's reach at the trained taps
+    ends = [model.thresholds_mv(Codes(codes.pi_code, codes.dtap, codes.etap, (code,) * SAMPLERS, 0))[0::2]
+            for code in (0, 63)]
     low_edge, high_edge = centre - height / 2, centre + height / 2
+    target = (np.maximum(low_edge, ends[0]) + np.minimum(high_edge, ends[1])) / 2
     guard = model.trim_mv_per_code
-    inside = (low_edge > ends[0] + guard) & (high_edge < ends[1] - guard)
     outside = (low_edge < ends[0] - guard) | (high_edge > ends[1] + guard)
+    inside = (low_edge > ends[0] + guard) & (high_edge < ends[1] - guard)
 
-    sim.record["eye_height_mv"] = [round(x, 2) for x in height]
-    sim.record["eye_centre_mv"] = [round(x, 2) for x in centre]
-    sim.record["threshold_from_centre_mv"] = [round(x, 2) for x in trained]
-    sim.record["threshold_from_centre_calibrated_mv"] = [round(x, 2) for x in before]
-    sim.record["edges_in_reach"] = [bool(x) for x in inside]
+    sim.record["eye_centre_mv"] = [round(float(x), 2) for x in centre]
+    sim.record["eye_height_mv"] = [round(float(x), 2) for x in height]
+    sim.record["trim_reach_mv"] = [[round(float(a), 2), round(float(b), 2)] for a, b in zip(*ends)]
+    sim.record["target_mv"] = [round(float(x), 2) for x in target]
+    sim.record["threshold_mv"] = [round(float(x), 2) for x in threshold]
+    sim.record["threshold_calibrated_mv"] = [round(float(x), 2) for x in before]
     sim.record["beyond"] = beyond
-    cocotb.log.info(f"{sim.name}: eye heights {sim.record['eye_height_mv']} mV, centres {sim.record['eye_centre_mv']} mV; "
-                    f"thresholds from the centres {sim.record['threshold_from_centre_mv']} mV after centring, "
-                    f"{sim.record['threshold_from_centre_calibrated_mv']} mV at the calibrated trims; "
-                    f"both edges in the trim's reach {sim.record['edges_in_reach']}, reported beyond 0b{beyond:04b}")
+    cocotb.log.info(f"{sim.name}: eye centres {sim.record['eye_centre_mv']} mV, heights {sim.record['eye_height_mv']} mV, "
+                    f"trim reach {sim.record['trim_reach_mv']} mV; targets {sim.record['target_mv']} mV, "
+                    f"thresholds {sim.record['threshold_mv']} mV after centring, "
+                    f"{sim.record['threshold_calibrated_mv']} mV at the calibrated trims; reported beyond 0b{beyond:04b}")
     for k in range(DATA_SAMPLERS):
         reported = bool(beyond >> k & 1)
-        if inside[k]:
-            checks.append((f"D{k} centred within {CENTRE_LIMIT_MV:.1f} mV", abs(trained[k]) <= CENTRE_LIMIT_MV))
+        checks.append((f"D{k} within {CENTRE_LIMIT_MV:.1f} mV of its target", abs(threshold[k] - target[k]) <= CENTRE_LIMIT_MV))
+        if outside[k]:
+            checks.append((f"D{k} reported beyond", reported))
+        elif inside[k]:
             checks.append((f"D{k} not reported beyond", not reported))
-        else:
-            moved = abs(trained[k]) <= CENTRE_LIMIT_MV or abs(trained[k]) < abs(before[k])
-            checks.append((f"D{k} moved toward its centre", moved))
-            if outside[k]:
-                checks.append((f"D{k} reported beyond", reported))
 
 
 def judge(sim, checks):

@@ -12,11 +12,13 @@ import logic  # noqa: E402
 RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
 <testsuites name="results">
   <testsuite name="all" package="all" tests="3" failures="1">
-    <testcase name="train_tt" classname="test_logic" time="12.5" sim_time_ns="8000.0"/>
-    <testcase name="stuck_0" classname="test_logic" time="3.0" sim_time_ns="2500.0">
+    <testcase name="train_tt" classname="test_logic" time="12.5"><properties>
+      <property name="sim_time_unit" value="ns" /><property name="sim_time_duration" value="8000.0" />
+    </properties></testcase>
+    <testcase name="stuck_0" classname="test_logic" time="3.0">
       <failure message="stuck_0: failed ['never locked']"/>
     </testcase>
-    <testcase name="word_clock_stopped" classname="test_logic" time="1.0" sim_time_ns="900.0">
+    <testcase name="word_clock_stopped" classname="test_logic" time="1.0">
       <skipped/>
     </testcase>
   </testsuite>
