@@ -19,6 +19,7 @@ from apb import Apb, ApbError  # noqa: E402
 from firmware import ERRORS, LIBRARY, STEP_NAMES, Firmware, header_constants  # noqa: E402
 from lane_model import (DATA_SAMPLERS, SAMPLERS, TRIM_MV_PER_CODE, Codes, LaneModel,  # noqa: E402
                         errors_at_best_alignment, word_votes, worst_skew)
+from model.cdr import Trainer, tap_search  # noqa: E402
 
 ROOT = os.path.dirname(TB)
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -62,8 +63,10 @@ def code_name(value):
     return names.get(value, str(value))
 
 
-# the model's worst aggressor phase at each corner, found once a simulation
+# the model's worst aggressor phase at each corner, found once a simulation,
+# and the tap each corner's training chose
 _worst = {}
+_trained_tap = {}
 
 
 def corner_model(corner, **parameters):
@@ -351,6 +354,8 @@ async def train_corner(dut, corner, name=None, **parameters):
     sim.write_steps(result)
     checks.append(("trained to done", result.error == 0 and result.state == C["ST_DONE"]))
     checks.append(("every step reported its time", all(result.took)))
+    if result.error == 0 and name is None:
+        _trained_tap[corner] = result.dtap
     lock = sim.lock_us()
     sim.record["sequencer_us"] = sum(result.took) * WORD_US
     cocotb.log.info(f"{sim.name}: PRBS7 lock {lock} us after reset release "
@@ -382,6 +387,34 @@ async def train_ff(dut):
     sim, result, checks = await train_corner(dut, "ff")
     sim.stop()
     judge(sim, checks)
+
+
+# the tap search against the model's (F4)
+@cocotb.test()
+async def tap_choice(dut):
+    """Each corner's trained tap gives a 1e-12 timing eye within one interpolator code of the model's best tap."""
+    record = {"case": "tap_choice"}
+    checks = []
+    for corner in ("tt", "ss", "ff"):
+        if corner not in _trained_tap:
+            checks.append((f"{corner} trained", False))
+            continue
+        model = corner_model(corner)
+        choice = tap_search(Trainer(model.lane, model.skew_ui), model.char.sigma_v)
+        tap = _trained_tap[corner]
+        step_ps = float(np.mean(np.diff(model.char.code_ps)))
+        loss = float(choice.width_ps - choice.widths_ps[tap])
+        record[corner] = {"rtl_tap": tap, "model_tap": choice.tap, "width_ps": round(float(choice.widths_ps[tap]), 2),
+                          "best_width_ps": round(float(choice.width_ps), 2), "code_ps": round(step_ps, 3)}
+        cocotb.log.info(f"tap_choice: {corner}: the RTL's tap {tap} gives a 1e-12 timing eye of "
+                        f"{choice.widths_ps[tap]:.1f} ps, the model's tap {choice.tap} {choice.width_ps:.1f} ps")
+        checks.append((f"{corner}: tap {tap} within {step_ps:.2f} ps of the best timing eye", loss <= step_ps))
+    record["checks"] = {name: bool(passed) for name, passed in checks}
+    os.makedirs(os.path.join(OUT, "cases"), exist_ok=True)
+    with open(os.path.join(OUT, "cases", "tap_choice.json"), "w") as f:
+        json.dump(record, f, indent=1)
+    failed = [name for name, passed in checks if not passed]
+    assert not failed, f"tap_choice: failed {failed}"
 
 
 # the loop held in lock (F7)

@@ -30,7 +30,7 @@ def test_every_case_of_the_module_is_found():
     cases = logic.cocotb_cases()
     print(f"{len(cases)} cases: {cases}")
     for name in ("train_tt", "train_ss", "train_ff", "cal_one_out_of_range", "stuck_0", "stuck_1",
-                 "code_range_in_lock", "recalibration_with_taps", "split_rails_up", "tap_pair_offset",
+                 "code_range_in_lock", "recalibration_with_taps", "split_rails_up", "tap_pair_offset", "tap_choice",
                  "word_clock_stopped"):
         assert name in cases
     assert len(set(cases)) == len(cases)
