@@ -88,21 +88,21 @@ module cdr_loop (
         if (step < -3'sd1) step = -3'sd1;
     end
 
-    // lock: the code stays within one code of its reference
-    logic [5:0]        reference;
-    logic signed [5:0] distance;
-    logic [3:0]        run_updates;
-    logic [5:0]        code_next;
-
-    assign code_next = code + 6'(step);
-    assign distance  = $signed(code_next - reference);
-
-    // mean of the code in lock, six fraction bits, modulo 64 codes
+    // mean of the code, six fraction bits, modulo 64 codes
     logic [11:0]        mean;
     logic signed [11:0] mean_error;
+    logic [5:0]         code_next;
 
+    assign code_next  = code + 6'(step);
     assign mean_error = $signed({code_next, 6'd0} - mean);
     assign mean_code  = 6'((mean + 12'd32) >> 6);
+
+    // Lock: the code stays within one code of the mean. A code that leaves
+    // it restarts the mean there, so a ramp never locks.
+    logic signed [5:0] distance;
+    logic [3:0]        run_updates;
+
+    assign distance = $signed(code_next - mean_code);
 
     // loop
     logic frozen;
@@ -116,7 +116,6 @@ module cdr_loop (
             fraction       <= '0;
             code           <= '0;
             mean           <= '0;
-            reference      <= '0;
             run_updates    <= '0;
             locked         <= 1'b0;
             frozen         <= 1'b0;
@@ -130,7 +129,6 @@ module cdr_loop (
             integral       <= '0;
             fraction       <= '0;
             mean           <= {code, 6'd0};
-            reference      <= code;
             run_updates    <= '0;
             locked         <= 1'b0;
             frozen         <= 1'b0;
@@ -163,7 +161,6 @@ module cdr_loop (
                     if (run_updates != 4'hF) run_updates <= run_updates + 4'd1;
                     if (run_updates + 4'd1 >= lock_updates) locked <= 1'b1;
                 end else begin
-                    reference   <= code_next;
                     mean        <= {code_next, 6'd0};
                     run_updates <= '0;
                     locked      <= 1'b0;

@@ -19,11 +19,13 @@ async def start(dut):
     await reset([dut.rst_n], dut.clk)
 
 
-async def apply(dut, word, clear=0):
+async def apply(dut, word, clear=0, hold=None):
     """One word in; the checker's outputs after it."""
     await FallingEdge(dut.clk)
     dut.data_word.value = word
     dut.clear.value = clear
+    if hold is not None:
+        dut.hold.value = hold
     await RisingEdge(dut.clk)
     await ReadOnly()
     return {name: int(getattr(dut, name).value)
@@ -97,16 +99,14 @@ async def hold_keeps_lock(dut):
     sequence = words(150)
     for word in sequence[:30]:
         await apply(dut, word)
-    dut.hold.value = 1
     for word in sequence[30:60]:
-        out = await apply(dut, word ^ 0x0F0F0F0F)
+        out = await apply(dut, word ^ 0x0F0F0F0F, hold=1)
     assert out["locked"] == 1
     for word in sequence[60:80]:
         out = await apply(dut, word)
     assert out["locked"] == 1 and out["sampler_error"] == 0
     dut._log.info("held through 30 errored words, clean after")
-    dut.hold.value = 0
-    out = await apply(dut, sequence[80] ^ 0x0F0F0F0F)
+    out = await apply(dut, sequence[80] ^ 0x0F0F0F0F, hold=0)
     assert out["locked"] == 0
     dut._log.info("released: 16 wrong bits in a word drop the lock")
 
