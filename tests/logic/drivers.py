@@ -74,6 +74,10 @@ class Apb:
         dut.pprot.value = 0
 
     async def _transfer(self, address, write, data=0):
+        # Requests change and pready is read on the falling edge: in Verilator
+        # a signal read just after a rising edge already shows that edge's
+        # register updates, and this block starts a transfer whenever psel is
+        # high and it is idle.
         dut = self.dut
         await FallingEdge(dut.pclk)
         dut.psel.value = 1
@@ -85,17 +89,19 @@ class Apb:
         await FallingEdge(dut.pclk)
         dut.penable.value = 1
         for _ in range(self.limit):
-            await RisingEdge(dut.pclk)
             await ReadOnly()
             if int(dut.pready.value):
-                value = int(dut.prdata.value)
-                error = int(dut.pslverr.value)
-                await FallingEdge(dut.pclk)
-                dut.psel.value = 0
-                dut.penable.value = 0
-                assert not error, f"APB error at 0x{address:02x}"
-                return value
-        raise AssertionError(f"APB transfer at 0x{address:02x} got no pready in {self.limit} clocks")
+                break
+            await FallingEdge(dut.pclk)
+        else:
+            raise AssertionError(f"APB transfer at 0x{address:02x} got no pready in {self.limit} clocks")
+        value = int(dut.prdata.value)
+        error = int(dut.pslverr.value)
+        await RisingEdge(dut.pclk)
+        dut.psel.value = 0
+        dut.penable.value = 0
+        assert not error, f"APB error at 0x{address:02x}"
+        return value
 
     async def write(self, address, data):
         await self._transfer(address, True, data)

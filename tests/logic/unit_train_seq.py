@@ -202,6 +202,7 @@ async def abort_and_cal_only(dut):
     dut._log.info(f"aborted: {s}")
     assert s["state"] == P["ST_FAILED"] and s["code"] == P["CODE_ABORTED"] and s["failed_state"] == P["ST_TAP"]
     blocks.words = {"cal": 10}
+    await FallingEdge(dut.clk)
     dut.cal_only.value = 1
     await pulse(dut, dut.start)
     await settle(dut)
