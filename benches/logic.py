@@ -172,7 +172,8 @@ def main():
         listed = name in misses
         status = "pass" if entry["passed"] else ("known miss" if listed else "FAIL")
         note = entry.get("note", "")
-        say(f"# case {name}: {status}, {entry['seconds']:.1f} s wall, {entry['sim_us']:.2f} us simulated"
+        simulated = "" if entry["sim_us"] != entry["sim_us"] else f", {entry['sim_us']:.2f} us simulated"
+        say(f"# case {name}: {status}, {entry['seconds']:.1f} s wall{simulated}"
             + (f" ({note})" if note else "") + (f"; listed: {misses[name]}" if listed else ""))
         if not entry["passed"] and not listed:
             failures.append(name)
