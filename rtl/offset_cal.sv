@@ -30,6 +30,19 @@ module offset_cal (
     logic [7:0][3:0] ones;
     logic [7:0][3:0] reversal_count;
     logic [7:0][1:0] way;
+    logic [7:0][5:0] lowest;
+    logic [7:0][5:0] highest;
+
+    // the code after this dithering step, within the range
+    logic [7:0][5:0] dithered;
+
+    always_comb begin
+        for (int j = 0; j < 8; j++) begin
+            dithered[j] = code[j];
+            if (majority[j] && code[j] != 6'd63) dithered[j] = code[j] + 6'd1;
+            if (!majority[j] && code[j] != 6'd0) dithered[j] = code[j] - 6'd1;
+        end
+    end
 
     // each sampler's eight decisions of the word, oldest first
     logic [7:0][7:0] decision_bits;
@@ -85,6 +98,8 @@ module offset_cal (
             ones           <= '0;
             reversal_count <= '0;
             way            <= '0;
+            lowest         <= '0;
+            highest        <= '0;
             nulled         <= '0;
         end else if (!run) begin
             phase <= IDLE;
@@ -129,6 +144,10 @@ module offset_cal (
                                 dithering      <= 1'b1;
                                 reversal_count <= '0;
                                 way            <= '0;
+                                for (int j = 0; j < 8; j++) begin
+                                    lowest[j]  <= majority[j] ? trial[j] : code[j];
+                                    highest[j] <= majority[j] ? trial[j] : code[j];
+                                end
                             end else begin
                                 bit_index <= bit_index - 3'd1;
                             end
@@ -136,20 +155,28 @@ module offset_cal (
                             // one code up after ones, down after zeros, within the range
                             for (int j = 0; j < 8; j++) begin
                                 if (!nulled[j]) begin
-                                    if (majority[j] && code[j] != 6'd63) code[j] <= code[j] + 6'd1;
-                                    if (!majority[j] && code[j] != 6'd0) code[j] <= code[j] - 6'd1;
+                                    code[j] <= dithered[j];
+                                    if (dithered[j] < lowest[j])  lowest[j]  <= dithered[j];
+                                    if (dithered[j] > highest[j]) highest[j] <= dithered[j];
                                     way[j] <= majority[j] ? 2'b01 : 2'b10;
                                     if ((way[j] == 2'b01 && !majority[j]) || (way[j] == 2'b10 && majority[j]))
                                         reversal_count[j] <= reversal_count[j] + 4'd1;
                                 end
                             end
                             if (dither_count + 4'd1 >= dither_steps) begin
-                                // end of a round: samplers that reversed enough are nulled
+                                // Round end: a sampler that reversed enough is nulled and
+                                // goes to the middle of the codes it dithered over, the
+                                // last code being one end of them.
                                 dither_count   <= '0;
                                 reversal_count <= '0;
                                 way            <= '0;
                                 for (int j = 0; j < 8; j++) begin
-                                    if (reversal_count_next(j) >= reversals) nulled[j] <= 1'b1;
+                                    if (!nulled[j] && reversal_count_next(j) >= reversals) begin
+                                        nulled[j] <= 1'b1;
+                                        code[j]   <= 6'((7'(lower(j)) + 7'(upper(j))) >> 1);
+                                    end
+                                    lowest[j]  <= dithered[j];
+                                    highest[j] <= dithered[j];
                                 end
                                 if ((nulled | nulled_now()) == 8'hFF) phase <= FINISHED;
                             end else begin
@@ -171,6 +198,15 @@ module offset_cal (
         logic reversed;
         reversed = (way[j] == 2'b01 && !majority[j]) || (way[j] == 2'b10 && majority[j]);
         return reversal_count[j] + (reversed ? 4'd1 : 4'd0);
+    endfunction
+
+    // the codes dithered over this round, this step's included
+    function automatic logic [5:0] lower(int j);
+        return (dithered[j] < lowest[j]) ? dithered[j] : lowest[j];
+    endfunction
+
+    function automatic logic [5:0] upper(int j);
+        return (dithered[j] > highest[j]) ? dithered[j] : highest[j];
     endfunction
 
     // samplers that reach their reversals at this step

@@ -13,22 +13,23 @@ class SyntheticSlice:
     """Decides 32 data and 32 edge bits a word from the logic's outputs.
 
     Calibration (cal = 1): sampler j decides one when its trim is below
-    flips[j] (plus Gaussian noise of cal_noise codes).  Data: PRBS7; a data
-    bit is wrong (at random) when the interpolator code is more than the
-    tap's half-eye from the eye centre, or the sampler's trim more than
-    vertical codes from its centre (flips + shift).  Edge samplers vote by the
-    code's distance from the centre, with edge_noise codes of jitter."""
+    flips[j] (plus Gaussian noise of cal_noise codes).  Data: PRBS7, sampled
+    at the interpolator code's distance from the eye centre (32 codes a UI)
+    with Gaussian jitter that grows by tap_slope codes a tap code away from
+    best_tap; a data bit is random when its sampler's trim is more than
+    vertical codes from its centre (flips + shift).  Edge samplers sample
+    half a UI later with edge_noise codes of jitter; stuck data is stuck at
+    every code."""
 
-    def __init__(self, flips, shift=(0, 0, 0, 0), centre=23, best_tap=6, half_eye=10.0,
-                 tap_slope=1.5, vertical=12.0, cal_noise=0.4, edge_noise=1.5, stuck=None, seed=5):
+    def __init__(self, flips, shift=(0, 0, 0, 0), centre=23, best_tap=6, jitter=1.5,
+                 tap_slope=0.6, vertical=12.0, cal_noise=0.4, edge_noise=1.5, stuck=None, seed=5):
         self.flips, self.shift = list(flips), list(shift)
-        self.centre, self.best_tap, self.half_eye = centre, best_tap, half_eye
+        self.centre, self.best_tap, self.jitter = centre, best_tap, jitter
         self.tap_slope, self.vertical = tap_slope, vertical
         self.cal_noise, self.edge_noise, self.stuck = cal_noise, edge_noise, stuck
         self.rng = random.Random(seed)
         self.sequence = prbs7(127)
         self.position = 0
-        self.last_bit = 0
         self.history = []
 
     def record(self, outputs):
@@ -48,27 +49,31 @@ class SyntheticSlice:
         out = self.seen()
         if out["cal"]:
             return self._calibration(out["trim"])
-        bits = []
-        for _ in range(WORD + 1):
-            bits.append(self.sequence[self.position % 127])
-            self.position += 1
-        self.position -= 1
         if self.stuck is not None:
-            bits = [self.stuck] * (WORD + 1)
-        offset = self.distance(out["pi_code"])
-        half = self.half_eye - self.tap_slope * abs(out["dtap"] - self.best_tap)
+            level = 0xFFFFFFFF if self.stuck else 0
+            return level, level
+
+        # Bit j of this word is centred at time j (UI); the data samplers sit
+        # t after the bit centres and the edge samplers half a UI later.
+        # Sixty-four codes are two UI.
+        t = self.distance(out["pi_code"]) / 32.0
+        jitter = (self.jitter + self.tap_slope * abs(out["dtap"] - self.best_tap)) / 32.0
+
+        def bit(j):
+            return self.sequence[(self.position + j) % 127]
+
         data = edge = 0
         for i in range(WORD):
             k = i % 4
+            x = i + t + self.rng.gauss(0, jitter)
             vertical = out["trim"][2 * k] - (self.flips[2 * k] + self.shift[k])
-            bit = bits[i]
-            if abs(offset) > half or abs(vertical) > self.vertical:
-                bit = self.rng.randint(0, 1)
-            data |= bit << i
-            # edge between bits i and i+1: before the crossing when the code is early
-            early = self.rng.random() < 0.5 * math.erfc(offset / (self.edge_noise * math.sqrt(2)))
-            edge_bit = bits[i] if early else bits[i + 1]
-            edge |= edge_bit << i
+            value = bit(math.floor(x + 0.5))
+            if abs(vertical) > self.vertical:
+                value = self.rng.randint(0, 1)
+            data |= value << i
+            crossing = i + 0.5 + t + self.rng.gauss(0, self.edge_noise / 32.0)
+            edge |= bit(math.floor(crossing + 0.5)) << i
+        self.position += WORD
         return data, edge
 
     def _calibration(self, trims):

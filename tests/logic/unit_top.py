@@ -176,12 +176,12 @@ async def whole_training(dut):
     spans = [(centre >> (8 * k)) & 63 for k in range(4)]
     total = sum(took)
     dut._log.info(f"status {s}; took {took} = {total} word clocks ({total * 2 / 1000:.2f} us)")
-    dut._log.info(f"pi_code {pi_code} (eye centre 23), dtap {dtap} (best 6), eye codes "
+    dut._log.info(f"pi_code {pi_code} (eye centres 23 and 55), dtap {dtap} (best 6), eye codes "
                   f"{regmap.field('tap_result', 'eye_codes', tap_result)}; data trims {trims[0::2]} "
                   f"against {[round(FLIPS[2 * k] + shift[k], 1) for k in range(4)]}; spans {spans}")
     assert s["state"] == P["ST_DONE"] and s["code"] == P["CODE_OK"] and s["locked"] == 1
     assert total <= 5000
-    assert abs(pi_code - 23) <= 1
+    assert abs((pi_code - 23 + 16) % 32 - 16) <= 1, "the code is off the eye centres, one UI apart"
     assert abs(dtap - 6) <= 1
     for k in range(4):
         assert abs(trims[2 * k] - (FLIPS[2 * k] + shift[k])) <= 1.5, f"D{k} trim {trims[2 * k]}"
