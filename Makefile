@@ -104,6 +104,8 @@ rtl-lint:
 	  echo "lint $$top"; \
 	  verilator --lint-only -Wall rtl/lint.vlt $(RTL_SOURCES) --top-module $$top || exit 1; \
 	done
+	@echo "elaborate sieslice_logic (yosys read_slang)"
+	@yosys -q -p "read_slang $(RTL_SOURCES); hierarchy -top sieslice_logic"
 
 # the logic through Yosys (read_slang), to the generic cell library
 rtl-synth:

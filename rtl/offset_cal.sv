@@ -33,17 +33,6 @@ module offset_cal (
     logic [7:0][5:0] lowest;
     logic [7:0][5:0] highest;
 
-    // the code after this dithering step, within the range
-    logic [7:0][5:0] dithered;
-
-    always_comb begin
-        for (int j = 0; j < 8; j++) begin
-            dithered[j] = code[j];
-            if (majority[j] && code[j] != 6'd63) dithered[j] = code[j] + 6'd1;
-            if (!majority[j] && code[j] != 6'd0) dithered[j] = code[j] - 6'd1;
-        end
-    end
-
     // each sampler's eight decisions of the word, oldest first
     logic [7:0][7:0] decision_bits;
 
@@ -74,6 +63,17 @@ module offset_cal (
         for (int j = 0; j < 8; j++) begin
             ones_next[j] = ones[j] + 4'($countones(decision_bits[j] & take_mask));
             majority[j]  = ({ones_next[j], 1'b0} > {1'b0, needed});
+        end
+    end
+
+    // the code after this dithering step, within the range
+    logic [7:0][5:0] dithered;
+
+    always_comb begin
+        for (int j = 0; j < 8; j++) begin
+            dithered[j] = code[j];
+            if (majority[j] && code[j] != 6'd63) dithered[j] = code[j] + 6'd1;
+            if (!majority[j] && code[j] != 6'd0) dithered[j] = code[j] - 6'd1;
         end
     end
 
