@@ -18,9 +18,6 @@ module vcentre (
 
     typedef enum logic [2:0] {IDLE, WAIT_LOCK, SETTLE, PROBE, FINISHED} phase_t;
 
-    // search at most 32 codes either way
-    localparam logic [6:0] REACH = 7'd32;
-
     phase_t     phase;
     logic       down;
     logic [7:0] count;
@@ -52,14 +49,31 @@ module vcentre (
         end
     end
 
-    // first offsets to try: to the end of the range or REACH
+    // The searches start with the first code past each end of the range
+    // counted as erring, so they reach codes 0 and 63.
     logic [3:0][6:0] up_start;
     logic [3:0][6:0] down_start;
 
     always_comb begin
         for (int s = 0; s < 4; s++) begin
-            up_start[s]   = (7'd64 - 7'(trim_cal[6*s +: 6]) < REACH) ? 7'd64 - 7'(trim_cal[6*s +: 6]) : REACH;
-            down_start[s] = (7'(trim_cal[6*s +: 6]) + 7'd1 < REACH) ? 7'(trim_cal[6*s +: 6]) + 7'd1 : REACH;
+            up_start[s]   = 7'd64 - 7'(trim_cal[6*s +: 6]);
+            down_start[s] = 7'(trim_cal[6*s +: 6]) + 7'd1;
+        end
+    end
+
+    // Edges for the centre: the first erring code, or the end code itself
+    // when no code to the end of the range errs.
+    logic [3:0]      up_beyond;
+    logic [3:0]      down_beyond;
+    logic [3:0][6:0] up_edge;
+    logic [3:0][6:0] down_edge;
+
+    always_comb begin
+        for (int s = 0; s < 4; s++) begin
+            up_beyond[s]   = (up[s] == 7'd64 - 7'(origin[s]));
+            down_beyond[s] = (hi_next[s] == 7'(origin[s]) + 7'd1);
+            up_edge[s]     = up[s] - (up_beyond[s] ? 7'd1 : 7'd0);
+            down_edge[s]   = hi_next[s] - (down_beyond[s] ? 7'd1 : 7'd0);
         end
     end
 
@@ -150,9 +164,10 @@ module vcentre (
                         end else begin
                             // midway between the codes where errors start
                             for (int s = 0; s < 4; s++) begin
-                                centre[s] <= origin[s] + 6'(($signed({1'b0, up[s]}) - $signed({1'b0, hi_next[s]})) >>> 1);
-                                span[s]   <= 6'(up[s] + hi_next[s] - 7'd1);
-                                beyond[s] <= (up[s] == 7'd64 - 7'(origin[s])) || (hi_next[s] == 7'(origin[s]) + 7'd1);
+                                centre[s] <= origin[s] + 6'(($signed({1'b0, up_edge[s]}) - $signed({1'b0, down_edge[s]})) >>> 1);
+                                // all 64 codes error-free reads 63
+                                span[s]   <= (up[s] + hi_next[s] - 7'd1 > 7'd63) ? 6'd63 : 6'(up[s] + hi_next[s] - 7'd1);
+                                beyond[s] <= up_beyond[s] || down_beyond[s];
                             end
                             centred <= 1'b1;
                             phase   <= FINISHED;

@@ -74,9 +74,10 @@ async def centres_each_sampler(dut):
 
 @cocotb.test()
 async def edge_beyond_range(dut):
-    """A sampler whose eye edge lies beyond the trim range is reported."""
+    """A sampler whose eye edge lies beyond the trim range is reported and set
+    midway between its other edge and the end of the range."""
     calibrated = [30, 30, 55, 30]
     centres = [30, 30, 63, 30]
     trims, spans, beyond, _ = await centre(dut, calibrated, centres, half=12)
     assert beyond == 0b0100
-    assert trims[0] == 30 and trims[2] == 57
+    assert trims[0] == 30 and trims[2] == 56, "D2 midway between its lower edge (50) and code 63"
