@@ -199,7 +199,7 @@ def main():
 
     # figures
     say("# logic bench: RTL (Verilator) trained by the C code against the lane model of tests/cases/char_*.json")
-    say("# lock_us: slowest whole training from reset release to the first status read showing PRBS7 lock")
+    say("# lock_us: slowest whole training from reset release to the first status read with the sequencer done and PRBS7 locked (reads about 70 ns apart)")
     locks = {name: records.get(name, {}).get("lock_us") for name in TRAININGS if name in cases}
     for name, value in locks.items():
         if value is not None:
