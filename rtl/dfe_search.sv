@@ -6,6 +6,7 @@ module dfe_search (
     input  logic       run,
     input  logic [5:0] start_code,
     input  logic       word_error,
+    input  logic [5:0] error_bits,
     input  logic [3:0] latency_words,
     input  logic [7:0] probe_words,
     output logic [5:0] pi_code,
@@ -51,6 +52,15 @@ module dfe_search (
     logic       bad;
 
     assign bad     = failed || word_error;
+
+    // Errored bits over this tap's probes: taps with equally wide eyes were
+    // probed at about the same codes, and the one with fewer errors at its
+    // edges has the sharper eye.
+    logic [15:0] tap_errors;
+    logic [15:0] tap_errors_next;
+    logic [15:0] best_errors;
+
+    assign tap_errors_next = (tap_errors > 16'hFFC0) ? 16'hFFFF : tap_errors + 16'(error_bits);
     assign lo_next = bad ? lo : mid;
     assign hi_next = bad ? mid : hi;
     assign width   = 7'(right) + 7'(lo_next) + 7'd1;
@@ -69,6 +79,8 @@ module dfe_search (
             side        <= MIDDLE;
             count       <= '0;
             failed      <= 1'b0;
+            tap_errors  <= '0;
+            best_errors <= '0;
             origin      <= '0;
             lo          <= '0;
             hi          <= HALF;
@@ -96,6 +108,8 @@ module dfe_search (
                     best_tap    <= '0;
                     best_centre <= start_code;
                     best_width  <= '0;
+                    best_errors <= '0;
+                    tap_errors  <= '0;
                     side        <= MIDDLE;
                     count       <= '0;
                     no_eye      <= 1'b0;
@@ -113,7 +127,8 @@ module dfe_search (
                 end
 
                 PROBE: begin
-                    failed <= bad;
+                    failed     <= bad;
+                    tap_errors <= tap_errors_next;
                     if (count + 8'd1 >= probe_words) begin
                         count <= '0;
                         phase <= SETTLE;
@@ -165,22 +180,27 @@ module dfe_search (
     end
 
     // Record this tap's eye and move to the next candidate, or finish at
-    // the widest eye (the first of equal ones).
+    // the widest eye (of equal ones, the one with fewer errored bits).
     task automatic next_candidate(input logic [6:0] eye_width, input logic [5:0] eye_centre);
         logic [3:0] winner;
         logic [5:0] winner_centre;
         logic [6:0] winner_width;
+        logic [15:0] winner_errors;
         winner        = best_tap;
         winner_centre = best_centre;
         winner_width  = best_width;
-        if (eye_width > best_width) begin
+        winner_errors = best_errors;
+        if (eye_width > best_width || (eye_width == best_width && eye_width != 7'd0 && tap_errors_next < best_errors)) begin
             winner        = tap;
             winner_centre = eye_centre;
             winner_width  = eye_width;
+            winner_errors = tap_errors_next;
         end
         best_tap    <= winner;
         best_centre <= winner_centre;
         best_width  <= winner_width;
+        best_errors <= winner_errors;
+        tap_errors  <= '0;
         if (candidate == 3'd3) coarse_best <= winner;
         side      <= MIDDLE;
         candidate <= candidate + 3'd1;

@@ -11,6 +11,7 @@ module prbs7_chk (
     output logic        locked,
     output logic        settled,
     output logic        word_error,
+    output logic [5:0]  error_bits,
     output logic [3:0]  sampler_error,
     output logic [15:0] bit_errors,
     output logic [15:0] word_errors
@@ -112,11 +113,13 @@ module prbs7_chk (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word_error    <= 1'b0;
+            error_bits    <= '0;
             sampler_error <= '0;
             bit_errors    <= '0;
             word_errors   <= '0;
         end else begin
             word_error    <= (syndrome != '0) || flat;
+            error_bits    <= flat ? 6'd32 : 6'($countones(syndrome));
             sampler_error <= by_sampler;
             if (clear) begin
                 bit_errors  <= '0;

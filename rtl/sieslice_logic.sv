@@ -125,6 +125,7 @@ module sieslice_logic
     logic       prbs_hold;
     logic       prbs_restart;
     logic       word_error;
+    logic [5:0] error_bits;
     logic [3:0] sampler_error;
     logic [15:0] bit_errors;
     logic [15:0] word_errors;
@@ -140,6 +141,7 @@ module sieslice_logic
         .locked        (prbs_locked),
         .settled       (prbs_settled),
         .word_error    (word_error),
+        .error_bits    (error_bits),
         .sampler_error (sampler_error),
         .bit_errors    (bit_errors),
         .word_errors   (word_errors)
@@ -183,6 +185,7 @@ module sieslice_logic
         .run           (tap_run),
         .start_code    (cdr_mean_code),
         .word_error    (word_error),
+        .error_bits    (error_bits),
         .latency_words (settings.latency_words),
         .probe_words   (settings.probe_words),
         .pi_code       (tap_code),

@@ -17,10 +17,11 @@ def distance(code, centre):
 
 
 class Eye:
-    """Error-free within half(tap) codes of the centre; errors outside."""
+    """Error-free within half(tap) codes of the centre; outside, errored bits
+    growing by severity(tap) a code."""
 
-    def __init__(self, dut, centre, half):
-        self.dut, self.centre, self.half = dut, centre, half
+    def __init__(self, dut, centre, half, severity):
+        self.dut, self.centre, self.half, self.severity = dut, centre, half, severity
         self.codes, self.taps = [], []
         cocotb.start_soon(self._run())
 
@@ -34,18 +35,21 @@ class Eye:
             await FallingEdge(dut.clk)
             index = max(0, len(self.codes) - DELAY)
             code, tap = self.codes[index], self.taps[index]
-            dut.word_error.value = int(abs(distance(code, self.centre)) > self.half(tap))
+            outside = abs(distance(code, self.centre)) - self.half(tap)
+            dut.word_error.value = int(outside > 0)
+            dut.error_bits.value = min(32, max(0, outside) * self.severity(tap))
 
 
-async def search(dut, start_code, centre, half, limit=1000):
+async def search(dut, start_code, centre, half, severity=lambda tap: 3, limit=1000):
     word_clock(dut.clk)
     dut.run.value = 0
     dut.start_code.value = start_code
     dut.word_error.value = 0
+    dut.error_bits.value = 0
     dut.latency_words.value = LATENCY_WORDS
     dut.probe_words.value = PROBE_WORDS
     await reset([dut.rst_n], dut.clk)
-    eye = Eye(dut, centre, half)
+    eye = Eye(dut, centre, half, severity)
     await FallingEdge(dut.clk)
     dut.run.value = 1
     for words in range(limit):
@@ -83,3 +87,12 @@ async def no_eye(dut):
     """Errors at every code and tap: no eye, tap 0, the locked code kept."""
     result, _, _ = await search(dut, start_code=40, centre=40, half=lambda tap: -1)
     assert result["no_eye"] == 1 and result["tap"] == 0 and result["pi_code"] == 40
+
+
+@cocotb.test()
+async def equal_eyes_fewer_errors(dut):
+    """Equally wide eyes at every tap: the one with the fewest errored bits at its edges wins."""
+    result, tried, _ = await search(dut, start_code=30, centre=30, half=lambda tap: 8,
+                                    severity=lambda tap: abs(tap - 12) + 1)
+    assert result["tap"] == 12 and result["eye_codes"] == 17 and result["pi_code"] == 30
+    assert len(tried) <= 7
