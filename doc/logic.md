@@ -1,0 +1,274 @@
+# Slice logic
+
+The logic in `rtl/` trains one receive slice and holds its codes: it deserialises the
+retimer's sixteen 2 GHz outputs into words on the 500 MHz word clock, calibrates the eight
+samplers' offsets, locks the bang-bang clock recovery, searches the data samplers' DFE tap,
+centres each data sampler's threshold on its own errors, and checks the PRBS7. Software
+reaches it through an APB4 register block that PeakRDL generates from
+`regmap/sieslice.rdl`, on its own clock.
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| ck2 | in | 1 | 2 GHz retimer clock from the slice |
+| wclk | in | 1 | 500 MHz word clock, ck2 / 4, rising with a ck2 rising edge |
+| rst_n | in | 1 | asynchronous reset, active low, released on ck2 and wclk |
+| rx | in | 16 | retimer outputs o0..o15, launched on ck2 |
+| cal | out | 1 | pass switches open, sampler inputs at vref |
+| pi_code | out | 6 | interpolator code |
+| dtap | out | 4 | data samplers' tap code |
+| etap | out | 4 | edge samplers' tap code (0 unless forced) |
+| trim | out | 48 | trim of sampler j in trim[6j+5:6j], j in phase order D0 E0 D1 E1 D2 E2 D3 E3 |
+| pclk, presetn | in | 1 | APB clock and its asynchronous reset, active low, released on pclk |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0], pstrb[3:0], pprot[2:0] | in | | APB4 |
+| pready, pslverr, prdata[31:0] | out | | APB4 |
+
+## Clocks, resets and crossings
+
+Three clock domains meet in the logic. ck2 fills a 64-bit shift register with the
+retimer's outputs; wclk, which rises with every fourth ck2 rising edge, copies it as one
+word, a synchronous transfer between related clocks that your timing constraints must treat
+as such (the word clock's edge takes the four ck2 cycles before it). Everything else runs on
+wclk except the register block, which runs on pclk.
+
+Each domain has its own reset synchroniser (`rst_sync`): a reset asserts at once, without a
+clock, and releases on the second edge of the domain's clock. `rst_n` resets the ck2 and
+wclk domains, `presetn` the register block; the register block keeps your settings through
+a reset of the slice.
+
+`regs_cdc` carries the registers across:
+
+| crossing | how | what you must do |
+|---|---|---|
+| settings to wclk | two flops a bit | write settings while the sequencer is idle |
+| start, step_go, abort, clear_errors to wclk | toggle, two flops, edge detect | one write gives one word-clock pulse; leave a few pclk cycles between writes of the same field |
+| status and results to pclk | request/answer handshake: wclk copies all of them at once, pclk takes the copy | nothing: a read returns one coherent snapshot |
+| word clock alive | pclk counts the completed handshakes | read `wclk_alive` twice: a count that stands still means the word clock stopped |
+
+When the word clock stops, register reads and writes still complete (they run on pclk);
+the status stands at its last snapshot and `wclk_alive` stops counting.
+
+## Words
+
+The deserialiser's data word holds data bit i of the word in `data[i]`, oldest first, and the
+edge word holds in `edge[i]` the edge sample between data bits i and i+1 (`edge[31]` sits
+before the next word's `data[0]`). Data bit i was decided by data sampler D(i mod 4), edge bit
+i by edge sampler E(i mod 4). In the serial order of the retimer, stream bit 2i is `data[i]`
+and stream bit 2i+1 is `edge[i]`.
+
+## Blocks
+
+| file | block | what it does |
+|---|---|---|
+| `sieslice_pkg.sv` | package | sequencer states, status codes, the settings and report records |
+| `rst_sync.sv` | reset synchroniser | asynchronous assertion, release on the domain's clock |
+| `deser.sv` | deserialiser | rx on ck2 to a 32-bit data word and a 32-bit edge word on wclk |
+| `bbpd.sv` | phase detector | a vote at every edge sample between differing data bits: early (the edge equals the bit before it; asks for a higher code) or late; counts of each a word |
+| `cdr_loop.sv` | clock recovery loop | second order, one code a step, at most one step a window |
+| `prbs7_chk.sv` | PRBS7 checker | self-synchronising x^7 + x^6 + 1, then free running; errors a word and a data sampler; saturating counters |
+| `offset_cal.sv` | offset calibration | all eight samplers at once, successive approximation, then dithering |
+| `dfe_search.sv` | tap search | coarse then fine over at most 7 tap codes, each eye edge found by a binary search of the interpolator code |
+| `vcentre.sv` | centring | each data sampler's trim set midway between the codes where its errors start |
+| `train_seq.sv` | sequencer | the steps in order, their time-outs, status codes, step mode |
+| `regs_cdc.sv` | registers | the PeakRDL register block and its crossings |
+| `sieslice_logic.sv` | top level | the blocks, the output codes and the forced codes |
+| `lint.vlt` | lint waivers | each with its reason |
+| `sources.f` | source list | in compile order, for every tool |
+| `pkg_export.py` | export | states and status codes as a C header (`--c`) or as tables (`--markdown`) |
+
+## Training
+
+Write `ctrl.start` and the sequencer runs the steps below in order. Each step has its own
+time-out in word clocks (`step[n].timeout`, 1000 by default: five steps of 1000 word clocks
+fit the 10 µs of the specification's training row) and writes the word clocks it took to
+`step[n].took`. A step that fails stops the sequencer in state `ST_FAILED` with a status code
+and the failing state in `status.failed_state`. With `ctrl.step_mode` set, the sequencer
+stops after each step that passes with `status.waiting` set, until you write `ctrl.step_go`.
+`ctrl.abort` stops a training at once; the slice keeps its codes. With `ctrl.cal_only` set, a
+start runs calibration alone and keeps the tap search's codes (a calibration repeated after
+training; the centring is dropped, as its trims belong to the old calibration).
+
+| n | state | step | passes when | fails with |
+|---|---|---|---|---|
+| 0 | ST_CAL (1) | offset calibration, taps at 0, cal = 1 | every sampler showed `cal_cfg.reversals` reversals in a round of `cal_cfg.dither_steps` dithering steps | CODE_CAL_FAILED (2) at the time-out, `cal_result.fail_mask` = samplers that did not |
+| 1 | ST_CDR (2) | clock recovery lock | the code stayed within one code of its reference for `cdr_cfg.lock_updates` updates | CODE_NO_TRANSITIONS (3) at the first window with fewer than `cdr_cfg.min_votes` votes; CODE_TIMEOUT (1) |
+| 2 | ST_TAP (3) | tap search, loop frozen at its mean | the search ends with an error-free span | CODE_NO_EYE (4) when no tap has one; CODE_TIMEOUT (1) |
+| 3 | ST_CENTRE (4) | data sampler centring | every data sampler's both edges found | CODE_TIMEOUT (1) (it also waits for PRBS7 lock) |
+| 4 | ST_PRBS (5) | settle and PRBS7 lock | `prbs_cfg.lock_words` clean words in lock, counted from `cdr_cfg.latency_words` after the step starts | CODE_NO_LOCK (5) at the time-out |
+| | ST_DONE (6) | trained; the error counters restart at lock | | |
+
+### Offset calibration
+
+All eight samplers calibrate at once with `cal` = 1 and both tap codes forced to 0 (the
+taps come back afterwards, also when they are forced). Each sampler decides eight times a
+word. A decision step waits `cal_cfg.settle_words` word clocks after a trim change, then takes
+a majority of `cal_cfg.votes` decisions (its first decisions in time). Six steps of successive
+approximation from code 32 keep a trim bit after a majority of ones; then the trim dithers by
+one code (up after ones, down after zeros, within 0 to 63) in rounds of
+`cal_cfg.dither_steps` steps. A sampler that shows `cal_cfg.reversals` reversals in a round
+is nulled and holds its code; the others go on dithering until the step's time-out. A sampler
+beyond the trim range pins at 0 or 63 and never reverses: its bit stays set in the fail mask.
+
+### Clock recovery
+
+The loop sums the phase detector's votes over a window of `cdr_cfg.update_words` word clocks,
+counting only the votes that arrive `cdr_cfg.latency_words` or more word clocks after its last
+update, so every vote it counts saw its last step. At the end of a window it steps the code
+by at most one: the sign of the votes, plus the carry of an integral path that counts one in
+the votes' direction a window and is worth one code a window at 2^`integral_shift` counts.
+The code wraps modulo 64 (a full turn of the interpolator is phase-continuous). A running mean
+of the code (over about eight updates, restarted whenever the code leaves its reference) is
+the code the loop freezes at when the tap search starts.
+
+### Tap search
+
+With the loop frozen at its mean code, the search tries tap codes 0, 5, 10 and 15, then the
+best one's neighbours below and above, then one more in the better direction (at most seven
+codes). At each tap it probes the frozen code, then finds each eye edge by a binary search of
+the interpolator code over 16 codes (half a unit interval) from it: a probe waits
+`cdr_cfg.latency_words` word clocks and counts errors over `prbs_cfg.probe_words` words with the
+checker's syndrome, so no lock is needed. The widest error-free span wins; of equally wide
+ones, the one with fewer errored bits over its probes (equal spans were probed at about the
+same codes, and the sharper eye errs less at its edges), then the first. The interpolator
+goes to the winner's centre, the data tap to its code, and `tap_result` reports the span and
+centre. The trims are not touched; the edge samplers keep tap code 0.
+
+### Centring
+
+After the tap search, once the checker has locked, each data sampler's trim is searched up
+and then down from its calibrated code to the ends of the trim range (a binary search each
+way, all four samplers at once, each on its own errors: data bit i belongs to D(i mod 4)).
+The trim goes midway between the first codes with errors; `centre.span` reports the
+error-free codes between them, and `centre_flags.beyond` a sampler with no error up to an
+end of the range, whose trim then goes midway between its other edge and that end.
+
+### PRBS7 checker
+
+Each data bit is checked against the two bits six and seven before it (x^7 + x^6 + 1). After
+`prbs_cfg.lock_words` clean words the checker locks and runs its own sequence, so each wrong
+bit counts once and at its own sampler. A word whose 32 bits are equal counts as an error in
+full: all-zeros passes the recurrence, and neither it nor all-ones ever locks. The lock holds
+through the searches' errors; outside them a word with more than 8 wrong bits drops it.
+`prbs_errors` counts wrong bits and wrong words, saturating at 65535, from the last clear or
+the end of training.
+
+## Registers
+
+The register table is `regmap/generated/registers.md` (PeakRDL writes it; edit
+`regmap/sieslice.rdl`, then `make regmap`). The defaults below fit the 10 µs of training.
+
+| register | field | default | meaning |
+|---|---|---|---|
+| cal_cfg | votes | 3 | decisions a calibration step, majority decides |
+| cal_cfg | reversals | 2 | reversals a dithering round must show |
+| cal_cfg | dither_steps | 4 | steps a dithering round |
+| cal_cfg | settle_words | 5 | word clocks from a trim change to the first decision read, also the centring's wait |
+| cdr_cfg | update_words | 8 | word clocks a loop window |
+| cdr_cfg | latency_words | 5 | word clocks from a code change to the first vote counted, also the tap search's wait |
+| cdr_cfg | integral_shift | 8 | the integral path is worth one code a window at 2^8 counts |
+| cdr_cfg | lock_updates | 8 | windows within one code of the mean for lock |
+| cdr_cfg | min_votes | 16 | qualified votes a window needs, else no transitions |
+| prbs_cfg | lock_words | 16 | clean words for PRBS7 lock |
+| prbs_cfg | probe_words | 8 | words a tap or centring probe counts errors |
+| step[0..4] | timeout | 1000 | word clocks each step may take; five fit 10 µs |
+| centre_flags | beyond | | data samplers whose eye edge lies past an end of the trim range (new at 0x84) |
+
+The sequencer's states and status codes are defined once, in `rtl/sieslice_pkg.sv`;
+`python3 rtl/pkg_export.py --c` writes them as a C header and `--markdown` as tables.
+
+| state | value | meaning |
+|---|---|---|
+| ST_IDLE | 0 | after reset, waiting for start |
+| ST_CAL | 1 | offset calibration |
+| ST_CDR | 2 | clock recovery lock |
+| ST_TAP | 3 | tap search, loop frozen |
+| ST_CENTRE | 4 | data sampler centring |
+| ST_PRBS | 5 | settle and PRBS7 lock |
+| ST_DONE | 6 | trained, or calibrated in cal_only |
+| ST_FAILED | 7 | stopped: see code and failed_state |
+
+| status code | value | meaning |
+|---|---|---|
+| CODE_OK | 0 | running or passed |
+| CODE_TIMEOUT | 1 | the step passed its time-out |
+| CODE_CAL_FAILED | 2 | calibration timed out: samplers in fail_mask |
+| CODE_NO_TRANSITIONS | 3 | a loop window held fewer than min_votes votes |
+| CODE_NO_EYE | 4 | no error-free code at any tap |
+| CODE_NO_LOCK | 5 | no PRBS7 lock within the time-out |
+| CODE_ABORTED | 6 | stopped by abort |
+
+## Latency
+
+A code or trim changes on a word-clock edge. The slice shows it in the rx bits two word
+clocks later (in the lane model); the deserialiser captures that word one word clock after
+it starts, and the phase detector and the checker register their results one word clock
+after that. A vote or error that saw a change therefore reaches the loop, the tap search or
+the centring five word clocks after the change. The defaults wait that long:
+`cdr_cfg.latency_words` = 5 (the loop counts votes from the sixth word clock of its window, the
+searches probe from the sixth word clock after a change) and `cal_cfg.settle_words` = 5
+(calibration reads the deserialiser's word directly, one word clock earlier, so it has one to
+spare).
+
+## Time
+
+The table gives each step's length on the register defaults, counted from the algorithm
+(word clocks; 500 word clocks are 1 µs), beside the architecture's split of the 10 µs.
+
+| step | word clocks on the defaults | split |
+|---|---|---|
+| calibration | 10 decisions × (5 settling + 1) = 60, more when a dithering round shows too few reversals | 250 (0.5 µs) |
+| clock recovery | 8 a window: up to 32 windows to reach the lock point and 8 to lock, 320 at most | 500 (1.0 µs) |
+| tap search | at most 7 taps × 9 probes × (5 + 8) = 819 | 1600 (3.2 µs) |
+| centring | 12 probes × (5 + 8) = 156, after PRBS7 lock | 250 (0.5 µs) |
+| PRBS7 lock | 5 + 16 = 21 | 500 (1.0 µs) |
+| whole training | about 1380 at most (2.8 µs) | 5000 (10 µs) |
+
+On the synthetic slice of the top-level test (`unit_top.whole_training`, `make rtl-test` at commit
+31cb3dd), training from start to done took 1129 word clocks
+(2.26 µs): 86 calibration, 145 clock recovery, 717 tap search, 159 centring, 22 PRBS7 lock.
+The figures for the lane model at every corner come from the `logic` bench, not from here.
+
+## Make targets and tests
+
+| target | what it runs |
+|---|---|
+| `make regmap` | PeakRDL: the register block (APB4, asynchronous active-low reset), the C header and the register table, into `regmap/generated/` |
+| `make rtl-lint` | `verilator --lint-only -Wall` with every block as its own top, then the whole design elaborated by Yosys (read_slang) |
+| `make rtl-synth` | Yosys: `read_slang` and `synth -top sieslice_logic` to generic cells; the log in `build/rtl/synth.log` |
+| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus |
+
+`make test` leaves `tests/logic/` out: from a clean build the logic's tests take about two
+minutes on two cores, most of it the Verilator builds. A failing cocotb test that stays in
+is listed in `tests/logic/known_misses.txt` (none now); the runner fails on any other.
+
+| test | block | what it shows |
+|---|---|---|
+| `unit_deser.bit_map` | deser | data[i] is stream bit 2i, edge[i] bit 2i+1, words in order |
+| `unit_bbpd.vote_signs`, `qualification`, `random_words` | bbpd | early and late by the edge's bit, no vote between equal bits, counts against a reference over 400 random words |
+| `unit_cdr_loop.steps_toward_offset`, `steps_the_short_way` | cdr_loop | one code a step, at most one step a window, the short way round the 64 codes |
+| `unit_cdr_loop.dithers_one_code` | cdr_loop | within 3 codes peak to peak in lock, locked |
+| `unit_cdr_loop.freezes_at_mean` | cdr_loop | the frozen code within a code of the dither's mean and held |
+| `unit_cdr_loop.no_transitions`, `few_transitions` | cdr_loop | no step and no lock under `min_votes`, the flag set |
+| `unit_prbs7_chk.*` | prbs7_chk | lock after 16 clean words from any phase, injected errors counted once at their sampler, all-zeros and all-ones never lock, the held lock, saturation |
+| `unit_dfe_search.*` | dfe_search | the widest eye and its centre, across the code wrap, no eye, equal eyes told apart by their errors; at most 7 taps |
+| `unit_vcentre.*` | vcentre | each sampler midway between its edges, all four at once; an edge past code 63 reported |
+| `unit_train_seq.*` | train_seq | the steps in order with their took counts; each step's time-out and status code; the fail mask; no transitions, no eye; step mode; abort; cal_only |
+| `unit_regs_cdc.*` | regs_cdc | settings written on APB reach wclk; one pulse a write; 100 reads of a changing register never torn; wclk_alive stops with the word clock and reads still complete |
+| `unit_top.cal_converges` | top | every sampler within a code of its flip point |
+| `unit_top.cal_out_of_range` | top | two samplers past the trim range: time-out, CODE_CAL_FAILED, their bits in the mask, pinned at 63 and 0 |
+| `unit_top.cal_forces_taps_to_zero` | top | taps 0 in every calibration word, the forced taps back afterwards |
+| `unit_top.whole_training` | top | start to done on a synthetic slice within 5000 word clocks, code on the eye centre, tap and data trims where the slice puts them |
+| `unit_top.stuck_zero_fails`, `stuck_one_fails` | top | CODE_NO_TRANSITIONS in the clock recovery step, never a lock |
+| `test_reset.test_reset_outputs_known` | top | every output 0 or 1 in reset without a clock, with clocks, after release and in a second reset between edges |
+| `test_reset.test_reset_fails_on_planted_unknown` | top | the same test fails on `tests/faults/logic_reset_unknown.patch` (the loop's code left out of the reset) applied to a copy |
+
+Icarus 13 refuses the unpacked structs of the PeakRDL register block, so the reset test
+simulates the design as Yosys elaborates it (`read_slang`, `proc`, `bwmuxmap`, no
+optimisation), written out as Verilog. That netlist is at least as pessimistic about unknowns
+as the source: a multiplexer with an unknown select gives an unknown.
+
+The synthetic slice (`tests/logic/slice_model.py`) is the logic tests' own: calibration
+decisions from known flip codes with noise, PRBS7 sampled at the code's distance from an eye
+centre with Gaussian jitter that grows away from a best tap, and a vertical eye around each
+data sampler's centre. It checks the logic's behaviour, not the lane's margins.
