@@ -212,7 +212,7 @@ module sieslice_logic
         .clk           (wclk),
         .rst_n         (w_rst_n),
         .run           (centre_run),
-        .discard       (cal_run),
+        .discard       (cal_run && !settings.cal_only),
         .trim_cal      (cal_data_trim),
         .sampler_error (sampler_error),
         .locked        (prbs_locked),
@@ -295,7 +295,7 @@ module sieslice_logic
     assign pi_code = settings.force_codes ? settings.force_pi_code : trained_pi_code;
     assign dtap    = (settings.force_codes && !cal) ? settings.force_dtap : trained_tap;
     assign etap    = (settings.force_codes && !cal) ? settings.force_etap : 4'd0;
-    assign trim    = (settings.force_codes && !cal) ? settings.force_trim : trained_trim;
+    assign trim    = cal ? cal_trim : settings.force_codes ? settings.force_trim : trained_trim;
 
     // report for the registers
     always_comb begin

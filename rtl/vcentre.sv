@@ -77,16 +77,25 @@ module vcentre (
         end
     end
 
-    // trims: the probed code while searching, else the centre or calibrated code
-    logic [3:0][5:0] centre;
+    // Each sampler keeps its centre as a shift from its calibrated code, so
+    // a calibration repeated after training keeps the centring: the shift is
+    // the line's mid-level and the tap pair's offset, which calibration at
+    // vref never sees.
+    logic [3:0][6:0] shift;
     logic            centred;
+    logic [3:0][7:0] shifted;
 
     always_comb begin
         for (int s = 0; s < 4; s++) begin
+            shifted[s] = 8'(trim_cal[6*s +: 6]) + {shift[s][6], shift[s]};
             if ((phase == SETTLE || phase == PROBE) && searching[s])
                 trim[6*s +: 6] = down ? origin[s] - 6'(mid[s]) : origin[s] + 6'(mid[s]);
+            else if (centred && shifted[s][7])
+                trim[6*s +: 6] = 6'd0;
+            else if (centred && shifted[s] > 8'd63)
+                trim[6*s +: 6] = 6'd63;
             else if (centred)
-                trim[6*s +: 6] = centre[s];
+                trim[6*s +: 6] = shifted[s][5:0];
             else
                 trim[6*s +: 6] = trim_cal[6*s +: 6];
         end
@@ -104,12 +113,12 @@ module vcentre (
             lo      <= '0;
             hi      <= '0;
             up      <= '0;
-            centre  <= '0;
+            shift   <= '0;
             centred <= 1'b0;
             span    <= '0;
             beyond  <= '0;
         end else if (!run) begin
-            // a new calibration makes the centres stale
+            // a full training drops the old shifts
             phase <= IDLE;
             if (discard) centred <= 1'b0;
         end else begin
@@ -164,7 +173,7 @@ module vcentre (
                         end else begin
                             // midway between the codes where errors start
                             for (int s = 0; s < 4; s++) begin
-                                centre[s] <= origin[s] + 6'(($signed({1'b0, up_edge[s]}) - $signed({1'b0, down_edge[s]})) >>> 1);
+                                shift[s]  <= 7'(($signed({1'b0, up_edge[s]}) - $signed({1'b0, down_edge[s]})) >>> 1);
                                 // all 64 codes error-free reads 63
                                 span[s]   <= (up[s] + hi_next[s] - 7'd1 > 7'd63) ? 6'd63 : 6'(up[s] + hi_next[s] - 7'd1);
                                 beyond[s] <= up_beyond[s] || down_beyond[s];

@@ -207,3 +207,30 @@ async def stuck_zero_fails(dut):
 async def stuck_one_fails(dut):
     """Stuck-1 data ends in "no transitions", never a lock."""
     await stuck(dut, 1)
+
+
+@cocotb.test()
+async def recalibration_keeps_training(dut):
+    """Calibration repeated after training (R4): taps at zero while cal = 1, then the tap,
+    the code and the centred data trims as before, within a code."""
+    shift = (3, -2, 0, 4)
+    bench = Bench(dut, SyntheticSlice(FLIPS, shift=shift))
+    await bench.begin()
+    await bench.apb.write(regmap.address("ctrl"), regmap.word("ctrl", start=1))
+    s = await bench.finish()
+    assert s["state"] == P["ST_DONE"], f"training did not finish: {s}"
+    trained = await bench.trims()
+    codes = await bench.apb.read(regmap.address("codes"))
+    taps_in_cal = set()
+    bench.watchers.append(lambda out: taps_in_cal.add((out["dtap"], out["etap"])) if out["cal"] else None)
+    await bench.apb.write(regmap.address("ctrl"), regmap.word("ctrl", start=1, cal_only=1))
+    s = await bench.finish()
+    again = await bench.trims()
+    codes_again = await bench.apb.read(regmap.address("codes"))
+    dut._log.info(f"trained trims {trained}, after calibration again {again}; taps in calibration "
+                  f"{sorted(taps_in_cal)}; codes {codes:#06x} then {codes_again:#06x}; status {s}")
+    assert s["state"] == P["ST_DONE"] and s["code"] == P["CODE_OK"]
+    assert taps_in_cal == {(0, 0)}
+    assert codes_again == codes
+    for j in range(8):
+        assert abs(again[j] - trained[j]) <= 1, f"sampler {j}: {trained[j]} then {again[j]}"

@@ -86,8 +86,10 @@ fit the 10 µs of the specification's training row) and writes the word clocks i
 and the failing state in `status.failed_state`. With `ctrl.step_mode` set, the sequencer
 stops after each step that passes with `status.waiting` set, until you write `ctrl.step_go`.
 `ctrl.abort` stops a training at once; the slice keeps its codes. With `ctrl.cal_only` set, a
-start runs calibration alone and keeps the tap search's codes (a calibration repeated after
-training; the centring is dropped, as its trims belong to the old calibration).
+start runs calibration alone and keeps the trained codes: a calibration repeated after
+training keeps the tap, the interpolator code and each data sampler's centring, which is held
+as a shift from its calibrated code (the line's mid-level and the tap pair's offset, which
+calibration at vref never sees). A full training drops the shifts and centres again.
 
 | n | state | step | passes when | fails with |
 |---|---|---|---|---|
@@ -260,6 +262,7 @@ is listed in `tests/logic/known_misses.txt` (none now); the runner fails on any 
 | `unit_top.cal_forces_taps_to_zero` | top | taps 0 in every calibration word, the forced taps back afterwards |
 | `unit_top.whole_training` | top | start to done on a synthetic slice within 5000 word clocks, code on the eye centre, tap and data trims where the slice puts them |
 | `unit_top.stuck_zero_fails`, `stuck_one_fails` | top | CODE_NO_TRANSITIONS in the clock recovery step, never a lock |
+| `unit_top.recalibration_keeps_training` | top | calibration repeated after training (R4): taps 0 while cal = 1, then the same codes and trims |
 | `test_reset.test_reset_outputs_known` | top | every output 0 or 1 in reset without a clock, with clocks, after release and in a second reset between edges |
 | `test_reset.test_reset_fails_on_planted_unknown` | top | the same test fails on `tests/faults/logic_reset_unknown.patch` (the loop's code left out of the reset) applied to a copy |
 
