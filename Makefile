@@ -79,9 +79,10 @@ bathtub: venv
 channel: venv
 	$(PYTHON) benches/channel.py report
 
-# the logic's tests run apart (make rtl-test): they build on Verilator
+# The logic's cocotb tests run apart (make rtl-test): their Verilator builds
+# take about two minutes on two cores. The reset test (Icarus) stays here.
 test: netlists venv
-	$(PYTHON) -m pytest -q -n 8 tests --ignore=tests/logic
+	$(PYTHON) -m pytest -q -n 8 tests --ignore=tests/logic/test_units.py
 
 signoff: netlists venv
 	signoff run signoff/sieslice.toml
