@@ -238,10 +238,10 @@ The figures for the lane model at every corner come from the `logic` bench, not 
 | `make regmap` | PeakRDL: the register block (APB4, asynchronous active-low reset), the C header and the register table, into `regmap/generated/` |
 | `make rtl-lint` | `verilator --lint-only -Wall` with every block as its own top, then the whole design elaborated by Yosys (read_slang) |
 | `make rtl-synth` | Yosys: `read_slang` and `synth -top sieslice_logic` to generic cells; the log in `build/rtl/synth.log` |
-| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus |
+| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed in 132 s at commit a86d802's RTL, builds included |
 
-`make test` leaves `tests/logic/` out: from a clean build the logic's tests take about two
-minutes on two cores, most of it the Verilator builds. A failing cocotb test that stays in
+`make test` runs the reset test but leaves the cocotb tests to `make rtl-test`: from a clean
+build they take about two minutes on two cores, most of it the Verilator builds. A failing cocotb test that stays in
 is listed in `tests/logic/known_misses.txt` (none now); the runner fails on any other.
 
 | test | block | what it shows |
