@@ -50,7 +50,7 @@ def run_with_patch(patch):
     with tempfile.TemporaryDirectory(prefix="reset_fault_") as copy:
         for folder in ("rtl", "regmap"):
             shutil.copytree(os.path.join(ROOT, folder), os.path.join(copy, folder))
-        out = subprocess.run(["patch", "-p1", "-d", copy, "-i", patch], capture_output=True, text=True)
+        out = subprocess.run(["patch", "--fuzz=0", "-p1", "-d", copy, "-i", patch], capture_output=True, text=True)
         if out.returncode != 0:
             return None, out.stdout + out.stderr
         return run(copy, work=copy)
