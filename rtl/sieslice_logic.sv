@@ -125,6 +125,7 @@ module sieslice_logic
     logic       prbs_hold;
     logic       prbs_restart;
     logic       word_error;
+    logic [5:0] error_bits;
     logic [3:0] sampler_error;
     logic [15:0] bit_errors;
     logic [15:0] word_errors;
@@ -140,6 +141,7 @@ module sieslice_logic
         .locked        (prbs_locked),
         .settled       (prbs_settled),
         .word_error    (word_error),
+        .error_bits    (error_bits),
         .sampler_error (sampler_error),
         .bit_errors    (bit_errors),
         .word_errors   (word_errors)
@@ -183,6 +185,7 @@ module sieslice_logic
         .run           (tap_run),
         .start_code    (cdr_mean_code),
         .word_error    (word_error),
+        .error_bits    (error_bits),
         .latency_words (settings.latency_words),
         .probe_words   (settings.probe_words),
         .pi_code       (tap_code),
@@ -209,7 +212,7 @@ module sieslice_logic
         .clk           (wclk),
         .rst_n         (w_rst_n),
         .run           (centre_run),
-        .discard       (cal_run),
+        .discard       (cal_run && !settings.cal_only),
         .trim_cal      (cal_data_trim),
         .sampler_error (sampler_error),
         .locked        (prbs_locked),
@@ -292,7 +295,7 @@ module sieslice_logic
     assign pi_code = settings.force_codes ? settings.force_pi_code : trained_pi_code;
     assign dtap    = (settings.force_codes && !cal) ? settings.force_dtap : trained_tap;
     assign etap    = (settings.force_codes && !cal) ? settings.force_etap : 4'd0;
-    assign trim    = (settings.force_codes && !cal) ? settings.force_trim : trained_trim;
+    assign trim    = cal ? cal_trim : settings.force_codes ? settings.force_trim : trained_trim;
 
     // report for the registers
     always_comb begin
