@@ -545,8 +545,10 @@ async def recalibration_with_taps(dut):
                    and all(c.dtap == 0 and c.etap == 0 for c in in_cal)))
     checks.append(("taps restored", (after.dtap, after.etap) == (trained.dtap, trained.etap)
                    and (again.dtap, again.etap) == (trained.dtap, trained.etap)))
-    checks.append(("trims within one code of the first calibration", calibrated is not None
-                   and all(abs(a - b) <= 1 for a, b in zip(again.trim, calibrated))))
+    # The data samplers keep their centring shift across a calibration, so the
+    # trims after it are compared with the trained ones, not the first calibration's.
+    checks.append(("trims within one code of the trained trims",
+                   all(abs(a - b) <= 1 for a, b in zip(again.trim, trained.trim))))
     sim.stop()
     judge(sim, checks)
 
