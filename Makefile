@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean
+.PHONY: all netlists venv lane pad pi offset clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap rtl-lint rtl-synth rtl-test fw logic
 
 all: netlists
 
@@ -79,11 +79,53 @@ bathtub: venv
 channel: venv
 	$(PYTHON) benches/channel.py report
 
+# The logic's cocotb tests run apart (make rtl-test): their Verilator builds
+# take about two minutes on two cores. The reset test (Icarus) stays here.
 test: netlists venv
-	$(PYTHON) -m pytest -q -n 8 tests
+	$(PYTHON) -m pytest -q -n 8 tests --ignore=tests/logic/test_units.py
 
 signoff: netlists venv
 	signoff run signoff/sieslice.toml
 
 clean:
 	rm -rf build
+
+# register block, C header and register table from the SystemRDL description
+REGMAP_OUT := regmap/generated
+regmap: venv
+	.venv/bin/peakrdl regblock regmap/sieslice.rdl -o $(REGMAP_OUT) --cpuif apb4-flat --default-reset arst_n
+	.venv/bin/peakrdl c-header regmap/sieslice.rdl -o $(REGMAP_OUT)/sieslice_regs.h
+	.venv/bin/peakrdl markdown regmap/sieslice.rdl -o $(REGMAP_OUT)/registers.md
+
+# the logic: lint every block as its own top, then the whole
+RTL_SOURCES := $(shell cat rtl/sources.f)
+RTL_BLOCKS := $(basename $(notdir $(filter rtl/%,$(RTL_SOURCES))))
+rtl-lint:
+	@for top in $(filter-out sieslice_pkg,$(RTL_BLOCKS)); do \
+	  echo "lint $$top"; \
+	  verilator --lint-only -Wall rtl/lint.vlt $(RTL_SOURCES) --top-module $$top || exit 1; \
+	done
+	@echo "elaborate sieslice_logic (yosys read_slang)"
+	@yosys -q -p "read_slang $(RTL_SOURCES); hierarchy -top sieslice_logic"
+
+# the logic through Yosys (read_slang), to the generic cell library
+rtl-synth:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL_SOURCES); synth -top sieslice_logic; stat" 
+
+# the logic's unit tests (cocotb on Verilator, two jobs) and the reset test (Icarus)
+rtl-test: venv
+	$(PYTHON) -m pytest -q tests/logic
+
+# C training code as a shared library (the logic testbench loads it)
+FW_FLAGS := -std=c99 -Wall -Wextra -Werror -O2 -fPIC -shared
+FW_LIBRARY ?= build/fw/libsieslice_fw.so
+fw: $(FW_LIBRARY)
+
+$(FW_LIBRARY): fw/sieslice_fw.c fw/sieslice_fw.h fw/sieslice_codes.h regmap/generated/sieslice_regs.h
+	mkdir -p $(dir $@)
+	$(CC) $(FW_FLAGS) -Iregmap/generated -Ifw fw/sieslice_fw.c -o $@
+
+# the logic bench outside signoff: RTL training against the model, the reset test
+logic: venv
+	$(PYTHON) benches/logic.py
