@@ -29,8 +29,9 @@ and signoff never runs them.
 ## Before you start
 
 You need ngspice 45 with the ASAP7 models (OSDI BSIM-CMG) under `PDK_ROOT`, xschem 3.4,
-Tcl 8.6, Python 3.11 and GNU make. `make venv` installs the Python packages named in
-`requirements.txt` (numpy, scipy, matplotlib, pytest) into `.venv`. `signoff`, the
+Tcl 8.6, Python 3.11, GNU make, a C compiler, Verilator 5, Icarus Verilog 13 and Yosys
+with read_slang. `make venv` installs the Python packages named in
+`requirements.txt` (numpy, scipy, matplotlib, pytest, PeakRDL, cocotb) into `.venv`. `signoff`, the
 project's sign-off command, comes with the project's machines; nothing in this repository
 wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice a core;
 `SIESLICE_WORKERS` (default 4) sets how many a bench runs side by side.
@@ -44,6 +45,9 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 | `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
 | `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 6 to 10 min |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
+| `make logic` | the slice logic trained by the C code against the model of each corner, and the reset test | about 90 s |
+| `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
+| `make regmap`, `make fw` | the register block, C header and register table from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
 | `.ci/run` | everything, then `signoff run` | 66.5 min (clean clone of commit 18c84a6; the 60 min aim is not met) |
 
@@ -100,11 +104,22 @@ Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off th
 midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the
 trained code (0.02 to 0.07 ps without mismatch); the converter's duty over seeds misses the
 plan's 50 ± 1 % after three attempts, and the model deducts the measured spread. The
-logic rows (training, calibration time-out, the RTL's tests) and the logic's flow are not
-built yet. Two planted circuit slips are checked by signoff: the driver's series resistor
-a decade small (`tests/faults/driver_resistor_decade.patch`, fails the right margin) and
-one interpolator unit ten times wide (`tests/faults/pi_unit_decade.patch`, fails the INL
-row at ss).
+lane does not yet run on the codes the RTL finds, and the logic's flow is not built yet.
+Three planted slips are checked by signoff: the driver's series resistor a decade small
+(`tests/faults/driver_resistor_decade.patch`, fails the right margin), one interpolator
+unit ten times wide (`tests/faults/pi_unit_decade.patch`, fails the INL row at ss), and the
+phase detector's vote sign flipped (`tests/faults/logic_vote_sign.patch`, fails the logic's
+tests).
+
+## Slice logic
+
+The logic (`rtl/`, described in `doc/logic.md`) trains the slice: offset calibration with
+the taps at zero, bang-bang clock recovery, the tap search with the loop frozen, the
+data-driven centring and PRBS7 lock. The C code in `fw/` runs each step through the
+registers alone. The `logic` bench trains it against the bit-level model of each corner's
+committed characterisation: reset to PRBS7 lock in 2.677 µs at tt, ss and ff (row: ≤ 10 µs),
+calibration time-outs reported with their masks, and 0 of 15 cases failing (`signoff sim
+signoff/sieslice.toml logic` at commit ac31d62; the datasheet lists every case).
 
 ## How the lane finds its codes
 

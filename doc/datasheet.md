@@ -227,3 +227,42 @@ makes the ck2 edge.
 | transient pulse against the FFT of S21 | 0.24 % | 0.19 % | 0.29 % | same |
 
 ![channel loss](channel_loss.png)
+
+## Logic, registers and training code
+
+The slice logic (`rtl/`, SystemVerilog on the 500 MHz word clock, APB4 on its own clock) is
+described in `doc/logic.md`: its ports, clock crossings, the training sequence with each
+step's time-out and status code, and the register defaults. PeakRDL writes the register
+block, the C header and the register table (`regmap/generated/registers.md`) from
+`regmap/sieslice.rdl`.
+
+The C training code (`fw/`, C99) reaches the logic only through `read32(context,
+byte_address)` and `write32(context, byte_address, value)`, which you supply in `struct
+sieslice_bus`. Every wait reads the status and `wclk_alive` registers in turn, so no call
+can hang. Before each start pulse the code writes the control levels alone and waits for
+four `wclk_alive` counts.
+
+| call | returns |
+|---|---|
+| `sieslice_train`, `sieslice_calibrate`, `sieslice_begin`, `sieslice_wait_step`, `sieslice_step_go` | 0 OK, 1 STEP_FAILED (read state, code and fail_mask), 2 POLL_LIMIT_REACHED (20,000 reads by default), 3 WORD_CLOCK_STOPPED (`wclk_alive` still for 8 reads), 4 BAD_IDENT (nothing written), 5 BAD_ARGUMENT |
+| `sieslice_read_result`, `sieslice_errors`, `sieslice_set_timeouts`, `sieslice_check` | the same codes |
+
+The `logic` bench (`make logic`, about 90 s on two cores) runs the C code on the RTL in
+Verilator against the bit-level lane model of each corner's committed characterisation
+(`tests/cases`), then the reset test in Icarus. Figures from `signoff sim
+signoff/sieslice.toml logic` at commit ac31d62:
+
+| case | result |
+|---|---|
+| training from reset to PRBS7 lock at tt / ss / ff | 2.677 µs each (row: ≤ 10 µs), 0 errors in 19,840 bits; at tt calibration 0.172, clock recovery 0.194, tap search 1.642, centring 0.318, PRBS7 lock 0.044 µs |
+| chosen tap against the model's | 9 / 8 / 11 against 15 / 14 / 15; timing eye within 0.12 / 0.44 / 0.36 ps of the model's best |
+| code range in lock | 2 codes peak to peak over 2000 word clocks |
+| one and two samplers beyond the trim | calibration timed out, "calibration failed", masks 0x08 and 0x18 |
+| stuck-0 and stuck-1 data | "no transitions" in clock recovery, never a lock |
+| calibration repeated after training | taps at 0 throughout, trims within one code of the trained ones |
+| rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 3.3 mV (split) and 2.5 mV (tap pair) of its target after centring |
+| word clock stopped | the C code returned "word clock stopped" after 1.26 µs |
+| reset (Icarus) | no unknown output after an asynchronous reset |
+
+The lane bench still runs its checked bits on the model's codes; running it on the codes
+the RTL finds is the next step (`signoff/pending`).

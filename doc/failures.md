@@ -456,3 +456,29 @@ then at 1 ps, each earlier log kept, and every bench prints `runs_repeated_finer
 1.5 ps an ff offset deck read every threshold within one 0.5 mV step of 1 ps, with the same
 codes, at 70 % of its CPU time, and the pad at ff read 14.143 dB against 14.136 dB. An
 abort at 1 ps still fails the bench.
+
+## Logic: clock recovery lost lock in its own dither
+The first lock test judged the code against a fixed reference, so the normal ±1 code
+dither of the bang-bang loop (3 codes peak to peak) read as lost lock. Lock is now judged
+against the loop's mean code (`unit_cdr_loop`, `logic` bench code range 2 codes).
+
+## Logic: centring did not report samplers past the trim
+The centring first searched 32 codes either way of the calibrated trim. With the rails
+split by ±17.5 mV at ss an eye edge lay past that, the sampler was not reported beyond, and
+the split-rail cases of the `logic` bench failed. The search now runs to both ends of the
+trim range; both cases pass with every data threshold within 3.3 mV of its target.
+
+## Logic: the tap search chose tap 0 at ff
+With 8-word probes every tap's horizontal eye at ff was about 30 of 32 codes wide, and the
+search kept the first, tap 0, whose timing eye was 3.8 ps narrower than the model's best
+(tap 15). Equally wide eyes are now ranked by the errored bits at their edges: taps 9 / 8 /
+11 at tt / ss / ff, each within 0.44 ps of the model's best eye (`logic` bench, commit
+ac31d62). The probes still see roughly a 4e-3 error contour while the model ranks taps at
+1e-12; longer probes need a longer tap-search time-out.
+
+## Logic: Icarus could not read the register block
+Icarus 13 rejects the unpacked structs of the PeakRDL register block. The reset test
+therefore simulates the logic as Yosys elaborates it (read_slang, proc, no optimisation),
+written out as Verilog; an unknown multiplexer select stays unknown there, so the test is
+at least as strict as on the source. It fails on a planted unknown (the loop's code
+register left out of reset, `tests/faults/logic_reset_unknown.patch`, in a copy).
