@@ -235,9 +235,11 @@ time only.
        1.5 ps first, every bench but the lane runs at nice 10 so that the lanes, the
        longest chains, get the cores first, and the lane runs the summer's transfers at
        trims 16 and 48 (six small decks its codes do not need) beside its whole-lane run
-       instead of before it (not yet through a whole CI run). The 60 min
-       aim stays **not met**: half the CPU time is the six lane benches, and the last
-       stretch lane starts about half an hour in, when signoff frees its slot.
+       instead of before it. A whole ``.ci/run`` on a clean clone of commit 83d583f
+       (with the ``logic`` bench and its planted slip) took 3295 s (54.9 min): spec 2867 s,
+       the three planted slips 342 s, the tests 31 s. The 16 Gb/s lanes finished 27–30 min
+       in, the last stretch lane (doubled wires at tt) started 36 min in. **Met** (≤ 60 min);
+       the specification's 30 min aim is not.
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.

@@ -49,7 +49,7 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 | `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
 | `make regmap`, `make fw` | the register block, C header and register table from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | 66.5 min (clean clone of commit 18c84a6; the 60 min aim is not met) |
+| `.ci/run` | everything, then `signoff run` | 55 min (clean clone of commit 83d583f) |
 
 ## Results
 
