@@ -470,9 +470,9 @@ proc bench_lane {} {
         checked bits to [format %.2f [expr {$stop * 1e9}]] ns, code $code, tap $tap, aggressor $skew UI"
     # the summer's transfers at the other trims, for the model eye after the
     # run, go beside the whole lane; the codes did not need them
-    set trims [trim_runs]
-    run_all [concat [list $run] [dict values $trims]]
-    characterise_char [dict merge $small $trims] codes
+    set trim_decks [trim_runs]
+    run_all [concat [list $run] [dict values $trim_decks]]
+    characterise_char [dict merge $small $trim_decks] codes
     set m [measures $run]
 
     lassign [calibration_result $m] trims counts nulled

@@ -2,7 +2,9 @@
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from tb.apb import Apb  # noqa: F401  (the register block's requester, shared with tb/)
 
 WORD_NS = 2          # 500 MHz word clock
 PCLK_NS = 10         # 100 MHz APB clock
@@ -57,54 +59,3 @@ async def reset(signals, clock, cycles=4):
         signal.value = 1
     for _ in range(cycles):
         await RisingEdge(clock)
-
-
-class Apb:
-    """APB4 master on pclk; every transfer is bounded."""
-
-    def __init__(self, dut, limit=64):
-        self.dut = dut
-        self.limit = limit
-        dut.psel.value = 0
-        dut.penable.value = 0
-        dut.pwrite.value = 0
-        dut.paddr.value = 0
-        dut.pwdata.value = 0
-        dut.pstrb.value = 0
-        dut.pprot.value = 0
-
-    async def _transfer(self, address, write, data=0):
-        # Requests change and pready is read on the falling edge: in Verilator
-        # a signal read just after a rising edge already shows that edge's
-        # register updates, and this block starts a transfer whenever psel is
-        # high and it is idle.
-        dut = self.dut
-        await FallingEdge(dut.pclk)
-        dut.psel.value = 1
-        dut.penable.value = 0
-        dut.pwrite.value = int(write)
-        dut.paddr.value = address
-        dut.pwdata.value = data
-        dut.pstrb.value = 0xF if write else 0
-        await FallingEdge(dut.pclk)
-        dut.penable.value = 1
-        for _ in range(self.limit):
-            await ReadOnly()
-            if int(dut.pready.value):
-                break
-            await FallingEdge(dut.pclk)
-        else:
-            raise AssertionError(f"APB transfer at 0x{address:02x} got no pready in {self.limit} clocks")
-        value = int(dut.prdata.value)
-        error = int(dut.pslverr.value)
-        await RisingEdge(dut.pclk)
-        dut.psel.value = 0
-        dut.penable.value = 0
-        assert not error, f"APB error at 0x{address:02x}"
-        return value
-
-    async def write(self, address, data):
-        await self._transfer(address, True, data)
-
-    async def read(self, address):
-        return await self._transfer(address, False)
