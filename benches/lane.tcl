@@ -168,8 +168,9 @@ proc receiver {options} {
 
 # Options: those of receiver, and tstop, skew (aggressor, in UI), probes
 # (extra nets to write), from (start of the energy window); optional data and
-# agg_data (bit lists, bit k launched at k ui), mm_sigma, extra (deck lines)
-# and control.
+# agg_data (bit lists, bit k launched at k ui), mm_sigma, extra (deck lines),
+# control, and agg_skews with agg_select (the aggressor at each of these
+# phases, the one at index agg_select in the circuit; skew is then unused).
 proc lane_deck {options} {
     set tstop [dict get $options tstop]
     set skew [dict get $options skew]
@@ -192,8 +193,13 @@ proc lane_deck {options} {
     set agg_data [prbs7 $bits 0x35]
     if {[dict exists $options agg_data]} { set agg_data [dict get $options agg_data] }
     append deck "vdin dins 0 [pwl_bits $data 0]\nrdin dins din 50\n"
-    set agg [pwl_bits $agg_data [expr {$skew * $::ui}]]
-    append deck "vain ains 0 $agg\nrain ains ain 50\n"
+    if {[dict exists $options agg_skews]} {
+        append deck [aggressor_mux $agg_data [dict get $options agg_skews] [dict get $options agg_select]]
+    } else {
+        set agg [pwl_bits $agg_data [expr {$skew * $::ui}]]
+        append deck "vain ains 0 $agg\n"
+    }
+    append deck "rain ains ain 50\n"
     append deck "xtx din en txpad vdd_tx 0 tx_path\n"
     append deck "xagg ain en atxpad vdd_agg 0 tx_path\n"
     append deck "xchan txpad pad atxpad arxpad 0 pkg_channel\n"
@@ -307,9 +313,9 @@ proc apply_codes {} {
 
 proc cal_end {} { expr {$::warm + (6 + $::cal_dither) * $::cal_step} }
 
-# Control lines of the calibration; its transient runs on to tstop, and it
-# leaves each sampler's final code in code$j
-proc calibration {tstop} {
+# Control lines of the successive approximation, the deck's own: its
+# transient runs on to tstop, and it leaves each sampler's code in code$j
+proc calibration_search {tstop} {
     set half [expr {$::vdd / 2}]
     set control ""
     for {set j 0} {$j < 8} {incr j} { append control "let code$j = 0\n" }
@@ -328,9 +334,15 @@ proc calibration {tstop} {
             append control "else\n alter vtr${j}_$bit dc = 0\nend\n"
         }
     }
+    for {set j 0} {$j < 8} {incr j} { append control "echo search_code$j = \$&code$j\n" }
+    return $control
+}
 
-    # dithering: up a code after a one, down after a zero, within 0..63;
-    # a reversal is a step against the one before
+# Control lines of the dithering after it: up a code after a one, down
+# after a zero, within 0..63; a reversal is a step against the one before
+proc calibration_dither {} {
+    set half [expr {$::vdd / 2}]
+    set control ""
     for {set j 0} {$j < 8} {incr j} {
         append control "let way$j = 0\nlet rev$j = 0\n"
     }
@@ -370,18 +382,63 @@ proc calibration_result {m} {
     return [list $trims $counts $nulled]
 }
 
-# ---------------------------------------------------------------- the bench
+# ---------------------------------------------------------------- control at the pauses
 
-# Control lines at the pause after calibration: the calibrated trims, the
-# model's tap codes, the pass switch closed
-proc switch_to_data {dtap etap} {
-    set text [apply_codes]
+# Control lines that set every sampler's trim sources to a list of codes
+proc trim_alters {trims} {
+    set text ""
+    for {set j 0} {$j < 8} {incr j} {
+        for {set b 0} {$b < 6} {incr b} {
+            append text "alter vtr${j}_$b dc = [expr {[bit_of [lindex $trims $j] $b] ? $::vdd : 0}]\n"
+        }
+    }
+    return $text
+}
+
+# Control lines that set the interpolator code's levels
+proc code_alters {code} {
+    set text ""
+    dict for {key value} [code_levels $code] {
+        append text "alter v$key dc = [expr {$value ? $::vdd : 0}]\n"
+    }
+    return $text
+}
+
+# Control lines at the pause after calibration: the trained trims, tap
+# codes and interpolator code, the pass switch closed
+proc switch_to_data {trims code dtap etap} {
+    set text [trim_alters $trims]
+    append text [code_alters $code]
     foreach {prefix value} [list dtap $dtap etap $etap] {
         for {set b 0} {$b < 4} {incr b} {
             append text "alter v$prefix$b dc = [expr {[bit_of $value $b] ? $::vdd : 0}]\n"
         }
     }
     append text "alter vcal dc = 0\n"
+    return $text
+}
+
+# The aggressor's data on node ains at each phase (UI) of a list, the one at
+# index select in the circuit: a level a phase, which the bench sets at a
+# pause (aggressor_alters).  ngspice garbles a long PWL given to alter.
+proc aggressor_mux {bits phases select} {
+    set text ""
+    set terms {}
+    set k 0
+    foreach phase $phases {
+        append text "vagg$k agg$k 0 [pwl_bits $bits [expr {$phase * $::ui}]]\n"
+        append text "vasel$k asel$k 0 [expr {$k == $select}]\n"
+        lappend terms "v(asel$k)*v(agg$k)"
+        incr k
+    }
+    append text "bain ains 0 v = [join $terms { + }]\n"
+    return $text
+}
+
+# Control lines that put the aggressor at phase index k of the deck's mux
+proc aggressor_alters {count k} {
+    set text ""
+    for {set n 0} {$n < $count} {incr n} { append text "alter vasel$n dc = [expr {$n == $k}]\n" }
     return $text
 }
 
@@ -410,76 +467,301 @@ proc run_charges {m} {
     return $charges
 }
 
+# ---------------------------------------------------------------- the whole lane in pipe mode
+
+# The whole lane runs in ngspice's pipe mode: the deck's own control section
+# runs the successive approximation and pauses; the bench sends the rest as
+# it learns it.  ngspice echoes each command it reads (after a prompt, or
+# after "> " inside a block): those lines go to commands.log, the rest to
+# run.log.  An output line "sieslice paused NAME" marks a pause.
+proc pipe_start {run} {
+    global pipe
+    set chan [open "|sh -c {cd '$run' && { nice -n $::nice ngspice -p deck.sp 2>&1; status=\$?; times > times.txt; exit \$status; }}" r+]
+    fconfigure $chan -blocking 0 -buffering line
+    set pipe(chan) $chan
+    set pipe(run) $run
+    set pipe(log) [open [file join $run run.log] w]
+    set pipe(commands) [open [file join $run commands.log] w]
+    set pipe(sent) {}
+    set pipe(figures) {}
+    set pipe(state) running
+    fileevent $chan readable pipe_read
+}
+
+proc pipe_read {} {
+    global pipe
+    while {[gets $pipe(chan) line] >= 0} {
+        set bare [string trim [regsub {^(ngspice \d+ -> |> )} $line ""]]
+        if {$bare ne "" && [dict exists $pipe(sent) $bare]} {
+            puts $pipe(commands) $bare
+            continue
+        }
+        puts $pipe(log) $line
+        if {[regexp {^sieslice paused (\w+)$} $line -> name]} {
+            set pipe(state) $name
+        } elseif {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]} {
+            dict set pipe(figures) $key $value
+        }
+    }
+    if {[eof $pipe(chan)]} {
+        fconfigure $pipe(chan) -blocking 1
+        set ::status($pipe(run)) [expr {[catch {close $pipe(chan)}] ? "exit" : "ok"}]
+        close $pipe(log)
+        close $pipe(commands)
+        set pipe(state) done
+    }
+}
+
+proc pipe_send {text} {
+    global pipe
+    foreach line [split $text "\n"] {
+        if {[string trim $line] ne ""} { dict set pipe(sent) [string trim $line] 1 }
+    }
+    puts -nonewline $pipe(chan) $text
+    flush $pipe(chan)
+}
+
+# Wait, serving every other run's events, until the lane reaches a state
+proc pipe_wait {state} {
+    global pipe
+    while {$pipe(state) ne $state} {
+        if {$pipe(state) eq "done"} {
+            fail "lane: ngspice ended before \"$state\" (see [file join $pipe(run) run.log])"
+        }
+        vwait pipe(state)
+    }
+}
+
+# A command in the background, its output in a log; job(NAME) becomes ok or
+# failed when it ends
+proc job_start {name log args} {
+    set chan [open |[list sh -c {"$@" > "$0" 2>&1} $log {*}$args] r]
+    fconfigure $chan -blocking 0
+    set ::job($name) running
+    fileevent $chan readable [list job_read $name $chan]
+}
+
+proc job_read {name chan} {
+    read $chan
+    if {[eof $chan]} {
+        fconfigure $chan -blocking 1
+        set ::job($name) [expr {[catch {close $chan}] ? "failed" : "ok"}]
+    }
+}
+
+proc job_wait {name log} {
+    while {$::job($name) eq "running"} { vwait ::job($name) }
+    if {$::job($name) ne "ok"} { fail "$name failed (see $log)" }
+}
+
+# ---------------------------------------------------------------- the RTL's codes
+
+# The RTL (Verilator), trained by the C code against the model of this
+# lane's own small decks, its samplers seeded with a calibration of this
+# lane (benches/rtl_codes.py); the codes and trims it ends with
+proc rtl_train {tag trims char skew} {
+    set result [file join $::dir rtl $tag.json]
+    set out [python $::root/benches/rtl_codes.py train --out [file join $::dir rtl] --char $char \
+                 --skew=$skew --trims [join $trims ,] --result $result]
+    set codes {}
+    foreach key {pi_code dtap etap lock_us trim_mv_per_code} {
+        if {![regexp -line "^$key = (\[0-9.\]+)\$" $out -> value]} { fail "rtl_codes: no $key ($result)" }
+        dict set codes $key $value
+    }
+    foreach key {rtl_trims rtl_cal_trims} {
+        if {![regexp -line "^$key = (\[0-9,\]+)\$" $out -> value] || [llength [split $value ,]] != 8} {
+            fail "rtl_codes: no eight $key ($result)"
+        }
+        dict set codes $key [split $value ,]
+    }
+    return $codes
+}
+
+# ---------------------------------------------------------------- R2: votes either side of lock
+
+# The deserialiser and phase detector of the RTL must see each edge sample
+# beside the data bits it falls between.  A second run of the whole lane,
+# on the trained trims and taps from power-up, samples r2_codes codes before
+# the trained code, then as many after it, where the votes are one-sided;
+# its words and the checked run's go through the RTL (benches/lane_check.py
+# replay).  It runs beside the checked bits at the nominal wire load and
+# rate, where the specification's rows are.
+set r2_codes 8
+# UI of each segment's ck2 edges: at least four, one whole word
+set r2_ui 36
+# A ck2 edge carries decisions from 10.5 to 3 UI (plus the divider's
+# delay) before it: the first edge read after a code step waits this long
+set r2_lead_ui 14
+set r2_settle_ui 4
+
+proc r2_nominal {} {
+    expr {abs($::gbps - 16) < 1e-9 && abs($::env(SIGNOFF_CWIRE) - 1.5e-16) < 1e-20 && $::tx_rail eq "vdd"}
+}
+
+# Segment times: the code step, each segment's ck2 window, the end
+proc r2_window {} {
+    set ui $::ui
+    set first [expr {$::warm + $::r2_lead_ui * $ui}]
+    set jump [expr {$first + $::r2_ui * $ui}]
+    set second [expr {$jump + ($::r2_settle_ui + $::r2_lead_ui) * $ui}]
+    set last [expr {$second + $::r2_ui * $ui}]
+    set stop [expr {$last + 2 * $ui}]
+    return [list $first $jump $second $last $stop]
+}
+
+proc r2_run {trims code dtap etap skew} {
+    lassign [r2_window] first jump second last stop
+    set below [expr {($code - $::r2_codes + 64) % 64}]
+    set above [expr {($code + $::r2_codes) % 64}]
+    set waves {}
+    for {set k 0} {$k < 16} {incr k} { lappend waves o$k }
+    lappend waves ck2 pad p0 p1 p2 p3 p4 p5 p6 p7
+    set vectors [lmap net $waves { format v(%s) $net }]
+    set control "save [join $vectors]\n"
+    append control "stop when time > [format %.4e $jump]\n"
+    append control "tran $::step [format %.4e $stop] 0 $::step uic\n"
+    append control "delete all\n[code_alters $above]resume\n"
+    append control "wrdata wave.txt [join $vectors]\n"
+    set options [defaults]
+    dict set options trims $trims
+    dict set options code $below
+    dict set options dtap $dtap
+    dict set options etap $etap
+    dict set options skew $skew
+    dict set options tstop $stop
+    dict set options control $control
+    set run [lane_run r2 $options]
+    set f [open [file join $run waves.txt] w]
+    puts $f [join $waves "\n"]
+    close $f
+    return [list $run $below $above]
+}
+
+# ---------------------------------------------------------------- the bench
+
 proc bench_lane {} {
     set py $::root/benches/lane_check.py
+    set rtl [file join $::dir rtl]
+    file mkdir $rtl
 
-    # the codes: small decks without the clock's mismatch seeds (the lane
-    # measures its own phases), then the model
+    # the whole lane: calibration from power-up at the RTL's reset codes
+    # (interpolator code 0, taps 0), as the logic calibrates before its loop
+    # runs; the aggressor at the first phase until the model names its worst
+    lassign [lane_window] switch from stop
+    set skews [lmap k {0 1 2 3 4 5 6 7} { expr {$k / 8.0} }]
+    set waves {}
+    for {set k 0} {$k < 16} {incr k} { lappend waves o$k }
+    lappend waves ck2 pad p0 p1 p2 p3 p4 p5 p6 p7 {*}[eye_probes]
+    set supplies {vtx vterm vsmp vclk vrt}
+    set vectors [lmap net $waves { format v(%s) $net }]
+    set saves [concat $vectors [lmap j {0 1 2 3 4 5 6 7} { format v(qhold%d) $j }] \
+                   [lmap supply $supplies { format %s#branch $supply }]]
+    set control "save [join $saves]\n[calibration_search $stop]echo sieslice paused search\n"
+    set options [defaults]
+    dict set options cal 1
+    dict set options tstop $stop
+    dict set options agg_skews $skews
+    dict set options agg_select 0
+    dict set options control $control
+    dict set options extra [hold_probes]
+    lassign [lane_deck $options] deck
+    # pipe mode: the deck's control section ends at the first pause
+    regsub {echo sieslice run complete\n\.endc} $deck ".endc" deck
+    set run [new_run lane $deck]
+    set f [open [file join $run waves.txt] w]
+    puts $f [join $waves "\n"]
+    close $f
+    progress "lane: calibration to [format %.2f [expr {$switch * 1e9}]] ns, then the RTL's codes and\
+        checked bits to [format %.2f [expr {$stop * 1e9}]] ns, beside the small decks and the RTL's build"
+    set started [clock milliseconds]
+    pipe_start $run
+    set build_log [file join $rtl build.log]
+    job_start rtl_build $build_log $::python $::root/benches/rtl_codes.py build --out $rtl
+
+    # the model: small decks without the clock's mismatch seeds (the lane
+    # measures its own phases), with the summer's transfers at trims 16 and
+    # 48, which give the model its trim step and the data samplers' eyes
     progress "characterisation: small decks into char.json, codes only"
-    set small [characterise_runs codes]
+    set small [dict merge [characterise_runs codes] [trim_runs]]
     run_all [dict values $small]
     characterise_char $small codes
     set char [file join $::dir char.json]
     if {![file readable $char]} { fail "characterise left no $char" }
     set report [python -m model report $char --codes-only]
     set model [figures $report]
-    set code [expr {int([model_figure $model pi_code]) % 64}]
-    set tap [expr {int([model_figure $model dfe_tap])}]
-    set etap [expr {int([model_figure $model edge_tap])}]
     set skew [model_figure $model aggressor_skew_ui]
-    set slope [model_figure $model vote_slope_per_ps]
-    model_figure $model model_eye_mv
-    puts "pi_code = $code"
-    puts "dfe_tap = $tap"
-    puts "edge_tap = $etap"
+    set select [lsearch -exact -real $skews $skew]
+    if {$select < 0} { fail "model: aggressor phase $skew UI is not one of the deck's $skews" }
     puts "aggressor_skew_ui = $skew"
-    # the model's figures at each aggressor phase of its sweep
+    puts "model_pi_code = [expr {int([model_figure $model pi_code]) % 64}]"
+    puts "model_dfe_tap = [expr {int([model_figure $model dfe_tap])}]"
+    puts "model_edge_tap = [expr {int([model_figure $model edge_tap])}]"
     dict for {key value} $model {
         if {[string match skew_* $key]} { puts "model_$key = $value" }
     }
+    job_wait rtl_build $build_log
 
-    # one run: calibration with the line driven, then at a pause the trims
-    # and taps, cal low, and the checked bits
-    lassign [lane_window] switch from stop
-    set waves {}
-    for {set k 0} {$k < 16} {incr k} { lappend waves o$k }
-    lappend waves ck2 pad p0 p1 p2 p3 p4 p5 p6 p7 {*}[eye_probes]
-    set supplies {vtx vterm vsmp vclk vrt}
-    set control [calibration $stop]
-    append control [switch_to_data $tap $etap]
-    append control "resume\n"
+    # pause 1, after the successive approximation: the aggressor to the
+    # model's worst phase, then the dithering
+    pipe_wait search
+    set searched [lmap j {0 1 2 3 4 5 6 7} {
+        if {![dict exists $::pipe(figures) search_code$j]} { fail "calibration: no search_code$j" }
+        expr {int([dict get $::pipe(figures) search_code$j])}
+    }]
+    progress "lane paused at [format %.2f [expr {($::warm + 6 * $::cal_step) * 1e9}]] ns after\
+        [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s: searched trims $searched"
+    pipe_send "[aggressor_alters [llength $skews] $select][calibration_dither]echo sieslice paused cal\n"
+
+    # pause 2, after the dithering: the RTL trained on this lane's
+    # calibration gives every code and trim of the checked bits
+    pipe_wait cal
+    lassign [calibration_result $::pipe(figures)] trims counts nulled
+    progress "lane paused at [format %.2f [expr {$switch * 1e9}]] ns: calibrated trims $trims"
+    set rtl_codes [rtl_train cal $trims $char $skew]
+    set code [expr {int([dict get $rtl_codes pi_code])}]
+    set tap [expr {int([dict get $rtl_codes dtap])}]
+    set etap [expr {int([dict get $rtl_codes etap])}]
+    set run_trims [dict get $rtl_codes rtl_trims]
+    progress "RTL on the calibrated trims: code $code, taps $tap / $etap, trims $run_trims"
+    set text [switch_to_data $run_trims $code $tap $etap]
+    append text "resume\n"
     foreach supply $supplies {
-        append control "meas tran q_$supply integ i($supply) from=[format %.4e $from] to=[format %.4e $stop]\n"
+        append text "meas tran q_$supply integ i($supply) from=[format %.4e $from] to=[format %.4e $stop]\n"
     }
-    set vectors [lmap net $waves { format v(%s) $net }]
-    append control "wrdata wave.txt [join $vectors]\n"
-    set saves [concat $vectors [lmap j {0 1 2 3 4 5 6 7} { format v(qhold%d) $j }] \
-                   [lmap supply $supplies { format %s#branch $supply }]]
-    set options [defaults]
-    dict set options cal 1
-    dict set options code $code
-    dict set options skew $skew
-    dict set options tstop $stop
-    dict set options control "save [join $saves]\n$control"
-    dict set options extra [hold_probes]
-    set run [lane_run lane $options]
-    set f [open [file join $run waves.txt] w]
-    puts $f [join $waves "\n"]
-    close $f
-    progress "lane: calibration to [format %.2f [expr {$switch * 1e9}]] ns,\
-        checked bits to [format %.2f [expr {$stop * 1e9}]] ns, code $code, tap $tap, aggressor $skew UI"
-    # the summer's transfers at the other trims, for the model eye after the
-    # run, go beside the whole lane; the codes did not need them
-    set trim_decks [trim_runs]
-    run_all [concat [list $run] [dict values $trim_decks]]
-    characterise_char [dict merge $small $trim_decks] codes
+    append text "wrdata wave.txt [join $vectors]\necho sieslice run complete\nquit\n"
+    pipe_send $text
+
+    # beside the checked bits: the R2 run
+    set r2 {}
+    if {[r2_nominal]} {
+        set r2 [r2_run $run_trims $code $tap $etap $skew]
+        run_all [list [lindex $r2 0]]
+    }
+    pipe_wait done
+    check_log $run
     set m [measures $run]
 
-    lassign [calibration_result $m] trims counts nulled
+    # where the codes came from
+    puts "# codes: the RTL (Verilator), trained by the C code against the model of this run's small decks\
+        with its samplers seeded by this lane's calibrated trims, gives the interpolator code, both taps and\
+        every trim of the checked bits; model_* are the model's own search; the lane calibrated at the RTL's\
+        reset codes (interpolator 0, taps 0)"
+    puts "pi_code = $code"
+    puts "dfe_tap = $tap"
+    puts "edge_tap = $etap"
+    puts "rtl_lock_us = [dict get $rtl_codes lock_us]"
+    puts "rtl_trim_mv_per_code = [dict get $rtl_codes trim_mv_per_code]"
     puts "cal_trims = [join $trims ,]"
     puts "cal_reversal_counts = [join $counts ,]"
     # samplers that reversed at least cal_reversals_needed times while dithering
     puts "cal_reversals = $nulled"
+    set rtl_cal [dict get $rtl_codes rtl_cal_trims]
+    puts "rtl_cal_trims = [join $rtl_cal ,]"
+    puts "rtl_trims = [join $run_trims ,]"
+    set apart 0
+    foreach a $rtl_cal b $trims { set apart [expr {max($apart, abs($a - $b))}] }
+    puts "rtl_cal_trim_diff_max = $apart"
+    puts "centring_shift = [join [lmap j {0 2 4 6} { expr {[lindex $run_trims $j] - [lindex $rtl_cal $j]} }] ,]"
 
     # errors, eyes and edge votes under one alignment
     set png [expr {[info exists ::env(SIESLICE_PNG)] ? $::env(SIESLICE_PNG) : ""}]
@@ -501,13 +783,16 @@ proc bench_lane {} {
     # energy from the IP's own supplies over the checked window
     puts [energy_figures [run_charges $m] $::vdd [expr {$stop - $from}] $::gbps [dict create driver $::vdd_tx]]
 
-    # the model at the lane's own codes, data samplers' trims and pattern
-    set data_trims [join [lmap j {0 2 4 6} { lindex $trims $j }] ,]
+    # the model at the lane's own codes, data samplers' trims and pattern,
+    # each data threshold as far off its calibrated null as the centring put it
+    set data_trims [join [lmap j {0 2 4 6} { lindex $run_trims $j }] ,]
+    set data_cal [join [lmap j {0 2 4 6} { lindex $trims $j }] ,]
     set model_eyes [figures [python -m model eye $char --code $code --tap $tap --edge-tap $etap \
-                                 --skew=$skew --trims $data_trims]]
+                                 --skew=$skew --trims $data_trims --calibrated-trims $data_cal]]
     set model_eye [model_figure $model_eyes model_eye_mv]
     puts "model_eye_mv = $model_eye"
     puts "model_eye_each_mv = [join [lmap k {0 1 2 3} { model_figure $model_eyes model_eye_d${k}_mv }] ,]"
+    puts "model_threshold_shift_mv = [join [lmap k {0 1 2 3} { model_figure $model_eyes model_threshold_shift_d${k}_mv }] ,]"
     if {$eye <= 0} {
         # a closed eye: no model figure matches it
         puts "model_error_pct = 1000"
@@ -515,21 +800,44 @@ proc bench_lane {} {
         puts "model_error_pct = [format %.2f [expr {100.0 * abs($model_eye - $eye) / $eye}]]"
     }
 
-    # lock point: the run's qualified edge votes against the model's
+    # lock point: the run's qualified edge votes against the model's at the
+    # same codes, turned into time by the model's slope at the RTL's tap
+    set at_codes [figures [python -m model report $char --codes-only --skew=$skew --code $code --tap $tap]]
+    set slope [model_figure $at_codes vote_slope_per_ps]
     set lock [figures [python $py lock [file join $run votes.txt] --char $char --code $code --tap $tap \
                            --edge-tap $etap --skew=$skew --slope=$slope]]
     set offset [dict get $lock lock_offset_ps]
     dict for {key value} $lock { puts "$key = $value" }
     # the model's margins at the lane's codes, with the lane's own phase error
     # deducted and its lock offset moving room (later: more on the left)
-    set shifted [figures [python -m model report $char --skew=$skew --spacing-ps [join $spacings ,] \
-                              --lock-offset-ps=$offset]]
-    if {int([model_figure $shifted pi_code]) % 64 != $code || [model_figure $shifted dfe_tap] != $tap} {
-        fail "the model's codes moved between its two reports"
-    }
+    set shifted [figures [python -m model report $char --skew=$skew --code $code --tap $tap \
+                              --spacing-ps [join $spacings ,] --lock-offset-ps=$offset]]
     foreach key {margin_left_ui margin_right_ui budget_phase_ps} {
         puts "$key = [model_figure $shifted $key]"
     }
+
+    # R2: the words through the RTL's deserialiser and phase detector
+    set segments [list --segment $code:[format %.4e [expr {$from + $::r2_lead_ui * $::ui}]]:[format %.4e [expr {$stop - 2 * $::ui}]]]
+    set replay [python $py replay $run --ui $::ui --vdd $::vdd --char $char --tap $tap --edge-tap $etap \
+                    --skew=$skew --lock-code $code {*}$segments --out [file join $::dir replay_lane]]
+    puts $replay
+    if {[llength $r2]} {
+        lassign $r2 r2run below above
+        lassign [r2_window] first jump second last
+        set segments [list --segment $below:[format %.4e $first]:[format %.4e $jump] \
+                          --segment $above:[format %.4e $second]:[format %.4e $last]]
+        puts "# R2 run: the whole lane from power-up on the trained trims and taps, code $below\
+            to [format %.3f [expr {$jump * 1e9}]] ns, then $above; the ck2 edges of each segment carry\
+            decisions of that code alone"
+        set replay [python $py replay $r2run --ui $::ui --vdd $::vdd --char $char --tap $tap --edge-tap $etap \
+                        --skew=$skew --lock-code $code {*}$segments --out [file join $::dir replay_r2]]
+        puts $replay
+    } else {
+        puts "# R2 run skipped: it runs at the nominal rate and wire load alone"
+    }
+    set cpu [run_cpu $run]
+    puts "lane_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"
+    if {[llength $r2]} { puts "r2_cpu_min = [format %.2f [expr {[run_cpu [lindex $r2 0]] / 60.0}]]" }
 }
 
 # ---------------------------------------------------------------- phases

@@ -3,11 +3,15 @@
 import argparse
 import json
 import os
+import shutil
+import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model.char import PI_CODES  # noqa: E402
 from model.lane import prbs7  # noqa: E402
 
 PRBS7_PERIOD = 127
@@ -18,6 +22,16 @@ DATA_SAMPLERS = (0, 2, 4, 6)
 HALVES = 2
 # the retimer's outputs are read this many UI after their ck2 edge
 READ_UI = 2.0
+# the logic's words: four ck2 cycles of eight data and eight edge bits
+RX_BITS = 16
+WORD_VALUES = 4
+WORD_BITS = 32
+# vote replay: the bench and the two blocks it drives, unchanged
+REPLAY_TOP = "vote_replay"
+REPLAY_SOURCES = ("tb/vote_replay.sv", "rtl/deser.sv", "rtl/bbpd.sv")
+# off the lock code the RTL's balance must reach this many standard
+# deviations of as many random votes
+ONE_SIDED_SIGMAS = 3.0
 
 
 def load(run):
@@ -101,6 +115,34 @@ class Lane:
                     value = sample(t, outputs[8 * h + j], read)
                     decisions[(c - HALVES + h, j)] = int(value > vdd / 2)
         return decisions
+
+    def rx_values(self, start, stop):
+        """rx as the logic receives it at each ck2 rising edge from start to stop:
+        bit m is output o_m read READ_UI after the edge.  Also the cycle c of
+        each edge (its data bit i is stream bit 4 (c - 2) + i)."""
+        t, vdd = self.t, self.vdd
+        ck2 = rising(t, net(self.nets, "ck2"), vdd / 2)
+        outputs = [net(self.nets, f"o{m}") for m in range(8 * HALVES)]
+        ck2 = ck2[(ck2 >= start) & (ck2 <= stop)]
+        if not len(ck2):
+            raise SystemExit(f"lane_check: no ck2 edge from {start:.4e} to {stop:.4e} s")
+        read = ck2 + READ_UI * self.ui
+        if read[-1] > t[-1]:
+            raise SystemExit(f"lane_check: the ck2 edge at {ck2[-1]:.4e} s is read after the waveforms end")
+        p5 = self.edges[5]
+        cycles = []
+        for edge in ck2:
+            before = p5[p5 <= edge]
+            if not len(before):
+                raise SystemExit(f"lane_check: no p5 edge before the ck2 edge at {edge:.4e} s")
+            cycles.append(self.cycle(before[-1:])[0])
+        cycles = np.array(cycles)
+        if np.any(np.diff(cycles) != HALVES):
+            raise SystemExit(f"lane_check: the ck2 edges from {start:.4e} to {stop:.4e} s are not "
+                             f"one every {HALVES} cycles")
+        bits = np.array([sample(t, o, read) > vdd / 2 for o in outputs], dtype=int)
+        values = (bits << np.arange(RX_BITS)[:, None]).sum(axis=0)
+        return values, cycles
 
 
 def line_index(bits, d, times, ui):
@@ -276,6 +318,270 @@ def lock(args):
     print(f"lock_offset_abs_ps = {abs(offset):.3f}")
 
 
+# ---------------------------------------------------------------- vote replay
+
+def parse_segment(text):
+    """CODE:FROM:TO, a code and a window in seconds."""
+    try:
+        code, start, stop = text.split(":")
+        code, start, stop = int(code), float(start), float(stop)
+    except ValueError:
+        raise SystemExit(f"lane_check: segment {text!r} is not CODE:FROM:TO")
+    if not np.isfinite(start) or not np.isfinite(stop) or not start < stop:
+        raise SystemExit(f"lane_check: segment {text!r} does not end after it starts")
+    return code, start, stop
+
+
+def code_offset(code, lock):
+    """The code's signed distance from the lock code, across the interpolator's wrap."""
+    return (code - lock + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+
+
+def segment_tag(offset):
+    if offset == 0:
+        return "at_lock"
+    return f"below_{-offset}" if offset < 0 else f"above_{offset}"
+
+
+def decode_rx(values):
+    """Data and edge bits of rx values in order: rx[2i] data bit i, rx[2i + 1]
+    edge bit i of each ck2 cycle, oldest in the low bits."""
+    i = np.arange(RX_BITS // 2)
+    values = np.asarray(values, dtype=int)[:, None]
+    return ((values >> (2 * i)) & 1).reshape(-1), ((values >> (2 * i + 1)) & 1).reshape(-1)
+
+
+def bit_votes(data, edge):
+    """Vote at each data bit after the first: where it differs from the bit
+    before, +1 early (the edge sample between them equals the bit before),
+    -1 late; 0 where the bits are equal."""
+    data, edge = np.asarray(data), np.asarray(edge)
+    before = data[:-1]
+    votes = np.where(edge[:-1] == before, 1, -1)
+    return np.concatenate([[0], np.where(before != data[1:], votes, 0)])
+
+
+def word_counts(votes):
+    """Early and late counts a word of per-bit votes, a word 32 bits."""
+    words = np.asarray(votes).reshape(-1, WORD_BITS)
+    return np.stack([np.sum(words == 1, axis=1), np.sum(words == -1, axis=1)], axis=1)
+
+
+def compile_replay(out):
+    """The vote replay bench and rtl/deser.sv, rtl/bbpd.sv into one image in out."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SystemExit(f"lane_check: {tool} not found: the vote replay cannot run")
+    image = os.path.join(out, "vote_replay.vvp")
+    sources = [os.path.join(ROOT, path) for path in REPLAY_SOURCES]
+    progress(f"replay: compile {' '.join(REPLAY_SOURCES)} (iverilog -g2012)")
+    done = subprocess.run(["iverilog", "-g2012", "-o", image, "-s", REPLAY_TOP, *sources],
+                          capture_output=True, text=True)
+    if done.returncode or not os.path.exists(image):
+        raise SystemExit(f"lane_check: iverilog exited {done.returncode}: {done.stdout}{done.stderr}")
+    return image
+
+
+def run_replay(image, values, out, tag):
+    """Early and late counts of each word of rx values through the RTL, one row a word."""
+    rx = os.path.join(out, f"{tag}_rx.hex")
+    votes = os.path.join(out, f"{tag}_votes.txt")
+    with open(rx, "w") as f:
+        f.write("".join(f"{int(v):04x}\n" for v in values))
+    if os.path.exists(votes):
+        os.remove(votes)
+    done = subprocess.run(["vvp", "-n", image, f"+rx={rx}", f"+count={len(values)}", f"+out={votes}"],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"lane_check: vvp exited {done.returncode}: {done.stdout}{done.stderr}")
+    for line in done.stdout.splitlines():
+        if line.startswith("vote replay:"):
+            progress(f"replay: {line[len('vote replay: '):]}")
+    return read_replay(votes, len(values) // WORD_VALUES)
+
+
+def read_replay(path, words):
+    """The replay's lines 'word early late', words 0..words-1 in order."""
+    rows = []
+    try:
+        with open(path) as f:
+            for line in f:
+                fields = [int(x) for x in line.split()]
+                if (len(fields) != 3 or fields[0] != len(rows) or min(fields[1:]) < 0
+                        or fields[1] + fields[2] > WORD_BITS):
+                    raise ValueError(f"bad replay line {len(rows) + 1}: {line.strip()!r}")
+                rows.append(fields[1:])
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"lane_check: {path}: {error}")
+    if len(rows) != words:
+        raise SystemExit(f"lane_check: {path} holds {len(rows)} words, not {words}")
+    return np.array(rows, dtype=int).reshape(-1, 2)
+
+
+def replay_segment(args, lane, model_lane, image, code, start, stop, tag):
+    """One segment: the rx values through the RTL, the Python decode and the model, word by word.
+
+    The phase detector's first vote of a word takes the last data and edge
+    bits of the word before, so the word of the four ck2 edges before the
+    window leads in; its own counts are not compared.
+    """
+    values, cycles = lane.rx_values(start, stop)
+    words = len(values) // WORD_VALUES
+    if words < 1:
+        raise SystemExit(f"lane_check: segment {tag}: {len(values)} ck2 edges, fewer than one whole word")
+    values, cycles = values[:WORD_VALUES * words], cycles[:WORD_VALUES * words]
+    ck2 = rising(lane.t, net(lane.nets, "ck2"), lane.vdd / 2)
+    earlier = ck2[ck2 < start]
+    if not len(earlier):
+        raise SystemExit(f"lane_check: segment {tag}: no ck2 edge before it to lead in")
+    lead, lead_cycles = lane.rx_values(earlier[-min(WORD_VALUES, len(earlier))], earlier[-1])
+    if lead_cycles[-1] != cycles[0] - HALVES:
+        raise SystemExit(f"lane_check: segment {tag}: the lead-in word does not end at the window")
+    # Only the lead-in's last value reaches a compared vote: a lead-in that
+    # would start before the retimer's first output is filled with zeros.
+    missing = WORD_VALUES - len(lead)
+    lead = np.concatenate([np.zeros(missing, dtype=int), lead])
+    lead_cycles = np.concatenate([lead_cycles[0] - HALVES * np.arange(missing, 0, -1), lead_cycles])
+    values = np.concatenate([lead, values])
+    cycles = np.concatenate([lead_cycles, cycles])
+    progress(f"replay: segment {tag}, code {code}, {1e9 * start:.3f} to {1e9 * stop:.3f} ns: "
+             f"{words} words and a lead-in word")
+
+    # the RTL, and the Python decode of the same values
+    rtl = run_replay(image, values, args.out, tag)[1:]
+    data, edge = decode_rx(values)
+    votes = bit_votes(data, edge)
+    decoded = word_counts(votes)[1:]
+    if not np.sum(decoded):
+        raise SystemExit(f"lane_check: segment {tag}: no qualified votes")
+
+    # stream bit of each data bit, and the decision time of the window's
+    # bits and the lead-in's last (a lead-in may start before the clocks do)
+    stream = (4 * (cycles[:, None] - HALVES) + np.arange(RX_BITS // 2)).reshape(-1)
+    first = WORD_BITS - 1
+    times = np.full(len(stream), np.nan)
+    for k, j in enumerate(DATA_SAMPLERS):
+        at = dict(zip(*lane.sampling(j)))
+        mine = np.nonzero(stream % 4 == k)[0]
+        mine = mine[mine >= first]
+        try:
+            times[mine] = [at[n] for n in stream[mine] // 4]
+        except KeyError as missing:
+            raise SystemExit(f"lane_check: segment {tag}: no p{j} edge in cycle {missing}")
+
+    # the window's bits against the sent PRBS7, one alignment; line bits
+    window = slice(WORD_BITS, None)
+    sent = prbs7(PRBS7_PERIOD, 0x7F)
+    errors, d = align(stream[window], data[window], sent)
+    line = np.full(len(stream), -1)
+    line[first:] = line_index(stream[first:], d, times[first:], args.ui)
+    if np.any(np.diff(line[first:]) != 1):
+        raise SystemExit(f"lane_check: segment {tag}: the line bits of the window are not consecutive")
+
+    # The model at the segment's code on the same line bits, a period of
+    # bits after them so that their precursors are there
+    count = int(line.max()) + 2 + PRBS7_PERIOD
+    out = model_lane.run(code, prbs7(count, 0x7F), tap=args.tap, edge_tap=args.edge_tap,
+                         agg_bits=prbs7(count, 0x35), skew_ui=args.skew)
+    model_votes = np.zeros(len(votes), dtype=int)
+    model_votes[first + 1:] = out.votes[line[first:-1]]
+    model = word_counts(model_votes)[1:]
+    if not np.sum(model):
+        raise SystemExit(f"lane_check: segment {tag}: no qualified votes in the model")
+
+    rtl_balance = rtl[:, 0] - rtl[:, 1]
+    model_balance = model[:, 0] - model[:, 1]
+    signed = model_balance != 0
+    return {
+        "code": code,
+        "words": words,
+        "data_bits": len(stream) - WORD_BITS,
+        "data_errors": errors,
+        "rtl_early": int(rtl[:, 0].sum()),
+        "rtl_late": int(rtl[:, 1].sum()),
+        "rtl_balance": int(rtl_balance.sum()),
+        "model_early": int(model[:, 0].sum()),
+        "model_late": int(model[:, 1].sum()),
+        "model_balance": int(model_balance.sum()),
+        "decode_mismatch_words": int(np.sum(np.any(rtl != decoded, axis=1))),
+        "signed_words": int(np.sum(signed)),
+        "sign_mismatch_words": int(np.sum(np.sign(rtl_balance[signed]) != np.sign(model_balance[signed]))),
+    }
+
+
+def one_sided(result, offset):
+    """Off the lock code: the RTL's and the model's balances of the sign the
+    offset asks for (early, positive, below the lock code) and the RTL's
+    beyond what random votes give."""
+    sign = 1 if offset < 0 else -1
+    votes = result["rtl_early"] + result["rtl_late"]
+    return (np.sign(result["rtl_balance"]) == sign and np.sign(result["model_balance"]) == sign
+            and abs(result["rtl_balance"]) >= ONE_SIDED_SIGMAS * np.sqrt(votes))
+
+
+def replay(args):
+    """The lane's words through the RTL's deserialiser and phase detector (design review R2).
+
+    An edge sample one 4 GHz cycle late against its data makes the phase
+    detector's votes random, while the data check and a balanced vote at
+    lock still pass; off the lock code the votes must be one-sided.
+
+    r2_votes_ok is 1 only when
+      - in every segment the RTL's early and late counts equal the Python
+        decode's in every word;
+      - in every segment off the lock code the RTL's balance (early - late)
+        and the model's are both non-zero and of the sign the offset asks
+        for: early (positive) below the lock code, late (negative) above;
+      - there the RTL's balance is at least ONE_SIDED_SIGMAS times the square
+        root of its votes (random votes, as a one-period edge slip leaves
+        them, seldom reach it);
+      - there is at least one segment below and one above the lock code.
+    With segments at the lock code alone the replay checks the decode and
+    gives no r2_votes_ok.
+    """
+    import model.lane
+
+    segments = [parse_segment(text) for text in args.segment]
+    offsets = [code_offset(code, args.lock_code) for code, _, _ in segments]
+    tags = [segment_tag(offset) for offset in offsets]
+    if len(set(tags)) != len(tags):
+        raise SystemExit(f"lane_check: two segments at one code: {', '.join(tags)}")
+    off_lock = [offset for offset in offsets if offset]
+    judged = bool(off_lock)
+    if judged and not (min(off_lock) < 0 < max(off_lock)):
+        raise SystemExit("lane_check: the segments off the lock code are all on one side of it")
+
+    t, nets = load(args.run)
+    lane = Lane(t, nets, args.vdd, args.ui)
+    model_lane = model.lane.Lane(read_char(args.char))
+    os.makedirs(args.out, exist_ok=True)
+    image = compile_replay(args.out)
+
+    print(f"# R2 vote replay: lock code {args.lock_code}; a segment's words through rtl/deser.sv and rtl/bbpd.sv")
+    print("# r2_votes_ok = 1: RTL counts equal the Python decode in every word of every segment; off the lock")
+    print("# code the RTL and model balances (early - late) are non-zero, positive below the lock code and")
+    print(f"# negative above it, and |RTL balance| >= {ONE_SIDED_SIGMAS:g} sqrt(RTL votes); a segment each side")
+    ok = True
+    for (code, start, stop), offset, tag in zip(segments, offsets, tags):
+        result = replay_segment(args, lane, model_lane, image, code, start, stop, tag)
+        passed = result["decode_mismatch_words"] == 0 and (offset == 0 or one_sided(result, offset))
+        ok = ok and passed
+        for key, value in result.items():
+            print(f"r2_{tag}_{key} = {value}")
+        if offset:
+            votes = result["rtl_early"] + result["rtl_late"]
+            print(f"r2_{tag}_balance_floor = {ONE_SIDED_SIGMAS * np.sqrt(votes):.2f}")
+        print(f"r2_{tag}_ok = {int(passed)}")
+    if judged:
+        print(f"r2_votes_ok = {int(ok)}")
+    else:
+        print("# no segment off the lock code: the decode alone is checked, no r2_votes_ok")
+
+
+def progress(message):
+    print(f"lane_check: {message}", file=sys.stderr, flush=True)
+
+
 def plot_eye(t, nets, args):
     import matplotlib
     matplotlib.use("Agg")
@@ -333,13 +639,27 @@ def main(argv):
     two.add_argument("--skew", type=float, required=True)
     two.add_argument("--slope", type=float, required=True,
                      help="the model's d(mean qualified vote)/d(time) per ps")
+    three = sub.add_parser("replay")
+    three.add_argument("run")
+    three.add_argument("--ui", type=float, required=True)
+    three.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "0")))
+    three.add_argument("--char", required=True)
+    three.add_argument("--tap", type=int, required=True)
+    three.add_argument("--edge-tap", type=int, required=True)
+    three.add_argument("--skew", type=float, required=True)
+    three.add_argument("--lock-code", type=int, required=True, help="the trained interpolator code")
+    three.add_argument("--segment", action="append", required=True,
+                       help="CODE:FROM:TO, the code of the ck2 edges from FROM to TO (s)")
+    three.add_argument("--out", required=True, help="folder for the replay's image, inputs and outputs")
     args = parser.parse_args(argv)
+    if args.command in ("check", "replay") and args.vdd <= 0:
+        raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
     if args.command == "check":
-        if args.vdd <= 0:
-            raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
         check(args)
-    else:
+    elif args.command == "lock":
         lock(args)
+    else:
+        replay(args)
 
 
 if __name__ == "__main__":

@@ -70,6 +70,23 @@ class Characterisation:
         spacing = self.spacing if spacing is None else spacing
         return np.concatenate([[0.0], np.cumsum(spacing)[:-1]])
 
+    def trim_offset_mv(self, trim):
+        """A mismatch-free summer's threshold at trim codes (mV on summer_in), linear
+        between the measured trims and along the end segments beyond them."""
+        if self.previous is None or "offset_mv" not in self.previous or len(self.previous["trims"]) < 2:
+            raise CharError("summer.previous holds no thresholds at two trims or more (offset_mv)")
+        trims, offsets = self.previous["trims"], self.previous["offset_mv"]
+        trim = np.asarray(trim, dtype=float)
+        upper = np.clip(np.searchsorted(trims, trim), 1, len(trims) - 1)
+        share = (trim - trims[upper - 1]) / (trims[upper] - trims[upper - 1])
+        return (1 - share) * offsets[upper - 1] + share * offsets[upper]
+
+    def trim_step_mv(self):
+        """The trim's threshold step (mV a code on summer_in), a line through the measured trims."""
+        self.trim_offset_mv(0)
+        slope, _ = np.polyfit(self.previous["trims"], self.previous["offset_mv"], 1)
+        return float(slope)
+
     def summer(self, x_mv):
         """op - on for a summer input x (mV, already less the threshold)."""
         return np.interp(x_mv, self.summer_in, self.summer_out)
@@ -317,4 +334,10 @@ def _previous(summer, points):
     for name in ("out", "one", "zero"):
         if np.any(np.diff(table[name], axis=-1) <= 0):
             raise CharError(f"summer.previous: a transfer ({name}) does not rise with summer.in_mv")
+    # each trim's own threshold, the offset removed from its transfers
+    if "offset_mv" in block:
+        offsets = _array(block, "offset_mv", "summer.previous", length=len(trims))
+        if np.any(np.diff(offsets) <= 0):
+            raise CharError("summer.previous.offset_mv does not rise with the trim")
+        table["offset_mv"] = offsets
     return table

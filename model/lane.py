@@ -158,16 +158,21 @@ class Lane:
         v_E = self.summer_input(t_E, b, a, skew_ui, periodic)
         return v_D, v_E, k, t_D
 
-    def decide(self, v_D, v_E, tap, edge_tap, previous=0, samplers=None, trims=None):
+    def decide(self, v_D, v_E, tap, edge_tap, previous=0, samplers=None, trims=None, shifts=None):
         """DFE decisions: the threshold moves by +tap_mv after a one, -tap_mv after a zero.
 
         Edge m (between data m and m + 1) takes its tap from data m - 1, the
-        data latch 1.5 UI before it.
+        data latch 1.5 UI before it.  shifts, one a data sampler (mV), move
+        each data sampler's threshold off the null that calibration left.
         """
         tau = float(self.char.tap_mv(tap))
         tau_edge = float(self.char.tap_mv(edge_tap))
         x_zero = self.char.summer_zero
         P, M = v_D.shape
+        if shifts is not None:
+            if samplers is None or len(shifts) != DATA_SAMPLERS:
+                raise ModelError("threshold shifts need the data samplers and one shift for each")
+            v_D = v_D - np.asarray(shifts, dtype=float)[np.broadcast_to(samplers, v_D.shape)]
         d = np.zeros((P, M), dtype=int)
         theta = np.zeros((P, M))
         last = np.full(P, previous, dtype=int)
@@ -232,10 +237,10 @@ class Lane:
         share = (trim - trims[upper - 1]) / (trims[upper] - trims[upper - 1])
         return (1 - share) * rows[upper - 1] + share * rows[upper]
 
-    def _batch(self, p0, b, a, skew_ui, tap, edge_tap, periodic, count, trims=None):
+    def _batch(self, p0, b, a, skew_ui, tap, edge_tap, periodic, count, trims=None, shifts=None):
         v_D, v_E, k, t_D = self.inputs(p0, b, a, skew_ui, periodic, count)
         previous = int(b[-1]) if periodic else 0
-        d, y, e, y_edge = self.decide(v_D, v_E, tap, edge_tap, previous, k, trims)
+        d, y, e, y_edge = self.decide(v_D, v_E, tap, edge_tap, previous, k, trims, shifts)
         return LaneRun(data=d, edges=e[:, :-1], summer_mv=y, edge_summer_mv=y_edge[:, :-1],
                        input_mv=v_D, sampler=k, instant_ps=t_D, votes=qualified_votes(d, e))
 
@@ -262,23 +267,23 @@ class Lane:
         return trainer.vote_slope(lock, tap, edge_tap), lock
 
     # periodic patterns (PRBS7 in steady state)
-    def periodic(self, p0, tap, edge_tap=0, skew_ui=0.0, b=None, a=None, trims=None):
+    def periodic(self, p0, tap, edge_tap=0, skew_ui=0.0, b=None, a=None, trims=None, shifts=None):
         """A repeated pattern; the run after its settling period."""
         b = prbs7(PRBS7_PERIOD, DATA_SEED) if b is None else np.asarray(b, dtype=int)
         N = len(b)
-        out = self._batch(p0, b, a, skew_ui, tap, edge_tap, True, PERIODS * N, trims)
+        out = self._batch(p0, b, a, skew_ui, tap, edge_tap, True, PERIODS * N, trims, shifts)
         keep = slice(SETTLE_PERIODS * N, None)
         return LaneRun(data=out.data[:, keep], edges=out.edges[:, keep], summer_mv=out.summer_mv[:, keep],
                        edge_summer_mv=out.edge_summer_mv[:, keep], input_mv=out.input_mv[:, keep],
                        sampler=out.sampler[:, keep], instant_ps=out.instant_ps[:, keep],
                        votes=out.votes[:, keep])
 
-    def eye(self, code, tap, edge_tap=0, skew_ui=0.0, b=None, a=None, trims=None):
+    def eye(self, code, tap, edge_tap=0, skew_ui=0.0, b=None, a=None, trims=None, shifts=None):
         """Eye at the summer output, the lowest one less the highest zero (sent
         bits) over the four data samplers as the lane checker takes it, and
-        each data sampler's own."""
+        each data sampler's own; shifts move the data samplers' thresholds."""
         b = prbs7(PRBS7_PERIOD, DATA_SEED) if b is None else np.asarray(b, dtype=int)
-        out = self.periodic(self.char.code_time([code]), tap, edge_tap, skew_ui, b, a, trims)
+        out = self.periodic(self.char.code_time([code]), tap, edge_tap, skew_ui, b, a, trims, shifts)
         N = len(b)
         sent = b[(SETTLE_PERIODS * N + np.arange(out.data.shape[1])) % N]
         eyes = []

@@ -32,17 +32,22 @@ def pda_eyes(lane, tap, skew_ui, code):
     return float(peak.eye_output().min()), float(peak.eye_input().min())
 
 
-def evaluate_phase(lane, skew_ui, spacings=None, lock_offset_ps=None):
+def evaluate_phase(lane, skew_ui, spacings=None, lock_offset_ps=None, codes=None):
+    """One aggressor phase: the model's own codes, or codes given as (interpolator code, tap)."""
     trainer = Trainer(lane, skew_ui)
-    choice = tap_search(trainer, lane.char.sigma_v, EDGE_TAP)
-    code = choice.lock.code
-    peak = PeakDistortion(lane, choice.tap, skew_ui)
+    if codes is None:
+        choice = tap_search(trainer, lane.char.sigma_v, EDGE_TAP)
+        code, tap, lock_ps = choice.lock.code, choice.tap, choice.lock.lock_ps
+    else:
+        code, tap = codes
+        lock_ps = trainer.lock(tap, EDGE_TAP).lock_ps
+    peak = PeakDistortion(lane, tap, skew_ui)
     if spacings is None and not lane.char.spreads:
         # codes only: the mismatch-free spacings deduct nothing, the same at every phase
         spacings = lane.char.spacing
     margins = budget.margins(lane, peak, code, lane.char.sigma_v, spacings, lock_offset_ps)
-    output, inner = pda_eyes(lane, choice.tap, skew_ui, code)
-    return PhaseResult(skew_ui=skew_ui, tap=choice.tap, code=code, lock_ps=choice.lock.lock_ps,
+    output, inner = pda_eyes(lane, tap, skew_ui, code)
+    return PhaseResult(skew_ui=skew_ui, tap=tap, code=code, lock_ps=lock_ps,
                        margins=margins, pda_eye_mv=output, pda_eye_input_mv=inner, trainer=trainer)
 
 
@@ -51,18 +56,20 @@ def worst_phase(results):
     return min(results, key=lambda r: (min(r.margins.left_ui, r.margins.right_ui), r.pda_eye_mv))
 
 
-def evaluate(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacings=None, lock_offset_ps=None):
+def evaluate(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacings=None, lock_offset_ps=None,
+             codes=None):
     results = []
     for skew in ([step / skew_steps for step in range(skew_steps)] if skews is None else skews):
-        results.append(evaluate_phase(lane, skew, spacings, lock_offset_ps))
+        results.append(evaluate_phase(lane, skew, spacings, lock_offset_ps, codes))
         if progress:
             progress(f"aggressor at {skew:.3f} UI: tap {results[-1].tap}, code {results[-1].code}")
     return worst_phase(results), results
 
 
-def report_lines(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacings=None, lock_offset_ps=None):
-    """The report; skews, spacings and a lock offset measured by a lane narrow it to that lane."""
-    worst, results = evaluate(lane, skew_steps, progress, skews, spacings, lock_offset_ps)
+def report_lines(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacings=None, lock_offset_ps=None,
+                 codes=None):
+    """The report; skews, spacings, a lock offset and codes given by a lane narrow it to that lane."""
+    worst, results = evaluate(lane, skew_steps, progress, skews, spacings, lock_offset_ps, codes)
     char = lane.char
     with_margins = char.spreads or spacings is not None
     a = prbs7(PRBS7_PERIOD, AGGRESSOR_SEED)
@@ -104,6 +111,9 @@ def report_lines(lane, skew_steps=SKEW_STEPS, progress=None, skews=None, spacing
         f"rj_ps_rms = {RJ_PS_RMS:g}",
         f"offset_mv = {OFFSET_MV:g}",
     ]
+    if codes is not None:
+        lines.insert(3, f"# codes given: interpolator code {codes[0]} and tap {codes[1]}, not the model's own search; "
+                        "the vote slope and lock_ps are the model's lock at that tap")
     if char.previous is None:
         lines.insert(3, "# model_eye_mv reads the summer's transfer at tap code 0 and trim 32: the file holds no "
                         "transfers after a one and a zero (the lane bench's model eye reads them)")

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.char import PI_CODES, TAP_CODES, TRIM_CODES, load, parse  # noqa: E402
+from model.char import PI_CODES, TAP_CODES, TRIM_CODES, CharError, load, parse  # noqa: E402
 from model.lane import AGGRESSOR_SEED, DATA_SEED, PRBS7_PERIOD, Lane, prbs7  # noqa: E402
 
 SAMPLERS = 8             # phase order D0 E0 D1 E1 D2 E2 D3 E3
@@ -21,7 +21,9 @@ RX_BITS = 16
 TRIM_BITS = 6
 LATENCY_WORDS = 2        # slice, retimer and deserialiser
 TRIM_MID = TRIM_CODES // 2
-TRIM_MV_PER_CODE = 2.7   # sampler deck: trim step 2.6 to 2.9 mV
+# Trim step where a characterisation holds no thresholds at two trims or
+# more (the sampler deck gives 2.6 to 2.9 mV at the summer's own input)
+TRIM_MV_PER_CODE = 2.7
 OFFSET_SIGMA_MV = 13.3   # offset bench: untrimmed threshold sigma over 32 samplers
 TOP_TAP = TAP_CODES - 1
 
@@ -56,6 +58,31 @@ class Codes:
 
 def reset_codes():
     return Codes(0, 0, 0, (TRIM_MID,) * SAMPLERS, 0)
+
+
+def trim_step_mv(char):
+    """The trim's step on the model's summer input: the characterisation's
+    thresholds at its trims when it holds two or more, else TRIM_MV_PER_CODE."""
+    c = load(char, spreads=False) if isinstance(char, (str, os.PathLike)) else parse(char, False)
+    try:
+        step = c.trim_step_mv()
+    except CharError:
+        return TRIM_MV_PER_CODE
+    if not step > 0:
+        raise LaneModelError(f"the characterisation's trim step is not positive: {step}")
+    return step
+
+
+def offsets_from_trims(trims, trim_mv_per_code=TRIM_MV_PER_CODE):
+    """Sampler offsets (mV) that the eight trims null: the thresholds there, taps off, are zero."""
+    codes = list(trims) if isinstance(trims, (list, tuple, np.ndarray)) else None
+    if (codes is None or len(codes) != SAMPLERS
+            or not all(isinstance(t, (int, np.integer)) and not isinstance(t, (bool, np.bool_))
+                       and 0 <= t < TRIM_CODES for t in codes)):
+        raise LaneModelError(f"trims must be eight integers in 0..{TRIM_CODES - 1}: {trims!r}")
+    if not trim_mv_per_code > 0:
+        raise LaneModelError(f"trim_mv_per_code must be positive: {trim_mv_per_code}")
+    return (TRIM_MID - np.array(codes, dtype=float)) * float(trim_mv_per_code)
 
 
 def to_rx(data, edge):
@@ -105,7 +132,7 @@ class LaneModel:
     """
 
     def __init__(self, char, skew_ui, seed=1, offsets_mv=None, offset_sigma_mv=OFFSET_SIGMA_MV,
-                 trim_mv_per_code=TRIM_MV_PER_CODE, noise_mv=None, split_mv=0.0, tap_pair_mv=None,
+                 trim_mv_per_code=None, noise_mv=None, split_mv=0.0, tap_pair_mv=None,
                  stuck=None, taps_coupled_in_cal=True, latency_words=LATENCY_WORDS):
         self.lane = Lane(load(char, spreads=False) if isinstance(char, (str, os.PathLike)) else parse(char, False))
         c = self.lane.char
@@ -119,6 +146,8 @@ class LaneModel:
             offsets_mv = random.normal(0.0, offset_sigma_mv, SAMPLERS)
         self.offsets_mv = _eight(offsets_mv, "offsets_mv")
         self.tap_pair_mv = _eight(np.zeros(SAMPLERS) if tap_pair_mv is None else tap_pair_mv, "tap_pair_mv")
+        if trim_mv_per_code is None:
+            trim_mv_per_code = trim_step_mv(c)
         if not trim_mv_per_code > 0:
             raise LaneModelError(f"trim_mv_per_code must be positive: {trim_mv_per_code}")
         self.trim_mv_per_code = float(trim_mv_per_code)

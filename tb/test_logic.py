@@ -99,10 +99,12 @@ class Slice:
         self.reset_release_ps = None
         self.lock_ps = None
         self.start_ps = None
+        self.counted = None       # the RTL's error counters after training
         self.record = {"case": name, "corner": model.char.corner, "seed": model.seed,
                        "skew_ui": model.skew_ui, "offsets_mv": [round(x, 3) for x in model.offsets_mv],
                        "split_mv": model.split_mv, "tap_pair_mv": list(model.tap_pair_mv),
                        "stuck": model.stuck, "noise_mv": model.noise_mv,
+                       "trim_mv_per_code": model.trim_mv_per_code,
                        "model_choice": getattr(model, "model_choice", None)}
 
     # clocks, reset and the lane
@@ -276,6 +278,7 @@ async def check_locked_run(sim, fw, checks):
     checks.append(("PRBS7 locked after training", counted.locked == 1))
     checks.append(("no RTL errors after lock", counted.bit_errors == 0 and counted.word_errors == 0))
     checks.append(("no model errors after lock", model_errors == 0 and len(decided) >= CHECK_WORDS * 32))
+    sim.counted = counted
 
 
 def centring(sim, calibrated_trims, beyond, checks):
@@ -343,19 +346,18 @@ def calibrated_trims(rows, after=0):
     return None
 
 
-# training at each corner
-async def train_corner(dut, corner, name=None, **parameters):
-    sim = Slice(dut, corner_model(corner, **parameters), name or f"train_{corner}")
+# training from reset, then the checks after it
+async def train_model(dut, model, name, record_steps=True):
+    sim = Slice(dut, model, name)
     await sim.start()
     fw = sim.firmware()
     checks = [("identity", await sim.call(fw.check) == 0)]
     result = await sim.call(fw.train, False)
     sim.note_result(result)
-    sim.write_steps(result)
+    if record_steps:
+        sim.write_steps(result)
     checks.append(("trained to done", result.error == 0 and result.state == C["ST_DONE"]))
     checks.append(("every step reported its time", all(result.took)))
-    if result.error == 0 and name is None:
-        _trained_tap[corner] = result.dtap
     lock = sim.lock_us()
     sim.record["sequencer_us"] = sum(result.took) * WORD_US
     cocotb.log.info(f"{sim.name}: PRBS7 lock {lock} us after reset release "
@@ -364,6 +366,14 @@ async def train_corner(dut, corner, name=None, **parameters):
     if result.error == 0:
         await check_locked_run(sim, fw, checks)
     checks.append(("no bus errors", not sim.bus_errors))
+    return sim, result, checks
+
+
+# training at each corner
+async def train_corner(dut, corner, name=None, **parameters):
+    sim, result, checks = await train_model(dut, corner_model(corner, **parameters), name or f"train_{corner}")
+    if result.error == 0 and name is None:
+        _trained_tap[corner] = result.dtap
     return sim, result, checks
 
 

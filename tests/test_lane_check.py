@@ -41,12 +41,15 @@ class Synthetic:
     """A lane whose decisions, summer and regeneration pair are known.
 
     Data bit b = 4 n + k (cycle n, data sampler Dk on p(2k)) carries the
-    line's bit b - LINE.  Edge Ek of cycle n decides `edge(b)`.
+    line's bit b - LINE.  Edge Ek of cycle n decides `edge(b)`: the bit
+    before, the bit after, or a function of b.  With edge_slip the retimer
+    carries each edge decision that many cycles late.
     """
 
-    def __init__(self, amplitude=None, instant=REGEN, regen_delay=REGEN, edge="before"):
-        self.t = np.arange(0, STOP, STEP)
-        count = int(STOP / UI) + 16
+    def __init__(self, amplitude=None, instant=REGEN, regen_delay=REGEN, edge="before", stop=STOP):
+        self.stop = stop
+        self.t = np.arange(0, stop, STEP)
+        count = int(stop / UI) + 16
         line = driver_bits(count + LINE)
         self.data = {}
         for b in range(count):
@@ -59,8 +62,11 @@ class Synthetic:
         self.swap = None                # two data samplers whose summers carry each other's bits
         self.retimer = {}               # output renames
         self.noise = None
+        self.edge_slip = 0
 
     def edge_decision(self, b):
+        if callable(self.edge):
+            return int(self.edge(b))
         return self.data[b] if self.edge == "before" else self.data[b + 1]
 
     def nets(self):
@@ -68,13 +74,14 @@ class Synthetic:
         nets = {}
         for j in range(8):
             nets[f"p{j}"] = clock(t, FIRST + j * UI / 2, CYCLE)
-        cycles = int(STOP / CYCLE) + 2
+        cycles = int(self.stop / CYCLE) + 2
         decision = {}
         for n in range(cycles):
             for k in range(4):
                 b = 4 * n + k
                 decision[(n, 2 * k)] = self.data[b]
-                decision[(n, 2 * k + 1)] = self.edge_decision(b)
+                late = b - 4 * self.edge_slip
+                decision[(n, 2 * k + 1)] = self.edge_decision(late) if late >= 0 else 0
         if self.noise is not None:
             rng = np.random.default_rng(self.noise)
             decision = {key: int(rng.integers(0, 2)) for key in decision}
@@ -504,3 +511,286 @@ def test_lane_run_fits_15_ns(gbps):
     # 128 data bits after the first checked decision, each word out of the retimer
     ui = 1e-9 / gbps
     assert stop - start >= (128 + 12.5) * ui + 40e-12
+
+
+# ---------------------------------------------------------------- vote replay (R2)
+
+CHAR = os.path.join(ROOT, "tests", "cases", "char_tt.json")
+TAP, EDGE_TAP, SKEW = 15, 0, 0.0      # the model's codes for char_tt.json (python -m model report --codes-only)
+OFFSET = 8
+REPLAY_STOP = 24e-9
+BELOW_UNTIL, LOCK_UNTIL = 8e-9, 16e-9      # the lane's code steps at these instants
+WINDOWS = ((2.5e-9, 7.5e-9), (10e-9, 15.5e-9), (18e-9, 23e-9))
+
+
+@pytest.fixture(scope="module")
+def stepped(tmp_path_factory):
+    """A lane sampling early (every edge the bit before) until BELOW_UNTIL, on
+    the model's edges at its lock code until LOCK_UNTIL, then late (every edge
+    the bit after): the lock code, that lane's folder, and the lane to write
+    again with an edge slip."""
+    import json
+    import model.lane
+
+    with open(CHAR) as f:
+        char = json.load(f)
+    _, found = model.lane.Lane(char).vote_slope(TAP, EDGE_TAP, SKEW)
+    count = int(REPLAY_STOP / UI) + 16 + 127
+    at_lock = model.lane.Lane(char).run(found.code, driver_bits(count), TAP, EDGE_TAP,
+                                        agg_bits=lane_check.prbs7(count, 0x35), skew_ui=SKEW).edges
+
+    def edge(b):
+        at = FIRST + (b + 0.5) * UI
+        if b < LINE:
+            return 0
+        if at < BELOW_UNTIL:
+            return SENT[(b - LINE) % 127]
+        if at < LOCK_UNTIL:
+            return at_lock[b - LINE]
+        return SENT[(b + 1 - LINE) % 127]
+
+    def lane(slip=0):
+        synthetic = Synthetic(edge=edge, stop=REPLAY_STOP)
+        synthetic.edge_slip = slip
+        return synthetic
+
+    folder = write(tmp_path_factory.mktemp("stepped"), lane())
+    return found.code, folder, lane
+
+
+def segments(lock):
+    codes = (lock - OFFSET, lock, lock + OFFSET)
+    return [(code, start, stop) for code, (start, stop) in zip(codes, WINDOWS)]
+
+
+def replay_args(folder, out, lock, chosen):
+    return ["replay", str(folder), "--ui", str(UI), "--vdd", str(VDD), "--char", CHAR, "--tap", str(TAP),
+            "--edge-tap", str(EDGE_TAP), f"--skew={SKEW}", "--lock-code", str(lock),
+            *[f"--segment={code}:{start}:{stop}" for code, start, stop in chosen], "--out", str(out)]
+
+
+def figures(text):
+    return {k: float(v) for k, v in (line.split(" = ") for line in text.splitlines()
+                                     if " = " in line and not line.startswith("#"))}
+
+
+def replay(capsys, folder, out, lock, chosen=None):
+    lane_check.main(replay_args(folder, out, lock, segments(lock) if chosen is None else chosen))
+    return figures(capsys.readouterr().out)
+
+
+def rtl_copy(tmp_path, old=None, new=None):
+    """The replay's sources in a folder of their own, one line of them changed."""
+    root = tmp_path / "root"
+    for path in lane_check.REPLAY_SOURCES:
+        os.makedirs(root / os.path.dirname(path), exist_ok=True)
+        with open(os.path.join(ROOT, path)) as f:
+            text = f.read()
+        if old is not None and old in text:
+            text = text.replace(old, new)
+        (root / path).write_text(text)
+    return root
+
+
+def rx_transitions(path):
+    """Data transitions of the replayed words after the lead-in word, by tb/lane_model's decode."""
+    if os.path.join(ROOT, "tb") not in sys.path:
+        sys.path.insert(0, os.path.join(ROOT, "tb"))
+    from lane_model import from_rx, prbs_alignment
+    values = [int(line, 16) for line in path.read_text().split()]
+    data = np.concatenate([from_rx(values[4 * w:4 * w + 4])[0] for w in range(len(values) // 4)])
+    assert len(prbs_alignment(data[32:])) == 1, "the replayed words are not the PRBS7"
+    return int(np.count_nonzero(data[31:-1] != data[32:]))
+
+
+def test_replay_in_order_matches_the_decode_and_the_model(stepped, tmp_path):
+    lock, folder, _ = stepped
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane_check.py"),
+                          *replay_args(folder, tmp_path, lock, segments(lock))], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    result = figures(out.stdout)
+    assert result["r2_votes_ok"] == 1
+    for tag in ("below_8", "at_lock", "above_8"):
+        assert result[f"r2_{tag}_ok"] == 1
+        assert result[f"r2_{tag}_words"] >= 2
+        assert result[f"r2_{tag}_data_errors"] == 0
+        assert result[f"r2_{tag}_decode_mismatch_words"] == 0
+        assert result[f"r2_{tag}_sign_mismatch_words"] == 0
+        # the lane's edges are the model's: its counts, word by word
+        assert result[f"r2_{tag}_rtl_early"] == result[f"r2_{tag}_model_early"]
+        assert result[f"r2_{tag}_rtl_late"] == result[f"r2_{tag}_model_late"]
+    # every transition votes early below the lock code, late above it
+    below = rx_transitions(tmp_path / "below_8_rx.hex")
+    above = rx_transitions(tmp_path / "above_8_rx.hex")
+    assert (result["r2_below_8_rtl_early"], result["r2_below_8_rtl_late"]) == (below, 0)
+    assert (result["r2_above_8_rtl_early"], result["r2_above_8_rtl_late"]) == (0, above)
+    assert result["r2_below_8_rtl_balance"] > 0 > result["r2_above_8_rtl_balance"]
+    # at lock the model's votes are mixed, not one-sided
+    assert result["r2_at_lock_rtl_early"] > 0 and result["r2_at_lock_rtl_late"] > 0
+    assert "r2_at_lock_balance_floor" not in result
+
+
+def test_replay_at_the_lock_code_alone_gives_no_figure(stepped, tmp_path, capsys):
+    lock, folder, _ = stepped
+    lane_check.main(replay_args(folder, tmp_path, lock, segments(lock)[1:2]))
+    text = capsys.readouterr().out
+    assert figures(text)["r2_at_lock_ok"] == 1
+    assert "r2_votes_ok" not in figures(text) and "no segment off the lock code" in text
+
+
+@pytest.mark.parametrize("slip", [1, -1])
+def test_replay_fails_an_edge_slip_of_one_cycle(stepped, tmp_path, capsys, slip):
+    # the retimer carries each edge decision a 4 GHz cycle late (or early):
+    # the RTL still equals the decode, but the votes are random
+    lock, _, lane = stepped
+    folder = write(tmp_path / "run", lane(slip))
+    result = replay(capsys, folder, tmp_path / "out", lock)
+    assert result["r2_votes_ok"] == 0
+    for tag in ("below_8", "above_8"):
+        assert result[f"r2_{tag}_decode_mismatch_words"] == 0
+        assert result[f"r2_{tag}_ok"] == 0
+        assert abs(result[f"r2_{tag}_rtl_balance"]) < result[f"r2_{tag}_balance_floor"]
+    assert result["r2_below_8_data_errors"] == 0 and result["r2_above_8_data_errors"] == 0
+
+
+def test_replay_fails_an_edge_slip_whose_signs_come_out_right(stepped, tmp_path, capsys):
+    # one word a segment, where the slipped votes lean the right way by chance:
+    # the balance floor, not the signs, fails them
+    lock, folder, lane = stepped
+    chosen = [(lock - OFFSET, 2.5e-9, 4.5e-9), (lock + OFFSET, 17.5e-9, 19.5e-9)]
+    assert replay(capsys, folder, tmp_path / "order", lock, chosen)["r2_votes_ok"] == 1
+    result = replay(capsys, write(tmp_path / "run", lane(1)), tmp_path / "out", lock, chosen)
+    assert result["r2_below_8_words"] == 1 and result["r2_above_8_words"] == 1
+    assert result["r2_below_8_rtl_balance"] > 0 > result["r2_above_8_rtl_balance"]
+    assert result["r2_below_8_model_balance"] > 0 > result["r2_above_8_model_balance"]
+    assert result["r2_votes_ok"] == 0
+    for tag in ("below_8", "above_8"):
+        assert 0 < abs(result[f"r2_{tag}_rtl_balance"]) < result[f"r2_{tag}_balance_floor"]
+
+
+def test_replay_fails_a_deserialiser_slip(stepped, tmp_path, capsys, monkeypatch):
+    # edge bits of the word from four bits earlier in the RTL: its counts leave the decode's
+    lock, folder, _ = stepped
+    root = rtl_copy(tmp_path, "edge_word[i] <= stream[2*i+1];", "edge_word[i] <= stream[(2*i+57) % 64];")
+    assert "2*i+57" in (root / "rtl" / "deser.sv").read_text()
+    monkeypatch.setattr(lane_check, "ROOT", str(root))
+    result = replay(capsys, folder, tmp_path / "out", lock)
+    assert result["r2_votes_ok"] == 0
+    assert result["r2_below_8_decode_mismatch_words"] > 0 and result["r2_above_8_decode_mismatch_words"] > 0
+
+
+def test_replay_fails_inverted_edge_samples(stepped, tmp_path, capsys):
+    # every edge output inverted: early and late swap, the RTL with the decode
+    lock, folder, _ = stepped
+    t, nets = lane_check.load(folder)
+    for m in range(1, 16, 2):
+        nets[f"o{m}"] = VDD - nets[f"o{m}"]
+    result = replay(capsys, save_run(str(tmp_path / "run"), t, nets), tmp_path / "out", lock)
+    assert result["r2_votes_ok"] == 0
+    assert result["r2_below_8_decode_mismatch_words"] == 0
+    assert result["r2_below_8_rtl_balance"] < 0 < result["r2_above_8_rtl_balance"]
+    assert result["r2_below_8_sign_mismatch_words"] == result["r2_below_8_signed_words"]
+
+
+def test_replay_fails_swapped_phase_detector_outputs(stepped, tmp_path, capsys, monkeypatch):
+    lock, folder, _ = stepped
+    root = rtl_copy(tmp_path, ".early     (early),\n        .late      (late)",
+                    ".early     (late),\n        .late      (early)")
+    assert ".early     (late)" in (root / "tb" / "vote_replay.sv").read_text()
+    monkeypatch.setattr(lane_check, "ROOT", str(root))
+    result = replay(capsys, folder, tmp_path / "out", lock)
+    assert result["r2_votes_ok"] == 0
+    assert result["r2_below_8_decode_mismatch_words"] == result["r2_below_8_words"]
+    assert result["r2_below_8_rtl_balance"] < 0
+
+
+def compiled_bench(tmp_path):
+    image = str(tmp_path / "vote_replay.vvp")
+    sources = [os.path.join(ROOT, path) for path in lane_check.REPLAY_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "vote_replay", *sources], check=True)
+    return image
+
+
+@pytest.mark.parametrize("content, count", [
+    ("".join(f"{v:04x}\n" for v in range(8)), 8),          # good
+    ("".join(f"{v:04x}\n" for v in range(7)), 8),          # short
+    ("".join(f"{v:04x}\n" for v in range(9)), 8),          # long
+    ("0001\n0002\nzz03\n0004\n", 4),                        # garbled
+    ("0001\n0002\n12345\n0004\n", 4),                       # more than 16 bits
+    ("".join(f"{v:04x}\n" for v in range(6)), 6),          # not whole words
+    (None, 8),                                               # no file
+])
+def test_replay_bench_takes_exact_whole_words_only(tmp_path, content, count):
+    image = compiled_bench(tmp_path)
+    rx = tmp_path / "rx.hex"
+    if content is not None:
+        rx.write_text(content)
+    out = subprocess.run(["vvp", "-n", image, f"+rx={rx}", f"+count={count}", f"+out={tmp_path / 'votes.txt'}"],
+                         capture_output=True, text=True)
+    if content is not None and count == 8 and len(content.split()) == 8:
+        assert out.returncode == 0, out.stdout + out.stderr
+        assert lane_check.read_replay(str(tmp_path / "votes.txt"), 2).shape == (2, 2)
+    else:
+        assert out.returncode != 0 and "FATAL" in out.stdout + out.stderr
+
+
+@pytest.mark.parametrize("text", ["", "0 3 4\n", "0 3 4\n1 2\n", "0 3 4\n2 1 1\n", "0 3 4\n1 x 1\n",
+                                  "0 3 4\n1 20 20\n"])
+def test_replay_output_is_read_strictly(tmp_path, text):
+    path = tmp_path / "votes.txt"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        lane_check.read_replay(str(path), 2)
+
+
+def test_replay_fails_on_a_missing_output_net(stepped, tmp_path, capsys):
+    lock, folder, _ = stepped
+    t, nets = lane_check.load(folder)
+    del nets["o5"]
+    with pytest.raises(SystemExit, match="o5"):
+        replay(capsys, save_run(str(tmp_path / "run"), t, nets), tmp_path / "out", lock)
+
+
+def test_replay_fails_without_vvp(stepped, tmp_path, capsys, monkeypatch):
+    import shutil
+    lock, folder, _ = stepped
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    os.symlink(shutil.which("iverilog"), tools / "iverilog")
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(SystemExit, match="vvp not found"):
+        replay(capsys, folder, tmp_path / "out", lock)
+
+
+@pytest.mark.parametrize("chosen, message", [
+    (lambda lock: [(lock - 8, 2.5e-9, 3.9e-9), (lock + 8, 18e-9, 23e-9)], "whole word"),
+    (lambda lock: [(lock - 8, 0.0, 7.5e-9), (lock + 8, 18e-9, 23e-9)], "lead in"),
+    (lambda lock: [(lock - 8, 2.5e-9, 7.5e-9), (lock - 4, 18e-9, 23e-9)], "one side"),
+    (lambda lock: [(lock - 8, 2.5e-9, 7.5e-9), (lock + 8, 18e-9, 24e-9)], "waveforms end"),
+    (lambda lock: [(lock - 8, 7.5e-9, 2.5e-9), (lock + 8, 18e-9, 23e-9)], "does not end"),
+])
+def test_replay_fails_on_segments_it_cannot_judge(stepped, tmp_path, capsys, chosen, message):
+    lock, folder, _ = stepped
+    with pytest.raises(SystemExit, match=message):
+        replay(capsys, folder, tmp_path / "out", lock, chosen(lock))
+
+
+def test_replay_lead_in_filled_before_the_first_output(stepped, tmp_path, capsys):
+    print("a first window a ck2 edge after the retimer's first output gives the same votes as one four edges later "
+          "less its first word")
+    lock, folder, _ = stepped
+    early = replay(capsys, folder, tmp_path / "early", lock, [(lock - 8, 0.6e-9, 7.5e-9), (lock + 8, 18e-9, 23e-9)])
+    late = replay(capsys, folder, tmp_path / "late", lock, [(lock - 8, 2.6e-9, 7.5e-9), (lock + 8, 18e-9, 23e-9)])
+    tag = "below_8"
+    assert early[f"r2_{tag}_decode_mismatch_words"] == 0 and early["r2_votes_ok"] == 1
+    assert early[f"r2_{tag}_words"] == late[f"r2_{tag}_words"] + 1
+    assert early[f"r2_{tag}_rtl_early"] >= late[f"r2_{tag}_rtl_early"]
+
+
+def test_replay_fails_without_votes(tmp_path, capsys):
+    # data and edges stuck: no transition to vote on
+    lane = Synthetic(stop=10e-9)
+    lane.data = {b: 1 for b in lane.data}
+    folder = write(tmp_path / "run", lane)
+    with pytest.raises(SystemExit, match="no qualified votes"):
+        replay(capsys, folder, tmp_path / "out", 28, [(20, 2.5e-9, 7.5e-9), (36, 2.5e-9, 7.5e-9)])

@@ -202,7 +202,7 @@ def previous_data(shifts=(0.0,), trims=(32,)):
     data["summer"] = synthetic.summer(**dict(QUIET, linear=True))
     out = np.array(data["summer"]["out_mv"])
     data["summer"]["previous"] = {
-        "codes": [8, 15], "trims": list(trims), "offset_mv": [0.0] * len(trims),
+        "codes": [8, 15], "trims": list(trims), "offset_mv": [2.0 * (t - 32) for t in trims],
         "out_mv": [list(out + m) for m in shifts],
         "out_one_mv": [[list(out - 40 + m), list(out - 100 + m)] for m in shifts],
         "out_zero_mv": [[list(out + 20 + m), list(out + 60 + m)] for m in shifts],
@@ -254,6 +254,59 @@ def test_eye_is_the_lowest_one_less_the_highest_zero_over_the_samplers():
     eye, each = lane.eye(32, 0, trims=[16, 32, 32, 48])
     assert each == pytest.approx([880.0] * 4, abs=0.5)
     assert eye == pytest.approx(min(each) - 60.0, abs=0.1)
+
+
+def test_threshold_shifts_move_each_sampler_and_the_pooled_eye():
+    print("linear 4.4 x summer, no ISI: shifts of +10 and -10 mV leave each eye at 880 mV "
+          "and pool to 880 - 4.4 x 20 mV; the decisions follow the shifted thresholds")
+    lane = lane_of(previous_data(shifts=(0.0, 0.0, 0.0), trims=(16, 32, 48)))
+    eye, each = lane.eye(32, 0, trims=[32] * 4, shifts=[10.0, 0.0, 0.0, -10.0])
+    assert each == pytest.approx([880.0] * 4, abs=0.5)
+    assert eye == pytest.approx(880.0 - 88.0, abs=0.5)
+    still, _ = lane.eye(32, 0, trims=[32] * 4)
+    assert still == pytest.approx(880.0, abs=0.5)
+    v = np.array([[5.0, 5.0, -5.0, -5.0]])
+    samplers = np.array([[0, 1, 2, 3]])
+    d, _, _, _ = lane.decide(v, v, 0, 0, 0, samplers, [32] * 4, shifts=[10.0, 0.0, -10.0, 0.0])
+    assert list(d[0]) == [0, 1, 1, 0]
+    with pytest.raises(ModelError):
+        lane.decide(v, v, 0, 0, 0, None, None, shifts=[1.0] * 4)
+
+
+def test_trim_thresholds_between_and_beyond_the_measured_trims():
+    data = previous_data(shifts=(0.0, 0.0, 0.0), trims=(16, 32, 48))
+    data["summer"]["previous"]["offset_mv"] = [-30.0, 2.0, 30.0]
+    c = char.parse(data)
+    assert c.trim_offset_mv([24, 40, 0, 63]) == pytest.approx([-14.0, 16.0, -62.0, 56.25])
+    assert c.trim_step_mv() == pytest.approx(60.0 / 32)
+    data["summer"]["previous"]["offset_mv"] = [-30.0, 2.0, 2.0]
+    with pytest.raises(char.CharError, match="does not rise"):
+        char.parse(data)
+    single = char.parse(previous_data())
+    with pytest.raises(char.CharError, match="two trims"):
+        single.trim_step_mv()
+
+
+def test_eye_at_centred_trims_from_the_command_line(tmp_path):
+    print("trims 40 and 24 against calibrated 32 at 2 mV a code: shifts +16 and -16 mV, "
+          "the pooled eye 880 - 4.4 x 32 mV")
+    path = write(tmp_path, previous_data(shifts=(0.0, 0.0, 0.0), trims=(16, 32, 48)))
+
+    def eye(*extra):
+        return subprocess.run([sys.executable, "-m", "model", "eye", path, "--code", "32", "--tap", "0",
+                               "--skew", "0", *extra], cwd=ROOT, capture_output=True, text=True)
+
+    run = eye("--trims", "40,32,32,24", "--calibrated-trims", "32,32,32,32")
+    assert run.returncode == 0, run.stderr
+    values = figures(run.stdout)
+    assert [values[f"model_threshold_shift_d{k}_mv"] for k in range(4)] == pytest.approx([16.0, 0.0, 0.0, -16.0])
+    assert values["model_eye_mv"] == pytest.approx(880.0 - 140.8, abs=0.5)
+    assert eye("--calibrated-trims", "32,32,32,32").returncode != 0
+    single = write(tmp_path, previous_data(), name="single.json")
+    refused = subprocess.run([sys.executable, "-m", "model", "eye", single, "--code", "32", "--tap", "0", "--skew", "0",
+                              "--trims", "40,32,32,24", "--calibrated-trims", "32,32,32,32"],
+                             cwd=ROOT, capture_output=True, text=True)
+    assert refused.returncode != 0 and "two trims" in refused.stderr
 
 
 def test_broken_tables_fail_the_file_check():
@@ -587,3 +640,34 @@ def test_lane_margins_from_its_own_phases_and_lock(tmp_path):
     bad = subprocess.run([sys.executable, "-m", "model", "report", path, "--spacing-ps", "31,31"],
                          cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode != 0 and "8" in bad.stderr
+
+
+def test_margins_at_given_codes(tmp_path):
+    print("margins at the model's own codes equal those at the same codes given; 6 codes off, one side loses")
+    path = write(tmp_path, codes_only(synthetic.char()), name="codes.json")
+    first = figures(subprocess.run([sys.executable, "-m", "model", "report", path, "--codes-only", "--skew-steps", "2"],
+                                   cwd=ROOT, capture_output=True, text=True).stdout)
+    skew, code, tap = first["aggressor_skew_ui"], int(first["pi_code"]), int(first["dfe_tap"])
+    spacing = ",".join(str(x) for x in synthetic.char()["clock"]["spacing_ps"])
+
+    def report(*extra):
+        run = subprocess.run([sys.executable, "-m", "model", "report", path, f"--skew={skew}", "--spacing-ps", spacing,
+                              "--lock-offset-ps=0", *extra], cwd=ROOT, capture_output=True, text=True)
+        assert run.returncode == 0, run.stderr
+        return figures(run.stdout)
+
+    own, given = report(), report("--code", str(code), "--tap", str(tap))
+    assert given["pi_code"] == code and given["dfe_tap"] == tap
+    for name in ("margin_left_ui", "margin_right_ui", "vote_slope_per_ps"):
+        assert given[name] == own[name], name
+    later, earlier = report("--code", str((code + 6) % 64), "--tap", str(tap)), \
+        report("--code", str((code - 6) % 64), "--tap", str(tap))
+    assert later["pi_code"] == (code + 6) % 64 and earlier["pi_code"] == (code - 6) % 64
+    assert later["margin_right_ui"] < own["margin_right_ui"] - 0.1
+    assert later["margin_left_ui"] > own["margin_left_ui"] + 0.1
+    assert earlier["margin_left_ui"] < own["margin_left_ui"] - 0.1
+    for extra in (["--code", "3"], ["--tap", "3"], ["--code", "64", "--tap", "3", "--skew=0"],
+                  ["--code", "3", "--tap", "3"]):
+        bad = subprocess.run([sys.executable, "-m", "model", "report", path, "--codes-only", *extra],
+                             cwd=ROOT, capture_output=True, text=True)
+        assert bad.returncode != 0, extra

@@ -482,3 +482,36 @@ therefore simulates the logic as Yosys elaborates it (read_slang, proc, no optim
 written out as Verilog; an unknown multiplexer select stays unknown there, so the test is
 at least as strict as on the source. It fails on a planted unknown (the loop's code
 register left out of reset, `tests/faults/logic_reset_unknown.patch`, in a copy).
+
+## Lane on the RTL's codes: a sampler reversed once at ff
+The first lane on the RTL's codes trained the RTL at the end of the successive
+approximation and moved the interpolator from 0 to its code (57 at ff) for the dithering,
+so that the clock path would settle before the switch. At ff sampler E0 then reversed only
+once in its four dithering steps (7 of 8 samplers, own row `cal_reversals`), with the same
+trims as before. With the pass switch open the line's data still reach the summer through
+the switch, and where they fall against the sampling clock depends on the code. Three
+calibrations of the ff lane, stopped at the switch, gave 8 of 8 at code 0 throughout and at
+code 25 throughout. The lane now calibrates at code 0, the RTL's reset code, as the logic
+calibrates before its loop runs, and takes the RTL's code at the switch (a step of 4 to 7
+codes at 16 Gb/s, since the loop locks nearest to where it starts).
+
+## Lane on the RTL's codes: the model eye missed the centring at ff
+The RTL's centring moves each data sampler's trim off its calibrated code (by 10 to 16
+codes at ff). The model eye read each data sampler's transfer at its new trim with that
+trim's own offset removed, as if the sampler were still nulled, and came out 25.8 % above
+the lane's at ff. The model now moves each data threshold by the difference of the summer's
+thresholds at the two trims (`--calibrated-trims`).
+
+## Lane model's trim step taken from the sampler deck
+The bit-level lane model of the logic bench stepped its thresholds by 2.7 mV a code, the
+sampler deck's trim step at the summer's own input. Its pulses and the summer's transfers
+are referred to the pad, where the characterisation's thresholds at trims 16, 32 and 48
+give 1.90 / 2.24 / 1.59 mV a code at tt / ss / ff, so the centring's shifts in the model
+were up to 1.7 times those it makes in the transistors. The lane model now takes its step
+from the characterisation and the sampler deck's 2.7 mV only for a file without it.
+
+## R2 replay: a lead-in before the retimer's first output
+The vote replay leads each segment in with the word before it, which at ff started before
+the retimer's first output in the short R2 run. Only the lead-in word's last value reaches a
+compared vote, so a lead-in that would start before the first output is now filled with
+zeros.

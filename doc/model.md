@@ -19,13 +19,18 @@ python -m model eye CHAR.json --code 27 --tap 9 --skew 0.75 --trims 18,15,21,41 
 python -m model bathtub CHAR.json --png bathtub.png
 python -m model report CHAR.json --codes-only                  # a file without clock seeds: codes, no margins
 python -m model report CHAR.json --skew 0 --spacing-ps S0,...,S7 --lock-offset-ps -1.1   # a lane's own margins
+python -m model report CHAR.json --skew 0.125 --code 59 --tap 10 --spacing-ps S0,...,S7 --lock-offset-ps -0.3
+python -m model eye CHAR.json --code 59 --tap 10 --skew 0.125 --trims 29,27,31,32 --calibrated-trims 18,15,21,41
 ```
 
 The lane bench's characterisation holds no clock mismatch seeds, so it asks for codes only
-before its run; after it, it gives the model its own eight phase spacings and its measured
-lock offset, and the model reads the margins at the lane's codes with the lane's phase
-error deducted and the lock offset moving room from one side to the other (a lane that
-samples later than the model has more room before its point).
+before its run. Its codes come from the RTL, not from the model's own search, so after the
+run it gives the model the RTL's interpolator code and tap (`--code`, `--tap`, with the
+aggressor phase it ran), its own eight phase spacings and its measured lock offset. The
+model then reads the margins at those codes with the lane's phase error deducted and the
+lock offset moving room from one side to the other (a lane that samples later than the
+model has more room before its point). With `--code` and `--tap` the vote slope and
+`lock_ps` are those of the model's lock at that tap.
 
 Each command prints `name = value` lines and, for the report, comment lines starting with
 `#` that state the assumptions. Progress goes to standard error. A missing, garbled or
@@ -70,6 +75,16 @@ codes, and each data sampler's transfers at its trim, interpolated between the m
 trims. `python -m model eye CHAR.json ... --trims 18,15,21,41` takes the data samplers'
 trims (D0..D3); without them every sampler is at 32. A file without `summer.previous` keeps
 the threshold shift for the levels too.
+
+A data sampler that the logic's centring moved off its calibrated code is no longer nulled:
+its threshold sits τ(R) − τ(C) from its null, where R is the trim it runs at, C the one its
+calibration found and τ the file's `summer.previous.offset_mv` (the mismatch-free summer's
+threshold at each measured trim, linear between them and along the end segments beyond).
+`--calibrated-trims` gives C; the model then moves each data sampler's threshold by that
+much, in its decisions and in its output level, and prints the shifts
+(`model_threshold_shift_dK_mv`). The same τ gives the bit-level lane model of the logic
+bench its trim step, a line through the measured trims (1.90 / 2.24 / 1.59 mV a code at
+tt / ss / ff in `tests/cases`), referred to the pad as the pulses are.
 
 The bang-bang detector votes +1 (early) when an edge sample equals the data bit before it
 and −1 (late) when it equals the bit after, only where the two data decisions differ. An
