@@ -41,27 +41,28 @@ time only.
        mask.
      - ``logic`` cases cal_one_out_of_range and cal_two_out_of_range: calibration timed
        out after 1000 word clocks with "calibration failed" and masks 0x08 and 0x18;
-       ``cal_timeout_reported`` = 1 (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62). Passing.
+       ``cal_timeout_reported`` = 1 (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c). Passing.
    * - F4
      - The trim as an eye probe is clipped, so the tap search returns tap 0 at ss.
      - major
      - Probe horizontally with the interpolator code, CDR frozen.
-     - ``logic`` case tap_choice: the RTL chose taps 9 / 8 / 11 at tt / ss / ff against
-       the model's 15 / 14 / 15, and its 1e-12 timing eye there is within 0.12 / 0.44 /
-       0.36 ps of the model's best, inside one interpolator code (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62). Passing.
+     - ``logic`` case tap_choice: the RTL chose taps 8 / 9 / 15 at tt / ss / ff against
+       the model's 15 / 14 / 15, and its 1e-12 timing eye there is within 0.14 / 0.33 /
+       0 ps of the model's best, inside one interpolator code (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c). Passing.
    * - F5
      - The tap search overruns training: 11.2 µs against 10 µs.
      - critical
      - Coarse then fine over at most 7 codes, binary search of each eye edge.
-     - ``logic``: reset to PRBS7 lock in 2.677 µs at tt, ss and ff (calibration 0.172,
-       clock recovery 0.194, tap search 1.642, centring 0.318, PRBS7 0.044 µs at tt)
-       (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62). Met (row: ≤ 10 µs).
+     - ``logic``: reset to PRBS7 lock in 2.717 / 2.677 / 2.317 µs at tt / ss / ff
+       (calibration 0.220, clock recovery 0.194, tap search 1.642, centring 0.318, PRBS7
+       0.044 µs at tt)
+       (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c). Met (row: ≤ 10 µs).
    * - F6
      - A stuck lane trains "successfully": all zeros is a fixed point of the checker.
      - major
      - A word with no transition is an error; lock needs a minimum of qualified votes.
      - ``logic`` cases stuck_0 and stuck_1: training stops in clock recovery with "no
-       transitions" and never locks (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62). Passing.
+       transitions" and never locks (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c). Passing.
    * - F7
      - The bang-bang loop's limit cycle is ±4 codes, frozen at a random point.
      - major
@@ -71,7 +72,7 @@ time only.
        3.23 ps of dither at tt / ss / ff inside margins of 0.262 / 0.202 / 0.289 UI on
        the worse side (model of commit 5c454ce on the characterisation of the lane runs of commit 66f9207).
        ``logic`` case code_range_in_lock: codes 59 to 61 over 2000 word clocks in lock,
-       2 codes peak to peak (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62).
+       2 codes peak to peak (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c).
    * - F8
      - The timing budget left 1.6 ps for the channel; duty, skew, dither and lock-point
        terms were missing.
@@ -110,7 +111,10 @@ time only.
      - The lane calibrates itself with its own seed; the model is built from the lane's
        own blocks at its corner.
      - ``lane`` prints its trims, reversal counts, codes and the model's eye at them.
-       tt: trims 18, 31, 15, 31, 21, 26, 41, 33; codes 28 / 15 (lane runs of commit 66f9207).
+       The RTL trains on the model of the lane's own small decks with each sampler nulled at
+       the lane's own trim; its calibration there lands within one code of the lane's
+       (0 to 1 at every corner; own row ``rtl_cal_match``). tt: trims 18, 31, 15, 31, 21,
+       26, 41, 33; RTL codes 59 / 10 (the ``.ci/run`` on a clean clone of commit 9a1410c).
    * - F12
      - Simulation budget: the benches would fill the whole CI limit.
      - major
@@ -122,7 +126,7 @@ time only.
      - major
      - Registers on the APB clock, word-clock-alive counter, every C poll bounded.
      - ``logic`` case word_clock_stopped: the C code returned "word clock stopped" 1.26 µs
-       after the call; every poll is bounded (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62). Passing.
+       after the call; every poll is bounded (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c). Passing.
    * - F14
      - The energy figure would count the aggressor's driver and termination.
      - major
@@ -142,8 +146,14 @@ time only.
      - An edge word one 4 GHz period late gives random votes and no lock.
      - major
      - The retimer's bit map gives each output's sampler and cycle.
-     - Not built yet: replaying the lane's words through the RTL deserialiser and phase
-       detector (``logic`` bench).
+     - ``lane`` at every corner: a second whole-lane run on the trained trims and taps
+       samples 8 codes below and 8 above the trained code, and its words and the checked
+       run's go through ``rtl/deser.sv`` and ``rtl/bbpd.sv`` (Icarus). The RTL's counts
+       equal a plain decode in every word, and the balance is +18 / −19, +18 / −19 and
+       +17 / −20 at tt / ss / ff, the model's for the same bits (the ``.ci/run`` on a clean clone of commit 9a1410c); own row
+       ``r2_vote_order``. ``tests/test_lane_check.py``: an edge slip of one 4 GHz cycle
+       either way, inverted edges, swapped votes and a planted deserialiser slip each fail
+       it. Passing.
    * - R3
      - Converter duty: a 14 mV offset moves the edges 1.6 ps (4.8 ps at 3σ); the budget
        has 1.25 ps.
@@ -160,7 +170,7 @@ time only.
      - Every tap code forced to zero during calibration, restored after.
      - The lane calibrates with both tap codes at zero. ``logic`` case
        recalibration_with_taps: the taps read 0 in all 84 calibration words and 9 again
-       after, the trims within one code of the trained ones (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62); it fails with the tap
+       after, the trims within one code of the trained ones (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c); it fails with the tap
        forcing removed (a temporary copy). Passing.
    * - R5
      - ``.noise`` at a DC point gives the charge-steering summer's noise meaningless
@@ -193,10 +203,13 @@ time only.
    * - G4
      - Codes came from the pad's analog waveform, which no receiver has.
      - critical
-     - Codes from the model built from the lane's own block measurements (later from the
-       RTL trained on it).
-     - ``lane`` prints the model's codes, the model's eye at them and the transistor
-       eye: 0 errors at tt, ss and ff on the model's codes (lane runs of commit 66f9207).
+     - Codes from the RTL trained on the model built from the lane's own block
+       measurements.
+     - ``lane`` trains the RTL (Verilator, driven by the C code) at a pause of its run and
+       prints its codes beside the model's own search, the model's eye at them and the
+       transistor eye: 0 errors in 133 / 134 / 135 bits at tt / ss / ff on the RTL's codes
+       59 / 10, 60 / 8 and 57 / 11 (interpolator / tap), model eye 18.2 / 14.2 / 19.2 %
+       off the lane's (the ``.ci/run`` on a clean clone of commit 9a1410c). Met.
    * - G5
      - With the dies' rails 5 % apart the line's mid-level moves ±17.5 mV, unseen by
        calibration.
@@ -206,8 +219,11 @@ time only.
        (``doc/crossed.md``): 0 errors in 135 and 133 bits, eye 105.4 / 101.8 mV, the
        mid-level +22.7 / −6.6 mV from vref, the lock point 1.75 / 2.72 ps from the model's
        (own row 2.5 ps: missed at a receiver of 0.735 V) and edge offsets 1.06 / 1.04 ps.
-       The model does not carry the split yet and vcentre is not built (``logic`` bench):
-       open, in ``signoff/pending``.
+       On the RTL's codes (``tclsh benches/crossed.tcl lane_ss_tx_high lane_ss_tx_low`` at
+       commit 9a1410c, not yet on the page): 0 errors in 134 bits both ways, eye 193.9 /
+       156.1 mV, mid-level +22.9 / −6.6 mV, lock point 0.37 / 0.51 ps from the model's,
+       edge offsets 1.86 / 0.82 ps. The model does not carry the split, so the RTL's
+       centring, trained on the model, does not see it: open, in ``signoff/pending``.
    * - G6
      - CI took 82–90 min with two benches; 26 ns of whole lane at a 0.5 ps step.
      - major
@@ -238,8 +254,14 @@ time only.
        instead of before it. A whole ``.ci/run`` on a clean clone of commit 83d583f
        (with the ``logic`` bench and its planted slip) took 3295 s (54.9 min): spec 2867 s,
        the three planted slips 342 s, the tests 31 s. The 16 Gb/s lanes finished 27–30 min
-       in, the last stretch lane (doubled wires at tt) started 36 min in. **Met** (≤ 60 min);
-       the specification's 30 min aim is not.
+       in, the last stretch lane (doubled wires at tt) started 36 min in. The lane then
+       moved onto the RTL's codes: its calibration runs beside its small decks, the RTL
+       trains at a pause, and the R2 run (7.4 ns of whole lane, 7.7–8.9 CPU-min) runs beside
+       the checked bits at tt, ss and ff. A whole ``.ci/run`` on a clean clone of commit
+       9a1410c took 3479 s (58.0 min): the tests 37 s, spec 3039 s, the three planted slips
+       362 s; each 16 Gb/s ``lane`` 23–25 min wall (whole lane 20.4–21.9 CPU-min), the
+       stretch lanes 17–18 min, ``offset`` 25–29, ``blocks`` 14–18, ``pad`` 9–16, ``pi``
+       10, ``logic`` 1.7. **Met** (≤ 60 min); the specification's 30 min aim is not.
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.
@@ -272,14 +294,16 @@ time only.
      - major
      - Whole-lane transient only for calibration and checked bits; the rest from small
        decks.
-     - ``lane`` prints ``lane_ns``: 14.925 ns at 16 Gb/s (lane runs of commit 66f9207).
+     - ``lane`` prints ``lane_ns``: 14.925 ns at 16 Gb/s, with its calibration beside the
+       small decks; the vote-order run (R2) is 7.425 ns beside the checked bits (the ``.ci/run`` on a clean clone of commit 9a1410c).
    * - H2
      - Split rails plus a 12 mV residual close the ss input half-eye of 23 mV.
      - major
      - The data-driven centring step (vcentre) after the tap search.
      - ``logic`` cases split_rails_up and split_rails_down (±17.5 mV at ss): error-free,
-       every data threshold within 3.3 mV of its target (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62). The transistor lane at
-       split rails ran on the model's codes (``doc/crossed.md``), not yet on the RTL's.
+       every data threshold within 2.7 mV of its target (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c). The transistor lane
+       runs on the RTL's centring at every corner (shifts of 6 to 18 codes, 0 errors;
+       the ``.ci/run`` on a clean clone of commit 9a1410c), and at ss with the rails split both ways (0 errors; see G5).
    * - H3
      - The tap pair's own offset appears only at the trained tap code.
      - major
@@ -288,8 +312,8 @@ time only.
      - ``offset`` over 32 samplers: worst threshold at tap code 15 is 7.5 / 8.75 / 4.0 mV
        at tt / ss / ff, the tap pair's own offset at most 6.25 mV, under 12 mV without
        vcentre (offset bench runs of commits f97f4e9 and b3b8316). ``logic`` case
-       tap_pair_offset (±12 / ±8 mV at ss): error-free, every data threshold within 2.5 mV
-       of its target after vcentre (``signoff sim signoff/sieslice.toml logic`` at commit ac31d62).
+       tap_pair_offset (±12 / ±8 mV at ss): error-free, every data threshold within 2.9 mV
+       of its target after vcentre (``logic`` in the ``.ci/run`` on a clean clone of commit 9a1410c).
    * - H4
      - Nothing ties the model's sampling instant to the transistors'.
      - major

@@ -40,7 +40,7 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 |---|---|---|
 | `make test` | the netlists and every test, on 8 workers | about 30 s |
 | `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 4 min |
-| `make lane CORNER=tt` | the whole transistor lane: calibration, 128 checked bits, eye, energy, the model's figures | about 27 min |
+| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, the vote-order run, eye, energy, the model's figures | about 19 min alone, 26 min with three others |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
 | `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
 | `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 6 to 10 min |
@@ -49,7 +49,7 @@ wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice
 | `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
 | `make regmap`, `make fw` | the register block, C header and register table from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | 55 min (clean clone of commit 83d583f) |
+| `.ci/run` | everything, then `signoff run` | 58 min (clean clone of commit 9a1410c) |
 
 ## Results
 
@@ -62,49 +62,57 @@ jitter, the summer's stated voltage noise and the specification's 12 mV of resid
 offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed corners are
 in `doc/crossed.md`.
 
-The figures below are from one `.ci/run` on a clean clone of commit 18c84a6 (empty HOME,
-SIGNOFF OPEN, exit 0, 66.5 min): the `lane`, `blocks`, `offset`, `pad` and `pi` benches
+The figures below are from one `.ci/run` on a clean clone of commit 9a1410c (empty HOME,
+SIGNOFF OPEN, exit 0, 58.0 min): the `lane`, `blocks`, `offset`, `pad` and `pi` benches
 that signoff runs at each corner. The small decks run at a 2 ps maximum step and the whole
 lane at 1 ps. The blocks' margins deduct the 2.5 ps lock allowance on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
-| PRBS7 at 16 Gb/s, whole transistor lane, on the model's codes | 0 errors in 132 bits | 0 in 135 | 0 in 136 | 0 errors in ≥ 127 bits |
-| model's codes: interpolator / data tap / edge tap / neighbour's phase | 28 / 15 / 0 / 0.125 UI | 29 / 14 / 0 / 0 UI | 25 / 15 / 0 / 0.125 UI | |
-| summer eye at the regeneration instant, four samplers pooled | 133.8 mV | 110.9 mV | 129.5 mV | ≥ 40 mV at ss |
-| the same, each data sampler | 186–292 mV | 153–250 mV | 186–292 mV | |
-| model's eye at the lane's codes and trims, against the lane's | 127.0 mV, 5.1 % off | 125.0 mV, 12.8 % off | 129.4 mV, 0.1 % off | within 20 % |
-| eye at the regeneration pair's input (sp − sn) | 468.8 mV | 392.3 mV | 486.1 mV | |
-| timing margin, left / right, at 1e-12 (model) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.296 / 0.250 UI | ≥ 0.15 UI each |
-| the lane's own: its phase error and lock offset taken instead | 0.327 / 0.288 UI | 0.305 / 0.236 UI | 0.334 / 0.258 UI | |
-| lock point against the model's (edge votes) | −1.25 ps | −0.77 ps | +0.95 ps | ≤ 2.5 ps (own row) |
+| PRBS7 at 16 Gb/s, whole transistor lane, on the RTL's codes | 0 errors in 133 bits | 0 in 134 | 0 in 135 | 0 errors in ≥ 127 bits |
+| RTL's codes: interpolator / data tap / edge tap | 59 / 10 / 0 | 60 / 8 / 0 | 57 / 11 / 0 | |
+| the model's own search: interpolator / data tap; neighbour's worst phase | 28 / 15; 0.125 UI | 29 / 14; 0 UI | 25 / 15; 0.125 UI | |
+| RTL's calibration on the model against the lane's own trims | within 1 code | within 1 code | equal | ≤ 1 code (own row) |
+| data samplers' centring (D0–D3), codes from calibration | +13, +17, +10, −10 | +9, +11, +8, −6 | +14, +18, +13, −11 | |
+| summer eye at the regeneration instant, four samplers pooled | 307.0 mV | 305.4 mV | 299.9 mV | ≥ 40 mV at ss |
+| the same, each data sampler | 355–395 mV | 317–348 mV | 334–383 mV | |
+| model's eye at the lane's codes and trims, against the lane's | 362.9 mV, 18.2 % off | 348.7 mV, 14.2 % off | 357.4 mV, 19.2 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | 519.6 mV | 461.7 mV | 537.2 mV | |
+| timing margin, left / right, at 1e-12 (model, `blocks`, the model's codes) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.298 / 0.250 UI | ≥ 0.15 UI each |
+| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.267 / 0.308 UI | 0.245 / 0.289 UI | 0.320 / 0.269 UI | |
+| lock point against the model's (edge votes) | −0.29 ps | −0.33 ps | +1.24 ps | ≤ 2.5 ps (own row) |
+| vote order through the RTL, 8 codes below / above (RTL, model: early − late) | +18, +18 / −19, −19 | +18, +18 / −19, −19 | +17, +17 / −20, −20 | one-sided, the model's sign (own row) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
-| worst edge sampler off its data midpoint | 1.08 ps | 0.97 ps | 1.99 ps | ≤ 1 ps (own row); **not met** |
-| energy per bit | 0.241 pJ/bit | 0.193 pJ/bit | 0.308 pJ/bit | ≤ 0.6 pJ/bit at tt |
-| pad mid-level against vref | +4.3 mV | +8.2 mV | +2.7 mV | |
-| whole-lane transient of the bench | 14.925 ns | 14.925 ns | 14.925 ns | ≤ 15 ns |
+| worst edge sampler off its data midpoint | 1.89 ps | 1.13 ps | 2.03 ps | ≤ 1 ps (own row); **not met** |
+| energy per bit | 0.241 pJ/bit | 0.193 pJ/bit | 0.307 pJ/bit | ≤ 0.6 pJ/bit at tt |
+| pad mid-level against vref | +4.6 mV | +8.4 mV | +2.8 mV | |
+| whole-lane transient of the bench: checked run, R2 run | 14.925, 7.425 ns | 14.925, 7.425 ns | 14.925, 7.425 ns | ≤ 15 ns a run |
 
 | block figure | tt | ss | ff | requirement | bench |
 |---|---|---|---|---|---|
 | interpolator INL, 64 codes | 6.46° | 4.70° | 7.62° | ≤ 15° at ss | `pi` |
-| sampler offset after trim, worst of 32 | 4.25 mV | 4.25 mV | 4.75 mV | ≤ 12 mV | `offset` |
+| sampler offset after trim, worst of 32 | 4.25 mV | 4.25 mV | 2.75 mV | ≤ 12 mV | `offset` |
 | the same at tap code 15 | 7.75 mV | 8.75 mV | 4.0 mV | | `offset` |
 | sampler offset before trim, worst of 32 | 28.2 mV | 28.0 mV | 27.7 mV | reported | `offset` |
 | return loss up to 8 GHz | 13.14 dB | 11.66 dB | 14.14 dB | ≥ 10 dB | `pad` |
 
 signoff runs the interpolator bench at ss alone; its tt and ff figures are standalone runs
-at a 1 ps step named in the datasheet. The same run met the 20 Gb/s stretch row (0 errors
-in 134 bits, eye 129.5 mV at tt) and every doubled-wire row at ss (0 errors in 135 bits,
-eye 114.2 mV, margins 0.267 / 0.153 UI, residual offset 6.75 mV, INL 5.21°, return loss
-11.64 dB; energy 0.248 pJ/bit at tt), missed the 12 dB return-loss stretch row at ss
-(11.66 dB), and caught both planted slips (the right margin at −0.09 / −0.09 / −0.56 UI at
-tt / ss / ff, and the INL at 32.94°).
+at a 1 ps step named in the datasheet. The same run met the 20 Gb/s stretch row on the
+RTL's codes (0 errors in 135 bits, eye 200.0 mV at tt) and every doubled-wire row at ss
+(0 errors in 136 bits, eye 239.5 mV, margins 0.267 / 0.153 UI, residual offset 6.75 mV,
+INL 5.21°, return loss 11.64 dB; energy 0.248 pJ/bit at tt), missed the 12 dB return-loss
+stretch row at ss (11.66 dB), and caught all three planted slips (the right margin at
+−0.09 / −0.09 / −0.56 UI at tt / ss / ff, the INL at 32.94°, and 3 logic tests failing).
+At 20 Gb/s the RTL's calibration on the model lands up to 6 codes from the lane's own: the
+summer's tap table at that rate reads −9.8 mV at tap code 0 (the previous decision still
+moves the threshold), so the model's samplers hold their last decision during calibration.
+The lane itself calibrated every sampler and ran error-free.
 
 Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off their data
 midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the
 trained code (0.02 to 0.07 ps without mismatch); the converter's duty over seeds misses the
 plan's 50 ± 1 % after three attempts, and the model deducts the measured spread. The
-lane does not yet run on the codes the RTL finds, and the logic's flow is not built yet.
+logic's flow is not built yet.
 Three planted slips are checked by signoff: the driver's series resistor a decade small
 (`tests/faults/driver_resistor_decade.patch`, fails the right margin), one interpolator
 unit ten times wide (`tests/faults/pi_unit_decade.patch`, fails the INL row at ss), and the
@@ -117,37 +125,58 @@ The logic (`rtl/`, described in `doc/logic.md`) trains the slice: offset calibra
 the taps at zero, bang-bang clock recovery, the tap search with the loop frozen, the
 data-driven centring and PRBS7 lock. The C code in `fw/` runs each step through the
 registers alone. The `logic` bench trains it against the bit-level model of each corner's
-committed characterisation: reset to PRBS7 lock in 2.677 µs at tt, ss and ff (row: ≤ 10 µs),
-calibration time-outs reported with their masks, and 0 of 15 cases failing (`signoff sim
-signoff/sieslice.toml logic` at commit ac31d62; the datasheet lists every case).
+committed characterisation: reset to PRBS7 lock in 2.717 / 2.677 / 2.317 µs at tt / ss / ff
+(row: ≤ 10 µs), calibration time-outs reported with their masks, and 0 of 15 cases failing
+(the `logic` bench in the `.ci/run` on a clean clone of commit 9a1410c; the datasheet lists every case).
 
-## How the lane finds its codes
+## How the lane gets its codes
 
-The lane bench takes its codes from the model. It runs the blocks' small decks
-(`characterise codes`): the pulses at the summer input through the transistor driver,
-package and receiver with its clocks running, the summer's transfer, tap worth and
-aperture, its transfers after a one and after a zero at tap codes 8 and 15, and the clock
-path's code-to-time table. It skips the clock's mismatch seeds, because the lane measures
-its own phases. The same transfers at trims 16 and 48, which only the model eye after the
-run reads, run beside the whole lane. Then `python -m model report --codes-only` gives
-the interpolator code where the qualified edge votes balance, the tap code with the widest
-eye, and the neighbour's worst phase of a sweep over one UI. One continuous run of at most 15 ns of whole lane follows: the calibration through
-the real pass switch with the line driven (successive approximation, then one-code
-dithering), and at a pause the calibrated trims, the model's taps and the pass switch
-closed, then 128 checked bits of PRBS7. No search runs. The checker compares every data bit
-with the bits sent under one alignment shared by the four data samplers and a fixed sign
-(op − on > 0 is a one). After the run the model gives its eye at the lane's codes and its
-data samplers' calibrated trims, and its margins at the lane's codes with the lane's own
-measured phase error deducted and its lock offset moving room between the sides. The model
-is described in `doc/model.md`; the RTL training replaces the model's codes in a later
-milestone.
+The lane bench runs the whole transistor lane in one ngspice run in pipe mode, beside the
+blocks' small decks and a Verilator build of the logic. The run starts from power-up at
+the logic's reset codes (interpolator code 0, taps 0) and calibrates its eight samplers
+through the real pass switch with the line driven: a successive approximation over the
+six trim bits, then four steps of one-code dithering. Meanwhile the small decks
+(`characterise codes`) measure the pulses at the summer input through the transistor
+driver, package and receiver with its clocks running, the summer's transfer, tap worth and
+aperture, its transfers after a one and after a zero at tap codes 8 and 15 and at trims 16,
+32 and 48, and the clock path's code-to-time table. They skip the clock's mismatch seeds,
+because the lane measures its own phases. `python -m model report --codes-only` then gives
+the neighbour's worst phase of a sweep over one UI, and the model's own codes for
+comparison.
+
+The run pauses twice. After the successive approximation the aggressor moves to the
+model's worst phase (the bench sources it at each phase of the sweep and selects one), and
+the dithering follows. After the dithering `benches/rtl_codes.py` trains the RTL: the C
+training code drives `sieslice_logic` in Verilator from reset through its APB port, against
+the bit-level lane model of this run's small decks, with each model sampler's offset set so
+that the lane's own calibrated trim nulls it. The RTL's interpolator code, data and edge tap
+codes and all eight trims, with its centring of the data samplers, go into the run, the pass
+switch closes, and 128 checked bits of PRBS7 follow. No search runs in transistors. The
+bench prints the RTL's calibration trims against its own (row: within one code) and each
+data sampler's centring shift. The checker compares every data bit with the bits sent under
+one alignment shared by the four data samplers and a fixed sign (op − on > 0 is a one).
+After the run the model gives its eye at the lane's codes and trims, each data threshold as
+far off its calibrated null as the centring put it, and its margins at the RTL's codes with
+the lane's own measured phase error deducted and its lock offset moving room between the
+sides. The model is described in `doc/model.md`, the logic in `doc/logic.md`.
+
+Beside the checked bits, at the nominal rate and wire load, a second run of the whole lane
+(7.4 ns) starts from power-up on the trained trims and taps, samples 8 codes below the
+trained code, then 8 codes above it. The sixteen retimer outputs at each 2 GHz edge of both
+runs go through the RTL's own deserialiser and phase detector (`rtl/deser.sv` and
+`rtl/bbpd.sv` in Icarus, `tb/vote_replay.sv`). The RTL's early and late counts must equal a
+plain decode of the same words in every word, and either side of the trained code they must
+be one-sided with the model's sign for the same code and bits, beyond what random votes
+give (own row `r2_vote_order`). An edge sample one 4 GHz cycle late against its data fails
+it, though the data check and a balanced vote would both pass (`tests/test_lane_check.py`).
 
 The eye plot below is drawn by the checker (`--png`, as `make lane` does) from the tt lane
-bench's waveforms in a `.ci/run` on a clean clone of commit 3c42670: the pad over two UI,
-and op − on of the four data samplers from their sampling clock. The ones peak about 7 ps
-after the clock and are falling fast at the regeneration instant, about 19 ps after it,
-which is why the model reads the summer's transfers at the lane's own tap code and trims
-(design failures).
+bench's waveforms (the `.ci/run` on a clean clone of commit 9a1410c): the pad over two UI, and op − on of the four data samplers
+from their sampling clock. The ones peak about 7 ps after the clock and are falling fast at
+the regeneration instant, about 19 ps after it, which is why the model reads the summer's
+transfers at the lane's own tap code and trims (design failures). The four samplers' levels
+sit apart because the centring left each data threshold 19 to 31 mV off its calibrated
+null at tt.
 
 ![eye at tt](doc/eye_tt.png)
 

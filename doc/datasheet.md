@@ -249,20 +249,51 @@ four `wclk_alive` counts.
 
 The `logic` bench (`make logic`, about 90 s on two cores) runs the C code on the RTL in
 Verilator against the bit-level lane model of each corner's committed characterisation
-(`tests/cases`), then the reset test in Icarus. Figures from `signoff sim
-signoff/sieslice.toml logic` at commit ac31d62:
+(`tests/cases`), then the reset test in Icarus. Figures from its run in the `.ci/run` on a clean clone of commit 9a1410c:
 
 | case | result |
 |---|---|
-| training from reset to PRBS7 lock at tt / ss / ff | 2.677 µs each (row: ≤ 10 µs), 0 errors in 19,840 bits; at tt calibration 0.172, clock recovery 0.194, tap search 1.642, centring 0.318, PRBS7 lock 0.044 µs |
-| chosen tap against the model's | 9 / 8 / 11 against 15 / 14 / 15; timing eye within 0.12 / 0.44 / 0.36 ps of the model's best |
+| training from reset to PRBS7 lock at tt / ss / ff | 2.717 / 2.677 / 2.317 µs (row: ≤ 10 µs), 0 errors in 19,840 bits each; at tt calibration 0.220, clock recovery 0.194, tap search 1.642, centring 0.318, PRBS7 lock 0.044 µs |
+| chosen tap against the model's | 8 / 9 / 15 against 15 / 14 / 15; timing eye within 0.14 / 0.33 / 0 ps of the model's best |
 | code range in lock | 2 codes peak to peak over 2000 word clocks |
 | one and two samplers beyond the trim | calibration timed out, "calibration failed", masks 0x08 and 0x18 |
 | stuck-0 and stuck-1 data | "no transitions" in clock recovery, never a lock |
 | calibration repeated after training | taps at 0 throughout, trims within one code of the trained ones |
-| rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 3.3 mV (split) and 2.5 mV (tap pair) of its target after centring |
+| rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 2.7 mV (split) and 2.9 mV (tap pair) of its target after centring |
 | word clock stopped | the C code returned "word clock stopped" after 1.26 µs |
 | reset (Icarus) | no unknown output after an asynchronous reset |
 
-The lane bench still runs its checked bits on the model's codes; running it on the codes
-the RTL finds is the next step (`signoff/pending`).
+### The lane on the RTL's codes
+
+The `lane` bench trains the RTL at a pause of its whole-lane run, after the lane's own
+calibration, against the bit-level model of its own small decks with each model sampler
+nulled at the lane's calibrated trim, and runs its checked bits on every code and trim the
+RTL ends with. The lane model takes its trim step from the characterisation's summer
+thresholds at trims 16, 32 and 48. Figures from the `.ci/run` on a clean clone of commit 9a1410c:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| RTL's interpolator / data tap / edge tap code | 59 / 10 / 0 | 60 / 8 / 0 | 57 / 11 / 0 |
+| reset to PRBS7 lock on that model | 2.517 µs | 2.677 µs | 2.957 µs |
+| trim step of the lane model | 1.905 mV a code | 2.235 mV a code | 1.595 mV a code |
+| RTL's calibration against the lane's trims, worst | 1 code | 1 code | 0 |
+| data samplers' centring from calibration (D0–D3) | +13, +17, +10, −10 codes | +9, +11, +8, −6 | +14, +18, +13, −11 |
+| the same as threshold shifts in the model | +25.4, +31.2, +19.5, −18.7 mV | +20.7, +25.3, +18.4, −13.0 mV | +22.6, +29.1, +21.0, −17.4 mV |
+| checked bits on these codes | 0 errors in 133 | 0 in 134 | 0 in 135 |
+
+The interpolator code comes from the tap search's centre of the horizontal eye, one UI
+from the model's own lock code (28 / 29 / 25), because the loop locks nearest to its reset
+code 0; the lane's edge votes there are +0.57 / +0.59 / −0.40 on average against the
+model's +0.48 / +0.51 / +0.17 for the same bits. Where a data sampler's eye is taller than
+the trim reaches on both sides, the centring sets its trim midway in the range, which keeps
+the largest margin the trim can prove on both sides. At tt and ff that is every data
+sampler, so each data threshold then sits at that sampler's own untrimmed offset, 19 to
+31 mV from its null. Each data sampler's own eye stays at 334 to 395 mV, and the pooled eye
+at 300 to 307 mV.
+
+The vote order through the RTL is checked on the same lane (`r2_vote_order`). A second
+whole-lane run from power-up on the trained trims and taps samples 8 codes below and then
+8 codes above the trained code. Its words and the checked run's go through `rtl/deser.sv`
+and `rtl/bbpd.sv`. In every word the RTL's counts equal a plain decode, and the balance
+(early − late, one word each side) is +18 / −19, +18 / −19 and +17 / −20 at tt / ss / ff,
+equal to the model's for the same code and bits.
