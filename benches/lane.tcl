@@ -476,7 +476,7 @@ proc run_charges {m} {
 # run.log.  An output line "sieslice paused NAME" marks a pause.
 proc pipe_start {run} {
     global pipe
-    set chan [open "|sh -c {cd '$run' && { nice -n $::nice ngspice -p deck.sp 2>&1; status=\$?; times > times.txt; exit \$status; }}" r+]
+    set chan [open [ngspice_pipeline $run "-p deck.sp"] r+]
     fconfigure $chan -blocking 0 -buffering line
     set pipe(chan) $chan
     set pipe(run) $run
@@ -499,8 +499,8 @@ proc pipe_read {} {
         puts $pipe(log) $line
         if {[regexp {^sieslice paused (\w+)$} $line -> name]} {
             set pipe(state) $name
-        } elseif {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]} {
-            dict set pipe(figures) $key $value
+        } else {
+            set pipe(figures) [dict merge $pipe(figures) [figures $line]]
         }
     }
     if {[eof $pipe(chan)]} {
@@ -817,10 +817,9 @@ proc bench_lane {} {
     }
 
     # R2: the words through the RTL's deserialiser and phase detector
+    set replay [list --ui $::ui --vdd $::vdd --char $char --tap $tap --edge-tap $etap --skew=$skew --lock-code $code]
     set segments [list --segment $code:[format %.4e [expr {$from + $::r2_lead_ui * $::ui}]]:[format %.4e [expr {$stop - 2 * $::ui}]]]
-    set replay [python $py replay $run --ui $::ui --vdd $::vdd --char $char --tap $tap --edge-tap $etap \
-                    --skew=$skew --lock-code $code {*}$segments --out [file join $::dir replay_lane]]
-    puts $replay
+    puts [python $py replay $run {*}$replay {*}$segments --out [file join $::dir replay_lane]]
     if {[llength $r2]} {
         lassign $r2 r2run below above
         lassign [r2_window] first jump second last
@@ -829,11 +828,9 @@ proc bench_lane {} {
         puts "# R2 run: the whole lane from power-up on the trained trims and taps, code $below\
             to [format %.3f [expr {$jump * 1e9}]] ns, then $above; the ck2 edges of each segment carry\
             decisions of that code alone"
-        set replay [python $py replay $r2run --ui $::ui --vdd $::vdd --char $char --tap $tap --edge-tap $etap \
-                        --skew=$skew --lock-code $code {*}$segments --out [file join $::dir replay_r2]]
-        puts $replay
+        puts [python $py replay $r2run {*}$replay {*}$segments --out [file join $::dir replay_r2]]
     } else {
-        puts "# R2 run skipped: it runs at the nominal rate and wire load alone"
+        puts "# R2 run skipped: it runs at the nominal rate and wire load, with both dies on one rail"
     }
     set cpu [run_cpu $run]
     puts "lane_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model.char import PI_CODES  # noqa: E402
-from model.lane import prbs7  # noqa: E402
+from model.lane import prbs7, qualified_votes  # noqa: E402
 
 PRBS7_PERIOD = 127
 DATA_SAMPLERS = (0, 2, 4, 6)
@@ -97,50 +97,52 @@ class Lane:
         keep = cycles >= 0
         return cycles[keep], times[keep]
 
+    def ck2_edges(self):
+        """ck2's rising crossings, each read READ_UI later, with a p5 edge before it
+        and its read inside the waveforms: the edges the retimer's outputs are read at."""
+        ck2 = rising(self.t, net(self.nets, "ck2"), self.vdd / 2)
+        p5 = self.edges[5]
+        first = p5[0] if len(p5) else np.inf
+        return ck2, (ck2 >= first) & (ck2 + READ_UI * self.ui <= self.t[-1])
+
+    def outputs_at(self, ck2):
+        """The retimer's bit map at ck2 edges: the cycle c whose p5 edge made each
+        edge, and the sixteen outputs read READ_UI after it (output 8 h + j is
+        sampler j's decision of cycle c - 2 + h), one row an output."""
+        p5 = self.edges[5]
+        cycles = np.array([self.cycle(p5[p5 <= edge][-1:])[0] for edge in ck2], dtype=int)
+        read = ck2 + READ_UI * self.ui
+        bits = np.array([sample(self.t, net(self.nets, f"o{m}"), read) > self.vdd / 2
+                         for m in range(8 * HALVES)], dtype=int)
+        return cycles, bits
+
     def words(self):
         """Decisions out of the retimer: {(cycle, j): bit}, one per sampler and cycle."""
-        t, vdd = self.t, self.vdd
-        ck2 = rising(t, net(self.nets, "ck2"), vdd / 2)
-        p5 = self.edges[5]
-        outputs = [net(self.nets, f"o{m}") for m in range(8 * HALVES)]
+        ck2, keep = self.ck2_edges()
+        cycles, bits = self.outputs_at(ck2[keep])
         decisions = {}
-        for edge in ck2:
-            read = edge + READ_UI * self.ui
-            before = p5[p5 <= edge]
-            if read > t[-1] or not len(before):
-                continue
-            c = self.cycle(before[-1:])[0]
+        for n, c in enumerate(cycles):
             for h in range(HALVES):
                 for j in range(8):
-                    value = sample(t, outputs[8 * h + j], read)
-                    decisions[(c - HALVES + h, j)] = int(value > vdd / 2)
+                    decisions[(c - HALVES + h, j)] = int(bits[8 * h + j, n])
         return decisions
 
     def rx_values(self, start, stop):
         """rx as the logic receives it at each ck2 rising edge from start to stop:
         bit m is output o_m read READ_UI after the edge.  Also the cycle c of
         each edge (its data bit i is stream bit 4 (c - 2) + i)."""
-        t, vdd = self.t, self.vdd
-        ck2 = rising(t, net(self.nets, "ck2"), vdd / 2)
-        outputs = [net(self.nets, f"o{m}") for m in range(8 * HALVES)]
-        ck2 = ck2[(ck2 >= start) & (ck2 <= stop)]
-        if not len(ck2):
+        ck2, keep = self.ck2_edges()
+        inside = (ck2 >= start) & (ck2 <= stop)
+        if not np.any(inside):
             raise SystemExit(f"lane_check: no ck2 edge from {start:.4e} to {stop:.4e} s")
-        read = ck2 + READ_UI * self.ui
-        if read[-1] > t[-1]:
-            raise SystemExit(f"lane_check: the ck2 edge at {ck2[-1]:.4e} s is read after the waveforms end")
-        p5 = self.edges[5]
-        cycles = []
-        for edge in ck2:
-            before = p5[p5 <= edge]
-            if not len(before):
-                raise SystemExit(f"lane_check: no p5 edge before the ck2 edge at {edge:.4e} s")
-            cycles.append(self.cycle(before[-1:])[0])
-        cycles = np.array(cycles)
+        if not np.all(keep[inside]):
+            edge = ck2[inside & ~keep][0]
+            raise SystemExit(f"lane_check: the ck2 edge at {edge:.4e} s has no p5 edge before it "
+                             "or is read after the waveforms end")
+        cycles, bits = self.outputs_at(ck2[inside])
         if np.any(np.diff(cycles) != HALVES):
             raise SystemExit(f"lane_check: the ck2 edges from {start:.4e} to {stop:.4e} s are not "
                              f"one every {HALVES} cycles")
-        bits = np.array([sample(t, o, read) > vdd / 2 for o in outputs], dtype=int)
         values = (bits << np.arange(RX_BITS)[:, None]).sum(axis=0)
         return values, cycles
 
@@ -352,13 +354,10 @@ def decode_rx(values):
 
 
 def bit_votes(data, edge):
-    """Vote at each data bit after the first: where it differs from the bit
-    before, +1 early (the edge sample between them equals the bit before),
-    -1 late; 0 where the bits are equal."""
-    data, edge = np.asarray(data), np.asarray(edge)
-    before = data[:-1]
-    votes = np.where(edge[:-1] == before, 1, -1)
-    return np.concatenate([[0], np.where(before != data[1:], votes, 0)])
+    """Vote at each data bit after the first, by the model's definition
+    (model.lane.qualified_votes): +1 early, -1 late, 0 where the bit equals
+    the one before; 0 at the first bit."""
+    return np.concatenate([[0], qualified_votes(np.asarray(data), np.asarray(edge))])
 
 
 def word_counts(votes):

@@ -141,6 +141,13 @@ proc new_run {name deck} {
     return $run
 }
 
+# The pipeline that runs ngspice with these arguments in a run folder, at
+# the bench's nice level; the shell's times (children's user and system) go
+# to times.txt
+proc ngspice_pipeline {run arguments} {
+    return "|sh -c {cd '$run' && { nice -n $::nice ngspice $arguments; status=\$?; times > times.txt; exit \$status; }} 2>@1"
+}
+
 proc run_done {run chan} {
     if {[gets $chan line] >= 0} return
     if {[eof $chan]} {
@@ -160,8 +167,7 @@ proc run_all {runs} {
         while {[llength $queue] && $::running < $::workers} {
             set run [lindex $queue 0]
             set queue [lrange $queue 1 end]
-            # the shell's times (children's user and system) go to times.txt
-            set chan [open "|sh -c {cd '$run' && { nice -n $::nice ngspice -b deck.sp -o run.log; status=\$?; times > times.txt; exit \$status; }} 2>@1" r]
+            set chan [open [ngspice_pipeline $run "-b deck.sp -o run.log"] r]
             fconfigure $chan -blocking 0
             fileevent $chan readable [list run_done $run $chan]
             incr ::running

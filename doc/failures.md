@@ -488,10 +488,11 @@ The first lane on the RTL's codes trained the RTL at the end of the successive
 approximation and moved the interpolator from 0 to its code (57 at ff) for the dithering,
 so that the clock path would settle before the switch. At ff sampler E0 then reversed only
 once in its four dithering steps (7 of 8 samplers, own row `cal_reversals`), with the same
-trims as before. With the pass switch open the line's data still reach the summer through
-the switch, and where they fall against the sampling clock depends on the code. Three
-calibrations of the ff lane, stopped at the switch, gave 8 of 8 at code 0 throughout and at
-code 25 throughout. The lane now calibrates at code 0, the RTL's reset code, as the logic
+trims as before (a standalone `lane` run at ff of the tree before commit 9a1410c). With the pass switch open the line's data still reach the summer through
+the switch, and where they fall against the sampling clock depends on the code. Two
+calibrations of the ff lane deck in pipe mode, stopped at the switch, gave 8 of 8 at code 0
+throughout and at code 25 throughout (a third, repeating the move to 57, was stopped before
+it ended). The lane now calibrates at code 0, the RTL's reset code, as the logic
 calibrates before its loop runs, and takes the RTL's code at the switch (a step of 4 to 7
 codes at 16 Gb/s, since the loop locks nearest to where it starts).
 
@@ -499,7 +500,8 @@ codes at 16 Gb/s, since the loop locks nearest to where it starts).
 The RTL's centring moves each data sampler's trim off its calibrated code (by 10 to 16
 codes at ff). The model eye read each data sampler's transfer at its new trim with that
 trim's own offset removed, as if the sampler were still nulled, and came out 25.8 % above
-the lane's at ff. The model now moves each data threshold by the difference of the summer's
+the lane's at ff (the same standalone run). In the `.ci/run` of commit 9a1410c it is 18.2 /
+14.2 / 19.2 % at tt / ss / ff. The model now moves each data threshold by the difference of the summer's
 thresholds at the two trims (`--calibrated-trims`).
 
 ## Lane model's trim step taken from the sampler deck
