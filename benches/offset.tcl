@@ -95,6 +95,7 @@ proc offset_deck {seed control switch} {
     append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
     append deck ".include $::root/lane/pkg.sp\n.include $::root/lane/rx_sampler.sp\n"
     append deck ".param mm_sigma=$::mm_sigma\n"
+    if {[info exists ::sampler_wire]} { append deck ".param sampler_wire=$::sampler_wire\n" }
     foreach {source net} {vsmp vdd_smp vclk vdd_clk} {
         append deck "$source $net 0 [ramp vdd]\n"
     }
@@ -365,6 +366,7 @@ proc bench_offset {} {
     }
     puts [python $::root/benches/offset.py {*}$args]
     puts "mm_sigma_v = $::mm_sigma"
+    if {[info exists ::sampler_wire]} { puts "sampler_wire = $::sampler_wire" }
     puts "offset_ns = [format %.3f [expr {$stop * 1e9}]]"
     puts "offset_wall_s = [format %.0f $wall]"
     puts "offset_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"

@@ -81,10 +81,16 @@ ron onsrc on 500
 cop op 0 {3f*cfac}
 con on 0 {3f*cfac}
 
-xr op on ck ckb sp sn vsam vss rx_regen
-xl sp sn q qb vsam vss rx_srlatch
+* regeneration pair and latch, their wire loads and the leaves' own multiplied
+* by sampler_wire as in lane/rx_sampler.sp
+.param sampler_wire=1
+.subckt regen_latch op on ck ckb q qb vdd vss params: cwire={cwire*sampler_wire}
+xr op on ck ckb sp sn vdd vss rx_regen
+xl sp sn q qb vdd vss rx_srlatch
 csp sp 0 {cwire}
 csn sn 0 {cwire}
+.ends regen_latch
+xrl op on ck ckb q qb vsam vss regen_latch
 cq q 0 {1.5f*cfac}
 cqb qb 0 {1.5f*cfac}
 

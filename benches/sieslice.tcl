@@ -41,6 +41,14 @@ proc setup {argv} {
         set word [lindex $rest $k]
         if {$word eq "--corner"} {
             set corner [lindex $rest [incr k]]
+        } elseif {[regexp {^sampler_wire=(.*)$} $word -> value]} {
+            # The sampler's own wire loads, in a run folder of their own.  The
+            # deck sets it after lane/rx_sampler.sp, whose default would win
+            # over the header's.
+            if {![string is double -strict $value] || $value <= 0} { fail "sampler_wire=$value is not a multiplier" }
+            set ::sampler_wire $value
+            append tag _sampler_wire$value
+            if {$::plain_overrides} { lappend overrides $word }
         } elseif {$::plain_overrides && [string match *=* $word]} {
             # a hand deck takes every key=value as a .param
             lappend overrides $word
@@ -385,6 +393,9 @@ proc main_deck {argv} {
 proc main {argv} {
     global bench env vdd gbps dir
     setup $argv
+    if {[info exists ::sampler_wire] && $bench ne "offset"} {
+        fail "sampler_wire reaches the offset bench and the hand decks only"
+    }
     progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
     switch -- $bench {
         lane { bench_lane }

@@ -4,156 +4,253 @@ K {}
 V {}
 S {}
 E {}
-T {rx_regen: clocked CMOS regeneration pair behind transmission gates} -400 -300 0 0 0.4 0.4 {}
-T {sp and sn follow op and on through transmission gates until ckd rises, three gate delays after ck, when the summer has evaluated.} -400 -260 0 0 0.25 0.25 {}
-T {The gates pass the summer's low common mode (0.3 to 0.45 V) as well as vdd, so sp - sn is op - on at that instant.} -400 -230 0 0 0.25 0.25 {}
-T {Then the gates open and the cross-coupled pair regenerates on its own light nodes; its PMOS pair restores the common mode.} -400 -200 0 0 0.25 0.25 {}
-C {ipin.sym} -400 20 0 1 {name=p1 lab=op}
-C {ipin.sym} -400 60 0 1 {name=p2 lab=on}
-C {ipin.sym} -400 100 0 1 {name=p3 lab=ck}
-C {ipin.sym} -400 140 0 1 {name=p4 lab=ckb}
-C {opin.sym} -400 180 0 0 {name=p5 lab=sp}
-C {opin.sym} -400 220 0 0 {name=p6 lab=sn}
-C {iopin.sym} -400 260 0 1 {name=p7 lab=vdd}
-C {iopin.sym} -400 300 0 1 {name=p8 lab=vss}
-T {regeneration clock} -40 -90 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 0 0 0 0 {name=Ndly1p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ckb}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {nfin=2: the three stages put ckd 15 ps (tt) to 19 ps (ss) after ck} -40 45 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 200 0 0 {name=Ndly1n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=d1}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=ckb}
-C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {nfin=2: as its partner} -40 245 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 400 0 0 {name=Ndly2p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 370 0 1 {name=l9 lab=d2}
-C {lab_pin.sym} -20 400 0 0 {name=l10 lab=d1}
-C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vdd}
-T {nfin=2: as its partner} -40 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 600 0 0 {name=Ndly2n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 570 0 1 {name=l13 lab=d2}
-C {lab_pin.sym} -20 600 0 0 {name=l14 lab=d1}
-C {lab_pin.sym} 20 630 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
-T {nfin=2: as its partner} -40 645 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 800 0 0 {name=Ndly3p model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 20 770 0 1 {name=l17 lab=ckd}
-C {lab_pin.sym} -20 800 0 0 {name=l18 lab=d2}
-C {lab_pin.sym} 20 830 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 20 800 0 1 {name=l20 lab=vdd}
-T {nfin=6: sharp ckd edge on the tail and the gates} -40 845 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1000 0 0 {name=Ndly3n model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 20 970 0 1 {name=l21 lab=ckd}
-C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=d2}
-C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 20 1000 0 1 {name=l24 lab=vss}
-T {nfin=6: as its partner} -40 1045 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 1200 0 0 {name=Ndly4p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1170 0 1 {name=l501 lab=e1}
-C {lab_pin.sym} -20 1200 0 0 {name=l502 lab=ck}
-C {lab_pin.sym} 20 1230 0 1 {name=l503 lab=vdd}
-C {lab_pin.sym} 20 1200 0 1 {name=l504 lab=vdd}
-T {nfin=2: ckdb from ck through three matched stages, so both halves of each gate open together} -40 1245 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1400 0 0 {name=Ndly4n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1370 0 1 {name=l505 lab=e1}
-C {lab_pin.sym} -20 1400 0 0 {name=l506 lab=ck}
-C {lab_pin.sym} 20 1430 0 1 {name=l507 lab=vss}
-C {lab_pin.sym} 20 1400 0 1 {name=l508 lab=vss}
-T {nfin=2: as its partner} -40 1445 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 1600 0 0 {name=Ndly5p model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1570 0 1 {name=l509 lab=e2}
-C {lab_pin.sym} -20 1600 0 0 {name=l510 lab=e1}
-C {lab_pin.sym} 20 1630 0 1 {name=l511 lab=vdd}
-C {lab_pin.sym} 20 1600 0 1 {name=l512 lab=vdd}
-T {nfin=2: as its partner} -40 1645 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 1800 0 0 {name=Ndly5n model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 1770 0 1 {name=l513 lab=e2}
-C {lab_pin.sym} -20 1800 0 0 {name=l514 lab=e1}
-C {lab_pin.sym} 20 1830 0 1 {name=l515 lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l516 lab=vss}
-T {nfin=2: as its partner} -40 1845 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 2000 0 0 {name=Ndly6p model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 1970 0 1 {name=l517 lab=ckdb}
-C {lab_pin.sym} -20 2000 0 0 {name=l518 lab=e2}
-C {lab_pin.sym} 20 2030 0 1 {name=l519 lab=vdd}
-C {lab_pin.sym} 20 2000 0 1 {name=l520 lab=vdd}
-T {nfin=3: drives only the two NMOS gate halves} -40 2045 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 2200 0 0 {name=Ndly6n model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 2170 0 1 {name=l521 lab=ckdb}
-C {lab_pin.sym} -20 2200 0 0 {name=l522 lab=e2}
-C {lab_pin.sym} 20 2230 0 1 {name=l523 lab=vss}
-C {lab_pin.sym} 20 2200 0 1 {name=l524 lab=vss}
-T {nfin=3: as its partner} -40 2245 0 0 0.2 0.2 {}
-T {isolation and reset} 860 -90 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 900 0 0 0 {name=Nisop model=pmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 920 -30 0 1 {name=l33 lab=sp}
-C {lab_pin.sym} 880 0 0 0 {name=l34 lab=ckd}
-C {lab_pin.sym} 920 30 0 1 {name=l35 lab=op}
-C {lab_pin.sym} 920 0 0 1 {name=l36 lab=vdd}
-T {nfin=3 slvt: carries op - on while it is near vdd} 860 45 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 200 0 0 {name=Nisnp model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 920 170 0 1 {name=l37 lab=sp}
-C {lab_pin.sym} 880 200 0 0 {name=l38 lab=ckdb}
-C {lab_pin.sym} 920 230 0 1 {name=l39 lab=op}
-C {lab_pin.sym} 920 200 0 1 {name=l40 lab=vss}
-T {nfin=2 slvt: carries it at the 0.3 to 0.45 V common mode, where the PMOS alone lagged by 50-70 mV; 3 fins cost 0.07 of gain at ss} 860 245 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 400 0 0 {name=Nison model=pmos_slvt l=20n nfin=3}
-C {lab_pin.sym} 920 370 0 1 {name=l41 lab=sn}
-C {lab_pin.sym} 880 400 0 0 {name=l42 lab=ckd}
-C {lab_pin.sym} 920 430 0 1 {name=l43 lab=on}
-C {lab_pin.sym} 920 400 0 1 {name=l44 lab=vdd}
-T {nfin=3: as its partner} 860 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 600 0 0 {name=Nisnn model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 920 570 0 1 {name=l45 lab=sn}
-C {lab_pin.sym} 880 600 0 0 {name=l46 lab=ckdb}
-C {lab_pin.sym} 920 630 0 1 {name=l47 lab=on}
-C {lab_pin.sym} 920 600 0 1 {name=l48 lab=vss}
-T {nfin=2: as its partner} 860 645 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 800 0 0 {name=Nrstp model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 920 770 0 1 {name=l49 lab=sp}
-C {lab_pin.sym} 880 800 0 0 {name=l50 lab=ck}
-C {lab_pin.sym} 920 830 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 920 800 0 1 {name=l52 lab=vdd}
-T {nfin=1: returns sp to vdd at the start of reset} 860 845 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 1000 0 0 {name=Nrstn model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 920 970 0 1 {name=l53 lab=sn}
-C {lab_pin.sym} 880 1000 0 0 {name=l54 lab=ck}
-C {lab_pin.sym} 920 1030 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 920 1000 0 1 {name=l56 lab=vdd}
-T {nfin=1: as its partner} 860 1045 0 0 0.2 0.2 {}
-T {cross-coupled pair} 1760 -90 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 1800 0 0 0 {name=Nxpp model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1820 -30 0 1 {name=l57 lab=sp}
-C {lab_pin.sym} 1780 0 0 0 {name=l58 lab=sn}
-C {lab_pin.sym} 1820 30 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 1820 0 0 1 {name=l60 lab=vdd}
-T {nfin=3: restores the common mode and the winning side to vdd} 1760 45 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 1800 200 0 0 {name=Nxpn model=pmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1820 170 0 1 {name=l61 lab=sn}
-C {lab_pin.sym} 1780 200 0 0 {name=l62 lab=sp}
-C {lab_pin.sym} 1820 230 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1820 200 0 1 {name=l64 lab=vdd}
-T {nfin=3: as its partner} 1760 245 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 400 0 0 {name=Nxnp model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1820 370 0 1 {name=l65 lab=sp}
-C {lab_pin.sym} 1780 400 0 0 {name=l66 lab=sn}
-C {lab_pin.sym} 1820 430 0 1 {name=l67 lab=lt}
-C {lab_pin.sym} 1820 400 0 1 {name=l68 lab=vss}
-T {nfin=6: regeneration gain; its offset divides by the summer gain} 1760 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 600 0 0 {name=Nxnn model=nmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1820 570 0 1 {name=l69 lab=sn}
-C {lab_pin.sym} 1780 600 0 0 {name=l70 lab=sp}
-C {lab_pin.sym} 1820 630 0 1 {name=l71 lab=lt}
-C {lab_pin.sym} 1820 600 0 1 {name=l72 lab=vss}
-T {nfin=6: as its partner} 1760 645 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 800 0 0 {name=Ntail model=nmos_lvt l=20n nfin=10}
-C {lab_pin.sym} 1820 770 0 1 {name=l73 lab=lt}
-C {lab_pin.sym} 1780 800 0 0 {name=l74 lab=ckd}
-C {lab_pin.sym} 1820 830 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1820 800 0 1 {name=l76 lab=vss}
-T {nfin=10: tail, off during tracking} 1760 845 0 0 0.2 0.2 {}
+T {rx_regen: clocked CMOS regeneration pair behind transmission gates} -300 -420 0 0 0.5 0.5 {}
+T {sp and sn follow op and on through transmission gates until ckd rises, three gate delays after ck, when the summer has evaluated.} -300 -360 0 0 0.25 0.25 {}
+T {The gates pass the summer's low common mode (0.3 to 0.45 V) as well as vdd, so sp - sn is op - on at that instant.} -300 -330 0 0 0.25 0.25 {}
+T {Then the gates open and the cross-coupled pair regenerates on its own light nodes; its PMOS pair restores the common mode.} -300 -300 0 0 0.25 0.25 {}
+C {ipin.sym} -300 60 0 0 {name=p1 lab=op}
+C {ipin.sym} -300 640 0 0 {name=p2 lab=on}
+C {ipin.sym} -300 1060 0 0 {name=p3 lab=ck}
+C {ipin.sym} -300 1440 0 0 {name=p4 lab=ckb}
+C {opin.sym} 1300 60 0 1 {name=p5 lab=sp}
+C {opin.sym} 1300 640 0 1 {name=p6 lab=sn}
+C {iopin.sym} -300 -200 0 1 {name=p7 lab=vdd}
+C {iopin.sym} -300 1580 0 1 {name=p8 lab=vss}
+C {sym/pfet.sym} 0 1380 0 0 {name=Ndly1p model=pmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 0 1500 0 0 {name=Ndly1n model=nmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 300 1380 0 0 {name=Ndly2p model=pmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 300 1500 0 0 {name=Ndly2n model=nmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 600 1380 0 0 {name=Ndly3p model=pmos_lvt l=20n nfin=6}
+C {sym/nfet.sym} 600 1500 0 0 {name=Ndly3n model=nmos_lvt l=20n nfin=6}
+C {sym/pfet.sym} 0 1000 0 0 {name=Ndly4p model=pmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 0 1120 0 0 {name=Ndly4n model=nmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 300 1000 0 0 {name=Ndly5p model=pmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 300 1120 0 0 {name=Ndly5n model=nmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 600 1000 0 0 {name=Ndly6p model=pmos_lvt l=20n nfin=3}
+C {sym/nfet.sym} 600 1120 0 0 {name=Ndly6n model=nmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 100 140 3 0 {name=Nisop model=pmos_slvt l=20n nfin=3}
+C {sym/nfet.sym} 100 -20 1 0 {name=Nisnp model=nmos_slvt l=20n nfin=2}
+C {sym/pfet.sym} 100 720 3 0 {name=Nison model=pmos_slvt l=20n nfin=3}
+C {sym/nfet.sym} 100 560 1 0 {name=Nisnn model=nmos_slvt l=20n nfin=2}
+C {sym/pfet.sym} 300 -60 0 0 {name=Nrstp model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 300 520 0 0 {name=Nrstn model=pmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 600 200 0 0 {name=Nxpp model=pmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 900 200 0 0 {name=Nxpn model=pmos_lvt l=20n nfin=3}
+C {sym/nfet.sym} 600 340 0 0 {name=Nxnp model=nmos_lvt l=20n nfin=6}
+C {sym/nfet.sym} 900 340 0 0 {name=Nxnn model=nmos_lvt l=20n nfin=6}
+C {sym/nfet.sym} 750 480 0 0 {name=Ntail model=nmos_lvt l=20n nfin=10}
+T {regeneration clocks: ckd from ckb, ckdb from ck, three matched stages each} -40 860 0 0 0.3 0.3 {}
+N 20 1030 20 1060 {}
+N 20 1060 20 1090 {}
+N -20 1000 -40 1000 {lab=ck}
+N -40 1000 -40 1060 {lab=ck}
+N -40 1060 -40 1120 {lab=ck}
+N -40 1120 -20 1120 {lab=ck}
+N 20 970 20 950 {lab=vdd}
+C {lab_pin.sym} 20 950 3 1 {name=l1 lab=vdd}
+N 20 1150 20 1170 {lab=vss}
+C {lab_pin.sym} 20 1170 1 1 {name=l2 lab=vss}
+N 20 1000 40 1000 {lab=vdd}
+C {lab_pin.sym} 40 1000 0 1 {name=l3 lab=vdd}
+N 20 1120 40 1120 {lab=vss}
+C {lab_pin.sym} 40 1120 0 1 {name=l4 lab=vss}
+N -40 1060 -80 1060 {lab=ck}
+C {lab_pin.sym} -80 1060 0 0 {name=l5 lab=ck}
+N 320 1030 320 1060 {}
+N 320 1060 320 1090 {}
+N 280 1000 260 1000 {}
+N 260 1000 260 1060 {}
+N 260 1060 260 1120 {}
+N 260 1120 280 1120 {}
+N 320 970 320 950 {lab=vdd}
+C {lab_pin.sym} 320 950 3 1 {name=l6 lab=vdd}
+N 320 1150 320 1170 {lab=vss}
+C {lab_pin.sym} 320 1170 1 1 {name=l7 lab=vss}
+N 320 1000 340 1000 {lab=vdd}
+C {lab_pin.sym} 340 1000 0 1 {name=l8 lab=vdd}
+N 320 1120 340 1120 {lab=vss}
+C {lab_pin.sym} 340 1120 0 1 {name=l9 lab=vss}
+N 20 1060 260 1060 {}
+N 620 1030 620 1060 {lab=ckdb}
+N 620 1060 620 1090 {lab=ckdb}
+N 580 1000 560 1000 {}
+N 560 1000 560 1060 {}
+N 560 1060 560 1120 {}
+N 560 1120 580 1120 {}
+N 620 970 620 950 {lab=vdd}
+C {lab_pin.sym} 620 950 3 1 {name=l10 lab=vdd}
+N 620 1150 620 1170 {lab=vss}
+C {lab_pin.sym} 620 1170 1 1 {name=l11 lab=vss}
+N 620 1000 640 1000 {lab=vdd}
+C {lab_pin.sym} 640 1000 0 1 {name=l12 lab=vdd}
+N 620 1120 640 1120 {lab=vss}
+C {lab_pin.sym} 640 1120 0 1 {name=l13 lab=vss}
+N 320 1060 560 1060 {}
+N 620 1060 720 1060 {lab=ckdb}
+C {lab_pin.sym} 720 1060 0 1 {name=l14 lab=ckdb}
+N 20 1410 20 1440 {}
+N 20 1440 20 1470 {}
+N -20 1380 -40 1380 {lab=ckb}
+N -40 1380 -40 1440 {lab=ckb}
+N -40 1440 -40 1500 {lab=ckb}
+N -40 1500 -20 1500 {lab=ckb}
+N 20 1350 20 1330 {lab=vdd}
+C {lab_pin.sym} 20 1330 3 1 {name=l15 lab=vdd}
+N 20 1530 20 1550 {lab=vss}
+C {lab_pin.sym} 20 1550 1 1 {name=l16 lab=vss}
+N 20 1380 40 1380 {lab=vdd}
+C {lab_pin.sym} 40 1380 0 1 {name=l17 lab=vdd}
+N 20 1500 40 1500 {lab=vss}
+C {lab_pin.sym} 40 1500 0 1 {name=l18 lab=vss}
+N -40 1440 -80 1440 {lab=ckb}
+C {lab_pin.sym} -80 1440 0 0 {name=l19 lab=ckb}
+N 320 1410 320 1440 {}
+N 320 1440 320 1470 {}
+N 280 1380 260 1380 {}
+N 260 1380 260 1440 {}
+N 260 1440 260 1500 {}
+N 260 1500 280 1500 {}
+N 320 1350 320 1330 {lab=vdd}
+C {lab_pin.sym} 320 1330 3 1 {name=l20 lab=vdd}
+N 320 1530 320 1550 {lab=vss}
+C {lab_pin.sym} 320 1550 1 1 {name=l21 lab=vss}
+N 320 1380 340 1380 {lab=vdd}
+C {lab_pin.sym} 340 1380 0 1 {name=l22 lab=vdd}
+N 320 1500 340 1500 {lab=vss}
+C {lab_pin.sym} 340 1500 0 1 {name=l23 lab=vss}
+N 20 1440 260 1440 {}
+N 620 1410 620 1440 {lab=ckd}
+N 620 1440 620 1470 {lab=ckd}
+N 580 1380 560 1380 {}
+N 560 1380 560 1440 {}
+N 560 1440 560 1500 {}
+N 560 1500 580 1500 {}
+N 620 1350 620 1330 {lab=vdd}
+C {lab_pin.sym} 620 1330 3 1 {name=l24 lab=vdd}
+N 620 1530 620 1550 {lab=vss}
+C {lab_pin.sym} 620 1550 1 1 {name=l25 lab=vss}
+N 620 1380 640 1380 {lab=vdd}
+C {lab_pin.sym} 640 1380 0 1 {name=l26 lab=vdd}
+N 620 1500 640 1500 {lab=vss}
+C {lab_pin.sym} 640 1500 0 1 {name=l27 lab=vss}
+N 320 1440 560 1440 {}
+N 620 1440 720 1440 {lab=ckd}
+C {lab_pin.sym} 720 1440 0 1 {name=l28 lab=ckd}
+T {isolation and reset} 0 -200 0 0 0.3 0.3 {}
+N 70 0 70 120 {lab=op}
+N 130 0 130 120 {lab=sp}
+N -300 60 70 60 {lab=op}
+N 100 0 100 20 {lab=vss}
+C {lab_pin.sym} 100 20 1 1 {name=l29 lab=vss}
+N 100 120 100 100 {lab=vdd}
+C {lab_pin.sym} 100 100 3 1 {name=l30 lab=vdd}
+N 100 -40 100 -50 {lab=ckdb}
+C {lab_pin.sym} 100 -50 3 1 {name=l31 lab=ckdb}
+N 100 160 100 170 {lab=ckd}
+C {lab_pin.sym} 100 170 1 1 {name=l32 lab=ckd}
+N 70 580 70 700 {lab=on}
+N 130 580 130 700 {lab=sn}
+N -300 640 70 640 {lab=on}
+N 100 580 100 600 {lab=vss}
+C {lab_pin.sym} 100 600 1 1 {name=l33 lab=vss}
+N 100 700 100 680 {lab=vdd}
+C {lab_pin.sym} 100 680 3 1 {name=l34 lab=vdd}
+N 100 540 100 530 {lab=ckdb}
+C {lab_pin.sym} 100 530 3 1 {name=l35 lab=ckdb}
+N 100 740 100 750 {lab=ckd}
+C {lab_pin.sym} 100 750 1 1 {name=l36 lab=ckd}
+N 130 60 320 60 {lab=sp}
+N 320 60 700 60 {lab=sp}
+N 700 60 860 60 {lab=sp}
+N 860 60 1300 60 {lab=sp}
+N 130 640 320 640 {lab=sn}
+N 320 640 560 640 {lab=sn}
+N 560 640 1000 640 {lab=sn}
+N 1000 640 1300 640 {lab=sn}
+N 320 -30 320 60 {lab=sp}
+N 320 550 320 640 {lab=sn}
+N 320 -90 320 -110 {lab=vdd}
+C {lab_pin.sym} 320 -110 3 1 {name=l37 lab=vdd}
+N 320 -60 340 -60 {lab=vdd}
+C {lab_pin.sym} 340 -60 0 1 {name=l38 lab=vdd}
+C {lab_pin.sym} 280 -60 0 0 {name=l39 lab=ck}
+N 320 490 320 470 {lab=vdd}
+C {lab_pin.sym} 320 470 3 1 {name=l40 lab=vdd}
+N 320 520 340 520 {lab=vdd}
+C {lab_pin.sym} 340 520 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 280 520 0 0 {name=l42 lab=ck}
+T {cross-coupled pair, its tail off during tracking} 560 100 0 0 0.3 0.3 {}
+N 620 230 620 270 {lab=sp}
+N 620 270 620 310 {lab=sp}
+N 920 230 920 270 {lab=sn}
+N 920 270 920 310 {lab=sn}
+N 580 200 560 200 {lab=sn}
+N 560 200 560 340 {lab=sn}
+N 560 340 580 340 {lab=sn}
+N 880 200 860 200 {lab=sp}
+N 860 200 860 340 {lab=sp}
+N 860 340 880 340 {lab=sp}
+N 620 250 700 250 {lab=sp}
+N 700 250 700 60 {lab=sp}
+N 920 270 1000 270 {lab=sn}
+N 1000 270 1000 640 {lab=sn}
+N 560 340 560 640 {lab=sn}
+N 860 60 860 200 {lab=sp}
+N 620 370 620 400 {}
+N 620 400 770 400 {}
+N 770 400 920 400 {}
+N 920 400 920 370 {}
+N 770 450 770 400 {}
+N 620 170 620 150 {lab=vdd}
+C {lab_pin.sym} 620 150 3 1 {name=l43 lab=vdd}
+N 620 200 640 200 {lab=vdd}
+C {lab_pin.sym} 640 200 0 1 {name=l44 lab=vdd}
+N 920 170 920 150 {lab=vdd}
+C {lab_pin.sym} 920 150 3 1 {name=l45 lab=vdd}
+N 920 200 940 200 {lab=vdd}
+C {lab_pin.sym} 940 200 0 1 {name=l46 lab=vdd}
+N 620 340 640 340 {lab=vss}
+C {lab_pin.sym} 640 340 0 1 {name=l47 lab=vss}
+N 920 340 940 340 {lab=vss}
+C {lab_pin.sym} 940 340 0 1 {name=l48 lab=vss}
+N 770 480 790 480 {lab=vss}
+C {lab_pin.sym} 790 480 0 1 {name=l49 lab=vss}
+N 770 510 770 530 {lab=vss}
+C {lab_pin.sym} 770 530 1 1 {name=l50 lab=vss}
+C {lab_pin.sym} 730 480 0 0 {name=l51 lab=ckd}
+T {nfin=2: the three stages put ckd} 90 1355 0 0 0.2 0.2 {}
+T {15 ps (tt) to 19 ps (ss) after ck} 90 1369 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Ndly1p} 90 1475 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Ndly1p} 390 1355 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Ndly1p} 390 1475 0 0 0.2 0.2 {}
+T {nfin=6: sharp ckd edge on} 690 1355 0 0 0.2 0.2 {}
+T {the tail and the gates} 690 1369 0 0 0.2 0.2 {}
+T {nfin=6: as its partner Ndly3p} 690 1475 0 0 0.2 0.2 {}
+T {nfin=2: as Ndly1p, so both halves} 90 975 0 0 0.2 0.2 {}
+T {of each gate open together} 90 989 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Ndly1p} 90 1095 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Ndly1p} 390 975 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Ndly1p} 390 1095 0 0 0.2 0.2 {}
+T {nfin=3: drives only the} 690 975 0 0 0.2 0.2 {}
+T {two NMOS gate halves} 690 989 0 0 0.2 0.2 {}
+T {nfin=3: as its partner Ndly6p} 690 1095 0 0 0.2 0.2 {}
+T {nfin=3 slvt: carries op - on} 40 195 0 0 0.2 0.2 {}
+T {while it is near vdd} 40 209 0 0 0.2 0.2 {}
+T {nfin=2 slvt: carries it at the 0.3 to 0.45 V} 40 -130 0 0 0.2 0.2 {}
+T {common mode, where the PMOS alone lagged} 40 -116 0 0 0.2 0.2 {}
+T {by 50-70 mV; 3 fins cost 0.07 of gain at ss} 40 -102 0 0 0.2 0.2 {}
+T {nfin=3: as its partner Nisop} 40 775 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Nisnp} 40 480 0 0 0.2 0.2 {}
+T {nfin=1: returns sp to vdd} 390 -85 0 0 0.2 0.2 {}
+T {at the start of reset} 390 -71 0 0 0.2 0.2 {}
+T {nfin=1: as its partner Nrstp} 390 495 0 0 0.2 0.2 {}
+T {nfin=3: restores the common mode} 380 170 0 0 0.2 0.2 {}
+T {and the winning side to vdd} 380 184 0 0 0.2 0.2 {}
+T {nfin=3: as its partner Nxpp} 1030 175 0 0 0.2 0.2 {}
+T {nfin=6: regeneration gain; its offset} 380 350 0 0 0.2 0.2 {}
+T {divides by the summer gain} 380 364 0 0 0.2 0.2 {}
+T {nfin=6: as its partner Nxnp} 1030 315 0 0 0.2 0.2 {}
+T {nfin=10: full gate drive, near} 840 455 0 0 0.2 0.2 {}
+T {the pair's 6 + 6, so its drop is} 840 469 0 0 0.2 0.2 {}
+T {a small part of the pair's 0.3} 840 483 0 0 0.2 0.2 {}
+T {to 0.45 V of gate voltage} 840 497 0 0 0.2 0.2 {}

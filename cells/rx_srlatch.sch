@@ -4,101 +4,168 @@ K {}
 V {}
 S {}
 E {}
-T {rx_srlatch: NMOS-only SR latch with auxiliary pull-downs} -400 -300 0 0 0.4 0.4 {}
-T {A falling sn pulls qb down through its inverter and q up through two; sp does the reverse.} -400 -260 0 0 0.25 0.25 {}
-T {In reset sp and sn are high, the pull-ups and pull-downs are off and the NMOS pair holds the decision.} -400 -230 0 0 0.25 0.25 {}
-T {sp and sn are the regeneration nodes: they drive only the two auxiliary inverters, whose load does not depend on q, so the held decision does not load one side.} -400 -200 0 0 0.25 0.25 {}
-C {ipin.sym} -400 20 0 1 {name=p1 lab=sp}
-C {ipin.sym} -400 60 0 1 {name=p2 lab=sn}
-C {opin.sym} -400 100 0 0 {name=p3 lab=q}
-C {opin.sym} -400 140 0 0 {name=p4 lab=qb}
-C {iopin.sym} -400 180 0 1 {name=p5 lab=vdd}
-C {iopin.sym} -400 220 0 1 {name=p6 lab=vss}
-T {auxiliary inverters} -40 -90 0 0 0.3 0.3 {}
+T {rx_srlatch: NMOS-only SR latch with auxiliary pull-downs} -260 -420 0 0 0.5 0.5 {}
+T {A falling sn pulls qb down through its inverter and q up through two; sp does the reverse.} -260 -360 0 0 0.25 0.25 {}
+T {In reset sp and sn are high, the pull-ups and pull-downs are off and the NMOS pair holds the decision.} -260 -330 0 0 0.25 0.25 {}
+T {sp and sn are the regeneration nodes: they drive only the two auxiliary inverters, whose load does not depend on q, so the held decision does not load one side.} -260 -300 0 0 0.25 0.25 {}
+C {ipin.sym} -260 70 0 0 {name=p1 lab=sp}
+C {ipin.sym} -260 570 0 0 {name=p2 lab=sn}
+C {opin.sym} 1500 160 0 1 {name=p3 lab=q}
+C {opin.sym} 1500 540 0 1 {name=p4 lab=qb}
+C {iopin.sym} -260 -200 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -260 800 0 1 {name=p6 lab=vss}
 C {sym/pfet.sym} 0 0 0 0 {name=Nspp model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=spb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sp}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {nfin=2: switches near mid-supply, below the dip of sp in evaluation} -40 45 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 200 0 0 {name=Nspn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=spb}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=sp}
-C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {nfin=2: as its partner} -40 245 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 0 400 0 0 {name=Nsnp model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 370 0 1 {name=l9 lab=snb}
-C {lab_pin.sym} -20 400 0 0 {name=l10 lab=sn}
-C {lab_pin.sym} 20 430 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 20 400 0 1 {name=l12 lab=vdd}
-T {nfin=2: as its partner} -40 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 0 600 0 0 {name=Nsnn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 570 0 1 {name=l13 lab=snb}
-C {lab_pin.sym} -20 600 0 0 {name=l14 lab=sn}
-C {lab_pin.sym} 20 630 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l16 lab=vss}
-T {nfin=2: as its partner} -40 645 0 0 0.2 0.2 {}
-T {set and reset} 860 -90 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 900 0 0 0 {name=Nupq model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 920 -30 0 1 {name=l17 lab=q}
-C {lab_pin.sym} 880 0 0 0 {name=l18 lab=snd}
-C {lab_pin.sym} 920 30 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 920 0 0 1 {name=l20 lab=vdd}
-T {nfin=6: drives q into the next tap pair, its dummy and the retiming flip-flop} 860 45 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 900 200 0 0 {name=Nupqb model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 920 170 0 1 {name=l21 lab=qb}
-C {lab_pin.sym} 880 200 0 0 {name=l22 lab=spd}
-C {lab_pin.sym} 920 230 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 920 200 0 1 {name=l24 lab=vdd}
-T {nfin=6: as its partner} 860 245 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 400 0 0 {name=Ndnq model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 920 370 0 1 {name=l25 lab=q}
-C {lab_pin.sym} 880 400 0 0 {name=l26 lab=spb}
-C {lab_pin.sym} 920 430 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 920 400 0 1 {name=l28 lab=vss}
-T {nfin=4: auxiliary pull-down, beats the hold pair} 860 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 900 600 0 0 {name=Ndnqb model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 920 570 0 1 {name=l29 lab=qb}
-C {lab_pin.sym} 880 600 0 0 {name=l30 lab=snb}
-C {lab_pin.sym} 920 630 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 920 600 0 1 {name=l32 lab=vss}
-T {nfin=4: as its partner} 860 645 0 0 0.2 0.2 {}
-T {hold} 1760 -90 0 0 0.3 0.3 {}
-C {sym/nfet.sym} 1800 0 0 0 {name=Nholdq model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1820 -30 0 1 {name=l33 lab=q}
-C {lab_pin.sym} 1780 0 0 0 {name=l34 lab=qb}
-C {lab_pin.sym} 1820 30 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1820 0 0 1 {name=l36 lab=vss}
-T {nfin=1: keeps the low side through reset, weak enough to overturn} 1760 45 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 1800 200 0 0 {name=Nholdqb model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1820 170 0 1 {name=l37 lab=qb}
-C {lab_pin.sym} 1780 200 0 0 {name=l38 lab=q}
-C {lab_pin.sym} 1820 230 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1820 200 0 1 {name=l40 lab=vss}
-T {nfin=1: as its partner} 1760 245 0 0 0.2 0.2 {}
-T {pull-up drivers} 2620 -90 0 0 0.3 0.3 {}
-C {sym/pfet.sym} 2660 0 0 0 {name=Nspdp model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2680 -30 0 1 {name=l101 lab=spd}
-C {lab_pin.sym} 2640 0 0 0 {name=l102 lab=spb}
-C {lab_pin.sym} 2680 30 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 2680 0 0 1 {name=l104 lab=vdd}
-T {nfin=2: a copy of sp for the pull-up, so q never loads sp} 2620 45 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2660 200 0 0 {name=Nspdn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2680 170 0 1 {name=l105 lab=spd}
-C {lab_pin.sym} 2640 200 0 0 {name=l106 lab=spb}
-C {lab_pin.sym} 2680 230 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 2680 200 0 1 {name=l108 lab=vss}
-T {nfin=2: as its partner} 2620 245 0 0 0.2 0.2 {}
-C {sym/pfet.sym} 2660 400 0 0 {name=Nsndp model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2680 370 0 1 {name=l109 lab=snd}
-C {lab_pin.sym} 2640 400 0 0 {name=l110 lab=snb}
-C {lab_pin.sym} 2680 430 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 2680 400 0 1 {name=l112 lab=vdd}
-T {nfin=2: a copy of sn for the pull-up} 2620 445 0 0 0.2 0.2 {}
-C {sym/nfet.sym} 2660 600 0 0 {name=Nsndn model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2680 570 0 1 {name=l113 lab=snd}
-C {lab_pin.sym} 2640 600 0 0 {name=l114 lab=snb}
-C {lab_pin.sym} 2680 630 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 2680 600 0 1 {name=l116 lab=vss}
-T {nfin=2: as its partner} 2620 645 0 0 0.2 0.2 {}
+C {sym/nfet.sym} 0 140 0 0 {name=Nspn model=nmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 0 500 0 0 {name=Nsnp model=pmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 0 640 0 0 {name=Nsnn model=nmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 700 100 0 0 {name=Nupq model=pmos_lvt l=20n nfin=6}
+C {sym/pfet.sym} 700 480 0 0 {name=Nupqb model=pmos_lvt l=20n nfin=6}
+C {sym/nfet.sym} 700 220 0 0 {name=Ndnq model=nmos_lvt l=20n nfin=4}
+C {sym/nfet.sym} 700 600 0 0 {name=Ndnqb model=nmos_lvt l=20n nfin=4}
+C {sym/nfet.sym} 1100 260 0 0 {name=Nholdq model=nmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 1100 640 0 0 {name=Nholdqb model=nmos_lvt l=20n nfin=1}
+C {sym/pfet.sym} 300 0 0 0 {name=Nspdp model=pmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 300 140 0 0 {name=Nspdn model=nmos_lvt l=20n nfin=2}
+C {sym/pfet.sym} 300 500 0 0 {name=Nsndp model=pmos_lvt l=20n nfin=2}
+C {sym/nfet.sym} 300 640 0 0 {name=Nsndn model=nmos_lvt l=20n nfin=2}
+T {auxiliary inverters} -40 -110 0 0 0.3 0.3 {}
+T {pull-up drivers: copies of sp and sn} 260 -110 0 0 0.3 0.3 {}
+T {set and reset} 660 -110 0 0 0.3 0.3 {}
+T {hold} 1060 -110 0 0 0.3 0.3 {}
+N 20 30 20 70 {}
+N 20 70 20 110 {}
+N -20 0 -40 0 {lab=sp}
+N -40 0 -40 70 {lab=sp}
+N -40 70 -40 140 {lab=sp}
+N -40 140 -20 140 {lab=sp}
+N 20 -30 20 -50 {lab=vdd}
+C {lab_pin.sym} 20 -50 3 1 {name=l1 lab=vdd}
+N 20 170 20 190 {lab=vss}
+C {lab_pin.sym} 20 190 1 1 {name=l2 lab=vss}
+N 20 0 40 0 {lab=vdd}
+C {lab_pin.sym} 40 0 0 1 {name=l3 lab=vdd}
+N 20 140 40 140 {lab=vss}
+C {lab_pin.sym} 40 140 0 1 {name=l4 lab=vss}
+N 20 530 20 570 {}
+N 20 570 20 610 {}
+N -20 500 -40 500 {lab=sn}
+N -40 500 -40 570 {lab=sn}
+N -40 570 -40 640 {lab=sn}
+N -40 640 -20 640 {lab=sn}
+N 20 470 20 450 {lab=vdd}
+C {lab_pin.sym} 20 450 3 1 {name=l5 lab=vdd}
+N 20 670 20 690 {lab=vss}
+C {lab_pin.sym} 20 690 1 1 {name=l6 lab=vss}
+N 20 500 40 500 {lab=vdd}
+C {lab_pin.sym} 40 500 0 1 {name=l7 lab=vdd}
+N 20 640 40 640 {lab=vss}
+C {lab_pin.sym} 40 640 0 1 {name=l8 lab=vss}
+N 320 30 320 70 {}
+N 320 70 320 110 {}
+N 280 0 260 0 {}
+N 260 0 260 70 {}
+N 260 70 260 140 {}
+N 260 140 280 140 {}
+N 320 -30 320 -50 {lab=vdd}
+C {lab_pin.sym} 320 -50 3 1 {name=l9 lab=vdd}
+N 320 170 320 190 {lab=vss}
+C {lab_pin.sym} 320 190 1 1 {name=l10 lab=vss}
+N 320 0 340 0 {lab=vdd}
+C {lab_pin.sym} 340 0 0 1 {name=l11 lab=vdd}
+N 320 140 340 140 {lab=vss}
+C {lab_pin.sym} 340 140 0 1 {name=l12 lab=vss}
+N 320 530 320 570 {}
+N 320 570 320 610 {}
+N 280 500 260 500 {}
+N 260 500 260 570 {}
+N 260 570 260 640 {}
+N 260 640 280 640 {}
+N 320 470 320 450 {lab=vdd}
+C {lab_pin.sym} 320 450 3 1 {name=l13 lab=vdd}
+N 320 670 320 690 {lab=vss}
+C {lab_pin.sym} 320 690 1 1 {name=l14 lab=vss}
+N 320 500 340 500 {lab=vdd}
+C {lab_pin.sym} 340 500 0 1 {name=l15 lab=vdd}
+N 320 640 340 640 {lab=vss}
+C {lab_pin.sym} 340 640 0 1 {name=l16 lab=vss}
+N -260 70 -40 70 {lab=sp}
+N -260 570 -40 570 {lab=sn}
+N 20 70 200 70 {}
+N 200 70 260 70 {}
+N 200 70 200 260 {}
+N 200 260 640 260 {}
+N 640 260 640 220 {}
+N 640 220 680 220 {}
+N 20 570 200 570 {}
+N 200 570 260 570 {}
+N 200 570 200 740 {}
+N 200 740 640 740 {}
+N 640 740 640 600 {}
+N 640 600 680 600 {}
+N 320 70 560 70 {}
+N 560 70 560 480 {}
+N 560 480 680 480 {}
+N 320 570 600 570 {}
+N 600 570 600 100 {}
+N 600 100 680 100 {}
+N 720 130 720 160 {lab=q}
+N 720 160 720 190 {lab=q}
+N 720 510 720 540 {lab=qb}
+N 720 540 720 570 {lab=qb}
+N 720 160 1000 160 {lab=q}
+N 1000 160 1120 160 {lab=q}
+N 1120 160 1500 160 {lab=q}
+N 720 540 1040 540 {lab=qb}
+N 1040 540 1120 540 {lab=qb}
+N 1120 540 1500 540 {lab=qb}
+N 720 70 720 50 {lab=vdd}
+C {lab_pin.sym} 720 50 3 1 {name=l17 lab=vdd}
+N 720 100 740 100 {lab=vdd}
+C {lab_pin.sym} 740 100 0 1 {name=l18 lab=vdd}
+N 720 450 720 430 {lab=vdd}
+C {lab_pin.sym} 720 430 3 1 {name=l19 lab=vdd}
+N 720 480 740 480 {lab=vdd}
+C {lab_pin.sym} 740 480 0 1 {name=l20 lab=vdd}
+N 720 250 720 270 {lab=vss}
+C {lab_pin.sym} 720 270 1 1 {name=l21 lab=vss}
+N 720 220 740 220 {lab=vss}
+C {lab_pin.sym} 740 220 0 1 {name=l22 lab=vss}
+N 720 630 720 650 {lab=vss}
+C {lab_pin.sym} 720 650 1 1 {name=l23 lab=vss}
+N 720 600 740 600 {lab=vss}
+C {lab_pin.sym} 740 600 0 1 {name=l24 lab=vss}
+N 1120 290 1120 310 {lab=vss}
+C {lab_pin.sym} 1120 310 1 1 {name=l25 lab=vss}
+N 1120 260 1140 260 {lab=vss}
+C {lab_pin.sym} 1140 260 0 1 {name=l26 lab=vss}
+N 1120 670 1120 690 {lab=vss}
+C {lab_pin.sym} 1120 690 1 1 {name=l27 lab=vss}
+N 1120 640 1140 640 {lab=vss}
+C {lab_pin.sym} 1140 640 0 1 {name=l28 lab=vss}
+N 1120 160 1120 230 {lab=q}
+N 1120 540 1120 610 {lab=qb}
+N 1040 540 1040 260 {lab=qb}
+N 1040 260 1080 260 {lab=qb}
+N 1000 160 1000 640 {lab=q}
+N 1000 640 1080 640 {lab=q}
+T {nfin=2: switches near mid-supply,} 90 -25 0 0 0.2 0.2 {}
+T {below the dip of sp in evaluation} 90 -11 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Nspp} 90 115 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Nspp} 90 475 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Nspp} 90 615 0 0 0.2 0.2 {}
+T {nfin=6: drives q into the next tap pair,} 790 55 0 0 0.2 0.2 {}
+T {its dummy and the retiming flip-flop} 790 69 0 0 0.2 0.2 {}
+T {nfin=6: as its partner Nupq} 790 435 0 0 0.2 0.2 {}
+T {nfin=4: auxiliary pull-down,} 790 225 0 0 0.2 0.2 {}
+T {beats the hold pair} 790 239 0 0 0.2 0.2 {}
+T {nfin=4: as its partner Ndnq} 790 605 0 0 0.2 0.2 {}
+T {nfin=1: keeps the low side through} 1190 235 0 0 0.2 0.2 {}
+T {reset, weak enough to overturn} 1190 249 0 0 0.2 0.2 {}
+T {nfin=1: as its partner Nholdq} 1190 615 0 0 0.2 0.2 {}
+T {nfin=2: copies sp for the 6-fin pull-up} 390 -25 0 0 0.2 0.2 {}
+T {gate (fan-out 1.5); loads the inverter} 390 -11 0 0 0.2 0.2 {}
+T {before it as the 4-fin pull-down does} 390 3 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Nspdp; pulling the} 390 115 0 0 0.2 0.2 {}
+T {copy down turns the pull-up on} 390 129 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Nspdp} 390 475 0 0 0.2 0.2 {}
+T {nfin=2: as its partner Nspdn} 390 615 0 0 0.2 0.2 {}

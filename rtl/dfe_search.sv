@@ -17,7 +17,7 @@ module dfe_search (
     output logic [5:0] centre_code
 );
 
-    typedef enum logic [1:0] {IDLE, SETTLE, PROBE, FINISHED} phase_t;
+    typedef enum logic [2:0] {IDLE, SETTLE, PROBE, RECORD, FINISHED} phase_t;
     typedef enum logic [1:0] {MIDDLE, RIGHT, LEFT} side_t;
 
     // half an eye: 32 codes a unit interval
@@ -60,6 +60,11 @@ module dfe_search (
     logic [15:0] tap_errors_next;
     logic [15:0] best_errors;
 
+    // this tap's eye, and whether it beats the best so far, held for RECORD
+    logic [6:0] record_width;
+    logic [5:0] record_centre;
+    logic       better;
+
     assign tap_errors_next = (tap_errors > 16'hFFC0) ? 16'hFFFF : tap_errors + 16'(error_bits);
     assign lo_next = bad ? lo : mid;
     assign hi_next = bad ? mid : hi;
@@ -95,6 +100,9 @@ module dfe_search (
             no_eye      <= 1'b0;
             eye_codes   <= '0;
             centre_code <= '0;
+            record_width  <= '0;
+            record_centre <= '0;
+            better        <= 1'b0;
         end else if (!run) begin
             phase <= IDLE;
         end else begin
@@ -136,7 +144,7 @@ module dfe_search (
                             MIDDLE: begin
                                 if (bad) begin
                                     // no eye at this tap
-                                    next_candidate(7'd0, origin);
+                                    record(7'd0, origin);
                                 end else begin
                                     side    <= RIGHT;
                                     lo      <= '0;
@@ -159,7 +167,7 @@ module dfe_search (
                             end
                             default: begin
                                 if (hi_next - lo_next <= 5'd1) begin
-                                    next_candidate(width, centre);
+                                    record(width, centre);
                                 end else begin
                                     lo      <= lo_next;
                                     hi      <= hi_next;
@@ -172,6 +180,11 @@ module dfe_search (
                     end
                 end
 
+                RECORD: begin
+                    phase <= SETTLE;
+                    next_candidate();
+                end
+
                 FINISHED: ;
 
                 default: phase <= IDLE;
@@ -179,9 +192,19 @@ module dfe_search (
         end
     end
 
-    // Record this tap's eye and move to the next candidate, or finish at
-    // the widest eye (of equal ones, the one with fewer errored bits).
-    task automatic next_candidate(input logic [6:0] eye_width, input logic [5:0] eye_centre);
+    // Hold this tap's eye and compare it with the best so far; the choice
+    // follows one word clock later, so no carry chain feeds the next tap.
+    task automatic record(input logic [6:0] eye_width, input logic [5:0] eye_centre);
+        record_width  <= eye_width;
+        record_centre <= eye_centre;
+        better        <= eye_width > best_width
+                         || (eye_width == best_width && eye_width != 7'd0 && tap_errors_next < best_errors);
+        phase         <= RECORD;
+    endtask
+
+    // Move to the next candidate, or finish at the widest eye (of equal
+    // ones, the one with fewer errored bits).
+    task automatic next_candidate();
         logic [3:0] winner;
         logic [5:0] winner_centre;
         logic [6:0] winner_width;
@@ -190,11 +213,11 @@ module dfe_search (
         winner_centre = best_centre;
         winner_width  = best_width;
         winner_errors = best_errors;
-        if (eye_width > best_width || (eye_width == best_width && eye_width != 7'd0 && tap_errors_next < best_errors)) begin
+        if (better) begin
             winner        = tap;
-            winner_centre = eye_centre;
-            winner_width  = eye_width;
-            winner_errors = tap_errors_next;
+            winner_centre = record_centre;
+            winner_width  = record_width;
+            winner_errors = tap_errors;
         end
         best_tap    <= winner;
         best_centre <= winner_centre;

@@ -22,7 +22,7 @@ module offset_cal (
     logic       dithering;
     logic [2:0] bit_index;
     logic [7:0] wait_words;
-    logic [3:0] decisions;
+    logic [3:0] remaining;
     logic [3:0] dither_count;
 
     logic [7:0][5:0] code;
@@ -44,16 +44,29 @@ module offset_cal (
         end
     end
 
-    // the decisions still needed, at most eight a word
+    // decisions a step, registered from the setting
     logic [3:0] needed;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) needed <= 4'd1;
+        else        needed <= (votes == 4'd0) ? 4'd1 : votes;
+    end
+
+    // The decisions still needed, at most eight a word. The mask of those
+    // taken from the next word is registered with the count, off the word's
+    // path to the majority.
     logic [3:0] taken;
+    logic [3:0] remaining_next;
+    logic [3:0] taken_next;
     logic [7:0] take_mask;
+    logic [7:0] take_mask_next;
     logic       last_vote;
 
-    assign needed    = (votes == 4'd0) ? 4'd1 : votes;
-    assign taken     = (needed - decisions > 4'd8) ? 4'd8 : needed - decisions;
-    assign take_mask = 8'((9'd1 << taken) - 9'd1);
-    assign last_vote = (decisions + taken >= needed);
+    assign taken          = (remaining > 4'd8) ? 4'd8 : remaining;
+    assign last_vote      = (remaining <= 4'd8);
+    assign remaining_next = (phase == VOTE) ? remaining - taken : needed;
+    assign taken_next     = (remaining_next > 4'd8) ? 4'd8 : remaining_next;
+    assign take_mask_next = 8'((9'd1 << taken_next) - 9'd1);
 
     // majorities at the last vote
     logic [7:0][3:0] ones_next;
@@ -66,14 +79,53 @@ module offset_cal (
         end
     end
 
-    // the code after this dithering step, within the range
-    logic [7:0][5:0] dithered;
+    // Each sampler's dithering step is worked out for a majority of zeros
+    // (index 0) and of ones (1) from the registers alone, and the majority
+    // only selects: it arrives last, from the word.
+    logic [1:0][7:0][5:0] dithered_after;
+    logic [1:0][7:0][5:0] lower_after;
+    logic [1:0][7:0][5:0] upper_after;
+    logic [1:0][7:0][5:0] middle_after;
+    logic [1:0][7:0][3:0] reversals_after;
+    logic [1:0][7:0]      nulled_after;
 
     always_comb begin
         for (int j = 0; j < 8; j++) begin
-            dithered[j] = code[j];
-            if (majority[j] && code[j] != 6'd63) dithered[j] = code[j] + 6'd1;
-            if (!majority[j] && code[j] != 6'd0) dithered[j] = code[j] - 6'd1;
+            // the code after the step, within the range
+            dithered_after[1][j] = (code[j] != 6'd63) ? code[j] + 6'd1 : code[j];
+            dithered_after[0][j] = (code[j] != 6'd0)  ? code[j] - 6'd1 : code[j];
+
+            for (int m = 0; m < 2; m++) begin
+                // the codes dithered over this round, this step's included
+                lower_after[m][j]  = (dithered_after[m][j] < lowest[j])  ? dithered_after[m][j] : lowest[j];
+                upper_after[m][j]  = (dithered_after[m][j] > highest[j]) ? dithered_after[m][j] : highest[j];
+                middle_after[m][j] = 6'((7'(lower_after[m][j]) + 7'(upper_after[m][j])) >> 1);
+            end
+
+            // reversals including this step's
+            reversals_after[1][j] = reversal_count[j] + ((way[j] == 2'b10) ? 4'd1 : 4'd0);
+            reversals_after[0][j] = reversal_count[j] + ((way[j] == 2'b01) ? 4'd1 : 4'd0);
+            nulled_after[1][j]    = (reversals_after[1][j] >= reversals);
+            nulled_after[0][j]    = (reversals_after[0][j] >= reversals);
+        end
+    end
+
+    // the step the majority picks
+    logic [7:0][5:0] dithered;
+    logic [7:0][5:0] lower;
+    logic [7:0][5:0] upper;
+    logic [7:0][5:0] middle;
+    logic [7:0][3:0] reversal_count_next;
+    logic [7:0]      nulled_now;
+
+    always_comb begin
+        for (int j = 0; j < 8; j++) begin
+            dithered[j]            = dithered_after[majority[j]][j];
+            lower[j]               = lower_after[majority[j]][j];
+            upper[j]               = upper_after[majority[j]][j];
+            middle[j]              = middle_after[majority[j]][j];
+            reversal_count_next[j] = reversals_after[majority[j]][j];
+            nulled_now[j]          = nulled_after[majority[j]][j];
         end
     end
 
@@ -91,7 +143,8 @@ module offset_cal (
             dithering      <= 1'b0;
             bit_index      <= '0;
             wait_words     <= '0;
-            decisions      <= '0;
+            remaining      <= '0;
+            take_mask      <= '0;
             dither_count   <= '0;
             code           <= {8{6'd32}};
             trial          <= {8{6'd32}};
@@ -119,7 +172,8 @@ module offset_cal (
 
                 SETTLE: begin
                     ones      <= '0;
-                    decisions <= '0;
+                    remaining <= remaining_next;
+                    take_mask <= take_mask_next;
                     if (wait_words + 8'd1 >= settle_words) begin
                         wait_words <= '0;
                         phase      <= VOTE;
@@ -130,7 +184,8 @@ module offset_cal (
 
                 VOTE: begin
                     ones      <= ones_next;
-                    decisions <= decisions + taken;
+                    remaining <= remaining_next;
+                    take_mask <= take_mask_next;
                     if (last_vote) begin
                         phase <= SETTLE;
                         if (!dithering) begin
@@ -156,11 +211,10 @@ module offset_cal (
                             for (int j = 0; j < 8; j++) begin
                                 if (!nulled[j]) begin
                                     code[j] <= dithered[j];
-                                    if (dithered[j] < lowest[j])  lowest[j]  <= dithered[j];
-                                    if (dithered[j] > highest[j]) highest[j] <= dithered[j];
-                                    way[j] <= majority[j] ? 2'b01 : 2'b10;
-                                    if ((way[j] == 2'b01 && !majority[j]) || (way[j] == 2'b10 && majority[j]))
-                                        reversal_count[j] <= reversal_count[j] + 4'd1;
+                                    lowest[j]         <= lower[j];
+                                    highest[j]        <= upper[j];
+                                    way[j]            <= majority[j] ? 2'b01 : 2'b10;
+                                    reversal_count[j] <= reversal_count_next[j];
                                 end
                             end
                             if (dither_count + 4'd1 >= dither_steps) begin
@@ -171,14 +225,14 @@ module offset_cal (
                                 reversal_count <= '0;
                                 way            <= '0;
                                 for (int j = 0; j < 8; j++) begin
-                                    if (!nulled[j] && reversal_count_next(j) >= reversals) begin
+                                    if (!nulled[j] && nulled_now[j]) begin
                                         nulled[j] <= 1'b1;
-                                        code[j]   <= 6'((7'(lower(j)) + 7'(upper(j))) >> 1);
+                                        code[j]   <= middle[j];
                                     end
                                     lowest[j]  <= dithered[j];
                                     highest[j] <= dithered[j];
                                 end
-                                if ((nulled | nulled_now()) == 8'hFF) phase <= FINISHED;
+                                if ((nulled | nulled_now) == 8'hFF) phase <= FINISHED;
                             end else begin
                                 dither_count <= dither_count + 4'd1;
                             end
@@ -192,28 +246,5 @@ module offset_cal (
             endcase
         end
     end
-
-    // reversals of sampler j including this step's
-    function automatic logic [3:0] reversal_count_next(int j);
-        logic reversed;
-        reversed = (way[j] == 2'b01 && !majority[j]) || (way[j] == 2'b10 && majority[j]);
-        return reversal_count[j] + (reversed ? 4'd1 : 4'd0);
-    endfunction
-
-    // the codes dithered over this round, this step's included
-    function automatic logic [5:0] lower(int j);
-        return (dithered[j] < lowest[j]) ? dithered[j] : lowest[j];
-    endfunction
-
-    function automatic logic [5:0] upper(int j);
-        return (dithered[j] > highest[j]) ? dithered[j] : highest[j];
-    endfunction
-
-    // samplers that reach their reversals at this step
-    function automatic logic [7:0] nulled_now();
-        logic [7:0] mask;
-        for (int j = 0; j < 8; j++) mask[j] = (reversal_count_next(j) >= reversals);
-        return mask;
-    endfunction
 
 endmodule

@@ -109,7 +109,12 @@ module prbs7_chk (
         end
     end
 
-    // word results and saturating counters
+    // Word results and saturating counters. The counters add each word's
+    // errors one word clock late, so the count and the adder sit in
+    // different word clocks.
+    logic [5:0] counted_bits;
+    logic       counted_word;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word_error    <= 1'b0;
@@ -117,17 +122,23 @@ module prbs7_chk (
             sampler_error <= '0;
             bit_errors    <= '0;
             word_errors   <= '0;
+            counted_bits  <= '0;
+            counted_word  <= 1'b0;
         end else begin
             word_error    <= (syndrome != '0) || flat;
             error_bits    <= flat ? 6'd32 : 6'($countones(syndrome));
             sampler_error <= by_sampler;
             if (clear) begin
-                bit_errors  <= '0;
-                word_errors <= '0;
+                bit_errors   <= '0;
+                word_errors  <= '0;
+                counted_bits <= '0;
+                counted_word <= 1'b0;
             end else begin
-                if (17'(bit_errors) + 17'(error_count) > 17'hFFFF) bit_errors <= 16'hFFFF;
-                else bit_errors <= bit_errors + 16'(error_count);
-                if (errors != '0 && word_errors != 16'hFFFF) word_errors <= word_errors + 16'd1;
+                counted_bits <= error_count;
+                counted_word <= (errors != '0);
+                if (17'(bit_errors) + 17'(counted_bits) > 17'hFFFF) bit_errors <= 16'hFFFF;
+                else bit_errors <= bit_errors + 16'(counted_bits);
+                if (counted_word && word_errors != 16'hFFFF) word_errors <= word_errors + 16'd1;
             end
         end
     end

@@ -85,7 +85,7 @@ def corner_model(corner, **parameters):
 class Slice:
     """The logic with the lane model on its slice ports and the C code on its APB port."""
 
-    def __init__(self, dut, model, name):
+    def __init__(self, dut, model, name, trace=False):
         self.dut = dut
         self.model = model
         self.name = name
@@ -93,7 +93,7 @@ class Slice:
         self.rows = []            # one a word: time, codes, votes
         self.data = []            # (word time, data bits) once checking
         self.checking = False
-        self.status_reads = []
+        self.trace = [] if trace else None   # one a word: the RTL's own signals
         self.bus_errors = []
         self.clocks = []
         self.reset_release_ps = None
@@ -124,6 +124,8 @@ class Slice:
         dut.presetn.value = 1
         self.reset_release_ps = get_sim_time("ps")
         cocotb.start_soon(self.drive())
+        if self.trace is not None:
+            cocotb.start_soon(self.record_trace())
         await ClockCycles(dut.pclk, 4)
 
     def stop_word_clock(self):
@@ -159,12 +161,28 @@ class Slice:
                     self.data.append(data)
             dut.rx.value = queue.pop(0)
 
+    async def record_trace(self):
+        """The logic's codes, votes, state and lock flags a word clock.
+
+        Read on the falling edge, half a word clock after the rising edge that
+        registered them, and timed at that rising edge.
+        """
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.wclk)
+            edge_ps = get_sim_time("ps") - WCLK_PS // 2
+            self.trace.append((edge_ps, int(dut.state.value), int(dut.code.value), int(dut.waiting.value),
+                               Codes.from_ports(dut.pi_code.value, dut.dtap.value, dut.etap.value,
+                                                dut.trim.value, dut.cal.value),
+                               int(dut.early.value), int(dut.late.value), int(dut.loop.age.value),
+                               dut.balance.value.to_signed(), int(dut.votes.value),
+                               int(dut.cdr_locked.value), int(dut.prbs_locked.value)))
+
     # register access from the C code's thread
     async def _read(self, address):
         value = await self.apb.read(address)
         if address == STATUS:
             now = get_sim_time("ps")
-            self.status_reads.append((now, value))
             # The checker runs in every step: training has locked when the sequencer is done.
             if value & LOCKED_BIT and value & DONE_BIT and self.lock_ps is None:
                 self.lock_ps = now
@@ -230,22 +248,27 @@ class Slice:
             json.dump(self.record, f, indent=1)
 
     def write_trace(self, path):
-        """Codes, vote balance and the sequencer's state and lock a word, from reset release."""
-        reads = iter(self.status_reads)
-        current = next(reads, None)
-        following = next(reads, None)
-        status = 0
+        """The recorded RTL signals a word clock, timed from reset release.
+
+        loop_update marks the word clocks whose rising edge ended a loop
+        window; loop_balance and loop_votes hold that window's counted votes.
+        """
         with open(path, "w", newline="") as f:
             out = csv.writer(f)
-            out.writerow(["time_us", "pi_code", "dtap", "etap"] + [f"trim{j}" for j in range(SAMPLERS)]
-                         + ["cal", "early", "late", "balance", "state", "locked"])
-            for now, codes, early, late in self.rows:
-                while current is not None and current[0] <= now:
-                    status = current[1]
-                    current, following = following, next(reads, None)
-                out.writerow([round((now - self.reset_release_ps) * 1e-6, 4), codes.pi_code, codes.dtap, codes.etap]
-                             + list(codes.trims) + [codes.cal, early, late, early - late,
-                                                    state_name(status & 0xF), int(bool(status & LOCKED_BIT))])
+            out.writerow(["time_us", "state", "state_name", "code", "waiting", "pi_code", "dtap", "etap"]
+                         + [f"trim{j}" for j in range(SAMPLERS)]
+                         + ["cal", "early", "late", "loop_update", "loop_balance", "loop_votes",
+                            "cdr_locked", "prbs_locked"])
+            before = C["ST_IDLE"]
+            for (edge_ps, state, code, waiting, codes, early, late, age, balance, votes,
+                 cdr_locked, prbs_locked) in self.trace:
+                # The loop runs on the state before the edge; running, it
+                # resets the window's age only at an update.
+                update = int(before == C["ST_CDR"] and age == 0)
+                before = state
+                out.writerow([round((edge_ps - self.reset_release_ps) * 1e-6, 4), state, state_name(state), code,
+                              waiting, codes.pi_code, codes.dtap, codes.etap] + list(codes.trims)
+                             + [codes.cal, early, late, update, balance, votes, cdr_locked, prbs_locked])
 
     def write_steps(self, result):
         path = os.path.join(OUT, "steps.csv")
@@ -347,8 +370,8 @@ def calibrated_trims(rows, after=0):
 
 
 # training from reset, then the checks after it
-async def train_model(dut, model, name, record_steps=True):
-    sim = Slice(dut, model, name)
+async def train_model(dut, model, name, record_steps=True, trace=False):
+    sim = Slice(dut, model, name, trace)
     await sim.start()
     fw = sim.firmware()
     checks = [("identity", await sim.call(fw.check) == 0)]
@@ -370,8 +393,9 @@ async def train_model(dut, model, name, record_steps=True):
 
 
 # training at each corner
-async def train_corner(dut, corner, name=None, **parameters):
-    sim, result, checks = await train_model(dut, corner_model(corner, **parameters), name or f"train_{corner}")
+async def train_corner(dut, corner, name=None, trace=False, **parameters):
+    sim, result, checks = await train_model(dut, corner_model(corner, **parameters), name or f"train_{corner}",
+                                            trace=trace)
     if result.error == 0 and name is None:
         _trained_tap[corner] = result.dtap
     return sim, result, checks
@@ -379,7 +403,7 @@ async def train_corner(dut, corner, name=None, **parameters):
 
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def train_tt(dut):
-    sim, result, checks = await train_corner(dut, "tt")
+    sim, result, checks = await train_corner(dut, "tt", trace=True)
     sim.write_trace(os.path.join(OUT, "trace_tt.csv"))
     sim.stop()
     judge(sim, checks)

@@ -32,6 +32,13 @@ async def apply(dut, word, clear=0, hold=None):
             for name in ("locked", "word_error", "sampler_error", "bit_errors", "word_errors")}
 
 
+async def counted(dut):
+    """The counters one word clock on: they add each word's errors a word clock late."""
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    return {name: int(getattr(dut, name).value) for name in ("bit_errors", "word_errors")}
+
+
 @cocotb.test()
 async def locks_on_prbs7(dut):
     """Locks after lock_words clean words, from any phase of the sequence."""
@@ -88,6 +95,7 @@ async def flat_words_never_lock(dut):
             out = await apply(dut, flat)
             assert out["locked"] == 0
             assert out["word_error"] == 1 and out["sampler_error"] == 0xF
+        out = await counted(dut)
         dut._log.info(f"100 words of {flat:08x}: never locked, {out['word_errors']} errored words")
         assert out["word_errors"] == 100
 
@@ -117,7 +125,8 @@ async def counters_saturate(dut):
     await start(dut)
     await apply(dut, 0xFFFFFFFF, clear=1)
     for _ in range(2100):
-        out = await apply(dut, 0xFFFFFFFF)
+        await apply(dut, 0xFFFFFFFF)
+    out = await counted(dut)
     dut._log.info(f"after 2100 flat words: {out['bit_errors']:#06x} bits, {out['word_errors']} words")
     assert out["bit_errors"] == 0xFFFF
     assert out["word_errors"] == 2100

@@ -1,0 +1,212 @@
+"""Doubled-wire table
+
+Reads the figures that `signoff run` or `signoff sim` left in spec/values.csv
+and writes a markdown table of each binding figure whose stretch row reruns it
+with every wire load doubled: the binding row's value at its corner, the
+stretch row's value, and the change.
+"""
+
+import argparse
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "sieslice.limits.toml")
+VALUES = os.path.join(ROOT, "build", "signoff", "sieslice", "spec", "values.csv")
+
+
+def log(message):
+    print(f"wire_table: {message}", file=sys.stderr)
+
+
+def femtofarads(farads):
+    return f"{farads * 1e15:g} fF"
+
+
+def shown(path):
+    """A path as the command line shows it: from the project's root when inside it"""
+    path = os.path.abspath(path)
+    inside = os.path.commonpath([path, ROOT]) == ROOT
+    return os.path.relpath(path, ROOT) if inside else path
+
+
+def number(text):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        return None
+
+
+def same(a, b):
+    return a is not None and b is not None and abs(a - b) <= 1e-9 * max(abs(a), abs(b))
+
+
+def parse_where(where):
+    """'ss cwire=3e-16' as ('ss', {'cwire': 3e-16})"""
+    words = where.split()
+    if not words:
+        raise ValueError("empty 'where'")
+    params = {}
+    for word in words[1:]:
+        key, _, value = word.partition("=")
+        params[key] = number(value) if number(value) is not None else value
+    return words[0], params
+
+
+def read_values(path):
+    """{(row, corner, params as sorted tuple): [(value text, unit)]}"""
+    values = {}
+    with open(path, newline="") as f:
+        reader = csv.DictReader(f)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
+        for line in reader:
+            corner, params = parse_where(line["where"])
+            key = (line["row"], corner, tuple(sorted(params.items())))
+            values.setdefault(key, []).append((line["value"], line.get("unit", "")))
+    return values
+
+
+def worst(entries, row):
+    """The worst of a row's values at one place, by its limit"""
+    numbers = [number(text) for text, _ in entries]
+    if any(value is None for value in numbers):
+        return entries[0][0]
+    if "min" in row and "max" not in row:
+        return entries[numbers.index(min(numbers))][0]
+    return entries[numbers.index(max(numbers))][0]
+
+
+def lookup(values, row, corner, params):
+    key = (row["name"], corner, tuple(sorted(params.items())))
+    for (name, where, given), entries in values.items():
+        if name != key[0] or where != corner or len(given) != len(params):
+            continue
+        if all(k in params and (same(number(v), number(params[k])) or v == params[k]) for k, v in given):
+            return worst(entries, row)
+    return None
+
+
+def corners_of(row, limits):
+    return row.get("corners") or [entry["name"] for entry in limits["corner"]]
+
+
+def wire_rows(limits):
+    """Stretch rows that rerun a figure with the wire load changed"""
+    return [row for row in limits["spec"] if row.get("stretch") and "cwire" in row.get("at", {})]
+
+
+def binding_row(limits, wire_row, corner):
+    """The binding row of the same figure that holds at this corner, at nominal load"""
+    for row in limits["spec"]:
+        if row.get("stretch") or row.get("at") or row["figure"] != wire_row["figure"]:
+            continue
+        if corner in corners_of(row, limits):
+            return row
+    raise ValueError(f"no binding row of {wire_row['figure']} at {corner} for {wire_row['name']}")
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) or "none"
+
+
+def meets(row, value):
+    value = number(value)
+    if value is None:
+        return None
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def change_text(nominal, doubled):
+    a, b = number(nominal), number(doubled)
+    if a is None or b is None:
+        return "–"
+    return f"{b - a:+.4g}"
+
+
+def table(limits, values):
+    """The table's lines, its two wire loads, and the rows whose figures values.csv lacks"""
+    corner_wire = {entry["name"]: entry["params"]["cwire"] for entry in limits["corner"]}
+    lines = []
+    missing = []
+    loads = (set(), set())
+    for wire_row in wire_rows(limits):
+        doubled_wire = float(wire_row["at"]["cwire"])
+        for corner in corners_of(wire_row, limits):
+            row = binding_row(limits, wire_row, corner)
+            loads[0].add(femtofarads(corner_wire[corner]))
+            loads[1].add(femtofarads(doubled_wire))
+            nominal = lookup(values, row, corner, {})
+            doubled = lookup(values, wire_row, corner, dict(wire_row["at"]))
+            for name, value in ((row["name"], nominal), (wire_row["name"], doubled)):
+                if value is None:
+                    missing.append(f"{name} at {corner}")
+            verdict = meets(wire_row, doubled)
+            lines.append("| " + " | ".join([
+                f"`{row['figure']}`",
+                f"{row['name']} / {wire_row['name']}",
+                corner,
+                nominal if nominal is not None else "not in values.csv",
+                doubled if doubled is not None else "not in values.csv",
+                change_text(nominal, doubled),
+                wire_row.get("unit", ""),
+                limit_text(wire_row),
+                {True: "met", False: "**not met**", None: "–"}[verdict],
+            ]) + " |")
+    return lines, [", ".join(sorted(load)) for load in loads], missing
+
+
+def render(lines, loads, command, values_path, run):
+    header = (f"| figure | binding / doubled row | corner | at {loads[0]} | at {loads[1]} | change | unit "
+              "| doubled row's limit | doubled row |")
+    text = [
+        f"Generated by `{command}` from `{values_path}`; rerun it rather than edit this file.",
+        "",
+        f"Run: {run.rstrip('.')}.",
+        "",
+        header,
+        "|---|---|---|---|---|---|---|---|---|",
+        *lines,
+    ]
+    return "\n".join(text) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--values", default=VALUES, help="signoff's spec/values.csv")
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--out", required=True, help="markdown file to write")
+    parser.add_argument("--run", required=True,
+                        help="the run that wrote values.csv: command, commit or working tree, date")
+    args = parser.parse_args(argv)
+
+    with open(args.limits, "rb") as f:
+        limits = tomllib.load(f)
+    values = read_values(args.values)
+    log(f"{sum(len(entries) for entries in values.values())} values from {args.values}")
+
+    lines, loads, missing = table(limits, values)
+    values_path = shown(args.values)
+    command = f"python benches/wire_table.py --values {values_path}"
+    if os.path.abspath(args.limits) != LIMITS:
+        command += f" --limits {shown(args.limits)}"
+    command += f" --out {shown(args.out)} --run \"{args.run}\""
+    with open(args.out, "w") as f:
+        f.write(render(lines, loads, command, values_path, args.run))
+    log(f"{len(lines)} figures into {args.out}")
+    if missing:
+        log(f"not in {args.values}: {', '.join(missing)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -517,3 +517,59 @@ The vote replay leads each segment in with the word before it, which at ff start
 the retimer's first output in the short R2 run. Only the lead-in word's last value reaches a
 compared vote, so a lead-in that would start before the first output is now filled with
 zeros.
+
+## Logic: the loop's update missed the word clock by 3.0 ns at ss
+In the logic's first pass through the stock ORFS flow, the loop's registers missed setup at
+the slow corner after placement by up to 3.0 ns (−3003 ps at `loop.mean`, −2674 ps at
+`loop.code`, −983 ps at `loop.integral`), and the calibration's codes by 0.26 ns. The loop
+formed its whole update in the word clock after a window's last vote. The window's balance,
+its sign, the clamped integral, the fraction's sum and carry, the step, the next code and the
+mean's distance and update made one chain of 12- to 18-bit ripple adders and comparators,
+about 5 ns at ss from a synchronised setting. In the calibration the majority (a popcount of
+the word, an add and a compare) fed the dithered code, its range and the range's midpoint in
+series. The loop now registers its decoded settings and runs the update in five stages after
+the window's last word, one carry chain a stage, with the code and the integral one step
+either way formed before the sign and the carry pick them. The code changes at the end of the
+fifth stage and the next window starts there. No votes are summed meanwhile, so a window
+takes 13 word clocks on the defaults instead of 8 and nothing else about the loop changes.
+The calibration works out each sampler's step for either majority from its registers and
+registers the mask of the decisions it takes with their count, so the majority only selects
+and the steps keep their length. In a Verilator testbench kept outside the repository, the
+old and the new loop, fed the same counted votes under random settings with freezes and stops,
+agreed over 239,010 updates in three seeded runs, and the old and the new calibration agreed
+word by word over 2.8 million word clocks in two. A freeze while an update is under way leaves
+the code at the mean and the integral path as they were. After ORFS synthesis alone the worst
+slack at ss is +586 ps in the loop and +627 ps in the calibration (−3610 and −400 ps before),
+and after placement +473 and +490 ps (runs in a work folder of their own on the working tree
+on commit 981b9e0, 2026-12-21). The word clock's worst paths after placement are now the PRBS7
+checker's bit counter (−117 ps) and the tap search's tap (−102 ps), which had +10 and +107 ps
+in the first run, and after clock-tree synthesis they stood at −44 and −58 ps. Both were then
+cut: the PRBS7 checker's counters add each word's errors one word clock after the word, and the
+tap search compares a tap's eye with the best so far in a word clock of its own. After global
+routing the worst setup slack at ss was then +10.75 ps at 50 % utilisation and +22.56 ps at
+40 % (`make flow`, working tree on commit 981b9e0, 2026-12-21).
+
+## Sampler with its own wire loads doubled: the DFE loop's clock to latch at ss
+With the sampler's own nets doubled (`make sampler-wires CORNER=ss`, working tree on
+commit 981b9e0, 2026-12-21) the clock to a settled latch for a 5 to 10 mV input rose from
+51.9 to 62.2 ps at ss, against the DFE loop's 50 ps. The regeneration pair fires from its
+own delayed clock, three inverters of 2, 2 and 6 fins in `rx_regen`, and the doubled wire
+on that chain moves the regeneration instant 3.9 ps later; the leaves' nets give 8.4 ps of
+the 10.3 and the level's four nets 1.7 ps. The miss already stood at 1.9 ps on the nominal
+load, where the lane is error-free on the trained codes. It is open: the clock drive and
+the regeneration clock are repaired together with the clkbuf sizing of the next review
+item (J6), and the figures are rerun then.
+
+## Logic flow: detailed routing too long for CI
+The logic's routed flow (`make flow`) costs far more than CI can carry. At 50 % utilisation
+and a placement density of 0.60 on 4 threads, the detailed router found 4440 violations
+after its first pass (45 CPU-minutes), 439 after the second and 230 after the third, 40
+minutes into routing, and was stopped. At 40 % and 0.45 on 8 threads it found 4313 after
+the first pass. Both runs are on the working tree on commit 981b9e0 (2026-12-21). The block
+holds about 20,700 cells after repair, 1312 to 1363 of them hold buffers: the word clock's
+tree reaches its 2600 registers up to 178 ps after the retimer clock's reaches the
+deserialiser, so the ck2-to-wclk transfer missed hold by that much at the fast corner, and
+every register is the kit's one asynchronous flip-flop (set and reset pins). The cause of the
+router's count is not found yet, so the flow bench is left out of signoff's configuration
+and its rows stay open (`signoff/pending`).
+

@@ -91,14 +91,32 @@ training keeps the tap, the interpolator code and each data sampler's centring, 
 as a shift from its calibrated code (the line's mid-level and the tap pair's offset, which
 calibration at vref never sees). A full training drops the shifts and centres again.
 
-| n | state | step | passes when | fails with |
-|---|---|---|---|---|
-| 0 | ST_CAL (1) | offset calibration, taps at 0, cal = 1 | every sampler showed `cal_cfg.reversals` reversals in a round of `cal_cfg.dither_steps` dithering steps | CODE_CAL_FAILED (2) at the time-out, `cal_result.fail_mask` = samplers that did not |
-| 1 | ST_CDR (2) | clock recovery lock | the code stayed within one code of its reference for `cdr_cfg.lock_updates` updates | CODE_NO_TRANSITIONS (3) at the first window with fewer than `cdr_cfg.min_votes` votes; CODE_TIMEOUT (1) |
-| 2 | ST_TAP (3) | tap search, loop frozen at its mean | the search ends with an error-free span | CODE_NO_EYE (4) when no tap has one; CODE_TIMEOUT (1) |
-| 3 | ST_CENTRE (4) | data sampler centring | every data sampler's both edges found | CODE_TIMEOUT (1) (it also waits for PRBS7 lock) |
-| 4 | ST_PRBS (5) | settle and PRBS7 lock | `prbs_cfg.lock_words` clean words in lock, counted from `cdr_cfg.latency_words` after the step starts | CODE_NO_LOCK (5) at the time-out |
-| | ST_DONE (6) | trained; the error counters restart at lock | | |
+| n | state | what it does | passes when | time-out, default | fails with | word clocks on the defaults | tt trace |
+|---|---|---|---|---|---|---|---|
+| 0 | ST_CAL (1) | offset calibration of the eight samplers, cal = 1, taps at 0 | every sampler showed `cal_cfg.reversals` reversals in a round of `cal_cfg.dither_steps` dithering steps | `step[0].timeout`, 1000 (2.0 µs) | CODE_CAL_FAILED (2) at the time-out, `cal_result.fail_mask` = samplers that did not | 60 or more: 10 decisions × (5 settling + 1), more when a round shows too few reversals | 110 (0.220 µs) |
+| 1 | ST_CDR (2) | clock recovery lock | the code stayed within one code of its reference for `cdr_cfg.lock_updates` updates | `step[1].timeout`, 1000 (2.0 µs) | CODE_NO_TRANSITIONS (3) at the first window with fewer than `cdr_cfg.min_votes` votes, else CODE_TIMEOUT (1) | 520 at most: 13 a window (8 of votes, 5 of update), up to 32 windows to reach the lock point and 8 to lock | 157 (0.314 µs) |
+| 2 | ST_TAP (3) | tap search, loop frozen at its mean | the search ends with an error-free span | `step[2].timeout`, 1000 (2.0 µs) | CODE_NO_EYE (4) when no tap has one, else CODE_TIMEOUT (1) | 828 at most: 7 taps × (9 probes × (5 + 8) + 1 to record the tap), one to start and one to finish | 828 (1.656 µs), 7 taps |
+| 3 | ST_CENTRE (4) | data sampler centring, once PRBS7 has locked | both eye edges of every data sampler found | `step[3].timeout`, 1000 (2.0 µs) | CODE_TIMEOUT (1) | 156 after lock: 12 probes × (5 + 8) | 159 (0.318 µs) |
+| 4 | ST_PRBS (5) | settle and PRBS7 lock on the final codes | `prbs_cfg.lock_words` clean words in lock, counted from `cdr_cfg.latency_words` after the step starts | `step[4].timeout`, 1000 (2.0 µs) | CODE_NO_LOCK (5) at the time-out | 21: 5 + 16 | 22 (0.044 µs) |
+| | ST_DONE (6) | trained; the error counters restart at lock | | | | about 1590 from start (3.2 µs), calibration at 60 | 1276 (2.552 µs) from start |
+
+A step stopped by `ctrl.abort` ends in ST_FAILED with CODE_ABORTED (6). The lengths on the
+defaults are counted from the algorithm (500 word clocks are 1 µs). The last column is the
+trace of one training in `doc/training_trace.png`, recorded from the RTL's own signals at
+every word clock by `make trace` (working tree on commit 981b9e0, 2026-12-21): the `logic`
+bench's `train_tt` case, the C code on the RTL in Verilator against the lane model of
+`tests/cases/char_tt.json` with seed 1. Each step's length there equals its `step[n].took`.
+The sequencer started 0.253 µs after reset release and was done at 2.805 µs, and the C code
+read the PRBS7 lock at 2.877 µs (`lock_us_train_tt` of `make logic` on the same tree and day).
+
+![training at tt](training_trace.png)
+
+The trace shows the interpolator code, the phase detector's early − late summed over 8 word
+clocks with the loop's own window balance at each update, the tap codes, the eight trims, the
+sequencer state and the two lock flags. The checker already locks on the idle slice at code 0,
+loses the lock while calibration holds the samplers at vref, and keeps it through the
+searches. The loop's lock flag is set for one word clock only, because the loop freezes when
+the tap search starts.
 
 ### Offset calibration
 
@@ -116,12 +134,15 @@ beyond the trim range pins at 0 or 63 and never reverses: its bit stays set in t
 
 The loop sums the phase detector's votes over a window of `cdr_cfg.update_words` word clocks,
 counting only the votes that arrive `cdr_cfg.latency_words` or more word clocks after its last
-update, so every vote it counts saw its last step. At the end of a window it steps the code
-by at most one: the sign of the votes, plus the carry of an integral path that counts one in
-the votes' direction a window and is worth one code a window at 2^`integral_shift` counts.
-The code wraps modulo 64 (a full turn of the interpolator is phase-continuous). A running mean
-of the code (over about eight updates, restarted whenever the code leaves its reference) is
-the code the loop freezes at when the tap search starts.
+update, so every vote it counts saw its last step. After the window's last word the update
+runs for five word clocks, one stage a word clock, and no votes are summed meanwhile. It steps
+the code by at most one: the sign of the votes, plus the carry of an integral path that counts
+one in the votes' direction a window and is worth one code a window at 2^`integral_shift`
+counts. The code changes on the fifth word clock and the next window starts there, so a window
+takes `update_words` + 5 word clocks (13 on the defaults). A freeze or a stop drops an update
+that is under way. The code wraps modulo 64 (a full turn of the interpolator is
+phase-continuous). A running mean of the code (over about eight updates, restarted whenever the
+code leaves its reference) is the code the loop freezes at when the tap search starts.
 
 ### Tap search
 
@@ -157,7 +178,7 @@ the end of training.
 
 ## Registers
 
-The register table is `regmap/generated/registers.md` (PeakRDL writes it; edit
+The register table is `doc/registers.md` (PeakRDL writes it; edit
 `regmap/sieslice.rdl`, then `make regmap`). The defaults below fit the 10 µs of training.
 
 | register | field | default | meaning |
@@ -166,7 +187,7 @@ The register table is `regmap/generated/registers.md` (PeakRDL writes it; edit
 | cal_cfg | reversals | 2 | reversals a dithering round must show |
 | cal_cfg | dither_steps | 4 | steps a dithering round |
 | cal_cfg | settle_words | 5 | word clocks from a trim change to the first decision read, also the centring's wait |
-| cdr_cfg | update_words | 8 | word clocks a loop window |
+| cdr_cfg | update_words | 8 | word clocks a loop window sums votes over; the update takes 5 more |
 | cdr_cfg | latency_words | 5 | word clocks from a code change to the first vote counted, also the tap search's wait |
 | cdr_cfg | integral_shift | 8 | the integral path is worth one code a window at 2^8 counts |
 | cdr_cfg | lock_updates | 8 | windows within one code of the mean for lock |
@@ -212,32 +233,40 @@ searches probe from the sixth word clock after a change) and `cal_cfg.settle_wor
 (calibration reads the deserialiser's word directly, one word clock earlier, so it has one to
 spare).
 
+The loop's own update adds five word clocks after the last word of a window, one stage each,
+so that every stage fits a word clock at the slow corner: the integral's sum, the clamped
+integral, the fraction's sum, the carry with the step and the next code, then the mean and the
+lock count. The code changes at the end of the fifth, and the window that follows starts with
+it, so `latency_words` still counts from the code change. Calibration adds no word clock: its
+majority is decided on the word it reads, and the trim changes on the next edge.
+
+The tap search takes one word clock after each tap's last probe to compare its eye with the
+best so far, so a tap takes one word clock more than its probes. The PRBS7 checker's error
+counters add each word's errors one word clock after the word, so `prbs_errors` lags the
+checker's own word results by one word clock.
+
 ## Time
 
-The table gives each step's length on the register defaults, counted from the algorithm
-(word clocks; 500 word clocks are 1 µs), beside the architecture's split of the 10 µs.
+The architecture splits the 10 µs of the training row into 0.5 µs for calibration, 1.0 µs
+for clock recovery, 3.2 µs for the tap search, 0.5 µs for centring and 1.0 µs for PRBS7 lock,
+with 3.8 µs in reserve. The lengths on the defaults in the training table fit these shares,
+except the clock recovery's 520 word clocks at most (1.04 µs), which take 0.04 µs of the
+reserve. Five time-outs of 1000 word clocks fit the 10 µs together.
 
-| step | word clocks on the defaults | split |
-|---|---|---|
-| calibration | 10 decisions × (5 settling + 1) = 60, more when a dithering round shows too few reversals | 250 (0.5 µs) |
-| clock recovery | 8 a window: up to 32 windows to reach the lock point and 8 to lock, 320 at most | 500 (1.0 µs) |
-| tap search | at most 7 taps × 9 probes × (5 + 8) = 819 | 1600 (3.2 µs) |
-| centring | 12 probes × (5 + 8) = 156, after PRBS7 lock | 250 (0.5 µs) |
-| PRBS7 lock | 5 + 16 = 21 | 500 (1.0 µs) |
-| whole training | about 1380 at most (2.8 µs) | 5000 (10 µs) |
-
-On the synthetic slice of the top-level test (`unit_top.whole_training`, `make rtl-test` at commit
-31cb3dd), training from start to done took 1129 word clocks
-(2.26 µs): 86 calibration, 145 clock recovery, 717 tap search, 159 centring, 22 PRBS7 lock.
+On the synthetic slice of the top-level test (`unit_top.whole_training`, `make rtl-test` on the
+working tree on commit 981b9e0, 2026-12-21, with the tap search's record word), training from
+start to done took 1473 word clocks (2.95 µs): 86 calibration, 482 clock recovery, 724 tap
+search, 159 centring, 22 PRBS7 lock.
 The figures for the lane model at every corner come from the `logic` bench, not from here.
 
 ## Make targets and tests
 
 | target | what it runs |
 |---|---|
-| `make regmap` | PeakRDL: the register block (APB4, asynchronous active-low reset), the C header and the register table, into `regmap/generated/` |
+| `make regmap` | PeakRDL: the register block (APB4, asynchronous active-low reset) and the C header into `regmap/generated/`, the register table into `doc/registers.md` |
 | `make rtl-lint` | `verilator --lint-only -Wall` with every block as its own top, then the whole design elaborated by Yosys (read_slang) |
 | `make rtl-synth` | Yosys: `read_slang` and `synth -top sieslice_logic` to generic cells; the log in `build/rtl/synth.log` |
+| `make trace` | the `logic` bench's `train_tt` case alone in `build/bench/trace/`, its trace from the RTL's signals a word clock (`trace_tt.csv`, which `make logic` also writes) and `doc/training_trace.png`; 35 to 80 s |
 | `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed in 132 s at commit a86d802's RTL, builds included |
 
 `make test` runs the reset test but leaves the cocotb tests to `make rtl-test`: from a clean
