@@ -107,9 +107,7 @@ async def steps_the_short_way(dut):
 @cocotb.test()
 async def dithers_one_code(dut):
     """In lock the code dithers within one code of the lock point: at most 3 codes peak to peak."""
-    # The lock flag flaps with the model's even votes at the lock point (the
-    # lock rule's weakness): the draws of seed 1 leave it set at the end.
-    await start(dut, lock=37, seed=1)
+    await start(dut, lock=37)
     await watch(dut, 50 * WINDOW_WORDS)
     codes = await watch(dut, 100 * WINDOW_WORDS)
     low = min(distance(code, 37) for code in codes)

@@ -28,28 +28,44 @@ and signoff never runs them.
 
 ## Before you start
 
-You need ngspice 45 with the ASAP7 models (OSDI BSIM-CMG) under `PDK_ROOT`, xschem 3.4,
-Tcl 8.6, Python 3.11, GNU make, a C compiler, Verilator 5, Icarus Verilog 13 and Yosys
-with read_slang. `make venv` installs the Python packages named in
-`requirements.txt` (numpy, scipy, matplotlib, pytest, PeakRDL, cocotb) into `.venv`. `signoff`, the
-project's sign-off command, comes with the project's machines; nothing in this repository
-wraps or replaces it. Every simulation sets `num_threads=1` and runs one ngspice a core;
-`SIESLICE_WORKERS` (default 4) sets how many a bench runs side by side.
+You need these on your machine before the first command:
+
+| tool | used for |
+|---|---|
+| ngspice 45, with the ASAP7 kit under `PDK_ROOT` (the benches load `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` and the kit's model cards) | every analog bench |
+| xschem 3.4 | netlisting the leaf schematics in `cells/` |
+| Tcl 8.6 (`tclsh`), GNU make, a C compiler | the bench scripts, the targets, the C training code |
+| Python 3.11 | the model, the bench arithmetic, the tests (`make venv` puts `requirements.txt` into `.venv`) |
+| Verilator 5, Icarus Verilog 13, Yosys with read_slang | the logic's lint, simulation and synthesis |
+| OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and KLayout | the logic's flow on ASAP7 and its layout picture |
+| `signoff` | the project's sign-off command |
+
+`signoff` comes with the project's machines, as do the simulators, OpenROAD and the kit;
+nothing in this repository wraps or replaces it. Only a last line of SIGNOFF PASS from
+`signoff run signoff/sieslice.toml` is signed off. `.ci/run` checks that every tool is
+there before it starts. Every simulation sets `num_threads=1` and runs one ngspice a core;
+`SIESLICE_WORKERS` (default 4) sets how many a bench runs side by side. Start with
+`make venv` and `make test`; then any target below. Every plot in `doc/` is written by the
+make target named beside it.
 
 | command | what you get | time on this machine (8 cores, shared) |
 |---|---|---|
-| `make test` | the netlists and every test, on 8 workers | about 30 s |
+| `make venv`, `make test` | the Python packages; the netlists and every test, on 8 workers | about 1 min each |
 | `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 4 min |
-| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, the vote-order run, eye, energy, the model's figures | about 19 min alone, 26 min with three others |
+| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, the vote-order run, eye, energy, the model's figures, and `doc/eye_tt.png` | about 19 min alone, 26 min with three others |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
 | `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
-| `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 6 to 10 min |
+| `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 6 to 18 min |
+| `make sampler-wires CORNER=ss` | the sampler's benches with its own wire loads doubled (`doc/wires.md`) | about 44 min |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
-| `make logic` | the slice logic trained by the C code against the model of each corner, and the reset test | about 90 s |
+| `make logic` | the slice logic trained by the C code against the model of each corner, and the reset test | about 2 min |
+| `make trace` | one training at tt traced from the RTL's signals, into `doc/training_trace.png` | about 1 min |
+| `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | over an hour on 8 threads (its detailed routing, design failures); seconds |
 | `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
-| `make regmap`, `make fw` | the register block, C header and register table from `regmap/sieslice.rdl`; the C training code | seconds |
+| `make regmap`, `make fw` | the register block, C header and `doc/registers.md` from `regmap/sieslice.rdl`; the C training code | seconds |
+| `make bathtub`, `make channel` | `doc/bathtub_tt.png` from the model at tt; the package's loss and `doc/channel_loss.png` | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | 58 min (clean clone of commit 9a1410c) |
+| `.ci/run` | everything, then `signoff run` | over 55 min (the run on a clean clone of commit 5539442 was still going at 55 min) |
 
 ## Results
 
@@ -62,25 +78,26 @@ jitter, the summer's stated voltage noise and the specification's 12 mV of resid
 offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed corners are
 in `doc/crossed.md`.
 
-The figures below are from one `.ci/run` on a clean clone of commit 9a1410c (empty HOME,
-SIGNOFF OPEN, exit 0, 58.0 min): the `lane`, `blocks`, `offset`, `pad` and `pi` benches
-that signoff runs at each corner. The small decks run at a 2 ps maximum step and the whole
+The lane's figures in the first table are from the `.ci/run` on a clean clone of commit
+5539442 (empty HOME, 2026-12-21), read from its `lane` bench logs at each corner. The
+timing margins from `blocks` and the second table are from the `.ci/run` on a clean clone
+of commit 9a1410c (SIGNOFF OPEN, exit 0, 58.0 min). The small decks run at a 2 ps maximum step and the whole
 lane at 1 ps. The blocks' margins deduct the 2.5 ps lock allowance on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
 | PRBS7 at 16 Gb/s, whole transistor lane, on the RTL's codes | 0 errors in 133 bits | 0 in 134 | 0 in 135 | 0 errors in ≥ 127 bits |
-| RTL's codes: interpolator / data tap / edge tap | 59 / 10 / 0 | 60 / 8 / 0 | 57 / 11 / 0 | |
+| RTL's codes: interpolator / data tap / edge tap | 59 / 9 / 0 | 60 / 8 / 0 | 57 / 11 / 0 | |
 | the model's own search: interpolator / data tap; neighbour's worst phase | 28 / 15; 0.125 UI | 29 / 14; 0 UI | 25 / 15; 0.125 UI | |
 | RTL's calibration on the model against the lane's own trims | within 1 code | within 1 code | equal | ≤ 1 code (own row) |
-| data samplers' centring (D0–D3), codes from calibration | +13, +17, +10, −10 | +9, +11, +8, −6 | +14, +18, +13, −11 | |
-| summer eye at the regeneration instant, four samplers pooled | 307.0 mV | 305.4 mV | 299.9 mV | ≥ 40 mV at ss |
-| the same, each data sampler | 355–395 mV | 317–348 mV | 334–383 mV | |
-| model's eye at the lane's codes and trims, against the lane's | 362.9 mV, 18.2 % off | 348.7 mV, 14.2 % off | 357.4 mV, 19.2 % off | within 20 % |
-| eye at the regeneration pair's input (sp − sn) | 519.6 mV | 461.7 mV | 537.2 mV | |
+| data samplers' centring (D0–D3), codes from calibration | +13, +17, +10, −10 | +9, +11, +8, −7 | +14, +18, +13, −11 | |
+| summer eye at the regeneration instant, four samplers pooled | 333.4 mV | 298.9 mV | 299.9 mV | ≥ 40 mV at ss |
+| the same, each data sampler | 383–425 mV | 317–348 mV | 334–383 mV | |
+| model's eye at the lane's codes and trims, against the lane's | 387.9 mV, 16.4 % off | 339.8 mV, 13.7 % off | 357.4 mV, 19.2 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | 526.0 mV | 461.7 mV | 537.2 mV | |
 | timing margin, left / right, at 1e-12 (model, `blocks`, the model's codes) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.298 / 0.250 UI | ≥ 0.15 UI each |
-| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.267 / 0.308 UI | 0.245 / 0.289 UI | 0.320 / 0.269 UI | |
-| lock point against the model's (edge votes) | −0.29 ps | −0.33 ps | +1.24 ps | ≤ 2.5 ps (own row) |
+| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.260 / 0.313 UI | 0.245 / 0.289 UI | 0.320 / 0.268 UI | |
+| lock point against the model's (edge votes) | −0.29 ps | −0.33 ps | +1.19 ps | ≤ 2.5 ps (own row) |
 | vote order through the RTL, 8 codes below / above (RTL, model: early − late) | +18, +18 / −19, −19 | +18, +18 / −19, −19 | +17, +17 / −20, −20 | one-sided, the model's sign (own row) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
 | worst edge sampler off its data midpoint | 1.89 ps | 1.13 ps | 2.03 ps | ≤ 1 ps (own row); **not met** |
@@ -112,12 +129,15 @@ Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off th
 midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the
 trained code (0.02 to 0.07 ps without mismatch); the converter's duty over seeds misses the
 plan's 50 ± 1 % after three attempts, and the model deducts the measured spread. The
-logic's flow is not built yet.
+logic's flow is built and runs by `make flow`, but not yet inside signoff's run, because its
+detailed routing takes longer than CI can carry, so its three rows stay open (Slice logic).
 Three planted slips are checked by signoff: the driver's series resistor a decade small
 (`tests/faults/driver_resistor_decade.patch`, fails the right margin), one interpolator
 unit ten times wide (`tests/faults/pi_unit_decade.patch`, fails the INL row at ss), and the
 phase detector's vote sign flipped (`tests/faults/logic_vote_sign.patch`, fails the logic's
-tests).
+tests). A fourth, the retimer's input budget given in percent in the flow's constraints
+(`tests/faults/flow_budget_percent.patch`), is written for the flow bench and waits for it to
+join signoff's run.
 
 ## Slice logic
 
@@ -125,9 +145,19 @@ The logic (`rtl/`, described in `doc/logic.md`) trains the slice: offset calibra
 the taps at zero, bang-bang clock recovery, the tap search with the loop frozen, the
 data-driven centring and PRBS7 lock. The C code in `fw/` runs each step through the
 registers alone. The `logic` bench trains it against the bit-level model of each corner's
-committed characterisation: reset to PRBS7 lock in 2.717 / 2.677 / 2.317 µs at tt / ss / ff
+committed characterisation: reset to PRBS7 lock in 2.877 / 2.797 / 2.877 µs at tt / ss / ff
 (row: ≤ 10 µs), calibration time-outs reported with their masks, and 0 of 15 cases failing
-(the `logic` bench in the `.ci/run` on a clean clone of commit 9a1410c; the datasheet lists every case).
+(the `logic` bench in the `.ci/run` on a clean clone of commit 5539442; the datasheet lists every case). The register map
+is `doc/registers.md` (PeakRDL, `make regmap`), and `doc/training_trace.png` (`make trace`)
+shows one training at tt against time.
+
+The logic goes through the kit's stock OpenROAD flow on ASAP7 (`flow/`, the `flow` bench):
+synthesis at the slow corner, timing repaired at the slow and the fast corner with a 5 %
+derate, routed. After global routing its worst setup slack is +22.6 ps, with hold repaired
+at the fast corner, but the detailed router starts from about 4300 violations and needs more
+than an hour on 8 threads, so the bench is not yet in signoff's run and its three rows stay
+open (the datasheet's Logic layout gives the three runs). `make layout-png` draws the routed
+block into `doc/layout_logic.png` once a run has finished; none is committed yet.
 
 ## How the lane gets its codes
 
@@ -213,4 +243,8 @@ leaves the header's `.option seed` out, because ngspice keeps a deck's first
 
 `signoff` is a tool this project needs; it is on the project's machines. Only a last
 line of SIGNOFF PASS from `signoff run signoff/sieslice.toml` is signed off; SIGNOFF
-OPEN means every failure is on the list in `signoff/pending`.
+OPEN means every failure is on the list in `signoff/pending`. `signoff run
+signoff/sieslice.toml --release` judges the release bars, where nothing may be open. It has
+not been run yet: a whole run takes about an hour, and the one hour this session had left
+went to CI. With the rows in `signoff/pending` still open, a release run cannot end in
+SIGNOFF PASS.

@@ -7,6 +7,95 @@ Pre-layout figures on ASAP7 from the schematic netlists, with every local net lo
 whole lane are in the README's table of results. Corners: tt 0.70 V 25 °C; ss 0.665 V 100 °C, R and
 C +15 %; ff 0.735 V 0 °C, R and C −15 %.
 
+## Every row at every corner
+
+The table below is every row of the specification and of the project's own, its limit and
+its worst figure at each corner, as `signoff run` measured them; stretch rows print and
+gate nothing. It is `doc/rows.md`, written by `benches/rows_table.py` from signoff's
+`spec/values.csv`, and names its run.
+
+`doc/rows.md` is written from the `.ci/run` on a clean clone of commit 5539442 when that run ends; it is not written yet.
+
+## Energy
+
+The lane bench integrates each supply's charge over the checked bits and divides by the
+bits. The driver's supply is counted at its own rail.
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| driver (vdd_tx) | 0.0259 pJ/bit | 0.0259 pJ/bit | 0.0249 pJ/bit |
+| termination (vterm) | 0.1442 | 0.1089 | 0.1902 |
+| eight samplers (vdd_smp) | 0.0217 | 0.0199 | 0.0251 |
+| clock path (interpolators, converters, divider, buffers) | 0.0423 | 0.0319 | 0.0580 |
+| retimer (vdd_rt) | 0.0064 | 0.0060 | 0.0090 |
+| total (row: ≤ 0.6 pJ/bit at tt) | 0.2405 | 0.1927 | 0.3073 |
+
+These are the `lane` bench's figures in the `.ci/run` on a clean clone of commit 5539442,
+over the checked bits on the RTL's codes. The termination's DC current to VDD through the
+50 Ω is most of it, and it follows the supply and the resistor's spread over the corners.
+
+## Eyes
+
+The eye at tt below is drawn by the lane checker from the lane bench's waveforms (`make
+lane`, which writes `doc/eye_tt.png`); the README names its run. The model's bathtub is under
+Model's characterisation, the channel's loss under Package model.
+
+![eye at tt](eye_tt.png)
+
+## Wire loads
+
+Every local net carries `cwire`, 0.15 fF; `doc/wires.md` explains the model, how you double
+the sampler's own nets alone (`make sampler-wires`) and its figures at ss. The table below
+is every binding figure whose stretch row reruns it with every wire doubled, at 0.15 and at
+0.3 fF, and how far it moved. It is `doc/wires_table.md`, written by
+`benches/wire_table.py` from signoff's `spec/values.csv`, and names its run.
+
+`doc/wires_table.md` is written from the same run when it ends; it is not written yet. The last run with every figure of the doubled-wire rows, the `.ci/run` on a clean clone of commit 9a1410c, met every one at ss (0 errors in 136 bits, eye 239.5 mV, margins 0.267 / 0.153 UI, residual offset 6.75 mV, INL 5.21°, return loss 11.64 dB) and 0.248 pJ/bit at tt.
+
+## Pins and ports
+
+The slice is delivered as the SPICE levels in `lane/` over the leaf schematics in `cells/`,
+and the logic as SystemVerilog in `rtl/`. The analog pins of the receive slice
+(`rx_slice`), the clock path (`clock_path`) and the driver (`tx_path`) are:
+
+| pin | block | dir | what it is |
+|---|---|---|---|
+| pad | rx_slice | in | the receiver pad, with its 150 fF and the 50 Ω termination to VDD (rx_term) |
+| ref | rx_slice | in | the reference, 0.75·VDD (0.525 V at 0.70 V) from the bench |
+| cal | rx_slice | in | opens the eight pass switches and puts every summer input on ref |
+| p0..p7 | rx_slice | in | the eight 4 GHz phases from clock_path, 31.25 ps apart |
+| dtap0..3, etap0..3 | rx_slice | in | tap codes of the data and edge samplers, LSB first |
+| trJ_0..trJ_5 | rx_slice | in | trim code of sampler J (J in phase order D0 E0 D1 E1 ...), LSB first |
+| rstb | rx_slice | in | the retimer's divider reset, active low |
+| o0..o15 | rx_slice | out | the retimed decisions at 2 GHz, serial order (Output bit map) |
+| ck2 | rx_slice | out | the 2 GHz clock that launches o0..o15 |
+| i, ib, q, qb | clock_path | in | the forwarded 8 GHz clock, quadrature, through its source impedance |
+| w0..w15, s0, s1 | clock_path | in | the interpolator code as unit weights and quadrant signs (Clock path) |
+| din, en | tx_path | in | the driver's data and enable |
+| pad | tx_path | out | the driver's pad, SST 50 Ω |
+
+The logic's ports (`sieslice_logic`) are in `doc/logic.md`: the sixteen retimer outputs and
+ck2 in, the word clock wclk (ck2 / 4), cal, the interpolator code, both tap codes and the 48
+trim bits out, and APB4 on its own clock.
+
+## Supplies and operating conditions
+
+| supply | feeds | nominal |
+|---|---|---|
+| vdd_tx | the driver | VDD |
+| vterm | the termination to VDD | VDD |
+| vdd_smp | the eight samplers | VDD |
+| vdd (clock_path) | interpolators, converters, divider, clock buffers | VDD |
+| vdd_rt | the retimer and its eight clock buffers | VDD |
+| vss | ground of every block | 0 V |
+
+VDD is 0.70 V ±5 % and the junction 0 to 100 °C. The corners are tt (0.70 V, 25 °C), ss
+(0.665 V, 100 °C, R and C +15 %) and ff (0.735 V, 0 °C, R and C −15 %), on the kit's
+BSIM-CMG models. Resistors and capacitors are ideal and carry their ±15 % spread in the
+corners; every local net carries 0.15 fF of wire (Wire loads). Mismatch is a 10 mV σ
+threshold offset on every device from a fixed seed. The logic runs at 500 MHz (word clock),
+2 GHz (ck2) and an APB clock of up to 100 MHz.
+
 ## Receiver input
 
 The pad carries 150 fF of pad and ESD capacitance, the 50 Ω termination to VDD and eight
@@ -233,8 +322,43 @@ makes the ck2 edge.
 The slice logic (`rtl/`, SystemVerilog on the 500 MHz word clock, APB4 on its own clock) is
 described in `doc/logic.md`: its ports, clock crossings, the training sequence with each
 step's time-out and status code, and the register defaults. PeakRDL writes the register
-block, the C header and the register table (`regmap/generated/registers.md`) from
-`regmap/sieslice.rdl`.
+block, the C header and the register table (`doc/registers.md`, the full map with offsets and
+reset values) from `regmap/sieslice.rdl`.
+
+The defaults fit the 10 µs of training, so a training from reset needs only `ctrl.start`.
+You set the fields below while the sequencer is idle (`status.busy` = 0), because they reach
+the word clock through a pair of flops a bit. They keep their values through a reset of the
+slice (`rst_n`).
+
+| register | fields you set | what for |
+|---|---|---|
+| `ctrl` | `start`, `step_mode`, `step_go`, `abort`, `cal_only`, `force`, `clear_errors` | start a training or a calibration alone, stop after each step and go on, stop a training, drive the forced codes, clear the error counters |
+| `cal_cfg` | `votes`, `reversals`, `dither_steps`, `settle_words` | calibration's majority, its pass rule and its wait after a trim change |
+| `cdr_cfg` | `update_words`, `latency_words`, `integral_shift`, `lock_updates`, `min_votes` | the loop's window, the latency it waits, its integral gain, its lock rule and the votes a window needs |
+| `prbs_cfg` | `lock_words`, `probe_words` | clean words for PRBS7 lock, words a tap or centring probe counts |
+| `step[n].timeout` | `words` | each step's time-out, 1000 word clocks (2.0 µs) by default |
+| `force_codes`, `force_trim_lo`, `force_trim_hi` | codes and trims | what the slice gets with `ctrl.force` set (calibration still sets its own taps and trims) |
+
+During and after a training you read the fields below. A read returns one coherent
+snapshot of the word-clock side.
+
+| register | fields you read | what they tell you |
+|---|---|---|
+| `status` | `state`, `code`, `busy`, `done`, `locked`, `waiting`, `cal_failed`, `failed_state` | the sequencer's state, the status code and the failing state when it stops, PRBS7 lock, and in step mode that it waits for `ctrl.step_go` |
+| `cal_result` | `fail_mask` | samplers that calibration could not null (bit k in phase order D0 E0 D1 E1 ...) |
+| `trim_lo`, `trim_hi` | `trim0` to `trim7` | the trims the slice holds, calibrated and, for the data samplers, centred |
+| `codes` | `pi_code`, `dtap`, `etap` | the interpolator and tap codes the slice holds |
+| `step[n].took` | `words` | word clocks each step took in the last run |
+| `votes` | `balance`, `count` | early − late and the qualified votes of the loop's last window |
+| `prbs_errors` | `errors`, `words` | errored bits and words since the last clear or the end of training, saturating at 65535 |
+| `tap_result`, `centre` | `eye_codes`, `centre_code`, `span0` to `span3` | the eye's width and centre in interpolator codes at the chosen tap, and each data sampler's error-free trim codes |
+| `centre_flags` | `beyond` | data samplers whose eye edge lies past an end of the trim range |
+| `id`, `wclk_alive` | `ident`, `count` | 0x51E50100, and a count that stands still when the word clock stops |
+
+The training table in `doc/logic.md` gives each step's state, time-out, status code and its
+length in one training at tt. That training is traced in `doc/training_trace.png` (`make
+trace`): the interpolator code, the votes, the tap codes, the eight trims, the sequencer's
+state and the lock flags against time.
 
 The C training code (`fw/`, C99) reaches the logic only through `read32(context,
 byte_address)` and `write32(context, byte_address, value)`, which you supply in `struct
@@ -249,17 +373,17 @@ four `wclk_alive` counts.
 
 The `logic` bench (`make logic`, about 90 s on two cores) runs the C code on the RTL in
 Verilator against the bit-level lane model of each corner's committed characterisation
-(`tests/cases`), then the reset test in Icarus. Figures from its run in the `.ci/run` on a clean clone of commit 9a1410c:
+(`tests/cases`), then the reset test in Icarus. Figures from its run in the `.ci/run` on a clean clone of commit 5539442:
 
 | case | result |
 |---|---|
-| training from reset to PRBS7 lock at tt / ss / ff | 2.717 / 2.677 / 2.317 µs (row: ≤ 10 µs), 0 errors in 19,840 bits each; at tt calibration 0.220, clock recovery 0.194, tap search 1.642, centring 0.318, PRBS7 lock 0.044 µs |
-| chosen tap against the model's | 8 / 9 / 15 against 15 / 14 / 15; timing eye within 0.14 / 0.33 / 0 ps of the model's best |
+| training from reset to PRBS7 lock at tt / ss / ff | 2.877 / 2.797 / 2.877 µs (row: ≤ 10 µs), no errors after lock; at tt calibration 0.220, clock recovery 0.314, tap search 1.656, centring 0.318, PRBS7 lock 0.044 µs |
+| chosen tap against the model's | 9 / 8 / 7; each tap's timing eye within one interpolator code of the model's best tap (the test's bound) |
 | code range in lock | 2 codes peak to peak over 2000 word clocks |
 | one and two samplers beyond the trim | calibration timed out, "calibration failed", masks 0x08 and 0x18 |
 | stuck-0 and stuck-1 data | "no transitions" in clock recovery, never a lock |
 | calibration repeated after training | taps at 0 throughout, trims within one code of the trained ones |
-| rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 2.7 mV (split) and 2.9 mV (tap pair) of its target after centring |
+| rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 5.4 mV of its target after centring (the test's bound) |
 | word clock stopped | the C code returned "word clock stopped" after 1.26 µs |
 | reset (Icarus) | no unknown output after an asynchronous reset |
 
@@ -269,27 +393,27 @@ The `lane` bench trains the RTL at a pause of its whole-lane run, after the lane
 calibration, against the bit-level model of its own small decks with each model sampler
 nulled at the lane's calibrated trim, and runs its checked bits on every code and trim the
 RTL ends with. The lane model takes its trim step from the characterisation's summer
-thresholds at trims 16, 32 and 48. Figures from the `.ci/run` on a clean clone of commit 9a1410c:
+thresholds at trims 16, 32 and 48. Figures from the `.ci/run` on a clean clone of commit 5539442:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| RTL's interpolator / data tap / edge tap code | 59 / 10 / 0 | 60 / 8 / 0 | 57 / 11 / 0 |
-| reset to PRBS7 lock on that model | 2.517 µs | 2.677 µs | 2.957 µs |
+| RTL's interpolator / data tap / edge tap code | 59 / 9 / 0 | 60 / 8 / 0 | 57 / 11 / 0 |
+| reset to PRBS7 lock on that model | 2.877 µs | 2.797 µs | 3.117 µs |
 | trim step of the lane model | 1.905 mV a code | 2.235 mV a code | 1.595 mV a code |
 | RTL's calibration against the lane's trims, worst | 1 code | 1 code | 0 |
-| data samplers' centring from calibration (D0–D3) | +13, +17, +10, −10 codes | +9, +11, +8, −6 | +14, +18, +13, −11 |
-| the same as threshold shifts in the model | +25.4, +31.2, +19.5, −18.7 mV | +20.7, +25.3, +18.4, −13.0 mV | +22.6, +29.1, +21.0, −17.4 mV |
+| data samplers' centring from calibration (D0–D3) | +13, +17, +10, −10 codes | +9, +11, +8, −7 | +14, +18, +13, −11 |
+| the same as threshold shifts in the model | +25.4, +31.2, +19.5, −18.7 mV | +20.7, +25.3, +18.4, −15.2 mV | +22.6, +29.1, +21.0, −17.4 mV |
 | checked bits on these codes | 0 errors in 133 | 0 in 134 | 0 in 135 |
 
 The interpolator code comes from the tap search's centre of the horizontal eye, one UI
 from the model's own lock code (28 / 29 / 25), because the loop locks nearest to its reset
 code 0; the lane's edge votes there are +0.57 / +0.59 / −0.40 on average against the
-model's +0.48 / +0.51 / +0.17 for the same bits. Where a data sampler's eye is taller than
+model's +0.48 / +0.51 / +0.14 for the same bits. Where a data sampler's eye is taller than
 the trim reaches on both sides, the centring sets its trim midway in the range, which keeps
 the largest margin the trim can prove on both sides. At tt and ff that is every data
 sampler, so each data threshold then sits at that sampler's own untrimmed offset, 19 to
-31 mV from its null. Each data sampler's own eye stays at 334 to 395 mV, and the pooled eye
-at 300 to 307 mV.
+31 mV from its null. Each data sampler's own eye stays at 317 to 425 mV, and the pooled eye
+at 299 to 333 mV.
 
 The vote order through the RTL is checked on the same lane (`r2_vote_order`). A second
 whole-lane run from power-up on the trained trims and taps samples 8 codes below and then
@@ -297,3 +421,63 @@ whole-lane run from power-up on the trained trims and taps samples 8 codes below
 and `rtl/bbpd.sv`. In every word the RTL's counts equal a plain decode, and the balance
 (early − late, one word each side) is +18 / −19, +18 / −19 and +17 / −20 at tt / ss / ff,
 equal to the model's for the same code and bits.
+
+## Logic layout
+
+The logic goes through the kit's stock OpenROAD flow (ORFS) on ASAP7 by one script,
+`flow/run.sh`, with the design settings in `flow/config.mk` and the constraints in
+`flow/constraint.sdc` (ps and fF). Synthesis maps to the slow corner's libraries; the flow
+repairs timing at the slow and the fast corner together, with a 5 % derate early and late,
+20 ps of setup and 10 ps of hold uncertainty and 20 ps of repair margin each way, then
+routes and fills. `flow/corners.tcl` times the routed block at each corner from its own
+parasitics. The `flow` bench (`make flow`, `benches/flow.py`) runs it and prints the slow
+corner's setup slack, the fast corner's hold slack and the violations (the router's DRC
+count, antenna nets, and slew, capacitance and fanout violations from the flow's final
+report); it fails on a report it cannot read. The bench is not yet in signoff's
+configuration, because its detailed routing takes longer than CI can carry (design
+failures), so its three rows stay open in `signoff/pending` and the figures below are from
+a run of `make flow` outside signoff.
+
+The clocks are ck2 at 2 GHz, wclk at 500 MHz (rising with ck2) and pclk at 100 MHz. The
+crossings between pclk and the slice's clocks go through two flops or a handshake and keep
+a bound of one word clock with no hold check. The retimer's outputs arrive 30 % of a ck2
+period after its edge, the codes and trims must reach the analog 20 % of a word clock
+before the next edge, and APB has 20 % of its period each side. Both resets are
+asynchronous and not timed from their ports.
+
+| run | RTL | floorplan | after clock-tree synthesis | after global routing | detailed routing |
+|---|---|---|---|---|---|
+| 1 | commit 981b9e0 | 50 %, density 0.60, 4 threads | −3003 ps setup at ss after placement (`loop.mean`) | repair did not converge; stopped | not reached |
+| 2 | loop and calibration pipelined | the same | +43.4 ps setup; hold repaired with 1363 buffers | +10.75 ps setup | 4440, 439 and 230 violations after passes 1 to 3, stopped 40 min into routing |
+| 3 | and the PRBS7 counters and tap search cut | 40 %, density 0.45, 8 threads | +44.4 ps setup; 1312 hold buffers | +22.56 ps setup | 4313 and 344 violations after passes 1 and 2; not finished in the session (it ran at low priority beside CI) |
+
+The slacks are the flow's own worst over both corners, from its reports, on the working tree
+on commit 981b9e0 (runs 1 and 2) and the tree committed as 5539442 (run 3), 2026-12-21. Hold at the fast
+corner is repaired to the 20 ps margin in every run; most of its buffers sit on the
+deserialiser's ck2-to-wclk transfer, which missed hold by 178 ps because the word clock's
+tree reaches its 2600 registers that much later than the retimer clock's. The block has
+about 15,000 cells after synthesis (2,340 µm² at the slow corner) and 20,700 after repair.
+No routed run has finished, so no figure of the flow's rows and no layout picture exists
+yet.
+
+`make layout-png` draws the routed block from the flow bench's GDS with the kit's KLayout
+layer colours, into `doc/layout_logic.png`.
+
+## Known limits
+
+The figures above are from the schematic netlists with modelled wire loads: nothing analog
+is drawn on this kit. What the slice does not meet, or meets only in part, is listed below;
+`signoff/pending` holds the same list as the sign-off reads it.
+
+| limit | what you see | where it stands |
+|---|---|---|
+| edge sampler placement | the worst edge sampler sits 1.89 / 1.13 / 2.03 ps at tt / ss / ff from the midpoint of its data samplers in the lane's own mismatch, against the plan's 1 ps | unmet; interpolator and converter mismatch at the trained code (0.02 to 0.07 ps without mismatch) |
+| converter duty over mismatch seeds | 47.3 to 50.6 % over seeds 1 to 4, against 50 ± 1 % | unmet after three attempts; the model deducts the measured phase error |
+| DFE loop at ss | clock to a settled latch 51.9 ps at ss for a 5 to 10 mV input (62.2 ps with the sampler's own wires doubled), against 50 ps | open; the lane is error-free at ss on its trained tap |
+| tap reach | code 15 cancels 26.8 / 25.2 % of the main cursor at tt / ff, where the specification asks 0 to 30 % | open (review item J7) |
+| return loss, stretch | 11.66 dB at ss against the 12 dB stretch row (the 10 dB row is met) | stretch miss |
+| summer noise | stated from the summer's capacitances and evaluation window, not simulated | open (R5) |
+| split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
+| model match | the model's eye runs 16.4 / 13.7 / 19.2 % above the lane's at tt / ss / ff, against 20 % | met with little room |
+| logic | the lock test can miss a lock that falls on a whole code, the start and abort crossings and aborts mid-calibration have the faults listed in review items J1 to J4, and the loop stops after training (J5) | open, the next repairs |
+| logic flow | the logic's detailed routing on ASAP7 takes more than an hour on 8 threads, so the flow runs outside signoff's configuration, its three rows are not judged in CI, and no routed run has finished | open (design failures) |
