@@ -43,6 +43,10 @@ def table(rows, values):
                 found[(corner, params)] = wire_table.worst(entries, row)
         if not found:
             missing.append(row["name"])
+            lines.append("| " + " | ".join([
+                row.get("about", row["name"]).replace("|", "\\|"), f"`{row['name']}`",
+                wire_table.limit_text(row) + (f" {row['unit']}" if row.get("unit") else ""),
+                "", "", "", "", "not measured in this run"]) + " |")
             continue
         unit = row.get("unit", "")
         cells = []

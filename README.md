@@ -60,12 +60,12 @@ make target named beside it.
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
 | `make logic` | the slice logic trained by the C code against the model of each corner, and the reset test | about 2 min |
 | `make trace` | one training at tt traced from the RTL's signals, into `doc/training_trace.png` | about 1 min |
-| `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | over an hour on 8 threads (its detailed routing, design failures); seconds |
+| `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | about 150 CPU-minutes, over an hour on 8 threads shared (design failures); seconds |
 | `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
 | `make regmap`, `make fw` | the register block, C header and `doc/registers.md` from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make bathtub`, `make channel` | `doc/bathtub_tt.png` from the model at tt; the package's loss and `doc/channel_loss.png` | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | over 55 min (the run on a clean clone of commit 5539442 was still going at 55 min) |
+| `.ci/run` | everything, then `signoff run` | 86.8 min on commit 5539442, with a `make flow` run sharing the machine at low priority; 58.0 min on commit 9a1410c alone |
 
 ## Results
 
@@ -79,7 +79,8 @@ offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed cor
 in `doc/crossed.md`.
 
 The lane's figures in the first table are from the `.ci/run` on a clean clone of commit
-5539442 (empty HOME, 2026-12-21), read from its `lane` bench logs at each corner. The
+5539442 (empty HOME, 2026-12-21, SIGNOFF OPEN, exit 0, 86.8 min), read from its `lane` bench logs at
+each corner; `doc/rows.md` has every row at every corner from the same run. The
 timing margins from `blocks` and the second table are from the `.ci/run` on a clean clone
 of commit 9a1410c (SIGNOFF OPEN, exit 0, 58.0 min). The small decks run at a 2 ps maximum step and the whole
 lane at 1 ps. The blocks' margins deduct the 2.5 ps lock allowance on each side.
@@ -153,11 +154,12 @@ shows one training at tt against time.
 
 The logic goes through the kit's stock OpenROAD flow on ASAP7 (`flow/`, the `flow` bench):
 synthesis at the slow corner, timing repaired at the slow and the fast corner with a 5 %
-derate, routed. After global routing its worst setup slack is +22.6 ps, with hold repaired
-at the fast corner, but the detailed router starts from about 4300 violations and needs more
-than an hour on 8 threads, so the bench is not yet in signoff's run and its three rows stay
-open (the datasheet's Logic layout gives the three runs). `make layout-png` draws the routed
-block into `doc/layout_logic.png` once a run has finished; none is committed yet.
+derate, routed. Its third run routed with no violation and met hold at the fast corner
+(+16.92 ps), but missed setup at the slow corner by 8.09 ps (`make flow` on the tree
+committed as 5539442). It cost about 150 CPU-minutes, most of it in detailed routing, so
+the bench is not yet in signoff's run and its three rows stay open (the datasheet's Logic
+layout gives the three runs). `make layout-png` draws the routed block into
+`doc/layout_logic.png`.
 
 ## How the lane gets its codes
 

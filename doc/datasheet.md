@@ -14,7 +14,46 @@ its worst figure at each corner, as `signoff run` measured them; stretch rows pr
 gate nothing. It is `doc/rows.md`, written by `benches/rows_table.py` from signoff's
 `spec/values.csv`, and names its run.
 
-`doc/rows.md` is written from the `.ci/run` on a clean clone of commit 5539442 when that run ends; it is not written yet.
+Copied from `doc/rows.md`:
+
+Run: the .ci/run on a clean clone of commit 5539442, 2026-12-21.
+
+| row | name | limit | tt | ss | ff | other conditions | status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 at 16 Gb/s through the channel, trained codes, transistors (first milestone) | `prbs7_typical` | ≤ 0 errors | 0.0 |  |  |  | met |
+| PRBS7 at 16 Gb/s through the channel, trained codes, transistors | `prbs7_every_corner` | ≤ 0 errors | 0.0 | 0.0 | 0.0 |  | met |
+| bits compared by the PRBS7 checker after lock, all four data samplers | `prbs7_bits_checked` | ≥ 127 bits | 133.0 | 134.0 | 135.0 |  | met |
+| eye height at the summer output, differential, DFE on, transistors | `eye_height_slow` | ≥ 40 mV |  | 298.9 |  |  | met |
+| return loss at the receiver pad, 50 ohm reference, worst up to 8 GHz, transistors | `return_loss` | ≥ 10 dB | 13.144 | 11.661 | 14.143 |  | met |
+| interpolator INL over the 64 codes of one 8 GHz period, transistors | `pi_inl_slow` | ≤ 15 deg |  | 4.7012 |  |  | met |
+| sampler offset after trim, worst over the mismatch set, transistors | `offset_residual` | ≤ 12 mV | 4.25 | 4.25 | 2.75 |  | met |
+| sampler instances in the mismatch set (10 mV sigma threshold per device, fixed seeds) | `offset_samples` | ≥ 32 samplers | 32.0 | 32.0 | 32.0 |  | met |
+| energy per bit from the IP's own supplies: driver, termination, receiver and clock path from the interpolators on, transistors | `energy_typical` | ≤ 0.6 pJ/bit | 0.2405 |  |  |  | met |
+| timing margin before the trained sampling point at 1e-12, model | `margin_left` | ≥ 0.15 UI | 0.31 | 0.273 | 0.298 |  | met |
+| timing margin after the trained sampling point at 1e-12, model | `margin_right` | ≥ 0.15 UI | 0.231 | 0.18 | 0.249 |  | met |
+| model eye height against the transistor eye at the summer output, same pattern | `model_match` | ≤ 20 % | 16.35 | 13.68 | 19.17 |  | met |
+| training from reset to PRBS lock by the hardware sequencer, slowest case, model | `training_lock` | ≤ 10 us | 2.877 |  |  |  | met |
+| a failing offset calibration times out and its failure is reported in the status register, model | `cal_timeout_reported` | ≥ 1 flag | 1.0 |  |  |  | met |
+| failing RTL and training tests that are not on the list of known misses | `logic_failures` | ≤ 0 tests | 0.0 |  |  |  | met |
+| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns |  |  |  |  | not measured in this run |
+| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns |  |  |  |  | not measured in this run |
+| routing and design-rule violations of the logic's layout | `flow_violations` | ≤ 0 violations |  |  |  |  | not measured in this run |
+| PRBS7 at 20 Gb/s, trained codes, transistors | `prbs7_20g` | ≤ 0 errors |  |  |  | 0.0 (tt, gbps = 20) | met (stretch) |
+| return loss at the receiver pad up to 8 GHz, stretch bar | `return_loss_12` | ≥ 12 dB | 13.144 | 11.661 | 14.143 |  | **not met** (stretch) |
+| sampler offset before trim, worst over the mismatch set (reported) | `offset_untrimmed` | none mV | 28.15 | 27.95 | 27.65 |  | met (stretch) |
+| PRBS7 at 16 Gb/s, every wire load doubled | `prbs7_wires2x` | ≤ 0 errors |  |  |  | 0.0 (ss, cwire = 3e-16) | met (stretch) |
+| eye height at the summer output, slow corner, every wire load doubled | `eye_height_wires2x` | ≥ 40 mV |  |  |  | 239.49 (ss, cwire = 3e-16) | met (stretch) |
+| return loss at the receiver pad, every wire load doubled | `return_loss_wires2x` | ≥ 10 dB |  |  |  | 11.636 (ss, cwire = 3e-16) | met (stretch) |
+| interpolator INL at the slow corner, every wire load doubled | `pi_inl_wires2x` | ≤ 15 deg |  |  |  | 5.2075 (ss, cwire = 3e-16) | met (stretch) |
+| sampler offset after trim, every wire load doubled | `offset_residual_wires2x` | ≤ 12 mV |  |  |  | 6.75 (ss, cwire = 3e-16) | met (stretch) |
+| energy per bit at typical, every wire load doubled | `energy_wires2x` | ≤ 0.6 pJ/bit |  |  |  | 0.2483 (tt, cwire = 3e-16) | met (stretch) |
+| timing margin before the trained point, every wire load doubled, model | `margin_left_wires2x` | ≥ 0.15 UI |  |  |  | 0.267 (ss, cwire = 3e-16) | met (stretch) |
+| timing margin after the trained point, every wire load doubled, model | `margin_right_wires2x` | ≥ 0.15 UI |  |  |  | 0.153 (ss, cwire = 3e-16) | met (stretch) |
+| samplers whose trim reverses at least twice while dithering by one code in the lane's own calibration | `cal_reversals` | ≥ 8 samplers | 8.0 | 8.0 | 8.0 |  | met |
+| worst edge sampler's offset from the midpoint of its data samplers, in the lane's load and mismatch | `edge_offset` | ≤ 1 ps | 1.8867 | 1.1327 | 2.0329 |  | **not met** |
+| lane's lock point against the model's: qualified edge votes turned into time by the model's slope | `lock_offset` | ≤ 2.5 ps | 0.285 | 0.333 | 1.188 |  | met |
+| largest difference between the RTL's calibration trims on the lane model seeded with the lane's own calibration and that calibration's trims | `rtl_cal_match` | ≤ 1 codes | 1.0 | 1.0 | 0.0 |  | met |
+| the lane's words through the RTL's deserialiser and phase detector: the RTL's votes equal a plain decode in every word, and 8 codes either side of the trained code they are one-sided with the model's sign | `r2_vote_order` | ≥ 1 flag | 1.0 | 1.0 | 1.0 |  | met |
 
 ## Energy
 
@@ -50,7 +89,20 @@ is every binding figure whose stretch row reruns it with every wire doubled, at 
 0.3 fF, and how far it moved. It is `doc/wires_table.md`, written by
 `benches/wire_table.py` from signoff's `spec/values.csv`, and names its run.
 
-`doc/wires_table.md` is written from the same run when it ends; it is not written yet. The last run with every figure of the doubled-wire rows, the `.ci/run` on a clean clone of commit 9a1410c, met every one at ss (0 errors in 136 bits, eye 239.5 mV, margins 0.267 / 0.153 UI, residual offset 6.75 mV, INL 5.21°, return loss 11.64 dB) and 0.248 pJ/bit at tt.
+Copied from `doc/wires_table.md`:
+
+Run: the .ci/run on a clean clone of commit 5539442, 2026-12-21.
+
+| figure | binding / doubled row | corner | at 0.15 fF | at 0.3 fF | change | unit | doubled row's limit | doubled row |
+|---|---|---|---|---|---|---|---|---|
+| `lane.errors` | prbs7_every_corner / prbs7_wires2x | ss | 0.0 | 0.0 | +0 | errors | ≤ 0 | met |
+| `lane.eye_mv` | eye_height_slow / eye_height_wires2x | ss | 298.9 | 239.49 | -59.41 | mV | ≥ 40 | met |
+| `pad.rl_db` | return_loss / return_loss_wires2x | ss | 11.661 | 11.636 | -0.025 | dB | ≥ 10 | met |
+| `pi.inl_deg` | pi_inl_slow / pi_inl_wires2x | ss | 4.7012 | 5.2075 | +0.5063 | deg | ≤ 15 | met |
+| `offset.residual_mv` | offset_residual / offset_residual_wires2x | ss | 4.25 | 6.75 | +2.5 | mV | ≤ 12 | met |
+| `lane.energy_pj_bit` | energy_typical / energy_wires2x | tt | 0.2405 | 0.2483 | +0.0078 | pJ/bit | ≤ 0.6 | met |
+| `blocks.margin_left_ui` | margin_left / margin_left_wires2x | ss | 0.273 | 0.267 | -0.006 | UI | ≥ 0.15 | met |
+| `blocks.margin_right_ui` | margin_right / margin_right_wires2x | ss | 0.18 | 0.153 | -0.027 | UI | ≥ 0.15 | met |
 
 ## Pins and ports
 
@@ -449,7 +501,7 @@ asynchronous and not timed from their ports.
 |---|---|---|---|---|---|
 | 1 | commit 981b9e0 | 50 %, density 0.60, 4 threads | −3003 ps setup at ss after placement (`loop.mean`) | repair did not converge; stopped | not reached |
 | 2 | loop and calibration pipelined | the same | +43.4 ps setup; hold repaired with 1363 buffers | +10.75 ps setup | 4440, 439 and 230 violations after passes 1 to 3, stopped 40 min into routing |
-| 3 | and the PRBS7 counters and tap search cut | 40 %, density 0.45, 8 threads | +44.4 ps setup; 1312 hold buffers | +22.56 ps setup | 4313 and 344 violations after passes 1 and 2; not finished in the session (it ran at low priority beside CI) |
+| 3 | and the PRBS7 counters and tap search cut | 40 %, density 0.45, 8 threads | +44.4 ps setup; 1312 hold buffers | +22.56 ps setup | 4313 and 344 violations after passes 1 and 2, then 0; routed with no violation |
 
 The slacks are the flow's own worst over both corners, from its reports, on the working tree
 on commit 981b9e0 (runs 1 and 2) and the tree committed as 5539442 (run 3), 2026-12-21. Hold at the fast
@@ -457,8 +509,22 @@ corner is repaired to the 20 ps margin in every run; most of its buffers sit on 
 deserialiser's ck2-to-wclk transfer, which missed hold by 178 ps because the word clock's
 tree reaches its 2600 registers that much later than the retimer clock's. The block has
 about 15,000 cells after synthesis (2,340 µm² at the slow corner) and 20,700 after repair.
-No routed run has finished, so no figure of the flow's rows and no layout picture exists
-yet.
+The third run finished routing. Its figures, from the bench's own reports:
+
+| figure | value | row |
+|---|---|---|
+| worst setup slack, slow corner | −8.09 ps | ≥ 0, **not met** |
+| worst hold slack, fast corner | +16.92 ps | ≥ 0, met |
+| worst setup slack, fast corner / hold slack, slow corner | +241.02 / +47.82 ps | |
+| routing DRC, antenna nets, slew, capacitance and fanout violations | 0, 0, 0, 0, 0 | 0, met |
+| cells, area, utilisation | 21,714; 2658.8 µm²; 45.4 % | |
+| wall time, CPU time | 94 min (at low priority beside a CI run), 152 CPU-minutes | |
+
+These are `make flow` on the tree committed as 5539442, 2026-12-21. The setup miss is
+8 ps at ss after detailed routing against +22.56 ps estimated after global routing, so the
+router's wires cost about 30 ps on the worst path.
+
+![routed logic](layout_logic.png)
 
 `make layout-png` draws the routed block from the flow bench's GDS with the kit's KLayout
 layer colours, into `doc/layout_logic.png`.
@@ -480,4 +546,4 @@ is drawn on this kit. What the slice does not meet, or meets only in part, is li
 | split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
 | model match | the model's eye runs 16.4 / 13.7 / 19.2 % above the lane's at tt / ss / ff, against 20 % | met with little room |
 | logic | the lock test can miss a lock that falls on a whole code, the start and abort crossings and aborts mid-calibration have the faults listed in review items J1 to J4, and the loop stops after training (J5) | open, the next repairs |
-| logic flow | the logic's detailed routing on ASAP7 takes more than an hour on 8 threads, so the flow runs outside signoff's configuration, its three rows are not judged in CI, and no routed run has finished | open (design failures) |
+| logic flow | the routed logic misses setup by 8.09 ps at the slow corner (hold and violations are met), and its flow costs about 150 CPU-minutes on ASAP7, so it runs outside signoff's configuration and its three rows are not judged in CI | open (design failures) |

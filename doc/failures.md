@@ -565,13 +565,15 @@ The logic's routed flow (`make flow`) costs far more than CI can carry. At 50 % 
 and a placement density of 0.60 on 4 threads, the detailed router found 4440 violations
 after its first pass (45 CPU-minutes), 439 after the second and 230 after the third, 40
 minutes into routing, and was stopped. At 40 % and 0.45 on 8 threads it found 4313 after
-the first pass and 344 after the second, and was still routing, at low priority beside CI,
-when the session ended. The runs are on the working tree on commit 981b9e0 and the tree
+the first pass and 344 after the second, and routed with no violation 94 minutes after it
+started (152 CPU-minutes in all, most of it at low priority beside a CI run). Its routed
+setup slack at ss is −8.09 ps, against +22.56 ps estimated after global routing; hold at
+the fast corner is +16.92 ps. The runs are on the working tree on commit 981b9e0 and the tree
 committed as 5539442 (2026-12-21). The block
 holds about 20,700 cells after repair, 1312 to 1363 of them hold buffers: the word clock's
 tree reaches its 2600 registers up to 178 ps after the retimer clock's reaches the
 deserialiser, so the ck2-to-wclk transfer missed hold by that much at the fast corner, and
 every register is the kit's one asynchronous flip-flop (set and reset pins). The cause of the
-router's count is not found yet, so the flow bench is left out of signoff's configuration
-and its rows stay open (`signoff/pending`).
+router's count is not found yet, the setup miss after routing is not repaired, and the flow
+bench is left out of signoff's configuration, so its rows stay open (`signoff/pending`).
 
