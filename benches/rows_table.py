@@ -5,7 +5,6 @@ markdown table of every row of the specification and of the project's own,
 its limit and its worst value at each corner where it was run.
 """
 
-import argparse
 import os
 import sys
 import tomllib
@@ -83,13 +82,8 @@ def render(lines, command, run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--values", default=wire_table.VALUES, help="signoff's spec/values.csv")
-    parser.add_argument("--limits", default=wire_table.LIMITS)
+    parser = wire_table.table_arguments(__doc__.splitlines()[0])
     parser.add_argument("--config", default=CONFIG)
-    parser.add_argument("--out", required=True, help="markdown file to write")
-    parser.add_argument("--run", required=True,
-                        help="the run that wrote values.csv: command, commit or working tree, date")
     args = parser.parse_args(argv)
 
     with open(args.limits, "rb") as f:

@@ -179,14 +179,19 @@ def render(lines, loads, command, values_path, run):
     return "\n".join(text) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def table_arguments(description):
+    """The arguments of a table drawn from signoff's values: its values, limits, output and run"""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--values", default=VALUES, help="signoff's spec/values.csv")
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--out", required=True, help="markdown file to write")
     parser.add_argument("--run", required=True,
                         help="the run that wrote values.csv: command, commit or working tree, date")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = table_arguments(__doc__.splitlines()[0]).parse_args(argv)
 
     with open(args.limits, "rb") as f:
         limits = tomllib.load(f)
