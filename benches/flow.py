@@ -10,6 +10,8 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "sieslice_logic"
 PLATFORM = "asap7"
+# flow/run.sh's exit when the floorplan's slack is too low to route
+STOPPED = 3
 
 
 def say(text):
@@ -63,6 +65,18 @@ def drc_count(text):
         elif line.strip() and not line.startswith((" ", "\t", "  ")) and "violation" not in line:
             raise ReportError(f"route DRC report: unparsed '{line.strip()}'")
     return count
+
+
+def floorplan_slack(work):
+    """The floorplan report's worst setup slack over both corners, in ps."""
+    path = os.path.join(work, "reports", PLATFORM, DESIGN, "base", "2_floorplan_final.rpt")
+    found = re.findall(r"^worst slack max (\S+)$", read(path), re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"floorplan report: {len(found)} worst setup slacks, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ReportError(f"floorplan report: unreadable slack '{found[0]}'")
 
 
 def metric(metrics, key, where):
@@ -132,6 +146,18 @@ def main():
         run = subprocess.run([os.path.join(ROOT, "flow", "run.sh")], cwd=ROOT, env=env,
                              stdout=log, stderr=subprocess.STDOUT)
     say(f"flow_s = {time.time() - started:.0f}")
+    if run.returncode == STOPPED:
+        # run.sh stopped after the floorplan: its slack is the only figure
+        try:
+            slack = floorplan_slack(work)
+        except ReportError as error:
+            say(f"# the flow stopped after its floorplan, and {error}")
+            return 1
+        say(f"# the flow stopped after its floorplan: worst setup slack {slack:.2f} ps over both corners "
+            "with ideal clocks, too far below zero to route; no hold slack or violations are measured")
+        say(f"setup_slack_ns = {slack / 1000:.4f}")
+        say(f"bench_s = {time.time() - started:.0f}")
+        return 0
     if run.returncode:
         say(f"# the flow failed (exit {run.returncode}): see {os.path.join(out, 'flow.log')}")
         return 1

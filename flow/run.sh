@@ -6,8 +6,28 @@ work="${SIESLICE_FLOW_WORK:-$root/build/flow}"
 cores="${SIESLICE_FLOW_CORES:-8}"
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
 
-# run the stock flow to the routed, filled block
+# Stop after the floorplan when its worst setup slack is below this (ps),
+# a quarter of ck2's period: placement and repair move the slack by tens of
+# picoseconds, so such a block is a constraint or RTL fault, and routing it
+# would take most of an hour to fail.
+stop_ps=-125
+
+# synthesis and floorplan, then the floorplan's own slack report
 echo "flow: ORFS into $work on $cores threads"
+"${orfs[@]}" floorplan
+floorplan="$work/reports/asap7/sieslice_logic/base/2_floorplan_final.rpt"
+slack=$(awk '/^worst slack max / {print $4}' "$floorplan")
+if [ -z "$slack" ]; then
+    echo "flow: no worst setup slack in $floorplan"
+    exit 1
+fi
+echo "flow: worst setup slack after the floorplan $slack ps"
+if awk -v s="$slack" -v stop="$stop_ps" 'BEGIN {exit !(s < stop)}'; then
+    echo "flow: stopped after the floorplan: setup slack $slack ps is below $stop_ps ps"
+    exit 3
+fi
+
+# the stock flow on to the routed, filled block
 "${orfs[@]}" finish
 
 # report each corner's slack from the routed block

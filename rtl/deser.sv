@@ -18,16 +18,23 @@ module deser (
         else            stream <= {rx, stream[63:16]};
     end
 
-    // Capture on the shared edge: wclk rises with a ck2 rising edge, so the
-    // transfer is synchronous and takes the four ck2 cycles before that edge.
+    // The stream held over each falling ck2 edge: wclk rises with a ck2
+    // rising edge and takes the four ck2 cycles before it from here, with
+    // half a ck2 period either side of its edge for the two clock trees'
+    // skew (no hold buffers). No reset: the word registers are in reset
+    // until ck2 has run.
+    logic [63:0] held;
+
+    always_ff @(negedge ck2) held <= stream;
+
     always_ff @(posedge wclk or negedge rst_n) begin
         if (!rst_n) begin
             data_word <= '0;
             edge_word <= '0;
         end else begin
             for (int i = 0; i < 32; i++) begin
-                data_word[i] <= stream[2*i];
-                edge_word[i] <= stream[2*i+1];
+                data_word[i] <= held[2*i];
+                edge_word[i] <= held[2*i+1];
             end
         end
     end

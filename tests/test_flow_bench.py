@@ -70,3 +70,30 @@ def test_missing_report_fails(tmp_path):
     os.remove(os.path.join(work, "reports", "asap7", "sieslice_logic", "base", "6_corners.rpt"))
     with pytest.raises(flow.ReportError, match="missing"):
         flow.figures(work)
+
+
+def floorplan_folder(tmp_path, change=None):
+    reports = tmp_path / "reports" / "asap7" / "sieslice_logic" / "base"
+    reports.mkdir(parents=True)
+    text = open(os.path.join(CASES, "2_floorplan_final.rpt")).read()
+    (reports / "2_floorplan_final.rpt").write_text(change(text) if change else text)
+    return str(tmp_path)
+
+
+def test_floorplan_slack(tmp_path):
+    assert flow.floorplan_slack(floorplan_folder(tmp_path)) == pytest.approx(61.20)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("worst slack max 61.20\n", ""), "0 worst setup slacks"),
+    (lambda text: text + "worst slack max -3.00\n", "2 worst setup slacks"),
+    (lambda text: text.replace("61.20", "6l.20"), "unreadable slack"),
+])
+def test_floorplan_slack_unreadable(tmp_path, change, says):
+    with pytest.raises(flow.ReportError, match=says):
+        flow.floorplan_slack(floorplan_folder(tmp_path, change))
+
+
+def test_floorplan_report_missing(tmp_path):
+    with pytest.raises(flow.ReportError, match="missing"):
+        flow.floorplan_slack(str(tmp_path))

@@ -671,7 +671,7 @@ def test_replay_fails_an_edge_slip_whose_signs_come_out_right(stepped, tmp_path,
 def test_replay_fails_a_deserialiser_slip(stepped, tmp_path, capsys, monkeypatch):
     # edge bits of the word from four bits earlier in the RTL: its counts leave the decode's
     lock, folder, _ = stepped
-    root = rtl_copy(tmp_path, "edge_word[i] <= stream[2*i+1];", "edge_word[i] <= stream[(2*i+57) % 64];")
+    root = rtl_copy(tmp_path, "edge_word[i] <= held[2*i+1];", "edge_word[i] <= held[(2*i+57) % 64];")
     assert "2*i+57" in (root / "rtl" / "deser.sv").read_text()
     monkeypatch.setattr(lane_check, "ROOT", str(root))
     result = replay(capsys, folder, tmp_path / "out", lock)

@@ -60,7 +60,7 @@ make target named beside it.
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
 | `make logic` | the slice logic trained by the C code against the model of each corner, and the reset test | about 2 min |
 | `make trace` | one training at tt traced from the RTL's signals, into `doc/training_trace.png` | about 1 min |
-| `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | about 150 CPU-minutes, over an hour on 8 threads shared (design failures); seconds |
+| `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | about 27 min on 8 threads alone (125 CPU-minutes); seconds |
 | `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
 | `make regmap`, `make fw` | the register block, C header and `doc/registers.md` from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make bathtub`, `make channel` | `doc/bathtub_tt.png` from the model at tt; the package's loss and `doc/channel_loss.png` | seconds |
@@ -130,15 +130,13 @@ Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off th
 midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the
 trained code (0.02 to 0.07 ps without mismatch); the converter's duty over seeds misses the
 plan's 50 ± 1 % after three attempts, and the model deducts the measured spread. The
-logic's flow is built and runs by `make flow`, but not yet inside signoff's run, because its
-detailed routing takes longer than CI can carry, so its three rows stay open (Slice logic).
-Three planted slips are checked by signoff: the driver's series resistor a decade small
+logic's routed flow is judged in signoff's run like the lane (Slice logic).
+Four planted slips are checked by signoff: the driver's series resistor a decade small
 (`tests/faults/driver_resistor_decade.patch`, fails the right margin), one interpolator
-unit ten times wide (`tests/faults/pi_unit_decade.patch`, fails the INL row at ss), and the
+unit ten times wide (`tests/faults/pi_unit_decade.patch`, fails the INL row at ss), the
 phase detector's vote sign flipped (`tests/faults/logic_vote_sign.patch`, fails the logic's
-tests). A fourth, the retimer's input budget given in percent in the flow's constraints
-(`tests/faults/flow_budget_percent.patch`), is written for the flow bench and waits for it to
-join signoff's run.
+tests), and the retimer's input budget given in percent in the flow's constraints
+(`tests/faults/flow_budget_percent.patch`, fails the flow's setup row).
 
 ## Slice logic
 
@@ -154,12 +152,12 @@ shows one training at tt against time.
 
 The logic goes through the kit's stock OpenROAD flow on ASAP7 (`flow/`, the `flow` bench):
 synthesis at the slow corner, timing repaired at the slow and the fast corner with a 5 %
-derate, routed. Its third run routed with no violation and met hold at the fast corner
-(+16.92 ps), but missed setup at the slow corner by 8.09 ps (`make flow` on the tree
-committed as 5539442). It cost about 150 CPU-minutes, most of it in detailed routing, so
-the bench is not yet in signoff's run and its three rows stay open (the datasheet's Logic
-layout gives the three runs). `make layout-png` draws the routed block into
-`doc/layout_logic.png`.
+derate, routed. The `flow` bench runs in signoff's configuration; its run while designing
+met setup at the slow corner by +80.55 ps and hold at the fast corner by +18.05 ps, with no
+routing, antenna or electrical violation, in 20,911 cells (`signoff sim signoff/sieslice.toml
+flow` on the working tree on commit c5603ac with the deserialiser's change: 26.8 min, 124.6
+CPU-minutes). The datasheet's Logic layout gives its four runs. `make layout-png` draws the
+routed block into `doc/layout_logic.png`.
 
 ## How the lane gets its codes
 

@@ -485,10 +485,13 @@ routes and fills. `flow/corners.tcl` times the routed block at each corner from 
 parasitics. The `flow` bench (`make flow`, `benches/flow.py`) runs it and prints the slow
 corner's setup slack, the fast corner's hold slack and the violations (the router's DRC
 count, antenna nets, and slew, capacitance and fanout violations from the flow's final
-report); it fails on a report it cannot read. The bench is not yet in signoff's
-configuration, because its detailed routing takes longer than CI can carry (design
-failures), so its three rows stay open in `signoff/pending` and the figures below are from
-a run of `make flow` outside signoff.
+report); it fails on a report it cannot read. It is in signoff's configuration, which judges
+its three rows in every CI run. `flow/run.sh` stops after the floorplan when the floorplan's
+own worst setup slack is below −125 ps (a quarter of ck2's period), since the flow's repair
+moves the slack by tens of picoseconds: the bench then prints that slack alone, and the rows
+fail. The planted slip `tests/faults/flow_budget_percent.patch` (the retimer's input budget
+written as 30, a percent, where the constraints take the fraction 0.3) stops there at
+−14,555 ps in about 2 minutes (a copy of the working tree, 2 threads).
 
 The clocks are ck2 at 2 GHz, wclk at 500 MHz (rising with ck2) and pclk at 100 MHz. The
 crossings between pclk and the slice's clocks go through two flops or a handshake and keep
@@ -501,33 +504,41 @@ asynchronous and not timed from their ports.
 |---|---|---|---|---|---|
 | 1 | commit 981b9e0 | 50 %, density 0.60, 4 threads | −3003 ps setup at ss after placement (`loop.mean`) | repair did not converge; stopped | not reached |
 | 2 | loop and calibration pipelined | the same | +43.4 ps setup; hold repaired with 1363 buffers | +10.75 ps setup | 4440, 439 and 230 violations after passes 1 to 3, stopped 40 min into routing |
-| 3 | and the PRBS7 counters and tap search cut | 40 %, density 0.45, 8 threads | +44.4 ps setup; 1312 hold buffers | +22.56 ps setup | 4313 and 344 violations after passes 1 and 2, then 0; routed with no violation |
+| 3 | and the PRBS7 counters and tap search cut | 40 %, density 0.45, 8 threads | +44.4 ps setup; 1312 hold buffers | +22.56 ps setup | 4313 and 344 violations after passes 1 and 2, then 0; −8.09 ps setup at ss after routing |
+| 4 | and the deserialiser's word taken from a register on ck2's falling edge | the same | +25.48 ps setup; 604 hold buffers | +24.02 ps setup | 3843, 340, 104, 8, 4 and 4 violations after passes 1 to 6, then 0 |
 
 The slacks are the flow's own worst over both corners, from its reports, on the working tree
-on commit 981b9e0 (runs 1 and 2) and the tree committed as 5539442 (run 3), 2026-12-21. Hold at the fast
-corner is repaired to the 20 ps margin in every run; most of its buffers sit on the
-deserialiser's ck2-to-wclk transfer, which missed hold by 178 ps because the word clock's
-tree reaches its 2600 registers that much later than the retimer clock's. The block has
-about 15,000 cells after synthesis (2,340 µm² at the slow corner) and 20,700 after repair.
-The third run finished routing. Its figures, from the bench's own reports:
+on commit 981b9e0 (runs 1 and 2), the tree committed as 5539442 (run 3) and the working tree
+on commit c5603ac with the deserialiser's change (run 4, `signoff sim signoff/sieslice.toml
+flow`), 2026-12-21 and 22. In runs 1 to 3 most of the hold buffers sat on the deserialiser's
+ck2-to-wclk transfer: the word clock's tree reaches its 2600 registers up to 178 ps after the
+retimer clock's reaches the deserialiser, so the word registers, clocked on the edge that
+also shifts the stream, missed hold by that much at the fast corner, and the buffers that
+mended it left the slow corner's worst setup path (−8.09 ps in run 3). The word registers
+now take the stream from a copy held over ck2's falling edge, with half a ck2 period either
+side of the word clock's edge. The words are the same four ck2 cycles as before: the
+deserialiser's unit test, the lane's vote-replay tests and the logic bench (lock at 2.877 /
+2.797 / 2.877 µs, 0 of 15 cases failing) pass as they did (design failures). The block has about 15,000 cells after synthesis and 20,900 after repair.
+
+The fourth run's figures, from the bench's own reports:
 
 | figure | value | row |
 |---|---|---|
-| worst setup slack, slow corner | −8.09 ps | ≥ 0, **not met** |
-| worst hold slack, fast corner | +16.92 ps | ≥ 0, met |
-| worst setup slack, fast corner / hold slack, slow corner | +241.02 / +47.82 ps | |
+| worst setup slack, slow corner | +80.55 ps | ≥ 0, met |
+| worst hold slack, fast corner | +18.05 ps | ≥ 0, met |
+| worst setup slack, fast corner / hold slack, slow corner | +156.69 / +51.96 ps | |
 | routing DRC, antenna nets, slew, capacitance and fanout violations | 0, 0, 0, 0, 0 | 0, met |
-| cells, area, utilisation | 21,714; 2658.8 µm²; 45.4 % | |
-| wall time, CPU time | 94 min (at low priority beside a CI run), 152 CPU-minutes | |
+| cells, area, utilisation | 20,911; 2627.6 µm²; 44.6 % | |
+| wall time, CPU time | 26.8 min on a machine otherwise idle, 124.6 CPU-minutes (91 of them in detailed routing) | |
 
-These are `make flow` on the tree committed as 5539442, 2026-12-21. The setup miss is
-8 ps at ss after detailed routing against +22.56 ps estimated after global routing, so the
-router's wires cost about 30 ps on the worst path.
+These are `signoff sim signoff/sieslice.toml flow` on the working tree on commit c5603ac with
+the deserialiser's change, 2026-12-22; CI's run of the same bench is in the README.
 
 ![routed logic](layout_logic.png)
 
-`make layout-png` draws the routed block from the flow bench's GDS with the kit's KLayout
-layer colours, into `doc/layout_logic.png`.
+`make layout-png` draws the routed block's routing layers M2 (blue), M3 (red), M4 (green),
+M5 (amber), M6 (cyan) and M7 (violet) from the flow bench's GDS into `doc/layout_logic.png`;
+`make layout-png FLOW_RESULTS=DIR` draws another run's. The picture above is the fourth run's.
 
 ## Known limits
 
@@ -546,4 +557,4 @@ is drawn on this kit. What the slice does not meet, or meets only in part, is li
 | split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
 | model match | the model's eye runs 16.4 / 13.7 / 19.2 % above the lane's at tt / ss / ff, against 20 % | met with little room |
 | logic | the lock test can miss a lock that falls on a whole code, the start and abort crossings and aborts mid-calibration have the faults listed in review items J1 to J4, and the loop stops after training (J5) | open, the next repairs |
-| logic flow | the routed logic misses setup by 8.09 ps at the slow corner (hold and violations are met), and its flow costs about 150 CPU-minutes on ASAP7, so it runs outside signoff's configuration and its three rows are not judged in CI | open (design failures) |
+| CI time | the flow adds about 125 CPU-minutes to about 490 of ngspice, so a whole `.ci/run` takes longer than an hour on 8 cores | open (design failures) |

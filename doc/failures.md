@@ -560,20 +560,26 @@ load, where the lane is error-free on the trained codes. It is open: the clock d
 the regeneration clock are repaired together with the clkbuf sizing of the next review
 item (J6), and the figures are rerun then.
 
-## Logic flow: detailed routing too long for CI
-The logic's routed flow (`make flow`) costs far more than CI can carry. At 50 % utilisation
-and a placement density of 0.60 on 4 threads, the detailed router found 4440 violations
-after its first pass (45 CPU-minutes), 439 after the second and 230 after the third, 40
-minutes into routing, and was stopped. At 40 % and 0.45 on 8 threads it found 4313 after
-the first pass and 344 after the second, and routed with no violation 94 minutes after it
-started (152 CPU-minutes in all, most of it at low priority beside a CI run). Its routed
-setup slack at ss is −8.09 ps, against +22.56 ps estimated after global routing; hold at
-the fast corner is +16.92 ps. The runs are on the working tree on commit 981b9e0 and the tree
-committed as 5539442 (2026-12-21). The block
-holds about 20,700 cells after repair, 1312 to 1363 of them hold buffers: the word clock's
-tree reaches its 2600 registers up to 178 ps after the retimer clock's reaches the
-deserialiser, so the ck2-to-wclk transfer missed hold by that much at the fast corner, and
-every register is the kit's one asynchronous flip-flop (set and reset pins). The cause of the
-router's count is not found yet, the setup miss after routing is not repaired, and the flow
-bench is left out of signoff's configuration, so its rows stay open (`signoff/pending`).
-
+## Logic flow: the deserialiser's hold and the last setup miss
+The logic's routed flow (`make flow`) at first cost far more than CI can carry and missed
+setup after routing. At 50 % utilisation and a placement density of 0.60 on 4 threads, the
+detailed router found 4440 violations after its first pass (45 CPU-minutes), 439 after the
+second and 230 after the third, 40 minutes into routing, and was stopped. At 40 % and 0.45
+on 8 threads it found 4313 after the first pass and 344 after the second, and routed with no
+violation 94 minutes after it started (152 CPU-minutes in all, most of it at low priority
+beside a CI run); its routed setup slack at ss was −8.09 ps and hold at ff +16.92 ps (the
+working tree on commit 981b9e0 and the tree committed as 5539442, 2026-12-21). That block
+held 1312 hold buffers. The word clock's tree reaches its 2600 registers up to 178 ps after
+the retimer clock's reaches the deserialiser, and the word registers took the stream on the
+same ck2 edge that shifts it, so they missed hold by that much at the fast corner; the
+chains of buffers that mended it made the worst setup path at ss (stream to `edge_word`,
+−8.09 ps). The fix is in `rtl/deser.sv`: a copy of the stream is held over each falling ck2
+edge, and the word registers take it, with half a ck2 period either side of the word clock's
+edge for the trees' skew. The words are the same four ck2 cycles as before (the unit test,
+the replay's tests and the logic bench pass unchanged). In the next run the flow inserted 604
+hold buffers, the router went 3843, 340, 104, 8, 4, 4 and 0 violations, and the routed block
+met setup at ss by +80.55 ps and hold at ff by +18.05 ps with no violation, in 26.8 minutes
+and 124.6 CPU-minutes on a machine otherwise idle (`signoff sim signoff/sieslice.toml flow`,
+working tree on commit c5603ac with the change, 2026-12-22). The flow bench is now in
+signoff's configuration. Its 125 CPU-minutes beside about 490 of ngspice keep a whole CI run
+over the hour on 8 cores: that stays open.

@@ -63,7 +63,7 @@ and stream bit 2i+1 is `edge[i]`.
 |---|---|---|
 | `sieslice_pkg.sv` | package | sequencer states, status codes, the settings and report records |
 | `rst_sync.sv` | reset synchroniser | asynchronous assertion, release on the domain's clock |
-| `deser.sv` | deserialiser | rx on ck2 to a 32-bit data word and a 32-bit edge word on wclk |
+| `deser.sv` | deserialiser | rx on ck2 to a 32-bit data word and a 32-bit edge word on wclk, taken from a copy of the stream held over ck2's falling edge, which changes half a ck2 period either side of the word clock's edge |
 | `bbpd.sv` | phase detector | a vote at every edge sample between differing data bits: early (the edge equals the bit before it; asks for a higher code) or late; counts of each a word |
 | `cdr_loop.sv` | clock recovery loop | second order, one code a step, at most one step a window |
 | `prbs7_chk.sv` | PRBS7 checker | self-synchronising x^7 + x^6 + 1, then free running; errors a word and a data sampler; saturating counters |
