@@ -65,7 +65,7 @@ make target named beside it.
 | `make regmap`, `make fw` | the register block, C header and `doc/registers.md` from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make bathtub`, `make channel` | `doc/bathtub_tt.png` from the model at tt; the package's loss and `doc/channel_loss.png` | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | 86.8 min on commit 5539442, with a `make flow` run sharing the machine at low priority; 58.0 min on commit 9a1410c alone |
+| `.ci/run` | everything, then `signoff run` | 100.5 min on commit 18172dc, the flow included (over the hour CI should take: design failures); 58.0 min on commit 9a1410c, before the flow joined |
 
 ## Results
 
@@ -80,7 +80,9 @@ in `doc/crossed.md`.
 
 The lane's figures in the first table are from the `.ci/run` on a clean clone of commit
 5539442 (empty HOME, 2026-12-21, SIGNOFF OPEN, exit 0, 86.8 min), read from its `lane` bench logs at
-each corner; `doc/rows.md` has every row at every corner from the same run. The
+each corner; the `.ci/run` on a clean clone of commit 18172dc (2026-12-22, SIGNOFF OPEN,
+exit 0, 100.5 min) gave the same figures, and `doc/rows.md` has every row at every corner
+from it. The
 timing margins from `blocks` and the second table are from the `.ci/run` on a clean clone
 of commit 9a1410c (SIGNOFF OPEN, exit 0, 58.0 min). The small decks run at a 2 ps maximum step and the whole
 lane at 1 ps. The blocks' margins deduct the 2.5 ps lock allowance on each side.
@@ -152,11 +154,11 @@ shows one training at tt against time.
 
 The logic goes through the kit's stock OpenROAD flow on ASAP7 (`flow/`, the `flow` bench):
 synthesis at the slow corner, timing repaired at the slow and the fast corner with a 5 %
-derate, routed. The `flow` bench runs in signoff's configuration; its run while designing
-met setup at the slow corner by +80.55 ps and hold at the fast corner by +18.05 ps, with no
-routing, antenna or electrical violation, in 20,911 cells (`signoff sim signoff/sieslice.toml
-flow` on the working tree on commit c5603ac with the deserialiser's change: 26.8 min, 124.6
-CPU-minutes). The datasheet's Logic layout gives its four runs. `make layout-png` draws the
+derate, routed. The `flow` bench runs in signoff's configuration. It meets setup at the slow
+corner by +80.55 ps and hold at the fast corner by +18.05 ps, with no routing, antenna or
+electrical violation, in 20,911 cells (the `.ci/run` on a clean clone of commit 18172dc:
+44.3 min beside the lanes; alone, `signoff sim signoff/sieslice.toml flow` on the same tree
+took 26.8 min and 124.6 CPU-minutes). The datasheet's Logic layout gives its four runs. `make layout-png` draws the
 routed block into `doc/layout_logic.png`.
 
 ## How the lane gets its codes
@@ -244,7 +246,9 @@ leaves the header's `.option seed` out, because ngspice keeps a deck's first
 `signoff` is a tool this project needs; it is on the project's machines. Only a last
 line of SIGNOFF PASS from `signoff run signoff/sieslice.toml` is signed off; SIGNOFF
 OPEN means every failure is on the list in `signoff/pending`. `signoff run
-signoff/sieslice.toml --release` judges the release bars, where nothing may be open. It has
-not been run yet: a whole run takes about an hour, and the one hour this session had left
-went to CI. With the rows in `signoff/pending` still open, a release run cannot end in
-SIGNOFF PASS.
+signoff/sieslice.toml --release` judges the release bars, where nothing may be open: a row
+on the pending list fails there. Its one run, on the clean clone of commit 18172dc after
+that clone's `.ci/run` (2026-12-22, 102.1 min), ended SIGNOFF FAIL (exit 1): spec 22 of 23
+items passed, with `edge_offset` failing at 2.03 ps at ff against 1 ps, as in CI, and
+faults 4 of 4 caught. The other rows in `signoff/pending` (the converter's duty, the
+summer's noise, the split rails, CI's hour) are the project's own and are not judged by it.

@@ -16,7 +16,7 @@ gate nothing. It is `doc/rows.md`, written by `benches/rows_table.py` from signo
 
 Copied from `doc/rows.md`:
 
-Run: the .ci/run on a clean clone of commit 5539442, 2026-12-21.
+Run: the .ci/run on a clean clone of commit 18172dc, 2026-12-22.
 
 | row | name | limit | tt | ss | ff | other conditions | status |
 |---|---|---|---|---|---|---|---|
@@ -35,9 +35,9 @@ Run: the .ci/run on a clean clone of commit 5539442, 2026-12-21.
 | training from reset to PRBS lock by the hardware sequencer, slowest case, model | `training_lock` | ≤ 10 us | 2.877 |  |  |  | met |
 | a failing offset calibration times out and its failure is reported in the status register, model | `cal_timeout_reported` | ≥ 1 flag | 1.0 |  |  |  | met |
 | failing RTL and training tests that are not on the list of known misses | `logic_failures` | ≤ 0 tests | 0.0 |  |  |  | met |
-| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns |  |  |  |  | not measured in this run |
-| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns |  |  |  |  | not measured in this run |
-| routing and design-rule violations of the logic's layout | `flow_violations` | ≤ 0 violations |  |  |  |  | not measured in this run |
+| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns | 0.0805 |  |  |  | met |
+| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns | 0.0181 |  |  |  | met |
+| routing and design-rule violations of the logic's layout | `flow_violations` | ≤ 0 violations | 0.0 |  |  |  | met |
 | PRBS7 at 20 Gb/s, trained codes, transistors | `prbs7_20g` | ≤ 0 errors |  |  |  | 0.0 (tt, gbps = 20) | met (stretch) |
 | return loss at the receiver pad up to 8 GHz, stretch bar | `return_loss_12` | ≥ 12 dB | 13.144 | 11.661 | 14.143 |  | **not met** (stretch) |
 | sampler offset before trim, worst over the mismatch set (reported) | `offset_untrimmed` | none mV | 28.15 | 27.95 | 27.65 |  | met (stretch) |
@@ -91,7 +91,7 @@ is every binding figure whose stretch row reruns it with every wire doubled, at 
 
 Copied from `doc/wires_table.md`:
 
-Run: the .ci/run on a clean clone of commit 5539442, 2026-12-21.
+Run: the .ci/run on a clean clone of commit 18172dc, 2026-12-22.
 
 | figure | binding / doubled row | corner | at 0.15 fF | at 0.3 fF | change | unit | doubled row's limit | doubled row |
 |---|---|---|---|---|---|---|---|---|
@@ -532,7 +532,8 @@ The fourth run's figures, from the bench's own reports:
 | wall time, CPU time | 26.8 min on a machine otherwise idle, 124.6 CPU-minutes (91 of them in detailed routing) | |
 
 These are `signoff sim signoff/sieslice.toml flow` on the working tree on commit c5603ac with
-the deserialiser's change, 2026-12-22; CI's run of the same bench is in the README.
+the deserialiser's change, 2026-12-22. The flow bench in the `.ci/run` on a clean clone of
+commit 18172dc gave the same figures to the last digit, in 44.3 min beside the lanes.
 
 ![routed logic](layout_logic.png)
 
@@ -557,4 +558,4 @@ is drawn on this kit. What the slice does not meet, or meets only in part, is li
 | split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
 | model match | the model's eye runs 16.4 / 13.7 / 19.2 % above the lane's at tt / ss / ff, against 20 % | met with little room |
 | logic | the lock test can miss a lock that falls on a whole code, the start and abort crossings and aborts mid-calibration have the faults listed in review items J1 to J4, and the loop stops after training (J5) | open, the next repairs |
-| CI time | the flow adds about 125 CPU-minutes to about 490 of ngspice, so a whole `.ci/run` takes longer than an hour on 8 cores | open (design failures) |
+| CI time | a whole `.ci/run` took 100.5 min on 8 cores (commit 18172dc): its ngspice runs used 459 CPU-minutes and the flow about 125, more than 8 cores give in an hour | open (design failures) |

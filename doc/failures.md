@@ -581,5 +581,9 @@ hold buffers, the router went 3843, 340, 104, 8, 4, 4 and 0 violations, and the 
 met setup at ss by +80.55 ps and hold at ff by +18.05 ps with no violation, in 26.8 minutes
 and 124.6 CPU-minutes on a machine otherwise idle (`signoff sim signoff/sieslice.toml flow`,
 working tree on commit c5603ac with the change, 2026-12-22). The flow bench is now in
-signoff's configuration. Its 125 CPU-minutes beside about 490 of ngspice keep a whole CI run
-over the hour on 8 cores: that stays open.
+signoff's configuration, and the `.ci/run` on a clean clone of commit 18172dc gave the same
+figures. That run took 100.5 min on 8 cores, over the hour CI should take. Its ngspice runs
+used 459 CPU-minutes (their own CPU times) and the flow about 125, more than 8 cores give in
+an hour. The flow started 31 min in and took 44.3 min beside the lanes; the last stretch lane
+(tt, every wire doubled) started 60 min in and ran alone for its last 15 minutes, and the
+planted slips took 8 min after it. This stays open (`signoff/pending`, `ci.hour`).
