@@ -21,8 +21,9 @@ module deser (
     // The stream held over each falling ck2 edge: wclk rises with a ck2
     // rising edge and takes the four ck2 cycles before it from here, with
     // half a ck2 period either side of its edge for the two clock trees'
-    // skew (no hold buffers). No reset: the word registers are in reset
-    // until ck2 has run.
+    // skew (no hold buffers). No reset: the word registers leave reset on
+    // the second word clock edge after the slice's reset (its synchroniser),
+    // and ck2 has fallen four times between those edges.
     logic [63:0] held;
 
     always_ff @(negedge ck2) held <= stream;
