@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad pi offset sampler-wires clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap rtl-lint rtl-synth rtl-test fw logic trace flow layout-png
+.PHONY: all netlists venv lane pad pi offset sampler-wires wires2x wires2x-table clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap rtl-lint rtl-synth rtl-test fw logic trace flow layout-png
 
 all: netlists
 
@@ -62,6 +62,28 @@ sampler-wires: netlists venv
 	        doubled[order[k]] - nominal[order[k]] }' \
 	    $(SAMPLER_WIRES)/$${bench}_1.txt $(SAMPLER_WIRES)/$${bench}_2.txt; \
 	done
+
+# The whole lane with every wire doubled, at ss and tt side by side, then the
+# doubled-wire table: these figures beside the nominal ones and the doubled
+# rows of a signoff run's values (WIRES2X_VALUES).  Name both runs:
+# make wires2x WIRES2X_RUN="..." WIRES2X_SWEEP_RUN="..."
+WIRES2X := build/wires2x
+WIRES2X_VALUES ?= build/signoff/sieslice/spec/values.csv
+wires2x: netlists venv
+	test -n "$(WIRES2X_RUN)" && test -n "$(WIRES2X_SWEEP_RUN)" || { echo "name WIRES2X_RUN and WIRES2X_SWEEP_RUN"; exit 1; }
+	mkdir -p $(WIRES2X)
+	tclsh benches/sieslice.tcl lane --corner ss cwire=3e-16 > $(WIRES2X)/lane_ss.txt 2> $(WIRES2X)/lane_ss.log & ss=$$!; \
+	tclsh benches/sieslice.tcl lane --corner tt cwire=3e-16 > $(WIRES2X)/lane_tt.txt 2> $(WIRES2X)/lane_tt.log & tt=$$!; \
+	wait $$ss; ss=$$?; wait $$tt; tt=$$?; [ $$ss = 0 ] && [ $$tt = 0 ]
+	$(PYTHON) benches/wire_table.py --values $(WIRES2X_VALUES) \
+	  --sweep ss=$(WIRES2X)/lane_ss.txt --sweep tt=$(WIRES2X)/lane_tt.txt \
+	  --sweep-run "$(WIRES2X_SWEEP_RUN)" --run "$(WIRES2X_RUN)" --out doc/wires_table.md
+
+# the doubled-wire table again from finished sweep outputs
+wires2x-table: venv
+	$(PYTHON) benches/wire_table.py --values $(WIRES2X_VALUES) \
+	  --sweep ss=$(WIRES2X)/lane_ss.txt --sweep tt=$(WIRES2X)/lane_tt.txt \
+	  --sweep-run "$(WIRES2X_SWEEP_RUN)" --run "$(WIRES2X_RUN)" --out doc/wires_table.md
 
 # one hand deck at one corner: make deck-tx_tb CORNER=ss [DECK_ARGS="key=value ..."]
 # The retimer's stimulus follows the corner: sampler decision and phase buffer delay.

@@ -585,8 +585,12 @@ proc rtl_train {tag trims char skew} {
 # the trained code, then as many after it, where the votes are one-sided;
 # its words and the checked run's go through the RTL (benches/lane_check.py
 # replay).  It runs beside the checked bits at the nominal wire load and
-# rate, where the specification's rows are.
+# rate, at the slow corner alone: the vote order is the logic's wiring of
+# the retimer's outputs, the same at every corner unless a retimer delay
+# slips a decision by a 2 GHz edge, and the retimer's and divider's delays
+# are longest at ss.
 set r2_codes 8
+set r2_corner ss
 # UI of each segment's ck2 edges: at least four, one whole word
 set r2_ui 36
 # A ck2 edge carries decisions from 10.5 to 3 UI (plus the divider's
@@ -595,7 +599,8 @@ set r2_lead_ui 14
 set r2_settle_ui 4
 
 proc r2_nominal {} {
-    expr {abs($::gbps - 16) < 1e-9 && abs($::env(SIGNOFF_CWIRE) - 1.5e-16) < 1e-20 && $::tx_rail eq "vdd"}
+    expr {abs($::gbps - 16) < 1e-9 && abs($::env(SIGNOFF_CWIRE) - 1.5e-16) < 1e-20 && $::tx_rail eq "vdd"
+          && $::env(SIGNOFF_CORNER) eq $::r2_corner}
 }
 
 # Segment times: the code step, each segment's ck2 window, the end
@@ -830,7 +835,7 @@ proc bench_lane {} {
             decisions of that code alone"
         puts [python $py replay $r2run {*}$replay {*}$segments --out [file join $::dir replay_r2]]
     } else {
-        puts "# R2 run skipped: it runs at the nominal rate and wire load, with both dies on one rail"
+        puts "# R2 run skipped: it runs at $::r2_corner alone, at the nominal rate and wire load, with both dies on one rail"
     }
     set cpu [run_cpu $run]
     puts "lane_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"

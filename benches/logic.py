@@ -5,6 +5,7 @@ import csv
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -107,6 +108,13 @@ def run_reset_test():
     from reset_check import run
     passed, text = run()
     return passed, text
+
+
+def cpu_seconds():
+    """This process's CPU time and that of every child it has waited for (builds, simulations)"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -227,6 +235,7 @@ def main():
     if failures:
         say(f"# failed: {' '.join(failures)}")
     say(f"bench_s = {time.time() - started:.0f}")
+    say(f"cpu_s = {cpu_seconds():.1f}")
     if crashed:
         say(f"# the simulation failed: {crashed}")
         return 1

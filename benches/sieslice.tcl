@@ -311,6 +311,32 @@ proc run_cpu {run} {
     return $total
 }
 
+# CPU seconds of this process and of every child it has waited for (user
+# and system), from a /proc/PID/stat line and the clock's ticks a second.
+# The name field may hold spaces and parentheses: the fields count from the
+# last ")".
+proc stat_cpu {line ticks} {
+    set close [string last ")" $line]
+    if {$close < 0} { fail "process stat: no name field in '$line'" }
+    set fields [string trim [string range $line [expr {$close + 1}] end]]
+    if {[llength $fields] < 15} { fail "process stat: [llength $fields] fields after the name, fewer than 15" }
+    if {![string is integer -strict $ticks] || $ticks <= 0} { fail "process stat: $ticks clock ticks a second" }
+    set total 0
+    # utime, stime, cutime, cstime: fields 14 to 17 of the line
+    foreach value [lrange $fields 11 14] {
+        if {![string is wideinteger -strict $value] || $value < 0} { fail "process stat: CPU field '$value'" }
+        incr total $value
+    }
+    return [expr {double($total) / $ticks}]
+}
+
+proc bench_cpu {} {
+    set f [open /proc/[pid]/stat]
+    set line [read $f]
+    close $f
+    return [stat_cpu $line [string trim [exec getconf CLK_TCK]]]
+}
+
 # 'name = value' lines of a text, as a dict
 proc figures {text} {
     set result {}
@@ -409,6 +435,8 @@ proc main {argv} {
         default { fail "no bench $bench" }
     }
     puts "runs_repeated_finer = [llength $::repeated]"
+    # every run, Python step and build this bench waited for
+    puts "cpu_s = [format %.1f [bench_cpu]]"
 }
 
 # the tests source this file for its procs alone

@@ -3,7 +3,9 @@
 Reads the figures that `signoff run` or `signoff sim` left in spec/values.csv
 and writes a markdown table of each binding figure whose stretch row reruns it
 with every wire load doubled: the binding row's value at its corner, the
-stretch row's value, and the change.
+stretch row's value, and the change.  The whole lane with every wire doubled
+is a recorded sweep (`make wires2x`): the lane bench's output at each corner
+gives the lane's figures at the doubled load beside the binding rows' values.
 """
 
 import argparse
@@ -90,6 +92,17 @@ def lookup(values, row, corner, params):
     return None
 
 
+# The whole lane's figures that the sweep reruns with every wire doubled:
+# binding row and corner
+SWEPT = [
+    ("prbs7_every_corner", "ss"),
+    ("prbs7_bits_checked", "ss"),
+    ("eye_height_slow", "ss"),
+    ("model_match", "ss"),
+    ("energy_typical", "tt"),
+]
+
+
 def corners_of(row, limits):
     return row.get("corners") or [entry["name"] for entry in limits["corner"]]
 
@@ -132,7 +145,51 @@ def change_text(nominal, doubled):
     return f"{b - a:+.4g}"
 
 
-def table(limits, values):
+def row_named(limits, name):
+    for row in limits["spec"]:
+        if row["name"] == name:
+            return row
+    raise ValueError(f"the limits have no row {name}")
+
+
+def lane_figures(path):
+    """The 'name = number' lines of a lane bench's output"""
+    found = {}
+    with open(path) as f:
+        for line in f:
+            words = line.split("=")
+            if line.startswith("#") or len(words) != 2:
+                continue
+            name, value = words[0].strip(), words[1].strip()
+            if name.isidentifier() and number(value) is not None:
+                found[name] = value
+    return found
+
+
+def swept_value(sweep, row, corner):
+    """A binding row's figure in the sweep's lane output at its corner"""
+    bench, _, figure = row["figure"].partition(".")
+    if bench != "lane":
+        raise ValueError(f"{row['name']}: the sweep runs the lane, not {bench}")
+    return sweep.get(corner, {}).get(figure)
+
+
+def line_of(figure, rows, corner, nominal, doubled, unit, limit, verdict, run):
+    return "| " + " | ".join([
+        f"`{figure}`",
+        rows,
+        corner,
+        nominal if nominal is not None else "not in values.csv",
+        doubled if doubled is not None else "not in values.csv",
+        change_text(nominal, doubled),
+        unit,
+        limit,
+        {True: "met", False: "**not met**", None: "–"}[verdict],
+        run,
+    ]) + " |"
+
+
+def table(limits, values, sweep=None, run="", sweep_run=""):
     """The table's lines, its two wire loads, and the rows whose figures values.csv lacks"""
     corner_wire = {entry["name"]: entry["params"]["cwire"] for entry in limits["corner"]}
     lines = []
@@ -149,31 +206,40 @@ def table(limits, values):
             for name, value in ((row["name"], nominal), (wire_row["name"], doubled)):
                 if value is None:
                     missing.append(f"{name} at {corner}")
-            verdict = meets(wire_row, doubled)
-            lines.append("| " + " | ".join([
-                f"`{row['figure']}`",
-                f"{row['name']} / {wire_row['name']}",
-                corner,
-                nominal if nominal is not None else "not in values.csv",
-                doubled if doubled is not None else "not in values.csv",
-                change_text(nominal, doubled),
-                wire_row.get("unit", ""),
-                limit_text(wire_row),
-                {True: "met", False: "**not met**", None: "–"}[verdict],
-            ]) + " |")
+            lines.append(line_of(row["figure"], f"{row['name']} / {wire_row['name']}", corner, nominal,
+                                 doubled, wire_row.get("unit", ""), limit_text(wire_row),
+                                 meets(wire_row, doubled), run))
+    if sweep is not None:
+        for name, corner in SWEPT:
+            row = row_named(limits, name)
+            doubled_wire = 2 * corner_wire[corner]
+            loads[0].add(femtofarads(corner_wire[corner]))
+            loads[1].add(femtofarads(doubled_wire))
+            nominal = lookup(values, row, corner, {})
+            doubled = swept_value(sweep, row, corner)
+            if nominal is None:
+                missing.append(f"{name} at {corner}")
+            if doubled is None:
+                missing.append(f"{name} at {corner} in the sweep")
+            lines.append(line_of(row["figure"], f"{name} / the sweep", corner, nominal, doubled,
+                                 row.get("unit", ""), limit_text(row) + " (the binding bar, reported)",
+                                 meets(row, doubled), sweep_run))
     return lines, [", ".join(sorted(load)) for load in loads], missing
 
 
-def render(lines, loads, command, values_path, run):
+def render(lines, loads, command, values_path, run, sweep_run=None):
     header = (f"| figure | binding / doubled row | corner | at {loads[0]} | at {loads[1]} | change | unit "
-              "| doubled row's limit | doubled row |")
+              "| limit at the doubled load | verdict | doubled figure's run |")
+    runs = [f"Run at the nominal load and of the doubled rows: {run.rstrip('.')}."]
+    if sweep_run:
+        runs.append(f"Run of the whole lane with every wire doubled (the sweep): {sweep_run.rstrip('.')}.")
     text = [
         f"Generated by `{command}` from `{values_path}`; rerun it rather than edit this file.",
         "",
-        f"Run: {run.rstrip('.')}.",
+        *runs,
         "",
         header,
-        "|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|",
         *lines,
     ]
     return "\n".join(text) + "\n"
@@ -191,21 +257,41 @@ def table_arguments(description):
 
 
 def main(argv=None):
-    args = table_arguments(__doc__.splitlines()[0]).parse_args(argv)
+    parser = table_arguments(__doc__.splitlines()[0])
+    parser.add_argument("--sweep", action="append", default=[], metavar="CORNER=PATH",
+                        help="the lane bench's output at a corner with every wire doubled (`make wires2x`)")
+    parser.add_argument("--sweep-run", default="", help="the sweep's run: command, commit or working tree, date")
+    args = parser.parse_args(argv)
+    if bool(args.sweep) != bool(args.sweep_run):
+        parser.error("--sweep and --sweep-run go together")
 
     with open(args.limits, "rb") as f:
         limits = tomllib.load(f)
     values = read_values(args.values)
     log(f"{sum(len(entries) for entries in values.values())} values from {args.values}")
+    sweep = None
+    if args.sweep:
+        sweep = {}
+        for item in args.sweep:
+            corner, _, path = item.partition("=")
+            if not corner or not path:
+                parser.error(f"--sweep {item}: not CORNER=PATH")
+            sweep[corner] = lane_figures(path)
+            log(f"{len(sweep[corner])} lane figures at {corner} from {path}")
 
-    lines, loads, missing = table(limits, values)
+    lines, loads, missing = table(limits, values, sweep, args.run, args.sweep_run)
     values_path = shown(args.values)
     command = f"python benches/wire_table.py --values {values_path}"
     if os.path.abspath(args.limits) != LIMITS:
         command += f" --limits {shown(args.limits)}"
+    for item in args.sweep:
+        corner, _, path = item.partition("=")
+        command += f" --sweep {corner}={shown(path)}"
+    if args.sweep:
+        command += f" --sweep-run \"{args.sweep_run}\""
     command += f" --out {shown(args.out)} --run \"{args.run}\""
     with open(args.out, "w") as f:
-        f.write(render(lines, loads, command, values_path, args.run))
+        f.write(render(lines, loads, command, values_path, args.run, args.sweep_run))
     log(f"{len(lines)} figures into {args.out}")
     if missing:
         log(f"not in {args.values}: {', '.join(missing)}")

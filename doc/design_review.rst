@@ -4,8 +4,12 @@ Design review
 Every finding of the design reviews is kept here with its failing case, its severity, the
 fix, and the test or run that shows it fixed with its result. F1 to F14 come from the
 review of the plan before any circuit, R1 to R5 from a second reading of the plan, G1 to G9
-from the review of the first lane, and H1 to H5 from the review of the revised plan. A
-finding whose part is not built yet says so and names the part that will show it.
+from the review of the first lane, H1 to H5 from the review of the revised plan, J1 to J11
+from the review of the trained lane, K1 to K5 from the review of the second-lane plan, L1
+to L5 from the review of the landed specification, and M1 and M2 from the review of the
+logic, the C code and the flow. A finding whose part is not built yet says so and names the
+part that will show it. The second lane is built only once the specification's rows stand,
+so no test of K1 to K5 exists yet.
 
 Severity: *critical* stops a binding row from being met or measured; *major* leaves a row
 met on figures that could be wrong or a budget without its term; *minor* costs margin or
@@ -331,3 +335,233 @@ time only.
      - The step response is within 1 mV after 2.48 / 2.12 / 2.97 ns at tt / ss / ff
        (``blocks``); the lane's first checked bit is at 6.1 ns of one continuous run, so
        no separate comparison run was needed (lane runs of commit 66f9207).
+   * - J1
+     - The lock test restarts its mean when the code leaves ±1 of it, the edge of a ±1
+       dither: with 1 code σ of vote jitter, 3 of 120 trainings never locked in 1000 word
+       clocks.
+     - major
+     - Lock counts windows within ±2 codes of the running mean, and a leave no longer
+       restarts the mean at a dither end.
+     - Not built yet: a cocotb case in the logic's unit tests with 200 seeded lock points
+       on and between codes, with vote jitter, each locked inside its time-out and the
+       slowest lock time printed. The fault is the known miss
+       ``unit_cdr_loop.dithers_one_code`` of the logic's unit tests, whose listed reason is
+       a lock flag clear at the end while the code stays within 3 codes. The ``logic``
+       bench's trainings lock (2.877 / 2.797 / 2.877 µs at tt / ss / ff, ``logic`` in the
+       ``.ci/run`` on a clean clone of commit 5539442), too few to show 3 in 120.
+   * - J2
+     - Each end of the start toggle is reset by a different reset, so a slice or APB reset
+       alone reads as a start: an idle lane trains itself, a live one retrains on defaults
+       with its pass switches open.
+     - major
+     - Both ends of every pulse crossing are reset from both resets, each synchronised into
+       its own clock.
+     - Not built yet: cocotb cases with a slice reset alone and an APB reset alone after a
+       start, with no further start counted. ``unit_regs_cdc.pulses_arrive_once`` checks
+       one pulse a write only with both resets released together.
+   * - J3
+     - The C code sees a start only as busy or a new state in a status read; a calibration
+       nulled in one round is busy for 124 ns, under two reads at a 25 MHz APB, and is
+       reported as a time-out.
+     - major
+     - A run counter in the status register steps on each accepted start, and the C code
+       compares it.
+     - Not built yet: a cocotb case at a 25 MHz APB clock in which a calibration that
+       nulls in one round is reported as passed. The ``logic`` bench runs its APB at
+       100 MHz, which hides the fault.
+   * - J4
+     - An abort or a short time-out in a calibration's first 37 word clocks leaves each
+       trim at the search's partial code, up to 90 mV off, though the slice is documented
+       to keep its codes.
+     - major
+     - The search runs in a trial register, so an abort or a time-out leaves the previous
+       trims.
+     - Not built yet: a cocotb case that aborts a calibration of a trained lane at each of
+       word clocks 1 to 40 and finds the trims unchanged.
+       ``unit_train_seq.abort_and_cal_only`` aborts a training but checks its status code
+       only, not the trims.
+   * - J5
+     - After training the loop stops and the code never follows drift. The model's lock
+       code moves 4 codes (7.8 ps) from ss to ff and up to 3 (5.9 ps) over temperature and
+       supply at tt, against 11.25 ps of right margin at ss and the 9.4 ps row.
+     - major
+     - Mission mode: the loop keeps running after training around the trained centre, with
+       the tap search's offset from its lock point as a fixed term, the taps and trims held,
+       and a lost-lock status and counter.
+     - Not built yet: ``blocks`` at tt at 0 and 100 °C and at ±5 % supply, printing the
+       lock code's drift, and a ``logic`` bench case that ramps at least 20 ps of drift over
+       50 µs after lock, with zero errors and the code following it. The model's lock code
+       is 28 / 29 / 25 at tt / ss / ff in the lane benches (the ``.ci/run`` on a clean clone
+       of commit 5539442); ``make crossed`` gives 32 at ss and 0 °C and 23 at ff, 100 °C
+       and 0.665 V (``blocks``, commits bc7f74d and 1592b45).
+   * - J6
+     - In the lane's own clock drive (clkbuf's 4 + 5 fins into about 149, 25–30 ps phase
+       edges) clock to settled latch is 57.3 ps at ss, over the DFE loop's 50 ps; the bench
+       deck's 12 ps edges give 51.9 ps.
+     - major
+     - clkbuf's output stage sized for its real load (about 2 to 3 times), the eight phases
+       still equally loaded; the sampler's bench driven through clkbuf in its lane load.
+     - Not built yet: ``make deck-sampler_tb`` at ss with the sampler clocked through
+       clkbuf in its lane load (clock to settled latch ≤ 50 ps), and the lane printing its
+       phase edges. Today the deck gives 51.9 ps at ss from its bench buffer (commit
+       74697cf), ``make clock`` gives 25.2 / 20.8 ps rise / fall at ss in the lane load at
+       code 0 (both in the datasheet), and the lane prints the timing of its phase edges as
+       spacings and edge offsets (own row ``edge_offset``), not their rise times.
+   * - J7
+     - Tap code 15 moves the threshold by about 34–35 mV, which cancels 26.8 % of the main
+       cursor at tt and 25.2 % at ff; the specification asks for 0 to 30 %.
+     - major
+     - Tap capacitors about 1.2 times larger (41.6 mV at code 15 needed at ff), the
+       summer's gain at ss checked again.
+     - Not built yet: ``blocks`` printing the tap's reach in % of the main cursor at every
+       corner (≥ 30 %). ``make deck-sampler_dfe`` gives 34.8 / 37.0 mV at code 15 at tt /
+       ss (commit 260e1ae, in the datasheet), whose known limits list the reach as open.
+   * - J8
+     - At tap 15 the tap pair's offset moves with the trim: 12–16 mV low at trim 16,
+       18.5 mV high at trim 48, under 1.2 mV at 32. The ``offset`` bench's samplers land on
+       trims 19–44 and miss it; the lane's D1 runs at 13–17.
+     - major
+     - The centring step (vcentre) after the tap search centres each data sampler on its
+       own errors, and the lane runs on the RTL's centred trims; the ``offset`` bench
+       reports the residual with the tap on across the trim range, its ends included.
+     - Not built yet: ``offset`` at trims 8, 16, 48 and 56 with tap 15. Over its calibrated
+       trims (20–43 / 21–41 / 19–44) its worst threshold at tap 15 is 7.75 / 8.75 / 4.0 mV
+       at tt / ss / ff (the ``.ci/run`` on a clean clone of commit 18c84a6). The lane on the
+       RTL's codes prints each data sampler's centring shift from calibration: +13, +17,
+       +10, −10 codes at tt, +9, +11, +8, −7 at ss and +14, +18, +13, −11 at ff, error-free
+       (the ``.ci/run`` on a clean clone of commit 5539442).
+   * - J9
+     - The model's headline input eye is read at the phase of least timing margin, not
+       least height (19–20 % lower, near 0.55 UI), and its ``pda_eye_mv``, printed as the
+       worst case, reads about five times the transistor eye (684.5 against 133.8 mV at
+       tt).
+     - minor
+     - Each eye reported at its own worst aggressor phase and the timing at its own; the
+       code-0 output eye dropped or renamed.
+     - Not built yet: a model test with an aggressor whose worst height and worst timing
+       fall at different phases. No row reads either figure: ``model_match`` uses the eye
+       at the lane's codes and trims.
+   * - J10
+     - The timing eye is flat over the upper tap codes (0.14 ps from 8 to 15 at tt), so the
+       model's widest-eye rule takes the top code and gives up 11–16 % of eye height.
+     - minor
+     - Of the taps within 0.5 ps of the widest timing eye, the model takes the tallest.
+     - Not built yet: a model test with a flat width and a clear height optimum. The lane
+       already prints both taps: the RTL's 9 / 8 / 11 against the model's 15 / 14 / 15 at
+       tt / ss / ff (the ``.ci/run`` on a clean clone of commit 5539442).
+   * - J11
+     - The specification fixes the reference at 0.525 V; the benches scale it with the
+       receive die's supply (0.499 / 0.551 V at ss / ff). Held at 0.525 V it sits 26 mV off
+       the line's mid-level at ss, unseen by calibration.
+     - major
+     - A crossed case: the lane on the RTL's codes at ss and ff with the reference held at
+       0.525 V, the centring step absorbing the shift.
+     - Not built yet: that case as a make target, with its errors, eye and each centred
+       trim recorded. At tt every bench's reference is already 0.525 V. The nearest runs
+       move the line's mid-level off the reference by splitting the rails instead: the
+       ``logic`` bench's split-rail cases (H2) and the lane at ss (G5), both error-free.
+   * - K1
+     - A 4-bit deskew trim (at most 1.6 ps a step, 24 ps span) reaches about ±7 ps at ff
+       against a ±10 ps budget, and a bit slip removes whole UIs only: a 20 ps skew leaves
+       lane 1 8 ps off centre, with 3.25 ps of margin at ss.
+     - critical
+     - A 5-bit trim in each lane's phase bank: at least ±10 ps at ff, at most 1.1 ps a step
+       at ss, monotonic at every corner. Word alignment takes whole UIs only, and a
+       fractional skew beyond the trim marks the lane failed.
+     - Not built yet: the deskew trim's own bench (delay against code at every corner and
+       over mismatch seeds), and ``logic`` bench cases with a skew of whole UIs plus an
+       in-range fraction, and with a fraction beyond the trim ending at ×1. The scaling
+       the review used is the datasheet's clkbuf delay in the retimer, 16.1 / 21.8 /
+       12.8 ps at tt / ss / ff (``make deck-retime_tb``).
+   * - K2
+     - One shared code centres one lane: with lock-to-centre offsets of 2.5 ps of opposite
+       sign, lane 1 keeps 8.75 ps of right margin at ss, under the 9.4 ps row. A trim held
+       from tt grows 1.35 times at ss and leaves 6.95 ps.
+     - critical
+     - Each lane's horizontal centre through its own deskew trim; in mission mode each trim
+       follows its own edge votes slowly, its mean frozen as in F7; the trim's step and
+       dither in the model's budget.
+     - Not built yet: the J5 drift ramp in the ``logic`` bench on both lanes and after a
+       switch-over, and the two-lane model's margins for each lane. The one-lane ramp of J5
+       is not built either.
+   * - K3
+     - Retraining a failed lane moves the shared code by up to 16 codes, beyond the working
+       lane's 11–17 ps of margin; live margining moves both lanes and has nothing to
+       measure against, since each bit belongs to one data sampler.
+     - major
+     - Retraining and margining take the link out of mission mode with both lanes on PRBS7;
+       one sweep margins both lanes; margining on live data waits for an error sampler a
+       lane, a later step.
+     - Not built yet: a repair-and-retrain case and a margin scan against the model in the
+       ``logic`` bench.
+   * - K4
+     - Tap searches one lane after the other take 10.4 µs before word alignment, over the
+       10 µs row; eight time-outs of 1000 word clocks bound a passing training at 16 µs,
+       and ×1 after a switch-over takes 11.4 µs.
+     - critical
+     - Both lanes' tap searches in the same sweeps of the shared code, each lane scoring
+       its own taps from its own errors; the step time-outs split again to at most 5000
+       word clocks in sum, for ×2 and for ×1 after a switch-over.
+     - Not built yet: the ``logic`` bench's worst training time stated from the time-outs,
+       and its slowest ×2 and ×1 cases measured. One lane today: five time-outs of 1000
+       word clocks fit the 10 µs, and reset to lock takes 2.877 / 2.797 / 2.877 µs at tt /
+       ss / ff, 1.656 µs of it the tap search at tt (``logic`` in the ``.ci/run`` on a
+       clean clone of commit 5539442).
+   * - K5
+     - A two-lane bench alone costs about 40 CPU-minutes in one run (a bench may take 25)
+       and brings CI to about 62 min; sweeping the other lane over ±0.2 UI only reads eye
+       and margins at a benign phase, the worst being near 0.75 and 0.55 UI.
+     - major
+     - The one-lane bench keeps the specification's rows with its aggressor over a whole
+       UI; the two-lane bench runs as two parallel segments with the H5 warm-up, at ss in
+       CI and at tt and ff as make targets with recorded results; CI is measured again
+       before it lands.
+     - Not built yet: the two-lane bench's time and the CI time in the closing note. The
+       one-lane bench already sweeps its aggressor over one UI and runs the worst phase (R1,
+       G3). CI has no room for it today: the ``.ci/run`` on a clean clone of commit 18172dc
+       took 100.5 min, over the hour (open in ``signoff/pending``).
+   * - L2
+     - The tail capacitor (20.7 fF at ss), four to five times the output node, drags both
+       outputs to 0.15–0.19 V at ss: the input pair goes into triode, and for a one op − on
+       falls from +337 mV at 10–13 mV/ps through the regeneration window while a zero holds
+       −473 mV.
+     - major
+     - Tail and output capacitances sized so that both outputs stay above a stated level
+       at the decision instant and op − on holds within 10 % over ±5 ps around it.
+     - Not built yet: the summer's hold check and output level at every corner, in the
+       block bench and in the lane. The tt eye plot already shows the ones falling fast at
+       the regeneration instant (``lane`` in the ``.ci/run`` on a clean clone of commit
+       9a1410c), as the design failures record (model's summer-output eye).
+   * - L3
+     - The NMOS-only latch leaves its high output undriven during reset, and the next
+       sampler's precharge couples q up to 0.883 V at ss on a 0.665 V supply (the CI's
+       ``summer_gain`` deck; 0.95 / 0.99 V at tt / ff, 0.92–0.94 V in the ss lane).
+     - major
+     - The specification's NMOS-only latch kept; q and qb within 50 mV of the rails at
+       every corner, by how q drives the next tap or by a clamp, with the DFE loop still
+       within 50 ps at ss.
+     - Not built yet: the latch's rail check at every corner, in the block bench and in the
+       lane. No bench checks the latch's levels against the rails yet.
+   * - L4
+     - The lane's sampling phases rise in 28.6–31.4 ps at ss (J6's drive), the
+       complementary phase falls 1.75–4.1 ps after ck rises, and isolation and tail are
+       timed from two phases: the pair regenerates 4.8–6.1 ps later than characterised.
+     - major
+     - clkbuf sized for its load (J6), the overlap held to 1 ps, isolation and tail timed
+       from one phase, the sampler's bench driven through clkbuf.
+     - Not built yet: each phase's edges, their overlap and clock to latch printed at every
+       corner. Today ``make clock`` gives 25.2 / 20.8 ps rise / fall at ss in the lane load
+       (code 0), ``make deck-sampler_tb`` a regeneration instant 18.5 ps after its bench
+       buffer's clock at ss (commit 74697cf), both in the datasheet, and the lane prints its
+       phase spacings and edge offsets (own row ``edge_offset``).
+   * - L5
+     - Every characterisation figure and the eye row are read at ckd's mid-swing, 5–6 ps
+       after the pair stops listening: at ss the eye is 298.9 mV there against 456 mV at
+       the pair's inputs, and the ones clear the threshold by 58 mV, the zeros by 241 mV.
+     - major
+     - The summer read and the model built at the instant the pair stops listening; each
+       side's vertical margin and the sp − sn eye printed there.
+     - Not built yet: the lane and ``blocks`` printing that instant, both sides' margins and
+       the sp − sn eye. The lane already prints the sp − sn eye beside the summer's:
+       526.0 / 461.7 / 537.2 mV against 333.4 / 298.9 / 299.9 mV at tt / ss / ff (the
+       ``.ci/run`` on a clean clone of commit 5539442).

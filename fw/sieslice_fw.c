@@ -22,10 +22,20 @@
 /* word clock counts to let a setting cross into the word clock domain */
 #define SETTLE_COUNTS 4u
 
+/* The waits are bounded in wclk_alive counts, not in reads, so that they last
+ * as long as the sequencer may at any APB clock. A count is one status
+ * snapshot, which crosses a two-flop synchroniser each way: it takes at least
+ * one word clock, so a bound in counts is never shorter than in word clocks. */
+
+/* counts for a start or step_go pulse to reach the sequencer and the status to show it */
+#define PULSE_COUNTS 16u
+/* counts a step may show busy past its time-out: the snapshot's lag */
+#define SLACK_COUNTS 16u
+
 /* status reads with the word clock counter beside each */
 struct poller {
     const struct sieslice_bus *bus;
-    uint32_t poll_limit;
+    uint32_t poll_limit;   /* 0: none but the counts */
     uint32_t stall_limit;
     uint32_t alive;
     uint32_t stalls;
@@ -52,11 +62,18 @@ static int bus_valid(const struct sieslice_bus *bus)
 static void poller_start(struct poller *p, const struct sieslice_bus *bus)
 {
     p->bus = bus;
-    p->poll_limit = bus->poll_limit ? bus->poll_limit : SIESLICE_POLL_LIMIT;
+    p->poll_limit = bus->poll_limit;
     p->stall_limit = bus->stall_limit ? bus->stall_limit : SIESLICE_STALL_LIMIT;
-    p->alive = FIELD(read32(bus, ADDRESS(wclk_alive)), WCLK_ALIVE, COUNT);
+    p->alive = 0;
     p->stalls = 0;
     p->polls = 0;
+}
+
+/* each wait counts from its own first look at the word clock counter */
+static void poller_mark(struct poller *p)
+{
+    p->alive = FIELD(read32(p->bus, ADDRESS(wclk_alive)), WCLK_ALIVE, COUNT);
+    p->stalls = 0;
 }
 
 /* one look at the word clock counter: an error once it has stood still too long */
@@ -65,8 +82,7 @@ static int word_clock_moves(struct poller *p, uint32_t *advanced)
     uint32_t alive = FIELD(read32(p->bus, ADDRESS(wclk_alive)), WCLK_ALIVE, COUNT);
     uint32_t step = (alive - p->alive) & SIESLICE_REGS__WCLK_ALIVE__COUNT_bm;
 
-    if (advanced != NULL)
-        *advanced = step;
+    *advanced = step;
     if (step == 0) {
         p->stalls++;
         if (p->stalls >= p->stall_limit)
@@ -78,21 +94,40 @@ static int word_clock_moves(struct poller *p, uint32_t *advanced)
     return SIESLICE_OK;
 }
 
-/* poll the status until reached() holds, within the poll limit */
-static int wait_status(struct poller *p, condition_fn reached, uint32_t before, uint32_t *status)
+/* reads a wait of counts may take: the integrator's limit, else those in which
+ * the counter must pass counts or stand still for stall_limit reads */
+static uint32_t read_limit(const struct poller *p, uint32_t counts)
 {
+    uint64_t reads = ((uint64_t)counts + 2u) * p->stall_limit;
+
+    if (p->poll_limit != 0)
+        return p->poll_limit;
+    return reads > UINT32_MAX ? UINT32_MAX : (uint32_t)reads;
+}
+
+/* poll the status until reached() holds, for at most counts word clock counts */
+static int wait_status(struct poller *p, condition_fn reached, uint32_t before, uint32_t counts,
+                       uint32_t *status)
+{
+    uint32_t reads = read_limit(p, counts);
+    uint32_t total = 0;
     uint32_t n;
 
-    for (n = 0; n < p->poll_limit; n++) {
+    poller_mark(p);
+    for (n = 0; n < reads; n++) {
+        uint32_t advanced;
         int error;
 
         *status = read32(p->bus, ADDRESS(status));
         p->polls++;
         if (reached(*status, before))
             return SIESLICE_OK;
-        error = word_clock_moves(p, NULL);
+        if (total > counts)
+            break;
+        error = word_clock_moves(p, &advanced);
         if (error != SIESLICE_OK)
             return error;
+        total += advanced;
     }
     return SIESLICE_POLL_LIMIT_REACHED;
 }
@@ -100,10 +135,12 @@ static int wait_status(struct poller *p, condition_fn reached, uint32_t before, 
 /* wait until the word clock counter has advanced by counts */
 static int wait_counts(struct poller *p, uint32_t counts)
 {
+    uint32_t reads = read_limit(p, counts);
     uint32_t total = 0;
     uint32_t n;
 
-    for (n = 0; n < p->poll_limit; n++) {
+    poller_mark(p);
+    for (n = 0; n < reads; n++) {
         uint32_t advanced;
         int error = word_clock_moves(p, &advanced);
 
@@ -115,6 +152,29 @@ static int wait_counts(struct poller *p, uint32_t counts)
             return SIESLICE_OK;
     }
     return SIESLICE_POLL_LIMIT_REACHED;
+}
+
+/* counts the sequencer may run: each step's time-out and its last word clock,
+ * summed over the first steps, or the longest of them */
+static uint32_t steps_counts(const struct sieslice_bus *bus, uint32_t steps, int summed)
+{
+    uint32_t counts = 0;
+    uint32_t n;
+
+    for (n = 0; n < steps; n++) {
+        uint32_t words = FIELD(read32(bus, STEP_ADDRESS(n, timeout)), STEP__TIMEOUT, WORDS) + 1u;
+
+        if (summed)
+            counts += words;
+        else if (words > counts)
+            counts = words;
+    }
+    return counts + SLACK_COUNTS;
+}
+
+static int busy(uint32_t status)
+{
+    return FIELD(status, STATUS, BUSY) != 0;
 }
 
 static uint32_t state_of(uint32_t status)
@@ -163,6 +223,9 @@ int sieslice_set_timeouts(const struct sieslice_bus *bus, const uint32_t words[S
         if (words[n] > SIESLICE_REGS__STEP__TIMEOUT__WORDS_bm)
             return SIESLICE_BAD_ARGUMENT;
     }
+    /* a running training's waits are bounded by the time-outs it started with */
+    if (busy(read32(bus, ADDRESS(status))))
+        return SIESLICE_BUSY;
     for (n = 0; n < SIESLICE_STEPS; n++) {
         if (words[n] != 0)
             write32(bus, STEP_ADDRESS(n, timeout), words[n]);
@@ -235,14 +298,20 @@ static int begin(struct poller *p, uint32_t levels, struct sieslice_result *resu
     if (error != SIESLICE_OK)
         return error;
 
+    /* A busy sequencer ignores a start, and its busy flag would pass for
+     * this start's; new levels would also change the run under way. */
+    status = read32(p->bus, ADDRESS(status));
+    if (busy(status))
+        return SIESLICE_BUSY;
+    before = state_of(status);
+
     /* levels first, so that they are settled when the start pulse arrives */
     write32(p->bus, ADDRESS(ctrl), levels);
     error = wait_counts(p, SETTLE_COUNTS);
     if (error != SIESLICE_OK)
         return error;
-    before = state_of(read32(p->bus, ADDRESS(status)));
     write32(p->bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__START_bm);
-    return wait_status(p, started, before, &status);
+    return wait_status(p, started, before, PULSE_COUNTS, &status);
 }
 
 /* results, and the call's outcome from them */
@@ -282,12 +351,17 @@ int sieslice_wait_step(const struct sieslice_bus *bus, struct sieslice_result *r
 {
     struct poller p;
     uint32_t status;
+    uint32_t levels;
+    uint32_t counts;
     int error;
 
     if (!bus_valid(bus) || result == NULL)
         return SIESLICE_BAD_ARGUMENT;
     poller_start(&p, bus);
-    error = wait_status(&p, stopped_or_waiting, 0, &status);
+    levels = read32(bus, ADDRESS(ctrl));
+    counts = steps_counts(bus, (levels & SIESLICE_REGS__CTRL__CAL_ONLY_bm) ? 1u : SIESLICE_STEPS,
+                          !(levels & SIESLICE_REGS__CTRL__STEP_MODE_bm));
+    error = wait_status(&p, stopped_or_waiting, 0, counts, &status);
     if (error == SIESLICE_OK && FIELD(status, STATUS, WAITING))
         result->steps_seen++;
     return finish(&p, error, 1, result);
@@ -309,7 +383,7 @@ int sieslice_step_go(const struct sieslice_bus *bus, struct sieslice_result *res
     levels = read32(bus, ADDRESS(ctrl)) & (SIESLICE_REGS__CTRL__STEP_MODE_bm | SIESLICE_REGS__CTRL__FORCE_bm
                                            | SIESLICE_REGS__CTRL__CAL_ONLY_bm);
     write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__STEP_GO_bm);
-    error = wait_status(&p, going_on, state_of(status), &status);
+    error = wait_status(&p, going_on, state_of(status), PULSE_COUNTS, &status);
     return finish(&p, error, 1, result);
 }
 
@@ -317,6 +391,8 @@ int sieslice_step_go(const struct sieslice_bus *bus, struct sieslice_result *res
 static int run(const struct sieslice_bus *bus, uint32_t levels, struct sieslice_result *result)
 {
     struct poller p;
+    uint32_t steps = (levels & SIESLICE_REGS__CTRL__CAL_ONLY_bm) ? 1u : SIESLICE_STEPS;
+    uint32_t counts;
     uint32_t status = 0;
     uint32_t n;
     int error;
@@ -328,17 +404,18 @@ static int run(const struct sieslice_bus *bus, uint32_t levels, struct sieslice_
         return error;
     }
 
-    /* whole sequence, or step by step */
+    /* whole sequence, or step by step, each wait as long as its time-outs */
     if (error == SIESLICE_OK && !(levels & SIESLICE_REGS__CTRL__STEP_MODE_bm)) {
-        error = wait_status(&p, finished, 0, &status);
+        error = wait_status(&p, finished, 0, steps_counts(bus, steps, 1), &status);
     } else if (error == SIESLICE_OK) {
+        counts = steps_counts(bus, steps, 0);
         for (n = 0; n <= SIESLICE_STEPS; n++) {
-            error = wait_status(&p, stopped_or_waiting, 0, &status);
+            error = wait_status(&p, stopped_or_waiting, 0, counts, &status);
             if (error != SIESLICE_OK || finished(status, 0))
                 break;
             result->steps_seen++;
             write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__STEP_GO_bm);
-            error = wait_status(&p, going_on, state_of(status), &status);
+            error = wait_status(&p, going_on, state_of(status), PULSE_COUNTS, &status);
             if (error != SIESLICE_OK)
                 break;
         }

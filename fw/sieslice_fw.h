@@ -15,18 +15,18 @@ extern "C" {
 #define SIESLICE_DATA_SAMPLERS 4u
 #define SIESLICE_IDENT         0x51E50100u
 
-/* defaults for the bounds of struct sieslice_bus (0 selects them) */
-#define SIESLICE_POLL_LIMIT    20000u
+/* default for stall_limit of struct sieslice_bus (0 selects it) */
 #define SIESLICE_STALL_LIMIT   8u
 
 /* results of the calls, apart from the sequencer's own status code */
 enum sieslice_error {
     SIESLICE_OK = 0,
     SIESLICE_STEP_FAILED = 1,        /* the sequencer stopped a step: see state and code */
-    SIESLICE_POLL_LIMIT_REACHED = 2, /* no answer within poll_limit status reads */
+    SIESLICE_POLL_LIMIT_REACHED = 2, /* no answer within the wait's bound: the time-outs, or poll_limit reads */
     SIESLICE_WORD_CLOCK_STOPPED = 3, /* wclk_alive stood still for stall_limit reads */
     SIESLICE_BAD_IDENT = 4,          /* the identity register does not read SIESLICE_IDENT */
-    SIESLICE_BAD_ARGUMENT = 5
+    SIESLICE_BAD_ARGUMENT = 5,
+    SIESLICE_BUSY = 6                /* a training runs or waits for step_go: nothing written */
 };
 
 typedef uint32_t (*sieslice_read32_fn)(void *context, uint32_t address);
@@ -37,7 +37,7 @@ struct sieslice_bus {
     sieslice_read32_fn read32;
     sieslice_write32_fn write32;
     void *context;
-    uint32_t poll_limit;   /* status reads one wait may take */
+    uint32_t poll_limit;   /* status reads one wait may take; 0: no limit but the time-outs */
     uint32_t stall_limit;  /* reads in a row with the word clock counter standing still */
 };
 
@@ -67,7 +67,8 @@ struct sieslice_result {
 /* the identity register */
 int sieslice_check(const struct sieslice_bus *bus);
 
-/* time-outs of the five steps in word clocks; a zero keeps the register as it is */
+/* time-outs of the five steps in word clocks; a zero keeps the register as it is.
+ * Each wait for the sequencer lasts as long as they allow (Slice logic, Training code). */
 int sieslice_set_timeouts(const struct sieslice_bus *bus, const uint32_t words[SIESLICE_STEPS]);
 
 /* a whole training from reset state, one step at a time when step_mode is set */

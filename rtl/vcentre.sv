@@ -77,6 +77,23 @@ module vcentre (
         end
     end
 
+    // Where an edge lies past an end of the range, both edges are clipped
+    // to the shorter reach from the calibrated code, min(c, 63 - c), so an
+    // edge beyond reach never moves the threshold: a beyond edge reads the
+    // reach, and the found edge's clip is a clamp of the difference at zero.
+    logic [3:0][6:0] reach;
+    logic [3:0][7:0] spread;
+    logic [3:0][7:0] clipped;
+
+    always_comb begin
+        for (int s = 0; s < 4; s++) begin
+            reach[s]   = {1'b0, origin[s] ^ {6{origin[s][5]}}};
+            spread[s]  = {1'b0, up_beyond[s] ? reach[s] : up_edge[s]}
+                       - {1'b0, down_beyond[s] ? reach[s] : down_edge[s]};
+            clipped[s] = (up_beyond[s] && spread[s][7]) || (down_beyond[s] && !spread[s][7]) ? 8'd0 : spread[s];
+        end
+    end
+
     // Each sampler keeps its centre as a shift from its calibrated code, so
     // a calibration repeated after training keeps the centring: the shift is
     // the line's mid-level and the tap pair's offset, which calibration at
@@ -171,9 +188,9 @@ module vcentre (
                             end
                             phase <= SETTLE;
                         end else begin
-                            // midway between the codes where errors start
+                            // midway between the codes where errors start, clipped
                             for (int s = 0; s < 4; s++) begin
-                                shift[s]  <= 7'(($signed({1'b0, up_edge[s]}) - $signed({1'b0, down_edge[s]})) >>> 1);
+                                shift[s]  <= 7'($signed(clipped[s]) >>> 1);
                                 // all 64 codes error-free reads 63
                                 span[s]   <= (up[s] + hi_next[s] - 7'd1 > 7'd63) ? 6'd63 : 6'(up[s] + hi_next[s] - 7'd1);
                                 beyond[s] <= up_beyond[s] || down_beyond[s];

@@ -11,7 +11,8 @@ SAMPLERS = 8
 DATA_SAMPLERS = 4
 STEPS = 5
 STEP_NAMES = ("cal", "cdr", "tap", "centre", "prbs")
-ERRORS = ("ok", "step failed", "poll limit reached", "word clock stopped", "bad identity", "bad argument")
+ERRORS = ("ok", "step failed", "poll limit reached", "word clock stopped", "bad identity", "bad argument",
+          "sequencer busy")
 
 READ32 = ctypes.CFUNCTYPE(ctypes.c_uint32, ctypes.c_void_p, ctypes.c_uint32)
 WRITE32 = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)

@@ -307,10 +307,12 @@ async def check_locked_run(sim, fw, checks):
 def centring(sim, calibrated_trims, beyond, checks):
     """Each data sampler's threshold against where the centring must set it.
 
-    That is midway between the two eye edges, or where an edge lies beyond
-    what the trim reaches, midway between the other edge and that end of
-    the trim range; such a sampler must be reported beyond.  Every figure
-    is in mV at the summer input, from the model at the trained codes.
+    That is midway between the two eye edges; where an edge lies beyond what
+    the trim reaches, both edges are first clipped to the trim's shorter
+    reach from the calibrated code, and the sampler must be reported beyond.
+    An edge within a code of an end of the range may be found or not, and
+    either target passes.  Every figure is in mV at the summer input, from
+    the model at the trained codes.
     """
     model = sim.model
     codes = model.applied
@@ -323,25 +325,30 @@ def centring(sim, calibrated_trims, beyond, checks):
     ends = [model.thresholds_mv(Codes(codes.pi_code, codes.dtap, codes.etap, (code,) * SAMPLERS, 0))[0::2]
             for code in (0, 63)]
     low_edge, high_edge = centre - height / 2, centre + height / 2
-    target = (np.maximum(low_edge, ends[0]) + np.minimum(high_edge, ends[1])) / 2
+    reach = np.minimum(before - ends[0], ends[1] - before)
+    clipped = (np.maximum(low_edge, before - reach) + np.minimum(high_edge, before + reach)) / 2
     guard = model.trim_mv_per_code
     outside = (low_edge < ends[0] - guard) | (high_edge > ends[1] + guard)
     inside = (low_edge > ends[0] + guard) & (high_edge < ends[1] - guard)
+    targets = [[c] if outside[k] else [centre[k]] if inside[k] else [c, centre[k]] for k, c in enumerate(clipped)]
 
+    sim.record["calibrated_trims"] = list(calibrated_trims)
     sim.record["eye_centre_mv"] = [round(float(x), 2) for x in centre]
     sim.record["eye_height_mv"] = [round(float(x), 2) for x in height]
     sim.record["trim_reach_mv"] = [[round(float(a), 2), round(float(b), 2)] for a, b in zip(*ends)]
-    sim.record["target_mv"] = [round(float(x), 2) for x in target]
+    sim.record["target_mv"] = [[round(float(x), 2) for x in t] for t in targets]
     sim.record["threshold_mv"] = [round(float(x), 2) for x in threshold]
     sim.record["threshold_calibrated_mv"] = [round(float(x), 2) for x in before]
     sim.record["beyond"] = beyond
     cocotb.log.info(f"{sim.name}: eye centres {sim.record['eye_centre_mv']} mV, heights {sim.record['eye_height_mv']} mV, "
                     f"trim reach {sim.record['trim_reach_mv']} mV; targets {sim.record['target_mv']} mV, "
                     f"thresholds {sim.record['threshold_mv']} mV after centring, "
-                    f"{sim.record['threshold_calibrated_mv']} mV at the calibrated trims; reported beyond 0b{beyond:04b}")
+                    f"{sim.record['threshold_calibrated_mv']} mV at the calibrated trims; data trims "
+                    f"{list(codes.trims[0::2])} from calibrated {list(calibrated_trims[0::2])}; reported beyond 0b{beyond:04b}")
     for k in range(DATA_SAMPLERS):
         reported = bool(beyond >> k & 1)
-        checks.append((f"D{k} within {CENTRE_LIMIT_MV:.1f} mV of its target", abs(threshold[k] - target[k]) <= CENTRE_LIMIT_MV))
+        checks.append((f"D{k} within {CENTRE_LIMIT_MV:.1f} mV of its target",
+                       min(abs(threshold[k] - t) for t in targets[k]) <= CENTRE_LIMIT_MV))
         if outside[k]:
             checks.append((f"D{k} reported beyond", reported))
         elif inside[k]:
@@ -398,6 +405,12 @@ async def train_corner(dut, corner, name=None, trace=False, **parameters):
                                             trace=trace)
     if result.error == 0 and name is None:
         _trained_tap[corner] = result.dtap
+    # the centring at the trained codes, which the checked run keeps
+    if result.error == 0:
+        calibrated = calibrated_trims(sim.rows)
+        checks.append(("calibrated trims seen", calibrated is not None))
+        if calibrated is not None:
+            centring(sim, calibrated, result.beyond, checks)
     return sim, result, checks
 
 

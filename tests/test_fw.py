@@ -1,6 +1,7 @@
 """C training code against a register block in Python"""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -9,7 +10,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import firmware  # noqa: E402
-from firmware import Firmware, header_constants, package_constants  # noqa: E402
+from firmware import Firmware, Result, header_constants, package_constants  # noqa: E402
 
 # byte addresses of the register map, typed in from regmap/sieslice.rdl
 ID, CTRL, STATUS, CAL_RESULT, TRIM_LO, TRIM_HI, CODES = 0x00, 0x04, 0x08, 0x10, 0x14, 0x18, 0x1C
@@ -20,17 +21,19 @@ IDENT = 0x51E50100
 C = header_constants()
 IDLE, CAL, CDR, PRBS, DONE, FAILED = (C[f"ST_{n}"] for n in ("IDLE", "CAL", "CDR", "PRBS", "DONE", "FAILED"))
 STATES = [C[f"ST_{n}"] for n in ("CAL", "CDR", "TAP", "CENTRE", "PRBS")]
-OK, STEP_FAILED, POLL_LIMIT, STOPPED, BAD_IDENT = range(5)
+OK, STEP_FAILED, POLL_LIMIT, STOPPED, BAD_IDENT, BAD_ARGUMENT, BUSY = range(7)
 
 
 class FakeSlice:
     """The register block and sequencer as the C code sees them; the word clock
-    runs words_per_access word clocks at every register access."""
+    runs words_per_access word clocks at every register access, and wclk_alive
+    counts word clocks (the RTL's counts one a snapshot, fewer)."""
 
     SYNC_WORDS = 2      # a level setting reaches the word clock domain
     PULSE_WORDS = 3     # a single pulse does
 
-    def __init__(self, durations=(250, 400, 1500, 250, 300), fail=None, words_per_access=8,
+    # tap search 828: its longest on the default settings, within the 1000 of its time-out
+    def __init__(self, durations=(250, 400, 828, 250, 300), fail=None, words_per_access=8,
                  stop_after=None, hang=False, ident=IDENT):
         self.durations = list(durations)
         self.fail = fail                     # (step, code, mask)
@@ -49,6 +52,8 @@ class FakeSlice:
         self.mask = 0
         self.locked = 0
         self.levels_at_start = []
+        self.start_words = []                # word clocks at each accepted start
+        self.status_words = []               # word clocks at each status read
         self.timeouts = [1000] * 5
         self.reads, self.writes = [], []
         self.trims = [20, 41, 33, 28, 36, 31, 25, 39]
@@ -72,6 +77,7 @@ class FakeSlice:
             self.levels = value
         elif kind == "start" and self.state in (IDLE, DONE, FAILED):
             self.levels_at_start.append(self.levels)
+            self.start_words.append(self.word)
             self.state, self.code, self.count, self.took = CAL, 0, 0, [0] * 5
             self.locked = 0
         elif kind == "step_go" and self.waiting:
@@ -94,10 +100,17 @@ class FakeSlice:
             return
         index = STATES.index(self.state)
         self.count += 1
-        if self.count < self.durations[index]:
+        passed = self.count >= self.durations[index]
+        if not passed and self.count < self.timeouts[index]:
             return
         self.took[index] = self.count
-        if self.fail and self.fail[0] == index:
+        if not passed:
+            # the step's time-out, as train_seq ends it
+            self.code = C["CODE_CAL_FAILED"] if index == 0 else C["CODE_TIMEOUT"]
+            self.failed_state, self.state = self.state, FAILED
+            if index == 0:
+                self.mask = 0xFF
+        elif self.fail and self.fail[0] == index:
             self.code, self.failed_state, self.mask = self.fail[1], self.state, self.fail[2]
             self.state = FAILED
         elif self.levels & STEP_MODE:
@@ -113,6 +126,7 @@ class FakeSlice:
         if address == CTRL:
             return self.ctrl & (STEP_MODE | FORCE | CAL_ONLY)
         if address == STATUS:
+            self.status_words.append(self.word)
             busy = self.state in STATES
             return (self.state | self.code << 4 | busy << 8 | (self.state == DONE) << 9 | self.locked << 10
                     | (self.code == C["CODE_CAL_FAILED"]) << 11 | self.waiting << 12 | self.failed_state << 16)
@@ -243,6 +257,68 @@ def test_hung_sequencer_ends_at_the_poll_limit():
     assert status_reads <= 50 + 2 + 1
 
 
+def test_hung_sequencer_ends_at_its_time_outs():
+    # no poll limit: the wait lasts the five time-outs, counted on the word clock
+    fake = FakeSlice(hang=True)
+    result = firmware_on(fake).train()
+    hardware = sum(t + 1 for t in fake.timeouts)
+    waited = fake.status_words[-2] - fake.start_words[0]
+    print(f"error {result.error}; the last status read of the wait came {waited} word clocks after the start, "
+          f"the sequencer may run {hardware}; {result.polls} polls")
+    assert result.error == POLL_LIMIT and result.state == CAL
+    # beyond the time-outs: 16 counts of slack and the accesses from the start to the last
+    # status read (the start seen, five time-outs, the counter's mark, the last poll)
+    assert hardware <= waited <= hardware + 16 + (1 + 5 + 1 + 2) * fake.words_per_access
+
+
+@pytest.mark.parametrize("step_mode", [False, True])
+def test_long_clock_recovery_time_out_is_waited_for(step_mode):
+    # M1: a legal time-out of a million word clocks (2 ms) outlasts 20,000 polls
+    fake = FakeSlice(durations=(250, 2_000_000, 828, 250, 300))
+    fw = firmware_on(fake)
+    assert fw.set_timeouts([0, 1_000_000, 0, 0, 0]) == OK
+    result = fw.train(step_mode=step_mode)
+    print(f"error {result.error}, state {result.state}, code {result.code}, took {list(result.took)}, "
+          f"{result.polls} polls")
+    assert result.error == STEP_FAILED and result.state == FAILED
+    assert (result.code, result.failed_state) == (C["CODE_TIMEOUT"], CDR)
+    assert list(result.took[:2]) == [250, 1_000_000]
+    assert result.polls > 20_000
+
+
+def test_start_while_busy_returns_an_error():
+    fake = FakeSlice()
+    fw = firmware_on(fake)
+    result = fw.begin(step_mode=True)
+    fw.wait_step(result)
+    assert result.error == OK and result.state == CAL and fake.waiting
+    writes = list(fake.writes)
+    for call in (fw.train, fw.calibrate):
+        refused = call()
+        print(f"{call.__name__} while waiting in step mode: error {refused.error}, state {refused.state}")
+        assert refused.error == BUSY and refused.state == CAL
+    assert fw.set_timeouts([300, 0, 0, 0, 0]) == BUSY
+    assert fake.writes == writes and fake.levels_at_start == [STEP_MODE]
+    # the training under way goes on to its end
+    for _ in range(5):
+        fw.step_go(result)
+        fw.wait_step(result)
+    assert result.error == OK and result.state == DONE and result.steps_seen == 5
+
+
+def test_retry_after_a_cut_wait_is_refused():
+    # a wait cut short by poll_limit leaves the sequencer running: the retry must not take its busy flag
+    fake = FakeSlice()
+    cut = firmware_on(fake, poll_limit=20).train()
+    assert cut.error == POLL_LIMIT and cut.state in STATES
+    again = firmware_on(fake).train()
+    print(f"cut in state {cut.state}: error {cut.error}; retry: error {again.error}, state {again.state}")
+    assert again.error == BUSY and again.state in STATES and fake.levels_at_start == [0]
+    ended = firmware_on(fake).wait_step(Result())
+    assert ended.error == OK and ended.state == DONE
+    assert firmware_on(fake).train().error == OK and fake.levels_at_start == [0, 0]
+
+
 def test_wrong_identity_touches_nothing():
     fake = FakeSlice(ident=0)
     result = firmware_on(fake).train()
@@ -291,3 +367,12 @@ def test_package_parser_sees_a_changed_code(tmp_path):
     changed = tmp_path / "pkg.sv"
     changed.write_text(text)
     assert header_constants() != package_constants(str(changed))
+
+
+def test_error_names_follow_the_header():
+    with open(os.path.join(ROOT, "fw", "sieslice_fw.h")) as f:
+        enum = re.search(r"enum sieslice_error \{(.*?)\};", f.read(), re.S).group(1)
+    values = [int(v) for v in re.findall(r"SIESLICE_\w+ = (\d+)", enum)]
+    print(f"{len(values)} return codes in the header, {len(firmware.ERRORS)} names in tb/firmware.py")
+    assert values == list(range(len(firmware.ERRORS)))
+    assert (firmware.ERRORS[BAD_ARGUMENT], firmware.ERRORS[BUSY]) == ("bad argument", "sequencer busy")

@@ -192,9 +192,11 @@ far off its calibrated null as the centring put it, and its margins at the RTL's
 the lane's own measured phase error deducted and its lock offset moving room between the
 sides. The model is described in `doc/model.md`, the logic in `doc/logic.md`.
 
-Beside the checked bits, at the nominal rate and wire load, a second run of the whole lane
-(7.4 ns) starts from power-up on the trained trims and taps, samples 8 codes below the
-trained code, then 8 codes above it. The sixteen retimer outputs at each 2 GHz edge of both
+Beside the checked bits, at ss alone and at the nominal rate and wire load, a second run of
+the whole lane (7.4 ns) starts from power-up on the trained trims and taps, samples 8 codes
+below the trained code, then 8 codes above it. It runs at one corner because the vote order
+is the logic's wiring of the retimer's outputs, which changes with the corner only if a
+retimer delay slips a decision by a 2 GHz edge, and those delays are longest at ss. The sixteen retimer outputs at each 2 GHz edge of both
 runs go through the RTL's own deserialiser and phase detector (`rtl/deser.sv` and
 `rtl/bbpd.sv` in Icarus, `tb/vote_replay.sv`). The RTL's early and late counts must equal a
 plain decode of the same words in every word, and either side of the trained code they must

@@ -93,21 +93,21 @@ calibration at vref never sees). A full training drops the shifts and centres ag
 
 | n | state | what it does | passes when | time-out, default | fails with | word clocks on the defaults | tt trace |
 |---|---|---|---|---|---|---|---|
-| 0 | ST_CAL (1) | offset calibration of the eight samplers, cal = 1, taps at 0 | every sampler showed `cal_cfg.reversals` reversals in a round of `cal_cfg.dither_steps` dithering steps | `step[0].timeout`, 1000 (2.0 µs) | CODE_CAL_FAILED (2) at the time-out, `cal_result.fail_mask` = samplers that did not | 60 or more: 10 decisions × (5 settling + 1), more when a round shows too few reversals | 110 (0.220 µs) |
+| 0 | ST_CAL (1) | offset calibration of the eight samplers, cal = 1, taps at 0 | every sampler showed `cal_cfg.reversals` reversals in a round of `cal_cfg.dither_steps` dithering steps | `step[0].timeout`, 1000 (2.0 µs) | CODE_CAL_FAILED (2) at the time-out, `cal_result.fail_mask` = samplers that did not | 60 or more: 10 decisions × (5 settling + 1), more when a round shows too few reversals | 62 (0.124 µs) |
 | 1 | ST_CDR (2) | clock recovery lock | the code stayed within one code of its reference for `cdr_cfg.lock_updates` updates | `step[1].timeout`, 1000 (2.0 µs) | CODE_NO_TRANSITIONS (3) at the first window with fewer than `cdr_cfg.min_votes` votes, else CODE_TIMEOUT (1) | 520 at most: 13 a window (8 of votes, 5 of update), up to 32 windows to reach the lock point and 8 to lock | 157 (0.314 µs) |
 | 2 | ST_TAP (3) | tap search, loop frozen at its mean | the search ends with an error-free span | `step[2].timeout`, 1000 (2.0 µs) | CODE_NO_EYE (4) when no tap has one, else CODE_TIMEOUT (1) | 828 at most: 7 taps × (9 probes × (5 + 8) + 1 to record the tap), one to start and one to finish | 828 (1.656 µs), 7 taps |
 | 3 | ST_CENTRE (4) | data sampler centring, once PRBS7 has locked | both eye edges of every data sampler found | `step[3].timeout`, 1000 (2.0 µs) | CODE_TIMEOUT (1) | 156 after lock: 12 probes × (5 + 8) | 159 (0.318 µs) |
 | 4 | ST_PRBS (5) | settle and PRBS7 lock on the final codes | `prbs_cfg.lock_words` clean words in lock, counted from `cdr_cfg.latency_words` after the step starts | `step[4].timeout`, 1000 (2.0 µs) | CODE_NO_LOCK (5) at the time-out | 21: 5 + 16 | 22 (0.044 µs) |
-| | ST_DONE (6) | trained; the error counters restart at lock | | | | about 1590 from start (3.2 µs), calibration at 60 | 1276 (2.552 µs) from start |
+| | ST_DONE (6) | trained; the error counters restart at lock | | | | about 1590 from start (3.2 µs), calibration at 60 | 1228 (2.456 µs) from start |
 
 A step stopped by `ctrl.abort` ends in ST_FAILED with CODE_ABORTED (6). The lengths on the
 defaults are counted from the algorithm (500 word clocks are 1 µs). The last column is the
 trace of one training in `doc/training_trace.png`, recorded from the RTL's own signals at
-every word clock by `make trace` (working tree on commit 981b9e0, 2026-12-21): the `logic`
+every word clock by `make trace` (working tree on commit be9a13f, 2026-12-22): the `logic`
 bench's `train_tt` case, the C code on the RTL in Verilator against the lane model of
 `tests/cases/char_tt.json` with seed 1. Each step's length there equals its `step[n].took`.
-The sequencer started 0.253 µs after reset release and was done at 2.805 µs, and the C code
-read the PRBS7 lock at 2.877 µs (`lock_us_train_tt` of `make logic` on the same tree and day).
+The sequencer started 0.295 µs after reset release and was done at 2.751 µs, and the C code
+read the PRBS7 lock at 2.817 µs (`lock_us_train_tt` of `make logic` on the same tree and day).
 
 ![training at tt](training_trace.png)
 
@@ -116,7 +116,9 @@ clocks with the loop's own window balance at each update, the tap codes, the eig
 sequencer state and the two lock flags. The checker already locks on the idle slice at code 0,
 loses the lock while calibration holds the samplers at vref, and keeps it through the
 searches. The loop's lock flag is set for one word clock only, because the loop freezes when
-the tap search starts.
+the tap search starts. Every data sampler's eye reaches past both ends of the trim range
+here, so the centring searches each data trim to code 63 and to code 0 and then returns it
+to its calibrated code.
 
 ### Offset calibration
 
@@ -164,7 +166,23 @@ and then down from its calibrated code to the ends of the trim range (a binary s
 way, all four samplers at once, each on its own errors: data bit i belongs to D(i mod 4)).
 The trim goes midway between the first codes with errors; `centre.span` reports the
 error-free codes between them, and `centre_flags.beyond` a sampler with no error up to an
-end of the range, whose trim then goes midway between its other edge and that end.
+end of the range.
+
+An end of the range is not an edge of the eye. For a sampler reported beyond, both edges
+are first clipped to the shorter reach from its calibrated code c, min(c, 63 − c) codes,
+and the trim goes midway between the clipped edges:
+
+| errors found | where the trim goes |
+|---|---|
+| on both sides | midway between the two edges, however far they lie from c |
+| on neither side (the eye covers the whole range) | c, the calibrated null |
+| on one side only, at r codes from c | r below the shorter reach: (reach − r) / 2 codes from c, away from the found edge; r at or past the shorter reach: c |
+
+So an edge beyond reach never moves the threshold, a single found edge never draws the trim
+toward itself, and the move away from it never exceeds what that edge and the reach prove.
+Each shift is rounded toward code 0, as between two found edges. Where the eye is taller
+than the trim reaches, the threshold therefore stays at its null even when the eye's centre
+lies elsewhere, since the errors cannot show where that centre is.
 
 ### PRBS7 checker
 
@@ -259,6 +277,87 @@ start to done took 1473 word clocks (2.95 µs): 86 calibration, 482 clock recove
 search, 159 centring, 22 PRBS7 lock.
 The figures for the lane model at every corner come from the `logic` bench, not from here.
 
+## Training code
+
+The C training code in `fw/` (C99) trains the slice through the registers. It reaches them
+only through `read32(context, byte_address)` and `write32(context, byte_address, value)`,
+which you supply in `struct sieslice_bus` with two bounds, `poll_limit` and `stall_limit`
+(0 selects the default of each). `make fw` builds it as a shared library.
+
+| call | what it does |
+|---|---|
+| `sieslice_check` | reads the identity register |
+| `sieslice_set_timeouts` | writes the five steps' time-outs in word clocks; a zero keeps a register as it is |
+| `sieslice_train` | a whole training from the reset state, one step at a time with step mode |
+| `sieslice_calibrate` | offset calibration alone (`ctrl.cal_only`); the taps keep their codes |
+| `sieslice_begin`, `sieslice_wait_step`, `sieslice_step_go` | a start, a wait for a step to end (waiting, done or failed), and `ctrl.step_go` |
+| `sieslice_read_result` | every result register, without starting anything |
+| `sieslice_errors` | the PRBS7 error counters, cleared first if you ask |
+
+Each call returns one of the codes below and writes it to `result.error`; the sequencer's own
+status code is in `result.code`.
+
+| value | return code | when | what you do |
+|---|---|---|---|
+| 0 | SIESLICE_OK | the call did what it says | |
+| 1 | SIESLICE_STEP_FAILED | the sequencer stopped in ST_FAILED, or a run ended in a state other than ST_DONE | read `state`, `code`, `failed_state` and `fail_mask` in the result |
+| 2 | SIESLICE_POLL_LIMIT_REACHED | the sequencer did not answer within the wait's bound (below): it ran past its own time-outs, or your `poll_limit` cut the wait short | the sequencer may still be busy: wait with `sieslice_wait_step` or stop it with `ctrl.abort` before a new start |
+| 3 | SIESLICE_WORD_CLOCK_STOPPED | `wclk_alive` stood still for `stall_limit` reads in a row (8 by default) | check the forwarded clock; the status holds its last snapshot |
+| 4 | SIESLICE_BAD_IDENT | `id` does not read 0x51E50100; nothing was written | check the base address and your bus callbacks |
+| 5 | SIESLICE_BAD_ARGUMENT | a null bus, callback, result or time-out array, a time-out over 20 bits, or `sieslice_step_go` while the sequencer does not wait | |
+| 6 | SIESLICE_BUSY | a start (`sieslice_train`, `sieslice_calibrate`, `sieslice_begin`) or `sieslice_set_timeouts` while the sequencer is busy: a step runs or waits for `ctrl.step_go`; nothing was written | finish the training under way (`sieslice_wait_step`, `sieslice_step_go`) or stop it with `ctrl.abort`, then start again |
+
+The sequencer ignores a start while it is busy, so the code refuses one: otherwise it would
+take the running training's busy flag for its own start. It also refuses new time-outs then,
+because a training's waits are bounded by the time-outs it started with.
+
+### How long a wait lasts
+
+Every wait reads the status and `wclk_alive` in turn, so no call can hang: it ends when the
+sequencer answers, when the word clock stands still for `stall_limit` reads, or at its bound.
+The bound follows the programmed time-outs, read from `step[n].timeout` when the wait starts,
+so the code waits as long as the sequencer may run, whatever your APB clock. It is counted in
+`wclk_alive` counts, not in reads. A count is one status snapshot, which crosses a two-flop
+synchroniser each way: it takes at least one word clock, so a bound in counts is never shorter
+than the same number of word clocks.
+
+| wait | in | bound in `wclk_alive` counts |
+|---|---|---|
+| control levels settled before a start | `sieslice_train`, `sieslice_calibrate`, `sieslice_begin` | 4 (the wait's length, not a limit) |
+| the start or `ctrl.step_go` seen | `sieslice_train`, `sieslice_calibrate`, `sieslice_begin`, `sieslice_step_go` | 16 |
+| a whole training to its end | `sieslice_train`, `sieslice_calibrate`, and `sieslice_wait_step` outside step mode | the sum over the steps that run of (`step[n].timeout` + 1), plus 16; calibration alone runs step 0 only |
+| one step in step mode | `sieslice_train` in step mode, `sieslice_wait_step` | the largest `step[n].timeout` + 1, plus 16 |
+
+A step ends at its time-out at the latest, and the 16 counts cover the status snapshot's lag.
+On the defaults (five time-outs of 1000) a whole training's wait is bounded at 5021 counts;
+with the clock recovery's time-out at 1,000,000 word clocks (2 ms) it is 1,004,021, and the
+call returns SIESLICE_STEP_FAILED with CODE_TIMEOUT when that step times out.
+
+In time a bound lasts longer than the sequencer can run, by the length of a snapshot in word
+clocks. With a 500 MHz word clock and a 100 MHz APB the register block completes a snapshot
+every third APB clock (read from its handshake, not measured), so a count is 30 ns, 15 word
+clocks: a hung sequencer holds `sieslice_train` for about 150 µs on the defaults, and for
+about 157 ms with every time-out at its largest (1,048,575).
+
+With `poll_limit` at 0 (the default) a wait also ends after (bound + 2) × `stall_limit` status
+reads, which the counts reach first. If you set `poll_limit`, a wait ends after that many status
+reads as well, even while the sequencer may still be running a step that can pass; it then
+returns SIESLICE_POLL_LIMIT_REACHED, and the next start returns SIESLICE_BUSY until the
+sequencer stops. Set it only to cut a wait shorter than the time-outs on purpose.
+
+`tests/test_fw.py` runs the library against a register block and sequencer held in Python,
+whose word clock runs eight word clocks at each register access and whose `wclk_alive` counts
+word clocks. Its cases on the waits:
+
+| case | what it shows |
+|---|---|
+| `test_long_clock_recovery_time_out_is_waited_for` | the clock recovery's time-out at 1,000,000 word clocks, whole and in step mode: SIESLICE_STEP_FAILED with CODE_TIMEOUT in ST_CDR, 1,000,000 word clocks taken, after more than 20,000 polls |
+| `test_start_while_busy_returns_an_error` | a training, a calibration and new time-outs while a step-mode training waits: SIESLICE_BUSY, nothing written; the training under way goes on to done |
+| `test_retry_after_a_cut_wait_is_refused` | a wait cut short by `poll_limit` = 20, then a start: SIESLICE_BUSY, one start accepted |
+| `test_hung_sequencer_ends_at_its_time_outs` | a sequencer that never moves, default bounds: SIESLICE_POLL_LIMIT_REACHED once the word clock has run past the five time-outs (5005 word clocks), at most 88 word clocks later |
+| `test_hung_sequencer_ends_at_the_poll_limit` | the same with `poll_limit` = 50: at most 53 status reads |
+| `test_stopped_word_clock_returns_an_error` | the word clock stopped from the start and after 1000 word clocks: SIESLICE_WORD_CLOCK_STOPPED |
+
 ## Make targets and tests
 
 | target | what it runs |
@@ -267,11 +366,12 @@ The figures for the lane model at every corner come from the `logic` bench, not 
 | `make rtl-lint` | `verilator --lint-only -Wall` with every block as its own top, then the whole design elaborated by Yosys (read_slang) |
 | `make rtl-synth` | Yosys: `read_slang` and `synth -top sieslice_logic` to generic cells; the log in `build/rtl/synth.log` |
 | `make trace` | the `logic` bench's `train_tt` case alone in `build/bench/trace/`, its trace from the RTL's signals a word clock (`trace_tt.csv`, which `make logic` also writes) and `doc/training_trace.png`; 35 to 80 s |
-| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed in 132 s at commit a86d802's RTL, builds included |
+| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed, the known miss failing as listed, in 77 s wall and 130 s CPU on the working tree of this change, builds included |
 
 `make test` runs the reset test but leaves the cocotb tests to `make rtl-test`: from a clean
 build they take about two minutes on two cores, most of it the Verilator builds. A failing cocotb test that stays in
-is listed in `tests/logic/known_misses.txt` (none now); the runner fails on any other.
+is listed in `tests/logic/known_misses.txt` with its reason (one now, `unit_cdr_loop.dithers_one_code`,
+from review finding J1); the runner fails on any other.
 
 | test | block | what it shows |
 |---|---|---|
@@ -283,7 +383,7 @@ is listed in `tests/logic/known_misses.txt` (none now); the runner fails on any 
 | `unit_cdr_loop.no_transitions`, `few_transitions` | cdr_loop | no step and no lock under `min_votes`, the flag set |
 | `unit_prbs7_chk.*` | prbs7_chk | lock after 16 clean words from any phase, injected errors counted once at their sampler, all-zeros and all-ones never lock, the held lock, saturation |
 | `unit_dfe_search.*` | dfe_search | the widest eye and its centre, across the code wrap, no eye, equal eyes told apart by their errors; at most 7 taps |
-| `unit_vcentre.*` | vcentre | each sampler midway between its edges, all four at once; an edge past code 63 reported |
+| `unit_vcentre.*` | vcentre | each sampler midway between its edges, all four at once, also with an edge past the shorter reach or at code 0; an edge past code 63 reported; an eye over the whole range keeps the calibrated trims (tt's in review item L1); one edge found, one beyond: the shift clipped to the shorter reach, none when the found edge lies past it (ss's trims in L1 kept) |
 | `unit_train_seq.*` | train_seq | the steps in order with their took counts; each step's time-out and status code; the fail mask; no transitions, no eye; step mode; abort; cal_only |
 | `unit_regs_cdc.*` | regs_cdc | settings written on APB reach wclk; one pulse a write; 100 reads of a changing register never torn; wclk_alive stops with the word clock and reads still complete |
 | `unit_top.cal_converges` | top | every sampler within a code of its flip point |
