@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -20,6 +21,15 @@ def say(text):
 
 class ReportError(Exception):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and its waited-for children, in seconds."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def read(path):
@@ -156,6 +166,7 @@ def main():
         say(f"# the flow stopped after its floorplan: worst setup slack {slack:.2f} ps over both corners "
             "with ideal clocks, too far below zero to route; no hold slack or violations are measured")
         say(f"setup_slack_ns = {slack / 1000:.4f}")
+        say(f"cpu_s = {cpu_seconds():.0f}")
         say(f"bench_s = {time.time() - started:.0f}")
         return 0
     if run.returncode:
@@ -179,6 +190,7 @@ def main():
         say(f"{name} = {found[name]}")
     say(f"area_um2 = {found['area_um2']:.1f}")
     say(f"utilisation_pct = {found['utilisation_pct']:.1f}")
+    say(f"cpu_s = {cpu_seconds():.0f}")
     say(f"bench_s = {time.time() - started:.0f}")
     return 0
 

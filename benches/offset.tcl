@@ -23,23 +23,48 @@ set offset_warm 2
 set offset_majority 3
 set offset_dither 4
 set offset_reversals_needed 2
-# The pause sits this far into a period, after the latch has settled and
-# 76 ps before the next clock edge reaches the summer through clkbuf.
-set offset_read 0.8
+# The pause sits this far into a period, 25 ps after the falling edge: the
+# SR latch holds the decision while the summer precharges, and the levels
+# and trims set here have 100 ps to settle before the next clock edge.
+set offset_read 0.6
 set offset_first 250e-12
 set offset_edge 15e-12
-# Maximum time step: at 2 ps every untrimmed threshold of the 32 samplers
-# came within the 0.5 mV resolution of the 1 ps run at tt, at 56 % of its
-# CPU time (offset runs of commit bfcef01)
-set offset_step 2e-12
+
+# Time step.  Every sampler of a deck runs on one clock phase, so a period
+# holds two busy windows, the evaluation and latching after the rising edge
+# and the precharge after the falling edge, and two quiet stretches.  A
+# pacer holds the step within each window; outside them it may grow to
+# offset_step.  Windows: start, end (periods after the rising ideal edge)
+# and step, by corner, each 0.02 to 0.04 of a period past the last node
+# that moves faster than 10 mV/ps (0.5 ps runs of seed 1: tt; ss with every
+# wire doubled; ff).  ngspice stops on a small time step with 2.5 ps in
+# the evaluation window at tt, and with 2 ps there or 6 ps in the
+# precharge window at ff, as every ff deck did at a 2 ps maximum step.
+set offset_step 20e-12
+set offset_windows {
+    tt {{0.0 0.24 2e-12} {0.5 0.74 6e-12}}
+    ss {{0.0 0.36 2e-12} {0.5 0.82 6e-12}}
+    ff {{0.0 0.22 1.5e-12} {0.5 0.72 3e-12}}
+}
+# pacer sines: amplitude (V) and step as a fraction of their period
+set offset_pace_volts 10
+set offset_pace_factor 0.133
+set offset_pace_ramp 10e-12
 
 # Threshold searches: bracket half-width (mV) and final bracket width (mV).
-# The untrimmed search is centred on the calibrated code times a guessed
-# trim step, the tap searches on the trimmed threshold plus or minus the
-# code times a guessed tap step (both from a first run at tt): a search whose
+# The untrimmed search is centred on the trimmed threshold plus the
+# calibrated code's distance from mid-scale times a guessed trim step, the
+# first tap code's searches on the trimmed threshold plus or minus the code
+# times a guessed tap step (both from a first run at tt): a search whose
 # threshold lies outside its bracket ends at an end of it and is reported.
+# A sampler pinned at an end of the trim keeps its untrimmed threshold in
+# the bracket this way.  At tt, ss and ff these centres came within 6.75 mV
+# (untrimmed) and 9.75 mV (tap code 15) of every threshold (offset runs of
+# the tree at commit be9a13f), so 16 mV brackets leave room.  A second tap
+# code's searches are centred on the first code's thresholds scaled to
+# their code (within 2.25 mV at ss in the same runs, so 8 mV).
 set offset_resolution_mv 0.5
-set offset_brackets {residual 16 untrimmed 32 tap 32}
+set offset_brackets {residual 16 untrimmed 16 tap 16 next_tap 8}
 set offset_trim_guess_mv 2.2
 set offset_tap_guess_mv 2.0
 # Tap code 15 and the model's tap code at each corner, as the lane bench's
@@ -87,7 +112,7 @@ proc offset_line {stop} {
     return [pwl_text $points]
 }
 
-proc offset_deck {seed control switch} {
+proc offset_deck {seed control switch stop} {
     set period [expr {4 * $::ui}]
     set deck "* sieslice offset seed $seed\n"
     # ngspice keeps a deck's first seed: this one comes before the header's
@@ -133,12 +158,77 @@ proc offset_deck {seed control switch} {
         lappend nets in$j ref$j cka$j ckb$j out$j outb$j
     }
     foreach net $nets { append deck "cw_$net $net 0 {cwire}\n" }
+    append deck [offset_pacers $stop]
 
     append deck ".control\nset num_threads=1\noption numdgt=7\n"
     append deck "save [join [lmap j [offset_range] { format v(out%d) $j }]]\n"
     append deck $control
     append deck "echo sieslice run complete\n.endc\n.end\n"
     return $deck
+}
+
+# Pacers: in each window, three sines 120 degrees apart, each across 1 fF,
+# whose truncation error holds the step to about offset_pace_factor of
+# their period (three phases keep it steady where one sine's slope turns).
+# They touch no other node.  The gate ramps over offset_pace_ramp, from the
+# time in the period computed in the source.  A window opens on a
+# breakpoint, where the step is cut to land: the quiet stretch's long step
+# would otherwise run into the clock edge.
+proc offset_pacers {stop} {
+    set period [expr {4 * $::ui}]
+    set windows [offset_corner_windows]
+    set ramp $::offset_pace_ramp
+    set times {}
+    for {set p -1} {$::offset_first + $p * $period < $stop} {incr p} {
+        foreach window $windows {
+            set at [expr {$::offset_first + ($p + [lindex $window 0]) * $period}]
+            if {$at > 0 && $at < $stop} { lappend times $at }
+        }
+    }
+    set points {}
+    foreach at [lsort -real $times] { lappend points [format %.5e $at] 0 }
+    set text "vbreak break 0 [pwl_text $points]\nrbreak break 0 1k\n"
+    set i 0
+    foreach window $windows {
+        lassign $window start end step
+        set open [format %.5e [expr {$::offset_first + $start * $period}]]
+        set width [expr {($end - $start) * $period}]
+        set phase [format {((time - %s) - %.5e*floor((time - %s)/%.5e))} $open $period $open $period]
+        set inside [format {min(%s/%.5e, (%.5e - %s)/%.5e)} $phase $ramp $width $phase $ramp]
+        # the first window also paces the power-up
+        set gate "(time < $open ? [expr {$i == 0 ? 1 : 0}] : max(0, min(1, $inside)))"
+        set frequency [format %.5e [expr {$::offset_pace_factor / $step}]]
+        for {set k 0} {$k < 3} {incr k} {
+            append text "bpace${i}_$k pace${i}_$k 0 v = $::offset_pace_volts*sin(6.283185*$frequency*time\
+                + [expr {$k * 2.094395}])*$gate\n"
+            append text "cpace${i}_$k pace${i}_$k 0 1f\n"
+        }
+        incr i
+    }
+    return $text
+}
+
+# The windows at this corner, checked: each within one period, in order,
+# apart, with a step above zero
+proc offset_corner_windows {} {
+    set corner $::env(SIGNOFF_CORNER)
+    if {![dict exists $::offset_windows $corner]} { fail "offset: no time step windows for corner $corner" }
+    set windows [dict get $::offset_windows $corner]
+    if {![llength $windows]} { fail "offset: no time step windows for corner $corner" }
+    set last -1.0
+    foreach window $windows {
+        if {[llength $window] != 3} { fail "offset: window \"$window\" is not start end step" }
+        lassign $window start end step
+        foreach value $window {
+            if {![string is double -strict $value]} { fail "offset: window \"$window\" is not start end step" }
+        }
+        if {$start < 0 || $end <= $start || $step <= 0 || $start < $last} {
+            fail "offset: window \"$window\" at $corner is out of order or empty"
+        }
+        set last $end
+    }
+    if {$last - [lindex $windows 0 0] >= 1.0} { fail "offset: windows at $corner span a period or more" }
+    return $windows
 }
 
 proc offset_range {} {
@@ -312,25 +402,39 @@ proc offset_control {} {
     append text [offset_search residual [dict get $brackets residual]]
     foreach j [offset_range] { append text "let trimmed$j = (lo$j + hi$j)/2\n" }
 
-    # untrimmed: mid-scale, centred where the calibrated code says
+    # untrimmed: mid-scale, centred where the calibrated code says from the
+    # trimmed threshold, moved by whole resolution steps to keep the grid
+    set step $::offset_resolution_mv
     foreach j [offset_range] {
         append text "let mid$j = 32\n"
-        append text "let centre$j = (32 - code$j) * $::offset_trim_guess_mv\n"
+        append text "let centre$j = (32 - code$j) * $::offset_trim_guess_mv + $step*floor(trimmed$j/$step)\n"
     }
     append text [offset_trims mid]
     append text [offset_search untrimmed [dict get $brackets untrimmed]]
     append text [offset_trims code]
 
-    # calibrated trim at each tap code, previous decision one then zero
+    # calibrated trim at each tap code, previous decision one then zero;
+    # each threshold kept as first_one$j, first_zero$j at the first code
+    set first {}
     foreach code [offset_tap_codes] {
         foreach previous {1 0} {
             set sign [expr {$previous ? "+" : "-"}]
+            set kept [expr {$previous ? "first_one" : "first_zero"}]
             append text [offset_taps $code $previous]
             foreach j [offset_range] {
-                append text "let centre$j = trimmed$j $sign [expr {$code * $::offset_tap_guess_mv}]\n"
+                if {$first eq ""} {
+                    append text "let centre$j = trimmed$j $sign [expr {$code * $::offset_tap_guess_mv}]\n"
+                } else {
+                    append text "let centre$j = trimmed$j + ($kept$j - trimmed$j) * $code / $first\n"
+                }
             }
-            append text [offset_search tap${code}_prev$previous [dict get $brackets tap]]
+            set bracket [dict get $brackets [expr {$first eq "" ? "tap" : "next_tap"}]]
+            append text [offset_search tap${code}_prev$previous $bracket]
+            if {$first eq ""} {
+                foreach j [offset_range] { append text "let $kept$j = (lo$j + hi$j)/2\n" }
+            }
         }
+        if {$first eq ""} { set first $code }
     }
     append text "echo unsettled_reads = \$&unsettled\n"
     set stop [expr {$::offset_first + $::offset_period * $period}]
@@ -346,7 +450,7 @@ proc bench_offset {} {
     lassign [offset_control] control switch stop
     set runs {}
     foreach seed $::offset_seeds {
-        lappend runs [new_run seed_$seed [offset_deck $seed $control $switch]]
+        lappend runs [new_run seed_$seed [offset_deck $seed $control $switch $stop]]
     }
     progress "offset: [llength $runs] decks of $::offset_samplers samplers,\
         [format %.2f [expr {$stop * 1e9}]] ns each, $::workers at a time"

@@ -26,6 +26,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
 
+# Routing stops at M5: with M7 on top the detailed router put 71 um of its
+# 78.7 mm on M6 and M7. A site either side of each cell keeps neighbouring
+# cells' pins apart; with both, pin access fell from 8.0 to 0.8 CPU-minutes.
+export MAX_ROUTING_LAYER = M5
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # repair margins, ps
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20

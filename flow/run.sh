@@ -3,7 +3,11 @@
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 work="${SIESLICE_FLOW_WORK:-$root/build/flow}"
-cores="${SIESLICE_FLOW_CORES:-8}"
+# Threads: in CI the flow shares 8 cores with seven single-thread benches.
+# The block cost 124.6 CPU-minutes on 8 threads and 61.0 on 3, and the
+# detailed router's first pass 18.4 CPU-minutes on 2 and 15.6 on 3 for the
+# same routing (design failures): 3 threads cost least, in about 23 min.
+cores="${SIESLICE_FLOW_CORES:-3}"
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
 
 # Stop after the floorplan when its worst setup slack is below this (ps),

@@ -74,18 +74,23 @@ module regs_cdc
         for (int n = 0; n < STEPS; n++) settings_p.timeout[n] = hwif_out.step[n].timeout.words.value;
     end
 
-    // Settings cross on two flops a bit: software writes them while the
-    // sequencer is idle, so a word never changes while the logic reads it.
-    settings_t settings_meta;
+    // Settings cross on one flop a bit, copied on a word clock that takes an
+    // event launched on a pclk edge (an APB write, a single pulse or a status
+    // request), three or four word clocks (at most 8 ns) after that edge; APB
+    // writes change the settings only on pclk edges, 10 ns apart, so such a
+    // copy never meets a changing setting. The first word clock after the
+    // slice's reset copies too, and the status requests refresh the copy
+    // every few pclk cycles, after writes made while the word clock stood
+    // still as well. A pulse reaches the logic with the copy that it
+    // triggered, after the settings written with it or before.
+    logic apb_write;
+    logic written_p;
 
-    always_ff @(posedge wclk or negedge w_rst_n) begin
-        if (!w_rst_n) begin
-            settings_meta <= '0;
-            settings      <= '0;
-        end else begin
-            settings_meta <= settings_p;
-            settings      <= settings_meta;
-        end
+    assign apb_write = psel & penable & pwrite & pready;
+
+    always_ff @(posedge pclk or negedge p_rst_n) begin
+        if (!p_rst_n) written_p <= 1'b0;
+        else          written_p <= written_p ^ apb_write;
     end
 
     // single pulses as toggles
@@ -102,32 +107,53 @@ module regs_cdc
         else          toggles_p <= toggles_p ^ pulses_p;
     end
 
+    // word-clock side of the writes and pulses
+    logic    written_meta;
+    logic    written_w;
+    logic    written_seen;
     pulses_t toggles_meta;
     pulses_t toggles_w;
     pulses_t toggles_seen;
-
-    always_ff @(posedge wclk or negedge w_rst_n) begin
-        if (!w_rst_n) begin
-            toggles_meta <= '0;
-            toggles_w    <= '0;
-            toggles_seen <= '0;
-        end else begin
-            toggles_meta <= toggles_p;
-            toggles_w    <= toggles_meta;
-            toggles_seen <= toggles_w;
-        end
-    end
-
-    assign pulses = toggles_w ^ toggles_seen;
-
-    // Status snapshot: pclk asks by a toggle, wclk copies the report and
-    // answers; the copy holds still until pclk asks again.
-    logic    request_p;
+    logic    loaded;
+    logic    copy;
     logic    request_meta;
     logic    request_w;
     logic    answer_w;
+
+    assign copy = !loaded || (written_w != written_seen) || (toggles_w != toggles_seen) || (request_w != answer_w);
+
+    always_ff @(posedge wclk or negedge w_rst_n) begin
+        if (!w_rst_n) begin
+            written_meta <= 1'b0;
+            written_w    <= 1'b0;
+            written_seen <= 1'b0;
+            toggles_meta <= '0;
+            toggles_w    <= '0;
+            toggles_seen <= '0;
+            pulses       <= '0;
+            loaded       <= 1'b0;
+            settings     <= '0;
+        end else begin
+            written_meta <= written_p;
+            written_w    <= written_meta;
+            written_seen <= written_w;
+            toggles_meta <= toggles_p;
+            toggles_w    <= toggles_meta;
+            toggles_seen <= toggles_w;
+            pulses       <= toggles_w ^ toggles_seen;
+            loaded       <= 1'b1;
+            if (copy) settings <= settings_p;
+        end
+    end
+
+    // Status snapshot: pclk asks by a toggle, wclk copies the report and
+    // answers; the copy holds still until pclk asks again. The first pass
+    // after the APB reset has no snapshot to take, so the snapshot needs no
+    // reset.
+    logic    request_p;
     logic    answer_meta;
     logic    answer_p;
+    logic    asked_p;
     report_t snapshot_w;
     report_t report_p;
     logic [15:0] alive_p;
@@ -137,15 +163,15 @@ module regs_cdc
             request_meta <= 1'b0;
             request_w    <= 1'b0;
             answer_w     <= 1'b0;
-            snapshot_w   <= '0;
         end else begin
             request_meta <= request_p;
             request_w    <= request_meta;
-            if (request_w != answer_w) begin
-                snapshot_w <= report;
-                answer_w   <= request_w;
-            end
+            answer_w     <= request_w;
         end
+    end
+
+    always_ff @(posedge wclk) begin
+        if (request_w != answer_w) snapshot_w <= report;
     end
 
     // word-clock-alive counter: one a completed snapshot
@@ -154,13 +180,15 @@ module regs_cdc
             answer_meta <= 1'b0;
             answer_p    <= 1'b0;
             request_p   <= 1'b0;
+            asked_p     <= 1'b0;
             report_p    <= '0;
             alive_p     <= '0;
         end else begin
             answer_meta <= answer_w;
             answer_p    <= answer_meta;
             if (answer_p == request_p) begin
-                report_p  <= snapshot_w;
+                if (asked_p) report_p <= snapshot_w;
+                asked_p   <= 1'b1;
                 request_p <= ~request_p;
                 alive_p   <= alive_p + 16'd1;
             end

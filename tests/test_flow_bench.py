@@ -2,6 +2,7 @@
 
 import os
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -97,3 +98,10 @@ def test_floorplan_slack_unreadable(tmp_path, change, says):
 def test_floorplan_report_missing(tmp_path):
     with pytest.raises(flow.ReportError, match="missing"):
         flow.floorplan_slack(str(tmp_path))
+
+
+def test_cpu_seconds_count_waited_children():
+    before = flow.cpu_seconds()
+    burn = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    assert flow.cpu_seconds() - before >= 0.3

@@ -75,6 +75,94 @@ def test_tap_codes_by_corner():
     assert out.returncode != 0 and "no model tap code" in out.stderr
 
 
+def test_untrimmed_centred_from_the_trimmed_threshold():
+    # the calibrated code's distance from mid-scale plus the trimmed
+    # threshold, moved by whole 0.5 mV steps so the grid stays
+    text = tcl_ok("puts [lindex [offset_control] 0]")
+    assert "let centre3 = (32 - code3) * 2.2 + 0.5*floor(trimmed3/0.5)" in text
+    assert "echo untrimmed_bracket = 16" in text and "echo untrimmed_steps = 6" in text
+
+
+def test_next_tap_code_centred_on_the_first():
+    # at ss the model's code 14 is searched around code 15's thresholds
+    # scaled to 14, in a narrower bracket, whichever order the codes come in
+    for setting in ("", "set ::offset_full_tap 14\nset ::offset_model_tap {ss 15}\n"):
+        text = tcl_ok(setting + "puts [lindex [offset_control] 0]", "ss")
+        assert "let centre0 = trimmed0 + 30.0" in text
+        assert "let centre0 = trimmed0 + (first_one0 - trimmed0) * 14 / 15" in text
+        assert "let centre0 = trimmed0 + (first_zero0 - trimmed0) * 14 / 15" in text
+        assert "echo tap14_prev1_bracket = 8" in text and "echo tap15_prev0_bracket = 16" in text
+        assert text.count("let first_one0 = (lo0 + hi0)/2") == 1
+
+
+# ---------------------------------------------------------------- time step windows
+
+def test_windows_open_on_breakpoints():
+    # tt: windows open at 0 and 0.5 of each 250 ps period from the first
+    # edge at 250 ps, the second half a period before it too
+    text = tcl_ok("puts [offset_pacers 1.1e-9]")
+    line = text[text.index("vbreak"):text.index("rbreak")].replace("\n+", " ")
+    times = [float(word) for word in line.split("(")[1].split(")")[0].split()[0::2]]
+    assert times == pytest.approx([125e-12, 250e-12, 375e-12, 500e-12, 625e-12, 750e-12, 875e-12, 1000e-12])
+    assert text.count("bpace") == 6 and text.count("cpace") == 6
+    # 0.133 of the sine's period: 2 ps in the first window, 6 ps in the second
+    assert "6.65000e+10*time" in text and "2.21667e+10*time" in text
+    out = tcl("puts [offset_pacers 1e-9]", "nokit")
+    assert out.returncode != 0 and "no time step windows" in out.stderr
+
+
+@pytest.mark.parametrize("windows", [
+    "{0.5 0.2 2e-12}",
+    "{0.0 0.24 0}",
+    "{0.0 0.24}",
+    "{0.0 0.24 x}",
+    "{-0.1 0.24 2e-12}",
+    "{0.0 0.6 2e-12} {0.5 0.74 6e-12}",
+    "{0.5 0.74 6e-12} {0.0 0.24 2e-12}",
+    "{0.0 0.24 2e-12} {0.5 1.2 6e-12}",
+    "",
+])
+def test_garbled_windows_fail(windows):
+    out = tcl(f"dict set ::offset_windows tt {{{windows}}}\nputs [offset_pacers 1e-9]")
+    assert out.returncode != 0 and "offset:" in out.stderr
+
+
+def test_pacers_hold_the_step(tmp_path):
+    # the tt pacers alone: within each window, clear of its ramps, the step
+    # stays near the window's; the power-up is paced; between windows the
+    # step grows to several times the largest window step
+    stop = 1.25e-9
+    text = tcl_ok(f"puts [offset_pacers {stop}]")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* pacers\n.param vdd=0.7\n" + text + "r1 a 0 1k\nv1 a 0 0\n"
+                    ".control\nset num_threads=1\n"
+                    f"tran 20e-12 {stop} 0 20e-12 uic\n"
+                    "wrdata steps.txt v(pace0_0)\n.endc\n.end\n")
+    out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         timeout=120, cwd=tmp_path)
+    assert out.returncode == 0, out.stderr
+    rows = [line.split() for line in (tmp_path / "steps.txt").read_text().splitlines() if line.strip()]
+    times = [float(row[0]) for row in rows]
+    steps = [(b, b - a) for a, b in zip(times, times[1:])]
+    period, ramp = 250e-12, 10e-12
+    inside = {0: [], 1: []}
+    outside = []
+    for at, step in steps:
+        if at < 240e-12:
+            assert step < 2.4e-12
+            continue
+        phase = (at - 250e-12) % period / period
+        if 0.0 * period + ramp < phase * period < 0.24 * period - ramp:
+            inside[0].append(step)
+        elif 0.5 * period + ramp < phase * period < 0.74 * period - ramp:
+            inside[1].append(step)
+        elif 0.3 < phase < 0.45 or 0.8 < phase < 0.95:
+            outside.append(step)
+    assert inside[0] and max(inside[0]) < 2.3e-12
+    assert inside[1] and max(inside[1]) < 7.2e-12
+    assert max(outside) > 15e-12
+
+
 # ---------------------------------------------------------------- a toy sampler bank
 
 # Thresholds (mV) at trim mid-scale and the tap pair's own offsets (mV)

@@ -205,7 +205,13 @@ input through 25 Ω onto a die pad, to a 0.5 mV bracket (±0.25 mV), one decisio
 noise-free transient decides the same way twice. At a tap code the threshold is searched
 after a one and after a zero: their mid-point is the tap pair's own offset (H3), half
 their distance the tap's worth. Every sampler in a deck runs on one ideal clock phase
-through its own buffers, with its previous decision from bench sources.
+through its own buffers, with its previous decision from bench sources. The bench reads
+each decision, and sets the next levels and trims, 0.6 of a period after the rising clock
+edge, while the SR latch holds and the summer precharges. The eight samplers of a deck
+move together, so each period has two busy windows, after the rising and after the falling
+edge; the bench holds the time step at 2 ps in the first and 6 ps in the second (1.5 and
+3 ps at ff, where longer steps stop ngspice) and lets it grow to 20 ps between them. A
+second tap code is searched around the first code's thresholds scaled to it.
 
 | figure | tt | ss | ff | ss, every wire load doubled |
 |---|---|---|---|---|
@@ -219,12 +225,44 @@ through its own buffers, with its previous decision from bench sources.
 | calibrated trim codes | 20–43 | 21–41 | 19–44 | 20–43 |
 
 These are the `offset` bench's figures in a `.ci/run` on a clean clone of commit 18c84a6,
+before the bench held its step by windows,
 at a 2 ps maximum step; at ff every deck stopped on a small time step at 2 ps and ran
 again at 1 ps (design failures). Against 1 ps at tt every untrimmed threshold stayed
 within the 0.5 mV resolution; the trimmed ones move with the code the dithering ends on.
 A few samplers reverse once only with the line driven (design failures). A corner costs
 20 to 28 CPU-minutes at 2 ps (37.6 at ff at 1 ps). `make crossed` ran the bench at four
 crossed corners, every residual 3.25 to 4.75 mV (`doc/crossed.md`).
+
+With its step held by windows the bench gave these figures in standalone runs of the
+working tree on commit be9a13f (`tclsh benches/sieslice.tcl offset --corner C` on 3
+workers, 2026-12-22):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| worst offset before trim (σ) | 28.15 mV (13.34) | 27.95 mV (13.34) | 27.65 mV (13.37) |
+| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 4.25 mV | 4.25 mV | 2.75 mV |
+| worst threshold at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV |
+| worst threshold at the model's tap code (15 / 14 / 15) | 7.5 mV | 8.6 mV | 4.0 mV |
+| worst tap pair's own offset, code 15 | 5.75 mV | 6.0 mV | 6.25 mV |
+| tap worth at code 15 | 1.884 mV a code | 2.042 mV a code | 1.882 mV a code |
+| samplers reversing at least twice while dithering | 30 of 32 | 30 of 32 | 26 of 32 |
+| calibrated trim codes | 20–43 | 21–41 | 19–44 |
+| CPU time (wall time) | 9.43 min (269 s) | 10.52 min (315 s) | 10.18 min (286 s) |
+
+The same tree with the 2 ps maximum step took 10.82 CPU-minutes at tt on a lighter-loaded
+machine; its seed-1 deck took 3.20 CPU-minutes and 28,294 Newton iterations, and the same
+deck with these windows 2.13 and 18,710, run in the same hour. Against that run, 30 of the
+32 calibrated codes and 29 reversal counts were equal; for those samplers the untrimmed and
+trimmed thresholds stayed within the 0.5 mV resolution and the tap thresholds within 1.5
+mV. The two codes that moved (seed 3 sampler 7 and seed 4 sampler 3, each by one) and a
+third sampler's reversals belong to samplers that dither across a code with the line
+driven, and a 1 ps run of seeds 1, 3 and 4 differs from the 2 ps run in 4 of their 24 codes
+(design failures). Reading at 0.6 instead of 0.8 of a period alone moved two tap thresholds
+by 1.0 mV at 2 ps. With every wire load doubled at ss (cwire = 3e-16) the bench ran through
+in 12.05 CPU-minutes: worst offset 28.15 mV before trim, 6.25 mV after trim and 8.0 mV at
+tap code 15, 31 of 32 samplers reversing at least twice. That run centred the untrimmed
+search and the second tap code's searches as the bench did before its last change; at tt
+that change moved 4 of the 32 untrimmed thresholds by one 0.5 mV step and nothing else.
 
 ## Clock path
 
@@ -415,12 +453,15 @@ state and the lock flags against time.
 The C training code (`fw/`, C99) reaches the logic only through `read32(context,
 byte_address)` and `write32(context, byte_address, value)`, which you supply in `struct
 sieslice_bus`. Every wait reads the status and `wclk_alive` registers in turn, so no call
-can hang. Before each start pulse the code writes the control levels alone and waits for
-four `wclk_alive` counts.
+can hang, and each wait is bounded in `wclk_alive` counts by the time-outs programmed in
+`step[n].timeout`, so the code waits as long as the sequencer may run whatever your APB
+clock (the bounds are in `doc/logic.md`, Training code). Before each start pulse the code
+writes the control levels alone and waits for four `wclk_alive` counts. A start or new
+time-outs while the sequencer is busy are refused, with nothing written.
 
 | call | returns |
 |---|---|
-| `sieslice_train`, `sieslice_calibrate`, `sieslice_begin`, `sieslice_wait_step`, `sieslice_step_go` | 0 OK, 1 STEP_FAILED (read state, code and fail_mask), 2 POLL_LIMIT_REACHED (20,000 reads by default), 3 WORD_CLOCK_STOPPED (`wclk_alive` still for 8 reads), 4 BAD_IDENT (nothing written), 5 BAD_ARGUMENT |
+| `sieslice_train`, `sieslice_calibrate`, `sieslice_begin`, `sieslice_wait_step`, `sieslice_step_go` | 0 OK, 1 STEP_FAILED (read state, code and fail_mask), 2 POLL_LIMIT_REACHED (past the time-outs' bound, or your own `poll_limit`), 3 WORD_CLOCK_STOPPED (`wclk_alive` still for 8 reads), 4 BAD_IDENT (nothing written), 5 BAD_ARGUMENT, 6 BUSY (a start while a step runs or waits; nothing written) |
 | `sieslice_read_result`, `sieslice_errors`, `sieslice_set_timeouts`, `sieslice_check` | the same codes |
 
 The `logic` bench (`make logic`, about 90 s on two cores) runs the C code on the RTL in
@@ -481,23 +522,26 @@ The logic goes through the kit's stock OpenROAD flow (ORFS) on ASAP7 by one scri
 `flow/constraint.sdc` (ps and fF). Synthesis maps to the slow corner's libraries; the flow
 repairs timing at the slow and the fast corner together, with a 5 % derate early and late,
 20 ps of setup and 10 ps of hold uncertainty and 20 ps of repair margin each way, then
-routes and fills. `flow/corners.tcl` times the routed block at each corner from its own
-parasitics. The `flow` bench (`make flow`, `benches/flow.py`) runs it and prints the slow
-corner's setup slack, the fast corner's hold slack and the violations (the router's DRC
-count, antenna nets, and slew, capacitance and fanout violations from the flow's final
-report); it fails on a report it cannot read. It is in signoff's configuration, which judges
-its three rows in every CI run. `flow/run.sh` stops after the floorplan when the floorplan's
-own worst setup slack is below −125 ps (a quarter of ck2's period), since the flow's repair
-moves the slack by tens of picoseconds: the bench then prints that slack alone, and the rows
-fail. The planted slip `tests/faults/flow_budget_percent.patch` (the retimer's input budget
-written as 30, a percent, where the constraints take the fraction 0.3) stops there at
-−14,555 ps in about 2 minutes (a copy of the working tree, 2 threads).
+routes on M2 to M5, with a site of padding either side of each cell, and fills, on 3 threads
+(`SIESLICE_FLOW_CORES`). `flow/corners.tcl` times the routed block at each corner from its
+own parasitics. The `flow` bench (`make flow`, `benches/flow.py`) runs it and prints each
+corner's setup and hold slack, the violations (the router's DRC count, antenna nets, and
+slew, capacitance and fanout violations from the flow's final report) and its CPU time
+(`cpu_s`, its own and the flow's); it fails on a report it cannot read. It is in signoff's
+configuration, which judges its five rows in every CI run. `flow/run.sh` stops after the
+floorplan when the floorplan's own worst setup slack is below −125 ps (a quarter of ck2's
+period), since the flow's repair moves the slack by tens of picoseconds: the bench then
+prints that slack alone, and the rows fail. The planted slip
+`tests/faults/flow_budget_percent.patch` (the retimer's input budget written as 30, a
+percent, where the constraints take the fraction 0.3) stops there at −14,555 ps in 85 s and
+87 CPU-seconds (a copy of the working tree, 1 thread).
 
 The clocks are ck2 at 2 GHz, wclk at 500 MHz (rising with ck2) and pclk at 100 MHz. The
-crossings between pclk and the slice's clocks go through two flops or a handshake and keep
-a bound of one word clock with no hold check. The retimer's outputs arrive 30 % of a ck2
-period after its edge, the codes and trims must reach the analog 20 % of a word clock
-before the next edge, and APB has 20 % of its period each side. Both resets are
+crossings between pclk and the slice's clocks go through two flops, a handshake, or (the
+settings) one flop copied only three or four word clocks after a pclk edge that launched an
+event; all keep a bound of one word clock with no hold check. The retimer's outputs arrive
+30 % of a ck2 period after its edge, the codes and trims must reach the analog 20 % of a
+word clock before the next edge, and APB has 20 % of its period each side. Both resets are
 asynchronous and not timed from their ports.
 
 | run | RTL | floorplan | after clock-tree synthesis | after global routing | detailed routing |
@@ -506,40 +550,49 @@ asynchronous and not timed from their ports.
 | 2 | loop and calibration pipelined | the same | +43.4 ps setup; hold repaired with 1363 buffers | +10.75 ps setup | 4440, 439 and 230 violations after passes 1 to 3, stopped 40 min into routing |
 | 3 | and the PRBS7 counters and tap search cut | 40 %, density 0.45, 8 threads | +44.4 ps setup; 1312 hold buffers | +22.56 ps setup | 4313 and 344 violations after passes 1 and 2, then 0; −8.09 ps setup at ss after routing |
 | 4 | and the deserialiser's word taken from a register on ck2's falling edge | the same | +25.48 ps setup; 604 hold buffers | +24.02 ps setup | 3843, 340, 104, 8, 4 and 4 violations after passes 1 to 6, then 0 |
+| 5 | and the settings on one flop a bit, the word-clock status snapshot without reset | the same, a site of padding either side of each cell, routing to M5, 3 threads | +28.05 ps setup; 320 hold buffers | +7.60 ps setup | 4105, 346, 168 and 2 violations after passes 1 to 4, then 0 |
 
 The slacks are the flow's own worst over both corners, from its reports, on the working tree
 on commit 981b9e0 (runs 1 and 2), the tree committed as 5539442 (run 3) and the working tree
 on commit c5603ac with the deserialiser's change (run 4, `signoff sim signoff/sieslice.toml
-flow`), 2026-12-21 and 22. In runs 1 to 3 most of the hold buffers sat on the deserialiser's
-ck2-to-wclk transfer: the word clock's tree reaches its 2600 registers up to 178 ps after the
+flow`) and the working tree on commit be9a13f with the register change (run 5, the same
+command on 3 threads), 2026-12-21 and 22. In runs 1 to 3 most of the hold buffers sat on
+the deserialiser's ck2-to-wclk transfer: the word clock's tree reaches its 2600 registers up to 178 ps after the
 retimer clock's reaches the deserialiser, so the word registers, clocked on the edge that
 also shifts the stream, missed hold by that much at the fast corner, and the buffers that
 mended it left the slow corner's worst setup path (−8.09 ps in run 3). The word registers
 now take the stream from a copy held over ck2's falling edge, with half a ck2 period either
 side of the word clock's edge. The words are the same four ck2 cycles as before: the
 deserialiser's unit test, the lane's vote-replay tests and the logic bench (lock at 2.877 /
-2.797 / 2.877 µs, 0 of 15 cases failing) pass as they did (design failures). The block has about 15,000 cells after synthesis and 20,900 after repair.
+2.797 / 2.877 µs, 0 of 15 cases failing) pass as they did (design failures). The settings'
+single flop and the snapshot without reset took the block's asynchronous-reset flops, each
+with a tie cell, from 2616 to 2112, and the padding took the routers' pin access from 8.0 to
+0.8 CPU-minutes. In the fifth run the block has 16,628 cells
+after synthesis and 19,851 after repair.
 
-The fourth run's figures, from the bench's own reports:
+The fifth run's figures, from the bench's own reports:
 
 | figure | value | row |
 |---|---|---|
-| worst setup slack, slow corner | +80.55 ps | ≥ 0, met |
-| worst hold slack, fast corner | +18.05 ps | ≥ 0, met |
-| worst setup slack, fast corner / hold slack, slow corner | +156.69 / +51.96 ps | |
+| worst setup slack, slow corner | +75.06 ps | ≥ 0, met |
+| worst hold slack, fast corner | +18.33 ps | ≥ 0, met |
+| worst setup slack, fast corner | +157.30 ps | ≥ 0, met |
+| worst hold slack, slow corner | +45.57 ps | ≥ 0, met |
 | routing DRC, antenna nets, slew, capacitance and fanout violations | 0, 0, 0, 0, 0 | 0, met |
-| cells, area, utilisation | 20,911; 2627.6 µm²; 44.6 % | |
-| wall time, CPU time | 26.8 min on a machine otherwise idle, 124.6 CPU-minutes (91 of them in detailed routing) | |
+| cells, area, utilisation | 19,851; 2518.4 µm²; 43.9 % | |
+| wall time, CPU time | 22.6 min on 3 threads beside other runs; 53.1 CPU-minutes, 42.8 of them in detailed routing | CI's share is 50 CPU-minutes: not met |
 
-These are `signoff sim signoff/sieslice.toml flow` on the working tree on commit c5603ac with
-the deserialiser's change, 2026-12-22. The flow bench in the `.ci/run` on a clean clone of
-commit 18172dc gave the same figures to the last digit, in 44.3 min beside the lanes.
+These are `signoff sim signoff/sieslice.toml flow` with `SIESLICE_FLOW_CORES=3` on the
+working tree on commit be9a13f with the register change, 2026-12-22 (run 2 of the flow's CPU
+note in design failures). The fourth run, on 8 threads and commit c5603ac, cost 124.6
+CPU-minutes for nearly the same block.
 
 ![routed logic](layout_logic.png)
 
 `make layout-png` draws the routed block's routing layers M2 (blue), M3 (red), M4 (green),
 M5 (amber), M6 (cyan) and M7 (violet) from the flow bench's GDS into `doc/layout_logic.png`;
-`make layout-png FLOW_RESULTS=DIR` draws another run's. The picture above is the fourth run's.
+`make layout-png FLOW_RESULTS=DIR` draws another run's. The picture above is the fifth run's:
+its signals stop at M5, so M6 holds only the power grid's stripes and M7 is empty.
 
 ## Known limits
 

@@ -560,30 +560,132 @@ load, where the lane is error-free on the trained codes. It is open: the clock d
 the regeneration clock are repaired together with the clkbuf sizing of the next review
 item (J6), and the figures are rerun then.
 
-## Logic flow: the deserialiser's hold and the last setup miss
-The logic's routed flow (`make flow`) at first cost far more than CI can carry and missed
-setup after routing. At 50 % utilisation and a placement density of 0.60 on 4 threads, the
-detailed router found 4440 violations after its first pass (45 CPU-minutes), 439 after the
-second and 230 after the third, 40 minutes into routing, and was stopped. At 40 % and 0.45
-on 8 threads it found 4313 after the first pass and 344 after the second, and routed with no
-violation 94 minutes after it started (152 CPU-minutes in all, most of it at low priority
-beside a CI run); its routed setup slack at ss was −8.09 ps and hold at ff +16.92 ps (the
-working tree on commit 981b9e0 and the tree committed as 5539442, 2026-12-21). That block
-held 1312 hold buffers. The word clock's tree reaches its 2600 registers up to 178 ps after
-the retimer clock's reaches the deserialiser, and the word registers took the stream on the
-same ck2 edge that shifts it, so they missed hold by that much at the fast corner; the
-chains of buffers that mended it made the worst setup path at ss (stream to `edge_word`,
-−8.09 ps). The fix is in `rtl/deser.sv`: a copy of the stream is held over each falling ck2
-edge, and the word registers take it, with half a ck2 period either side of the word clock's
-edge for the trees' skew. The words are the same four ck2 cycles as before (the unit test,
-the replay's tests and the logic bench pass unchanged). In the next run the flow inserted 604
-hold buffers, the router went 3843, 340, 104, 8, 4, 4 and 0 violations, and the routed block
-met setup at ss by +80.55 ps and hold at ff by +18.05 ps with no violation, in 26.8 minutes
-and 124.6 CPU-minutes on a machine otherwise idle (`signoff sim signoff/sieslice.toml flow`,
-working tree on commit c5603ac with the change, 2026-12-22). The flow bench is now in
-signoff's configuration, and the `.ci/run` on a clean clone of commit 18172dc gave the same
-figures. That run took 100.5 min on 8 cores, over the hour CI should take. Its ngspice runs
-used 459 CPU-minutes (their own CPU times) and the flow about 125, more than 8 cores give in
-an hour. The flow started 31 min in and took 44.3 min beside the lanes; the last stretch lane
-(tt, every wire doubled) started 60 min in and ran alone for its last 15 minutes, and the
-planted slips took 8 min after it. This stays open (`signoff/pending`, `ci.hour`).
+## Logic flow: CPU time over CI's budget
+The logic's routed flow first missed setup after routing (−8.09 ps at ss, 1312 hold
+buffers): the word registers took the stream on the ck2 edge that shifts it, and the word
+clock's tree reaches them up to 178 ps after the retimer clock's reaches the deserialiser, so
+they missed hold at the fast corner, and the hold buffers that mended that made the slow
+corner's worst path. They now take the stream from a copy held over each
+falling ck2 edge (`rtl/deser.sv`). That flow met every row, but it cost 124.6 CPU-minutes on
+8 threads (26.8 min wall, 91 of them in detailed routing; working tree on commit c5603ac),
+and CI, which must fit in 50 minutes and 350 CPU-minutes on 8 cores with the flow beside
+seven other benches, needs it at 50 CPU-minutes or less (`.ci/run` of commit 18172dc:
+100.5 min).
+
+The register block carried half of the block's 2616 asynchronous-reset flops, each with a
+tie cell on ASAP7: each of its 225 setting bits crossed to the word clock on two flops, and
+the status was held twice, 292 bits on each side. The settings now cross on one flop a bit,
+copied only on a word clock that takes an event launched on a pclk edge (an APB write, a
+single pulse or a status request), three or four word clocks after that edge, while APB
+writes change them only on pclk edges 10 ns apart; a single pulse reaches the logic with
+the copy that it triggered, and the status requests keep refreshing the copy. The word-clock
+side of the status snapshot lost its reset: pclk now skips the first pass after its own
+reset, the only one with nothing to copy. After synthesis the block has 2112 asynchronous-reset
+flops and 2465 flops in all (2616 and 2680 before). `make rtl-lint`, `make rtl-test` and
+`make logic` (0 of 15 cases failing, slowest lock 2.857 µs as before) pass; the trained taps
+and the single cases' lock times moved, as commands now reach the word clock one word clock
+later.
+
+Each run below is `signoff sim signoff/sieslice.toml flow --out /tmp/flowN` on the working tree
+on commit be9a13f, 2026-12-22, on the 8 cores shared with other runs; CPU is the bench's
+`cpu_s`, and the stage times come from the ORFS logs.
+
+| run | change | threads | cells | hold buffers | router's violations after each pass | CPU-min | wall, min |
+|---|---|---|---|---|---|---|---|
+| 1 | none | 3 | 21,161 | 582 | 4006, 321, 123, 0 | 61.0 | 25.2 |
+| 2 | the register change; routing to M5; a site of padding either side of each cell | 3 | 19,851 | 323 | 4105, 346, 168, 2, 0 | 53.1 | 22.6 |
+| 3 | run 2 on 2 threads, stopped after the router's first pass | 2 | | 323 | 4105 | | |
+| 4 | run 2 routed to M4, the clock on M3 and M4 | 3 | 19,832 | 327 | 4119, 326, 154, 1, 0 | about 52 | 22.5 |
+
+| stage, wall min / CPU-min | run 1 | run 2 | run 3 | run 4 |
+|---|---|---|---|---|
+| synthesis | 0.6 / 0.6 | 0.7 / 0.7 | 0.6 / 0.6 | 0.6 / 0.7 |
+| floorplan | 0.4 / 0.5 | 0.5 / 0.5 | 0.5 / 0.6 | 0.6 / 0.7 |
+| placement | 1.9 / 2.8 | 2.2 / 3.4 | 2.6 / 3.8 | 2.3 / 3.7 |
+| clock tree | 0.8 / 1.1 | 0.8 / 1.3 | 1.0 / 1.5 | 0.6 / 1.0 |
+| global routing (its pin access) | 2.7 / 6.4 (4.2) | 1.0 / 1.9 (0.4) | 1.4 / 2.4 | 1.0 / 2.0 (0.4) |
+| detailed routing (pin access; passes 1, 2, 3, 4) | 16.7 / 47.2 (3.8; 18.1, 17.7, 5.5, 1.3) | 15.3 / 42.8 (0.4; 15.6, 17.5, 6.8, 1.7) | pass 1: 9.3 / 18.4 | 14.7 / 41.1 (0.4; 15.5, 16.0, 6.0, 2.2) |
+| fill and final report | 1.3 / 1.6 | 1.3 / 1.5 | | 1.6 / 1.9 |
+
+On 3 threads the block cost 61.0 CPU-minutes (run 1, with the working tree's other changes)
+against 124.6 on 8. In run 2 the padding and the register change took pin access from 8.0 to
+0.8 CPU-minutes and the hold buffers from 582 to 323, and all five rows were met (setup
++75.06 ps at ss, hold +18.33 ps at ff). Run 3 routed run 2's block to the same first pass in
+18.4 CPU-minutes on 2 threads against 15.6 on 3, so 3 threads stay. In run 4 the router's
+passes cost the same on M2 to M4 as on M2 to M5; its rows were met too, but `flow/run.sh`,
+edited while it ran, stopped before its corners step, which was run by hand, so its CPU time
+is the stage logs' sum with run 2's remainder (0.9 CPU-minutes). The committed flow is run 2's
+on 3 threads, at 53.1 CPU-minutes: the 50 are not reached. What remains is mostly the
+detailed router's first two passes (about 33 CPU-minutes), each of which routes the whole
+block: the second takes as long as the first, though it starts from a routed block. This stays open (`signoff/pending`, `ci.hour`).
+
+## Logic: the centring took an end of the trim range as an eye edge
+Where a data sampler's eye reached past an end of the trim range, the centring took that
+end as the eye's edge, so the trim went to the middle of the range (both edges beyond) or
+was pulled toward it (one beyond). In the CI run of commit 5fd3e06 the lane's data trims
+ended at 31 31 31 31 at tt (calibrated 18 15 21 41) and 29 28 30 33 at ss (20 17 22 40),
+each threshold 15 to 31 mV from its null (review item L1); on the `logic` bench's lane
+model they ended at 31 31 31 31 at tt and ff and 31 31 30 31 at ss. For a sampler reported
+beyond, both edges are now clipped to the shorter reach from its calibrated code before
+the trim goes midway between them. The `logic` bench's data trims now stay at their
+calibrated codes at every corner, and the unit tests that give the two CI results on the
+old rule keep the calibrated trims.
+
+## Training code: a long legal time-out outlasted the C code's wait
+With the clock recovery's time-out at 1,000,000 word clocks (2 ms, a legal 20-bit value),
+`sieslice_train` gave up after its fixed 20,000 status reads (about 1.4 ms at a 100 MHz APB)
+and returned POLL_LIMIT_REACHED while the step could still pass. A retry was ignored by the
+busy sequencer, and the code took the running training's busy flag for its own start and
+returned OK. Each wait is now bounded in `wclk_alive` counts by the programmed time-outs
+(the sum over the steps that run of each time-out plus one, and 16 counts for the status
+snapshot's lag), and a start or new time-outs while the sequencer is busy return
+SIESLICE_BUSY with nothing written. In `tests/test_fw.py` the long time-out now returns
+STEP_FAILED with CODE_TIMEOUT after 62,515 polls, and the retry returns BUSY; built from the
+old source, five of its six new cases fail (the sixth compares the codes' names).
+
+## Offset bench over half its CPU share (open)
+In the CI run of commit 18172dc the `offset` bench cost 24 to 29 CPU-minutes a corner, at
+four corners, and CI must fit in 350 CPU-minutes, so the bench had to fall to half for the
+same 32 samplers, figures and 0.5 mV resolution. A run of the tree at commit be9a13f at tt
+took 10.82 CPU-minutes on a lightly loaded machine (2.61 to 2.85 a deck, 15.25 ns each), and
+its seed-1 deck, run again beside the trials below, 3.20 CPU-minutes for 28,294 Newton
+iterations and 8,672 time points. The 2 ps maximum step set nearly every point, and 55 % of
+each 250 ps period is quiet: the eight samplers of a deck share one clock phase, and no
+node moves faster than 10 mV/ps outside 0 to 0.22 and 0.5 to 0.72 of the period (a 0.5 ps
+run at tt). The trials, each on the seed-1 deck at tt unless named (iterations against the
+28,294; all working tree on commit be9a13f, 2026-12-22):
+
+| trial | CPU-min a deck | iterations | figures against the 2 ps run |
+|---|---|---|---|
+| maximum step 3, 5 or 10 ps (trapezoidal or gear), 4.25 ns of the deck | — | — | stopped on "Timestep too small" at 0.07 to 0.79 ns |
+| truncation error instead (chgtol 1e-16, 10 ps maximum), 4.25 ns | 0.74 for the 4.25 ns | 75 % | 2e-16 stopped at 0.54 ns; 1e-17 took more iterations than 2 ps |
+| pacers: 2 ps in the evaluation window, 4 ps in the precharge window, 20 ps between, read at 0.6 | 2.60 | 77 % | seeds 1 to 3: codes, reversals, residual and untrimmed thresholds equal; 3 of 48 tap thresholds 1.0 mV off |
+| the same with shorter searches and clock edges computed in the source (no breakpoints) | 1.74 | 68 % | seed 1 sampler 6: code 25 to 26; with 6 ps precharge 65 %, the same change |
+| read kept at 0.8 with 2 ps for 20 ps after it | 2.35 | 78 % | seed 3 sampler 7: code 37 to 38 |
+| gear integration | 2.77 | 89 % | tap thresholds up to 2.0 mV off; a code changed |
+| 2 ps maximum step, read moved to 0.6 alone | 2.80 | — | two tap thresholds (seed 1, samplers 1 and 2) 1.0 mV lower, all else equal |
+| 2 ps maximum step, shorter searches alone | 3.06 | — | every figure equal |
+| 2.5 ps in the evaluation window | — | — | stopped at 0.54 ns |
+| kept: 2 ps evaluation, 6 ps precharge, read at 0.6, shorter searches | 2.13 | 66 % | seed 1: codes and reversals equal; three tap thresholds 1.0 mV off |
+
+The kept bench ran at tt in 9.43 CPU-minutes (269 s on 3 workers, on a machine shared with
+other work), at ss in 10.52 (315 s), at ff in 10.18 (286 s) and at ss with every wire
+doubled in 12.05 (384 s, one change of the searches' centring earlier). At ff, 2 ps in the
+evaluation window and 6 ps in the precharge window stopped every deck at 0.40 to 0.53 ns,
+and each was repeated at 1.5 ps; ff now paces 1.5 and 3 ps and needs no repeat, where the 2
+ps bench repeated every ff deck. Against the 2 ps run at tt, 30 of 32 codes and 29 of 32
+reversal counts were equal; for those 30 samplers the untrimmed and residual thresholds
+stayed within the 0.5 mV resolution and the tap thresholds within 1.5 mV. The samplers that
+moved dither across one code with the line driven (seed 3 sampler 7: 37 to 38, seed 4
+sampler 3: 34 to 33, seed 4 sampler 5: one reversal to three). The 2 ps run is no better a
+reference there: a 1 ps run of seeds 1, 3 and 4 differed from the 2 ps run in 4 of 24 codes
+and 5 reversal counts, and from the kept bench in 4 codes and 4 counts; at seed 4 samplers
+3 and 5 the kept bench and 1 ps agree. Of the figures in the README's block table only one
+moved: the worst threshold at tap code 15 at tt is 7.5 mV against 7.75 (after trim 4.25 /
+4.25 / 2.75 mV and before trim 28.15 / 27.95 / 27.65 mV at tt / ss / ff, as before). The
+cause of what is left: ngspice stops on a small time step when the evaluation window's step
+passes 2 ps (1.5 ps at ff), so the busy windows, where the 2 ps bench spent about 76 of its
+142 points a period, take no longer steps (the kept bench spends 88 points a period), and
+the calibration's 30 periods stay as the RTL's algorithm needs them. Still open: the bench
+costs about two thirds of the 2 ps bench in Newton iterations, not half; at CI's load a
+corner should cost about 16 to 19 CPU-minutes where it cost 24 to 29 (not yet run in CI).

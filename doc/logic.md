@@ -41,7 +41,7 @@ a reset of the slice.
 
 | crossing | how | what you must do |
 |---|---|---|
-| settings to wclk | two flops a bit | write settings while the sequencer is idle |
+| settings to wclk | one flop a bit, copied three or four word clocks after an APB write, a pulse or a status request, so never while a setting changes | write settings while the sequencer is idle |
 | start, step_go, abort, clear_errors to wclk | toggle, two flops, edge detect | one write gives one word-clock pulse; leave a few pclk cycles between writes of the same field |
 | status and results to pclk | request/answer handshake: wclk copies all of them at once, pclk takes the copy | nothing: a read returns one coherent snapshot |
 | word clock alive | pclk counts the completed handshakes | read `wclk_alive` twice: a count that stands still means the word clock stopped |
