@@ -266,6 +266,17 @@ time only.
        362 s; each 16 Gb/s ``lane`` 23–25 min wall (whole lane 20.4–21.9 CPU-min), the
        stretch lanes 17–18 min, ``offset`` 25–29, ``blocks`` 14–18, ``pad`` 9–16, ``pi``
        10, ``logic`` 1.7. **Met** (≤ 60 min); the specification's 30 min aim is not.
+       The logic's flow then joined signoff, and a ``.ci/run`` on a clean clone of commit
+       18172dc took 100.5 min. The whole lane with every wire doubled became a recorded
+       sweep (``make wires2x``), the vote-order run moved to ss alone, the flow to three
+       threads and fewer flops (53 CPU-min alone, from 125), and the offset bench to a
+       time step held by windows (two thirds of its CPU). A whole ``.ci/run`` on a clean
+       clone of commit 23075cf took 2445 s (40.8 min) and 306 CPU-minutes: the tests 38 s,
+       spec 2104 s, the four planted slips 271 s; each 16 Gb/s ``lane`` 23.5–24.7 min wall
+       and 29–36 CPU-min (the vote-order run 7.7 of the 36 at ss), the 20 Gb/s lane 24 min
+       and 28 CPU-min, ``flow`` 31 min and 59 CPU-min, ``offset`` 10–12 CPU-min,
+       ``blocks`` 8–9, ``pad`` 2–5, ``pi`` 3–4, ``logic`` 1.2. **Met** (≤ 50 min and
+       ≤ 350 CPU-minutes); the specification's 30 min aim is not.
    * - G7
      - The checker's tests could not catch a swapped sign or edge on the paths sign-off
        uses.
@@ -518,8 +529,26 @@ time only.
        before it lands.
      - Not built yet: the two-lane bench's time and the CI time in the closing note. The
        one-lane bench already sweeps its aggressor over one UI and runs the worst phase (R1,
-       G3). CI has no room for it today: the ``.ci/run`` on a clean clone of commit 18172dc
-       took 100.5 min, over the hour (open in ``signoff/pending``).
+       G3). The ``.ci/run`` on a clean clone of commit 23075cf took 40.8 min and 306
+       CPU-minutes, which leaves 44 CPU-minutes of CI's 350 for it.
+   * - L1
+     - The centring step took an end of the trim range as the eye's edge when the edge lay
+       beyond it, so the data trims went to mid-range (31 31 31 31 at tt from calibrated 18
+       15 21 41; 29 28 30 33 at ss from 20 17 22 40), 15–31 mV from each null, beyond the
+       12 mV residual; with 25 mV of residual the model's ss margins fall below 0.15 UI.
+     - major
+     - An edge beyond reach does not move the threshold: both edges are clipped to the
+       shorter reach from the calibrated code, so an eye covering the whole range keeps its
+       calibrated code, a single found edge never draws the trim toward itself, and two
+       found edges centre it as before.
+     - ``unit_vcentre`` cases eye_covers_whole_range (trims stay 18 15 21 41),
+       one_edge_beyond (27 46 20 40), lane_edges_ss (trims stay 20 17 22 40) and
+       both_edges_past_reach pass; on the old RTL the first three fail (``make rtl-test``
+       on the working tree that became commit 2887097). ``logic``: every data trim ends at its
+       calibrated code at tt, ss and ff, each threshold within 2.2 mV of its null, 0 of
+       15 cases failing. The lane on the RTL's codes: centring shifts 0, 0, 0, 0 at tt,
+       ss and ff, 0 errors, pooled eye 247.8 / 210.4 / 209.3 mV, model match 4.9 / 9.6 /
+       11.4 % (the ``.ci/run`` on a clean clone of commit 23075cf). **Fixed.**
    * - L2
      - The tail capacitor (20.7 fF at ss), four to five times the output node, drags both
        outputs to 0.15–0.19 V at ss: the input pair goes into triode, and for a one op − on
@@ -565,3 +594,28 @@ time only.
        the sp − sn eye. The lane already prints the sp − sn eye beside the summer's:
        526.0 / 461.7 / 537.2 mV against 333.4 / 298.9 / 299.9 mV at tt / ss / ff (the
        ``.ci/run`` on a clean clone of commit 5539442).
+   * - M1
+     - With the clock recovery's time-out at 1,000,000 word clocks (2 ms, legal), the C
+       code gave up after 20,000 polls (about 1.4 ms at a 100 MHz APB) while the step could
+       still pass; a retry was ignored by the busy sequencer, and the code took the old
+       run's busy flag for its own start.
+     - major
+     - Each wait bounded in ``wclk_alive`` counts by the programmed time-outs (the sum of
+       each running step's time-out plus one, and 16 counts for the status snapshot's
+       lag); a start or new time-outs while the sequencer is busy return SIESLICE_BUSY
+       with nothing written.
+     - ``tests/test_fw.py``: the long time-out returns STEP_FAILED with CODE_TIMEOUT after
+       62,515 polls, whole and in step mode; a start while busy and a retry after a cut
+       wait return SIESLICE_BUSY with one start accepted; a hung sequencer ends 88 word
+       clocks after its time-outs at most. Built from the old source five of the six new
+       cases fail. ``logic``: 0 of 15 cases failing (the ``.ci/run`` on a clean clone of
+       commit 23075cf). **Fixed.**
+   * - M2
+     - The lock held setup slack only at the slow corner and hold only at the fast one,
+       while the specification asks for no negative slack at both.
+     - major
+     - Two locked rows, ``flow_setup_slack_fast`` and ``flow_hold_slack_slow``, on the
+       figures the ``flow`` bench already prints.
+     - Signoff's run of the ``flow`` bench: setup +75.1 / +157.3 ps and hold +45.6 /
+       +18.3 ps at the slow / fast corner, 0 violations; all five flow rows met (the
+       ``.ci/run`` on a clean clone of commit 23075cf). **Met.**

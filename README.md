@@ -66,7 +66,7 @@ make target named beside it.
 | `make regmap`, `make fw` | the register block, C header and `doc/registers.md` from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make bathtub`, `make channel` | `doc/bathtub_tt.png` from the model at tt; the package's loss and `doc/channel_loss.png` | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
-| `.ci/run` | everything, then `signoff run` | 100.5 min on commit 18172dc, the flow included (over the hour CI should take: design failures); 58.0 min on commit 9a1410c, before the flow joined |
+| `.ci/run` | everything, then `signoff run` | 40.8 min and 306 CPU-minutes on commit 23075cf (8 cores, nothing else running) |
 
 ## Results
 
@@ -79,55 +79,61 @@ jitter, the summer's stated voltage noise and the specification's 12 mV of resid
 offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed corners are
 in `doc/crossed.md`.
 
-The lane's figures in the first table are from the `.ci/run` on a clean clone of commit
-5539442 (empty HOME, 2026-12-21, SIGNOFF OPEN, exit 0, 86.8 min), read from its `lane` bench logs at
-each corner; the `.ci/run` on a clean clone of commit 18172dc (2026-12-22, SIGNOFF OPEN,
-exit 0, 100.5 min) gave the same figures, and `doc/rows.md` has every row at every corner
-from it. The
-timing margins from `blocks` and the second table are from the `.ci/run` on a clean clone
-of commit 9a1410c (SIGNOFF OPEN, exit 0, 58.0 min). The small decks run at a 2 ps maximum step and the whole
-lane at 1 ps. The blocks' margins deduct the 2.5 ps lock allowance on each side.
+The figures in both tables are from the `.ci/run` on a clean clone of commit 23075cf (empty
+HOME, 2026-12-22, SIGNOFF OPEN, exit 0, 40.8 min and 306 CPU-minutes on 8 cores), read from
+its bench logs at each corner; `doc/rows.md` has every row at every corner from it. The
+whole lane runs at a 1 ps maximum step and the other small decks at 2 ps; the offset bench
+holds 2 ps (1.5 ps at ff) in each period's evaluation window and lets the step grow between
+(the datasheet, Offsets over the mismatch set). The blocks' margins deduct the 2.5 ps lock
+allowance on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
 | PRBS7 at 16 Gb/s, whole transistor lane, on the RTL's codes | 0 errors in 133 bits | 0 in 134 | 0 in 135 | 0 errors in ≥ 127 bits |
 | RTL's codes: interpolator / data tap / edge tap | 59 / 9 / 0 | 60 / 8 / 0 | 57 / 11 / 0 | |
 | the model's own search: interpolator / data tap; neighbour's worst phase | 28 / 15; 0.125 UI | 29 / 14; 0 UI | 25 / 15; 0.125 UI | |
-| RTL's calibration on the model against the lane's own trims | within 1 code | within 1 code | equal | ≤ 1 code (own row) |
-| data samplers' centring (D0–D3), codes from calibration | +13, +17, +10, −10 | +9, +11, +8, −7 | +14, +18, +13, −11 | |
-| summer eye at the regeneration instant, four samplers pooled | 333.4 mV | 298.9 mV | 299.9 mV | ≥ 40 mV at ss |
-| the same, each data sampler | 383–425 mV | 317–348 mV | 334–383 mV | |
-| model's eye at the lane's codes and trims, against the lane's | 387.9 mV, 16.4 % off | 339.8 mV, 13.7 % off | 357.4 mV, 19.2 % off | within 20 % |
-| eye at the regeneration pair's input (sp − sn) | 526.0 mV | 461.7 mV | 537.2 mV | |
-| timing margin, left / right, at 1e-12 (model, `blocks`, the model's codes) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.298 / 0.250 UI | ≥ 0.15 UI each |
-| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.260 / 0.313 UI | 0.245 / 0.289 UI | 0.320 / 0.268 UI | |
-| lock point against the model's (edge votes) | −0.29 ps | −0.33 ps | +1.19 ps | ≤ 2.5 ps (own row) |
-| vote order through the RTL, 8 codes below / above (RTL, model: early − late) | +18, +18 / −19, −19 | +18, +18 / −19, −19 | +17, +17 / −20, −20 | one-sided, the model's sign (own row) |
+| RTL's calibration on the model against the lane's own trims | equal | equal | within 1 code | ≤ 1 code (own row) |
+| data samplers' centring (D0–D3), codes from calibration | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | |
+| summer eye at the regeneration instant, four samplers pooled | 247.8 mV | 210.4 mV | 209.3 mV | ≥ 40 mV at ss |
+| the same, each data sampler | 315–437 mV | 273–359 mV | 274–395 mV | |
+| model's eye at the lane's codes and trims, against the lane's | 260.0 mV, 4.9 % off | 230.6 mV, 9.6 % off | 233.2 mV, 11.4 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | 498.0 mV | 434.4 mV | 509.2 mV | |
+| timing margin, left / right, at 1e-12 (model, `blocks`, the model's codes) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.298 / 0.249 UI | ≥ 0.15 UI each |
+| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.260 / 0.313 UI | 0.243 / 0.291 UI | 0.319 / 0.269 UI | |
+| lock point against the model's (edge votes) | −0.29 ps | −0.44 ps | +1.13 ps | ≤ 2.5 ps (own row) |
+| vote order through the RTL, 8 codes below / above (RTL, model: early − late) | not run | +18, +18 / −19, −19 | not run | one-sided, the model's sign (own row, at ss) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
 | worst edge sampler off its data midpoint | 1.89 ps | 1.13 ps | 2.03 ps | ≤ 1 ps (own row); **not met** |
 | energy per bit | 0.241 pJ/bit | 0.193 pJ/bit | 0.307 pJ/bit | ≤ 0.6 pJ/bit at tt |
 | pad mid-level against vref | +4.6 mV | +8.4 mV | +2.8 mV | |
-| whole-lane transient of the bench: checked run, R2 run | 14.925, 7.425 ns | 14.925, 7.425 ns | 14.925, 7.425 ns | ≤ 15 ns a run |
+| whole-lane transient of the bench: checked run, vote-order run | 14.925 ns | 14.925, 7.425 ns | 14.925 ns | ≤ 15 ns a run |
 
 | block figure | tt | ss | ff | requirement | bench |
 |---|---|---|---|---|---|
 | interpolator INL, 64 codes | 6.46° | 4.70° | 7.62° | ≤ 15° at ss | `pi` |
 | sampler offset after trim, worst of 32 | 4.25 mV | 4.25 mV | 2.75 mV | ≤ 12 mV | `offset` |
-| the same at tap code 15 | 7.75 mV | 8.75 mV | 4.0 mV | | `offset` |
-| sampler offset before trim, worst of 32 | 28.2 mV | 28.0 mV | 27.7 mV | reported | `offset` |
+| the same at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV | | `offset` |
+| sampler offset before trim, worst of 32 | 28.15 mV | 27.95 mV | 27.65 mV | reported | `offset` |
 | return loss up to 8 GHz | 13.14 dB | 11.66 dB | 14.14 dB | ≥ 10 dB | `pad` |
 
 signoff runs the interpolator bench at ss alone; its tt and ff figures are standalone runs
-at a 1 ps step named in the datasheet. The same run met the 20 Gb/s stretch row on the
-RTL's codes (0 errors in 135 bits, eye 200.0 mV at tt) and every doubled-wire row at ss
-(0 errors in 136 bits, eye 239.5 mV, margins 0.267 / 0.153 UI, residual offset 6.75 mV,
-INL 5.21°, return loss 11.64 dB; energy 0.248 pJ/bit at tt), missed the 12 dB return-loss
-stretch row at ss (11.66 dB), and caught all three planted slips (the right margin at
-−0.09 / −0.09 / −0.56 UI at tt / ss / ff, the INL at 32.94°, and 3 logic tests failing).
-At 20 Gb/s the RTL's calibration on the model lands up to 6 codes from the lane's own: the
-summer's tap table at that rate reads −9.8 mV at tap code 0 (the previous decision still
-moves the threshold), so the model's samplers hold their last decision during calibration.
-The lane itself calibrated every sampler and ran error-free.
+at a 1 ps step named in the datasheet. The centring keeps each data sampler at its
+calibrated null wherever its eye reaches past the trim range (review finding L1), so every
+data threshold sits within a code of its null, and the pooled eye is the four samplers'
+worst one against their worst zero at those nulls: 210.4 mV at ss against 298.9 mV when the
+centring moved the trims to mid-range. The same run met the 20 Gb/s stretch row on the
+RTL's codes (0 errors in 135 bits, eye 127.8 mV at tt) and every doubled-wire row at ss
+(margins 0.267 / 0.153 UI, residual offset 6.25 mV, INL 5.21°, return loss 11.64 dB),
+missed the 12 dB return-loss stretch row at ss (11.66 dB), and caught all four planted
+slips (the right margin at −0.089 / −0.086 / −0.562 UI at tt / ss / ff, the INL at 32.94°,
+6 logic tests failing, and the flow stopped after its floorplan at −14.56 ns of setup
+slack). The whole lane with every wire doubled is the recorded sweep `make wires2x`: 0
+errors in 136 bits, eye 208.5 mV and model match 11.45 % at ss, 0.248 pJ/bit at tt (`make
+wires2x` on a clean clone of commit 2887097; the datasheet's Wire loads). At 20 Gb/s the
+RTL's calibration on the model lands up to 5 codes from the lane's own: the summer's tap
+table at that rate reads −9.8 mV at tap code 0 (the previous decision still moves the
+threshold), so the model's samplers hold their last decision during calibration. The lane
+itself calibrated every sampler and ran error-free.
 
 Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off their data
 midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the
@@ -147,20 +153,24 @@ The logic (`rtl/`, described in `doc/logic.md`) trains the slice: offset calibra
 the taps at zero, bang-bang clock recovery, the tap search with the loop frozen, the
 data-driven centring and PRBS7 lock. The C code in `fw/` runs each step through the
 registers alone. The `logic` bench trains it against the bit-level model of each corner's
-committed characterisation: reset to PRBS7 lock in 2.877 / 2.797 / 2.877 µs at tt / ss / ff
-(row: ≤ 10 µs), calibration time-outs reported with their masks, and 0 of 15 cases failing
-(the `logic` bench in the `.ci/run` on a clean clone of commit 5539442; the datasheet lists every case). The register map
+committed characterisation: reset to PRBS7 lock in 2.817 / 2.737 / 2.777 µs at tt / ss / ff,
+2.857 µs at the slowest case (row: ≤ 10 µs), calibration time-outs reported with their
+masks, and 0 of 15 cases failing (the `logic` bench in the `.ci/run` on a clean clone of
+commit 23075cf; the datasheet lists every case). The C code bounds each wait by the
+time-outs you programme and refuses a start while the sequencer is busy (`doc/logic.md`,
+Training code). The register map
 is `doc/registers.md` (PeakRDL, `make regmap`), and `doc/training_trace.png` (`make trace`)
 shows one training at tt against time.
 
 The logic goes through the kit's stock OpenROAD flow on ASAP7 (`flow/`, the `flow` bench):
 synthesis at the slow corner, timing repaired at the slow and the fast corner with a 5 %
-derate, routed. The `flow` bench runs in signoff's configuration. It meets setup at the slow
-corner by +80.55 ps and hold at the fast corner by +18.05 ps, with no routing, antenna or
-electrical violation, in 20,911 cells (the `.ci/run` on a clean clone of commit 18172dc:
-44.3 min beside the lanes; alone, `signoff sim signoff/sieslice.toml flow` on the same tree
-took 26.8 min and 124.6 CPU-minutes). The datasheet's Logic layout gives its four runs. `make layout-png` draws the
-routed block into `doc/layout_logic.png`.
+derate, routed. The `flow` bench runs in signoff's configuration on 3 threads. It meets
+setup by +75.1 / +157.3 ps and hold by +45.6 / +18.3 ps at the slow / fast corner, with no
+routing, antenna or electrical violation, in 19,851 cells and 2518.4 µm² (the `.ci/run` on
+a clean clone of commit 23075cf: 30.7 min and 58.8 CPU-minutes beside the other benches;
+alone, `signoff sim signoff/sieslice.toml flow` took 22.6 min and 53.1 CPU-minutes). The
+datasheet's Logic layout gives its runs. `make layout-png` draws the routed block into
+`doc/layout_logic.png`.
 
 ## How the lane gets its codes
 
@@ -206,12 +216,12 @@ give (own row `r2_vote_order`). An edge sample one 4 GHz cycle late against its 
 it, though the data check and a balanced vote would both pass (`tests/test_lane_check.py`).
 
 The eye plot below is drawn by the checker (`--png`, as `make lane` does) from the tt lane
-bench's waveforms (the `.ci/run` on a clean clone of commit 9a1410c): the pad over two UI, and op − on of the four data samplers
-from their sampling clock. The ones peak about 7 ps after the clock and are falling fast at
-the regeneration instant, about 19 ps after it, which is why the model reads the summer's
-transfers at the lane's own tap code and trims (design failures). The four samplers' levels
-sit apart because the centring left each data threshold 19 to 31 mV off its calibrated
-null at tt.
+bench's waveforms (the `.ci/run` on a clean clone of commit 23075cf, redrawn from its run
+folder): the pad over two UI, and op − on of the four data samplers from their sampling
+clock. The ones peak about 7 ps after the clock and are falling fast at the regeneration
+instant, about 19 ps after it, which is why the model reads the summer's transfers at the
+lane's own tap code and trims (design failures). Each data threshold sits at its
+calibrated null.
 
 ![eye at tt](doc/eye_tt.png)
 

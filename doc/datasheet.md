@@ -16,14 +16,20 @@ gate nothing. It is `doc/rows.md`, written by `benches/rows_table.py` from signo
 
 Copied from `doc/rows.md`:
 
-Run: the .ci/run on a clean clone of commit 18172dc, 2026-12-22.
+Run: the .ci/run on a clean clone of commit 23075cf, 2026-12-22.
 
 | row | name | limit | tt | ss | ff | other conditions | status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 at 16 Gb/s through the channel, trained codes, transistors (first milestone) | `prbs7_typical` | ≤ 0 errors | 0.0 |  |  |  | met |
 | PRBS7 at 16 Gb/s through the channel, trained codes, transistors | `prbs7_every_corner` | ≤ 0 errors | 0.0 | 0.0 | 0.0 |  | met |
 | bits compared by the PRBS7 checker after lock, all four data samplers | `prbs7_bits_checked` | ≥ 127 bits | 133.0 | 134.0 | 135.0 |  | met |
-| eye height at the summer output, differential, DFE on, transistors | `eye_height_slow` | ≥ 40 mV |  | 298.9 |  |  | met |
+| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns | 0.0751 |  |  |  | met |
+| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns | 0.0183 |  |  |  | met |
+| worst setup slack of the logic after routing, at the flow's fast corner | `flow_setup_slack_fast` | ≥ 0 ns | 0.1573 |  |  |  | met |
+| worst hold slack of the logic after routing, at the flow's slow corner | `flow_hold_slack_slow` | ≥ 0 ns | 0.0456 |  |  |  | met |
+| routing and design-rule violations of the logic's layout | `flow_violations` | ≤ 0 violations | 0.0 |  |  |  | met |
+| PRBS7 at 20 Gb/s, trained codes, transistors | `prbs7_20g` | ≤ 0 errors |  |  |  | 0.0 (tt, gbps = 20) | met (stretch) |
+| eye height at the summer output, differential, DFE on, transistors | `eye_height_slow` | ≥ 40 mV |  | 210.43 |  |  | met |
 | return loss at the receiver pad, 50 ohm reference, worst up to 8 GHz, transistors | `return_loss` | ≥ 10 dB | 13.144 | 11.661 | 14.143 |  | met |
 | interpolator INL over the 64 codes of one 8 GHz period, transistors | `pi_inl_slow` | ≤ 15 deg |  | 4.7012 |  |  | met |
 | sampler offset after trim, worst over the mismatch set, transistors | `offset_residual` | ≤ 12 mV | 4.25 | 4.25 | 2.75 |  | met |
@@ -31,29 +37,22 @@ Run: the .ci/run on a clean clone of commit 18172dc, 2026-12-22.
 | energy per bit from the IP's own supplies: driver, termination, receiver and clock path from the interpolators on, transistors | `energy_typical` | ≤ 0.6 pJ/bit | 0.2405 |  |  |  | met |
 | timing margin before the trained sampling point at 1e-12, model | `margin_left` | ≥ 0.15 UI | 0.31 | 0.273 | 0.298 |  | met |
 | timing margin after the trained sampling point at 1e-12, model | `margin_right` | ≥ 0.15 UI | 0.231 | 0.18 | 0.249 |  | met |
-| model eye height against the transistor eye at the summer output, same pattern | `model_match` | ≤ 20 % | 16.35 | 13.68 | 19.17 |  | met |
-| training from reset to PRBS lock by the hardware sequencer, slowest case, model | `training_lock` | ≤ 10 us | 2.877 |  |  |  | met |
+| model eye height against the transistor eye at the summer output, same pattern | `model_match` | ≤ 20 % | 4.91 | 9.59 | 11.4 |  | met |
+| training from reset to PRBS lock by the hardware sequencer, slowest case, model | `training_lock` | ≤ 10 us | 2.857 |  |  |  | met |
 | a failing offset calibration times out and its failure is reported in the status register, model | `cal_timeout_reported` | ≥ 1 flag | 1.0 |  |  |  | met |
 | failing RTL and training tests that are not on the list of known misses | `logic_failures` | ≤ 0 tests | 0.0 |  |  |  | met |
-| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns | 0.0805 |  |  |  | met |
-| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns | 0.0181 |  |  |  | met |
-| routing and design-rule violations of the logic's layout | `flow_violations` | ≤ 0 violations | 0.0 |  |  |  | met |
-| PRBS7 at 20 Gb/s, trained codes, transistors | `prbs7_20g` | ≤ 0 errors |  |  |  | 0.0 (tt, gbps = 20) | met (stretch) |
 | return loss at the receiver pad up to 8 GHz, stretch bar | `return_loss_12` | ≥ 12 dB | 13.144 | 11.661 | 14.143 |  | **not met** (stretch) |
 | sampler offset before trim, worst over the mismatch set (reported) | `offset_untrimmed` | none mV | 28.15 | 27.95 | 27.65 |  | met (stretch) |
-| PRBS7 at 16 Gb/s, every wire load doubled | `prbs7_wires2x` | ≤ 0 errors |  |  |  | 0.0 (ss, cwire = 3e-16) | met (stretch) |
-| eye height at the summer output, slow corner, every wire load doubled | `eye_height_wires2x` | ≥ 40 mV |  |  |  | 239.49 (ss, cwire = 3e-16) | met (stretch) |
 | return loss at the receiver pad, every wire load doubled | `return_loss_wires2x` | ≥ 10 dB |  |  |  | 11.636 (ss, cwire = 3e-16) | met (stretch) |
 | interpolator INL at the slow corner, every wire load doubled | `pi_inl_wires2x` | ≤ 15 deg |  |  |  | 5.2075 (ss, cwire = 3e-16) | met (stretch) |
-| sampler offset after trim, every wire load doubled | `offset_residual_wires2x` | ≤ 12 mV |  |  |  | 6.75 (ss, cwire = 3e-16) | met (stretch) |
-| energy per bit at typical, every wire load doubled | `energy_wires2x` | ≤ 0.6 pJ/bit |  |  |  | 0.2483 (tt, cwire = 3e-16) | met (stretch) |
+| sampler offset after trim, every wire load doubled | `offset_residual_wires2x` | ≤ 12 mV |  |  |  | 6.25 (ss, cwire = 3e-16) | met (stretch) |
 | timing margin before the trained point, every wire load doubled, model | `margin_left_wires2x` | ≥ 0.15 UI |  |  |  | 0.267 (ss, cwire = 3e-16) | met (stretch) |
 | timing margin after the trained point, every wire load doubled, model | `margin_right_wires2x` | ≥ 0.15 UI |  |  |  | 0.153 (ss, cwire = 3e-16) | met (stretch) |
 | samplers whose trim reverses at least twice while dithering by one code in the lane's own calibration | `cal_reversals` | ≥ 8 samplers | 8.0 | 8.0 | 8.0 |  | met |
-| worst edge sampler's offset from the midpoint of its data samplers, in the lane's load and mismatch | `edge_offset` | ≤ 1 ps | 1.8867 | 1.1327 | 2.0329 |  | **not met** |
-| lane's lock point against the model's: qualified edge votes turned into time by the model's slope | `lock_offset` | ≤ 2.5 ps | 0.285 | 0.333 | 1.188 |  | met |
-| largest difference between the RTL's calibration trims on the lane model seeded with the lane's own calibration and that calibration's trims | `rtl_cal_match` | ≤ 1 codes | 1.0 | 1.0 | 0.0 |  | met |
-| the lane's words through the RTL's deserialiser and phase detector: the RTL's votes equal a plain decode in every word, and 8 codes either side of the trained code they are one-sided with the model's sign | `r2_vote_order` | ≥ 1 flag | 1.0 | 1.0 | 1.0 |  | met |
+| worst edge sampler's offset from the midpoint of its data samplers, in the lane's load and mismatch | `edge_offset` | ≤ 1 ps | 1.886 | 1.1318 | 2.0333 |  | **not met** |
+| lane's lock point against the model's: qualified edge votes turned into time by the model's slope | `lock_offset` | ≤ 2.5 ps | 0.285 | 0.444 | 1.126 |  | met |
+| largest difference between the RTL's calibration trims on the lane model seeded with the lane's own calibration and that calibration's trims | `rtl_cal_match` | ≤ 1 codes | 0.0 | 0.0 | 1.0 |  | met |
+| the lane's words through the RTL's deserialiser and phase detector: the RTL's votes equal a plain decode in every word, and 8 codes either side of the trained code they are one-sided with the model's sign | `r2_vote_order` | ≥ 1 flag |  | 1.0 |  |  | met |
 
 ## Energy
 
@@ -64,12 +63,12 @@ bits. The driver's supply is counted at its own rail.
 |---|---|---|---|
 | driver (vdd_tx) | 0.0259 pJ/bit | 0.0259 pJ/bit | 0.0249 pJ/bit |
 | termination (vterm) | 0.1442 | 0.1089 | 0.1902 |
-| eight samplers (vdd_smp) | 0.0217 | 0.0199 | 0.0251 |
+| eight samplers (vdd_smp) | 0.0217 | 0.0199 | 0.0252 |
 | clock path (interpolators, converters, divider, buffers) | 0.0423 | 0.0319 | 0.0580 |
 | retimer (vdd_rt) | 0.0064 | 0.0060 | 0.0090 |
-| total (row: ≤ 0.6 pJ/bit at tt) | 0.2405 | 0.1927 | 0.3073 |
+| total (row: ≤ 0.6 pJ/bit at tt) | 0.2405 | 0.1927 | 0.3072 |
 
-These are the `lane` bench's figures in the `.ci/run` on a clean clone of commit 5539442,
+These are the `lane` bench's figures in the `.ci/run` on a clean clone of commit 23075cf,
 over the checked bits on the RTL's codes. The termination's DC current to VDD through the
 50 Ω is most of it, and it follows the supply and the resistor's spread over the corners.
 
@@ -86,23 +85,31 @@ Model's characterisation, the channel's loss under Package model.
 Every local net carries `cwire`, 0.15 fF; `doc/wires.md` explains the model, how you double
 the sampler's own nets alone (`make sampler-wires`) and its figures at ss. The table below
 is every binding figure whose stretch row reruns it with every wire doubled, at 0.15 and at
-0.3 fF, and how far it moved. It is `doc/wires_table.md`, written by
-`benches/wire_table.py` from signoff's `spec/values.csv`, and names its run.
+0.3 fF, and how far it moved. The whole lane with every wire doubled is a recorded sweep
+rather than a row of CI: `make wires2x` runs the lane at ss and tt with `cwire = 3e-16` and
+puts its errors, bits checked, eye and model match at ss and its energy at tt beside the
+binding rows' values. The table is `doc/wires_table.md`, written by `benches/wire_table.py`
+from signoff's `spec/values.csv` and the sweep's lane outputs, and names the run of each
+figure.
 
 Copied from `doc/wires_table.md`:
 
-Run: the .ci/run on a clean clone of commit 18172dc, 2026-12-22.
+Run at the nominal load and of the doubled rows: the .ci/run on a clean clone of commit 23075cf, 2026-12-22.
 
-| figure | binding / doubled row | corner | at 0.15 fF | at 0.3 fF | change | unit | doubled row's limit | doubled row |
-|---|---|---|---|---|---|---|---|---|
-| `lane.errors` | prbs7_every_corner / prbs7_wires2x | ss | 0.0 | 0.0 | +0 | errors | ≤ 0 | met |
-| `lane.eye_mv` | eye_height_slow / eye_height_wires2x | ss | 298.9 | 239.49 | -59.41 | mV | ≥ 40 | met |
-| `pad.rl_db` | return_loss / return_loss_wires2x | ss | 11.661 | 11.636 | -0.025 | dB | ≥ 10 | met |
-| `pi.inl_deg` | pi_inl_slow / pi_inl_wires2x | ss | 4.7012 | 5.2075 | +0.5063 | deg | ≤ 15 | met |
-| `offset.residual_mv` | offset_residual / offset_residual_wires2x | ss | 4.25 | 6.75 | +2.5 | mV | ≤ 12 | met |
-| `lane.energy_pj_bit` | energy_typical / energy_wires2x | tt | 0.2405 | 0.2483 | +0.0078 | pJ/bit | ≤ 0.6 | met |
-| `blocks.margin_left_ui` | margin_left / margin_left_wires2x | ss | 0.273 | 0.267 | -0.006 | UI | ≥ 0.15 | met |
-| `blocks.margin_right_ui` | margin_right / margin_right_wires2x | ss | 0.18 | 0.153 | -0.027 | UI | ≥ 0.15 | met |
+Run of the whole lane with every wire doubled (the sweep): make wires2x on a clean clone of commit 2887097, 2026-12-22.
+
+| figure | binding / doubled row | corner | at 0.15 fF | at 0.3 fF | change | unit | limit at the doubled load | verdict | doubled figure's run |
+|---|---|---|---|---|---|---|---|---|---|
+| `pad.rl_db` | return_loss / return_loss_wires2x | ss | 11.661 | 11.636 | -0.025 | dB | ≥ 10 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
+| `pi.inl_deg` | pi_inl_slow / pi_inl_wires2x | ss | 4.7012 | 5.2075 | +0.5063 | deg | ≤ 15 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
+| `offset.residual_mv` | offset_residual / offset_residual_wires2x | ss | 4.25 | 6.25 | +2 | mV | ≤ 12 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
+| `blocks.margin_left_ui` | margin_left / margin_left_wires2x | ss | 0.273 | 0.267 | -0.006 | UI | ≥ 0.15 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
+| `blocks.margin_right_ui` | margin_right / margin_right_wires2x | ss | 0.18 | 0.153 | -0.027 | UI | ≥ 0.15 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
+| `lane.errors` | prbs7_every_corner / the sweep | ss | 0.0 | 0 | +0 | errors | ≤ 0 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
+| `lane.bits_checked` | prbs7_bits_checked / the sweep | ss | 134.0 | 136 | +2 | bits | ≥ 127 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
+| `lane.eye_mv` | eye_height_slow / the sweep | ss | 210.43 | 208.53 | -1.9 | mV | ≥ 40 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
+| `lane.model_error_pct` | model_match / the sweep | ss | 9.59 | 11.45 | +1.86 | % | ≤ 20 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
+| `lane.energy_pj_bit` | energy_typical / the sweep | tt | 0.2405 | 0.2482 | +0.0077 | pJ/bit | ≤ 0.6 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
 
 ## Pins and ports
 
@@ -215,23 +222,23 @@ second tap code is searched around the first code's thresholds scaled to it.
 
 | figure | tt | ss | ff | ss, every wire load doubled |
 |---|---|---|---|---|
-| worst offset before trim (σ) | 28.15 mV (13.30) | 27.95 mV (13.33) | 27.65 mV (13.31) | 28.15 mV (13.26) |
-| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 4.25 mV | 4.25 mV | 4.75 mV | 6.75 mV |
-| worst threshold at tap code 15 | 7.75 mV | 8.75 mV | 4.0 mV | 8.25 mV |
-| worst threshold at the model's tap code (15 / 14 / 15 / 14) | 7.75 mV | 8.5 mV | 4.0 mV | 8.0 mV |
-| worst tap pair's own offset, code 15 | 6.0 mV | 6.0 mV | 6.25 mV | 6.0 mV |
-| tap worth at code 15 | 1.891 mV a code | 2.049 mV a code | 1.881 mV a code | 2.004 mV a code |
-| samplers reversing at least twice while dithering | 28 of 32 | 30 of 32 | 27 of 32 | 31 of 32 |
+| worst offset before trim (σ) | 28.15 mV (13.34) | 27.95 mV (13.34) | 27.65 mV (13.37) | 28.15 mV (13.26) |
+| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 4.25 mV | 4.25 mV | 2.75 mV | 6.25 mV |
+| worst threshold at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV | 8.0 mV |
+| worst threshold at the model's tap code (15 / 14 / 15 / 14) | 7.5 mV | 8.6 mV | 4.0 mV | 7.9 mV |
+| worst tap pair's own offset, code 15 | 5.75 mV | 6.0 mV | 6.25 mV | 5.25 mV |
+| tap worth at code 15 | 1.884 mV a code | 2.042 mV a code | 1.882 mV a code | 1.997 mV a code |
+| samplers reversing at least twice while dithering | 30 of 32 | 30 of 32 | 26 of 32 | 31 of 32 |
 | calibrated trim codes | 20–43 | 21–41 | 19–44 | 20–43 |
+| CPU time (wall time in CI) | 10.0 min (17.4 min) | 11.6 min (17.7 min) | 10.0 min (11.7 min) | 10.6 min (4.6 min) |
 
-These are the `offset` bench's figures in a `.ci/run` on a clean clone of commit 18c84a6,
-before the bench held its step by windows,
-at a 2 ps maximum step; at ff every deck stopped on a small time step at 2 ps and ran
-again at 1 ps (design failures). Against 1 ps at tt every untrimmed threshold stayed
-within the 0.5 mV resolution; the trimmed ones move with the code the dithering ends on.
-A few samplers reverse once only with the line driven (design failures). A corner costs
-20 to 28 CPU-minutes at 2 ps (37.6 at ff at 1 ps). `make crossed` ran the bench at four
-crossed corners, every residual 3.25 to 4.75 mV (`doc/crossed.md`).
+These are the `offset` bench's figures in the `.ci/run` on a clean clone of commit 23075cf.
+How they compare with the bench at a 2 ps maximum step throughout is below; a few samplers
+reverse once only with the line driven (design failures). At a 2 ps maximum step throughout, before the
+windows, a corner cost 24 to 29 CPU-minutes in the `.ci/run` on a clean clone of commit
+18172dc, and every ff deck stopped on a small time step and ran again at a finer one.
+`make crossed` ran the bench at four crossed corners, every residual 3.25 to 4.75 mV
+(`doc/crossed.md`, on the 2 ps bench).
 
 With its step held by windows the bench gave these figures in standalone runs of the
 working tree on commit be9a13f (`tclsh benches/sieslice.tcl offset --corner C` on 3
@@ -466,18 +473,18 @@ time-outs while the sequencer is busy are refused, with nothing written.
 
 The `logic` bench (`make logic`, about 90 s on two cores) runs the C code on the RTL in
 Verilator against the bit-level lane model of each corner's committed characterisation
-(`tests/cases`), then the reset test in Icarus. Figures from its run in the `.ci/run` on a clean clone of commit 5539442:
+(`tests/cases`), then the reset test in Icarus. Figures from its run in the `.ci/run` on a clean clone of commit 23075cf:
 
 | case | result |
 |---|---|
-| training from reset to PRBS7 lock at tt / ss / ff | 2.877 / 2.797 / 2.877 µs (row: ≤ 10 µs), no errors after lock; at tt calibration 0.220, clock recovery 0.314, tap search 1.656, centring 0.318, PRBS7 lock 0.044 µs |
-| chosen tap against the model's | 9 / 8 / 7; each tap's timing eye within one interpolator code of the model's best tap (the test's bound) |
+| training from reset to PRBS7 lock at tt / ss / ff | 2.817 / 2.737 / 2.777 µs (row: ≤ 10 µs), no errors after lock; at tt calibration 0.124, clock recovery 0.314, tap search 1.656, centring 0.318, PRBS7 lock 0.044 µs |
+| chosen tap against the model's | 8 / 9 / 10; each tap's timing eye within one interpolator code of the model's best tap (the test's bound) |
 | code range in lock | 2 codes peak to peak over 2000 word clocks |
 | one and two samplers beyond the trim | calibration timed out, "calibration failed", masks 0x08 and 0x18 |
 | stuck-0 and stuck-1 data | "no transitions" in clock recovery, never a lock |
 | calibration repeated after training | taps at 0 throughout, trims within one code of the trained ones |
-| rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 5.4 mV of its target after centring (the test's bound) |
-| word clock stopped | the C code returned "word clock stopped" after 1.26 µs |
+| rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 5.4 mV of its target after centring (the test's bound), the target keeping the calibrated null where an eye edge lies past the trim range |
+| word clock stopped | the C code returned "word clock stopped" (1.33 µs simulated in the case) |
 | reset (Icarus) | no unknown output after an asynchronous reset |
 
 ### The lane on the RTL's codes
@@ -486,34 +493,33 @@ The `lane` bench trains the RTL at a pause of its whole-lane run, after the lane
 calibration, against the bit-level model of its own small decks with each model sampler
 nulled at the lane's calibrated trim, and runs its checked bits on every code and trim the
 RTL ends with. The lane model takes its trim step from the characterisation's summer
-thresholds at trims 16, 32 and 48. Figures from the `.ci/run` on a clean clone of commit 5539442:
+thresholds at trims 16, 32 and 48. Figures from the `.ci/run` on a clean clone of commit 23075cf:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | RTL's interpolator / data tap / edge tap code | 59 / 9 / 0 | 60 / 8 / 0 | 57 / 11 / 0 |
-| reset to PRBS7 lock on that model | 2.877 µs | 2.797 µs | 3.117 µs |
+| reset to PRBS7 lock on that model | 2.817 µs | 2.777 µs | 2.977 µs |
 | trim step of the lane model | 1.905 mV a code | 2.235 mV a code | 1.595 mV a code |
-| RTL's calibration against the lane's trims, worst | 1 code | 1 code | 0 |
-| data samplers' centring from calibration (D0–D3) | +13, +17, +10, −10 codes | +9, +11, +8, −7 | +14, +18, +13, −11 |
-| the same as threshold shifts in the model | +25.4, +31.2, +19.5, −18.7 mV | +20.7, +25.3, +18.4, −15.2 mV | +22.6, +29.1, +21.0, −17.4 mV |
+| RTL's calibration against the lane's trims, worst | 0 | 0 | 1 code |
+| data samplers' centring from calibration (D0–D3) | 0, 0, 0, 0 codes | 0, 0, 0, 0 | 0, 0, 0, 0 |
 | checked bits on these codes | 0 errors in 133 | 0 in 134 | 0 in 135 |
+| pooled eye, each data sampler's eye | 247.8 mV; 315–437 mV | 210.4 mV; 273–359 mV | 209.3 mV; 274–395 mV |
 
 The interpolator code comes from the tap search's centre of the horizontal eye, one UI
 from the model's own lock code (28 / 29 / 25), because the loop locks nearest to its reset
-code 0; the lane's edge votes there are +0.57 / +0.59 / −0.40 on average against the
-model's +0.48 / +0.51 / +0.14 for the same bits. Where a data sampler's eye is taller than
-the trim reaches on both sides, the centring sets its trim midway in the range, which keeps
-the largest margin the trim can prove on both sides. At tt and ff that is every data
-sampler, so each data threshold then sits at that sampler's own untrimmed offset, 19 to
-31 mV from its null. Each data sampler's own eye stays at 317 to 425 mV, and the pooled eye
-at 299 to 333 mV.
+code 0. Every data sampler's eye is taller than the trim reaches on both sides, so the
+centring finds no edge and keeps each trim at its calibrated code, the sampler's null
+(review finding L1; `doc/logic.md`, Centring). Before that change the centring set such a
+trim midway in the range, 15 to 31 mV from the null: the pooled eye read 298.9 mV at ss
+there, against 210.4 mV at the nulls, because the pooled eye is the worst one against the
+worst zero of four samplers whose levels then sat apart.
 
-The vote order through the RTL is checked on the same lane (`r2_vote_order`). A second
-whole-lane run from power-up on the trained trims and taps samples 8 codes below and then
-8 codes above the trained code. Its words and the checked run's go through `rtl/deser.sv`
-and `rtl/bbpd.sv`. In every word the RTL's counts equal a plain decode, and the balance
-(early − late, one word each side) is +18 / −19, +18 / −19 and +17 / −20 at tt / ss / ff,
-equal to the model's for the same code and bits.
+The vote order through the RTL is checked at ss (`r2_vote_order`), where the retimer's
+delays are longest. A second whole-lane run from power-up on the trained trims and taps
+samples 8 codes below and then 8 codes above the trained code. Its words and the checked
+run's go through `rtl/deser.sv` and `rtl/bbpd.sv`. In every word the RTL's counts equal a
+plain decode, and the balance (early − late, one word each side) is +18 / −19, equal to the
+model's for the same code and bits.
 
 ## Logic layout
 
@@ -609,6 +615,7 @@ is drawn on this kit. What the slice does not meet, or meets only in part, is li
 | return loss, stretch | 11.66 dB at ss against the 12 dB stretch row (the 10 dB row is met) | stretch miss |
 | summer noise | stated from the summer's capacitances and evaluation window, not simulated | open (R5) |
 | split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
-| model match | the model's eye runs 16.4 / 13.7 / 19.2 % above the lane's at tt / ss / ff, against 20 % | met with little room |
+| model match | the model's eye runs 4.9 / 9.6 / 11.4 % above the lane's at tt / ss / ff, against 20 %, read at the regeneration clock's mid-swing rather than where the regeneration pair decides | met; the reading instant is open (review item L5) |
 | logic | the lock test can miss a lock that falls on a whole code, the start and abort crossings and aborts mid-calibration have the faults listed in review items J1 to J4, and the loop stops after training (J5) | open, the next repairs |
-| CI time | a whole `.ci/run` took 100.5 min on 8 cores (commit 18172dc): its ngspice runs used 459 CPU-minutes and the flow about 125, more than 8 cores give in an hour | open (design failures) |
+| CI cost | a whole `.ci/run` takes 40.8 min and 306 CPU-minutes on 8 cores (commit 23075cf), within 50 min and 350 CPU-minutes; the flow costs 53 CPU-minutes alone against its own 50, and the offset bench two thirds of its former CPU against half | met for CI as a whole; the flow's and the offset bench's own targets open (design failures) |
+| sampler circuit | the summer's outputs fall toward its tail's level at ss, the latch's high output rises above VDD during reset, and the sampling phases' edges overlap (review items L2 to L4) | open, the next circuit repair |

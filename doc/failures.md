@@ -443,6 +443,23 @@ eye (133.8 and 110.9 mV), with a model error of 5.1 and 12.8 % (runs of commit b
 the step changed, outside CI). Those benches took 37 to 46 % less CPU time. The whole lane
 stays at 1 ps, because at 2 ps it was no faster. The tests run on 8 workers.
 
+## CI took 100 minutes once the flow joined
+With the logic's flow in signoff's configuration a `.ci/run` on a clean clone of commit
+18172dc took 100.5 min and about 690 CPU-minutes on 8 cores, against CI's budget of 50 min
+and 350 CPU-minutes: three 16 Gb/s lanes of 55 to 59 CPU-minutes each (the vote-order run
+11 to 12.5 of them), two whole lanes with every wire doubled (37 and 38), the flow (about
+125 on 8 threads), and the offset bench at 24 to 29 a corner. The whole lane with every
+wire doubled now runs as the recorded sweep `make wires2x` (the limits moved those three
+rows out of CI), the vote-order run runs at ss alone, the flow runs on 3 threads with fewer
+flops (Logic flow: CPU time over CI's budget), and the offset bench holds its time step by
+windows (Offset bench over half its CPU share). Every bench prints `cpu_s`. The `.ci/run`
+on a clean clone of commit 23075cf took 2445 s (40.8 min) and 306 CPU-minutes (18,052 s
+user and 321 s system): the tests 38 s, signoff's spec check 2104 s, the four planted slips
+271 s. The lanes are the longest chain: they finished 24 to 26 min in, each 29 to 36
+CPU-minutes, while the same lane alone took 28.3 CPU-minutes with its vote-order run (the
+working tree on commit be9a13f with the change, at ss), so the CPU a bench reports rises by
+a fifth or more when eight benches share the cores.
+
 ## Small decks stopped on a small time step at 2 ps
 At ff with R and C +15 % (`make crossed`, case offset_ff_rc_high), all four offset decks
 stopped at 0.53 ns with "Timestep too small" at the summer's calibration node. The same deck
@@ -617,7 +634,10 @@ edited while it ran, stopped before its corners step, which was run by hand, so 
 is the stage logs' sum with run 2's remainder (0.9 CPU-minutes). The committed flow is run 2's
 on 3 threads, at 53.1 CPU-minutes: the 50 are not reached. What remains is mostly the
 detailed router's first two passes (about 33 CPU-minutes), each of which routes the whole
-block: the second takes as long as the first, though it starts from a routed block. This stays open (`signoff/pending`, `ci.hour`).
+block: the second takes as long as the first, though it starts from a routed block. In the
+`.ci/run` on a clean clone of commit 23075cf the flow took 30.7 min and 58.8 CPU-minutes
+beside the other benches, every flow row met, and CI as a whole 40.8 min and 306
+CPU-minutes. The flow's own 50 CPU-minutes stay open (`signoff/pending`, `ci.flow_cpu`).
 
 ## Logic: the centring took an end of the trim range as an eye edge
 Where a data sampler's eye reached past an end of the trim range, the centring took that
