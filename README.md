@@ -52,7 +52,7 @@ make target named beside it.
 |---|---|---|
 | `make venv`, `make test` | the Python packages; the netlists and every test, on 8 workers | about 1 min each |
 | `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 4 min |
-| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, the vote-order run, eye, energy, the model's figures, and `doc/eye_tt.png` | about 19 min alone, 26 min with three others |
+| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, eye, energy, the model's figures, and `doc/eye_tt.png`; at ss also the vote-order run | about 18 min alone (28 CPU-minutes at ss with the vote-order run), 24 min beside the other benches in CI |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
 | `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
 | `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 4.5 to 5.5 min on 3 workers (9.4 to 10.5 CPU-minutes a corner) |
@@ -260,8 +260,9 @@ leaves the header's `.option seed` out, because ngspice keeps a deck's first
 line of SIGNOFF PASS from `signoff run signoff/sieslice.toml` is signed off; SIGNOFF
 OPEN means every failure is on the list in `signoff/pending`. `signoff run
 signoff/sieslice.toml --release` judges the release bars, where nothing may be open: a row
-on the pending list fails there. Its one run, on the clean clone of commit 18172dc after
-that clone's `.ci/run` (2026-12-22, 102.1 min), ended SIGNOFF FAIL (exit 1): spec 22 of 23
-items passed, with `edge_offset` failing at 2.03 ps at ff against 1 ps, as in CI, and
-faults 4 of 4 caught. The other rows in `signoff/pending` (the converter's duty, the
-summer's noise, the split rails, CI's hour) are the project's own and are not judged by it.
+on the pending list fails there. Its last run, on a second clean clone of commit 23075cf alone on
+the 8 cores after that commit's `.ci/run` (2026-12-22, 34.6 min), ended SIGNOFF FAIL (exit 1):
+spec 24 of 25 items passed, with `edge_offset` failing at 2.03 ps at ff against 1 ps, as in
+CI, and faults 4 of 4 caught. The other rows in `signoff/pending` (the converter's duty, the
+summer's noise, the split rails, the flow's and the offset bench's own CPU targets and the
+open review findings) are the project's own and are not judged by it.
