@@ -366,7 +366,7 @@ word clocks. Its cases on the waits:
 | `make rtl-lint` | `verilator --lint-only -Wall` with every block as its own top, then the whole design elaborated by Yosys (read_slang) |
 | `make rtl-synth` | Yosys: `read_slang` and `synth -top sieslice_logic` to generic cells; the log in `build/rtl/synth.log` |
 | `make trace` | the `logic` bench's `train_tt` case alone in `build/bench/trace/`, its trace from the RTL's signals a word clock (`trace_tt.csv`, which `make logic` also writes) and `doc/training_trace.png`; 35 to 80 s |
-| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed, the known miss failing as listed, in 77 s wall and 130 s CPU on the working tree of this change, builds included |
+| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed, the known miss failing as listed, in 77 s wall and 130 s CPU on the working tree that became commit 2887097, builds included |
 
 `make test` runs the reset test but leaves the cocotb tests to `make rtl-test`: from a clean
 build they take about two minutes on two cores, most of it the Verilator builds. A failing cocotb test that stays in
