@@ -75,9 +75,7 @@ wires2x: netlists venv
 	tclsh benches/sieslice.tcl lane --corner ss cwire=3e-16 > $(WIRES2X)/lane_ss.txt 2> $(WIRES2X)/lane_ss.log & ss=$$!; \
 	tclsh benches/sieslice.tcl lane --corner tt cwire=3e-16 > $(WIRES2X)/lane_tt.txt 2> $(WIRES2X)/lane_tt.log & tt=$$!; \
 	wait $$ss; ss=$$?; wait $$tt; tt=$$?; [ $$ss = 0 ] && [ $$tt = 0 ]
-	$(PYTHON) benches/wire_table.py --values $(WIRES2X_VALUES) \
-	  --sweep ss=$(WIRES2X)/lane_ss.txt --sweep tt=$(WIRES2X)/lane_tt.txt \
-	  --sweep-run "$(WIRES2X_SWEEP_RUN)" --run "$(WIRES2X_RUN)" --out doc/wires_table.md
+	$(MAKE) wires2x-table
 
 # the doubled-wire table again from finished sweep outputs
 wires2x-table: venv

@@ -3,10 +3,11 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
+
+from bench_cpu import cpu_seconds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "sieslice_logic"
@@ -21,15 +22,6 @@ def say(text):
 
 class ReportError(Exception):
     pass
-
-
-def cpu_seconds():
-    """CPU time of this process and its waited-for children, in seconds."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def read(path):

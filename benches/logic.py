@@ -5,12 +5,13 @@ import csv
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+
+from bench_cpu import cpu_seconds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TB = os.path.join(ROOT, "tb")
@@ -108,13 +109,6 @@ def run_reset_test():
     from reset_check import run
     passed, text = run()
     return passed, text
-
-
-def cpu_seconds():
-    """This process's CPU time and that of every child it has waited for (builds, simulations)"""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
