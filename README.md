@@ -52,16 +52,16 @@ make target named beside it.
 |---|---|---|
 | `make venv`, `make test` | the Python packages; the netlists and every test, on 8 workers | about 1 min each |
 | `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 4 min |
-| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, eye, energy, the model's figures, and `doc/eye_tt.png`; at ss also the vote-order run | about 18 min alone (28 CPU-minutes at ss with the vote-order run), 24 min beside the other benches in CI |
+| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, eye, energy, the model's figures, and `doc/eye_tt.png`; at ss also the vote-order run | about 18 min alone (28.3 CPU-minutes at ss with the vote-order run: `signoff sim ... lane --corner ss` on the working tree on commit be9a13f), 24 min beside the other benches (the `.ci/run` of commit 23075cf) |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
 | `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
 | `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 4.5 to 5.5 min on 3 workers (9.4 to 10.5 CPU-minutes a corner) |
 | `make sampler-wires CORNER=ss` | the sampler's benches with its own wire loads doubled (`doc/wires.md`) | about 44 min |
-| `make wires2x WIRES2X_RUN="…" WIRES2X_SWEEP_RUN="…"` | the whole lane with every wire doubled at ss and tt side by side, then `doc/wires_table.md` beside a signoff run's values (`make wires2x-table` writes the table again) | about 21 min, 23 to 26 CPU-minutes a lane |
+| `make wires2x WIRES2X_RUN="…" WIRES2X_SWEEP_RUN="…"` | the whole lane with every wire doubled at ss and tt side by side, then `doc/wires_table.md` beside a signoff run's values (`make wires2x-table` writes the table again) | about 21 min, 23 to 26 CPU-minutes a lane (`make wires2x` on a clean clone of commit 2887097) |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
 | `make logic` | the slice logic trained by the C code against the model of each corner, and the reset test | about 2 min |
 | `make trace` | one training at tt traced from the RTL's signals, into `doc/training_trace.png` | about 1 min |
-| `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | about 23 min on 3 threads (53 CPU-minutes); seconds |
+| `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | about 23 min on 3 threads (53 CPU-minutes: `signoff sim ... flow`, run 2 in design failures); seconds |
 | `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
 | `make regmap`, `make fw` | the register block, C header and `doc/registers.md` from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make bathtub`, `make channel` | `doc/bathtub_tt.png` from the model at tt; the package's loss and `doc/channel_loss.png` | seconds |
