@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 PYTHON := .venv/bin/python
 CORNER ?= tt
 
-.PHONY: all netlists venv lane pad pi offset sampler-wires wires2x wires2x-table clock seeds blocks crossed cases bathtub channel test signoff pending clean regmap rtl-lint rtl-synth rtl-test fw logic trace flow layout-png
+.PHONY: all netlists venv lane pad pi offset sampler-wires wires2x wires2x-table clock seeds blocks crossed drift crossed-vref cases bathtub channel test signoff pending clean regmap rtl-lint rtl-synth rtl-test fw logic trace flow layout-png
 
 all: netlists
 
@@ -110,6 +110,19 @@ CROSSED_CASES ?=
 crossed: netlists venv
 	SIESLICE_WORKERS=$${SIESLICE_WORKERS:-2} tclsh benches/crossed.tcl $(CROSSED_CASES); \
 	status=$$?; $(PYTHON) benches/crossed.py --out doc/crossed.md || exit 1; exit $$status
+
+# the model's lock code at tt over temperature and supply (the drift the
+# mission-mode loop must follow), and its section of doc/crossed.md
+DRIFT_CASES := blocks_tt blocks_tt_cold blocks_tt_hot blocks_tt_vdd_low blocks_tt_vdd_high
+drift: netlists venv
+	SIESLICE_WORKERS=$${SIESLICE_WORKERS:-2} tclsh benches/crossed.tcl $(DRIFT_CASES); \
+	status=$$?; $(PYTHON) benches/crossed.py --out doc/crossed.md --section drift || exit 1; exit $$status
+
+# the lane on the RTL's codes at ss and ff with the reference held at 0.525 V,
+# and its section of doc/crossed.md
+crossed-vref: netlists venv
+	SIESLICE_WORKERS=$${SIESLICE_WORKERS:-2} tclsh benches/crossed.tcl lane_ss_vref lane_ff_vref; \
+	status=$$?; $(PYTHON) benches/crossed.py --out doc/crossed.md --section vref || exit 1; exit $$status
 
 # the blocks' characterisation at tt, ss and ff, kept as the model's test cases
 cases: netlists venv

@@ -130,7 +130,7 @@ proc light_run {name victim {aggressor zeros}} {
     foreach {source net rail} [list vtx vdd_tx $::tx_rail vagg vdd_agg $::tx_rail vterm vdd_term vdd] {
         append deck "$source $net 0 [ramp $rail]\n"
     }
-    append deck "vrefs refs 0 [ramp 0.75*vdd]\nrrefs refs ref 50\ncref ref 0 {1p*cfac}\n"
+    append deck "vrefs refs 0 [ramp [reference]]\nrrefs refs ref 50\ncref ref 0 {1p*cfac}\n"
     append deck "ven en 0 {$::tx_rail}\n"
     append deck "vdin dins 0 [pwl_bits [bits_for $victim $tstop] 0]\nrdin dins din 50\n"
     append deck "vain ains 0 [pwl_bits [bits_for $aggressor $tstop] 0]\nrain ains ain 50\n"

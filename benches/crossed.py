@@ -3,9 +3,12 @@
 Writes doc/crossed.md from the case folders that benches/crossed.tcl leaves
 in build/crossed: each crossing, its bench's figures against the rows of
 signoff/sieslice.limits.toml and signoff/sieslice.toml, and what failed.
+With --section it rewrites one generated section of the page alone (the
+lock code's drift at tt, or the lane at a fixed reference) and keeps the rest.
 """
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -17,6 +20,17 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import corner  # noqa: E402
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+LIST = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eEnaN]+(?:,[-+0-9.eEnaN]+)+)\s*$")
+
+# the sections --section rewrites, by name: their title and their cases
+SECTIONS = ("drift", "vref")
+PI_CODES = 64
+# the drift's two ranges: the override each end sets on the tt corner
+RANGES = (("temp", "temperature", "°C"), ("vdd", "supply", "V"))
+# the least phase ramp the logic bench gets from the drift
+# the logic bench's mission_drift ramp (tb/test_mission.py)
+MISSION_RAMP_PS = 40.0
+RAMP_MIN_PS = 20.0
 
 # figures of the summary table, by bench
 SUMMARY = {
@@ -86,6 +100,33 @@ def figures(path):
     return values
 
 
+def lists(path):
+    """Comma-separated figures (trims, per-sampler eyes), by name"""
+    values = {}
+    with open(path) as f:
+        for line in f:
+            match = LIST.match(line)
+            if match:
+                values[match.group(1)] = [float(item) for item in match.group(2).split(",")]
+    return values
+
+
+def code_times(path):
+    """The interpolator's crossing at each code and the UI, from a char.json"""
+    with open(path) as f:
+        data = json.load(f)
+    code_ps = [float(value) for value in data["clock"]["code_ps"]]
+    if len(code_ps) != PI_CODES:
+        raise SystemExit(f"crossed.py: {path} holds {len(code_ps)} codes, not {PI_CODES}")
+    return code_ps, float(data["ui_ps"])
+
+
+def code_time(code_ps, ui_ps, code):
+    """p0's crossing at any integer code; 64 codes are one 8 GHz period (2 UI)"""
+    turns, index = divmod(int(code), PI_CODES)
+    return code_ps[index] + turns * 2 * ui_ps
+
+
 def rows():
     """Every [[spec]] row of the lock and of the project's own file"""
     found = []
@@ -153,9 +194,287 @@ def load(case, suffix=""):
         return None
     meta = key_values(meta_path)
     figs = figures(os.path.join(folder, "figures.txt"))
+    listed = lists(os.path.join(folder, "figures.txt"))
     with open(os.path.join(folder, "progress.txt")) as f:
         progress = f.read().strip().splitlines()
-    return dict(meta=meta, figures=figs, progress=progress)
+    char = os.path.join(folder, "char.json")
+    return dict(meta=meta, figures=figs, lists=listed, progress=progress,
+                char=char if os.path.exists(char) else None)
+
+
+def row_table(case, figs, specs):
+    """The case's figures against every row of its bench, as table lines"""
+    # a row held at other parameters (wire load doubled, 20 Gb/s) is not run here
+    mine = [r for r in specs if r["figure"].split(".")[0] == case["bench"] and "at" not in r]
+    if not mine:
+        return []
+    lines = ["| row | origin | figure | value | bar | result | signoff holds it at |",
+             "|---|---|---|---|---|---|---|"]
+    for row in mine:
+        value = figs.get(row["figure"].split(".", 1)[1])
+        held = ", ".join(row.get("corners", ["every corner"]))
+        lines.append(f"| {row['name']} | {row['origin']} | {row['figure']} | {number(value)} | {bar(row)}"
+                     f" | {judge(row, value)} | {held} |")
+    return lines
+
+
+def overrides_of(case):
+    return dict(item.split("=", 1) for item in case["overrides"])
+
+
+def ran(case, result):
+    """Command, commit, run folder, wall and CPU time of a case's run"""
+    meta = result["meta"]
+    cpu = result["figures"].get("cpu_s")
+    text = (f"`tclsh benches/sieslice.tcl {case['bench']} --corner {case['base']}"
+            f" {' '.join(case['overrides'])}`".replace(" `", "`") +
+            f" ran at commit {meta.get('commit', '?')} in `{meta.get('folder', '?')}`,"
+            f" started {meta.get('started', '?')}, {int(meta.get('wall_s', 0)) / 60:.1f} min wall"
+            f" with {meta.get('workers', '?')} ngspice processes at a time")
+    if cpu is not None:
+        text += f" and {cpu / 60:.1f} CPU-min"
+    return text + f". Status: {meta.get('status', '?')}."
+
+
+def stopped(result):
+    """The last lines of a case that failed, as page lines"""
+    if result["meta"].get("status") == "ok":
+        return []
+    tail = [line for line in result["progress"] if line.strip()][-6:]
+    return ["", f"{result['meta'].get('case', 'The case')} stopped. Its last lines:", "", "```",
+            "\n".join(tail), "```"]
+
+
+def drift_cases(table):
+    """The blocks cases at tt: the corner itself and one override a case"""
+    return [c for c in table if c["bench"] == "blocks" and c["base"] == "tt" and len(c["overrides"]) <= 1]
+
+
+def lock_code(result):
+    if result is None or result["meta"].get("status") != "ok":
+        return None
+    return result["figures"].get("pi_code")
+
+
+def drift(table, results):
+    """Each range's ends, their lock codes and the drift in codes and ps"""
+    chosen = drift_cases(table)
+    centre = next((c for c in chosen if not c["overrides"]), None)
+    times = None
+    if centre is not None and results.get(centre["name"]) and results[centre["name"]]["char"]:
+        times = code_times(results[centre["name"]]["char"])
+    ranges = []
+    for key, label, unit in RANGES:
+        ends = sorted((float(overrides_of(c)[key]), c) for c in chosen if key in overrides_of(c))
+        if len(ends) < 2:
+            continue
+        (low, low_case), (high, high_case) = ends[0], ends[-1]
+        codes = [lock_code(results.get(c["name"])) for c in (low_case, high_case)]
+        entry = dict(key=key, label=label, unit=unit, low=low, high=high, low_case=low_case["name"],
+                     high_case=high_case["name"], low_code=codes[0], high_code=codes[1],
+                     codes=None, ps=None)
+        if None not in codes:
+            entry["codes"] = codes[1] - codes[0]
+            if times is not None:
+                code_ps, ui_ps = times
+                entry["ps"] = code_time(code_ps, ui_ps, codes[1]) - code_time(code_ps, ui_ps, codes[0])
+        ranges.append(entry)
+    return centre, times, ranges
+
+
+def drift_section(table, results, specs):
+    out = []
+    add = out.append
+    centre, times, ranges = drift(table, results)
+    add("## Lock code drift at tt")
+    add("")
+    add("After training, the interpolator code stays where the tap search left it unless a loop follows"
+        " the lock point as temperature and supply move. These cases give the model's lock code (the blocks"
+        " bench's `pi_code`, as in the code column of the blocks results) at tt with one override at a time: the temperature at"
+        " 0 and 100 °C and the supply at 0.665 and 0.735 V. You rerun them with `make drift`, which"
+        " rewrites this section alone.")
+    add("")
+    add("| case | override | status | lock code | commit | wall (min) | CPU (min) |")
+    add("|---|---|---|---|---|---|---|")
+    for case in drift_cases(table):
+        result = results.get(case["name"])
+        override = " ".join(case["overrides"]) or "none (tt)"
+        if result is None:
+            add(f"| {case['name']} | {override} | not run | – | – | – | – |")
+            continue
+        meta = result["meta"]
+        cpu = result["figures"].get("cpu_s")
+        add(f"| {case['name']} | {override} | {meta.get('status', '?')} | {number(lock_code(result))}"
+            f" | {meta.get('commit', '?')} | {int(meta.get('wall_s', 0)) / 60:.1f}"
+            f" | {'–' if cpu is None else f'{cpu / 60:.1f}'} |")
+    add("")
+    add("| range | low end | high end | lock code, low end | lock code, high end | drift (codes) | drift (ps) |")
+    add("|---|---|---|---|---|---|---|")
+    for r in ranges:
+        codes = "–" if r["codes"] is None else f"{r['codes']:+g}"
+        ps = "–" if r["ps"] is None else f"{r['ps']:+.2f}"
+        add(f"| {r['label']} | {r['low']:g} {r['unit']} | {r['high']:g} {r['unit']} | {number(r['low_code'])}"
+            f" | {number(r['high_code'])} | {codes} | {ps} |")
+    add("")
+    if times is None:
+        add("The drift in ps is not given: the tt case left no characterisation (char.json) to read the"
+            " interpolator's crossings from.")
+    else:
+        code_ps, ui_ps = times
+        steps = [b - a for a, b in zip(code_ps, code_ps[1:])]
+        add(f"The drift in ps reads the tt case's own characterisation: the interpolator's crossing at each"
+            f" of the two codes (`clock.code_ps`), so it holds the interpolator's nonlinearity. Its mean step"
+            f" is {2 * ui_ps / PI_CODES:.3f} ps a code, and one code's step runs from {min(steps):.2f} to"
+            f" {max(steps):.2f} ps.")
+    add("")
+    done = [r for r in ranges if r["codes"] is not None]
+    if len(done) < len(RANGES):
+        add("Not every range has both ends run, so the largest drift below covers only the ranges that have.")
+        add("")
+    if done:
+        key = (lambda r: abs(r["ps"])) if times is not None else (lambda r: abs(r["codes"]))
+        worst = max(done, key=key)
+        text = (f"The largest drift is over the {worst['label']} range: {abs(worst['codes']):g}"
+                f" code{'' if abs(worst['codes']) == 1 else 's'}")
+        if worst["ps"] is not None:
+            ramp = max(abs(worst["ps"]), RAMP_MIN_PS)
+            text += (f", {abs(worst['ps']):.2f} ps. The mission-mode loop must follow a ramp of the larger"
+                     f" of this and {RAMP_MIN_PS:g} ps, {ramp:.2f} ps, over 50 µs; the logic bench's"
+                     f" mission_drift case ramps {MISSION_RAMP_PS:g} ps.")
+        else:
+            text += "."
+        add(text)
+        add("")
+    for case in drift_cases(table):
+        result = results.get(case["name"])
+        if result is not None:
+            add(f"{case['name']}: {ran(case, result)}")
+            out.extend(stopped(result))
+            add("")
+    return out
+
+
+DATA_SAMPLERS = (0, 2, 4, 6)
+
+
+def vref_cases(table):
+    return [c for c in table if c["bench"] == "lane" and "vref" in overrides_of(c)]
+
+
+def item(values, key, index):
+    found = values.get(key)
+    if found is None or index >= len(found):
+        return None
+    return found[index]
+
+
+def vref_section(table, results, specs):
+    out = []
+    add = out.append
+    add("## Reference held at a fixed voltage")
+    add("")
+    add("The specification's reference is a fixed 0.525 V from the bench, while the benches make it"
+        " 0.75 vdd of the receive die (0.499 V at ss, 0.551 V at ff). With `vref=` the lane bench's"
+        " reference source is that fixed voltage, in the whole lane and in the small decks its model is"
+        " built from (the pulses and the light channel runs; the summer's decks keep 0.75 vdd for their"
+        " input and reference alike). The line's mid-level then sits off the reference"
+        " (`pad_mid_vs_vref_mv`, here against the fixed reference), which calibration at the reference"
+        " does not see; only the RTL's centring of the data samplers' trims can take it up. The lane"
+        " runs on the RTL's codes. You rerun these cases with `make crossed-vref`, which rewrites this"
+        " section alone.")
+    add("")
+    add("| case | status | vref (V) | errors | bits | eye (mV) | eye each (mV) | pad mid - vref (mV)"
+        " | code | taps (data, edge) | samplers nulled |")
+    add("|---|---|---|---|---|---|---|---|---|---|---|")
+    for case in vref_cases(table):
+        result = results.get(case["name"])
+        vref = overrides_of(case)["vref"]
+        if result is None:
+            add(f"| {case['name']} | not run | {vref} |" + " – |" * 8)
+            continue
+        f = result["figures"]
+        each = result["lists"].get("eye_each_mv")
+        add(f"| {case['name']} | {result['meta'].get('status', '?')} | {vref} | {number(f.get('errors'))}"
+            f" | {number(f.get('bits_checked'))} | {number(f.get('eye_mv'))}"
+            f" | {'–' if each is None else ', '.join(f'{v:g}' for v in each)}"
+            f" | {number(f.get('pad_mid_vs_vref_mv'))} | {number(f.get('pi_code'))}"
+            f" | {number(f.get('dfe_tap'))}, {number(f.get('edge_tap'))} | {number(f.get('cal_reversals'))} |")
+    add("")
+    add("Each data sampler's trims: the lane's own calibration, the RTL's calibrated trim (its"
+        " calibration seeded by the lane's), the centred trim the checked bits ran at, and the shift"
+        " between the last two in codes and in mV (the RTL's trim step), beside the model's threshold"
+        " shift at the centred trim.")
+    add("")
+    add("| case | sampler | lane's calibration | RTL's calibrated trim | centred trim | shift (codes)"
+        " | shift (mV) | model threshold shift (mV) |")
+    add("|---|---|---|---|---|---|---|---|")
+    for case in vref_cases(table):
+        result = results.get(case["name"])
+        if result is None:
+            continue
+        listed = result["lists"]
+        step = result["figures"].get("rtl_trim_mv_per_code")
+        for k, j in enumerate(DATA_SAMPLERS):
+            shift = item(listed, "centring_shift", k)
+            mv = None if shift is None or step is None else shift * step
+            add(f"| {case['name']} | {j} (data {k}) | {number(item(listed, 'cal_trims', j))}"
+                f" | {number(item(listed, 'rtl_cal_trims', j))} | {number(item(listed, 'rtl_trims', j))}"
+                f" | {number(shift)} | {number(mv)} | {number(item(listed, 'model_threshold_shift_mv', k))} |")
+    add("")
+    for case in vref_cases(table):
+        result = results.get(case["name"])
+        if result is None:
+            continue
+        shifts = result["lists"].get("centring_shift")
+        mid = result["figures"].get("pad_mid_vs_vref_mv")
+        if shifts is not None and mid is not None and not any(shifts):
+            add(f"In {case['name']} the centring moved no data sampler off its calibrated trim, so the line's"
+                f" mid-level stays {mid:+.1f} mV off the reference in every data threshold.")
+            add("")
+    for case in vref_cases(table):
+        result = results.get(case["name"])
+        if result is None:
+            continue
+        add(f"### {case['name']}")
+        add("")
+        add(ran(case, result))
+        out.extend(stopped(result))
+        add("")
+        add("Its figures against the lane's rows, judged as signoff would judge them at a locked corner:")
+        add("")
+        out.extend(row_table(case, result["figures"], specs))
+        add("")
+    return out
+
+
+SECTION_TEXT = {"drift": drift_section, "vref": vref_section}
+
+
+def section(name, table, results, specs):
+    """One generated section between its markers"""
+    lines = [f"<!-- section {name}: generated by benches/crossed.py; do not edit -->"]
+    lines += SECTION_TEXT[name](table, results, specs)
+    while lines and not lines[-1]:
+        lines.pop()
+    lines.append(f"<!-- end of section {name} -->")
+    return "\n".join(lines)
+
+
+def splice(text, name, block):
+    """The page with one section replaced, or put before the cases if it has none"""
+    begin = f"<!-- section {name}:"
+    end = f"<!-- end of section {name} -->"
+    if begin in text:
+        start = text.index(begin)
+        if end not in text[start:]:
+            raise SystemExit(f"crossed.py: section {name} has no end marker")
+        stop = text.index(end, start) + len(end)
+        return text[:start] + block + text[stop:]
+    anchor = "\n## Each case\n"
+    if anchor in text:
+        at = text.index(anchor) + 1
+        return text[:at] + block + "\n\n" + text[at:]
+    return text.rstrip() + "\n\n" + block + "\n"
 
 
 def page(table, results, specs):
@@ -222,6 +541,10 @@ def page(table, results, specs):
             add(f"| {case['name']} | {status} | " + " | ".join(cells) + " |")
         add("")
 
+    for name in SECTIONS:
+        add(section(name, table, results, specs))
+        add("")
+
     add("## Each case")
     add("")
     for case in table:
@@ -258,17 +581,9 @@ def page(table, results, specs):
         if "blocks_cpu_min" in figs:
             add(f"The characterisation took {figs['blocks_cpu_min']:.1f} CPU-min.")
         add("")
-        # a row held at other parameters (wire load doubled, 20 Gb/s) is not run here
-        mine = [r for r in specs if r["figure"].split(".")[0] == case["bench"] and "at" not in r]
-        if mine:
-            add("| row | origin | figure | value | bar | result | signoff holds it at |")
-            add("|---|---|---|---|---|---|---|")
-            for row in mine:
-                key = row["figure"].split(".", 1)[1]
-                value = figs.get(key)
-                held = ", ".join(row.get("corners", ["every corner"]))
-                add(f"| {row['name']} | {row['origin']} | {row['figure']} | {number(value)} | {bar(row)}"
-                    f" | {judge(row, value)} | {held} |")
+        table_lines = row_table(case, figs, specs)
+        if table_lines:
+            out.extend(table_lines)
             add("")
         if meta.get("status") != "ok":
             tail = [line for line in result["progress"] if line.strip()][-6:]
@@ -284,6 +599,8 @@ def page(table, results, specs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", required=True)
+    parser.add_argument("--section", choices=SECTIONS,
+                        help="rewrite this generated section of --out alone and keep the rest")
     args = parser.parse_args(argv)
     table = cases()
     results = {}
@@ -293,7 +610,11 @@ def main(argv=None):
             result["attempts"] = attempts(case)
             results[case["name"]] = result
         print(f"crossed.py: {case['name']}: {'found' if result else 'not run'}", file=sys.stderr)
-    text = page(table, results, rows())
+    if args.section and os.path.exists(args.out):
+        with open(args.out) as f:
+            text = splice(f.read(), args.section, section(args.section, table, results, rows()))
+    else:
+        text = page(table, results, rows())
     with open(args.out, "w") as f:
         f.write(text)
 

@@ -30,6 +30,13 @@ set cases {
     offset_ff_hot    offset ff {temp=100 vdd=0.665}      "fast transistors at 100 C and 0.665 V"
     offset_ff_rc_high offset ff {rfac=1.15 cfac=1.15}    "fast transistors, resistors and capacitors +15 %"
     offset_ss_rc_low offset ss {rfac=0.85 cfac=0.85}     "slow transistors, resistors and capacitors -15 %"
+    blocks_tt        blocks tt {}                        "typical corner itself, the centre of the lock code's drift"
+    blocks_tt_cold   blocks tt {temp=0}                  "typical transistors at 0 C, for the lock code's drift"
+    blocks_tt_hot    blocks tt {temp=100}                "typical transistors at 100 C, for the lock code's drift"
+    blocks_tt_vdd_low blocks tt {vdd=0.665}              "typical transistors at 0.665 V, for the lock code's drift"
+    blocks_tt_vdd_high blocks tt {vdd=0.735}             "typical transistors at 0.735 V, for the lock code's drift"
+    lane_ss_vref     lane   ss {vref=0.525}              "slow corner with the reference held at 0.525 V instead of 0.75 vdd"
+    lane_ff_vref     lane   ff {vref=0.525}              "fast corner with the reference held at 0.525 V instead of 0.75 vdd"
 }
 
 proc progress {msg} {
@@ -75,7 +82,12 @@ proc run_case {name bench corner overrides about} {
     set f [open [file join $dir progress.txt]]
     set text [read $f]
     close $f
-    if {[regexp {, in (\S+)} $text -> folder]} { dict set meta folder [string map [list $root/ {}] $folder] }
+    if {[regexp {, in (\S+)} $text -> folder]} {
+        dict set meta folder [string map [list $root/ {}] $folder]
+        # the model's characterisation, for the page's code-to-time step
+        set char [file join $folder char.json]
+        if {[file exists $char]} { file copy -force $char [file join $dir char.json] }
+    }
     set f [open [file join $dir case.txt] w]
     dict for {key value} $meta { puts $f "$key = $value" }
     close $f

@@ -91,6 +91,13 @@ proc bit_of {value bit} { expr {($value >> $bit) & 1} }
 
 proc ramp {level} { return "pwl(0 0 100p {$level})" }
 
+# The bench's reference level: 0.75 vdd of the receive die, or the fixed
+# voltage of a vref= override
+proc reference {} {
+    if {[info exists ::vref]} { return $::vref }
+    return 0.75*vdd
+}
+
 # Driver and aggressor supplies and enable, on the transmit die's rail
 proc transmit_supplies {} {
     set rail $::tx_rail
@@ -123,7 +130,7 @@ proc receiver {options} {
     append deck "xterm pad vdd_term 0 rx_term\n"
 
     # reference from the bench through 50 ohm
-    append deck "vrefs refs 0 [ramp 0.75*vdd]\nrrefs refs ref 50\n"
+    append deck "vrefs refs 0 [ramp [reference]]\nrrefs refs ref 50\n"
 
     # forwarded clock: quadrature sines through 50 ohm onto 150 fF pads
     set f [expr {$::gbps * 0.5e9}]
@@ -775,6 +782,14 @@ proc bench_lane {} {
     set checked [python $py check $run --ui $::ui --from $from --vdd $::vdd \
                      --min-bits $::checked_bits --regen-clock $::regen_clock --regen=$::regen \
                      --char $char --votes [file join $run votes.txt] {*}$extra]
+    # lane_check measures the pad's mid-level against 0.75 vdd: a fixed
+    # reference moves it by the difference
+    if {[info exists ::vref]} {
+        set mid [dict get [figures $checked] pad_mid_mv]
+        regsub -line {^pad_mid_vs_vref_mv = .*$} $checked \
+            "pad_mid_vs_vref_mv = [format %.2f [expr {$mid - 1000.0 * $::vref}]]" checked
+        puts "vref_v = $::vref"
+    }
     puts $checked
     set eye [dict get [figures $checked] eye_mv]
     puts "lane_ns = [format %.3f [expr {$stop * 1e9}]]"

@@ -17,6 +17,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TB = os.path.join(ROOT, "tb")
 KNOWN_MISSES = os.path.join(ROOT, "tests", "logic_known_misses.txt")
 TOP = "sieslice_logic"
+# cocotb modules in tb/, run in this order in one simulation
+MODULES = ("test_logic", "test_resets", "test_lock", "test_mission")
 JOBS = 2
 # cases that train the whole sequence from reset and must lock
 TRAININGS = ("train_tt", "train_ss", "train_ff", "split_rails_up", "split_rails_down", "tap_pair_offset",
@@ -29,13 +31,21 @@ def say(text):
     print(text, flush=True)
 
 
-def cocotb_cases(path=os.path.join(TB, "test_logic.py")):
-    """The test names of the cocotb module, in order."""
-    with open(path) as f:
-        text = f.read()
-    names = re.findall(r"@cocotb\.test\([^)]*\)\s*\nasync def (\w+)", text)
-    if not names:
-        raise SystemExit(f"logic: no cocotb tests found in {path}")
+def cocotb_cases(paths=None):
+    """The test names of the cocotb modules, in order; every module must exist and hold tests."""
+    names = []
+    for path in paths or [os.path.join(TB, f"{module}.py") for module in MODULES]:
+        if not os.path.isfile(path):
+            raise SystemExit(f"logic: the cocotb module {path} is missing")
+        with open(path) as f:
+            text = f.read()
+        found = re.findall(r"@cocotb\.test\([^)]*\)\s*\nasync def (\w+)", text)
+        if not found:
+            raise SystemExit(f"logic: no cocotb tests found in {path}")
+        names += found
+    duplicated = sorted({name for name in names if names.count(name) > 1})
+    if duplicated:
+        raise SystemExit(f"logic: cocotb tests named twice: {' '.join(duplicated)}")
     return names
 
 
@@ -99,7 +109,7 @@ def run_cocotb(out, library, cases):
     environment = {"SIESLICE_LOGIC_OUT": out, "SIESLICE_FW_LIBRARY": library}
     # The runner hands the simulator this process's sys.path as PYTHONPATH.
     sys.path[:0] = [TB, ROOT]
-    runner.test(test_module="test_logic", hdl_toplevel=TOP, build_dir=build, test_dir=out,
+    runner.test(test_module=list(MODULES), hdl_toplevel=TOP, build_dir=build, test_dir=out,
                 results_xml=xml, extra_env=environment, testcase=cases)
     return xml
 
@@ -220,6 +230,26 @@ def main():
     cal = records.get(CAL_CASE, {})
     reported = int(bool(outcome.get(CAL_CASE, {}).get("passed")) and cal.get("cal_timeout_reported") == 1)
     say(f"cal_timeout_reported = {reported}")
+    points = records.get("lock_points", {})
+    if points.get("points"):
+        say("# lock_points: seeded lock points on and between codes with 1 code sigma of vote jitter; "
+            "lock time from the clock recovery step's took, against its time-out")
+        say(f"lock_points = {points['points']}")
+        say(f"lock_points_locked = {points['locked']}")
+        if points.get("worst_words") is not None:
+            say(f"lock_worst_words = {points['worst_words']}")
+            say(f"lock_worst_us = {points['worst_us']:.3f}")
+    mission = records.get("mission_drift", {})
+    if mission.get("rate_ps_per_us") is not None:
+        say("# mission_drift: after training at ss the sampling phase drifts drift_ps over ramp_us; "
+            "followed_ps is the interpolator's move over it, errors the model's and the RTL's over the ramp")
+        say(f"mission_drift_ps = {mission['drift_ps']:g}")
+        say(f"mission_ramp_us = {mission['ramp_us']:g}")
+        say(f"mission_rate_ps_per_us = {mission['rate_ps_per_us']:.3f}")
+        say(f"mission_followed_ps = {mission['followed_ps']:.2f}")
+        say(f"mission_model_errors = {sum(mission['model_errors_by_chunk'])}")
+        say(f"mission_rtl_errors = {mission['rtl_bit_errors']}")
+        say(f"mission_lost_locks = {mission['mission_after']['lost_locks']}")
     span = records.get("code_range_in_lock", {}).get("code_range")
     if span is not None:
         say(f"code_range = {span:g}")

@@ -50,7 +50,7 @@ proc pi_run {name first last} {
 
     # input and reference as in the lane: the pad rests at the termination
     append deck "xterm pad vdd_term 0 rx_term\n"
-    append deck "vrefs refs 0 [ramp 0.75*vdd]\nrrefs refs ref 50\ncref ref 0 {1p*cfac}\n"
+    append deck "vrefs refs 0 [ramp [reference]]\nrrefs refs ref 50\ncref ref 0 {1p*cfac}\n"
     append deck "vcal cal 0 0\n"
     set taps {}
     for {set b 0} {$b < 4} {incr b} {

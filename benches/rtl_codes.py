@@ -310,7 +310,8 @@ def figure_lines(record, seconds):
     lines = [
         f"# rtl_codes: RTL ({TOP} on Verilator) trained from reset by the C code (sieslice_train) against the "
         f"lane model of {record['char']}, its sampler offsets nulled at the bench's trims, noise seed {record['seed']}",
-        "# pi_code, dtap, etap, rtl_trims: the RTL's registers after training, as the C code read them; "
+        "# pi_code: the tap search's centre (tap_result.centre_code), where mission mode starts tracking; "
+        "dtap, etap, rtl_trims: the RTL's registers after training, as the C code read them; "
         "trims in phase order D0 E0 D1 E1 D2 E2 D3 E3",
         f"pi_code = {record['pi_code']}",
         f"dtap = {record['dtap']}",

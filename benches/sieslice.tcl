@@ -52,6 +52,11 @@ proc setup {argv} {
         } elseif {$::plain_overrides && [string match *=* $word]} {
             # a hand deck takes every key=value as a .param
             lappend overrides $word
+        } elseif {[regexp {^vref=(.*)$} $word -> value]} {
+            # a fixed reference in volts instead of 0.75 vdd, in a run folder of its own
+            if {![string is double -strict $value] || $value <= 0} { fail "vref=$value is not a voltage" }
+            set ::vref $value
+            append tag _vref$value
         } elseif {[string match mm_sigma=* $word]} {
             # the lane decks set mismatch after the header: set it here
             set ::mm_sigma [string range $word 9 end]
@@ -421,6 +426,11 @@ proc main {argv} {
     setup $argv
     if {[info exists ::sampler_wire] && $bench ne "offset"} {
         fail "sampler_wire reaches the offset bench and the hand decks only"
+    }
+    # the offset bench builds its line about 0.75 vdd (the summer's decks
+    # keep theirs too, input and reference alike)
+    if {[info exists ::vref] && $bench ni {lane blocks pi phases}} {
+        fail "vref reaches the lane, blocks, pi and phases benches only"
     }
     progress "bench $bench at $env(SIGNOFF_CORNER), vdd $vdd, gbps $gbps, in $dir"
     switch -- $bench {

@@ -18,6 +18,14 @@
                                 + (uint32_t)offsetof(sieslice_regs__step_t, field))
 #define FIELD(value, reg, name) \
     (((value) & SIESLICE_REGS__##reg##__##name##_bm) >> SIESLICE_REGS__##reg##__##name##_bp)
+#define FIELD_TOP(reg, name) (SIESLICE_REGS__##reg##__##name##_bm >> SIESLICE_REGS__##reg##__##name##_bp)
+#define PUT(value, reg, name, field) \
+    (((value) & ~(uint32_t)SIESLICE_REGS__##reg##__##name##_bm) \
+     | (((uint32_t)(field) << SIESLICE_REGS__##reg##__##name##_bp) & SIESLICE_REGS__##reg##__##name##_bm))
+
+/* the ctrl levels; the other fields are single pulses, written as 0 but to send one */
+#define LEVELS (SIESLICE_REGS__CTRL__STEP_MODE_bm | SIESLICE_REGS__CTRL__FORCE_bm \
+                | SIESLICE_REGS__CTRL__CAL_ONLY_bm | SIESLICE_REGS__CTRL__HOLD_CODE_bm)
 
 /* word clock counts to let a setting cross into the word clock domain */
 #define SETTLE_COUNTS 4u
@@ -29,6 +37,9 @@
 
 /* counts for a start or step_go pulse to reach the sequencer and the status to show it */
 #define PULSE_COUNTS 16u
+/* counts before a status read that decides a write: the status is a snapshot,
+ * which reads zero (idle, no runs) from an APB reset until the first one */
+#define FRESH_COUNTS 2u
 /* counts a step may show busy past its time-out: the snapshot's lag */
 #define SLACK_COUNTS 16u
 
@@ -154,6 +165,16 @@ static int wait_counts(struct poller *p, uint32_t counts)
     return SIESLICE_POLL_LIMIT_REACHED;
 }
 
+/* a status snapshot taken after this call began */
+static int fresh_status(struct poller *p, uint32_t *status)
+{
+    int error = wait_counts(p, FRESH_COUNTS);
+
+    if (error == SIESLICE_OK)
+        *status = read32(p->bus, ADDRESS(status));
+    return error;
+}
+
 /* counts the sequencer may run: each step's time-out and its last word clock,
  * summed over the first steps, or the longest of them */
 static uint32_t steps_counts(const struct sieslice_bus *bus, uint32_t steps, int summed)
@@ -182,10 +203,16 @@ static uint32_t state_of(uint32_t status)
     return FIELD(status, STATUS, STATE);
 }
 
-/* started: busy, or a state other than the one before the start */
+static uint32_t runs_of(uint32_t status)
+{
+    return FIELD(status, STATUS, RUNS);
+}
+
+/* Started: the run counter stepped. A step may end before the first status
+ * read (J3), so neither busy nor a changed state tells it. */
 static int started(uint32_t status, uint32_t before)
 {
-    return FIELD(status, STATUS, BUSY) || state_of(status) != before;
+    return runs_of(status) != before;
 }
 
 static int finished(uint32_t status, uint32_t before)
@@ -215,7 +242,10 @@ int sieslice_check(const struct sieslice_bus *bus)
 
 int sieslice_set_timeouts(const struct sieslice_bus *bus, const uint32_t words[SIESLICE_STEPS])
 {
+    struct poller p;
+    uint32_t status;
     uint32_t n;
+    int error;
 
     if (!bus_valid(bus) || words == NULL)
         return SIESLICE_BAD_ARGUMENT;
@@ -224,7 +254,11 @@ int sieslice_set_timeouts(const struct sieslice_bus *bus, const uint32_t words[S
             return SIESLICE_BAD_ARGUMENT;
     }
     /* a running training's waits are bounded by the time-outs it started with */
-    if (busy(read32(bus, ADDRESS(status))))
+    poller_start(&p, bus);
+    error = fresh_status(&p, &status);
+    if (error != SIESLICE_OK)
+        return error;
+    if (busy(status))
         return SIESLICE_BUSY;
     for (n = 0; n < SIESLICE_STEPS; n++) {
         if (words[n] != 0)
@@ -248,6 +282,9 @@ int sieslice_read_result(const struct sieslice_bus *bus, struct sieslice_result 
     result->failed_state = FIELD(value, STATUS, FAILED_STATE);
     result->cal_failed = FIELD(value, STATUS, CAL_FAILED);
     result->locked = FIELD(value, STATUS, LOCKED);
+    result->runs = runs_of(value);
+    result->tracking = FIELD(value, STATUS, TRACKING);
+    result->lost_lock = FIELD(value, STATUS, LOST_LOCK);
     result->fail_mask = FIELD(read32(bus, ADDRESS(cal_result)), CAL_RESULT, FAIL_MASK);
     for (n = 0; n < SIESLICE_STEPS; n++)
         result->took[n] = FIELD(read32(bus, STEP_ADDRESS(n, took)), STEP__TOOK, WORDS);
@@ -279,6 +316,15 @@ int sieslice_read_result(const struct sieslice_bus *bus, struct sieslice_result 
     result->span[3] = FIELD(value, CENTRE, SPAN3);
     result->beyond = FIELD(read32(bus, ADDRESS(centre_flags)), CENTRE_FLAGS, BEYOND);
 
+    /* mission mode */
+    value = read32(bus, ADDRESS(mission));
+    result->lost_locks = FIELD(value, MISSION, LOST_LOCKS);
+    /* two's complement, as wide as the field */
+    n = FIELD(value, MISSION, OFFSET);
+    result->track_offset = (int32_t)n;
+    if (n > FIELD_TOP(MISSION, OFFSET) / 2u)
+        result->track_offset -= (int32_t)FIELD_TOP(MISSION, OFFSET) + 1;
+
     /* checker */
     value = read32(bus, ADDRESS(prbs_errors));
     result->bit_errors = FIELD(value, PRBS_ERRORS, ERRORS);
@@ -286,8 +332,9 @@ int sieslice_read_result(const struct sieslice_bus *bus, struct sieslice_result 
     return SIESLICE_OK;
 }
 
-/* levels, then the start pulse, then the sequencer seen running */
-static int begin(struct poller *p, uint32_t levels, struct sieslice_result *result)
+/* levels, then the start pulse, then the start seen by the run counter;
+ * *levels gains ctrl.hold_code as it stands */
+static int begin(struct poller *p, uint32_t *levels, struct sieslice_result *result)
 {
     uint32_t status;
     uint32_t before;
@@ -300,17 +347,20 @@ static int begin(struct poller *p, uint32_t levels, struct sieslice_result *resu
 
     /* A busy sequencer ignores a start, and its busy flag would pass for
      * this start's; new levels would also change the run under way. */
-    status = read32(p->bus, ADDRESS(status));
+    error = fresh_status(p, &status);
+    if (error != SIESLICE_OK)
+        return error;
     if (busy(status))
         return SIESLICE_BUSY;
-    before = state_of(status);
+    before = runs_of(status);
+    *levels |= read32(p->bus, ADDRESS(ctrl)) & SIESLICE_REGS__CTRL__HOLD_CODE_bm;
 
     /* levels first, so that they are settled when the start pulse arrives */
-    write32(p->bus, ADDRESS(ctrl), levels);
+    write32(p->bus, ADDRESS(ctrl), *levels);
     error = wait_counts(p, SETTLE_COUNTS);
     if (error != SIESLICE_OK)
         return error;
-    write32(p->bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__START_bm);
+    write32(p->bus, ADDRESS(ctrl), *levels | SIESLICE_REGS__CTRL__START_bm);
     return wait_status(p, started, before, PULSE_COUNTS, &status);
 }
 
@@ -334,12 +384,13 @@ static int finish(struct poller *p, int error, int waiting_passes, struct siesli
 int sieslice_begin(const struct sieslice_bus *bus, int step_mode, struct sieslice_result *result)
 {
     struct poller p;
+    uint32_t levels = step_mode ? SIESLICE_REGS__CTRL__STEP_MODE_bm : 0u;
     int error;
 
     if (!bus_valid(bus) || result == NULL)
         return SIESLICE_BAD_ARGUMENT;
     poller_start(&p, bus);
-    error = begin(&p, step_mode ? SIESLICE_REGS__CTRL__STEP_MODE_bm : 0u, result);
+    error = begin(&p, &levels, result);
     if (error == SIESLICE_BAD_IDENT) {
         result->error = error;
         return error;
@@ -380,8 +431,7 @@ int sieslice_step_go(const struct sieslice_bus *bus, struct sieslice_result *res
     status = read32(bus, ADDRESS(status));
     if (!FIELD(status, STATUS, WAITING))
         return finish(&p, SIESLICE_BAD_ARGUMENT, 1, result);
-    levels = read32(bus, ADDRESS(ctrl)) & (SIESLICE_REGS__CTRL__STEP_MODE_bm | SIESLICE_REGS__CTRL__FORCE_bm
-                                           | SIESLICE_REGS__CTRL__CAL_ONLY_bm);
+    levels = read32(bus, ADDRESS(ctrl)) & LEVELS;
     write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__STEP_GO_bm);
     error = wait_status(&p, going_on, state_of(status), PULSE_COUNTS, &status);
     return finish(&p, error, 1, result);
@@ -398,7 +448,7 @@ static int run(const struct sieslice_bus *bus, uint32_t levels, struct sieslice_
     int error;
 
     poller_start(&p, bus);
-    error = begin(&p, levels, result);
+    error = begin(&p, &levels, result);
     if (error == SIESLICE_BAD_IDENT) {
         result->error = error;
         return error;
@@ -449,9 +499,7 @@ int sieslice_errors(const struct sieslice_bus *bus, int clear, struct sieslice_r
         return SIESLICE_BAD_ARGUMENT;
     poller_start(&p, bus);
     if (clear) {
-        uint32_t levels = read32(bus, ADDRESS(ctrl)) & (SIESLICE_REGS__CTRL__STEP_MODE_bm
-                                                        | SIESLICE_REGS__CTRL__FORCE_bm
-                                                        | SIESLICE_REGS__CTRL__CAL_ONLY_bm);
+        uint32_t levels = read32(bus, ADDRESS(ctrl)) & LEVELS;
         write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__CLEAR_ERRORS_bm);
         error = wait_counts(&p, SETTLE_COUNTS);
     }
@@ -462,4 +510,167 @@ int sieslice_errors(const struct sieslice_bus *bus, int clear, struct sieslice_r
     result->polls = p.polls;
     result->error = error;
     return error;
+}
+
+/* the sequencer not busy, else SIESLICE_BUSY; settings written on a running
+ * training would change it under way */
+static int idle(const struct sieslice_bus *bus)
+{
+    struct poller p;
+    uint32_t status;
+    int error = sieslice_check(bus);
+
+    if (error != SIESLICE_OK)
+        return error;
+    poller_start(&p, bus);
+    error = fresh_status(&p, &status);
+    if (error != SIESLICE_OK)
+        return error;
+    return busy(status) ? SIESLICE_BUSY : SIESLICE_OK;
+}
+
+/* written settings reach the word clock domain */
+static int settle(const struct sieslice_bus *bus)
+{
+    struct poller p;
+
+    poller_start(&p, bus);
+    return wait_counts(&p, SETTLE_COUNTS);
+}
+
+/* ctrl with one level changed, the other levels kept, no pulse */
+static void write_level(const struct sieslice_bus *bus, uint32_t level, int on)
+{
+    uint32_t levels = read32(bus, ADDRESS(ctrl)) & LEVELS;
+
+    write32(bus, ADDRESS(ctrl), on ? (levels | level) : (levels & ~level));
+}
+
+/* the fields of struct sieslice_setup: their SIESLICE_SET_ bit, register and place */
+struct setup_field {
+    uint32_t bit;
+    uint32_t reg;          /* index into setup_registers */
+    uint32_t mask;
+    uint32_t shift;
+    size_t member;
+};
+
+#define SETUP_FIELD(bit, index, reg, name, member) \
+    {bit, index, SIESLICE_REGS__##reg##__##name##_bm, SIESLICE_REGS__##reg##__##name##_bp, \
+     offsetof(struct sieslice_setup, member)}
+
+static const struct setup_field setup_fields[] = {
+    SETUP_FIELD(SIESLICE_SET_CAL_VOTES, 0, CAL_CFG, VOTES, cal_votes),
+    SETUP_FIELD(SIESLICE_SET_CAL_REVERSALS, 0, CAL_CFG, REVERSALS, cal_reversals),
+    SETUP_FIELD(SIESLICE_SET_CAL_DITHER_STEPS, 0, CAL_CFG, DITHER_STEPS, cal_dither_steps),
+    SETUP_FIELD(SIESLICE_SET_CAL_SETTLE_WORDS, 0, CAL_CFG, SETTLE_WORDS, cal_settle_words),
+    SETUP_FIELD(SIESLICE_SET_UPDATE_WORDS, 1, CDR_CFG, UPDATE_WORDS, update_words),
+    SETUP_FIELD(SIESLICE_SET_LATENCY_WORDS, 1, CDR_CFG, LATENCY_WORDS, latency_words),
+    SETUP_FIELD(SIESLICE_SET_INTEGRAL_SHIFT, 1, CDR_CFG, INTEGRAL_SHIFT, integral_shift),
+    SETUP_FIELD(SIESLICE_SET_LOCK_UPDATES, 1, CDR_CFG, LOCK_UPDATES, lock_updates),
+    SETUP_FIELD(SIESLICE_SET_MIN_VOTES, 1, CDR_CFG, MIN_VOTES, min_votes),
+    SETUP_FIELD(SIESLICE_SET_LOCK_WORDS, 2, PRBS_CFG, LOCK_WORDS, lock_words),
+    SETUP_FIELD(SIESLICE_SET_PROBE_WORDS, 2, PRBS_CFG, PROBE_WORDS, probe_words),
+};
+
+#define SETUP_FIELDS (sizeof(setup_fields) / sizeof(setup_fields[0]))
+#define SETUP_REGISTERS 3u
+
+static uint32_t setup_value(const struct sieslice_setup *setup, const struct setup_field *field)
+{
+    return *(const uint32_t *)((const char *)setup + field->member);
+}
+
+int sieslice_configure(const struct sieslice_bus *bus, const struct sieslice_setup *setup)
+{
+    const uint32_t setup_registers[SETUP_REGISTERS] = {ADDRESS(cal_cfg), ADDRESS(cdr_cfg), ADDRESS(prbs_cfg)};
+    uint32_t n;
+    uint32_t r;
+    int error;
+
+    if (!bus_valid(bus) || setup == NULL || (setup->set & ~SIESLICE_SET_ALL) != 0)
+        return SIESLICE_BAD_ARGUMENT;
+
+    /* every named field in range before anything is written */
+    for (n = 0; n < SETUP_FIELDS; n++) {
+        const struct setup_field *field = &setup_fields[n];
+
+        if ((setup->set & field->bit) && setup_value(setup, field) > (field->mask >> field->shift))
+            return SIESLICE_BAD_ARGUMENT;
+    }
+    error = idle(bus);
+    if (error != SIESLICE_OK)
+        return error;
+
+    /* each register with a named field: the others as they are */
+    for (r = 0; r < SETUP_REGISTERS; r++) {
+        uint32_t value = 0;
+        int named = 0;
+
+        for (n = 0; n < SETUP_FIELDS; n++) {
+            const struct setup_field *field = &setup_fields[n];
+
+            if (field->reg != r || !(setup->set & field->bit))
+                continue;
+            if (!named)
+                value = read32(bus, setup_registers[r]);
+            named = 1;
+            value = (value & ~field->mask) | ((setup_value(setup, field) << field->shift) & field->mask);
+        }
+        if (named)
+            write32(bus, setup_registers[r], value);
+    }
+    return setup->set ? settle(bus) : SIESLICE_OK;
+}
+
+int sieslice_force(const struct sieslice_bus *bus, const struct sieslice_forced *forced)
+{
+    uint32_t value;
+    uint32_t j;
+    int error;
+
+    if (!bus_valid(bus))
+        return SIESLICE_BAD_ARGUMENT;
+    if (forced != NULL) {
+        if (forced->pi_code > FIELD_TOP(FORCE_CODES, PI_CODE) || forced->dtap > FIELD_TOP(FORCE_CODES, DTAP)
+            || forced->etap > FIELD_TOP(FORCE_CODES, ETAP))
+            return SIESLICE_BAD_ARGUMENT;
+        for (j = 0; j < SIESLICE_SAMPLERS; j++) {
+            if (forced->trim[j] > FIELD_TOP(FORCE_TRIM_LO, TRIM0))
+                return SIESLICE_BAD_ARGUMENT;
+        }
+    }
+    error = idle(bus);
+    if (error != SIESLICE_OK)
+        return error;
+
+    /* codes and trims before the level that selects them */
+    if (forced != NULL) {
+        value = PUT(0u, FORCE_CODES, PI_CODE, forced->pi_code);
+        value = PUT(value, FORCE_CODES, DTAP, forced->dtap);
+        write32(bus, ADDRESS(force_codes), PUT(value, FORCE_CODES, ETAP, forced->etap));
+        value = PUT(0u, FORCE_TRIM_LO, TRIM0, forced->trim[0]);
+        value = PUT(value, FORCE_TRIM_LO, TRIM1, forced->trim[1]);
+        value = PUT(value, FORCE_TRIM_LO, TRIM2, forced->trim[2]);
+        write32(bus, ADDRESS(force_trim_lo), PUT(value, FORCE_TRIM_LO, TRIM3, forced->trim[3]));
+        value = PUT(0u, FORCE_TRIM_HI, TRIM4, forced->trim[4]);
+        value = PUT(value, FORCE_TRIM_HI, TRIM5, forced->trim[5]);
+        value = PUT(value, FORCE_TRIM_HI, TRIM6, forced->trim[6]);
+        write32(bus, ADDRESS(force_trim_hi), PUT(value, FORCE_TRIM_HI, TRIM7, forced->trim[7]));
+    }
+    write_level(bus, SIESLICE_REGS__CTRL__FORCE_bm, forced != NULL);
+    return settle(bus);
+}
+
+int sieslice_hold(const struct sieslice_bus *bus, int hold)
+{
+    int error;
+
+    if (!bus_valid(bus))
+        return SIESLICE_BAD_ARGUMENT;
+    error = idle(bus);
+    if (error != SIESLICE_OK)
+        return error;
+    write_level(bus, SIESLICE_REGS__CTRL__HOLD_CODE_bm, hold != 0);
+    return settle(bus);
 }

@@ -144,8 +144,9 @@ module cdr_loop (
     assign mean_error = $signed({code_next_r, 6'd0} - mean);
     assign mean_code  = 6'((mean + 12'd32) >> 6);
 
-    // Lock: the code stays within one code of the mean. A code that leaves
-    // it restarts the mean there, so a ramp never locks.
+    // Lock: the code stays within two codes of the mean. A code that leaves
+    // restarts the mean there, so a ramp never locks; a restart at one end
+    // of the +-1 dither keeps the other end within the window (J1).
     logic signed [5:0] distance;
     logic [3:0]        run_updates;
 
@@ -216,13 +217,17 @@ module cdr_loop (
         end else if (freeze) begin
             // Set the code to the mean once, then hold it: the mean sits in
             // the middle of the dither, the last code at one end of it. An
-            // update in flight is dropped.
+            // update in flight and the window's votes are dropped; the lock
+            // flag holds, so a loop let go again after training is still
+            // locked.
             if (!frozen) code <= mean_code;
-            frozen <= 1'b1;
-            locked <= 1'b0;
-            age    <= '0;
-            flight <= '0;
+            frozen      <= 1'b1;
+            age         <= '0;
+            flight      <= '0;
+            sum_balance <= '0;
+            sum_votes   <= '0;
         end else begin
+            frozen <= 1'b0;
             flight <= {flight[3:0], last_word};
             age    <= flight[4] ? 5'd0 : age + 5'd1;
 
@@ -249,7 +254,7 @@ module cdr_loop (
                     integral       <= integral_next_r;
                     fraction       <= fraction_next_r;
                     code           <= code_next_r;
-                    if (distance >= -6'sd1 && distance <= 6'sd1) begin
+                    if (distance >= -6'sd2 && distance <= 6'sd2) begin
                         mean <= mean + 12'(mean_error >>> 3);
                         if (run_updates != 4'hF) run_updates <= run_updates + 4'd1;
                         if (run_updates + 4'd1 >= lock_updates) locked <= 1'b1;

@@ -27,6 +27,7 @@ module offset_cal (
 
     logic [7:0][5:0] code;
     logic [7:0][5:0] trial;
+    logic [7:0][5:0] kept;
     logic [7:0][3:0] ones;
     logic [7:0][3:0] reversal_count;
     logic [7:0][1:0] way;
@@ -129,9 +130,12 @@ module offset_cal (
         end
     end
 
-    // trims to the slice
+    // Trims to the slice: the search's trial and dithering codes while it
+    // runs, else the kept trims. A sampler's trim is kept only once it has
+    // nulled, so an abort or a time-out leaves the trims it had before (J4).
     always_comb begin
-        for (int j = 0; j < 8; j++) trim[6*j +: 6] = (phase != IDLE && !dithering && phase != FINISHED) ? trial[j] : code[j];
+        for (int j = 0; j < 8; j++)
+            trim[6*j +: 6] = !cal ? kept[j] : dithering ? code[j] : trial[j];
     end
 
     assign cal  = (phase == SETTLE) || (phase == VOTE);
@@ -148,6 +152,7 @@ module offset_cal (
             dither_count   <= '0;
             code           <= {8{6'd32}};
             trial          <= {8{6'd32}};
+            kept           <= {8{6'd32}};
             ones           <= '0;
             reversal_count <= '0;
             way            <= '0;
@@ -228,6 +233,7 @@ module offset_cal (
                                     if (!nulled[j] && nulled_now[j]) begin
                                         nulled[j] <= 1'b1;
                                         code[j]   <= middle[j];
+                                        kept[j]   <= middle[j];
                                     end
                                     lowest[j]  <= dithered[j];
                                     highest[j] <= dithered[j];

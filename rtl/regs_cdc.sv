@@ -6,6 +6,7 @@ module regs_cdc
     // APB4 on pclk
     input  logic        pclk,
     input  logic        p_rst_n,
+    input  logic        cross_p_rst_n,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -20,6 +21,7 @@ module regs_cdc
     // word-clock side
     input  logic        wclk,
     input  logic        w_rst_n,
+    input  logic        cross_w_rst_n,
     output settings_t   settings,
     output pulses_t     pulses,
     input  report_t     report
@@ -53,6 +55,7 @@ module regs_cdc
         settings_p.step_mode        = hwif_out.ctrl.step_mode.value;
         settings_p.force_codes      = hwif_out.ctrl.force_.value;
         settings_p.cal_only         = hwif_out.ctrl.cal_only.value;
+        settings_p.hold_code        = hwif_out.ctrl.hold_code.value;
         settings_p.cal_votes        = hwif_out.cal_cfg.votes.value;
         settings_p.cal_reversals    = hwif_out.cal_cfg.reversals.value;
         settings_p.cal_dither_steps = hwif_out.cal_cfg.dither_steps.value;
@@ -88,9 +91,11 @@ module regs_cdc
 
     assign apb_write = psel & penable & pwrite & pready;
 
-    always_ff @(posedge pclk or negedge p_rst_n) begin
-        if (!p_rst_n) written_p <= 1'b0;
-        else          written_p <= written_p ^ apb_write;
+    // Every toggle of a crossing, at both ends, is reset by either reset
+    // (J2): one reset alone never makes the ends disagree.
+    always_ff @(posedge pclk or negedge cross_p_rst_n) begin
+        if (!cross_p_rst_n) written_p <= 1'b0;
+        else                written_p <= written_p ^ apb_write;
     end
 
     // single pulses as toggles
@@ -102,9 +107,9 @@ module regs_cdc
     assign pulses_p.abort_training = hwif_out.ctrl.abort.value;
     assign pulses_p.clear_errors   = hwif_out.ctrl.clear_errors.value;
 
-    always_ff @(posedge pclk or negedge p_rst_n) begin
-        if (!p_rst_n) toggles_p <= '0;
-        else          toggles_p <= toggles_p ^ pulses_p;
+    always_ff @(posedge pclk or negedge cross_p_rst_n) begin
+        if (!cross_p_rst_n) toggles_p <= '0;
+        else                toggles_p <= toggles_p ^ pulses_p;
     end
 
     // word-clock side of the writes and pulses
@@ -122,8 +127,8 @@ module regs_cdc
 
     assign copy = !loaded || (written_w != written_seen) || (toggles_w != toggles_seen) || (request_w != answer_w);
 
-    always_ff @(posedge wclk or negedge w_rst_n) begin
-        if (!w_rst_n) begin
+    always_ff @(posedge wclk or negedge cross_w_rst_n) begin
+        if (!cross_w_rst_n) begin
             written_meta <= 1'b0;
             written_w    <= 1'b0;
             written_seen <= 1'b0;
@@ -131,8 +136,6 @@ module regs_cdc
             toggles_w    <= '0;
             toggles_seen <= '0;
             pulses       <= '0;
-            loaded       <= 1'b0;
-            settings     <= '0;
         end else begin
             written_meta <= written_p;
             written_w    <= written_meta;
@@ -141,7 +144,15 @@ module regs_cdc
             toggles_w    <= toggles_meta;
             toggles_seen <= toggles_w;
             pulses       <= toggles_w ^ toggles_seen;
-            loaded       <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge wclk or negedge w_rst_n) begin
+        if (!w_rst_n) begin
+            loaded   <= 1'b0;
+            settings <= '0;
+        end else begin
+            loaded <= 1'b1;
             if (copy) settings <= settings_p;
         end
     end
@@ -158,8 +169,8 @@ module regs_cdc
     report_t report_p;
     logic [15:0] alive_p;
 
-    always_ff @(posedge wclk or negedge w_rst_n) begin
-        if (!w_rst_n) begin
+    always_ff @(posedge wclk or negedge cross_w_rst_n) begin
+        if (!cross_w_rst_n) begin
             request_meta <= 1'b0;
             request_w    <= 1'b0;
             answer_w     <= 1'b0;
@@ -175,24 +186,28 @@ module regs_cdc
     end
 
     // word-clock-alive counter: one a completed snapshot
-    always_ff @(posedge pclk or negedge p_rst_n) begin
-        if (!p_rst_n) begin
+    always_ff @(posedge pclk or negedge cross_p_rst_n) begin
+        if (!cross_p_rst_n) begin
             answer_meta <= 1'b0;
             answer_p    <= 1'b0;
             request_p   <= 1'b0;
             asked_p     <= 1'b0;
-            report_p    <= '0;
             alive_p     <= '0;
         end else begin
             answer_meta <= answer_w;
             answer_p    <= answer_meta;
             if (answer_p == request_p) begin
-                if (asked_p) report_p <= snapshot_w;
                 asked_p   <= 1'b1;
                 request_p <= ~request_p;
                 alive_p   <= alive_p + 16'd1;
             end
         end
+    end
+
+    // the status seen on APB, from each completed snapshot
+    always_ff @(posedge pclk or negedge p_rst_n) begin
+        if (!p_rst_n)                                  report_p <= '0;
+        else if (answer_p == request_p && asked_p)     report_p <= snapshot_w;
     end
 
     // results to the registers
@@ -204,6 +219,11 @@ module regs_cdc
         hwif_in.status.locked.next           = report_p.locked;
         hwif_in.status.cal_failed.next       = report_p.cal_failed;
         hwif_in.status.waiting.next          = report_p.waiting;
+        hwif_in.status.tracking.next         = report_p.tracking;
+        hwif_in.status.lost_lock.next        = report_p.lost_lock;
+        hwif_in.status.runs.next             = report_p.runs;
+        hwif_in.mission.lost_locks.next      = report_p.lost_locks;
+        hwif_in.mission.offset.next          = report_p.track_offset;
         hwif_in.status.failed_state.next     = report_p.failed_state;
         hwif_in.cal_result.fail_mask.next    = report_p.fail_mask;
         hwif_in.trim_lo.trim0.next           = report_p.trim[0 +: 6];

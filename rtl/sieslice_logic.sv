@@ -38,6 +38,17 @@ module sieslice_logic
     rst_sync word_reset (.clk(wclk), .rst_n_in(rst_n),   .rst_n_out(w_rst_n));
     rst_sync apb_reset  (.clk(pclk), .rst_n_in(presetn), .rst_n_out(p_rst_n));
 
+    // Pulse crossings: both ends reset by either reset, synchronised into
+    // each clock, so that one reset alone never reads as a pulse (J2)
+    logic both_rst_n;
+    logic cross_p_rst_n;
+    logic cross_w_rst_n;
+
+    assign both_rst_n = rst_n & presetn;
+
+    rst_sync cross_apb_reset  (.clk(pclk), .rst_n_in(both_rst_n), .rst_n_out(cross_p_rst_n));
+    rst_sync cross_word_reset (.clk(wclk), .rst_n_in(both_rst_n), .rst_n_out(cross_w_rst_n));
+
     // registers
     settings_t settings;
     pulses_t   pulses;
@@ -46,6 +57,7 @@ module sieslice_logic
     regs_cdc registers (
         .pclk     (pclk),
         .p_rst_n  (p_rst_n),
+        .cross_p_rst_n (cross_p_rst_n),
         .psel     (psel),
         .penable  (penable),
         .pwrite   (pwrite),
@@ -58,6 +70,7 @@ module sieslice_logic
         .prdata   (prdata),
         .wclk     (wclk),
         .w_rst_n  (w_rst_n),
+        .cross_w_rst_n (cross_w_rst_n),
         .settings (settings),
         .pulses   (pulses),
         .report   (report)
@@ -149,6 +162,7 @@ module sieslice_logic
 
     // offset calibration
     logic        cal_run;
+    logic        cal_on;
     logic        cal_done;
     logic [7:0]  cal_nulled;
     logic [47:0] cal_trim;
@@ -163,7 +177,7 @@ module sieslice_logic
         .reversals    (settings.cal_reversals),
         .dither_steps (settings.cal_dither_steps),
         .settle_words (settings.cal_settle_words),
-        .cal          (cal),
+        .cal          (cal_on),
         .done         (cal_done),
         .nulled       (cal_nulled),
         .trim         (cal_trim)
@@ -234,6 +248,9 @@ module sieslice_logic
     logic        cal_failed;
     logic [7:0]  fail_mask;
     logic [STEPS-1:0][TIMEOUT_BITS-1:0] took;
+    logic        started;
+    logic        tracking;
+    logic [7:0]  runs;
 
     train_seq sequencer (
         .clk                (wclk),
@@ -243,6 +260,7 @@ module sieslice_logic
         .abort_training     (pulses.abort_training),
         .step_mode          (settings.step_mode),
         .cal_only           (settings.cal_only),
+        .hold_code          (settings.hold_code),
         .timeout            (settings.timeout),
         .cal_done           (cal_done),
         .cal_nulled         (cal_nulled),
@@ -261,6 +279,9 @@ module sieslice_logic
         .centre_run         (centre_run),
         .prbs_hold          (prbs_hold),
         .prbs_restart       (prbs_restart),
+        .started            (started),
+        .tracking           (tracking),
+        .runs               (runs),
         .state              (state),
         .code               (code),
         .busy               (busy),
@@ -272,18 +293,79 @@ module sieslice_logic
         .took               (took)
     );
 
-    // the error counters restart at lock after training
-    assign clear_errors = pulses.clear_errors || (state == ST_PRBS && prbs_settled && !waiting);
+    // the error counters restart at each start, which calibrates first, and
+    // at lock after training
+    assign clear_errors = pulses.clear_errors || started || (state == ST_PRBS && prbs_settled && !waiting);
 
-    // Trained codes: the tap search's once it runs, taps at zero in
-    // calibration. The edge samplers keep tap code 0, as the model assumes:
-    // the loop locks at tap 0 and is frozen during the search.
-    logic [5:0]  trained_pi_code;
+    // Mission mode keeps the tap search's offset from the loop's frozen
+    // code as a fixed term: the loop tracks its lock point, the data
+    // samplers sit that far from it (J5).
+    logic [5:0] track_offset;
+
+    always_ff @(posedge wclk or negedge w_rst_n) begin
+        if (!w_rst_n)              track_offset <= '0;
+        else if (tap_run && tap_done) track_offset <= tap_code - cdr_code;
+    end
+
+    // Trained interpolator code: the tap search's while it runs, the loop's
+    // plus the offset while it tracks, else held
+    logic [5:0] trained_pi_code;
+    logic [5:0] held_pi_code;
+
+    always_comb begin
+        if (tap_run)       trained_pi_code = tap_code;
+        else if (tracking) trained_pi_code = cdr_code + track_offset;
+        else               trained_pi_code = held_pi_code;
+    end
+
+    always_ff @(posedge wclk or negedge w_rst_n) begin
+        if (!w_rst_n) held_pi_code <= '0;
+        else          held_pi_code <= trained_pi_code;
+    end
+
+    // Lost lock: while tracking, the loop out of lock for LOST_WORDS word
+    // clocks in a row. A single leave of the lock window relocks within
+    // lock_updates windows (at most 15 x 20 word clocks) and is not a loss.
+    // The flag holds and the count saturates until a start or a clear of
+    // the error counters.
+    localparam logic [8:0] LOST_WORDS = 9'd320;
+
+    logic [8:0] unlocked_words;
+    logic       lost;
+    logic       lost_lock;
+    logic [7:0] lost_locks;
+
+    assign lost = tracking && !cdr_locked && (unlocked_words == LOST_WORDS - 9'd1);
+
+    always_ff @(posedge wclk or negedge w_rst_n) begin
+        if (!w_rst_n) begin
+            unlocked_words <= '0;
+            lost_lock      <= 1'b0;
+            lost_locks     <= '0;
+        end else begin
+            if (!tracking || cdr_locked)           unlocked_words <= '0;
+            else if (unlocked_words != LOST_WORDS) unlocked_words <= unlocked_words + 9'd1;
+            if (started || pulses.clear_errors) begin
+                lost_lock  <= 1'b0;
+                lost_locks <= '0;
+            end else if (lost) begin
+                lost_lock <= 1'b1;
+                if (lost_locks != 8'hFF) lost_locks <= lost_locks + 8'd1;
+            end
+        end
+    end
+
+    // Codes: the tap search's once it runs, taps at zero in calibration.
+    // The edge samplers keep tap code 0, as the model assumes: the loop
+    // locks at tap 0 and is frozen during the search.
+    logic [5:0]  next_pi_code;
     logic [3:0]  trained_tap;
     logic [47:0] trained_trim;
+    logic [3:0]  next_dtap;
+    logic [3:0]  next_etap;
+    logic [47:0] next_trim;
 
-    assign trained_pi_code = (tap_run || tap_valid) ? tap_code : cdr_code;
-    assign trained_tap     = cal ? 4'd0 : (tap_run || tap_valid) ? tap : 4'd0;
+    assign trained_tap = cal_on ? 4'd0 : (tap_run || tap_valid) ? tap : 4'd0;
 
     always_comb begin
         trained_trim = cal_trim;
@@ -292,10 +374,29 @@ module sieslice_logic
 
     // Outputs, or the forced codes. Calibration overrides the forced taps
     // and trims: it needs the taps at zero and its own trims.
-    assign pi_code = settings.force_codes ? settings.force_pi_code : trained_pi_code;
-    assign dtap    = (settings.force_codes && !cal) ? settings.force_dtap : trained_tap;
-    assign etap    = (settings.force_codes && !cal) ? settings.force_etap : 4'd0;
-    assign trim    = cal ? cal_trim : settings.force_codes ? settings.force_trim : trained_trim;
+    assign next_pi_code = settings.force_codes ? settings.force_pi_code
+                        : (tap_run || tap_valid) ? trained_pi_code : cdr_code;
+    assign next_dtap    = (settings.force_codes && !cal_on) ? settings.force_dtap : trained_tap;
+    assign next_etap    = (settings.force_codes && !cal_on) ? settings.force_etap : 4'd0;
+    assign next_trim    = cal_on ? cal_trim : settings.force_codes ? settings.force_trim : trained_trim;
+
+    // The controls that reach the analog come from flops, one word clock
+    // after their decode, never from the decode itself
+    always_ff @(posedge wclk or negedge w_rst_n) begin
+        if (!w_rst_n) begin
+            cal     <= 1'b0;
+            pi_code <= '0;
+            dtap    <= '0;
+            etap    <= '0;
+            trim    <= {8{6'd32}};
+        end else begin
+            cal     <= cal_on;
+            pi_code <= next_pi_code;
+            dtap    <= next_dtap;
+            etap    <= next_etap;
+            trim    <= next_trim;
+        end
+    end
 
     // report for the registers
     always_comb begin
@@ -321,6 +422,11 @@ module sieslice_logic
         report.beyond       = beyond;
         report.eye_codes    = eye_codes;
         report.centre_code  = centre_code;
+        report.runs         = runs;
+        report.tracking     = tracking;
+        report.lost_lock    = lost_lock;
+        report.lost_locks   = lost_locks;
+        report.track_offset = track_offset;
     end
 
 endmodule

@@ -46,6 +46,7 @@ package sieslice_pkg;
         logic        step_mode;
         logic        force_codes;
         logic        cal_only;
+        logic        hold_code;
         logic [3:0]  cal_votes;
         logic [3:0]  cal_reversals;
         logic [3:0]  cal_dither_steps;
@@ -96,6 +97,11 @@ package sieslice_pkg;
         logic [DATA_SAMPLERS-1:0] beyond;
         logic [6:0]  eye_codes;
         logic [CODE_BITS-1:0] centre_code;
+        logic [7:0]  runs;
+        logic        tracking;
+        logic        lost_lock;
+        logic [7:0]  lost_locks;
+        logic [CODE_BITS-1:0] track_offset;
     } report_t;
 
 endpackage

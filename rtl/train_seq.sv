@@ -10,6 +10,7 @@ module train_seq
     input  logic       abort_training,
     input  logic       step_mode,
     input  logic       cal_only,
+    input  logic       hold_code,
     input  logic [STEPS-1:0][TIMEOUT_BITS-1:0] timeout,
     input  logic       cal_done,
     input  logic [7:0] cal_nulled,
@@ -28,6 +29,9 @@ module train_seq
     output logic       centre_run,
     output logic       prbs_hold,
     output logic       prbs_restart,
+    output logic       started,
+    output logic       tracking,
+    output logic [7:0] runs,
     output state_t     state,
     output code_t      code,
     output logic       busy,
@@ -98,10 +102,17 @@ module train_seq
                || (state == ST_CENTRE) || (state == ST_PRBS);
     assign done = (state == ST_DONE);
 
+    // Mission mode: after a training the loop tracks around the trained
+    // centre, unless hold_code holds the code (J5)
+    assign tracking = (state == ST_DONE) && tap_valid && !hold_code;
+
+    // an accepted start
+    assign started = !busy && start;
+
     // steps and their blocks
     assign cal_run    = (state == ST_CAL);
-    assign cdr_run    = (state == ST_CDR) || (state == ST_TAP) || (state == ST_CENTRE) || (state == ST_PRBS);
-    assign cdr_freeze = (state != ST_CDR);
+    assign cdr_run    = (state == ST_CDR) || (state == ST_TAP) || (state == ST_CENTRE) || (state == ST_PRBS) || tracking;
+    assign cdr_freeze = (state != ST_CDR) && !tracking;
     assign tap_run    = (state == ST_TAP);
     assign centre_run = (state == ST_CENTRE);
     assign prbs_hold  = (state == ST_TAP) || (state == ST_CENTRE);
@@ -120,8 +131,10 @@ module train_seq
             fail_mask    <= '0;
             tap_valid    <= 1'b0;
             took         <= '0;
+            runs         <= '0;
         end else if (!busy) begin
             if (start) begin
+                runs         <= runs + 8'd1;
                 state        <= ST_CAL;
                 code         <= CODE_OK;
                 count        <= '0;

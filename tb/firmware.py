@@ -32,7 +32,8 @@ class Result(ctypes.Structure):
                 ("eye_codes", ctypes.c_uint32), ("centre_code", ctypes.c_uint32),
                 ("span", ctypes.c_uint32 * DATA_SAMPLERS), ("bit_errors", ctypes.c_uint32),
                 ("word_errors", ctypes.c_uint32), ("beyond", ctypes.c_uint32), ("polls", ctypes.c_uint32),
-                ("steps_seen", ctypes.c_uint32)]
+                ("steps_seen", ctypes.c_uint32), ("runs", ctypes.c_uint32), ("tracking", ctypes.c_uint32),
+                ("lost_lock", ctypes.c_uint32), ("lost_locks", ctypes.c_uint32), ("track_offset", ctypes.c_int32)]
 
     def as_dict(self):
         out = {}
@@ -40,6 +41,20 @@ class Result(ctypes.Structure):
             value = getattr(self, name)
             out[name] = list(value) if isinstance(value, ctypes.Array) else int(value)
         return out
+
+
+# fields of struct sieslice_setup, in order, with their SIESLICE_SET_ bits 1, 2, 4, ...
+SETUP_FIELDS = ("cal_votes", "cal_reversals", "cal_dither_steps", "cal_settle_words", "update_words",
+                "latency_words", "integral_shift", "lock_updates", "min_votes", "lock_words", "probe_words")
+
+
+class Setup(ctypes.Structure):
+    _fields_ = [("set", ctypes.c_uint32)] + [(name, ctypes.c_uint32) for name in SETUP_FIELDS]
+
+
+class Forced(ctypes.Structure):
+    _fields_ = [("pi_code", ctypes.c_uint32), ("dtap", ctypes.c_uint32), ("etap", ctypes.c_uint32),
+                ("trim", ctypes.c_uint32 * SAMPLERS)]
 
 
 def header_constants(path=CODES_HEADER):
@@ -77,7 +92,8 @@ class Firmware:
             raise FileNotFoundError(f"{library}: build it with `make fw`")
         self.library = ctypes.CDLL(library)
         for name in ("sieslice_train", "sieslice_calibrate", "sieslice_read_result", "sieslice_errors",
-                     "sieslice_begin", "sieslice_wait_step", "sieslice_step_go"):
+                     "sieslice_begin", "sieslice_wait_step", "sieslice_step_go", "sieslice_configure",
+                     "sieslice_force", "sieslice_hold"):
             getattr(self.library, name).restype = ctypes.c_int
         # keep the callbacks referenced while the library may call them
         self._read = READ32(lambda context, address: read32(int(address)) & 0xFFFFFFFF)
@@ -124,3 +140,25 @@ class Firmware:
         result = Result()
         self.library.sieslice_errors(ctypes.byref(self.bus), int(clear), ctypes.byref(result))
         return result
+
+    def configure(self, **values):
+        """The named setup fields alone; the return code."""
+        unknown = set(values) - set(SETUP_FIELDS)
+        if unknown:
+            raise ValueError(f"no setup fields {sorted(unknown)}")
+        setup = Setup()
+        for bit, name in enumerate(SETUP_FIELDS):
+            if name in values:
+                setup.set |= 1 << bit
+                setattr(setup, name, values[name])
+        return self.library.sieslice_configure(ctypes.byref(self.bus), ctypes.byref(setup))
+
+    def force(self, pi_code=None, dtap=0, etap=0, trim=(32,) * SAMPLERS):
+        """Forced codes and trims with ctrl.force set; pi_code None clears ctrl.force alone."""
+        if pi_code is None:
+            return self.library.sieslice_force(ctypes.byref(self.bus), None)
+        forced = Forced(pi_code, dtap, etap, (ctypes.c_uint32 * SAMPLERS)(*trim))
+        return self.library.sieslice_force(ctypes.byref(self.bus), ctypes.byref(forced))
+
+    def hold(self, hold=True):
+        return self.library.sieslice_hold(ctypes.byref(self.bus), int(hold))

@@ -21,6 +21,8 @@ RX_BITS = 16
 TRIM_BITS = 6
 LATENCY_WORDS = 2        # slice, retimer and deserialiser
 TRIM_MID = TRIM_CODES // 2
+# phase drift steps: the sampling instants move in steps of this, ps
+DRIFT_STEP_PS = 0.05
 # Trim step where a characterisation holds no thresholds at two trims or
 # more (the sampler deck gives 2.6 to 2.9 mV at the summer's own input)
 TRIM_MV_PER_CODE = 2.7
@@ -178,6 +180,12 @@ class LaneModel:
         self.before_last = 0
         self.applied = None
 
+        # phase drift of the sampling clock against the data, ps: the
+        # instants move later by drift_ps_per_word each word
+        self.phase_ps = 0.0
+        self.drift_ps_per_word = 0.0
+        self._drifted = {}
+
     def _tabulate(self):
         """Summer input of every sampler at every code, one UI apart over a period."""
         lane, c = self.lane, self.char
@@ -208,7 +216,23 @@ class LaneModel:
         self._rotate(applied.pi_code)
         data, edge = self._decide(applied)
         self.cycle += CYCLES
+        self.phase_ps += self.drift_ps_per_word
         return data, edge
+
+    def _row(self, code):
+        """Summer inputs of the eight samplers at a code over a period, at the drifted phase."""
+        steps = int(round(self.phase_ps / DRIFT_STEP_PS))
+        if steps == 0:
+            return self.table[code]
+        key = (code, steps)
+        if key not in self._drifted:
+            if len(self._drifted) > 4 * PI_CODES:
+                self._drifted.clear()
+            lane, c = self.lane, self.char
+            t = (np.arange(PRBS7_PERIOD)[None, :] * lane.UI + lane.P[:, None] + c.aperture
+                 + c.code_time(code) + steps * DRIFT_STEP_PS)
+            self._drifted[key] = lane.summer_input(t, self.bits, self.aggressor, self.skew_ui, periodic=True)
+        return self._drifted[key]
 
     def _rotate(self, code):
         """Follow the interpolator across its wrap: 64 codes move the phases by 2 UI."""
@@ -229,7 +253,7 @@ class LaneModel:
         if codes.cal:
             zero = np.zeros(WORD_BITS)
             return zero, zero
-        rows = self.table[self.unwrapped % PI_CODES][:, self.sampling_index()]
+        rows = self._row(self.unwrapped % PI_CODES)[:, self.sampling_index()]
         v_data = rows[0::2].T.reshape(-1) + self.split_mv
         v_edge = rows[1::2].T.reshape(-1) + self.split_mv
         return v_data, v_edge

@@ -85,7 +85,9 @@ def lane_record(sim, result, given, checks):
     calibrated = calibrated_trims(sim.rows)
     entry = record["result"]
     return {
-        "pi_code": result.pi_code, "dtap": result.dtap, "etap": result.etap, "trims": list(result.trim),
+        # the tap search's centre, where mission mode starts tracking; the
+        # code read after training dithers a code either way of it
+        "pi_code": result.centre_code, "pi_code_read": result.pi_code, "dtap": result.dtap, "etap": result.etap, "trims": list(result.trim),
         "calibrated_trims": calibrated,
         "bench_trims": given["bench_trims"],
         "calibration_difference": None if calibrated is None

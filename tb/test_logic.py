@@ -85,10 +85,14 @@ def corner_model(corner, **parameters):
 class Slice:
     """The logic with the lane model on its slice ports and the C code on its APB port."""
 
-    def __init__(self, dut, model, name, trace=False):
+    def __init__(self, dut, model, name, trace=False, pclk_ps=PCLK_PS, poll_limit=POLL_LIMIT,
+                 stall_limit=STALL_LIMIT):
         self.dut = dut
         self.model = model
         self.name = name
+        self.pclk_ps = pclk_ps
+        self.poll_limit = poll_limit
+        self.stall_limit = stall_limit
         self.apb = Apb(dut)
         self.rows = []            # one a word: time, codes, votes
         self.data = []            # (word time, data bits) once checking
@@ -115,11 +119,11 @@ class Slice:
         dut.presetn.value = 0
         self.clocks = [Clock(dut.ck2, CK2_PS, unit="ps", impl="gpi"),
                        Clock(dut.wclk, WCLK_PS, unit="ps", impl="gpi"),
-                       Clock(dut.pclk, PCLK_PS, unit="ps", impl="gpi")]
+                       Clock(dut.pclk, self.pclk_ps, unit="ps", impl="gpi")]
         for clock in self.clocks:
             clock.start()
         # Release the resets off every clock edge, as an asynchronous input would be.
-        await Timer(5 * PCLK_PS + 2630, unit="ps")
+        await Timer(5 * self.pclk_ps + 2630, unit="ps")
         dut.rst_n.value = 1
         dut.presetn.value = 1
         self.reset_release_ps = get_sim_time("ps")
@@ -210,7 +214,7 @@ class Slice:
             except ApbError as error:
                 self.bus_errors.append(str(error))
 
-        return Firmware(read32, write32, POLL_LIMIT, STALL_LIMIT, library=LIBRARY_PATH)
+        return Firmware(read32, write32, self.poll_limit, self.stall_limit, library=LIBRARY_PATH)
 
     async def call(self, function, *arguments):
         """A C call in its own thread, bounded in simulated time."""

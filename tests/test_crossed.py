@@ -157,3 +157,152 @@ def test_every_case_has_a_setting():
 def test_stretch_rows_gate_nothing():
     assert crossed.judge({"min": 12, "stretch": True}, 11.0) == "below stretch"
     assert crossed.judge({"min": 12, "stretch": True}, 12.5) == "met (stretch)"
+
+
+# ---------------------------------------------------------------- fixed reference
+
+def test_reference_is_three_quarters_of_vdd_without_vref(tmp_path):
+    lines = lane_text(tmp_path, "set ::vdd_tx 0.665\nset ::tx_rail vdd")
+    assert "vrefs refs 0 pwl(0 0 100p {0.75*vdd})" in lines
+
+
+def test_vref_holds_the_reference(tmp_path):
+    plain = lane_text(tmp_path, "set ::vdd_tx 0.665\nset ::tx_rail vdd")
+    fixed = lane_text(tmp_path, "set ::vdd_tx 0.665\nset ::tx_rail vdd\nset ::vref 0.525")
+    assert "vrefs refs 0 pwl(0 0 100p {0.525})" in fixed
+    # the reference source alone changes
+    assert [a for a, b in zip(plain, fixed) if a != b] == ["vrefs refs 0 pwl(0 0 100p {0.75*vdd})"]
+    assert len(plain) == len(fixed)
+
+
+@pytest.mark.parametrize("word", ["vref=", "vref=low", "vref=-0.5"])
+def test_garbled_vref_fails(word):
+    out = subprocess.run(["tclsh", RUNNER, "lane", "--corner", "ss", word], capture_output=True, text=True,
+                         timeout=60)
+    assert out.returncode != 0 and "vref" in out.stderr
+
+
+def test_lists_read_comma_figures(tmp_path):
+    path = tmp_path / "figures.txt"
+    path.write_text("cal_trims = 30,31,32,33,34,35,36,37\ncentring_shift = -2,0,1,3\n"
+                    "eye_each_mv = 101.5,nan,99.0,98.2\nerrors = 0\nrtl_trims = 1\n")
+    listed = crossed.lists(path)
+    assert listed["cal_trims"] == [30, 31, 32, 33, 34, 35, 36, 37]
+    assert listed["centring_shift"] == [-2, 0, 1, 3]
+    assert listed["eye_each_mv"][0] == 101.5 and len(listed["eye_each_mv"]) == 4
+    assert "errors" not in listed and "rtl_trims" not in listed
+
+
+# ---------------------------------------------------------------- the drift and vref sections
+
+def fake_case(name, bench, base, overrides):
+    return dict(name=name, bench=bench, base=base, overrides=overrides, about="test")
+
+
+def fake_result(figures, lists=None, char=None, status="ok"):
+    return dict(meta=dict(status=status, commit="abc123", started="now", wall_s="60", workers="2", case="x"),
+                figures=figures, lists=lists or {}, progress=["last line"], char=char)
+
+
+def drift_table():
+    return [fake_case("blocks_tt", "blocks", "tt", []),
+            fake_case("blocks_tt_cold", "blocks", "tt", ["temp=0"]),
+            fake_case("blocks_tt_hot", "blocks", "tt", ["temp=100"]),
+            fake_case("blocks_tt_vdd_low", "blocks", "tt", ["vdd=0.665"]),
+            fake_case("blocks_tt_vdd_high", "blocks", "tt", ["vdd=0.735"]),
+            fake_case("blocks_ss_cold", "blocks", "ss", ["temp=0"])]
+
+
+def write_char(tmp_path, code_ps):
+    path = tmp_path / "char.json"
+    path.write_text(__import__("json").dumps({"ui_ps": 62.5, "clock": {"code_ps": code_ps}}))
+    return str(path)
+
+
+def test_drift_in_codes_and_ps(tmp_path):
+    code_ps = [2.0 * k for k in range(64)]
+    code_ps[29] = 57.0      # a short step at 28 -> 29
+    results = {"blocks_tt": fake_result({"pi_code": 28}, char=write_char(tmp_path, code_ps)),
+               "blocks_tt_cold": fake_result({"pi_code": 28}),
+               "blocks_tt_hot": fake_result({"pi_code": 27}),
+               "blocks_tt_vdd_low": fake_result({"pi_code": 27}),
+               "blocks_tt_vdd_high": fake_result({"pi_code": 29})}
+    centre, times, ranges = crossed.drift(drift_table(), results)
+    assert centre["name"] == "blocks_tt"
+    by = {r["key"]: r for r in ranges}
+    assert by["temp"]["codes"] == -1 and by["temp"]["ps"] == pytest.approx(-2.0)
+    assert by["vdd"]["codes"] == 2 and by["vdd"]["ps"] == pytest.approx(57.0 - 54.0)
+    text = "\n".join(crossed.drift_section(drift_table(), results, []))
+    assert "| temperature | 0 °C | 100 °C | 28 | 27 | -1 | -2.00 |" in text
+    assert "| supply | 0.665 V | 0.735 V | 27 | 29 | +2 | +3.00 |" in text
+    # the largest drift is under 20 ps, so the ramp is 20 ps
+    assert "over the supply range: 2 codes, 3.00 ps" in text and "20 ps, 20.00 ps, over 50 µs" in text
+    assert "| blocks_tt_cold | temp=0 | ok | 28 | abc123 | 1.0 | – |" in text
+
+
+def test_drift_wraps_the_period(tmp_path):
+    code_ps = [2.0 * k for k in range(64)]
+    results = {"blocks_tt": fake_result({"pi_code": 63}, char=write_char(tmp_path, code_ps)),
+               "blocks_tt_cold": fake_result({"pi_code": 63}),
+               "blocks_tt_hot": fake_result({"pi_code": 65})}
+    _, _, ranges = crossed.drift(drift_table(), results)
+    assert ranges[0]["ps"] == pytest.approx(125.0 + 2.0 - 126.0)
+
+
+def test_drift_with_a_failed_end_gives_no_figure(tmp_path):
+    results = {"blocks_tt_cold": fake_result({"pi_code": 28}),
+               "blocks_tt_hot": fake_result({"pi_code": 27}, status="failed")}
+    _, times, ranges = crossed.drift(drift_table(), results)
+    assert times is None
+    assert all(r["codes"] is None and r["ps"] is None for r in ranges)
+    text = "\n".join(crossed.drift_section(drift_table(), results, []))
+    assert "not run" in text and "Not every range" in text and "stopped" in text
+
+
+def test_vref_section_shows_each_data_sampler():
+    table = [fake_case("lane_ss_vref", "lane", "ss", ["vref=0.525"]),
+             fake_case("lane_ss_tx_high", "lane", "ss", ["vdd_tx=0.735"])]
+    lists = {"cal_trims": [30, 1, 31, 2, 32, 3, 33, 4], "rtl_cal_trims": [30, 1, 32, 2, 32, 3, 34, 4],
+             "rtl_trims": [27, 1, 29, 2, 30, 3, 31, 4], "centring_shift": [-3, -3, -2, -3],
+             "eye_each_mv": [90, 91, 92, 93], "model_threshold_shift_mv": [-9, -9, -6, -9]}
+    figures = {"errors": 0, "bits_checked": 130, "eye_mv": 90, "pad_mid_vs_vref_mv": -26.1, "pi_code": 30,
+               "dfe_tap": 14, "edge_tap": 8, "cal_reversals": 8, "rtl_trim_mv_per_code": 2.5}
+    rows = [{"name": "prbs7_bits_checked", "origin": "locked", "figure": "lane.bits_checked", "min": 127},
+            {"name": "model_match", "origin": "locked", "figure": "lane.model_error_pct", "max": 20},
+            {"name": "margin_left", "origin": "locked", "figure": "blocks.margin_left_ui", "min": 0.15}]
+    text = "\n".join(crossed.vref_section(table, {"lane_ss_vref": fake_result(figures, lists)}, rows))
+    assert "lane_ss_tx_high" not in text
+    assert "| lane_ss_vref | ok | 0.525 | 0 | 130 | 90 | 90, 91, 92, 93 | -26.1 | 30 | 14, 8 | 8 |" in text
+    assert "| lane_ss_vref | 2 (data 1) | 31 | 32 | 29 | -3 | -7.5 | -9 |" in text
+    assert "| lane_ss_vref | 6 (data 3) | 33 | 34 | 31 | -3 | -7.5 | -9 |" in text
+    # the lane's rows alone, a figure it did not print named so
+    assert "| prbs7_bits_checked | locked | lane.bits_checked | 130 | ≥ 127 | met | every corner |" in text
+    assert "| model_match | locked | lane.model_error_pct | – | ≤ 20 | not printed | every corner |" in text
+    assert "margin_left" not in text
+    assert "moved no data sampler" not in text
+    lists["centring_shift"] = [0, 0, 0, 0]
+    text = "\n".join(crossed.vref_section(table, {"lane_ss_vref": fake_result(figures, lists)}, rows))
+    assert "In lane_ss_vref the centring moved no data sampler off its calibrated trim" in text
+    assert "stays -26.1 mV off the reference" in text
+
+
+def test_splice_replaces_one_section_and_keeps_the_rest():
+    page = "# Crossed\n\nold figures\n\n## Each case\n\n### a\n"
+    first = crossed.splice(page, "drift", "<!-- section drift: x -->\nnew\n<!-- end of section drift -->")
+    assert first.index("new") < first.index("## Each case") and "old figures" in first
+    second = crossed.splice(first, "drift", "<!-- section drift: x -->\nnewer\n<!-- end of section drift -->")
+    assert "newer" in second and "\nnew\n" not in second and second.count("section drift:") == 1
+    assert "old figures" in second and "### a" in second
+    with pytest.raises(SystemExit):
+        crossed.splice("<!-- section drift: x -->\nno end", "drift", "y")
+
+
+def test_drift_and_vref_cases_in_the_table():
+    table = crossed.cases()
+    names = {case["name"] for case in table}
+    assert {"blocks_tt", "blocks_tt_cold", "blocks_tt_hot", "blocks_tt_vdd_low", "blocks_tt_vdd_high"} <= names
+    assert [c["name"] for c in crossed.vref_cases(table)] == ["lane_ss_vref", "lane_ff_vref"]
+    assert [c["name"] for c in crossed.drift_cases(table)][0] == "blocks_tt"
+    settings = {case["name"]: crossed.setting(case) for case in table}
+    assert settings["blocks_tt_vdd_low"]["vdd"] == 0.665 and settings["blocks_tt_hot"]["temp"] == 100
+    assert settings["lane_ff_vref"]["process"] == "ff" and settings["lane_ff_vref"]["vdd"] == 0.735

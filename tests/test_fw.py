@@ -15,7 +15,12 @@ from firmware import Firmware, Result, header_constants, package_constants  # no
 # byte addresses of the register map, typed in from regmap/sieslice.rdl
 ID, CTRL, STATUS, CAL_RESULT, TRIM_LO, TRIM_HI, CODES = 0x00, 0x04, 0x08, 0x10, 0x14, 0x18, 0x1C
 STEP_BASE, PRBS_ERRORS, WCLK_ALIVE, CENTRE, TAP_RESULT, CENTRE_FLAGS = 0x40, 0x70, 0x78, 0x7C, 0x80, 0x84
-START, STEP_MODE, STEP_GO, ABORT, FORCE, CLEAR_ERRORS, CAL_ONLY = 1, 2, 4, 8, 16, 32, 64
+CAL_CFG, FORCE_CODES, FORCE_TRIM_LO, FORCE_TRIM_HI, CDR_CFG, PRBS_CFG, MISSION = 0x0C, 0x20, 0x24, 0x28, 0x2C, 0x30, 0x88
+START, STEP_MODE, STEP_GO, ABORT, FORCE, CLEAR_ERRORS, CAL_ONLY, HOLD_CODE = 1, 2, 4, 8, 16, 32, 64, 128
+LEVELS = STEP_MODE | FORCE | CAL_ONLY | HOLD_CODE
+# setups and forced codes at their reset values
+SETTING_RESETS = {CAL_CFG: 3 | 2 << 4 | 4 << 8 | 5 << 12, CDR_CFG: 8 | 5 << 4 | 8 << 8 | 8 << 12 | 16 << 16,
+                  PRBS_CFG: 16 | 8 << 8, FORCE_CODES: 0, FORCE_TRIM_LO: 0x20202020, FORCE_TRIM_HI: 0x20202020}
 IDENT = 0x51E50100
 
 C = header_constants()
@@ -32,8 +37,8 @@ class FakeSlice:
     SYNC_WORDS = 2      # a level setting reaches the word clock domain
     PULSE_WORDS = 3     # a single pulse does
 
-    # tap search 828: its longest on the default settings, within the 1000 of its time-out
-    def __init__(self, durations=(250, 400, 828, 250, 300), fail=None, words_per_access=8,
+    # tap search 891: its longest on the default settings, within the 950 of its time-out
+    def __init__(self, durations=(250, 400, 891, 250, 300), fail=None, words_per_access=8,
                  stop_after=None, hang=False, ident=IDENT):
         self.durations = list(durations)
         self.fail = fail                     # (step, code, mask)
@@ -54,9 +59,13 @@ class FakeSlice:
         self.levels_at_start = []
         self.start_words = []                # word clocks at each accepted start
         self.status_words = []               # word clocks at each status read
-        self.timeouts = [1000] * 5
+        self.timeouts = [950] * 5
         self.reads, self.writes = [], []
         self.trims = [20, 41, 33, 28, 36, 31, 25, 39]
+        self.settings = dict(SETTING_RESETS)
+        self.runs = 0                        # accepted starts, modulo 256
+        self.mission = 3 | 0x3E << 8         # lost_locks 3, offset -2
+        self.status_seen = []                # (word clock, status) of each status read
 
     @property
     def running(self):
@@ -76,6 +85,7 @@ class FakeSlice:
         if kind == "levels":
             self.levels = value
         elif kind == "start" and self.state in (IDLE, DONE, FAILED):
+            self.runs = (self.runs + 1) & 0xFF
             self.levels_at_start.append(self.levels)
             self.start_words.append(self.word)
             self.state, self.code, self.count, self.took = CAL, 0, 0, [0] * 5
@@ -124,12 +134,20 @@ class FakeSlice:
         if address == ID:
             return self.ident
         if address == CTRL:
-            return self.ctrl & (STEP_MODE | FORCE | CAL_ONLY)
+            return self.ctrl & LEVELS
         if address == STATUS:
             self.status_words.append(self.word)
             busy = self.state in STATES
-            return (self.state | self.code << 4 | busy << 8 | (self.state == DONE) << 9 | self.locked << 10
-                    | (self.code == C["CODE_CAL_FAILED"]) << 11 | self.waiting << 12 | self.failed_state << 16)
+            tracking = self.state == DONE and not self.levels & (CAL_ONLY | HOLD_CODE)
+            status = (self.state | self.code << 4 | busy << 8 | (self.state == DONE) << 9 | self.locked << 10
+                      | (self.code == C["CODE_CAL_FAILED"]) << 11 | self.waiting << 12 | tracking << 13
+                      | self.failed_state << 16 | self.runs << 20)
+            self.status_seen.append((self.word, status))
+            return status
+        if address in self.settings:
+            return self.settings[address]
+        if address == MISSION:
+            return self.mission
         if address == CAL_RESULT:
             return self.mask
         if address in (TRIM_LO, TRIM_HI):
@@ -157,12 +175,14 @@ class FakeSlice:
         self.writes.append((address, value))
         if address == CTRL:
             self.ctrl = value
-            self.pending.append((self.word + self.SYNC_WORDS, "levels", value & (STEP_MODE | FORCE | CAL_ONLY)))
+            self.pending.append((self.word + self.SYNC_WORDS, "levels", value & LEVELS))
             for bit, kind in ((START, "start"), (STEP_GO, "step_go"), (CLEAR_ERRORS, "clear")):
                 if value & bit:
                     self.pending.append((self.word + self.PULSE_WORDS, kind, 1))
         elif STEP_BASE <= address < STEP_BASE + 40 and (address - STEP_BASE) % 8 == 0:
             self.timeouts[(address - STEP_BASE) // 8] = value
+        elif address in self.settings:
+            self.settings[address] = value
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -190,6 +210,8 @@ def test_whole_training():
     assert list(result.span) == [9, 10, 11, 12] and result.beyond == 0b0100
     assert (result.bit_errors, result.word_errors) == (3, 1)
     assert fake.levels_at_start == [0]
+    assert (result.runs, result.tracking, result.lost_lock) == (1, 1, 0)
+    assert (result.lost_locks, result.track_offset) == (3, -2)
 
 
 def test_step_mode_goes_step_by_step():
@@ -266,15 +288,18 @@ def test_hung_sequencer_ends_at_its_time_outs():
     print(f"error {result.error}; the last status read of the wait came {waited} word clocks after the start, "
           f"the sequencer may run {hardware}; {result.polls} polls")
     assert result.error == POLL_LIMIT and result.state == CAL
-    # beyond the time-outs: 16 counts of slack and the accesses from the start to the last
-    # status read (the start seen, five time-outs, the counter's mark, the last poll)
-    assert hardware <= waited <= hardware + 16 + (1 + 5 + 1 + 2) * fake.words_per_access
+    # beyond the time-outs: 16 counts of slack, the accesses from the start to the last
+    # status read (the start seen, five time-outs, the counter's mark, the last poll), and
+    # the last poll's own step: the wait ends at the first status read after the counts
+    # pass the bound, up to one poll (a status and a counter read) past it
+    poll = 2 * fake.words_per_access
+    assert hardware <= waited <= hardware + 16 + (1 + 5 + 1 + 2) * fake.words_per_access + poll - 1
 
 
 @pytest.mark.parametrize("step_mode", [False, True])
 def test_long_clock_recovery_time_out_is_waited_for(step_mode):
     # M1: a legal time-out of a million word clocks (2 ms) outlasts 20,000 polls
-    fake = FakeSlice(durations=(250, 2_000_000, 828, 250, 300))
+    fake = FakeSlice(durations=(250, 2_000_000, 891, 250, 300))
     fw = firmware_on(fake)
     assert fw.set_timeouts([0, 1_000_000, 0, 0, 0]) == OK
     result = fw.train(step_mode=step_mode)
@@ -376,3 +401,94 @@ def test_error_names_follow_the_header():
     print(f"{len(values)} return codes in the header, {len(firmware.ERRORS)} names in tb/firmware.py")
     assert values == list(range(len(firmware.ERRORS)))
     assert (firmware.ERRORS[BAD_ARGUMENT], firmware.ERRORS[BUSY]) == ("bad argument", "sequencer busy")
+
+
+def test_start_seen_by_the_run_counter():
+    # J3: a calibration of one word clock ends before the first status read
+    # after its start, from done to done; only the run counter shows it started
+    fake = FakeSlice(durations=(1, 400, 828, 250, 300))
+    fw = firmware_on(fake)
+    first = fw.calibrate()
+    assert first.error == OK and first.state == DONE and first.runs == 1
+    start_write = len(fake.writes)
+    reads_before = len(fake.status_seen)
+    again = fw.calibrate()
+    start = fake.start_words[-1]
+    after = [(word, status) for word, status in fake.status_seen[reads_before:] if word > start]
+    print(f"second calibration: error {again.error}, state {again.state}, runs {again.runs}, took {again.took[0]}; "
+          f"accepted at word {start}, step ended at word {start + 1}, first status read after it at word "
+          f"{after[0][0] if after else None}, {again.polls} polls")
+    assert fake.writes[start_write:] and len(fake.start_words) == 2
+    assert after and after[0][0] > start + 1
+    assert not any(status >> 8 & 1 for _, status in after) and all(status & 0xF == DONE for _, status in after)
+    assert again.error == OK and again.state == DONE and again.runs == 2 and again.took[0] == 1
+
+
+def test_run_counter_wraps():
+    fake = FakeSlice(durations=(1, 400, 828, 250, 300))
+    fake.runs = 255
+    result = firmware_on(fake).calibrate()
+    assert result.error == OK and result.runs == 0
+
+
+def test_settings_while_busy_write_nothing():
+    fake = FakeSlice()
+    fw = firmware_on(fake)
+    result = fw.begin(step_mode=True)
+    fw.wait_step(result)
+    assert result.error == OK and fake.waiting
+    writes = list(fake.writes)
+    answers = {"configure": fw.configure(cal_votes=5, min_votes=20, probe_words=12),
+               "force": fw.force(pi_code=9, dtap=3, etap=1, trim=(30,) * 8),
+               "force off": fw.force(None), "hold": fw.hold(True), "release": fw.hold(False)}
+    print(f"while waiting in step mode: {answers}")
+    assert all(answer == BUSY for answer in answers.values())
+    assert fake.writes == writes
+    # and while a step runs
+    fake = FakeSlice(durations=(10_000, 400, 828, 250, 300))
+    fw = firmware_on(fake)
+    cut = firmware_on(fake, poll_limit=5).train()
+    assert cut.error == POLL_LIMIT and fake.state == CAL
+    writes = list(fake.writes)
+    assert fw.configure(cal_votes=5) == BUSY and fw.force(pi_code=1) == BUSY and fw.hold() == BUSY
+    assert fake.writes == writes
+
+
+def test_configure_writes_the_named_fields_alone():
+    fake = FakeSlice()
+    fw = firmware_on(fake)
+    assert fw.configure(cal_reversals=3, cal_settle_words=9, lock_updates=6, probe_words=12) == OK
+    print(f"writes {[(hex(a), hex(v)) for a, v in fake.writes]}")
+    assert fake.settings[CAL_CFG] == 3 | 3 << 4 | 4 << 8 | 9 << 12
+    assert fake.settings[CDR_CFG] == 8 | 5 << 4 | 8 << 8 | 6 << 12 | 16 << 16
+    assert fake.settings[PRBS_CFG] == 16 | 12 << 8
+    assert {a for a, _ in fake.writes} == {CAL_CFG, CDR_CFG, PRBS_CFG}
+    writes = list(fake.writes)
+    assert fw.configure(cal_votes=16) == BAD_ARGUMENT and fw.configure(min_votes=256) == BAD_ARGUMENT
+    assert fw.configure() == OK and fake.writes == writes
+
+
+def test_force_and_hold_keep_the_other_levels():
+    fake = FakeSlice()
+    fw = firmware_on(fake)
+    fake.ctrl = STEP_MODE
+    assert fw.force(pi_code=9, dtap=3, etap=1, trim=(1, 2, 3, 4, 5, 6, 7, 63)) == OK
+    assert fake.settings[FORCE_CODES] == 9 | 3 << 8 | 1 << 12
+    assert (fake.settings[FORCE_TRIM_LO], fake.settings[FORCE_TRIM_HI]) == (0x04030201, 0x3F070605)
+    assert fake.writes[-1] == (CTRL, STEP_MODE | FORCE)
+    assert fw.hold(True) == OK and fake.writes[-1] == (CTRL, STEP_MODE | FORCE | HOLD_CODE)
+    assert fw.force(None) == OK and fake.writes[-1] == (CTRL, STEP_MODE | HOLD_CODE)
+    assert fw.force(pi_code=64) == BAD_ARGUMENT and fw.force(pi_code=0, trim=(64,) * 8) == BAD_ARGUMENT
+    assert all(not v & (START | STEP_GO | ABORT | CLEAR_ERRORS) for a, v in fake.writes if a == CTRL)
+
+
+def test_training_keeps_hold_and_clears_force():
+    fake = FakeSlice()
+    fw = firmware_on(fake)
+    assert fw.force(pi_code=9) == OK and fw.hold(True) == OK
+    result = fw.train(step_mode=True)
+    print(f"levels at start {fake.levels_at_start}; ctrl writes {[hex(v) for a, v in fake.writes if a == CTRL]}")
+    assert result.error == OK and result.state == DONE and result.tracking == 0
+    assert fake.levels_at_start == [STEP_MODE | HOLD_CODE]
+    assert all(v & HOLD_CODE for a, v in fake.writes if a == CTRL and v & (START | STEP_GO))
+    assert fw.errors(clear=True).error == OK and fake.writes[-1] == (CTRL, STEP_MODE | HOLD_CODE | CLEAR_ERRORS)

@@ -45,6 +45,10 @@ extern "C" {
 #define SIESLICE_REGS__CTRL__CAL_ONLY_bp 6
 #define SIESLICE_REGS__CTRL__CAL_ONLY_bw 1
 #define SIESLICE_REGS__CTRL__CAL_ONLY_reset 0x0
+#define SIESLICE_REGS__CTRL__HOLD_CODE_bm 0x80
+#define SIESLICE_REGS__CTRL__HOLD_CODE_bp 7
+#define SIESLICE_REGS__CTRL__HOLD_CODE_bw 1
+#define SIESLICE_REGS__CTRL__HOLD_CODE_reset 0x0
 
 // reg - sieslice_regs::status
 #define SIESLICE_REGS__STATUS__STATE_bm 0xf
@@ -68,9 +72,18 @@ extern "C" {
 #define SIESLICE_REGS__STATUS__WAITING_bm 0x1000
 #define SIESLICE_REGS__STATUS__WAITING_bp 12
 #define SIESLICE_REGS__STATUS__WAITING_bw 1
+#define SIESLICE_REGS__STATUS__TRACKING_bm 0x2000
+#define SIESLICE_REGS__STATUS__TRACKING_bp 13
+#define SIESLICE_REGS__STATUS__TRACKING_bw 1
+#define SIESLICE_REGS__STATUS__LOST_LOCK_bm 0x4000
+#define SIESLICE_REGS__STATUS__LOST_LOCK_bp 14
+#define SIESLICE_REGS__STATUS__LOST_LOCK_bw 1
 #define SIESLICE_REGS__STATUS__FAILED_STATE_bm 0xf0000
 #define SIESLICE_REGS__STATUS__FAILED_STATE_bp 16
 #define SIESLICE_REGS__STATUS__FAILED_STATE_bw 4
+#define SIESLICE_REGS__STATUS__RUNS_bm 0xff00000
+#define SIESLICE_REGS__STATUS__RUNS_bp 20
+#define SIESLICE_REGS__STATUS__RUNS_bw 8
 
 // reg - sieslice_regs::cal_cfg
 #define SIESLICE_REGS__CAL_CFG__VOTES_bm 0xf
@@ -88,7 +101,7 @@ extern "C" {
 #define SIESLICE_REGS__CAL_CFG__SETTLE_WORDS_bm 0xff000
 #define SIESLICE_REGS__CAL_CFG__SETTLE_WORDS_bp 12
 #define SIESLICE_REGS__CAL_CFG__SETTLE_WORDS_bw 8
-#define SIESLICE_REGS__CAL_CFG__SETTLE_WORDS_reset 0x5
+#define SIESLICE_REGS__CAL_CFG__SETTLE_WORDS_reset 0x6
 
 // reg - sieslice_regs::cal_result
 #define SIESLICE_REGS__CAL_RESULT__FAIL_MASK_bm 0xff
@@ -188,11 +201,11 @@ extern "C" {
 #define SIESLICE_REGS__CDR_CFG__UPDATE_WORDS_bm 0xf
 #define SIESLICE_REGS__CDR_CFG__UPDATE_WORDS_bp 0
 #define SIESLICE_REGS__CDR_CFG__UPDATE_WORDS_bw 4
-#define SIESLICE_REGS__CDR_CFG__UPDATE_WORDS_reset 0x8
+#define SIESLICE_REGS__CDR_CFG__UPDATE_WORDS_reset 0x9
 #define SIESLICE_REGS__CDR_CFG__LATENCY_WORDS_bm 0xf0
 #define SIESLICE_REGS__CDR_CFG__LATENCY_WORDS_bp 4
 #define SIESLICE_REGS__CDR_CFG__LATENCY_WORDS_bw 4
-#define SIESLICE_REGS__CDR_CFG__LATENCY_WORDS_reset 0x5
+#define SIESLICE_REGS__CDR_CFG__LATENCY_WORDS_reset 0x6
 #define SIESLICE_REGS__CDR_CFG__INTEGRAL_SHIFT_bm 0xf00
 #define SIESLICE_REGS__CDR_CFG__INTEGRAL_SHIFT_bp 8
 #define SIESLICE_REGS__CDR_CFG__INTEGRAL_SHIFT_bw 4
@@ -220,7 +233,7 @@ extern "C" {
 #define SIESLICE_REGS__STEP__TIMEOUT__WORDS_bm 0xfffff
 #define SIESLICE_REGS__STEP__TIMEOUT__WORDS_bp 0
 #define SIESLICE_REGS__STEP__TIMEOUT__WORDS_bw 20
-#define SIESLICE_REGS__STEP__TIMEOUT__WORDS_reset 0x3e8
+#define SIESLICE_REGS__STEP__TIMEOUT__WORDS_reset 0x3b6
 
 // reg - sieslice_regs::step::took
 #define SIESLICE_REGS__STEP__TOOK__WORDS_bm 0xfffff
@@ -281,6 +294,14 @@ typedef struct __attribute__ ((__packed__)) {
 #define SIESLICE_REGS__CENTRE_FLAGS__BEYOND_bp 0
 #define SIESLICE_REGS__CENTRE_FLAGS__BEYOND_bw 4
 
+// reg - sieslice_regs::mission
+#define SIESLICE_REGS__MISSION__LOST_LOCKS_bm 0xff
+#define SIESLICE_REGS__MISSION__LOST_LOCKS_bp 0
+#define SIESLICE_REGS__MISSION__LOST_LOCKS_bw 8
+#define SIESLICE_REGS__MISSION__OFFSET_bm 0x3f00
+#define SIESLICE_REGS__MISSION__OFFSET_bp 8
+#define SIESLICE_REGS__MISSION__OFFSET_bw 6
+
 // addrmap - sieslice_regs
 typedef struct __attribute__ ((__packed__)) {
     uint32_t id;
@@ -305,10 +326,11 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t centre;
     uint32_t tap_result;
     uint32_t centre_flags;
+    uint32_t mission;
 } sieslice_regs_t;
 
 
-static_assert(sizeof(sieslice_regs_t) == 0x88, "Packing error");
+static_assert(sizeof(sieslice_regs_t) == 0x8c, "Packing error");
 
 #ifdef __cplusplus
 }

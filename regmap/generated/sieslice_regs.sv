@@ -110,6 +110,7 @@ module sieslice_regs (
         logic centre;
         logic tap_result;
         logic centre_flags;
+        logic mission;
     } decoded_reg_strb_t;
     decoded_reg_strb_t decoded_reg_strb;
     logic decoded_err;
@@ -147,6 +148,7 @@ module sieslice_regs (
         decoded_reg_strb.centre = cpuif_req_masked & (cpuif_addr == 8'h7c) & !cpuif_req_is_wr;
         decoded_reg_strb.tap_result = cpuif_req_masked & (cpuif_addr == 8'h80) & !cpuif_req_is_wr;
         decoded_reg_strb.centre_flags = cpuif_req_masked & (cpuif_addr == 8'h84) & !cpuif_req_is_wr;
+        decoded_reg_strb.mission = cpuif_req_masked & (cpuif_addr == 8'h88) & !cpuif_req_is_wr;
         decoded_err = '0;
     end
 
@@ -190,6 +192,10 @@ module sieslice_regs (
                 logic next;
                 logic load_next;
             } cal_only;
+            struct {
+                logic next;
+                logic load_next;
+            } hold_code;
         } ctrl;
         struct {
             struct {
@@ -325,6 +331,9 @@ module sieslice_regs (
             struct {
                 logic value;
             } cal_only;
+            struct {
+                logic value;
+            } hold_code;
         } ctrl;
         struct {
             struct {
@@ -587,6 +596,29 @@ module sieslice_regs (
         end
     end
     assign hwif_out.ctrl.cal_only.value = field_storage.ctrl.cal_only.value;
+    // Field: sieslice_regs.ctrl.hold_code
+    always_comb begin
+        automatic logic [0:0] next_c;
+        automatic logic load_next_c;
+        next_c = field_storage.ctrl.hold_code.value;
+        load_next_c = '0;
+        if(decoded_reg_strb.ctrl && decoded_req_is_wr) begin // SW write
+            next_c = (field_storage.ctrl.hold_code.value & ~decoded_wr_biten[7:7]) | (decoded_wr_data[7:7] & decoded_wr_biten[7:7]);
+            load_next_c = '1;
+        end
+        field_combo.ctrl.hold_code.next = next_c;
+        field_combo.ctrl.hold_code.load_next = load_next_c;
+    end
+    always_ff @(posedge clk or negedge arst_n) begin
+        if(~arst_n) begin
+            field_storage.ctrl.hold_code.value <= 1'h0;
+        end else begin
+            if(field_combo.ctrl.hold_code.load_next) begin
+                field_storage.ctrl.hold_code.value <= field_combo.ctrl.hold_code.next;
+            end
+        end
+    end
+    assign hwif_out.ctrl.hold_code.value = field_storage.ctrl.hold_code.value;
     // Field: sieslice_regs.cal_cfg.votes
     always_comb begin
         automatic logic [3:0] next_c;
@@ -671,7 +703,7 @@ module sieslice_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.cal_cfg.settle_words.value <= 8'h5;
+            field_storage.cal_cfg.settle_words.value <= 8'h6;
         end else begin
             if(field_combo.cal_cfg.settle_words.load_next) begin
                 field_storage.cal_cfg.settle_words.value <= field_combo.cal_cfg.settle_words.next;
@@ -947,7 +979,7 @@ module sieslice_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.cdr_cfg.update_words.value <= 4'h8;
+            field_storage.cdr_cfg.update_words.value <= 4'h9;
         end else begin
             if(field_combo.cdr_cfg.update_words.load_next) begin
                 field_storage.cdr_cfg.update_words.value <= field_combo.cdr_cfg.update_words.next;
@@ -970,7 +1002,7 @@ module sieslice_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.cdr_cfg.latency_words.value <= 4'h5;
+            field_storage.cdr_cfg.latency_words.value <= 4'h6;
         end else begin
             if(field_combo.cdr_cfg.latency_words.load_next) begin
                 field_storage.cdr_cfg.latency_words.value <= field_combo.cdr_cfg.latency_words.next;
@@ -1109,7 +1141,7 @@ module sieslice_regs (
         end
         always_ff @(posedge clk or negedge arst_n) begin
             if(~arst_n) begin
-                field_storage.step[i0].timeout.words.value <= 20'h3e8;
+                field_storage.step[i0].timeout.words.value <= 20'h3b6;
             end else begin
                 if(field_combo.step[i0].timeout.words.load_next) begin
                     field_storage.step[i0].timeout.words.value <= field_combo.step[i0].timeout.words.next;
@@ -1150,6 +1182,7 @@ module sieslice_regs (
             readback_data_var[4] = field_storage.ctrl.force_.value;
             readback_data_var[5] = field_storage.ctrl.clear_errors.value;
             readback_data_var[6] = field_storage.ctrl.cal_only.value;
+            readback_data_var[7] = field_storage.ctrl.hold_code.value;
         end
         if(rd_mux_addr == 8'h8) begin
             readback_data_var[3:0] = hwif_in.status.state.next;
@@ -1159,7 +1192,10 @@ module sieslice_regs (
             readback_data_var[10] = hwif_in.status.locked.next;
             readback_data_var[11] = hwif_in.status.cal_failed.next;
             readback_data_var[12] = hwif_in.status.waiting.next;
+            readback_data_var[13] = hwif_in.status.tracking.next;
+            readback_data_var[14] = hwif_in.status.lost_lock.next;
             readback_data_var[19:16] = hwif_in.status.failed_state.next;
+            readback_data_var[27:20] = hwif_in.status.runs.next;
         end
         if(rd_mux_addr == 8'hc) begin
             readback_data_var[3:0] = field_storage.cal_cfg.votes.value;
@@ -1246,6 +1282,10 @@ module sieslice_regs (
         end
         if(rd_mux_addr == 8'h84) begin
             readback_data_var[3:0] = hwif_in.centre_flags.beyond.next;
+        end
+        if(rd_mux_addr == 8'h88) begin
+            readback_data_var[7:0] = hwif_in.mission.lost_locks.next;
+            readback_data_var[13:8] = hwif_in.mission.offset.next;
         end
         readback_data = readback_data_var;
         readback_done = decoded_req & ~decoded_req_is_wr;

@@ -5,7 +5,7 @@ package sieslice_regs_pkg;
 
     localparam SIESLICE_REGS_DATA_WIDTH = 32;
     localparam SIESLICE_REGS_MIN_ADDR_WIDTH = 8;
-    localparam SIESLICE_REGS_SIZE = 'h88;
+    localparam SIESLICE_REGS_SIZE = 'h8c;
 
     typedef struct {
         logic [3:0] next;
@@ -36,8 +36,20 @@ package sieslice_regs_pkg;
     } sieslice_regs__status__waiting__in_t;
 
     typedef struct {
+        logic next;
+    } sieslice_regs__status__tracking__in_t;
+
+    typedef struct {
+        logic next;
+    } sieslice_regs__status__lost_lock__in_t;
+
+    typedef struct {
         logic [3:0] next;
     } sieslice_regs__status__failed_state__in_t;
+
+    typedef struct {
+        logic [7:0] next;
+    } sieslice_regs__status__runs__in_t;
 
     typedef struct {
         sieslice_regs__status__state__in_t state;
@@ -47,7 +59,10 @@ package sieslice_regs_pkg;
         sieslice_regs__status__locked__in_t locked;
         sieslice_regs__status__cal_failed__in_t cal_failed;
         sieslice_regs__status__waiting__in_t waiting;
+        sieslice_regs__status__tracking__in_t tracking;
+        sieslice_regs__status__lost_lock__in_t lost_lock;
         sieslice_regs__status__failed_state__in_t failed_state;
+        sieslice_regs__status__runs__in_t runs;
     } sieslice_regs__status__in_t;
 
     typedef struct {
@@ -213,6 +228,19 @@ package sieslice_regs_pkg;
     } sieslice_regs__centre_flags__in_t;
 
     typedef struct {
+        logic [7:0] next;
+    } sieslice_regs__mission__lost_locks__in_t;
+
+    typedef struct {
+        logic [5:0] next;
+    } sieslice_regs__mission__offset__in_t;
+
+    typedef struct {
+        sieslice_regs__mission__lost_locks__in_t lost_locks;
+        sieslice_regs__mission__offset__in_t offset;
+    } sieslice_regs__mission__in_t;
+
+    typedef struct {
         sieslice_regs__status__in_t status;
         sieslice_regs__cal_result__in_t cal_result;
         sieslice_regs__trim_lo__in_t trim_lo;
@@ -225,6 +253,7 @@ package sieslice_regs_pkg;
         sieslice_regs__centre__in_t centre;
         sieslice_regs__tap_result__in_t tap_result;
         sieslice_regs__centre_flags__in_t centre_flags;
+        sieslice_regs__mission__in_t mission;
     } sieslice_regs__in_t;
 
     typedef struct {
@@ -256,6 +285,10 @@ package sieslice_regs_pkg;
     } sieslice_regs__ctrl__cal_only__out_t;
 
     typedef struct {
+        logic value;
+    } sieslice_regs__ctrl__hold_code__out_t;
+
+    typedef struct {
         sieslice_regs__ctrl__start__out_t start;
         sieslice_regs__ctrl__step_mode__out_t step_mode;
         sieslice_regs__ctrl__step_go__out_t step_go;
@@ -263,6 +296,7 @@ package sieslice_regs_pkg;
         sieslice_regs__ctrl__force__out_t force_;
         sieslice_regs__ctrl__clear_errors__out_t clear_errors;
         sieslice_regs__ctrl__cal_only__out_t cal_only;
+        sieslice_regs__ctrl__hold_code__out_t hold_code;
     } sieslice_regs__ctrl__out_t;
 
     typedef struct {

@@ -31,6 +31,7 @@ class SyntheticSlice:
         self.sequence = prbs7(127)
         self.position = 0
         self.history = []
+        self.unwrapped = None
 
     def record(self, outputs):
         """The logic's outputs after a word clock: cal, pi_code, dtap, etap, trims."""
@@ -42,7 +43,17 @@ class SyntheticSlice:
         return self.history[max(0, len(self.history) - DELAY_WORDS)]
 
     def distance(self, code):
-        return (code - self.centre + 32) % 64 - 32
+        """Codes from the eye centre, following the interpolator across its wrap.
+
+        A full turn of 64 codes moves the phase by two UI, continuously: the
+        code is unwrapped from word to word, as in the lane model, so the
+        stream slips by two bits a turn and never at a code of its own.
+        """
+        if self.unwrapped is None:
+            self.unwrapped = (code - self.centre + 32) % 64 - 32 + self.centre
+        else:
+            self.unwrapped += (code - self.unwrapped + 32) % 64 - 32
+        return self.unwrapped - self.centre
 
     def word(self):
         """(data, edge) words from the outputs DELAY_WORDS word clocks ago."""

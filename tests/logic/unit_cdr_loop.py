@@ -29,7 +29,11 @@ class PhaseModel:
         self.dut, self.lock, self.votes_a_word = dut, lock, votes_a_word
         self.rng = random.Random(seed)
         self.codes = []
-        cocotb.start_soon(self._run())
+        self.task = cocotb.start_soon(self._run())
+
+    def early_votes(self, seen):
+        early_probability = min(1.0, max(0.0, 0.5 - 0.35 * distance(seen, self.lock)))
+        return sum(self.rng.random() < early_probability for _ in range(self.votes_a_word))
 
     async def _run(self):
         dut = self.dut
@@ -39,10 +43,31 @@ class PhaseModel:
             self.codes.append(int(dut.code.value))
             await FallingEdge(dut.clk)
             seen = self.codes[max(0, len(self.codes) - DELAY)]
-            early_probability = min(1.0, max(0.0, 0.5 - 0.35 * distance(seen, self.lock)))
-            early = sum(self.rng.random() < early_probability for _ in range(self.votes_a_word))
+            early = self.early_votes(seen)
             dut.early.value = early
             dut.late.value = self.votes_a_word - early
+
+
+class JitterModel(PhaseModel):
+    """Votes of a lane whose edge lies at `lock`, a fraction of a code allowed:
+    each vote samples at the code seen plus Gaussian jitter of sigma codes,
+    early before the edge."""
+
+    def __init__(self, dut, lock, sigma, votes_a_word=16, seed=3):
+        self.sigma = sigma
+        super().__init__(dut, lock, votes_a_word, seed)
+
+    def early_votes(self, seen):
+        offset = distance(seen, self.lock)
+        return sum(offset + self.rng.gauss(0.0, self.sigma) < 0 for _ in range(self.votes_a_word))
+
+
+def settings(dut):
+    dut.update_words.value = UPDATE_WORDS
+    dut.latency_words.value = LATENCY_WORDS
+    dut.integral_shift.value = 6
+    dut.lock_updates.value = 8
+    dut.min_votes.value = 16
 
 
 async def start(dut, lock, votes_a_word=16, seed=3):
@@ -51,11 +76,7 @@ async def start(dut, lock, votes_a_word=16, seed=3):
     dut.freeze.value = 0
     dut.early.value = 0
     dut.late.value = 0
-    dut.update_words.value = UPDATE_WORDS
-    dut.latency_words.value = LATENCY_WORDS
-    dut.integral_shift.value = 6
-    dut.lock_updates.value = 8
-    dut.min_votes.value = 16
+    settings(dut)
     await reset([dut.rst_n], dut.clk)
     model = PhaseModel(dut, lock, votes_a_word, seed)
     await FallingEdge(dut.clk)
@@ -153,3 +174,46 @@ async def few_transitions(dut):
     assert int(dut.no_transitions.value) == 1
     assert len(set(codes)) == 1
     dut._log.info("twelve votes a window: no transitions, no step")
+
+
+# lock at any lock point (J1)
+JITTER_CODES = 1.0
+LOCK_SEEDS = 20
+LOCK_LIMIT_WORDS = 1000
+
+
+@cocotb.test()
+async def locks_on_and_between_codes(dut):
+    """With one code sigma of vote jitter, a lock point on a code and one half-way
+    between codes each lock within 1000 word clocks for each of 20 seeds."""
+    word_clock(dut.clk)
+    dut.early.value = 0
+    dut.late.value = 0
+    dut.freeze.value = 0
+    settings(dut)
+    missed = []
+    for lock in (37.0, 37.5):
+        taken = []
+        for seed in range(1, LOCK_SEEDS + 1):
+            # from reset, code 0: 26 or 27 codes down to the lock point
+            dut.run.value = 0
+            await reset([dut.rst_n], dut.clk)
+            model = JitterModel(dut, lock, JITTER_CODES, seed=seed)
+            await FallingEdge(dut.clk)
+            dut.run.value = 1
+            words = None
+            for n in range(1, LOCK_LIMIT_WORDS + 1):
+                await RisingEdge(dut.clk)
+                await ReadOnly()
+                if int(dut.locked.value):
+                    words = n
+                    break
+            model.task.cancel()
+            await FallingEdge(dut.clk)
+            taken.append(words)
+            if words is None:
+                missed.append((lock, seed))
+        locked = [w for w in taken if w is not None]
+        dut._log.info(f"lock point {lock}: {len(locked)} of {LOCK_SEEDS} seeds locked, "
+                      f"word clocks {taken}, slowest {max(locked) if locked else None}")
+    assert not missed, f"no lock within {LOCK_LIMIT_WORDS} word clocks at (lock point, seed) {missed}"

@@ -105,7 +105,8 @@ async def cal_converges(dut):
 
 @cocotb.test()
 async def cal_out_of_range(dut):
-    """Two samplers beyond the trim range: the step times out, their mask bits and "calibration failed"."""
+    """Two samplers beyond the trim range: the step times out, their mask bits and "calibration failed";
+    they keep the trims they had (mid-scale from reset), the others take their calibrated codes (J4)."""
     flips = list(FLIPS)
     flips[3] = 70.0
     flips[6] = -6.0
@@ -122,7 +123,9 @@ async def cal_out_of_range(dut):
     assert s["failed_state"] == P["ST_CAL"] and s["cal_failed"] == 1
     assert mask == (1 << 3) | (1 << 6)
     assert took[0] == 300
-    assert trims[3] == 63 and trims[6] == 0
+    assert trims[3] == 32 and trims[6] == 32
+    for j in (0, 1, 2, 4, 5, 7):
+        assert abs(trims[j] - flips[j]) <= 1.0, f"trim {trims[j]} for a flip at {flips[j]}"
 
 
 @cocotb.test()
@@ -211,8 +214,9 @@ async def stuck_one_fails(dut):
 
 @cocotb.test()
 async def recalibration_keeps_training(dut):
-    """Calibration repeated after training (R4): taps at zero while cal = 1, then the tap,
-    the code and the centred data trims as before, within a code."""
+    """Calibration repeated after training (R4): taps at zero while cal = 1, then the taps
+    as before, the code within the tracking loop's dither of a code, and the centred data
+    trims as before, within a code."""
     shift = (3, -2, 0, 4)
     bench = Bench(dut, SyntheticSlice(FLIPS, shift=shift))
     await bench.begin()
@@ -231,6 +235,9 @@ async def recalibration_keeps_training(dut):
                   f"{sorted(taps_in_cal)}; codes {codes:#06x} then {codes_again:#06x}; status {s}")
     assert s["state"] == P["ST_DONE"] and s["code"] == P["CODE_OK"]
     assert taps_in_cal == {(0, 0)}
-    assert codes_again == codes
+    taps = [(regmap.field("codes", "dtap", c), regmap.field("codes", "etap", c)) for c in (codes, codes_again)]
+    pi_codes = [regmap.field("codes", "pi_code", c) for c in (codes, codes_again)]
+    assert taps[1] == taps[0]
+    assert abs((pi_codes[1] - pi_codes[0] + 32) % 64 - 32) <= 1, f"interpolator code {pi_codes[0]} then {pi_codes[1]}"
     for j in range(8):
         assert abs(again[j] - trained[j]) <= 1, f"sampler {j}: {trained[j]} then {again[j]}"

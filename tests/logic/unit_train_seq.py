@@ -56,13 +56,14 @@ class Blocks:
             dut.prbs_settled.value = finished("prbs")
 
 
-async def start(dut, timeouts=(1000,) * 5, step_mode=0, cal_only=0):
+async def start(dut, timeouts=(1000,) * 5, step_mode=0, cal_only=0, hold_code=0):
     word_clock(dut.clk)
     for name in ("start", "step_go", "abort_training", "cal_done", "cal_nulled", "cdr_locked",
                  "cdr_no_transitions", "tap_done", "tap_no_eye", "centre_done", "prbs_settled"):
         getattr(dut, name).value = 0
     dut.step_mode.value = step_mode
     dut.cal_only.value = cal_only
+    dut.hold_code.value = hold_code
     dut.timeout.value = pack_steps(timeouts)
     dut.latency_words.value = 4
     await reset([dut.rst_n], dut.clk)
@@ -209,3 +210,124 @@ async def abort_and_cal_only(dut):
     s = status(dut)
     dut._log.info(f"calibration only: {s}")
     assert s["state"] == P["ST_DONE"] and s["code"] == P["CODE_OK"]
+
+
+class StartCounter:
+    """Word clocks with started high, and the run counter's steps, from its start."""
+
+    def __init__(self, dut):
+        self.dut, self.started, self.steps = dut, 0, 0
+        self.last = int(dut.runs.value)
+        cocotb.start_soon(self._run())
+
+    async def _run(self):
+        dut = self.dut
+        last = self.last
+        while True:
+            # started is a decode of the inputs set at the falling edge
+            await FallingEdge(dut.clk)
+            await ReadOnly()
+            self.started += int(dut.started.value)
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            runs = int(dut.runs.value)
+            self.steps += (runs - last) % 256
+            last = runs
+
+
+@cocotb.test()
+async def runs_count_accepted_starts(dut):
+    """runs steps once on each accepted start, from 0 after reset; a start while
+    busy (running or waiting in step mode) neither steps it nor raises started."""
+    await start(dut, step_mode=1)
+    assert int(dut.runs.value) == 0 and int(dut.started.value) == 0
+    blocks = Blocks(dut, {"cal": 40, "cdr": 10, "tap": 10, "centre": 10, "prbs": 10})
+    counter = StartCounter(dut)
+    await pulse(dut, dut.start)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    assert int(dut.runs.value) == 1 and int(dut.busy.value) == 1
+    # while a step runs, and while it waits for step_go
+    await FallingEdge(dut.clk)
+    await pulse(dut, dut.start)
+    for _ in range(100):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.waiting.value):
+            break
+    await FallingEdge(dut.clk)
+    assert int(dut.waiting.value) == 1
+    await pulse(dut, dut.start)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    dut._log.info(f"two starts while busy: runs {int(dut.runs.value)}, started pulses {counter.started}, "
+                  f"state {int(dut.state.value)}")
+    assert int(dut.runs.value) == 1 and counter.started == 1 and counter.steps == 1
+    await FallingEdge(dut.clk)
+    dut.step_mode.value = 0
+    await pulse(dut, dut.step_go)
+    await settle(dut)
+    # accepted from done, from failed, and a calibration alone
+    await pulse(dut, dut.start)
+    await settle(dut)
+    blocks.words = {"cal": 10, "cdr": None}
+    await pulse(dut, dut.start)
+    await settle(dut)
+    assert int(dut.state.value) == P["ST_FAILED"]
+    await FallingEdge(dut.clk)
+    dut.cal_only.value = 1
+    blocks.words = {"cal": 10}
+    await pulse(dut, dut.start)
+    await settle(dut)
+    for _ in range(4):
+        await RisingEdge(dut.clk)
+    await ReadOnly()
+    dut._log.info(f"after five accepted starts: runs {int(dut.runs.value)}, started pulses {counter.started}, "
+                  f"steps {counter.steps}, state {int(dut.state.value)}")
+    assert int(dut.runs.value) == 4 and counter.started == 4 and counter.steps == 4
+    assert int(dut.state.value) == P["ST_DONE"]
+
+
+@cocotb.test()
+async def tracking_after_training(dut):
+    """tracking: in done after a whole training (tap search passed) with the
+    loop running and not frozen; not with hold_code, not before the training
+    ends, not after a failed tap search."""
+    await start(dut)
+    blocks = Blocks(dut, {"cal": 10, "cdr": 10, "tap": 10, "centre": 10, "prbs": 10})
+    assert int(dut.tracking.value) == 0
+    seen_busy = set()
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if int(dut.busy.value):
+                seen_busy.add(int(dut.tracking.value))
+
+    cocotb.start_soon(watch())
+    await pulse(dut, dut.start)
+    await settle(dut)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    trained = (int(dut.state.value), int(dut.tracking.value), int(dut.cdr_run.value), int(dut.cdr_freeze.value))
+    dut._log.info(f"after training: state, tracking, cdr_run, cdr_freeze {trained}; tracking while busy {seen_busy}")
+    assert trained == (P["ST_DONE"], 1, 1, 0)
+    assert seen_busy == {0}
+    await FallingEdge(dut.clk)
+    dut.hold_code.value = 1
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    held = (int(dut.tracking.value), int(dut.cdr_run.value), int(dut.cdr_freeze.value))
+    dut._log.info(f"hold_code set: tracking, cdr_run, cdr_freeze {held}")
+    assert held == (0, 0, 1)
+    await FallingEdge(dut.clk)
+    dut.hold_code.value = 0
+    blocks.words = {"cal": 10, "cdr": 10, "tap": 10}
+    blocks.no_eye = True
+    await pulse(dut, dut.start)
+    await settle(dut)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    dut._log.info(f"no eye: state {int(dut.state.value)}, tracking {int(dut.tracking.value)}")
+    assert int(dut.state.value) == P["ST_FAILED"] and int(dut.tracking.value) == 0

@@ -709,3 +709,16 @@ passes 2 ps (1.5 ps at ff), so the busy windows, where the 2 ps bench spent abou
 the calibration's 30 periods stay as the RTL's algorithm needs them. Still open: the bench
 costs about two thirds of the 2 ps bench in Newton iterations, not half; at CI's load a
 corner should cost about 16 to 19 CPU-minutes where it cost 24 to 29 (not yet run in CI).
+
+## The lane at ss with the reference held at 0.525 V missed two rows
+With the bench's reference held at 0.525 V instead of 0.75 vdd (`make crossed-vref`, runs of
+commit 5bbca45 with the `vref=` override added), the lane at ss checked 134 bits with no
+error, but its eye fell to 145.7 mV, against 210.4 mV with the reference at 0.75 vdd in the
+CI run of commit 23075cf, and it missed model_match (29.5 % against 20 %) and lock_offset
+(3.7 ps against 2.5 ps); at ff it met both, with a 458.6 mV eye. The line's mid-level sat
+17.6 mV below the reference at ss and 29.0 mV above it at ff, and the RTL's centring moved
+no data sampler off its calibrated trim at either corner, so that offset stays in every data
+threshold. Why the model's eye (188.6 mV) stays so far above the lane's, and why the lock
+point moves at ss, has not been traced. Still open: the centring that takes the offset up
+(Review of the trained lane, J11). The figures are in Crossed corners, "Reference held at a
+fixed voltage".

@@ -35,13 +35,17 @@ wclk except the register block, which runs on pclk.
 Each domain has its own reset synchroniser (`rst_sync`): a reset asserts at once, without a
 clock, and releases on the second edge of the domain's clock. `rst_n` resets the ck2 and
 wclk domains, `presetn` the register block; the register block keeps your settings through
-a reset of the slice.
+a reset of the slice. Both ends of every pulse crossing (the single pulses, the write flag
+and the status handshake) are reset by either reset, synchronised into each end's own
+clock, so a slice reset alone or an APB reset alone never makes the two ends disagree and
+never reads as a start: an idle slice stays idle, and a trained slice keeps tracking
+through an APB reset.
 
 `regs_cdc` carries the registers across:
 
 | crossing | how | what you must do |
 |---|---|---|
-| settings to wclk | one flop a bit, copied three or four word clocks after an APB write, a pulse or a status request, so never while a setting changes | write settings while the sequencer is idle |
+| settings to wclk | one flop a bit, copied three or four word clocks after an APB write, a pulse or a status request, so never while a setting changes | write settings while the sequencer is idle; the C code's calls refuse to write them otherwise |
 | start, step_go, abort, clear_errors to wclk | toggle, two flops, edge detect | one write gives one word-clock pulse; leave a few pclk cycles between writes of the same field |
 | status and results to pclk | request/answer handshake: wclk copies all of them at once, pclk takes the copy | nothing: a read returns one coherent snapshot |
 | word clock alive | pclk counts the completed handshakes | read `wclk_alive` twice: a count that stands still means the word clock stopped |
@@ -65,31 +69,36 @@ and stream bit 2i+1 is `edge[i]`.
 | `rst_sync.sv` | reset synchroniser | asynchronous assertion, release on the domain's clock |
 | `deser.sv` | deserialiser | rx on ck2 to a 32-bit data word and a 32-bit edge word on wclk, taken from a copy of the stream held over ck2's falling edge, which changes half a ck2 period either side of the word clock's edge |
 | `bbpd.sv` | phase detector | a vote at every edge sample between differing data bits: early (the edge equals the bit before it; asks for a higher code) or late; counts of each a word |
-| `cdr_loop.sv` | clock recovery loop | second order, one code a step, at most one step a window |
+| `cdr_loop.sv` | clock recovery loop | second order, one code a step, at most one step a window; locked while the code stays within two codes of its running mean |
 | `prbs7_chk.sv` | PRBS7 checker | self-synchronising x^7 + x^6 + 1, then free running; errors a word and a data sampler; saturating counters |
-| `offset_cal.sv` | offset calibration | all eight samplers at once, successive approximation, then dithering |
+| `offset_cal.sv` | offset calibration | all eight samplers at once, successive approximation, then dithering; a trim is kept only once its sampler has nulled |
 | `dfe_search.sv` | tap search | coarse then fine over at most 7 tap codes, each eye edge found by a binary search of the interpolator code |
 | `vcentre.sv` | centring | each data sampler's trim set midway between the codes where its errors start |
-| `train_seq.sv` | sequencer | the steps in order, their time-outs, status codes, step mode |
+| `train_seq.sv` | sequencer | the steps in order, their time-outs, status codes, step mode, the run counter, mission mode |
 | `regs_cdc.sv` | registers | the PeakRDL register block and its crossings |
-| `sieslice_logic.sv` | top level | the blocks, the output codes and the forced codes |
+| `sieslice_logic.sv` | top level | the blocks, mission mode's offset and lost-lock count, the output codes from flops and the forced codes |
 | `lint.vlt` | lint waivers | each with its reason |
 | `sources.f` | source list | in compile order, for every tool |
 | `pkg_export.py` | export | states and status codes as a C header (`--c`) or as tables (`--markdown`) |
 
 ## Training
 
-Write `ctrl.start` and the sequencer runs the steps below in order. Each step has its own
-time-out in word clocks (`step[n].timeout`, 1000 by default: five steps of 1000 word clocks
-fit the 10 µs of the specification's training row) and writes the word clocks it took to
-`step[n].took`. A step that fails stops the sequencer in state `ST_FAILED` with a status code
-and the failing state in `status.failed_state`. With `ctrl.step_mode` set, the sequencer
-stops after each step that passes with `status.waiting` set, until you write `ctrl.step_go`.
-`ctrl.abort` stops a training at once; the slice keeps its codes. With `ctrl.cal_only` set, a
-start runs calibration alone and keeps the trained codes: a calibration repeated after
-training keeps the tap, the interpolator code and each data sampler's centring, which is held
-as a shift from its calibrated code (the line's mid-level and the tap pair's offset, which
-calibration at vref never sees). A full training drops the shifts and centres again.
+Write `ctrl.start` and the sequencer runs the steps below in order. Each accepted start
+steps `status.runs` (modulo 256), so you can tell that your start was taken even when the
+step it started ended before your next read; a start written while the sequencer is busy is
+ignored and not counted. Every start clears the PRBS7 error counters, since calibration
+opens the pass switches. Each step has its own time-out in word clocks (`step[n].timeout`,
+950 by default) and writes the word clocks it took to `step[n].took`. A step that fails
+stops the sequencer in state `ST_FAILED` with a status code and the failing state in
+`status.failed_state`. With `ctrl.step_mode` set, the sequencer stops after each step that
+passes with `status.waiting` set, until you write `ctrl.step_go`. `ctrl.abort` stops a
+training at once; the slice keeps its codes and its trims. With `ctrl.cal_only` set, a start
+runs calibration alone and keeps the trained codes: a calibration repeated after training
+keeps the tap, the interpolator code and each data sampler's centring, which is held as a
+shift from its calibrated code (the line's mid-level and the tap pair's offset, which
+calibration at vref never sees). A full training drops the shifts and centres again. After
+a full training, and after a calibration of a trained slice, the slice is in mission mode
+(below) unless you set `ctrl.hold_code`.
 
 | n | state | what it does | passes when | time-out, default | fails with | word clocks on the defaults | tt trace |
 |---|---|---|---|---|---|---|---|
@@ -132,6 +141,11 @@ one code (up after ones, down after zeros, within 0 to 63) in rounds of
 is nulled and holds its code; the others go on dithering until the step's time-out. A sampler
 beyond the trim range pins at 0 or 63 and never reverses: its bit stays set in the fail mask.
 
+The search and the dithering run in a working register; the trim the slice keeps outside
+calibration is written only when its sampler nulls. So an abort or a time-out leaves every
+sampler that had not nulled at the trim it had before the calibration, and a sampler beyond
+the trim range keeps its old trim too.
+
 ### Clock recovery
 
 The loop sums the phase detector's votes over a window of `cdr_cfg.update_words` word clocks,
@@ -141,10 +155,14 @@ runs for five word clocks, one stage a word clock, and no votes are summed meanw
 the code by at most one: the sign of the votes, plus the carry of an integral path that counts
 one in the votes' direction a window and is worth one code a window at 2^`integral_shift`
 counts. The code changes on the fifth word clock and the next window starts there, so a window
-takes `update_words` + 5 word clocks (13 on the defaults). A freeze or a stop drops an update
+takes `update_words` + 5 word clocks (14 on the defaults). A freeze or a stop drops an update
 that is under way. The code wraps modulo 64 (a full turn of the interpolator is
-phase-continuous). A running mean of the code (over about eight updates, restarted whenever the
-code leaves its reference) is the code the loop freezes at when the tap search starts.
+phase-continuous). A running mean of the code, over about eight updates, is the code the loop
+freezes at when the tap search starts. The loop is locked once the code has stayed within two
+codes of that mean for `cdr_cfg.lock_updates` updates in a row. A code that leaves the ±2
+window restarts the mean there, so a ramp never locks; a restart at one end of the ±1
+dither keeps the dither's other end inside the window, so a loop whose lock point falls on a
+whole code locks as surely as one whose lock point falls between two codes.
 
 ### Tap search
 
@@ -191,29 +209,60 @@ Each data bit is checked against the two bits six and seven before it (x^7 + x^6
 bit counts once and at its own sampler. A word whose 32 bits are equal counts as an error in
 full: all-zeros passes the recurrence, and neither it nor all-ones ever locks. The lock holds
 through the searches' errors; outside them a word with more than 8 wrong bits drops it.
-`prbs_errors` counts wrong bits and wrong words, saturating at 65535, from the last clear or
-the end of training.
+`prbs_errors` counts wrong bits and wrong words, saturating at 65535, from the last clear,
+the last start or the end of training.
+
+### Mission mode
+
+After a training the loop does not stop: in ST_DONE it runs on, so that the interpolator
+code follows the drift of the forwarded clock's phase against the data with temperature and
+supply. The tap search leaves the data samplers at the eye's centre, some codes from the
+loop's lock point; that offset, `mission.offset` (the tap search's centre minus the loop's
+frozen code, two's complement), is kept as a fixed term, and the interpolator gets the
+loop's code plus the offset. The taps and the trims hold. The loop's second-order path runs
+on with the integral it had at lock, so a steady drift is followed without a standing phase
+error. In lock the code dithers by a code either way of the trained centre, the 1.95 ps of
+CDR dither in the architecture's timing budget.
+
+`status.tracking` reads 1 while the loop tracks. The loop counts as lost when its lock test
+fails for 320 word clocks in a row (0.64 µs): longer than the loop needs to lock again after
+one excursion past ±2 codes of its mean (at most `cdr_cfg.lock_updates` windows), so a
+single excursion is not a loss. A loss sets `status.lost_lock` and steps `mission.lost_locks`
+(saturating at 255); both hold until the next start or `ctrl.clear_errors`. The lock test
+fails on any drift faster than about a quarter of a code a loop window (the running mean
+lags it by more than two codes), roughly 15 ps/µs, so a lost lock also tells you of a drift
+that the loop still follows but with little room left.
+
+Set `ctrl.hold_code` to hold the interpolator code where it is instead (for margining, or
+to compare); clear it and the loop tracks again from the held code. A calibration repeated
+on a trained slice stops the loop while it runs and lets it go again afterwards; the loop
+then locks again within about 0.2 µs, during which it is not yet counted as lost.
 
 ## Registers
 
 The register table is `doc/registers.md` (PeakRDL writes it; edit
-`regmap/sieslice.rdl`, then `make regmap`). The defaults below fit the 10 µs of training.
+`regmap/sieslice.rdl`, then `make regmap`). The defaults below fit the 10 µs of training
+(Time, below).
 
 | register | field | default | meaning |
 |---|---|---|---|
 | cal_cfg | votes | 3 | decisions a calibration step, majority decides |
 | cal_cfg | reversals | 2 | reversals a dithering round must show |
 | cal_cfg | dither_steps | 4 | steps a dithering round |
-| cal_cfg | settle_words | 5 | word clocks from a trim change to the first decision read, also the centring's wait |
-| cdr_cfg | update_words | 8 | word clocks a loop window sums votes over; the update takes 5 more |
-| cdr_cfg | latency_words | 5 | word clocks from a code change to the first vote counted, also the tap search's wait |
+| cal_cfg | settle_words | 6 | word clocks from a trim change to the first decision read, also the centring's wait |
+| cdr_cfg | update_words | 9 | word clocks a loop window takes before its update, of which the last `update_words` − `latency_words` sum votes; the update takes 5 more |
+| cdr_cfg | latency_words | 6 | word clocks from a code change to the first vote counted, also the tap search's wait |
 | cdr_cfg | integral_shift | 8 | the integral path is worth one code a window at 2^8 counts |
-| cdr_cfg | lock_updates | 8 | windows within one code of the mean for lock |
+| cdr_cfg | lock_updates | 8 | updates in a row within two codes of the mean for lock |
 | cdr_cfg | min_votes | 16 | qualified votes a window needs, else no transitions |
 | prbs_cfg | lock_words | 16 | clean words for PRBS7 lock |
 | prbs_cfg | probe_words | 8 | words a tap or centring probe counts errors |
-| step[0..4] | timeout | 1000 | word clocks each step may take; five fit 10 µs |
-| centre_flags | beyond | | data samplers whose eye edge lies past an end of the trim range (new at 0x84) |
+| step[0..4] | timeout | 950 | word clocks each step may take; five fit 10 µs |
+| ctrl | hold_code | 0 | holds the interpolator code after training instead of tracking |
+| status | runs | | accepted starts since the slice's reset, modulo 256 |
+| status | tracking, lost_lock | | mission mode on; the loop lost lock since the last start or clear |
+| mission | lost_locks, offset | | losses of lock while tracking (saturating); the tap search's offset from the loop's code |
+| centre_flags | beyond | | data samplers whose eye edge lies past an end of the trim range |
 
 The sequencer's states and status codes are defined once, in `rtl/sieslice_pkg.sv`;
 `python3 rtl/pkg_export.py --c` writes them as a C header and `--markdown` as tables.
@@ -241,15 +290,18 @@ The sequencer's states and status codes are defined once, in `rtl/sieslice_pkg.s
 
 ## Latency
 
-A code or trim changes on a word-clock edge. The slice shows it in the rx bits two word
-clocks later (in the lane model); the deserialiser captures that word one word clock after
-it starts, and the phase detector and the checker register their results one word clock
-after that. A vote or error that saw a change therefore reaches the loop, the tap search or
-the centring five word clocks after the change. The defaults wait that long:
-`cdr_cfg.latency_words` = 5 (the loop counts votes from the sixth word clock of its window, the
-searches probe from the sixth word clock after a change) and `cal_cfg.settle_words` = 5
-(calibration reads the deserialiser's word directly, one word clock earlier, so it has one to
-spare).
+A code or trim is decided on a word-clock edge and reaches the slice from a flop one word
+clock later: every control that reaches the analog (cal, the interpolator code, the taps and
+the trims) comes from a flop, so none of them can glitch while its decode settles. The slice
+shows the change in the rx bits two word clocks after that (in the lane model); the
+deserialiser captures that word one word clock after it starts, and the phase detector and
+the checker register their results one word clock after that. A vote or error that saw a
+change therefore reaches the loop, the tap search or the centring six word clocks after the
+decision. The defaults wait that long: `cdr_cfg.latency_words` = 6 (the loop counts votes
+from the seventh word clock of its window, the searches probe from the seventh word clock
+after a change) and `cal_cfg.settle_words` = 6 (calibration reads the deserialiser's word
+directly, one word clock earlier, so it has one to spare). With `cdr_cfg.update_words` = 9 a
+window counts three words of votes, as it did before the output flops.
 
 The loop's own update adds five word clocks after the last word of a window, one stage each,
 so that every stage fits a word clock at the slow corner: the integral's sum, the clamped
@@ -267,15 +319,18 @@ checker's own word results by one word clock.
 
 The architecture splits the 10 µs of the training row into 0.5 µs for calibration, 1.0 µs
 for clock recovery, 3.2 µs for the tap search, 0.5 µs for centring and 1.0 µs for PRBS7 lock,
-with 3.8 µs in reserve. The lengths on the defaults in the training table fit these shares,
-except the clock recovery's 520 word clocks at most (1.04 µs), which take 0.04 µs of the
-reserve. Five time-outs of 1000 word clocks fit the 10 µs together.
+with 3.8 µs in reserve. The lengths on the defaults in the training table fit these shares.
 
-On the synthetic slice of the top-level test (`unit_top.whole_training`, `make rtl-test` on the
-working tree on commit 981b9e0, 2026-12-21, with the tap search's record word), training from
-start to done took 1473 word clocks (2.95 µs): 86 calibration, 482 clock recovery, 724 tap
-search, 159 centring, 22 PRBS7 lock.
-The figures for the lane model at every corner come from the `logic` bench, not from here.
+The worst case follows from the time-outs alone. A step that passes does so at its time-out
+at the latest, and a step that does not pass stops the training there, so from the start
+pulse reaching the sequencer to ST_DONE a training takes at most the sum of the five
+time-outs: 5 × 950 = 4750 word clocks, 9.50 µs on the defaults. Before that, your code
+writes the start and it crosses into the word-clock domain; the C code's `sieslice_train`
+takes about 0.3 µs from reset release to the start at a 100 MHz APB (the `logic` bench's
+trace), so a training that passes every step just inside its time-out is done within about
+9.8 µs of reset release. A slower APB clock adds to the start in proportion. The bound
+holds for any lane, since no step may run past its time-out; the longest step on the
+defaults, the tap search's 891 word clocks, sits 59 inside it.
 
 ## Training code
 
@@ -291,8 +346,20 @@ which you supply in `struct sieslice_bus` with two bounds, `poll_limit` and `sta
 | `sieslice_train` | a whole training from the reset state, one step at a time with step mode |
 | `sieslice_calibrate` | offset calibration alone (`ctrl.cal_only`); the taps keep their codes |
 | `sieslice_begin`, `sieslice_wait_step`, `sieslice_step_go` | a start, a wait for a step to end (waiting, done or failed), and `ctrl.step_go` |
-| `sieslice_read_result` | every result register, without starting anything |
-| `sieslice_errors` | the PRBS7 error counters, cleared first if you ask |
+| `sieslice_read_result` | every result register, without starting anything, mission mode's included (`runs`, `tracking`, `lost_lock`, `lost_locks`, `track_offset`) |
+| `sieslice_errors` | the PRBS7 error counters, cleared first if you ask (a clear also clears the lost-lock flag and count) |
+| `sieslice_configure` | the calibration, clock recovery and PRBS7 setups named by `SIESLICE_SET_` bits in `setup.set`; the other fields keep their values |
+| `sieslice_force` | the forced codes and trims, then `ctrl.force`; NULL clears `ctrl.force` alone |
+| `sieslice_hold` | `ctrl.hold_code`: hold the interpolator code after training, or let the loop track |
+
+A start is recognised by `status.runs`: the code reads it before writing the start and
+waits until it differs, so a step that ends before the next status read (a calibration that
+nulls in one round is busy for 144 ns, shorter than two status reads at 10 MHz) is never
+taken for a time-out. Every call that decides on the status before writing (a start,
+`sieslice_set_timeouts`, `sieslice_configure`, `sieslice_force`, `sieslice_hold`) first
+waits for two `wclk_alive` counts, so that it reads a snapshot taken after the call began:
+the status reads zero from an APB reset until the first snapshot. A training or a
+calibration keeps `ctrl.hold_code` and clears `ctrl.force`.
 
 Each call returns one of the codes below and writes it to `result.error`; the sequencer's own
 status code is in `result.code`.
@@ -304,8 +371,8 @@ status code is in `result.code`.
 | 2 | SIESLICE_POLL_LIMIT_REACHED | the sequencer did not answer within the wait's bound (below): it ran past its own time-outs, or your `poll_limit` cut the wait short | the sequencer may still be busy: wait with `sieslice_wait_step` or stop it with `ctrl.abort` before a new start |
 | 3 | SIESLICE_WORD_CLOCK_STOPPED | `wclk_alive` stood still for `stall_limit` reads in a row (8 by default) | check the forwarded clock; the status holds its last snapshot |
 | 4 | SIESLICE_BAD_IDENT | `id` does not read 0x51E50100; nothing was written | check the base address and your bus callbacks |
-| 5 | SIESLICE_BAD_ARGUMENT | a null bus, callback, result or time-out array, a time-out over 20 bits, or `sieslice_step_go` while the sequencer does not wait | |
-| 6 | SIESLICE_BUSY | a start (`sieslice_train`, `sieslice_calibrate`, `sieslice_begin`) or `sieslice_set_timeouts` while the sequencer is busy: a step runs or waits for `ctrl.step_go`; nothing was written | finish the training under way (`sieslice_wait_step`, `sieslice_step_go`) or stop it with `ctrl.abort`, then start again |
+| 5 | SIESLICE_BAD_ARGUMENT | a null bus, callback, result, time-out array or setup, a time-out over 20 bits, a setup field or forced code out of its register's range, or `sieslice_step_go` while the sequencer does not wait | |
+| 6 | SIESLICE_BUSY | a start (`sieslice_train`, `sieslice_calibrate`, `sieslice_begin`), `sieslice_set_timeouts`, `sieslice_configure`, `sieslice_force` or `sieslice_hold` while the sequencer is busy: a step runs or waits for `ctrl.step_go`; nothing was written | finish the training under way (`sieslice_wait_step`, `sieslice_step_go`) or stop it with `ctrl.abort`, then start again |
 
 The sequencer ignores a start while it is busy, so the code refuses one: otherwise it would
 take the running training's busy flag for its own start. It also refuses new time-outs then,
@@ -329,14 +396,14 @@ than the same number of word clocks.
 | one step in step mode | `sieslice_train` in step mode, `sieslice_wait_step` | the largest `step[n].timeout` + 1, plus 16 |
 
 A step ends at its time-out at the latest, and the 16 counts cover the status snapshot's lag.
-On the defaults (five time-outs of 1000) a whole training's wait is bounded at 5021 counts;
-with the clock recovery's time-out at 1,000,000 word clocks (2 ms) it is 1,004,021, and the
+On the defaults (five time-outs of 950) a whole training's wait is bounded at 4771 counts;
+with the clock recovery's time-out at 1,000,000 word clocks (2 ms) it is 1,003,821, and the
 call returns SIESLICE_STEP_FAILED with CODE_TIMEOUT when that step times out.
 
 In time a bound lasts longer than the sequencer can run, by the length of a snapshot in word
 clocks. With a 500 MHz word clock and a 100 MHz APB the register block completes a snapshot
 every third APB clock (read from its handshake, not measured), so a count is 30 ns, 15 word
-clocks: a hung sequencer holds `sieslice_train` for about 150 µs on the defaults, and for
+clocks: a hung sequencer holds `sieslice_train` for about 145 µs on the defaults, and for
 about 157 ms with every time-out at its largest (1,048,575).
 
 With `poll_limit` at 0 (the default) a wait also ends after (bound + 2) × `stall_limit` status
@@ -354,7 +421,7 @@ word clocks. Its cases on the waits:
 | `test_long_clock_recovery_time_out_is_waited_for` | the clock recovery's time-out at 1,000,000 word clocks, whole and in step mode: SIESLICE_STEP_FAILED with CODE_TIMEOUT in ST_CDR, 1,000,000 word clocks taken, after more than 20,000 polls |
 | `test_start_while_busy_returns_an_error` | a training, a calibration and new time-outs while a step-mode training waits: SIESLICE_BUSY, nothing written; the training under way goes on to done |
 | `test_retry_after_a_cut_wait_is_refused` | a wait cut short by `poll_limit` = 20, then a start: SIESLICE_BUSY, one start accepted |
-| `test_hung_sequencer_ends_at_its_time_outs` | a sequencer that never moves, default bounds: SIESLICE_POLL_LIMIT_REACHED once the word clock has run past the five time-outs (5005 word clocks), at most 88 word clocks later |
+| `test_hung_sequencer_ends_at_its_time_outs` | a sequencer that never moves, default bounds: SIESLICE_POLL_LIMIT_REACHED once the word clock has run past the five time-outs (4755 word clocks), at most 103 word clocks later (88 and the last poll's own 15) |
 | `test_hung_sequencer_ends_at_the_poll_limit` | the same with `poll_limit` = 50: at most 53 status reads |
 | `test_stopped_word_clock_returns_an_error` | the word clock stopped from the start and after 1000 word clocks: SIESLICE_WORD_CLOCK_STOPPED |
 

@@ -10,7 +10,7 @@ Don't override. Generated from: sieslice_regs
 
 - Absolute Address: 0x0
 - Base Offset: 0x0
-- Size: 0x88
+- Size: 0x8C
 
 <p>Training sequencer, calibration, clock recovery and PRBS7 checker of one receive slice.</p>
 
@@ -40,6 +40,7 @@ Don't override. Generated from: sieslice_regs
 | 0x7C |    centre   |       Centring result       |
 | 0x80 |  tap_result |      Tap search result      |
 | 0x84 | centre_flags|        Centring flags       |
+| 0x88 |   mission   |         Mission mode        |
 
 ### id register
 
@@ -66,6 +67,7 @@ Don't override. Generated from: sieslice_regs
 |  4 |    force   |  rw  | 0x0 |  — |
 |  5 |clear_errors|  rw  | 0x0 |  — |
 |  6 |  cal_only  |  rw  | 0x0 |  — |
+|  7 |  hold_code |  rw  | 0x0 |  — |
 
 #### start field
 
@@ -81,7 +83,7 @@ Don't override. Generated from: sieslice_regs
 
 #### abort field
 
-<p>Stops a training; the slice keeps its codes.</p>
+<p>Stops a training; the slice keeps its codes and trims.</p>
 
 #### force field
 
@@ -89,11 +91,15 @@ Don't override. Generated from: sieslice_regs
 
 #### clear_errors field
 
-<p>Clears the PRBS7 error counters.</p>
+<p>Clears the PRBS7 error counters and the lost-lock flag and count.</p>
 
 #### cal_only field
 
 <p>Runs only offset calibration.</p>
+
+#### hold_code field
+
+<p>Holds the interpolator code after training; clear, the loop tracks (mission mode).</p>
 
 ### status register
 
@@ -110,7 +116,10 @@ Don't override. Generated from: sieslice_regs
 |  10 |   locked   |   r  |  —  |  — |
 |  11 | cal_failed |   r  |  —  |  — |
 |  12 |   waiting  |   r  |  —  |  — |
+|  13 |  tracking  |   r  |  —  |  — |
+|  14 |  lost_lock |   r  |  —  |  — |
 |19:16|failed_state|   r  |  —  |  — |
+|27:20|    runs    |   r  |  —  |  — |
 
 #### state field
 
@@ -132,9 +141,21 @@ Don't override. Generated from: sieslice_regs
 
 <p>Step mode: waiting for step_go.</p>
 
+#### tracking field
+
+<p>Mission mode: the loop tracks around the trained centre.</p>
+
+#### lost_lock field
+
+<p>Mission mode: the loop lost lock (out of lock for 320 word clocks in a row) since the last start or clear_errors.</p>
+
 #### failed_state field
 
 <p>Failing step (state at the failure).</p>
+
+#### runs field
+
+<p>Accepted starts since the slice's reset, modulo 256.</p>
 
 ### cal_cfg register
 
@@ -147,7 +168,7 @@ Don't override. Generated from: sieslice_regs
 | 3:0 |    votes   |  rw  | 0x3 |  — |
 | 7:4 |  reversals |  rw  | 0x2 |  — |
 | 11:8|dither_steps|  rw  | 0x4 |  — |
-|19:12|settle_words|  rw  | 0x5 |  — |
+|19:12|settle_words|  rw  | 0x6 |  — |
 
 #### votes field
 
@@ -275,8 +296,8 @@ Don't override. Generated from: sieslice_regs
 
 | Bits|  Identifier  |Access|Reset|Name|
 |-----|--------------|------|-----|----|
-| 3:0 | update_words |  rw  | 0x8 |  — |
-| 7:4 | latency_words|  rw  | 0x5 |  — |
+| 3:0 | update_words |  rw  | 0x9 |  — |
+| 7:4 | latency_words|  rw  | 0x6 |  — |
 | 11:8|integral_shift|  rw  | 0x8 |  — |
 |15:12| lock_updates |  rw  | 0x8 |  — |
 |23:16|   min_votes  |  rw  | 0x10|  — |
@@ -342,7 +363,7 @@ Don't override. Generated from: sieslice_regs
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-|19:0|   words  |  rw  |0x3E8|  — |
+|19:0|   words  |  rw  |0x3B6|  — |
 
 #### words field
 
@@ -384,7 +405,7 @@ Don't override. Generated from: sieslice_regs
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-|19:0|   words  |  rw  |0x3E8|  — |
+|19:0|   words  |  rw  |0x3B6|  — |
 
 #### words field
 
@@ -426,7 +447,7 @@ Don't override. Generated from: sieslice_regs
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-|19:0|   words  |  rw  |0x3E8|  — |
+|19:0|   words  |  rw  |0x3B6|  — |
 
 #### words field
 
@@ -468,7 +489,7 @@ Don't override. Generated from: sieslice_regs
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-|19:0|   words  |  rw  |0x3E8|  — |
+|19:0|   words  |  rw  |0x3B6|  — |
 
 #### words field
 
@@ -510,7 +531,7 @@ Don't override. Generated from: sieslice_regs
 
 |Bits|Identifier|Access|Reset|Name|
 |----|----------|------|-----|----|
-|19:0|   words  |  rw  |0x3E8|  — |
+|19:0|   words  |  rw  |0x3B6|  — |
 
 #### words field
 
@@ -631,3 +652,22 @@ Don't override. Generated from: sieslice_regs
 #### beyond field
 
 <p>Data samplers (bit k: Dk) whose eye edge lies beyond the trim range.</p>
+
+### mission register
+
+- Absolute Address: 0x88
+- Base Offset: 0x88
+- Size: 0x4
+
+|Bits|Identifier|Access|Reset|Name|
+|----|----------|------|-----|----|
+| 7:0|lost_locks|   r  |  —  |  — |
+|13:8|  offset  |   r  |  —  |  — |
+
+#### lost_locks field
+
+<p>Times the loop lost lock while tracking since the last start or clear_errors, saturating.</p>
+
+#### offset field
+
+<p>Tap search centre minus the loop's lock code, two's complement, added to the loop's code while tracking.</p>
