@@ -16,7 +16,7 @@ import logic  # noqa: E402
 OUT = os.path.join(ROOT, "build", "bench", "trace")
 PNG = os.path.join(ROOT, "doc", "training_trace.png")
 CASE = "train_tt"
-WINDOW_WORDS = 13         # a loop window on the defaults: update_words and the five-word update
+WINDOW_WORDS = 14         # a loop window on the defaults: update_words and the five-word update
 STEPS = (("ST_CAL", 1, "calibration"), ("ST_CDR", 2, "clock recovery lock"), ("ST_TAP", 3, "tap search"),
          ("ST_CENTRE", 4, "centring"), ("ST_PRBS", 5, "settle and PRBS7 lock"))
 STATES = ("idle", "cal", "cdr", "tap", "centre", "prbs", "done", "failed")

@@ -351,60 +351,82 @@ time only.
        dither: with 1 code σ of vote jitter, 3 of 120 trainings never locked in 1000 word
        clocks.
      - major
-     - Lock counts windows within ±2 codes of the running mean, and a leave no longer
-       restarts the mean at a dither end.
-     - Not built yet: a cocotb case in the logic's unit tests with 200 seeded lock points
-       on and between codes, with vote jitter, each locked inside its time-out and the
-       slowest lock time printed. The fault is the known miss
-       ``unit_cdr_loop.dithers_one_code`` of the logic's unit tests, whose listed reason is
-       a lock flag clear at the end while the code stays within 3 codes. The ``logic``
-       bench's trainings lock (2.877 / 2.797 / 2.877 µs at tt / ss / ff, ``logic`` in the
-       ``.ci/run`` on a clean clone of commit 5539442), too few to show 3 in 120.
+     - Lock counts updates within ±2 codes of the running mean; a leave still restarts the
+       mean, so a restart at one end of the dither keeps the other end inside the window
+       (``rtl/cdr_loop.sv``).
+     - Fixed. The ``logic`` bench's ``lock_points`` case trains the RTL's calibration and
+       clock recovery on a synthetic lane with 200 seeded lock points (100 on whole codes,
+       100 between) and 1 code σ of vote jitter: 200 of 200 locked inside the 950-word
+       time-out, the slowest in 323 word clocks (0.646 µs). On the old lock rule (the
+       file at commit 5bbca45 in a scratch copy) 13 of 200 never locked, all on whole
+       codes, and the slowest that did took 939. ``unit_cdr_loop.dithers_one_code`` passes
+       and is off the known-miss list; ``unit_cdr_loop.locks_on_and_between_codes`` locks
+       20 of 20 seeds at 37.0 and at 37.5 (17 of 20 on the old rule). Figures of the
+       ``.ci/run`` on a clean clone of commit CICOMMIT.
    * - J2
      - Each end of the start toggle is reset by a different reset, so a slice or APB reset
        alone reads as a start: an idle lane trains itself, a live one retrains on defaults
        with its pass switches open.
      - major
-     - Both ends of every pulse crossing are reset from both resets, each synchronised into
-       its own clock.
-     - Not built yet: cocotb cases with a slice reset alone and an APB reset alone after a
-       start, with no further start counted. ``unit_regs_cdc.pulses_arrive_once`` checks
-       one pulse a write only with both resets released together.
+     - Both ends of every pulse crossing (the pulses, the write flag and the status
+       handshake) are reset by either reset, synchronised into each end's clock
+       (``rtl/sieslice_logic.sv``, ``rtl/regs_cdc.sv``).
+     - Fixed. ``logic`` bench: ``slice_reset_alone`` (a trained lane, ``rst_n`` alone:
+       ``status.runs`` 0 and the state idle over 719 word clocks, no calibration word, the
+       twelve setting registers unchanged) and ``apb_reset_alone`` (``presetn`` alone:
+       runs stays 1, the lane stays done and tracking, codes 59 to 61 before and after).
+       With the crossings wired back to one reset each (a scratch copy), both fail: the
+       slice reset alone starts a calibration and the APB reset alone retrains.
+       ``unit_regs_cdc.one_reset_alone_sends_no_pulse`` shows the same at the block.
    * - J3
      - The C code sees a start only as busy or a new state in a status read; a calibration
        nulled in one round is busy for 124 ns, under two reads at a 25 MHz APB, and is
        reported as a time-out.
      - major
-     - A run counter in the status register steps on each accepted start, and the C code
-       compares it.
-     - Not built yet: a cocotb case at a 25 MHz APB clock in which a calibration that
-       nulls in one round is reported as passed. The ``logic`` bench runs its APB at
-       100 MHz, which hides the fault.
+     - ``status.runs`` steps on each accepted start, and the C code waits for it to change
+       instead of for busy; every call that decides on the status first waits for a
+       snapshot taken after it began.
+     - Fixed. ``logic`` bench: ``one_round_cal_at_25mhz`` and ``one_round_cal_at_10mhz``,
+       five calibrations each that null in one round (72 word clocks, 144 ns busy), every
+       one reported as passed with runs counting 1 to 5. At 25 MHz the status handshake
+       takes three APB clocks (120 ns), under the 144 ns, so the old C code passes there
+       too; at 10 MHz it reported 3 of 4 calibrations from done as POLL_LIMIT_REACHED
+       (the C code at commit 5bbca45, a scratch build). ``tests/test_fw.py``: a
+       calibration that ends before the first status read is seen started; the counter's
+       wrap from 255.
    * - J4
      - An abort or a short time-out in a calibration's first 37 word clocks leaves each
        trim at the search's partial code, up to 90 mV off, though the slice is documented
        to keep its codes.
      - major
-     - The search runs in a trial register, so an abort or a time-out leaves the previous
-       trims.
-     - Not built yet: a cocotb case that aborts a calibration of a trained lane at each of
-       word clocks 1 to 40 and finds the trims unchanged.
-       ``unit_train_seq.abort_and_cal_only`` aborts a training but checks its status code
-       only, not the trims.
+     - The search and dithering run in a working register; a sampler's kept trim is
+       written only when it nulls, so an abort or a time-out leaves the trims it had
+       (``rtl/offset_cal.sv``).
+     - Fixed. ``logic`` bench ``abort_in_calibration``: on a lane trained at tt, a
+       calibration aborted at each of word clocks 1 to 40 (each landing observed) and
+       another stopped by a time-out of 1 to 40 words: after all 80 the trims and taps
+       are those before the calibration. On the old calibration (a scratch copy) the
+       first abort set every trim to 0 and 15 of 40 aborts and 14 of 40 time-outs changed
+       the trims. ``unit_top.cal_out_of_range``: the samplers past the trim range keep
+       their previous trim.
    * - J5
      - After training the loop stops and the code never follows drift. The model's lock
        code moves 4 codes (7.8 ps) from ss to ff and up to 3 (5.9 ps) over temperature and
        supply at tt, against 11.25 ps of right margin at ss and the 9.4 ps row.
      - major
-     - Mission mode: the loop keeps running after training around the trained centre, with
-       the tap search's offset from its lock point as a fixed term, the taps and trims held,
-       and a lost-lock status and counter.
-     - Not built yet: ``blocks`` at tt at 0 and 100 °C and at ±5 % supply, printing the
-       lock code's drift, and a ``logic`` bench case that ramps at least 20 ps of drift over
-       50 µs after lock, with zero errors and the code following it. The model's lock code
-       is 28 / 29 / 25 at tt / ss / ff in the lane benches (the ``.ci/run`` on a clean clone
-       of commit 5539442); ``make crossed`` gives 32 at ss and 0 °C and 23 at ff, 100 °C
-       and 0.665 V (``blocks``, commits bc7f74d and 1592b45).
+     - Mission mode: in ST_DONE the loop runs on with its integral, the interpolator gets
+       its code plus the tap search's offset from the frozen lock code, taps and trims
+       held; ``status.tracking``, a lost-lock flag (out of lock 320 word clocks in a row)
+       and ``mission.lost_locks``; ``ctrl.hold_code`` holds the code instead.
+     - Fixed. Drift measured by ``make drift`` (``blocks`` at tt, commit 5bbca45 with the
+       bench changes of this work): lock code 28 / 27 at 0 / 100 °C and 27 / 29 at 0.665 /
+       0.735 V, at most 2 codes (3.37 ps) (Crossed corners, Lock code drift at tt).
+       ``logic`` bench ``mission_drift``: trained at ss, the sampling phase ramps 40 ps
+       over 50 µs (0.8 ps/µs, twice the 20 ps asked): the code followed by −38.49 ps, 0
+       errors in 800,000 model bits and in the RTL's counters, no loss of lock. With the
+       code held (``ctrl.hold_code`` set in a scratch copy of the case) the same ramp gave
+       15,824 model errors. ``mission_lost_lock``: a 30 ps/µs ramp for 2 µs sets the flag
+       and counts a loss, and the lane is error-free after it relocks.
    * - J6
      - In the lane's own clock drive (clkbuf's 4 + 5 fins into about 149, 25–30 ps phase
        edges) clock to settled latch is 57.3 ps at ss, over the DFE loop's 50 ps; the bench
@@ -466,11 +488,17 @@ time only.
        the line's mid-level at ss, unseen by calibration.
      - major
      - A crossed case: the lane on the RTL's codes at ss and ff with the reference held at
-       0.525 V, the centring step absorbing the shift.
-     - Not built yet: that case as a make target, with its errors, eye and each centred
-       trim recorded. At tt every bench's reference is already 0.525 V. The nearest runs
-       move the line's mid-level off the reference by splitting the rails instead: the
-       ``logic`` bench's split-rail cases (H2) and the lane at ss (G5), both error-free.
+       0.525 V (``vref=0.525``, ``make crossed-vref``), the centring step absorbing the
+       shift.
+     - Built; the centring does not absorb the shift. ``make crossed-vref`` on commit
+       dbd18be (Crossed corners, Reference held at a fixed voltage): 0 errors in 134 / 135
+       bits at ss / ff, eye 145.7 / 194.5 mV, the line's mid-level −17.6 / +29.0 mV from
+       the reference. Every data sampler's eye is taller than the trim reaches, so the
+       centring finds no edge and moves no data trim (shifts 0, 0, 0, 0 at both corners):
+       the offset stays in every data threshold. At ss the lane misses model_match
+       (29.5 % against 20 %) and lock_offset (3.7 ps against 2.5 ps) at this crossing;
+       at ff every row is met but edge_offset, which signoff lists as unmet at every
+       corner. Open in the pending list.
    * - K1
      - A 4-bit deskew trim (at most 1.6 ps a step, 24 ps span) reaches about ±7 ps at ff
        against a ±10 ps budget, and a bit slip removes whole UIs only: a 20 ps skew leaves

@@ -59,13 +59,15 @@ make target named beside it.
 | `make sampler-wires CORNER=ss` | the sampler's benches with its own wire loads doubled (`doc/wires.md`) | about 44 min |
 | `make wires2x WIRES2X_RUN="…" WIRES2X_SWEEP_RUN="…"` | the whole lane with every wire doubled at ss and tt side by side, then `doc/wires_table.md` beside a signoff run's values (`make wires2x-table` writes the table again) | about 21 min, 23 to 26 CPU-minutes a lane (`make wires2x` on a clean clone of commit 2887097) |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
-| `make logic` | the slice logic trained by the C code against the model of each corner, and the reset test | about 2 min |
+| `make logic` | the slice logic trained by the C code against the model of each corner, its lock points, aborts, resets, slow APB clocks and mission-mode drift, and the reset test | about 2 min (101 s wall, 116 CPU-seconds on the working tree on commit dbd18be) |
 | `make trace` | one training at tt traced from the RTL's signals, into `doc/training_trace.png` | about 1 min |
 | `make flow`, `make layout-png` | the logic through ORFS on ASAP7 with its slacks and violations; its routed layout into `doc/layout_logic.png` | about 23 min on 3 threads (53 CPU-minutes: `signoff sim ... flow`, run 2 in design failures); seconds |
 | `make rtl-lint`, `make rtl-synth`, `make rtl-test` | the logic's lint (Verilator, Yosys), its synthesis, its cocotb unit tests and the Icarus reset test | 15 s to 3 min |
 | `make regmap`, `make fw` | the register block, C header and `doc/registers.md` from `regmap/sieslice.rdl`; the C training code | seconds |
 | `make bathtub`, `make channel` | `doc/bathtub_tt.png` from the model at tt; the package's loss and `doc/channel_loss.png` | seconds |
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
+| `make drift` | the model's lock code from `blocks` at tt over temperature and supply, the drift mission mode must follow, into its section of `doc/crossed.md` | about 20 min on 2 workers (five runs of 4 min, 7 to 8 CPU-minutes each) |
+| `make crossed-vref` | the lane on the RTL's codes at ss and ff with the reference held at 0.525 V, into its section of `doc/crossed.md` | about 36 min on 2 workers (two lanes of 17.5 and 18.5 min, 31.4 and 26.2 CPU-minutes, one after the other; run side by side on commit dbd18be) |
 | `.ci/run` | everything, then `signoff run` | 40.8 min and 306 CPU-minutes on commit 23075cf (8 cores, nothing else running) |
 
 ## Results

@@ -117,7 +117,7 @@ The specification's reference is a fixed 0.525 V from the bench, while the bench
 | case | status | vref (V) | errors | bits | eye (mV) | eye each (mV) | pad mid - vref (mV) | code | taps (data, edge) | samplers nulled |
 |---|---|---|---|---|---|---|---|---|---|---|
 | lane_ss_vref | ok | 0.525 | 0 | 134 | 145.7 | 191.2, 186.2, 215.2, 299 | -17.55 | 60 | 11, 0 | 8 |
-| lane_ff_vref | ok | 0.525 | 0 | 135 | 458.6 | 563.2, 546.6, 589.9, 673.9 | 28.97 | 57 | 6, 0 | 8 |
+| lane_ff_vref | ok | 0.525 | 0 | 135 | 194.5 | 296.3, 287.7, 333.2, 361.7 | 28.96 | 57 | 12, 0 | 8 |
 
 Each data sampler's trims: the lane's own calibration, the RTL's calibrated trim (its calibration seeded by the lane's), the centred trim the checked bits ran at, and the shift between the last two in codes and in mV (the RTL's trim step), beside the model's threshold shift at the centred trim.
 
@@ -127,8 +127,8 @@ Each data sampler's trims: the lane's own calibration, the RTL's calibrated trim
 | lane_ss_vref | 2 (data 1) | 16 | 16 | 16 | 0 | 0 | 0 |
 | lane_ss_vref | 4 (data 2) | 21 | 21 | 21 | 0 | 0 | 0 |
 | lane_ss_vref | 6 (data 3) | 41 | 41 | 41 | 0 | 0 | 0 |
-| lane_ff_vref | 0 (data 0) | 18 | 18 | 18 | 0 | 0 | 0 |
-| lane_ff_vref | 2 (data 1) | 15 | 15 | 15 | 0 | 0 | 0 |
+| lane_ff_vref | 0 (data 0) | 18 | 17 | 17 | 0 | 0 | -1.61 |
+| lane_ff_vref | 2 (data 1) | 15 | 14 | 14 | 0 | 0 | -1.61 |
 | lane_ff_vref | 4 (data 2) | 19 | 19 | 19 | 0 | 0 | 0 |
 | lane_ff_vref | 6 (data 3) | 40 | 40 | 40 | 0 | 0 | 0 |
 
@@ -138,7 +138,7 @@ In lane_ff_vref the centring moved no data sampler off its calibrated trim, so t
 
 ### lane_ss_vref
 
-`tclsh benches/sieslice.tcl lane --corner ss vref=0.525` ran at commit 5bbca45b5846+changes in `build/bench/lane/ss_vref0.525`, started 2026-12-22 20:38:00 UTC, 15.7 min wall with 2 ngspice processes at a time and 30.2 CPU-min. Status: ok.
+`tclsh benches/sieslice.tcl lane --corner ss vref=0.525` ran at commit dbd18be6bb9d in `build/bench/lane/ss_vref0.525`, started 2026-12-22 21:30:23 UTC, 17.5 min wall with 2 ngspice processes at a time and 31.4 CPU-min. Status: ok.
 
 Its figures against the lane's rows, judged as signoff would judge them at a locked corner:
 
@@ -158,7 +158,7 @@ Its figures against the lane's rows, judged as signoff would judge them at a loc
 
 ### lane_ff_vref
 
-`tclsh benches/sieslice.tcl lane --corner ff vref=0.525` ran at commit 5bbca45b5846+changes in `build/bench/lane/ff_vref0.525`, started 2026-12-22 20:38:00 UTC, 16.9 min wall with 2 ngspice processes at a time and 26.4 CPU-min. Status: ok.
+`tclsh benches/sieslice.tcl lane --corner ff vref=0.525` ran at commit dbd18be6bb9d in `build/bench/lane/ff_vref0.525`, started 2026-12-22 21:30:23 UTC, 18.5 min wall with 2 ngspice processes at a time and 26.2 CPU-min. Status: ok.
 
 Its figures against the lane's rows, judged as signoff would judge them at a locked corner:
 
@@ -167,11 +167,11 @@ Its figures against the lane's rows, judged as signoff would judge them at a loc
 | prbs7_typical | locked | lane.errors | 0 | ≤ 0 errors | met | tt |
 | prbs7_every_corner | locked | lane.errors | 0 | ≤ 0 errors | met | every corner |
 | prbs7_bits_checked | locked | lane.bits_checked | 135 | ≥ 127 bits | met | every corner |
-| eye_height_slow | locked | lane.eye_mv | 458.6 | ≥ 40 mV | met | ss |
-| energy_typical | locked | lane.energy_pj_bit | 0.3056 | ≤ 0.6 pJ/bit | met | tt |
-| model_match | locked | lane.model_error_pct | 12.1 | ≤ 20 % | met | every corner |
+| eye_height_slow | locked | lane.eye_mv | 194.5 | ≥ 40 mV | met | ss |
+| energy_typical | locked | lane.energy_pj_bit | 0.3061 | ≤ 0.6 pJ/bit | met | tt |
+| model_match | locked | lane.model_error_pct | 0.95 | ≤ 20 % | met | every corner |
 | cal_reversals | project | lane.cal_reversals | 8 | ≥ 8 samplers | met | every corner |
-| edge_offset | project | lane.edge_offset_max_ps | 2.03 | ≤ 1 ps | **missed** | every corner |
+| edge_offset | project | lane.edge_offset_max_ps | 2.021 | ≤ 1 ps | **missed** | every corner |
 | lock_offset | project | lane.lock_offset_abs_ps | 0.311 | ≤ 2.5 ps | met | every corner |
 | rtl_cal_match | project | lane.rtl_cal_trim_diff_max | 1 | ≤ 1 codes | met | every corner |
 | r2_vote_order | project | lane.r2_votes_ok | – | ≥ 1 flag | not printed | ss |

@@ -429,11 +429,11 @@ slice (`rst_n`).
 
 | register | fields you set | what for |
 |---|---|---|
-| `ctrl` | `start`, `step_mode`, `step_go`, `abort`, `cal_only`, `force`, `clear_errors` | start a training or a calibration alone, stop after each step and go on, stop a training, drive the forced codes, clear the error counters |
+| `ctrl` | `start`, `step_mode`, `step_go`, `abort`, `cal_only`, `force`, `clear_errors`, `hold_code` | start a training or a calibration alone, stop after each step and go on, stop a training (the slice keeps its codes and trims), drive the forced codes, clear the error counters and the lost-lock flag, hold the interpolator code instead of tracking after training |
 | `cal_cfg` | `votes`, `reversals`, `dither_steps`, `settle_words` | calibration's majority, its pass rule and its wait after a trim change |
 | `cdr_cfg` | `update_words`, `latency_words`, `integral_shift`, `lock_updates`, `min_votes` | the loop's window, the latency it waits, its integral gain, its lock rule and the votes a window needs |
 | `prbs_cfg` | `lock_words`, `probe_words` | clean words for PRBS7 lock, words a tap or centring probe counts |
-| `step[n].timeout` | `words` | each step's time-out, 1000 word clocks (2.0 µs) by default |
+| `step[n].timeout` | `words` | each step's time-out, 950 word clocks (1.9 µs) by default: five of them end within 9.5 µs of the start |
 | `force_codes`, `force_trim_lo`, `force_trim_hi` | codes and trims | what the slice gets with `ctrl.force` set (calibration still sets its own taps and trims) |
 
 During and after a training you read the fields below. A read returns one coherent
@@ -441,7 +441,8 @@ snapshot of the word-clock side.
 
 | register | fields you read | what they tell you |
 |---|---|---|
-| `status` | `state`, `code`, `busy`, `done`, `locked`, `waiting`, `cal_failed`, `failed_state` | the sequencer's state, the status code and the failing state when it stops, PRBS7 lock, and in step mode that it waits for `ctrl.step_go` |
+| `status` | `state`, `code`, `busy`, `done`, `locked`, `waiting`, `cal_failed`, `failed_state`, `runs`, `tracking`, `lost_lock` | the sequencer's state, the status code and the failing state when it stops, PRBS7 lock, in step mode that it waits for `ctrl.step_go`, the accepted starts (modulo 256), and in mission mode that the loop tracks and whether it lost lock since the last start or clear |
+| `mission` | `lost_locks`, `offset` | losses of lock while tracking (saturating), and the tap search's offset from the loop's lock code that mission mode adds |
 | `cal_result` | `fail_mask` | samplers that calibration could not null (bit k in phase order D0 E0 D1 E1 ...) |
 | `trim_lo`, `trim_hi` | `trim0` to `trim7` | the trims the slice holds, calibrated and, for the data samplers, centred |
 | `codes` | `pi_code`, `dtap`, `etap` | the interpolator and tap codes the slice holds |
@@ -451,6 +452,14 @@ snapshot of the word-clock side.
 | `tap_result`, `centre` | `eye_codes`, `centre_code`, `span0` to `span3` | the eye's width and centre in interpolator codes at the chosen tap, and each data sampler's error-free trim codes |
 | `centre_flags` | `beyond` | data samplers whose eye edge lies past an end of the trim range |
 | `id`, `wclk_alive` | `ident`, `count` | 0x51E50100, and a count that stands still when the word clock stops |
+
+After a training the slice is in mission mode: the clock recovery loop keeps running, so
+the interpolator code follows the drift of the clock's phase with temperature and supply,
+with the tap search's offset from the loop's lock point kept as a fixed term and the taps
+and trims held; in lock the code dithers by one either way of the trained centre (the CDR
+dither in the timing budget). A loss of lock (the loop out of lock for 320 word clocks in a
+row) sets `status.lost_lock` and counts in `mission.lost_locks`. `doc/logic.md`, Mission
+mode, has the details.
 
 The training table in `doc/logic.md` gives each step's state, time-out, status code and its
 length in one training at tt. That training is traced in `doc/training_trace.png` (`make
@@ -463,13 +472,15 @@ sieslice_bus`. Every wait reads the status and `wclk_alive` registers in turn, s
 can hang, and each wait is bounded in `wclk_alive` counts by the time-outs programmed in
 `step[n].timeout`, so the code waits as long as the sequencer may run whatever your APB
 clock (the bounds are in `doc/logic.md`, Training code). Before each start pulse the code
-writes the control levels alone and waits for four `wclk_alive` counts. A start or new
-time-outs while the sequencer is busy are refused, with nothing written.
+writes the control levels alone and waits for four `wclk_alive` counts, and it knows its
+start was taken when `status.runs` (a count of accepted starts) changes, however short the
+step. A start, new time-outs or new settings (`sieslice_configure`, `sieslice_force`,
+`sieslice_hold`) while the sequencer is busy are refused, with nothing written.
 
 | call | returns |
 |---|---|
 | `sieslice_train`, `sieslice_calibrate`, `sieslice_begin`, `sieslice_wait_step`, `sieslice_step_go` | 0 OK, 1 STEP_FAILED (read state, code and fail_mask), 2 POLL_LIMIT_REACHED (past the time-outs' bound, or your own `poll_limit`), 3 WORD_CLOCK_STOPPED (`wclk_alive` still for 8 reads), 4 BAD_IDENT (nothing written), 5 BAD_ARGUMENT, 6 BUSY (a start while a step runs or waits; nothing written) |
-| `sieslice_read_result`, `sieslice_errors`, `sieslice_set_timeouts`, `sieslice_check` | the same codes |
+| `sieslice_read_result`, `sieslice_errors`, `sieslice_set_timeouts`, `sieslice_configure`, `sieslice_force`, `sieslice_hold`, `sieslice_check` | the same codes |
 
 The `logic` bench (`make logic`, about 90 s on two cores) runs the C code on the RTL in
 Verilator against the bit-level lane model of each corner's committed characterisation
@@ -616,6 +627,6 @@ is drawn on this kit. What the slice does not meet, or meets only in part, is li
 | summer noise | stated from the summer's capacitances and evaluation window, not simulated | open (R5) |
 | split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
 | model match | the model's eye runs 4.9 / 9.6 / 11.4 % above the lane's at tt / ss / ff, against 20 %, read at the regeneration clock's mid-swing rather than where the regeneration pair decides | met; the reading instant is open (review item L5) |
-| logic | the lock test can miss a lock that falls on a whole code, the start and abort crossings and aborts mid-calibration have the faults listed in review items J1 to J4, and the loop stops after training (J5) | open, the next repairs |
+| fixed reference | with the reference held at the specification's 0.525 V the lane is error-free at ss and ff, but the centring cannot see the line's mid-level 17.6 / 29.0 mV off it while the eye is taller than the trim reaches, and at ss the lane then misses model_match and lock_offset at that crossing | open (review item J11; Crossed corners) |
 | CI cost | a whole `.ci/run` takes 40.8 min and 306 CPU-minutes on 8 cores (commit 23075cf), within 50 min and 350 CPU-minutes; the flow costs 53 CPU-minutes alone against its own 50, and the offset bench two thirds of its former CPU against half | met for CI as a whole; the flow's and the offset bench's own targets open (design failures) |
 | sampler circuit | the summer's outputs fall toward its tail's level at ss, the latch's high output rises above VDD during reset, and the sampling phases' edges overlap (review items L2 to L4) | open, the next circuit repair |

@@ -711,14 +711,70 @@ costs about two thirds of the 2 ps bench in Newton iterations, not half; at CI's
 corner should cost about 16 to 19 CPU-minutes where it cost 24 to 29 (not yet run in CI).
 
 ## The lane at ss with the reference held at 0.525 V missed two rows
-With the bench's reference held at 0.525 V instead of 0.75 vdd (`make crossed-vref`, runs of
-commit 5bbca45 with the `vref=` override added), the lane at ss checked 134 bits with no
-error, but its eye fell to 145.7 mV, against 210.4 mV with the reference at 0.75 vdd in the
-CI run of commit 23075cf, and it missed model_match (29.5 % against 20 %) and lock_offset
-(3.7 ps against 2.5 ps); at ff it met both, with a 458.6 mV eye. The line's mid-level sat
-17.6 mV below the reference at ss and 29.0 mV above it at ff, and the RTL's centring moved
-no data sampler off its calibrated trim at either corner, so that offset stays in every data
+With the bench's reference held at 0.525 V instead of 0.75 vdd (`make crossed-vref`: runs of
+commit 5bbca45 with the `vref=` override added, and again at commit dbd18be), the lane at ss
+checked 134 bits with no error, but its eye fell to 145.7 mV, against 210.4 mV with the
+reference at 0.75 vdd in the CI run of commit 23075cf, and it missed model_match (29.5 %
+against 20 %) and lock_offset (3.7 ps against 2.5 ps); at ff it met both. The line's
+mid-level sat 17.6 mV below the reference at ss and 29.0 mV above it at ff, and the RTL's
+centring moved no data sampler off its calibrated trim at either corner: every data
+sampler's eye is taller than the trim reaches, so the centring finds no edge and keeps the
+calibrated null (Slice logic guide, Centring), and that offset stays in every data
 threshold. Why the model's eye (188.6 mV) stays so far above the lane's, and why the lock
-point moves at ss, has not been traced. Still open: the centring that takes the offset up
-(Review of the trained lane, J11). The figures are in Crossed corners, "Reference held at a
-fixed voltage".
+point moves at ss, has not been traced. Still open: a centring that sees the offset when the
+eye is taller than the trim's reach (Review of the trained lane, J11). The figures are in
+Crossed corners, "Reference held at a fixed voltage".
+
+## Logic: output flops left the searches a stale word
+Taking every control to the analog from a flop (so none can glitch while its decode settles)
+delays each code and trim by one word clock. On the old defaults (`cdr_cfg.latency_words`
+and `cal_cfg.settle_words` 5) the loop then counted, and every tap and centring probe read,
+one word decided on the previous code; the trainings still passed, which hid it. The
+defaults are now 6 for both, with `cdr_cfg.update_words` 9 so that a loop window still
+counts three words of votes. The tap search's longest run on the defaults grew from 828 to
+891 word clocks, so the five step time-outs went from 1000 to 950: 4750 word clocks in all,
+within the 10 µs of the training row.
+
+## Logic tests: the synthetic slice slipped two bits at its own wrap
+`unit_top.whole_training` failed once the trainings ended at code 54 instead of 55: every
+centring probe read errors and PRBS7 was unlocked at done. The synthetic slice of the
+logic's unit tests folded the code's distance from its eye centre (23) into ±32 codes, so
+the phase jumped by two UI between codes 54 and 55, while the interpolator turns at 63 to 0;
+the checker, held in lock through the tap search, stayed aligned to the stream before the
+jump. The slice now unwraps the code from word to word, as the lane model does, and the case
+passes; it was a fault of the test's model, not of the logic.
+
+## Mission mode: a lost-lock flag that came and went
+As a live flag (`status.lost_lock` while the loop was out of lock), a loss during a
+30 ps/µs drift showed for 31 word clocks only and four status reads 50 word clocks apart
+missed it; and counted at every fall of the loop's lock flag, one excursion of the dither
+past ±2 codes in 50 µs of slow drift at ss counted as a loss although the loop relocked
+within eight updates. The flag and `mission.lost_locks` now count a loss only after 320 word
+clocks out of lock in a row (longer than any relock after one excursion), and hold until the
+next start or `ctrl.clear_errors`.
+
+## Mission mode: a 20 ps ramp did not tell tracking from a held code
+The first `mission_drift` case ramped the phase by 20 ps over 50 µs at ss. With the code
+held (a scratch copy with `ctrl.hold_code` set) it was error-free too: at ss the model's
+eye is wider than 20 ps either side of the trained centre. The case now ramps 40 ps, twice
+the 20 ps asked and about twelve times the measured drift; a held code gives 15,824 errors
+over it and the tracking loop none.
+
+## Training code: the status reads zero after an APB reset
+The status registers show the word-clock side's last snapshot, and an APB reset clears them
+until the first one, some ten APB clocks later. A start written in that window would read
+`status.runs` as 0 and could take the previous run's count, or its done, for its own. Every
+call that decides on the status before writing now first waits for two `wclk_alive` counts.
+
+## Training code tests: the hung-sequencer bound missed the last poll
+`test_hung_sequencer_ends_at_its_time_outs` bounded the wait at the time-outs plus 88 word
+clocks; with the time-outs at 1000 the wait ended at exactly 88, and at 950 it ended at 98.
+A wait ends at the first status read after its count passes the bound, and one poll (a status
+and a counter read, 16 word clocks in the test's register block) can carry it up to 15 past
+that. The test now adds the last poll's own step; the C code is unchanged by it.
+
+## Logic bench: a one-round calibration at 25 MHz did not show J3
+Review finding J3 put the C code's fault at a 25 MHz APB. On this RTL the status handshake
+takes three APB clocks (120 ns at 25 MHz), under the 144 ns a one-round calibration is busy,
+so the old C code saw it busy and passed. The bench keeps the 25 MHz case and adds one at
+10 MHz, where the old C code reported 3 of 4 such calibrations as time-outs.

@@ -102,30 +102,31 @@ a full training, and after a calibration of a trained slice, the slice is in mis
 
 | n | state | what it does | passes when | time-out, default | fails with | word clocks on the defaults | tt trace |
 |---|---|---|---|---|---|---|---|
-| 0 | ST_CAL (1) | offset calibration of the eight samplers, cal = 1, taps at 0 | every sampler showed `cal_cfg.reversals` reversals in a round of `cal_cfg.dither_steps` dithering steps | `step[0].timeout`, 1000 (2.0 µs) | CODE_CAL_FAILED (2) at the time-out, `cal_result.fail_mask` = samplers that did not | 60 or more: 10 decisions × (5 settling + 1), more when a round shows too few reversals | 62 (0.124 µs) |
-| 1 | ST_CDR (2) | clock recovery lock | the code stayed within one code of its reference for `cdr_cfg.lock_updates` updates | `step[1].timeout`, 1000 (2.0 µs) | CODE_NO_TRANSITIONS (3) at the first window with fewer than `cdr_cfg.min_votes` votes, else CODE_TIMEOUT (1) | 520 at most: 13 a window (8 of votes, 5 of update), up to 32 windows to reach the lock point and 8 to lock | 157 (0.314 µs) |
-| 2 | ST_TAP (3) | tap search, loop frozen at its mean | the search ends with an error-free span | `step[2].timeout`, 1000 (2.0 µs) | CODE_NO_EYE (4) when no tap has one, else CODE_TIMEOUT (1) | 828 at most: 7 taps × (9 probes × (5 + 8) + 1 to record the tap), one to start and one to finish | 828 (1.656 µs), 7 taps |
-| 3 | ST_CENTRE (4) | data sampler centring, once PRBS7 has locked | both eye edges of every data sampler found | `step[3].timeout`, 1000 (2.0 µs) | CODE_TIMEOUT (1) | 156 after lock: 12 probes × (5 + 8) | 159 (0.318 µs) |
-| 4 | ST_PRBS (5) | settle and PRBS7 lock on the final codes | `prbs_cfg.lock_words` clean words in lock, counted from `cdr_cfg.latency_words` after the step starts | `step[4].timeout`, 1000 (2.0 µs) | CODE_NO_LOCK (5) at the time-out | 21: 5 + 16 | 22 (0.044 µs) |
-| | ST_DONE (6) | trained; the error counters restart at lock | | | | about 1590 from start (3.2 µs), calibration at 60 | 1228 (2.456 µs) from start |
+| 0 | ST_CAL (1) | offset calibration of the eight samplers, cal = 1, taps at 0 | every sampler showed `cal_cfg.reversals` reversals in a round of `cal_cfg.dither_steps` dithering steps | `step[0].timeout`, 950 (1.9 µs) | CODE_CAL_FAILED (2) at the time-out, `cal_result.fail_mask` = samplers that did not | 70 or more: 10 decisions × (6 settling + 1), more when a round shows too few reversals | 100 (0.200 µs) |
+| 1 | ST_CDR (2) | clock recovery lock | the code stayed within two codes of its running mean for `cdr_cfg.lock_updates` updates | `step[1].timeout`, 950 (1.9 µs) | CODE_NO_TRANSITIONS (3) at the first window with fewer than `cdr_cfg.min_votes` votes, else CODE_TIMEOUT (1) | 336 at most without jitter: 14 a window (9, of which 3 count votes, and 5 of update), up to 16 windows to reach the lock point (never more than half a UI away) and 8 to lock; 323 at most over the `logic` bench's 200 lock points with jitter | 155 (0.310 µs) |
+| 2 | ST_TAP (3) | tap search, loop frozen at its mean | the search ends with an error-free span | `step[2].timeout`, 950 (1.9 µs) | CODE_NO_EYE (4) when no tap has one, else CODE_TIMEOUT (1) | 891 at most: 7 taps × (9 probes × (6 + 8) + 1 to record the tap), one to start and one to finish | 891 (1.782 µs), 7 taps |
+| 3 | ST_CENTRE (4) | data sampler centring, once PRBS7 has locked | both eye edges of every data sampler found | `step[3].timeout`, 950 (1.9 µs) | CODE_TIMEOUT (1) | 168 after lock: 12 probes × (6 + 8) | 171 (0.342 µs) |
+| 4 | ST_PRBS (5) | settle and PRBS7 lock on the final codes | `prbs_cfg.lock_words` clean words in lock, counted from `cdr_cfg.latency_words` after the step starts | `step[4].timeout`, 950 (1.9 µs) | CODE_NO_LOCK (5) at the time-out | 22: 6 + 16 | 23 (0.046 µs) |
+| | ST_DONE (6) | trained; the error counters restart at lock; mission mode: the loop tracks | | | | about 1500 from start (3.0 µs), calibration at 70 | 1340 (2.680 µs) from start |
 
 A step stopped by `ctrl.abort` ends in ST_FAILED with CODE_ABORTED (6). The lengths on the
 defaults are counted from the algorithm (500 word clocks are 1 µs). The last column is the
 trace of one training in `doc/training_trace.png`, recorded from the RTL's own signals at
-every word clock by `make trace` (working tree on commit be9a13f, 2026-12-22): the `logic`
+every word clock by `make trace` (working tree on commit dbd18be, 2026-12-22): the `logic`
 bench's `train_tt` case, the C code on the RTL in Verilator against the lane model of
 `tests/cases/char_tt.json` with seed 1. Each step's length there equals its `step[n].took`.
-The sequencer started 0.295 µs after reset release and was done at 2.751 µs, and the C code
-read the PRBS7 lock at 2.817 µs (`lock_us_train_tt` of `make logic` on the same tree and day).
+The sequencer started 0.375 µs after reset release and was done at 3.055 µs, and the C code
+read the PRBS7 lock at 3.097 µs (`lock_us_train_tt` of `make logic` on the same tree and day).
 
 ![training at tt](training_trace.png)
 
-The trace shows the interpolator code, the phase detector's early − late summed over 8 word
+The trace shows the interpolator code, the phase detector's early − late summed over 14 word
 clocks with the loop's own window balance at each update, the tap codes, the eight trims, the
 sequencer state and the two lock flags. The checker already locks on the idle slice at code 0,
 loses the lock while calibration holds the samplers at vref, and keeps it through the
-searches. The loop's lock flag is set for one word clock only, because the loop freezes when
-the tap search starts. Every data sampler's eye reaches past both ends of the trim range
+searches. The loop's lock flag holds through the searches, while the loop is frozen, and
+into mission mode, where the loop runs again and the code dithers by one around the
+trained centre. Every data sampler's eye reaches past both ends of the trim range
 here, so the centring searches each data trim to code 63 and to code 0 and then returns it
 to its calibrated code.
 
@@ -433,12 +434,12 @@ word clocks. Its cases on the waits:
 | `make rtl-lint` | `verilator --lint-only -Wall` with every block as its own top, then the whole design elaborated by Yosys (read_slang) |
 | `make rtl-synth` | Yosys: `read_slang` and `synth -top sieslice_logic` to generic cells; the log in `build/rtl/synth.log` |
 | `make trace` | the `logic` bench's `train_tt` case alone in `build/bench/trace/`, its trace from the RTL's signals a word clock (`trace_tt.csv`, which `make logic` also writes) and `doc/training_trace.png`; 35 to 80 s |
-| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed, the known miss failing as listed, in 77 s wall and 130 s CPU on the working tree that became commit 2887097, builds included |
+| `make rtl-test` | pytest on `tests/logic/`: the cocotb tests on Verilator (`--timing`, two build jobs) and the reset test in Icarus; 11 passed, no known miss, in 73 s wall on the working tree that became commit dbd18be, builds included |
 
 `make test` runs the reset test but leaves the cocotb tests to `make rtl-test`: from a clean
 build they take about two minutes on two cores, most of it the Verilator builds. A failing cocotb test that stays in
-is listed in `tests/logic/known_misses.txt` with its reason (one now, `unit_cdr_loop.dithers_one_code`,
-from review finding J1); the runner fails on any other.
+is listed in `tests/logic/known_misses.txt` with its reason (none now); the runner fails on
+any other.
 
 | test | block | what it shows |
 |---|---|---|
@@ -446,15 +447,16 @@ from review finding J1); the runner fails on any other.
 | `unit_bbpd.vote_signs`, `qualification`, `random_words` | bbpd | early and late by the edge's bit, no vote between equal bits, counts against a reference over 400 random words |
 | `unit_cdr_loop.steps_toward_offset`, `steps_the_short_way` | cdr_loop | one code a step, at most one step a window, the short way round the 64 codes |
 | `unit_cdr_loop.dithers_one_code` | cdr_loop | within 3 codes peak to peak in lock, locked |
+| `unit_cdr_loop.locks_on_and_between_codes` | cdr_loop | lock points at 37.0 and 37.5 codes with 1 code σ of vote jitter: locked within 1000 word clocks on each of 20 seeds (review finding J1) |
 | `unit_cdr_loop.freezes_at_mean` | cdr_loop | the frozen code within a code of the dither's mean and held |
 | `unit_cdr_loop.no_transitions`, `few_transitions` | cdr_loop | no step and no lock under `min_votes`, the flag set |
 | `unit_prbs7_chk.*` | prbs7_chk | lock after 16 clean words from any phase, injected errors counted once at their sampler, all-zeros and all-ones never lock, the held lock, saturation |
 | `unit_dfe_search.*` | dfe_search | the widest eye and its centre, across the code wrap, no eye, equal eyes told apart by their errors; at most 7 taps |
 | `unit_vcentre.*` | vcentre | each sampler midway between its edges, all four at once, also with an edge past the shorter reach or at code 0; an edge past code 63 reported; an eye over the whole range keeps the calibrated trims (tt's in review item L1); one edge found, one beyond: the shift clipped to the shorter reach, none when the found edge lies past it (ss's trims in L1 kept) |
-| `unit_train_seq.*` | train_seq | the steps in order with their took counts; each step's time-out and status code; the fail mask; no transitions, no eye; step mode; abort; cal_only |
-| `unit_regs_cdc.*` | regs_cdc | settings written on APB reach wclk; one pulse a write; 100 reads of a changing register never torn; wclk_alive stops with the word clock and reads still complete |
+| `unit_train_seq.*` | train_seq | the steps in order with their took counts; each step's time-out and status code; the fail mask; no transitions, no eye; step mode; abort; cal_only; `runs` steps on accepted starts only; tracking after a full training, not with `hold_code`, not after a failure |
+| `unit_regs_cdc.*` | regs_cdc | settings written on APB reach wclk; one pulse a write; 100 reads of a changing register never torn; wclk_alive stops with the word clock and reads still complete; a word-side reset alone and an APB-side reset alone after a pulse give no pulse (J2) |
 | `unit_top.cal_converges` | top | every sampler within a code of its flip point |
-| `unit_top.cal_out_of_range` | top | two samplers past the trim range: time-out, CODE_CAL_FAILED, their bits in the mask, pinned at 63 and 0 |
+| `unit_top.cal_out_of_range` | top | two samplers past the trim range: time-out, CODE_CAL_FAILED, their bits in the mask, their previous trims kept (J4) |
 | `unit_top.cal_forces_taps_to_zero` | top | taps 0 in every calibration word, the forced taps back afterwards |
 | `unit_top.whole_training` | top | start to done on a synthetic slice within 5000 word clocks, code on the eye centre, tap and data trims where the slice puts them |
 | `unit_top.stuck_zero_fails`, `stuck_one_fails` | top | CODE_NO_TRANSITIONS in the clock recovery step, never a lock |
