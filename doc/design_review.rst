@@ -362,7 +362,7 @@ time only.
        codes, and the slowest that did took 939. ``unit_cdr_loop.dithers_one_code`` passes
        and is off the known-miss list; ``unit_cdr_loop.locks_on_and_between_codes`` locks
        20 of 20 seeds at 37.0 and at 37.5 (17 of 20 on the old rule). Figures of the
-       ``.ci/run`` on a clean clone of commit CICOMMIT.
+       ``.ci/run`` on a clean clone of commit c14b007.
    * - J2
      - Each end of the start toggle is reset by a different reset, so a slice or APB reset
        alone reads as a start: an idle lane trains itself, a live one retrains on defaults
@@ -371,7 +371,8 @@ time only.
      - Both ends of every pulse crossing (the pulses, the write flag and the status
        handshake) are reset by either reset, synchronised into each end's clock
        (``rtl/sieslice_logic.sv``, ``rtl/regs_cdc.sv``).
-     - Fixed. ``logic`` bench: ``slice_reset_alone`` (a trained lane, ``rst_n`` alone:
+     - Fixed. ``logic`` bench in the ``.ci/run`` on a clean clone of commit c14b007:
+       ``slice_reset_alone`` (a trained lane, ``rst_n`` alone:
        ``status.runs`` 0 and the state idle over 719 word clocks, no calibration word, the
        twelve setting registers unchanged) and ``apb_reset_alone`` (``presetn`` alone:
        runs stays 1, the lane stays done and tracking, codes 59 to 61 before and after).
@@ -386,7 +387,8 @@ time only.
      - ``status.runs`` steps on each accepted start, and the C code waits for it to change
        instead of for busy; every call that decides on the status first waits for a
        snapshot taken after it began.
-     - Fixed. ``logic`` bench: ``one_round_cal_at_25mhz`` and ``one_round_cal_at_10mhz``,
+     - Fixed. ``logic`` bench in the ``.ci/run`` on a clean clone of commit c14b007:
+       ``one_round_cal_at_25mhz`` and ``one_round_cal_at_10mhz``,
        five calibrations each that null in one round (72 word clocks, 144 ns busy), every
        one reported as passed with runs counting 1 to 5. At 25 MHz the status handshake
        takes three APB clocks (120 ns), under the 144 ns, so the old C code passes there
@@ -402,7 +404,8 @@ time only.
      - The search and dithering run in a working register; a sampler's kept trim is
        written only when it nulls, so an abort or a time-out leaves the trims it had
        (``rtl/offset_cal.sv``).
-     - Fixed. ``logic`` bench ``abort_in_calibration``: on a lane trained at tt, a
+     - Fixed. ``logic`` bench ``abort_in_calibration`` (the ``.ci/run`` on a clean clone of
+       commit c14b007): on a lane trained at tt, a
        calibration aborted at each of word clocks 1 to 40 (each landing observed) and
        another stopped by a time-out of 1 to 40 words: after all 80 the trims and taps
        are those before the calibration. On the old calibration (a scratch copy) the
@@ -421,7 +424,8 @@ time only.
      - Fixed. Drift measured by ``make drift`` (``blocks`` at tt, commit 5bbca45 with the
        bench changes of this work): lock code 28 / 27 at 0 / 100 °C and 27 / 29 at 0.665 /
        0.735 V, at most 2 codes (3.37 ps) (Crossed corners, Lock code drift at tt).
-       ``logic`` bench ``mission_drift``: trained at ss, the sampling phase ramps 40 ps
+       ``logic`` bench ``mission_drift`` (the ``.ci/run`` on a clean clone of commit
+       c14b007): trained at ss, the sampling phase ramps 40 ps
        over 50 µs (0.8 ps/µs, twice the 20 ps asked): the code followed by −38.49 ps, 0
        errors in 800,000 model bits and in the RTL's counters, no loss of lock. With the
        code held (``ctrl.hold_code`` set in a scratch copy of the case) the same ramp gave

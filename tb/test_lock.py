@@ -8,7 +8,6 @@ from collections import deque
 import numpy as np
 
 import cocotb
-from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -17,7 +16,7 @@ sys.path.insert(0, TB)
 from apb import Apb  # noqa: E402
 from lane_model import (DATA_SEED, LATENCY_WORDS, PRBS7_PERIOD, SAMPLERS, TRIM_MID, WORD_BITS, Codes,  # noqa: E402
                         prbs7, to_rx)
-from test_logic import (C, CASE_LIMIT_US, CK2_PS, OUT, PCLK_PS, WCLK_PS, WORD_US, code_name,  # noqa: E402
+from test_logic import (C, CASE_LIMIT_US, OUT, PCLK_PS, WCLK_PS, WORD_US, clocks_and_reset, code_name,  # noqa: E402
                         corner_model, judge, state_name, train_model)
 
 # registers
@@ -130,18 +129,7 @@ class EdgeBench:
 
     async def start(self):
         dut = self.dut
-        dut.rx.value = 0
-        dut.rst_n.value = 0
-        dut.presetn.value = 0
-        self.clocks = [Clock(dut.ck2, CK2_PS, unit="ps", impl="gpi"),
-                       Clock(dut.wclk, WCLK_PS, unit="ps", impl="gpi"),
-                       Clock(dut.pclk, PCLK_PS, unit="ps", impl="gpi")]
-        for clock in self.clocks:
-            clock.start()
-        # released off every clock edge, as in tb/test_logic.py
-        await Timer(5 * PCLK_PS + 2630, unit="ps")
-        dut.rst_n.value = 1
-        dut.presetn.value = 1
+        self.clocks = await clocks_and_reset(dut)
         cocotb.start_soon(self.drive())
         await ClockCycles(dut.pclk, 4)
 

@@ -82,6 +82,23 @@ def corner_model(corner, **parameters):
     return model
 
 
+async def clocks_and_reset(dut, pclk_ps=PCLK_PS):
+    """The three clocks started, both resets held, then released together; the clocks."""
+    dut.rx.value = 0
+    dut.rst_n.value = 0
+    dut.presetn.value = 0
+    clocks = [Clock(dut.ck2, CK2_PS, unit="ps", impl="gpi"),
+              Clock(dut.wclk, WCLK_PS, unit="ps", impl="gpi"),
+              Clock(dut.pclk, pclk_ps, unit="ps", impl="gpi")]
+    for clock in clocks:
+        clock.start()
+    # Release the resets off every clock edge, as an asynchronous input would be.
+    await Timer(5 * pclk_ps + 2630, unit="ps")
+    dut.rst_n.value = 1
+    dut.presetn.value = 1
+    return clocks
+
+
 class Slice:
     """The logic with the lane model on its slice ports and the C code on its APB port."""
 
@@ -114,18 +131,7 @@ class Slice:
     # clocks, reset and the lane
     async def start(self):
         dut = self.dut
-        dut.rx.value = 0
-        dut.rst_n.value = 0
-        dut.presetn.value = 0
-        self.clocks = [Clock(dut.ck2, CK2_PS, unit="ps", impl="gpi"),
-                       Clock(dut.wclk, WCLK_PS, unit="ps", impl="gpi"),
-                       Clock(dut.pclk, self.pclk_ps, unit="ps", impl="gpi")]
-        for clock in self.clocks:
-            clock.start()
-        # Release the resets off every clock edge, as an asynchronous input would be.
-        await Timer(5 * self.pclk_ps + 2630, unit="ps")
-        dut.rst_n.value = 1
-        dut.presetn.value = 1
+        self.clocks = await clocks_and_reset(dut, self.pclk_ps)
         self.reset_release_ps = get_sim_time("ps")
         cocotb.start_soon(self.drive())
         if self.trace is not None:

@@ -43,17 +43,24 @@ async def read_mission(sim):
             "offset": offset - 64 if offset >= 32 else offset}
 
 
+async def train_for_mission(dut, model, name):
+    """A training from reset; the slice, its checks, the C code and the mission status, or None when it failed."""
+    sim, result, checks = await train_model(dut, model, name, record_steps=False)
+    if result.error != 0:
+        sim.stop()
+        judge(sim, checks)
+        return None
+    return sim, checks, sim.firmware(), await read_mission(sim)
+
+
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def mission_drift(dut):
     """Trained at ss, the sampling phase drifts DRIFT_PS over RAMP_WORDS words: no errors, the code follows."""
     model = corner_model("ss")
-    sim, result, checks = await train_model(dut, model, "mission_drift", record_steps=False)
-    if result.error != 0:
-        sim.stop()
-        judge(sim, checks)
+    trained = await train_for_mission(dut, model, "mission_drift")
+    if trained is None:
         return
-    fw = sim.firmware()
-    before = await read_mission(sim)
+    sim, checks, fw, before = trained
     checks.append(("tracking after training", before["tracking"] == 1 and before["lost_lock"] == 0))
 
     # the ramp, the data checked against the sent PRBS7 all along
@@ -114,13 +121,10 @@ AFTER_WORDS = 1000
 async def mission_lost_lock(dut):
     """Trained at tt, a 30 ps/us drift for 2 us: lost lock shown and counted, then relocked and error-free."""
     model = corner_model("tt")
-    sim, result, checks = await train_model(dut, model, "mission_lost_lock", record_steps=False)
-    if result.error != 0:
-        sim.stop()
-        judge(sim, checks)
+    trained = await train_for_mission(dut, model, "mission_lost_lock")
+    if trained is None:
         return
-    fw = sim.firmware()
-    before = await read_mission(sim)
+    sim, checks, fw, before = trained
     first = len(sim.rows)
     # status read about every 50 word clocks through the ramp and the settling
     model.drift_ps_per_word = FAST_DRIFT_PS / FAST_RAMP_WORDS

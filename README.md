@@ -52,12 +52,12 @@ make target named beside it.
 |---|---|---|
 | `make venv`, `make test` | the Python packages; the netlists and every test, on 8 workers | about 1 min each |
 | `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 4 min |
-| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, eye, energy, the model's figures, and `doc/eye_tt.png`; at ss also the vote-order run | about 18 min alone (28.3 CPU-minutes at ss with the vote-order run: `signoff sim ... lane --corner ss` on the working tree on commit be9a13f), 24 min beside the other benches (the `.ci/run` of commit 23075cf) |
+| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, eye, energy, the model's figures, and `doc/eye_tt.png`; at ss also the vote-order run | about 18 min alone (28.3 CPU-minutes at ss with the vote-order run: `signoff sim ... lane --corner ss` on the working tree on commit be9a13f), 21 to 23 min beside the other benches (26.4 / 31.3 / 27.2 CPU-minutes at tt / ss / ff, the `.ci/run` of commit c14b007) |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
 | `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
 | `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 4.5 to 5.5 min on 3 workers (9.4 to 10.5 CPU-minutes a corner) |
 | `make sampler-wires CORNER=ss` | the sampler's benches with its own wire loads doubled (`doc/wires.md`) | about 44 min |
-| `make wires2x WIRES2X_RUN="…" WIRES2X_SWEEP_RUN="…"` | the whole lane with every wire doubled at ss and tt side by side, then `doc/wires_table.md` beside a signoff run's values (`make wires2x-table` writes the table again) | about 21 min, 23 to 26 CPU-minutes a lane (`make wires2x` on a clean clone of commit 2887097) |
+| `make wires2x WIRES2X_RUN="…" WIRES2X_SWEEP_RUN="…"` | the whole lane with every wire doubled at ss and tt side by side, then `doc/wires_table.md` beside a signoff run's values (`make wires2x-table` writes the table again) | about 17 min, 24 to 26 CPU-minutes a lane (`make wires2x` on a clean clone of commit c14b007) |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
 | `make logic` | the slice logic trained by the C code against the model of each corner, its lock points, aborts, resets, slow APB clocks and mission-mode drift, and the reset test | about 2 min (101 s wall, 116 CPU-seconds on the working tree on commit dbd18be) |
 | `make trace` | one training at tt traced from the RTL's signals, into `doc/training_trace.png` | about 1 min |
@@ -68,7 +68,7 @@ make target named beside it.
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
 | `make drift` | the model's lock code from `blocks` at tt over temperature and supply, the drift mission mode must follow, into its section of `doc/crossed.md` | about 20 min on 2 workers (five runs of 4 min, 7 to 8 CPU-minutes each) |
 | `make crossed-vref` | the lane on the RTL's codes at ss and ff with the reference held at 0.525 V, into its section of `doc/crossed.md` | about 36 min on 2 workers (two lanes of 17.5 and 18.5 min, 31.4 and 26.2 CPU-minutes, one after the other; run side by side on commit dbd18be) |
-| `.ci/run` | everything, then `signoff run` | 40.8 min and 306 CPU-minutes on commit 23075cf (8 cores, nothing else running) |
+| `.ci/run` | everything, then `signoff run` | 42.2 min and 315 CPU-minutes on commit c14b007 (8 cores, nothing else running) |
 
 ## Results
 
@@ -81,8 +81,8 @@ jitter, the summer's stated voltage noise and the specification's 12 mV of resid
 offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed corners are
 in `doc/crossed.md`.
 
-The figures in both tables are from the `.ci/run` on a clean clone of commit 23075cf (empty
-HOME, 2026-12-22, SIGNOFF OPEN, exit 0, 40.8 min and 306 CPU-minutes on 8 cores), read from
+The figures in both tables are from the `.ci/run` on a clean clone of commit c14b007 (empty
+HOME, 2026-12-22, SIGNOFF OPEN, exit 0, 42.2 min and 315 CPU-minutes on 8 cores), read from
 its bench logs at each corner; `doc/rows.md` has every row at every corner from it. The
 whole lane runs at a 1 ps maximum step and the other small decks at 2 ps; the offset bench
 holds 2 ps (1.5 ps at ff) in each period's evaluation window and lets the step grow between
@@ -92,22 +92,22 @@ allowance on each side.
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
 | PRBS7 at 16 Gb/s, whole transistor lane, on the RTL's codes | 0 errors in 133 bits | 0 in 134 | 0 in 135 | 0 errors in ≥ 127 bits |
-| RTL's codes: interpolator / data tap / edge tap | 59 / 9 / 0 | 60 / 8 / 0 | 57 / 11 / 0 | |
+| RTL's codes: interpolator / data tap / edge tap | 59 / 9 / 0 | 59 / 13 / 0 | 57 / 10 / 0 | |
 | the model's own search: interpolator / data tap; neighbour's worst phase | 28 / 15; 0.125 UI | 29 / 14; 0 UI | 25 / 15; 0.125 UI | |
-| RTL's calibration on the model against the lane's own trims | equal | equal | within 1 code | ≤ 1 code (own row) |
+| RTL's calibration on the model against the lane's own trims | within 1 code | within 1 code | within 1 code | ≤ 1 code (own row) |
 | data samplers' centring (D0–D3), codes from calibration | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | |
-| summer eye at the regeneration instant, four samplers pooled | 247.8 mV | 210.4 mV | 209.3 mV | ≥ 40 mV at ss |
-| the same, each data sampler | 315–437 mV | 273–359 mV | 274–395 mV | |
-| model's eye at the lane's codes and trims, against the lane's | 260.0 mV, 4.9 % off | 230.6 mV, 9.6 % off | 233.2 mV, 11.4 % off | within 20 % |
-| eye at the regeneration pair's input (sp − sn) | 498.0 mV | 434.4 mV | 509.2 mV | |
+| summer eye at the regeneration instant, four samplers pooled | 238.9 mV | 120.7 mV | 234.6 mV | ≥ 40 mV at ss |
+| the same, each data sampler | 310–437 mV | 178–254 mV | 295–418 mV | |
+| model's eye at the lane's codes and trims, against the lane's | 249.8 mV, 4.6 % off | 142.7 mV, 18.2 % off | 259.2 mV, 10.5 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | 494.6 mV | 394.6 mV | 514.0 mV | |
 | timing margin, left / right, at 1e-12 (model, `blocks`, the model's codes) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.298 / 0.249 UI | ≥ 0.15 UI each |
-| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.260 / 0.313 UI | 0.243 / 0.291 UI | 0.319 / 0.269 UI | |
-| lock point against the model's (edge votes) | −0.29 ps | −0.44 ps | +1.13 ps | ≤ 2.5 ps (own row) |
+| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.261 / 0.312 UI | 0.248 / 0.265 UI | 0.315 / 0.273 UI | |
+| lock point against the model's (edge votes) | −0.19 ps | +0.44 ps | +1.13 ps | ≤ 2.5 ps (own row) |
 | vote order through the RTL, 8 codes below / above (RTL, model: early − late) | not run | +18, +18 / −19, −19 | not run | one-sided, the model's sign (own row, at ss) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
-| worst edge sampler off its data midpoint | 1.89 ps | 1.13 ps | 2.03 ps | ≤ 1 ps (own row); **not met** |
+| worst edge sampler off its data midpoint | 1.89 ps | 1.80 ps | 2.02 ps | ≤ 1 ps (own row); **not met** |
 | energy per bit | 0.241 pJ/bit | 0.193 pJ/bit | 0.307 pJ/bit | ≤ 0.6 pJ/bit at tt |
-| pad mid-level against vref | +4.6 mV | +8.4 mV | +2.8 mV | |
+| pad mid-level against vref | +4.6 mV | +8.7 mV | +2.8 mV | |
 | whole-lane transient of the bench: checked run, vote-order run | 14.925 ns | 14.925, 7.425 ns | 14.925 ns | ≤ 15 ns a run |
 
 | block figure | tt | ss | ff | requirement | bench |
@@ -122,16 +122,20 @@ signoff runs the interpolator bench at ss alone; its tt and ff figures are stand
 at a 1 ps step named in the datasheet. The centring keeps each data sampler at its
 calibrated null wherever its eye reaches past the trim range (review finding L1), so every
 data threshold sits within a code of its null, and the pooled eye is the four samplers'
-worst one against their worst zero at those nulls: 210.4 mV at ss against 298.9 mV when the
-centring moved the trims to mid-range. The same run met the 20 Gb/s stretch row on the
-RTL's codes (0 errors in 135 bits, eye 127.8 mV at tt) and every doubled-wire row at ss
+worst one against their worst zero at those nulls. The ss eye is lower than in earlier runs
+(120.7 mV, against 210.4 mV on commit 23075cf) because the RTL's tap search now picks tap 13
+there instead of 8: it picks the widest horizontal eye, which is flat over the upper tap
+codes, and its probes now wait one word clock more for the output flops (the datasheet, The
+lane on the RTL's codes). The same run met the 20 Gb/s stretch row on the
+RTL's codes (0 errors in 135 bits, eye 130.8 mV at tt) and every doubled-wire row at ss
 (margins 0.267 / 0.153 UI, residual offset 6.25 mV, INL 5.21°, return loss 11.64 dB),
 missed the 12 dB return-loss stretch row at ss (11.66 dB), and caught all four planted
 slips (the right margin at −0.089 / −0.086 / −0.562 UI at tt / ss / ff, the INL at 32.94°,
-6 logic tests failing, and the flow stopped after its floorplan at −14.56 ns of setup
-slack). The whole lane with every wire doubled is the recorded sweep `make wires2x`: 0
-errors in 136 bits, eye 208.5 mV and model match 11.45 % at ss, 0.248 pJ/bit at tt (`make
-wires2x` on a clean clone of commit 2887097; the datasheet's Wire loads). At 20 Gb/s the
+13 logic tests failing, and the flow stopped after its floorplan at −14.56 ns of setup
+slack). The whole lane with every wire doubled is the recorded sweep `make wires2x`
+(0 errors in 136 bits, eye 205.5 mV and model match 10.97 % at ss on tap 9, 0.248 pJ/bit
+at tt: `make wires2x` on a clean clone of commit c14b007, 17.2 min and 50.3 CPU-minutes;
+the datasheet's Wire loads). At 20 Gb/s the
 RTL's calibration on the model lands up to 5 codes from the lane's own: the summer's tap
 table at that rate reads −9.8 mV at tap code 0 (the previous decision still moves the
 threshold), so the model's samplers hold their last decision during calibration. The lane
@@ -154,12 +158,18 @@ tests), and the retimer's input budget given in percent in the flow's constraint
 The logic (`rtl/`, described in `doc/logic.md`) trains the slice: offset calibration with
 the taps at zero, bang-bang clock recovery, the tap search with the loop frozen, the
 data-driven centring and PRBS7 lock. The C code in `fw/` runs each step through the
-registers alone. The `logic` bench trains it against the bit-level model of each corner's
-committed characterisation: reset to PRBS7 lock in 2.817 / 2.737 / 2.777 µs at tt / ss / ff,
-2.857 µs at the slowest case (row: ≤ 10 µs), calibration time-outs reported with their
-masks, and 0 of 15 cases failing (the `logic` bench in the `.ci/run` on a clean clone of
-commit 23075cf; the datasheet lists every case). The C code bounds each wait by the
-time-outs you programme and refuses a start while the sequencer is busy (`doc/logic.md`,
+registers alone. After training the slice stays in mission mode: the loop keeps running
+around the trained centre, so the interpolator code follows drift with temperature and
+supply, with a lost-lock flag and count. The `logic` bench trains it against the bit-level
+model of each corner's committed characterisation: reset to PRBS7 lock in 3.097 / 2.817 /
+2.977 µs at tt / ss / ff, 3.097 µs at the slowest case (row: ≤ 10 µs; on the defaults'
+time-outs no training can take more than 9.5 µs from its start), calibration time-outs
+reported with their masks, 200 of 200 seeded lock points locked within 323 word clocks, a
+40 ps drift over 50 µs followed with no error, aborts and single resets that leave the
+trims and the trained lane as they were, and 0 of 23 cases failing (the `logic` bench in
+the `.ci/run` on a clean clone of commit c14b007; the datasheet lists every case). The C
+code bounds each wait by the time-outs you programme, recognises its start by a run
+counter, and refuses a start or new settings while the sequencer is busy (`doc/logic.md`,
 Training code). The register map
 is `doc/registers.md` (PeakRDL, `make regmap`), and `doc/training_trace.png` (`make trace`)
 shows one training at tt against time.
@@ -167,9 +177,9 @@ shows one training at tt against time.
 The logic goes through the kit's stock OpenROAD flow on ASAP7 (`flow/`, the `flow` bench):
 synthesis at the slow corner, timing repaired at the slow and the fast corner with a 5 %
 derate, routed. The `flow` bench runs in signoff's configuration on 3 threads. It meets
-setup by +75.1 / +157.3 ps and hold by +45.6 / +18.3 ps at the slow / fast corner, with no
-routing, antenna or electrical violation, in 19,851 cells and 2518.4 µm² (the `.ci/run` on
-a clean clone of commit 23075cf: 30.7 min and 58.8 CPU-minutes beside the other benches;
+setup by +73.4 / +156.4 ps and hold by +52.6 / +17.1 ps at the slow / fast corner, with no
+routing, antenna or electrical violation, in 21,049 cells and 2661.2 µm² (the `.ci/run` on
+a clean clone of commit c14b007: 31.3 min and 62.0 CPU-minutes beside the other benches;
 alone, `signoff sim signoff/sieslice.toml flow` took 22.6 min and 53.1 CPU-minutes). The
 datasheet's Logic layout gives its runs. `make layout-png` draws the routed block into
 `doc/layout_logic.png`.
@@ -218,7 +228,7 @@ give (own row `r2_vote_order`). An edge sample one 4 GHz cycle late against its 
 it, though the data check and a balanced vote would both pass (`tests/test_lane_check.py`).
 
 The eye plot below is drawn by the checker (`--png`, as `make lane` does) from the tt lane
-bench's waveforms (the `.ci/run` on a clean clone of commit 23075cf, redrawn from its run
+bench's waveforms (the `.ci/run` on a clean clone of commit c14b007, redrawn from its run
 folder): the pad over two UI, and op − on of the four data samplers from their sampling
 clock. The ones peak about 7 ps after the clock and are falling fast at the regeneration
 instant, about 19 ps after it, which is why the model reads the summer's transfers at the

@@ -16,20 +16,20 @@ gate nothing. It is `doc/rows.md`, written by `benches/rows_table.py` from signo
 
 Copied from `doc/rows.md`:
 
-Run: the .ci/run on a clean clone of commit 23075cf, 2026-12-22.
+Run: the .ci/run on a clean clone of commit c14b007, 2026-12-22.
 
 | row | name | limit | tt | ss | ff | other conditions | status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 at 16 Gb/s through the channel, trained codes, transistors (first milestone) | `prbs7_typical` | ≤ 0 errors | 0.0 |  |  |  | met |
 | PRBS7 at 16 Gb/s through the channel, trained codes, transistors | `prbs7_every_corner` | ≤ 0 errors | 0.0 | 0.0 | 0.0 |  | met |
 | bits compared by the PRBS7 checker after lock, all four data samplers | `prbs7_bits_checked` | ≥ 127 bits | 133.0 | 134.0 | 135.0 |  | met |
-| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns | 0.0751 |  |  |  | met |
-| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns | 0.0183 |  |  |  | met |
-| worst setup slack of the logic after routing, at the flow's fast corner | `flow_setup_slack_fast` | ≥ 0 ns | 0.1573 |  |  |  | met |
-| worst hold slack of the logic after routing, at the flow's slow corner | `flow_hold_slack_slow` | ≥ 0 ns | 0.0456 |  |  |  | met |
+| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns | 0.0734 |  |  |  | met |
+| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns | 0.0171 |  |  |  | met |
+| worst setup slack of the logic after routing, at the flow's fast corner | `flow_setup_slack_fast` | ≥ 0 ns | 0.1564 |  |  |  | met |
+| worst hold slack of the logic after routing, at the flow's slow corner | `flow_hold_slack_slow` | ≥ 0 ns | 0.0526 |  |  |  | met |
 | routing and design-rule violations of the logic's layout | `flow_violations` | ≤ 0 violations | 0.0 |  |  |  | met |
 | PRBS7 at 20 Gb/s, trained codes, transistors | `prbs7_20g` | ≤ 0 errors |  |  |  | 0.0 (tt, gbps = 20) | met (stretch) |
-| eye height at the summer output, differential, DFE on, transistors | `eye_height_slow` | ≥ 40 mV |  | 210.43 |  |  | met |
+| eye height at the summer output, differential, DFE on, transistors | `eye_height_slow` | ≥ 40 mV |  | 120.7 |  |  | met |
 | return loss at the receiver pad, 50 ohm reference, worst up to 8 GHz, transistors | `return_loss` | ≥ 10 dB | 13.144 | 11.661 | 14.143 |  | met |
 | interpolator INL over the 64 codes of one 8 GHz period, transistors | `pi_inl_slow` | ≤ 15 deg |  | 4.7012 |  |  | met |
 | sampler offset after trim, worst over the mismatch set, transistors | `offset_residual` | ≤ 12 mV | 4.25 | 4.25 | 2.75 |  | met |
@@ -37,8 +37,8 @@ Run: the .ci/run on a clean clone of commit 23075cf, 2026-12-22.
 | energy per bit from the IP's own supplies: driver, termination, receiver and clock path from the interpolators on, transistors | `energy_typical` | ≤ 0.6 pJ/bit | 0.2405 |  |  |  | met |
 | timing margin before the trained sampling point at 1e-12, model | `margin_left` | ≥ 0.15 UI | 0.31 | 0.273 | 0.298 |  | met |
 | timing margin after the trained sampling point at 1e-12, model | `margin_right` | ≥ 0.15 UI | 0.231 | 0.18 | 0.249 |  | met |
-| model eye height against the transistor eye at the summer output, same pattern | `model_match` | ≤ 20 % | 4.91 | 9.59 | 11.4 |  | met |
-| training from reset to PRBS lock by the hardware sequencer, slowest case, model | `training_lock` | ≤ 10 us | 2.857 |  |  |  | met |
+| model eye height against the transistor eye at the summer output, same pattern | `model_match` | ≤ 20 % | 4.58 | 18.23 | 10.5 |  | met |
+| training from reset to PRBS lock by the hardware sequencer, slowest case, model | `training_lock` | ≤ 10 us | 3.097 |  |  |  | met |
 | a failing offset calibration times out and its failure is reported in the status register, model | `cal_timeout_reported` | ≥ 1 flag | 1.0 |  |  |  | met |
 | failing RTL and training tests that are not on the list of known misses | `logic_failures` | ≤ 0 tests | 0.0 |  |  |  | met |
 | return loss at the receiver pad up to 8 GHz, stretch bar | `return_loss_12` | ≥ 12 dB | 13.144 | 11.661 | 14.143 |  | **not met** (stretch) |
@@ -49,9 +49,9 @@ Run: the .ci/run on a clean clone of commit 23075cf, 2026-12-22.
 | timing margin before the trained point, every wire load doubled, model | `margin_left_wires2x` | ≥ 0.15 UI |  |  |  | 0.267 (ss, cwire = 3e-16) | met (stretch) |
 | timing margin after the trained point, every wire load doubled, model | `margin_right_wires2x` | ≥ 0.15 UI |  |  |  | 0.153 (ss, cwire = 3e-16) | met (stretch) |
 | samplers whose trim reverses at least twice while dithering by one code in the lane's own calibration | `cal_reversals` | ≥ 8 samplers | 8.0 | 8.0 | 8.0 |  | met |
-| worst edge sampler's offset from the midpoint of its data samplers, in the lane's load and mismatch | `edge_offset` | ≤ 1 ps | 1.886 | 1.1318 | 2.0333 |  | **not met** |
-| lane's lock point against the model's: qualified edge votes turned into time by the model's slope | `lock_offset` | ≤ 2.5 ps | 0.285 | 0.444 | 1.126 |  | met |
-| largest difference between the RTL's calibration trims on the lane model seeded with the lane's own calibration and that calibration's trims | `rtl_cal_match` | ≤ 1 codes | 0.0 | 0.0 | 1.0 |  | met |
+| worst edge sampler's offset from the midpoint of its data samplers, in the lane's load and mismatch | `edge_offset` | ≤ 1 ps | 1.8859 | 1.8008 | 2.024 |  | **not met** |
+| lane's lock point against the model's: qualified edge votes turned into time by the model's slope | `lock_offset` | ≤ 2.5 ps | 0.19 | 0.444 | 1.126 |  | met |
+| largest difference between the RTL's calibration trims on the lane model seeded with the lane's own calibration and that calibration's trims | `rtl_cal_match` | ≤ 1 codes | 1.0 | 1.0 | 1.0 |  | met |
 | the lane's words through the RTL's deserialiser and phase detector: the RTL's votes equal a plain decode in every word, and 8 codes either side of the trained code they are one-sided with the model's sign | `r2_vote_order` | ≥ 1 flag |  | 1.0 |  |  | met |
 
 ## Energy
@@ -63,12 +63,12 @@ bits. The driver's supply is counted at its own rail.
 |---|---|---|---|
 | driver (vdd_tx) | 0.0259 pJ/bit | 0.0259 pJ/bit | 0.0249 pJ/bit |
 | termination (vterm) | 0.1442 | 0.1089 | 0.1902 |
-| eight samplers (vdd_smp) | 0.0217 | 0.0199 | 0.0252 |
-| clock path (interpolators, converters, divider, buffers) | 0.0423 | 0.0319 | 0.0580 |
-| retimer (vdd_rt) | 0.0064 | 0.0060 | 0.0090 |
-| total (row: ≤ 0.6 pJ/bit at tt) | 0.2405 | 0.1927 | 0.3072 |
+| eight samplers (vdd_smp) | 0.0217 | 0.0201 | 0.0251 |
+| clock path (interpolators, converters, divider, buffers) | 0.0423 | 0.0320 | 0.0580 |
+| retimer (vdd_rt) | 0.0064 | 0.0061 | 0.0089 |
+| total (row: ≤ 0.6 pJ/bit at tt) | 0.2405 | 0.1931 | 0.3071 |
 
-These are the `lane` bench's figures in the `.ci/run` on a clean clone of commit 23075cf,
+These are the `lane` bench's figures in the `.ci/run` on a clean clone of commit c14b007,
 over the checked bits on the RTL's codes. The termination's DC current to VDD through the
 50 Ω is most of it, and it follows the supply and the resistor's spread over the corners.
 
@@ -94,22 +94,28 @@ figure.
 
 Copied from `doc/wires_table.md`:
 
-Run at the nominal load and of the doubled rows: the .ci/run on a clean clone of commit 23075cf, 2026-12-22.
+Run at the nominal load and of the doubled rows: the .ci/run on a clean clone of commit c14b007, 2026-12-22.
 
-Run of the whole lane with every wire doubled (the sweep): make wires2x on a clean clone of commit 2887097, 2026-12-22.
+Run of the whole lane with every wire doubled (the sweep): make wires2x on a clean clone of commit c14b007, 2026-12-22.
 
 | figure | binding / doubled row | corner | at 0.15 fF | at 0.3 fF | change | unit | limit at the doubled load | verdict | doubled figure's run |
 |---|---|---|---|---|---|---|---|---|---|
-| `pad.rl_db` | return_loss / return_loss_wires2x | ss | 11.661 | 11.636 | -0.025 | dB | ≥ 10 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
-| `pi.inl_deg` | pi_inl_slow / pi_inl_wires2x | ss | 4.7012 | 5.2075 | +0.5063 | deg | ≤ 15 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
-| `offset.residual_mv` | offset_residual / offset_residual_wires2x | ss | 4.25 | 6.25 | +2 | mV | ≤ 12 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
-| `blocks.margin_left_ui` | margin_left / margin_left_wires2x | ss | 0.273 | 0.267 | -0.006 | UI | ≥ 0.15 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
-| `blocks.margin_right_ui` | margin_right / margin_right_wires2x | ss | 0.18 | 0.153 | -0.027 | UI | ≥ 0.15 | met | the .ci/run on a clean clone of commit 23075cf, 2026-12-22 |
-| `lane.errors` | prbs7_every_corner / the sweep | ss | 0.0 | 0 | +0 | errors | ≤ 0 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
-| `lane.bits_checked` | prbs7_bits_checked / the sweep | ss | 134.0 | 136 | +2 | bits | ≥ 127 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
-| `lane.eye_mv` | eye_height_slow / the sweep | ss | 210.43 | 208.53 | -1.9 | mV | ≥ 40 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
-| `lane.model_error_pct` | model_match / the sweep | ss | 9.59 | 11.45 | +1.86 | % | ≤ 20 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
-| `lane.energy_pj_bit` | energy_typical / the sweep | tt | 0.2405 | 0.2482 | +0.0077 | pJ/bit | ≤ 0.6 (the binding bar, reported) | met | make wires2x on a clean clone of commit 2887097, 2026-12-22 |
+| `pad.rl_db` | return_loss / return_loss_wires2x | ss | 11.661 | 11.636 | -0.025 | dB | ≥ 10 | met | the .ci/run on a clean clone of commit c14b007, 2026-12-22 |
+| `pi.inl_deg` | pi_inl_slow / pi_inl_wires2x | ss | 4.7012 | 5.2075 | +0.5063 | deg | ≤ 15 | met | the .ci/run on a clean clone of commit c14b007, 2026-12-22 |
+| `offset.residual_mv` | offset_residual / offset_residual_wires2x | ss | 4.25 | 6.25 | +2 | mV | ≤ 12 | met | the .ci/run on a clean clone of commit c14b007, 2026-12-22 |
+| `blocks.margin_left_ui` | margin_left / margin_left_wires2x | ss | 0.273 | 0.267 | -0.006 | UI | ≥ 0.15 | met | the .ci/run on a clean clone of commit c14b007, 2026-12-22 |
+| `blocks.margin_right_ui` | margin_right / margin_right_wires2x | ss | 0.18 | 0.153 | -0.027 | UI | ≥ 0.15 | met | the .ci/run on a clean clone of commit c14b007, 2026-12-22 |
+| `lane.errors` | prbs7_every_corner / the sweep | ss | 0.0 | 0 | +0 | errors | ≤ 0 (the binding bar, reported) | met | make wires2x on a clean clone of commit c14b007, 2026-12-22 |
+| `lane.bits_checked` | prbs7_bits_checked / the sweep | ss | 134.0 | 136 | +2 | bits | ≥ 127 (the binding bar, reported) | met | make wires2x on a clean clone of commit c14b007, 2026-12-22 |
+| `lane.eye_mv` | eye_height_slow / the sweep | ss | 120.7 | 205.46 | +84.76 | mV | ≥ 40 (the binding bar, reported) | met | make wires2x on a clean clone of commit c14b007, 2026-12-22 |
+| `lane.model_error_pct` | model_match / the sweep | ss | 18.23 | 10.97 | -7.26 | % | ≤ 20 (the binding bar, reported) | met | make wires2x on a clean clone of commit c14b007, 2026-12-22 |
+| `lane.energy_pj_bit` | energy_typical / the sweep | tt | 0.2405 | 0.2482 | +0.0077 | pJ/bit | ≤ 0.6 (the binding bar, reported) | met | make wires2x on a clean clone of commit c14b007, 2026-12-22 |
+
+The eye at ss rose, not fell, with every wire doubled because the RTL's tap search chose
+another tap there: 9 at 0.3 fF (interpolator code 55) against 13 at 0.15 fF (code 59).
+The tap search picks the widest horizontal eye, which is flat over the upper tap codes, and
+the doubled load moved its probes (the lane on the RTL's codes, below; design failures).
+The change in that row is the tap's, not the wires'.
 
 ## Pins and ports
 
@@ -482,20 +488,28 @@ step. A start, new time-outs or new settings (`sieslice_configure`, `sieslice_fo
 | `sieslice_train`, `sieslice_calibrate`, `sieslice_begin`, `sieslice_wait_step`, `sieslice_step_go` | 0 OK, 1 STEP_FAILED (read state, code and fail_mask), 2 POLL_LIMIT_REACHED (past the time-outs' bound, or your own `poll_limit`), 3 WORD_CLOCK_STOPPED (`wclk_alive` still for 8 reads), 4 BAD_IDENT (nothing written), 5 BAD_ARGUMENT, 6 BUSY (a start while a step runs or waits; nothing written) |
 | `sieslice_read_result`, `sieslice_errors`, `sieslice_set_timeouts`, `sieslice_configure`, `sieslice_force`, `sieslice_hold`, `sieslice_check` | the same codes |
 
-The `logic` bench (`make logic`, about 90 s on two cores) runs the C code on the RTL in
+The `logic` bench (`make logic`, about 110 s on two cores) runs the C code on the RTL in
 Verilator against the bit-level lane model of each corner's committed characterisation
-(`tests/cases`), then the reset test in Icarus. Figures from its run in the `.ci/run` on a clean clone of commit 23075cf:
+(`tests/cases`), and against small synthetic lanes of its own for the lock points, then the
+reset test in Icarus. Figures from its run in the `.ci/run` on a clean clone of commit
+c14b007 (23 cases, none failing, 110 s wall and 2.1 CPU-minutes):
 
 | case | result |
 |---|---|
-| training from reset to PRBS7 lock at tt / ss / ff | 2.817 / 2.737 / 2.777 µs (row: ≤ 10 µs), no errors after lock; at tt calibration 0.124, clock recovery 0.314, tap search 1.656, centring 0.318, PRBS7 lock 0.044 µs |
-| chosen tap against the model's | 8 / 9 / 10; each tap's timing eye within one interpolator code of the model's best tap (the test's bound) |
+| training from reset to PRBS7 lock at tt / ss / ff | 3.097 / 2.817 / 2.977 µs (row: ≤ 10 µs), no errors after lock; at tt calibration 0.200, clock recovery 0.310, tap search 1.782, centring 0.342, PRBS7 lock 0.046 µs |
+| chosen tap against the model's | 8 / 13 / 5; each tap's timing eye within one interpolator code of the model's best tap (the test's bound) |
 | code range in lock | 2 codes peak to peak over 2000 word clocks |
+| 200 seeded lock points, on and between codes, 1 code σ of vote jitter | 200 locked within the 950-word time-out, the slowest in 323 word clocks (0.646 µs) |
+| mission mode: the phase drifts 40 ps over 50 µs after training at ss | the code followed by −38.49 ps; 0 errors in 800,000 bits, no loss of lock |
+| mission mode: 30 ps/µs for 2 µs | lost lock shown and counted; error-free after relock |
+| calibration aborted at each of word clocks 1 to 40, or timed out there | trims and taps as before the calibration, all 80 |
+| a slice reset alone, an APB reset alone, after a training | no start counted; the APB reset leaves the lane trained and tracking |
+| a calibration that nulls in one round at a 25 and a 10 MHz APB clock | reported as passed, five of each |
 | one and two samplers beyond the trim | calibration timed out, "calibration failed", masks 0x08 and 0x18 |
 | stuck-0 and stuck-1 data | "no transitions" in clock recovery, never a lock |
 | calibration repeated after training | taps at 0 throughout, trims within one code of the trained ones |
 | rails split by ±17.5 mV at ss; tap pair offsets ±12 / ±8 mV | error-free; every data threshold within 5.4 mV of its target after centring (the test's bound), the target keeping the calibrated null where an eye edge lies past the trim range |
-| word clock stopped | the C code returned "word clock stopped" (1.33 µs simulated in the case) |
+| word clock stopped | the C code returned "word clock stopped" (1.35 µs simulated in the case) |
 | reset (Icarus) | no unknown output after an asynchronous reset |
 
 ### The lane on the RTL's codes
@@ -504,21 +518,31 @@ The `lane` bench trains the RTL at a pause of its whole-lane run, after the lane
 calibration, against the bit-level model of its own small decks with each model sampler
 nulled at the lane's calibrated trim, and runs its checked bits on every code and trim the
 RTL ends with. The lane model takes its trim step from the characterisation's summer
-thresholds at trims 16, 32 and 48. Figures from the `.ci/run` on a clean clone of commit 23075cf:
+thresholds at trims 16, 32 and 48. Figures from the `.ci/run` on a clean clone of commit c14b007:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| RTL's interpolator / data tap / edge tap code | 59 / 9 / 0 | 60 / 8 / 0 | 57 / 11 / 0 |
-| reset to PRBS7 lock on that model | 2.817 µs | 2.777 µs | 2.977 µs |
+| RTL's interpolator / data tap / edge tap code | 59 / 9 / 0 | 59 / 13 / 0 | 57 / 10 / 0 |
+| reset to PRBS7 lock on that model | 3.097 µs | 2.857 µs | 2.977 µs |
 | trim step of the lane model | 1.905 mV a code | 2.235 mV a code | 1.595 mV a code |
-| RTL's calibration against the lane's trims, worst | 0 | 0 | 1 code |
+| RTL's calibration against the lane's trims, worst | 1 code | 1 | 1 |
 | data samplers' centring from calibration (D0–D3) | 0, 0, 0, 0 codes | 0, 0, 0, 0 | 0, 0, 0, 0 |
 | checked bits on these codes | 0 errors in 133 | 0 in 134 | 0 in 135 |
-| pooled eye, each data sampler's eye | 247.8 mV; 315–437 mV | 210.4 mV; 273–359 mV | 209.3 mV; 274–395 mV |
+| pooled eye, each data sampler's eye | 238.9 mV; 310–437 mV | 120.7 mV; 178–254 mV | 234.6 mV; 295–418 mV |
+| model's eye at these codes against the lane's | 4.58 % above | 18.23 % | 10.50 % |
 
-The interpolator code comes from the tap search's centre of the horizontal eye, one UI
-from the model's own lock code (28 / 29 / 25), because the loop locks nearest to its reset
-code 0. Every data sampler's eye is taller than the trim reaches on both sides, so the
+The interpolator code is the tap search's centre of the horizontal eye (`tap_result.centre_code`),
+where mission mode starts tracking; the lane runs on it as a fixed code, and in mission
+mode the code dithers by one either way of it. It lies one UI from the model's own lock
+code (28 / 29 / 25), because the loop locks nearest to its reset code 0.
+
+The tap search picks the widest horizontal eye, and the horizontal eye is flat over the
+upper tap codes (review finding J10), so its choice moves within that flat stretch with
+small changes of the probes. Since the controls reach the slice from flops, one word clock
+later, and the searches wait six word clocks instead of five (`doc/logic.md`, Latency),
+the tap at ss went from 8 (the `.ci/run` of commit 23075cf) to 13: the pooled eye at ss fell
+from 210.4 to 120.7 mV and the model's eye now runs 18.23 % above the lane's, against the
+row's 20 %, where it ran 9.59 %. The rows hold; the tap search does not see eye height. Every data sampler's eye is taller than the trim reaches on both sides, so the
 centring finds no edge and keeps each trim at its calibrated code, the sampler's null
 (review finding L1; `doc/logic.md`, Centring). Before that change the centring set such a
 trim midway in the range, 15 to 31 mV from the null: the pooled eye read 298.9 mV at ss
@@ -568,6 +592,7 @@ asynchronous and not timed from their ports.
 | 3 | and the PRBS7 counters and tap search cut | 40 %, density 0.45, 8 threads | +44.4 ps setup; 1312 hold buffers | +22.56 ps setup | 4313 and 344 violations after passes 1 and 2, then 0; −8.09 ps setup at ss after routing |
 | 4 | and the deserialiser's word taken from a register on ck2's falling edge | the same | +25.48 ps setup; 604 hold buffers | +24.02 ps setup | 3843, 340, 104, 8, 4 and 4 violations after passes 1 to 6, then 0 |
 | 5 | and the settings on one flop a bit, the word-clock status snapshot without reset | the same, a site of padding either side of each cell, routing to M5, 3 threads | +28.05 ps setup; 320 hold buffers | +7.60 ps setup | 4105, 346, 168 and 2 violations after passes 1 to 4, then 0 |
+| 6 | and the controls to the analog from flops, mission mode, the run counter, the crossings reset from both resets | the same | 355 hold buffers (slack not read) | not read | 4175, 379, 142 and 1 violations after passes 1 to 4, then 0 |
 
 The slacks are the flow's own worst over both corners, from its reports, on the working tree
 on commit 981b9e0 (runs 1 and 2), the tree committed as 5539442 (run 3) and the working tree
@@ -585,30 +610,31 @@ deserialiser's unit test, the lane's vote-replay tests and the logic bench (lock
 single flop and the snapshot without reset took the block's asynchronous-reset flops, each
 with a tie cell, from 2616 to 2112, and the padding took the routers' pin access from 8.0 to
 0.8 CPU-minutes. In the fifth run the block has 16,628 cells
-after synthesis and 19,851 after repair.
+after synthesis and 19,851 after repair; in the sixth, the flow bench in the `.ci/run` on a
+clean clone of commit c14b007, 21,049 after repair.
 
-The fifth run's figures, from the bench's own reports:
+The sixth run's figures, from the bench's own reports:
 
 | figure | value | row |
 |---|---|---|
-| worst setup slack, slow corner | +75.06 ps | ≥ 0, met |
-| worst hold slack, fast corner | +18.33 ps | ≥ 0, met |
-| worst setup slack, fast corner | +157.30 ps | ≥ 0, met |
-| worst hold slack, slow corner | +45.57 ps | ≥ 0, met |
+| worst setup slack, slow corner | +73.4 ps | ≥ 0, met |
+| worst hold slack, fast corner | +17.1 ps | ≥ 0, met |
+| worst setup slack, fast corner | +156.4 ps | ≥ 0, met |
+| worst hold slack, slow corner | +52.6 ps | ≥ 0, met |
 | routing DRC, antenna nets, slew, capacitance and fanout violations | 0, 0, 0, 0, 0 | 0, met |
-| cells, area, utilisation | 19,851; 2518.4 µm²; 43.9 % | |
-| wall time, CPU time | 22.6 min on 3 threads beside other runs; 53.1 CPU-minutes, 42.8 of them in detailed routing | CI's share is 50 CPU-minutes: not met |
+| cells, area, utilisation | 21,049; 2661.2 µm²; 43.9 % | |
+| wall time, CPU time | 31.3 min on 3 threads beside the other benches; 62.0 CPU-minutes, 50.8 of them in detailed routing | CI's share is 50 CPU-minutes: not met |
 
-These are `signoff sim signoff/sieslice.toml flow` with `SIESLICE_FLOW_CORES=3` on the
-working tree on commit be9a13f with the register change, 2026-12-22 (run 2 of the flow's CPU
-note in design failures). The fourth run, on 8 threads and commit c5603ac, cost 124.6
-CPU-minutes for nearly the same block.
+The fifth run, `signoff sim signoff/sieslice.toml flow` with `SIESLICE_FLOW_CORES=3` on the
+working tree on commit be9a13f, alone, cost 53.1 CPU-minutes (run 2 of the flow's CPU note
+in design failures); the fourth, on 8 threads and commit c5603ac, 124.6 CPU-minutes for
+nearly the same block.
 
 ![routed logic](layout_logic.png)
 
 `make layout-png` draws the routed block's routing layers M2 (blue), M3 (red), M4 (green),
 M5 (amber), M6 (cyan) and M7 (violet) from the flow bench's GDS into `doc/layout_logic.png`;
-`make layout-png FLOW_RESULTS=DIR` draws another run's. The picture above is the fifth run's:
+`make layout-png FLOW_RESULTS=DIR` draws another run's. The picture above is the sixth run's:
 its signals stop at M5, so M6 holds only the power grid's stripes and M7 is empty.
 
 ## Known limits
@@ -619,14 +645,15 @@ is drawn on this kit. What the slice does not meet, or meets only in part, is li
 
 | limit | what you see | where it stands |
 |---|---|---|
-| edge sampler placement | the worst edge sampler sits 1.89 / 1.13 / 2.03 ps at tt / ss / ff from the midpoint of its data samplers in the lane's own mismatch, against the plan's 1 ps | unmet; interpolator and converter mismatch at the trained code (0.02 to 0.07 ps without mismatch) |
+| edge sampler placement | the worst edge sampler sits 1.89 / 1.80 / 2.02 ps at tt / ss / ff from the midpoint of its data samplers in the lane's own mismatch (the `.ci/run` of commit c14b007), against the plan's 1 ps | unmet; interpolator and converter mismatch at the trained code (0.02 to 0.07 ps without mismatch) |
 | converter duty over mismatch seeds | 47.3 to 50.6 % over seeds 1 to 4, against 50 ± 1 % | unmet after three attempts; the model deducts the measured phase error |
 | DFE loop at ss | clock to a settled latch 51.9 ps at ss for a 5 to 10 mV input (62.2 ps with the sampler's own wires doubled), against 50 ps | open; the lane is error-free at ss on its trained tap |
 | tap reach | code 15 cancels 26.8 / 25.2 % of the main cursor at tt / ff, where the specification asks 0 to 30 % | open (review item J7) |
 | return loss, stretch | 11.66 dB at ss against the 12 dB stretch row (the 10 dB row is met) | stretch miss |
 | summer noise | stated from the summer's capacitances and evaluation window, not simulated | open (R5) |
 | split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
-| model match | the model's eye runs 4.9 / 9.6 / 11.4 % above the lane's at tt / ss / ff, against 20 %, read at the regeneration clock's mid-swing rather than where the regeneration pair decides | met; the reading instant is open (review item L5) |
+| model match | the model's eye runs 4.6 / 18.2 / 10.5 % above the lane's at tt / ss / ff, against 20 %, read at the regeneration clock's mid-swing rather than where the regeneration pair decides | met; the reading instant is open (review item L5) |
+| tap choice | the tap search picks the widest horizontal eye, which is flat over the upper tap codes, so it cannot tell the tallest: at ss it picks tap 13 and the lane's eye is 120.7 mV, against 210.4 mV at tap 8 in an earlier run | met (row: ≥ 40 mV); the model's side is open (review item J10) |
 | fixed reference | with the reference held at the specification's 0.525 V the lane is error-free at ss and ff, but the centring cannot see the line's mid-level 17.6 / 29.0 mV off it while the eye is taller than the trim reaches, and at ss the lane then misses model_match and lock_offset at that crossing | open (review item J11; Crossed corners) |
-| CI cost | a whole `.ci/run` takes 40.8 min and 306 CPU-minutes on 8 cores (commit 23075cf), within 50 min and 350 CPU-minutes; the flow costs 53 CPU-minutes alone against its own 50, and the offset bench two thirds of its former CPU against half | met for CI as a whole; the flow's and the offset bench's own targets open (design failures) |
+| CI cost | a whole `.ci/run` takes 42.2 min and 315 CPU-minutes on 8 cores (commit c14b007), within 50 min and 350 CPU-minutes; the flow costs 53 CPU-minutes alone against its own 50, and the offset bench two thirds of its former CPU against half | met for CI as a whole; the flow's and the offset bench's own targets open (design failures) |
 | sampler circuit | the summer's outputs fall toward its tail's level at ss, the latch's high output rises above VDD during reset, and the sampling phases' edges overlap (review items L2 to L4) | open, the next circuit repair |

@@ -778,3 +778,17 @@ Review finding J3 put the C code's fault at a 25 MHz APB. On this RTL the status
 takes three APB clocks (120 ns at 25 MHz), under the 144 ns a one-round calibration is busy,
 so the old C code saw it busy and passed. The bench keeps the 25 MHz case and adds one at
 10 MHz, where the old C code reported 3 of 4 such calibrations as time-outs.
+
+## Lane at ss: the RTL's tap moved from 8 to 13 and the eye fell
+In the `.ci/run` on a clean clone of commit c14b007 the lane at ss ran on tap 13, where the
+run of commit 23075cf ran on tap 8: its pooled eye fell from 210.4 to 120.7 mV and the
+model's eye ran 18.23 % above the lane's, against the row's 20 %, where it ran 9.59 %. Every
+row held. The tap search picks the widest horizontal eye; over the upper tap codes that eye
+is flat to within a code (review finding J10), so its choice follows small changes of its
+probes, and the probes changed when the controls moved onto output flops and the searches'
+wait grew to six word clocks. At ss taps 5 and 10 gave 27 codes and tap 15 gave 28, so the
+fine search went to 15, 14 and 13 (logic bench, `train_ss`). The model's worst-case input
+eye puts the tallest tap at 10 there, and tap 13 only 7 % below it; the lane's eye moved
+far more than that. The whole lane with every wire doubled at ss (`make wires2x` on commit
+c14b007) trained to tap 9 and read 205.5 mV, which shows the same sensitivity from the
+other side. Still open: a tap choice that sees eye height, beside the model's own (J10).
