@@ -193,6 +193,12 @@ static uint32_t steps_counts(const struct sieslice_bus *bus, uint32_t steps, int
     return counts + SLACK_COUNTS;
 }
 
+/* one single pulse, the ctrl levels as they are */
+static void write_pulse(const struct sieslice_bus *bus, uint32_t pulse)
+{
+    write32(bus, ADDRESS(ctrl), (read32(bus, ADDRESS(ctrl)) & LEVELS) | pulse);
+}
+
 static int busy(uint32_t status)
 {
     return FIELD(status, STATUS, BUSY) != 0;
@@ -422,7 +428,6 @@ int sieslice_step_go(const struct sieslice_bus *bus, struct sieslice_result *res
 {
     struct poller p;
     uint32_t status;
-    uint32_t levels;
     int error;
 
     if (!bus_valid(bus) || result == NULL)
@@ -431,8 +436,7 @@ int sieslice_step_go(const struct sieslice_bus *bus, struct sieslice_result *res
     status = read32(bus, ADDRESS(status));
     if (!FIELD(status, STATUS, WAITING))
         return finish(&p, SIESLICE_BAD_ARGUMENT, 1, result);
-    levels = read32(bus, ADDRESS(ctrl)) & LEVELS;
-    write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__STEP_GO_bm);
+    write_pulse(bus, SIESLICE_REGS__CTRL__STEP_GO_bm);
     error = wait_status(&p, going_on, state_of(status), PULSE_COUNTS, &status);
     return finish(&p, error, 1, result);
 }
@@ -499,8 +503,7 @@ int sieslice_errors(const struct sieslice_bus *bus, int clear, struct sieslice_r
         return SIESLICE_BAD_ARGUMENT;
     poller_start(&p, bus);
     if (clear) {
-        uint32_t levels = read32(bus, ADDRESS(ctrl)) & LEVELS;
-        write32(bus, ADDRESS(ctrl), levels | SIESLICE_REGS__CTRL__CLEAR_ERRORS_bm);
+        write_pulse(bus, SIESLICE_REGS__CTRL__CLEAR_ERRORS_bm);
         error = wait_counts(&p, SETTLE_COUNTS);
     }
     value = read32(bus, ADDRESS(prbs_errors));

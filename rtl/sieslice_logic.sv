@@ -326,8 +326,8 @@ module sieslice_logic
     // Lost lock: while tracking, the loop out of lock for LOST_WORDS word
     // clocks in a row. A single leave of the lock window relocks within
     // lock_updates windows (at most 15 x 20 word clocks) and is not a loss.
-    // The flag holds and the count saturates until a start or a clear of
-    // the error counters.
+    // The count saturates and, with the flag it gives, holds until a start
+    // or a clear of the error counters.
     localparam logic [8:0] LOST_WORDS = 9'd320;
 
     logic [8:0] unlocked_words;
@@ -335,23 +335,18 @@ module sieslice_logic
     logic       lost_lock;
     logic [7:0] lost_locks;
 
-    assign lost = tracking && !cdr_locked && (unlocked_words == LOST_WORDS - 9'd1);
+    assign lost      = tracking && !cdr_locked && (unlocked_words == LOST_WORDS - 9'd1);
+    assign lost_lock = (lost_locks != 8'd0);
 
     always_ff @(posedge wclk or negedge w_rst_n) begin
         if (!w_rst_n) begin
             unlocked_words <= '0;
-            lost_lock      <= 1'b0;
             lost_locks     <= '0;
         end else begin
             if (!tracking || cdr_locked)           unlocked_words <= '0;
             else if (unlocked_words != LOST_WORDS) unlocked_words <= unlocked_words + 9'd1;
-            if (started || pulses.clear_errors) begin
-                lost_lock  <= 1'b0;
-                lost_locks <= '0;
-            end else if (lost) begin
-                lost_lock <= 1'b1;
-                if (lost_locks != 8'hFF) lost_locks <= lost_locks + 8'd1;
-            end
+            if (started || pulses.clear_errors) lost_locks <= '0;
+            else if (lost && lost_locks != 8'hFF) lost_locks <= lost_locks + 8'd1;
         end
     end
 

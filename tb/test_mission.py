@@ -127,17 +127,17 @@ async def mission_lost_lock(dut):
     sim, checks, fw, before = trained
     first = len(sim.rows)
     # status read about every 50 word clocks through the ramp and the settling
-    model.drift_ps_per_word = FAST_DRIFT_PS / FAST_RAMP_WORDS
+    async def watch(words):
+        end = len(sim.rows) + words
+        while len(sim.rows) < end:
+            seen.append(await read_mission(sim))
+            await ClockCycles(dut.wclk, 50)
+
     seen = []
-    end = len(sim.rows) + FAST_RAMP_WORDS
-    while len(sim.rows) < end:
-        seen.append(await read_mission(sim))
-        await ClockCycles(dut.wclk, 50)
+    model.drift_ps_per_word = FAST_DRIFT_PS / FAST_RAMP_WORDS
+    await watch(FAST_RAMP_WORDS)
     model.drift_ps_per_word = 0.0
-    end = len(sim.rows) + SETTLE_WORDS
-    while len(sim.rows) < end:
-        seen.append(await read_mission(sim))
-        await ClockCycles(dut.wclk, 50)
+    await watch(SETTLE_WORDS)
     during = {"lost_lock_reads": sum(r["lost_lock"] for r in seen), "reads": len(seen),
               "tracking_reads": sum(r["tracking"] for r in seen), "lost_locks": seen[-1]["lost_locks"]}
     cleared = await sim.call(fw.errors, True)
