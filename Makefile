@@ -37,13 +37,15 @@ offset: netlists venv
 	tclsh benches/sieslice.tcl offset --corner $(CORNER)
 
 # the sampler's own wire loads doubled at one corner, beside the nominal load:
-# sampler_tb, sampler_regen and the offset bench, then their figures side by side
+# sampler_tb (with its sampler_check figures), sampler_regen and the offset
+# bench, then their figures side by side
 SAMPLER_WIRES := build/sampler_wires/$(CORNER)
 sampler-wires: netlists venv
 	mkdir -p $(SAMPLER_WIRES)
 	for load in 1 2; do \
-	  tclsh benches/sieslice.tcl deck benches/sampler_tb.sp --corner $(CORNER) sampler_wire=$$load \
-	    > $(SAMPLER_WIRES)/sampler_tb_$$load.txt & gain=$$!; \
+	  { tclsh benches/sieslice.tcl deck benches/sampler_tb.sp --corner $(CORNER) sampler_wire=$$load && \
+	    $(PYTHON) benches/sampler_check.py tb build/bench/sampler_tb/$(CORNER)_sampler_wire$$load \
+	      --latch $(SAMPLER_LATCH); } > $(SAMPLER_WIRES)/sampler_tb_$$load.txt & gain=$$!; \
 	  tclsh benches/sieslice.tcl deck benches/sampler_regen.sp --corner $(CORNER) sampler_wire=$$load \
 	    > $(SAMPLER_WIRES)/sampler_regen_$$load.txt & regen=$$!; \
 	  wait $$gain; gain=$$?; wait $$regen; regen=$$?; \
@@ -89,6 +91,15 @@ DECK_ARGS_retime_tb_ss := sdel=50p pdel=26p
 DECK_ARGS_retime_tb_ff := pdel=14p
 deck-%: netlists venv
 	tclsh benches/sieslice.tcl deck benches/$*.sp --corner $(CORNER) $(DECK_ARGS_$*_$(CORNER)) $(DECK_ARGS)
+
+# The sampler's deck, then its clocks, summer hold and levels and latch rails
+# from the waveforms it wrote (benches/sampler_check.py).  A sampler_wire=N
+# override runs in a folder of its own.
+SAMPLER_LATCH := q,qb,x1.xlatch.lq,x1.xlatch.lqb
+sampler_tb_run = build/bench/sampler_tb/$(CORNER)$(subst =,,$(addprefix _,$(filter sampler_wire=%,$(1))))
+deck-sampler_tb: netlists venv
+	tclsh benches/sieslice.tcl deck benches/sampler_tb.sp --corner $(CORNER) $(DECK_ARGS)
+	$(PYTHON) benches/sampler_check.py tb $(call sampler_tb_run,$(DECK_ARGS)) --latch $(SAMPLER_LATCH)
 
 # the clock path in its lane load at one corner: spacings and edge offsets
 clock: netlists venv

@@ -16,12 +16,18 @@ import sys
 
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model.char import CharError, parse  # noqa: E402
+from model.pulse import Pulse  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 GAMMA = 1.0          # channel thermal noise factor of the summer's input pair
 PULSE_UI = 42        # pulse length written, in UI (the model needs >= 40)
 PULSE_STEPS = 20     # samples a UI in char.json
 FINE = 0.25e-12      # grid the runs are compared on
 SPLICE_UI = 1        # the light tail is matched over the full run's last UI
+REACH_CODE = 15     # the tap's top code, whose reach the specification sets
 IN_MV = [-150, -100, -50, -20, -10, -5, -2, 2, 5, 10, 20, 50, 100, 150]
 
 
@@ -511,6 +517,7 @@ def evaluations(t, col, sampler, clock, vdd, plan, half):
             "out": value(f"{sampler}.op") - value(f"{sampler}.on"),
             "cm": (value(f"{sampler}.op") + value(f"{sampler}.on")) / 2,
             "tail": value(f"{sampler}.xsummer.tail"),
+            "kick": value(f"{sampler}.xsummer.kick"),
             "input": value(f"{sampler}.xsummer.gin") - value(f"{sampler}.xsummer.gref"),
             "prev": value(other) > vdd / 2,
         })
@@ -572,13 +579,21 @@ def millivolts(values):
 
 def null_offset(levels, raw, offset):
     """The transfer with the input shifted by the systematic offset, as
-    calibration leaves it; the two ends extended along their end segments."""
-    nulled = [float(np.interp(x + offset, levels, raw, left=np.nan, right=np.nan))
-              for x in levels]
+    calibration leaves it; a level shifted past either end of the measured
+    transfer extended along that end's segment."""
+    ends = {}
     for i in (0, -1):
         j = (0, 1) if i == 0 else (-2, -1)
-        slope = (raw[j[1]] - raw[j[0]]) / (levels[j[1]] - levels[j[0]])
-        nulled[i] = float(raw[i] + slope * offset)
+        ends[i] = (raw[j[1]] - raw[j[0]]) / (levels[j[1]] - levels[j[0]])
+    nulled = []
+    for x in levels:
+        y = x + offset
+        if y < levels[0]:
+            nulled.append(float(raw[0] + ends[0] * (y - levels[0])))
+        elif y > levels[-1]:
+            nulled.append(float(raw[-1] + ends[-1] * (y - levels[-1])))
+        else:
+            nulled.append(float(np.interp(y, levels, raw)))
     return np.array(nulled)
 
 
@@ -649,7 +664,7 @@ def trim_transfers(runs, vdd, trims):
     return tables
 
 
-def summer_figures(runs, vdd, cfac, temp_c, other_trims=()):
+def summer_figures(runs, vdd, cfac, temp_c, tail_farad, kick_farad, other_trims=()):
     # transfer: both samplers, one level a cycle
     levels, rows, outs, plan = gain_transfer(runs["summer_gain"], vdd)
     warm = int(plan["warm_cycles"])
@@ -662,10 +677,17 @@ def summer_figures(runs, vdd, cfac, temp_c, other_trims=()):
         raise BlocksError(f"summer gain {gain:.2f}: inverted or dead")
     apart = np.max(np.abs(outs["xa"] - outs["xb"]))
 
-    # output capacitance from the tail's charge at small inputs
+    # output capacitance from the charge the outputs gave the tail at small
+    # inputs: the tail capacitor's, and the kick capacitor's above its own
+    # swing (both start empty)
     quiet = [r for s in rows for r, x in zip(rows[s], plan_list(plan, "levels_mv")[warm:]) if abs(x) <= 10]
-    c_tail = 15e-15 * cfac
-    c_out = float(np.mean([c_tail * r["tail"] / (2 * (vdd - r["cm"])) for r in quiet]))
+    if tail_farad is None or kick_farad is None:
+        raise BlocksError("the summer's tail and kick capacitors are not given")
+    c_tail, c_kick = tail_farad * cfac, kick_farad * cfac
+    c_out = float(np.mean([(c_tail * r["tail"] + c_kick * (r["tail"] - r["kick"])) / (2 * (vdd - r["cm"]))
+                           for r in quiet]))
+    if c_out <= 0:
+        raise BlocksError(f"output capacitance {c_out * 1e15:.2f} fF from the tail's charge")
     sigma, sigma_out, sigma_pair = noise(gain, c_out, temp_c)
 
     # transfers at the mid and top tap codes, the decision before known, at
@@ -782,8 +804,9 @@ def summer_figures(runs, vdd, cfac, temp_c, other_trims=()):
         "noise_mv_rms": round(sigma * 1e3, 4),
         "noise_source": (
             f"stated, not simulated: output kT/C, 2kT/Co referred by the gain squared "
-            f"({sigma_out * 1e3:.3f} mV), with Co = {c_out * 1e15:.2f} fF from the tail capacitor's "
-            f"charge (15 fF x cfac at its voltage) over the outputs' common-mode drop at the "
+            f"({sigma_out * 1e3:.3f} mV), with Co = {c_out * 1e15:.2f} fF from the charge the outputs gave "
+            f"the tail ({tail_farad * 1e15:g} fF x cfac at its voltage, the {kick_farad * 1e15:g} fF kick "
+            f"capacitor above its swing) over the outputs' common-mode drop at the "
             f"regeneration instant; the pair's thermal noise over the evaluation, 4kT gamma/(G Co), "
             f"gamma = {GAMMA}, its integrated gm being G Co ({sigma_pair * 1e3:.3f} mV); the tail's "
             f"kT/C is common mode in the matched pair and adds nothing differential; "
@@ -801,6 +824,33 @@ def summer_figures(runs, vdd, cfac, temp_c, other_trims=()):
     return block, figures
 
 
+# ---------------------------------------------------------------- tap reach
+
+def tap_reach(char, code=REACH_CODE):
+    """The tap's reach at a code and the reach the pulse needs, in % of the
+    main cursor, as the model counts them: the pulse seen through the
+    aperture, its main cursor at the pulse's peak and the first post-cursor
+    one UI later; the tap moves the threshold by +-tap_mv, so it cancels
+    2 tap_mv of the post-cursor."""
+    if "tap_mv" not in char.get("summer", {}):
+        raise BlocksError("tap reach: the summer has no measured tap table (tap_mv)")
+    try:
+        c = parse(char, spreads=False)
+    except CharError as error:
+        raise BlocksError(f"tap reach: {error}")
+    h = Pulse(c.t0, c.dt, c.h, c.window)
+    cursor = float(h(h.peak))
+    post = float(h(h.peak + c.UI))
+    if not cursor > 0:
+        raise BlocksError(f"tap reach: main cursor {cursor:.3f} mV")
+    return {
+        "tap_reach_pct": 100 * 2 * float(c.tap_mv(code)) / cursor,
+        "tap_reach_pct_needed": 100 * post / cursor,
+        "tap_reach_cursor_mv": cursor,
+        "tap_reach_post_mv": post,
+    }
+
+
 # ---------------------------------------------------------------- main
 
 def main(argv):
@@ -816,6 +866,8 @@ def main(argv):
     parser.add_argument("--pattern", required=True)
     parser.add_argument("--seeds", required=True)
     parser.add_argument("--generator", required=True)
+    parser.add_argument("--tail-farad", type=float, help="rx_summer's Ctail before cfac")
+    parser.add_argument("--kick-farad", type=float, help="rx_summer's Ckick before cfac")
     parser.add_argument("--other-trims", default="", help="trim codes besides 32 with transfer runs, comma-separated")
     parser.add_argument("--run", action="append", default=[], help="KEY=FOLDER")
     args = parser.parse_args(argv)
@@ -825,7 +877,7 @@ def main(argv):
     try:
         pulse, f_pulse = pulse_figures(runs, ui, args.pulse_bit, args.pattern)
         other_trims = [int(x) for x in args.other_trims.split(",") if x.strip()]
-        summer, f_summer = summer_figures(runs, args.vdd, args.cfac, args.temp, other_trims)
+        summer, f_summer = summer_figures(runs, args.vdd, args.cfac, args.temp, args.tail_farad, args.kick_farad, other_trims)
         clock, f_clock = clock_figures(runs, args.vdd, ui, seeds)
     except (BlocksError, KeyError) as error:
         raise SystemExit(f"blocks: {error}")
@@ -835,12 +887,16 @@ def main(argv):
         "cwire_f": args.cwire, "ui_ps": round(ui * 1e12, 6),
         "pulse": pulse, "summer": summer, "clock": clock,
     }
+    try:
+        f_reach = tap_reach(char)
+    except BlocksError as error:
+        raise SystemExit(f"blocks: {error}")
     # one line a list of numbers
     text = json.dumps(char, indent=1)
     text = re.sub(r"\[\s+([-+0-9.eE,\s]+?)\s+\]", lambda m: "[" + " ".join(m.group(1).split()) + "]", text)
     with open(args.out, "w") as f:
         f.write(text + "\n")
-    for figures in (f_pulse, f_summer, f_clock):
+    for figures in (f_pulse, f_summer, f_clock, f_reach):
         for key, value in figures.items():
             print(f"{key} = {value:.4f}")
 

@@ -30,14 +30,15 @@ set summer_edge 15e-12
 set in_mv {-150 -100 -50 -20 -10 -5 -2 2 5 10 20 50 100 150}
 # tap run: the expected threshold of code c is c tap_guess_mv
 set tap_guess_mv 2.45
-set tap_setup_mv 80
+set tap_setup_mv 200
 # the transfers again at these trim codes besides 32: the model reads each
 # data sampler's at the trim that the lane's calibration leaves it
 set summer_trims {16 48}
 # aperture run: steps of +-aperture_mv at these times after the clock
 set aperture_mv 10
-# (to 34 ps: at ss with every wire doubled the window runs past 26 ps)
-set aperture_taus {-8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34}
+# (to 34 ps: at ss with every wire doubled the window runs past 26 ps; from
+# -16 ps: at ff the resized clkbuf puts the clock edge nearer the bench edge)
+set aperture_taus {-16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 12 14 16 18 20 22 24 26 28 30 32 34}
 # The regeneration instant: the regeneration pair's tail clock.  The one
 # place that names the regeneration pair's inside.
 set regen_probe xregen.ckd
@@ -152,8 +153,9 @@ proc light_run {name victim {aggressor zeros}} {
 # pa), the complementary pair that shares two phases in the lane, each on
 # the other's tap input, each q on a retimer flop.  Input through 25 ohm
 # onto a die pad, clocks through clkbuf from bench edges.  taps is a list
-# of (time code) pairs; input a list of (time level_mv) pairs.
-proc summer_deck {input taps tstop {trim 32}} {
+# of (time code) pairs; input a list of (time level_mv) pairs.  b runs at
+# b_trim when given, else at a's trim.
+proc summer_deck {input taps tstop {trim 32} {b_trim ""}} {
     set period [expr {4 * $::ui}]
     set deck "* sieslice summer\n"
     append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
@@ -201,11 +203,19 @@ proc summer_deck {input taps tstop {trim 32}} {
         append deck "vtr$b tr$b 0 [expr {[bit_of $trim $b] ? "{vdd}" : 0}]\n"
         lappend trims tr$b
     }
+    set b_trims $trims
+    if {$b_trim ne ""} {
+        set b_trims {}
+        for {set b 0} {$b < 6} {incr b} {
+            append deck "vtrb$b trb$b 0 [expr {[bit_of $b_trim $b] ? "{vdd}" : 0}]\n"
+            lappend b_trims trb$b
+        }
+    }
     append deck "vcal cal 0 0\n"
 
     # the two samplers, each the other's previous decision
     append deck "xa in ref cal pa pb qb qbb [join $tapnets] [join $trims] qa qba vdd_smp 0 rx_sampler\n"
-    append deck "xb in ref cal pb pa qa qba [join $tapnets] [join $trims] qb qbb vdd_smp 0 rx_sampler\n"
+    append deck "xb in ref cal pb pa qa qba [join $tapnets] [join $b_trims] qb qbb vdd_smp 0 rx_sampler\n"
     append deck "xfa qa cras fa vdd_rt 0 tspc_dff\nxfb qb crbs fb vdd_rt 0 tspc_dff\n"
     foreach net {in ref pa pb qa qba qb qbb fa fb ckas ckbs} {
         append deck "cw_$net $net 0 {cwire}\n"
@@ -345,8 +355,13 @@ proc summer_run {name kind {trim 32}} {
     dict set plan cycles $cycles
     set nets [list in ref pa pb xa.xsummer.gin xa.xsummer.gref xa.op xa.on xa.$::regen_probe \
                   xb.xsummer.gin xb.xsummer.gref xb.op xb.on xb.$::regen_probe \
-                  xa.xsummer.tail xb.xsummer.tail qa qb]
-    set deck [summer_deck $input $taps $tstop $trim]
+                  xa.xsummer.tail xb.xsummer.tail xa.xsummer.kick xb.xsummer.kick qa qb]
+    # In the transfers after a known decision only a is read; b sets that
+    # decision up from mid-scale, since at trim 16 and tap 15 after a zero
+    # the summer's output offset passes its largest zero and b decides a
+    # one even at -200 mV
+    set b_trim [expr {$kind in {prev_mid prev_high} ? 32 : ""}]
+    set deck [summer_deck $input $taps $tstop $trim $b_trim]
     append deck ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append deck [control_text $tstop $nets]
     append deck "echo sieslice run complete\n.endc\n.end\n"
@@ -526,21 +541,40 @@ proc characterise_char {runs scope} {
                   --cwire $::env(SIGNOFF_CWIRE) --cfac $::env(SIGNOFF_CFAC) \
                   --pulse-bit $::pulse_bit \
                   --pattern [expr {$margins ? [join $::pattern_bits ""] : ""}] \
-                  --seeds [join $seeds ,] --other-trims [join $trims ,] --generator [blocks_generator]]
+                  --seeds [join $seeds ,] --other-trims [join $trims ,] --generator [blocks_generator] \
+                  {*}[tail_capacitors]]
     dict for {key run} $runs { lappend args --run $key=$run }
     return [python $::root/benches/blocks.py {*}$args]
 }
 
-# Runs every deck of a scope, writes char.json in $::dir and returns the
+# The summer's tail and kick capacitors from the leaf netlist, for the
+# charge its outputs gave the tail
+proc tail_capacitors {} {
+    set f [open $::netlist]
+    set text [read $f]
+    close $f
+    if {![regexp {\.subckt rx_summer .*?\.ends rx_summer} $text summer]} { fail "no rx_summer in $::netlist" }
+    set args {}
+    foreach {name flag} {Ctail --tail-farad Ckick --kick-farad} {
+        if {![regexp -line "^$name \\S+ \\S+ \\{(\[0-9.eE+-\]+)\\*cfac\\}" $summer -> value]} {
+            fail "no $name of the form {C*cfac} in rx_summer"
+        }
+        lappend args $flag $value
+    }
+    return $args
+}
+
+# Runs every deck of a scope, and the run folders of extra beside them
+# (first: they are the longest), writes char.json in $::dir and returns the
 # measurement script's figures
-proc characterise {{scope full}} {
+proc characterise {{scope full} {extra {}}} {
     set start [clock milliseconds]
     set runs [characterise_runs $scope]
-    progress "characterise: [dict size $runs] runs, $::workers at a time"
-    run_all [dict values $runs]
+    progress "characterise: [dict size $runs] runs and [llength $extra] more, $::workers at a time"
+    run_all [concat $extra [dict values $runs]]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
     set cpu 0.0
-    foreach run [dict values $runs] { set cpu [expr {$cpu + [run_cpu $run]}] }
+    foreach run [concat $extra [dict values $runs]] { set cpu [expr {$cpu + [run_cpu $run]}] }
     set out [characterise_char $runs $scope]
     append out "\nblocks_runs = [dict size $runs]"
     append out "\nblocks_wall_s = [format %.0f $wall]"
@@ -557,8 +591,42 @@ proc blocks_generator {} {
     return $text
 }
 
+# ---------------------------------------------------------------- sampler deck
+
+# benches/sampler_tb.sp at this corner: the sampler clocked through clkbuf
+# in its lane load.  Its figures come from its log and benches/sampler_check.py.
+set sampler_deck sampler_tb
+set sampler_latch {q qb x1.xlatch.lq x1.xlatch.lqb}
+set sampler_deck_figures {ck_to_q90_5_10mV_ps clock_edge_20_80_ps regen_instant_ps wrong_decisions
+    failed_measurements}
+
+proc sampler_run {} {
+    set source [file join $::root benches $::sampler_deck.sp]
+    return [new_run $::sampler_deck [deck_text $source $::header $::netlist $::root {}]]
+}
+
+# name = value lines of a finished sampler deck: clock to settled latch,
+# edge, instant and decisions from its log, then every figure of sampler_check
+proc sampler_figures {run} {
+    set log [measures $run]
+    set lines {}
+    foreach key $::sampler_deck_figures {
+        if {![dict exists $log $key]} { fail "$::sampler_deck: no $key in its log" }
+        lappend lines "$key = [dict get $log $key]"
+    }
+    # a failed .meas keeps its old value
+    if {[dict get $log failed_measurements] != 0} {
+        fail "$::sampler_deck: [dict get $log failed_measurements] failed measurements"
+    }
+    set out [python $::root/benches/sampler_check.py tb $run --latch [join $::sampler_latch ,]]
+    lappend lines $out
+    lappend lines "sampler_tb_cpu_min = [format %.2f [expr {[run_cpu $run] / 60.0}]]"
+    return [join $lines "\n"]
+}
+
 proc bench_blocks {} {
-    set ours [characterise]
+    set sampler [sampler_run]
+    set ours [characterise full [list $sampler]]
     # the model's margins and eyes from the blocks' figures
     set char [file join $::dir char.json]
     set here [pwd]
@@ -572,4 +640,6 @@ proc bench_blocks {} {
         if {[regexp {^\s*(\w+)\s*=} $line -> key] && [dict exists $theirs $key]} continue
         puts $line
     }
+    puts "# sampler deck ($::sampler_deck.sp): clock edges, overlap, summer hold and levels, latch rails"
+    puts [sampler_figures $sampler]
 }

@@ -256,6 +256,26 @@ proc eye_probes {} {
     return $probes
 }
 
+# The latch rail check's nets: every sampler's q and qb (slice nets) and,
+# where rx_srlatch has them, the data samplers' latch nodes lq and lqb
+proc latch_probes {} {
+    set probes {}
+    for {set j 0} {$j < 8} {incr j} { lappend probes xslice.q$j xslice.qb$j }
+    if {"rx_sampler" ni $::behav && [latch_has_nodes]} {
+        foreach j {0 2 4 6} { lappend probes xslice.xs$j.xlatch.lq xslice.xs$j.xlatch.lqb }
+    }
+    return $probes
+}
+
+# Whether the leaf netlist's rx_srlatch has the nets lq and lqb
+proc latch_has_nodes {} {
+    set f [open $::netlist]
+    set text [read $f]
+    close $f
+    if {![regexp {\.subckt rx_srlatch\M.*?\.ends} $text cell]} { fail "no rx_srlatch in $::netlist" }
+    return [expr {[regexp {\mlq\M} $cell] && [regexp {\mlqb\M} $cell]}]
+}
+
 proc lane_run {name options} {
     lassign [lane_deck $options] deck waves
     set run [new_run $name $deck]
@@ -663,7 +683,8 @@ proc bench_lane {} {
     set skews [lmap k {0 1 2 3 4 5 6 7} { expr {$k / 8.0} }]
     set waves {}
     for {set k 0} {$k < 16} {incr k} { lappend waves o$k }
-    lappend waves ck2 pad p0 p1 p2 p3 p4 p5 p6 p7 {*}[eye_probes]
+    set latch [latch_probes]
+    lappend waves ck2 pad p0 p1 p2 p3 p4 p5 p6 p7 {*}[eye_probes] {*}$latch
     set supplies {vtx vterm vsmp vclk vrt}
     set vectors [lmap net $waves { format v(%s) $net }]
     set saves [concat $vectors [lmap j {0 1 2 3 4 5 6 7} { format v(qhold%d) $j }] \
@@ -779,6 +800,9 @@ proc bench_lane {} {
     set png [expr {[info exists ::env(SIESLICE_PNG)] ? $::env(SIESLICE_PNG) : ""}]
     set extra {}
     if {$png ne ""} { set extra [list --png $png] }
+    # the sampler checks read the transistor sampler's summer (bring-up's
+    # behavioural sampler has none)
+    if {"rx_sampler" ni $::behav} { lappend extra --sampler-checks --latch-nets [join $latch ,] }
     set checked [python $py check $run --ui $::ui --from $from --vdd $::vdd \
                      --min-bits $::checked_bits --regen-clock $::regen_clock --regen=$::regen \
                      --char $char --votes [file join $run votes.txt] {*}$extra]

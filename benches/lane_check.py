@@ -13,6 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model.char import PI_CODES  # noqa: E402
 from model.lane import prbs7, qualified_votes  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import sampler_check  # noqa: E402
 
 PRBS7_PERIOD = 127
 DATA_SAMPLERS = (0, 2, 4, 6)
@@ -207,7 +209,7 @@ def check(args):
         print(f"warmup_met = {int(1e9 * times.min() >= warmup)}")
 
     # eyes at the regeneration instant of each data bit, same alignment
-    summer, pair = np.empty(len(bits)), np.empty(len(bits))
+    summer, pair, instants = np.empty(len(bits)), np.empty(len(bits)), np.empty(len(bits))
     for k, j in enumerate(DATA_SAMPLERS):
         mine = samplers == k
         name = f"xslice.xs{j}"
@@ -215,6 +217,7 @@ def check(args):
         after = np.searchsorted(fired, times[mine])
         if np.any(after >= len(fired)) or np.any(fired[np.minimum(after, len(fired) - 1)] - times[mine] > 2 * args.ui):
             raise SystemExit(f"lane_check: {name}'s regeneration clock does not fire after each sample")
+        instants[mine] = fired[after]
         at = fired[after] + args.regen
         summer[mine] = sample(t, net(nets, f"{name}.op"), at) - sample(t, net(nets, f"{name}.on"), at)
         pair[mine] = sample(t, net(nets, f"{name}.sp"), at) - sample(t, net(nets, f"{name}.sn"), at)
@@ -233,10 +236,53 @@ def check(args):
     print(f"pad_mid_mv = {1000 * mid:.2f}")
     print(f"pad_mid_vs_vref_mv = {1000 * (mid - 0.75 * args.vdd):.2f}")
 
+    if args.sampler_checks:
+        try:
+            for line in sampler_lines(t, nets, args, samplers, instants, expected, received):
+                print(line)
+        except sampler_check.CheckError as error:
+            raise SystemExit(f"lane_check: sampler checks: {error}")
+
     if args.votes:
         write_votes(args, lane, words, sent, d)
     if args.png:
         plot_eye(t, nets, args)
+
+
+def sampler_lines(t, nets, args, samplers, instants, expected, received):
+    """The sampler checks over the window (benches/sampler_check.py): the
+    phases' edges, each sampler's clock overlap (ck on pj, ckb on p(j+4)), the
+    data samplers' summer hold on the mean of their correct ones and zeros,
+    their levels at every data bit, and the latch rails of the nets given."""
+    check = sampler_check
+    # edges whose whole swing lies in the file
+    stop = t[-1] - args.ui
+    phases = {f"p{j}": f"p{j}" for j in range(8)}
+    lines = check.clock_figures(t, nets, phases, args.vdd, args.start, stop)
+    lines.append(check.overlap_figure(t, nets, [(f"p{j}", f"p{(j + 4) % 8}") for j in range(8)],
+                                      args.vdd, args.start, stop))
+    holds = {"one": [], "zero": []}
+    for k, j in enumerate(DATA_SAMPLERS):
+        name = f"xslice.xs{j}"
+        dif = net(nets, f"{name}.op") - net(nets, f"{name}.on")
+        for bit, key in ((1, "one"), (0, "zero")):
+            right = (samplers == k) & (expected == bit) & (received == bit)
+            if not np.any(right):
+                raise check.CheckError(f"D{k} decided no {key} right in the window")
+            holds[key].append(check.hold_of_mean_pct(t, dif, instants[right]))
+    for key in ("one", "zero"):
+        lines.append(f"summer_hold_{key}_pct = {max(holds[key]):.2f}")
+        lines.append(f"summer_hold_{key}_each_pct = " + ",".join(f"{h:.2f}" for h in holds[key]))
+    low, cm = np.empty(len(instants)), np.empty(len(instants))
+    for k, j in enumerate(DATA_SAMPLERS):
+        mine = samplers == k
+        name = f"xslice.xs{j}"
+        low[mine], cm[mine] = check.levels_v(t, net(nets, f"{name}.op"), net(nets, f"{name}.on"), instants[mine])
+    lines.append(f"summer_low_full_v = {low.min():.4f}")
+    lines.append(f"summer_cm_v = {cm.mean():.4f}")
+    if args.latch_nets:
+        lines += check.rail_figures(t, nets, args.latch_nets.split(","), args.vdd, args.start)
+    return lines
 
 
 def write_votes(args, lane, words, sent, d):
@@ -629,6 +675,9 @@ def main(argv):
     one.add_argument("--char", help="char.json, for the step response's warm-up")
     one.add_argument("--votes", help="file for the qualified edge votes")
     one.add_argument("--png")
+    one.add_argument("--sampler-checks", action="store_true",
+                     help="the phases' edges and overlap, the summer's hold and levels (sampler_check)")
+    one.add_argument("--latch-nets", help="comma-separated nets of the latch rail check (with --sampler-checks)")
     two = sub.add_parser("lock")
     two.add_argument("votes")
     two.add_argument("--char", required=True)
@@ -653,6 +702,8 @@ def main(argv):
     args = parser.parse_args(argv)
     if args.command in ("check", "replay") and args.vdd <= 0:
         raise SystemExit("lane_check: no supply voltage (SIGNOFF_VDD or --vdd)")
+    if args.command == "check" and args.latch_nets and not args.sampler_checks:
+        raise SystemExit("lane_check: --latch-nets needs --sampler-checks")
     if args.command == "check":
         check(args)
     elif args.command == "lock":

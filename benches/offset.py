@@ -8,8 +8,14 @@ A threshold is the middle of its bracket.  The tap pair's own offset at a
 tap code is the middle of the thresholds with the previous decision one and
 zero, less the trimmed threshold at tap code zero.
 
+The forced deck's log holds mismatch-free samplers at forced trims
+(forced_trim), each searched at tap code zero (tap0) and at the tap codes;
+its figure at a trim is the tap-on mid-point less the same sampler's tap-0
+threshold.
+
     python offset.py report --samplers 8 --tap-codes 15,13 --model-tap 13
         --resolution 0.5 --reversals-needed 2 --run 1=seed_1/run.log ...
+        --forced forced_trims/run.log --forced-trims 8,16,32,48,56
 """
 
 import argparse
@@ -19,8 +25,10 @@ import re
 import sys
 
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-# a search that never moved one end of its bracket: the threshold lies outside
-EDGE_MV = 1e-6
+# a search that never moved one end of its bracket: the threshold lies
+# outside.  The logs print six significant digits (3e-4 mV off at 100 mV),
+# and a search's ends are whole resolution steps apart.
+EDGE_MV = 0.01
 
 
 class OffsetError(Exception):
@@ -151,6 +159,57 @@ def report(runs, samplers, codes, model_tap, resolution, reversals_needed):
     return figures, table
 
 
+def forced_report(values, trims, codes, model_tap, resolution):
+    """Figures of the forced deck: at each trim and tap code, the mid-point of
+    the thresholds after a one and a zero less the tap-0 threshold."""
+    where = "forced deck"
+    if model_tap not in codes:
+        raise OffsetError(f"the model's tap code {model_tap} was not searched")
+    if not trims:
+        raise OffsetError("no forced trims")
+    if int(need(values, "unsettled_reads", where)):
+        raise OffsetError(f"{where}: decisions read between the rails: a latch had not settled")
+    table = []
+    for j, trim in enumerate(trims):
+        forced = need(values, f"forced_trim{j}", where)
+        if forced != trim:
+            raise OffsetError(f"{where}: sampler {j} ran at trim {forced:g}, not {trim}")
+        entry = {"trim": trim, "sampler": j}
+        for name in ["tap0"] + [f"tap{c}_prev{p}" for c in codes for p in (1, 0)]:
+            threshold, _, clipped = search(values, name, j, resolution, where)
+            if clipped and name == "tap0":
+                raise OffsetError(f"{where}: {name} of sampler {j} (trim {trim}) outside the search bracket")
+            # a tap threshold past the bracket is a result: no input in it
+            # gives the other decision
+            entry[name] = None if clipped else threshold
+        for code in codes:
+            one, zero = entry[f"tap{code}_prev1"], entry[f"tap{code}_prev0"]
+            entry[f"tap{code}_midpoint"] = None if one is None or zero is None else (one + zero) / 2 - entry["tap0"]
+        table.append(entry)
+    if f"forced_trim{len(trims)}" in values:
+        raise OffsetError(f"{where}: more samplers than the {len(trims)} forced trims")
+    figures = {}
+    for entry in table:
+        figures[f"trim{entry['trim']}_threshold_mv"] = entry["tap0"]
+    for entry in table:
+        for code in codes:
+            if entry[f"tap{code}_midpoint"] is None:
+                figures[f"tap{code}_beyond_bracket_trim{entry['trim']}"] = 1
+            else:
+                figures[f"tap{code}_midpoint_trim{entry['trim']}_mv"] = entry[f"tap{code}_midpoint"]
+        if entry[f"tap{model_tap}_midpoint"] is not None:
+            figures[f"tap_model_midpoint_trim{entry['trim']}_mv"] = entry[f"tap{model_tap}_midpoint"]
+    for code in codes:
+        found = [abs(entry[f"tap{code}_midpoint"]) for entry in table if entry[f"tap{code}_midpoint"] is not None]
+        if not found:
+            raise OffsetError(f"{where}: every search at tap {code} ended outside its bracket")
+        figures[f"tap{code}_midpoint_worst_mv"] = max(found)
+        figures[f"tap{code}_beyond_bracket"] = len(table) - len(found)
+    figures["tap_model_midpoint_worst_mv"] = figures[f"tap{model_tap}_midpoint_worst_mv"]
+    figures["tap_model_beyond_bracket"] = figures[f"tap{model_tap}_beyond_bracket"]
+    return figures, table
+
+
 def format_figures(figures):
     lines = []
     for key, value in figures.items():
@@ -172,6 +231,9 @@ def main(argv=None):
     rep.add_argument("--resolution", type=float, required=True)
     rep.add_argument("--reversals-needed", type=int, required=True)
     rep.add_argument("--json", help="every sampler's figures")
+    rep.add_argument("--forced", required=True, help="the forced deck's log")
+    rep.add_argument("--forced-trims", required=True, help="its trims, one a sampler, comma-separated")
+    rep.add_argument("--forced-json", help="the forced deck's figures a sampler")
     args = parser.parse_args(argv)
     try:
         codes = [int(word) for word in args.tap_codes.split(",")]
@@ -183,6 +245,9 @@ def main(argv=None):
             runs.append((seed, read_log(path)))
         figures, table = report(runs, args.samplers, codes, args.model_tap,
                                 args.resolution, args.reversals_needed)
+        trims = [int(word) for word in args.forced_trims.split(",")]
+        forced, forced_table = forced_report(read_log(args.forced), trims, codes,
+                                             args.model_tap, args.resolution)
     except (OffsetError, ValueError) as err:
         print(f"offset.py: {err}", file=sys.stderr)
         return 1
@@ -197,7 +262,10 @@ def main(argv=None):
     if args.json:
         with open(args.json, "w") as f:
             json.dump(table, f, indent=1)
-    print(format_figures(figures))
+    if args.forced_json:
+        with open(args.forced_json, "w") as f:
+            json.dump(forced_table, f, indent=1)
+    print(format_figures({**figures, **forced}))
     return 0
 
 

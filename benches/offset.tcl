@@ -14,9 +14,16 @@
 # searches on the bench input, one decision a step: a noise-free transient
 # is deterministic, so a repeated decision says nothing new.  The previous
 # decision (the tap pair's gates dp, dn) comes from bench sources.
+#
+# One more deck holds samplers forced to trims across the range, mismatch
+# off, with no calibration: each threshold at tap code zero and after a one
+# and a zero at the tap codes, so the tap pair's shift with the trim alone
+# is read (design review J8).
 
 set offset_seeds {1 2 3 4}
 set offset_samplers 8
+# the forced deck's trims, one sampler each; 32 is the reference
+set offset_forced_trims {8 16 32 48 56}
 # 4 GHz periods from power-up before the first decision that counts
 set offset_warm 2
 # decisions a calibration step, the RTL's majority
@@ -40,11 +47,14 @@ set offset_edge 15e-12
 # wire doubled; ff).  ngspice stops on a small time step with 2.5 ps in
 # the evaluation window at tt, and with 2 ps there or 6 ps in the
 # precharge window at ff, as every ff deck did at a 2 ps maximum step.
+# Since the sampler repair the latch's output inverters settle later: at tt
+# every seed deck stopped 0.26 to 0.28 of a period in, so each first window
+# is 0.08 of a period longer.
 set offset_step 20e-12
 set offset_windows {
-    tt {{0.0 0.24 2e-12} {0.5 0.74 6e-12}}
-    ss {{0.0 0.36 2e-12} {0.5 0.82 6e-12}}
-    ff {{0.0 0.22 1.5e-12} {0.5 0.72 3e-12}}
+    tt {{0.0 0.32 2e-12} {0.5 0.74 6e-12}}
+    ss {{0.0 0.44 2e-12} {0.5 0.82 6e-12}}
+    ff {{0.0 0.30 1.5e-12} {0.5 0.72 3e-12}}
 }
 # pacer sines: amplitude (V) and step as a fraction of their period
 set offset_pace_volts 10
@@ -55,18 +65,25 @@ set offset_pace_ramp 10e-12
 # The untrimmed search is centred on the trimmed threshold plus the
 # calibrated code's distance from mid-scale times a guessed trim step, the
 # first tap code's searches on the trimmed threshold plus or minus the code
-# times a guessed tap step (both from a first run at tt): a search whose
-# threshold lies outside its bracket ends at an end of it and is reported.
+# times a guessed tap step (both from a first run at tt; the trim's step is
+# guessed apart below and above mid-scale, where the summer's transfer is
+# steeper): a search whose threshold lies outside its bracket ends at an end
+# of it and is reported.
 # A sampler pinned at an end of the trim keeps its untrimmed threshold in
 # the bracket this way.  At tt, ss and ff these centres came within 6.75 mV
 # (untrimmed) and 9.75 mV (tap code 15) of every threshold (offset runs of
-# the tree at commit be9a13f), so 16 mV brackets leave room.  A second tap
+# the tree at commit be9a13f), so 16 mV brackets leave room; the tap's are
+# 32 mV since the sampler repair, whose transfer bends after a zero.  A second tap
 # code's searches are centred on the first code's thresholds scaled to
-# their code (within 2.25 mV at ss in the same runs, so 8 mV).
+# their code (within 2.25 mV at ss in the same runs, so 8 mV).  The forced
+# deck guesses no step, as its trims reach further than any guess holds
+# when the trim and tap capacitors are rescaled: tap code zero is searched
+# about zero and the first tap code about it, each within 256 mV, more
+# than the line's swing.
 set offset_resolution_mv 0.5
-set offset_brackets {residual 16 untrimmed 16 tap 16 next_tap 8}
-set offset_trim_guess_mv 2.2
-set offset_tap_guess_mv 2.0
+set offset_brackets {residual 16 untrimmed 16 tap 32 next_tap 8 forced 256}
+set offset_trim_guess_mv {3.5 2.5}
+set offset_tap_guess_mv 3.0
 # Tap code 15 and the model's tap code at each corner, as the lane bench's
 # model chose them on these circuits (standalone lane runs of commits a79027d
 # at tt, 78c49ef at ss, 52a43f0 at ff; the CI of 3c42670 had 13 at ss); at tt and
@@ -112,20 +129,32 @@ proc offset_line {stop} {
     return [pwl_text $points]
 }
 
-proc offset_deck {seed control switch stop} {
+# A deck of offset_samplers samplers at mismatch seed seed, calibrated;
+# with forced trims, one sampler a trim, mismatch-free and in data mode
+# throughout, the line at the reference level
+proc offset_deck {seed control switch stop {forced {}}} {
     set period [expr {4 * $::ui}]
-    set deck "* sieslice offset seed $seed\n"
+    set ::offset_bank [expr {[llength $forced] ? [llength $forced] : $::offset_samplers}]
+    if {[llength $forced]} {
+        set deck "* sieslice offset forced trims [join $forced]\n"
+    } else {
+        set deck "* sieslice offset seed $seed\n"
+    }
     # ngspice keeps a deck's first seed: this one comes before the header's
     append deck ".option seed=$seed\n"
     append deck ".include $::header\n.include $::netlist\n.option rshunt=1e12\n"
     append deck ".include $::root/lane/pkg.sp\n.include $::root/lane/rx_sampler.sp\n"
-    append deck ".param mm_sigma=$::mm_sigma\n"
+    append deck ".param mm_sigma=[expr {[llength $forced] ? 0 : $::mm_sigma}]\n"
     if {[info exists ::sampler_wire]} { append deck ".param sampler_wire=$::sampler_wire\n" }
     foreach {source net} {vsmp vdd_smp vclk vdd_clk} {
         append deck "$source $net 0 [ramp vdd]\n"
     }
     append deck "vrefs refs 0 [ramp 0.75*vdd]\n"
-    append deck "vline line 0 [offset_line $switch]\n"
+    if {[llength $forced]} {
+        append deck "vline line 0 [ramp 0.75*vdd]\n"
+    } else {
+        append deck "vline line 0 [offset_line $switch]\n"
+    }
 
     # ideal edges: the summer's clock and its reset, through clkbuf
     set high [expr {$period / 2 - $::offset_edge}]
@@ -136,21 +165,22 @@ proc offset_deck {seed control switch stop} {
     }
 
     # shared controls: calibration, tap code, previous decision (zero)
-    append deck "vcal cal 0 {vdd}\n"
+    append deck "vcal cal 0 [expr {[llength $forced] ? 0 : "{vdd}"}]\n"
     for {set b 0} {$b < 4} {incr b} { append deck "vtap$b tap$b 0 0\n" }
     append deck "vdp dp 0 0\nvdn dn 0 {vdd}\n"
     set nets {cal dp dn tap0 tap1 tap2 tap3}
 
-    for {set j 0} {$j < $::offset_samplers} {incr j} {
+    foreach j [offset_range] {
         # bench input: the line plus this sampler's level, 25 ohm, die pad
         append deck "vd$j ins$j line 0\nrin$j ins$j in$j 25\nxpad$j in$j 0 die_pad\n"
         # reference: 50 ohm from the bench onto the slice's 1 pF
         append deck "rref$j refs ref$j 50\ncref$j ref$j 0 {1p*cfac}\n"
         append deck "xcka$j ckas cka$j vdd_clk 0 clkbuf\nxckb$j ckbs ckb$j vdd_clk 0 clkbuf\n"
-        # trim at mid-scale (32) until the search sets it
+        # trim at mid-scale (32) until the search sets it, or forced
+        set trim [expr {[llength $forced] ? [lindex $forced $j] : 32}]
         set trims {}
         for {set b 0} {$b < 6} {incr b} {
-            append deck "vtr${j}_$b tr${j}_$b 0 [expr {$b == 5 ? "{vdd}" : 0}]\n"
+            append deck "vtr${j}_$b tr${j}_$b 0 [expr {[bit_of $trim $b] ? "{vdd}" : 0}]\n"
             lappend trims tr${j}_$b
         }
         append deck "xs$j in$j ref$j cal cka$j ckb$j dp dn tap0 tap1 tap2 tap3 [join $trims]\
@@ -164,6 +194,7 @@ proc offset_deck {seed control switch stop} {
     append deck "save [join [lmap j [offset_range] { format v(out%d) $j }]]\n"
     append deck $control
     append deck "echo sieslice run complete\n.endc\n.end\n"
+    unset ::offset_bank
     return $deck
 }
 
@@ -231,9 +262,12 @@ proc offset_corner_windows {} {
     return $windows
 }
 
+# The samplers of the deck being written: offset_bank while a forced deck
+# is, offset_samplers otherwise
 proc offset_range {} {
+    set count [expr {[info exists ::offset_bank] ? $::offset_bank : $::offset_samplers}]
     set list {}
-    for {set j 0} {$j < $::offset_samplers} {incr j} { lappend list $j }
+    for {set j 0} {$j < $count} {incr j} { lappend list $j }
     return $list
 }
 
@@ -407,14 +441,30 @@ proc offset_control {} {
     set step $::offset_resolution_mv
     foreach j [offset_range] {
         append text "let mid$j = 32\n"
-        append text "let centre$j = (32 - code$j) * $::offset_trim_guess_mv + $step*floor(trimmed$j/$step)\n"
+        lassign $::offset_trim_guess_mv below above
+        append text "let below$j = code$j lt 32\n"
+        append text "let centre$j = (32 - code$j) * (below$j * $below + (1 - below$j) * $above)\
+            + $step*floor(trimmed$j/$step)\n"
     }
     append text [offset_trims mid]
     append text [offset_search untrimmed [dict get $brackets untrimmed]]
     append text [offset_trims code]
 
-    # calibrated trim at each tap code, previous decision one then zero;
-    # each threshold kept as first_one$j, first_zero$j at the first code
+    # calibrated trim at each tap code
+    append text [offset_tap_searches trimmed tap $::offset_tap_guess_mv]
+    append text "echo unsettled_reads = \$&unsettled\n"
+    set stop [expr {$::offset_first + $::offset_period * $period}]
+    set text [string map [list @TSTOP@ [format %.5e $stop]] $text]
+    return [list $text $switch $stop]
+}
+
+# Thresholds at each tap code, previous decision one then zero, about each
+# sampler's tap-0 threshold in variable base$j: the first code's searches
+# within the bracket named first, centred guess mV a code away, each kept
+# as first_one$j, first_zero$j; a second code's centred on them scaled to
+# its code
+proc offset_tap_searches {base first_bracket guess} {
+    set text ""
     set first {}
     foreach code [offset_tap_codes] {
         foreach previous {1 0} {
@@ -422,13 +472,15 @@ proc offset_control {} {
             set kept [expr {$previous ? "first_one" : "first_zero"}]
             append text [offset_taps $code $previous]
             foreach j [offset_range] {
-                if {$first eq ""} {
-                    append text "let centre$j = trimmed$j $sign [expr {$code * $::offset_tap_guess_mv}]\n"
+                if {$first eq "" && $guess == 0} {
+                    append text "let centre$j = $base$j\n"
+                } elseif {$first eq ""} {
+                    append text "let centre$j = $base$j $sign [expr {$code * $guess}]\n"
                 } else {
-                    append text "let centre$j = trimmed$j + ($kept$j - trimmed$j) * $code / $first\n"
+                    append text "let centre$j = $base$j + ($kept$j - $base$j) * $code / $first\n"
                 }
             }
-            set bracket [dict get $brackets [expr {$first eq "" ? "tap" : "next_tap"}]]
+            set bracket [dict get $::offset_brackets [expr {$first eq "" ? $first_bracket : "next_tap"}]]
             append text [offset_search tap${code}_prev$previous $bracket]
             if {$first eq ""} {
                 foreach j [offset_range] { append text "let $kept$j = (lo$j + hi$j)/2\n" }
@@ -436,10 +488,33 @@ proc offset_control {} {
         }
         if {$first eq ""} { set first $code }
     }
+    return $text
+}
+
+# The forced deck's control text: no calibration, the pass switch closed
+# from the start; the threshold at tap code zero, then the tap codes about
+# it, with no guessed step.  Returns the text and the time at which it ends.
+proc offset_forced_control {} {
+    set period [expr {4 * $::ui}]
+    set forced $::offset_forced_trims
+    foreach trim $forced {
+        if {![string is integer -strict $trim] || $trim < 0 || $trim > 63} { fail "offset: forced trim $trim is not a code" }
+    }
+    set ::offset_bank [llength $forced]
+    set ::offset_period $::offset_warm
+    set text "let vhalf = [expr {$::vdd / 2}]\nlet vlow = [expr {$::vdd / 4}]\n"
+    append text "let vhigh = [expr {3 * $::vdd / 4}]\nlet unsettled = 0\n"
+    foreach j [offset_range] trim $forced {
+        append text "echo forced_trim$j = $trim\nlet centre$j = 0\n"
+    }
+    append text [offset_search tap0 [dict get $::offset_brackets forced]]
+    foreach j [offset_range] { append text "let zero$j = (lo$j + hi$j)/2\n" }
+    append text [offset_tap_searches zero forced 0]
     append text "echo unsettled_reads = \$&unsettled\n"
     set stop [expr {$::offset_first + $::offset_period * $period}]
     set text [string map [list @TSTOP@ [format %.5e $stop]] $text]
-    return [list $text $switch $stop]
+    unset ::offset_bank
+    return [list $text $stop]
 }
 
 # ---------------------------------------------------------------- the bench
@@ -448,19 +523,25 @@ proc bench_offset {} {
     set codes [offset_tap_codes]
     set model_tap [dict get $::offset_model_tap $::env(SIGNOFF_CORNER)]
     lassign [offset_control] control switch stop
+    lassign [offset_forced_control] forced_control forced_stop
     set runs {}
     foreach seed $::offset_seeds {
         lappend runs [new_run seed_$seed [offset_deck $seed $control $switch $stop]]
     }
+    set forced [new_run forced_trims [offset_deck [lindex $::offset_seeds 0] $forced_control 0 \
+                                         $forced_stop $::offset_forced_trims]]
     progress "offset: [llength $runs] decks of $::offset_samplers samplers,\
-        [format %.2f [expr {$stop * 1e9}]] ns each, $::workers at a time"
+        [format %.2f [expr {$stop * 1e9}]] ns each, and one of [llength $::offset_forced_trims]\
+        at forced trims, [format %.2f [expr {$forced_stop * 1e9}]] ns, $::workers at a time"
     set start [clock milliseconds]
-    run_all $runs
+    run_all [list {*}$runs $forced]
     set wall [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set args [list report --samplers $::offset_samplers --tap-codes [join $codes ,] \
                   --model-tap $model_tap --resolution $::offset_resolution_mv \
-                  --reversals-needed $::offset_reversals_needed --json [file join $::dir offset.json]]
+                  --reversals-needed $::offset_reversals_needed --json [file join $::dir offset.json] \
+                  --forced [file join $forced run.log] --forced-trims [join $::offset_forced_trims ,] \
+                  --forced-json [file join $::dir offset_forced.json]]
     set cpu 0.0
     foreach seed $::offset_seeds run $runs {
         lappend args --run $seed=[file join $run run.log]
@@ -468,10 +549,15 @@ proc bench_offset {} {
         set cpu [expr {$cpu + $seconds}]
         puts "cpu_min_seed$seed = [format %.2f [expr {$seconds / 60.0}]]"
     }
+    set seconds [run_cpu $forced]
+    set cpu [expr {$cpu + $seconds}]
+    puts "cpu_min_forced = [format %.2f [expr {$seconds / 60.0}]]"
     puts [python $::root/benches/offset.py {*}$args]
     puts "mm_sigma_v = $::mm_sigma"
+    puts "forced_mm_sigma_v = 0"
     if {[info exists ::sampler_wire]} { puts "sampler_wire = $::sampler_wire" }
     puts "offset_ns = [format %.3f [expr {$stop * 1e9}]]"
+    puts "offset_forced_ns = [format %.3f [expr {$forced_stop * 1e9}]]"
     puts "offset_wall_s = [format %.0f $wall]"
     puts "offset_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"
 }

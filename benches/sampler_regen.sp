@@ -85,7 +85,7 @@ con on 0 {3f*cfac}
 * by sampler_wire as in lane/rx_sampler.sp
 .param sampler_wire=1
 .subckt regen_latch op on ck ckb q qb vdd vss params: cwire={cwire*sampler_wire}
-xr op on ck ckb sp sn vdd vss rx_regen
+xr op on ck sp sn vdd vss rx_regen
 xl sp sn q qb vdd vss rx_srlatch
 csp sp 0 {cwire}
 csn sn 0 {cwire}

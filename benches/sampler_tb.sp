@@ -1,7 +1,9 @@
 * sampler_tb: decisions, gain, clock to q and supply current of one sampler
 
 * Run by `make deck-sampler_tb CORNER=C`: the runner puts the corner header
-* and the leaf netlists ahead of this deck.
+* and the leaf netlists ahead of this deck; benches/sampler_check.py then
+* measures the clocks, the summer's hold and levels and the latch's rails on
+* the waveforms it writes (wave.txt, waves.txt, plan.txt).
 .param mm_sigma=0
 .param vref={0.75*vdd}
 
@@ -10,34 +12,67 @@
 
 .include lane/rx_sampler.sp
 
-* supplies: sampler, its clock drivers, the loading sampler and the bench apart
+* supplies: sampler, its two phases' clock buffers, the rest of the bench apart
 vsam vsam 0 {vdd}
 vclk vclk 0 {vdd}
 vbench vbn 0 {vdd}
 vss vss 0 0
 vref ref 0 {vref}
 
-* bench clock buffer: two inverters; the edge it gives at the sampler is printed
-.subckt bench_buf a y vdd vss nout=16
-Np1 m a vdd vdd pmos_slvt l=20n nfin=4
-Nn1 m a vss vss nmos_slvt l=20n nfin=4
-Np2 y m vdd vdd pmos_slvt l=20n nfin={nout}
-Nn2 y m vss vss nmos_slvt l=20n nfin={nout}
-.ends bench_buf
+* Clocks as in the lane: a copy of div8ph's output stage drives clkbuf, whose
+* output carries one sampler's ck, the opposite sampler's ckb, the retimer's
+* clkbuf and the wire.  The divider's transmission gates are 2-fin inverters
+* from bench edges here.  At ss, with the cells of commit ea1ca6c, ck rose in
+* 30.0 ps and fell in 25.6 ps (20-80) against 29.5 and 25.4 ps in the clock
+* path's own bench, whose latch nodes had 9.2 / 8.7 ps edges.
+* clock_drivers_uW is the supply of the two phase buffers on vclk.
+.subckt div_copy s sb d db vdd vss
+* latch nodes xb (drives d) and xa (drives db), gates as 2-fin inverters
+Ngbp xb s vdd vdd pmos_lvt l=20n nfin=2
+Ngbn xb s vss vss nmos_lvt l=20n nfin=2
+Ngap xa sb vdd vdd pmos_lvt l=20n nfin=2
+Ngan xa sb vss vss nmos_lvt l=20n nfin=2
+* keepers and output stage as in div8ph
+Nkap xb xa vdd vdd pmos_rvt l=20n nfin=1
+Nkan xb xa vss vss nmos_rvt l=20n nfin=1
+Nkbp xa xb vdd vdd pmos_rvt l=20n nfin=1
+Nkbn xa xb vss vss nmos_rvt l=20n nfin=1
+Nop d xb vdd vdd pmos_lvt l=20n nfin=3
+Non d xb vss vss nmos_lvt l=20n nfin=2
+Nobp db xa vdd vdd pmos_lvt l=20n nfin=3
+Nobn db xa vss vss nmos_lvt l=20n nfin=2
+* the next latch's transmission gate on each output, off at these edges
+Ntdn d vss vss vss nmos_lvt l=20n nfin=2
+Ntdp d vdd vss vdd pmos_lvt l=20n nfin=2
+Ntbn db vss vss vss nmos_lvt l=20n nfin=2
+Ntbp db vdd vss vdd pmos_lvt l=20n nfin=2
+Cwxa xa vss {cwire}
+Cwxb xb vss {cwire}
+Cwd d vss {cwire}
+Cwdb db vss {cwire}
+.ends div_copy
 
-* phase 0 for the sampler under test, phase 2 (one UI later) for the sampler it feeds
-vc0 c0s 0 pulse(0 {vdd} 180p 12p 12p 113p 250p)
-vc0b c0bs 0 pulse({vdd} 0 180p 12p 12p 113p 250p)
-vc2 c2s 0 pulse(0 {vdd} 242.5p 12p 12p 113p 250p)
-vc2b c2bs 0 pulse({vdd} 0 242.5p 12p 12p 113p 250p)
-rc0 c0s c0r 100
-rc0b c0bs c0br 100
-rc2 c2s c2r 100
-rc2b c2bs c2br 100
-xc0 c0r ck vclk vss bench_buf nout=8
-xc0b c0br ckb vclk vss bench_buf nout=3
-xc2 c2r ck2 vbn vss bench_buf nout=8
-xc2b c2br ckb2 vbn vss bench_buf nout=3
+* phase 0 (ck) and 4 (ckb) for the sampler under test, phase 2 (ck2) and 6
+* (ckb2), one UI later, for the sampler it feeds
+vs0 s0 0 pulse(0 {vdd} 165p 10p 10p 115p 250p)
+vs4 s4 0 pulse({vdd} 0 165p 10p 10p 115p 250p)
+vs2 s2 0 pulse(0 {vdd} 227.5p 10p 10p 115p 250p)
+vs6 s6 0 pulse({vdd} 0 227.5p 10p 10p 115p 250p)
+xd04 s0 s4 d0 d4 vbn vss div_copy
+xd26 s2 s6 d2 d6 vbn vss div_copy
+xb0 d0 ck vclk vss clkbuf
+xb4 d4 ckb vclk vss clkbuf
+xb2 d2 ck2 vbn vss clkbuf
+xb6 d6 ckb2 vbn vss clkbuf
+* the retimer's buffers: their outputs carry nothing on these phases
+xr0 ck c0 vbn vss clkbuf
+xr4 ckb c4 vbn vss clkbuf
+xr2 ck2 c2 vbn vss clkbuf
+xr6 ckb2 c6 vbn vss clkbuf
+cwck ck 0 {cwire}
+cwckb ckb 0 {cwire}
+cwck2 ck2 0 {cwire}
+cwckb2 ckb2 0 {cwire}
 
 * static controls: cal off, tap code 0, trim code from trimcode
 vcal cal 0 0
@@ -73,22 +108,67 @@ x1 in ref cal ck ckb dp dn tap tap tap tap t0 t1 t2 t3 t4 t5 q qb vsam vss rx_sa
 * load: the next sampler's tap pair (code 15), a retiming flip-flop input and wire
 x2 ref ref cal ck2 ckb2 q qb tap15 tap15 tap15 tap15 t0 t1 t2 t3 t4 t5 q2 qb2 vbn vss
 + rx_sampler
+
+* The samplers that reset on these phases (phases 4 and 6: ckb on ck, ckb2
+* on ck2), 50 mV above the reference as in the clock path's bench: a
+* balanced sampler starts at its metastable point, and its operating point
+* was singular.
+vdum dum 0 {vref+0.05}
+x3 dum ref cal ckb ck dp dn tap tap tap tap t0 t1 t2 t3 t4 t5 q3 qb3 vbn vss rx_sampler
+x4 dum ref cal ckb2 ck2 dp dn tap tap tap tap t0 t1 t2 t3 t4 t5 q4 qb4 vbn vss rx_sampler
 cq q 0 {1f*cfac}
 cqb qb 0 {1f*cfac}
 cwq q 0 {cwire}
 cwqb qb 0 {cwire}
 cq2 q2 0 {1f*cfac}
 cqb2 qb2 0 {1f*cfac}
+cq3 q3 0 {1f*cfac}
+cqb3 qb3 0 {1f*cfac}
+cq4 q4 0 {1f*cfac}
+cqb4 qb4 0 {1f*cfac}
 
-.save v(vsam) v(ck) v(ckb) v(x1.xregen.ckd) v(x1.op) v(x1.on) v(q) v(qb) v(in) i(vsam) i(vclk)
+* the latch rail check takes q, qb and the latch's own nodes lq, lqb
+.save v(vsam) v(ck) v(ckb) v(ck2) v(ckb2) v(x1.xregen.ckd) v(x1.op) v(x1.on) v(q) v(qb)
++ v(x1.xlatch.lq) v(x1.xlatch.lqb) v(in) i(vsam) i(vclk)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 compose lev values 0 5 (-5) 5 (-5) 10 (-10) 100 (-100) 100 (-100) 5 (-100) 100 (-5) 5 5 (-5) (-5)
 let ncyc = length(lev)
 mc_source
-tran 0.25p 4.95n
+* A 0.5 ps step: against 0.25 ps at ss the figures moved by at most 0.01 ps,
+* 0.003 of gain, 0.01 mV and 0.04 points of hold, for 89 s instead of 156 s
+* with the lane's clock loads (the cells of commit ea1ca6c).
+tran 0.5p 4.95n
 let vd = v(vsam)[0]
+
+* waveforms, their names, the supply and each evaluation's input for
+* benches/sampler_check.py
+wrdata wave.txt v(ck) v(ckb) v(ck2) v(ckb2) v(x1.xregen.ckd) v(x1.op) v(x1.on) v(q) v(qb) v(x1.xlatch.lq) v(x1.xlatch.lqb) v(in)
+echo ck > waves.txt
+echo ckb >> waves.txt
+echo ck2 >> waves.txt
+echo ckb2 >> waves.txt
+echo x1.xregen.ckd >> waves.txt
+echo x1.op >> waves.txt
+echo x1.on >> waves.txt
+echo q >> waves.txt
+echo qb >> waves.txt
+echo x1.xlatch.lq >> waves.txt
+echo x1.xlatch.lqb >> waves.txt
+echo in >> waves.txt
+echo "vdd_v = $&vd" > plan.txt
+echo levels_mv >> plan.txt
+let k = 0
+while k < ncyc
+  let lk = lev[k]
+  echo $&lk >> plan.txt
+  let k = k + 1
+end
+
 let vh = vd/2
 let v90 = 0.9*vd
 let v10 = 0.1*vd

@@ -10,10 +10,10 @@ C {ipin.sym} -240 60 0 0 {name=p1 lab=a}
 C {opin.sym} 560 60 0 1 {name=p2 lab=y}
 C {iopin.sym} -240 -120 0 1 {name=p3 lab=vdd}
 C {iopin.sym} -240 240 0 1 {name=p4 lab=vss}
-C {sym/nfet.sym} 0 120 0 0 {name=N1 model=nmos_lvt l=20n nfin=2}
-C {sym/pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=3}
-C {sym/nfet.sym} 300 120 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
-C {sym/pfet.sym} 300 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=5}
+C {sym/nfet.sym} 0 120 0 0 {name=N1 model=nmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 0 0 0 0 {name=NP1 model=pmos_lvt l=20n nfin=5}
+C {sym/nfet.sym} 300 120 0 0 {name=N2 model=nmos_lvt l=20n nfin=12}
+C {sym/pfet.sym} 300 0 0 0 {name=NP2 model=pmos_lvt l=20n nfin=12}
 N 20 30 20 60 {lab=m}
 N 20 60 20 90 {lab=m}
 N -20 0 -40 0 {lab=a}
@@ -46,11 +46,12 @@ N -240 60 -40 60 {lab=a}
 N 20 60 260 60 {lab=m}
 C {lab_wire.sym} 140 60 0 0 {name=l9 lab=m}
 N 320 60 560 60 {lab=y}
-T {nfin=3: p/n 3/2: trips near mid-supply,} -40 -124 0 0 0.2 0.2 {}
-T {edges near equal (the rise a little faster)} -40 -110 0 0 0.2 0.2 {}
-T {nfin=2: small, a light load on the divider} -40 210 0 0 0.2 0.2 {}
-T {nfin=4: two samplers and a retimer buffer} 260 210 0 0 0.2 0.2 {}
-T {(about 6 fF): 19 ps edges at tt, 25 ps at ss} 260 224 0 0 0.2 0.2 {}
-T {nfin=5: p/n 5/4: equal edges into a plain} 260 -138 0 0 0.2 0.2 {}
-T {load (tt); in the samplers' load its rise,} 260 -124 0 0 0.2 0.2 {}
-T {which starts each evaluation, is the slower} 260 -110 0 0 0.2 0.2 {}
+T {nfin=5: p/n 5/3: a quick rise of m gives} -40 -124 0 0 0.2 0.2 {}
+T {the falling edge its lead (see NP2)} -40 -110 0 0 0.2 0.2 {}
+T {nfin=3: light on the divider's latch} -40 210 0 0 0.2 0.2 {}
+T {nfin=12: a sampler's ck, the opposite sampler's} 260 210 0 0 0.2 0.2 {}
+T {ckb and a retimer buffer, about 140 fins: 13 ps} 260 224 0 0 0.2 0.2 {}
+T {rise and 9 ps fall at ss in the lane} 260 238 0 0 0.2 0.2 {}
+T {nfin=12: as N2, so a phase falls before its} 260 -138 0 0 0.2 0.2 {}
+T {complement rises: the opposite sampler's tail} 260 -124 0 0 0.2 0.2 {}
+T {clear ends within 1 ps of evaluation (ss)} 260 -110 0 0 0.2 0.2 {}

@@ -5,29 +5,20 @@ V {}
 S {}
 E {}
 T {rx_regen: clocked CMOS regeneration pair behind transmission gates} -300 -420 0 0 0.5 0.5 {}
-T {sp and sn follow op and on through transmission gates until ckd rises, three gate delays after ck, when the summer has evaluated.} -300 -360 0 0 0.25 0.25 {}
-T {The gates pass the summer's low common mode (0.3 to 0.45 V) as well as vdd, so sp - sn is op - on at that instant.} -300 -330 0 0 0.25 0.25 {}
+T {sp and sn follow op and on through transmission gates until ckd rises, two gate delays after ck, when the summer has evaluated.} -300 -360 0 0 0.25 0.25 {}
+T {The NMOS halves open one stage earlier, at ckdb; the PMOS halves carry op - on at the summer's 0.4 to 0.6 V common mode until ckd, so sp - sn is op - on at that instant.} -300 -330 0 0 0.25 0.25 {}
 T {Then the gates open and the cross-coupled pair regenerates on its own light nodes; its PMOS pair restores the common mode.} -300 -300 0 0 0.25 0.25 {}
 C {ipin.sym} -300 60 0 0 {name=p1 lab=op}
 C {ipin.sym} -300 640 0 0 {name=p2 lab=on}
 C {ipin.sym} -300 1060 0 0 {name=p3 lab=ck}
-C {ipin.sym} -300 1440 0 0 {name=p4 lab=ckb}
 C {opin.sym} 1300 60 0 1 {name=p5 lab=sp}
 C {opin.sym} 1300 640 0 1 {name=p6 lab=sn}
 C {iopin.sym} -300 -200 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -300 1580 0 1 {name=p8 lab=vss}
-C {sym/pfet.sym} 0 1380 0 0 {name=Ndly1p model=pmos_lvt l=20n nfin=2}
-C {sym/nfet.sym} 0 1500 0 0 {name=Ndly1n model=nmos_lvt l=20n nfin=2}
-C {sym/pfet.sym} 300 1380 0 0 {name=Ndly2p model=pmos_lvt l=20n nfin=2}
-C {sym/nfet.sym} 300 1500 0 0 {name=Ndly2n model=nmos_lvt l=20n nfin=2}
-C {sym/pfet.sym} 600 1380 0 0 {name=Ndly3p model=pmos_lvt l=20n nfin=6}
-C {sym/nfet.sym} 600 1500 0 0 {name=Ndly3n model=nmos_lvt l=20n nfin=6}
-C {sym/pfet.sym} 0 1000 0 0 {name=Ndly4p model=pmos_lvt l=20n nfin=2}
-C {sym/nfet.sym} 0 1120 0 0 {name=Ndly4n model=nmos_lvt l=20n nfin=2}
-C {sym/pfet.sym} 300 1000 0 0 {name=Ndly5p model=pmos_lvt l=20n nfin=2}
-C {sym/nfet.sym} 300 1120 0 0 {name=Ndly5n model=nmos_lvt l=20n nfin=2}
-C {sym/pfet.sym} 600 1000 0 0 {name=Ndly6p model=pmos_lvt l=20n nfin=3}
-C {sym/nfet.sym} 600 1120 0 0 {name=Ndly6n model=nmos_lvt l=20n nfin=3}
+C {sym/pfet.sym} 600 1380 0 0 {name=Nckdp model=pmos_lvt l=20n nfin=6}
+C {sym/nfet.sym} 600 1500 0 0 {name=Nckdn model=nmos_lvt l=20n nfin=4}
+C {sym/pfet.sym} 0 1000 0 0 {name=Nckdbp model=pmos_lvt l=20n nfin=1}
+C {sym/nfet.sym} 0 1120 0 0 {name=Nckdbn model=nmos_lvt l=20n nfin=1}
 C {sym/pfet.sym} 100 140 3 0 {name=Nisop model=pmos_slvt l=20n nfin=3}
 C {sym/nfet.sym} 100 -20 1 0 {name=Nisnp model=nmos_slvt l=20n nfin=2}
 C {sym/pfet.sym} 100 720 3 0 {name=Nison model=pmos_slvt l=20n nfin=3}
@@ -39,7 +30,7 @@ C {sym/pfet.sym} 900 200 0 0 {name=Nxpn model=pmos_lvt l=20n nfin=3}
 C {sym/nfet.sym} 600 340 0 0 {name=Nxnp model=nmos_lvt l=20n nfin=6}
 C {sym/nfet.sym} 900 340 0 0 {name=Nxnn model=nmos_lvt l=20n nfin=6}
 C {sym/nfet.sym} 750 480 0 0 {name=Ntail model=nmos_lvt l=20n nfin=10}
-T {regeneration clocks: ckd from ckb, ckdb from ck, three matched stages each} -40 860 0 0 0.3 0.3 {}
+T {regeneration clocks: ckdb and ckd from ck alone, one and two stages} -40 860 0 0 0.3 0.3 {}
 N 20 1030 20 1060 {}
 N 20 1060 20 1090 {}
 N -20 1000 -40 1000 {lab=ck}
@@ -56,69 +47,6 @@ N 20 1120 40 1120 {lab=vss}
 C {lab_pin.sym} 40 1120 0 1 {name=l4 lab=vss}
 N -40 1060 -80 1060 {lab=ck}
 C {lab_pin.sym} -80 1060 0 0 {name=l5 lab=ck}
-N 320 1030 320 1060 {}
-N 320 1060 320 1090 {}
-N 280 1000 260 1000 {}
-N 260 1000 260 1060 {}
-N 260 1060 260 1120 {}
-N 260 1120 280 1120 {}
-N 320 970 320 950 {lab=vdd}
-C {lab_pin.sym} 320 950 3 1 {name=l6 lab=vdd}
-N 320 1150 320 1170 {lab=vss}
-C {lab_pin.sym} 320 1170 1 1 {name=l7 lab=vss}
-N 320 1000 340 1000 {lab=vdd}
-C {lab_pin.sym} 340 1000 0 1 {name=l8 lab=vdd}
-N 320 1120 340 1120 {lab=vss}
-C {lab_pin.sym} 340 1120 0 1 {name=l9 lab=vss}
-N 20 1060 260 1060 {}
-N 620 1030 620 1060 {lab=ckdb}
-N 620 1060 620 1090 {lab=ckdb}
-N 580 1000 560 1000 {}
-N 560 1000 560 1060 {}
-N 560 1060 560 1120 {}
-N 560 1120 580 1120 {}
-N 620 970 620 950 {lab=vdd}
-C {lab_pin.sym} 620 950 3 1 {name=l10 lab=vdd}
-N 620 1150 620 1170 {lab=vss}
-C {lab_pin.sym} 620 1170 1 1 {name=l11 lab=vss}
-N 620 1000 640 1000 {lab=vdd}
-C {lab_pin.sym} 640 1000 0 1 {name=l12 lab=vdd}
-N 620 1120 640 1120 {lab=vss}
-C {lab_pin.sym} 640 1120 0 1 {name=l13 lab=vss}
-N 320 1060 560 1060 {}
-N 620 1060 720 1060 {lab=ckdb}
-C {lab_pin.sym} 720 1060 0 1 {name=l14 lab=ckdb}
-N 20 1410 20 1440 {}
-N 20 1440 20 1470 {}
-N -20 1380 -40 1380 {lab=ckb}
-N -40 1380 -40 1440 {lab=ckb}
-N -40 1440 -40 1500 {lab=ckb}
-N -40 1500 -20 1500 {lab=ckb}
-N 20 1350 20 1330 {lab=vdd}
-C {lab_pin.sym} 20 1330 3 1 {name=l15 lab=vdd}
-N 20 1530 20 1550 {lab=vss}
-C {lab_pin.sym} 20 1550 1 1 {name=l16 lab=vss}
-N 20 1380 40 1380 {lab=vdd}
-C {lab_pin.sym} 40 1380 0 1 {name=l17 lab=vdd}
-N 20 1500 40 1500 {lab=vss}
-C {lab_pin.sym} 40 1500 0 1 {name=l18 lab=vss}
-N -40 1440 -80 1440 {lab=ckb}
-C {lab_pin.sym} -80 1440 0 0 {name=l19 lab=ckb}
-N 320 1410 320 1440 {}
-N 320 1440 320 1470 {}
-N 280 1380 260 1380 {}
-N 260 1380 260 1440 {}
-N 260 1440 260 1500 {}
-N 260 1500 280 1500 {}
-N 320 1350 320 1330 {lab=vdd}
-C {lab_pin.sym} 320 1330 3 1 {name=l20 lab=vdd}
-N 320 1530 320 1550 {lab=vss}
-C {lab_pin.sym} 320 1550 1 1 {name=l21 lab=vss}
-N 320 1380 340 1380 {lab=vdd}
-C {lab_pin.sym} 340 1380 0 1 {name=l22 lab=vdd}
-N 320 1500 340 1500 {lab=vss}
-C {lab_pin.sym} 340 1500 0 1 {name=l23 lab=vss}
-N 20 1440 260 1440 {}
 N 620 1410 620 1440 {lab=ckd}
 N 620 1440 620 1470 {lab=ckd}
 N 580 1380 560 1380 {}
@@ -133,7 +61,6 @@ N 620 1380 640 1380 {lab=vdd}
 C {lab_pin.sym} 640 1380 0 1 {name=l26 lab=vdd}
 N 620 1500 640 1500 {lab=vss}
 C {lab_pin.sym} 640 1500 0 1 {name=l27 lab=vss}
-N 320 1440 560 1440 {}
 N 620 1440 720 1440 {lab=ckd}
 C {lab_pin.sym} 720 1440 0 1 {name=l28 lab=ckd}
 T {isolation and reset} 0 -200 0 0 0.3 0.3 {}
@@ -218,22 +145,17 @@ C {lab_pin.sym} 790 480 0 1 {name=l49 lab=vss}
 N 770 510 770 530 {lab=vss}
 C {lab_pin.sym} 770 530 1 1 {name=l50 lab=vss}
 C {lab_pin.sym} 730 480 0 0 {name=l51 lab=ckd}
-T {nfin=2: the three stages put ckd} 90 1355 0 0 0.2 0.2 {}
-T {15 ps (tt) to 19 ps (ss) after ck} 90 1369 0 0 0.2 0.2 {}
-T {nfin=2: as its partner Ndly1p} 90 1475 0 0 0.2 0.2 {}
-T {nfin=2: as its partner Ndly1p} 390 1355 0 0 0.2 0.2 {}
-T {nfin=2: as its partner Ndly1p} 390 1475 0 0 0.2 0.2 {}
+N 20 1060 120 1060 {lab=ckdb}
+C {lab_pin.sym} 120 1060 0 1 {name=l14 lab=ckdb}
+N 560 1440 520 1440 {lab=ckdb}
+C {lab_pin.sym} 520 1440 0 0 {name=l19 lab=ckdb}
+T {nfin=1: a slow first stage puts ckd} 90 975 0 0 0.2 0.2 {}
+T {15 ps (tt) to 19 ps (ss) after ck} 90 989 0 0 0.2 0.2 {}
+T {nfin=1: as its partner Nckdbp} 90 1095 0 0 0.2 0.2 {}
 T {nfin=6: sharp ckd edge on} 690 1355 0 0 0.2 0.2 {}
 T {the tail and the gates} 690 1369 0 0 0.2 0.2 {}
-T {nfin=6: as its partner Ndly3p} 690 1475 0 0 0.2 0.2 {}
-T {nfin=2: as Ndly1p, so both halves} 90 975 0 0 0.2 0.2 {}
-T {of each gate open together} 90 989 0 0 0.2 0.2 {}
-T {nfin=2: as its partner Ndly1p} 90 1095 0 0 0.2 0.2 {}
-T {nfin=2: as its partner Ndly1p} 390 975 0 0 0.2 0.2 {}
-T {nfin=2: as its partner Ndly1p} 390 1095 0 0 0.2 0.2 {}
-T {nfin=3: drives only the} 690 975 0 0 0.2 0.2 {}
-T {two NMOS gate halves} 690 989 0 0 0.2 0.2 {}
-T {nfin=3: as its partner Ndly6p} 690 1095 0 0 0.2 0.2 {}
+T {nfin=4: the falling edge, when the} 690 1475 0 0 0.2 0.2 {}
+T {tail turns off, is not timed} 690 1489 0 0 0.2 0.2 {}
 T {nfin=3 slvt: carries op - on} 40 195 0 0 0.2 0.2 {}
 T {while it is near vdd} 40 209 0 0 0.2 0.2 {}
 T {nfin=2 slvt: carries it at the 0.3 to 0.45 V} 40 -130 0 0 0.2 0.2 {}

@@ -127,7 +127,7 @@ C {sym/nfet.sym} 1000 100 0 0 {name=Nin model=nmos_rvt l=20n nfin=48}
 C {sym/nfet.sym} 1300 100 0 1 {name=Nref model=nmos_rvt l=20n nfin=48}
 C {sym/nfet.sym} 1150 240 0 0 {name=Neval model=nmos_lvt l=20n nfin=48}
 C {sym/nfet.sym} 1150 360 0 0 {name=Nclear model=nmos_lvt l=20n nfin=8}
-C {capa.sym} 1060 330 0 0 {name=Ctail value="\{18e-15*cfac\}" m=1}
+C {capa.sym} 1060 330 0 0 {name=Ctail value="\{10e-15*cfac\}" m=1}
 N 1280 -230 1280 -250 {lab=vdd}
 C {lab_pin.sym} 1280 -250 3 1 {name=l25 lab=vdd}
 N 1280 -200 1300 -200 {lab=vdd}
@@ -193,7 +193,7 @@ N 1860 100 1880 100 {lab=dn}
 C {sym/nfet.sym} 2100 300 0 0 {name=Nsel0 model=nmos_lvt l=20n nfin=1}
 C {sym/nfet.sym} 2100 420 0 0 {name=Nevl0 model=nmos_lvt l=20n nfin=1}
 C {sym/nfet.sym} 2100 540 0 0 {name=Nclr0 model=nmos_lvt l=20n nfin=1}
-C {capa.sym} 2220 510 0 0 {name=Ctap0 value="\{0.16e-15*cfac\}" m=1}
+C {capa.sym} 2220 510 0 0 {name=Ctap0 value="\{0.07e-15*cfac\}" m=1}
 N 2120 270 2120 180 {}
 N 2120 330 2120 390 {}
 N 2120 450 2120 480 {}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 2080 540 0 0 {name=l49 lab=ckb}
 C {sym/nfet.sym} 2400 300 0 0 {name=Nsel1 model=nmos_lvt l=20n nfin=2}
 C {sym/nfet.sym} 2400 420 0 0 {name=Nevl1 model=nmos_lvt l=20n nfin=2}
 C {sym/nfet.sym} 2400 540 0 0 {name=Nclr1 model=nmos_lvt l=20n nfin=2}
-C {capa.sym} 2520 510 0 0 {name=Ctap1 value="\{0.49e-15*cfac\}" m=1}
+C {capa.sym} 2520 510 0 0 {name=Ctap1 value="\{0.31e-15*cfac\}" m=1}
 N 2420 270 2420 180 {}
 N 2420 330 2420 390 {}
 N 2420 450 2420 480 {}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 2380 540 0 0 {name=l57 lab=ckb}
 C {sym/nfet.sym} 2700 300 0 0 {name=Nsel2 model=nmos_lvt l=20n nfin=4}
 C {sym/nfet.sym} 2700 420 0 0 {name=Nevl2 model=nmos_lvt l=20n nfin=4}
 C {sym/nfet.sym} 2700 540 0 0 {name=Nclr2 model=nmos_lvt l=20n nfin=4}
-C {capa.sym} 2820 510 0 0 {name=Ctap2 value="\{1.15e-15*cfac\}" m=1}
+C {capa.sym} 2820 510 0 0 {name=Ctap2 value="\{0.79e-15*cfac\}" m=1}
 N 2720 270 2720 180 {}
 N 2720 330 2720 390 {}
 N 2720 450 2720 480 {}
@@ -259,7 +259,7 @@ C {lab_pin.sym} 2680 540 0 0 {name=l65 lab=ckb}
 C {sym/nfet.sym} 3000 300 0 0 {name=Nsel3 model=nmos_lvt l=20n nfin=8}
 C {sym/nfet.sym} 3000 420 0 0 {name=Nevl3 model=nmos_lvt l=20n nfin=8}
 C {sym/nfet.sym} 3000 540 0 0 {name=Nclr3 model=nmos_lvt l=20n nfin=8}
-C {capa.sym} 3120 510 0 0 {name=Ctap3 value="\{2.47e-15*cfac\}" m=1}
+C {capa.sym} 3120 510 0 0 {name=Ctap3 value="\{1.75e-15*cfac\}" m=1}
 N 3020 270 3020 180 {}
 N 3020 330 3020 390 {}
 N 3020 450 3020 480 {}
@@ -278,7 +278,9 @@ C {lab_pin.sym} 3040 540 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2980 300 0 0 {name=l71 lab=tap3}
 C {lab_pin.sym} 2980 420 0 0 {name=l72 lab=ck}
 C {lab_pin.sym} 2980 540 0 0 {name=l73 lab=ckb}
-N 1920 180 3020 180 {}
+C {lab_pin.sym} 1920 180 0 1 {name=l280 lab=tapsrc}
+N 2120 180 3020 180 {lab=tapsel}
+C {lab_pin.sym} 2120 180 0 0 {name=l281 lab=tapsel}
 T {tap dummy: code 0 is no tap for either previous bit} 3440 -420 0 0 0.3 0.3 {}
 C {sym/nfet.sym} 3500 100 0 0 {name=Ndtapp model=nmos_lvt l=20n nfin=6}
 C {sym/nfet.sym} 3700 100 0 0 {name=Ndtapn model=nmos_lvt l=20n nfin=6}
@@ -436,8 +438,8 @@ N 5780 620 5780 610 {lab=tb0}
 C {lab_pin.sym} 5780 610 3 1 {name=l120 lab=tb0}
 N 5780 820 5780 830 {lab=trim0}
 C {lab_pin.sym} 5780 830 1 1 {name=l121 lab=trim0}
-C {capa.sym} 5620 250 0 0 {name=Ctrimp0 value="\{22e-18*cfac\}" m=1}
-C {capa.sym} 5900 250 0 0 {name=Ctrimn0 value="\{22e-18*cfac\}" m=1}
+C {capa.sym} 5620 250 0 0 {name=Ctrimp0 value="\{11e-18*cfac\}" m=1}
+C {capa.sym} 5900 250 0 0 {name=Ctrimn0 value="\{11e-18*cfac\}" m=1}
 N 5470 400 5440 400 {lab=kf}
 C {lab_pin.sym} 5440 400 0 0 {name=l122 lab=kf}
 N 5470 720 5440 720 {lab=kr}
@@ -525,8 +527,8 @@ N 6540 620 6540 610 {lab=tb1}
 C {lab_pin.sym} 6540 610 3 1 {name=l146 lab=tb1}
 N 6540 820 6540 830 {lab=trim1}
 C {lab_pin.sym} 6540 830 1 1 {name=l147 lab=trim1}
-C {capa.sym} 6380 250 0 0 {name=Ctrimp1 value="\{44e-18*cfac\}" m=1}
-C {capa.sym} 6660 250 0 0 {name=Ctrimn1 value="\{44e-18*cfac\}" m=1}
+C {capa.sym} 6380 250 0 0 {name=Ctrimp1 value="\{22e-18*cfac\}" m=1}
+C {capa.sym} 6660 250 0 0 {name=Ctrimn1 value="\{22e-18*cfac\}" m=1}
 N 6230 400 6200 400 {lab=kf}
 C {lab_pin.sym} 6200 400 0 0 {name=l148 lab=kf}
 N 6230 720 6200 720 {lab=kr}
@@ -614,8 +616,8 @@ N 7300 620 7300 610 {lab=tb2}
 C {lab_pin.sym} 7300 610 3 1 {name=l172 lab=tb2}
 N 7300 820 7300 830 {lab=trim2}
 C {lab_pin.sym} 7300 830 1 1 {name=l173 lab=trim2}
-C {capa.sym} 7140 250 0 0 {name=Ctrimp2 value="\{88e-18*cfac\}" m=1}
-C {capa.sym} 7420 250 0 0 {name=Ctrimn2 value="\{88e-18*cfac\}" m=1}
+C {capa.sym} 7140 250 0 0 {name=Ctrimp2 value="\{44e-18*cfac\}" m=1}
+C {capa.sym} 7420 250 0 0 {name=Ctrimn2 value="\{44e-18*cfac\}" m=1}
 N 6990 400 6960 400 {lab=kf}
 C {lab_pin.sym} 6960 400 0 0 {name=l174 lab=kf}
 N 6990 720 6960 720 {lab=kr}
@@ -703,8 +705,8 @@ N 8060 620 8060 610 {lab=tb3}
 C {lab_pin.sym} 8060 610 3 1 {name=l198 lab=tb3}
 N 8060 820 8060 830 {lab=trim3}
 C {lab_pin.sym} 8060 830 1 1 {name=l199 lab=trim3}
-C {capa.sym} 7900 250 0 0 {name=Ctrimp3 value="\{176e-18*cfac\}" m=1}
-C {capa.sym} 8180 250 0 0 {name=Ctrimn3 value="\{176e-18*cfac\}" m=1}
+C {capa.sym} 7900 250 0 0 {name=Ctrimp3 value="\{88e-18*cfac\}" m=1}
+C {capa.sym} 8180 250 0 0 {name=Ctrimn3 value="\{88e-18*cfac\}" m=1}
 N 7750 400 7720 400 {lab=kf}
 C {lab_pin.sym} 7720 400 0 0 {name=l200 lab=kf}
 N 7750 720 7720 720 {lab=kr}
@@ -792,8 +794,8 @@ N 8820 620 8820 610 {lab=tb4}
 C {lab_pin.sym} 8820 610 3 1 {name=l224 lab=tb4}
 N 8820 820 8820 830 {lab=trim4}
 C {lab_pin.sym} 8820 830 1 1 {name=l225 lab=trim4}
-C {capa.sym} 8660 250 0 0 {name=Ctrimp4 value="\{352e-18*cfac\}" m=1}
-C {capa.sym} 8940 250 0 0 {name=Ctrimn4 value="\{352e-18*cfac\}" m=1}
+C {capa.sym} 8660 250 0 0 {name=Ctrimp4 value="\{176e-18*cfac\}" m=1}
+C {capa.sym} 8940 250 0 0 {name=Ctrimn4 value="\{176e-18*cfac\}" m=1}
 N 8510 400 8480 400 {lab=kf}
 C {lab_pin.sym} 8480 400 0 0 {name=l226 lab=kf}
 N 8510 720 8480 720 {lab=kr}
@@ -881,8 +883,8 @@ N 9580 620 9580 610 {lab=tb5}
 C {lab_pin.sym} 9580 610 3 1 {name=l250 lab=tb5}
 N 9580 820 9580 830 {lab=trim5}
 C {lab_pin.sym} 9580 830 1 1 {name=l251 lab=trim5}
-C {capa.sym} 9420 250 0 0 {name=Ctrimp5 value="\{704e-18*cfac\}" m=1}
-C {capa.sym} 9700 250 0 0 {name=Ctrimn5 value="\{704e-18*cfac\}" m=1}
+C {capa.sym} 9420 250 0 0 {name=Ctrimp5 value="\{352e-18*cfac\}" m=1}
+C {capa.sym} 9700 250 0 0 {name=Ctrimn5 value="\{352e-18*cfac\}" m=1}
 N 9270 400 9240 400 {lab=kf}
 C {lab_pin.sym} 9240 400 0 0 {name=l252 lab=kf}
 N 9270 720 9240 720 {lab=kr}
@@ -931,22 +933,24 @@ T {nfin=48: must not limit the} 1240 215 0 0 0.2 0.2 {}
 T {pair in the first 10 ps} 1240 229 0 0 0.2 0.2 {}
 T {nfin=8: leaves 5 mV on Ct at the end} 1240 335 0 0 0.2 0.2 {}
 T {of reset (ss), the same every cycle} 1240 349 0 0 0.2 0.2 {}
-T {18 fF: gain 4.3 at ss at the regeneration} 760 390 0 0 0.2 0.2 {}
-T {instant behind the transmission gates;} 760 404 0 0 0.2 0.2 {}
-T {15 fF gave 3.9} 760 418 0 0 0.2 0.2 {}
+T {10 fF: op and on stay above 0.40 V at ss} 760 390 0 0 0.2 0.2 {}
+T {for inputs within 10 mV, where the} 760 404 0 0 0.2 0.2 {}
+T {regeneration pair's NMOS needs 0.1 V} 760 418 0 0 0.2 0.2 {}
+T {over its threshold; 18 fF dragged both} 760 432 0 0 0.2 0.2 {}
+T {to the tail's 0.15-0.19 V (gain 3.5 at ss)} 760 446 0 0 0.2 0.2 {}
 T {nfin=6: a 2-fin pair left code 15 short of} 1680 0 0 0 0.2 0.2 {}
 T {its charge at the regeneration instant} 1680 14 0 0 0.2 0.2 {}
 T {nfin=6: as its partner Ntapp} 1990 75 0 0 0.2 0.2 {}
 T {tap bits: clock-gated switches empty only the selected capacitors} 2060 700 0 0 0.25 0.25 {}
-T {0.16 fF + 0.17 fF of switch and wire} 2200 605 0 0 0.2 0.2 {}
-T {= 1x0.33 fF: 0.26 fF units gave} 2200 619 0 0 0.2 0.2 {}
-T {1.9 mV a code against the 18 fF tail} 2200 633 0 0 0.2 0.2 {}
-T {0.49 fF + 0.17 fF of switch} 2500 605 0 0 0.2 0.2 {}
-T {and wire = 2x0.33 fF} 2500 619 0 0 0.2 0.2 {}
-T {1.15 fF + 0.17 fF of switch} 2800 605 0 0 0.2 0.2 {}
-T {and wire = 4x0.33 fF} 2800 619 0 0 0.2 0.2 {}
-T {2.47 fF + 0.17 fF of switch} 3100 605 0 0 0.2 0.2 {}
-T {and wire = 8x0.33 fF} 3100 619 0 0 0.2 0.2 {}
+T {0.07 fF + 0.17 fF of switch and wire} 2200 605 0 0 0.2 0.2 {}
+T {= 1x0.24 fF: 0.33 fF units reached 51 %} 2200 619 0 0 0.2 0.2 {}
+T {of the main cursor at tt on the 10 fF tail} 2200 633 0 0 0.2 0.2 {}
+T {0.31 fF + 0.17 fF of switch} 2500 605 0 0 0.2 0.2 {}
+T {and wire = 2x0.24 fF} 2500 619 0 0 0.2 0.2 {}
+T {0.79 fF + 0.17 fF of switch} 2800 605 0 0 0.2 0.2 {}
+T {and wire = 4x0.24 fF} 2800 619 0 0 0.2 0.2 {}
+T {1.75 fF + 0.17 fF of switch} 3100 605 0 0 0.2 0.2 {}
+T {and wire = 8x0.24 fF} 3100 619 0 0 0.2 0.2 {}
 T {nfin=6: as Ntapp, gives on the} 3480 0 0 0 0.2 0.2 {}
 T {channel load that dp gives op} 3480 14 0 0 0.2 0.2 {}
 T {nfin=6: as its partner Ndtapp} 3790 75 0 0 0.2 0.2 {}
@@ -966,23 +970,23 @@ T {the rising edge} 4890 909 0 0 0.2 0.2 {}
 T {Nbit0p, Nbit0n: nfin=1, the trim bit is static} 5420 880 0 0 0.2 0.2 {}
 T {mux switches: nfin=1; the muxes are 1, 1, 1, 1, 2 and 4 fins,} 5420 894 0 0 0.2 0.2 {}
 T {since the top bit's kick lagged through one fin} 5420 908 0 0 0.2 0.2 {}
-T {Ctrimp0, Ctrimn0: 22 aF, one unit; raised from 19 aF to win} 5420 922 0 0 0.2 0.2 {}
-T {back the range after the tap dummy pair loaded op and on} 5420 936 0 0 0.2 0.2 {}
+T {Ctrimp0, Ctrimn0: 11 aF, one unit: codes 0 / 63 give about} 5420 922 0 0 0.2 0.2 {}
+T {-120 / +73 mV at tt behind the 10 fF tail and its kick} 5420 936 0 0 0.2 0.2 {}
 T {Nbit1p, Nbit1n and the mux switches: nfin=1, as in bit 0} 6180 880 0 0 0.2 0.2 {}
-T {Ctrimp1, Ctrimn1: 44 aF, 2 units of 22 aF} 6180 894 0 0 0.2 0.2 {}
+T {Ctrimp1, Ctrimn1: 22 aF, 2 units of 11 aF} 6180 894 0 0 0.2 0.2 {}
 T {Nbit2p, Nbit2n and the mux switches: nfin=1, as in bit 0} 6940 880 0 0 0.2 0.2 {}
-T {Ctrimp2, Ctrimn2: 88 aF, 4 units of 22 aF} 6940 894 0 0 0.2 0.2 {}
+T {Ctrimp2, Ctrimn2: 44 aF, 4 units of 11 aF} 6940 894 0 0 0.2 0.2 {}
 T {Nbit3p, Nbit3n and the mux switches: nfin=1, as in bit 0} 7700 880 0 0 0.2 0.2 {}
-T {Ctrimp3, Ctrimn3: 176 aF, 8 units of 22 aF} 7700 894 0 0 0.2 0.2 {}
+T {Ctrimp3, Ctrimn3: 88 aF, 8 units of 11 aF} 7700 894 0 0 0.2 0.2 {}
 T {Nbit4p, Nbit4n: nfin=1, as in bit 0} 8460 880 0 0 0.2 0.2 {}
 T {mux switches: nfin=2, widened with the top bit} 8460 894 0 0 0.2 0.2 {}
 T {(muxes 1, 1, 1, 1, 2 and 4 fins)} 8460 908 0 0 0.2 0.2 {}
-T {Ctrimp4, Ctrimn4: 352 aF, 16 units of 22 aF} 8460 922 0 0 0.2 0.2 {}
+T {Ctrimp4, Ctrimn4: 176 aF, 16 units of 11 aF} 8460 922 0 0 0.2 0.2 {}
 T {Nbit5p, Nbit5n: nfin=1, as in bit 0} 9220 880 0 0 0.2 0.2 {}
 T {mux switches: nfin=4; at one fin the top bit's kick} 9220 894 0 0 0.2 0.2 {}
 T {lagged at the regeneration instant and trim code 32} 9220 908 0 0 0.2 0.2 {}
 T {gave a 27 mV output offset} 9220 922 0 0 0.2 0.2 {}
-T {Ctrimp5, Ctrimn5: 704 aF, 32 units of 22 aF} 9220 936 0 0 0.2 0.2 {}
+T {Ctrimp5, Ctrimn5: 352 aF, 32 units of 11 aF} 9220 936 0 0 0.2 0.2 {}
 T {Nsel0, Nevl0, Nclr0: nfin=1, one unit; each bit's} 2200 650 0 0 0.2 0.2 {}
 T {switches scale with its capacitor, so every bit} 2200 664 0 0 0.2 0.2 {}
 T {charges and empties with one time constant} 2200 678 0 0 0.2 0.2 {}
@@ -999,3 +1003,88 @@ T {Nfallp also decided right at ss, gain 0.08 lower} 4890 537 0 0 0.2 0.2 {}
 T {(sampler_tb)} 4890 551 0 0 0.2 0.2 {}
 T {nfin=4: returns the kick in reset, as Nrisen;} 4890 775 0 0 0.2 0.2 {}
 T {half of Nfalln, light on ck} 4890 789 0 0 0.2 0.2 {}
+T {tail kick: cuts the pair off before the regeneration instant} 960 2280 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 1000 2400 0 0 {name=Nkick1p model=pmos_lvt l=20n nfin=1}
+N 980 2400 960 2400 {lab=ck}
+C {lab_pin.sym} 960 2400 0 0 {name=l256 lab=ck}
+N 1020 2430 1020 2450 {lab=kickb}
+C {lab_pin.sym} 1020 2450 0 0 {name=l257 lab=kickb}
+N 1020 2370 1020 2350 {lab=vdd}
+C {lab_pin.sym} 1020 2350 0 0 {name=l258 lab=vdd}
+N 1020 2400 1040 2400 {lab=vdd}
+C {lab_pin.sym} 1040 2400 0 0 {name=l259 lab=vdd}
+C {sym/nfet.sym} 1000 2560 0 0 {name=Nkick1n model=nmos_lvt l=20n nfin=6}
+N 980 2560 960 2560 {lab=ck}
+C {lab_pin.sym} 960 2560 0 0 {name=l260 lab=ck}
+N 1020 2530 1020 2510 {lab=kickb}
+C {lab_pin.sym} 1020 2510 0 0 {name=l261 lab=kickb}
+N 1020 2590 1020 2610 {lab=vss}
+C {lab_pin.sym} 1020 2610 0 0 {name=l262 lab=vss}
+N 1020 2560 1040 2560 {lab=vss}
+C {lab_pin.sym} 1040 2560 0 0 {name=l263 lab=vss}
+C {sym/pfet.sym} 1400 2400 0 0 {name=Nkick2p model=pmos_lvt l=20n nfin=14}
+N 1380 2400 1360 2400 {lab=kickb}
+C {lab_pin.sym} 1360 2400 0 0 {name=l264 lab=kickb}
+N 1420 2430 1420 2450 {lab=kick}
+C {lab_pin.sym} 1420 2450 0 0 {name=l265 lab=kick}
+N 1420 2370 1420 2350 {lab=vdd}
+C {lab_pin.sym} 1420 2350 0 0 {name=l266 lab=vdd}
+N 1420 2400 1440 2400 {lab=vdd}
+C {lab_pin.sym} 1440 2400 0 0 {name=l267 lab=vdd}
+C {sym/nfet.sym} 1400 2560 0 0 {name=Nkick2n model=nmos_lvt l=20n nfin=4}
+N 1380 2560 1360 2560 {lab=kickb}
+C {lab_pin.sym} 1360 2560 0 0 {name=l268 lab=kickb}
+N 1420 2530 1420 2510 {lab=kick}
+C {lab_pin.sym} 1420 2510 0 0 {name=l269 lab=kick}
+N 1420 2590 1420 2610 {lab=vss}
+C {lab_pin.sym} 1420 2610 0 0 {name=l270 lab=vss}
+N 1420 2560 1440 2560 {lab=vss}
+C {lab_pin.sym} 1440 2560 0 0 {name=l271 lab=vss}
+C {capa.sym} 1700 2480 0 0 {name=Ckick value="\{3.5e-15*cfac\}" m=1}
+N 1700 2450 1700 2430 {lab=kick}
+C {lab_pin.sym} 1700 2430 0 0 {name=l272 lab=kick}
+N 1700 2510 1700 2530 {lab=tail}
+C {lab_pin.sym} 1700 2530 0 0 {name=l273 lab=tail}
+T {nfin=6 n, 1 p: its fall times the kick} 1080 2600 0 0 0.2 0.2 {}
+T {about 10 ps (ss) after ck, over 5 ps before} 1080 2614 0 0 0.2 0.2 {}
+T {the instant the pair stops listening} 1080 2628 0 0 0.2 0.2 {}
+T {nfin=14: a sharp kick edge} 1480 2340 0 0 0.2 0.2 {}
+T {nfin=4: returns kick low in reset,} 1480 2600 0 0 0.2 0.2 {}
+T {while Nclear holds the tail} 1480 2614 0 0 0.2 0.2 {}
+T {3.5 fF: lifts the tail by about 0.1 V, past} 1760 2460 0 0 0.2 0.2 {}
+T {vref minus the pair's threshold, so a zero's} 1760 2474 0 0 0.2 0.2 {}
+T {reference side stops conducting and op - on} 1760 2488 0 0 0.2 0.2 {}
+T {holds through the regeneration instant} 1760 2502 0 0 0.2 0.2 {}
+T {tap stop: ends the tap's charge with the pair's, at the kick} 960 2760 0 0 0.3 0.3 {}
+C {sym/pfet.sym} 1000 2880 0 0 {name=Nkick3p model=pmos_lvt l=20n nfin=2}
+N 980 2880 960 2880 {lab=kick}
+C {lab_pin.sym} 960 2880 0 0 {name=l282 lab=kick}
+N 1020 2910 1020 2930 {lab=kickn}
+C {lab_pin.sym} 1020 2930 0 0 {name=l283 lab=kickn}
+N 1020 2850 1020 2830 {lab=vdd}
+C {lab_pin.sym} 1020 2830 0 0 {name=l284 lab=vdd}
+N 1020 2880 1040 2880 {lab=vdd}
+C {lab_pin.sym} 1040 2880 0 0 {name=l285 lab=vdd}
+C {sym/nfet.sym} 1000 3040 0 0 {name=Nkick3n model=nmos_lvt l=20n nfin=2}
+N 980 3040 960 3040 {lab=kick}
+C {lab_pin.sym} 960 3040 0 0 {name=l286 lab=kick}
+N 1020 3010 1020 2990 {lab=kickn}
+C {lab_pin.sym} 1020 2990 0 0 {name=l287 lab=kickn}
+N 1020 3070 1020 3090 {lab=vss}
+C {lab_pin.sym} 1020 3090 0 0 {name=l288 lab=vss}
+N 1020 3040 1040 3040 {lab=vss}
+C {lab_pin.sym} 1040 3040 0 0 {name=l289 lab=vss}
+C {sym/nfet.sym} 1400 2960 0 0 {name=Ntstop model=nmos_lvt l=20n nfin=8}
+N 1380 2960 1360 2960 {lab=kickn}
+C {lab_pin.sym} 1360 2960 0 0 {name=l290 lab=kickn}
+N 1420 2930 1420 2910 {lab=tapsrc}
+C {lab_pin.sym} 1420 2910 0 0 {name=l291 lab=tapsrc}
+N 1420 2990 1420 3010 {lab=tapsel}
+C {lab_pin.sym} 1420 3010 0 0 {name=l292 lab=tapsel}
+N 1420 2960 1440 2960 {lab=vss}
+C {lab_pin.sym} 1440 2960 0 0 {name=l293 lab=vss}
+T {nfin=2: kickn falls a stage after the kick} 1080 3080 0 0 0.2 0.2 {}
+T {nfin=8: as the top tap bit's switches; opens when kickn falls,} 1480 2900 0 0 0.2 0.2 {}
+T {about 6 ps before the regeneration instant (ss), so the tap} 1480 2914 0 0 0.2 0.2 {}
+T {stops drawing charge with the input pair: running on, tap 15} 1480 2928 0 0 0.2 0.2 {}
+T {after a zero dragged the outputs' common mode to 0.28 V (ss)} 1480 2942 0 0 0.2 0.2 {}

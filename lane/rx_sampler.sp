@@ -9,7 +9,7 @@
 + trim4 trim5 q qb vdd vss params: cwire={cwire*sampler_wire}
 Xsummer in ref cal ck ckb dp dn tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5
 + op on vdd vss rx_summer
-Xregen op on ck ckb sp sn vdd vss rx_regen
+Xregen op on ck sp sn vdd vss rx_regen
 Xlatch sp sn q qb vdd vss rx_srlatch
 
 * wire load on the nets of this level

@@ -18,6 +18,7 @@ import blocks  # noqa: E402
 UI = 62.5e-12
 VDD = 0.7
 OTHER_TRIMS = (16, 48)    # blocks.tcl: summer_trims, the trims besides 32
+TAIL_F, KICK_F = 10e-15, 4e-15   # the summer's tail and kick capacitors before cfac
 
 
 def write_run(folder, t, columns, plan=None):
@@ -308,6 +309,7 @@ def fake_summer(folder, plan, input_of, codes=None):
         col[f"{s}.op"] = np.full_like(t, 0.7)
         col[f"{s}.on"] = np.full_like(t, 0.7)
         col[f"{s}.xsummer.tail"] = np.full_like(t, 0.2)
+        col[f"{s}.xsummer.kick"] = np.full_like(t, 0.1)
     col["qa"] = np.zeros_like(t)
     col["qb"] = np.zeros_like(t)
     decision = {"xa": 0, "xb": 0}
@@ -406,7 +408,7 @@ def fake_summer_runs(tmp_path):
 
 def test_summer_figures_of_a_known_sampler(tmp_path):
     runs = fake_summer_runs(tmp_path)
-    block, figures = blocks.summer_figures(runs, VDD, 1.0, 25.0, OTHER_TRIMS)
+    block, figures = blocks.summer_figures(runs, VDD, 1.0, 25.0, TAIL_F, KICK_F, OTHER_TRIMS)
     assert block["in_mv"] == blocks.IN_MV
     assert figures["summer_offset_mv"] == pytest.approx(OFFSET * 1e3, abs=0.05)
     assert block["gain_small"] == pytest.approx(GAIN, rel=0.02)
@@ -441,20 +443,20 @@ def test_summer_figures_of_a_known_sampler(tmp_path):
 
 def test_summer_before_the_other_trims_holds_trim_32_alone(tmp_path):
     runs = fake_summer_runs(tmp_path)
-    full, _ = blocks.summer_figures(runs, VDD, 1.0, 25.0, OTHER_TRIMS)
-    first, _ = blocks.summer_figures(runs, VDD, 1.0, 25.0)
+    full, _ = blocks.summer_figures(runs, VDD, 1.0, 25.0, TAIL_F, KICK_F, OTHER_TRIMS)
+    first, _ = blocks.summer_figures(runs, VDD, 1.0, 25.0, TAIL_F, KICK_F)
     assert first["previous"]["trims"] == [32]
     assert first["previous"]["out_one_mv"][0] == full["previous"]["out_one_mv"][1]
     del runs["summer_prev_mid_t48"]
     with pytest.raises((blocks.BlocksError, KeyError)):
-        blocks.summer_figures(runs, VDD, 1.0, 25.0, OTHER_TRIMS)
+        blocks.summer_figures(runs, VDD, 1.0, 25.0, TAIL_F, KICK_F, OTHER_TRIMS)
 
 
 def test_summer_with_a_missing_run_fails(tmp_path):
     runs = fake_summer_runs(tmp_path)
     os.remove(os.path.join(runs["summer_tap_high"], "wave.txt"))
     with pytest.raises(blocks.BlocksError):
-        blocks.summer_figures(runs, VDD, 1.0, 25.0)
+        blocks.summer_figures(runs, VDD, 1.0, 25.0, TAIL_F, KICK_F)
 
 
 # Pulse runs of a known linear channel: a fast step with a slow tail at the
@@ -590,3 +592,85 @@ def test_characterisation_scopes(tmp_path):
     assert both == full | codes | other
     bad, runs = scope_runs(tmp_path, "nokit")
     assert bad.returncode != 0 and not runs
+
+
+# ---------------------------------------------------------------- tap reach
+
+def reach_char(tap15_mv=37.5, window_ps=0.0):
+    """The committed tt characterisation with a triangular pulse: main cursor
+    200 mV at 100 ps, first post-cursor 50 mV one UI later, and a tap table
+    of tap15_mv / 15 a code."""
+    with open(os.path.join(ROOT, "tests", "cases", "char_tt.json")) as f:
+        char = json.load(f)
+    pulse = char["pulse"]
+    ui = char["ui_ps"]
+    times = np.arange(len(pulse["victim_mv"])) * pulse["dt_ps"] + pulse["t0_ps"]
+    victim = np.interp(times, [0, 100, 100 + ui, 100 + 2 * ui], [0, 200, 50, 0], right=0.0)
+    pulse["victim_mv"] = [round(float(v), 4) for v in victim]
+    area = float(victim.sum()) * pulse["dt_ps"] / ui
+    pulse["one_level_mv"] = pulse["zero_level_mv"] + area
+    char["summer"]["tap_mv"] = [round(tap15_mv * code / 15, 4) for code in range(16)]
+    char["summer"]["window_ps"] = window_ps
+    return char
+
+
+def test_tap_reach_of_a_known_pulse():
+    # 2 x 37.5 mV against 200 mV; 50 mV of post-cursor needs 25 %
+    figures = blocks.tap_reach(reach_char())
+    assert figures["tap_reach_pct"] == pytest.approx(37.5)
+    assert figures["tap_reach_pct_needed"] == pytest.approx(25.0)
+    assert figures["tap_reach_cursor_mv"] == pytest.approx(200.0)
+    assert figures["tap_reach_post_mv"] == pytest.approx(50.0)
+    # J7 at tt: 34 mV at code 15 against a 253.8 mV cursor is short of 30 %
+    assert blocks.tap_reach(reach_char(tap15_mv=34.0 * 200 / 253.8))["tap_reach_pct"] == pytest.approx(26.79, abs=0.01)
+
+
+def test_tap_reach_counts_as_the_model_does():
+    # through the aperture, at the model's main cursor
+    sys.path.insert(0, ROOT)
+    from model.lane import Lane
+    for corner in ("tt", "ss", "ff"):
+        with open(os.path.join(ROOT, "tests", "cases", f"char_{corner}.json")) as f:
+            char = json.load(f)
+        lane = Lane(char)
+        cursor = float(lane.h(lane.t_cursor))
+        figures = blocks.tap_reach(char)
+        assert figures["tap_reach_pct"] == pytest.approx(200 * char["summer"]["tap_mv"][15] / cursor)
+        assert figures["tap_reach_pct_needed"] == pytest.approx(100 * float(lane.h(lane.t_cursor + lane.UI)) / cursor)
+    # a window lowers the sharp triangle's cursor and so raises the reach
+    assert blocks.tap_reach(reach_char(window_ps=10.0))["tap_reach_pct"] > 37.6
+
+
+@pytest.mark.parametrize("spoil", ["tap_mv", "victim_mv", "short_table", "negative"])
+def test_tap_reach_without_its_inputs_fails(spoil):
+    char = reach_char()
+    if spoil == "tap_mv":
+        del char["summer"]["tap_mv"]
+    elif spoil == "victim_mv":
+        del char["pulse"]["victim_mv"]
+    elif spoil == "short_table":
+        char["summer"]["tap_mv"] = char["summer"]["tap_mv"][:15]
+    else:
+        char["pulse"]["victim_mv"] = [-v for v in char["pulse"]["victim_mv"]]
+    with pytest.raises(blocks.BlocksError):
+        blocks.tap_reach(char)
+
+
+def test_main_prints_the_tap_reach(tmp_path, monkeypatch, capsys):
+    char = reach_char()
+    monkeypatch.setattr(blocks, "pulse_figures", lambda *a: (char["pulse"], {"pulse_cursor_mv": 200.0}))
+    monkeypatch.setattr(blocks, "summer_figures", lambda *a: (char["summer"], {"gain_small": 5.0}))
+    monkeypatch.setattr(blocks, "clock_figures", lambda *a: (char["clock"], {}))
+    blocks.main(["--out", str(tmp_path / "c.json"), "--corner", "tt", "--vdd", "0.7",
+                 "--temp", "25", "--gbps", "16", "--cwire", "1.5e-16", "--cfac", "1",
+                 "--pulse-bit", "8", "--pattern", "", "--seeds", "", "--generator", "test"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["tap_reach_pct"]) == pytest.approx(37.5)
+    assert float(printed["tap_reach_pct_needed"]) == pytest.approx(25.0)
+    # a characterisation without a tap table writes no char.json
+    del char["summer"]["tap_mv"]
+    with pytest.raises(SystemExit, match="tap_mv"):
+        blocks.main(["--out", str(tmp_path / "d.json"), "--corner", "tt", "--vdd", "0.7",
+                     "--temp", "25", "--gbps", "16", "--cwire", "1.5e-16", "--cfac", "1",
+                     "--pulse-bit", "8", "--pattern", "", "--seeds", "", "--generator", "test"])
+    assert not (tmp_path / "d.json").exists()

@@ -794,3 +794,59 @@ def test_replay_fails_without_votes(tmp_path, capsys):
     folder = write(tmp_path / "run", lane)
     with pytest.raises(SystemExit, match="no qualified votes"):
         replay(capsys, folder, tmp_path / "out", 28, [(20, 2.5e-9, 7.5e-9), (36, 2.5e-9, 7.5e-9)])
+
+
+# ---------------------------------------------------------------- sampler checks
+
+def sampler_run(folder, lane, q_peak=VDD):
+    """The lane with its eight latch outputs: q0 reaches q_peak once in the window."""
+    nets = lane.nets()
+    for j in range(8):
+        q = nets[f"p{j}"].copy()
+        nets[f"xslice.q{j}"] = q
+        nets[f"xslice.qb{j}"] = VDD - q
+    nets["xslice.q0"][(lane.t > 5e-9) & (lane.t < 5.01e-9)] = q_peak
+    return save_run(str(folder), lane.t, nets)
+
+
+LATCH = ",".join(f"xslice.q{j},xslice.qb{j}" for j in range(8))
+
+
+def test_sampler_checks_on_a_clean_lane(tmp_path):
+    result = check(sampler_run(tmp_path, Synthetic()), "--sampler-checks", "--latch-nets", LATCH)
+    # linear edges of RISE through mid-swing: 20-80 % in 0.6 RISE
+    assert float(result["clock_rise_ps"]) == pytest.approx(0.6 * RISE * 1e12, abs=0.01)
+    assert float(result["clock_fall_ps_p7"]) == pytest.approx(0.6 * RISE * 1e12, abs=0.01)
+    # p(j+4) falls as pj rises
+    assert float(result["clock_overlap_ps"]) == pytest.approx(0.0, abs=0.1)
+    # the summer holds its sign WINDOW each side of the instant, the opposite
+    # sign beyond: at +-5 ps both ends read the opposite sign alike
+    assert float(result["summer_hold_one_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert float(result["summer_hold_zero_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert float(result["summer_low_full_v"]) == pytest.approx(0.425, abs=1e-4)
+    assert float(result["summer_cm_v"]) == pytest.approx(0.45, abs=1e-4)
+    assert float(result["latch_over_vdd_mv"]) == pytest.approx(0.0, abs=0.05)
+    assert float(result["latch_under_gnd_mv"]) == pytest.approx(0.0, abs=0.05)
+
+
+def test_summer_that_turns_inside_the_window_fails_the_hold(tmp_path):
+    # the held sign 3 ps after the regeneration clock: t0 - 5 ps reads the
+    # opposite sign, t0 + 5 ps the decision's
+    lane = Synthetic(instant=REGEN + 3e-12)
+    result = check(sampler_run(tmp_path, lane), "--sampler-checks")
+    assert float(result["summer_hold_one_pct"]) == pytest.approx(200.0, abs=0.5)
+    assert float(result["summer_hold_zero_pct"]) == pytest.approx(200.0, abs=0.5)
+
+
+def test_latch_above_the_supply_is_reported_in_the_lane(tmp_path):
+    folder = sampler_run(tmp_path, Synthetic(), q_peak=VDD + 0.06)
+    result = check(folder, "--sampler-checks", "--latch-nets", LATCH)
+    assert float(result["latch_over_vdd_mv"]) == pytest.approx(60.0, abs=0.05)
+
+
+def test_missing_latch_probe_fails_the_lane(tmp_path):
+    folder = sampler_run(tmp_path, Synthetic())
+    with pytest.raises(SystemExit, match="xslice.xs0.xlatch.lq"):
+        check(folder, "--sampler-checks", "--latch-nets", LATCH + ",xslice.xs0.xlatch.lq")
+    with pytest.raises(SystemExit, match="needs --sampler-checks"):
+        check(folder, "--latch-nets", LATCH)

@@ -3,6 +3,8 @@
 import os
 import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
 import pytest
 
@@ -11,8 +13,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import offset  # noqa: E402
 
 VDD = 0.7
-LSB_MV = 2.2
-WORTH_MV = 2.0
+LSB_MV = 2.5          # trim step above mid-scale, as offset.tcl guesses
+LSB_BELOW_MV = 3.5    # and below it
+WORTH_MV = 3.0
+
+
+def lsb_mv(code):
+    return LSB_BELOW_MV if code < 32 else LSB_MV
 
 
 def tcl(script, corner="tt"):
@@ -79,7 +86,8 @@ def test_untrimmed_centred_from_the_trimmed_threshold():
     # the calibrated code's distance from mid-scale plus the trimmed
     # threshold, moved by whole 0.5 mV steps so the grid stays
     text = tcl_ok("puts [lindex [offset_control] 0]")
-    assert "let centre3 = (32 - code3) * 2.2 + 0.5*floor(trimmed3/0.5)" in text
+    assert "let below3 = code3 lt 32" in text
+    assert "let centre3 = (32 - code3) * (below3 * 3.5 + (1 - below3) * 2.5) + 0.5*floor(trimmed3/0.5)" in text
     assert "echo untrimmed_bracket = 16" in text and "echo untrimmed_steps = 6" in text
 
 
@@ -88,10 +96,10 @@ def test_next_tap_code_centred_on_the_first():
     # scaled to 14, in a narrower bracket, whichever order the codes come in
     for setting in ("", "set ::offset_full_tap 14\nset ::offset_model_tap {ss 15}\n"):
         text = tcl_ok(setting + "puts [lindex [offset_control] 0]", "ss")
-        assert "let centre0 = trimmed0 + 30.0" in text
+        assert "let centre0 = trimmed0 + 45.0" in text
         assert "let centre0 = trimmed0 + (first_one0 - trimmed0) * 14 / 15" in text
         assert "let centre0 = trimmed0 + (first_zero0 - trimmed0) * 14 / 15" in text
-        assert "echo tap14_prev1_bracket = 8" in text and "echo tap15_prev0_bracket = 16" in text
+        assert "echo tap14_prev1_bracket = 8" in text and "echo tap15_prev0_bracket = 32" in text
         assert text.count("let first_one0 = (lo0 + hi0)/2") == 1
 
 
@@ -172,7 +180,7 @@ PAIR = [3.0, -5.0, 0.0, 8.2, -1.1, 0.4, -9.9, 2.5]
 
 def toy_deck(control, base, pair):
     """Eight ideal comparators with the bench's source names: a threshold that
-    moves LSB_MV a trim code from base at code 32, and at tap code c by
+    moves lsb_mv a trim code from base at code 32, and at tap code c by
     +-c*WORTH_MV (previous decision one or zero) plus the pair's offset."""
     lines = ["* toy offset bank", ".param vdd=0.7", "vrefs refs 0 pwl(0 0 100p 0.525)",
              "vline line 0 pwl(0 0 100p 0.525)", "vcal cal 0 0.7", "vdp dp 0 0", "vdn dn 0 0.7"]
@@ -182,7 +190,7 @@ def toy_deck(control, base, pair):
         lines += [f"vtr{j}_{b} tr{j}_{b} 0 {0.7 if b == 5 else 0}" for b in range(6)]
         code = "+".join(f"{1 << b}*v(tr{j}_{b})/0.7" for b in range(6))
         lines.append(f"vd{j} ins{j} line 0")
-        lines.append(f"bthr{j} thr{j} 0 v = {b0}e-3 + ({code} - 32)*{LSB_MV}e-3"
+        lines.append(f"bthr{j} thr{j} 0 v = {b0}e-3 + ({code} - 32)*(({code}) < 32 ? {LSB_BELOW_MV} : {LSB_MV})*1e-3"
                      f" + ({tap})*{WORTH_MV}e-3*(2*v(dp)/0.7 - 1) + (({tap}) > 0.5 ? {p0}e-3 : 0)")
         lines.append(f"rthr{j} thr{j} 0 1k")
         lines.append(f"bout{j} out{j} 0 v = (v(cal) > 0.35 ? 0 : v(ins{j}) - v(refs)) > v(thr{j}) ? 0.7 : 0")
@@ -217,8 +225,8 @@ def test_toy_bank_known_answers(tmp_path, corner, codes):
     for entry, b0, p0 in zip(table, BASE, PAIR):
         # the search's middle is within half its final width of the truth
         assert entry["untrimmed"] == pytest.approx(b0, abs=0.25)
-        truth = b0 + (entry["code"] - 32) * LSB_MV
-        assert abs(truth) <= LSB_MV
+        truth = b0 + (entry["code"] - 32) * lsb_mv(entry["code"])
+        assert abs(truth) <= lsb_mv(entry["code"])
         assert entry["residual"] == pytest.approx(truth, abs=0.25)
         assert entry["reversals"] >= 2
         assert len(str(entry["moves"])) == 4 and abs(entry["code"] - entry["sar"]) <= 4
@@ -226,20 +234,127 @@ def test_toy_bank_known_answers(tmp_path, corner, codes):
             assert entry[f"tap{code}_pair"] == pytest.approx(p0, abs=0.5)
             assert entry[f"tap{code}_worth"] == pytest.approx(WORTH_MV, abs=0.05)
     assert figures["cal_reversals"] == 8
-    assert figures["residual_mv"] <= LSB_MV + 0.25
+    assert figures["residual_mv"] <= LSB_BELOW_MV + 0.25
     assert figures["resolution_mv"] <= 0.5
     assert figures["residual_model_tap_mv"] == figures[f"residual_tap{codes[-1]}_mv"]
 
 
 def test_toy_sampler_beyond_the_trim(tmp_path):
-    # 90 mV needs code -9: the search pins at 0, never reverses, and the
+    # 100 mV needs code 72: the search pins at 63, never reverses, and the
     # residual is reported at its bracket's end, above the 12 mV row
-    base = BASE[:7] + [-90.0]
+    base = BASE[:7] + [-100.0]
     figures, table = report([("1", toy_run(tmp_path, "tt", base=base))], [15], 15)
     assert table[7]["code"] == 63 and table[7]["reversals"] == 0
     assert figures["cal_reversals"] == 7
     assert figures["residual_clipped"] == 1
     assert figures["residual_mv"] > 12
+
+
+# ---------------------------------------------------------------- the forced deck
+
+FORCED = [8, 16, 32, 48, 56]
+# the tap pair's shift at each forced trim (mV), on a threshold 1.7 mV off at trim 32
+FORCED_PAIR = [-21.0, -13.9, 0.6, 18.5, 27.2]
+FORCED_BASE = 1.7
+
+
+def test_forced_control_searches_once_each():
+    # tt: tap code zero about zero, code 15 after a one and a zero about
+    # it, no guessed step, 256 mV brackets (10 steps); no calibration
+    text, stop = tcl_ok("puts [offset_forced_control]").rsplit(maxsplit=1)
+    assert text.count("stop when time >") == 3 * 10
+    assert "ones0" not in text and "alter vcal" not in text and "alter vtr" not in text
+    assert "let centre0 = 0\n" in text and "let centre4 = 0\n" in text
+    assert "echo forced_trim4 = 56" in text and "forced_trim5" not in text
+    assert text.count("let centre2 = zero2\n") == 2
+    assert "echo tap0_bracket = 256" in text and "echo tap15_prev0_bracket = 256" in text
+    assert float(stop) == pytest.approx(250e-12 + (2 + 30) * 250e-12)
+    # ss: code 14 after code 15, centred on its thresholds in 8 mV
+    text = tcl_ok("puts [lindex [offset_forced_control] 0]", "ss")
+    assert text.count("stop when time >") == 3 * 10 + 2 * 5
+    assert "let centre1 = zero1 + (first_one1 - zero1) * 14 / 15" in text
+    out = tcl("set ::offset_forced_trims {8 64}\nputs [offset_forced_control]")
+    assert out.returncode != 0 and "not a code" in out.stderr
+
+
+def test_forced_deck_has_no_mismatch_and_its_trims():
+    script = ("set ::header h.sp\nset ::netlist n.sp\nset ::root /r\nset ::mm_sigma 0.01\n"
+              "lassign [offset_forced_control] text stop\n"
+              "puts [offset_deck 1 $text 0 $stop $::offset_forced_trims]\n"
+              "lassign [offset_control] text switch stop\nputs ===\n"
+              "puts [offset_deck 1 $text $switch $stop]")
+    forced, seed = tcl_ok(script).split("===")
+    assert ".param mm_sigma=0\n" in forced and ".param mm_sigma=0.01\n" in seed
+    assert "vcal cal 0 0\n" in forced and "vcal cal 0 {vdd}\n" in seed
+    assert forced.count(" rx_sampler\n") == 5 and seed.count(" rx_sampler\n") == 8
+    for j, trim in enumerate(FORCED):
+        for b in range(6):
+            level = "{vdd}" if trim >> b & 1 else "0"
+            assert f"vtr{j}_{b} tr{j}_{b} 0 {level}\n" in forced
+    assert "vline line 0 pwl(0 0 100p {0.75*vdd})" in forced
+
+
+def forced_toy_deck(control, base=FORCED_BASE, pair=FORCED_PAIR):
+    """Five ideal comparators in data mode: a threshold lsb_mv a trim code
+    from base at code 32, at tap code c +-c*WORTH_MV plus the pair's shift
+    at its trim."""
+    lines = ["* toy forced bank", ".param vdd=0.7", "vrefs refs 0 pwl(0 0 100p 0.525)",
+             "vline line 0 pwl(0 0 100p 0.525)", "vdp dp 0 0", "vdn dn 0 0.7"]
+    lines += [f"vtap{b} tap{b} 0 0" for b in range(4)]
+    tap = "+".join(f"{1 << b}*v(tap{b})/0.7" for b in range(4))
+    for j, (trim, p0) in enumerate(zip(FORCED, pair)):
+        lines.append(f"vd{j} ins{j} line 0")
+        lines.append(f"bthr{j} thr{j} 0 v = {base}e-3 + {(trim - 32) * lsb_mv(trim)}e-3"
+                     f" + ({tap})*{WORTH_MV}e-3*(2*v(dp)/0.7 - 1) + (({tap}) > 0.5 ? {p0}e-3 : 0)")
+        lines.append(f"rthr{j} thr{j} 0 1k")
+        lines.append(f"bout{j} out{j} 0 v = v(ins{j}) - v(refs) > v(thr{j}) ? 0.7 : 0")
+        lines.append(f"rout{j} out{j} 0 1k")
+    lines += [".control", "set num_threads=1", "option numdgt=7",
+              "save " + " ".join(f"v(out{j})" for j in range(5)), control,
+              "echo sieslice run complete", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def forced_toy_run(tmp_path, corner, pair=FORCED_PAIR):
+    text = tcl_ok("set ::step 1e-12\nputs [lindex [offset_forced_control] 0]", corner)
+    deck = tmp_path / "forced.sp"
+    deck.write_text(forced_toy_deck(text, pair=pair))
+    out = subprocess.run(["ngspice", "-b", str(deck), "-o", str(tmp_path / "forced.log")],
+                         capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert out.returncode == 0, out.stderr
+    return tmp_path / "forced.log"
+
+
+@pytest.mark.parametrize("corner, codes", [("tt", [15]), ("ss", [15, 14])])
+def test_forced_toy_bank_known_answers(tmp_path, corner, codes):
+    values = offset.read_log(forced_toy_run(tmp_path, corner))
+    figures, table = offset.forced_report(values, FORCED, codes, codes[-1], 0.5)
+    for entry, trim, p0 in zip(table, FORCED, FORCED_PAIR):
+        assert entry["trim"] == trim
+        assert entry["tap0"] == pytest.approx(FORCED_BASE + (trim - 32) * lsb_mv(trim), abs=0.25)
+        assert figures[f"trim{trim}_threshold_mv"] == entry["tap0"]
+        for code in codes:
+            # both thresholds within 0.25 mV: the mid-point less tap 0 within 0.5
+            assert figures[f"tap{code}_midpoint_trim{trim}_mv"] == pytest.approx(p0, abs=0.5)
+        assert figures[f"tap_model_midpoint_trim{trim}_mv"] == figures[f"tap{codes[-1]}_midpoint_trim{trim}_mv"]
+    assert figures["tap15_midpoint_worst_mv"] == pytest.approx(27.2, abs=0.5)
+    assert figures["tap_model_midpoint_worst_mv"] == figures[f"tap{codes[-1]}_midpoint_worst_mv"]
+
+
+def test_forced_toy_shift_beyond_the_bracket_is_counted(tmp_path):
+    # a 300 mV shift at trim 56 puts its thresholds outside the 256 mV bracket:
+    # that trim has no mid-point, is counted, and the worst is over the rest
+    values = offset.read_log(forced_toy_run(tmp_path, "tt", pair=FORCED_PAIR[:4] + [300.0]))
+    figures, table = offset.forced_report(values, FORCED, [15], 15, 0.5)
+    assert figures["tap15_beyond_bracket"] == 1 and figures["tap15_beyond_bracket_trim56"] == 1
+    assert "tap15_midpoint_trim56_mv" not in figures and table[-1]["tap15_midpoint"] is None
+    assert figures["tap15_midpoint_worst_mv"] == pytest.approx(max(abs(x) for x in FORCED_PAIR[:4]), abs=0.5)
+
+
+def test_forced_toy_every_shift_beyond_the_bracket_fails(tmp_path):
+    values = offset.read_log(forced_toy_run(tmp_path, "tt", pair=[300.0] * 5))
+    with pytest.raises(offset.OffsetError, match="every search at tap 15"):
+        offset.forced_report(values, FORCED, [15], 15, 0.5)
 
 
 # ---------------------------------------------------------------- offset.py on written logs
@@ -268,10 +383,39 @@ def write_log(path, samplers=2, drop=None, garble=None, complete=True, width=0.5
     return path
 
 
-def run_cli(*args):
+# forced deck: trim, tap-0 threshold, after a one, after a zero (mV)
+FORCED_LOG = [(8, -60.25, -34.75, -99.75), (32, 0.75, 31.25, -29.25), (56, 66.75, 110.25, 48.25)]
+
+
+def write_forced_log(path, drop=None, garble=None, trims=None, edge=False, unsettled=0):
+    lines = ["Doing analysis at TEMP = 25"]
+    values = {"unsettled_reads": unsettled}
+    for j, (trim, zero, one, other) in enumerate(FORCED_LOG):
+        values[f"forced_trim{j}"] = trim if trims is None else trims[j]
+        for name, centre, truth, bracket in [("tap0", (trim - 32) * lsb_mv(trim), zero, 64),
+                                             ("tap15_prev1", zero + 30, one, 64),
+                                             ("tap15_prev0", zero - 30, other, 64)]:
+            low = centre + bracket - 0.5 if edge and name == "tap0" and j == 2 else truth - 0.25
+            values[f"{name}_lo{j}"] = low
+            values[f"{name}_hi{j}"] = low + 0.5
+            values[f"{name}_centre{j}"] = centre
+    for name in ("tap0", "tap15_prev1", "tap15_prev0"):
+        values[f"{name}_bracket"] = 64
+    for key, value in values.items():
+        if key != drop:
+            lines.append(f"{key} = {'nan' if key == garble else value}")
+    lines.append("sieslice run complete")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_cli(*args, forced=None):
+    if forced is None:
+        forced = write_forced_log(Path(tempfile.mkdtemp()) / "forced.log")
     return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "offset.py"), "report",
                            "--samplers", "2", "--tap-codes", "15", "--model-tap", "15",
-                           "--resolution", "0.5", "--reversals-needed", "2", *args],
+                           "--resolution", "0.5", "--reversals-needed", "2",
+                           "--forced", str(forced), "--forced-trims", "8,32,56", *args],
                           capture_output=True, text=True)
 
 
@@ -332,3 +476,54 @@ def test_report_fails_on_an_untrimmed_search_out_of_bracket(tmp_path):
     path.write_text(text)
     out = run_cli("--run", f"1={path}")
     assert out.returncode != 0
+
+
+def test_forced_report_known_answer(tmp_path):
+    out = run_cli("--run", f"1={write_log(tmp_path / 'a.log')}", forced=write_forced_log(tmp_path / "f.log"))
+    assert out.returncode == 0, out.stderr
+    figures = figures_of(out.stdout)
+    # mid-points -67.25, 1.0, 79.25 less the tap-0 thresholds
+    expected = {8: -7.0, 32: 0.25, 56: 12.5}
+    for trim, value in expected.items():
+        assert float(figures[f"tap15_midpoint_trim{trim}_mv"]) == pytest.approx(value)
+        assert float(figures[f"tap_model_midpoint_trim{trim}_mv"]) == pytest.approx(value)
+    assert float(figures["trim8_threshold_mv"]) == pytest.approx(-60.25)
+    assert float(figures["tap15_midpoint_worst_mv"]) == pytest.approx(12.5)
+    assert float(figures["tap_model_midpoint_worst_mv"]) == pytest.approx(12.5)
+    # the seeds' figures are still there
+    assert float(figures["residual_tap15_mv"]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"drop": "tap15_prev0_hi1"}, "no tap15_prev0_hi1"),
+    ({"drop": "forced_trim2"}, "no forced_trim2"),
+    ({"drop": "unsettled_reads"}, "no unsettled_reads"),
+    ({"garble": "tap0_lo0"}, "tap0_lo0 is nan"),
+    ({"trims": [8, 32, 48]}, "not 56"),
+    ({"edge": True}, "outside the search bracket"),
+    ({"unsettled": 2}, "settled"),
+])
+def test_forced_report_fails_on_bad_logs(tmp_path, kwargs, message):
+    out = run_cli("--run", f"1={write_log(tmp_path / 'a.log')}",
+                  forced=write_forced_log(tmp_path / "f.log", **kwargs))
+    assert out.returncode != 0 and out.stdout == ""
+    assert message in out.stderr
+
+
+def test_forced_report_fails_without_its_log(tmp_path):
+    out = run_cli("--run", f"1={write_log(tmp_path / 'a.log')}", forced=tmp_path / "missing.log")
+    assert out.returncode != 0 and out.stdout == ""
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "offset.py"), "report",
+                          "--samplers", "2", "--tap-codes", "15", "--model-tap", "15",
+                          "--resolution", "0.5", "--reversals-needed", "2",
+                          "--run", f"1={write_log(tmp_path / 'a.log')}"], capture_output=True, text=True)
+    assert out.returncode != 0 and out.stdout == ""
+
+
+def test_forced_report_fails_on_more_samplers_than_trims(tmp_path):
+    out = run_cli("--run", f"1={write_log(tmp_path / 'a.log')}",
+                  forced=write_forced_log(tmp_path / "f.log")).returncode
+    assert out == 0
+    values = offset.read_log(write_forced_log(tmp_path / "f.log"))
+    with pytest.raises(offset.OffsetError, match="more samplers"):
+        offset.forced_report(values, [8, 32], [15], 15, 0.5)

@@ -208,7 +208,7 @@ With the summer's tail raised from 15 to 18 fF for the gain at ss, tap code 15 r
 29.1 mV at tt. The tap capacitors are now built on 0.33 fF units instead of 0.26 fF:
 2.32 mV a code at tt and 2.47 mV at ss (`benches/sampler_dfe.sp`).
 
-## Clock to settled latch over its budget at ss (open)
+## Clock to settled latch over its budget at ss (closed by the sampler repair)
 With the transmission-gate pair, clock to settled latch for a 5–10 mV input is 51.9 ps at
 ss against the 50 ps of the DFE loop (`benches/sampler_tb.sp`, commit 50c27ca; it was
 46.5 ps). The stronger trim kick drivers load the sampler's clocks, and the bench's clock
@@ -792,3 +792,81 @@ eye puts the tallest tap at 10 there, and tap 13 only 7 % below it; the lane's e
 far more than that. The whole lane with every wire doubled at ss (`make wires2x` on commit
 c14b007) trained to tap 9 and read 205.5 mV, which shows the same sensitivity from the
 other side. Still open: a tap choice that sees eye height, beside the model's own (J10).
+
+## Summer outputs dragged to the tail's level
+With an 18 fF tail capacitor, four to five times the output node, the outputs reached the
+tail's level before the pair cut off: at ss both sat at 0.15 to 0.19 V at the regeneration
+instant, the input pair in triode, and for a one op − on fell from its peak through the
+regeneration window (review finding L2). Smaller capacitors alone did not hold op − on.
+Hand variants of the sampler deck at ss (bench clock buffers) with the tail at 6 to 18 fF
+and 0 to 4 fF more on each output moved op − on by 12 to 39 % for a one and 25 to 39 % for
+a zero between 5 ps before and 5 ps after the instant. For a zero the reference side keeps
+conducting near its threshold (its gate at vref, the tail near 0.2 V), so op − on grows
+by 4 to 5 mV/ps at the instant whatever the capacitors. Three other attempts failed:
+- a series switch in the tail path, opened by ck through three inverters, moved a zero's
+  op − on by 52 to 153 %, since the pair's common source kept drawing charge after it
+  opened;
+- a high-threshold input pair (`nmos_sram`) gave 15 to 27 % for a one and 41 to 51 % for
+  a zero;
+- a regeneration instant 3.5 ps later gave 1.5 to 8 % and 25 to 27 %, with clock to
+  settled latch at 56 to 64 ps.
+
+The tail is now 10 fF, and a 4 fF kick capacitor from a delayed copy of ck lifts it by
+about 0.1 V some 12 ps (ss) after ck, which cuts the pair off before the instant.
+
+## Trim and tap grew with the lower gain
+With the 10 fF tail and its kick the summer's gain fell from 4.8 to 3.4 at ss. The trim and
+tap capacitors act on the outputs, so at the input they grew 1.4 to 2 times: the blocks
+bench's two-sampler deck at trim 16 lost the decision it had set up for sampler b, whose
+threshold passed the −80 mV set-up level, and tap code 15 reached 51 % of the main cursor
+at tt. The trim units are now 11 aF (were 22 aF), the tap units 0.24 fF (were 0.33 fF), and
+the deck sets sampler b up at ±120 mV.
+
+## Latch output above VDD
+The NMOS-only latch leaves its high side undriven in reset, and the next sampler's precharge
+coupled q up to 0.88 V at ss on a 0.665 V supply through the tap pair it drives (review
+finding L3). q and qb are now inverters on the latch's own nodes (lq, lqb), so the tap pair
+hangs on a driven node. In the first cut lq then rose 46 to 56 mV over VDD at tt and ff:
+the pull-up's gate (sn) rises at reset and couples into the floating high side through its
+overlap. A 0.1 fF capacitor from the inverted input (snb) to lq cancels it; a MOS capacitor
+there (drain on source) left a singular thermal node at the operating point. The pull-ups
+are now gated by sp and sn directly, without the copies, so the inverters cost little of
+the DFE loop.
+
+## Phase edges slow and the tail clear overlapping evaluation
+clkbuf's 4 + 5-fin output stage drove about 140 fins, so the phases rose in 29 to 31 ps at
+ss in the lane, and the opposite phase fell 1.5 to 4.6 ps after ck rose, with tail clear and
+evaluation on together (review findings J6 and L4). The output stage is now 12 + 12 fins. A
+symmetric 3/4-fin first stage into a 10/12-fin output left a 1.5 to 3.7 ps overlap, and a
+6/2-fin first stage left a 5 to 7 ps gap and slowed the rise to 14 ps (phases bench at ss,
+the lane's mismatch seed). The 5/3-fin first stage gives the fall its lead: 12.4 to
+13.1 ps rise and 8.5 to 8.8 ps fall at ss, the clear ending 1.7 ps before to 0.4 ps after
+evaluation starts.
+
+## Regeneration clocks from one phase
+The pair's isolation (ckdb, from ck) and its tail (ckd, from ckb) were timed from two phases,
+so the pair's instant carried the phase spacing's error (review finding L4). The first chain
+from ck alone (ckd as the inverse of a three-stage ckdb) put the instant at 22 ps after ck
+at ss and clock to settled latch at 56 to 64 ps. ckdb is now one 1-fin stage from ck and ckd
+one stage more; the NMOS halves of the gates open first and the PMOS halves carry op − on
+until ckd.
+
+## Hold lost in the lane while the tap kept drawing charge
+With the kick in place the sampler deck held op − on within 10 % at every corner, but the
+lane, whose trained taps were 4 to 10, moved it by 15 to 39 % (lane runs on the tree before
+the tap stop). The tap's own capacitors kept charging through the instant after the kick had
+stopped the input pair, and at tap 15 after a zero they dragged the outputs' common mode to
+0.28 V at ss and the gain to 2.0. A switch between the tap pair and its capacitors, opened
+one stage after the kick, now stops the tap with the pair: at tap 15 after a zero the gain
+is 2.9 and the common mode 0.32 V at ss (hand variants of the sampler deck).
+
+## Regeneration pair's offset doubled
+The latch's pull-ups now hang on sp and sn, with the auxiliary inverters at 3 / 2 fins, and
+the pair's isolation opens from a 1-fin stage. Over 16 mismatch seeds at tt the pair and
+latch offset at op − on is 20.8 mV σ (38 mV worst), against 10.3 mV before, about 6.3 mV at
+the input over the summer's gain against the plan's 5 mV. Calibration trims it with the
+rest. The pull-ups on sp and sn also load them by the held decision again: the previous
+decision moves the threshold by about 0.5 mV at the input (`make deck-sampler_history` at
+ss splits one level of its 0.5 mV grid), small beside the trim step and the summer's noise.
+Open: the regeneration pair's offset budget.
+
