@@ -46,10 +46,10 @@ def test_thresholds_at_the_trims_are_zero():
 
 
 def test_trim_step_from_the_characterisation():
-    print("char_tt's summer thresholds at trims 16, 32, 48 (-29.937, 1.299, 30.965 mV): 1.903 mV a code; "
+    print("char_tt's summer thresholds at trims 16, 32, 48 (-50.623, 1.09, 41.297 mV): 2.873 mV a code; "
           "without them the sampler deck's 2.7")
     step = trim_step_mv(CHAR_TT)
-    assert step == pytest.approx((30.965 + 29.937) / 32, abs=2e-3)
+    assert step == pytest.approx((41.297 + 50.623) / 32, abs=2e-3)
     assert LaneModel(CHAR_TT, 0.0).trim_mv_per_code == pytest.approx(step)
     with open(CHAR_TT) as f:
         data = json.load(f)
