@@ -436,23 +436,26 @@ time only.
        edges) clock to settled latch is 57.3 ps at ss, over the DFE loop's 50 ps; the bench
        deck's 12 ps edges give 51.9 ps.
      - major
-     - clkbuf's output stage sized for its real load (about 2 to 3 times), the eight phases
-       still equally loaded; the sampler's bench driven through clkbuf in its lane load.
-     - Not built yet: ``make deck-sampler_tb`` at ss with the sampler clocked through
-       clkbuf in its lane load (clock to settled latch ≤ 50 ps), and the lane printing its
-       phase edges. Today the deck gives 51.9 ps at ss from its bench buffer (commit
-       74697cf), ``make clock`` gives 25.2 / 20.8 ps rise / fall at ss in the lane load at
-       code 0 (both in the datasheet), and the lane prints the timing of its phase edges as
-       spacings and edge offsets (own row ``edge_offset``), not their rise times.
+     - clkbuf's output stage at 12 + 12 fins (about three times), its first stage 5 / 3 fins so a
+       phase falls before its complement rises; every phase still carries one sampler's ck,
+       the opposite one's ckb and a retimer buffer. The latch's outputs are inverters on its
+       own nodes, its pull-ups gated by sp and sn. The sampler's bench is clocked through
+       clkbuf in its lane load.
+     - ``make deck-sampler_tb`` through clkbuf in its lane load (commit 2206c79): clock to settled
+       latch 5–10 mV is 36.1 / 48.5 / 28.6 ps at tt / ss / ff, the phase at its pin rising in
+       10.2 / 13.6 / 8.5 ps. ``blocks`` runs the same deck at every corner and the lane prints
+       its phases' edges: clock to settled latch 36.1 / 48.5 / 28.6 ps in ``blocks`` at tt / ss / ff (56.3 ps at ss with every wire doubled), and the lane's phases rise in 10.3 / 13.8 / 8.6 ps and fall in 7.2 / 9.1 / 6.3 ps at their worst (the ``.ci/run`` on a clean clone of commit 2206c79).
+       **Fixed.**
    * - J7
      - Tap code 15 moves the threshold by about 34–35 mV, which cancels 26.8 % of the main
        cursor at tt and 25.2 % at ff; the specification asks for 0 to 30 %.
      - major
-     - Tap capacitors about 1.2 times larger (41.6 mV at code 15 needed at ff), the
-       summer's gain at ss checked again.
-     - Not built yet: ``blocks`` printing the tap's reach in % of the main cursor at every
-       corner (≥ 30 %). ``make deck-sampler_dfe`` gives 34.8 / 37.0 mV at code 15 at tt /
-       ss (commit 260e1ae, in the datasheet), whose known limits list the reach as open.
+     - The tap capacitors on 0.24 fF units, since the repaired summer's gain fell and its kick
+       stops the input pair before the tap: tap code 15 reached 51 % at tt on 0.33 fF units.
+       A stop switch opened by the kick's inverse ends the tap's charge with the pair's.
+     - ``blocks`` prints ``tap_reach_pct`` (100 · 2 · tap(15) / main cursor, both from its own
+       characterisation) and ``tap_reach_pct_needed`` (first post-cursor over the main cursor)
+       at every corner: 31.9 / 39.2 / 30.1 % reached against 15.9 / 19.8 / 12.3 % needed (the ``.ci/run`` on a clean clone of commit 2206c79). **Fixed.**
    * - J8
      - At tap 15 the tap pair's offset moves with the trim: 12–16 mV low at trim 16,
        18.5 mV high at trim 48, under 1.2 mV at 32. The ``offset`` bench's samplers land on
@@ -460,13 +463,13 @@ time only.
      - major
      - The centring step (vcentre) after the tap search centres each data sampler on its
        own errors, and the lane runs on the RTL's centred trims; the ``offset`` bench
-       reports the residual with the tap on across the trim range, its ends included.
-     - Not built yet: ``offset`` at trims 8, 16, 48 and 56 with tap 15. Over its calibrated
-       trims (20–43 / 21–41 / 19–44) its worst threshold at tap 15 is 7.75 / 8.75 / 4.0 mV
-       at tt / ss / ff (the ``.ci/run`` on a clean clone of commit 18c84a6). The lane on the
-       RTL's codes prints each data sampler's centring shift from calibration: +13, +17,
-       +10, −10 codes at tt, +9, +11, +8, −7 at ss and +14, +18, +13, −11 at ff, error-free
-       (the ``.ci/run`` on a clean clone of commit 5539442).
+       reports the tap pair's mid-point across the trim range, its ends included.
+     - ``offset`` adds one mismatch-free deck of samplers forced to trims 8, 16, 32, 48 and 56
+       and prints, for each, the mid-point of the after-one and after-zero thresholds at
+       tap 15 and at the model's tap less its tap-0 threshold: residual with tap 15 on at the calibrated trims 11.0 / 10.25 / 13.75 mV at tt / ss / ff; the forced trims' mid-points at tap 15 lie within 3.5 / 18.75 / 4.0 mV of their tap-0 thresholds where both thresholds were found, and after a zero at trim 8 (and at trim 16 at tt and ff) no input within ±256 mV gives a zero (2 / 1 / 2 such trims) (the ``.ci/run`` on
+       a clean clone of commit 2206c79). A search that ends at its ±256 mV bracket is counted
+       (``tap15_beyond_bracket``): there no input in the bracket gives the other decision.
+       Built: the bench reports it. The lane's data samplers sit at trims 20 to 39 on the RTL's codes, error-free at every corner.
    * - J9
      - The model's headline input eye is read at the phase of least timing margin, not
        least height (19–20 % lower, near 0.55 UI), and its ``pda_eye_mv``, printed as the
@@ -587,34 +590,41 @@ time only.
        falls from +337 mV at 10–13 mV/ps through the regeneration window while a zero holds
        −473 mV.
      - major
-     - Tail and output capacitances sized so that both outputs stay above a stated level
-       at the decision instant and op − on holds within 10 % over ±5 ps around it.
-     - Not built yet: the summer's hold check and output level at every corner, in the
-       block bench and in the lane. The tt eye plot already shows the ones falling fast at
-       the regeneration instant (``lane`` in the ``.ci/run`` on a clean clone of commit
-       9a1410c), as the design failures record (model's summer-output eye).
+     - The tail at 10 fF and a 3.5 fF kick capacitor from a delayed copy of ck, which lifts
+       the tail by about 0.1 V some 10 ps (ss) after ck and cuts the input pair off before
+       the instant; a stop switch ends the tap's charge at the same time. Both outputs stay
+       above 0.40 V at ss for inputs within 10 mV, the level at which the regeneration
+       pair's NMOS devices keep 0.1 V of gate drive. Three attempts without the kick
+       failed (design failures).
+     - ``make deck-sampler_tb`` (commit 2206c79): op − on moves 3.8 / 4.9, 2.1 / 8.0 and 8.8 / 3.8 % over ±5 ps for a
+       ±100 mV one / zero at tt / ss / ff, the lower output at 0.509 / 0.441 / 0.565 V for inputs
+       within 10 mV. ``blocks`` prints the same figures at every corner and the lane on
+       the mean of its own correctly decided ones and zeros: hold 3.8 / 4.9, 2.1 / 8.0 and 8.8 / 3.8 % in ``blocks``; in the lane 7.13 / 6.00 % at tt, 9.04 / 10.28 % at ss and 6.48 / 4.58 % at ff, the lower output there at 0.30 / 0.27 / 0.34 V for the lane's full swing (the ``.ci/run`` on a
+       clean clone of commit 2206c79). Not met in the lane at ss by 0.28 % for its mean zero; pending with the recorded attempts.
    * - L3
      - The NMOS-only latch leaves its high output undriven during reset, and the next
        sampler's precharge couples q up to 0.883 V at ss on a 0.665 V supply (the CI's
        ``summer_gain`` deck; 0.95 / 0.99 V at tt / ff, 0.92–0.94 V in the ss lane).
      - major
-     - The specification's NMOS-only latch kept; q and qb within 50 mV of the rails at
-       every corner, by how q drives the next tap or by a clamp, with the DFE loop still
-       within 50 ps at ss.
-     - Not built yet: the latch's rail check at every corner, in the block bench and in the
-       lane. No bench checks the latch's levels against the rails yet.
+     - The NMOS-only latch kept; q and qb are inverters on its own nodes lq and lqb, so the
+       next tap pair hangs on a driven node; a 0.1 fF capacitor from the inverted input
+       cancels the pull-up's coupling into the floating high side in reset.
+     - ``make deck-sampler_tb`` (commit 2206c79): q, qb, lq and lqb stay within 24.9 / 30.8, 20.2 / 21.6 and 28.0 / 37.2 mV
+       over VDD / under ground at tt / ss / ff. The lane saves every sampler's q and qb and
+       the data samplers' lq and lqb: 24.9 / 30.8, 20.2 / 21.6 and 28.0 / 37.2 mV in ``blocks``, and 30.5 / 43.8, 26.3 / 32.8 and 32.1 / 47.6 mV in the lane at tt / ss / ff (the ``.ci/run`` on a clean clone of commit
+       2206c79). The DFE loop: J6. **Fixed.**
    * - L4
      - The lane's sampling phases rise in 28.6–31.4 ps at ss (J6's drive), the
        complementary phase falls 1.75–4.1 ps after ck rises, and isolation and tail are
        timed from two phases: the pair regenerates 4.8–6.1 ps later than characterised.
      - major
-     - clkbuf sized for its load (J6), the overlap held to 1 ps, isolation and tail timed
-       from one phase, the sampler's bench driven through clkbuf.
-     - Not built yet: each phase's edges, their overlap and clock to latch printed at every
-       corner. Today ``make clock`` gives 25.2 / 20.8 ps rise / fall at ss in the lane load
-       (code 0), ``make deck-sampler_tb`` a regeneration instant 18.5 ps after its bench
-       buffer's clock at ss (commit 74697cf), both in the datasheet, and the lane prints its
-       phase spacings and edge offsets (own row ``edge_offset``).
+     - clkbuf resized with the fall first (J6); the regeneration pair's isolation (ckdb, one
+       1-fin stage) and its tail (ckd, one more) both timed from the sampler's own clock; the
+       sampler's bench clocked through clkbuf.
+     - ``make deck-sampler_tb`` (commit 2206c79): the tail clear is still on −0.21 / −0.80 / 0.16 ps after
+       evaluation starts at tt / ss / ff, the instant 15.3 / 19.8 / 12.6 ps after the clock. The
+       lane prints each phase's rise and fall and the worst overlap of the eight samplers:
+       worst overlap 0.10 / 0.43 / −0.09 ps in the lane, −0.21 / −0.80 / 0.16 ps in ``blocks`` (the ``.ci/run`` on a clean clone of commit 2206c79). **Fixed.**
    * - L5
      - Every characterisation figure and the eye row are read at ckd's mid-swing, 5–6 ps
        after the pair stops listening: at ss the eye is 298.9 mV there against 456 mV at

@@ -214,6 +214,10 @@ ss against the 50 ps of the DFE loop (`benches/sampler_tb.sp`, commit 50c27ca; i
 46.5 ps). The stronger trim kick drivers load the sampler's clocks, and the bench's clock
 edge slowed from 9.5 to 10.8 ps. Still open: the lane's own errors and eye show whether
 the loop closes.
+The sampler repair closed it: 48.5 ps at ss with the sampler clocked through clkbuf in its
+lane load (`make deck-sampler_tb` on commit 2206c79), from a quicker phase edge (13.6 ps
+rise), a regeneration instant taken from the sampler's own clock, and the latch's pull-ups
+gated straight from the regeneration nodes.
 
 ## The retimer and 2 GHz divider loaded three phases
 The edge samplers E1 and E3 sat 3.4 ps (tt), 4.3 ps (ss) and 2.8 ps (ff) after the midpoint
