@@ -52,10 +52,10 @@ make target named beside it.
 |---|---|---|
 | `make venv`, `make test` | the Python packages; the netlists and every test, on 8 workers | about 1 min each |
 | `make blocks CORNER=ss` | the blocks' characterisation and the model's codes and margins | about 4 min |
-| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, eye, energy, the model's figures, and `doc/eye_tt.png`; at ss also the vote-order run | about 18 min alone (28.3 CPU-minutes at ss with the vote-order run: `signoff sim ... lane --corner ss` on the working tree on commit be9a13f), 21 to 23 min beside the other benches (26.4 / 31.3 / 27.2 CPU-minutes at tt / ss / ff, the `.ci/run` of commit c14b007) |
+| `make lane CORNER=tt` | the whole transistor lane: calibration, the RTL's training, 128 checked bits, eye, energy, the model's figures, and `doc/eye_tt.png`; at ss also the vote-order run | about 18 min alone (28.3 CPU-minutes at ss with the vote-order run: `signoff sim ... lane --corner ss` on the working tree on commit be9a13f), 19 to 21 min beside the other benches (24.5 / 29.1 / 24.9 CPU-minutes at tt / ss / ff, the `.ci/run` of commit 705e83a) |
 | `make deck-tx_tb CORNER=ss` | one block bench at one corner | seconds to 6 min |
 | `make pi CORNER=ss` | the interpolator's phase over its 64 codes, INL and DNL | about 2.5 min |
-| `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim | 4.5 to 5.5 min on 3 workers (9.4 to 10.5 CPU-minutes a corner) |
+| `make offset CORNER=ss` | 32 samplers calibrated, their thresholds before and after trim, and five samplers at forced trims with the tap on | 20 to 22 min beside the other benches on 4 workers (10.8 / 13.7 / 12.2 CPU-minutes at tt / ss / ff, the `.ci/run` of commit 705e83a) |
 | `make sampler-wires CORNER=ss` | the sampler's benches with its own wire loads doubled (`doc/wires.md`) | about 44 min |
 | `make wires2x WIRES2X_RUN="…" WIRES2X_SWEEP_RUN="…"` | the whole lane with every wire doubled at ss and tt side by side, then `doc/wires_table.md` beside a signoff run's values (`make wires2x-table` writes the table again) | about 17 min, 24 to 26 CPU-minutes a lane (`make wires2x` on a clean clone of commit c14b007) |
 | `make seeds CORNER=ss` | the clock path over mismatch seeds 1–4: converter duty, spacings | about 2 min |
@@ -68,7 +68,7 @@ make target named beside it.
 | `make crossed` | each block's bench once at the crossed corners, into `doc/crossed.md` | several hours |
 | `make drift` | the model's lock code from `blocks` at tt over temperature and supply, the drift mission mode must follow, into its section of `doc/crossed.md` | about 20 min on 2 workers (five runs of 4 min, 7 to 8 CPU-minutes each) |
 | `make crossed-vref` | the lane on the RTL's codes at ss and ff with the reference held at 0.525 V, into its section of `doc/crossed.md` | about 36 min on 2 workers (two lanes of 17.5 and 18.5 min, 31.4 and 26.2 CPU-minutes, one after the other; run side by side on commit dbd18be) |
-| `.ci/run` | everything, then `signoff run` | 42.2 min and 315 CPU-minutes on commit c14b007 (8 cores, nothing else running) |
+| `.ci/run` | everything, then `signoff run` | 40.5 min and 290 CPU-minutes on commit 705e83a (8 cores, nothing else running) |
 
 ## Results
 
@@ -81,9 +81,10 @@ jitter, the summer's stated voltage noise and the specification's 12 mV of resid
 offset. Block figures are in the datasheet (`doc/datasheet.md`); the crossed corners are
 in `doc/crossed.md`.
 
-The figures in both tables are from the `.ci/run` on a clean clone of commit c14b007 (empty
-HOME, 2026-12-22, SIGNOFF OPEN, exit 0, 42.2 min and 315 CPU-minutes on 8 cores), read from
-its bench logs at each corner; `doc/rows.md` has every row at every corner from it. The
+The figures in both tables are from the `.ci/run` on a clean clone of commit 705e83a (empty
+HOME, 2026-12-23, 40.5 min and 290 CPU-minutes on 8 cores, exit 1 with SIGNOFF FAIL on the
+lane's lock offset at tt, which `signoff/pending` did not yet hold), read from its bench logs
+at each corner; `doc/rows.md` has every row at every corner from it. The
 whole lane runs at a 1 ps maximum step and the other small decks at 2 ps; the offset bench
 holds 2 ps (1.5 ps at ff) in each period's evaluation window and lets the step grow between
 (the datasheet, Offsets over the mismatch set). The blocks' margins deduct the 2.5 ps lock
@@ -91,58 +92,57 @@ allowance on each side.
 
 | figure | tt | ss | ff | requirement |
 |---|---|---|---|---|
-| PRBS7 at 16 Gb/s, whole transistor lane, on the RTL's codes | 0 errors in 133 bits | 0 in 134 | 0 in 135 | 0 errors in ≥ 127 bits |
-| RTL's codes: interpolator / data tap / edge tap | 59 / 9 / 0 | 59 / 13 / 0 | 57 / 10 / 0 | |
-| the model's own search: interpolator / data tap; neighbour's worst phase | 28 / 15; 0.125 UI | 29 / 14; 0 UI | 25 / 15; 0.125 UI | |
+| PRBS7 at 16 Gb/s, whole transistor lane, on the RTL's codes | 0 errors in 134 bits | 0 in 134 | 0 in 129 | 0 errors in ≥ 127 bits |
+| RTL's codes: interpolator / data tap / edge tap | 1 / 5 / 0 | 3 / 4 / 0 | 60 / 3 / 0 | |
+| the model's own search: interpolator / data tap; neighbour's worst phase | 33 / 15; 0.125 UI | 35 / 15; 0.25 UI | 28 / 12; 0.125 UI | |
 | RTL's calibration on the model against the lane's own trims | within 1 code | within 1 code | within 1 code | ≤ 1 code (own row) |
-| data samplers' centring (D0–D3), codes from calibration | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 | |
-| summer eye at the regeneration instant, four samplers pooled | 238.9 mV | 120.7 mV | 234.6 mV | ≥ 40 mV at ss |
-| the same, each data sampler | 310–437 mV | 178–254 mV | 295–418 mV | |
-| model's eye at the lane's codes and trims, against the lane's | 249.8 mV, 4.6 % off | 142.7 mV, 18.2 % off | 259.2 mV, 10.5 % off | within 20 % |
-| eye at the regeneration pair's input (sp − sn) | 494.6 mV | 394.6 mV | 514.0 mV | |
-| timing margin, left / right, at 1e-12 (model, `blocks`, the model's codes) | 0.310 / 0.231 UI | 0.273 / 0.180 UI | 0.298 / 0.249 UI | ≥ 0.15 UI each |
-| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.261 / 0.312 UI | 0.248 / 0.265 UI | 0.315 / 0.273 UI | |
-| lock point against the model's (edge votes) | −0.19 ps | +0.44 ps | +1.13 ps | ≤ 2.5 ps (own row) |
+| data samplers' centring (D0–D3), codes from calibration | 0, 0, 0, 0 | 0, 0, 1, 0 | 0, 0, 0, 0 | |
+| summer eye at the regeneration instant, four samplers pooled | 438.0 mV | 405.9 mV | 484.1 mV | ≥ 40 mV at ss |
+| the same, each data sampler | 478–508 mV | 441–484 mV | 536–562 mV | |
+| model's eye at the lane's codes and trims, against the lane's | 387.1 mV, 11.6 % off | 337.6 mV, 16.8 % off | 455.6 mV, 5.9 % off | within 20 % |
+| eye at the regeneration pair's input (sp − sn) | 409.5 mV | 342.0 mV | 448.0 mV | |
+| timing margin, left / right, at 1e-12 (model, `blocks`, the model's codes) | 0.321 / 0.244 UI | 0.289 / 0.155 UI | 0.327 / 0.268 UI | ≥ 0.15 UI each |
+| the lane's own: at the RTL's codes, its phase error and lock offset taken | 0.344 / 0.282 UI | 0.217 / 0.262 UI | 0.330 / 0.329 UI | |
+| lock point against the model's (edge votes) | 2.511 ps | 0.466 ps | 1.125 ps | ≤ 2.5 ps (own row); **not met** at tt |
 | vote order through the RTL, 8 codes below / above (RTL, model: early − late) | not run | +18, +18 / −19, −19 | not run | one-sided, the model's sign (own row, at ss) |
 | calibration: samplers reversing at least twice | 8 of 8 | 8 of 8 | 8 of 8 | every sampler (own row) |
-| worst edge sampler off its data midpoint | 1.89 ps | 1.80 ps | 2.02 ps | ≤ 1 ps (own row); **not met** |
-| energy per bit | 0.241 pJ/bit | 0.193 pJ/bit | 0.307 pJ/bit | ≤ 0.6 pJ/bit at tt |
-| pad mid-level against vref | +4.6 mV | +8.7 mV | +2.8 mV | |
+| worst edge sampler off its data midpoint | 1.17 ps | 1.25 ps | 1.15 ps | ≤ 1 ps (own row); **not met** |
+| summer's op − on over ±5 ps around the instant, mean one / zero | 7.1 / 6.0 % | 9.0 / 10.3 % | 6.5 / 4.6 % | ≤ 10 % (review L2); **not met** at ss |
+| phase rise / fall at their worst, tail clear after evaluation starts | 10.3 / 7.2 ps, 0.10 ps | 13.8 / 9.1 ps, 0.43 ps | 8.6 / 6.3 ps, −0.09 ps | overlap ≤ 1 ps at ss (review L4) |
+| latch nodes and outputs over VDD / under ground | 30.5 / 43.8 mV | 26.3 / 32.8 mV | 32.1 / 47.6 mV | ≤ 50 mV (review L3) |
+| energy per bit | 0.242 pJ/bit | 0.194 pJ/bit | 0.309 pJ/bit | ≤ 0.6 pJ/bit at tt |
+| pad mid-level against vref | +4.3 mV | +9.2 mV | +3.6 mV | |
 | whole-lane transient of the bench: checked run, vote-order run | 14.925 ns | 14.925, 7.425 ns | 14.925 ns | ≤ 15 ns a run |
 
 | block figure | tt | ss | ff | requirement | bench |
 |---|---|---|---|---|---|
-| interpolator INL, 64 codes | 6.46° | 4.70° | 7.62° | ≤ 15° at ss | `pi` |
-| sampler offset after trim, worst of 32 | 4.25 mV | 4.25 mV | 2.75 mV | ≤ 12 mV | `offset` |
-| the same at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV | | `offset` |
-| sampler offset before trim, worst of 32 | 28.15 mV | 27.95 mV | 27.65 mV | reported | `offset` |
-| return loss up to 8 GHz | 13.14 dB | 11.66 dB | 14.14 dB | ≥ 10 dB | `pad` |
+| interpolator INL, 64 codes | 6.46° | 4.63° | 7.62° | ≤ 15° at ss | `pi` |
+| sampler offset after trim, worst of 32 | 4.25 mV | 4.75 mV | 3.25 mV | ≤ 12 mV | `offset` |
+| the same at tap code 15 | 11.0 mV | 10.25 mV | 13.75 mV | | `offset` |
+| sampler offset before trim, worst of 32 | 30.75 mV | 30.25 mV | 31.75 mV | reported | `offset` |
+| tap code 15's reach, in % of the main cursor (needed) | 31.9 (15.9) | 39.2 (19.8) | 30.1 (12.3) | ≥ 30 (review J7) | `blocks` |
+| clock to settled latch, 5–10 mV input | 36.1 ps | 48.5 ps | 28.6 ps | ≤ 50 ps at ss (review J6) | `blocks` |
+| return loss up to 8 GHz | 13.38 dB | 11.75 dB | 14.26 dB | ≥ 10 dB | `pad` |
 
 signoff runs the interpolator bench at ss alone; its tt and ff figures are standalone runs
 at a 1 ps step named in the datasheet. The centring keeps each data sampler at its
 calibrated null wherever its eye reaches past the trim range (review finding L1), so every
 data threshold sits within a code of its null, and the pooled eye is the four samplers'
-worst one against their worst zero at those nulls. The ss eye is lower than in earlier runs
-(120.7 mV, against 210.4 mV on commit 23075cf) because the RTL's tap search now picks tap 13
-there instead of 8: it picks the widest horizontal eye, which is flat over the upper tap
-codes, and its probes now wait one word clock more for the output flops (the datasheet, The
-lane on the RTL's codes). The same run met the 20 Gb/s stretch row on the
-RTL's codes (0 errors in 135 bits, eye 130.8 mV at tt) and every doubled-wire row at ss
-(margins 0.267 / 0.153 UI, residual offset 6.25 mV, INL 5.21°, return loss 11.64 dB),
-missed the 12 dB return-loss stretch row at ss (11.66 dB), and caught all four planted
-slips (the right margin at −0.089 / −0.086 / −0.562 UI at tt / ss / ff, the INL at 32.94°,
-13 logic tests failing, and the flow stopped after its floorplan at −14.56 ns of setup
-slack). The whole lane with every wire doubled is the recorded sweep `make wires2x`
-(0 errors in 136 bits, eye 205.5 mV and model match 10.97 % at ss on tap 9, 0.248 pJ/bit
-at tt: `make wires2x` on a clean clone of commit c14b007, 17.2 min and 50.3 CPU-minutes;
-the datasheet's Wire loads). At 20 Gb/s the
-RTL's calibration on the model lands up to 5 codes from the lane's own: the summer's tap
-table at that rate reads −9.8 mV at tap code 0 (the previous decision still moves the
-threshold), so the model's samplers hold their last decision during calibration. The lane
-itself calibrated every sampler and ran error-free.
+worst one against their worst zero at those nulls. Since the sampler repair (the
+datasheet, Sampler) the eyes are about twice as tall as before (120.7 mV at ss on commit
+c14b007), the RTL's tap search picks taps 3 to 5, and the model's eye runs below the lane's.
+The same run met every doubled-wire row at ss (margins 0.283 / 0.154 UI, residual offset
+5.25 mV, INL 5.11°, return loss 11.69 dB), missed the 12 dB return-loss stretch row at ss
+(11.75 dB), and caught all four planted slips (the right margin at −0.104 / −0.188 /
+−0.563 UI at tt / ss / ff, the INL at 32.95°, 14 logic tests failing, and the flow stopped
+after its floorplan at −14.56 ns of setup slack). It did not measure the 20 Gb/s stretch
+row: at that rate the blocks bench stops because the repaired summer's tap table does not
+rise with the code (it was met before the repair, 0 errors in 135 bits). The whole lane with
+every wire doubled was last swept on commit c14b007, before the repair (`make wires2x`,
+the datasheet's Wire loads); it was not rerun on the repaired sampler.
 
-Open figures stand in `signoff/pending`. The edge samplers sit up to 2 ps off their data
-midpoints at ff in the lane's own mismatch, from interpolator and converter mismatch at the
+Open figures stand in `signoff/pending`. The edge samplers sit up to 1.25 ps off their data
+midpoints at ss in the lane's own mismatch, from interpolator and converter mismatch at the
 trained code (0.02 to 0.07 ps without mismatch); the converter's duty over seeds misses the
 plan's 50 ± 1 % after three attempts, and the model deducts the measured spread. The
 logic's routed flow is judged in signoff's run like the lane (Slice logic).
@@ -179,7 +179,8 @@ synthesis at the slow corner, timing repaired at the slow and the fast corner wi
 derate, routed. The `flow` bench runs in signoff's configuration on 3 threads. It meets
 setup by +73.4 / +156.4 ps and hold by +52.6 / +17.1 ps at the slow / fast corner, with no
 routing, antenna or electrical violation, in 21,049 cells and 2661.2 µm² (the `.ci/run` on
-a clean clone of commit c14b007: 31.3 min and 62.0 CPU-minutes beside the other benches;
+a clean clone of commit c14b007; 27.3 min and 54.9 CPU-minutes beside the other benches in
+the one of commit 705e83a;
 alone, `signoff sim signoff/sieslice.toml flow` took 22.6 min and 53.1 CPU-minutes). The
 datasheet's Logic layout gives its runs. `make layout-png` draws the routed block into
 `doc/layout_logic.png`.
@@ -228,12 +229,11 @@ give (own row `r2_vote_order`). An edge sample one 4 GHz cycle late against its 
 it, though the data check and a balanced vote would both pass (`tests/test_lane_check.py`).
 
 The eye plot below is drawn by the checker (`--png`, as `make lane` does) from the tt lane
-bench's waveforms (the `.ci/run` on a clean clone of commit c14b007, redrawn from its run
+bench's waveforms (the `.ci/run` on a clean clone of commit 705e83a, redrawn from its run
 folder): the pad over two UI, and op − on of the four data samplers from their sampling
-clock. The ones peak about 7 ps after the clock and are falling fast at the regeneration
-instant, about 19 ps after it, which is why the model reads the summer's transfers at the
-lane's own tap code and trims (design failures). Each data threshold sits at its
-calibrated null.
+clock. Since the sampler repair the tail kick stops the summer about 8 ps after the clock
+at tt, so op − on stays flat through the regeneration instant, about 15 ps after it. Each
+data threshold sits at its calibrated null.
 
 ![eye at tt](doc/eye_tt.png)
 

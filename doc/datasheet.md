@@ -16,41 +16,41 @@ gate nothing. It is `doc/rows.md`, written by `benches/rows_table.py` from signo
 
 Copied from `doc/rows.md`:
 
-Run: the .ci/run on a clean clone of commit c14b007, 2026-12-22.
+Run: the .ci/run on a clean clone of commit 705e83a.
 
 | row | name | limit | tt | ss | ff | other conditions | status |
 |---|---|---|---|---|---|---|---|
 | PRBS7 at 16 Gb/s through the channel, trained codes, transistors (first milestone) | `prbs7_typical` | ≤ 0 errors | 0.0 |  |  |  | met |
 | PRBS7 at 16 Gb/s through the channel, trained codes, transistors | `prbs7_every_corner` | ≤ 0 errors | 0.0 | 0.0 | 0.0 |  | met |
-| bits compared by the PRBS7 checker after lock, all four data samplers | `prbs7_bits_checked` | ≥ 127 bits | 133.0 | 134.0 | 135.0 |  | met |
-| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns | 0.0734 |  |  |  | met |
-| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns | 0.0171 |  |  |  | met |
+| bits compared by the PRBS7 checker after lock, all four data samplers | `prbs7_bits_checked` | ≥ 127 bits | 134.0 | 134.0 | 129.0 |  | met |
+| worst setup slack of the logic after routing, at the flow's slow corner | `flow_setup_slack` | ≥ 0 ns | 0.0756 |  |  |  | met |
+| worst hold slack of the logic after routing, at the flow's fast corner | `flow_hold_slack` | ≥ 0 ns | 0.0187 |  |  |  | met |
 | worst setup slack of the logic after routing, at the flow's fast corner | `flow_setup_slack_fast` | ≥ 0 ns | 0.1564 |  |  |  | met |
-| worst hold slack of the logic after routing, at the flow's slow corner | `flow_hold_slack_slow` | ≥ 0 ns | 0.0526 |  |  |  | met |
+| worst hold slack of the logic after routing, at the flow's slow corner | `flow_hold_slack_slow` | ≥ 0 ns | 0.0471 |  |  |  | met |
 | routing and design-rule violations of the logic's layout | `flow_violations` | ≤ 0 violations | 0.0 |  |  |  | met |
-| PRBS7 at 20 Gb/s, trained codes, transistors | `prbs7_20g` | ≤ 0 errors |  |  |  | 0.0 (tt, gbps = 20) | met (stretch) |
-| eye height at the summer output, differential, DFE on, transistors | `eye_height_slow` | ≥ 40 mV |  | 120.7 |  |  | met |
-| return loss at the receiver pad, 50 ohm reference, worst up to 8 GHz, transistors | `return_loss` | ≥ 10 dB | 13.144 | 11.661 | 14.143 |  | met |
-| interpolator INL over the 64 codes of one 8 GHz period, transistors | `pi_inl_slow` | ≤ 15 deg |  | 4.7012 |  |  | met |
-| sampler offset after trim, worst over the mismatch set, transistors | `offset_residual` | ≤ 12 mV | 4.25 | 4.25 | 2.75 |  | met |
+| PRBS7 at 20 Gb/s, trained codes, transistors | `prbs7_20g` | ≤ 0 errors |  |  |  |  | not measured in this run |
+| eye height at the summer output, differential, DFE on, transistors | `eye_height_slow` | ≥ 40 mV |  | 405.86 |  |  | met |
+| return loss at the receiver pad, 50 ohm reference, worst up to 8 GHz, transistors | `return_loss` | ≥ 10 dB | 13.38 | 11.748 | 14.258 |  | met |
+| interpolator INL over the 64 codes of one 8 GHz period, transistors | `pi_inl_slow` | ≤ 15 deg |  | 4.631 |  |  | met |
+| sampler offset after trim, worst over the mismatch set, transistors | `offset_residual` | ≤ 12 mV | 4.25 | 4.75 | 3.25 |  | met |
 | sampler instances in the mismatch set (10 mV sigma threshold per device, fixed seeds) | `offset_samples` | ≥ 32 samplers | 32.0 | 32.0 | 32.0 |  | met |
-| energy per bit from the IP's own supplies: driver, termination, receiver and clock path from the interpolators on, transistors | `energy_typical` | ≤ 0.6 pJ/bit | 0.2405 |  |  |  | met |
-| timing margin before the trained sampling point at 1e-12, model | `margin_left` | ≥ 0.15 UI | 0.31 | 0.273 | 0.298 |  | met |
-| timing margin after the trained sampling point at 1e-12, model | `margin_right` | ≥ 0.15 UI | 0.231 | 0.18 | 0.249 |  | met |
-| model eye height against the transistor eye at the summer output, same pattern | `model_match` | ≤ 20 % | 4.58 | 18.23 | 10.5 |  | met |
+| energy per bit from the IP's own supplies: driver, termination, receiver and clock path from the interpolators on, transistors | `energy_typical` | ≤ 0.6 pJ/bit | 0.2416 |  |  |  | met |
+| timing margin before the trained sampling point at 1e-12, model | `margin_left` | ≥ 0.15 UI | 0.321 | 0.289 | 0.327 |  | met |
+| timing margin after the trained sampling point at 1e-12, model | `margin_right` | ≥ 0.15 UI | 0.244 | 0.155 | 0.268 |  | met |
+| model eye height against the transistor eye at the summer output, same pattern | `model_match` | ≤ 20 % | 11.62 | 16.82 | 5.88 |  | met |
 | training from reset to PRBS lock by the hardware sequencer, slowest case, model | `training_lock` | ≤ 10 us | 3.097 |  |  |  | met |
 | a failing offset calibration times out and its failure is reported in the status register, model | `cal_timeout_reported` | ≥ 1 flag | 1.0 |  |  |  | met |
 | failing RTL and training tests that are not on the list of known misses | `logic_failures` | ≤ 0 tests | 0.0 |  |  |  | met |
-| return loss at the receiver pad up to 8 GHz, stretch bar | `return_loss_12` | ≥ 12 dB | 13.144 | 11.661 | 14.143 |  | **not met** (stretch) |
-| sampler offset before trim, worst over the mismatch set (reported) | `offset_untrimmed` | none mV | 28.15 | 27.95 | 27.65 |  | met (stretch) |
-| return loss at the receiver pad, every wire load doubled | `return_loss_wires2x` | ≥ 10 dB |  |  |  | 11.636 (ss, cwire = 3e-16) | met (stretch) |
-| interpolator INL at the slow corner, every wire load doubled | `pi_inl_wires2x` | ≤ 15 deg |  |  |  | 5.2075 (ss, cwire = 3e-16) | met (stretch) |
-| sampler offset after trim, every wire load doubled | `offset_residual_wires2x` | ≤ 12 mV |  |  |  | 6.25 (ss, cwire = 3e-16) | met (stretch) |
-| timing margin before the trained point, every wire load doubled, model | `margin_left_wires2x` | ≥ 0.15 UI |  |  |  | 0.267 (ss, cwire = 3e-16) | met (stretch) |
-| timing margin after the trained point, every wire load doubled, model | `margin_right_wires2x` | ≥ 0.15 UI |  |  |  | 0.153 (ss, cwire = 3e-16) | met (stretch) |
+| return loss at the receiver pad up to 8 GHz, stretch bar | `return_loss_12` | ≥ 12 dB | 13.38 | 11.748 | 14.258 |  | **not met** (stretch) |
+| sampler offset before trim, worst over the mismatch set (reported) | `offset_untrimmed` | none mV | 30.75 | 30.25 | 31.75 |  | met (stretch) |
+| return loss at the receiver pad, every wire load doubled | `return_loss_wires2x` | ≥ 10 dB |  |  |  | 11.693 (ss, cwire = 3e-16) | met (stretch) |
+| interpolator INL at the slow corner, every wire load doubled | `pi_inl_wires2x` | ≤ 15 deg |  |  |  | 5.1138 (ss, cwire = 3e-16) | met (stretch) |
+| sampler offset after trim, every wire load doubled | `offset_residual_wires2x` | ≤ 12 mV |  |  |  | 5.25 (ss, cwire = 3e-16) | met (stretch) |
+| timing margin before the trained point, every wire load doubled, model | `margin_left_wires2x` | ≥ 0.15 UI |  |  |  | 0.283 (ss, cwire = 3e-16) | met (stretch) |
+| timing margin after the trained point, every wire load doubled, model | `margin_right_wires2x` | ≥ 0.15 UI |  |  |  | 0.154 (ss, cwire = 3e-16) | met (stretch) |
 | samplers whose trim reverses at least twice while dithering by one code in the lane's own calibration | `cal_reversals` | ≥ 8 samplers | 8.0 | 8.0 | 8.0 |  | met |
-| worst edge sampler's offset from the midpoint of its data samplers, in the lane's load and mismatch | `edge_offset` | ≤ 1 ps | 1.8859 | 1.8008 | 2.024 |  | **not met** |
-| lane's lock point against the model's: qualified edge votes turned into time by the model's slope | `lock_offset` | ≤ 2.5 ps | 0.19 | 0.444 | 1.126 |  | met |
+| worst edge sampler's offset from the midpoint of its data samplers, in the lane's load and mismatch | `edge_offset` | ≤ 1 ps | 1.1679 | 1.252 | 1.1499 |  | **not met** |
+| lane's lock point against the model's: qualified edge votes turned into time by the model's slope | `lock_offset` | ≤ 2.5 ps | 2.511 | 0.466 | 1.125 |  | **not met** |
 | largest difference between the RTL's calibration trims on the lane model seeded with the lane's own calibration and that calibration's trims | `rtl_cal_match` | ≤ 1 codes | 1.0 | 1.0 | 1.0 |  | met |
 | the lane's words through the RTL's deserialiser and phase detector: the RTL's votes equal a plain decode in every word, and 8 codes either side of the trained code they are one-sided with the model's sign | `r2_vote_order` | ≥ 1 flag |  | 1.0 |  |  | met |
 
@@ -61,14 +61,14 @@ bits. The driver's supply is counted at its own rail.
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| driver (vdd_tx) | 0.0259 pJ/bit | 0.0259 pJ/bit | 0.0249 pJ/bit |
-| termination (vterm) | 0.1442 | 0.1089 | 0.1902 |
-| eight samplers (vdd_smp) | 0.0217 | 0.0201 | 0.0251 |
-| clock path (interpolators, converters, divider, buffers) | 0.0423 | 0.0320 | 0.0580 |
-| retimer (vdd_rt) | 0.0064 | 0.0061 | 0.0089 |
-| total (row: ≤ 0.6 pJ/bit at tt) | 0.2405 | 0.1931 | 0.3071 |
+| driver (vdd_tx) | 0.0254 pJ/bit | 0.0256 pJ/bit | 0.0241 pJ/bit |
+| termination (vterm) | 0.1446 | 0.1093 | 0.1906 |
+| eight samplers (vdd_smp) | 0.0215 | 0.0194 | 0.0249 |
+| clock path (interpolators, converters, divider, buffers) | 0.0425 | 0.0328 | 0.0595 |
+| retimer (vdd_rt) | 0.0076 | 0.0065 | 0.0102 |
+| total (row: ≤ 0.6 pJ/bit at tt) | 0.2416 | 0.1936 | 0.3094 |
 
-These are the `lane` bench's figures in the `.ci/run` on a clean clone of commit c14b007,
+These are the `lane` bench's figures in the `.ci/run` on a clean clone of commit 705e83a,
 over the checked bits on the RTL's codes. The termination's DC current to VDD through the
 50 Ω is most of it, and it follows the supply and the resistor's spread over the corners.
 
@@ -90,7 +90,11 @@ rather than a row of CI: `make wires2x` runs the lane at ss and tt with `cwire =
 puts its errors, bits checked, eye and model match at ss and its energy at tt beside the
 binding rows' values. The table is `doc/wires_table.md`, written by `benches/wire_table.py`
 from signoff's `spec/values.csv` and the sweep's lane outputs, and names the run of each
-figure.
+figure. Both its runs are from before the sampler repair and were not redone on the repaired
+sampler. The `.ci/run` on a clean clone of commit 705e83a, after it, met every doubled-wire
+row at ss: margins 0.283 / 0.154 UI, residual offset 5.25 mV, INL 5.11°, return loss
+11.69 dB; with every wire doubled the sampler deck in `blocks` gives clock to settled latch
+56.3 ps at ss, over the DFE loop's 50 ps.
 
 Copied from `doc/wires_table.md`:
 
@@ -182,31 +186,45 @@ design failures); the earlier figures, taken before it, were 0.2 to 0.3 fF lower
 ## Sampler
 
 Each sampler is a charge-steering summer with one DFE tap and a 6-bit trim capacitor DAC,
-a clocked CMOS regeneration pair behind transmission gates that pass the summer's
-0.3–0.45 V common mode, and an NMOS-only SR latch with auxiliary pull-downs whose pull-ups
-are driven from copies of the pair's nodes. The tt and ss figures below are from
-`make deck-NAME` at commit 74697cf (`make deck-sampler_dfe` at commit 260e1ae). The ff
-column is from the same decks at commit 50c27ca, when they still picked their corner inside
-the deck, on the same circuit, and was not rerun. Mismatch is off except in the two rows
-over seeds.
+a clocked CMOS regeneration pair behind transmission gates, and an NMOS-only SR latch with
+auxiliary pull-downs. The summer's 10 fF tail carries a 3.5 fF kick capacitor driven from a
+delayed copy of the sampling clock. About 10 ps after the clock (ss) the kick lifts the tail
+by about 0.1 V, which cuts the input pair off before the regeneration instant, so op − on
+holds while the pair decides and neither output falls to the tail's level. The pair's
+isolation and its tail are both timed from the sampler's own clock, one and two inverter
+stages after it. The latch's outputs q and qb are inverters on its own nodes, so the next
+sampler's tap pair hangs on a driven node and stays within the rails.
+
+The figures below are from `make deck-NAME` on the tree of commit 2206c79. Since the repair,
+`make deck-sampler_tb` clocks the sampler and the one it feeds through `clkbuf`, each phase
+in its lane load (one sampler's ck, the opposite sampler's ckb, a retimer buffer) and driven
+by a copy of the divider's output stage. Mismatch is off except in the two rows over seeds.
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| summer gain at the regeneration instant (±5 mV) | 5.56 | 4.77 | 6.14 | `make deck-sampler_tb` |
-| regeneration instant after the sampling clock | 14.9 ps | 18.5 ps | 12.7 ps | `make deck-sampler_tb` |
-| clock to settled latch, 5–10 mV input (DFE loop, ≤ 50 ps at ss) | 38.3 ps | **51.9 ps** | 30.2 ps | `make deck-sampler_tb` |
-| tap threshold shift, codes 1 / 15 | 3.25 / 34.8 mV | 3.37 / 37.0 mV | | `make deck-sampler_dfe` |
-| trim threshold, codes 0 / 63 | below −90 / +73.5 mV | below −90 / +87.1 mV | −84.4 / +62.1 mV | `make deck-sampler_dfe` |
-| previous decision's effect on a decision, input-referred | 0.016 mV worst | 0.024 mV worst | | `make deck-sampler_history` |
-| regeneration pair and latch offset, 16 seeds: mean / σ / worst | −3.75 / 10.3 / 18 mV | | | `make deck-sampler_regen` |
+| summer gain at the regeneration instant (±5 mV) | 3.65 | 3.38 | 3.58 | `make deck-sampler_tb` |
+| regeneration instant after the sampling clock | 15.3 ps | 19.8 ps | 12.6 ps | same |
+| clock to settled latch, 5–10 mV input (DFE loop, ≤ 50 ps at ss) | 36.1 ps | 48.5 ps | 28.6 ps | same |
+| the phase at the sampler's pin, rise / fall, 20–80 % | 10.2 / 7.4 ps | 13.6 / 8.8 ps | 8.5 / 7.0 ps | same |
+| tail clear still on after evaluation starts (≤ 1 ps at ss) | −0.21 ps | −0.80 ps | 0.16 ps | same |
+| op − on over ±5 ps around the instant, one / zero (≤ 10 %) | 3.8 / 4.9 % | 2.1 / 8.0 % | 8.8 / 3.8 % | same |
+| lower of op and on at the instant, inputs within 10 mV (≥ 0.40 V at ss) | 0.509 V | 0.441 V | 0.565 V | same |
+| latch nodes and outputs over VDD / under ground (≤ 50 mV) | 24.9 / 30.8 mV | 20.2 / 21.6 mV | 28.0 / 37.2 mV | same |
+| previous decision's effect on a decision, input-referred | | 0.25 mV worst | | `make deck-sampler_history` |
+| regeneration pair and latch offset at op − on, 16 seeds: mean / σ / worst | −3.25 / 20.8 / 38 mV | | | `make deck-sampler_regen` |
 | untrimmed offset of one sampler, worst of 4 seeds | 29.5 mV | | | `make deck-sampler_mm` |
-| power per sampler at 4 GHz | 44.5 µW | 40.7 µW | 50.5 µW | `make deck-sampler_tb` |
+| power per sampler at 4 GHz | 46.3 µW | 42.5 µW | 53.4 µW | `make deck-sampler_tb` |
 
-Clock to settled latch at ss is 1.9 ps over the DFE loop's 50 ps; the lane is error-free
-at ss on tap code 13 (lane bench, commit 66f9207), and the figure stays open in the design
-failures. The trim step is now 2.6 to 2.9 mV. The two mismatch rows draw every device's threshold
-with σ 10 mV on fixed seeds and were run at tt only; the regeneration pair's offset is read
-on a 4 mV grid.
+The 0.40 V floor at ss is where the regeneration pair's NMOS devices keep 0.1 V of gate
+drive over their threshold, with the input pair's drains above its tail. For a full-swing one
+the lower output reaches 0.32 / 0.29 / 0.36 V at tt / ss / ff, which is the decision the
+pair then regenerates. The hold is taken on ±100 mV inputs; the lane takes it on the mean of
+its own ones and zeros (Every row at every corner). The regeneration pair's offset, now
+6.3 mV σ at the input over the gain, is above the plan's 5 mV and trimmed with the rest;
+the previous decision moves the pair's own threshold by about 0.5 mV at the input, so at two
+levels of the history deck's 0.5 mV grid the two histories decided apart. The tap's and the
+trim's reach at each corner are in the model's characterisation below: code 15 cancels
+31.9 / 39.2 / 30.1 % of the main cursor at tt / ss / ff (`tap_reach_pct`, at least 30).
 
 ### Offsets over the mismatch set
 
@@ -228,18 +246,28 @@ second tap code is searched around the first code's thresholds scaled to it.
 
 | figure | tt | ss | ff | ss, every wire load doubled |
 |---|---|---|---|---|
-| worst offset before trim (σ) | 28.15 mV (13.34) | 27.95 mV (13.34) | 27.65 mV (13.37) | 28.15 mV (13.26) |
-| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 4.25 mV | 4.25 mV | 2.75 mV | 6.25 mV |
-| worst threshold at tap code 15 | 7.5 mV | 8.75 mV | 4.0 mV | 8.0 mV |
-| worst threshold at the model's tap code (15 / 14 / 15 / 14) | 7.5 mV | 8.6 mV | 4.0 mV | 7.9 mV |
-| worst tap pair's own offset, code 15 | 5.75 mV | 6.0 mV | 6.25 mV | 5.25 mV |
-| tap worth at code 15 | 1.884 mV a code | 2.042 mV a code | 1.882 mV a code | 1.997 mV a code |
-| samplers reversing at least twice while dithering | 30 of 32 | 30 of 32 | 26 of 32 | 31 of 32 |
-| calibrated trim codes | 20–43 | 21–41 | 19–44 | 20–43 |
-| CPU time (wall time in CI) | 10.0 min (17.4 min) | 11.6 min (17.7 min) | 10.0 min (11.7 min) | 10.6 min (4.6 min) |
+| worst offset before trim (σ) | 30.75 mV (14.87) | 30.25 mV (15.02) | 31.75 mV (15.02) | 29.75 mV (14.90) |
+| worst threshold after trim, taps at 0 (row: ≤ 12 mV) | 4.25 mV | 4.75 mV | 3.25 mV | 5.25 mV |
+| worst threshold at tap code 15 | 11.0 mV | 10.25 mV | 13.75 mV | 9.5 mV |
+| worst threshold at the model's tap code | 11.0 mV | 9.97 mV | 13.75 mV | 9.27 mV |
+| worst tap pair's own offset, code 15 | 10.75 mV | 8.0 mV | 12.5 mV | 8.75 mV |
+| tap worth at code 15 | 2.215 mV a code | 2.173 mV a code | 2.391 mV a code | 2.230 mV a code |
+| samplers reversing at least twice while dithering | 26 of 32 | 32 of 32 | 24 of 32 | 32 of 32 |
+| calibrated trim codes | 22–44 | 22–44 | 22–45 | 21–47 |
+| forced trims 8 / 16 / 48 / 56, threshold at tap 0 | −88.75 / −44.75 / +38.75 / +55.75 mV | −85.25 / −45.25 / +41.25 / +58.75 mV | −76.25 / −41.25 / +37.25 / +53.25 mV | −70.75 / −39.25 / +37.25 / +52.25 mV |
+| forced trims: tap 15 mid-point less tap 0, worst found; trims past the ±256 mV bracket | 3.5 mV; 8 and 16 | 18.75 mV (trim 16); 8 | 4.0 mV; 8 and 16 | 14.75 mV (trim 16); 8 |
+| CPU time (wall time in CI) | 10.8 min (19.5 min) | 13.7 min (21.8 min) | 12.2 min (20.6 min) | 12.8 min (5.6 min) |
 
-These are the `offset` bench's figures in the `.ci/run` on a clean clone of commit 23075cf.
-How they compare with the bench at a 2 ps maximum step throughout is below; a few samplers
+These are the `offset` bench's figures in the `.ci/run` on a clean clone of commit 705e83a,
+after the sampler repair. The forced deck runs five mismatch-free samplers at trims 8, 16,
+32, 48 and 56 with the line at the reference, and searches each threshold after a one and
+after a zero at tap 15 (and the model's tap) within ±256 mV. Past the bracket means that
+after a zero no input within 256 mV of the reference gives a zero: at low trims the tap
+after a zero and the trim both pull on down, and the summer's largest zero (its compressed
+negative side) no longer outweighs them. The lane's data samplers sit at trims 20 to 39.
+No deck fell back to a finer step. Before the repair (the `.ci/run` on a clean clone of
+commit 23075cf) the worst offsets were 28.15 / 27.95 / 27.65 mV before trim and 4.25 / 4.25 /
+2.75 mV after it at tt / ss / ff. How they compare with the bench at a 2 ps maximum step throughout is below; a few samplers
 reverse once only with the line driven (design failures). At a 2 ps maximum step throughout, before the
 windows, a corner cost 24 to 29 CPU-minutes in the `.ci/run` on a clean clone of commit
 18172dc, and every ff deck stopped on a small time step and ran again at a finer one.
@@ -292,7 +320,7 @@ that change moved 4 of the 32 untrimmed thresholds by one 0.5 mV step and nothin
 | worst spacing error, seeds 1–4 (10 mV sigma) | 1.77 ps | | | `benches/clock_tb.sp` in its earlier form with 4 fF phase loads, tt, code 0 (before the lane load) |
 | converter duty, no mismatch / seeds 1–4 | 49.9–50.1 % / 48.4–51.4 % | 49.7–49.9 % / | | same |
 | converter duty in the lane load, no mismatch | 49.88–49.91 % | 49.69 % | 49.86–49.89 % | `make clock`, code 0 |
-| phase rise / fall, 20–80 %, in the lane load | 18.7 / 16.6 ps | 25.2 / 20.8 ps | 15.6 / 14.6 ps | `make clock`, code 0 |
+| phase rise / fall, 20–80 %, in the lane load, worst of p0–p7 | 10.3 / 7.2 ps | 13.8 / 9.1 ps | 8.6 / 6.3 ps | `lane` in the `.ci/run` on a clean clone of commit 705e83a (after the clkbuf resize; `make clock` gave 18.7 / 16.6, 25.2 / 20.8 and 15.6 / 14.6 ps before it) |
 | power: interpolators, converters, divider, buffers | 0.435, 0.054, 0.022, 0.082 mW | | | `make deck-clock_power`, code 0 |
 
 The converter duty under mismatch misses the plan's 50 ± 1 %; it is open after three
@@ -372,7 +400,11 @@ and evaluation window, not simulated. The figures below are from the three files
 The files in `tests/cases/` were written again by `make cases` on the same circuits
 (between commits 52a43f0 and 8c578c3), now with the summer's transfers after a decision
 and at trims 16 and 48 and with wider aperture steps; this table was not redrawn from them,
-and the model's margins from them are in the README.
+and the model's margins from them are in the README. After the sampler repair `make cases`
+wrote them again on commit 2206c79: the summer's tap worth is 3.04 / 3.27 / 3.16 mV a code
+at tt / ss / ff (code 15 at 40.3 / 43.3 / 41.5 mV), its aperture 2.7 / 4.4 / 1.6 ps after the
+clock with a 8.0 / 11.3 / 6.4 ps window, and its stated noise 1.01 / 1.25 / 0.91 mV rms; the
+rest of this table is from before the repair.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -645,15 +677,16 @@ is drawn on this kit. What the slice does not meet, or meets only in part, is li
 
 | limit | what you see | where it stands |
 |---|---|---|
-| edge sampler placement | the worst edge sampler sits 1.89 / 1.80 / 2.02 ps at tt / ss / ff from the midpoint of its data samplers in the lane's own mismatch (the `.ci/run` of commit c14b007), against the plan's 1 ps | unmet; interpolator and converter mismatch at the trained code (0.02 to 0.07 ps without mismatch) |
+| edge sampler placement | the worst edge sampler sits 1.17 / 1.25 / 1.15 ps at tt / ss / ff from the midpoint of its data samplers in the lane's own mismatch (the `.ci/run` of commit 705e83a), against the plan's 1 ps | unmet; interpolator and converter mismatch at the trained code (0.02 to 0.07 ps without mismatch) |
 | converter duty over mismatch seeds | 47.3 to 50.6 % over seeds 1 to 4, against 50 ± 1 % | unmet after three attempts; the model deducts the measured phase error |
-| DFE loop at ss | clock to a settled latch 51.9 ps at ss for a 5 to 10 mV input (62.2 ps with the sampler's own wires doubled), against 50 ps | open; the lane is error-free at ss on its trained tap |
-| tap reach | code 15 cancels 26.8 / 25.2 % of the main cursor at tt / ff, where the specification asks 0 to 30 % | open (review item J7) |
 | return loss, stretch | 11.66 dB at ss against the 12 dB stretch row (the 10 dB row is met) | stretch miss |
 | summer noise | stated from the summer's capacitances and evaluation window, not simulated | open (R5) |
 | split rails | the model does not carry a split between the driver's and the receiver's rails, so the RTL's centring, trained on the model, does not see it | open (G5); the lane itself is error-free both ways |
-| model match | the model's eye runs 4.6 / 18.2 / 10.5 % above the lane's at tt / ss / ff, against 20 %, read at the regeneration clock's mid-swing rather than where the regeneration pair decides | met; the reading instant is open (review item L5) |
-| tap choice | the tap search picks the widest horizontal eye, which is flat over the upper tap codes, so it cannot tell the tallest: at ss it picks tap 13 and the lane's eye is 120.7 mV, against 210.4 mV at tap 8 in an earlier run | met (row: ≥ 40 mV); the model's side is open (review item J10) |
+| model match | the model's eye runs 11.6 / 16.8 / 5.9 % below the lane's at tt / ss / ff, against 20 %, read at the regeneration clock's mid-swing rather than where the regeneration pair decides | met; the reading instant is open (review item L5) |
+| tap choice | the tap search picks the widest horizontal eye, which is flat over the upper tap codes, so it cannot tell the tallest; since the sampler repair it picks taps 5 / 4 / 3 at tt / ss / ff and the lane's eye is 438.0 / 405.9 / 484.1 mV | met (row: ≥ 40 mV); the model's side is open (review item J10) |
 | fixed reference | with the reference held at the specification's 0.525 V the lane is error-free at ss and ff, but the centring cannot see the line's mid-level 17.6 / 29.0 mV off it while the eye is taller than the trim reaches, and at ss the lane then misses model_match and lock_offset at that crossing | open (review item J11; Crossed corners) |
-| CI cost | a whole `.ci/run` takes 42.2 min and 315 CPU-minutes on 8 cores (commit c14b007), within 50 min and 350 CPU-minutes; the flow costs 53 CPU-minutes alone against its own 50, and the offset bench two thirds of its former CPU against half | met for CI as a whole; the flow's and the offset bench's own targets open (design failures) |
-| sampler circuit | the summer's outputs fall toward its tail's level at ss, the latch's high output rises above VDD during reset, and the sampling phases' edges overlap (review items L2 to L4) | open, the next circuit repair |
+| CI cost | a whole `.ci/run` takes 40.5 min and 290 CPU-minutes on 8 cores (commit 705e83a), within 50 min and 350 CPU-minutes; the flow costs 54.9 CPU-minutes in it against its own 50, and the offset bench 10.8 to 13.7 CPU-minutes a corner against half its former 9.7 to 13.3 | met for CI as a whole; the flow's and the offset bench's own targets open (design failures) |
+| regeneration pair's offset | 20.8 mV σ at op − on over 16 seeds at tt (about 6.3 mV at the input), against the plan's 5 mV at the input; the previous decision moves a decision's threshold by about 0.5 mV | trimmed by calibration with the rest; open (design failures) |
+| summer hold in the lane | op − on of the lane's mean zero moves 10.28 % over ±5 ps around the instant at ss (its mean one 9.04 %), against 10 %; 7.1 / 6.0 % at tt and 6.5 / 4.6 % at ff, and at most 8.8 % at every corner in the sampler deck (the `.ci/run` of commit 705e83a) | unmet after three recorded attempts and the tail kick (design failures) |
+| lock point | the lane's lock point sits 2.511 ps from the model's at tt, against 2.5 ps (0.47 / 1.13 ps at ss / ff) | unmet since the sampler repair; not attempted yet |
+| 20 Gb/s stretch | the blocks bench stops at 20 Gb/s because the repaired summer's tap table does not rise with the code there, so the 20 Gb/s lane is not measured | stretch row not measured; not attempted yet |

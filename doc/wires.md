@@ -59,7 +59,11 @@ SIESLICE_WORKERS=3 tclsh benches/sieslice.tcl offset --corner ss sampler_wire=2
 ## Figures at ss
 
 Run: `make sampler-wires CORNER=ss` on 2026-12-21, working tree on top of commit
-981b9e0. Every nominal figure that the datasheet lists at ss came out equal to it.
+981b9e0, before the sampler repair (the datasheet, Sampler); it was not rerun on the
+repaired sampler. Every nominal figure that the datasheet then listed at ss came out equal
+to it. Since the repair `blocks` runs the sampler deck with every wire doubled (not the
+sampler's nets alone) in CI: clock to settled latch 56.3 ps at ss (the `.ci/run` on a clean
+clone of commit 705e83a).
 
 | figure | 0.15 fF | sampler's nets at 0.3 fF | change | bench |
 |---|---|---|---|---|
