@@ -119,16 +119,22 @@ def clock_edges(t, v, vdd, start=None, stop=None):
     return result[0], result[1]
 
 
-def overlap_ps(t, ck, ckb, vdd, start=None, stop=None):
-    """At each rise of ck through VDD/2 in [start, stop]: ckb's nearest
-    mid-swing crossing, which must be a fall, minus ck's rise (ps)."""
+def clock_rises(t, ck, vdd, start, stop):
+    """ck's rises through VDD/2 in [start, stop] (None: the file's ends), its
+    period over the whole file, and the window's ends."""
     start = t[0] if start is None else start
     stop = t[-1] if stop is None else stop
     rises = crossings(t, ck, 0.5 * vdd, True)
     if len(rises) < 2:
         raise CheckError("fewer than two rises of ck")
     period = float(np.median(np.diff(rises)))
-    rises = rises[(rises >= start) & (rises <= stop)]
+    return rises[(rises >= start) & (rises <= stop)], period, start, stop
+
+
+def overlap_ps(t, ck, ckb, vdd, start=None, stop=None):
+    """At each rise of ck through VDD/2 in [start, stop]: ckb's nearest
+    mid-swing crossing, which must be a fall, minus ck's rise (ps)."""
+    rises, period, start, stop = clock_rises(t, ck, vdd, start, stop)
     if not len(rises):
         raise CheckError(f"no rise of ck from {start:.4e} to {stop:.4e} s")
     falls = crossings(t, ckb, 0.5 * vdd, False)
@@ -154,13 +160,7 @@ def decision_instants(t, ck, ckd, vdd, start=None, stop=None):
     clock's period; a later one belongs to the other phase (the clocks are
     swapped) and fails.
     """
-    start = t[0] if start is None else start
-    stop = t[-1] if stop is None else stop
-    rises = crossings(t, ck, 0.5 * vdd, True)
-    if len(rises) < 2:
-        raise CheckError("fewer than two rises of ck")
-    period = float(np.median(np.diff(rises)))
-    rises = rises[(rises >= start) & (rises <= stop)]
+    rises, period, start, stop = clock_rises(t, ck, vdd, start, stop)
     fired = crossings(t, ckd, 0.5 * vdd, True)
     after = np.searchsorted(fired, rises, side="right")
     if not len(rises) or np.any(after >= len(fired)):
