@@ -116,7 +116,7 @@ allowance on each side.
 
 | block figure | tt | ss | ff | requirement | bench |
 |---|---|---|---|---|---|
-| interpolator INL, 64 codes | 6.46° | 4.63° | 7.62° | ≤ 15° at ss | `pi` |
+| interpolator INL, 64 codes, at the clock drive of the datasheet's Pins and ports | 6.46° | 4.63° | 7.62° | ≤ 15° at ss | `pi` |
 | sampler offset after trim, worst of 32 | 4.25 mV | 4.75 mV | 3.25 mV | ≤ 12 mV | `offset` |
 | the same at tap code 15 | 11.0 mV | 10.25 mV | 13.75 mV | | `offset` |
 | sampler offset before trim, worst of 32 | 30.75 mV | 30.25 mV | 31.75 mV | reported | `offset` |

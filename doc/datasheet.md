@@ -138,7 +138,7 @@ and the logic as SystemVerilog in `rtl/`. The analog pins of the receive slice
 | rstb | rx_slice | in | the retimer's divider reset, active low |
 | o0..o15 | rx_slice | out | the retimed decisions at 2 GHz, serial order (Output bit map) |
 | ck2 | rx_slice | out | the 2 GHz clock that launches o0..o15 |
-| i, ib, q, qb | clock_path | in | the forwarded 8 GHz clock, quadrature, through its source impedance |
+| i, ib, q, qb | clock_path | in | the forwarded 8 GHz clock, quadrature. Every figure is taken with a 0.10 V sine on each phase around 0.75·VDD, through 50 Ω, with the 150 fF pad at each pin. |
 | w0..w15, s0, s1 | clock_path | in | the interpolator code as unit weights and quadrant signs (Clock path) |
 | din, en | tx_path | in | the driver's data and enable |
 | pad | tx_path | out | the driver's pad, SST 50 Ω |
@@ -327,8 +327,9 @@ The converter duty under mismatch misses the plan's 50 ± 1 %; it is open after 
 attempts (design failures).
 
 The `pi` bench times p0's rising edge at sampler D0's clock pin against the forwarded
-clock's I leg at its source, over the 64 codes, with the clock path in its real load (D0,
-D2 and the retimer's buffers on p0 and p4) and mismatch seed 1. It sweeps up and down in
+clock's I leg at its source, over the 64 codes, at the clock drive given in Pins and ports,
+with the clock path in its real load (D0, D2 and the retimer's buffers on p0 and p4) and
+mismatch seed 1. A larger clock amplitude gives a larger INL. It sweeps up and down in
 two decks side by side, one code a 8 GHz period, and takes their mean; one period a code
 reads the INL about 0.6° high against two (tt). `make seeds CORNER=C` runs the receiver
 alone over seeds 1 to 4 and prints each seed's converter duty, spacings and edge offsets.
